@@ -1,52 +1,80 @@
 # plaq lane
-PYTHON ?= python3
+BASE_PYTHON ?= python3
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
+PACKAGES := numpy scipy matplotlib pytest pillow
 CORNER ?= typical
 CONFIGS := $(wildcard signoff/*.toml)
 LANE_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BLOCKS := ser_plane tx_leg pad_esd rx_term vref_dac slicer_decisions dqs_rx zq
+SIM := signoff sim signoff/lane.toml
+BLOCK_SIM := signoff sim signoff/dev/blocks.toml
+CROSS_SIM := signoff sim signoff/dev/crossed.toml
+CROSSED := slow_cold fast_hot_low slow_bcs fast_wcs
+CROSS_BENCHES := $(BLOCKS) strobe_delay
 
-.PHONY: test unit signoff lane lane-signoff strobe-delay channel eye blocks clean
+.PHONY: test venv unit signoff lane strobe-delay channel eye blocks $(BLOCKS) cross clean
 
 # Unit tests, then every signoff configuration
 test: unit signoff
 
-unit:
+# Python environment of the benches and tests
+# Debian's python3 refuses pip outside a virtual environment (PEP 668), and its venv module is a separate package.
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	@$(BASE_PYTHON) -c "import ensurepip, venv" 2>/dev/null || { \
+	  echo "installing python3-venv"; apt-get update -q && apt-get install -y -q python3-venv; }
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check --no-cache-dir $(PACKAGES)
+	touch $@
+
+unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: venv
 	@echo "pending items (signoff/pending):"; cat signoff/pending; echo
 	@status=0; for config in $(LANE_CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-# Lane at one corner, with the header and cells that signoff would give it
-lane:
-	PLAQ_CORNER=$(CORNER) $(PYTHON) model/lane.py lane
+# Lane at one corner, with each row's verdict
+lane: venv
+	$(SIM) lane --corner $(CORNER)
 
-# The same through signoff, with each row's verdict
-lane-signoff:
-	signoff sim signoff/lane.toml lane --corner $(CORNER)
-
-strobe-delay:
-	signoff sim signoff/lane.toml strobe_delay --corner $(CORNER)
+strobe-delay: venv
+	$(SIM) strobe_delay --corner $(CORNER)
 
 # Channel decks and their plot
-channel:
+channel: venv
 	$(PYTHON) channel/fit.py --plot doc/plots/channel_loss.png
 
-# Typical eye at the slicer inputs, from a lane run outside signoff
-eye:
-	PLAQ_CORNER=typical $(PYTHON) model/lane.py lane --plot doc/plots/eye_typical.png
+# Typical eye at the slicer inputs
+eye: venv
+	PLAQ_EYE_PLOT=$(CURDIR)/doc/plots/eye_typical.png $(SIM) lane --corner typical
 
 # Block benches at one corner
-blocks:
-	$(PYTHON) benches/ser_plane.py --corner $(CORNER)
-	$(PYTHON) benches/tx_leg.py --corner $(CORNER)
-	$(PYTHON) benches/pad_esd.py --corner $(CORNER)
-	$(PYTHON) benches/rx_term.py --corner $(CORNER)
-	$(PYTHON) benches/vref_dac.py --corner $(CORNER)
-	$(PYTHON) benches/slicer.py --corner $(CORNER)
-	$(PYTHON) benches/dqs_rx.py --corner $(CORNER)
+blocks: $(BLOCKS)
+
+$(BLOCKS): venv
+	$(BLOCK_SIM) $@ --corner $(CORNER)
+
+# Block benches at the crossed corners, every result kept under build/cross, failures too
+# Benches run side by side with make -j, and each bench takes its corners in turn because signoff sim
+# reuses one run folder per bench.
+cross: $(addprefix cross-,$(CROSS_BENCHES))
+	@cat $(foreach bench,$(CROSS_BENCHES),build/cross/$(bench).txt) > build/cross/results.txt
+	@echo "crossed-corner results in build/cross/results.txt"
+
+cross-%: venv
+	@mkdir -p build/cross; : > build/cross/$*.txt
+	@for corner in $(CROSSED); do \
+	  echo "== $* $$corner" >> build/cross/$*.txt; \
+	  $(CROSS_SIM) $* --corner $$corner > build/cross/$*.$$corner.log 2>&1; \
+	  echo "exit $$?" >> build/cross/$*.$$corner.log; \
+	  tail -n 25 build/cross/$*.$$corner.log >> build/cross/$*.txt; \
+	done
 
 clean:
 	rm -rf build

@@ -1,14 +1,9 @@
-#!/usr/bin/env python3
 """Strobe receiver idle level, offset, delay, duty-cycle error and supply current"""
-import argparse
-import pathlib
-import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import spice
-from spice import read_table
+from benches import spice
+from benches.spice import read_table
 
 PERIOD = 1.25e-9
 FIRST_EDGE = 0.3e-9
@@ -33,11 +28,10 @@ NETWORKS = {
 }
 
 
-def common(corner):
+def common(context, title):
     """Return the deck lines shared by every run."""
-    return [spice.header(corner),
+    return [context.head(title),
             f".include {spice.STDCELLS}",
-            f".include {spice.ROOT / 'cells/dqs_rx.sp'}",
             "vdd vdd 0 {vdd}",
             "vddq vddq 0 {vddq}",
             "vrx vddrx 0 {vdd}",
@@ -47,9 +41,9 @@ def common(corner):
             "cload out 0 10f"]
 
 
-def idle_deck(corner):
+def idle_deck(context):
     """Hold both pins at VDDQ, as in idle with the terminations on."""
-    lines = common(corner) + ["vinp inp 0 {vddq}", "vinm inm 0 {vddq}",
+    lines = common(context, "dqs_rx idle") + ["vinp inp 0 {vddq}", "vinm inm 0 {vddq}",
                               ".control", "op", "print v(out)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -69,9 +63,9 @@ def pwl_pair(rise_time):
             "vcomp compsrc 0 pwl(" + " ".join(complement) + ")"]
 
 
-def toggle_deck(corner, network):
+def toggle_deck(context, network):
     """Drive complementary 0.8 GHz strobes from kit buffers through a pin network."""
-    lines = common(corner) + pwl_pair(20e-12)
+    lines = common(context, f"dqs_rx toggle through the {network} network") + pwl_pair(20e-12)
     for pin, source in (("inp", "truesrc"), ("inm", "compsrc")):
         lines += [f"xdrv{pin} leg{pin} {source} vddq vss sg13g2_buf_8"]
         lines += [line.format(pin=pin) for line in NETWORKS[network]]
@@ -82,9 +76,9 @@ def toggle_deck(corner, network):
     return "\n".join(lines) + "\n"
 
 
-def sweep_deck(corner, middle):
+def sweep_deck(context, middle):
     """Sweep the differential input slowly around one common mode."""
-    lines = common(corner) + [f"vcm cm 0 {middle}",
+    lines = common(context, f"dqs_rx offset at {middle} V") + [f"vcm cm 0 {middle}",
                               "vdiff half 0 0",
                               "einp inp cm half 0 0.5",
                               "einm inm cm half 0 -0.5",
@@ -168,31 +162,26 @@ def strobe_figures(time, differential, out, current, vdd):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="typical")
-    parser.add_argument("--folder", default=None)
-    args = parser.parse_args()
-    folder = pathlib.Path(args.folder or spice.ROOT / "build" / "blocks" / "dqs_rx" / args.corner)
-    vdd = spice.corner(args.corner)["vdd"]
-    vddq = spice.corner(args.corner)["params"]["vddq"]
+    context = spice.bench_context("dqs_rx", ["dqs_rx"])
+    folder, vdd, vddq = context.folder, context.vdd, context.vddq
     results = {}
 
     # Check the idle level
-    print(f"strobe receiver bench at {args.corner}: idle", flush=True)
-    log = spice.run(idle_deck(args.corner), folder / "idle")
+    print(f"strobe receiver bench at {context.corner}: idle", flush=True)
+    log = spice.run(idle_deck(context), folder / "idle")
     results["idle_out_v"] = idle_level(spice.measures(log))
 
     # Sweep for the offset at the toggling and idle common modes
     for name, middle in (("offset_mv", COMMON_MODE), ("idle_offset_mv", vddq)):
         print(f"sweeping at {middle} V common mode", flush=True)
-        spice.run(sweep_deck(args.corner, middle), folder / name)
+        spice.run(sweep_deck(context, middle), folder / name)
         table = read_table(folder / name / "sweep.txt", 1)
         results[name] = offset(table[:, 0], table[:, 1], vdd) * 1e3
 
     # Toggle through both pin networks and time the edges
     for network, prefix in (("attenuated", ""), ("sharp", "sharp_")):
         print(f"toggling through the {network} network", flush=True)
-        spice.run(toggle_deck(args.corner, network), folder / network)
+        spice.run(toggle_deck(context, network), folder / network)
         table = read_table(folder / network / "waves.txt", 4)
         differential = table[:, 1] - table[:, 3]
         figures = strobe_figures(table[:, 0], differential, table[:, 5], table[:, 7], vdd)

@@ -1,21 +1,15 @@
-#!/usr/bin/env python3
 """Pad capacitance bench"""
-import argparse
 import math
-import pathlib
-import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import spice
+from benches import spice
 
 LEVELS = {"0p48": 0.48, "0p84": 0.84, "1p2": 1.2}
 FREQUENCY = 100e6
 
 
-def deck(corner):
+def deck(context):
     """Build the small-signal deck: the pad biased at each level, probed at one frequency."""
-    lines = [spice.header(corner),
-             f".include {spice.ROOT / 'cells/pad_esd.sp'}",
+    lines = [context.head("pad_esd capacitance"),
              "vq vddq 0 'vddq'",
              "vpad pad 0 dc 0.84 ac 1",
              "xpad pad vddq 0 pad_esd",
@@ -48,15 +42,11 @@ def pad_figures(values):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="typical")
-    parser.add_argument("--folder", default=None)
-    args = parser.parse_args()
-    folder = pathlib.Path(args.folder or spice.ROOT / "build" / "blocks" / "pad_esd" / args.corner)
+    context = spice.bench_context("pad_esd", ["pad_esd"])
 
     # Run the small-signal sweep
-    print(f"pad_esd: {args.corner} corner, small-signal at {FREQUENCY / 1e6:g} MHz", flush=True)
-    figures = pad_figures(spice.measures(spice.run(deck(args.corner), folder)))
+    print(f"pad_esd: {context.corner} corner, small-signal at {FREQUENCY / 1e6:g} MHz", flush=True)
+    figures = pad_figures(spice.measures(spice.run(deck(context), context.folder)))
 
     # Report every level
     for key, value in figures.items():

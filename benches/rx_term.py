@@ -1,23 +1,16 @@
-#!/usr/bin/env python3
 """Termination bench"""
-import argparse
 import math
-import pathlib
-import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import spice
+from benches import spice
 
-CELLS = spice.ROOT / "cells"
 CODES = 32
 FREQUENCY = 0.8e9
 
 
-def front(corner):
+def front(context, title):
     """Return the header, the cell and the code drivers, with the pad on its own source."""
-    return spice.header(corner) + f"""
+    return context.head(title) + f"""
 .include {spice.STDCELLS}
-.include {CELLS / "rx_term.sp"}
 
 * supplies
 vvddq vddq 0 {{vddq}}
@@ -38,19 +31,19 @@ def set_code(code, high):
     return "".join(f"alter vc{k} dc = {high if code >> k & 1 else 0}\n" for k in range(5))
 
 
-def sweep(corner, folder, vddq):
+def sweep(context, folder, vddq):
     """Run every code at the 0.84 V pad point and return the resistances."""
     lines = [f"alter ven dc = {vddq}", f"alter vpad dc = {0.84 * vddq / 1.2}"]
     for code in range(CODES):
         lines.append(set_code(code, vddq).rstrip())
         lines.append("op")
         lines += operating_point(f"code{code}")
-    deck = front(corner) + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
+    deck = front(context, "rx_term code sweep") + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
     values = spice.measures(spice.run(deck, folder / "sweep"))
     return [resistance(values, f"code{code}") for code in range(CODES)]
 
 
-def point(corner, folder, vddq, code):
+def point(context, folder, vddq, code):
     """Return the swing ends, the pad capacitance and the off current at one code."""
     lines = [f"alter ven dc = {vddq}", set_code(code, vddq).rstrip()]
     for suffix, level in (("0p48", 0.48), ("1p14", 1.14)):
@@ -58,7 +51,7 @@ def point(corner, folder, vddq, code):
     lines += [f"alter vpad dc = {0.84 * vddq / 1.2}", f"ac lin 1 {FREQUENCY} {FREQUENCY}",
               "let pad_imag = imag(i(vpad))", "print pad_imag",
               "alter ven dc = 0", "op", "let off_ua = i(vpad) * 1e6", "print off_ua"]
-    deck = front(corner) + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
+    deck = front(context, "rx_term swing ends and load") + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
     return point_figures(spice.measures(spice.run(deck, folder / "point")))
 
 
@@ -110,16 +103,12 @@ def step_figures(ohms):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="typical")
-    parser.add_argument("--folder", default=None)
-    args = parser.parse_args()
-    folder = pathlib.Path(args.folder or spice.ROOT / "build" / "blocks" / "rx_term" / args.corner)
-    vddq = spice.corner(args.corner)["params"]["vddq"]
+    context = spice.bench_context("rx_term", ["rx_term"])
+    folder, vddq = context.folder, context.vddq
 
     # sweep codes at the mid level
-    print(f"sweeping {CODES} codes at {args.corner}", flush=True)
-    ohms = sweep(args.corner, folder, vddq)
+    print(f"sweeping {CODES} codes at {context.corner}", flush=True)
+    ohms = sweep(context, folder, vddq)
     for code, ohm in enumerate(ohms):
         print(f"term_ohm_code{code} = {ohm:.3f}")
 
@@ -134,7 +123,7 @@ def main():
 
     # check the swing ends and the pad load
     print(f"checking swing ends and pad capacitance at code {code_60}", flush=True)
-    values = point(args.corner, folder, vddq, code_60)
+    values = point(context, folder, vddq, code_60)
     for name in ("term_ohm_0p48", "term_ohm_1p14"):
         print(f"{name} = {values[name]:.3f}")
     print(f"flatness_pct = {100 * (values['term_ohm_1p14'] / values['term_ohm_0p48'] - 1):.3f}")

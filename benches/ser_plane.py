@@ -1,13 +1,9 @@
-#!/usr/bin/env python3
 """Serialiser plane testbench"""
 import argparse
-import pathlib
-import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import spice
+from benches import spice
 
 CELLS = spice.ROOT / "cells"
 UI = 625e-12
@@ -63,14 +59,12 @@ def crossings(time, wave, level, direction=0):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def build(corner, words, lag):
+def build(context, words, lag):
     """Build the deck: clocks and data through buf_4 drivers, the plane, and its lane load."""
     launches = [START + 2 * lag + k * PERIOD2 for k in range(len(words))]
     stop = launches[-1] + 3 * PERIOD2
-    lines = [spice.header(corner),
+    lines = [context.head("ser_plane words"),
              f".include {spice.STDCELLS}",
-             f".include {CELLS / 'ser_mux2.sp'}",
-             f".include {CELLS / 'clk_buf.sp'}",
              f".include {CELLS / 'top' / 'ser_plane.sp'}",
              "vvdd vdd 0 {vdd}",
              "vvss vss 0 0",
@@ -216,25 +210,23 @@ def measure(time, q, ck2, ck8, vdd, words, launches):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="typical")
-    parser.add_argument("--folder", default=None)
     parser.add_argument("--lag", type=float, default=100.0, help="divider lag of each clock, ps")
     args = parser.parse_args()
-    folder = pathlib.Path(args.folder or spice.ROOT / "build" / "blocks" / "ser_plane" / args.corner)
+    context = spice.bench_context("ser_plane", ["ser_mux2", "clk_buf"])
+    folder = context.folder
     lag = args.lag * 1e-12
 
     # build the word list around start-up and flush words
     tests = ["00000000", "11111111", "01010101", "10101010"] + prbs7_words(8)
     words = ["00110011"] + tests + ["11001100"]
-    print(f"building deck: {len(tests)} words at {args.corner}, lag {args.lag:.0f} ps", flush=True)
-    deck, launches = build(args.corner, words, lag)
+    print(f"building deck: {len(tests)} words at {context.corner}, lag {args.lag:.0f} ps", flush=True)
+    deck, launches = build(context, words, lag)
     spice.run(deck, folder)
 
     # read waves
     print("measuring", flush=True)
     data = read_table(folder / "waves.txt", 3)
-    vdd = spice.corner(args.corner)["vdd"]
-    received, figures = measure(data[:, 0], data[:, 1], data[:, 2], data[:, 3], vdd, words, launches)
+    received, figures = measure(data[:, 0], data[:, 1], data[:, 2], data[:, 3], context.vdd, words, launches)
     for k, value in enumerate(received, start=1):
         print(f"word {k}: sent {words[k]}, received {value}", flush=True)
     for name, value in figures.items():

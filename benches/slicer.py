@@ -1,14 +1,9 @@
-#!/usr/bin/env python3
 """Slicer decisions, clock-to-q and kickback"""
-import argparse
-import pathlib
-import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import spice
-from spice import read_table
+from benches import spice
+from benches.spice import read_table
 
 LEVELS = [0.50, 0.60, 0.84, 1.08, 1.15]
 PATTERN = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 1, 0]
@@ -20,15 +15,14 @@ VREF_SOURCE = 2000.0
 VREF_DECOUPLING = "5p"
 
 
-def deck(corner, netlist=None):
+def deck(context):
     """Build five slicers, one for each threshold, on one data bit and their own clock drivers."""
-    vdd = spice.corner(corner)["vdd"]
+    vdd = context.vdd
     share = STEP_MV * 2e-3 / vdd
     data_resistor = TERMINATION * (1 / share - 1)
     end = START + PERIOD * (len(PATTERN) + 1)
-    lines = [spice.header(corner),
+    lines = [context.head("slicer decisions and kickback"),
              f".include {spice.STDCELLS}",
-             f".include {netlist or spice.ROOT / 'cells/slicer.sp'}",
              "vdd vdd 0 {vdd}",
              "vss vss 0 0"]
 
@@ -123,16 +117,10 @@ def totals(results):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="typical")
-    parser.add_argument("--folder", default=None)
-    parser.add_argument("--netlist", default=None, help="candidate slicer netlist, cells/slicer.sp if not given")
-    args = parser.parse_args()
-    folder = pathlib.Path(args.folder or spice.ROOT / "build" / "blocks" / "slicer" / args.corner)
-
-    netlist = pathlib.Path(args.netlist).resolve() if args.netlist else None
-    text, vdd = deck(args.corner, netlist)
-    print(f"slicer bench at {args.corner} on {netlist or 'cells/slicer.sp'}, thresholds {LEVELS}", flush=True)
+    context = spice.bench_context("slicer_decisions", ["slicer"])
+    folder = context.folder
+    text, vdd = deck(context)
+    print(f"slicer bench at {context.corner}, thresholds {LEVELS}", flush=True)
     spice.run(text, folder)
     table = read_table(folder / "waves.txt", 5 * len(LEVELS))
     time = table[:, 0]

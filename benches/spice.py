@@ -1,9 +1,11 @@
 """Block bench runner"""
 import os
 import pathlib
+import re
 import subprocess
 import sys
 import tomllib
+from typing import NamedTuple
 
 import numpy as np
 
@@ -11,6 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LIMITS = ROOT / "signoff/lane.limits.toml"
+SIGNOFF_KEYS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDDQ")
 
 
 def corner(name):
@@ -84,26 +87,55 @@ def measures(log):
     return values
 
 
-def bench_context(bench, cells):
-    """Return the header, leaf netlist, run folder and corner for a command bench.
+class Context(NamedTuple):
+    header: pathlib.Path
+    netlist: pathlib.Path
+    folder: pathlib.Path
+    corner: str
 
-    Under signoff these come from its environment. Outside it, the header is made from the
-    locked corner and the netlist from the leaf files, so a run is the same in both places.
+    # Read the supplies as properties, so the context stays the four-field tuple that the lane bench unpacks
+    @property
+    def vdd(self):
+        return float(os.environ["SIGNOFF_VDD"])
+
+    @property
+    def vddq(self):
+        return float(os.environ["SIGNOFF_VDDQ"])
+
+    def head(self, title):
+        """Return a deck's title line and the includes of the corner header and the leaf cells."""
+        return f"* {title}, corner {self.corner}\n.include {self.header}\n.include {self.netlist}\n"
+
+
+def bench_context(bench, cells=()):
+    """Return the header, leaf netlist, run folder, corner and supplies that signoff gives a command bench.
+
+    Outside signoff the bench stops, because a header made here could drift from the one signoff supplies.
+    Every cell named must be defined in the netlist, which catches a short cell list in signoff/lane.toml.
     """
-    if os.environ.get("SIGNOFF_HEADER"):
-        for key in ("SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
-            if not os.environ.get(key):
-                raise SystemExit(f"{key} is not set")
-        folder = prepare(os.environ["SIGNOFF_DIR"])
-        return (pathlib.Path(os.environ["SIGNOFF_HEADER"]), pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
-                folder, os.environ["SIGNOFF_CORNER"])
-    name = os.environ.get("PLAQ_CORNER", "typical")
-    folder = prepare(ROOT / "build" / "dev" / bench / name)
-    head = folder / "header.spice"
-    head.write_text(header(name))
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join((ROOT / "cells" / f"{cell}.sp").read_text() for cell in cells))
-    return head, netlist, folder, name
+    missing = [key for key in SIGNOFF_KEYS if not os.environ.get(key)]
+    if missing:
+        raise SystemExit(f"{bench}: {', '.join(missing)} not set; run it as "
+                         f"signoff sim signoff/lane.toml {bench} --corner typical")
+    for key in ("SIGNOFF_VDD", "SIGNOFF_VDDQ"):
+        try:
+            volts = float(os.environ[key])
+        except ValueError:
+            raise SystemExit(f"{bench}: {key}={os.environ[key]!r} is not a voltage") from None
+        if not 0.5 < volts < 2.0:
+            raise SystemExit(f"{bench}: {key}={volts} V is outside 0.5 to 2 V")
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not pathlib.Path(os.environ[key]).is_file():
+            raise SystemExit(f"{bench}: {key} names no file: {os.environ[key]}")
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)",
+                                                   pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+                                                   re.IGNORECASE | re.MULTILINE)}
+    absent = [cell for cell in cells if cell.lower() not in defined]
+    if absent:
+        raise SystemExit(f"{bench}: the netlist lacks {', '.join(absent)}; add them to the bench's cell list")
+    folder = prepare(os.environ["SIGNOFF_DIR"])
+    return Context(pathlib.Path(os.environ["SIGNOFF_HEADER"]), pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
+                   folder, os.environ["SIGNOFF_CORNER"])
 
 
 def read_table(path, vectors):

@@ -1,14 +1,9 @@
-#!/usr/bin/env python3
 """Unit leg bench"""
-import argparse
-import pathlib
-import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import spice
-from spice import read_table
+from benches import spice
+from benches.spice import read_table
 
 CODES = range(16)
 TARGET_OHM = 240.0
@@ -27,11 +22,10 @@ def leg_line(name, pcode, ncode, pad):
     return (f"x{name} pu pd {' '.join(pcode)} {' '.join(ncode)} {pad} vdd vddq vss tx_leg")
 
 
-def dc_deck(corner):
+def dc_deck(context):
     """Build the DC deck: pad held at VDDQ/2, each side stepped through every code."""
-    high = spice.corner(corner)["vdd"]
-    lines = [spice.header(corner),
-             f".include {spice.ROOT / 'cells/tx_leg.sp'}",
+    high = context.vdd
+    lines = [context.head("tx_leg DC sweep"),
              "vdd vdd 0 'vdd'", "vq vddq 0 'vddq'", "vss vss 0 0",
              "vpu pu 0 0", "vpd pd 0 0"]
     lines += [f"vpc{k} pc{k} 0 0" for k in range(4)]
@@ -54,9 +48,9 @@ def dc_deck(corner):
     return "\n".join(lines)
 
 
-def tran_deck(corner, pcode, ncode, wave):
+def tran_deck(context, pcode, ncode, wave):
     """Build the transient deck: one leg from kit buffers into the pad and a 60 Ohm termination."""
-    high = spice.corner(corner)["vdd"]
+    high = context.vdd
     period = 8 * UI_PS
     one_ui = UI_PS - EDGE_PS
     # Data is low for 2 ns, high for 4 UI, low for 4 UI, then a one-UI pulse.
@@ -69,10 +63,8 @@ def tran_deck(corner, pcode, ncode, wave):
     pbits = ["vdd" if b else "vss" for b in code_bits(pcode)]
     nbits = ["vdd" if b else "vss" for b in code_bits(ncode)]
     stop = times[-1] + 1500
-    lines = [spice.header(corner),
+    lines = [context.head("tx_leg transient"),
              f".include {spice.STDCELLS}",
-             f".include {spice.ROOT / 'cells/tx_leg.sp'}",
-             f".include {spice.ROOT / 'cells/pad_esd.sp'}",
              "vdd vdd 0 'vdd'", "vq vddq 0 'vddq'", "vss vss 0 0",
              f"vdata data 0 pwl({data})",
              f"vdatab datab 0 pwl({datab})",
@@ -174,16 +166,12 @@ def trim_figures(ohms):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="typical")
-    parser.add_argument("--folder", default=None)
-    args = parser.parse_args()
-    folder = pathlib.Path(args.folder or spice.ROOT / "build" / "blocks" / "tx_leg" / args.corner)
-    vdd = spice.corner(args.corner)["vdd"]
+    context = spice.bench_context("tx_leg", ["tx_leg", "pad_esd"])
+    folder = context.folder
 
     # Sweep both sides over every code at VDDQ/2
-    print(f"tx_leg: {args.corner} corner, DC sweep of 2 x 16 codes", flush=True)
-    log = spice.run(dc_deck(args.corner), folder, name="dc.sp")
+    print(f"tx_leg: {context.corner} corner, DC sweep of 2 x 16 codes", flush=True)
+    log = spice.run(dc_deck(context), folder, name="dc.sp")
     ohms = read_ohms(spice.measures(log))
     for key, value in ohms.items():
         print(f"{key} = {value:.2f}")
@@ -194,9 +182,9 @@ def main():
     # Drive one leg at the codes nearest 240 Ohm
     print(f"tx_leg: transient at p-code {trim['pu_code_240']}, n-code {trim['pd_code_240']}", flush=True)
     wave = folder / "tran.txt"
-    deck, times = tran_deck(args.corner, trim["pu_code_240"], trim["pd_code_240"], wave)
+    deck, times = tran_deck(context, trim["pu_code_240"], trim["pd_code_240"], wave)
     spice.run(deck, folder, name="tran.sp")
-    for key, value in edges(wave, times, vdd).items():
+    for key, value in edges(wave, times, context.vdd).items():
         print(f"{key} = {value:.1f}")
 
 

@@ -1,16 +1,10 @@
-#!/usr/bin/env python3
 """Vref generator bench"""
-import argparse
-import pathlib
-import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import spice
-from spice import read_table
+from benches import spice
+from benches.spice import read_table
 
-CELLS = spice.ROOT / "cells"
 OUTPUTS = ("h", "m", "l")
 CODES = 16
 SLICERS = 3
@@ -39,16 +33,15 @@ xsrm q outm vdd vss sg13g2_inv_1
 """
 
 
-def front(corner, vddq, timed=False):
+def front(context, title, vddq, timed=False):
     """Return the header, the cell with its code drivers and the supplies."""
     ports = " ".join(f"code{x}{k}" for x in OUTPUTS for k in range(4))
     level = "pwl(0 0 1 0)" if timed else "0"
     enable = f"pwl(0 {vddq} 1 {vddq})" if timed else f"{vddq}"
     drivers = "".join(f"vs{x}{k} in{x}{k} 0 {level}\nxb{x}{k} code{x}{k} in{x}{k} vddq vss sg13g2_buf_1\n"
                       for x in OUTPUTS for k in range(4))
-    return spice.header(corner) + f"""
+    return context.head(title) + f"""
 .include {spice.STDCELLS}
-.include {CELLS / "vref_dac.sp"}
 
 * supplies
 vvdd vdd 0 {{vdd}}
@@ -69,7 +62,7 @@ def set_code(code, high):
     return [f"alter vs{x}{k} dc = {high if code >> k & 1 else 0}" for x in OUTPUTS for k in range(4)]
 
 
-def taps(corner, folder, vddq):
+def taps(context, folder, vddq):
     """Return every tap as a fraction of VDDQ and the ladder current."""
     lines = []
     for code in range(CODES):
@@ -78,11 +71,11 @@ def taps(corner, folder, vddq):
         lines += [f"print vref{x}_code{code}" for x in OUTPUTS]
     lines += ["let ladder_ua = -i(vvddq) * 1e6", "print ladder_ua",
               "alter ven dc = 0", "op", "let off_ua = -i(vvddq) * 1e6", "print off_ua"]
-    deck = front(corner, vddq) + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
+    deck = front(context, "vref_dac code sweep", vddq) + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
     return spice.measures(spice.run(deck, folder / "taps"))
 
 
-def kickback(corner, folder, vddq, vdd):
+def kickback(context, folder, vddq, vdd):
     """Return the ripple of each output under three clocked slicers, and one slicer's charge."""
     loads = []
     for x in OUTPUTS:
@@ -97,7 +90,7 @@ def kickback(corner, folder, vddq, vdd):
     loads.append(f"vkickdata kickdata 0 {{vddq*{DATA['m']}+0.03}}")
     loads.append("xslkick kickdata kickin clk vdd vss kick_slicer")
 
-    deck = front(corner, vddq) + SLICER + f"""
+    deck = front(context, "vref_dac kickback", vddq) + SLICER + f"""
 * slicer clock at 0.8 GHz through kit buffers
 vclk clkin 0 pulse(0 {vdd} 0.2n 30p 30p {PERIOD / 2 - 30e-12} {PERIOD})
 xbclk clkmid clkin vdd vss sg13g2_buf_1
@@ -122,7 +115,7 @@ print ripple{x}_mv
     return spice.measures(spice.run(deck, folder / "kickback"))
 
 
-def settling(corner, folder, vddq):
+def settling(context, folder, vddq):
     """Return the settling times after a code step and after a wake from a long power-down."""
     results = {}
     step = 10e-9
@@ -134,7 +127,7 @@ def settling(corner, folder, vddq):
     for name, (lines, stop) in cases.items():
 
         # code 7 to 8, or a wake from the power-down operating point
-        deck = front(corner, vddq, timed=True) + f"""
+        deck = front(context, f"vref_dac {name} settling", vddq, timed=True) + f"""
 .tran 0.1n {stop * 1e9}n
 .control
 """ + "\n".join(lines) + f"""
@@ -193,17 +186,12 @@ def ripple_figures(kick):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="typical")
-    parser.add_argument("--folder", default=None)
-    args = parser.parse_args()
-    folder = pathlib.Path(args.folder or spice.ROOT / "build" / "blocks" / "vref_dac" / args.corner)
-    entry = spice.corner(args.corner)
-    vddq = entry["params"]["vddq"]
+    context = spice.bench_context("vref_dac", ["vref_dac"])
+    folder, vddq = context.folder, context.vddq
 
     # sweep the codes
-    print(f"sweeping {CODES} codes on three outputs at {args.corner}", flush=True)
-    values = taps(args.corner, folder, vddq)
+    print(f"sweeping {CODES} codes on three outputs at {context.corner}", flush=True)
+    values = taps(context, folder, vddq)
     series, steps = step_figures(values, vddq)
     for x in OUTPUTS:
         for code, fraction in enumerate(series[x]):
@@ -216,14 +204,14 @@ def main():
 
     # clock three slicers on each output
     print("running the kickback transient", flush=True)
-    kick = ripple_figures(kickback(args.corner, folder, vddq, entry["vdd"]))
+    kick = ripple_figures(kickback(context, folder, vddq, context.vdd))
     for x in OUTPUTS:
         print(f"ripple{x}_mv = {kick[f'ripple{x}_mv']:.3f}")
     print(f"ripple_mv = {kick['ripple_mv']:.3f}")
     print(f"kick_fc = {kick['kick_fc']:.2f}")
 
     # step a code and wake from power-down
-    settle = settling(args.corner, folder, vddq)
+    settle = settling(context, folder, vddq)
     for name, value in settle.items():
         print(f"{name} = {value:.2f}")
     print(f"settle_step_ns = {max(settle[f'settle{x}_step_ns'] for x in OUTPUTS):.2f}")

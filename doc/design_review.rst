@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 Each finding below was worked through as a concrete failing case, and the plan was changed before any
-circuit was drawn. A second review of the plan added six cases, listed after the first ten. The last
-column names the test or run that covers each finding, and says plainly when that test is not built or
-has not run yet.
+circuit was drawn. A second review of the plan added six cases, listed after the first ten. After the
+first lane landed, a review of the changed plan found five more faults (11 to 15), and a review of the
+landed lane itself found six (16 to 21). The last column names the test or run that covers each
+finding, and says plainly when that test is not built or has not run yet.
 
 First review
 ------------
@@ -139,3 +140,131 @@ Second review
      - ``cmp_mux`` must be able to swap the comparator's inputs, each level is searched both ways and the
        mean code kept, and RLM is recorded over mismatch samples. The comparator is not built yet.
      - ``calibration`` (``rlm_trimmed``) over mismatch. Not built yet.
+
+Review after the first lane
+---------------------------
+
+These five faults were found in the plan as it was changed after the first lane landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - 11
+     - The level trim ran on a leg model with one resistance per code. The real pull-down is weaker at high pad
+       voltage (252 Ohm from 0.912 V, 237 Ohm from 0.456 V at slow), so the model put every level on target
+       while the transistor levels gave RLM 0.89.
+     - High
+     - The leg model holds the current against pad voltage for every code and both sides, swept at the
+       corner, and its four levels at the trimmed codes must match the transistor DC deck within 1 mV.
+       The model is not built yet.
+     - ``calibration`` (``rlm_trimmed`` at every corner and over mismatch). Not built yet.
+   * - 12
+     - A 1.45 UI delay range at fast could miss a complete error-free run, because a window that opens just
+       before code 0 leaves the next one closing past the line's end.
+     - High
+     - The range must exceed 1 UI plus the widest window plus two steps at fast. The CI run of commit
+       1533590 measured 1.85 UI at fast against a widest lane window of 0.62 UI.
+     - ``strobe_delay`` rows at every corner (run in CI). Note that the range row's limit is 0.6 UI, so
+       the 1 UI plus window bound is read from the printed range. The ``logic`` case with the window
+       opening just before code 0 is not built yet.
+   * - 13
+     - Both level searches ended below their targets, so with the crossing at code n + 0.98 the kept mean
+       was a whole step low and RLM fell to 0.949.
+     - Medium
+     - Every ``ref_div`` tap sits half a code step off its level in the sense of its own search, as t50
+       does, so each search ends on the nearest code. The ZQ block is not built yet.
+     - ``calibration`` (``rlm_trimmed``) and a ``logic`` case with the crossing just below a code. Not
+       built yet.
+   * - 14
+     - With the reference resistor opened after ZQCL, ZQCS read above t50 on every compare and walked the
+       codes away with no flag (7.2 % weak after two runs).
+     - Medium
+     - Before any step, ZQCS compares the pin against t60 or t40. Outside that window it sets the time-out
+       flag and holds the codes. The logic is not built yet.
+     - A ``logic`` case that opens the resistor after ZQCL and runs ZQCS. Not built yet.
+   * - 15
+     - CI was allowed twice the specification's time aim, and 4.6 % trim steps with two mismatch terms
+       left the pull-down at 6.6 % against 7 %.
+     - Medium
+     - The lane's target is 12 CPU minutes a corner, CI aims at 30 minutes on 8 cores, and the leg steps
+       stay under 3.8 % (pull-down budget 5.9 %). The lane still takes about 30 CPU minutes a corner
+       (finding 19).
+     - The CPU time of each bench in the datasheet, and the ``tx_leg`` bench, whose largest step on
+       either side was 3.16 % at typical through ``signoff sim``. ``calibration`` (``leg_pd_ohm``) is
+       not built yet.
+
+Review of the landed lane
+-------------------------
+
+These six faults were found in the landed lane's netlists, waveforms and CI logs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - 16
+     - The eye measurement gave each strobe edge's slicers their own thresholds, but both sets share one Vref
+       per level. Recomputed from the slow CI waveform, the low eye is 8.8 mV, not the 17.4 mV reported.
+     - High
+     - Fixed in ``benches/measure.py``. Each eye is measured with one threshold over the samples of both
+       edges, at decision instants given by the caller. The per-edge eyes are kept as detail only. The
+       lane has not been run again with the fix, so the README's lane figures still come from the old
+       measurement.
+     - ``tests/test_measure.py`` (two edges offset by 40 mV, both orders, and a skewed edge) and ``lane``
+       (``eye_height_mv``, ``eye_width_ui``).
+   * - 17
+     - Each leg slice is a chain of 18 short rppd pieces, whose ends the kit model keeps out of the sheet
+       corner, so the simulated leg spread is about half that of silicon and each leg holds about 180
+       resistors.
+     - High
+     - As few pieces as the layout needs, and a trim range sized for the whole spread with the ends moving
+       like the sheet, steps under 3.8 %. Not built yet.
+     - The leg's bench in ``signoff/leg.toml`` and ``calibration``. Not built yet.
+   * - 18
+     - CI failed on a fresh machine whose python3 is Debian's, because pip stops with
+       "externally-managed-environment" (PEP 668).
+     - Medium
+     - Fixed. ``make venv`` builds ``build/venv`` with the system's python3 and installs the packages
+       there, and ``.ci/run`` installs python3-venv when the venv module is missing. Every make target
+       and every bench command in ``signoff/lane.toml`` uses ``build/venv/bin/python``.
+     - A fresh clone run with only ``/usr/bin`` on the path (Python 3.13), an empty HOME and no pip
+       variables: ``make venv`` and the unit tests passed, and ``.ci/run`` up to its unit tests passed
+       with HOME set to an empty string. A whole CI run has not been made since.
+   * - 19
+     - The lane costs 35 to 50 CPU minutes a corner, so six lane runs and the calibration's mismatch
+       samples cannot meet CI's aim.
+     - Medium
+     - Bring the lane under 12 CPU minutes a corner without changing what it measures. Not done yet.
+     - The datasheet's CPU column. Not met yet.
+   * - 20
+     - The slicer decides about 80 ps after its clock's crossing, so the eye at the crossing is not the eye
+       that it sees. At slow with delay code 52, four level-0 symbols followed by a level 3 were read as
+       level 1.
+     - High
+     - Measure each slicer's effective sampling delay at every corner by sweeping a data edge against the
+       clock, carry it in the model so that training centres the decision instant, and measure the
+       lane's eyes at that instant. The eye measurement now takes the decision instants as an input. The
+       delay measurement and the model are not built yet, and the lane still samples at the crossing.
+     - The ``slicer`` block bench and ``lane`` (``eye_height_mv``, ``model_eye_error_pct``). Not built
+       yet.
+   * - 21
+     - The first-cut legs put the middle levels high (RLM 0.893 at typical, 0.773 at slow), so the level
+       trim needs about 5 codes of weaker quad at typical and 10 at slow, and at fast the ZQ code 3 leaves
+       no spare code for mismatch.
+     - Medium
+     - Either make the legs linear enough that every offset stays within two codes, or let each level use
+       the knob that has room at its corner and search the termination again afterwards. The calibration
+       bench prints each offset and its distance from the range end, and a saturated offset fails. Not
+       built yet.
+     - ``calibration`` (``rlm_trimmed`` at fast and over mismatch) and the leg's bench. Not built yet.

@@ -1,30 +1,22 @@
 """Block bench measurements"""
-import importlib.util
 import math
-import pathlib
+import types
 
 import numpy as np
 import pytest
 
-BENCHES = pathlib.Path(__file__).resolve().parents[1] / "benches"
+from benches import dqs_rx as strobe
+from benches import pad_esd as pad
+from benches import rx_term as term
+from benches import ser_plane as ser
+from benches import slicer
+from benches import tx_leg as leg
+from benches import vref_dac as vref
+
 VDD = 1.2
 
-
-def load(name):
-    """Import one bench module by its path."""
-    spec = importlib.util.spec_from_file_location(f"bench_{name}", BENCHES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-ser = load("ser_plane")
-leg = load("tx_leg")
-pad = load("pad_esd")
-term = load("rx_term")
-vref = load("vref_dac")
-slicer = load("slicer")
-strobe = load("dqs_rx")
+# Fields of a bench context that the deck builders read, without signoff
+CONTEXT = types.SimpleNamespace(corner="typical", vdd=VDD, vddq=VDD, head=lambda title: f"* {title}\n")
 
 
 def ramps(time, instants, levels, width, centred=True):
@@ -322,7 +314,7 @@ def leg_waves(times, rise_delay=200e-12, fall_delay=250e-12, rise=50e-12, fall=1
     return t, pu, np.interp(t, points_t, points_v)
 
 
-LEG_TIMES = leg.tran_deck("typical", 12, 12, "wave.txt")[1]
+LEG_TIMES = leg.tran_deck(CONTEXT, 12, 12, "wave.txt")[1]
 
 
 def test_leg_pad_edges_known():

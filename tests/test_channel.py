@@ -6,11 +6,10 @@ import sys
 import numpy as np
 import pytest
 
+from benches import spice
+from channel import fit
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "channel"))
-import fit  # noqa: E402
-import spice  # noqa: E402
 
 # Pulse of one UI from a 50 Ohm source
 STEP = 0.5e-12

@@ -1,14 +1,12 @@
 """Lane measurement tests"""
 import pathlib
-import sys
 
 import numpy as np
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+from benches import measure
 
-from model import measure  # noqa: E402
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 CASES = ROOT / "tests/cases/measure"
 UI = 625e-12
@@ -216,22 +214,23 @@ def test_eye_by_edge_with_duty_cycle_error():
     assert np.allclose(reference_eyes(volts, boundaries, levels, even, instants[0::2])[1], rising)
 
 
-def test_eye_by_edge_beats_combined_with_skew():
-    print("Falling-edge samples 120 ps late: split eyes against the combined eye")
+def test_pooled_eye_is_narrower_than_either_edge_with_skew():
+    print("Falling-edge samples 120 ps late: pooled eyes against each edge's own")
     t, v, instants, sent, reference = build(LEVELS, odd_delay=120e-12)
-    combined = measure.eyes(t, v, instants, sent, UI)
+    pooled = measure.eyes(t, v, instants, sent, UI)
     split = measure.eyes(t, v, instants, sent, UI, by_edge=True)
-    print("combined", combined["widths"], "rising", split["rising"]["widths"],
+    print("pooled", split["widths"], "rising", split["rising"]["widths"],
           "falling", split["falling"]["widths"])
 
     # Check eye 0 by hand: open span -212.5..212.5 ps, late samples clipped at -312.5
-    assert combined["widths"][0] == pytest.approx(305 / 625, abs=0.002)
+    assert split["widths"][0] == pytest.approx(305 / 625, abs=0.002)
     assert split["rising"]["widths"][0] == pytest.approx(425 / 625, abs=0.002)
     assert split["falling"]["widths"][0] == pytest.approx(405 / 625, abs=0.002)
 
+    # Check the headline figures are the pooled ones whether or not the edges are split
     volts, boundaries, levels, chosen = reference
-    assert np.allclose(combined["widths"], reference_eyes(volts, boundaries, levels, chosen, instants)[1],
-                       atol=0.002)
+    assert np.allclose(split["widths"], reference_eyes(volts, boundaries, levels, chosen, instants)[1], atol=0.002)
+    assert np.allclose(split["widths"], pooled["widths"]) and split["width"] == pooled["width"]
     odd = reference_eyes(volts, boundaries, levels, chosen[1::2], instants[1::2])[1]
     assert np.allclose(split["falling"]["widths"], odd, atol=0.002)
     assert np.allclose(split["heights"], [0.24, 0.24, 0.24], atol=1e-6)
@@ -254,10 +253,44 @@ def test_eye_by_edge_with_low_top_level():
     assert np.allclose(result["falling"]["widths"], falling[1], atol=0.002)
     assert abs(rising[1][2] - falling[1][2]) > 0.01
 
-    # Check every figure is the smaller of the two edges
+    # Check the figures use one threshold over both edges
+    pooled = reference_eyes(volts, boundaries, levels, chosen, instants)
     assert np.allclose(result["heights"], [0.24, 0.24, 0.21], atol=1e-6)
-    assert np.allclose(result["widths"], np.minimum(rising[1], falling[1]), atol=0.002)
+    assert np.allclose(result["thresholds"], [0.60, 0.84, 1.065], atol=1e-6)
+    assert np.allclose(result["widths"], pooled[1], atol=0.002)
+    assert result["widths"][2] == pytest.approx(falling[1][2], abs=0.002)
+    assert result["widths"][2] < rising[1][2] - 0.01
     assert result["height"] == pytest.approx(0.21, abs=1e-6)
+
+
+@pytest.mark.parametrize("shifted", ["rising", "falling"])
+def test_pooled_eye_with_edges_offset_vertically(shifted):
+    print(f"{shifted.capitalize()}-edge symbols sit 40 mV higher at every level")
+    higher = [level + 0.04 for level in LEVELS]
+    if shifted == "rising":
+        t, v, instants, sent, reference = build(higher, odd_level_volts=LEVELS)
+    else:
+        t, v, instants, sent, reference = build(LEVELS, odd_level_volts=higher)
+    result = measure.eyes(t, v, instants, sent, UI, by_edge=True)
+    print("pooled", result["heights"], result["widths"])
+    print("rising", result["rising"]["heights"], result["rising"]["widths"])
+    print("falling", result["falling"]["heights"], result["falling"]["widths"])
+
+    # Check each edge alone sees a full 240 mV eye around its own centre
+    for name in ("rising", "falling"):
+        assert np.allclose(result[name]["heights"], [0.24, 0.24, 0.24], atol=1e-6)
+    assert np.allclose(result[shifted]["thresholds"], [0.64, 0.88, 1.12], atol=1e-6)
+
+    # Check the shared threshold sits between the two and leaves 200 mV
+    volts, boundaries, levels, chosen = reference
+    pooled = reference_eyes(volts, boundaries, levels, chosen, instants)
+    assert np.allclose(result["heights"], [0.20, 0.20, 0.20], atol=1e-6)
+    assert np.allclose(result["thresholds"], [0.62, 0.86, 1.10], atol=1e-6)
+    assert result["height"] == pytest.approx(0.20, abs=1e-6)
+    assert np.allclose(result["widths"], pooled[1], atol=0.002)
+    for name in ("rising", "falling"):
+        assert np.all(result["heights"] < result[name]["heights"] - 0.03)
+        assert np.all(result["widths"] < result[name]["widths"] - 0.002)
 
 
 def test_closed_eye_is_negative_with_no_width():

@@ -1,12 +1,9 @@
 """Strobe delay bench functions"""
 import math
-import pathlib
-import sys
 
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
-import strobe_delay as bench  # noqa: E402
+from benches import strobe_delay as bench
 
 
 def linear(step, offset=500.0):

@@ -1,7 +1,8 @@
 * Lane transmitter half
 .subckt tx_half dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7
 + sd0 sd1 sdb0 sdb1 ck2 ck4 ck8 ck8q
-+ pcode0 pcode1 pcode2 pcode3 ncode0 ncode1 ncode2 ncode3 dq dqs dqsb vdd vddq vss
++ pcode0 pcode1 pcode2 pcode3 pquad0 pquad1 pquad2 pquad3 ppair0 ppair1 ppair2 ppair3
++ ncode0 ncode1 ncode2 ncode3 dq dqs dqsb vdd vddq vss
 
 * MSB and LSB planes
 xmsb dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 ck2 ck4 ck8 qm vdd vss ser_plane
@@ -18,10 +19,11 @@ cwpul pul vss 10f ; wire estimate
 cwpdl pdl vss 10f ; wire estimate
 
 * Six data legs, the quad on the MSB plane and the pair on the LSB plane
+* The quad and the pair take their own level-trimmed p-codes, and the strobe legs the ZQ code.
 * The quad and the pair are single instances with m = 4 and m = 2. Their legs share inputs, codes and
 * pad, so this is the same circuit in a schematic simulation, and it saves a third of the lane's CPU time.
-xquad pum pdm pcode0 pcode1 pcode2 pcode3 ncode0 ncode1 ncode2 ncode3 dq vdd vddq vss tx_leg m=4
-xpair pul pdl pcode0 pcode1 pcode2 pcode3 ncode0 ncode1 ncode2 ncode3 dq vdd vddq vss tx_leg m=2
+xquad pum pdm pquad0 pquad1 pquad2 pquad3 ncode0 ncode1 ncode2 ncode3 dq vdd vddq vss tx_leg m=4
+xpair pul pdl ppair0 ppair1 ppair2 ppair3 ncode0 ncode1 ncode2 ncode3 dq vdd vddq vss tx_leg m=2
 xpaddq dq vddq vss pad_esd
 
 * Strobe transmitter on the quadrature phase, two legs on each pin

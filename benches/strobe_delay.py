@@ -3,11 +3,10 @@ import math
 import pathlib
 import re
 import resource
-import sys
+
+from benches import spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import spice  # noqa: E402
 
 UI_PS = 625.0
 BITS = 7

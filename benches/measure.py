@@ -143,10 +143,12 @@ def _eye_group(t, v, instants, levels, ui, step):
 def eyes(t, v, instants, levels, ui, by_edge=False, step=0.5e-12):
     """Return the vertical (V) and horizontal (UI) openings of the three PAM4 eyes.
 
-    levels[i] is the sent level of the symbol sampled at instants[i]. Symbols
-    whose window of +-UI/2 is not covered by t are left out. With by_edge,
-    even indices are taken as rising strobe edges and odd as falling, each
-    set gets its own thresholds, and every figure is the smaller of the two.
+    levels[i] is the sent level of the symbol decided at instants[i]. Symbols
+    whose window of +-UI/2 is not covered by t are left out. Every figure is
+    taken with one threshold per eye over all symbols, because the slicers of
+    both strobe edges share one Vref per level. With by_edge, even indices are
+    also measured alone as rising strobe edges and odd as falling, each with
+    its own thresholds, as detail under "rising" and "falling".
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -163,19 +165,16 @@ def eyes(t, v, instants, levels, ui, by_edge=False, step=0.5e-12):
 
     # Keep symbols whose whole window is simulated
     covered = (instants - ui / 2 >= t[0]) & (instants + ui / 2 <= t[-1])
-    parity = np.arange(len(instants)) % 2
+    result = _eye_group(t, v, instants[covered], levels[covered], ui, step)
     if not by_edge:
-        return _eye_group(t, v, instants[covered], levels[covered], ui, step)
+        return result
 
-    # Split by strobe edge
-    groups = {}
+    # Measure each strobe edge alone
+    parity = np.arange(len(instants)) % 2
     for name, remainder in (("rising", 0), ("falling", 1)):
         chosen = covered & (parity == remainder)
-        groups[name] = _eye_group(t, v, instants[chosen], levels[chosen], ui, step)
-    heights = np.minimum(groups["rising"]["heights"], groups["falling"]["heights"])
-    widths = np.minimum(groups["rising"]["widths"], groups["falling"]["widths"])
-    return {"heights": heights, "widths": widths, "height": float(heights.min()),
-            "width": float(widths.min()), "symbols": int(np.count_nonzero(covered)), **groups}
+        result[name] = _eye_group(t, v, instants[chosen], levels[chosen], ui, step)
+    return result
 
 
 def energy_pj_per_bit(t, currents_and_volts, t0, t1, bits):

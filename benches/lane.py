@@ -1,0 +1,343 @@
+"""plaq command benches"""
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from benches import corner_model, measure, spice
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+LEVELS = ["ser_plane", "dly_line", "tx_half", "rx_half"]
+
+UI = 625e-12
+CK8 = 2 * UI
+BEAT = 8 * UI
+SYMBOLS = 127
+BITS = 2 * SYMBOLS
+
+# Bench timing
+# Beat b of the logic's gear output is presented to the serialiser planes at DATA_PRESENT + b * BEAT and
+# its strobe mode to the strobe mux at STROBE_PRESENT + b * BEAT. The bench keeps LEAD_BEATS of idle
+# ahead of the preamble, so the lane starts from idle and the strobe receiver sees the whole preamble.
+START = 0.5e-9
+EDGE = 50e-12
+DIVIDER_LAG = 100e-12
+DATA_PRESENT = START + 2 * DIVIDER_LAG + 150e-12
+STROBE_PRESENT = START + 0.9e-9
+LEAD_BEATS = 1
+
+# Strobe pins per strobe mode: sd0, sd1 on DQS and sdb0, sdb1 on DQS#
+# Idle holds both pins high, the preamble DQS low and DQS# high, and the toggle alternates them.
+STROBE_MODES = {0: (1, 1, 1, 1), 1: (0, 0, 1, 1), 2: (1, 0, 0, 1)}
+
+# A lane takes 30 to 50 CPU minutes a corner, and signoff runs its corners side by side
+LANE_TIMEOUT = 100 * 60
+
+# Decoding
+# The free search looks FREE_LAG symbols either side of the trained alignment over the middle symbols.
+FREE_LAG = 4
+READ_AFTER = 0.9 * CK8
+STOP_MARGIN = 1.0e-9
+
+
+def bits_of(value, width):
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+def code_nets(codes):
+    """Return the rail that each static code pin is strapped to, as a register output would hold it."""
+    nets = {"en": "vdd"}
+    fields = [("pcode", "pcode", 4), ("pquad", "pcode_quad", 4), ("ppair", "pcode_pair", 4), ("ncode", "ncode", 4),
+              ("tcode", "tcode", 5), ("codeh", "vref_h", 4), ("codem", "vref_m", 4), ("codel", "vref_l", 4),
+              ("dcode", "dly_code", 7)]
+    for port, name, width in fields:
+        value = int(codes[name])
+        if not 0 <= value < 1 << width:
+            raise ValueError(f"{name} = {value} does not fit {width} bits")
+        for bit, level in enumerate(bits_of(value, width)):
+            nets[f"{port}{bit}"] = "vdd" if level else "0"
+    return nets
+
+
+def pwl(times_values):
+    """Write a PWL source body with edges of EDGE."""
+    points = []
+    last = None
+    for time, value in times_values:
+        if last is not None and value == last:
+            continue
+        if last is None:
+            points.append((0.0, value))
+        else:
+            points.append((time, last))
+            points.append((time + EDGE, value))
+        last = value
+    return " ".join(f"{time:.6e} {'{vdd}' if value else 0}" for time, value in points)
+
+
+def beat_levels(beats):
+    """Return the level of every symbol slot of the beats, symbol 0 of each beat first."""
+    return [2 * ((msb >> index) & 1) + ((lsb >> index) & 1) for msb, lsb, _, _ in beats for index in range(8)]
+
+
+def lane_beats(beats):
+    """Return the logic's beats from LEAD_BEATS before the preamble, and the index of the first toggle beat.
+
+    The beats before that are idle on every pin, so the bench leaves them out.
+    """
+    modes = [mode for _, _, mode, _ in beats]
+    if 2 not in modes or 1 not in modes:
+        raise ValueError("the logic's beats hold no preamble and toggle")
+    preamble = modes.index(1)
+    if preamble < LEAD_BEATS or any(mode != 0 for mode in modes[:preamble]):
+        raise ValueError(f"the logic's beats start {preamble} beats before the preamble, need {LEAD_BEATS} idle")
+    if any(level != 3 for level in beat_levels(beats[:preamble - LEAD_BEATS + 1])):
+        raise ValueError("the logic sends data before the bench's first beat")
+    kept = beats[preamble - LEAD_BEATS:]
+    return kept, [mode for _, _, mode, _ in kept].index(2)
+
+
+def burst_start(beats, symbols):
+    """Return the slot where the symbols sent stand in the beats, and fail unless exactly one holds them."""
+    levels = np.array(beat_levels(beats))
+    symbols = np.asarray(symbols)
+    found = [start for start in range(len(levels) - len(symbols) + 1)
+             if np.array_equal(levels[start:start + len(symbols)], symbols)]
+    if len(found) != 1:
+        raise ValueError(f"the logic's beats hold the {len(symbols)}-symbol burst {len(found)} times")
+    return found[0]
+
+
+def lane_stop(toggle_beat, params, codes):
+    """Return the stop time: the last symbol's strobe edge at the slicers as the model predicts it, read."""
+    first = (START + toggle_beat * BEAT + params["strobe_lat_ps"] * 1e-12
+             + params["strobe_r_ps"][int(codes["dly_code"])] * 1e-12)
+    return first + (SYMBOLS - 1) * UI + READ_AFTER + STOP_MARGIN
+
+
+def lane_deck(header, netlist, corner, channel, codes, beats, stop):
+    deck = [f"* plaq lane, PRBS-7 PAM4 through {channel}, corner {corner}\n",
+            f".include {header}\n", f".include {netlist}\n", f".include {spice.STDCELLS}\n"]
+    for level in LEVELS:
+        deck.append(f".include {ROOT / 'cells/top' / (level + '.sp')}\n")
+    deck.append(f".include {ROOT / 'channel' / (channel + '.sp')}\n")
+
+    # Supplies, with the bench drivers on their own rail
+    deck.append("vvdd vdd 0 {vdd}\nvvddq vddq 0 {vddq}\nvbench vbench 0 {vdd}\n")
+
+    # Clocks as a divider aligns them, through kit buffers
+    clocks = {"ck8": (CK8, 0.0), "ck4": (2 * CK8, DIVIDER_LAG), "ck2": (4 * CK8, 2 * DIVIDER_LAG),
+              "ck8q": (CK8, CK8 / 4)}
+    for name, (period, lag) in clocks.items():
+        deck.append(f"vsrc_{name} src_{name} 0 pulse(0 {{vdd}} {START + lag:.6e} {EDGE:.1e} {EDGE:.1e} "
+                    f"{period / 2 - EDGE:.6e} {period:.6e})\n")
+        deck.append(f"xdrv_{name} {name} src_{name} vbench 0 sg13g2_buf_4\n")
+
+    # Gear beats on the serialiser planes
+    for plane, column in (("dm", 0), ("dl", 1)):
+        for index in range(8):
+            values = [(DATA_PRESENT + beat * BEAT, (row[column] >> index) & 1) for beat, row in enumerate(beats)]
+            deck.append(f"vsrc_{plane}{index} src_{plane}{index} 0 pwl({pwl(values)})\n")
+            deck.append(f"xdrv_{plane}{index} {plane}{index} src_{plane}{index} vbench 0 sg13g2_buf_2\n")
+
+    # Strobe modes and the slicer clock gate
+    for column, name in enumerate(["sd0", "sd1", "sdb0", "sdb1"]):
+        values = [(STROBE_PRESENT + beat * BEAT, STROBE_MODES[row[2]][column]) for beat, row in enumerate(beats)]
+        deck.append(f"vsrc_{name} src_{name} 0 pwl({pwl(values)})\n")
+        deck.append(f"xdrv_{name} {name} src_{name} vbench 0 sg13g2_buf_2\n")
+    values = [(STROBE_PRESENT + beat * BEAT, row[3]) for beat, row in enumerate(beats)]
+    deck.append(f"vsrc_clken src_clken 0 pwl({pwl(values)})\n")
+    deck.append("xdrv_clken clken src_clken vbench 0 sg13g2_buf_2\n")
+
+    # Transmitter, channels and receiver, with the static codes strapped to the rails
+    nets = code_nets(codes)
+
+    def pins(names):
+        return " ".join(nets[name] for name in names)
+
+    legs = pins([f"{port}{bit}" for port in ("pcode", "pquad", "ppair", "ncode") for bit in range(4)])
+    data = " ".join(f"dm{index}" for index in range(8)) + " " + " ".join(f"dl{index}" for index in range(8))
+    deck.append(f"xtx {data} sd0 sd1 sdb0 sdb1 ck2 ck4 ck8 ck8q {legs} dq_tx dqs_tx dqsb_tx vdd vddq 0 tx_half\n")
+    for pin in ["dq", "dqs", "dqsb"]:
+        deck.append(f"xch_{pin} {pin}_tx {pin}_rx 0 {channel}\n")
+    receiver = pins(["en"]) + " clken " + pins([f"tcode{bit}" for bit in range(5)]
+                                               + [f"code{side}{bit}" for side in "hml" for bit in range(4)]
+                                               + [f"dcode{bit}" for bit in range(7)])
+    deck.append(f"xrx dq_rx dqs_rx dqsb_rx {receiver} qrh qrm qrl qfh qfm qfl vdd vddq 0 rx_half\n")
+
+    # Transient
+    vectors = ["v(dq_rx)", "v(xrx.clk)", "v(xrx.clkb)", "v(qrh)", "v(qrm)", "v(qrl)", "v(qfh)", "v(qfm)",
+               "v(qfl)", "i(vvdd)", "i(vvddq)", "v(dq_tx)", "v(dqs_rx)", "v(dqsb_rx)"]
+    deck.append(f".tran 2p {stop:.6e} 0 20p\n")
+    deck.append(".control\n")
+    deck.append("save " + " ".join(vectors) + "\n")
+    deck.append("run\n")
+    deck.append("wrdata lane.txt " + " ".join(vectors) + "\n")
+    deck.append(".endc\n.end\n")
+    names = ["dq", "clk", "clkb", "qrh", "qrm", "qrl", "qfh", "qfm", "qfl", "ivdd", "ivddq", "dq_tx", "dqs", "dqsb"]
+    return "".join(deck), names
+
+
+def strobe_edges(waves, vdd):
+    """Return (time, side) of every strobe edge at the slicers, rising on clk and falling on clkb."""
+    time = waves["time"]
+    rising = measure.crossings(time, waves["clk"], vdd / 2, "rising")
+    falling = measure.crossings(time, waves["clkb"], vdd / 2, "rising")
+    edges = sorted([(when, "r") for when in rising] + [(when, "f") for when in falling])
+    return [(when, side) for when, side in edges if when + READ_AFTER < time[-1]]
+
+
+def decisions(waves, edges, vdd):
+    """Return the level decided at each edge, read before the next decision of the same slicers."""
+    levels = []
+    for when, side in edges:
+        outputs = [measure.sample(waves["time"], waves[f"q{side}{name}"], [when + READ_AFTER]) for name in "hml"]
+        levels.append(int(measure.decode(*outputs, vdd)[0]))
+    return levels
+
+
+def free_lag(sent, received, span):
+    """Return (lag, errors) of the alignment within +-span that a free search would pick.
+
+    received[i + lag] is compared with sent[i] over the middle symbols, which every lag in range covers.
+    A tie goes to the lag nearest zero, then to the earlier one.
+    """
+    sent = np.asarray(sent, dtype=int)
+    received = np.asarray(received, dtype=int)
+    if span < 0 or len(sent) <= 2 * span or len(received) < len(sent):
+        raise ValueError(f"need more than {2 * span} symbols sent and as many received")
+    middle = slice(span, len(sent) - span)
+    counts = {lag: int(np.count_nonzero(received[span + lag:len(sent) - span + lag] != sent[middle]))
+              for lag in range(-span, span + 1)}
+    lag = min(counts, key=lambda value: (counts[value], abs(value), value))
+    return lag, counts[lag]
+
+
+def lane_figures(waves, symbols, vdd, vddq, slicer_delay):
+    """Decode the slicers at the trained alignment, and measure eyes at the decision instants and energy."""
+    time = waves["time"]
+    edges = strobe_edges(waves, vdd)[:SYMBOLS]
+    if len(edges) < SYMBOLS:
+        raise RuntimeError(f"only {len(edges)} strobe edges reached the slicers, {SYMBOLS} needed")
+    received = np.array(decisions(waves, edges, vdd))
+    errors = int(np.count_nonzero(received != np.asarray(symbols)))
+    lag, free_errors = free_lag(symbols, received, FREE_LAG)
+
+    # Eyes at the slicer inputs, at each symbol's decision instant
+    instants = [when + slicer_delay for when, _ in edges]
+    opening = measure.eyes(time, waves["dq"], instants, symbols, UI, by_edge=True)
+
+    # Strobe shift that would centre the eyes
+    best = max(((measure.eyes(time, waves["dq"], [when + shift for when in instants], symbols, UI)["height"], shift)
+                for shift in [step * 10e-12 for step in range(-31, 32)]
+                if instants[0] + shift - UI > time[0] and instants[-1] + shift + UI < time[-1]))
+
+    # Energy over the 127 symbols at the receiver
+    start = instants[0] - UI / 2
+    energy = measure.energy_pj_per_bit(time, [(-waves["ivdd"], vdd), (-waves["ivddq"], vddq)],
+                                       start, start + SYMBOLS * UI, BITS)
+    return {
+        "symbol_errors": errors,
+        "symbols": len(received),
+        "free_latency_symbols": lag,
+        "free_latency_errors": free_errors,
+        "eye_height_mv": round(opening["height"] * 1e3, 2),
+        "eye_width_ui": round(opening["width"], 4),
+        "eye_heights_mv": " ".join(f"{value * 1e3:.1f}" for value in opening["heights"]),
+        "eye_widths_ui": " ".join(f"{value:.3f}" for value in opening["widths"]),
+        "eye_centres_mv": " ".join(f"{value * 1e3:.1f}" for value in opening["thresholds"]),
+        "energy_pj_per_bit": round(energy, 3),
+        "centring_shift_ps": round(best[1] * 1e12, 1),
+    }
+
+
+def plot_eye(waves, symbols, vdd, slicer_delay, path, title):
+    """Draw the folded eye at the slicer inputs around each symbol's decision instant."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    time = waves["time"]
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=90)
+    for when, _ in strobe_edges(waves, vdd)[:SYMBOLS]:
+        instant = when + slicer_delay
+        grid = instant + np.linspace(-UI, UI, 201)
+        axes.plot((grid - instant) / UI, np.interp(grid, time, waves["dq"]), color="tab:blue", alpha=0.25,
+                  linewidth=0.8)
+    axes.axvline(0, color="black", linewidth=0.8)
+    axes.set_xlabel("time from the slicer decision instant (UI)")
+    axes.set_ylabel("slicer input (V)")
+    axes.set_title(title)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    shrink_png(path)
+    print(f"eye plot written to {path}")
+
+
+def shrink_png(path):
+    """Store a plot as a 64-colour palette PNG, which keeps the overlaid traces readable at a fraction of the size."""
+    from PIL import Image
+
+    with Image.open(path) as image:
+        small = image.convert("RGB").quantize(colors=64)
+    small.save(path, optimize=True)
+
+
+def run_lane(channel, plot=None):
+    bench = "lane" if channel == "dq_4db" else "lane_6db"
+    ctx = corner_model.context(bench)
+    params, model = corner_model.corner_model(ctx)
+    codes = corner_model.lane_codes(model)
+    symbols = measure.pam4_symbols(SYMBOLS)
+    beats, toggle = lane_beats(model["beats"])
+    first = burst_start(beats, symbols)
+    stop = lane_stop(toggle, params, codes)
+    print(f"{bench}: codes from the logic on the model {codes}", flush=True)
+    print(f"{bench}: {SYMBOLS} PRBS-7 PAM4 symbols through {channel} at {ctx.corner}, {len(beats)} beats, "
+          f"burst from slot {first}, stop {stop * 1e9:.2f} ns", flush=True)
+    deck, names = lane_deck(ctx.header, ctx.netlist, ctx.corner, channel, codes, beats, stop)
+    spice.run(deck, ctx.folder, name="lane.sp", timeout=LANE_TIMEOUT)
+    print(f"{bench}: simulation done, measuring", flush=True)
+    waves = measure.read_wrdata(ctx.folder / "lane.txt", names)
+    slicer_delay = params["slicer_delay_ps"] * 1e-12
+    figures = lane_figures(waves, symbols, ctx.vdd, ctx.vddq, slicer_delay)
+    figures["model_eye_error_pct"] = round(
+        abs(model["model_eye_height_mv"] - figures["eye_height_mv"]) / figures["eye_height_mv"] * 100, 2)
+    print(f"model_eye_height_mv: {model['model_eye_height_mv']}")
+    for key in ["eye_heights_mv", "eye_widths_ui", "eye_centres_mv"]:
+        print(f"{key}: {figures.pop(key)}")
+    for key, value in figures.items():
+        print(f"{key} = {value}")
+    print(f"cpu_minutes: {corner_model.cpu_minutes():.1f}")
+    if plot:
+        plot_eye(waves, symbols, ctx.vdd, slicer_delay, plot,
+                 f"{bench}, {ctx.corner} corner, schematic, {SYMBOLS} symbols")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="plaq command benches")
+    parser.add_argument("bench", choices=["lane", "strobe_delay", "calibration", "model", "logic", "reset"])
+    parser.add_argument("--plot", help="draw the eye at the slicer inputs into this PNG")
+    args = parser.parse_args(argv)
+    if args.bench == "strobe_delay":
+        from benches import strobe_delay
+        return strobe_delay.main()
+    if args.bench in ("calibration", "model"):
+        from benches import calibration
+        return calibration.main(args.bench)
+    if args.bench == "logic":
+        from benches import logic
+        return logic.main()
+    if args.bench == "reset":
+        from benches import reset
+        return reset.main()
+    return run_lane("dq_4db", args.plot or os.environ.get("PLAQ_EYE_PLOT"))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,95 @@
+"""Bench context under signoff"""
+import os
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+from benches import spice
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BLOCKS = {"ser_plane": ["ser_mux2", "clk_buf"], "tx_leg": ["tx_leg", "pad_esd"], "pad_esd": ["pad_esd"],
+          "rx_term": ["rx_term"], "vref_dac": ["vref_dac"], "slicer": ["slicer"], "dqs_rx": ["dqs_rx"]}
+
+
+def signoff_environment(tmp_path, cells=("pad_esd",), header="* corner slow\n", vdd="1.14", vddq="1.14"):
+    """Return the variables that signoff sets for a command bench, with files in tmp_path."""
+    (tmp_path / "header.spice").write_text(header)
+    (tmp_path / "cells.spice").write_text("".join((ROOT / "cells" / f"{cell}.sp").read_text() for cell in cells))
+    return {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+            "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_CORNER": "slow", "SIGNOFF_VDD": vdd,
+            "SIGNOFF_VDDQ": vddq}
+
+
+@pytest.fixture
+def clean(monkeypatch):
+    for key in spice.SIGNOFF_KEYS:
+        monkeypatch.delenv(key, raising=False)
+    return monkeypatch
+
+
+def test_context_from_signoff(tmp_path, clean):
+    print("Context from signoff's variables, with unequal supplies")
+    for key, value in signoff_environment(tmp_path, vdd="1.14", vddq="1.26").items():
+        clean.setenv(key, value)
+    context = spice.bench_context("pad_esd", ["pad_esd"])
+    assert context.corner == "slow"
+    assert context.vdd == 1.14 and context.vddq == 1.26
+    assert context.folder == tmp_path / "run" and (context.folder / ".spiceinit").is_file()
+    head = context.head("pad_esd capacitance").splitlines()
+    assert head == ["* pad_esd capacitance, corner slow", f".include {tmp_path / 'header.spice'}",
+                    f".include {tmp_path / 'cells.spice'}"]
+
+    # Check the four fields that the lane bench unpacks
+    header, netlist, folder, corner = context
+    assert (header.name, netlist.name, corner) == ("header.spice", "cells.spice", "slow")
+
+
+def test_context_outside_signoff_stops(clean):
+    print("A bench started outside signoff stops and names the command")
+    with pytest.raises(SystemExit) as stop:
+        spice.bench_context("tx_leg", ["tx_leg"])
+    assert "signoff sim signoff/lane.toml tx_leg" in str(stop.value)
+    assert "SIGNOFF_HEADER" in str(stop.value)
+
+
+@pytest.mark.parametrize("damage", ["no_vddq", "garbled_vdd", "millivolts", "no_header_file", "short_cell_list"])
+def test_context_rejects_bad_variables(tmp_path, clean, damage):
+    print(f"Context with {damage.replace('_', ' ')}")
+    environment = signoff_environment(tmp_path)
+    if damage == "no_vddq":
+        del environment["SIGNOFF_VDDQ"]
+    elif damage == "garbled_vdd":
+        environment["SIGNOFF_VDD"] = "1.2V"
+    elif damage == "millivolts":
+        environment["SIGNOFF_VDD"] = "1200"
+    elif damage == "no_header_file":
+        os.remove(environment["SIGNOFF_HEADER"])
+    for key, value in environment.items():
+        clean.setenv(key, value)
+    cells = ["pad_esd", "tx_leg"] if damage == "short_cell_list" else ["pad_esd"]
+    with pytest.raises(SystemExit):
+        spice.bench_context("pad_esd", cells)
+
+
+def test_header_lines_of_a_corner():
+    print("Corner header of the slow corner")
+    lines = spice.header("slow").splitlines()
+    assert lines[0] == "* corner slow"
+    assert any(line.endswith("cornerMOSlv.lib mos_ss") for line in lines)
+    assert any(line.endswith("cornerRES.lib res_wcs") for line in lines)
+    assert ".param vdd=1.14" in lines and ".param vddq=1.14" in lines and ".temp 105" in lines
+
+
+@pytest.mark.parametrize("bench", list(BLOCKS))
+def test_block_bench_fails_when_the_simulation_fails(tmp_path, bench):
+    print(f"{bench}: a header naming a missing model library must fail the bench")
+    header = "* corner typical\n.lib /nonexistent/cornerMOSlv.lib mos_tt\n.param vdd=1.2\n.param vddq=1.2\n"
+    environment = {key: value for key, value in os.environ.items() if key not in spice.SIGNOFF_KEYS}
+    environment.update(signoff_environment(tmp_path, BLOCKS[bench], header, "1.2", "1.2"))
+    result = subprocess.run([sys.executable, "-m", f"benches.{bench}"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=300)
+    print(result.stdout[-400:], result.stderr[-400:])
+    assert result.returncode != 0
+    assert "ngspice failed" in result.stderr

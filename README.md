@@ -36,17 +36,24 @@ The datasheet (`doc/datasheet.rst`) gives the block figures, the design review t
 
 ## Commands
 
+On a fresh clone, either of these two commands sets everything up and runs:
+
 | Command | What it does |
 |---|---|
-| `make lane` | Runs the typical-corner transistor lane (about 30 CPU minutes) and prints the symbol errors, eyes and energy |
-| `make lane-signoff` | Runs the same lane through `signoff sim` and prints each row's verdict. It exits non-zero while the model agreement row has no model to measure |
-| `make test` | Runs what CI runs: the unit tests, then `signoff run` on every configuration in `signoff/` |
-| `make eye` | Runs the typical lane outside signoff and draws `doc/plots/eye_typical.png` |
-| `make strobe-delay` | Runs the strobe delay line over its 128 codes at one corner through `signoff sim` (`CORNER=slow`) |
-| `make blocks` | Runs the block benches at one corner |
-| `make channel` | Fits the channel again, rewrites `channel/dq_4db.sp` and `channel/dq_6db.sp`, and draws the loss plot |
+| `make lane` | Runs the transistor lane at the typical corner through `signoff sim` (about 30 CPU minutes) and prints the symbol errors, eyes and energy with each row's verdict |
+| `bash .ci/run` | Runs what CI runs. It installs make and Debian's python3-venv when they are missing, checks for ngspice, signoff and the kit, and calls `make test` |
 
-CI runs `bash .ci/run`, which installs the Python packages, checks for ngspice, signoff and the kit, and calls `make test`.
+Every target that runs Python first builds the virtual environment `build/venv` with the system's python3 and installs numpy, scipy, matplotlib, pytest and pillow into it. Debian's python3 refuses pip outside a virtual environment (PEP 668), so nothing is installed into the system. Every target that simulates goes through `signoff sim signoff/lane.toml BENCH --corner CORNER`, so the models, corner and cells are the ones that signoff supplies. A bench started outside signoff stops with a message.
+
+| Command | What it does |
+|---|---|
+| `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/` |
+| `make unit` | Runs the unit tests |
+| `make eye` | Runs the typical lane and draws `doc/plots/eye_typical.png` |
+| `make strobe-delay` | Runs the strobe delay line over its 128 codes at one corner (`CORNER=slow`) |
+| `make blocks` | Runs the block benches at one corner, one after another (`make tx_leg` runs one) |
+| `make channel` | Fits the channel again, rewrites `channel/dq_4db.sp` and `channel/dq_6db.sp`, and draws the loss plot |
+| `make venv` | Builds `build/venv` alone |
 
 ## Sign-off
 
