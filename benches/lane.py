@@ -216,8 +216,11 @@ def free_lag(sent, received, span):
     return lag, counts[lag]
 
 
-def lane_figures(waves, symbols, vdd, vddq, slicer_delay):
-    """Decode the slicers at the trained alignment, and measure eyes at the decision instants and energy."""
+def lane_figures(waves, symbols, vdd, vddq, slicer_delays):
+    """Decode the slicers at the trained alignment, and measure eyes at the decision instants and energy.
+
+    slicer_delays holds the low, middle and high slicers' decision delays after their clock's crossing (s).
+    """
     time = waves["time"]
     edges = strobe_edges(waves, vdd)[:SYMBOLS]
     if len(edges) < SYMBOLS:
@@ -226,17 +229,18 @@ def lane_figures(waves, symbols, vdd, vddq, slicer_delay):
     errors = int(np.count_nonzero(received != np.asarray(symbols)))
     lag, free_errors = free_lag(symbols, received, FREE_LAG)
 
-    # Eyes at the slicer inputs, at each symbol's decision instant
-    instants = [when + slicer_delay for when, _ in edges]
-    opening = measure.eyes(time, waves["dq"], instants, symbols, UI, by_edge=True)
+    # Eyes at the slicer inputs, each at its own slicer's decision instant
+    instants = [when for when, _ in edges]
+    opening = measure.eyes(time, waves["dq"], instants, symbols, UI, by_edge=True, shifts=slicer_delays)
 
     # Strobe shift that would centre the eyes
-    best = max(((measure.eyes(time, waves["dq"], [when + shift for when in instants], symbols, UI)["height"], shift)
+    best = max(((measure.eyes(time, waves["dq"], [when + shift for when in instants], symbols, UI,
+                              shifts=slicer_delays)["height"], shift)
                 for shift in [step * 10e-12 for step in range(-31, 32)]
                 if instants[0] + shift - UI > time[0] and instants[-1] + shift + UI < time[-1]))
 
     # Energy over the 127 symbols at the receiver
-    start = instants[0] - UI / 2
+    start = instants[0] + slicer_delays[1] - UI / 2
     energy = measure.energy_pj_per_bit(time, [(-waves["ivdd"], vdd), (-waves["ivddq"], vddq)],
                                        start, start + SYMBOLS * UI, BITS)
     return {
@@ -255,7 +259,7 @@ def lane_figures(waves, symbols, vdd, vddq, slicer_delay):
 
 
 def plot_eye(waves, symbols, vdd, slicer_delay, path, title):
-    """Draw the folded eye at the slicer inputs around each symbol's decision instant."""
+    """Draw the folded eye at the slicer inputs around the middle slicer's decision instant."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -268,7 +272,7 @@ def plot_eye(waves, symbols, vdd, slicer_delay, path, title):
         axes.plot((grid - instant) / UI, np.interp(grid, time, waves["dq"]), color="tab:blue", alpha=0.25,
                   linewidth=0.8)
     axes.axvline(0, color="black", linewidth=0.8)
-    axes.set_xlabel("time from the slicer decision instant (UI)")
+    axes.set_xlabel("time from the middle slicer's decision instant (UI)")
     axes.set_ylabel("slicer input (V)")
     axes.set_title(title)
     axes.grid(True, alpha=0.3)
@@ -303,18 +307,20 @@ def run_lane(channel, plot=None):
     spice.run(deck, ctx.folder, name="lane.sp", timeout=LANE_TIMEOUT)
     print(f"{bench}: simulation done, measuring", flush=True)
     waves = measure.read_wrdata(ctx.folder / "lane.txt", names)
-    slicer_delay = params["slicer_delay_ps"] * 1e-12
-    figures = lane_figures(waves, symbols, ctx.vdd, ctx.vddq, slicer_delay)
+    decision = params["slicer_delays_ps"]
+    slicer_delays = [decision[name] * 1e-12 for name in "lmh"]
+    print("slicer decision delays (ps): " + ", ".join(f"{name} {decision[name]:.1f}" for name in "lmh"))
+    figures = lane_figures(waves, symbols, ctx.vdd, ctx.vddq, slicer_delays)
     figures["model_eye_error_pct"] = round(
-        abs(model["model_eye_height_mv"] - figures["eye_height_mv"]) / figures["eye_height_mv"] * 100, 2)
-    print(f"model_eye_height_mv: {model['model_eye_height_mv']}")
+        abs(model["model_eye_mv"] - figures["eye_height_mv"]) / figures["eye_height_mv"] * 100, 2)
+    print(f"model_eye_height_mv: {model['model_eye_mv']}")
     for key in ["eye_heights_mv", "eye_widths_ui", "eye_centres_mv"]:
         print(f"{key}: {figures.pop(key)}")
     for key, value in figures.items():
         print(f"{key} = {value}")
     print(f"cpu_minutes: {corner_model.cpu_minutes():.1f}")
     if plot:
-        plot_eye(waves, symbols, ctx.vdd, slicer_delay, plot,
+        plot_eye(waves, symbols, ctx.vdd, slicer_delays[1], plot,
                  f"{bench}, {ctx.corner} corner, schematic, {SYMBOLS} symbols")
     return 0
 

@@ -119,15 +119,18 @@ def _open_span(margin, offsets, centre):
     return float(ends[0] - ends[1])
 
 
-def _eye_group(t, v, instants, levels, ui, step):
-    """Return heights, widths and thresholds of the three eyes over one set of symbols."""
+def _eye_group(t, v, instants, levels, ui, step, shifts):
+    """Return heights, widths and thresholds of the three eyes over one set of symbols.
+
+    Eye k (between levels k and k + 1) is read at each instant plus shifts[k], its own slicer's decision delay.
+    """
     half = int(math.ceil(ui / 2 / step))
     offsets = np.linspace(-ui / 2, ui / 2, 2 * half + 1)
-    wave = np.interp(instants[:, None] + offsets[None, :], t, v)
     heights, widths, thresholds = [], [], []
     for lower in range(EYES):
         if not np.any(levels == lower) or not np.any(levels == lower + 1):
             raise ValueError(f"eye {lower} has no symbols at level {lower} or {lower + 1}")
+        wave = np.interp(instants[:, None] + shifts[lower] + offsets[None, :], t, v)
         top = wave[levels == lower + 1].min(axis=0)
         bottom = wave[levels == lower].max(axis=0)
         threshold = (top[half] + bottom[half]) / 2
@@ -140,7 +143,7 @@ def _eye_group(t, v, instants, levels, ui, step):
             "height": min(heights), "width": min(widths)}
 
 
-def eyes(t, v, instants, levels, ui, by_edge=False, step=0.5e-12):
+def eyes(t, v, instants, levels, ui, by_edge=False, step=0.5e-12, shifts=(0.0, 0.0, 0.0)):
     """Return the vertical (V) and horizontal (UI) openings of the three PAM4 eyes.
 
     levels[i] is the sent level of the symbol decided at instants[i]. Symbols
@@ -148,7 +151,8 @@ def eyes(t, v, instants, levels, ui, by_edge=False, step=0.5e-12):
     taken with one threshold per eye over all symbols, because the slicers of
     both strobe edges share one Vref per level. With by_edge, even indices are
     also measured alone as rising strobe edges and odd as falling, each with
-    its own thresholds, as detail under "rising" and "falling".
+    its own thresholds, as detail under "rising" and "falling". shifts moves
+    each eye's reading (low, middle, high) to its own slicer's decision instant.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -162,10 +166,13 @@ def eyes(t, v, instants, levels, ui, by_edge=False, step=0.5e-12):
         raise ValueError("sent levels must be 0..3")
     if not 0 < step <= 1e-12:
         raise ValueError("step must be positive and at most 1 ps")
+    shifts = np.asarray(shifts, dtype=float)
+    if shifts.shape != (EYES,) or not np.all(np.isfinite(shifts)) or np.any(np.abs(shifts) >= ui / 2):
+        raise ValueError(f"need {EYES} finite shifts under half a UI, got {shifts}")
 
     # Keep symbols whose whole window is simulated
-    covered = (instants - ui / 2 >= t[0]) & (instants + ui / 2 <= t[-1])
-    result = _eye_group(t, v, instants[covered], levels[covered], ui, step)
+    covered = (instants + shifts.min() - ui / 2 >= t[0]) & (instants + shifts.max() + ui / 2 <= t[-1])
+    result = _eye_group(t, v, instants[covered], levels[covered], ui, step, shifts)
     if not by_edge:
         return result
 
@@ -173,7 +180,7 @@ def eyes(t, v, instants, levels, ui, by_edge=False, step=0.5e-12):
     parity = np.arange(len(instants)) % 2
     for name, remainder in (("rising", 0), ("falling", 1)):
         chosen = covered & (parity == remainder)
-        result[name] = _eye_group(t, v, instants[chosen], levels[chosen], ui, step)
+        result[name] = _eye_group(t, v, instants[chosen], levels[chosen], ui, step, shifts)
     return result
 
 

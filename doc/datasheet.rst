@@ -123,7 +123,8 @@ Blocks
 ------
 
 Each figure below comes from the block bench named in its heading, run alone at the corner given
-(``python3 benches/BLOCK.py --corner CORNER``) on the schematic, while the block was designed. The
+on the schematic, while the block was designed. Today you run them with ``make BLOCK CORNER=corner``,
+which runs ``signoff sim signoff/dev/blocks.toml BLOCK`` with the header and cells that signoff gives the lane. The
 bit and decision counts are given where the bench sends data.
 
 Serialiser plane (``benches/ser_plane.py``, 96 bits a corner)

@@ -3,7 +3,7 @@ Design notes
 
 Each note is a failure met while the first cut was built, with its cause and the fix. All runs are
 schematic simulations in ngspice with the kit's models. The figures in a note come from development runs
-of the block bench of that section (``benches/``, or ``model/lane.py`` for the lane), at the typical
+of the block bench of that section (``benches/``, or ``benches/lane.py`` for the lane), at the typical
 corner unless the note names another. They are not kept as CI results, and the lane figures that CI
 reproduces are in the README and the datasheet.
 
@@ -204,3 +204,73 @@ One delay code for every corner
 Operating point at slow under KLU
    With KLU, the slow corner's operating point failed (timestep too small at an ESD diode), while the
    default sparse solver converged. The lane runs without KLU.
+
+Logic
+-----
+
+Vref training blind to its own slicer
+   With every Vref sweep judging all three slicers, the low slicer, still at its starting code, misread
+   the first level-0 symbol after a long run of idle level 3, the worst ISI case, and failed every code of
+   the high and middle sweeps on the model. Each sweep now judges only the slicer that it moves, and a
+   testbench case with that idle-to-level-0 pattern keeps it.
+
+Symbol slip never matched
+   The known word for the slip starts with level 0 after idle, so the same ISI made an exact match of the
+   first decision word impossible. Each slip from 0 to 15 is now scored by the symbols that contradict it,
+   and the best one is kept when it is the only best and has at most three wrong symbols.
+
+Gear too slow for its clock
+   A pre-layout timing run of the kit's slow library (ideal clocks, not the project's flow) put the
+   slipped-word select about 4 ns over the 5 ns gear period. The slipped word is now registered on the
+   word clock, so the gear clock sees only a 2:1 beat select. The OpenROAD flow is not built yet.
+
+Model
+-----
+
+Simulator limits in the model
+   Icarus returned 1 from ``$isunknown`` on a known concatenation, hung on ``always_comb`` blocks that call
+   functions over the large parameter tables, and crashed on string ``case`` statements. The model uses a
+   reduction XOR against ``x``, ``always @*`` and ``if`` chains instead.
+
+Enables glitching at wake
+   ``drv_en`` and ``rx_en`` glitch for zero time at the wake states, and the model restarted its settle
+   time on each glitch, which cost ten symbols of the first burst. The model reads both enables once a
+   gear beat.
+
+Model characterisation
+----------------------
+
+Strobe delay from single bits
+   Adding each delay bit's own change to the whole strobe path at code 0 missed whole-path runs by 8 to
+   9 ps, because the loaded cells interact. A composition from the line's cell states then came out 1.1 to
+   1.6 % short of the whole path, because those chains are driven by a kit buffer and not by the strobe
+   receiver, and at the slow corner it missed its 2 ps check by 1.46 ps. The model now takes the whole
+   strobe path at codes 0, 63, 64 and 127 and interpolates between them inside each half of the line.
+   Against the strobe delay bench's own 128-code table of the line at typical, the interpolation errs by
+   at most 4.6 ps, which training cannot tell from a shift of the eye.
+
+Singular DC decks
+   Six legs on one pad took seconds an operating point and did not finish a sweep, because the off trim
+   slices leave resistor chains whose only DC path is through off devices. A 1 TOhm shunt on every node
+   (``rshunt``) leaks about a picoampere and brought the six-leg sweep from 57 s to 15 s.
+
+Strobe mux at power-up
+   The strobe muxes leave the operating point with their latches in either state, so the first strobe
+   pulses of a characterisation run were garbage. The run now starts with the preamble, as the lane does.
+
+Slicer decision instant
+   The slicer decides later at the low Vref than at the high one: at typical its effective sampling
+   delay is about -5 ps at the high Vref, 10 ps at the middle one and 44 ps at the low one, and at slow
+   the low slicer takes up to 98 ps for rising data. The model's slicers share one instant, the middle
+   slicer's, because training sweeps the strobe delay on it, and the lane reads each eye at its own
+   slicer's instant.
+
+Trim check aborted the calibration
+   The leg characterisation stopped when a code carried no more current than the code below it. A trim
+   that is not monotonic is a result for ``trim_monotonic``, so the check now only reports such codes.
+
+Trim slice width absorbed by calibration
+   A pull-up trim slice 8 drawn at the width of slice 1 (about seven units of conductance lost above code
+   7) still calibrated at typical: the pull-up search moved from code 7 to 14 and the leg read 238 Ohm,
+   and only the trim monotonicity and largest step (14.7 %) showed it. Such a slip therefore cannot serve
+   as the planted circuit fault on the leg rows.

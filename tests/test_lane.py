@@ -52,7 +52,7 @@ def synthetic(symbols, lead=3, skew=0, step=1e-12):
 def test_clean_lane_decodes_every_symbol():
     print("decoding a clean synthetic lane")
     symbols = measure.pam4_symbols(lane.SYMBOLS)
-    figures = lane.lane_figures(synthetic(symbols), symbols, VDD, VDD, 0.0)
+    figures = lane.lane_figures(synthetic(symbols), symbols, VDD, VDD, [0.0] * 3)
     assert figures["symbol_errors"] == 0
     assert figures["symbols"] == 127
     assert figures["free_latency_symbols"] == 0
@@ -72,15 +72,15 @@ def test_slicer_delay_moves_the_decision_instant():
     print("moving the decision instant onto the symbol edges")
     symbols = measure.pam4_symbols(lane.SYMBOLS)
     waves = synthetic(symbols)
-    centred = lane.lane_figures(waves, symbols, VDD, VDD, 0.0)
-    late = lane.lane_figures(waves, symbols, VDD, VDD, UI / 2 + 100e-12)
+    centred = lane.lane_figures(waves, symbols, VDD, VDD, [0.0] * 3)
+    late = lane.lane_figures(waves, symbols, VDD, VDD, [-(UI / 2 - 50e-12)] * 3)
     assert late["eye_height_mv"] < centred["eye_height_mv"] - 100
 
 
 def test_slipped_strobe_counts_errors_at_the_trained_alignment():
     print("sampling one symbol late against the trained alignment")
     symbols = measure.pam4_symbols(lane.SYMBOLS)
-    figures = lane.lane_figures(synthetic(symbols, skew=-1), symbols, VDD, VDD, 0.0)
+    figures = lane.lane_figures(synthetic(symbols, skew=-1), symbols, VDD, VDD, [0.0] * 3)
     assert figures["free_latency_symbols"] == 1
     assert figures["free_latency_errors"] == 0
     assert figures["symbol_errors"] > 50
@@ -94,7 +94,7 @@ def test_flipped_decision_counts_one_error():
     side = "r" if 40 % 2 == 0 else "f"
     window = (waves["time"] > centre + 200e-12) & (waves["time"] < centre + 2 * UI)
     waves[f"q{side}h"][window] = VDD - waves[f"q{side}h"][window]
-    figures = lane.lane_figures(waves, symbols, VDD, VDD, 0.0)
+    figures = lane.lane_figures(waves, symbols, VDD, VDD, [0.0] * 3)
     assert figures["symbol_errors"] == 1
     assert figures["free_latency_symbols"] == 0
 
@@ -106,7 +106,7 @@ def test_missing_strobe_fails():
     waves["clk"][waves["time"] > 60 * UI] = 0.0
     waves["clkb"][waves["time"] > 60 * UI] = 0.0
     with pytest.raises(RuntimeError):
-        lane.lane_figures(waves, symbols, VDD, VDD, 0.0)
+        lane.lane_figures(waves, symbols, VDD, VDD, [0.0] * 3)
 
 
 def test_missing_output_fails():
@@ -115,7 +115,7 @@ def test_missing_output_fails():
     waves = synthetic(symbols)
     del waves["qfm"]
     with pytest.raises(KeyError):
-        lane.lane_figures(waves, symbols, VDD, VDD, 0.0)
+        lane.lane_figures(waves, symbols, VDD, VDD, [0.0] * 3)
 
 
 def test_free_lag_picks_fewest_errors_either_way():

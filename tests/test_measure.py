@@ -163,6 +163,24 @@ def test_eye_exact_with_equal_levels():
     assert np.allclose(result["heights"], heights, atol=1e-6)
 
 
+def test_eye_shifts_move_one_eye_each():
+    print("Moving only the low eye's reading towards a symbol edge")
+    t, v, instants, sent, _ = build(LEVELS)
+    centred = measure.eyes(t, v, instants, sent, UI)
+    for eye in (0, 2):
+        shifts = [0.0, 0.0, 0.0]
+        shifts[eye] = 250e-12
+        moved = measure.eyes(t, v, instants, sent, UI, shifts=shifts)
+        print("eye", eye, "heights", moved["heights"])
+        assert moved["heights"][eye] < centred["heights"][eye] - 0.05
+        others = [index for index in range(3) if index != eye]
+        assert np.allclose(moved["heights"][others], centred["heights"][others], atol=1e-9)
+    with pytest.raises(ValueError):
+        measure.eyes(t, v, instants, sent, UI, shifts=[0.0, 0.0])
+    with pytest.raises(ValueError):
+        measure.eyes(t, v, instants, sent, UI, shifts=[0.0, UI, 0.0])
+
+
 def test_eye_exact_with_level_offsets():
     print("Offset levels give unequal, exactly known eyes")
     offset_levels = [0.50, 0.71, 0.98, 1.17]

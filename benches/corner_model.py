@@ -1,0 +1,114 @@
+"""Lane model at one corner"""
+import os
+import resource
+
+from benches import characterise, model_run, spice, zq
+
+CELLS = characterise.CELLS + ["ref_div", "cmp_mux", "zq_cmp"]
+
+UI_PS = 625.0
+REXT_OHM = 240.0
+
+# Beat timing of the transistor lane bench
+# A beat is presented at START + b * BEAT. The serialiser samples it on the falling ck2 edge and its
+# symbol 0 leaves on the rising ck8 source edge 8.75 ns after the beat's reference. The strobe mux takes
+# the toggle inputs of a beat on the ck8q rise 1.56 ns after the reference and launches the first DQS
+# rise on the next ck8q fall.
+DATA_LAT_PS = 8750.0
+STROBE_LAT_PS = 2187.5
+
+# Pre-driver and strobe receiver enable settle
+SETTLE_NS = 20.0
+
+# Figures that the transistor benches use and the model's parameter file does not hold
+BENCH_ONLY = ("slicer_delays_ps", "zq_decision_ns")
+
+
+def context(bench):
+    """Return the characterisation context that signoff gives this bench."""
+    found = spice.bench_context(bench, CELLS)
+    return characterise.Context(found.header, found.netlist, found.folder, found.corner,
+                                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDQ"]))
+
+
+def cpu_minutes():
+    """Return the CPU time of this process and its finished children in minutes."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def channel_ohm(ctx, channel="dq_4db"):
+    """Return the channel's DC series resistance from an operating point with 10 mA through it."""
+    deck = [f"* {channel} DC resistance", f".include {ctx.header}",
+            f".include {spice.ROOT / 'channel' / (channel + '.sp')}",
+            "vnear near 0 0.6", "iload far 0 10m", f"xch near far 0 {channel}",
+            ".control", "op", "let channel_ohm = (v(near) - v(far)) / 10m", "print channel_ohm", ".endc", ".end"]
+    log = spice.run("\n".join(deck) + "\n", ctx.folder / "channel_dc", name="channel.sp")
+    value = spice.measures(log).get("channel_ohm")
+    if value is None or not 0 < value < 10:
+        raise RuntimeError(f"{channel}: DC resistance {value} is missing or out of range")
+    return value
+
+
+def dc_parameters(ctx):
+    """Simulate the blocks at DC and return the model's static parameters."""
+    params = {"vdd": ctx.vdd, "vddq": ctx.vddq, "ui_ps": UI_PS, "iv_points": characterise.IV_POINTS,
+              "rext_ohm": REXT_OHM}
+    print(f"model: DC block parameters at {ctx.corner}", flush=True)
+    params["channel_ohm"] = channel_ohm(ctx)
+    params.update(characterise.leg_iv(ctx))
+    params.update(characterise.term_iv(ctx))
+    params.update(characterise.vref_levels(ctx))
+    block = ctx.folder / "zq"
+    block.mkdir(parents=True, exist_ok=True)
+    params.update(zq.ref_taps(ctx.header, ctx.netlist, block, ctx.vdd, ctx.vddq))
+    params.update(zq.comparator_offsets(ctx.header, ctx.netlist, block, ctx.vdd, ctx.vddq))
+    params.update(zq.zq_iv(ctx.header, ctx.netlist, block, ctx.vdd, ctx.vddq))
+    return params
+
+
+def lane_codes(figures):
+    """Return the lane's transistor codes from the model's printed codes; the training codes where it has run."""
+    codes = {name: int(figures[name]) for name in ("pcode", "ncode", "pcode_quad", "pcode_pair", "tcode")}
+    if "dly_code" in figures:
+        codes.update({f"vref_{level}": int(figures[f"vref_{level}_code"]) for level in "hml"})
+        codes["dly_code"] = int(figures["dly_code"])
+        codes["slip"] = int(figures["slip"])
+    return codes
+
+
+def timing_parameters(ctx, params, codes):
+    """Simulate the timed blocks at the calibrated codes and return the model's timing parameters."""
+    print(f"model: timing parameters at {ctx.corner}, codes {codes}", flush=True)
+    timing = {"data_lat_ps": DATA_LAT_PS, "strobe_lat_ps": STROBE_LAT_PS, "settle_ns": SETTLE_NS}
+    timing.update(characterise.slicer_timing(ctx, params))
+    timing.update(characterise.data_step(ctx, codes))
+    timing.update(characterise.strobe_delays(ctx, codes))
+    timing.pop("data_launch_ps", None)
+    return timing
+
+
+def model_parameters(params):
+    """Return the parameters that go into the model's parameter file."""
+    return {name: value for name, value in params.items() if name not in BENCH_ONLY}
+
+
+def calibrate(ctx, params):
+    """Run reset, ZQCL, level trim and one ZQCS on the model and return its figures."""
+    folder = ctx.folder / "calibration_model"
+    return model_run.run(folder, model_parameters(params), testbench="model_tb", plusargs=["+mode=calibration"])
+
+
+def train(ctx, params):
+    """Run the whole sequence, training and a mission burst on the model and return its figures."""
+    folder = ctx.folder / "model"
+    return model_run.run(folder, model_parameters(params), testbench="model_tb", plusargs=["+mode=full"])
+
+
+def corner_model(ctx):
+    """Return the model's parameters and its figures after the whole sequence at this corner."""
+    params = dc_parameters(ctx)
+    calibration = calibrate(ctx, params)
+    params.update(timing_parameters(ctx, params, lane_codes(calibration)))
+    return params, train(ctx, params)

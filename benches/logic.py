@@ -1,0 +1,307 @@
+"""Logic bench: plaq_ctrl cases around the model with synthetic parameters
+
+Run from the project root as python3 -m benches.logic.
+"""
+import concurrent.futures
+import os
+import pathlib
+import sys
+import threading
+
+from benches import model_run
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+WORKERS = 4
+ZQCL_BUDGET = 256
+PRINT_LOCK = threading.Lock()
+
+
+def table(figures, prefix, count):
+    """Return figures prefix_0 .. prefix_{count-1} as a list."""
+    return [figures[f"{prefix}_{code}"] for code in range(count)]
+
+
+def largest(codes, weak):
+    """Return the largest code whose node is still weak, 0 when none is."""
+    found = [code for code in codes if weak(code)]
+    return max(found) if found else 0
+
+
+def mean_towards_first(first, second):
+    """Mean of two codes, a half rounded towards the first."""
+    total = first + second
+    if total % 2 == 0:
+        return total // 2
+    return (total - 1) // 2 if first < second else (total + 1) // 2
+
+
+def expected_zq(figures):
+    """Return the p-code and n-code that the search semantics give on the model's tables."""
+    pins = table(figures, "zq_pin", 16)
+    tap, offset = figures["ref_t50"], figures["zq_off_t50"]
+    pcode = largest(range(16), lambda code: pins[code] - tap + offset <= 0.0)
+    ncal = table(figures, "ncal", 16)
+    result = largest(range(16), lambda code: ncal[code] - tap + offset > 0.0)
+    ncode = result + 1 if 0 < result < 15 else result
+    return pcode, ncode
+
+
+def expected_trim(figures, name, tap, offset, count):
+    """Return the mean of the swap 0 and swap 1 searches on one level table."""
+    levels = table(figures, name, count)
+    swap0 = largest(range(count), lambda code: levels[code] - tap + offset <= 0.0)
+    swap1 = largest(range(count), lambda code: tap - levels[code] + offset > 0.0)
+    return mean_towards_first(swap0, swap1)
+
+
+def first_complete_run(trace):
+    """Return (start, end) of the first error-free run with a failing code on each side, or None."""
+    passes = dict(trace)
+    codes = sorted(passes)
+    start = None
+    for code in codes:
+        if passes[code] and start is None and code > codes[0] and not passes.get(code - 1, True):
+            start = code
+        if start is not None and not passes[code]:
+            return start, code - 1
+    return None
+
+
+def pass_window(trace):
+    """Return (first, last) passing code of a Vref sweep, or None."""
+    passing = [code for code, good in trace if good]
+    return (min(passing), max(passing)) if passing else None
+
+
+class Case:
+    """One case: its expectation and the checks that decide it."""
+
+    def __init__(self, name, expectation):
+        self.name, self.expectation, self.misses = name, expectation, []
+
+    def check(self, condition, text):
+        if not condition:
+            self.misses.append(text)
+
+    def line(self):
+        verdict = "pass" if not self.misses else "fail: " + "; ".join(self.misses)
+        return f"case {self.name}: {self.expectation} -> {verdict}"
+
+
+def run_case(folder, image, name, params):
+    with PRINT_LOCK:
+        print(f"logic: running case {name}", flush=True)
+    result = model_run.simulate(image, folder / name, params, plusargs=[f"+case={name}"])
+    with PRINT_LOCK:
+        print(f"logic: case {name} simulated", flush=True)
+    return result
+
+
+def check_zq_codes(case, figures):
+    pcode, ncode = expected_zq(figures)
+    case.check(figures["zqcl_pcode"] == pcode, f"pcode {figures['zqcl_pcode']}, search gives {pcode}")
+    case.check(figures["zqcl_ncode"] == ncode, f"ncode {figures['zqcl_ncode']}, search gives {ncode}")
+
+
+def check_trim(case, figures):
+    tcode = expected_trim(figures, "level0_tcode", figures["ref_t40"], figures["zq_off_t40"], 32)
+    quad = expected_trim(figures, "level2_quad", figures["ref_t80"], figures["zq_off_t80"], 16)
+    pair = expected_trim(figures, "level1_pair", figures["ref_t60"], figures["zq_off_t60"], 16)
+    case.check(figures["trim_tcode"] == tcode, f"tcode {figures['trim_tcode']}, searches give {tcode}")
+    case.check(figures["trim_pcode_quad"] == quad, f"quad code {figures['trim_pcode_quad']}, searches give {quad}")
+    case.check(figures["trim_pcode_pair"] == pair, f"pair code {figures['trim_pcode_pair']}, searches give {pair}")
+
+
+def check_training(case, figures, trace):
+    run = first_complete_run(trace["delay_trace"])
+    case.check(run is not None, "no complete error-free run in the bench's delay trace")
+    if run:
+        centre = (run[0] + run[1]) / 2
+        case.check(abs(figures["dly_code"] - centre) <= 1,
+                   f"dly_code {figures['dly_code']}, first complete run {run[0]}..{run[1]}")
+    for name in ("vref_h", "vref_m", "vref_l"):
+        window = pass_window(trace[f"{name}_trace"])
+        case.check(window is not None, f"{name} sweep has no passing code in the bench's trace")
+        if window:
+            centre = (window[0] + window[1]) / 2
+            case.check(abs(figures[f"{name}_code"] - centre) <= 1,
+                       f"{name} code {figures[f'{name}_code']}, window {window[0]}..{window[1]}")
+    case.check(figures["train_flag"] == 0, "train_flag set")
+    case.check(figures["train_done"] == 1, "train_done not set")
+
+
+def check_burst(case, figures):
+    case.check(figures.get("burst_completed") == 1, "mission burst did not complete")
+    if figures.get("burst_completed") == 1:
+        case.check(figures["symbol_errors"] == 0, f"{figures['symbol_errors']} symbol errors in 127")
+        case.check(figures["wake_first_word_errors"] == 0, "first word after the wake has errors")
+
+
+def trace_of(records):
+    trace = model_run.training_trace(records)
+    return {"delay_trace": trace["delay"], "vref_h_trace": trace["vref_h"],
+            "vref_m_trace": trace["vref_m"], "vref_l_trace": trace["vref_l"]}
+
+
+def pull_up_scale_for(params, code, target):
+    """Return the pull-up scale that puts the ZQ pin at target volts at one code."""
+    vddq, rext = params["vddq"], params["rext_ohm"]
+    table_values = params[f"zq1_pu_{code}"]
+
+    def pin(scale):
+        return float(model_run._balance(lambda v: scale * model_run._iv(table_values, vddq, v) - v / rext, 0.0, vddq))
+    low, high = 0.5, 2.0
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if pin(middle) < target else (low, middle)
+    return 0.5 * (low + high)
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    folder.mkdir(parents=True, exist_ok=True)
+    print(f"logic: compiling in {folder}", flush=True)
+    image = model_run.compile_bench("logic_tb", folder / "build")
+    nominal = model_run.synthetic_params()
+    results = {}
+
+    # Normal case first, because the shifted strobe cases start from its delay trace
+    results["normal"] = run_case(folder, image, "normal", nominal)
+    normal_trace = trace_of(results["normal"][1])
+    delay_step = nominal["strobe_r_ps"][1] - nominal["strobe_r_ps"][0]
+    normal_run = first_complete_run(normal_trace["delay_trace"])
+    if normal_run is None:
+        raise RuntimeError("the normal case has no complete run, so the strobe cases cannot be placed")
+    opening_ps = (normal_run[0] - 0.5) * delay_step
+
+    # Case parameters
+    pins = model_run.synthetic_zq_pins(nominal)
+    step = pins[8] - pins[7]
+    weak_scale = pull_up_scale_for(nominal, 0, nominal["ref_t50"] + 0.004)
+    below_scale = pull_up_scale_for(nominal, 8, nominal["vddq"] / 2 + 0.1 * step)
+    variants = {
+        "open_ref": model_run.synthetic_params(rext_ohm=1.0e9),
+        "shorted_ref": model_run.synthetic_params(rext_ohm=1.0e-3),
+        "open_after_zqcl": nominal,
+        "weak_end": model_run.synthetic_params(pull_up_scale=weak_scale),
+        "just_below": model_run.synthetic_params(pull_up_scale=below_scale),
+        "window_before_zero": model_run.synthetic_params(strobe_shift_ps=opening_ps + 0.03 * nominal["ui_ps"]),
+        "two_runs": model_run.synthetic_params(strobe_shift_ps=opening_ps - 8 * delay_step),
+        "wake_during_training": nominal,
+    }
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {name: pool.submit(run_case, folder, image, name, params) for name, params in variants.items()}
+        for name, future in futures.items():
+            results[name] = future.result()
+    figures = {name: result[0] for name, result in results.items()}
+    traces = {name: trace_of(result[1]) for name, result in results.items()}
+    cases = []
+
+    # Normal calibration and training
+    normal = figures["normal"]
+    case = Case("normal", "ZQCL and level trim end on the codes the search gives on the model, training on the "
+                "first complete run and the Vref window centres, no flag, error-free burst")
+    check_zq_codes(case, normal)
+    check_trim(case, normal)
+    check_training(case, normal, traces["normal"])
+    case.check(normal["timeout_flag"] == 0 and normal["range_flag"] == 0, "timeout or range flag set")
+    check_burst(case, normal)
+    cases.append(case)
+
+    # Open and shorted reference
+    for name, text in (("open_ref", "open"), ("shorted_ref", "shorted")):
+        result = figures[name]
+        case = Case(name, f"{text} reference resistor ends ZQCL in timeout_flag within the budget, codes kept")
+        case.check(result["zqcl_timeout_flag"] == 1, "no timeout_flag")
+        case.check(result["zqcl_pcode"] == result["reset_pcode"] and result["zqcl_ncode"] == result["reset_ncode"],
+                   f"codes {result['zqcl_pcode']}/{result['zqcl_ncode']}, before {result['reset_pcode']}/{result['reset_ncode']}")
+        case.check(result["zqcl_clocks"] <= ZQCL_BUDGET + 8, f"ZQCL took {result['zqcl_clocks']} clocks")
+        cases.append(case)
+
+    # Resistor opening after ZQCL
+    result = figures["open_after_zqcl"]
+    case = Case("open_after_zqcl", "ZQCS with the resistor opened sets timeout_flag and holds the codes")
+    case.check(result["zqcs_timeout_flag"] == 1, "no timeout_flag")
+    case.check(result["zqcs_pcode"] == result["pcode"] and result["zqcs_ncode"] == result["ncode"], "codes moved")
+    case.check(result["zqcs_clocks"] > 0, "ZQCS did not run")
+    cases.append(case)
+
+    # ZQCS with nothing drifted
+    case = Case("zqcs_hold", "ZQCS with nothing drifted holds every code and sets no flag")
+    case.check(all(normal[f"zqcs_{name}"] == normal[name] for name in ("pcode", "ncode", "pcode_quad", "pcode_pair", "tcode")),
+               "a code moved")
+    case.check(normal["zqcs_timeout_flag"] == 0, "timeout_flag set")
+    case.check(normal["zqcs_clocks"] > 0, "ZQCS did not run")
+    cases.append(case)
+
+    # Crossing past the weak end
+    result = figures["weak_end"]
+    case = Case("weak_end", "pull-up crossing past code 0 keeps code 0 with range_flag and no timeout")
+    case.check(table(result, "zq_pin", 16)[0] + result["zq_off_t50"] > result["ref_t50"], "case did not plant code 0 above t50")
+    case.check(result["zqcl_pcode"] == 0, f"pcode {result['zqcl_pcode']}")
+    case.check(result["zqcl_range_flag"] == 1, "no range_flag")
+    case.check(result["zqcl_timeout_flag"] == 0, "timeout_flag set")
+    cases.append(case)
+
+    # Crossing just below a code
+    result = figures["just_below"]
+    pins = table(result, "zq_pin", 16)
+    half = nominal["vddq"] / 2
+    nearest = min(range(16), key=lambda code: abs(pins[code] - half))
+    case = Case("just_below", "ZQ pin crossing VDDQ/2 just below code 8 ends on code 8, the nearest")
+    planted = 0.0 < pins[8] - half < 0.3 * (pins[8] - pins[7])
+    case.check(planted, f"case did not plant the crossing (pin at code 8 {pins[8]:.4f} V)")
+    case.check(result["zqcl_pcode"] == nearest == 8, f"pcode {result['zqcl_pcode']}, nearest {nearest}")
+    cases.append(case)
+
+    # Window opening just before delay code 0
+    result = figures["window_before_zero"]
+    trace = traces["window_before_zero"]["delay_trace"]
+    case = Case("window_before_zero", "a window open at delay code 0 is skipped, training takes the next complete run")
+    case.check(bool(trace) and trace[0][1], "case did not plant a pass at code 0")
+    check_training(case, result, traces["window_before_zero"])
+    check_burst(case, result)
+    cases.append(case)
+
+    # Two complete runs in range
+    result = figures["two_runs"]
+    trace = traces["two_runs"]["delay_trace"]
+    case = Case("two_runs", "with two complete runs in range the first one's centre is kept, not their joint centre")
+    first = first_complete_run(trace)
+    later = first_complete_run([(code, good) for code, good in trace if first and code > first[1] + 1]) if first else None
+    case.check(later is not None, "case did not plant two complete runs")
+    check_training(case, result, traces["two_runs"])
+    check_burst(case, result)
+    cases.append(case)
+
+    # Wake from idle with retained codes
+    case = Case("wake_retained", "idle keeps every code and the first write after the wake is correct")
+    case.check(normal.get("idle_codes_kept") == 1, "codes changed over idle")
+    case.check(normal.get("idle_drv_en") == 0 and normal.get("idle_rx_en") == 0 and normal.get("idle_vref_en") == 1,
+               "idle enables wrong")
+    case.check(normal.get("wake_first_word_errors", 1) == 0 and "wake_clocks" in normal, "no correct first write")
+    cases.append(case)
+
+    # Wake requested during training
+    result = figures["wake_during_training"]
+    case = Case("wake_during_training", "a wake request during training leaves training as in the normal case, "
+                "then mission mode with an error-free burst")
+    case.check(result["wake_state"] == 3, f"wake raised in state {result['wake_state']}, not training")
+    case.check(result["mission_reached"] == 1, "no mission mode")
+    for name in ("dly_code", "slip", "vref_h_code", "vref_m_code", "vref_l_code"):
+        case.check(result[name] == normal[name], f"{name} {result[name]}, normal {normal[name]}")
+    check_burst(case, result)
+    cases.append(case)
+
+    # Report
+    for case in cases:
+        print(case.line(), flush=True)
+    print(f"failures = {sum(1 for case in cases if case.misses)}")
+    print(f"zqcl_clocks = {normal['zqcl_clocks']}")
+    print(f"zqcs_clocks = {normal['zqcs_clocks']}")
+    print(f"open_ref_timeout = {figures['open_ref']['zqcl_timeout_flag']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,115 @@
+// Logic bench: one case of plaq_ctrl around the lane model
+
+`timescale 1ps/1fs
+
+module logic_tb;
+  import model_params::*;
+
+  plaq_harness h ();
+
+  // Print the model's DC node at every code, in V
+  task automatic print_tables(int pcode_zq);
+    for (int code = 0; code < 16; code++) $display("zq_pin_%0d = %0.6f", code, pad_dc::zq_pin(code, h.rext_ohm));
+    for (int code = 0; code < 16; code++) $display("ncal_%0d = %0.6f", code, pad_dc::ncal_node(pcode_zq, code));
+  endtask
+
+  task automatic print_level_tables();
+    for (int code = 0; code < 32; code++)
+      $display("level0_tcode_%0d = %0.6f", code, pad_dc::lane_level(0, 0, 0, h.ncode, code, 1'b1));
+    for (int code = 0; code < 16; code++)
+      $display("level2_quad_%0d = %0.6f", code, pad_dc::lane_level(2, code, 0, h.ncode, h.tcode, 1'b1));
+    for (int code = 0; code < 16; code++)
+      $display("level1_pair_%0d = %0.6f", code, pad_dc::lane_level(1, 0, code, h.ncode, h.tcode, 1'b1));
+  endtask
+
+  initial begin
+    string name;
+    int zqcl_length, zqcs_length;
+    bit reached, completed;
+    logic [36:0] held;
+
+    if (!$value$plusargs("case=%s", name)) $fatal(1, "logic_tb: no +case=NAME given");
+    load_from_plusarg(1'b1);
+    h.rext_ohm = rext_ohm;
+    $display("ref_t40 = %0.6f", ref_tap[T40]);
+    $display("ref_t50 = %0.6f", ref_tap[T50]);
+    $display("ref_t60 = %0.6f", ref_tap[T60]);
+    $display("ref_t80 = %0.6f", ref_tap[T80]);
+    $display("zq_off_t40 = %0.6f", zq_offset[T40]);
+    $display("zq_off_t50 = %0.6f", zq_offset[T50]);
+    $display("zq_off_t60 = %0.6f", zq_offset[T60]);
+    $display("zq_off_t80 = %0.6f", zq_offset[T80]);
+
+    // Reset with the case's wake request
+    if (name == "wake_during_training") h.wake_req = 1'b0;
+    h.clocks(4);
+    h.rst_n = 1'b1;
+    h.clocks(1);
+    $display("reset_pcode = %0d", h.pcode);
+    $display("reset_ncode = %0d", h.ncode);
+
+    // ZQCL
+    h.wait_state(4'd1, 20, reached);
+    $display("zqcl_started = %0d", reached);
+    zqcl_length = 0;
+    while (reached && h.state == 4'd1 && zqcl_length <= 2000) begin
+      h.clocks(1);
+      zqcl_length++;
+    end
+    $display("zqcl_clocks = %0d", zqcl_length);
+    $display("zqcl_pcode = %0d", h.pcode);
+    $display("zqcl_ncode = %0d", h.ncode);
+    h.print_flags("zqcl_");
+    print_tables(h.pcode);
+
+    // Cases that end with ZQCL
+    if (name == "open_ref" || name == "shorted_ref" || name == "weak_end" || name == "just_below") begin
+      h.flush_segment();
+      $finish;
+    end
+
+    // Level trim
+    h.wait_state(4'd3, 3000, reached);
+    $display("trim_ended = %0d", reached);
+    h.print_codes("trim_");
+    print_level_tables();
+
+    // Wake request in the middle of training
+    if (name == "wake_during_training") begin
+      h.clocks(50);
+      $display("wake_state = %0d", h.state);
+      h.wake_req = 1'b1;
+    end
+
+    // Training, then mission
+    h.wait_state(4'd7, 400000, reached);
+    $display("mission_reached = %0d", reached);
+    h.clocks(20);
+    h.print_flags("");
+    h.print_training("");
+    h.print_codes("");
+
+    // ZQCS, with the resistor opened first in its case
+    if (name == "open_after_zqcl") h.rext_ohm = 1.0e9;
+    if (name == "normal" || name == "open_after_zqcl") begin
+      h.zqcs(zqcs_length);
+      $display("zqcs_clocks = %0d", zqcs_length);
+      h.clocks(4);
+      h.print_codes("zqcs_");
+      h.print_flags("zqcs_");
+    end
+
+    // Idle, wake and a PRBS-7 burst at the trained alignment
+    if (name != "open_after_zqcl" && reached) begin
+      held = {h.pcode, h.ncode, h.pcode_quad, h.pcode_pair, h.tcode, h.vref_h, h.vref_m, h.vref_l, h.slip};
+      h.mission_burst(completed);
+      $display("burst_completed = %0d", completed);
+      $display("idle_codes_kept = %0d", held === {h.pcode, h.ncode, h.pcode_quad, h.pcode_pair, h.tcode,
+                                                   h.vref_h, h.vref_m, h.vref_l, h.slip});
+      if (completed) h.print_burst("");
+    end
+
+    h.flush_segment();
+    $finish;
+  end
+endmodule

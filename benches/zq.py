@@ -1,0 +1,688 @@
+#!/usr/bin/env python3
+"""ZQ block bench"""
+import argparse
+import math
+import os
+import pathlib
+import resource
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+from benches import spice
+
+TOP = ROOT / "cells/top/zq.sp"
+LEAVES = ["tx_leg", "pad_esd", "ref_div", "cmp_mux", "zq_cmp"]
+CODES = 16
+TERM_CODES = 32
+IV_POINTS = 25
+REXT_OHM = 240.0
+TAPS = ("t40", "t50", "t60", "t80")
+TARGET_SELECT = {"t40": 0, "t50": 1, "t60": 2, "t80": 3}
+NODE_SELECT = {"zq": 0, "ncal": 1, "pad": 2, "none": 3}
+TAP_LEVEL = {"t40": 0.4, "t50": 0.5, "t60": 0.6, "t80": 0.8}
+
+# Half the mean code step above each level, in VDDQ, from code_steps() at the three locked corners
+TAP_SHIFT = {"t40": 0.001726, "t50": 0.003251, "t60": 0.001075, "t80": 0.001028}
+
+def bits(code, width):
+    """Return the bits of a code, LSB first."""
+    return [(code >> k) & 1 for k in range(width)]
+
+
+def front(header, netlist, vdd, vddq, top=True):
+    """Return the deck's includes and supplies."""
+    lines = [f"* ZQ bench deck",
+             f".include {header}",
+             f".include {spice.STDCELLS}",
+             f".include {netlist}"]
+    if top:
+        lines.append(f".include {TOP}")
+    lines += ["", "* supplies", f"vvdd vdd 0 {vdd}", f"vvddq vddq 0 {vddq}", "vvss vss 0 0", ""]
+    return lines
+
+
+def driver(name, level, vdd, buffered=False):
+    """Return a logic input on its own source, through a kit buffer where it switches in a transient.
+
+    Static inputs of the DC decks sit on the source alone, because the buffers push every operating
+    point into gmin stepping and the output level is the same rail either way.
+    """
+    if not buffered:
+        return [f"v{name} {name} 0 {vdd if level else 0}"]
+    return [f"v{name} {name}_src 0 {vdd if level else 0}",
+            f"xb{name} {name} {name}_src vdd vss sg13g2_buf_1"]
+
+
+def require(values, name):
+    """Return one printed value, raising if it is missing or not finite."""
+    if name not in values or not math.isfinite(values[name]):
+        raise ValueError(f"zq: {name} missing from the log")
+    return values[name]
+
+
+def alter_code(name, code, width, vdd):
+    """Return the alter lines that set one driven code."""
+    return [f"alter v{name}{k} dc = {vdd if bit else 0}" for k, bit in enumerate(bits(code, width))]
+
+
+def code_steps(header, netlist, folder, vdd, vddq):
+    """Return the mean pin and pad steps per code that set the ref_div tap shifts.
+
+    Each leg side and the far termination is swept alone with its pad on a source, and the lane's DC
+    levels are solved from the currents, because a deck with legs fighting at one pad spends minutes
+    in gmin stepping at every operating point. The ZQ step is the replica against 240 Ohm.
+    """
+    folder = spice.prepare(folder)
+    lines = front(header, netlist, vdd, vddq, top=False)
+    lines += driver("on", 1, vdd) + driver("off", 0, vdd)
+    for k in range(4):
+        lines += driver(f"pc{k}", 0, vdd) + driver(f"nc{k}", 0, vdd)
+    for k in range(5):
+        lines += driver(f"tc{k}", 0, vdd)
+    pcode = " ".join(f"pc{k}" for k in range(4))
+    ncode = " ".join(f"nc{k}" for k in range(4))
+    tcode = " ".join(f"tc{k}" for k in range(5))
+    off4 = " ".join(["off"] * 4)
+    lines += ["xrep on off " + pcode + f" {off4} zqpin vdd vddq vss tx_leg", f"rext zqpin 0 {REXT_OHM}",
+              f"xup on off {pcode} {off4} uppad vdd vddq vss tx_leg", "vup uppad 0 0",
+              f"xdown off on {off4} {ncode} downpad vdd vddq vss tx_leg", "vdown downpad 0 0",
+              f"xterm on {tcode} termpad vddq vss rx_term", "vterm termpad 0 0"]
+    points = 241
+    sweep = f"0 {vddq:.6g} {vddq / (points - 1):.9g}"
+    control = []
+    for code in range(CODES):
+        control += alter_code("pc", code, 4, vdd) + alter_code("nc", code, 4, vdd)
+        control += ["op", f"let zq_v_{code} = v(zqpin)", f"print zq_v_{code}",
+                    f"dc vup {sweep}", f"wrdata {folder / f'up_{code}.txt'} vup#branch",
+                    f"dc vdown {sweep}", f"wrdata {folder / f'down_{code}.txt'} vdown#branch"]
+    for code in range(TERM_CODES):
+        control += alter_code("tc", code, 5, vdd)
+        control += [f"dc vterm {sweep}", f"wrdata {folder / f'term_{code}.txt'} vterm#branch"]
+    deck = "\n".join(lines + [".control"] + control + [".endc", ".end", ""])
+    values = spice.measures(spice.run(deck, folder, name="codes.sp"))
+    zq_v = np.array([require(values, f"zq_v_{code}") for code in range(CODES)])
+
+    # Read the currents into the pad, positive from VDDQ
+    def amps(name, sign):
+        table = spice.read_table(folder / f"{name}.txt", 1)
+        if table.shape[0] != points:
+            raise ValueError(f"zq: {name} sweep has {table.shape[0]} points")
+        return table[:, 0], sign * table[:, 1]
+    grid = amps("up_0", 1)[0]
+    up = [amps(f"up_{code}", 1)[1] for code in range(CODES)]
+    down = [amps(f"down_{code}", -1)[1] for code in range(CODES)]
+    term = [amps(f"term_{code}", 1)[1] for code in range(TERM_CODES)]
+    middle = (points - 1) // 2
+    ncode = int(np.argmin([abs(grid[middle] / current[middle] - REXT_OHM) for current in down]))
+    point = int(round(0.84 / 1.2 * (points - 1)))
+    tcode = int(np.argmin([abs((vddq - grid[point]) / current[point] - 60.0) for current in term]))
+
+    # Solve the pad where the sourced and sunk currents balance
+    def level(source, sink):
+        excess = source - sink
+        k = np.nonzero((excess[:-1] > 0) & (excess[1:] <= 0))[0]
+        if len(k) != 1:
+            raise ValueError("zq: no single DC level in the sweep")
+        k = k[0]
+        return grid[k] + excess[k] * (grid[k + 1] - grid[k]) / (excess[k] - excess[k + 1])
+    quad = [level(4 * up[code] + term[tcode], 2 * down[ncode]) for code in range(CODES)]
+    pair = [level(2 * up[code] + term[tcode], 4 * down[ncode]) for code in range(CODES)]
+    termination = [level(term[code], 6 * down[ncode]) for code in range(TERM_CODES)]
+    steps = {"zq": float(np.mean(np.diff(zq_v))), "ncode": ncode, "tcode": tcode}
+    for name, levels in (("quad", quad), ("pair", pair), ("term", termination)):
+        steps[name] = float(np.mean(np.diff(levels)))
+        steps[f"{name}_first"] = float(levels[0])
+        steps[f"{name}_last"] = float(levels[-1])
+    return steps
+
+
+def block(name, enables, codes, selects, vdd, pins):
+    """Return one ZQ block instance with its logic inputs on kit buffers.
+
+    enables holds en, rep_pu and rep_pd, codes the p-code and n-code, selects the mux node, target and
+    swap; pins names the nets on clk, zq, pad, ncal and out.
+    """
+    lines = []
+    nets = {}
+    for key in ("en", "rep_pu", "rep_pd"):
+        nets[key] = f"{name}_{key}"
+        lines += driver(nets[key], enables[key], vdd)
+    for side, code in (("pcode", codes[0]), ("ncode", codes[1])):
+        for k, bit in enumerate(bits(code, 4)):
+            nets[f"{side}{k}"] = f"{name}_{side}{k}"
+            lines += driver(nets[f"{side}{k}"], bit, vdd)
+    node, target, swap = selects
+    for key, bit in (("node1", node >> 1), ("node0", node & 1), ("target1", target >> 1),
+                     ("target0", target & 1), ("swap", swap)):
+        nets[key] = f"{name}_{key}"
+        lines += driver(nets[key], bit, vdd)
+    order = (["en", "rep_pu", "rep_pd"] + [f"pcode{k}" for k in range(4)] + [f"ncode{k}" for k in range(4)]
+             + ["node1", "node0", "target1", "target0", "swap"])
+    ports = " ".join(nets[key] for key in order)
+    lines.append(f"x{name} {ports} {pins['clk']} {pins['zq']} {pins['pad']} {pins['ncal']} {pins['out']} "
+                 f"vdd vddq vss zq")
+    return lines
+
+
+def tap_ratio(tap):
+    """Return a tap's designed voltage as a fraction of VDDQ."""
+    return TAP_LEVEL[tap] + TAP_SHIFT[tap]
+
+
+def tap_errors(taps, vddq):
+    """Return each tap's error against its designed voltage in percent of that voltage."""
+    errors = {}
+    for tap in TAPS:
+        value = taps.get(f"ref_{tap}")
+        if value is None or not math.isfinite(value):
+            raise ValueError(f"zq: ref_{tap} missing")
+        target = tap_ratio(tap) * vddq
+        errors[tap] = 100 * (value - target) / target
+    return errors
+
+
+def tap_figures(header, netlist, folder, vdd, vddq):
+    """Return the taps and the block's VDDQ current with en high and low."""
+    pins = {"clk": "clk", "zq": "zq", "pad": "pad", "ncal": "ncal", "out": "out"}
+    lines = front(header, netlist, vdd, vddq)
+    lines += block("zq", {"en": 1, "rep_pu": 0, "rep_pd": 0}, (0, 0), (3, 0, 0), vdd, pins)
+    lines += ["vclk clk 0 0", "rzq zq 0 240", "cout out 0 5f", "",
+              ".control", "op"]
+    for tap in TAPS:
+        lines += [f"let ref_{tap} = v(xzq.{tap})", f"print ref_{tap}"]
+    lines += ["let ref_on_ua = -vvddq#branch * 1e6", "print ref_on_ua",
+              "alter vzq_en dc = 0", "op",
+              "let ref_off_ua = -vvddq#branch * 1e6", "print ref_off_ua",
+              ".endc", ".end", ""]
+    values = spice.measures(spice.run("\n".join(lines), folder, name="taps.sp"))
+    figures = {f"ref_{tap}": require(values, f"ref_{tap}") for tap in TAPS}
+    for name in ("ref_on_ua", "ref_off_ua"):
+        figures[name] = require(values, name)
+    return figures
+
+
+def ref_taps(header, netlist, folder, vdd, vddq):
+    """Return the ref_div tap voltages in V."""
+    figures = tap_figures(header, netlist, folder, vdd, vddq)
+    return {f"ref_{tap}": figures[f"ref_{tap}"] for tap in TAPS}
+
+
+PERIOD = 20e-9
+HIGH = 10e-9
+EDGE = 100e-12
+SETTLE = 100e-9
+PROBE_MV = 10.0
+PROBES = 4
+SETTLES = 10
+RAMP_MV = 8.0
+RAMP_STEPS = 16
+RANGE_CHECK_V = 1.1
+NODE_OHM = 120.0
+MUX_OHM = 2000.0
+# Memory of the last decision may toggle the decisions next to the flip, over at most three ramp steps
+FLIP_WINDOW_MV = 3 * 2 * RAMP_MV / RAMP_STEPS
+
+
+def ramp_levels(settles=0):
+    """Return the differential input of every decision in mV: settling decisions, probes, then a ramp up
+    and down."""
+    probes = [PROBE_MV * (1 if k % 2 == 0 else -1) for k in range(settles + PROBES)]
+    up = list(np.linspace(-RAMP_MV, RAMP_MV, RAMP_STEPS + 1))
+    return probes + up + up[::-1]
+
+
+def clock_source(count, vdd):
+    """Return a PWL clock with one high phase of HIGH at each decision."""
+    points = ["0 0"]
+    for k in range(count):
+        rise = SETTLE + k * PERIOD
+        points += [f"{rise - EDGE:.6g} 0", f"{rise:.6g} {vdd}",
+                   f"{rise + HIGH - EDGE:.6g} {vdd}", f"{rise + HIGH:.6g} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def ramp_source(centres, levels):
+    """Return a PWL input that moves to each decision's level while the clock is low.
+
+    centres holds one common mode a decision, so one source can walk through every target in turn.
+    """
+    values = [centre + level * 1e-3 for centre, level in zip(centres, levels)]
+    points = [f"0 {values[0]:.7g}"]
+    for k in range(1, len(values)):
+        change = SETTLE + (k - 1) * PERIOD + HIGH + 2e-9
+        points += [f"{change:.6g} {values[k - 1]:.7g}", f"{change + EDGE:.6g} {values[k]:.7g}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def select_source(values, vdd):
+    """Return a PWL logic level that changes with the segment, while the clock is low."""
+    points = [f"0 {vdd * values[0]:.4g}"]
+    for k in range(1, len(values)):
+        if values[k] != values[k - 1]:
+            change = SETTLE + (k - 1) * PERIOD + HIGH + 2e-9
+            points += [f"{change:.6g} {vdd * values[k - 1]:.4g}", f"{change + EDGE:.6g} {vdd * values[k]:.4g}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def offset_deck(header, netlist, vdd, vddq, wave, range_check=False):
+    """Build ref_div, cmp_mux and one zq_cmp that senses a pad ramp against each target in turn.
+
+    One comparator serves every target, so a mismatch sample gives the same comparator at each common
+    mode. The replica legs take no part in a comparison against the pad and are left out, because their
+    resistor chains would cost most of the run. With range_check, the bare comparator's inputs also
+    take a ramp at 1.1 V through the mux's resistance and its 1 pF input capacitors.
+    """
+    # Give each target SETTLES decisions to charge the mux's input capacitors before its probes
+    levels = ramp_levels(SETTLES)
+    taps = list(TAPS)
+    count = len(levels) * len(taps)
+    centres = [tap_ratio(tap) * vddq for tap in taps for _ in levels]
+    stop = SETTLE + count * PERIOD
+    lines = front(header, netlist, vdd, vddq, top=False)
+    lines += ["* comparator clock and enables", f"vclk clksrc 0 {clock_source(count, vdd)}",
+              "xclk clk clksrc vdd vss sg13g2_buf_4"]
+    lines += driver("en", 1, vdd) + driver("node1", 1, vdd) + driver("node0", 0, vdd) + driver("swap", 0, vdd)
+    for bit in (1, 0):
+        values = [(TARGET_SELECT[tap] >> bit) & 1 for tap in taps for _ in levels]
+        lines += [f"vtarget{bit} target{bit}_src 0 {select_source(values, vdd)}",
+                  f"xbtarget{bit} target{bit} target{bit}_src vdd vss sg13g2_buf_1"]
+    lines += ["* pad ramp through the lane's source resistance",
+              f"vramp ramp 0 {ramp_source(centres, levels * len(taps))}", f"rramp ramp pad {NODE_OHM}",
+              "cpad pad 0 200f", "vzq zq 0 0", "vncal ncal 0 0",
+              "xref en t80 t60 t50 t40 vddq vss ref_div",
+              "xmux node1 node0 target1 target0 swap zq ncal pad t80 t60 t50 t40 inp inm vddq vss cmp_mux",
+              "xcmp inp inm clk en out vdd vss zq_cmp", "cout out 0 5f"]
+    probes = ["v(clk)", "v(out)", "v(ramp)", "v(inm)"]
+    if range_check:
+        lines += ["* bare comparator at 1.1 V", f"vrange range 0 {ramp_source([RANGE_CHECK_V] * len(levels), levels)}",
+                  f"rrange range rinp {MUX_OHM}", "crange rinp 0 1p", f"vfix fix 0 {RANGE_CHECK_V}",
+                  f"rfix fix rinm {MUX_OHM}", "cfix rinm 0 1p",
+                  "xrcmp rinp rinm clk en rout vdd vss zq_cmp", "crout rout 0 5f"]
+        probes += ["v(clk)", "v(rout)", "v(range)", "v(fix)"]
+    lines += ["", "* Gear integration, because trapezoidal stopped on a kit buffer's internal node at slow",
+              ".option method=gear", ".control", f"tran 0.2n {stop:.6g}", f"wrdata {wave} {' '.join(probes)}",
+              ".endc", ".end", ""]
+    return "\n".join(line for line in lines if line != "")
+
+
+def crossing(time, wave, level, start, stop, rising):
+    """Return the first crossing of level between start and stop in one direction, or None."""
+    window = np.nonzero((time >= start) & (time <= stop))[0]
+    for j in window[1:]:
+        before, after = wave[j - 1], wave[j]
+        if (before < level <= after) if rising else (before > level >= after):
+            return time[j - 1] + (level - before) * (time[j] - time[j - 1]) / (after - before)
+    return None
+
+
+def decisions(time, clk, out, node, target, count, vdd, first=0):
+    """Return the differential input at each clock edge, the decision and its clock-to-out time.
+
+    The decisions run from index first for count clocks. node is the ramp's source ahead of its
+    resistance, and target is read once, just before the first decision after the probes, so the
+    latch's kickback, which settles differently after each decision, counts as comparator error.
+    """
+    differences, results, delays = [], [], []
+    previous = None
+    reference = float(np.interp(SETTLE + (first + PROBES) * PERIOD - 1e-9, time, target))
+    for k in range(first, first + count):
+        nominal = SETTLE + k * PERIOD
+        edge = crossing(time, clk, vdd / 2, nominal - PERIOD / 4, nominal + PERIOD / 4, True)
+        if edge is None:
+            raise ValueError(f"zq: no clock edge near {nominal * 1e9:.1f} ns")
+        if edge + PERIOD - 1e-9 > time[-1]:
+            raise ValueError("zq: the run ends before the last decision")
+        before = edge - 0.2e-9
+        differences.append(float(np.interp(before, time, node)) - reference)
+        level = np.interp(edge + PERIOD - 1e-9, time, out)
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise ValueError(f"zq: decision {k} left out at {level:.3f} V")
+        decision = int(level > vdd / 2)
+        delay = None
+        if previous is not None and decision != previous:
+            flip = crossing(time, out, vdd / 2, edge, edge + PERIOD, bool(decision))
+            if flip is None:
+                raise ValueError(f"zq: decision {k} changed without an out edge")
+            delay = flip - edge
+        results.append(decision)
+        delays.append(delay)
+        previous = decision
+    return np.array(differences), np.array(results), delays
+
+
+def threshold(differences, results, rising):
+    """Return the input where a monotonic ramp's decisions change over.
+
+    Near the flip, memory of the last decision can toggle a decision or two, so the flip point is
+    taken from the count of decisions on the starting side. Toggles spread wider than FLIP_WINDOW_MV
+    or a ramp that does not start and end on opposite sides fail.
+    """
+    if len(differences) < 2 or len(differences) != len(results):
+        raise ValueError("zq: ramp too short")
+    steps = np.diff(differences)
+    if not (np.all(steps > 0) if rising else np.all(steps < 0)):
+        raise ValueError("zq: ramp is not monotonic in the expected direction")
+    start, end = (0, 1) if rising else (1, 0)
+    if results[0] != start or results[-1] != end:
+        raise ValueError("zq: the ramp does not cross the comparator's threshold")
+    changes = np.nonzero(np.diff(results))[0]
+    if abs(differences[changes[-1] + 1] - differences[changes[0]]) > FLIP_WINDOW_MV * 1e-3:
+        raise ValueError(f"zq: decisions toggle {len(changes)} times over more than {FLIP_WINDOW_MV} mV")
+    count = int(np.sum(np.asarray(results) == start))
+    return float((differences[count - 1] + differences[count]) / 2)
+
+
+def ramp_offset(differences, results):
+    """Return the offset and hysteresis from the probes, the ramp up and the ramp down.
+
+    out = v(inp) - v(inm) + offset > 0, so the offset is minus the mean flip point.
+    """
+    ramp = RAMP_STEPS + 1
+    if len(differences) != PROBES + 2 * ramp or len(results) != len(differences):
+        raise ValueError(f"zq: expected {PROBES + 2 * ramp} decisions, got {len(differences)}")
+    probes = differences[:PROBES]
+    wrong = int(np.sum((probes > 0).astype(int) != results[:PROBES]))
+    rise = threshold(differences[PROBES:PROBES + ramp], results[PROBES:PROBES + ramp], True)
+    fall = threshold(differences[PROBES + ramp:], results[PROBES + ramp:], False)
+    return {"offset": -(rise + fall) / 2, "hysteresis": rise - fall, "probe_errors": wrong}
+
+
+def offset_figures(header, netlist, folder, vdd, vddq, range_check=False):
+    """Run the ramps and return every target's offset, hysteresis, probe errors and decision time."""
+    folder = pathlib.Path(folder)
+    wave = folder / "ramp.txt"
+    spice.run(offset_deck(header, netlist, vdd, vddq, wave, range_check), folder, name="offset.sp")
+    table = spice.read_table(wave, 8 if range_check else 4)
+    time = table[:, 0]
+    count = len(ramp_levels())
+    segment = len(ramp_levels(SETTLES))
+    runs = [(tap, 0, index * segment + SETTLES) for index, tap in enumerate(TAPS)]
+    if range_check:
+        runs.append(("v1p1", 1, SETTLES))
+    figures = {}
+    longest = 0.0
+    for name, column, first in runs:
+        clk, out, node, target = (table[:, 8 * column + 2 * c + 1] for c in range(4))
+        try:
+            differences, results, delays = decisions(time, clk, out, node, target, count, vdd, first)
+            result = ramp_offset(differences, results)
+        except ValueError as error:
+            figures[name] = {"error": str(error)}
+            continue
+
+        # Time every flip of the probes and the ramps
+        flips = [delay for delay in delays if delay is not None]
+        if not flips:
+            figures[name] = {"error": f"zq: {name} never flipped"}
+            continue
+        longest = max([longest] + flips)
+        result["probe_flips"] = len([delay for delay in delays[:PROBES] if delay is not None])
+        figures[name] = result
+    figures["decision_ns"] = longest * 1e9
+    return figures
+
+
+def comparator_offsets(header, netlist, folder, vdd, vddq):
+    """Return the input-referred offset at each target's common mode in V and the decision time."""
+    figures = offset_figures(header, netlist, folder, vdd, vddq)
+    failed = [f"{tap}: {figures[tap]['error']}" for tap in TAPS if "error" in figures[tap]]
+    if failed:
+        raise RuntimeError("zq comparator failed at " + "; ".join(failed))
+    result = {f"zq_off_{tap}": figures[tap]["offset"] for tap in TAPS}
+    result["zq_decision_ns"] = figures["decision_ns"]
+    return result
+
+
+def iv_grid(vddq):
+    """Return the pad voltages of the I-V tables."""
+    return np.arange(IV_POINTS) * vddq / (IV_POINTS - 1)
+
+
+def iv_deck(header, netlist, vdd, vddq, folder):
+    """Build the DC sweeps of both replicas at every code, each written to its own table."""
+    pins = {"clk": "clk", "zq": "zq", "pad": "pad", "ncal": "ncal", "out": "out"}
+    lines = front(header, netlist, vdd, vddq)
+    lines += block("zq", {"en": 0, "rep_pu": 0, "rep_pd": 0}, (0, 0), (3, 0, 0), vdd, pins)
+    lines += ["vclk clk 0 0", "vzq zq 0 0", "vncal ncal 0 0", "rpad pad 0 1meg", "cout out 0 5f", "",
+              ".control"]
+    step = vddq / (IV_POINTS - 1)
+    sweep = f"0 {vddq:.6g} {step:.9g}"
+    files = {}
+    for code in range(CODES):
+        lines += ["alter vzq_rep_pu dc = %g" % vdd, "alter vzq_rep_pd dc = 0"]
+        lines += alter_code("zq_pcode", code, 4, vdd)
+        for table, source, node in (("zq1_pu", "vzq", "zq"), ("zq2_pu", "vncal", "ncal")):
+            files[f"{table}_{code}"] = folder / f"{table}_{code}.txt"
+            lines += [f"dc {source} {sweep}", f"wrdata {files[f'{table}_{code}']} v({node}) {source}#branch"]
+    for code in range(CODES):
+        lines += ["alter vzq_rep_pu dc = 0", "alter vzq_rep_pd dc = %g" % vdd]
+        lines += alter_code("zq_ncode", code, 4, vdd)
+        files[f"zq2_pd_{code}"] = folder / f"zq2_pd_{code}.txt"
+        lines += [f"dc vncal {sweep}", f"wrdata {files[f'zq2_pd_{code}']} v(ncal) vncal#branch"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), files
+
+
+def iv_table(path, vddq, pull_down):
+    """Return one table's currents on the grid in the sense of leg_pu and leg_pd."""
+    table = spice.read_table(path, 2)
+    grid = iv_grid(vddq)
+    if table.shape[0] != IV_POINTS or np.max(np.abs(table[:, 1] - grid)) > 1e-6:
+        raise ValueError(f"{path}: sweep does not match the {IV_POINTS}-point grid")
+    amps = table[:, 3]
+    return [float(-a if pull_down else a) for a in amps]
+
+
+def zq_iv(header, netlist, folder, vdd, vddq):
+    """Return zq1_pu_C, zq2_pu_C and zq2_pd_C, C = 0..15, as current lists on the I-V grid."""
+    folder = spice.prepare(folder)
+    deck, files = iv_deck(header, netlist, vdd, vddq, folder)
+    spice.run(deck, folder, name="iv.sp")
+    tables = {}
+    for key, path in files.items():
+        tables[key] = iv_table(path, vddq, key.startswith("zq2_pd"))
+    for code in range(CODES):
+        up, down = tables[f"zq1_pu_{code}"], tables[f"zq2_pd_{code}"]
+        if not (up[0] > 0 and down[-1] > 0):
+            raise ValueError(f"zq: code {code} tables carry no current where they must")
+    return tables
+
+
+def weak_search(levels, threshold, rising):
+    """Return the largest code still on the weak side of threshold, as the logic's search ends.
+
+    rising says that a stronger code raises the node (pull-up); a pull-down lowers it. A search that
+    never leaves the weak side ends on the top code, and one that never enters it on code 0.
+    """
+    if len(levels) != CODES or not all(math.isfinite(level) for level in levels):
+        raise ValueError("zq: search needs one finite level a code")
+    weak = [code for code, level in enumerate(levels) if (level < threshold if rising else level > threshold)]
+    return max(weak) if weak else 0
+
+
+STEP_TIME = 40e-9
+RAMP_TIME = 10e-9
+
+
+def code_pwl(codes, bit, vdd):
+    """Return a PWL logic level for one bit of a code that steps every STEP_TIME after the supply ramp."""
+    points = [f"0 {vdd if codes[0] >> bit & 1 else 0}"]
+    for k in range(1, len(codes)):
+        change = 2 * RAMP_TIME + k * STEP_TIME
+        before = vdd if codes[k - 1] >> bit & 1 else 0
+        after = vdd if codes[k] >> bit & 1 else 0
+        points += [f"{change - 0.1e-9:.6g} {before}", f"{change:.6g} {after}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def stepped_deck(header, netlist, vdd, vddq, pcodes, ncodes, pull_down, wave):
+    """Build a transient that ramps the supplies and steps the replica codes, sampling zq and ncal.
+
+    The replicas fighting at ncal send every operating point into minutes of gmin stepping, so the
+    deck starts from zero with the supplies ramped instead.
+    """
+    lines = [f"* ZQ code steps", f".include {header}", f".include {spice.STDCELLS}", f".include {netlist}",
+             f".include {TOP}", "", "* supplies ramped from zero",
+             f"vvdd vdd 0 pwl(0 0 {RAMP_TIME:.6g} {vdd})", f"vvddq vddq 0 pwl(0 0 {RAMP_TIME:.6g} {vddq})",
+             "vvss vss 0 0", ""]
+    for name, level in (("en", 0), ("rep_pu", 1), ("rep_pd", pull_down), ("node1", 1), ("node0", 1),
+                        ("target1", 0), ("target0", 0), ("swap", 0), ("clk", 0)):
+        lines += [f"v{name} {name}_src 0 pwl(0 0 {RAMP_TIME:.6g} {vdd * level})",
+                  f"xb{name} {name} {name}_src vdd vss sg13g2_buf_1"]
+    for side, codes in (("pcode", pcodes), ("ncode", ncodes)):
+        for bit in range(4):
+            lines += [f"v{side}{bit} {side}{bit}_src 0 {code_pwl(codes, bit, vdd)}",
+                      f"xb{side}{bit} {side}{bit} {side}{bit}_src vdd vss sg13g2_buf_1"]
+    codes = " ".join([f"pcode{k}" for k in range(4)] + [f"ncode{k}" for k in range(4)])
+    lines += [f"xzq en rep_pu rep_pd {codes} node1 node0 target1 target0 swap clk zq pad ncal out vdd vddq vss zq",
+              f"rext zq 0 {REXT_OHM}", "rpad pad 0 1meg", "cout out 0 5f"]
+    stop = 2 * RAMP_TIME + len(pcodes) * STEP_TIME
+    lines += ["", ".control", f"tran 0.5n {stop:.6g} uic", f"wrdata {wave} v(zq) v(ncal)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def stepped_levels(wave, count):
+    """Return zq and ncal at the end of every code step."""
+    table = spice.read_table(wave, 2)
+    time = table[:, 0]
+    samples = [2 * RAMP_TIME + (k + 1) * STEP_TIME - 1e-9 for k in range(count)]
+    if time[-1] < samples[-1]:
+        raise ValueError(f"{wave}: run ends at {time[-1] * 1e9:.1f} ns, before the last code")
+    return ([float(np.interp(t, time, table[:, 1])) for t in samples],
+            [float(np.interp(t, time, table[:, 3])) for t in samples])
+
+
+def search_codes(header, netlist, folder, vdd, vddq, t50):
+    """Return the ZQ pin at every p-code against 240 Ohm, and ncal at every n-code with the found p-code."""
+    folder = spice.prepare(folder)
+    codes = list(range(CODES))
+    spice.run(stepped_deck(header, netlist, vdd, vddq, codes, [0] * CODES, 0, folder / "pin.txt"), folder,
+              name="pin.sp")
+    pin = stepped_levels(folder / "pin.txt", CODES)[0]
+    pcode = weak_search(pin, t50, True)
+
+    # Search the pull-down at the found p-code, which ends on its result plus one
+    spice.run(stepped_deck(header, netlist, vdd, vddq, [pcode] * CODES, codes, 1, folder / "ncal.txt"), folder,
+              name="ncal.sp")
+    ncal = stepped_levels(folder / "ncal.txt", CODES)[1]
+    ncode = min(CODES - 1, weak_search(ncal, t50, False) + 1)
+    return {"pin": pin, "pcode": pcode, "ncal": ncal, "ncode": ncode}
+
+
+def child_cpu():
+    """Return the CPU seconds used so far by finished child processes."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--steps", action="store_true", help="also print the mean code steps behind the tap shifts")
+    parser.add_argument("--skip-iv", action="store_true", help="leave out the replica I-V tables")
+    args = parser.parse_args()
+    context = spice.bench_context("zq", LEAVES)
+    header, netlist, folder, name = context
+    vdd, vddq = context.vdd, context.vddq
+    print(f"zq: {name} corner, vdd {vdd} V, vddq {vddq} V, run folder {folder}", flush=True)
+    failures = []
+    cpu = {}
+
+    # Measure the taps
+    print("zq: ref_div taps", flush=True)
+    start = child_cpu()
+    taps = tap_figures(header, netlist, folder / "taps", vdd, vddq)
+    cpu["ref_taps"] = child_cpu() - start
+    errors = tap_errors(taps, vddq)
+    for tap in TAPS:
+        print(f"ref_{tap} = {taps[f'ref_{tap}']:.6f}")
+        print(f"ref_{tap}_target = {tap_ratio(tap) * vddq:.6f}")
+        print(f"ref_{tap}_err_pct = {errors[tap]:.4f}")
+        if abs(errors[tap]) >= 0.1:
+            failures.append(f"ref_{tap} error {errors[tap]:.4f} %")
+    print(f"ref_on_ua = {taps['ref_on_ua']:.3f}")
+    print(f"ref_off_ua = {taps['ref_off_ua']:.5f}")
+    if taps["ref_off_ua"] > 1.0:
+        failures.append(f"block draws {taps['ref_off_ua']:.3f} uA with en low")
+
+    # Ramp the comparator at every target and at 1.1 V
+    print("zq: comparator ramps", flush=True)
+    start = child_cpu()
+    offsets = offset_figures(header, netlist, folder / "offset", vdd, vddq, range_check=True)
+    cpu["comparator_offsets"] = child_cpu() - start
+    for key in list(TAPS) + ["v1p1"]:
+        entry = offsets[key]
+        label = key if key in TAPS else "1p1"
+        print(f"zq_cm_{label} = {tap_ratio(key) * vddq if key in TAPS else RANGE_CHECK_V:.4f}")
+        if "error" in entry:
+            print(f"zq_range_ok_{label} = 0")
+            print(f"zq: {label} failed: {entry['error']}")
+            failures.append(f"comparator at {label}: {entry['error']}")
+            continue
+        print(f"zq_off_{label}_mv = {entry['offset'] * 1e3:.3f}")
+        print(f"zq_hyst_{label}_mv = {entry['hysteresis'] * 1e3:.3f}")
+        print(f"zq_probe_errors_{label} = {entry['probe_errors']}")
+        good = entry["probe_errors"] == 0 and abs(entry["offset"]) < 5e-3
+        print(f"zq_range_ok_{label} = {int(good)}")
+        if not good:
+            failures.append(f"comparator at {label}: offset {entry['offset'] * 1e3:.2f} mV, "
+                            f"{entry['probe_errors']} probe errors")
+    print(f"zq_decision_ns = {offsets['decision_ns']:.3f}")
+
+    # Search the replicas as the logic does
+    print("zq: ZQ pin against 240 Ohm and ncal at the found p-code", flush=True)
+    start = child_cpu()
+    found = search_codes(header, netlist, folder / "search", vdd, vddq, taps["ref_t50"])
+    cpu["search_codes"] = child_cpu() - start
+    for code, level in enumerate(found["pin"]):
+        print(f"zq_pin_v_code{code} = {level:.5f}")
+    print(f"zq_pcode = {found['pcode']}")
+    for code, level in enumerate(found["ncal"]):
+        print(f"ncal_v_code{code} = {level:.5f}")
+    print(f"zq_ncode = {found['ncode']}")
+    pin = found["pin"][found["pcode"]]
+    ncal = found["ncal"][found["ncode"]]
+    print(f"zq_pin_err_mv = {(pin - vddq / 2) * 1e3:.3f}")
+    print(f"ncal_err_mv = {(ncal - vddq / 2) * 1e3:.3f}")
+    for code, label in ((found["pcode"], "zq_pcode"), (found["ncode"], "zq_ncode")):
+        if code in (0, CODES - 1):
+            print(f"zq: {label} sits on a range end")
+
+    # Sweep the replica tables
+    if args.skip_iv:
+        print("zq: replica I-V tables not run (--skip-iv)", flush=True)
+    else:
+        print("zq: replica I-V tables", flush=True)
+        start = child_cpu()
+        tables = zq_iv(header, netlist, folder / "iv", vdd, vddq)
+        cpu["zq_iv"] = child_cpu() - start
+        middle = (IV_POINTS - 1) // 2
+        half = iv_grid(vddq)[middle]
+        for code in range(CODES):
+            for table in ("zq1_pu", "zq2_pu", "zq2_pd"):
+                amps = tables[f"{table}_{code}"][middle]
+                across = vddq - half if table.endswith("pu") else half
+                print(f"{table}_ohm_code{code} = {across / amps:.2f}")
+
+    if args.steps:
+        print("zq: mean code steps", flush=True)
+        start = child_cpu()
+        steps = code_steps(header, netlist, folder / "steps", vdd, vddq)
+        cpu["code_steps"] = child_cpu() - start
+        for key, value in steps.items():
+            print(f"step_{key} = {value:.6g}")
+
+    for key, seconds in cpu.items():
+        print(f"cpu_s_{key} = {seconds:.1f}")
+    for failure in failures:
+        print(f"zq: FAIL {failure}")
+    print(f"zq_failures = {len(failures)}")
+    if failures:
+        raise SystemExit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,36 @@
+// Unit leg
+
+`timescale 1ps/1fs
+
+package leg_model;
+  import model_params::*;
+
+  localparam int LANE = 0;
+  localparam int REPLICA_ZQ1 = 1;
+  localparam int REPLICA_ZQ2 = 2;
+
+  // Current into the pad from one leg, pull-up minus pull-down
+  function automatic real leg_current(int replica, bit pull_up, bit pull_down, int pcode, int ncode, real v);
+    real current;
+    int up_kind, down_kind;
+    up_kind = (replica == LANE) ? LEG_PU : (replica == REPLICA_ZQ1) ? ZQ1_PU : ZQ2_PU;
+    down_kind = (replica == LANE) ? LEG_PD : ZQ2_PD;
+    if (replica == REPLICA_ZQ1 && pull_down) $fatal(1, "leg: the ZQ pin replica has no pull-down table");
+    current = 0.0;
+    if (pull_up) current += iv_current(up_kind, pcode, v);
+    if (pull_down) current -= iv_current(down_kind, ncode, v);
+    return current;
+  endfunction
+endpackage
+
+module leg #(parameter int REPLICA = leg_model::LANE) (
+  input  logic       pull_up,
+  input  logic       pull_down,
+  input  logic [3:0] pcode,
+  input  logic [3:0] ncode,
+  input  real        v_pad,
+  output real        i_pad
+);
+  always @*
+    i_pad = model_params::loaded ? leg_model::leg_current(REPLICA, pull_up, pull_down, pcode, ncode, v_pad) : 0.0;
+endmodule

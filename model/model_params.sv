@@ -1,0 +1,275 @@
+// Model parameter reader
+
+package model_params;
+
+  localparam int MAX_IV = 129;
+  localparam int MAX_STEP = 32768;
+  localparam int DELAY_CODES = 128;
+
+  // I-V table kinds
+  localparam int LEG_PU = 0;
+  localparam int LEG_PD = 1;
+  localparam int ZQ1_PU = 2;
+  localparam int ZQ2_PU = 3;
+  localparam int ZQ2_PD = 4;
+  localparam int TERM = 5;
+  localparam int TABLE_KINDS = 6;
+
+  // Comparator targets and slicers, in mux_target and h, m, l order
+  localparam int T40 = 0;
+  localparam int T50 = 1;
+  localparam int T60 = 2;
+  localparam int T80 = 3;
+  localparam int SLICER_H = 0;
+  localparam int SLICER_M = 1;
+  localparam int SLICER_L = 2;
+
+  // Loaded values
+  bit loaded;
+  bit timing_loaded;
+  real vdd, vddq, ui_ps, rext_ohm, channel_ohm, slicer_delay_ps, step_ps, data_lat_ps, strobe_lat_ps, settle_ns;
+  int iv_points, step_points;
+  real iv [0:TABLE_KINDS-1][0:31][0:MAX_IV-1];
+  real ref_tap [0:3];
+  real zq_offset [0:3];
+  real vref [0:2][0:15];
+  real slicer_offset [0:2];
+  real step_table [0:MAX_STEP-1];
+  real strobe_rise_ps [0:DELAY_CODES-1];
+  real strobe_fall_ps [0:DELAY_CODES-1];
+
+  // Entries seen so far
+  bit seen_scalar [0:31];
+  bit seen_iv [0:TABLE_KINDS-1][0:31][0:MAX_IV-1];
+  bit seen_vector [0:7][0:DELAY_CODES-1];
+  bit seen_step [0:MAX_STEP-1];
+
+  localparam int SCALARS = 22;
+  localparam int VECTOR_VREF_H = 0;
+  localparam int VECTOR_STROBE_R = 3;
+  localparam int VECTOR_STROBE_F = 4;
+
+  function automatic string scalar_name(int slot);
+    string names [0:SCALARS-1];
+    names = '{"vdd", "vddq", "ui_ps", "iv_points", "rext_ohm",
+              "ref_t40", "ref_t50", "ref_t60", "ref_t80",
+              "zq_off_t40", "zq_off_t50", "zq_off_t60", "zq_off_t80",
+              "slicer_off_h", "slicer_off_m", "slicer_off_l",
+              "slicer_delay_ps", "step_ps", "data_lat_ps", "strobe_lat_ps", "settle_ns",
+              "channel_ohm"};
+    return names[slot];
+  endfunction
+
+  // Scalars that only the time-domain parts of the model read
+  function automatic bit timing_scalar(int slot);
+    return slot == 2 || (slot >= 13 && slot <= 20);
+  endfunction
+
+  function automatic int table_kind(string prefix);
+    if (prefix == "leg_pu_") return LEG_PU;
+    if (prefix == "leg_pd_") return LEG_PD;
+    if (prefix == "zq1_pu_") return ZQ1_PU;
+    if (prefix == "zq2_pu_") return ZQ2_PU;
+    if (prefix == "zq2_pd_") return ZQ2_PD;
+    return -1;
+  endfunction
+
+  function automatic int table_codes(int kind);
+    return (kind == TERM) ? 32 : 16;
+  endfunction
+
+  function automatic int vector_slot(string name);
+    if (name == "vref_h") return 0;
+    if (name == "vref_m") return 1;
+    if (name == "vref_l") return 2;
+    if (name == "strobe_r_ps") return VECTOR_STROBE_R;
+    if (name == "strobe_f_ps") return VECTOR_STROBE_F;
+    return -1;
+  endfunction
+
+  function automatic int vector_length(int slot);
+    return (slot >= VECTOR_STROBE_R) ? DELAY_CODES : 16;
+  endfunction
+
+  // Parse a decimal code suffix, -1 when it is not all digits
+  function automatic int code_suffix(string text);
+    int value;
+    if (text.len() == 0 || text.len() > 2) return -1;
+    value = 0;
+    for (int k = 0; k < text.len(); k++) begin
+      if (text[k] < "0" || text[k] > "9") return -1;
+      value = value * 10 + (text[k] - "0");
+    end
+    return value;
+  endfunction
+
+  function automatic void store_scalar(int slot, real value);
+    case (slot)
+      0: vdd = value;
+      1: vddq = value;
+      2: ui_ps = value;
+      3: iv_points = $rtoi(value);
+      4: rext_ohm = value;
+      5, 6, 7, 8: ref_tap[slot - 5] = value;
+      9, 10, 11, 12: zq_offset[slot - 9] = value;
+      13, 14, 15: slicer_offset[slot - 13] = value;
+      16: slicer_delay_ps = value;
+      17: step_ps = value;
+      18: data_lat_ps = value;
+      19: strobe_lat_ps = value;
+      20: settle_ns = value;
+      21: channel_ohm = value;
+      default: $fatal(1, "params: no scalar slot %0d", slot);
+    endcase
+  endfunction
+
+  // Store one entry, or stop on a name or index that has no place
+  function automatic void store(string name, int index, real value, int line_number);
+    int slot, kind, code, cut;
+    string prefix, suffix;
+
+    for (slot = 0; slot < SCALARS; slot++)
+      if (name == scalar_name(slot)) begin
+        if (index != 0) $fatal(1, "params line %0d: %s takes index 0, not %0d", line_number, name, index);
+        if (seen_scalar[slot]) $fatal(1, "params line %0d: %s given twice", line_number, name);
+        if (slot == 3 && (value != $floor(value) || value < 2 || value > MAX_IV))
+          $fatal(1, "params line %0d: iv_points %g is not a count in 2..%0d", line_number, value, MAX_IV);
+        seen_scalar[slot] = 1;
+        store_scalar(slot, value);
+        return;
+      end
+
+    slot = vector_slot(name);
+    if (slot >= 0) begin
+      if (index < 0 || index >= vector_length(slot))
+        $fatal(1, "params line %0d: %s index %0d out of range", line_number, name, index);
+      if (seen_vector[slot][index]) $fatal(1, "params line %0d: %s %0d given twice", line_number, name, index);
+      seen_vector[slot][index] = 1;
+      if (slot < VECTOR_STROBE_R) vref[slot][index] = value;
+      else if (slot == VECTOR_STROBE_R) strobe_rise_ps[index] = value;
+      else strobe_fall_ps[index] = value;
+      return;
+    end
+
+    if (name == "step") begin
+      if (index < 0 || index >= MAX_STEP) $fatal(1, "params line %0d: step index %0d out of range", line_number, index);
+      if (seen_step[index]) $fatal(1, "params line %0d: step %0d given twice", line_number, index);
+      seen_step[index] = 1;
+      step_table[index] = value;
+      if (index + 1 > step_points) step_points = index + 1;
+      return;
+    end
+
+    // Split an I-V table name into its prefix and code
+    if (name.len() > 5 && name.substr(0, 4) == "term_") begin
+      kind = TERM;
+      suffix = name.substr(5, name.len() - 1);
+    end else begin
+      cut = 7;
+      kind = -1;
+      if (name.len() > cut) begin
+        prefix = name.substr(0, cut - 1);
+        kind = table_kind(prefix);
+        suffix = name.substr(cut, name.len() - 1);
+      end
+    end
+    if (kind < 0) $fatal(1, "params line %0d: unknown name %s", line_number, name);
+    code = code_suffix(suffix);
+    if (code < 0 || code >= table_codes(kind)) $fatal(1, "params line %0d: no code %s in %s", line_number, suffix, name);
+    if (index < 0 || index >= MAX_IV) $fatal(1, "params line %0d: %s index %0d out of range", line_number, name, index);
+    if (seen_iv[kind][code][index]) $fatal(1, "params line %0d: %s %0d given twice", line_number, name, index);
+    seen_iv[kind][code][index] = 1;
+    iv[kind][code][index] = value;
+  endfunction
+
+  // Stop on any entry the file should hold but does not
+  function automatic void check_complete(bit with_timing);
+    for (int slot = 0; slot < SCALARS; slot++)
+      if (!seen_scalar[slot] && (with_timing || !timing_scalar(slot)))
+        $fatal(1, "params: %s missing", scalar_name(slot));
+    for (int kind = 0; kind < TABLE_KINDS; kind++)
+      for (int code = 0; code < table_codes(kind); code++)
+        for (int k = 0; k < MAX_IV; k++)
+          if (seen_iv[kind][code][k] != (k < iv_points))
+            $fatal(1, "params: I-V table %0d code %0d point %0d %s", kind, code, k,
+                   (k < iv_points) ? "missing" : "beyond iv_points");
+    if (vddq <= 0.0 || rext_ohm <= 0.0 || channel_ohm < 0.0)
+      $fatal(1, "params: vddq and rext_ohm must be positive, channel_ohm not negative");
+    if (!with_timing) return;
+
+    for (int slot = 0; slot <= VECTOR_STROBE_F; slot++)
+      for (int k = 0; k < vector_length(slot); k++)
+        if (!seen_vector[slot][k]) $fatal(1, "params: table %0d entry %0d missing", slot, k);
+    if (step_points < 2) $fatal(1, "params: step table has %0d points", step_points);
+    for (int k = 0; k < step_points; k++)
+      if (!seen_step[k]) $fatal(1, "params: step %0d missing", k);
+    if (ui_ps <= 0.0 || step_ps <= 0.0) $fatal(1, "params: ui_ps and step_ps must be positive");
+  endfunction
+
+  // Load every entry, or only the DC ones when with_timing is 0
+  function automatic void load(string path, bit with_timing);
+    int fd, fields, index, line_number;
+    string line, name, extra;
+    real value;
+
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "params: cannot open %s", path);
+    step_points = 0;
+    line_number = 0;
+
+    // Read one entry a line
+    while ($fgets(line, fd)) begin
+      line_number++;
+      name = "";
+      fields = $sscanf(line, "%s %d %f %s", name, index, value, extra);
+      if (fields <= 0 && name == "") continue;
+      if (fields != 3) $fatal(1, "params line %0d: expected 'name index value', got: %s", line_number, line);
+      store(name, index, value, line_number);
+    end
+    $fclose(fd);
+
+    check_complete(with_timing);
+    timing_loaded = with_timing;
+    loaded = 1;
+  endfunction
+
+  // Load from the +params=PATH plusarg
+  function automatic void load_from_plusarg(bit with_timing);
+    string path;
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "params: no +params=PATH given");
+    load(path, with_timing);
+  endfunction
+
+  // Current from a table at pad voltage v, linear between grid points
+  function automatic real iv_current(int kind, int code, real v);
+    real position, fraction;
+    int k;
+    position = v / vddq * (iv_points - 1);
+    k = $rtoi($floor(position));
+    if (k < 0) k = 0;
+    if (k > iv_points - 2) k = iv_points - 2;
+    fraction = position - k;
+    return iv[kind][code][k] + fraction * (iv[kind][code][k + 1] - iv[kind][code][k]);
+  endfunction
+
+  // Normalised step at time t after a launch reference
+  function automatic real step_at(real t);
+    real position, fraction;
+    int k;
+    if (t <= 0.0) return 0.0;
+    position = t / step_ps;
+    if (position >= step_points - 1) return 1.0;
+    k = $rtoi($floor(position));
+    fraction = position - k;
+    return step_table[k] + fraction * (step_table[k + 1] - step_table[k]);
+  endfunction
+
+  // Time of the step's first crossing of one half
+  function automatic real step_half_ps();
+    for (int k = 1; k < step_points; k++)
+      if (step_table[k] >= 0.5)
+        return step_ps * (k - 1 + (0.5 - step_table[k - 1]) / (step_table[k] - step_table[k - 1]));
+    return step_ps * (step_points - 1);
+  endfunction
+
+endpackage

@@ -1,0 +1,414 @@
+// Strobe delay, slip and Vref training
+
+module train (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        cancel,
+    input  logic [6:0]  dly_code,
+    input  logic [3:0]  slip,
+    input  logic [3:0]  vref_h,
+    input  logic [3:0]  vref_m,
+    input  logic [3:0]  vref_l,
+    input  logic        rx_valid,
+    input  logic [15:0] rx_h,
+    input  logic [15:0] rx_m,
+    input  logic [15:0] rx_l,
+
+    output logic        busy,
+    output logic        done,
+    output logic [31:0] word,
+    output logic [1:0]  dqs_word,
+    output logic        gate_word,
+    output logic [6:0]  dly_live,
+    output logic [3:0]  slip_live,
+    output logic [3:0]  vref_h_live,
+    output logic [3:0]  vref_m_live,
+    output logic [3:0]  vref_l_live,
+    output logic        dly_load,
+    output logic [6:0]  dly_new,
+    output logic        slip_load,
+    output logic [3:0]  slip_new,
+    output logic        vref_h_load,
+    output logic        vref_m_load,
+    output logic        vref_l_load,
+    output logic [3:0]  vref_new,
+    output logic        set_flag
+);
+
+    localparam logic [3:0] IDLE = 4'd0, GAP = 4'd1, PREAMBLE = 4'd2, TOGGLE = 4'd3,
+                           COLLECT = 4'd4, EVALUATE = 4'd5, CLOSE = 4'd6, MATCH = 4'd7,
+                           DECIDE = 4'd8, FINISH = 4'd9;
+    localparam logic [2:0] DELAY = 3'd0, SLIP = 3'd1, VREF_H = 3'd2, VREF_M = 3'd3, VREF_L = 3'd4;
+    localparam logic [1:0] STROBE_IDLE = 2'd0, STROBE_PREAMBLE = 2'd1, STROBE_TOGGLE = 2'd2;
+    localparam logic [31:0] IDLE_WORD = 32'hAAAA_AAAA;
+
+    // Known word of 32 Gray symbols in which every 4-symbol window is unique
+    // Levels 0 1 2 0 0 0 1 3 3 2 3 3 2 2 1 1 1 0 2 3 2 3 2 0 0 3 1 2 1 3 3 0, symbol 0 first.
+    localparam logic [63:0] KNOWN = 64'h29D8_3BB1_5FAE_9034;
+
+    localparam logic [3:0] SWEEP_WORDS = 4'd8;
+    localparam logic [3:0] SLIP_WORDS = 4'd2;
+    localparam logic [2:0] GAP_CLOCKS = 3'd4;
+    localparam logic [5:0] COLLECT_CLOCKS = 6'd48;
+
+    // A slip is kept when its candidate has the fewest contradicted symbols, alone, and no more
+    // than this many. A wrong candidate contradicts about 12 of the 16, because every 4-symbol
+    // window of the known word is unique, while decision errors at untrained Vref codes
+    // contradict one or two.
+    localparam logic [4:0] SLIP_ERRORS = 5'd3;
+
+    logic [3:0]  state;
+    logic [2:0]  phase;
+    logic [6:0]  code;
+    logic [3:0]  words_sent;
+    logic [3:0]  words_seen;
+    logic [3:0]  burst_words;
+    logic [5:0]  count;
+    logic        errors_seen;
+    logic        pass;
+
+    logic        previous_pass;
+    logic        rise_seen;
+    logic [6:0]  rise_code;
+    logic        run_found;
+    logic [6:0]  run_centre;
+
+    logic        window_open;
+    logic        window_closed;
+    logic [3:0]  window_first;
+    logic [3:0]  window_last;
+
+    logic [15:0] capture_h, capture_m, capture_l;
+    logic [31:0] candidate_word;
+    logic [4:0]  candidate_errors;
+    logic [4:0]  best_errors;
+    logic [3:0]  best_slip;
+    logic        best_shared;
+
+    logic        prbs_load;
+    logic        transmit_advance;
+    logic [31:0] transmit_word;
+    logic        rx_take;
+    logic [31:0] expected_word;
+    logic [4:0]  check_errors;
+    logic [15:0] expect_h, expect_m, expect_l;
+    logic        rx_mismatch;
+    logic        in_burst;
+
+    assign busy = (state != IDLE);
+    assign burst_words = (phase == SLIP) ? SLIP_WORDS : SWEEP_WORDS;
+    assign in_burst = (state == PREAMBLE || state == TOGGLE || state == COLLECT);
+    assign rx_take = in_burst && rx_valid && words_seen < burst_words;
+
+    // Pattern generators
+    // The reference generator steps with each received word, so it holds the symbols that the
+    // strobe edges of that word should have captured once slip is trained.
+    assign prbs_load = (state == GAP);
+    assign transmit_advance = (state == PREAMBLE || state == TOGGLE);
+
+    prbs transmit (
+        .clk(clk), .rst_n(rst_n), .load(prbs_load), .advance(transmit_advance),
+        .word(transmit_word), .check_restart(1'b0), .check_valid(1'b0),
+        .check_bits(16'd0), .check_errors()
+    );
+
+    prbs reference (
+        .clk(clk), .rst_n(rst_n), .load(prbs_load), .advance(rx_take),
+        .word(expected_word), .check_restart(prbs_load), .check_valid(rx_take),
+        .check_bits(rx_m), .check_errors(check_errors)
+    );
+
+    // Expected slicer decisions
+    always_comb begin
+        for (int k = 0; k < 16; k++) begin
+            expect_h[k] = expected_word[2 * k + 1] & ~expected_word[2 * k];
+            expect_m[k] = expected_word[2 * k + 1];
+            expect_l[k] = expected_word[2 * k + 1] | expected_word[2 * k];
+        end
+    end
+
+    // Middle slicer in the delay sweep, the swept slicer in a Vref sweep
+    // A Vref sweep judges its own slicer alone. Comparing all three let one slicer at a poor
+    // starting code (the first symbol after idle is the worst ISI case) fail every code of the
+    // other sweeps.
+    always_comb begin
+        case (phase)
+            DELAY:   rx_mismatch = (check_errors != 5'd0);
+            VREF_H:  rx_mismatch = (rx_h != expect_h);
+            VREF_M:  rx_mismatch = (rx_m != expect_m);
+            default: rx_mismatch = (rx_l != expect_l);
+        endcase
+    end
+
+    // Symbols of a slip candidate that the first word contradicts
+    assign candidate_word = 32'(KNOWN >> {code[3:0], 1'b0});
+    always_comb begin
+        candidate_errors = 5'd0;
+        for (int k = 0; k < 16; k++) begin
+            if (capture_h[k] != (candidate_word[2 * k + 1] & ~candidate_word[2 * k])
+                || capture_m[k] != candidate_word[2 * k + 1]
+                || capture_l[k] != (candidate_word[2 * k + 1] | candidate_word[2 * k]))
+                candidate_errors = candidate_errors + 5'd1;
+        end
+    end
+
+    // Burst words to the gear
+    always_comb begin
+        word = IDLE_WORD;
+        dqs_word = STROBE_IDLE;
+        gate_word = 1'b0;
+        if (state == PREAMBLE) begin
+            dqs_word = STROBE_PREAMBLE;
+            gate_word = 1'b1;
+            word = (phase == SLIP) ? KNOWN[31:0] : transmit_word;
+        end else if (state == TOGGLE) begin
+            dqs_word = STROBE_TOGGLE;
+            gate_word = 1'b1;
+            if (phase != SLIP)
+                word = transmit_word;
+            else if (words_sent == 4'd0)
+                word = KNOWN[63:32];
+        end
+    end
+
+    // Codes under test
+    assign dly_live = (busy && phase == DELAY) ? code : dly_code;
+    assign slip_live = (busy && (phase == DELAY || phase == SLIP)) ? 4'd0 : slip;
+    assign vref_h_live = (busy && phase == VREF_H) ? code[3:0] : vref_h;
+    assign vref_m_live = (busy && phase == VREF_M) ? code[3:0] : vref_m;
+    assign vref_l_live = (busy && phase == VREF_L) ? code[3:0] : vref_l;
+
+    assign pass = !errors_seen && words_seen == burst_words;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= IDLE;
+            phase <= DELAY;
+            code <= 7'd0;
+            words_sent <= 4'd0;
+            words_seen <= 4'd0;
+            count <= 6'd0;
+            errors_seen <= 1'b0;
+            previous_pass <= 1'b0;
+            rise_seen <= 1'b0;
+            rise_code <= 7'd0;
+            run_found <= 1'b0;
+            run_centre <= 7'd0;
+            window_open <= 1'b0;
+            window_closed <= 1'b0;
+            window_first <= 4'd0;
+            window_last <= 4'd0;
+            capture_h <= 16'd0;
+            capture_m <= 16'd0;
+            capture_l <= 16'd0;
+            best_errors <= 5'd0;
+            best_slip <= 4'd0;
+            best_shared <= 1'b0;
+            done <= 1'b0;
+            dly_load <= 1'b0;
+            dly_new <= 7'd0;
+            slip_load <= 1'b0;
+            slip_new <= 4'd0;
+            vref_h_load <= 1'b0;
+            vref_m_load <= 1'b0;
+            vref_l_load <= 1'b0;
+            vref_new <= 4'd0;
+            set_flag <= 1'b0;
+        end else begin
+            done <= 1'b0;
+            dly_load <= 1'b0;
+            slip_load <= 1'b0;
+            vref_h_load <= 1'b0;
+            vref_m_load <= 1'b0;
+            vref_l_load <= 1'b0;
+            set_flag <= 1'b0;
+
+            // Received words of this burst
+            if (rx_take) begin
+                words_seen <= words_seen + 4'd1;
+                if (phase == SLIP) begin
+                    if (words_seen == 4'd0) begin
+                        capture_h <= rx_h;
+                        capture_m <= rx_m;
+                        capture_l <= rx_l;
+                    end
+                end else if (rx_mismatch) begin
+                    errors_seen <= 1'b1;
+                end
+            end
+
+            if (cancel && busy) begin
+                state <= FINISH;
+            end else begin
+                case (state)
+                    IDLE: begin
+                        if (start) begin
+                            phase <= DELAY;
+                            code <= 7'd0;
+                            count <= 6'd0;
+                            previous_pass <= 1'b0;
+                            rise_seen <= 1'b0;
+                            run_found <= 1'b0;
+                            state <= GAP;
+                        end
+                    end
+
+                    // Idle strobe while the new code settles
+                    GAP: begin
+                        words_sent <= 4'd0;
+                        words_seen <= 4'd0;
+                        errors_seen <= 1'b0;
+                        if (count == {3'd0, GAP_CLOCKS} - 6'd1) begin
+                            count <= 6'd0;
+                            state <= PREAMBLE;
+                        end else begin
+                            count <= count + 6'd1;
+                        end
+                    end
+
+                    PREAMBLE: state <= TOGGLE;
+
+                    TOGGLE: begin
+                        words_sent <= words_sent + 4'd1;
+                        if (words_sent == burst_words - 4'd1) begin
+                            count <= 6'd0;
+                            state <= COLLECT;
+                        end
+                    end
+
+                    // Wait for the decision words, a missing word fails the code
+                    COLLECT: begin
+                        count <= count + 6'd1;
+                        if (words_seen == burst_words || count == COLLECT_CLOCKS - 6'd1) begin
+                            count <= 6'd0;
+                            state <= EVALUATE;
+                        end
+                    end
+
+                    EVALUATE: begin
+                        case (phase)
+                            DELAY: begin
+                                if (!run_found) begin
+                                    if (pass && !previous_pass && code != 7'd0) begin
+                                        rise_seen <= 1'b1;
+                                        rise_code <= code;
+                                    end
+                                    if (!pass && previous_pass && rise_seen) begin
+                                        run_found <= 1'b1;
+                                        run_centre <= 7'(({1'b0, rise_code} + {1'b0, code} - 8'd1) >> 1);
+                                    end
+                                end
+                                previous_pass <= pass;
+                                if (code == 7'd127)
+                                    state <= CLOSE;
+                                else begin
+                                    code <= code + 7'd1;
+                                    state <= GAP;
+                                end
+                            end
+
+                            SLIP: begin
+                                code <= 7'd0;
+                                if (words_seen == 4'd0) begin
+                                    set_flag <= 1'b1;
+                                    state <= CLOSE;
+                                end else begin
+                                    state <= MATCH;
+                                end
+                            end
+
+                            default: begin
+                                if (pass && !window_open && !window_closed) begin
+                                    window_open <= 1'b1;
+                                    window_first <= code[3:0];
+                                    window_last <= code[3:0];
+                                end else if (pass && window_open) begin
+                                    window_last <= code[3:0];
+                                end else if (!pass && window_open) begin
+                                    window_open <= 1'b0;
+                                    window_closed <= 1'b1;
+                                end
+                                if (code == 7'd15)
+                                    state <= CLOSE;
+                                else begin
+                                    code <= code + 7'd1;
+                                    state <= GAP;
+                                end
+                            end
+                        endcase
+                    end
+
+                    // Slip by the best candidate
+                    MATCH: begin
+                        if (code == 7'd0 || candidate_errors < best_errors) begin
+                            best_errors <= candidate_errors;
+                            best_slip <= code[3:0];
+                            best_shared <= 1'b0;
+                        end else if (candidate_errors == best_errors) begin
+                            best_shared <= 1'b1;
+                        end
+                        if (code == 7'd15)
+                            state <= DECIDE;
+                        else
+                            code <= code + 7'd1;
+                    end
+
+                    DECIDE: begin
+                        if (best_errors <= SLIP_ERRORS && !best_shared) begin
+                            slip_load <= 1'b1;
+                            slip_new <= best_slip;
+                        end else begin
+                            set_flag <= 1'b1;
+                        end
+                        state <= CLOSE;
+                    end
+
+                    // Keep the result of the phase and start the next
+                    CLOSE: begin
+                        code <= 7'd0;
+                        count <= 6'd0;
+                        window_open <= 1'b0;
+                        window_closed <= 1'b0;
+                        state <= GAP;
+                        case (phase)
+                            DELAY: begin
+                                if (run_found) begin
+                                    dly_load <= 1'b1;
+                                    dly_new <= run_centre;
+                                end else begin
+                                    set_flag <= 1'b1;
+                                end
+                                phase <= SLIP;
+                            end
+                            SLIP: phase <= VREF_H;
+                            default: begin
+                                if (window_open || window_closed) begin
+                                    vref_new <= 4'((5'(window_first) + 5'(window_last)) >> 1);
+                                    vref_h_load <= (phase == VREF_H);
+                                    vref_m_load <= (phase == VREF_M);
+                                    vref_l_load <= (phase == VREF_L);
+                                    if (window_first == 4'd0 || window_last == 4'd15)
+                                        set_flag <= 1'b1;
+                                end else begin
+                                    set_flag <= 1'b1;
+                                end
+                                if (phase == VREF_L)
+                                    state <= FINISH;
+                                else
+                                    phase <= phase + 3'd1;
+                            end
+                        endcase
+                    end
+
+                    default: begin
+                        state <= IDLE;
+                        phase <= DELAY;
+                        done <= 1'b1;
+                    end
+                endcase
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,305 @@
+"""Characterisation measurements"""
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from benches import characterise as bench
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases" / "characterise"
+VDD = 1.2
+SETTLED = {0: 0.48, 3: 1.2}
+
+
+def test_rlm_equal_spacing_is_one():
+    print("rlm of equally spaced levels")
+    assert bench.rlm([0.48, 0.72, 0.96, 1.2]) == pytest.approx(1.0)
+    assert bench.rlm([0.0, 1.0, 2.0, 3.0]) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("levels, expected", [([0.0, 0.9, 2.0, 3.0], 0.8), ([0.0, 1.0, 2.1, 3.0], 0.8),
+                                              ([0.0, 1.2, 2.0, 3.0], 0.6), ([0.0, 1.0, 1.8, 3.0], 0.6)])
+def test_rlm_known_unequal_cases(levels, expected):
+    print(f"rlm of {levels}")
+    assert bench.rlm(levels) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("levels", [[3.0, 2.0, 1.0, 0.0], [0.0, 2.0, 1.0, 3.0], [0.0, 1.0, 2.0], [0.0, 1.0, math.nan, 3.0],
+                                    [0.0, 1.0, 1.0, 3.0]])
+def test_rlm_refuses_bad_levels(levels):
+    print(f"rlm refuses {levels}")
+    with pytest.raises(ValueError):
+        bench.rlm(levels)
+
+
+def test_trim_steps_in_both_orders():
+    print("trim steps from falling and rising resistances")
+    ohms = [300.0, 290.0, 270.0, 260.0]
+    step, monotonic = bench.trim_steps(ohms)
+    assert step == pytest.approx(100 * (290.0 / 270.0 - 1))
+    assert monotonic
+    step, monotonic = bench.trim_steps(ohms[::-1])
+    assert step == pytest.approx(100 * (1 - 270.0 / 290.0))
+    assert not monotonic
+    with pytest.raises(ValueError):
+        bench.trim_steps([300.0, math.nan, 270.0])
+
+
+def test_sweep_reader_takes_a_good_file():
+    print("sweep file on the 25-point grid")
+    grid = bench.iv_grid(1.2)
+    values = bench.read_sweep(CASES / "sweep_good.txt", grid)
+    assert values[0] == pytest.approx(2e-3)
+    assert values[12] == pytest.approx(1e-3)
+    assert values[-1] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("name", ["sweep_short.txt", "sweep_garbled.txt", "sweep_shifted.txt", "sweep_missing.txt"])
+def test_sweep_reader_refuses_bad_files(name):
+    print(f"sweep file {name} refused")
+    with pytest.raises(RuntimeError):
+        bench.read_sweep(CASES / name, bench.iv_grid(1.2))
+
+
+def first_order(time, start, end, delay, tau):
+    """Return a first-order step from start to end that begins at delay."""
+    late = np.clip(time - delay, 0.0, None)
+    return start + (end - start) * (1 - np.exp(-late / tau))
+
+
+def step_waves(delay_ps, tau_ps, rise_tau_ps=None):
+    """Return far-pad waves of the step deck's transitions with a known delay and time constant."""
+    _, transitions = bench.step_stream()
+    time = np.arange(0.0, bench.ck8_launch_ps(transitions[-1][0] + bench.HOLD_UI + 2), 1.0) * 1e-12
+    wave = np.full(time.shape, 1.2)
+    for symbol, start, end in transitions:
+        launch = bench.ck8_launch_ps(symbol) * 1e-12
+        tau = (rise_tau_ps if end > start and rise_tau_ps else tau_ps) * 1e-12
+        level = 1.2 if end == 3 else 0.48
+        late = time >= launch
+        wave[late] = first_order(time[late], wave[late][0], level, launch + delay_ps * 1e-12, tau)
+    return {"time": time, "dq_rx": wave}
+
+
+def test_step_shapes_known_first_order():
+    print("step shapes of a first-order response 300 ps after launch")
+    _, transitions = bench.step_stream()
+    shapes = bench.step_shapes(step_waves(300.0, 100.0), transitions[:2], SETTLED)
+    grid = np.arange(len(shapes[0][0])) * bench.STEP_PS
+    assert grid[-1] >= bench.STEP_UI * bench.UI_PS
+    for shape, half in shapes:
+        assert half == pytest.approx(300.0 + 100.0 * math.log(2), abs=0.5)
+        assert shape[0] == pytest.approx(0.0, abs=1e-9)
+        assert np.interp(500.0, grid, shape) == pytest.approx(1 - math.exp(-2.0), abs=2e-3)
+        assert shape[-1] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_step_shapes_scale_to_the_dc_level():
+    print("a step that settles 10 mV short of the DC level")
+    _, transitions = bench.step_stream()
+    shapes = bench.step_shapes(step_waves(300.0, 100.0), transitions[:1], {0: 0.47, 3: 1.2})
+    assert shapes[0][0][-1] == pytest.approx(0.72 / 0.73, abs=1e-3)
+
+
+def test_step_shapes_tell_rise_from_fall():
+    print("rise twice as slow as fall")
+    _, transitions = bench.step_stream()
+    waves = step_waves(300.0, 50.0, rise_tau_ps=100.0)
+    shapes = bench.step_shapes(waves, transitions[:2], SETTLED)
+    for (symbol, start, end), (shape, half) in zip(transitions, shapes):
+        expected = 300.0 + (100.0 if end > start else 50.0) * math.log(2)
+        assert half == pytest.approx(expected, abs=0.5)
+    odd = transitions[2][0]
+    assert bench.half_crossing_ps(waves, odd, 1.2, 0.48) == pytest.approx(300.0 + 50.0 * math.log(2), abs=0.5)
+    with pytest.raises(RuntimeError):
+        bench.half_crossing_ps(waves, odd, 0.48, 1.2)
+
+
+def test_step_normalisation_refuses_a_flat_pad():
+    print("a transition that does not move the pad")
+    time = np.linspace(0.0, 10e-9, 1001)
+    with pytest.raises(RuntimeError):
+        bench.normalised(time, np.full(time.shape, 0.8), 1e-9, 0.8, 0.8, np.array([0.0, 1e-12]))
+
+
+def test_step_stream_parity_and_levels():
+    print("step deck transitions: even fall and rise, odd fall, full swing")
+    levels, transitions = bench.step_stream()
+    assert [symbol % 2 for symbol, _, _ in transitions] == [0, 0, 1]
+    assert [(start, end) for _, start, end in transitions] == [(3, 0), (0, 3), (3, 0)]
+    assert len(levels) % 2 == 0
+    assert levels[0] == 3 and levels[transitions[0][0]] == 0 and levels[transitions[0][0] - 1] == 3
+    assert bench.ck8_launch_ps(1) - bench.ck8_launch_ps(0) == pytest.approx(bench.UI_PS)
+
+
+def test_knot_table_interpolates_inside_each_half():
+    print("strobe table between whole-path knots at codes 0, 63, 64 and 127")
+    whole = {0: 3960.0, 63: 4590.0, 64: 4610.0, 127: 5240.0}
+    table = bench.knot_table(whole)
+    assert len(table) == bench.DELAY_CODES
+    assert [table[code] for code in (0, 63, 64, 127)] == [3960.0, 4590.0, 4610.0, 5240.0]
+    assert table[21] == pytest.approx(3960.0 + 630.0 * 21 / 63)
+    assert table[100] == pytest.approx(4610.0 + 630.0 * 36 / 63)
+
+    # The MSB step stays where the whole path puts it
+    assert table[64] - table[63] == pytest.approx(20.0)
+
+
+def test_knot_table_rejects_missing_or_falling_knots():
+    print("strobe table with a knot missing, and with a falling delay")
+    with pytest.raises(ValueError):
+        bench.knot_table({0: 3960.0, 63: 4590.0, 127: 5240.0})
+    with pytest.raises(ValueError):
+        bench.knot_table({0: 3960.0, 63: 4590.0, 64: 4580.0, 127: 5240.0})
+
+
+def strobe_waves(delays_ps, skip=(), entry_ps=1000.0, hop_ps=300.0):
+    """Return the near DQS pin, the receiver and line probes and the slicer clocks after a preamble,
+    each stage a known delay after launch."""
+    time = np.arange(0.0, 30000.0, 1.0) * 1e-12
+    launches = bench.strobe_launches(24)
+    rises = [(k, launch) for k, launch in enumerate(launches["r"][:-1]) if launch > bench.TOGGLE_PS]
+
+    def pulses(starts, width):
+        wave = np.zeros(time.shape)
+        for start in starts:
+            wave += (np.clip((time - start * 1e-12) / 40e-12 + 0.5, 0, 1)
+                     - np.clip((time - (start + width) * 1e-12) / 40e-12 + 0.5, 0, 1))
+        return wave
+
+    # DQS is low in the preamble, so its first edge is a rise
+    waves = {"time": time, "dqs_tx": 0.8 + 0.4 * pulses([launch + 100.0 for _, launch in rises], bench.UI_PS)}
+    for number, probe in enumerate(bench.STROBE_PROBES):
+        waves[probe] = VDD * pulses([launch + entry_ps + number * hop_ps for _, launch in rises], bench.UI_PS)
+    waves["clk"] = VDD * pulses([launch + delays_ps["r"][k] for k, launch in rises if k not in skip], 600.0)
+    waves["clkb"] = VDD * pulses([launches["f"][k + 1] + delays_ps["f"][k + 1] for k, _ in rises if k not in skip], 600.0)
+    return waves
+
+
+def test_strobe_pulses_and_segments_known_delays():
+    print("segments of 3000/3040 ps then 3100/3150 ps, last clean pulse of each")
+    delays = {"r": [3000.0] * 8 + [3100.0] * 16, "f": [3040.0] * 8 + [3150.0] * 16}
+    delays["r"][5] = 3002.0
+    pulses = bench.strobe_pulses(strobe_waves(delays), VDD)
+    launches = bench.strobe_launches(24)
+    assert pulses["r"]["launch"][0] == launches["r"][2]
+    assert pulses["f"]["launch"][0] == launches["f"][3]
+    assert pulses["r"]["clock"][0] - pulses["r"]["launch"][0] == pytest.approx(3000.0, abs=0.5)
+    assert pulses["f"]["clock"][0] - pulses["f"]["launch"][0] == pytest.approx(3040.0, abs=0.5)
+    assert pulses["r"]["entry"][0] - pulses["r"]["launch"][0] == pytest.approx(1000.0, abs=0.5)
+
+    # Pulse 5 is the last to reach the slicers in segment 0, and pulse 7 the first to enter the line in segment 1
+    change = launches["r"][7] + 1000.0 - bench.CODE_SETTLE_PS - 10.0
+    result = bench.segment_delays(pulses, [(0.0, 0), (change, 64)], 30000.0)
+    assert result[0][0] == 0 and result[1][0] == 64
+    assert result[0][1]["r"] == pytest.approx([3000.0, 3002.0], abs=0.5)
+    assert result[1][1]["r"][-1] == pytest.approx(3100.0, abs=0.5)
+    assert result[1][1]["f"][-1] == pytest.approx(3150.0, abs=0.5)
+
+
+def test_segment_without_clean_pulses_fails():
+    print("a segment too short for two clean pulses")
+    delays = {"r": [3000.0] * 24, "f": [3040.0] * 24}
+    pulses = bench.strobe_pulses(strobe_waves(delays), VDD)
+    with pytest.raises(RuntimeError):
+        bench.segment_delays(pulses, [(0.0, 0), (7000.0, 1), (8000.0, 2)], 30000.0)
+
+
+def test_strobe_pulses_refuse_a_lost_pulse():
+    print("a strobe pulse lost on the way")
+    delays = {"r": [3000.0] * 24, "f": [3040.0] * 24}
+    with pytest.raises(RuntimeError):
+        bench.strobe_pulses(strobe_waves(delays, skip=(4,)), VDD)
+
+
+def test_strobe_pulses_refuse_a_slow_hop():
+    print("a hop of more than a strobe period between probes")
+    delays = {"r": [3000.0] * 24, "f": [3040.0] * 24}
+    with pytest.raises(RuntimeError):
+        bench.strobe_pulses(strobe_waves(delays, hop_ps=1300.0), VDD)
+
+
+def slice_waves(clock_ps, cross_ps, rising, threshold=0.84):
+    """Return a clock that crosses mid-supply and a pin ramp that crosses the threshold at known times."""
+    time = np.arange(0.0, 6000.0, 0.5) * 1e-12
+    clock = VDD * np.clip((time - clock_ps * 1e-12) / 40e-12 + 0.5, 0, 1)
+    ramp = np.clip((time - cross_ps * 1e-12) / 200e-12 + 0.5, 0, 1) - 0.5
+    pin = threshold + (0.6 if rising else -0.6) * ramp
+    return time, clock, pin
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("lag", [80.0, -30.0])
+def test_sampling_delay_sign_and_size(rising, lag):
+    print(f"data crossing {lag} ps after the clock, {'rising' if rising else 'falling'}")
+    time, clock, pin = slice_waves(2000.0, 2000.0 + lag, rising)
+    edge = bench.clock_crossing(time, clock, VDD, 1700.0)
+    assert edge * 1e12 == pytest.approx(2000.0, abs=0.1)
+    assert bench.sample_delay((time, pin, edge), 0.84, rising) == pytest.approx(lag, abs=0.1)
+    with pytest.raises(RuntimeError):
+        bench.sample_delay((time, pin, edge), 0.84, not rising)
+
+
+def test_clock_crossing_refuses_a_missing_edge():
+    print("no slicer clock edge near the expected time")
+    time, clock, _ = slice_waves(2000.0, 2000.0, True)
+    with pytest.raises(RuntimeError):
+        bench.clock_crossing(time, clock, VDD, 2100.0)
+    with pytest.raises(RuntimeError):
+        bench.clock_crossing(time, clock, VDD, 1300.0)
+    assert bench.clock_crossing(time, clock, VDD, 1500.0) * 1e12 == pytest.approx(2000.0, abs=0.1)
+    with pytest.raises(RuntimeError):
+        bench.clock_crossing(time, np.zeros(time.shape), VDD, 2000.0)
+
+
+def decision_waves(q_level):
+    time, clock, _ = slice_waves(bench.START_PS + bench.CK8_PS + 300.0, 0.0, True)
+    case = bench.SliceCase("test", "m", 0.84, True, "clk0", bench.START_PS, [0.0, 0.0], [0.0, 0.0])
+    return {"time": time, "clk0": clock, "q_test": np.full(time.shape, q_level)}, case
+
+
+@pytest.mark.parametrize("q_level, expected", [(1.15, True), (0.05, False)])
+def test_decision_reads_the_latched_output(q_level, expected):
+    print(f"decision from q at {q_level} V")
+    waves, case = decision_waves(q_level)
+    assert bench.decision(waves, case, 1, VDD) is expected
+
+
+def test_decision_refuses_an_unresolved_output():
+    print("q halfway is no decision")
+    waves, case = decision_waves(0.6)
+    with pytest.raises(RuntimeError):
+        bench.decision(waves, case, 1, VDD)
+
+
+@pytest.mark.parametrize("upper, above, early, fails", [(False, False, True, False), (True, True, False, False),
+                                                        (False, True, True, True), (True, True, True, True),
+                                                        (False, False, False, True)])
+def test_bracket_check(upper, above, early, fails):
+    print(f"bracket end {'upper' if upper else 'lower'}: above {above}, early {early}")
+    case = bench.SliceCase("test", "m", 0.84, True, "clk0", 0.0, [0.0, 0.0], [0.0, 0.0])
+    if fails:
+        with pytest.raises(RuntimeError):
+            bench.check_bracket(case, upper, above, early)
+    else:
+        bench.check_bracket(case, upper, above, early)
+
+
+def test_param_lines():
+    print("parameter lines from a scalar and a table")
+    assert bench.param_lines({"ui_ps": 625, "vref_m": [0.8, 0.81]}) == ["ui_ps 0 625", "vref_m 0 0.8", "vref_m 1 0.81"]
+    with pytest.raises(ValueError):
+        bench.param_lines({"step": [0.1, math.nan]})
+
+
+def test_check_iv_reports_a_falling_code_and_rejects_a_wrong_sign():
+    print("I-V tables: a code that carries less current is reported, a wrong sign fails")
+    grid = bench.IV_POINTS
+    params = {f"leg_pd_{code}": [0.0] + [1e-3 * (code + 1)] * (grid - 1) for code in range(4)}
+    assert bench.check_iv(params, "leg_pd", 4, rising=True) == []
+    params["leg_pd_2"] = [0.0] + [0.5e-3] * (grid - 1)
+    assert bench.check_iv(params, "leg_pd", 4, rising=True) == [2]
+    params["leg_pd_3"] = [0.0] + [-1e-3] * (grid - 1)
+    with pytest.raises(RuntimeError):
+        bench.check_iv(params, "leg_pd", 4, rising=True)

@@ -1,0 +1,223 @@
+"""Real-number model pieces against known answers"""
+import subprocess
+
+import numpy as np
+import pytest
+
+from benches import model_run
+
+CASES = model_run.ROOT / "tests" / "cases" / "model"
+VDDQ = 1.2
+POINTS = 13
+PULL_UP = [300.0 - 5.0 * code for code in range(16)]
+PULL_DOWN = [280.0 - 4.0 * code for code in range(16)]
+TERMINATION = [70.0 - 0.5 * code for code in range(32)]
+CHANNEL_OHM = 1.5
+
+
+def resistor_params():
+    """Resistor-only I-V tables, unequal on the two sides, and the other DC entries."""
+    grid = np.linspace(0.0, VDDQ, POINTS)
+    params = {"vdd": VDDQ, "vddq": VDDQ, "iv_points": POINTS, "rext_ohm": 240.0, "channel_ohm": CHANNEL_OHM}
+    for code in range(16):
+        up, down = (VDDQ - grid) / PULL_UP[code], grid / PULL_DOWN[code]
+        for name, values in (("leg_pu", up), ("leg_pd", down), ("zq1_pu", up), ("zq2_pu", up), ("zq2_pd", down)):
+            params[f"{name}_{code}"] = list(values)
+    for code in range(32):
+        params[f"term_{code}"] = list((VDDQ - grid) / TERMINATION[code])
+    params.update({"ref_t40": 0.48, "ref_t50": 0.600, "ref_t60": 0.72, "ref_t80": 0.960,
+                   "zq_off_t40": 0.0, "zq_off_t50": 0.002, "zq_off_t60": 0.0, "zq_off_t80": -0.003})
+    return params
+
+
+def timed_params():
+    """resistor_params plus a linear 1 ns step and plain timing entries."""
+    params = resistor_params()
+    params.update({"ui_ps": 625.0, "step_ps": 100.0, "step": list(np.linspace(0.0, 1.0, 11)),
+                   "data_lat_ps": 300.0, "strobe_lat_ps": 0.0, "settle_ns": 0.0, "slicer_delay_ps": 0.0,
+                   "slicer_off_h": 0.0, "slicer_off_m": 0.0, "slicer_off_l": 0.0,
+                   "vref_h": [1.0] * 16, "vref_m": [0.8] * 16, "vref_l": [0.6] * 16,
+                   "strobe_r_ps": [500.0] * 128, "strobe_f_ps": [500.0] * 128})
+    return params
+
+
+def params_text(params):
+    lines = []
+    for name, value in params.items():
+        values = value if isinstance(value, list) else [value]
+        lines += [f"{name} {index} {entry!r}" for index, entry in enumerate(values)]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module")
+def images(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model_images")
+    print("compiling the model testbenches", flush=True)
+    return {name: model_run.compile_bench(CASES / f"{name}.sv", folder / name, with_rtl=False)
+            for name in ("dc_tb", "channel_tb", "cmp_tb")}
+
+
+def closed_form_level(level):
+    quad = 4.0 / (PULL_UP[3] if level >> 1 else PULL_DOWN[5])
+    pair = 2.0 / (PULL_UP[12] if level & 1 else PULL_DOWN[5])
+    up = (quad if level >> 1 else 0.0) + (pair if level & 1 else 0.0) + 1.0 / (TERMINATION[20] + CHANNEL_OHM)
+    down = (0.0 if level >> 1 else quad) + (0.0 if level & 1 else pair)
+    return VDDQ * up / (up + down)
+
+
+def test_dc_solver_matches_closed_form(images, tmp_path):
+    figures, _ = model_run.simulate(images["dc_tb"], tmp_path, resistor_params())
+    print("dc levels", [figures[f"level{level}"] for level in range(4)])
+    for level in range(4):
+        assert figures[f"level{level}"] == pytest.approx(closed_form_level(level), abs=1e-7)
+    v0 = closed_form_level(0)
+    far = VDDQ - (VDDQ - v0) * TERMINATION[20] / (TERMINATION[20] + CHANNEL_OHM)
+    assert figures["far0"] == pytest.approx(far, abs=1e-7)
+    assert figures["far0"] > figures["level0"] + 1e-3
+    assert figures["zq_pin"] == pytest.approx(VDDQ * 240.0 / (240.0 + PULL_UP[9]), abs=1e-7)
+    assert figures["ncal"] == pytest.approx(VDDQ * PULL_DOWN[2] / (PULL_DOWN[2] + PULL_UP[9]), abs=1e-7)
+
+
+def test_channel_superposition(images, tmp_path):
+    figures, _ = model_run.simulate(images["channel_tb"], tmp_path, timed_params())
+    voltages = [0.4, 0.7, 0.95, 1.2]
+    msb, lsb = 0b10110110, 0b10011010
+    levels = [2 * ((msb >> i) & 1) + ((lsb >> i) & 1) for i in range(8)] + [3] * 8
+    assert levels[:8] == [0, 3, 2, 1, 3, 2, 0, 3]
+    launches = [10000.0 + 300.0 + 625.0 * i for i in range(8)] + [15000.0 + 300.0 + 625.0 * i for i in range(8)]
+
+    def expected(t):
+        v, previous = voltages[3], 3
+        for launch, level in zip(launches, levels):
+            v += (voltages[level] - voltages[previous]) * np.clip((t - launch) / 1000.0, 0.0, 1.0)
+            previous = level
+        return v
+    instants = [11000.0, 11700.0, 12300.0, 13100.0, 14900.0, 19000.0]
+    for k, t in enumerate(instants):
+        print(f"channel v at {t} ps: {figures[f'v_{k}']:.6f}, expected {expected(t):.6f}")
+        assert figures[f"v_{k}"] == pytest.approx(expected(t), abs=1e-9)
+    assert figures["v_5"] == pytest.approx(1.2, abs=1e-9)
+
+
+def test_comparator_swap_and_offset(images, tmp_path):
+    figures, _ = model_run.simulate(images["cmp_tb"], tmp_path, resistor_params())
+    print("comparator", figures)
+    assert (figures["zq_swap0"], figures["zq_swap1"]) == (1, 0)
+    assert (figures["ncal_swap0"], figures["ncal_swap1"]) == (0, 1)
+    assert (figures["pad_swap0"], figures["pad_swap1"]) == (0, 0)
+    assert figures["held"] == 1
+    assert figures["disabled"] == 0
+
+
+def test_synthetic_params_load(images, tmp_path):
+    figures, _ = model_run.simulate(images["dc_tb"], tmp_path, model_run.synthetic_params())
+    levels = [figures[f"level{level}"] for level in range(4)]
+    assert levels == sorted(levels)
+    assert 0.4 < figures["zq_pin"] < 0.8
+
+
+@pytest.mark.parametrize("change", ["garbled value", "extra field", "unknown name", "missing entry",
+                                    "code out of range", "index out of range", "given twice"])
+def test_reader_rejects_bad_file(images, tmp_path, change):
+    text = params_text(resistor_params())
+    edits = {
+        "garbled value": lambda t: t.replace("leg_pu_3 2 ", "leg_pu_3 2 x", 1),
+        "extra field": lambda t: t.replace("rext_ohm 0 240.0", "rext_ohm 0 240.0 ohm"),
+        "unknown name": lambda t: t + "leg_px_3 0 1.0\n",
+        "missing entry": lambda t: "\n".join(line for line in t.splitlines() if not line.startswith("term_7 4 ")) + "\n",
+        "code out of range": lambda t: t + "leg_pu_16 0 0.0\n",
+        "index out of range": lambda t: t + f"leg_pu_3 {POINTS} 0.0\n",
+        "given twice": lambda t: t + "vddq 0 1.2\n",
+    }
+    bad = edits[change](text)
+    assert bad != text
+    with pytest.raises(model_run.ModelRunError):
+        model_run.simulate(images["dc_tb"], tmp_path, bad)
+
+
+def test_reader_rejects_missing_file(images, tmp_path):
+    result = subprocess.run(["vvp", "-n", str(images["dc_tb"]), "+params=absent.txt"], capture_output=True,
+                            text=True, cwd=tmp_path)
+    assert result.returncode != 0
+    assert "cannot open" in result.stdout + result.stderr
+
+
+def test_parse_output_rejects_unparsed_line():
+    figures, records = model_run.parse_output("a = 1\nsegment phase=train dly=3 check_m=0\n")
+    assert figures == {"a": 1}
+    assert records == [("segment", {"phase": "train", "dly": 3, "check_m": 0})]
+    with pytest.raises(model_run.ModelRunError):
+        model_run.parse_output("a = 1\nsomething odd\n")
+    with pytest.raises(model_run.ModelRunError):
+        model_run.parse_output("a = 1\na = 2\n")
+
+
+def test_training_trace_classifies_sweeps():
+    def segment(dly, vh, vm, vl, check_m=0, err_h=0, err_m=0, err_l=0):
+        return ("segment", {"phase": "train", "dly": dly, "vh": vh, "vm": vm, "vl": vl, "edges": 128,
+                            "check_m": check_m, "err_h": err_h, "err_m": err_m, "err_l": err_l})
+    records = [segment(code, 8, 8, 8, check_m=0 if 2 <= code <= 4 else 5) for code in range(6)]
+    records.append(segment(3, 8, 8, 8, check_m=40))
+    records += [segment(3, code, 8, 8, err_h=0 if code in (5, 6) else 3) for code in range(16)]
+    trace = model_run.training_trace(records)
+    assert trace["delay"] == [(0, False), (1, False), (2, True), (3, True), (4, True), (5, False)]
+    assert [code for code, good in trace["vref_h"] if good] == [5, 6]
+    assert len(trace["vref_h"]) == 16
+
+
+def test_model_eye_pools_both_edges(tmp_path):
+    print("compiling the eye testbench with the harness", flush=True)
+    image = model_run.compile_bench(CASES / "eye_tb.sv", tmp_path / "build")
+    figures, _ = model_run.simulate(image, tmp_path, resistor_params())
+    assert figures["eye_l_mv"] == pytest.approx(170.0, abs=1e-6)
+    assert figures["eye_m_mv"] == pytest.approx(160.0, abs=1e-6)
+    assert figures["eye_h_mv"] == pytest.approx(130.0, abs=1e-6)
+
+
+def test_logic_expectations():
+    from benches import logic
+    assert logic.largest(range(16), lambda code: code <= 6) == 6
+    assert logic.largest(range(16), lambda code: False) == 0
+    assert logic.mean_towards_first(4, 7) == 5
+    assert logic.mean_towards_first(7, 4) == 6
+    assert logic.mean_towards_first(4, 6) == 5
+    trace = [(code, 3 <= code <= 5 or code >= 9) for code in range(12)]
+    assert logic.first_complete_run(trace) == (3, 5)
+    assert logic.first_complete_run([(code, code <= 4 or 7 <= code <= 8) for code in range(12)]) == (7, 8)
+    assert logic.first_complete_run([(code, code >= 6) for code in range(12)]) is None
+    assert logic.pass_window([(0, False), (1, True), (2, True), (3, False)]) == (1, 2)
+    assert logic.pass_window([(0, False)]) is None
+
+
+def test_logic_zq_expectation():
+    from benches import logic
+    figures = {"ref_t50": 0.6045, "zq_off_t50": 0.001}
+    for code in range(16):
+        figures[f"zq_pin_{code}"] = 0.53 + 0.009 * code
+        figures[f"ncal_{code}"] = 0.67 - 0.009 * code
+    pcode, ncode = logic.expected_zq(figures)
+    assert pcode == 8
+    assert ncode == 8
+
+
+def test_strobe_edges_and_capture(tmp_path):
+    params = timed_params()
+    params.update({"strobe_lat_ps": 100.0, "slicer_delay_ps": 40.0,
+                   "strobe_r_ps": [500.0 + 10.0 * code for code in range(128)],
+                   "strobe_f_ps": [520.0 + 10.0 * code for code in range(128)]})
+    image = model_run.compile_bench(CASES / "strobe_tb.sv", tmp_path / "build", with_rtl=False)
+    figures, _ = model_run.simulate(image, tmp_path, params)
+    print("strobe", figures)
+
+    # Edge m launches at 22.5 ns + 100 + m UI, rise and fall tables at code 3
+    for m in range(4):
+        expected = 22500.0 + 100.0 + 625.0 * m + (530.0 if m % 2 == 0 else 550.0) + 40.0
+        assert figures[f"decision_{m}_ps"] == pytest.approx(expected, abs=1e-3)
+    assert figures["decisions"] == 32
+
+    # Edges 1..7 see level 0 and 9..15 level 2, bit k is edge k
+    assert figures["word_0_ps"] == pytest.approx(42500.0)
+    assert figures["word_0_m"] & 0xFEFE == 0xFE00
+    assert figures["word_0_h"] == 0
+    assert figures["word_1_ps"] == pytest.approx(82500.0)
+    assert (figures["word_1_h"], figures["word_1_m"], figures["word_1_l"]) == (0, 0xFFFF, 0xFFFF)

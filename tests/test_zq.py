@@ -1,0 +1,216 @@
+"""ZQ block measurements"""
+import pathlib
+
+import numpy as np
+import pytest
+
+from benches import zq
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases" / "zq"
+VDD = 1.2
+
+
+def ramp_results(offset, lag=0.0):
+    """Return the bench's decision inputs and what a comparator with this offset decides.
+
+    lag delays each flip by that much input in the ramp's own direction, as hysteresis would.
+    """
+    levels = np.array(zq.ramp_levels()) * 1e-3
+    ramp = zq.RAMP_STEPS + 1
+    results = (levels + offset > 0).astype(int)
+    up = slice(zq.PROBES, zq.PROBES + ramp)
+    down = slice(zq.PROBES + ramp, None)
+    results[up] = (levels[up] + offset - lag > 0).astype(int)
+    results[down] = (levels[down] + offset + lag > 0).astype(int)
+    return levels, results
+
+
+# offset from the ramps
+
+@pytest.mark.parametrize("offset", [3.0e-3, -2.6e-3, 0.0, 7.1e-3])
+def test_offset_from_known_ramp(offset):
+    print(f"offset {offset * 1e3:.1f} mV")
+    levels, results = ramp_results(offset)
+    found = zq.ramp_offset(levels, results)
+    step = 2 * zq.RAMP_MV * 1e-3 / zq.RAMP_STEPS
+    assert found["offset"] == pytest.approx(offset, abs=step / 2 + 1e-12)
+    assert abs(found["hysteresis"]) <= step + 1e-12
+
+
+def test_offset_sign_follows_the_decision_sense():
+    levels, results = ramp_results(4e-3)
+    assert zq.ramp_offset(levels, results)["offset"] > 3e-3
+    levels, results = ramp_results(-4e-3)
+    assert zq.ramp_offset(levels, results)["offset"] < -3e-3
+
+
+def test_hysteresis_is_split_evenly():
+    levels, results = ramp_results(1e-3, lag=2e-3)
+    found = zq.ramp_offset(levels, results)
+    step = 2 * zq.RAMP_MV * 1e-3 / zq.RAMP_STEPS
+    assert found["offset"] == pytest.approx(1e-3, abs=step / 2)
+    assert found["hysteresis"] == pytest.approx(4e-3, abs=step)
+
+
+def test_probe_errors_counted():
+    levels, results = ramp_results(0.0)
+    results[:zq.PROBES] = 1 - results[:zq.PROBES]
+    assert zq.ramp_offset(levels, results)["probe_errors"] == zq.PROBES
+
+
+def test_offset_outside_the_ramp_fails():
+    levels, results = ramp_results(30e-3)
+    with pytest.raises(ValueError):
+        zq.ramp_offset(levels, results)
+
+
+def test_garbled_decisions_fail():
+    levels, results = ramp_results(0.0)
+    middle = zq.PROBES + zq.RAMP_STEPS // 2
+    results[middle + 10] = 0
+    with pytest.raises(ValueError):
+        zq.ramp_offset(levels, results)
+
+
+def test_toggles_near_the_flip_are_counted():
+    levels, results = ramp_results(1e-3)
+    up = np.nonzero(results[zq.PROBES:zq.PROBES + zq.RAMP_STEPS + 1])[0][0] + zq.PROBES
+    results[up] = 0
+    results[up - 1] = 1
+    found = zq.ramp_offset(levels, results)
+    assert found["offset"] == pytest.approx(1e-3, abs=zq.RAMP_MV * 1e-3 / zq.RAMP_STEPS)
+
+
+def test_ramp_that_never_flips_fails():
+    levels, results = ramp_results(0.0)
+    results[:] = 1
+    with pytest.raises(ValueError):
+        zq.ramp_offset(levels, results)
+
+
+def test_short_or_unequal_ramp_fails():
+    levels, results = ramp_results(0.0)
+    with pytest.raises(ValueError):
+        zq.ramp_offset(levels[:-1], results[:-1])
+    with pytest.raises(ValueError):
+        zq.ramp_offset(levels, results[:-1])
+
+
+def test_threshold_rejects_a_reversed_ramp():
+    ramp = np.linspace(-0.01, 0.01, 11)
+    with pytest.raises(ValueError):
+        zq.threshold(ramp[::-1], (ramp > 0).astype(int)[::-1], True)
+    with pytest.raises(ValueError):
+        zq.threshold(ramp, (ramp < 0).astype(int), True)
+
+
+# decisions from waveforms
+
+def waves(differences, delay):
+    """Return clock, out, node and target waves for the given inputs and clock-to-out delay."""
+    count = len(differences)
+    time = np.arange(0, zq.SETTLE + count * zq.PERIOD + 5e-9, 10e-12)
+    clk = np.zeros_like(time)
+    out = np.zeros_like(time)
+    node = np.full_like(time, 0.6)
+    for k, difference in enumerate(differences):
+        rise = zq.SETTLE + k * zq.PERIOD
+        clk[(time >= rise) & (time < rise + zq.HIGH)] = VDD
+        node[time >= rise - 5e-9] = 0.6 + difference
+        out[time >= rise + delay] = VDD if difference > 0 else 0.0
+    return time, clk, out, node, np.full_like(time, 0.6)
+
+
+def test_decisions_and_delay_from_waves():
+    differences = [0.01, -0.01, 0.01, -0.01, 0.002]
+    time, clk, out, node, target = waves(differences, 0.7e-9)
+    found, results, delays = zq.decisions(time, clk, out, node, target, len(differences), VDD)
+    print("decisions", results, "delays", delays)
+    assert np.allclose(found, differences, atol=1e-6)
+    assert list(results) == [1, 0, 1, 0, 1]
+    assert delays[0] is None
+    assert all(d == pytest.approx(0.7e-9, abs=20e-12) for d in delays[1:])
+
+
+def test_decision_left_between_levels_fails():
+    time, clk, out, node, target = waves([0.01, -0.01], 0.7e-9)
+    out[time > zq.SETTLE + zq.PERIOD] = VDD / 2
+    with pytest.raises(ValueError):
+        zq.decisions(time, clk, out, node, target, 2, VDD)
+
+
+def test_missing_clock_edge_fails():
+    time, clk, out, node, target = waves([0.01, -0.01], 0.7e-9)
+    clk[time > zq.SETTLE + zq.PERIOD / 2] = 0.0
+    with pytest.raises(ValueError):
+        zq.decisions(time, clk, out, node, target, 2, VDD)
+
+
+# taps and searches
+
+def test_tap_errors():
+    vddq = 1.14
+    taps = {f"ref_{tap}": zq.tap_ratio(tap) * vddq for tap in zq.TAPS}
+    assert all(abs(e) < 1e-9 for e in zq.tap_errors(taps, vddq).values())
+    taps["ref_t80"] *= 1.001
+    taps["ref_t40"] *= 0.998
+    errors = zq.tap_errors(taps, vddq)
+    assert errors["t80"] == pytest.approx(0.1, rel=1e-6)
+    assert errors["t40"] == pytest.approx(-0.2, rel=1e-6)
+    assert errors["t50"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_tap_targets_sit_above_their_levels():
+    for tap in zq.TAPS:
+        shift = zq.tap_ratio(tap) - zq.TAP_LEVEL[tap]
+        assert 0 < shift < 0.01, tap
+
+
+def test_missing_tap_fails():
+    taps = {f"ref_{tap}": zq.tap_ratio(tap) for tap in zq.TAPS}
+    del taps["ref_t60"]
+    with pytest.raises(ValueError):
+        zq.tap_errors(taps, 1.0)
+    taps["ref_t60"] = float("nan")
+    with pytest.raises(ValueError):
+        zq.tap_errors(taps, 1.0)
+
+
+def test_weak_search_pull_up_and_pull_down():
+    rising = [0.50 + 0.01 * code for code in range(16)]
+    assert zq.weak_search(rising, 0.575, True) == 7
+    assert zq.weak_search(rising[::-1], 0.575, False) == 7
+    assert zq.weak_search(rising[::-1], 0.555, False) == 9
+    assert zq.weak_search(rising, 0.40, True) == 0
+    assert zq.weak_search(rising, 0.70, True) == 15
+    with pytest.raises(ValueError):
+        zq.weak_search(rising[:15], 0.575, True)
+
+
+# replica tables
+
+def test_iv_table_reads_the_grid():
+    amps = zq.iv_table(CASES / "iv_pu_240.txt", 1.2, False)
+    assert len(amps) == zq.IV_POINTS
+    assert amps[12] == pytest.approx(0.6 / 240, rel=1e-6)
+    assert amps[0] > amps[-1]
+    down = zq.iv_table(CASES / "iv_pu_240.txt", 1.2, True)
+    assert down[0] == pytest.approx(-amps[0])
+
+
+@pytest.mark.parametrize("name", ["iv_short.txt", "iv_garbled.txt", "absent.txt"])
+def test_bad_iv_table_fails(name):
+    with pytest.raises((ValueError, OSError)):
+        zq.iv_table(CASES / name, 1.2, False)
+
+
+def test_iv_table_on_another_supply_fails():
+    with pytest.raises(ValueError):
+        zq.iv_table(CASES / "iv_pu_240.txt", 1.14, False)
+
+
+def test_missing_printed_value_fails():
+    with pytest.raises(ValueError):
+        zq.require({"ref_t40": 0.48}, "ref_t50")
+    with pytest.raises(ValueError):
+        zq.require({"ref_t50": float("nan")}, "ref_t50")

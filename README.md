@@ -66,7 +66,8 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | `cells/` | Leaf blocks, one hand-written SPICE subcircuit a file |
 | `cells/top/` | Levels above the leaves (8:1 plane, delay line, transmitter half, receiver half) |
 | `channel/` | The RLGC fit and the channel decks that it writes |
-| `model/` | The command benches (`lane.py`) and the lane's measurements |
+| `rtl/` | The logic, synthesisable SystemVerilog |
+| `model/` | The real-number models, SystemVerilog |
 | `benches/` | Block benches and the shared ngspice runner |
 | `tests/` | Unit tests |
 | `doc/` | Datasheet, design review, design notes and plots |
