@@ -6,6 +6,9 @@ from benches import characterise, corner_model
 LEGS = 6
 CODE_TOP = 15
 
+# The level trim keeps each p-code offset in four signed bits
+OFFSET_LOW, OFFSET_HIGH = -8, 7
+
 # The model's DC levels must match the transistor DC deck this closely at the trimmed codes
 LEVEL_AGREEMENT_MV = 1.0
 
@@ -75,6 +78,8 @@ def calibration(ctx):
         print(f"{group} offset {offset:+d} codes, applied p-code {code}, {room} codes from the range end")
         if offset and room == 0:
             failures.append(f"the {group} offset {offset:+d} saturates at p-code {code}")
+        elif offset in (OFFSET_LOW, OFFSET_HIGH):
+            failures.append(f"the {group} offset {offset:+d} sits at the end of its register, where the logic clamps it")
 
     # Model against the transistor DC deck
     model_mv = [figures[f"level{level}_mv"] for level in range(4)]

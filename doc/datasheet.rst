@@ -2,10 +2,11 @@ plaq datasheet
 ==============
 
 plaq is one data bit of a PAM4 write path at 1.6 GBd (3.2 Gb/s) on IHP SG13G2, with the DRAM-side
-receiver that it is verified against. This first cut has every block of the data path as transistors.
-Every figure below is from a schematic simulation in ngspice with the kit's models, with junction
-areas and estimated wire loads. Nothing is drawn or extracted yet, and the calibration logic and the
-real-number model do not exist yet.
+receiver that it is verified against. Every block of the data path and the ZQ block are transistors,
+simulated on the schematic in ngspice with the kit's models, junction areas and estimated wire loads.
+The calibration and training logic is synthesisable RTL, verified around a real-number model of the
+lane whose parameters come from those block simulations at each corner. Nothing is drawn or extracted
+yet. Each figure below names the run that made it and its corner.
 
 Lane
 ----
@@ -14,10 +15,24 @@ The lane carries 127 PRBS-7 PAM4 symbols (254 bits) from the serialiser inputs, 
 the 4 dB channel, to the six slicers. It starts from idle with every leg up, sends one word clock of
 strobe preamble, and then the data. In the lane deck the quad of legs is one ``tx_leg`` instance with
 ``m = 4``, the pair one with ``m = 2`` and each strobe pin's two legs one with ``m = 2``. Their legs share
-inputs, codes and pad, so this is the same circuit in a schematic simulation. The figures are from the
-CI run of commit 1533590
-(``signoff run signoff/lane.toml``), on the schematic, with 127 symbols at each corner. A run this
-short shows that the lane carries data and proves no error rate.
+inputs, codes and pad, so this is the same circuit in a schematic simulation.
+
+The lane bench takes its codes and gear beats from the logic on the model at the same corner (see
+Calibration and training on the model). It compares the decisions with the sent symbols at the trained
+alignment only, and prints beside it the latency that a free search finds, so a wrong slip shows as
+symbol errors. Each eye is read with one threshold over the samples of both strobe edges, at its own
+slicer's decision instant, which the characterisation measures at the corner (see Real-number model).
+The figures of this bench come from its CI run. A run of 127 symbols shows that the lane carries data
+and proves no error rate.
+
+First-cut lane
+~~~~~~~~~~~~~~
+
+The table below is from the CI run of commit 1533590 (``signoff run signoff/lane.toml``), on the
+schematic, with 127 symbols at each corner, before the logic existed. It used codes fixed at the typical
+corner (see Codes of the first-cut lane), and each strobe edge's slicers were given their own
+thresholds at the slicer clocks. Measured with one threshold over both edges, the slow corner's low
+eye of that run is 8.8 mV, not 17.4 mV (see Design review, Review of the landed lane).
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +69,7 @@ short shows that the lane carries data and proves no error rate.
 The eyes are measured at the slicer inputs, at each symbol's own strobe edge at the slicer clocks, over
 all 127 symbols and both strobe edges. The height is the opening at the sampling instant, and the width
 is the open span around it at the eye's own midpoint. The slow corner misses the eye height and has one
-symbol error because the delay code is the typical corner's (see below).
+symbol error because the delay code is the typical corner's.
 
 .. image:: plots/eye_typical.png
 
@@ -85,12 +100,334 @@ Operating conditions
      - -40 C
      - bcs
 
-Codes used by the lane
-----------------------
+Logic
+-----
 
-The logic does not exist yet, so the lane bench fixes its codes from block sweeps at the typical
-corner. The same codes are used at every corner. The next step replaces them with the codes that the
-logic finds on the model at each corner.
+The calibration and training logic is the synthesisable module ``plaq_ctrl`` (``rtl/plaq_ctrl.sv``). It
+contains the gear, the code searches, the ZQ and level-trim controllers, training with its PRBS-7
+checker, the register block and the sequencer (``gear``, ``search``, ``zq_ctrl``, ``level_trim``,
+``train``, ``prbs``, ``regs`` and ``seq``). After reset it runs ZQCL, level trim and training by
+itself. It then goes to mission mode through the wake states when ``wake_req`` is 1, or to idle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 8 62
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ``clk``
+     - in
+     - 1
+     - 100 MHz word clock
+   * - ``clk2``
+     - in
+     - 1
+     - 200 MHz gear clock, rising edges aligned with the rising edges of ``clk``
+   * - ``rst_n``
+     - in
+     - 1
+     - Reset, asserted asynchronously and released synchronously inside
+   * - ``wake_req``
+     - in
+     - 1
+     - Level. 1 leaves idle (or starts up after reset), 0 returns to idle when the current burst ends
+   * - ``zqcs_req``
+     - in
+     - 1
+     - One-clock pulse that requests ZQCS in idle or mission mode
+   * - ``tx_word``
+     - in
+     - 32
+     - 16 symbols, symbol k in bits [2k+1:2k] as {g1, g0}, symbol 0 first on the pin
+   * - ``tx_valid``
+     - in
+     - 1
+     - Host word valid in mission mode. Idle level 3 is sent while it is low
+   * - ``tx_ready``
+     - out
+     - 1
+     - ``tx_word`` is taken in this clock (mission mode and the preamble clock)
+   * - ``reg_addr``, ``reg_wdata``, ``reg_we``
+     - in
+     - 8, 8, 1
+     - Register address, write data and write enable
+   * - ``reg_rdata``
+     - out
+     - 8
+     - Register read data
+   * - ``cmp_out``
+     - in
+     - 1
+     - ZQ comparator decision, valid from the clock after ``cmp_clk``
+   * - ``cmp_clk``
+     - out
+     - 1
+     - One-clock pulse that clocks ``zq_cmp`` after the 8-clock settle
+   * - ``zq_en``
+     - out
+     - 1
+     - Enables ``ref_div`` and ``zq_cmp``
+   * - ``mux_node``
+     - out
+     - 2
+     - Sensed node: 0 ZQ pin, 1 ``ncal``, 2 DQ pad, 3 none
+   * - ``mux_target``
+     - out
+     - 2
+     - Target tap: 0 t40, 1 t50, 2 t60, 3 t80
+   * - ``mux_swap``
+     - out
+     - 1
+     - 0 puts the node on ``inp`` and the target on ``inm``, 1 the reverse. ``cmp_out`` is 1 when
+       v(inp) > v(inm)
+   * - ``rep_pcode``, ``rep_ncode``
+     - out
+     - 4, 4
+     - Replica codes during a ZQ run
+   * - ``pcode``
+     - out
+     - 4
+     - ZQ pull-up code (strobe legs, and the base of the lane p-codes)
+   * - ``pcode_quad``, ``pcode_pair``
+     - out
+     - 4, 4
+     - Lane p-codes, ``pcode`` plus the trim offset, saturated to 0..15
+   * - ``ncode``
+     - out
+     - 4
+     - ZQ pull-down code of every leg
+   * - ``tcode``
+     - out
+     - 5
+     - Far termination code, written to the DRAM before level trim
+   * - ``vref_h``, ``vref_m``, ``vref_l``
+     - out
+     - 4 each
+     - Vref codes
+   * - ``dly_code``
+     - out
+     - 7
+     - Strobe delay code
+   * - ``slip``
+     - out
+     - 4
+     - Symbol slip applied in the gear (data delayed by ``slip`` symbols)
+   * - ``drv_en``
+     - out
+     - 1
+     - Pre-drivers enabled. At 0 every leg is held up and the pin sits at VDDQ
+   * - ``rx_en``
+     - out
+     - 1
+     - Termination and ``dqs_rx`` bias enabled
+   * - ``vref_en``
+     - out
+     - 1
+     - Vref ladder on. It stays 1 in idle
+   * - ``dqs_mode``
+     - out
+     - 2
+     - 0 idle (both strobe pins high), 1 preamble (DQS low, DQS# high), 2 toggle
+   * - ``clk_gate``
+     - out
+     - 1
+     - Slicer clock enable, opened in the preamble
+   * - ``plane_msb``, ``plane_lsb``
+     - out
+     - 8, 8
+     - Gear output on ``clk2``, one beat of 8 symbols as binary level planes, bit 0 first on the pin
+   * - ``rx_valid``
+     - in
+     - 1
+     - A word of DRAM-side decisions is present in this clock
+   * - ``rx_h``, ``rx_m``, ``rx_l``
+     - in
+     - 16 each
+     - Decisions of 16 consecutive strobe edges, bit k from edge k
+   * - ``state``
+     - out
+     - 4
+     - Sequencer state, for the testbench
+   * - ``timeout_flag``, ``range_flag``, ``train_flag``, ``cal_done``, ``train_done``
+     - out
+     - 1 each
+     - Status
+
+A level L (0 to 3) puts 6 - 2L legs down. The quad follows ``plane_msb`` and the pair ``plane_lsb``, up
+when the bit is 1, and Gray bits (g1, g0) map to L = 2 g1 + (g1 xor g0). ``dqs_mode``, ``clk_gate`` and
+the planes change on ``clk2`` beats. The serialiser has a fixed pipeline of two beats, so the strobe
+starts toggling two beats after the first beat of a burst, and its first edge is a DQS rise.
+
+Registers
+   .. list-table::
+      :header-rows: 1
+      :widths: 10 22 68
+
+      * - Address
+        - Name
+        - Bits
+      * - 0x00
+        - status
+        - 0 ``cal_done``, 1 ``train_done``, 2 ``timeout_flag``, 3 ``range_flag``, 4 ``train_flag``,
+          7:5 zero
+      * - 0x01
+        - pcode, ncode
+        - 3:0 ``pcode``, 7:4 ``ncode``
+      * - 0x02
+        - quad and pair offsets
+        - 3:0 quad offset, 7:4 pair offset, two's complement (-8 to 7)
+      * - 0x03
+        - tcode
+        - 4:0
+      * - 0x04
+        - vref_h, vref_m
+        - 3:0 ``vref_h``, 7:4 ``vref_m``
+      * - 0x05
+        - vref_l, slip
+        - 3:0 ``vref_l``, 7:4 ``slip``
+      * - 0x06
+        - dly_code
+        - 6:0
+      * - 0x07
+        - settle
+        - Wake settle in word clocks (default 6)
+      * - 0x08
+        - control
+        - Writing 1 to bit 0 runs ZQCL, level trim and training again, and 1 to bit 1 runs ZQCS
+
+   Every code can be read back, and a write to 0x01 to 0x06 overrides that code.
+
+Sequencer states
+   .. list-table::
+      :header-rows: 1
+      :widths: 8 14 78
+
+      * - ``state``
+        - Name
+        - Operation
+      * - 0
+        - reset
+        - Reset. The sequence then starts by itself
+      * - 1
+        - ZQCL
+        - Pull-up search of the ZQ pin against t50, then pull-down search of ``ncal`` against t50, which
+          ends on its result plus one (saturating)
+      * - 2
+        - level trim
+        - Termination code against t40 with six legs down, quad p-code against t80 with the pair down,
+          pair p-code against t60 with the quad down. Each search runs with ``mux_swap`` 0 and 1 and keeps
+          the mean code. The n-codes keep their ZQ values
+      * - 3
+        - training
+        - Strobe delay swept over all 128 codes on the middle slicer, symbol slip from a known word,
+          then each Vref swept over its 16 codes at that delay
+      * - 4
+        - idle
+        - Codes kept, ``drv_en`` 0, ``rx_en`` 0, ``vref_en`` 1
+      * - 5
+        - wake
+        - ``drv_en`` and ``rx_en`` on, then ``settle`` word clocks
+      * - 6
+        - preamble
+        - One word clock of DQS low and DQS# high, slicer clock opened
+      * - 7
+        - mission
+        - One host word taken each clock
+      * - 8
+        - drain
+        - The strobe toggles three more clocks after the last word, then idle
+
+   Every comparison waits 8 word clocks and then pulses ``cmp_clk``. A compare takes 9 clocks inside a
+   search and 10 between separate requests. A search that ends at a range end makes one window compare
+   (t60 or t40). Inside the window the end code stays and ``range_flag`` is set. Outside it the search
+   retries until the 256-clock ZQCL budget is spent, then sets ``timeout_flag`` and keeps the previous
+   codes. ZQCS compares the current code and its bracketing neighbour and steps only when both lie on
+   the same side of t50. Before any step it compares the pin against t60 or t40, and outside that window
+   it sets ``timeout_flag`` and holds the codes. A trim offset outside -8 to 7 is clamped and sets
+   ``range_flag``.
+
+   Training sends 8 toggle words (128 strobe edges) at each delay or Vref code. The delay sweep keeps
+   the centre of the first complete error-free run of the self-synchronising checker on the middle
+   slicer. A run that touches code 0 or 127 is skipped, and ``train_flag`` is set only when no complete
+   run is found. The slip word is 32 symbols after idle level 3, with the levels
+   0 1 2 0 0 0 1 3 3 2 3 3 2 2 1 1 1 0 2 3 2 3 2 0 0 3 1 2 1 3 3 0. Every slip from 0 to 15 is scored
+   by the symbols that contradict it, and the best one is kept when it is the only best and has at most
+   three wrong symbols. Each Vref sweep judges only its own slicer.
+
+   ZQCS requests are taken in idle and mission mode while no ZQ run is busy. A wake that arrives during
+   training waits until training ends. Idle and mission mode have no time-out while ``wake_req`` is 1,
+   and mission mode drains to idle 256 clocks after ``wake_req`` falls. ``tx_ready`` is also high in the
+   preamble clock, so the first host word goes out with the preamble and the first strobe edge captures
+   its symbol 0.
+
+Clock counts
+   The figures are from the logic bench on the model (``benches/logic.py``) with synthetic nominal
+   parameters, and, for comparison, from the RTL unit tests on a behavioural stand-in lane
+   (``tests/test_rtl.py``). No corner bears on them.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sequence
+        - Logic bench on the model (word clocks)
+        - RTL unit tests, stand-in lane (word clocks)
+      * - ZQCL
+        - 77
+        - 77
+      * - ZQCL, reference resistor open or shorted (ends with ``timeout_flag``, codes kept)
+        - 255
+        - 255
+      * - ZQCS, nothing drifted
+        - 43
+        - 42
+      * - ZQCS with a step or a window compare
+        - 53
+        - 52
+      * - Level trim
+        - 258
+        - 258
+      * - Training
+        - 3205
+        - 3192
+      * - Wake from idle with retained codes
+        - 10
+        - 11
+
+   On the model a crossing past the weak end ends ZQCL in 86 clocks on p-code 0, with ``range_flag``
+   and no time-out. The wake count runs from ``wake_req`` rising in idle to the first data symbol
+   captured correctly at the DRAM side. The specification's wake row is judged on the ``model`` bench at
+   each corner, which counted 11 clocks at every corner in development runs. In development runs the reset test (``benches/reset.py``, Icarus) left no
+   output unknown after reset, Yosys inferred no latch and found an asynchronous reset on every flop,
+   and ``verilator --lint-only -Wall`` reported nothing.
+
+Calibration and training on the model
+-------------------------------------
+
+The ``calibration`` bench simulates the blocks at the corner, writes the model's parameters, and runs
+ZQCL, level trim and one ZQCS of the logic on the model. It then builds the six transistor legs, the
+pad and the far termination at the codes that the logic found, and measures every leg at VDDQ/2 after
+ZQCL and after ZQCS (``leg_pu_ohm``, ``leg_pd_ohm``), the four DC levels and RLM with the trimmed codes
+and with the ZQ codes alone (``rlm_trimmed``, ``rlm_untrimmed``), and the trim's monotonicity and largest
+step (``trim_monotonic``, ``trim_step_max_pct``). The leg rows also run over 8 mismatch samples. The
+bench prints each level-trim offset with its room to the range end, and it fails when an offset
+saturates or when a model DC level differs from the transistor DC deck by more than 1 mV. In
+development runs at fast the ZQ p-code is 3 and the trimmed quad and pair p-codes are 1, so the level
+trim has one code of room left there.
+
+The ``model`` bench runs the whole sequence, training and a 127-symbol mission burst of PRBS-7 on the
+model at the corner. It prints the codes and flags, the training trace, the model's eye at the decision
+instants, the symbol errors of the burst, and ``wake_clocks``. The ``lane`` bench then sends the same
+burst through the transistor lane on the codes and the gear beats that the logic produced (see Lane).
+The figures of these benches come from their CI run.
+
+Codes of the first-cut lane
+---------------------------
+
+The first-cut lane ran before the logic existed, so its bench fixed the codes from block sweeps at the
+typical corner and used them at every corner. The lane bench now takes the codes that the logic finds
+on the model at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -309,3 +646,398 @@ Channel (``channel/fit.py`` and ``tests/test_channel.py``)
    ngspice agrees with the inverse FFT of its S21 to 0.07 % in peak and 0.1 ps in delay.
 
    .. image:: plots/channel_loss.png
+
+ZQ block
+--------
+
+The ZQ block (``cells/top/zq.sp``) holds two replica legs, the reference divider ``ref_div``, the
+comparator input mux ``cmp_mux`` and the comparator ``zq_cmp``. Replica 1 pulls the ZQ pin up against
+the external 240 Ohm to VSS, and replica 2 pulls ``ncal`` up at replica 1's code against its own
+pull-down. The ZQ pin carries ``pad_esd``. The figures in this section are from schematic development
+runs of ``benches/zq.py`` at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - ``zq`` port
+     - Function
+   * - ``en``
+     - Enables ``ref_div`` and ``zq_cmp`` (``zq_en``)
+   * - ``rep_pu``
+     - Pull-up input of both replica legs
+   * - ``rep_pd``
+     - Pull-down input of replica 2
+   * - ``pcode0`` to ``pcode3``, ``ncode0`` to ``ncode3``
+     - Replica codes (``rep_pcode``, ``rep_ncode``)
+   * - ``node1``, ``node0``, ``target1``, ``target0``, ``swap``
+     - Mux selects (``mux_node``, ``mux_target``, ``mux_swap``)
+   * - ``clk``
+     - Comparator clock (``cmp_clk``)
+   * - ``zq``
+     - ZQ pin
+   * - ``pad``
+     - DQ pad, sensed during level trim
+   * - ``ncal``
+     - Node between the replicas
+   * - ``out``
+     - Comparator decision (``cmp_out``)
+   * - ``vdd``, ``vddq``, ``vss``
+     - Supplies
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - ``cmp_mux`` port
+     - Function
+   * - ``node1``, ``node0``
+     - Binary select of the sensed node: 0 ``zq``, 1 ``ncal``, 2 ``pad``, 3 none
+   * - ``target1``, ``target0``
+     - Binary select of the target: 0 ``t40``, 1 ``t50``, 2 ``t60``, 3 ``t80``
+   * - ``swap``
+     - 0 puts the node on ``inp`` and the target on ``inm``, 1 the reverse
+   * - ``zq``, ``ncal``, ``pad``
+     - Sensed nodes
+   * - ``t80``, ``t60``, ``t50``, ``t40``
+     - Taps of ``ref_div``
+   * - ``inp``, ``inm``
+     - Comparator inputs, each with an equal 1 pF MIM capacitor
+   * - ``vddq``, ``vss``
+     - Supplies. The selects are decoded locally on VDDQ
+
+Reference divider
+   ``ref_div`` is a 20.9 kOhm string of equal 2 kOhm rppd units, with one short wide trim piece per
+   segment and an 80 um NMOS power-down switch. Each tap sits above its level by half the mean code
+   step of its own search, averaged over the three corners, so that every search ends on the nearest
+   code.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Tap
+        - Level (VDDQ)
+        - Shift (VDDQ)
+        - Search, mean step at typical
+      * - ``t40``
+        - 0.4
+        - +0.001726
+        - termination code, 4.146 mV
+      * - ``t50``
+        - 0.5
+        - +0.003251
+        - ZQ pin p-code, 7.804 mV
+      * - ``t60``
+        - 0.6
+        - +0.001075
+        - pair p-code, 2.555 mV
+      * - ``t80``
+        - 0.8
+        - +0.001028
+        - quad p-code, 2.463 mV
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - typical
+        - slow
+        - fast
+      * - ``t40`` (V, error against the shifted level)
+        - 0.482082 (0.0022 %)
+        - 0.458008 (0.0087 %)
+        - 0.506199 (0.0047 %)
+      * - ``t50`` (V)
+        - 0.603911 (0.0016 %)
+        - 0.573711
+        - 0.634151 (0.0087 %)
+      * - ``t60`` (V)
+        - 0.721297 (0.0010 %)
+        - 0.685254
+        - 0.757369
+      * - ``t80`` (V)
+        - 0.961237 (0.0003 %)
+        - 0.913178
+        - 1.009312
+      * - VDDQ current, enabled and disabled (uA)
+        - 57.40, 0.0104
+        - 49.14, 0.0314
+        - 67.10, 0.0100
+
+   Every tap is within 0.1 % of its shifted level at the three corners.
+
+ZQ searches
+   The searches run as transistor transients, with the codes stepped as the logic steps them. The
+   p-code is the largest code that keeps the ZQ pin below ``t50``, and the n-code is the largest code
+   that keeps ``ncal`` above ``t50``, plus one. The node's distance from VDDQ/2 at the kept code is given
+   in parentheses.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Code
+        - typical
+        - slow
+        - fast
+      * - p-code
+        - 7 (+0.20 mV)
+        - 12 (-0.81 mV)
+        - 3 (+3.43 mV)
+      * - n-code
+        - 6 (+3.77 mV)
+        - 12 (+1.12 mV)
+        - 3 (+3.73 mV)
+
+Comparator
+   ``zq_cmp`` has a complementary preamplifier (n and p input pairs with 40 uA tails, folded through
+   4 x 4 um mirrors into 8 kOhm loads) ahead of a StrongARM latch. The latch outputs drive equal
+   low-threshold inverters and a NOR set-reset latch, which holds the decision. For the model's
+   parameters one ``zq_cmp`` sits behind the real ``ref_div`` and ``cmp_mux`` and senses a pad ramp
+   (120 Ohm, 200 fF) at each target in turn, with 10 settling decisions, 4 probes, and a ramp from
+   -8 to +8 mV in 1 mV steps, up and down. The bare comparator runs drive each input through 2 kOhm
+   with 1 pF and ramp in 0.4 mV steps.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - typical, behind ``ref_div`` and ``cmp_mux``
+        - slow, bare
+        - fast, bare
+      * - Offset at ``t40``, ``t50``, ``t60``, ``t80`` (mV)
+        - +0.02, -0.54, +0.03, +0.10
+        - within the 0.4 mV ramp step, 0.4 to 0.8 VDDQ and 1.1 V
+        - within the 0.4 mV ramp step, 0.4 to 0.8 VDDQ and 1.1 V
+      * - Decision time (ns)
+        - 0.89
+        - 1.14 at 10 mV
+        - 0.55 at 10 mV
+
+   The typical run took 1.9 CPU minutes. Mismatch is not simulated. By Pelgrom's rule, with A_VT of
+   3.9 mV um for NMOS and 2.2 mV um for PMOS from the kit's mismatch file and the input devices' areas,
+   the offset is about 4.0 mV at three sigma at the top of the range and 3.6 mV at the bottom. This is
+   arithmetic, not a simulation.
+
+Crossed corners
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - ss devices, cold
+        - ss devices, bcs passives
+      * - Largest tap error (%)
+        - under 0.001
+        - 0.0291
+      * - p-code, n-code
+        - 11, 11
+        - 8, 8
+      * - Comparator offset
+        - within the 0.4 mV ramp step
+        - no result
+      * - Comparator decision time at 10 mV (ns)
+        - 0.93
+        - no result
+
+   The comparator deck at ss with bcs passives stops with a timestep too small 240 ns into the run, and
+   the cause is not found (see Design notes, ZQ block).
+
+Real-number model
+-----------------
+
+The model (``model/``) is a SystemVerilog real-number model of the lane that ``plaq_ctrl`` is verified
+against. It solves the pad's DC level by bisection over the legs' and termination's current tables,
+including the channel's DC resistance, and uses the near-pad levels for RLM and the comparator and the
+far-pad levels for the eye. The channel is a superposition of the normalised far-pad step response.
+The DRAM side frames its decision words from the first decision after a strobe gap longer than 2 UI,
+and returns each word with ``rx_valid`` for one clock at the first rising edge of ``clk`` after its
+16th decision. The model reads its parameters from ``params.txt`` and fails on a missing, garbled,
+unknown or repeated entry.
+
+The ``calibration``, ``model`` and ``lane`` benches write ``params.txt`` from simulations of the blocks
+at their own corner, so every corner has its own model. The step response and the strobe delays are
+simulated at the codes that the model's calibration found, before training runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 52
+
+   * - Group
+     - Parameters
+     - Made by, at the corner
+   * - Legs
+     - ``leg_pu_C``, ``leg_pd_C``
+     - DC sweeps of one lane leg over the pad voltage grid, every code and both sides
+   * - Termination
+     - ``term_C``
+     - DC sweeps of the enabled ``rx_term``, every code
+   * - ZQ replicas
+     - ``zq1_pu_C``, ``zq2_pu_C``, ``zq2_pd_C``
+     - DC sweeps of the replica legs inside the ZQ block
+   * - Taps
+     - ``ref_t40`` to ``ref_t80``
+     - Operating point of ``ref_div``
+   * - Comparator offsets
+     - ``zq_off_t40`` to ``zq_off_t80``
+     - Ramps of one ``zq_cmp`` behind ``ref_div`` and ``cmp_mux`` at each target (see ZQ block)
+   * - Vref taps
+     - ``vref_h``, ``vref_m``, ``vref_l``
+     - Operating points of ``vref_dac`` at all 16 codes, with the receiver's slicers on each output
+   * - Slicer offsets and decision delay
+     - ``slicer_off_h``, ``slicer_off_m``, ``slicer_off_l``, ``slicer_delay_ps``
+     - Transients of the six slicers behind one clock buffer, bisecting the input level and the data
+       edge's time at which each decision flips. The model's slicers share the middle slicer's delay
+   * - Step response
+     - ``step_ps``, ``step``
+     - Transient of the last serialiser stage of each plane through the legs, pad, 4 dB channel and far
+       end, at the calibrated codes
+   * - Strobe delay
+     - ``strobe_r_ps``, ``strobe_f_ps``
+     - Transients of the whole strobe path, from the strobe transmitter through the channel, the
+       strobe receiver, the delay line and the clock buffer to the slicer clocks, at delay codes 0, 63,
+       64 and 127, interpolated linearly between them inside each half of the line
+   * - DC channel resistance
+     - ``channel_ohm``
+     - Operating point of the channel with 10 mA through it
+
+The lane bench's beat timing fixes ``data_lat_ps`` (8750 ps) and ``strobe_lat_ps`` (2187.5 ps), and the
+wake settle ``settle_ns`` is 20 ns. ``rext_ohm`` is 240 Ohm unless a logic bench case opens or shorts
+the resistor.
+
+Block characterisation
+   The figures are from schematic development runs of the characterisation (``benches/characterise.py``)
+   at each corner. The DC levels use the typical codes at every corner (p-codes 7, n-code 6, termination
+   code 16), so they show the untrimmed spread, not the calibrated lane.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 22 22 22
+
+      * - Figure
+        - typical
+        - slow
+        - fast
+      * - Leg pull-up, pull-down at VDDQ/2, code 0 (Ohm)
+        - 292.5, 288.4
+        - 331.0, 332.2
+        - 259.9, 262.9
+      * - Leg pull-up, pull-down at VDDQ/2, code 7 (Ohm)
+        - 239.8, 236.4
+        - 271.4, 272.4
+        - 213.0, 215.5
+      * - Leg pull-up, pull-down at VDDQ/2, code 15 (Ohm)
+        - 199.0, 196.2
+        - 225.2, 226.0
+        - 176.8, 178.8
+      * - Termination at VDDQ/2, codes 0, 16, 31 (Ohm)
+        - 77.3, 60.1, 49.7
+        - 87.6, 68.2, 56.4
+        - 67.9, 52.8, 43.7
+      * - Vref high range (V)
+        - 0.9841 to 1.1281
+        - 0.9342 to 1.0708
+        - 1.0342 to 1.1856
+      * - Vref middle range (V)
+        - 0.7679 to 0.9120
+        - 0.7292 to 0.8658
+        - 0.8069 to 0.9584
+      * - Vref low range (V)
+        - 0.5518 to 0.6959
+        - 0.5243 to 0.6609
+        - 0.5797 to 0.7312
+      * - Slicer offsets, high, middle, low, no mismatch (mV)
+        - 1.05, 0.59, 0.00
+        - 0.76, 0.18, 0.29
+        - 1.46, 0.88, 0.12
+      * - Effective sampling delay, ``clk`` slicers, rising data, high, middle, low (ps)
+        - -1.3, 11.5, 57.3
+        - 5.6, 29.2, 97.8
+        - -3.5, 6.3, 34.5
+      * - Effective sampling delay, ``clkb`` slicers, falling data, high, middle, low (ps)
+        - -8.8, 8.7, 30.3
+        - 2.5, 20.0, 41.2
+        - -10.0, 4.7, 22.5
+      * - Data launch, ck8 edge to the far pad's 50 % (ps)
+        - 1053.4
+        - 1303.3
+        - 884.9
+      * - Step 10 to 90 %, fall, rise (ps)
+        - 1848, 1326
+        - 1449, 1114
+        - 2317, 1640
+      * - Step at 12 UI, fall, rise
+        - 0.959, 0.967
+        - 0.963, 0.970
+        - 0.955, 0.963
+      * - Difference between rise and fall shapes
+        - 0.060
+        - 0.111
+        - 0.067
+      * - Odd launch minus even launch (ps)
+        - -20.2
+        - -23.7
+        - -18.5
+      * - Strobe delay, rise, fall, code 0 (ps)
+        - 3947.8, 3936.8
+        - 5143.4, 5120.8
+        - 3131.6, 3128.6
+      * - Strobe delay, rise, fall, code 64 (ps)
+        - 4610.9, 4599.6
+        - 5905.3, 5883.0
+        - 3720.6, 3717.5
+      * - Strobe delay, rise, fall, code 127 (ps)
+        - 5263.1, 5252.2
+        - 6654.3, 6633.5
+        - 4300.3, 4297.7
+      * - Strobe delay steps (ps)
+        - 9.76 to 13.86
+        - 11.21 to 15.82
+        - 8.63 to 12.33
+      * - Near-pad DC levels, 0 to 3 (mV)
+        - 475.9, 725.0, 971.5, 1200.0
+        - 453.2, 699.6, 939.5, 1140.0
+        - 512.0, 768.7, 1020.4, 1260.0
+      * - RLM at these levels
+        - 0.893
+        - 0.752
+        - 0.922
+
+   Even symbols (d0) leave on the rising ck8 edge and odd ones on the falling edge. The largest trim
+   step in the DC levels run is 3.16 %, and the trim is monotonic. The strobe delays cover the whole
+   strobe path (see the table above), so they are longer than the delay line's own figures under
+   Blocks.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - CPU seconds
+        - typical
+        - slow
+        - fast
+      * - Leg I-V
+        - 11.9
+        - 13.5
+        - 11.9
+      * - Termination I-V
+        - 2.2
+        - 1.5
+        - 2.1
+      * - Vref levels
+        - 4.4
+        - 5.5
+        - 5.0
+      * - Slicer timing
+        - 190
+        - 161
+        - 182
+      * - Step response
+        - 108
+        - 113
+        - 110
+      * - Strobe delays, older composed form
+        - 1308
+        - no figure
+        - 871
+      * - DC levels
+        - 24
+        - 22
+        - 19

@@ -122,6 +122,45 @@ Termination pad capacitance
    on top of the 200 fF pad. Smaller switches would cost about 1.3 % of resistance change over the swing.
    This is not fixed in the first cut.
 
+ZQ block
+--------
+
+Comparator latch memory
+   The first ``zq_cmp`` fed a NAND set-reset latch straight from its StrongARM outputs. The latch loaded
+   the two sides according to its stored state, which showed as 5 to 17 mV of hysteresis at the input.
+   Equal low-threshold inverters now sit between the StrongARM and a NOR latch, so both sides see the
+   same load whatever decision is held.
+
+Kickback offset
+   The comparator's kickback settled differently on its two inputs, because the tap and the sensed node
+   had unequal impedance, and this gave 1.3 mV of offset at 0.96 V and 6 mV at 1.1 V. ``cmp_mux`` now
+   places an equal 1 pF MIM capacitor on ``inp`` and on ``inm``, and the taps' own decoupling was
+   removed.
+
+Preamplifier settling
+   With 16 kOhm loads and 4 x 8 um mirrors, the preamplifier did not settle between decisions. It now
+   runs 40 uA tails into 8 kOhm loads through 4 x 4 um mirrors.
+
+Legs fighting in DC decks
+   DC decks with the replica legs fighting at one node were too slow. Each side is now swept alone and
+   the levels are solved in Python. The ``ncal`` search runs as a transient from a supply ramp, and the
+   static code inputs are plain sources.
+
+Clock driver at slow
+   The kit buffer that drives the comparator clock stopped the run with a timestep too small at the slow
+   corner. Gear integration fixed it. At ss with bcs passives the deck still stops 240 ns into the run,
+   and the cause is not found.
+
+Block offset deck too slow
+   An offset deck of the whole block with its eight replica legs took over 44 CPU minutes. The model's
+   offsets now come from one comparator behind ``ref_div`` and ``cmp_mux``, with the legs left out,
+   which takes 1.9 CPU minutes at typical.
+
+Probes after a target switch
+   At typical on ``t50``, probes alternating between +10 and -10 mV after a target switch read 0 at
+   +9.2 mV, although the slow ramp resolves 1 mV there. The cause is not found. The offset is taken from
+   the ramps, and the bench prints the probe flips.
+
 Strobe delay line
 -----------------
 

@@ -6,7 +6,8 @@ Each finding below was worked through as a concrete failing case, and the plan w
 circuit was drawn. A second review of the plan added six cases, listed after the first ten. After the
 first lane landed, a review of the changed plan found five more faults (11 to 15), and a review of the
 landed lane itself found six (16 to 21). The last column names the test or run that covers each
-finding, and says plainly when that test is not built or has not run yet.
+finding, and says plainly when that test is not built or has not run yet. A bench named without a
+result is built, and its figures come from its CI run, which the datasheet records.
 
 First review
 ------------
@@ -26,57 +27,61 @@ First review
      - High
      - ``rx_term`` has its own five-bit slice trim, set by the first level-trim search. The n-codes keep their
        ZQ values and the p-codes move only as offsets.
-     - ``calibration`` bench (leg rows, ``rlm_trimmed``) at slow and fast. Not built yet. The ``rx_term`` code
-       sweep (``benches/rx_term.py``) shows the trim range.
+     - ``calibration`` bench: leg rows after ZQCL and after ZQCS at every corner and over 8 mismatch
+       samples, and ``rlm_trimmed`` at every corner. The ``rx_term`` code sweep (``benches/rx_term.py``)
+       shows the trim range.
    * - 2
      - FET-only fingers behind one rppd stepped 4.7 to 5.9 % at the weak end, and the search error was a whole
        step.
      - High
      - Conductance-linear slices, each a transistor with its own rppd, and t50 half a mean step off VDDQ/2.
-     - ``benches/tx_leg.py`` sweep of all 16 codes at typical (run, see the datasheet). The ``calibration``
-       rows at every corner and over mismatch are not built yet.
+     - ``benches/tx_leg.py`` sweep of all 16 codes at typical (run, see the datasheet). ``calibration``
+       leg rows at every corner and over 8 mismatch samples, with ``trim_monotonic`` and
+       ``trim_step_max_pct``.
    * - 3
      - A shared series rppd calibrated the pull-down at 0.6 V and 4 mA, about 4 % low at VDDQ/2.
      - Medium
      - Every slice has its own rppd, joined at the pad.
-     - ``benches/tx_leg.py`` pull-down sweep at VDDQ/2 at typical (run). ``leg_pd_ohm`` in ``calibration``
-       is not built yet.
+     - ``benches/tx_leg.py`` pull-down sweep at VDDQ/2 at typical (run). ``calibration`` (``leg_pd_ohm``
+       at every corner and over 8 mismatch samples).
    * - 4
      - Three-percent level-trim steps and a 1.01 V target at fast could not reach RLM 0.95.
      - High
      - L0 set by the termination's 1.4 % steps, targets half a step off, comparator range 0.4 to 1.1 V.
-     - ``calibration`` (``rlm_trimmed``) and the comparator bench at fast. Neither is built yet.
+     - ``calibration`` (``rlm_trimmed``) at fast. The comparator runs of ``benches/zq.py`` at fast over
+       0.4 to 0.8 VDDQ and at 1.1 V (development runs, see the datasheet).
    * - 5
      - A search that ended at a range end threw away a good code and kept the reset code.
      - High
      - One window compare at a range end decides between keeping the end code and retrying to the time-out.
-     - ``logic`` cases for a crossing past the end and an open and a shorted resistor. Not built yet.
+     - ``logic`` cases ``weak_end`` (crossing past the weak end), ``open_ref`` and ``shorted_ref``.
    * - 6
      - ZQCL and ZQCS overran their clock counts with 16-clock settles and a bracket check.
      - Medium
      - 8-clock settles, the bracket taken from the search's own last compares, ZQCS one compare a code.
-     - ``logic`` (``zqcl_clocks``, ``zqcs_clocks``). Not built yet.
+     - ``logic`` (``zqcl_clocks``, ``zqcs_clocks``).
    * - 7
      - Training at mid-code Vrefs met outer eyes pulled about 40 mV towards the middle.
      - High
      - Delay swept on the middle slicer alone, then each Vref centred at that delay, and the outer Vref
        ranges lean inwards.
-     - ``benches/vref_dac.py`` shows the ranges (run). The ``model`` training trace is not built yet. The
-       ``lane`` bench uses fixed codes until the logic exists.
+     - ``benches/vref_dac.py`` shows the ranges (run). The ``model`` bench's training trace at every
+       corner, and ``lane`` on the logic's codes at every corner.
    * - 8
      - The delay sweep could centre on a data transition, and the line's targets conflicted.
      - High
      - Training keeps the centre of the first complete run, and the line is seven-bit with at least
        1.45 UI at fast and steps under 16 ps at slow.
-     - ``strobe_delay`` rows at every corner (run in CI). The ``logic`` case with two runs in range is not
-       built yet.
+     - ``strobe_delay`` rows at every corner (run in CI). The ``logic`` case ``two_runs``, and ``lane`` on
+       the logic's codes at every corner.
    * - 9
      - An idle strobe left the strobe receiver undefined at wake, so the first toggle could be lost.
      - Medium
      - One word clock of preamble, a designed 20 mV offset in ``dqs_rx``, and the slicer clock gated until
        the preamble has passed.
      - The transistor ``lane`` starts from idle and goes through the preamble (run in CI).
-       ``benches/dqs_rx.py`` shows the idle output. The ``wake`` row's model is not built yet.
+       ``benches/dqs_rx.py`` shows the idle output. ``model`` (``wake_clocks``) at every corner, and the
+       ``logic`` cases ``wake_retained`` and ``wake_during_training``.
    * - 10
      - The eye budget used the typical step at the slow corner.
      - Low
@@ -99,18 +104,21 @@ Second review
      - With t50 offset by half a step, the pull-up search ends on the nearest code, but the pull-down search
        has the opposite sense and ends 0.5 to 1.5 steps off, so a part can land at +7.5 %.
      - High
-     - The pull-down search must end on the first code that takes the node below t50 (its result plus one,
-       saturating), so both searches land within half a step of VDDQ/2. The ZQ block and the logic are not
-       built yet, so the rule stands in their pending rows.
-     - ``calibration`` leg rows over mismatch, and a ``logic`` case. Not built yet.
+     - The pull-down search ends on the first code that takes the node below t50 (its result plus one,
+       saturating), so both searches land within half a step of VDDQ/2.
+     - ``calibration`` leg rows after ZQCL and after ZQCS at every corner and over 8 mismatch samples. The
+       ``logic`` bench, which is also run with the planted fault ``logic_pull_down_result`` (the pull-down
+       search keeps its own result).
    * - 2
      - Delay training can lock one symbol late when code 0 already samples inside an eye, and a
        self-synchronising checker or an aligning bench hides the slip.
      - High
-     - After the delay sweep the logic must send a known non-repeating word, measure the symbol offset from
-       the first strobe edge and keep it as a symbol slip applied in ``gear``. Not built yet. The ``lane``
-       bench prints the latency that it found (``latency_symbols``), so a slip shows as a changed latency.
-     - A ``logic`` case with code 0 inside an eye. Not built yet.
+     - After the delay sweep the logic sends a known 32-symbol word, scores every slip from 0 to 15 by the
+       symbols that contradict it, and keeps the best one as a symbol slip applied in ``gear``. The
+       ``lane`` bench compares at the trained alignment only and prints the latency of a free search
+       beside it.
+     - The ``logic`` case ``window_before_zero`` (code 0 inside an eye), and ``lane`` on the logic's codes
+       at every corner.
    * - 3
      - A 1.45 UI range does not always hold one complete error-free window, because windows repeat every
        UI and a complete one needs 1 UI plus its own width.
@@ -129,17 +137,19 @@ Second review
    * - 5
      - ZQCS always steps, so it moves a calibrated leg off its nearest code, and the code alternates.
      - Medium
-     - ZQCS must compare the current code and its bracketing neighbour and step only when both lie on the
-       same side of t50 (four compares of 8 clocks fit in 64), and the legs are measured after ZQCS too.
-       The logic is not built yet.
-     - ``logic`` and ``calibration`` after ZQCS. Not built yet.
+     - ZQCS compares the current code and its bracketing neighbour and steps only when both lie on the
+       same side of t50, and the legs are measured after ZQCS too.
+     - The ``logic`` case ``zqcs_hold`` (nothing drifted), and the ``calibration`` leg rows after ZQCS at
+       every corner and over 8 mismatch samples.
    * - 6
      - The comparator's offset is not common to the three level targets, because its complementary pairs
        take turns, so RLM can fall to 0.93.
      - High
-     - ``cmp_mux`` must be able to swap the comparator's inputs, each level is searched both ways and the
-       mean code kept, and RLM is recorded over mismatch samples. The comparator is not built yet.
-     - ``calibration`` (``rlm_trimmed``) over mismatch. Not built yet.
+     - ``cmp_mux`` swaps the comparator's inputs (``swap``), and level trim searches each level both ways
+       and keeps the mean code. The model carries the comparator's offset at each target's own common
+       mode, taken from the transistor comparator at the corner.
+     - ``calibration`` (``rlm_trimmed`` at every corner). The ``rlm_trimmed`` row is
+       judged at the three corners, so RLM over mismatch samples is not a row yet.
 
 Review after the first lane
 ---------------------------
@@ -162,8 +172,8 @@ These five faults were found in the plan as it was changed after the first lane 
      - High
      - The leg model holds the current against pad voltage for every code and both sides, swept at the
        corner, and its four levels at the trimmed codes must match the transistor DC deck within 1 mV.
-       The model is not built yet.
-     - ``calibration`` (``rlm_trimmed`` at every corner and over mismatch). Not built yet.
+     - ``calibration`` (``rlm_trimmed`` at every corner). The bench fails when a model DC level differs
+       from the transistor DC deck by more than 1 mV.
    * - 12
      - A 1.45 UI delay range at fast could miss a complete error-free run, because a window that opens just
        before code 0 leaves the next one closing past the line's end.
@@ -171,33 +181,32 @@ These five faults were found in the plan as it was changed after the first lane 
      - The range must exceed 1 UI plus the widest window plus two steps at fast. The CI run of commit
        1533590 measured 1.85 UI at fast against a widest lane window of 0.62 UI.
      - ``strobe_delay`` rows at every corner (run in CI). Note that the range row's limit is 0.6 UI, so
-       the 1 UI plus window bound is read from the printed range. The ``logic`` case with the window
-       opening just before code 0 is not built yet.
+       the 1 UI plus window bound is read from the printed range. The ``logic`` case
+       ``window_before_zero`` opens the window just before code 0.
    * - 13
      - Both level searches ended below their targets, so with the crossing at code n + 0.98 the kept mean
        was a whole step low and RLM fell to 0.949.
      - Medium
      - Every ``ref_div`` tap sits half a code step off its level in the sense of its own search, as t50
-       does, so each search ends on the nearest code. The ZQ block is not built yet.
-     - ``calibration`` (``rlm_trimmed``) and a ``logic`` case with the crossing just below a code. Not
-       built yet.
+       does, so each search ends on the nearest code. The tap shifts are listed in the datasheet.
+     - ``calibration`` (``rlm_trimmed`` at every corner), and the ``logic`` case ``just_below``.
    * - 14
      - With the reference resistor opened after ZQCL, ZQCS read above t50 on every compare and walked the
        codes away with no flag (7.2 % weak after two runs).
      - Medium
      - Before any step, ZQCS compares the pin against t60 or t40. Outside that window it sets the time-out
-       flag and holds the codes. The logic is not built yet.
-     - A ``logic`` case that opens the resistor after ZQCL and runs ZQCS. Not built yet.
+       flag and holds the codes.
+     - The ``logic`` case ``open_after_zqcl``.
    * - 15
      - CI was allowed twice the specification's time aim, and 4.6 % trim steps with two mismatch terms
        left the pull-down at 6.6 % against 7 %.
      - Medium
      - The lane's target is 12 CPU minutes a corner, CI aims at 30 minutes on 8 cores, and the leg steps
-       stay under 3.8 % (pull-down budget 5.9 %). The lane still takes about 30 CPU minutes a corner
-       (finding 19).
-     - The CPU time of each bench in the datasheet, and the ``tx_leg`` bench, whose largest step on
-       either side was 3.16 % at typical through ``signoff sim``. ``calibration`` (``leg_pd_ohm``) is
-       not built yet.
+       stay under 3.8 % (pull-down budget 5.9 %). A lane bench still costs about 45 to 60 CPU minutes a
+       corner with its characterisation (finding 19).
+     - The CPU minutes that each bench prints, and the ``tx_leg`` bench, whose largest step on either
+       side was 3.16 % at typical through ``signoff sim``. ``calibration`` (``leg_pd_ohm`` at every
+       corner and over 8 mismatch samples, ``trim_step_max_pct``).
 
 Review of the landed lane
 -------------------------
@@ -219,10 +228,10 @@ These six faults were found in the landed lane's netlists, waveforms and CI logs
      - High
      - Fixed in ``benches/measure.py``. Each eye is measured with one threshold over the samples of both
        edges, at decision instants given by the caller. The per-edge eyes are kept as detail only. The
-       lane has not been run again with the fix, so the README's lane figures still come from the old
-       measurement.
+       ``lane`` bench reads each pooled eye at its own slicer's decision instant. The first-cut lane
+       figures in the datasheet come from the old measurement.
      - ``tests/test_measure.py`` (two edges offset by 40 mV, both orders, and a skewed edge) and ``lane``
-       (``eye_height_mv``, ``eye_width_ui``).
+       (``eye_height_mv``, ``eye_width_ui``) at every corner.
    * - 17
      - Each leg slice is a chain of 18 short rppd pieces, whose ends the kit model keeps out of the sheet
        corner, so the simulated leg spread is about half that of silicon and each leg holds about 180
@@ -240,13 +249,15 @@ These six faults were found in the landed lane's netlists, waveforms and CI logs
        and every bench command in ``signoff/lane.toml`` uses ``build/venv/bin/python``.
      - A fresh clone run with only ``/usr/bin`` on the path (Python 3.13), an empty HOME and no pip
        variables: ``make venv`` and the unit tests passed, and ``.ci/run`` up to its unit tests passed
-       with HOME set to an empty string. A whole CI run has not been made since.
+       with HOME set to an empty string. ``.ci/run`` builds the virtual environment before its tests.
    * - 19
      - The lane costs 35 to 50 CPU minutes a corner, so six lane runs and the calibration's mismatch
        samples cannot meet CI's aim.
      - Medium
-     - Bring the lane under 12 CPU minutes a corner without changing what it measures. Not done yet.
-     - The datasheet's CPU column. Not met yet.
+     - Bring the lane under 12 CPU minutes a corner without changing what it measures. Not done yet. A
+       lane bench costs about 45 to 60 CPU minutes a corner with its characterisation, and the cut
+       waits for the leg's layout.
+     - The CPU minutes that each bench prints. Not met yet.
    * - 20
      - The slicer decides about 80 ps after its clock's crossing, so the eye at the crossing is not the eye
        that it sees. At slow with delay code 52, four level-0 symbols followed by a level 3 were read as
@@ -254,17 +265,19 @@ These six faults were found in the landed lane's netlists, waveforms and CI logs
      - High
      - Measure each slicer's effective sampling delay at every corner by sweeping a data edge against the
        clock, carry it in the model so that training centres the decision instant, and measure the
-       lane's eyes at that instant. The eye measurement now takes the decision instants as an input. The
-       delay measurement and the model are not built yet, and the lane still samples at the crossing.
-     - The ``slicer`` block bench and ``lane`` (``eye_height_mv``, ``model_eye_error_pct``). Not built
-       yet.
+       lane's eyes at that instant. The characterisation measures each slicer's effective sampling
+       delay at every corner, the model's slicers decide at the middle slicer's instant, and the lane
+       reads each eye at its own slicer's instant.
+     - The characterisation's slicer timing at every corner, and ``lane`` (``eye_height_mv``,
+       ``model_eye_error_pct``) at every corner.
    * - 21
      - The first-cut legs put the middle levels high (RLM 0.893 at typical, 0.773 at slow), so the level
        trim needs about 5 codes of weaker quad at typical and 10 at slow, and at fast the ZQ code 3 leaves
        no spare code for mismatch.
      - Medium
      - Either make the legs linear enough that every offset stays within two codes, or let each level use
-       the knob that has room at its corner and search the termination again afterwards. The calibration
-       bench prints each offset and its distance from the range end, and a saturated offset fails. Not
-       built yet.
-     - ``calibration`` (``rlm_trimmed`` at fast and over mismatch) and the leg's bench. Not built yet.
+       the knob that has room at its corner and search the termination again afterwards. Not fixed yet.
+       In development runs at fast the ZQ p-code is 3 and the trimmed quad and pair p-codes sit at 1,
+       so the leg redesign must leave room.
+     - ``calibration`` (``rlm_trimmed`` at fast), which prints each offset with its room to the range end
+       and fails on a saturated offset. The leg's bench is not built yet.
