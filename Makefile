@@ -13,7 +13,7 @@ CROSS_SIM := signoff sim signoff/dev/crossed.toml
 CROSSED := slow_cold fast_hot_low slow_bcs fast_wcs
 CROSS_BENCHES := $(BLOCKS) strobe_delay
 
-.PHONY: test venv unit signoff lane strobe-delay channel eye blocks $(BLOCKS) cross clean
+.PHONY: test venv unit signoff lane strobe-delay channel eye trace margin blocks $(BLOCKS) cross clean
 
 # Unit tests, then every signoff configuration
 test: unit signoff
@@ -53,6 +53,13 @@ channel: venv
 # Typical eye at the slicer inputs
 eye: venv
 	PLAQ_EYE_PLOT=$(CURDIR)/doc/plots/eye_typical.png $(SIM) lane --corner typical
+
+# Training trace on the model and the lane's margin scan, at the slow corner
+trace: venv
+	PLAQ_TRACE_PLOT=$(CURDIR)/doc/plots/training_slow.png $(SIM) model --corner slow
+
+margin: venv
+	PLAQ_MARGIN_PLOT=$(CURDIR)/doc/plots/margin_slow.png $(SIM) lane --corner slow
 
 # Block benches at one corner
 blocks: $(BLOCKS)

@@ -1,7 +1,8 @@
 """Calibration and model command benches"""
+import os
 import sys
 
-from benches import characterise, corner_model
+from benches import characterise, corner_model, plots
 
 LEGS = 6
 CODE_TOP = 15
@@ -99,8 +100,14 @@ def model(ctx):
     for name in ("pcode", "ncode", "pcode_quad", "pcode_pair", "tcode", "vref_h_code", "vref_m_code", "vref_l_code",
                  "dly_code", "slip", "timeout_flag", "range_flag", "train_flag", "symbol_errors", "model_eye_mv"):
         print(f"model {name}: {figures[name]}")
+    for name in ("delay_trace", "vref_h_trace", "vref_m_trace", "vref_l_trace"):
+        runs = plots.sweep_runs(figures[name])
+        print(f"model {name} passing runs: " + (", ".join(f"{first}..{last}" for first, last in runs) or "none"))
     print(f"wake_clocks = {figures['wake_clocks']}")
     print(f"cpu_minutes: {corner_model.cpu_minutes():.1f}")
+    if os.environ.get("PLAQ_TRACE_PLOT"):
+        plots.training_trace(figures, os.environ["PLAQ_TRACE_PLOT"],
+                             f"training on the model, {ctx.corner} corner, {len(figures['delay_trace'])} delay codes")
     return []
 
 

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from benches import corner_model, measure, spice
+from benches import corner_model, measure, plots, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -233,11 +233,12 @@ def lane_figures(waves, symbols, vdd, vddq, slicer_delays):
     instants = [when for when, _ in edges]
     opening = measure.eyes(time, waves["dq"], instants, symbols, UI, by_edge=True, shifts=slicer_delays)
 
-    # Strobe shift that would centre the eyes
-    best = max(((measure.eyes(time, waves["dq"], [when + shift for when in instants], symbols, UI,
-                              shifts=slicer_delays)["height"], shift)
-                for shift in [step * 10e-12 for step in range(-31, 32)]
-                if instants[0] + shift - UI > time[0] and instants[-1] + shift + UI < time[-1]))
+    # Scan the decision instants for the shift that would centre the eyes
+    scan = [(shift, measure.eyes(time, waves["dq"], [when + shift for when in instants], symbols, UI,
+                                 shifts=slicer_delays)["height"])
+            for shift in [step * 10e-12 for step in range(-31, 32)]
+            if instants[0] + shift - UI > time[0] and instants[-1] + shift + UI < time[-1]]
+    best = max(scan, key=lambda entry: (entry[1], -abs(entry[0])))
 
     # Energy over the 127 symbols at the receiver
     start = instants[0] + slicer_delays[1] - UI / 2
@@ -254,7 +255,8 @@ def lane_figures(waves, symbols, vdd, vddq, slicer_delays):
         "eye_widths_ui": " ".join(f"{value:.3f}" for value in opening["widths"]),
         "eye_centres_mv": " ".join(f"{value * 1e3:.1f}" for value in opening["thresholds"]),
         "energy_pj_per_bit": round(energy, 3),
-        "centring_shift_ps": round(best[1] * 1e12, 1),
+        "centring_shift_ps": round(best[0] * 1e12, 1),
+        "margin_scan": scan,
     }
 
 
@@ -314,6 +316,7 @@ def run_lane(channel, plot=None):
     figures["model_eye_error_pct"] = round(
         abs(model["model_eye_mv"] - figures["eye_height_mv"]) / figures["eye_height_mv"] * 100, 2)
     print(f"model_eye_height_mv: {model['model_eye_mv']}")
+    scan = figures.pop("margin_scan")
     for key in ["eye_heights_mv", "eye_widths_ui", "eye_centres_mv"]:
         print(f"{key}: {figures.pop(key)}")
     for key, value in figures.items():
@@ -322,6 +325,9 @@ def run_lane(channel, plot=None):
     if plot:
         plot_eye(waves, symbols, ctx.vdd, slicer_delays[1], plot,
                  f"{bench}, {ctx.corner} corner, schematic, {SYMBOLS} symbols")
+    if os.environ.get("PLAQ_MARGIN_PLOT"):
+        plots.margin_scan([shift * 1e12 for shift, _ in scan], [height * 1e3 for _, height in scan],
+                          os.environ["PLAQ_MARGIN_PLOT"], f"{bench}, {ctx.corner} corner, schematic, {SYMBOLS} symbols")
     return 0
 
 

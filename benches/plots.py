@@ -1,0 +1,76 @@
+"""Training trace and margin scan plots"""
+import numpy as np
+
+
+def _axes_figure(rows, height):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(rows, 1, figsize=(6.4, height), dpi=90)
+    return plt, figure, axes
+
+
+def _save(figure, path):
+    from benches.lane import shrink_png
+
+    figure.tight_layout()
+    figure.savefig(path)
+    shrink_png(path)
+    print(f"plot written to {path}", flush=True)
+
+
+def sweep_runs(trace):
+    """Return the (first, last) code of every run of passing codes in a (code, pass) trace."""
+    codes = [int(code) for code, _ in trace]
+    if codes != sorted(codes) or len(set(codes)) != len(codes):
+        raise ValueError("a trace must list each code once, in order")
+    runs, start = [], None
+    for code, passed in trace:
+        if passed and start is None:
+            start = code
+        if not passed and start is not None:
+            runs.append((start, previous))
+            start = None
+        previous = code
+    if start is not None:
+        runs.append((start, previous))
+    return runs
+
+
+def training_trace(figures, path, title):
+    """Draw the delay sweep on the middle slicer and the three Vref sweeps, each with its chosen code."""
+    plt, figure, axes = _axes_figure(2, 5.0)
+    delay = np.array(figures["delay_trace"], dtype=int)
+    axes[0].step(delay[:, 0], delay[:, 1], where="mid", color="tab:blue")
+    axes[0].axvline(int(figures["dly_code"]), color="black", linestyle="--", linewidth=1)
+    axes[0].set_xlabel("strobe delay code")
+    axes[0].set_ylabel("pass")
+    axes[0].set_yticks([0, 1])
+    axes[0].set_title(title)
+    for offset, (level, colour) in enumerate((("h", "tab:red"), ("m", "tab:green"), ("l", "tab:purple"))):
+        trace = np.array(figures[f"vref_{level}_trace"], dtype=int)
+        axes[1].step(trace[:, 0], trace[:, 1] + 1.5 * offset, where="mid", color=colour, label=f"Vref {level}")
+        axes[1].axvline(int(figures[f"vref_{level}_code"]), color=colour, linestyle="--", linewidth=1)
+    axes[1].set_xlabel("Vref code (dashed: chosen)")
+    axes[1].set_yticks([])
+    axes[1].legend(loc="upper right", fontsize=8)
+    _save(figure, path)
+
+
+def margin_scan(shifts_ps, heights_mv, path, title):
+    """Draw the smallest eye height against a shift of every decision instant."""
+    shifts_ps = np.asarray(shifts_ps, dtype=float)
+    heights_mv = np.asarray(heights_mv, dtype=float)
+    if shifts_ps.shape != heights_mv.shape or shifts_ps.size < 2:
+        raise ValueError("need matching shifts and heights")
+    plt, figure, axes = _axes_figure(1, 3.6)
+    axes.plot(shifts_ps, heights_mv, marker=".", color="tab:blue")
+    axes.axhline(45, color="tab:red", linestyle="--", linewidth=1, label="eye height limit")
+    axes.axvline(0, color="black", linewidth=0.8)
+    axes.set_xlabel("shift of the decision instants from the trained ones (ps)")
+    axes.set_ylabel("smallest eye height (mV)")
+    axes.set_title(title)
+    axes.legend(loc="lower center", fontsize=8)
+    axes.grid(True, alpha=0.3)
+    _save(figure, path)

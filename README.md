@@ -40,10 +40,10 @@ On a fresh clone, either of these two commands sets everything up and runs:
 
 | Command | What it does |
 |---|---|
-| `make lane` | Runs the transistor lane at the typical corner through `signoff sim` (about 30 CPU minutes) and prints the symbol errors, eyes and energy with each row's verdict |
+| `make lane` | Runs the lane bench at the typical corner through `signoff sim` (about 45 CPU minutes): the block characterisation, the logic on the model, then the transistor lane on the logic's codes, and prints the symbol errors, eyes, energy and model agreement with each row's verdict |
 | `bash .ci/run` | Runs what CI runs. It installs make and Debian's python3-venv when they are missing, checks for ngspice, signoff and the kit, and calls `make test` |
 
-Every target that runs Python first builds the virtual environment `build/venv` with the system's python3 and installs numpy, scipy, matplotlib, pytest and pillow into it. Debian's python3 refuses pip outside a virtual environment (PEP 668), so nothing is installed into the system. Every target that simulates goes through `signoff sim signoff/lane.toml BENCH --corner CORNER`, so the models, corner and cells are the ones that signoff supplies. A bench started outside signoff stops with a message.
+Every target that runs Python first builds the virtual environment `build/venv` with the system's python3 and installs numpy, scipy, matplotlib, pytest and pillow into it. Debian's python3 refuses pip outside a virtual environment (PEP 668), so nothing is installed into the system. Every target that simulates goes through `signoff sim`, on `signoff/lane.toml` for the lane's benches and on `signoff/dev/blocks.toml` and `signoff/dev/crossed.toml` for the block benches at the locked and the crossed corners, so the models, corner and cells are the ones that signoff supplies. A bench started outside signoff stops with a message. CI runs only `signoff/lane.toml`, because no row judges the block benches.
 
 | Command | What it does |
 |---|---|
@@ -52,6 +52,9 @@ Every target that runs Python first builds the virtual environment `build/venv` 
 | `make eye` | Runs the typical lane and draws `doc/plots/eye_typical.png` |
 | `make strobe-delay` | Runs the strobe delay line over its 128 codes at one corner (`CORNER=slow`) |
 | `make blocks` | Runs the block benches at one corner, one after another (`make tx_leg` runs one) |
+| `make cross` | Runs the block benches at the crossed corners (slow and cold, fast and hot at low supply, passives against transistors) and collects every result in `build/cross/results.txt`; `make -j4 cross` runs benches side by side |
+| `make trace` | Runs the model bench at the slow corner and draws the training trace, `doc/plots/training_slow.png` |
+| `make margin` | Runs the lane bench at the slow corner and draws its margin scan, `doc/plots/margin_slow.png` |
 | `make channel` | Fits the channel again, rewrites `channel/dq_4db.sp` and `channel/dq_6db.sp`, and draws the loss plot |
 | `make venv` | Builds `build/venv` alone |
 
@@ -64,11 +67,11 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | Folder | Contents |
 |---|---|
 | `cells/` | Leaf blocks, one hand-written SPICE subcircuit a file |
-| `cells/top/` | Levels above the leaves (8:1 plane, delay line, transmitter half, receiver half) |
+| `cells/top/` | Levels above the leaves (8:1 plane, delay line, transmitter half, receiver half, ZQ block) |
 | `channel/` | The RLGC fit and the channel decks that it writes |
 | `rtl/` | The logic, synthesisable SystemVerilog |
 | `model/` | The real-number models, SystemVerilog |
-| `benches/` | Block benches and the shared ngspice runner |
-| `tests/` | Unit tests |
+| `benches/` | The command benches (`lane.py` dispatches every one), block benches, measurements, the ngspice and Icarus runners, and the SystemVerilog testbenches in `benches/tb/` |
+| `tests/` | Unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | Datasheet, design review, design notes and plots |
-| `signoff/` | The signoff configuration, its locked limits and the pending list |
+| `signoff/` | The signoff configuration, its locked limits, the pending list, and in `signoff/dev/` the block benches' configurations |
