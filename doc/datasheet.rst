@@ -22,8 +22,70 @@ Calibration and training on the model). It compares the decisions with the sent 
 alignment only, and prints beside it the latency that a free search finds, so a wrong slip shows as
 symbol errors. Each eye is read with one threshold over the samples of both strobe edges, at its own
 slicer's decision instant, which the characterisation measures at the corner (see Real-number model).
-The figures of this bench come from its CI run. A run of 127 symbols shows that the lane carries data
-and proves no error rate.
+
+The table below is from development runs of the lane bench's own functions on the schematic, with 127
+symbols at each corner. In these runs the model's calibration took the ZQ comparator's offsets as zero,
+and at typical the model placed every slicer at the low slicer's decision instant, where the committed
+bench uses the middle slicer's. A run of 127 symbols shows that the lane carries data and proves no
+error rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - Codes from the logic: p, n, quad p, pair p, termination
+     - 7, 6, 2, 5, 17
+     - 12, 12, 4, 6, 28
+     - 3, 3, 1, 1, 9
+   * - Codes from the logic: Vref h, m, l, delay, slip
+     - 5, 9, 12, 20, 10
+     - 5, 9, 11, 45, 12
+     - 5, 8, 12, 30, 9
+   * - Symbol errors at the trained alignment
+     - 0
+     - 0
+     - 0
+   * - Free-search latency against the trained one (symbols)
+     - 0
+     - 0
+     - 0
+   * - Eye heights, low, middle, high (mV)
+     - 73.8, 77.9, 83.1
+     - 79.2, 86.3, 79.4
+     - 76.7, 100.8, 101.0
+   * - Eye widths, low, middle, high (UI)
+     - 0.497, 0.585, 0.571
+     - 0.451, 0.560, 0.524
+     - 0.510, 0.637, 0.596
+   * - Slicer decision delays, low, middle, high (ps)
+     - 43.8, 10.1, -5.1
+     - 69.5, 24.6, 4.0
+     - 28.5, 5.5, -6.7
+   * - Shift of the decision instants that would centre the eyes (ps)
+     - 120
+     - 60
+     - 120
+   * - Energy per bit, all current from VDD and VDDQ (pJ)
+     - 7.32
+     - 6.39
+     - 8.34
+   * - Model's smallest eye (mV), and its error against the schematic (%)
+     - 56.9, 22.9
+     - 51.3, 35.2
+     - 55.1, 28.1
+   * - CPU time of the transistor lane alone (minutes)
+     - 34.4
+     - 32.2
+     - 42.4
+
+The trained decision instants sit 60 to 120 ps before the instant that would centre the smallest eye.
+The margin scan at slow (``doc/plots/margin_slow.png``) keeps the smallest eye above 45 mV from about
+110 ps before to 95 ps after the trained instant.
+
+.. image:: plots/margin_slow.png
 
 First-cut lane
 ~~~~~~~~~~~~~~
@@ -412,15 +474,67 @@ ZQCL and after ZQCS (``leg_pu_ohm``, ``leg_pd_ohm``), the four DC levels and RLM
 and with the ZQ codes alone (``rlm_trimmed``, ``rlm_untrimmed``), and the trim's monotonicity and largest
 step (``trim_monotonic``, ``trim_step_max_pct``). The leg rows also run over 8 mismatch samples. The
 bench prints each level-trim offset with its room to the range end, and it fails when an offset
-saturates or when a model DC level differs from the transistor DC deck by more than 1 mV. In
-development runs at fast the ZQ p-code is 3 and the trimmed quad and pair p-codes are 1, so the level
-trim has one code of room left there.
+saturates or when a model DC level differs from the transistor DC deck by more than 1 mV.
+
+The table below is from ``signoff sim`` runs of the calibration bench on the schematic at each corner,
+nominal (no mismatch). At slow the quad offset reaches the end of its four-bit register and at fast the
+quad's p-code reaches code 0, so the bench reports both corners as failed (design review finding 21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - ZQ codes p, n (after ZQCL and after ZQCS)
+     - 7, 6
+     - 12, 12
+     - 3, 3
+   * - Leg pull-up, pull-down at VDDQ/2 (Ohm)
+     - 239.8, 242.7
+     - 240.7, 241.5
+     - 237.4, 240.2
+   * - Termination code, quad and pair offsets (codes)
+     - 17, -5, -2
+     - 28, -8 (clamped), -6
+     - 9, -3 (to code 0), -2
+   * - Pad levels with the trimmed codes (mV)
+     - 479.9, 722.5, 959.8, 1200.0
+     - 454.9, 684.3, 919.7, 1140.0
+     - 506.3, 756.3, 1007.0, 1260.0
+   * - RLM with the trimmed codes, with ZQ codes alone
+     - 0.979, 0.893
+     - 0.930, 0.773
+     - 0.986, 0.943
+   * - Model's levels against the transistor DC deck (largest difference, mV)
+     - 0.04
+     - 0.09
+     - 0.02
+   * - Largest trim step (%), monotonic
+     - 3.16, yes
+     - 3.16, yes
+     - 3.16, yes
+   * - CPU time of the bench (minutes)
+     - 4.1
+     - 6.7
+     - 4.9
+
+The typical column comes from a development run whose model took the ZQ comparator's offsets as zero.
+Over eight mismatch samples at typical (a CI run that was stopped before it finished) the legs read
+233.4 to 245.1 Ohm in the six samples that reached their leg figures, and the model's levels missed the
+six mismatched legs by 1.0 to 2.1 mV in four samples (see the design notes).
 
 The ``model`` bench runs the whole sequence, training and a 127-symbol mission burst of PRBS-7 on the
 model at the corner. It prints the codes and flags, the training trace, the model's eye at the decision
 instants, the symbol errors of the burst, and ``wake_clocks``. The ``lane`` bench then sends the same
 burst through the transistor lane on the codes and the gear beats that the logic produced (see Lane).
-The figures of these benches come from their CI run.
+In a ``signoff sim`` run of the model bench at slow (``make trace``, 15.8 CPU minutes), the delay sweep on
+the middle slicer passed at codes 0 to 7, 32 to 59 and 84 to 112, and training kept code 45, the centre
+of the first complete run. The Vref windows were h 1 to 9, m 5 to 13 and l 9 to 14, and wake took 11 word
+clocks.
+
+.. image:: plots/training_slow.png
 
 Codes of the first-cut lane
 ---------------------------
@@ -1041,3 +1155,44 @@ Block characterisation
         - 24
         - 22
         - 19
+
+Bench CPU time
+--------------
+
+Each command bench runs once a corner (the leg rows' mismatch samples run the calibration bench eight
+more times at typical). The figures below are the CPU time that each bench printed or that its run
+recorded, at the corner named, on this machine with other runs beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU time
+     - Run
+   * - ``lane``
+     - about 12 to 16 minutes of block characterisation and model, then 34.4 (typical), 32.2 (slow) and
+       42.4 (fast) minutes of transistor lane
+     - development runs of the lane bench's functions
+   * - ``model``
+     - 15.8 minutes (slow)
+     - ``make trace``
+   * - ``calibration``
+     - 4.1 (typical), 6.7 (slow), 4.9 (fast), 6.2 to 7.3 a mismatch sample
+     - ``signoff sim`` runs, and the stopped CI run for the samples
+   * - ``strobe_delay``
+     - 12.1 minutes (typical)
+     - ``signoff sim``
+   * - ``logic``
+     - 3.6 minutes, four Icarus runs at once
+     - development run
+   * - ``reset``
+     - under 2 seconds
+     - ``signoff sim``
+   * - Block benches in ``signoff/dev/blocks.toml``
+     - ser_plane 7.3 minutes, vref_dac 4.1, slicer_decisions 1.1, dqs_rx 0.8, tx_leg 0.7, rx_term 0.1,
+       pad_esd under 0.1 (typical), zq about 2 for its comparator ramps plus its searches and tables
+     - ``signoff sim``, outside CI
+
+A lane bench therefore costs about 45 to 60 CPU minutes a corner against the 12 that the plan aims at,
+which keeps CI near an hour on 8 cores. The structural cut (a shorter delay line, merged resistor
+pieces in the redesigned leg) comes with the leg's layout.

@@ -313,3 +313,32 @@ Trim slice width absorbed by calibration
    7) still calibrated at typical: the pull-up search moved from code 7 to 14 and the leg read 238 Ohm,
    and only the trim monotonicity and largest step (14.7 %) showed it. Such a slip therefore cannot serve
    as the planted circuit fault on the leg rows.
+
+Calibration and training on the model
+--------------------------------------
+
+Level trim out of room
+   The first-cut legs need the quad's p-code well below the ZQ code, as design review finding 21
+   predicted. In the calibration bench the quad offset is -5 codes at typical, runs into its four-bit
+   register's end at -8 at slow, where about -10 was wanted and RLM is 0.930, and takes the quad to code
+   0 at fast, where the ZQ p-code is 3. The bench fails a saturated offset, so its rows stay open at slow
+   and fast until the leg redesign gives the trim room at both ends.
+
+Model levels under mismatch
+   In four of eight mismatch samples at typical, the model's four DC levels missed the transistor DC deck
+   by 1.0 to 2.1 mV, over the 1 mV that the bench allows. The model takes its leg tables from one leg
+   instance, while each of the six lane legs in the DC deck carries its own mismatch. Nominal runs agree
+   within 0.1 mV at every corner. The model must take its leg tables from the lane's own legs at the same
+   sample.
+
+Model eye too pessimistic
+   In development runs the model's smallest eye was 23 % (typical), 35 % (slow) and 28 % (fast) below the
+   transistor lane's, against 20 %. The model superposes one normalised step for rising and falling
+   edges, whose shapes differ by 0.06 to 0.11 of the swing, its step table ends at 12 UI with about 4 %
+   of the step still to come, and its three slicers share the middle slicer's decision instant. Each is a
+   candidate for the next attempt.
+
+Vref window at the end of its range
+   In a development run of the model at typical, the high Vref passed from code 0 to code 10, so its window touched the range
+   end and set the training flag, and its centre (code 5) is biased upwards by the cut. The high eye's
+   centre sits below 0.82 VDDQ at typical with the trimmed levels. The high Vref range should reach lower.

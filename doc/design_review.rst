@@ -277,7 +277,8 @@ These six faults were found in the landed lane's netlists, waveforms and CI logs
      - Medium
      - Either make the legs linear enough that every offset stays within two codes, or let each level use
        the knob that has room at its corner and search the termination again afterwards. Not fixed yet.
-       In development runs at fast the ZQ p-code is 3 and the trimmed quad and pair p-codes sit at 1,
-       so the leg redesign must leave room.
+       The calibration bench confirms it: the quad offset is -5 codes at typical, reaches its register's
+       end at -8 at slow (RLM 0.930), and takes the quad to code 0 at fast, where the ZQ p-code is 3. The
+       leg redesign must leave room.
      - ``calibration`` (``rlm_trimmed`` at fast), which prints each offset with its room to the range end
        and fails on a saturated offset. The leg's bench is not built yet.
