@@ -476,9 +476,10 @@ step (``trim_monotonic``, ``trim_step_max_pct``). The leg rows also run over 8 m
 bench prints each level-trim offset with its room to the range end, and it fails when an offset
 saturates or when a model DC level differs from the transistor DC deck by more than 1 mV.
 
-The table below is from ``signoff sim`` runs of the calibration bench on the schematic at each corner,
-nominal (no mismatch). At slow the quad offset reaches the end of its four-bit register and at fast the
-quad's p-code reaches code 0, so the bench reports both corners as failed (design review finding 21).
+The table below is from the CI run of commit 1bcd8a2 (``signoff run signoff/lane.toml`` on a clean
+clone), on the schematic at each corner, nominal. At slow the quad offset reaches the end of its
+four-bit register and at fast the quad's p-code reaches code 0, so the bench reports both corners as
+failed (design review finding 21).
 
 .. list-table::
    :header-rows: 1
@@ -496,15 +497,15 @@ quad's p-code reaches code 0, so the bench reports both corners as failed (desig
      - 240.7, 241.5
      - 237.4, 240.2
    * - Termination code, quad and pair offsets (codes)
-     - 17, -5, -2
+     - 17, -5, -3
      - 28, -8 (clamped), -6
      - 9, -3 (to code 0), -2
    * - Pad levels with the trimmed codes (mV)
-     - 479.9, 722.5, 959.8, 1200.0
+     - 479.9, 719.8, 959.8, 1200.0
      - 454.9, 684.3, 919.7, 1140.0
      - 506.3, 756.3, 1007.0, 1260.0
    * - RLM with the trimmed codes, with ZQ codes alone
-     - 0.979, 0.893
+     - 0.998, 0.893
      - 0.930, 0.773
      - 0.986, 0.943
    * - Model's levels against the transistor DC deck (largest difference, mV)
@@ -516,14 +517,13 @@ quad's p-code reaches code 0, so the bench reports both corners as failed (desig
      - 3.16, yes
      - 3.16, yes
    * - CPU time of the bench (minutes)
-     - 4.1
-     - 6.7
-     - 4.9
+     - 6.1
+     - 7.6
+     - 5.7
 
-The typical column comes from a development run whose model took the ZQ comparator's offsets as zero.
-Over eight mismatch samples at typical (a CI run that was stopped before it finished) the legs read
-233.4 to 245.1 Ohm in the six samples that reached their leg figures, and the model's levels missed the
-six mismatched legs by 1.0 to 2.1 mV in four samples (see the design notes).
+Over the eight mismatch samples at typical in the same run, the legs read 233.4 to 245.1 Ohm in every
+sample that reached its leg figures, and the model's levels missed the six mismatched legs by 1.0 to
+2.1 mV in four samples, which stops the bench there (see the design notes).
 
 The ``model`` bench runs the whole sequence, training and a 127-symbol mission burst of PRBS-7 on the
 model at the corner. It prints the codes and flags, the training trace, the model's eye at the decision
@@ -1174,14 +1174,14 @@ recorded, at the corner named, on this machine with other runs beside it.
        42.4 (fast) minutes of transistor lane
      - development runs of the lane bench's functions
    * - ``model``
-     - 15.8 minutes (slow)
-     - ``make trace``
+     - 18.2 (typical), 19.0 (slow), 17.9 (fast) minutes
+     - CI run of commit 1bcd8a2
    * - ``calibration``
-     - 4.1 (typical), 6.7 (slow), 4.9 (fast), 6.2 to 7.3 a mismatch sample
-     - ``signoff sim`` runs, and the stopped CI run for the samples
+     - 6.1 (typical), 7.6 (slow), 5.7 (fast), 5.9 to 7.2 a mismatch sample
+     - CI run of commit 1bcd8a2
    * - ``strobe_delay``
-     - 12.1 minutes (typical)
-     - ``signoff sim``
+     - 12.4 minutes (typical)
+     - CI run of commit 1bcd8a2
    * - ``logic``
      - 3.6 minutes, four Icarus runs at once
      - development run
