@@ -523,7 +523,8 @@ failed (design review finding 21).
 
 Over the eight mismatch samples at typical in the same run, the legs read 233.4 to 245.1 Ohm in every
 sample that reached its leg figures, and the model's levels missed the six mismatched legs by 1.0 to
-2.1 mV in four samples, which stops the bench there (see the design notes).
+2.1 mV in four samples, which stops the bench there (see the design notes). In sample 8 the ZQ comparator's
+ramp stopped with a timestep too small 2.1 us into the run, so that sample gave no figures.
 
 The ``model`` bench runs the whole sequence, training and a 127-symbol mission burst of PRBS-7 on the
 model at the corner. It prints the codes and flags, the training trace, the model's eye at the decision

@@ -325,8 +325,8 @@ Level trim out of room
    and fast until the leg redesign gives the trim room at both ends.
 
 Model levels under mismatch
-   In four of eight mismatch samples at typical, the model's four DC levels missed the transistor DC deck
-   by 1.0 to 2.1 mV, over the 1 mV that the bench allows. The model takes its leg tables from one leg
+   In four of eight mismatch samples at typical (CI run of commit 1bcd8a2), the model's four DC levels
+   missed the transistor DC deck by 1.0 to 2.1 mV, over the 1 mV that the bench allows. The model takes its leg tables from one leg
    instance, while each of the six lane legs in the DC deck carries its own mismatch. Nominal runs agree
    within 0.1 mV at every corner. The model must take its leg tables from the lane's own legs at the same
    sample.
@@ -342,3 +342,9 @@ Vref window at the end of its range
    In a development run of the model at typical, the high Vref passed from code 0 to code 10, so its window touched the range
    end and set the training flag, and its centre (code 5) is biased upwards by the cut. The high eye's
    centre sits below 0.82 VDDQ at typical with the trimmed levels. The high Vref range should reach lower.
+
+ZQ comparator ramp under mismatch
+   In one of eight mismatch samples at typical (CI run of commit 1bcd8a2) the comparator's offset ramp
+   stopped with a timestep too small 2.1 us into the run, so the calibration bench gave no figures there.
+   The cause is not found yet. A kit buffer on the comparator clock failed the same way at ss with bcs
+   passives.

@@ -16,25 +16,25 @@ With k of the six legs pulling down against the termination, the pin sits at VDD
 
 The lane now trains itself. At each corner the lane bench simulates the blocks on transistors, builds the real-number model from those figures, runs the real logic (reset, ZQCL, level trim, ZQCS and training) around the model in Icarus, and then carries 127 PRBS-7 PAM4 symbols (254 bits) through the transistor lane on the codes and gear beats that the logic sent. The decisions are compared with the symbols sent at the alignment that training found, and the latency that a free search would find is printed beside it. Each eye is read with one threshold over both strobe edges, at its own slicer's decision instant. Every transistor figure is from a schematic simulation in ngspice on the kit's models, with junction areas and estimated wire loads. Nothing is drawn or extracted yet, so no figure is from an extracted layout. A run of 127 symbols shows that the lane carries data and proves no error rate.
 
-The figures below are from development runs of the lane, model and calibration benches on the schematic, each with 127 symbols where it carries data. In the lane runs the model's calibration took the ZQ comparator's offsets as zero, and at typical the model placed every slicer at the low slicer's decision instant, a rule that the committed bench has since replaced by the middle slicer's.
+The figures below are from the CI run of commit 1bcd8a2 (`signoff run signoff/lane.toml` on a clean clone with an empty HOME, the benches side by side on 8 cores), each from the schematic or the model as the last column says, with 127 symbols where the lane carries data.
 
 | Figure | typical | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
 | Symbol errors at the trained alignment | 0 | 0 | 0 | 0 | schematic, 127 symbols |
 | Free-search latency against the trained one (symbols) | 0 | 0 | 0 | | schematic, 127 symbols |
-| Smallest eye height at the slicer inputs (mV) | 73.8 | 79.2 | 76.7 | at least 45 | schematic, 127 symbols |
-| Smallest eye width at the slicer inputs (UI) | 0.497 | 0.451 | 0.510 | at least 0.25 | schematic, 127 symbols |
-| Energy per bit (pJ) | 7.32 | 6.39 | 8.34 | at most 22, at typical | schematic, 127 symbols |
-| Model's smallest eye (mV) | 56.9 | 51.3 | 55.1 | within 20 % of the schematic | model, 127 symbols |
-| Model eye error (%) | 22.9 | 35.2 | 28.1 | at most 20 | model against schematic |
-| Trained codes: delay, slip | 20, 10 | 45, 12 | 30, 9 | | model |
+| Smallest eye height at the slicer inputs (mV) | 78.6 | 79.2 | 76.7 | at least 45 | schematic, 127 symbols |
+| Smallest eye width at the slicer inputs (UI) | 0.479 | 0.451 | 0.511 | at least 0.25 | schematic, 127 symbols |
+| Energy per bit (pJ) | 7.31 | 6.39 | 8.34 | at most 22, at typical | schematic, 127 symbols |
+| Model's smallest eye (mV) | 54.3 | 51.3 | 55.2 | | model, 127 symbols |
+| Model eye error (%) | 30.9 | 35.2 | 28.1 | at most 20 | model against schematic |
+| Trained codes: delay, slip | 23, 10 | 45, 12 | 30, 9 | | model |
 | Wake from idle (word clocks) | 11 | 11 | 11 | at most 16 | model |
 | ZQ codes p, n | 7, 6 | 12, 12 | 3, 3 | | model on transistor I-V tables |
 | Leg pull-up, pull-down at VDDQ/2 (Ohm) | 239.8, 242.7 | 240.7, 241.5 | 237.4, 240.2 | 223.2 to 256.8 | schematic at the logic's codes |
-| Level trim offsets, quad and pair (codes) | -5, -2 | -8 (clamped), -6 | -3 (to code 0), -2 | | model |
-| RLM with the trimmed codes, with ZQ codes alone | 0.979, 0.893 | 0.930, 0.773 | 0.986, 0.943 | at least 0.95 | schematic DC at the logic's codes |
+| Level trim offsets, quad and pair (codes) | -5, -3 | -8 (clamped), -6 | -3 (to code 0), -2 | | model |
+| RLM with the trimmed codes, with ZQ codes alone | 0.998, 0.893 | 0.930, 0.773 | 0.986, 0.943 | at least 0.95 | schematic DC at the logic's codes |
 
-Per-corner training removed the slow corner's failure of the first cut, whose typical-corner codes gave one symbol error and an 8.8 mV eye there. Three rows stay open in `signoff/pending`. The model's eye is 23 to 35 % pessimistic against the 20 % row. The level trim runs out of room at slow, where the quad's offset is clamped at -8 codes and RLM is 0.930, and at fast, where the quad's p-code reaches code 0, so the calibration bench stops at those corners as a saturated offset must (design review finding 21). The leg redesign of the next step gives the trim its room.
+Per-corner training removed the slow corner's failure of the first cut, whose typical-corner codes gave one symbol error and an 8.8 mV eye there. Three rows stay open in `signoff/pending`. The model's eye is 28 to 35 % pessimistic against the 20 % row. The level trim runs out of room at slow, where the quad's offset is clamped at -8 codes and RLM is 0.930, and at fast, where the quad's p-code reaches code 0, so the calibration bench stops at those corners as a saturated offset must (design review finding 21). The leg redesign of the next step gives the trim its room.
 
 ![Eye at the slicer inputs, typical corner, first-cut lane](doc/plots/eye_typical.png)
 
