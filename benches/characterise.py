@@ -379,10 +379,12 @@ def slicer_timing(ctx, levels):
               f"across {threshold:.4f} V, bracket {abs(case.delay[1] - case.delay[0]):.2f} ps)", flush=True)
 
     # Take each slicer's decision instant as the mean over rising and falling data
-    # The model's slicers share one instant, the middle slicer's, because training sweeps the delay on it.
+    # Training sweeps the delay on the middle slicer; the model reads each slicer at its own instant.
     instants = {name: float(np.mean(values)) for name, values in senses.items()}
     params["slicer_delays_ps"] = instants
     params["slicer_delay_ps"] = instants["m"]
+    params["slicer_delay_h_ps"] = instants["h"]
+    params["slicer_delay_l_ps"] = instants["l"]
     print("slicer decision delays (ps): " + ", ".join(f"{name} {value:.1f}" for name, value in instants.items()),
           flush=True)
     print(f"slicer_delay_ps = {instants['m']:.1f}", flush=True)

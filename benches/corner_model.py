@@ -62,8 +62,9 @@ def dc_parameters(ctx):
     params.update(characterise.vref_levels(ctx))
     block = ctx.folder / "zq"
     block.mkdir(parents=True, exist_ok=True)
-    params.update(zq.ref_taps(ctx.header, ctx.netlist, block, ctx.vdd, ctx.vddq))
-    params.update(zq.comparator_offsets(ctx.header, ctx.netlist, block, ctx.vdd, ctx.vddq))
+    taps = zq.ref_taps(ctx.header, ctx.netlist, block, ctx.vdd, ctx.vddq)
+    params.update(taps)
+    params.update(zq.comparator_offsets(ctx.header, ctx.netlist, block, ctx.vdd, ctx.vddq, taps))
     params.update(zq.zq_iv(ctx.header, ctx.netlist, block, ctx.vdd, ctx.vddq))
     return params
 

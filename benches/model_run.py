@@ -313,7 +313,8 @@ def synthetic_params(pull_up_scale=1.0, strobe_shift_ps=0.0, rext_ohm=240.0):
     params["vref_h"] = list(np.linspace(0.82, 0.94, 16) * vddq)
     params["vref_m"] = list(np.linspace(0.64, 0.76, 16) * vddq)
     params["vref_l"] = list(np.linspace(0.46, 0.58, 16) * vddq)
-    params.update({"slicer_off_h": 3e-3, "slicer_off_m": -2e-3, "slicer_off_l": 1e-3, "slicer_delay_ps": 60.0})
+    params.update({"slicer_off_h": 3e-3, "slicer_off_m": -2e-3, "slicer_off_l": 1e-3, "slicer_delay_ps": 60.0,
+                   "slicer_delay_h_ps": 50.0, "slicer_delay_l_ps": 75.0})
 
     # Channel step, a two-pole rise with a slow tail for ISI
     step_ps, flight_ps, slow_ps, fast_ps, tail_ps, tail = 2.0, 380.0, 150.0, 50.0, 1000.0, 0.3

@@ -10,6 +10,7 @@ TARGET_OHM = 240.0
 LOAD_OHM = 60.0
 EDGE_PS = 60
 UI_PS = 625
+IV_STEPS = 120
 
 
 def code_bits(code):
@@ -46,6 +47,64 @@ def dc_deck(context):
                 lines.append(f"print {side}_{quantity}_code{code}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def iv_deck(context, pcode, ncode, table):
+    """Build the I-V deck: one side on at its code nearest 240 Ohm, the pad swept from 0 to VDDQ."""
+    high = context.vdd
+    lines = [context.head("tx_leg I-V at the ZQ codes"),
+             "vdd vdd 0 'vdd'", "vq vddq 0 'vddq'", "vss vss 0 0",
+             "vpu pu 0 0", "vpd pd 0 0"]
+    lines += [f"vpc{k} pc{k} 0 {high * bit}" for k, bit in enumerate(code_bits(pcode))]
+    lines += [f"vnc{k} nc{k} 0 {high * bit}" for k, bit in enumerate(code_bits(ncode))]
+    lines += [leg_line("leg", [f"pc{k}" for k in range(4)], [f"nc{k}" for k in range(4)], "pad"),
+              "vpad pad 0 0", ".control"]
+    for side in ("pu", "pd"):
+        lines.append(f"alter vpu dc = {high if side == 'pu' else 0}")
+        lines.append(f"alter vpd dc = {high if side == 'pd' else 0}")
+        lines.append(f"dc vpad 0 {context.vddq} {context.vddq / IV_STEPS}")
+        lines.append(f"let {side}_amp = vpad#branch")
+        lines.append(f"wrdata {table}_{side}.txt {side}_amp")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pad_level(legs_down, vddq, pad, pu_amp, pd_amp):
+    """Solve the pad's DC level with k legs down, the rest up and an ideal 60 Ohm to VDDQ.
+
+    The current into the pad source is the pull-up's (positive) or the pull-down's (negative), so the
+    pad sits where the termination's and the pull-ups' currents into it equal the pull-downs' out of it.
+    """
+    net = (vddq - pad) / LOAD_OHM + (6 - legs_down) * pu_amp + legs_down * pd_amp
+    crossing = np.nonzero(np.diff(np.sign(net)))[0]
+    if len(crossing) != 1:
+        raise ValueError(f"tx_leg: {legs_down} legs down has {len(crossing)} DC solutions")
+    k = crossing[0]
+    return float(pad[k] - net[k] * (pad[k + 1] - pad[k]) / (net[k + 1] - net[k]))
+
+
+def linearity_figures(vddq, pad, pu_amp, pd_amp):
+    """Return the four levels at the ZQ codes with an ideal termination, their errors and RLM.
+
+    With k legs down the pad should sit at VDDQ(1 - 0.1k); a leg whose resistance drifts with its
+    voltage moves the middle levels, which the level trim then has to take out.
+    """
+    figures = {}
+    levels = []
+    for level, legs_down in enumerate((6, 4, 2, 0)):
+        volts = pad_level(legs_down, vddq, pad, pu_amp, pd_amp)
+        levels.append(volts)
+        figures[f"level{level}_mv"] = 1000 * volts
+        figures[f"level{level}_error_mv"] = 1000 * (volts - vddq * (1 - 0.1 * legs_down))
+    steps = np.diff(levels)
+    figures["rlm_ideal_termination"] = float(np.min(steps) / np.mean(steps))
+    for side, amps in (("pu", pu_amp), ("pd", -pd_amp)):
+        across = vddq - pad if side == "pu" else pad
+        usable = (across > 0.1 * vddq) & (amps > 0)
+        ohms = across[usable] / amps[usable]
+        middle = np.interp(vddq / 2, pad[usable], ohms)
+        figures[f"{side}_ohm_spread_pct"] = float(100 * (ohms.max() - ohms.min()) / middle)
+    return figures
 
 
 def tran_deck(context, pcode, ncode, wave):
@@ -178,6 +237,16 @@ def main():
     trim = trim_figures(ohms)
     for key, value in trim.items():
         print(f"{key} = {value:.2f}" if isinstance(value, float) else f"{key} = {value}")
+
+    # Each side's I-V at its code nearest 240 Ohm, and the levels that six such legs make
+    table = folder / "iv"
+    spice.run(iv_deck(context, trim["pu_code_240"], trim["pd_code_240"], table), folder, name="iv.sp")
+    pu = read_table(f"{table}_pu.txt", 1)
+    pd = read_table(f"{table}_pd.txt", 1)
+    if pu.shape != pd.shape or not np.allclose(pu[:, 0], pd[:, 0]):
+        raise ValueError("tx_leg: the two I-V sweeps have different pad steps")
+    for key, value in linearity_figures(context.vddq, pu[:, 0], pu[:, 1], pd[:, 1]).items():
+        print(f"{key} = {value:.4f}" if key.startswith("rlm") else f"{key} = {value:.2f}")
 
     # Drive one leg at the codes nearest 240 Ohm
     print(f"tx_leg: transient at p-code {trim['pu_code_240']}, n-code {trim['pd_code_240']}", flush=True)

@@ -41,7 +41,9 @@ def front(header, netlist, vdd, vddq, top=True):
              f".include {netlist}"]
     if top:
         lines.append(f".include {TOP}")
-    lines += ["", "* supplies", f"vvdd vdd 0 {vdd}", f"vvddq vddq 0 {vddq}", "vvss vss 0 0", ""]
+    # The replica legs' off slices leave their resistor chains with no DC path, so the operating point went
+    # to gmin stepping for minutes; a 1 TOhm shunt on every node leaks about a picoampere.
+    lines += ["", ".options rshunt=1e12", "", "* supplies", f"vvdd vdd 0 {vdd}", f"vvddq vddq 0 {vddq}", "vvss vss 0 0", ""]
     return lines
 
 
@@ -268,8 +270,12 @@ def select_source(values, vdd):
     return "pwl(" + " ".join(points) + ")"
 
 
-def offset_deck(header, netlist, vdd, vddq, wave, range_check=False):
+def offset_deck(header, netlist, vdd, vddq, wave, range_check=False, taps_v=None):
     """Build ref_div, cmp_mux and one zq_cmp that senses a pad ramp against each target in turn.
+
+    Each target's ramp is centred on its tap: taps_v holds the divider's measured taps (ref_t40 and so on,
+    in V), and without it the ramp centres on the nominal ratios. A measured centre keeps the +-8 mV ramp
+    across the comparator's threshold wherever the divider really sits.
 
     One comparator serves every target, so a mismatch sample gives the same comparator at each common
     mode. The replica legs take no part in a comparison against the pad and are left out, because their
@@ -280,7 +286,7 @@ def offset_deck(header, netlist, vdd, vddq, wave, range_check=False):
     levels = ramp_levels(SETTLES)
     taps = list(TAPS)
     count = len(levels) * len(taps)
-    centres = [tap_ratio(tap) * vddq for tap in taps for _ in levels]
+    centres = [(taps_v[f"ref_{tap}"] if taps_v else tap_ratio(tap) * vddq) for tap in taps for _ in levels]
     stop = SETTLE + count * PERIOD
     lines = front(header, netlist, vdd, vddq, top=False)
     lines += ["* comparator clock and enables", f"vclk clksrc 0 {clock_source(count, vdd)}",
@@ -391,11 +397,11 @@ def ramp_offset(differences, results):
     return {"offset": -(rise + fall) / 2, "hysteresis": rise - fall, "probe_errors": wrong}
 
 
-def offset_figures(header, netlist, folder, vdd, vddq, range_check=False):
+def offset_figures(header, netlist, folder, vdd, vddq, range_check=False, taps_v=None):
     """Run the ramps and return every target's offset, hysteresis, probe errors and decision time."""
     folder = pathlib.Path(folder)
     wave = folder / "ramp.txt"
-    spice.run(offset_deck(header, netlist, vdd, vddq, wave, range_check), folder, name="offset.sp")
+    spice.run(offset_deck(header, netlist, vdd, vddq, wave, range_check, taps_v), folder, name="offset.sp")
     table = spice.read_table(wave, 8 if range_check else 4)
     time = table[:, 0]
     count = len(ramp_levels())
@@ -426,9 +432,12 @@ def offset_figures(header, netlist, folder, vdd, vddq, range_check=False):
     return figures
 
 
-def comparator_offsets(header, netlist, folder, vdd, vddq):
-    """Return the input-referred offset at each target's common mode in V and the decision time."""
-    figures = offset_figures(header, netlist, folder, vdd, vddq)
+def comparator_offsets(header, netlist, folder, vdd, vddq, taps_v):
+    """Return the input-referred offset at each target's common mode in V and the decision time.
+
+    taps_v holds the divider's measured taps, on which each target's ramp is centred.
+    """
+    figures = offset_figures(header, netlist, folder, vdd, vddq, taps_v=taps_v)
     failed = [f"{tap}: {figures[tap]['error']}" for tap in TAPS if "error" in figures[tap]]
     if failed:
         raise RuntimeError("zq comparator failed at " + "; ".join(failed))
@@ -611,7 +620,7 @@ def main():
     # Ramp the comparator at every target and at 1.1 V
     print("zq: comparator ramps", flush=True)
     start = child_cpu()
-    offsets = offset_figures(header, netlist, folder / "offset", vdd, vddq, range_check=True)
+    offsets = offset_figures(header, netlist, folder / "offset", vdd, vddq, range_check=True, taps_v=taps)
     cpu["comparator_offsets"] = child_cpu() - start
     for key in list(TAPS) + ["v1p1"]:
         entry = offsets[key]

@@ -7,28 +7,33 @@
 * P-side input buffer
 xpbuf1n pub pu vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; light load on the lane's data net
 xpbuf1p pub pu vddq vddq sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u ; light load on the lane's data net
-xpbuf2n pubuf pub vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u ; fans out to five slice gates
-xpbuf2p pubuf pub vddq vddq sg13_lv_pmos w=5u l=0.13u ng=4 ad=0.95p as=1.325p pd=6.52u ps=9.62u ; fans out to five slice gates
+xpbuf2n pubuf pub vss vss sg13_lv_nmos w=3.76u l=0.13u ng=4 ad=0.7144p as=0.9964p pd=5.28u ps=7.76u ; fans out to five slice gates, 1.5 times the first cut for the doubled drivers
+xpbuf2p pubuf pub vddq vddq sg13_lv_pmos w=7.5u l=0.13u ng=6 ad=1.425p as=1.8p pd=9.78u ps=12.88u ; fans out to five slice gates, 1.5 times the first cut for the doubled drivers
 cwpubuf pubuf vss 4f ; wire estimate
 
 * N-side input buffer
 xnbuf1n pdb pd vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; light load on the lane's data net
 xnbuf1p pdb pd vddq vddq sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u ; light load on the lane's data net
-xnbuf2n pdbuf pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fans out to five slice gates
-xnbuf2p pdbuf pdb vddq vddq sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; fans out to five slice gates
+xnbuf2n pdbuf pdb vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u ; fans out to five slice gates, 1.5 times the first cut for the doubled drivers
+xnbuf2p pdbuf pdb vddq vddq sg13_lv_pmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u ; fans out to five slice gates, 1.5 times the first cut for the doubled drivers
 cwpdbuf pdbuf vss 4f ; wire estimate
 
-* Build every slice resistor from 18 pieces 0.5 um long. The kit's contact resistance does not follow
+* Build every slice resistor from 22 pieces 0.5 um long. The kit's contact resistance does not follow
 * the sheet-resistance corner and drifts the other way with temperature, so short pieces narrow the leg's
 * corner spread to what 16 codes of about 3% can cover.
+* Each output transistor is three times the first cut's width and drops about 0.04 V at VDDQ/2 (0.14 V in
+* the first cut), and four more pieces take up the rest. The leg's resistance then moves under 1.2% over the
+* pad's range at every corner, against 30% at slow in the first cut, so the middle levels sit within a
+* code of their targets before the level trim (design review finding 21), and the ZQ codes land at 5, 7
+* and 10 at fast, typical and slow, five codes from either end.
 
 * Pull-up base slice
-xpgbasena pgbase pubuf pgbasem vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; drives the base gate, timed like the trim NANDs
-xpgbasenb pgbasem vddq vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; drives the base gate, timed like the trim NANDs
-xpgbasepa pgbase pubuf vddq vddq sg13_lv_pmos w=5u l=0.13u ng=4 ad=0.95p as=1.325p pd=6.52u ps=9.62u ; drives the base gate, timed like the trim NANDs
-xpgbasepb pgbase vddq vddq vddq sg13_lv_pmos w=5u l=0.13u ng=4 ad=0.95p as=1.325p pd=6.52u ps=9.62u ; drives the base gate, timed like the trim NANDs
+xpgbasena pgbase pubuf pgbasem vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; drives the base gate, timed like the trim NANDs, twice the first cut for the tripled gate
+xpgbasenb pgbasem vddq vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; drives the base gate, timed like the trim NANDs, twice the first cut for the tripled gate
+xpgbasepa pgbase pubuf vddq vddq sg13_lv_pmos w=10u l=0.13u ng=8 ad=1.9p as=2.275p pd=13.04u ps=16.14u ; drives the base gate, timed like the trim NANDs, twice the first cut for the tripled gate
+xpgbasepb pgbase vddq vddq vddq sg13_lv_pmos w=10u l=0.13u ng=8 ad=1.9p as=2.275p pd=13.04u ps=16.14u ; drives the base gate, timed like the trim NANDs, twice the first cut for the tripled gate
 cwpgbase pgbase vss 3f ; wire estimate
-xpubase prbase_0 pgbase vddq vddq sg13_lv_pmos w=31.36u l=0.13u ng=32 ad=5.958p as=6.252p pd=43.52u ps=46.08u ; 32 unit fingers, 0.14 V at VDDQ/2
+xpubase prbase_0 pgbase vddq vddq sg13_lv_pmos w=94.08u l=0.13u ng=96 ad=17.88p as=18.17p pd=130.6u ps=133.1u ; 32 units, three times the first cut's width, 0.04 V at VDDQ/2 keeps the leg linear
 xrpbase_0 prbase_0 prbase_1 vss rppd w=16u l=0.5u b=0 ; 32 units wide
 xrpbase_1 prbase_1 prbase_2 vss rppd w=16u l=0.5u b=0 ; 32 units wide
 xrpbase_2 prbase_2 prbase_3 vss rppd w=16u l=0.5u b=0 ; 32 units wide
@@ -46,14 +51,18 @@ xrpbase_13 prbase_13 prbase_14 vss rppd w=16u l=0.5u b=0 ; 32 units wide
 xrpbase_14 prbase_14 prbase_15 vss rppd w=16u l=0.5u b=0 ; 32 units wide
 xrpbase_15 prbase_15 prbase_16 vss rppd w=16u l=0.5u b=0 ; 32 units wide
 xrpbase_16 prbase_16 prbase_17 vss rppd w=16u l=0.5u b=0 ; 32 units wide
-xrpbase_17 prbase_17 pad vss rppd w=16u l=0.5u b=0 ; 32 units wide
+xrpbase_17 prbase_17 prbase_18 vss rppd w=16u l=0.5u b=0 ; 32 units wide
+xrpbase_18 prbase_18 prbase_19 vss rppd w=16u l=0.5u b=0 ; 32 units wide
+xrpbase_19 prbase_19 prbase_20 vss rppd w=16u l=0.5u b=0 ; 32 units wide
+xrpbase_20 prbase_20 prbase_21 vss rppd w=16u l=0.5u b=0 ; 32 units wide
+xrpbase_21 prbase_21 pad vss rppd w=16u l=0.5u b=0 ; 32 units wide
 
 * Pull-up trim slice 1
-xpg1na pg1 pubuf pg1m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; drives its own slice gate
-xpg1nb pg1m pcode0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; drives its own slice gate
-xpg1pa pg1 pubuf vddq vddq sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; drives its own slice gate
-xpg1pb pg1 pcode0 vddq vddq sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; drives its own slice gate
-xpu1 pr1_0 pg1 vddq vddq sg13_lv_pmos w=0.98u l=0.13u ng=1 ad=0.3332p as=0.3332p pd=2.64u ps=2.64u ; one unit finger, 0.14 V at VDDQ/2
+xpg1na pg1 pubuf pg1m vss sg13_lv_nmos w=0.6u l=0.13u ng=2 ad=0.114p as=0.204p pd=1.36u ps=2.56u ; drives its own slice gate, twice the first cut for the tripled gate
+xpg1nb pg1m pcode0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=2 ad=0.114p as=0.204p pd=1.36u ps=2.56u ; drives its own slice gate, twice the first cut for the tripled gate
+xpg1pa pg1 pubuf vddq vddq sg13_lv_pmos w=0.6u l=0.13u ng=2 ad=0.114p as=0.204p pd=1.36u ps=2.56u ; drives its own slice gate, twice the first cut for the tripled gate
+xpg1pb pg1 pcode0 vddq vddq sg13_lv_pmos w=0.6u l=0.13u ng=2 ad=0.114p as=0.204p pd=1.36u ps=2.56u ; drives its own slice gate, twice the first cut for the tripled gate
+xpu1 pr1_0 pg1 vddq vddq sg13_lv_pmos w=2.92u l=0.13u ng=4 ad=0.5548p as=0.7738p pd=4.44u ps=6.5u ; one unit, three times the first cut's finger, 0.04 V at VDDQ/2 keeps the leg linear
 xrp1_0 pr1_0 pr1_1 vss rppd w=0.5u l=0.5u b=0 ; one unit wide
 xrp1_1 pr1_1 pr1_2 vss rppd w=0.5u l=0.5u b=0 ; one unit wide
 xrp1_2 pr1_2 pr1_3 vss rppd w=0.5u l=0.5u b=0 ; one unit wide
@@ -71,14 +80,18 @@ xrp1_13 pr1_13 pr1_14 vss rppd w=0.5u l=0.5u b=0 ; one unit wide
 xrp1_14 pr1_14 pr1_15 vss rppd w=0.5u l=0.5u b=0 ; one unit wide
 xrp1_15 pr1_15 pr1_16 vss rppd w=0.5u l=0.5u b=0 ; one unit wide
 xrp1_16 pr1_16 pr1_17 vss rppd w=0.5u l=0.5u b=0 ; one unit wide
-xrp1_17 pr1_17 pad vss rppd w=0.5u l=0.5u b=0 ; one unit wide
+xrp1_17 pr1_17 pr1_18 vss rppd w=0.5u l=0.5u b=0 ; one unit wide
+xrp1_18 pr1_18 pr1_19 vss rppd w=0.5u l=0.5u b=0 ; one unit wide
+xrp1_19 pr1_19 pr1_20 vss rppd w=0.5u l=0.5u b=0 ; one unit wide
+xrp1_20 pr1_20 pr1_21 vss rppd w=0.5u l=0.5u b=0 ; one unit wide
+xrp1_21 pr1_21 pad vss rppd w=0.5u l=0.5u b=0 ; one unit wide
 
 * Pull-up trim slice 2
-xpg2na pg2 pubuf pg2m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; drives its own slice gate
-xpg2nb pg2m pcode1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; drives its own slice gate
-xpg2pa pg2 pubuf vddq vddq sg13_lv_pmos w=0.31u l=0.13u ng=1 ad=0.1054p as=0.1054p pd=1.3u ps=1.3u ; drives its own slice gate
-xpg2pb pg2 pcode1 vddq vddq sg13_lv_pmos w=0.31u l=0.13u ng=1 ad=0.1054p as=0.1054p pd=1.3u ps=1.3u ; drives its own slice gate
-xpu2 pr2_0 pg2 vddq vddq sg13_lv_pmos w=1.96u l=0.13u ng=2 ad=0.3724p as=0.6664p pd=2.72u ps=5.28u ; 2 unit fingers, 0.14 V at VDDQ/2
+xpg2na pg2 pubuf pg2m vss sg13_lv_nmos w=0.6u l=0.13u ng=2 ad=0.114p as=0.204p pd=1.36u ps=2.56u ; drives its own slice gate, twice the first cut for the tripled gate
+xpg2nb pg2m pcode1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=2 ad=0.114p as=0.204p pd=1.36u ps=2.56u ; drives its own slice gate, twice the first cut for the tripled gate
+xpg2pa pg2 pubuf vddq vddq sg13_lv_pmos w=0.62u l=0.13u ng=2 ad=0.1178p as=0.2108p pd=1.38u ps=2.6u ; drives its own slice gate, twice the first cut for the tripled gate
+xpg2pb pg2 pcode1 vddq vddq sg13_lv_pmos w=0.62u l=0.13u ng=2 ad=0.1178p as=0.2108p pd=1.38u ps=2.6u ; drives its own slice gate, twice the first cut for the tripled gate
+xpu2 pr2_0 pg2 vddq vddq sg13_lv_pmos w=5.88u l=0.13u ng=6 ad=1.117p as=1.411p pd=8.16u ps=10.72u ; 2 units, three times the first cut's width, 0.04 V at VDDQ/2 keeps the leg linear
 xrp2_0 pr2_0 pr2_1 vss rppd w=1u l=0.5u b=0 ; 2 units wide
 xrp2_1 pr2_1 pr2_2 vss rppd w=1u l=0.5u b=0 ; 2 units wide
 xrp2_2 pr2_2 pr2_3 vss rppd w=1u l=0.5u b=0 ; 2 units wide
@@ -96,14 +109,18 @@ xrp2_13 pr2_13 pr2_14 vss rppd w=1u l=0.5u b=0 ; 2 units wide
 xrp2_14 pr2_14 pr2_15 vss rppd w=1u l=0.5u b=0 ; 2 units wide
 xrp2_15 pr2_15 pr2_16 vss rppd w=1u l=0.5u b=0 ; 2 units wide
 xrp2_16 pr2_16 pr2_17 vss rppd w=1u l=0.5u b=0 ; 2 units wide
-xrp2_17 pr2_17 pad vss rppd w=1u l=0.5u b=0 ; 2 units wide
+xrp2_17 pr2_17 pr2_18 vss rppd w=1u l=0.5u b=0 ; 2 units wide
+xrp2_18 pr2_18 pr2_19 vss rppd w=1u l=0.5u b=0 ; 2 units wide
+xrp2_19 pr2_19 pr2_20 vss rppd w=1u l=0.5u b=0 ; 2 units wide
+xrp2_20 pr2_20 pr2_21 vss rppd w=1u l=0.5u b=0 ; 2 units wide
+xrp2_21 pr2_21 pad vss rppd w=1u l=0.5u b=0 ; 2 units wide
 
 * Pull-up trim slice 4
-xpg4na pg4 pubuf pg4m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; drives its own slice gate
-xpg4nb pg4m pcode2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; drives its own slice gate
-xpg4pa pg4 pubuf vddq vddq sg13_lv_pmos w=0.62u l=0.13u ng=1 ad=0.2108p as=0.2108p pd=1.92u ps=1.92u ; drives its own slice gate
-xpg4pb pg4 pcode2 vddq vddq sg13_lv_pmos w=0.62u l=0.13u ng=1 ad=0.2108p as=0.2108p pd=1.92u ps=1.92u ; drives its own slice gate
-xpu4 pr4_0 pg4 vddq vddq sg13_lv_pmos w=3.92u l=0.13u ng=4 ad=0.7448p as=1.039p pd=5.44u ps=8u ; 4 unit fingers, 0.14 V at VDDQ/2
+xpg4na pg4 pubuf pg4m vss sg13_lv_nmos w=1u l=0.13u ng=2 ad=0.19p as=0.34p pd=1.76u ps=3.36u ; drives its own slice gate, twice the first cut for the tripled gate
+xpg4nb pg4m pcode2 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 ad=0.19p as=0.34p pd=1.76u ps=3.36u ; drives its own slice gate, twice the first cut for the tripled gate
+xpg4pa pg4 pubuf vddq vddq sg13_lv_pmos w=1.24u l=0.13u ng=2 ad=0.2356p as=0.4216p pd=2u ps=3.84u ; drives its own slice gate, twice the first cut for the tripled gate
+xpg4pb pg4 pcode2 vddq vddq sg13_lv_pmos w=1.24u l=0.13u ng=2 ad=0.2356p as=0.4216p pd=2u ps=3.84u ; drives its own slice gate, twice the first cut for the tripled gate
+xpu4 pr4_0 pg4 vddq vddq sg13_lv_pmos w=11.76u l=0.13u ng=12 ad=2.234p as=2.528p pd=16.32u ps=18.88u ; 4 units, three times the first cut's width, 0.04 V at VDDQ/2 keeps the leg linear
 xrp4_0 pr4_0 pr4_1 vss rppd w=2u l=0.5u b=0 ; 4 units wide
 xrp4_1 pr4_1 pr4_2 vss rppd w=2u l=0.5u b=0 ; 4 units wide
 xrp4_2 pr4_2 pr4_3 vss rppd w=2u l=0.5u b=0 ; 4 units wide
@@ -121,14 +138,18 @@ xrp4_13 pr4_13 pr4_14 vss rppd w=2u l=0.5u b=0 ; 4 units wide
 xrp4_14 pr4_14 pr4_15 vss rppd w=2u l=0.5u b=0 ; 4 units wide
 xrp4_15 pr4_15 pr4_16 vss rppd w=2u l=0.5u b=0 ; 4 units wide
 xrp4_16 pr4_16 pr4_17 vss rppd w=2u l=0.5u b=0 ; 4 units wide
-xrp4_17 pr4_17 pad vss rppd w=2u l=0.5u b=0 ; 4 units wide
+xrp4_17 pr4_17 pr4_18 vss rppd w=2u l=0.5u b=0 ; 4 units wide
+xrp4_18 pr4_18 pr4_19 vss rppd w=2u l=0.5u b=0 ; 4 units wide
+xrp4_19 pr4_19 pr4_20 vss rppd w=2u l=0.5u b=0 ; 4 units wide
+xrp4_20 pr4_20 pr4_21 vss rppd w=2u l=0.5u b=0 ; 4 units wide
+xrp4_21 pr4_21 pad vss rppd w=2u l=0.5u b=0 ; 4 units wide
 
 * Pull-up trim slice 8
-xpg8na pg8 pubuf pg8m vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives its own slice gate
-xpg8nb pg8m pcode3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives its own slice gate
-xpg8pa pg8 pubuf vddq vddq sg13_lv_pmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; drives its own slice gate
-xpg8pb pg8 pcode3 vddq vddq sg13_lv_pmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; drives its own slice gate
-xpu8 pr8_0 pg8 vddq vddq sg13_lv_pmos w=7.84u l=0.13u ng=8 ad=1.49p as=1.784p pd=10.88u ps=13.44u ; 8 unit fingers, 0.14 V at VDDQ/2
+xpg8na pg8 pubuf pg8m vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; drives its own slice gate, twice the first cut for the tripled gate
+xpg8nb pg8m pcode3 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; drives its own slice gate, twice the first cut for the tripled gate
+xpg8pa pg8 pubuf vddq vddq sg13_lv_pmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u ; drives its own slice gate, twice the first cut for the tripled gate
+xpg8pb pg8 pcode3 vddq vddq sg13_lv_pmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u ; drives its own slice gate, twice the first cut for the tripled gate
+xpu8 pr8_0 pg8 vddq vddq sg13_lv_pmos w=23.52u l=0.13u ng=24 ad=4.469p as=4.763p pd=32.64u ps=35.2u ; 8 units, three times the first cut's width, 0.04 V at VDDQ/2 keeps the leg linear
 xrp8_0 pr8_0 pr8_1 vss rppd w=4u l=0.5u b=0 ; 8 units wide
 xrp8_1 pr8_1 pr8_2 vss rppd w=4u l=0.5u b=0 ; 8 units wide
 xrp8_2 pr8_2 pr8_3 vss rppd w=4u l=0.5u b=0 ; 8 units wide
@@ -146,17 +167,21 @@ xrp8_13 pr8_13 pr8_14 vss rppd w=4u l=0.5u b=0 ; 8 units wide
 xrp8_14 pr8_14 pr8_15 vss rppd w=4u l=0.5u b=0 ; 8 units wide
 xrp8_15 pr8_15 pr8_16 vss rppd w=4u l=0.5u b=0 ; 8 units wide
 xrp8_16 pr8_16 pr8_17 vss rppd w=4u l=0.5u b=0 ; 8 units wide
-xrp8_17 pr8_17 pad vss rppd w=4u l=0.5u b=0 ; 8 units wide
+xrp8_17 pr8_17 pr8_18 vss rppd w=4u l=0.5u b=0 ; 8 units wide
+xrp8_18 pr8_18 pr8_19 vss rppd w=4u l=0.5u b=0 ; 8 units wide
+xrp8_19 pr8_19 pr8_20 vss rppd w=4u l=0.5u b=0 ; 8 units wide
+xrp8_20 pr8_20 pr8_21 vss rppd w=4u l=0.5u b=0 ; 8 units wide
+xrp8_21 pr8_21 pad vss rppd w=4u l=0.5u b=0 ; 8 units wide
 
 * Pull-down base slice
-xnnbasena nnbase pdbuf nnbasem vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; drives the base gate inverter, timed like the trim NANDs
-xnnbasenb nnbasem vddq vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; drives the base gate inverter, timed like the trim NANDs
-xnnbasepa nnbase pdbuf vddq vddq sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; drives the base gate inverter, timed like the trim NANDs
-xnnbasepb nnbase vddq vddq vddq sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; drives the base gate inverter, timed like the trim NANDs
-xngbasen ngbase nnbase vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u ; drives the base gate
-xngbasep ngbase nnbase vddq vddq sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u ; drives the base gate
+xnnbasena nnbase pdbuf nnbasem vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u ; drives the base gate inverter, timed like the trim NANDs, 1.5 times the first cut for the doubled inverter
+xnnbasenb nnbasem vddq vss vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u ; drives the base gate inverter, timed like the trim NANDs, 1.5 times the first cut for the doubled inverter
+xnnbasepa nnbase pdbuf vddq vddq sg13_lv_pmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u ; drives the base gate inverter, timed like the trim NANDs, 1.5 times the first cut for the doubled inverter
+xnnbasepb nnbase vddq vddq vddq sg13_lv_pmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u ; drives the base gate inverter, timed like the trim NANDs, 1.5 times the first cut for the doubled inverter
+xngbasen ngbase nnbase vss vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u ; drives the base gate, twice the first cut for the tripled gate
+xngbasep ngbase nnbase vddq vddq sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u ; drives the base gate, twice the first cut for the tripled gate
 cwngbase ngbase vss 2f ; wire estimate
-xpdbase nrbase_0 ngbase vss vss sg13_lv_nmos w=13.76u l=0.13u ng=32 ad=2.614p as=2.743p pd=25.92u ps=27.38u ; 32 unit fingers, 0.14 V at VDDQ/2
+xpdbase nrbase_0 ngbase vss vss sg13_lv_nmos w=41.28u l=0.13u ng=96 ad=7.843p as=7.972p pd=77.76u ps=79.22u ; 32 units, three times the first cut's width, 0.04 V at VDDQ/2 keeps the leg linear
 xrnbase_0 nrbase_0 nrbase_1 vss rppd w=16u l=0.5u b=0 ; 32 units wide
 xrnbase_1 nrbase_1 nrbase_2 vss rppd w=16u l=0.5u b=0 ; 32 units wide
 xrnbase_2 nrbase_2 nrbase_3 vss rppd w=16u l=0.5u b=0 ; 32 units wide
@@ -174,16 +199,20 @@ xrnbase_13 nrbase_13 nrbase_14 vss rppd w=16u l=0.5u b=0 ; 32 units wide
 xrnbase_14 nrbase_14 nrbase_15 vss rppd w=16u l=0.5u b=0 ; 32 units wide
 xrnbase_15 nrbase_15 nrbase_16 vss rppd w=16u l=0.5u b=0 ; 32 units wide
 xrnbase_16 nrbase_16 nrbase_17 vss rppd w=16u l=0.5u b=0 ; 32 units wide
-xrnbase_17 nrbase_17 pad vss rppd w=16u l=0.5u b=0 ; 32 units wide
+xrnbase_17 nrbase_17 nrbase_18 vss rppd w=16u l=0.5u b=0 ; 32 units wide
+xrnbase_18 nrbase_18 nrbase_19 vss rppd w=16u l=0.5u b=0 ; 32 units wide
+xrnbase_19 nrbase_19 nrbase_20 vss rppd w=16u l=0.5u b=0 ; 32 units wide
+xrnbase_20 nrbase_20 nrbase_21 vss rppd w=16u l=0.5u b=0 ; 32 units wide
+xrnbase_21 nrbase_21 pad vss rppd w=16u l=0.5u b=0 ; 32 units wide
 
 * Pull-down trim slice 1
-xnn1na nn1 pdbuf nn1m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; drives its own gate inverter
-xnn1nb nn1m ncode0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; drives its own gate inverter
-xnn1pa nn1 pdbuf vddq vddq sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; drives its own gate inverter
-xnn1pb nn1 ncode0 vddq vddq sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; drives its own gate inverter
-xng1n ng1 nn1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; drives its own slice gate
-xng1p ng1 nn1 vddq vddq sg13_lv_pmos w=0.38u l=0.13u ng=1 ad=0.1292p as=0.1292p pd=1.44u ps=1.44u ; drives its own slice gate
-xpd1 nr1_0 ng1 vss vss sg13_lv_nmos w=0.43u l=0.13u ng=1 ad=0.1462p as=0.1462p pd=1.54u ps=1.54u ; one unit finger, 0.14 V at VDDQ/2
+xnn1na nn1 pdbuf nn1m vss sg13_lv_nmos w=0.44u l=0.13u ng=2 ad=0.0836p as=0.1496p pd=1.2u ps=2.24u ; drives its own gate inverter, 1.5 times the first cut for the doubled inverter
+xnn1nb nn1m ncode0 vss vss sg13_lv_nmos w=0.44u l=0.13u ng=2 ad=0.0836p as=0.1496p pd=1.2u ps=2.24u ; drives its own gate inverter, 1.5 times the first cut for the doubled inverter
+xnn1pa nn1 pdbuf vddq vddq sg13_lv_pmos w=0.44u l=0.13u ng=2 ad=0.0836p as=0.1496p pd=1.2u ps=2.24u ; drives its own gate inverter, 1.5 times the first cut for the doubled inverter
+xnn1pb nn1 ncode0 vddq vddq sg13_lv_pmos w=0.44u l=0.13u ng=2 ad=0.0836p as=0.1496p pd=1.2u ps=2.24u ; drives its own gate inverter, 1.5 times the first cut for the doubled inverter
+xng1n ng1 nn1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=2 ad=0.114p as=0.204p pd=1.36u ps=2.56u ; drives its own slice gate, twice the first cut for the tripled gate
+xng1p ng1 nn1 vddq vddq sg13_lv_pmos w=0.76u l=0.13u ng=2 ad=0.1444p as=0.2584p pd=1.52u ps=2.88u ; drives its own slice gate, twice the first cut for the tripled gate
+xpd1 nr1_0 ng1 vss vss sg13_lv_nmos w=1.28u l=0.13u ng=4 ad=0.2432p as=0.3392p pd=2.8u ps=4.04u ; one unit, three times the first cut's finger, 0.04 V at VDDQ/2 keeps the leg linear
 xrn1_0 nr1_0 nr1_1 vss rppd w=0.5u l=0.5u b=0 ; one unit wide
 xrn1_1 nr1_1 nr1_2 vss rppd w=0.5u l=0.5u b=0 ; one unit wide
 xrn1_2 nr1_2 nr1_3 vss rppd w=0.5u l=0.5u b=0 ; one unit wide
@@ -201,16 +230,20 @@ xrn1_13 nr1_13 nr1_14 vss rppd w=0.5u l=0.5u b=0 ; one unit wide
 xrn1_14 nr1_14 nr1_15 vss rppd w=0.5u l=0.5u b=0 ; one unit wide
 xrn1_15 nr1_15 nr1_16 vss rppd w=0.5u l=0.5u b=0 ; one unit wide
 xrn1_16 nr1_16 nr1_17 vss rppd w=0.5u l=0.5u b=0 ; one unit wide
-xrn1_17 nr1_17 pad vss rppd w=0.5u l=0.5u b=0 ; one unit wide
+xrn1_17 nr1_17 nr1_18 vss rppd w=0.5u l=0.5u b=0 ; one unit wide
+xrn1_18 nr1_18 nr1_19 vss rppd w=0.5u l=0.5u b=0 ; one unit wide
+xrn1_19 nr1_19 nr1_20 vss rppd w=0.5u l=0.5u b=0 ; one unit wide
+xrn1_20 nr1_20 nr1_21 vss rppd w=0.5u l=0.5u b=0 ; one unit wide
+xrn1_21 nr1_21 pad vss rppd w=0.5u l=0.5u b=0 ; one unit wide
 
 * Pull-down trim slice 2
-xnn2na nn2 pdbuf nn2m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; drives its own gate inverter
-xnn2nb nn2m ncode1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; drives its own gate inverter
-xnn2pa nn2 pdbuf vddq vddq sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; drives its own gate inverter
-xnn2pb nn2 ncode1 vddq vddq sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; drives its own gate inverter
-xng2n ng2 nn2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; drives its own slice gate
-xng2p ng2 nn2 vddq vddq sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; drives its own slice gate
-xpd2 nr2_0 ng2 vss vss sg13_lv_nmos w=0.86u l=0.13u ng=2 ad=0.1634p as=0.2924p pd=1.62u ps=3.08u ; 2 unit fingers, 0.14 V at VDDQ/2
+xnn2na nn2 pdbuf nn2m vss sg13_lv_nmos w=0.44u l=0.13u ng=2 ad=0.0836p as=0.1496p pd=1.2u ps=2.24u ; drives its own gate inverter, 1.5 times the first cut for the doubled inverter
+xnn2nb nn2m ncode1 vss vss sg13_lv_nmos w=0.44u l=0.13u ng=2 ad=0.0836p as=0.1496p pd=1.2u ps=2.24u ; drives its own gate inverter, 1.5 times the first cut for the doubled inverter
+xnn2pa nn2 pdbuf vddq vddq sg13_lv_pmos w=0.44u l=0.13u ng=2 ad=0.0836p as=0.1496p pd=1.2u ps=2.24u ; drives its own gate inverter, 1.5 times the first cut for the doubled inverter
+xnn2pb nn2 ncode1 vddq vddq sg13_lv_pmos w=0.44u l=0.13u ng=2 ad=0.0836p as=0.1496p pd=1.2u ps=2.24u ; drives its own gate inverter, 1.5 times the first cut for the doubled inverter
+xng2n ng2 nn2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=2 ad=0.114p as=0.204p pd=1.36u ps=2.56u ; drives its own slice gate, twice the first cut for the tripled gate
+xng2p ng2 nn2 vddq vddq sg13_lv_pmos w=1.5u l=0.13u ng=2 ad=0.285p as=0.51p pd=2.26u ps=4.36u ; drives its own slice gate, twice the first cut for the tripled gate
+xpd2 nr2_0 ng2 vss vss sg13_lv_nmos w=2.58u l=0.13u ng=6 ad=0.4902p as=0.6192p pd=4.86u ps=6.32u ; 2 units, three times the first cut's width, 0.04 V at VDDQ/2 keeps the leg linear
 xrn2_0 nr2_0 nr2_1 vss rppd w=1u l=0.5u b=0 ; 2 units wide
 xrn2_1 nr2_1 nr2_2 vss rppd w=1u l=0.5u b=0 ; 2 units wide
 xrn2_2 nr2_2 nr2_3 vss rppd w=1u l=0.5u b=0 ; 2 units wide
@@ -228,16 +261,20 @@ xrn2_13 nr2_13 nr2_14 vss rppd w=1u l=0.5u b=0 ; 2 units wide
 xrn2_14 nr2_14 nr2_15 vss rppd w=1u l=0.5u b=0 ; 2 units wide
 xrn2_15 nr2_15 nr2_16 vss rppd w=1u l=0.5u b=0 ; 2 units wide
 xrn2_16 nr2_16 nr2_17 vss rppd w=1u l=0.5u b=0 ; 2 units wide
-xrn2_17 nr2_17 pad vss rppd w=1u l=0.5u b=0 ; 2 units wide
+xrn2_17 nr2_17 nr2_18 vss rppd w=1u l=0.5u b=0 ; 2 units wide
+xrn2_18 nr2_18 nr2_19 vss rppd w=1u l=0.5u b=0 ; 2 units wide
+xrn2_19 nr2_19 nr2_20 vss rppd w=1u l=0.5u b=0 ; 2 units wide
+xrn2_20 nr2_20 nr2_21 vss rppd w=1u l=0.5u b=0 ; 2 units wide
+xrn2_21 nr2_21 pad vss rppd w=1u l=0.5u b=0 ; 2 units wide
 
 * Pull-down trim slice 4
-xnn4na nn4 pdbuf nn4m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; drives its own gate inverter
-xnn4nb nn4m ncode2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; drives its own gate inverter
-xnn4pa nn4 pdbuf vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; drives its own gate inverter
-xnn4pb nn4 ncode2 vddq vddq sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; drives its own gate inverter
-xng4n ng4 nn4 vss vss sg13_lv_nmos w=0.38u l=0.13u ng=1 ad=0.1292p as=0.1292p pd=1.44u ps=1.44u ; drives its own slice gate
-xng4p ng4 nn4 vddq vddq sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; drives its own slice gate
-xpd4 nr4_0 ng4 vss vss sg13_lv_nmos w=1.72u l=0.13u ng=4 ad=0.3268p as=0.4558p pd=3.24u ps=4.7u ; 4 unit fingers, 0.14 V at VDDQ/2
+xnn4na nn4 pdbuf nn4m vss sg13_lv_nmos w=0.76u l=0.13u ng=2 ad=0.1444p as=0.2584p pd=1.52u ps=2.88u ; drives its own gate inverter, 1.5 times the first cut for the doubled inverter
+xnn4nb nn4m ncode2 vss vss sg13_lv_nmos w=0.76u l=0.13u ng=2 ad=0.1444p as=0.2584p pd=1.52u ps=2.88u ; drives its own gate inverter, 1.5 times the first cut for the doubled inverter
+xnn4pa nn4 pdbuf vddq vddq sg13_lv_pmos w=0.76u l=0.13u ng=2 ad=0.1444p as=0.2584p pd=1.52u ps=2.88u ; drives its own gate inverter, 1.5 times the first cut for the doubled inverter
+xnn4pb nn4 ncode2 vddq vddq sg13_lv_pmos w=0.76u l=0.13u ng=2 ad=0.1444p as=0.2584p pd=1.52u ps=2.88u ; drives its own gate inverter, 1.5 times the first cut for the doubled inverter
+xng4n ng4 nn4 vss vss sg13_lv_nmos w=0.76u l=0.13u ng=2 ad=0.1444p as=0.2584p pd=1.52u ps=2.88u ; drives its own slice gate, twice the first cut for the tripled gate
+xng4p ng4 nn4 vddq vddq sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u ; drives its own slice gate, twice the first cut for the tripled gate
+xpd4 nr4_0 ng4 vss vss sg13_lv_nmos w=5.16u l=0.13u ng=12 ad=0.9804p as=1.109p pd=9.72u ps=11.18u ; 4 units, three times the first cut's width, 0.04 V at VDDQ/2 keeps the leg linear
 xrn4_0 nr4_0 nr4_1 vss rppd w=2u l=0.5u b=0 ; 4 units wide
 xrn4_1 nr4_1 nr4_2 vss rppd w=2u l=0.5u b=0 ; 4 units wide
 xrn4_2 nr4_2 nr4_3 vss rppd w=2u l=0.5u b=0 ; 4 units wide
@@ -255,16 +292,20 @@ xrn4_13 nr4_13 nr4_14 vss rppd w=2u l=0.5u b=0 ; 4 units wide
 xrn4_14 nr4_14 nr4_15 vss rppd w=2u l=0.5u b=0 ; 4 units wide
 xrn4_15 nr4_15 nr4_16 vss rppd w=2u l=0.5u b=0 ; 4 units wide
 xrn4_16 nr4_16 nr4_17 vss rppd w=2u l=0.5u b=0 ; 4 units wide
-xrn4_17 nr4_17 pad vss rppd w=2u l=0.5u b=0 ; 4 units wide
+xrn4_17 nr4_17 nr4_18 vss rppd w=2u l=0.5u b=0 ; 4 units wide
+xrn4_18 nr4_18 nr4_19 vss rppd w=2u l=0.5u b=0 ; 4 units wide
+xrn4_19 nr4_19 nr4_20 vss rppd w=2u l=0.5u b=0 ; 4 units wide
+xrn4_20 nr4_20 nr4_21 vss rppd w=2u l=0.5u b=0 ; 4 units wide
+xrn4_21 nr4_21 pad vss rppd w=2u l=0.5u b=0 ; 4 units wide
 
 * Pull-down trim slice 8
-xnn8na nn8 pdbuf nn8m vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives its own gate inverter
-xnn8nb nn8m ncode3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives its own gate inverter
-xnn8pa nn8 pdbuf vddq vddq sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives its own gate inverter
-xnn8pb nn8 ncode3 vddq vddq sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives its own gate inverter
-xng8n ng8 nn8 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; drives its own slice gate
-xng8p ng8 nn8 vddq vddq sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u ; drives its own slice gate
-xpd8 nr8_0 ng8 vss vss sg13_lv_nmos w=3.44u l=0.13u ng=8 ad=0.6536p as=0.7826p pd=6.48u ps=7.94u ; 8 unit fingers, 0.14 V at VDDQ/2
+xnn8na nn8 pdbuf nn8m vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ad=0.285p as=0.51p pd=2.26u ps=4.36u ; drives its own gate inverter, 1.5 times the first cut for the doubled inverter
+xnn8nb nn8m ncode3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ad=0.285p as=0.51p pd=2.26u ps=4.36u ; drives its own gate inverter, 1.5 times the first cut for the doubled inverter
+xnn8pa nn8 pdbuf vddq vddq sg13_lv_pmos w=1.5u l=0.13u ng=2 ad=0.285p as=0.51p pd=2.26u ps=4.36u ; drives its own gate inverter, 1.5 times the first cut for the doubled inverter
+xnn8pb nn8 ncode3 vddq vddq sg13_lv_pmos w=1.5u l=0.13u ng=2 ad=0.285p as=0.51p pd=2.26u ps=4.36u ; drives its own gate inverter, 1.5 times the first cut for the doubled inverter
+xng8n ng8 nn8 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ad=0.285p as=0.51p pd=2.26u ps=4.36u ; drives its own slice gate, twice the first cut for the tripled gate
+xng8p ng8 nn8 vddq vddq sg13_lv_pmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u ; drives its own slice gate, twice the first cut for the tripled gate
+xpd8 nr8_0 ng8 vss vss sg13_lv_nmos w=10.32u l=0.13u ng=24 ad=1.961p as=2.09p pd=19.44u ps=20.9u ; 8 units, three times the first cut's width, 0.04 V at VDDQ/2 keeps the leg linear
 xrn8_0 nr8_0 nr8_1 vss rppd w=4u l=0.5u b=0 ; 8 units wide
 xrn8_1 nr8_1 nr8_2 vss rppd w=4u l=0.5u b=0 ; 8 units wide
 xrn8_2 nr8_2 nr8_3 vss rppd w=4u l=0.5u b=0 ; 8 units wide
@@ -282,6 +323,10 @@ xrn8_13 nr8_13 nr8_14 vss rppd w=4u l=0.5u b=0 ; 8 units wide
 xrn8_14 nr8_14 nr8_15 vss rppd w=4u l=0.5u b=0 ; 8 units wide
 xrn8_15 nr8_15 nr8_16 vss rppd w=4u l=0.5u b=0 ; 8 units wide
 xrn8_16 nr8_16 nr8_17 vss rppd w=4u l=0.5u b=0 ; 8 units wide
-xrn8_17 nr8_17 pad vss rppd w=4u l=0.5u b=0 ; 8 units wide
+xrn8_17 nr8_17 nr8_18 vss rppd w=4u l=0.5u b=0 ; 8 units wide
+xrn8_18 nr8_18 nr8_19 vss rppd w=4u l=0.5u b=0 ; 8 units wide
+xrn8_19 nr8_19 nr8_20 vss rppd w=4u l=0.5u b=0 ; 8 units wide
+xrn8_20 nr8_20 nr8_21 vss rppd w=4u l=0.5u b=0 ; 8 units wide
+xrn8_21 nr8_21 pad vss rppd w=4u l=0.5u b=0 ; 8 units wide
 
 .ends tx_leg

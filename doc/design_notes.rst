@@ -45,6 +45,20 @@ Falling pad edge late
    series PMOS, and the pull-up gate stayed on 100 ps into the fall. The n-side is now inverter,
    inverter, NAND, inverter, with skewed sizes, and the rise and fall delays differ by 12 ps.
 
+Middle levels high at the ZQ codes
+   With 0.14 V on each transistor at VDDQ/2, the leg's resistance moved 30 % (pull-down) and 13 %
+   (pull-up) over the pad's range at slow, so with the ZQ codes alone both middle levels sat high (11 and
+   24 mV at slow, with an ideal 60 Ohm termination in the leg bench) and the level trim needed 5, 10 and
+   3 codes towards code 0 at typical, slow and fast (design review finding 21). Its offsets ran into the
+   four-bit register at slow and to code 0 at fast. The transistor's error term grows with the square of
+   its share of the leg's voltage, so every output transistor was made three times wider (0.04 V at
+   VDDQ/2), its gate drivers twice and their buffers 1.5 times, and each slice resistor got four more
+   0.5 um pieces. The leg bench's ``pu_ohm_spread_pct`` and ``pd_ohm_spread_pct`` fell to 0.75 and 1.14
+   at slow, the middle levels sit within 0.6 mV of their targets at every corner, and the ZQ codes
+   moved to 5, 7 and 10 at fast, typical and slow, five codes from either end. Development runs of the
+   leg bench (``make tx_leg``) at the three corners, schematic; a 1.5 times and a 2 times width, tried
+   first, left 8.8 % and 3.2 % spread at slow and ZQ codes 4 and 6 at fast.
+
 Slow DC bench
    Thirty-two legs in one deck needed gmin stepping and took 5.5 minutes. The bench now steps the codes of
    one leg with ``alter`` in a control loop, about 3 s a corner.

@@ -12,7 +12,9 @@ module channel #(parameter real SAMPLE_PS = 1.0) (
   input  real        v_level2,
   input  real        v_level3,
   input  logic       sample_clk,
+  output real        v_sample_h,
   output real        v_sample,
+  output real        v_sample_l,
   output int         level_sample,
   output logic       sampled = 1'b0
 );
@@ -27,7 +29,9 @@ module channel #(parameter real SAMPLE_PS = 1.0) (
 
   initial begin
     base_level = 3;
+    v_sample_h = 0.0;
     v_sample = 0.0;
+    v_sample_l = 0.0;
     level_sample = 3;
   end
 
@@ -111,10 +115,14 @@ module channel #(parameter real SAMPLE_PS = 1.0) (
     fold($realtime);
   end
 
-  // Sample at the slicer's decision instant
+  // Sample at each slicer's decision instant; sample_clk comes at the latest of them
   always @(sample_clk) begin
-    v_sample = v_at($realtime);
-    level_sample = symbol_at($realtime);
+    real crossing;
+    crossing = $realtime - slicer_latest_ps();
+    v_sample_h = v_at(crossing + slicer_delay_h_ps);
+    v_sample = v_at(crossing + slicer_delay_ps);
+    v_sample_l = v_at(crossing + slicer_delay_l_ps);
+    level_sample = symbol_at(crossing + slicer_delay_ps);
     sampled = ~sampled;
   end
 endmodule

@@ -27,7 +27,7 @@ package model_params;
   // Loaded values
   bit loaded;
   bit timing_loaded;
-  real vdd, vddq, ui_ps, rext_ohm, channel_ohm, slicer_delay_ps, step_ps, data_lat_ps, strobe_lat_ps, settle_ns;
+  real vdd, vddq, ui_ps, rext_ohm, channel_ohm, slicer_delay_ps, slicer_delay_h_ps, slicer_delay_l_ps, step_ps, data_lat_ps, strobe_lat_ps, settle_ns;
   int iv_points, step_points;
   real iv [0:TABLE_KINDS-1][0:31][0:MAX_IV-1];
   real ref_tap [0:3];
@@ -44,7 +44,7 @@ package model_params;
   bit seen_vector [0:7][0:DELAY_CODES-1];
   bit seen_step [0:MAX_STEP-1];
 
-  localparam int SCALARS = 22;
+  localparam int SCALARS = 24;
   localparam int VECTOR_VREF_H = 0;
   localparam int VECTOR_STROBE_R = 3;
   localparam int VECTOR_STROBE_F = 4;
@@ -56,13 +56,13 @@ package model_params;
               "zq_off_t40", "zq_off_t50", "zq_off_t60", "zq_off_t80",
               "slicer_off_h", "slicer_off_m", "slicer_off_l",
               "slicer_delay_ps", "step_ps", "data_lat_ps", "strobe_lat_ps", "settle_ns",
-              "channel_ohm"};
+              "channel_ohm", "slicer_delay_h_ps", "slicer_delay_l_ps"};
     return names[slot];
   endfunction
 
   // Scalars that only the time-domain parts of the model read
   function automatic bit timing_scalar(int slot);
-    return slot == 2 || (slot >= 13 && slot <= 20);
+    return slot == 2 || (slot >= 13 && slot <= 20) || slot >= 22;
   endfunction
 
   function automatic int table_kind(string prefix);
@@ -119,6 +119,8 @@ package model_params;
       19: strobe_lat_ps = value;
       20: settle_ns = value;
       21: channel_ohm = value;
+      22: slicer_delay_h_ps = value;
+      23: slicer_delay_l_ps = value;
       default: $fatal(1, "params: no scalar slot %0d", slot);
     endcase
   endfunction
@@ -250,6 +252,16 @@ package model_params;
     if (k > iv_points - 2) k = iv_points - 2;
     fraction = position - k;
     return iv[kind][code][k] + fraction * (iv[kind][code][k + 1] - iv[kind][code][k]);
+  endfunction
+
+  // Latest of the three slicers' decision instants after their clock's crossing, never before it
+  function automatic real slicer_latest_ps();
+    real latest;
+    latest = 0.0;
+    if (slicer_delay_h_ps > latest) latest = slicer_delay_h_ps;
+    if (slicer_delay_ps > latest) latest = slicer_delay_ps;
+    if (slicer_delay_l_ps > latest) latest = slicer_delay_l_ps;
+    return latest;
   endfunction
 
   // Normalised step at time t after a launch reference

@@ -5,7 +5,9 @@
 module slicer (
   input  logic slicer_clk,
   input  logic sampled,
+  input  real  v_sample_h,
   input  real  v_sample,
+  input  real  v_sample_l,
   input  real  vref_h,
   input  real  vref_m,
   input  real  vref_l,
@@ -23,14 +25,14 @@ module slicer (
     q_l = 1'b0;
   end
 
-  // Move the sampling instant to the effective decision point
-  always @(slicer_clk) sample_clk <= #(slicer_delay_ps) slicer_clk;
+  // Wake the channel at the latest of the three decision instants; it reads each slicer's own
+  always @(slicer_clk) sample_clk <= #(slicer_latest_ps()) slicer_clk;
 
-  // Decide on the channel's sample at that instant
+  // Each slicer decides on the channel's value at its own decision instant
   always @(sampled) begin
-    q_h = v_sample > vref_h + slicer_offset[SLICER_H];
+    q_h = v_sample_h > vref_h + slicer_offset[SLICER_H];
     q_m = v_sample > vref_m + slicer_offset[SLICER_M];
-    q_l = v_sample > vref_l + slicer_offset[SLICER_L];
+    q_l = v_sample_l > vref_l + slicer_offset[SLICER_L];
     decided = ~decided;
   end
 endmodule

@@ -35,6 +35,7 @@ def timed_params():
     params = resistor_params()
     params.update({"ui_ps": 625.0, "step_ps": 100.0, "step": list(np.linspace(0.0, 1.0, 11)),
                    "data_lat_ps": 300.0, "strobe_lat_ps": 0.0, "settle_ns": 0.0, "slicer_delay_ps": 0.0,
+                   "slicer_delay_h_ps": 0.0, "slicer_delay_l_ps": 0.0,
                    "slicer_off_h": 0.0, "slicer_off_m": 0.0, "slicer_off_l": 0.0,
                    "vref_h": [1.0] * 16, "vref_m": [0.8] * 16, "vref_l": [0.6] * 16,
                    "strobe_r_ps": [500.0] * 128, "strobe_f_ps": [500.0] * 128})
@@ -97,6 +98,20 @@ def test_channel_superposition(images, tmp_path):
         print(f"channel v at {t} ps: {figures[f'v_{k}']:.6f}, expected {expected(t):.6f}")
         assert figures[f"v_{k}"] == pytest.approx(expected(t), abs=1e-9)
     assert figures["v_5"] == pytest.approx(1.2, abs=1e-9)
+
+
+def test_each_slicer_reads_at_its_own_instant(images, tmp_path):
+    """The channel wakes at the latest decision instant and reads each slicer's value at its own."""
+    params = timed_params()
+    params.update({"slicer_delay_h_ps": -50.0, "slicer_delay_ps": 0.0, "slicer_delay_l_ps": 80.0})
+    figures, _ = model_run.simulate(images["channel_tb"], tmp_path, params)
+    reference, _ = model_run.simulate(images["channel_tb"], tmp_path / "reference", timed_params())
+    # The testbench's event is the latest instant, 80 ps after the clock's crossing
+    for k, t in enumerate([11000.0, 11700.0, 12300.0, 13100.0, 14900.0, 19000.0]):
+        print(f"at {t} ps: h {figures[f'v_h_{k}']:.6f}, m {figures[f'v_{k}']:.6f}, l {figures[f'v_l_{k}']:.6f}")
+        assert figures[f"v_l_{k}"] == pytest.approx(reference[f"v_{k}"], abs=1e-9)
+    # Level 3 held before the first launch at 10.3 ns; the h read 130 ps before the l read sees less of the fall
+    assert figures["v_h_0"] > figures["v_0"] > figures["v_l_0"]
 
 
 def test_comparator_swap_and_offset(images, tmp_path):
@@ -171,7 +186,7 @@ def test_model_eye_pools_both_edges(tmp_path):
     figures, _ = model_run.simulate(image, tmp_path, resistor_params())
     assert figures["eye_l_mv"] == pytest.approx(170.0, abs=1e-6)
     assert figures["eye_m_mv"] == pytest.approx(160.0, abs=1e-6)
-    assert figures["eye_h_mv"] == pytest.approx(130.0, abs=1e-6)
+    assert figures["eye_h_mv"] == pytest.approx(80.0, abs=1e-6)
 
 
 def test_logic_expectations():
@@ -202,7 +217,7 @@ def test_logic_zq_expectation():
 
 def test_strobe_edges_and_capture(tmp_path):
     params = timed_params()
-    params.update({"strobe_lat_ps": 100.0, "slicer_delay_ps": 40.0,
+    params.update({"strobe_lat_ps": 100.0, "slicer_delay_ps": 40.0, "slicer_delay_h_ps": 40.0, "slicer_delay_l_ps": 40.0,
                    "strobe_r_ps": [500.0 + 10.0 * code for code in range(128)],
                    "strobe_f_ps": [520.0 + 10.0 * code for code in range(128)]})
     image = model_run.compile_bench(CASES / "strobe_tb.sv", tmp_path / "build", with_rtl=False)

@@ -214,3 +214,21 @@ def test_missing_printed_value_fails():
         zq.require({"ref_t40": 0.48}, "ref_t50")
     with pytest.raises(ValueError):
         zq.require({"ref_t50": float("nan")}, "ref_t50")
+
+
+def test_ramp_centres_on_the_measured_taps():
+    """A divider that sits 30 mV off its ratios still gets a ramp across each tap, and the nominal
+    ratios stand in only when no taps are given."""
+    vddq = 1.2
+    taps_v = {f"ref_{tap}": zq.tap_ratio(tap) * vddq - 0.03 for tap in zq.TAPS}
+    deck = zq.offset_deck("header.spice", "cells.spice", 1.2, vddq, "ramp.txt", taps_v=taps_v)
+    ramp = next(line for line in deck.splitlines() if line.startswith("vramp"))
+    values = [float(value) for value in ramp.split("pwl(")[1].rstrip(")").split()[1::2]]
+    for tap in zq.TAPS:
+        centre = taps_v[f"ref_{tap}"]
+        assert any(abs(value - centre) < 1e-6 for value in values)
+        assert min(abs(value - zq.tap_ratio(tap) * vddq) for value in values) > 0.02
+    nominal = zq.offset_deck("header.spice", "cells.spice", 1.2, vddq, "ramp.txt")
+    ramp = next(line for line in nominal.splitlines() if line.startswith("vramp"))
+    values = [float(value) for value in ramp.split("pwl(")[1].rstrip(")").split()[1::2]]
+    assert any(abs(value - zq.tap_ratio("t50") * vddq) < 1e-6 for value in values)

@@ -39,7 +39,7 @@ module plaq_harness;
   end
 
   // Strobe edges as the DRAM side saw them
-  real edge_time, edge_v;
+  real edge_time, edge_v, edge_v_h, edge_v_l;
   int edge_level, edge_burst, edge_number;
   logic edge_h, edge_m, edge_l;
   logic edge_seen = 1'b0;
@@ -73,6 +73,8 @@ module plaq_harness;
   always @(model.captured) begin
     edge_time = $realtime;
     edge_v = model.v_sample;
+    edge_v_h = model.v_sample_h;
+    edge_v_l = model.v_sample_l;
     edge_level = model.level_sample;
     edge_h = model.q_h;
     edge_m = model.q_m;
@@ -110,7 +112,8 @@ module plaq_harness;
 
   // Shared steps for the testbenches
   int   sent_level [0:BURST_WORDS*16-1];
-  real  burst_v [0:BURST_WORDS*16-1];
+  // The slicer input at each eye's own slicer's decision instant: low, middle, high
+  real  burst_v [0:2][0:BURST_WORDS*16-1];
   int   burst_decoded [0:BURST_WORDS*16-1];
   real  burst_time [0:BURST_WORDS*16-1];
   int   burst_edges, burst_index_seen, accepted, beat_count;
@@ -216,7 +219,9 @@ module plaq_harness;
   always @(edge_seen) begin
     if (watching_burst && burst_index_seen < 0) burst_index_seen = edge_burst;
     if (watching_burst && edge_burst == burst_index_seen && edge_number < BURST_WORDS * 16) begin
-      burst_v[edge_number] = edge_v;
+      burst_v[0][edge_number] = edge_v_l;
+      burst_v[1][edge_number] = edge_v;
+      burst_v[2][edge_number] = edge_v_h;
       burst_decoded[edge_number] = (edge_h && edge_m && edge_l) ? 3 : (!edge_h && edge_m && edge_l) ? 2
                                  : (!edge_h && !edge_m && edge_l) ? 1 : (!edge_h && !edge_m && !edge_l) ? 0 : -1;
       burst_time[edge_number] = edge_time;
@@ -260,8 +265,8 @@ module plaq_harness;
     top = 1.0e9;
     bottom = -1.0e9;
     for (int k = 0; k < BURST_SYMBOLS; k++) begin
-      if (sent_level[k] == lower + 1 && burst_v[k] < top) top = burst_v[k];
-      if (sent_level[k] == lower && burst_v[k] > bottom) bottom = burst_v[k];
+      if (sent_level[k] == lower + 1 && burst_v[lower][k] < top) top = burst_v[lower][k];
+      if (sent_level[k] == lower && burst_v[lower][k] > bottom) bottom = burst_v[lower][k];
     end
     if (top > 1.0e8 || bottom < -1.0e8) return -1.0e6;
     return 1000.0 * (top - bottom);

@@ -7,13 +7,13 @@ module channel_tb;
 
   logic clk2 = 1'b0, sample_clk = 1'b0, drv_en = 1'b1;
   logic [7:0] plane_msb = 8'hFF, plane_lsb = 8'hFF;
-  real v_sample;
+  real v_sample_h, v_sample, v_sample_l;
   int level_sample;
   logic sampled;
 
   channel line (
     .clk2, .plane_msb, .plane_lsb, .drv_en, .v_level0(0.4), .v_level1(0.7), .v_level2(0.95), .v_level3(1.2),
-    .sample_clk, .v_sample, .level_sample, .sampled
+    .sample_clk, .v_sample_h, .v_sample, .v_sample_l, .level_sample, .sampled
   );
 
   // Beat at 10 ns carries levels 0 3 2 1 3 2 0 3, idle level 3 around it
@@ -38,6 +38,8 @@ module channel_tb;
       sample_clk = ~sample_clk;
       #1;
       $display("v_%0d = %0.9f", k, v_sample);
+      $display("v_h_%0d = %0.9f", k, v_sample_h);
+      $display("v_l_%0d = %0.9f", k, v_sample_l);
     end
     $finish;
   end
