@@ -153,15 +153,36 @@ def sweep_line(ctx, source):
     return f"dc {source} 0 {ctx.vddq + step / 2:.9g} {step:.9g}"
 
 
-def leg_iv(ctx):
-    """Return leg_pu_C and leg_pd_C for every code from DC sweeps of one lane leg."""
-    part = "leg_iv"
-    print(f"leg_iv: one tx_leg, pad swept over {IV_POINTS} points, 2 x {LEG_CODES} codes", flush=True)
-    deck = front(ctx, "lane leg I-V")
+LANE_LEGS = [("quad", k) for k in range(4)] + [("pair", k) for k in range(2)]
+
+
+def lane_dc_instances(leg_pads, far_pin, term_pin, tcode):
+    """Return the lane's DC instances in the one order that every DC deck of the lane uses.
+
+    The kit draws each mismatched device's deviation in the order the netlist gives it, so decks that list
+    the six legs, the near pad, the channel, the far pad and the termination in this order hold the same
+    devices in a mismatch sample; only the nets they are wired to differ. leg_pads holds each leg's
+    pu, pd, p-code, n-code and pad nets.
+    """
+    lines = [f"x{group}{k} {' '.join(leg_pads[index])} vdd vddq 0 tx_leg" for index, (group, k) in enumerate(LANE_LEGS)]
+    lines += ["xpaddq dq_tx vddq 0 pad_esd", f"xch dq_tx {far_pin} 0 {CHANNEL}", f"xpadrx {far_pin} vddq 0 pad_esd",
+              f"xtermrx vdd {tcode} {term_pin} vddq 0 rx_term", f"cwrx {far_pin} 0 20f"]
+    return lines
+
+
+def leg_iv_deck(ctx):
+    """Return the deck of leg_iv: each lane leg's pad on its own ammeter to one swept source."""
+    deck = front(ctx, "lane leg and termination I-V", channel=True) + [SHUNT]
     deck += ["vpu pu 0 0", "vpd pd 0 0"]
     deck += [f"vpc{k} pc{k} 0 0" for k in range(4)] + [f"vnc{k} nc{k} 0 0" for k in range(4)]
-    deck += ["xleg pu pd " + " ".join(f"pc{k}" for k in range(4)) + " " + " ".join(f"nc{k}" for k in range(4))
-             + " pad vdd vddq 0 tx_leg", "vpad pad 0 0", ".control"]
+    deck += [f"vtc{k} tc{k} 0 0" for k in range(5)]
+    codes = " ".join(f"pc{k}" for k in range(4)) + " " + " ".join(f"nc{k}" for k in range(4))
+    pads = [("pu", "pd", codes, f"legpad{index}") for index in range(len(LANE_LEGS))]
+    deck += lane_dc_instances(pads, "dq_rx", "termpad", " ".join(f"tc{k}" for k in range(5)))
+    # Each leg reaches the swept pad through its own ammeter; the termination has its own source
+    deck += [f"vleg{index} legpad{index} pad 0" for index in range(len(LANE_LEGS))]
+    deck += ["vpad pad 0 0", "vterm termpad 0 0", ".control"]
+    currents = " ".join(f"vleg{index}#branch" for index in range(len(LANE_LEGS)))
     for side in ("pu", "pd"):
         for code in range(LEG_CODES):
             deck += [f"alter vpu dc = {ctx.vdd if side == 'pu' else 0}",
@@ -169,37 +190,44 @@ def leg_iv(ctx):
             for k, bit in enumerate(bits(code, 4)):
                 deck += [f"alter vpc{k} dc = {ctx.vdd * bit if side == 'pu' else 0}",
                          f"alter vnc{k} dc = {ctx.vdd * bit if side == 'pd' else 0}"]
-            deck += [sweep_line(ctx, "vpad"), f"wrdata {side}{code}.txt vpad#branch", "destroy all"]
-    deck += [".endc", ".end"]
-    run(ctx, part, deck)
-
-    # Current into the pad source is the pull-up's, out of it the pull-down's
-    grid = iv_grid(ctx.vddq)
-    params = {"iv_points": IV_POINTS}
-    for side, sign in (("pu", 1.0), ("pd", -1.0)):
-        for code in range(LEG_CODES):
-            values = sign * read_sweep(ctx.folder / part / f"{side}{code}.txt", grid)
-            params[f"leg_{side}_{code}"] = [float(value) for value in values]
-    check_iv(params, "leg_pu", LEG_CODES, rising=False)
-    check_iv(params, "leg_pd", LEG_CODES, rising=True)
-    return params
-
-
-def term_iv(ctx):
-    """Return term_C for every code from DC sweeps of the enabled termination."""
-    part = "term_iv"
-    print(f"term_iv: rx_term enabled, pad swept over {IV_POINTS} points, {TERM_CODES} codes", flush=True)
-    deck = front(ctx, "termination I-V")
-    deck += [f"vtc{k} tc{k} 0 0" for k in range(5)]
-    deck += ["xterm vddq " + " ".join(f"tc{k}" for k in range(5)) + " pad vddq 0 rx_term", "vpad pad 0 0", ".control"]
+            deck += [sweep_line(ctx, "vpad"), f"wrdata {side}{code}.txt {currents}", "destroy all"]
+    deck += ["alter vpu dc = 0", "alter vpd dc = 0"]
     for code in range(TERM_CODES):
         deck += [f"alter vtc{k} dc = {ctx.vddq * bit}" for k, bit in enumerate(bits(code, 5))]
-        deck += [sweep_line(ctx, "vpad"), f"wrdata term{code}.txt vpad#branch", "destroy all"]
+        deck += [sweep_line(ctx, "vterm"), f"wrdata term{code}.txt vterm#branch", "destroy all"]
     deck += [".endc", ".end"]
-    run(ctx, part, deck)
+    return deck
+
+
+def leg_iv(ctx):
+    """Return the quad's and the pair's mean leg tables and the termination's, from the lane's own instances.
+
+    quad_pu_C, quad_pd_C, pair_pu_C and pair_pd_C hold the mean current of the four quad legs and of the two
+    pair legs for every code, so four or two of them sum to the legs' own current at any pad voltage; term_C
+    holds the termination's. The deck lists the lane's DC instances as dc_levels does, so in a mismatch
+    sample these are the very legs and termination whose levels the calibration bench compares.
+    """
+    part = "leg_iv"
+    print(f"leg_iv: the lane's six tx_leg and its rx_term, pads swept over {IV_POINTS} points, "
+          f"2 x {LEG_CODES} leg codes and {TERM_CODES} termination codes", flush=True)
+    run(ctx, part, leg_iv_deck(ctx))
+
+    # Current into a leg's ammeter flows from the leg towards the pad source: out of the pull-up, into
+    # the pull-down; the termination's current flows into its source
     grid = iv_grid(ctx.vddq)
-    params = {f"term_{code}": [float(value) for value in read_sweep(ctx.folder / part / f"term{code}.txt", grid)]
-              for code in range(TERM_CODES)}
+    params = {"iv_points": IV_POINTS}
+    quad = [index for index, (group, _) in enumerate(LANE_LEGS) if group == "quad"]
+    pair = [index for index, (group, _) in enumerate(LANE_LEGS) if group == "pair"]
+    for side, sign in (("pu", 1.0), ("pd", -1.0)):
+        for code in range(LEG_CODES):
+            values = sign * read_sweeps(ctx.folder / part / f"{side}{code}.txt", grid, len(LANE_LEGS))
+            params[f"quad_{side}_{code}"] = [float(value) for value in values[:, quad].mean(axis=1)]
+            params[f"pair_{side}_{code}"] = [float(value) for value in values[:, pair].mean(axis=1)]
+    for code in range(TERM_CODES):
+        params[f"term_{code}"] = [float(value) for value in read_sweep(ctx.folder / part / f"term{code}.txt", grid)]
+    for group in ("quad", "pair"):
+        check_iv(params, f"{group}_pu", LEG_CODES, rising=False)
+        check_iv(params, f"{group}_pd", LEG_CODES, rising=True)
     check_iv(params, "term", TERM_CODES, rising=False)
     return params
 
@@ -822,30 +850,40 @@ def trim_steps(ohms):
     return float(np.max(np.abs(steps))), bool(np.all(steps > 0))
 
 
-def dc_levels(ctx, codes, parallel=None):
-    """Return the four DC pad levels, their RLM, and each lane leg's resistance at VDDQ/2 at every code."""
-    part = "dc_levels"
-    print(f"dc_levels: six tx_leg instances, pad, {CHANNEL} and far termination, codes {codes}", flush=True)
+def dc_levels_deck(ctx, codes):
+    """Return the deck of the four DC pad levels at the given codes."""
     nets = code_lines(codes)
     ncode = " ".join(nets[f"ncode{bit}"] for bit in range(4))
-    legs = [("quad", k) for k in range(4)] + [("pair", k) for k in range(2)]
-
-    # Pad levels with the six legs on one pad, one sweep point a level
+    # Pad levels with the six legs on one pad, one sweep point a level, with the lane's DC instances in the
+    # order that leg_iv gives them, so that a mismatch sample holds the same devices in both
     deck = front(ctx, "lane DC levels", channel=True) + [SHUNT]
     deck += ["vsel sel 0 0",
              f"bupm upm 0 v = {ctx.vdd} * floor((v(sel) + 0.5) / 2)",
              f"bdnm dnm 0 v = {ctx.vdd} * (1 - floor((v(sel) + 0.5) / 2))",
              f"bupl upl 0 v = {ctx.vdd} * (floor(v(sel) + 0.5) - 2 * floor((v(sel) + 0.5) / 2))",
              f"bdnl dnl 0 v = {ctx.vdd} * (1 - floor(v(sel) + 0.5) + 2 * floor((v(sel) + 0.5) / 2))"]
-    for group, k in legs:
+    pads = []
+    for group, k in LANE_LEGS:
         plane = "m" if group == "quad" else "l"
         pcode = " ".join(nets[f"pcode_{group}{bit}"] for bit in range(4))
-        deck.append(f"x{group}{k} up{plane} dn{plane} {pcode} {ncode} dq_tx vdd vddq 0 tx_leg")
-    deck += ["xpaddq dq_tx vddq 0 pad_esd", f"xch dq_tx dq_rx 0 {CHANNEL}"] + far_end(ctx, nets, "dq_rx", slicers=False)
+        pads.append((f"up{plane}", f"dn{plane}", f"{pcode} {ncode}", "dq_tx"))
+    deck += lane_dc_instances(pads, "dq_rx", "dq_rx", " ".join(nets[f"tcode{bit}"] for bit in range(5)))
     deck += [".control", "dc vsel 0 3 1", "wrdata levels.txt v(dq_tx) v(dq_rx)", ".endc", ".end"]
-    levels_deck = deck
+    return deck
 
-    # Each leg on its own pad source at VDDQ/2, one sweep point a side and code
+
+def dc_levels(ctx, codes, parallel=None):
+    """Return the four DC pad levels, their RLM, and each lane leg's resistance at VDDQ/2 at every code."""
+    part = "dc_levels"
+    print(f"dc_levels: six tx_leg instances, pad, {CHANNEL} and far termination, codes {codes}", flush=True)
+    nets = code_lines(codes)
+    ncode = " ".join(nets[f"ncode{bit}"] for bit in range(4))
+    legs = LANE_LEGS
+
+    levels_deck = dc_levels_deck(ctx, codes)
+
+    # Each leg on its own pad source at VDDQ/2, one sweep point a side and code; the six legs come first,
+    # as in the levels deck
     deck = front(ctx, "lane leg resistance") + [SHUNT, "vsel sel 0 0",
                                                 f"bpu pu 0 v = v(sel) < {LEG_CODES - 0.5} ? {ctx.vdd} : 0",
                                                 f"bpd pd 0 v = v(sel) > {LEG_CODES - 0.5} ? {ctx.vdd} : 0"]
@@ -958,7 +996,6 @@ def main(argv=None):
 
     # Run each function and time its simulations
     steps = [("leg_iv", lambda: leg_iv(ctx)),
-             ("term_iv", lambda: term_iv(ctx)),
              ("vref_levels", lambda: vref_levels(ctx)),
              ("slicer_timing", lambda: slicer_timing(ctx, results["vref_levels"])),
              ("data_step", lambda: data_step(ctx, NOMINAL_CODES, args.parallel)),
@@ -992,14 +1029,12 @@ def report(ctx, results):
     if "leg_iv" in results:
         middle = IV_POINTS // 2
         for code in (0, 7, 15):
-            pull_up = results["leg_iv"][f"leg_pu_{code}"][middle]
-            pull_down = results["leg_iv"][f"leg_pd_{code}"][middle]
-            print(f"leg code {code} at VDDQ/2: pull-up {pull_up * 1e3:.3f} mA ({ctx.vddq / 2 / pull_up:.1f} Ohm), "
+            pull_up = results["leg_iv"][f"quad_pu_{code}"][middle]
+            pull_down = results["leg_iv"][f"quad_pd_{code}"][middle]
+            print(f"quad leg code {code} at VDDQ/2: pull-up {pull_up * 1e3:.3f} mA ({ctx.vddq / 2 / pull_up:.1f} Ohm), "
                   f"pull-down {pull_down * 1e3:.3f} mA ({ctx.vddq / 2 / pull_down:.1f} Ohm)")
-    if "term_iv" in results:
-        middle = IV_POINTS // 2
         for code in (0, 16, 31):
-            amps = results["term_iv"][f"term_{code}"][middle]
+            amps = results["leg_iv"][f"term_{code}"][middle]
             print(f"term code {code} at VDDQ/2: {amps * 1e3:.3f} mA ({ctx.vddq / 2 / amps:.1f} Ohm)")
     if "vref_levels" in results:
         for name in LEVEL_NAMES:

@@ -58,7 +58,6 @@ def dc_parameters(ctx):
     print(f"model: DC block parameters at {ctx.corner}", flush=True)
     params["channel_ohm"] = channel_ohm(ctx)
     params.update(characterise.leg_iv(ctx))
-    params.update(characterise.term_iv(ctx))
     params.update(characterise.vref_levels(ctx))
     block = ctx.folder / "zq"
     block.mkdir(parents=True, exist_ok=True)

@@ -228,8 +228,8 @@ def synthetic_level(params, level, pcode_quad, pcode_pair, ncode, tcode):
         return v_far
 
     def net(v):
-        quad = _iv(params[f"leg_pu_{pcode_quad}"], vddq, v) if level >> 1 else -_iv(params[f"leg_pd_{ncode}"], vddq, v)
-        pair = _iv(params[f"leg_pu_{pcode_pair}"], vddq, v) if level & 1 else -_iv(params[f"leg_pd_{ncode}"], vddq, v)
+        quad = _iv(params[f"quad_pu_{pcode_quad}"], vddq, v) if level >> 1 else -_iv(params[f"quad_pd_{ncode}"], vddq, v)
+        pair = _iv(params[f"pair_pu_{pcode_pair}"], vddq, v) if level & 1 else -_iv(params[f"pair_pd_{ncode}"], vddq, v)
         return 4 * quad + 2 * pair + _iv(term, vddq, far(v))
     return float(_balance(net, 0.0, vddq))
 
@@ -281,7 +281,8 @@ def synthetic_params(pull_up_scale=1.0, strobe_shift_ps=0.0, rext_ohm=240.0):
             conductance = unit * (28 + code)
             up = scale * conductance * (vddq - grid) / (1.0 + droop * (vddq - grid))
             down = conductance * grid / (1.0 + droop * grid)
-            for name, table in (("leg_pu", up), ("leg_pd", down), ("zq1_pu", up), ("zq2_pu", up), ("zq2_pd", down)):
+            for name, table in (("quad_pu", up), ("quad_pd", down), ("pair_pu", up), ("pair_pd", down),
+                                ("zq1_pu", up), ("zq2_pu", up), ("zq2_pd", down)):
                 params[f"{name}_{code}"] = list(table)
     legs(1.0)
 

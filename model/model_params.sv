@@ -7,13 +7,16 @@ package model_params;
   localparam int DELAY_CODES = 128;
 
   // I-V table kinds
-  localparam int LEG_PU = 0;
-  localparam int LEG_PD = 1;
+  // The lane's quad and pair each have their legs' mean current, so four or two of them sum exactly
+  localparam int QUAD_PU = 0;
+  localparam int QUAD_PD = 1;
   localparam int ZQ1_PU = 2;
   localparam int ZQ2_PU = 3;
   localparam int ZQ2_PD = 4;
   localparam int TERM = 5;
-  localparam int TABLE_KINDS = 6;
+  localparam int PAIR_PU = 6;
+  localparam int PAIR_PD = 7;
+  localparam int TABLE_KINDS = 8;
 
   // Comparator targets and slicers, in mux_target and h, m, l order
   localparam int T40 = 0;
@@ -66,8 +69,10 @@ package model_params;
   endfunction
 
   function automatic int table_kind(string prefix);
-    if (prefix == "leg_pu_") return LEG_PU;
-    if (prefix == "leg_pd_") return LEG_PD;
+    if (prefix == "quad_pu_") return QUAD_PU;
+    if (prefix == "quad_pd_") return QUAD_PD;
+    if (prefix == "pair_pu_") return PAIR_PU;
+    if (prefix == "pair_pd_") return PAIR_PD;
     if (prefix == "zq1_pu_") return ZQ1_PU;
     if (prefix == "zq2_pu_") return ZQ2_PU;
     if (prefix == "zq2_pd_") return ZQ2_PD;
@@ -162,18 +167,15 @@ package model_params;
       return;
     end
 
-    // Split an I-V table name into its prefix and code
-    if (name.len() > 5 && name.substr(0, 4) == "term_") begin
-      kind = TERM;
-      suffix = name.substr(5, name.len() - 1);
-    end else begin
-      cut = 7;
-      kind = -1;
-      if (name.len() > cut) begin
-        prefix = name.substr(0, cut - 1);
-        kind = table_kind(prefix);
-        suffix = name.substr(cut, name.len() - 1);
-      end
+    // Split an I-V table name into its prefix and code at the last underscore
+    kind = -1;
+    cut = -1;
+    for (int k = name.len() - 1; k > 0 && cut < 0; k--)
+      if (name[k] == "_") cut = k;
+    if (cut > 0 && cut < name.len() - 1) begin
+      prefix = name.substr(0, cut);
+      suffix = name.substr(cut + 1, name.len() - 1);
+      kind = (prefix == "term_") ? TERM : table_kind(prefix);
     end
     if (kind < 0) $fatal(1, "params line %0d: unknown name %s", line_number, name);
     code = code_suffix(suffix);

@@ -30,8 +30,8 @@ package pad_dc;
       NODE_LANE: begin
         quad_up = level[1];
         pair_up = level[0];
-        return 4.0 * leg_current(LANE, quad_up, !quad_up, pcode_quad, ncode, v)
-             + 2.0 * leg_current(LANE, pair_up, !pair_up, pcode_pair, ncode, v)
+        return 4.0 * leg_current(LANE_QUAD, quad_up, !quad_up, pcode_quad, ncode, v)
+             + 2.0 * leg_current(LANE_PAIR, pair_up, !pair_up, pcode_pair, ncode, v)
              + term_current(term_on, tcode, far_voltage(v, tcode, term_on));
       end
       NODE_ZQ: return leg_current(REPLICA_ZQ1, 1'b1, 1'b0, pcode_quad, 0, v) - v / rext;

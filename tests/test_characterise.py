@@ -303,3 +303,21 @@ def test_check_iv_reports_a_falling_code_and_rejects_a_wrong_sign():
     params["leg_pd_3"] = [0.0] + [-1e-3] * (grid - 1)
     with pytest.raises(RuntimeError):
         bench.check_iv(params, "leg_pd", 4, rising=True)
+
+
+def instance_names(deck):
+    """Return the subcircuit instances of a deck in order, the devices whose mismatch the kit draws."""
+    return [line.split()[0] for line in deck if line.startswith("x")]
+
+
+def test_leg_tables_and_levels_share_the_lane_instances():
+    """leg_iv and the DC levels list the lane's DC instances in one order, so a mismatch sample holds
+    the same legs and termination in both decks."""
+    ctx = bench.Context(pathlib.Path("header.spice"), pathlib.Path("cells.spice"), pathlib.Path("run"),
+                        "typical", 1.2, 1.2)
+    codes = {"pcode_quad": 7, "pcode_pair": 9, "ncode": 8, "tcode": 19}
+    tables = instance_names(bench.leg_iv_deck(ctx))
+    levels = instance_names(bench.dc_levels_deck(ctx, codes))
+    assert tables == levels
+    assert tables[:6] == ["xquad0", "xquad1", "xquad2", "xquad3", "xpair0", "xpair1"]
+    assert "xtermrx" in tables

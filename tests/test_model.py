@@ -21,7 +21,8 @@ def resistor_params():
     params = {"vdd": VDDQ, "vddq": VDDQ, "iv_points": POINTS, "rext_ohm": 240.0, "channel_ohm": CHANNEL_OHM}
     for code in range(16):
         up, down = (VDDQ - grid) / PULL_UP[code], grid / PULL_DOWN[code]
-        for name, values in (("leg_pu", up), ("leg_pd", down), ("zq1_pu", up), ("zq2_pu", up), ("zq2_pd", down)):
+        for name, values in (("quad_pu", up), ("quad_pd", down), ("pair_pu", up), ("pair_pd", down),
+                             ("zq1_pu", up), ("zq2_pu", up), ("zq2_pd", down)):
             params[f"{name}_{code}"] = list(values)
     for code in range(32):
         params[f"term_{code}"] = list((VDDQ - grid) / TERMINATION[code])
@@ -136,12 +137,12 @@ def test_synthetic_params_load(images, tmp_path):
 def test_reader_rejects_bad_file(images, tmp_path, change):
     text = params_text(resistor_params())
     edits = {
-        "garbled value": lambda t: t.replace("leg_pu_3 2 ", "leg_pu_3 2 x", 1),
+        "garbled value": lambda t: t.replace("quad_pu_3 2 ", "quad_pu_3 2 x", 1),
         "extra field": lambda t: t.replace("rext_ohm 0 240.0", "rext_ohm 0 240.0 ohm"),
         "unknown name": lambda t: t + "leg_px_3 0 1.0\n",
         "missing entry": lambda t: "\n".join(line for line in t.splitlines() if not line.startswith("term_7 4 ")) + "\n",
-        "code out of range": lambda t: t + "leg_pu_16 0 0.0\n",
-        "index out of range": lambda t: t + f"leg_pu_3 {POINTS} 0.0\n",
+        "code out of range": lambda t: t + "quad_pu_16 0 0.0\n",
+        "index out of range": lambda t: t + f"quad_pu_3 {POINTS} 0.0\n",
         "given twice": lambda t: t + "vddq 0 1.2\n",
     }
     bad = edits[change](text)
