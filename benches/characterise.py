@@ -45,6 +45,12 @@ VREF_DECOUPLING = "5p"
 # Step response
 STEP_PS = 2.0
 STEP_UI = 12
+# The far pad still lacks about 4 % of its step at 12 UI and closes it with a time constant near 6 ns. The
+# model superposes the table and takes the step as whole after its end, so a table cut at 12 UI acts as a
+# false cursor of that 4 % at 12 UI. The measured table is continued by an exponential matched to its last
+# TAIL_FIT_UI in value and slope, out to STEP_TAIL_UI, where under 0.1 % is left.
+TAIL_FIT_UI = 2
+STEP_TAIL_UI = 48
 HOLD_UI = 14
 LEAD_UI = 4
 TAIL_UI = 5
@@ -170,8 +176,13 @@ def lane_dc_instances(leg_pads, far_pin, term_pin, tcode):
     return lines
 
 
-def leg_iv_deck(ctx):
-    """Return the deck of leg_iv: each lane leg's pad on its own ammeter to one swept source."""
+def leg_iv_deck(ctx, sweep):
+    """Return a deck of leg_iv: each lane leg's pad on its own ammeter to one swept source.
+
+    sweep is "pu" or "pd" for one side of the legs over every code, or "term" for the termination over
+    every code. The three decks hold the same instances and differ only in their control sections, so they
+    run side by side.
+    """
     deck = front(ctx, "lane leg and termination I-V", channel=True) + [SHUNT]
     deck += ["vpu pu 0 0", "vpd pd 0 0"]
     deck += [f"vpc{k} pc{k} 0 0" for k in range(4)] + [f"vnc{k} nc{k} 0 0" for k in range(4)]
@@ -183,23 +194,23 @@ def leg_iv_deck(ctx):
     deck += [f"vleg{index} legpad{index} pad 0" for index in range(len(LANE_LEGS))]
     deck += ["vpad pad 0 0", "vterm termpad 0 0", ".control"]
     currents = " ".join(f"vleg{index}#branch" for index in range(len(LANE_LEGS)))
-    for side in ("pu", "pd"):
+    if sweep in ("pu", "pd"):
+        deck.append(f"alter v{sweep} dc = {ctx.vdd}")
         for code in range(LEG_CODES):
-            deck += [f"alter vpu dc = {ctx.vdd if side == 'pu' else 0}",
-                     f"alter vpd dc = {ctx.vdd if side == 'pd' else 0}"]
-            for k, bit in enumerate(bits(code, 4)):
-                deck += [f"alter vpc{k} dc = {ctx.vdd * bit if side == 'pu' else 0}",
-                         f"alter vnc{k} dc = {ctx.vdd * bit if side == 'pd' else 0}"]
-            deck += [sweep_line(ctx, "vpad"), f"wrdata {side}{code}.txt {currents}", "destroy all"]
-    deck += ["alter vpu dc = 0", "alter vpd dc = 0"]
-    for code in range(TERM_CODES):
-        deck += [f"alter vtc{k} dc = {ctx.vddq * bit}" for k, bit in enumerate(bits(code, 5))]
-        deck += [sweep_line(ctx, "vterm"), f"wrdata term{code}.txt vterm#branch", "destroy all"]
+            deck += [f"alter v{'p' if sweep == 'pu' else 'n'}c{k} dc = {ctx.vdd * bit}"
+                     for k, bit in enumerate(bits(code, 4))]
+            deck += [sweep_line(ctx, "vpad"), f"wrdata {sweep}{code}.txt {currents}", "destroy all"]
+    elif sweep == "term":
+        for code in range(TERM_CODES):
+            deck += [f"alter vtc{k} dc = {ctx.vddq * bit}" for k, bit in enumerate(bits(code, 5))]
+            deck += [sweep_line(ctx, "vterm"), f"wrdata term{code}.txt vterm#branch", "destroy all"]
+    else:
+        raise ValueError(f"leg_iv: no sweep {sweep}")
     deck += [".endc", ".end"]
     return deck
 
 
-def leg_iv(ctx):
+def leg_iv(ctx, parallel=None):
     """Return the quad's and the pair's mean leg tables and the termination's, from the lane's own instances.
 
     quad_pu_C, quad_pd_C, pair_pu_C and pair_pd_C hold the mean current of the four quad legs and of the two
@@ -210,7 +221,7 @@ def leg_iv(ctx):
     part = "leg_iv"
     print(f"leg_iv: the lane's six tx_leg and its rx_term, pads swept over {IV_POINTS} points, "
           f"2 x {LEG_CODES} leg codes and {TERM_CODES} termination codes", flush=True)
-    run(ctx, part, leg_iv_deck(ctx))
+    run_all([(ctx, part, leg_iv_deck(ctx, sweep), f"{sweep}.sp") for sweep in ("pu", "pd", "term")], parallel)
 
     # Current into a leg's ammeter flows from the leg towards the pad source: out of the pull-up, into
     # the pull-down; the termination's current flows into its source
@@ -633,7 +644,33 @@ def step_results(folder, vdd, transitions):
     print(f"odd_fall_minus_even_fall_ps = {odd - shapes[0][1]:.1f}", flush=True)
     print(f"step_rise_fall_max_difference = {difference:.4f}", flush=True)
     print(f"data_launch_ps = {launch:.1f}", flush=True)
+    step, tail_ps = continued_step(step, STEP_PS)
+    print(f"step_tail_ps = {tail_ps:.0f}, continued to {STEP_TAIL_UI} UI, {1 - step[-1]:.5f} left there", flush=True)
     return {"step_ps": STEP_PS, "step": [float(value) for value in step], "data_launch_ps": launch}
+
+
+def continued_step(step, step_ps, fit_ui=TAIL_FIT_UI, total_ui=STEP_TAIL_UI):
+    """Return the step continued to total_ui by 1 - r exp(-(t - t_end) / tau), and tau (ps).
+
+    r and tau come from a straight-line fit of log(1 - step) over the table's last fit_ui, so the tail
+    meets the measured step in value and slope. A step that has reached or passed its settled level there,
+    or is still rising faster than it settles, has no such tail and stops the bench.
+    """
+    step = np.asarray(step, dtype=float)
+    count = int(round(fit_ui * UI_PS / step_ps))
+    if len(step) <= count:
+        raise RuntimeError(f"step table of {len(step)} points is shorter than its {fit_ui} UI tail fit")
+    time = np.arange(len(step)) * step_ps
+    left = 1.0 - step[-count:]
+    if np.any(left <= 0):
+        raise RuntimeError(f"the step reaches its settled level within its last {fit_ui} UI, so it has no tail to fit")
+    slope, _ = np.polyfit(time[-count:], np.log(left), 1)
+    if not slope < 0:
+        raise RuntimeError(f"the step's last {fit_ui} UI do not settle (log slope {slope:.3g} per ps)")
+    tau = -1.0 / slope
+    extra = np.arange(len(step), int(round(total_ui * UI_PS / step_ps)) + 1) * step_ps
+    tail = 1.0 - left[-1] * np.exp(-(extra - time[-1]) / tau)
+    return np.concatenate([step, tail]), float(tau)
 
 
 def strobe_deck(ctx, codes, segments, stop_ps):
@@ -995,7 +1032,7 @@ def main(argv=None):
     print(f"characterise: {args.corner} corner, vdd {ctx.vdd} V, vddq {ctx.vddq} V, in {ctx.folder}", flush=True)
 
     # Run each function and time its simulations
-    steps = [("leg_iv", lambda: leg_iv(ctx)),
+    steps = [("leg_iv", lambda: leg_iv(ctx, args.parallel)),
              ("vref_levels", lambda: vref_levels(ctx)),
              ("slicer_timing", lambda: slicer_timing(ctx, results["vref_levels"])),
              ("data_step", lambda: data_step(ctx, NOMINAL_CODES, args.parallel)),

@@ -223,6 +223,7 @@ SETTLES = 10
 RAMP_MV = 8.0
 RAMP_STEPS = 16
 RANGE_CHECK_V = 1.1
+CLOCK_OHM = 50.0
 NODE_OHM = 120.0
 MUX_OHM = 2000.0
 # Memory of the last decision may toggle the decisions next to the flip, over at most three ramp steps
@@ -289,8 +290,10 @@ def offset_deck(header, netlist, vdd, vddq, wave, range_check=False, taps_v=None
     centres = [(taps_v[f"ref_{tap}"] if taps_v else tap_ratio(tap) * vddq) for tap in taps for _ in levels]
     stop = SETTLE + count * PERIOD
     lines = front(header, netlist, vdd, vddq, top=False)
+    # The clock's 100 ps edges reach the comparator through 50 Ohm. A kit buffer here stopped the run with a
+    # timestep too small on its internal node, at slow under one integration method and under the other.
     lines += ["* comparator clock and enables", f"vclk clksrc 0 {clock_source(count, vdd)}",
-              "xclk clk clksrc vdd vss sg13g2_buf_4"]
+              f"rclk clksrc clk {CLOCK_OHM}"]
     lines += driver("en", 1, vdd) + driver("node1", 1, vdd) + driver("node0", 0, vdd) + driver("swap", 0, vdd)
     for bit in (1, 0):
         values = [(TARGET_SELECT[tap] >> bit) & 1 for tap in taps for _ in levels]
@@ -309,7 +312,7 @@ def offset_deck(header, netlist, vdd, vddq, wave, range_check=False, taps_v=None
                   f"rfix fix rinm {MUX_OHM}", "cfix rinm 0 1p",
                   "xrcmp rinp rinm clk en rout vdd vss zq_cmp", "crout rout 0 5f"]
         probes += ["v(clk)", "v(rout)", "v(range)", "v(fix)"]
-    lines += ["", "* Gear integration, because trapezoidal stopped on a kit buffer's internal node at slow",
+    lines += ["", "* Gear integration, as in the runs before the clock buffer was taken out",
               ".option method=gear", ".control", f"tran 0.2n {stop:.6g}", f"wrdata {wave} {' '.join(probes)}",
               ".endc", ".end", ""]
     return "\n".join(line for line in lines if line != "")

@@ -360,5 +360,15 @@ Vref window at the end of its range
 ZQ comparator ramp under mismatch
    In one of eight mismatch samples at typical (CI run of commit 1bcd8a2) the comparator's offset ramp
    stopped with a timestep too small 2.1 us into the run, so the calibration bench gave no figures there.
-   The cause is not found yet. A kit buffer on the comparator clock failed the same way at ss with bcs
-   passives.
+   A kit buffer on the comparator clock failed the same way at ss with bcs passives, and at slow once the
+   ramps were centred on the measured taps (development run of the lane bench), each time on the kit
+   buffer's internal node. Trapezoidal integration had stopped there at slow before, which is why the
+   deck uses Gear. The bench's clock now reaches the comparator from its source through 50 Ohm, and the
+   same slow deck then ran to its end.
+
+Comparator ramp off its tap
+   With a divider whose unit was drawn short (the planted ``ref_div_short_unit`` case), the taps sat
+   12 to 37 mV low at typical and each +-8 mV offset ramp, centred on the nominal ratio, never crossed
+   the comparator's threshold, so the calibration bench stopped instead of reporting the weak legs. The
+   ramps are now centred on the taps that the same bench measured, and the case runs through to a
+   pull-up leg of 263 to 268 Ohm at the three corners, which the pull-up row catches.

@@ -316,8 +316,45 @@ def test_leg_tables_and_levels_share_the_lane_instances():
     ctx = bench.Context(pathlib.Path("header.spice"), pathlib.Path("cells.spice"), pathlib.Path("run"),
                         "typical", 1.2, 1.2)
     codes = {"pcode_quad": 7, "pcode_pair": 9, "ncode": 8, "tcode": 19}
-    tables = instance_names(bench.leg_iv_deck(ctx))
     levels = instance_names(bench.dc_levels_deck(ctx, codes))
-    assert tables == levels
+    for sweep in ("pu", "pd", "term"):
+        assert instance_names(bench.leg_iv_deck(ctx, sweep)) == levels
+    tables = levels
     assert tables[:6] == ["xquad0", "xquad1", "xquad2", "xquad3", "xpair0", "xpair1"]
     assert "xtermrx" in tables
+
+
+def test_leg_sweeps_step_their_own_side_codes():
+    ctx = bench.Context(pathlib.Path("header.spice"), pathlib.Path("cells.spice"), pathlib.Path("run"),
+                        "typical", 1.2, 1.2)
+    pull_up = "\n".join(bench.leg_iv_deck(ctx, "pu"))
+    pull_down = "\n".join(bench.leg_iv_deck(ctx, "pd"))
+    assert "alter vpu dc = 1.2" in pull_up and "alter vpc3 dc = 1.2" in pull_up and "alter vnc" not in pull_up
+    assert "alter vpd dc = 1.2" in pull_down and "alter vnc3 dc = 1.2" in pull_down and "alter vpc" not in pull_down
+    with pytest.raises(ValueError):
+        bench.leg_iv_deck(ctx, "sideways")
+
+
+def test_step_tail_continues_a_first_order_settling():
+    """A step that settles as 1 - 0.04 exp(-t / 5 ns) past 12 UI is continued along the same curve."""
+    step_ps = 2.0
+    time = np.arange(0.0, bench.STEP_UI * bench.UI_PS + step_ps / 2, step_ps)
+    step = 1.0 - 0.04 * np.exp(-(time - time[-1]) / 5000.0)
+    step[time < 1000.0] = np.linspace(0.0, step[time >= 1000.0][0], np.count_nonzero(time < 1000.0))
+    continued, tau = bench.continued_step(step, step_ps)
+    assert tau == pytest.approx(5000.0, rel=1e-6)
+    assert len(continued) == int(round(bench.STEP_TAIL_UI * bench.UI_PS / step_ps)) + 1
+    assert np.array_equal(continued[:len(step)], step)
+    later = np.arange(len(continued)) * step_ps
+    assert continued[-1] == pytest.approx(1.0 - 0.04 * np.exp(-(later[-1] - time[-1]) / 5000.0), abs=1e-12)
+
+
+@pytest.mark.parametrize("ending", ["settled", "overshoot", "rising"])
+def test_step_tail_refuses_a_step_without_one(ending):
+    step_ps = 2.0
+    time = np.arange(0.0, bench.STEP_UI * bench.UI_PS + step_ps / 2, step_ps)
+    step = {"settled": np.minimum(time / 1000.0, 1.0),
+            "overshoot": 1.0 + 0.01 * np.sin(time / 300.0),
+            "rising": 1.0 - 0.04 * np.exp((time - time[-1]) / 5000.0)}[ending]
+    with pytest.raises(RuntimeError):
+        bench.continued_step(step, step_ps)
