@@ -68,8 +68,8 @@ $(BLOCKS): venv
 	$(BLOCK_SIM) $@ --corner $(CORNER)
 
 # Block benches at the crossed corners, every result kept under build/cross, failures too
-# Benches run side by side with make -j, and each bench takes its corners in turn because signoff sim
-# reuses one run folder per bench.
+# Benches run side by side with make -j, each bench takes its corners in turn, and each corner keeps its
+# own run folder (build/cross/run.BENCH.CORNER) with the bench's whole log.
 cross: $(addprefix cross-,$(CROSS_BENCHES))
 	@cat $(foreach bench,$(CROSS_BENCHES),build/cross/$(bench).txt) > build/cross/results.txt
 	@echo "crossed-corner results in build/cross/results.txt"
@@ -78,7 +78,7 @@ cross-%: venv
 	@mkdir -p build/cross; : > build/cross/$*.txt
 	@for corner in $(CROSSED); do \
 	  echo "== $* $$corner" >> build/cross/$*.txt; \
-	  $(CROSS_SIM) $* --corner $$corner > build/cross/$*.$$corner.log 2>&1; \
+	  $(CROSS_SIM) $* --corner $$corner --out build/cross/run.$*.$$corner > build/cross/$*.$$corner.log 2>&1; \
 	  echo "exit $$?" >> build/cross/$*.$$corner.log; \
 	  tail -n 25 build/cross/$*.$$corner.log >> build/cross/$*.txt; \
 	done

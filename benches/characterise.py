@@ -162,17 +162,25 @@ def sweep_line(ctx, source):
 LANE_LEGS = [("quad", k) for k in range(4)] + [("pair", k) for k in range(2)]
 
 
-def lane_dc_instances(leg_pads, far_pin, term_pin, tcode):
+def lane_dc_instances(leg_pads, far_pin, term_pin, tcode, upto=None):
     """Return the lane's DC instances in the one order that every DC deck of the lane uses.
 
     The kit draws each mismatched device's deviation in the order the netlist gives it, so decks that list
-    the six legs, the near pad, the channel, the far pad and the termination in this order hold the same
-    devices in a mismatch sample; only the nets they are wired to differ. leg_pads holds each leg's
-    pu, pd, p-code, n-code and pad nets.
+    the termination, the six legs, the near pad, the channel and the far pad in this order hold the same
+    devices in a mismatch sample; only the nets they are wired to differ. A deck may stop early: upto
+    "term" gives the termination alone and "legs" the termination and the legs, because what comes later
+    draws later. leg_pads holds each leg's pu, pd, p-code, n-code and pad nets.
     """
-    lines = [f"x{group}{k} {' '.join(leg_pads[index])} vdd vddq 0 tx_leg" for index, (group, k) in enumerate(LANE_LEGS)]
+    if upto not in (None, "term", "legs"):
+        raise ValueError(f"lane_dc_instances: no cut at {upto}")
+    lines = [f"xtermrx vdd {tcode} {term_pin} vddq 0 rx_term"]
+    if upto == "term":
+        return lines
+    lines += [f"x{group}{k} {' '.join(leg_pads[index])} vdd vddq 0 tx_leg" for index, (group, k) in enumerate(LANE_LEGS)]
+    if upto == "legs":
+        return lines
     lines += ["xpaddq dq_tx vddq 0 pad_esd", f"xch dq_tx {far_pin} 0 {CHANNEL}", f"xpadrx {far_pin} vddq 0 pad_esd",
-              f"xtermrx vdd {tcode} {term_pin} vddq 0 rx_term", f"cwrx {far_pin} 0 20f"]
+              f"cwrx {far_pin} 0 20f"]
     return lines
 
 
@@ -180,8 +188,8 @@ def leg_iv_deck(ctx, sweep):
     """Return a deck of leg_iv: each lane leg's pad on its own ammeter to one swept source.
 
     sweep is "pu" or "pd" for one side of the legs over every code, or "term" for the termination over
-    every code. The three decks hold the same instances and differ only in their control sections, so they
-    run side by side.
+    every code. Each deck holds the lane's DC instances up to the last it needs, in their one order, so
+    the three run side by side and a mismatch sample gives them the devices of the DC levels deck.
     """
     deck = front(ctx, "lane leg and termination I-V", channel=True) + [SHUNT]
     deck += ["vpu pu 0 0", "vpd pd 0 0"]
@@ -189,10 +197,13 @@ def leg_iv_deck(ctx, sweep):
     deck += [f"vtc{k} tc{k} 0 0" for k in range(5)]
     codes = " ".join(f"pc{k}" for k in range(4)) + " " + " ".join(f"nc{k}" for k in range(4))
     pads = [("pu", "pd", codes, f"legpad{index}") for index in range(len(LANE_LEGS))]
-    deck += lane_dc_instances(pads, "dq_rx", "termpad", " ".join(f"tc{k}" for k in range(5)))
+    deck += lane_dc_instances(pads, "dq_rx", "termpad", " ".join(f"tc{k}" for k in range(5)),
+                              upto="term" if sweep == "term" else "legs")
     # Each leg reaches the swept pad through its own ammeter; the termination has its own source
-    deck += [f"vleg{index} legpad{index} pad 0" for index in range(len(LANE_LEGS))]
-    deck += ["vpad pad 0 0", "vterm termpad 0 0", ".control"]
+    if sweep != "term":
+        deck += [f"vleg{index} legpad{index} pad 0" for index in range(len(LANE_LEGS))] + ["vpad pad 0 0"]
+    # Away from its own sweep the termination sits at VDDQ and carries no current
+    deck += [f"vterm termpad 0 {0 if sweep == 'term' else ctx.vddq}", ".control"]
     currents = " ".join(f"vleg{index}#branch" for index in range(len(LANE_LEGS)))
     if sweep in ("pu", "pd"):
         deck.append(f"alter v{sweep} dc = {ctx.vdd}")
@@ -919,8 +930,8 @@ def dc_levels(ctx, codes, parallel=None):
 
     levels_deck = dc_levels_deck(ctx, codes)
 
-    # Each leg on its own pad source at VDDQ/2, one sweep point a side and code; the six legs come first,
-    # as in the levels deck
+    # Each leg on its own pad source at VDDQ/2, one sweep point a side and code, behind the termination as
+    # in the levels deck
     deck = front(ctx, "lane leg resistance") + [SHUNT, "vsel sel 0 0",
                                                 f"bpu pu 0 v = v(sel) < {LEG_CODES - 0.5} ? {ctx.vdd} : 0",
                                                 f"bpd pd 0 v = v(sel) > {LEG_CODES - 0.5} ? {ctx.vdd} : 0"]
@@ -930,8 +941,9 @@ def dc_levels(ctx, codes, parallel=None):
         deck += [f"bpc{k} pc{k} 0 v = v(sel) < {LEG_CODES - 0.5} ? {ctx.vdd} * {bit} : 0",
                  f"bnc{k} nc{k} 0 v = v(sel) > {LEG_CODES - 0.5} ? {ctx.vdd} * {bit} : 0"]
     codes_in = " ".join(f"pc{k}" for k in range(4)) + " " + " ".join(f"nc{k}" for k in range(4))
-    for index, (group, k) in enumerate(legs):
-        deck += [f"x{group}{k} pu pd {codes_in} pad{index} vdd vddq 0 tx_leg", f"vpad{index} pad{index} 0 {ctx.vddq / 2}"]
+    deck += lane_dc_instances([("pu", "pd", codes_in, f"pad{index}") for index in range(len(legs))], "dq_rx", "termpad",
+                              " ".join(nets[f"tcode{bit}"] for bit in range(5)), upto="legs")
+    deck += [f"vpad{index} pad{index} 0 {ctx.vddq / 2}" for index in range(len(legs))] + [f"vterm termpad 0 {ctx.vddq}"]
     deck += [".control", f"dc vsel 0 {2 * LEG_CODES - 1} 1",
              "wrdata legs.txt " + " ".join(f"vpad{index}#branch" for index in range(len(legs))), ".endc", ".end"]
     run_all([(ctx, part, levels_deck, "levels.sp"), (ctx, part, deck, "legs.sp")], parallel)

@@ -220,8 +220,10 @@ SETTLE = 100e-9
 PROBE_MV = 10.0
 PROBES = 4
 SETTLES = 10
-RAMP_MV = 8.0
-RAMP_STEPS = 16
+# The ramp spans +-16 mV in 1 mV steps: one mismatch sample at typical put the comparator's offset beyond
+# 8 mV at t80, outside the +-8 mV ramp of the first cut
+RAMP_MV = 16.0
+RAMP_STEPS = 32
 RANGE_CHECK_V = 1.1
 CLOCK_OHM = 50.0
 NODE_OHM = 120.0

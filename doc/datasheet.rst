@@ -606,7 +606,10 @@ Serialiser plane (``benches/ser_plane.py``, 96 bits a corner)
 
 Unit leg (``benches/tx_leg.py``)
    Each side has a base slice and four binary trim slices, and each slice is its own transistor with
-   its own chain of rppd pieces.
+   its own chain of 22 rppd pieces. The output transistors drop about 0.04 V at VDDQ/2, so the leg's
+   resistance hardly moves with the pad's voltage (design review finding 21). Development runs of
+   ``signoff sim signoff/dev/blocks.toml tx_leg`` at the three corners on the redesigned leg, schematic.
+   The levels are those of six legs at the codes nearest 240 Ohm against an ideal 60 Ohm to VDDQ.
 
    .. list-table::
       :header-rows: 1
@@ -616,29 +619,40 @@ Unit leg (``benches/tx_leg.py``)
         - slow
         - fast
       * - Pull-up at code 0 and 15 (Ohm)
-        - 292.5, 199.0
-        - 331.0, 225.2
-        - 259.9, 176.8
+        - 295.8, 201.2
+        - 317.0, 215.6
+        - 276.1, 187.8
       * - Pull-down at code 0 and 15 (Ohm)
-        - 288.4, 196.2
-        - 332.2, 226.0
-        - 262.9, 178.8
+        - 293.6, 199.7
+        - 314.6, 214.0
+        - 276.6, 188.1
       * - Largest trim step (%)
-        - 3.16
-        - 3.16
-        - 3.16
+        - 3.17
+        - 3.17
+        - 3.17
       * - Monotonic
         - yes
         - yes
         - yes
       * - Code nearest 240 Ohm, pull-up and pull-down
-        - 7, 6
-        - 12, 12
-        - 3, 3
+        - 7, 7
+        - 10, 10
+        - 5, 5
+      * - Resistance spread over the pad's range at that code, pull-up and pull-down (%)
+        - 0.40, 0.52
+        - 0.75, 1.14
+        - 0.20, 0.29
+      * - Middle levels' error at those codes, L1 and L2 (mV)
+        - -0.03, -0.01
+        - -0.60, 0.11
+        - -0.54, 0.03
       * - Pad rise and fall, 20 to 80 % (ps)
-        - 34, 36
-        - 40, 44
-        - 30, 29
+        - 45, 45
+        - 50, 46
+        - 41, 42
+
+   The first-cut leg (0.14 V on each transistor at VDDQ/2) spread 13 % (pull-up) and 30 % (pull-down)
+   at slow, put the middle levels 11 and 24 mV high there, and took ZQ codes 3 and 12 at fast and slow.
 
 Pad (``benches/pad_esd.py``)
    200 fF at 0.84 V at typical (199.6 fF at 0.48 V, 202.3 fF at 1.2 V), 217.5 fF at slow and

@@ -311,17 +311,18 @@ def instance_names(deck):
 
 
 def test_leg_tables_and_levels_share_the_lane_instances():
-    """leg_iv and the DC levels list the lane's DC instances in one order, so a mismatch sample holds
-    the same legs and termination in both decks."""
+    """Every DC deck lists the lane's DC instances as a leading part of the levels deck's, so a mismatch
+    sample holds the same termination and legs in each."""
     ctx = bench.Context(pathlib.Path("header.spice"), pathlib.Path("cells.spice"), pathlib.Path("run"),
                         "typical", 1.2, 1.2)
     codes = {"pcode_quad": 7, "pcode_pair": 9, "ncode": 8, "tcode": 19}
     levels = instance_names(bench.dc_levels_deck(ctx, codes))
-    for sweep in ("pu", "pd", "term"):
-        assert instance_names(bench.leg_iv_deck(ctx, sweep)) == levels
-    tables = levels
-    assert tables[:6] == ["xquad0", "xquad1", "xquad2", "xquad3", "xpair0", "xpair1"]
-    assert "xtermrx" in tables
+    assert levels[:7] == ["xtermrx", "xquad0", "xquad1", "xquad2", "xquad3", "xpair0", "xpair1"]
+    assert instance_names(bench.leg_iv_deck(ctx, "term")) == levels[:1]
+    for sweep in ("pu", "pd"):
+        assert instance_names(bench.leg_iv_deck(ctx, sweep)) == levels[:7]
+    with pytest.raises(ValueError):
+        bench.lane_dc_instances([], "dq_rx", "dq_rx", "0 0 0 0 0", upto="pads")
 
 
 def test_leg_sweeps_step_their_own_side_codes():

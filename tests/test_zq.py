@@ -27,7 +27,7 @@ def ramp_results(offset, lag=0.0):
 
 # offset from the ramps
 
-@pytest.mark.parametrize("offset", [3.0e-3, -2.6e-3, 0.0, 7.1e-3])
+@pytest.mark.parametrize("offset", [3.0e-3, -2.6e-3, 0.0, 7.1e-3, 12.4e-3, -14.2e-3])
 def test_offset_from_known_ramp(offset):
     print(f"offset {offset * 1e3:.1f} mV")
     levels, results = ramp_results(offset)
@@ -217,17 +217,17 @@ def test_missing_printed_value_fails():
 
 
 def test_ramp_centres_on_the_measured_taps():
-    """A divider that sits 30 mV off its ratios still gets a ramp across each tap, and the nominal
+    """A divider that sits 60 mV off its ratios still gets a ramp across each tap, and the nominal
     ratios stand in only when no taps are given."""
     vddq = 1.2
-    taps_v = {f"ref_{tap}": zq.tap_ratio(tap) * vddq - 0.03 for tap in zq.TAPS}
+    taps_v = {f"ref_{tap}": zq.tap_ratio(tap) * vddq - 0.06 for tap in zq.TAPS}
     deck = zq.offset_deck("header.spice", "cells.spice", 1.2, vddq, "ramp.txt", taps_v=taps_v)
     ramp = next(line for line in deck.splitlines() if line.startswith("vramp"))
     values = [float(value) for value in ramp.split("pwl(")[1].rstrip(")").split()[1::2]]
     for tap in zq.TAPS:
         centre = taps_v[f"ref_{tap}"]
         assert any(abs(value - centre) < 1e-6 for value in values)
-        assert min(abs(value - zq.tap_ratio(tap) * vddq) for value in values) > 0.02
+        assert min(abs(value - zq.tap_ratio(tap) * vddq) for value in values) > 0.04
     nominal = zq.offset_deck("header.spice", "cells.spice", 1.2, vddq, "ramp.txt")
     ramp = next(line for line in nominal.splitlines() if line.startswith("vramp"))
     values = [float(value) for value in ramp.split("pwl(")[1].rstrip(")").split()[1::2]]
