@@ -4,6 +4,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import threading
 import tomllib
 from typing import NamedTuple
 
@@ -47,10 +48,19 @@ def header(name):
 
 
 def prepare(folder):
-    """Make a run folder with the start-up file that loads the kit's compiled models."""
+    """Make a run folder with the start-up file that loads the kit's compiled models.
+
+    Runs side by side share a folder, so the file is replaced in one step and never rewritten in place:
+    an ngspice starting meanwhile read a half-written file, loaded no models and stopped.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text((ROOT / "benches/spiceinit").read_text())
+    text = (ROOT / "benches/spiceinit").read_text()
+    target = folder / ".spiceinit"
+    if not target.is_file() or target.read_text() != text:
+        spare = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        spare.write_text(text)
+        os.replace(spare, target)
     return folder
 
 

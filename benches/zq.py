@@ -226,6 +226,7 @@ RAMP_MV = 16.0
 RAMP_STEPS = 32
 RANGE_CHECK_V = 1.1
 CLOCK_OHM = 50.0
+MAX_STEP_NS = 0.1
 NODE_OHM = 120.0
 MUX_OHM = 2000.0
 # Memory of the last decision may toggle the decisions next to the flip, over at most three ramp steps
@@ -314,8 +315,9 @@ def offset_deck(header, netlist, vdd, vddq, wave, range_check=False, taps_v=None
                   f"rfix fix rinm {MUX_OHM}", "cfix rinm 0 1p",
                   "xrcmp rinp rinm clk en rout vdd vss zq_cmp", "crout rout 0 5f"]
         probes += ["v(clk)", "v(rout)", "v(range)", "v(fix)"]
-    lines += ["", "* Gear integration, as in the runs before the clock buffer was taken out",
-              ".option method=gear", ".control", f"tran 0.2n {stop:.6g}", f"wrdata {wave} {' '.join(probes)}",
+    # Gear integration with steps of at most 0.1 ns: in mismatch samples at slow, Gear with free steps
+    # and trapezoidal integration each stopped on a timestep too small at the comparator's clock
+    lines += ["", ".option method=gear", ".control", f"tran 0.2n {stop:.6g} 0 {MAX_STEP_NS}n", f"wrdata {wave} {' '.join(probes)}",
               ".endc", ".end", ""]
     return "\n".join(line for line in lines if line != "")
 

@@ -948,27 +948,7 @@ Comparator
    arithmetic, not a simulation.
 
 Crossed corners
-   .. list-table::
-      :header-rows: 1
-
-      * - Figure
-        - ss devices, cold
-        - ss devices, bcs passives
-      * - Largest tap error (%)
-        - under 0.001
-        - 0.0291
-      * - p-code, n-code
-        - 11, 11
-        - 8, 8
-      * - Comparator offset
-        - within the 0.4 mV ramp step
-        - no result
-      * - Comparator decision time at 10 mV (ns)
-        - 0.93
-        - no result
-
-   The comparator deck at ss with bcs passives stops with a timestep too small 240 ns into the run, and
-   the cause is not found (see Design notes, ZQ block).
+   See the section Crossed corners below.
 
 Real-number model
 -----------------
@@ -994,11 +974,13 @@ simulated at the codes that the model's calibration found, before training runs.
      - Parameters
      - Made by, at the corner
    * - Legs
-     - ``leg_pu_C``, ``leg_pd_C``
-     - DC sweeps of one lane leg over the pad voltage grid, every code and both sides
+     - ``quad_pu_C``, ``quad_pd_C``, ``pair_pu_C``, ``pair_pd_C``
+     - DC sweeps of the lane's six legs over the pad voltage grid, every code and both sides, each leg on
+       its own ammeter; the mean of the four quad legs and of the two pair legs
    * - Termination
      - ``term_C``
-     - DC sweeps of the enabled ``rx_term``, every code
+     - DC sweeps of the enabled ``rx_term``, every code. The termination and the legs are listed in the
+       order of the DC levels deck, so that a mismatch sample gives the model the same devices
    * - ZQ replicas
      - ``zq1_pu_C``, ``zq2_pu_C``, ``zq2_pd_C``
      - DC sweeps of the replica legs inside the ZQ block
@@ -1011,14 +993,17 @@ simulated at the codes that the model's calibration found, before training runs.
    * - Vref taps
      - ``vref_h``, ``vref_m``, ``vref_l``
      - Operating points of ``vref_dac`` at all 16 codes, with the receiver's slicers on each output
-   * - Slicer offsets and decision delay
-     - ``slicer_off_h``, ``slicer_off_m``, ``slicer_off_l``, ``slicer_delay_ps``
+   * - Slicer offsets and decision delays
+     - ``slicer_off_h``, ``slicer_off_m``, ``slicer_off_l``, ``slicer_delay_h_ps``, ``slicer_delay_ps``
+       (middle), ``slicer_delay_l_ps``
      - Transients of the six slicers behind one clock buffer, bisecting the input level and the data
-       edge's time at which each decision flips. The model's slicers share the middle slicer's delay
+       edge's time at which each decision flips. Each of the model's slicers reads the channel at its
+       own decision delay, the mean over rising and falling data
    * - Step response
      - ``step_ps``, ``step``
      - Transient of the last serialiser stage of each plane through the legs, pad, 4 dB channel and far
-       end, at the calibrated codes
+       end, at the calibrated codes, for 12 UI; continued to 48 UI by an exponential matched in value
+       and slope to its last 2 UI
    * - Strobe delay
      - ``strobe_r_ps``, ``strobe_f_ps``
      - Transients of the whole strobe path, from the strobe transmitter through the channel, the
@@ -1170,6 +1155,79 @@ Block characterisation
         - 24
         - 22
         - 19
+
+Crossed corners
+---------------
+
+``make -j3 cross`` ran each block bench once at four corners that cross the locked ones (development
+runs, schematic, outside CI): slow and cold (ss devices, 1.14 V, -40 C, wcs passives), fast and hot at
+low supply (ff, 1.14 V, 105 C, bcs passives), and the passives against the devices (ss with bcs
+passives at 1.14 V and 105 C, ff with wcs passives at 1.26 V and -40 C). The ``zq`` bench ran on the
+committed comparator deck (clock through 50 Ohm, +-16 mV ramps), the others on the redesigned leg.
+Every result is below, failures too. No row of the specification is judged at these corners; the
+failures are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - slow, cold
+     - fast, hot, low supply
+     - ss, bcs passives
+     - ff, wcs passives
+   * - ``ser_plane``: bit errors in 96, ck8 to q (ps)
+     - 0, 320
+     - 0, 207
+     - 0, 322
+     - 0, 165
+   * - ``tx_leg``: code nearest 240 Ohm, pull-up and pull-down
+     - 11, 10
+     - 4, 5
+     - 5, 5
+     - 10, 10
+   * - ``pad_esd``: pad capacitance at 0.84 V (fF)
+     - 212
+     - 188
+     - 188
+     - 212
+   * - ``rx_term``: code nearest 60 Ohm (of 0 to 31)
+     - 23
+     - 10
+     - 13
+     - 20
+   * - ``vref_dac``: high ladder, code 0 to 15 (fraction of VDDQ)
+     - 0.820 to 0.940
+     - 0.820 to 0.940
+     - 0.819 to 0.939
+     - 0.821 to 0.941
+   * - ``slicer_decisions``: wrong decisions in 60, worst clock to q (ps)
+     - 17 wrong (6 of 12 at 0.50 V, 5 of 12 at 1.08 V, 6 of 12 at 1.15 V, none at 0.60 and 0.84 V);
+       20 of 35 output flips missing within a clock period, so the bench stopped
+     - 0, 477
+     - 0, 775
+     - 0, 376
+   * - ``dqs_rx``: delay, duty-cycle error (ps)
+     - 373, 2.2
+     - 299, 3.3
+     - 395, 11.4
+     - 254, 5.0
+   * - ``strobe_delay``: range (UI), largest step (ps), monotonic
+     - 2.23, 14.4, yes
+     - 2.07, 14.2, yes
+     - 2.25, 14.9, yes
+     - 2.01, 13.2, yes
+   * - ``zq``: p-code, n-code; failures
+     - 11, 11; the comparator's +-10 mV probes decided wrongly 4, 2 and 2 times at t40, t50 and t60
+       (offsets within 0.5 mV)
+     - 4, 4; the block draws 2.4 uA with its enable low, against the bench's 1 uA
+     - 5, 5; the probes decided wrongly 2 and 4 times at t40 and t50 (offsets within 0.5 mV)
+     - {fast_wcs_zq}
+
+The slicer fails at slow and cold where its input common mode is low (0.50 V) or high (1.08 and 1.15 V):
+the lane's low and high Vrefs sit near 0.57 and 1.03 V there, so the lane at that corner is at risk,
+and the slicer needs more drive at cold before the crossed corners hold. The ZQ comparator's probe
+errors at ss devices (cold, and hot with bcs passives) fall on its low common modes; its ramps still
+found offsets under 0.5 mV. Neither is mended yet.
 
 Bench CPU time
 --------------

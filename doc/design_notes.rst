@@ -314,9 +314,9 @@ Strobe mux at power-up
 Slicer decision instant
    The slicer decides later at the low Vref than at the high one: at typical its effective sampling
    delay is about -5 ps at the high Vref, 10 ps at the middle one and 44 ps at the low one, and at slow
-   the low slicer takes up to 98 ps for rising data. The model's slicers share one instant, the middle
-   slicer's, because training sweeps the strobe delay on it, and the lane reads each eye at its own
-   slicer's instant.
+   the low slicer takes up to 98 ps for rising data. Training sweeps the strobe delay on the middle
+   slicer, each of the model's slicers reads the channel at its own instant, and the lane reads each eye
+   at its own slicer's instant.
 
 Trim check aborted the calibration
    The leg characterisation stopped when a code carried no more current than the code below it. A trim
@@ -340,17 +340,26 @@ Level trim out of room
 
 Model levels under mismatch
    In four of eight mismatch samples at typical (CI run of commit 1bcd8a2), the model's four DC levels
-   missed the transistor DC deck by 1.0 to 2.1 mV, over the 1 mV that the bench allows. The model takes its leg tables from one leg
-   instance, while each of the six lane legs in the DC deck carries its own mismatch. Nominal runs agree
-   within 0.1 mV at every corner. The model must take its leg tables from the lane's own legs at the same
-   sample.
+   missed the transistor DC deck by 1.0 to 2.1 mV, over the 1 mV that the bench allows. The model took its
+   leg tables from one leg instance, while each of the six lane legs in the DC deck carries its own
+   mismatch; the linear leg brought the misses down to 0.5 to 1.6 mV, still over. The kit draws each
+   device's deviation in netlist order, so a deck that lists the same instances in the same order holds
+   the same devices in a sample. Every DC deck of the lane now lists the termination, the six legs, the
+   pads and the channel in one order (or a leading part of it), the model takes the quad's and the pair's
+   mean tables from those very legs, so four or two of them sum to the legs' current, and the
+   termination's table from that termination. In a development run of the calibration bench at typical
+   the model's levels then met the DC deck within 0.001 mV in seven of eight samples.
 
 Model eye too pessimistic
    In development runs the model's smallest eye was 23 % (typical), 35 % (slow) and 28 % (fast) below the
-   transistor lane's, against 20 %. The model superposes one normalised step for rising and falling
-   edges, whose shapes differ by 0.06 to 0.11 of the swing, its step table ends at 12 UI with about 4 %
-   of the step still to come, and its three slicers share the middle slicer's decision instant. Each is a
-   candidate for the next attempt.
+   transistor lane's, against 20 %. The step table ended at 12 UI with 3.7 to 4.4 % of the step still to
+   come, and the model takes a step as whole after its table: each launch then added a false cursor of
+   that 4 % at 12 UI, up to 30 mV over a PRBS. The step is now continued by an exponential matched to
+   its last 2 UI (a time constant near 5.9 ns) out to 48 UI, where under 0.1 % is left. The model's three
+   slicers also shared the middle slicer's decision instant, while the low one decides 34 ps later at
+   typical and 45 ps later at slow; each slicer now reads the channel at its own instant. On the typical
+   lane run's own parameters (development run, schematic lane at delay code 23, 127 symbols) the model's
+   smallest eye went from 59.7 mV to 72.7 mV against the lane's 76.4 mV.
 
 Vref window at the end of its range
    In a development run of the model at typical, the high Vref passed from code 0 to code 10, so its window touched the range

@@ -266,8 +266,8 @@ These six faults were found in the landed lane's netlists, waveforms and CI logs
      - Measure each slicer's effective sampling delay at every corner by sweeping a data edge against the
        clock, carry it in the model so that training centres the decision instant, and measure the
        lane's eyes at that instant. The characterisation measures each slicer's effective sampling
-       delay at every corner, the model's slicers decide at the middle slicer's instant, and the lane
-       reads each eye at its own slicer's instant.
+       delay at every corner, training centres the middle slicer's instant, each of the model's slicers
+       reads the channel at its own instant, and the lane reads each eye at its own slicer's instant.
      - The characterisation's slicer timing at every corner, and ``lane`` (``eye_height_mv``,
        ``model_eye_error_pct``) at every corner.
    * - 21
@@ -276,9 +276,13 @@ These six faults were found in the landed lane's netlists, waveforms and CI logs
        no spare code for mismatch.
      - Medium
      - Either make the legs linear enough that every offset stays within two codes, or let each level use
-       the knob that has room at its corner and search the termination again afterwards. Not fixed yet.
-       The calibration bench confirms it: the quad offset is -5 codes at typical, reaches its register's
-       end at -8 at slow (RLM 0.930), and takes the quad to code 0 at fast, where the ZQ p-code is 3. The
-       leg redesign must leave room.
-     - ``calibration`` (``rlm_trimmed`` at fast), which prints each offset with its room to the range end
-       and fails on a saturated offset. The leg's bench is not built yet.
+       the knob that has room at its corner and search the termination again afterwards. Fixed the first
+       way: each output transistor is three times wider and drops about 0.04 V at VDDQ/2, so the leg's
+       resistance moves under 1.2 % over the pad's range at slow (30 % in the first cut). In development
+       runs of the calibration bench the offsets are 0, 0 and -1 codes at typical, slow and fast, the ZQ
+       p-codes 8, 10 and 5, each at least 4 codes from its range end, and RLM after trim 0.999, 0.993 and
+       0.982.
+     - ``calibration`` (``rlm_trimmed`` at every corner), which prints each offset with its room to the
+       range end and fails on a saturated offset, and the leg block bench's linearity figures
+       (``pu_ohm_spread_pct``, ``pd_ohm_spread_pct``, the middle levels' errors). The leg's layout bench is
+       not built yet.

@@ -93,3 +93,18 @@ def test_block_bench_fails_when_the_simulation_fails(tmp_path, bench):
     print(result.stdout[-400:], result.stderr[-400:])
     assert result.returncode != 0
     assert "ngspice failed" in result.stderr
+
+
+def test_prepare_replaces_the_start_up_file_whole(tmp_path):
+    """Runs that share a folder see the whole start-up file: it is written once and left alone after."""
+    from benches import spice
+    folder = spice.prepare(tmp_path / "run")
+    text = (folder / ".spiceinit").read_text()
+    assert text == (spice.ROOT / "benches/spiceinit").read_text()
+    stamp = (folder / ".spiceinit").stat().st_mtime_ns
+    spice.prepare(folder)
+    assert (folder / ".spiceinit").stat().st_mtime_ns == stamp
+    (folder / ".spiceinit").write_text("")
+    spice.prepare(folder)
+    assert (folder / ".spiceinit").read_text() == text
+    assert sorted(path.name for path in folder.iterdir()) == [".spiceinit"]
