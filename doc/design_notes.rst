@@ -362,9 +362,14 @@ Model eye too pessimistic
    smallest eye went from 59.7 mV to 72.7 mV against the lane's 76.4 mV.
 
 Vref window at the end of its range
-   In a development run of the model at typical, the high Vref passed from code 0 to code 10, so its window touched the range
-   end and set the training flag, and its centre (code 5) is biased upwards by the cut. The high eye's
-   centre sits below 0.82 VDDQ at typical with the trimmed levels. The high Vref range should reach lower.
+   In a development run of the model at typical, the high Vref passed from code 0 to code 10, so its
+   window touched the range end and set the training flag, and its centre (code 5) is biased upwards by
+   the cut. With the linear leg the eyes opened further and the low Vref's window reached code 15 as
+   well, at typical and slow. The transistor lane's eyes (development runs, 127 symbols) centre on 0.56,
+   0.71 and 0.86 VDDQ at all three corners, not on the DC midpoints 0.51, 0.70 and 0.90, because the
+   channel's slow tail pulls every symbol towards the pattern's mean. The ladder's taps now span 0.500
+   to 0.620, 0.640 to 0.760 and 0.796 to 0.916 VDDQ (0.46 to 0.58 and 0.82 to 0.94 for the low and high
+   taps before), each centred on its eye.
 
 ZQ comparator ramp under mismatch
    In one of eight mismatch samples at typical (CI run of commit 1bcd8a2) the comparator's offset ramp
