@@ -316,8 +316,10 @@ def offset_deck(header, netlist, vdd, vddq, wave, range_check=False, taps_v=None
                   "xrcmp rinp rinm clk en rout vdd vss zq_cmp", "crout rout 0 5f"]
         probes += ["v(clk)", "v(rout)", "v(range)", "v(fix)"]
     # Gear integration with steps of at most 0.1 ns: in mismatch samples at slow, Gear with free steps
-    # and trapezoidal integration each stopped on a timestep too small at the comparator's clock
-    lines += ["", ".option method=gear", ".control", f"tran 0.2n {stop:.6g} 0 {MAX_STEP_NS}n", f"wrdata {wave} {' '.join(probes)}",
+    # and trapezoidal integration each stopped on a timestep too small at the comparator's clock. Steps
+    # then fall to 0.1 ps near the clock's corners, which wrdata's default eight digits printed as
+    # repeated times, so the times are written with twelve.
+    lines += ["", ".option method=gear", ".control", "set numdgt=12", f"tran 0.2n {stop:.6g} 0 {MAX_STEP_NS}n", f"wrdata {wave} {' '.join(probes)}",
               ".endc", ".end", ""]
     return "\n".join(line for line in lines if line != "")
 

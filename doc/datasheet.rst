@@ -23,10 +23,9 @@ alignment only, and prints beside it the latency that a free search finds, so a 
 symbol errors. Each eye is read with one threshold over the samples of both strobe edges, at its own
 slicer's decision instant, which the characterisation measures at the corner (see Real-number model).
 
-The table below is from development runs of the lane bench's own functions on the schematic, with 127
-symbols at each corner. In these runs the model's calibration took the ZQ comparator's offsets as zero,
-and at typical the model placed every slicer at the low slicer's decision instant, where the committed
-bench uses the middle slicer's. A run of 127 symbols shows that the lane carries data and proves no
+The table below is from the CI run of commit 6e629b3 (``signoff run signoff/lane.toml`` on a clean clone
+with an empty HOME), on the schematic, with 127 symbols at each corner, after the leg's redesign and
+the model's repairs of this step. A run of 127 symbols shows that the lane carries data and proves no
 error rate.
 
 .. list-table::
@@ -37,13 +36,13 @@ error rate.
      - slow
      - fast
    * - Codes from the logic: p, n, quad p, pair p, termination
-     - 7, 6, 2, 5, 17
-     - 12, 12, 4, 6, 28
-     - 3, 3, 1, 1, 9
+     - 8, 8, 8, 8, 19
+     - 10, 10, 10, 10, 27
+     - 5, 5, 5, 4, 9
    * - Codes from the logic: Vref h, m, l, delay, slip
-     - 5, 9, 12, 20, 10
-     - 5, 9, 11, 45, 12
-     - 5, 8, 12, 30, 9
+     - 7, 8, 8, 22, 10
+     - 7, 8, 7, 45, 12
+     - 7, 8, 8, 29, 9
    * - Symbol errors at the trained alignment
      - 0
      - 0
@@ -53,37 +52,46 @@ error rate.
      - 0
      - 0
    * - Eye heights, low, middle, high (mV)
-     - 73.8, 77.9, 83.1
-     - 79.2, 86.3, 79.4
-     - 76.7, 100.8, 101.0
+     - 72.0, 86.7, 89.1
+     - 75.4, 84.7, 86.9
+     - 72.1, 97.1, 97.8
    * - Eye widths, low, middle, high (UI)
-     - 0.497, 0.585, 0.571
-     - 0.451, 0.560, 0.524
-     - 0.510, 0.637, 0.596
+     - 0.487, 0.597, 0.537
+     - 0.471, 0.581, 0.533
+     - 0.514, 0.636, 0.575
+   * - Eye centres at the decision instants, low, middle, high (mV)
+     - 676.9, 849.3, 1025.4
+     - 639.5, 807.8, 975.9
+     - 710.6, 892.8, 1079.0
    * - Slicer decision delays, low, middle, high (ps)
-     - 43.8, 10.1, -5.1
-     - 69.5, 24.6, 4.0
-     - 28.5, 5.5, -6.7
+     - 34.6, 10.1, -4.1
+     - 56.3, 25.0, 5.9
+     - 22.7, 5.5, -6.3
    * - Shift of the decision instants that would centre the eyes (ps)
      - 120
-     - 60
-     - 120
+     - 90
+     - 140
    * - Energy per bit, all current from VDD and VDDQ (pJ)
-     - 7.32
-     - 6.39
-     - 8.34
+     - 8.51
+     - 7.43
+     - 9.41
    * - Model's smallest eye (mV), and its error against the schematic (%)
-     - 56.9, 22.9
-     - 51.3, 35.2
-     - 55.1, 28.1
-   * - CPU time of the transistor lane alone (minutes)
-     - 34.4
-     - 32.2
-     - 42.4
+     - 70.2, 2.5
+     - 71.2, 5.6
+     - 70.5, 2.2
+   * - CPU time of the lane bench with its characterisation and the model (minutes)
+     - 41.9
+     - 41.4
+     - 44.3
 
-The trained decision instants sit 60 to 120 ps before the instant that would centre the smallest eye.
-The margin scan at slow (``doc/plots/margin_slow.png``) keeps the smallest eye above 45 mV from about
-110 ps before to 95 ps after the trained instant.
+The trained decision instants sit 90 to 140 ps before the instant that would give the largest smallest
+eye; training centres the middle slicer's passing window on the model, and the cause of the difference
+is not found yet. The margin scan at slow (``doc/plots/margin_slow.png``, a ``make margin`` run on commit 8e83d33, the
+design of the CI run) keeps the smallest eye above 45 mV from about 110 ps before to 100 ps after the
+trained instant, read off the plot.
+
+The redesigned leg costs energy: the first-cut leg's lane (CI run of commit 1bcd8a2) took 7.31, 6.39 and
+8.34 pJ/bit and had eyes of 78.6, 79.2 and 76.7 mV, with the model's eye 28 to 35 % below it.
 
 .. image:: plots/margin_slow.png
 
@@ -476,10 +484,10 @@ step (``trim_monotonic``, ``trim_step_max_pct``). The leg rows also run over 8 m
 bench prints each level-trim offset with its room to the range end, and it fails when an offset
 saturates or when a model DC level differs from the transistor DC deck by more than 1 mV.
 
-The table below is from the CI run of commit 1bcd8a2 (``signoff run signoff/lane.toml`` on a clean
-clone), on the schematic at each corner, nominal. At slow the quad offset reaches the end of its
-four-bit register and at fast the quad's p-code reaches code 0, so the bench reports both corners as
-failed (design review finding 21).
+The table below is from the CI run of commit 6e629b3 (``signoff run signoff/lane.toml`` on a clean
+clone with an empty HOME), on the schematic at each corner, nominal, with the redesigned leg (0.04 V on
+each output transistor at VDDQ/2). No offset saturates, and each applied p-code sits at least 4 codes
+from its range end.
 
 .. list-table::
    :header-rows: 1
@@ -489,51 +497,60 @@ failed (design review finding 21).
      - slow
      - fast
    * - ZQ codes p, n (after ZQCL and after ZQCS)
-     - 7, 6
-     - 12, 12
-     - 3, 3
+     - 8, 8
+     - 10, 10
+     - 5, 5
    * - Leg pull-up, pull-down at VDDQ/2 (Ohm)
-     - 239.8, 242.7
-     - 240.7, 241.5
-     - 237.4, 240.2
+     - 236.6, 234.8
+     - 241.4, 239.6
+     - 238.6, 239.0
    * - Termination code, quad and pair offsets (codes)
-     - 17, -5, -3
-     - 28, -8 (clamped), -6
-     - 9, -3 (to code 0), -2
+     - 19, 0, 0
+     - 27, 0, 0
+     - 9, 0, -1
    * - Pad levels with the trimmed codes (mV)
-     - 479.9, 719.8, 959.8, 1200.0
-     - 454.9, 684.3, 919.7, 1140.0
-     - 506.3, 756.3, 1007.0, 1260.0
+     - 480.7, 720.4, 960.3, 1200.0
+     - 455.3, 684.0, 912.6, 1140.0
+     - 506.3, 755.3, 1009.4, 1260.0
    * - RLM with the trimmed codes, with ZQ codes alone
-     - 0.998, 0.893
-     - 0.930, 0.773
-     - 0.986, 0.943
+     - 0.999, 0.999
+     - 0.993, 0.993
+     - 0.982, 0.995
    * - Model's levels against the transistor DC deck (largest difference, mV)
-     - 0.04
-     - 0.09
-     - 0.02
+     - 0.001
+     - 0.001
+     - 0.001
    * - Largest trim step (%), monotonic
-     - 3.16, yes
-     - 3.16, yes
-     - 3.16, yes
+     - 3.17, yes
+     - 3.17, yes
+     - 3.17, yes
    * - CPU time of the bench (minutes)
-     - 6.1
-     - 7.6
-     - 5.7
+     - 5.8
+     - 5.8
+     - 5.5
 
-Over the eight mismatch samples at typical in the same run, the legs read 233.4 to 245.1 Ohm in every
-sample that reached its leg figures, and the model's levels missed the six mismatched legs by 1.0 to
-2.1 mV in four samples, which stops the bench there (see the design notes). In sample 8 the ZQ comparator's
-ramp stopped with a timestep too small 2.1 us into the run, so that sample gave no figures.
+At fast the pair's trim of -1 code moves the level with the pair up from 758.1 to 755.3 mV, against its
+756 mV target, and RLM falls from 0.995 to 0.982: RLM compares the smallest step with the largest, and
+the lowest level sits 2.3 mV above its target, within one step of the termination's code.
+
+Over the eight mismatch samples at typical in the same run, the pull-up legs read 232.0 to 239.1 Ohm
+and the pull-down legs 235.8 to 242.9 Ohm, the level offsets stayed within -2 to +1 codes, and the
+model's levels met the transistor DC deck within 0.002 mV in every sample. Each DC deck lists the
+termination and the six legs in one order, so the model's tables come from the same mismatched devices
+(see the design notes). Each sample's bench took 5.9 to 6.8 CPU minutes. The first-cut leg of the CI run
+of commit 1bcd8a2 took ZQ codes 7, 12 and 3, needed offsets of -5, -10 and -3 codes, and stopped at slow
+and fast on a saturated offset.
 
 The ``model`` bench runs the whole sequence, training and a 127-symbol mission burst of PRBS-7 on the
 model at the corner. It prints the codes and flags, the training trace, the model's eye at the decision
 instants, the symbol errors of the burst, and ``wake_clocks``. The ``lane`` bench then sends the same
 burst through the transistor lane on the codes and the gear beats that the logic produced (see Lane).
-In a ``signoff sim`` run of the model bench at slow (``make trace``, 15.8 CPU minutes), the delay sweep on
-the middle slicer passed at codes 0 to 7, 32 to 59 and 84 to 112, and training kept code 45, the centre
-of the first complete run. The Vref windows were h 1 to 9, m 5 to 13 and l 9 to 14, and wake took 11 word
-clocks.
+In a ``signoff sim`` run of the model bench at slow (``make trace`` on commit 8e83d33, the design of the
+CI run, 14.7 CPU minutes), the delay sweep on the middle slicer passed at codes 0 to 7, 30 to 60 and 83
+to 112, and training kept code 45, the centre of the first complete run. The Vref windows were h 3 to
+12, m 4 to 13 and l 4 to 11, none at a range end, so the training flag stayed clear, and wake took 11
+word clocks. Before the Vref ladder's taps were moved, the high and low windows ran into codes 0 and 15
+at typical and slow and set the training flag (see the design notes).
 
 .. image:: plots/training_slow.png
 
@@ -1233,8 +1250,9 @@ Bench CPU time
 --------------
 
 Each command bench runs once a corner (the leg rows' mismatch samples run the calibration bench eight
-more times at typical). The figures below are the CPU time that each bench printed or that its run
-recorded, at the corner named, on this machine with other runs beside it.
+more times at typical, and each planted fault reruns its row's bench at every corner). The figures below
+are the CPU time that each bench printed in the CI run of commit 6e629b3, on this machine with other
+runs beside it, unless the last column says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -1243,18 +1261,17 @@ recorded, at the corner named, on this machine with other runs beside it.
      - CPU time
      - Run
    * - ``lane``
-     - about 12 to 16 minutes of block characterisation and model, then 34.4 (typical), 32.2 (slow) and
-       42.4 (fast) minutes of transistor lane
-     - development runs of the lane bench's functions
+     - 41.9 (typical), 41.4 (slow), 44.3 (fast) minutes with its block characterisation and the model
+     - CI run of commit 6e629b3
    * - ``model``
-     - 18.2 (typical), 19.0 (slow), 17.9 (fast) minutes
-     - CI run of commit 1bcd8a2
+     - 15.4 (typical), 14.9 (slow), 15.1 (fast) minutes
+     - CI run of commit 6e629b3
    * - ``calibration``
-     - 6.1 (typical), 7.6 (slow), 5.7 (fast), 5.9 to 7.2 a mismatch sample
-     - CI run of commit 1bcd8a2
+     - 5.8 (typical), 5.8 (slow), 5.5 (fast), 5.9 to 6.8 a mismatch sample
+     - CI run of commit 6e629b3
    * - ``strobe_delay``
-     - 12.4 minutes (typical)
-     - CI run of commit 1bcd8a2
+     - 8.0 (typical), 8.4 (slow), 6.4 (fast) minutes
+     - CI run of commit 6e629b3
    * - ``logic``
      - 3.6 minutes, four Icarus runs at once
      - development run
@@ -1263,9 +1280,10 @@ recorded, at the corner named, on this machine with other runs beside it.
      - ``signoff sim``
    * - Block benches in ``signoff/dev/blocks.toml``
      - ser_plane 7.3 minutes, vref_dac 4.1, slicer_decisions 1.1, dqs_rx 0.8, tx_leg 0.7, rx_term 0.1,
-       pad_esd under 0.1 (typical), zq about 2 for its comparator ramps plus its searches and tables
+       pad_esd under 0.1 (typical); zq not timed since its comparator ramps were widened to +-16 mV
      - ``signoff sim``, outside CI
 
-A lane bench therefore costs about 45 to 60 CPU minutes a corner against the 12 that the plan aims at,
-which keeps CI near an hour on 8 cores. The structural cut (a shorter delay line, merged resistor
+A lane bench therefore costs about 41 to 44 CPU minutes a corner against the 12 that the plan aims at.
+The structural cut (a shorter delay line, merged resistor pieces in the leg) comes with the leg's
+layout.
 pieces in the redesigned leg) comes with the leg's layout.

@@ -232,3 +232,10 @@ def test_ramp_centres_on_the_measured_taps():
     ramp = next(line for line in nominal.splitlines() if line.startswith("vramp"))
     values = [float(value) for value in ramp.split("pwl(")[1].rstrip(")").split()[1::2]]
     assert any(abs(value - zq.tap_ratio("t50") * vddq) < 1e-6 for value in values)
+
+
+def test_offset_deck_writes_times_with_twelve_digits():
+    deck = zq.offset_deck("header.spice", "cells.spice", 1.2, 1.2, "ramp.txt")
+    control = deck.split(".control")[1]
+    assert control.index("set numdgt=12") < control.index("tran ")
+    assert f"0 {zq.MAX_STEP_NS}n" in control

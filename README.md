@@ -16,29 +16,32 @@ With k of the six legs pulling down against the termination, the pin sits at VDD
 
 The lane now trains itself. At each corner the lane bench simulates the blocks on transistors, builds the real-number model from those figures, runs the real logic (reset, ZQCL, level trim, ZQCS and training) around the model in Icarus, and then carries 127 PRBS-7 PAM4 symbols (254 bits) through the transistor lane on the codes and gear beats that the logic sent. The decisions are compared with the symbols sent at the alignment that training found, and the latency that a free search would find is printed beside it. Each eye is read with one threshold over both strobe edges, at its own slicer's decision instant. Every transistor figure is from a schematic simulation in ngspice on the kit's models, with junction areas and estimated wire loads. Nothing is drawn or extracted yet, so no figure is from an extracted layout. A run of 127 symbols shows that the lane carries data and proves no error rate.
 
-The figures below are from the CI run of commit 1bcd8a2 (`signoff run signoff/lane.toml` on a clean clone with an empty HOME, the benches side by side on 8 cores), each from the schematic or the model as the last column says, with 127 symbols where the lane carries data.
+The figures below are from the CI run of commit 6e629b3 (`signoff run signoff/lane.toml` on a clean clone with an empty HOME, the benches side by side on 8 cores), each from the schematic or the model as the last column says, with 127 symbols where the lane carries data.
 
 | Figure | typical | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
 | Symbol errors at the trained alignment | 0 | 0 | 0 | 0 | schematic, 127 symbols |
 | Free-search latency against the trained one (symbols) | 0 | 0 | 0 | | schematic, 127 symbols |
-| Smallest eye height at the slicer inputs (mV) | 78.6 | 79.2 | 76.7 | at least 45 | schematic, 127 symbols |
-| Smallest eye width at the slicer inputs (UI) | 0.479 | 0.451 | 0.511 | at least 0.25 | schematic, 127 symbols |
-| Energy per bit (pJ) | 7.31 | 6.39 | 8.34 | at most 22, at typical | schematic, 127 symbols |
-| Model's smallest eye (mV) | 54.3 | 51.3 | 55.2 | | model, 127 symbols |
-| Model eye error (%) | 30.9 | 35.2 | 28.1 | at most 20 | model against schematic |
-| Trained codes: delay, slip | 23, 10 | 45, 12 | 30, 9 | | model |
+| Smallest eye height at the slicer inputs (mV) | 72.0 | 75.4 | 72.1 | at least 45 | schematic, 127 symbols |
+| Smallest eye width at the slicer inputs (UI) | 0.487 | 0.471 | 0.514 | at least 0.25 | schematic, 127 symbols |
+| Energy per bit (pJ) | 8.51 | 7.43 | 9.41 | at most 22, at typical | schematic, 127 symbols |
+| Model's smallest eye (mV) | 70.2 | 71.2 | 70.5 | | model, 127 symbols |
+| Model eye error (%) | 2.5 | 5.6 | 2.2 | at most 20 | model against schematic |
+| Trained codes: delay, slip, Vref h, m, l | 22, 10, 7, 8, 8 | 45, 12, 7, 8, 7 | 29, 9, 7, 8, 8 | | model |
 | Wake from idle (word clocks) | 11 | 11 | 11 | at most 16 | model |
-| ZQ codes p, n | 7, 6 | 12, 12 | 3, 3 | | model on transistor I-V tables |
-| Leg pull-up, pull-down at VDDQ/2 (Ohm) | 239.8, 242.7 | 240.7, 241.5 | 237.4, 240.2 | 223.2 to 256.8 | schematic at the logic's codes |
-| Level trim offsets, quad and pair (codes) | -5, -3 | -8 (clamped), -6 | -3 (to code 0), -2 | | model |
-| RLM with the trimmed codes, with ZQ codes alone | 0.998, 0.893 | 0.930, 0.773 | 0.986, 0.943 | at least 0.95 | schematic DC at the logic's codes |
+| ZQ codes p, n | 8, 8 | 10, 10 | 5, 5 | | model on transistor I-V tables |
+| Leg pull-up, pull-down at VDDQ/2 (Ohm) | 236.6, 234.8 | 241.4, 239.6 | 238.6, 239.0 | 223.2 to 256.8 | schematic at the logic's codes |
+| Legs over 8 mismatch samples, pull-up and pull-down (Ohm) | 232.0 to 239.1, 235.8 to 242.9 | | | 223.2 to 256.8 | schematic at the logic's codes |
+| Level trim offsets, quad and pair (codes) | 0, 0 | 0, 0 | 0, -1 | | model |
+| RLM with the trimmed codes, with ZQ codes alone | 0.999, 0.999 | 0.993, 0.993 | 0.982, 0.995 | at least 0.95 | schematic DC at the logic's codes |
 
-Per-corner training removed the slow corner's failure of the first cut, whose typical-corner codes gave one symbol error and an 8.8 mV eye there. Three rows stay open in `signoff/pending`. The model's eye is 28 to 35 % pessimistic against the 20 % row. The level trim runs out of room at slow, where the quad's offset is clamped at -8 codes and RLM is 0.930, and at fast, where the quad's p-code reaches code 0, so the calibration bench stops at those corners as a saturated offset must (design review finding 21). The leg redesign of the next step gives the trim its room.
+Three changes of this step made these figures. The leg's output transistors are three times wider, so the leg is linear over the pad's range and the level trim needs at most two codes at any corner and mismatch sample (design review finding 21); the first-cut leg needed -10 codes at slow, past its register. The model's step table is continued past 12 UI by its fitted tail, where it used to stop short by 4 % and add a false cursor, and each of its slicers reads the channel at its own decision instant, which brought the model's eye from 28 to 35 % below the lane's to within 6 %. The Vref ladder's taps are centred on the eyes that the slicers see, so no Vref window runs into a range end. The first-cut leg's lane (CI run of commit 1bcd8a2) had eyes of 78.6, 79.2 and 76.7 mV at 7.31, 6.39 and 8.34 pJ/bit. Two planted faults are caught: a logic slip by the logic bench and a divider slip by the pull-up leg row.
+
+The rows still open in `signoff/pending` are the slicer's mismatch bench, the logic's OpenROAD flow, and the parts that come with the leg's layout, the budget and the sweeps. The block benches at the crossed corners (`make cross`, datasheet section Crossed corners) found the slicer and the ZQ comparator failing at slow and cold, the comparator's probes also at ss with bcs passives, and the ZQ block's power-down leakage at fast and hot; these are listed there too.
 
 ![Eye at the slicer inputs, typical corner, first-cut lane](doc/plots/eye_typical.png)
 
-The eye above is the first-cut lane's (CI run of commit 1533590, typical codes). The training trace on the model at the slow corner (`make trace`) and the slow lane's margin scan, the smallest eye height as every decision instant is shifted from the trained one (development run), are below.
+The eye above is the first-cut lane's (CI run of commit 1533590, typical codes). The training trace on the model at the slow corner (`make trace`) and the slow lane's margin scan, the smallest eye height as every decision instant is shifted from the trained one, are below; both are `signoff sim` runs on commit 8e83d33, the design of the CI run.
 
 ![Training trace on the model, slow corner](doc/plots/training_slow.png)
 
@@ -52,7 +55,7 @@ On a fresh clone, either of these two commands sets everything up and runs:
 
 | Command | What it does |
 |---|---|
-| `make lane` | Runs the lane bench at the typical corner through `signoff sim` (about 45 CPU minutes): the block characterisation, the logic on the model, then the transistor lane on the logic's codes, and prints the symbol errors, eyes, energy and model agreement with each row's verdict |
+| `make lane` | Runs the lane bench at the typical corner through `signoff sim` (about 42 CPU minutes): the block characterisation, the logic on the model, then the transistor lane on the logic's codes, and prints the symbol errors, eyes, energy and model agreement with each row's verdict |
 | `bash .ci/run` | Runs what CI runs. It installs make and Debian's python3-venv when they are missing, checks for ngspice, signoff and the kit, and calls `make test` |
 
 Every target that runs Python first builds the virtual environment `build/venv` with the system's python3 and installs numpy, scipy, matplotlib, pytest and pillow into it. Debian's python3 refuses pip outside a virtual environment (PEP 668), so nothing is installed into the system. Every target that simulates goes through `signoff sim`, on `signoff/lane.toml` for the lane's benches and on `signoff/dev/blocks.toml` and `signoff/dev/crossed.toml` for the block benches at the locked and the crossed corners, so the models, corner and cells are the ones that signoff supplies. A bench started outside signoff stops with a message. CI runs only `signoff/lane.toml`, because no row judges the block benches.
