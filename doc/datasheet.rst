@@ -23,7 +23,7 @@ alignment only, and prints beside it the latency that a free search finds, so a 
 symbol errors. Each eye is read with one threshold over the samples of both strobe edges, at its own
 slicer's decision instant, which the characterisation measures at the corner (see Real-number model).
 
-The table below is from the CI run of commit 6e629b3 (``signoff run signoff/lane.toml`` on a clean clone
+The table below is from the CI run of commit e329075 (``signoff run signoff/lane.toml`` on a clean clone
 with an empty HOME), on the schematic, with 127 symbols at each corner, after the leg's redesign and
 the model's repairs of this step. A run of 127 symbols shows that the lane carries data and proves no
 error rate.
@@ -80,9 +80,9 @@ error rate.
      - 71.2, 5.6
      - 70.5, 2.2
    * - CPU time of the lane bench with its characterisation and the model (minutes)
-     - 41.9
-     - 41.4
-     - 44.3
+     - 38.4
+     - 38.5
+     - 41.5
 
 The trained decision instants sit 90 to 140 ps before the instant that would give the largest smallest
 eye; training centres the middle slicer's passing window on the model, and the cause of the difference
@@ -484,7 +484,7 @@ step (``trim_monotonic``, ``trim_step_max_pct``). The leg rows also run over 8 m
 bench prints each level-trim offset with its room to the range end, and it fails when an offset
 saturates or when a model DC level differs from the transistor DC deck by more than 1 mV.
 
-The table below is from the CI run of commit 6e629b3 (``signoff run signoff/lane.toml`` on a clean
+The table below is from the CI run of commit e329075 (``signoff run signoff/lane.toml`` on a clean
 clone with an empty HOME), on the schematic at each corner, nominal, with the redesigned leg (0.04 V on
 each output transistor at VDDQ/2). No offset saturates, and each applied p-code sits at least 4 codes
 from its range end.
@@ -526,8 +526,8 @@ from its range end.
      - 3.17, yes
    * - CPU time of the bench (minutes)
      - 5.8
-     - 5.8
-     - 5.5
+     - 6.1
+     - 5.7
 
 At fast the pair's trim of -1 code moves the level with the pair up from 758.1 to 755.3 mV, against its
 756 mV target, and RLM falls from 0.995 to 0.982: RLM compares the smallest step with the largest, and
@@ -537,7 +537,7 @@ Over the eight mismatch samples at typical in the same run, the pull-up legs rea
 and the pull-down legs 235.8 to 242.9 Ohm, the level offsets stayed within -2 to +1 codes, and the
 model's levels met the transistor DC deck within 0.002 mV in every sample. Each DC deck lists the
 termination and the six legs in one order, so the model's tables come from the same mismatched devices
-(see the design notes). Each sample's bench took 5.9 to 6.8 CPU minutes. The first-cut leg of the CI run
+(see the design notes). Each sample's bench took 5.7 to 6.2 CPU minutes. The first-cut leg of the CI run
 of commit 1bcd8a2 took ZQ codes 7, 12 and 3, needed offsets of -5, -10 and -3 codes, and stopped at slow
 and fast on a saturated offset.
 
@@ -916,7 +916,9 @@ ZQ searches
    The searches run as transistor transients, with the codes stepped as the logic steps them. The
    p-code is the largest code that keeps the ZQ pin below ``t50``, and the n-code is the largest code
    that keeps ``ncal`` above ``t50``, plus one. The node's distance from VDDQ/2 at the kept code is given
-   in parentheses.
+   in parentheses. These runs used the first-cut leg; with the redesigned leg the logic's ZQCL on the
+   model found codes 8, 10 and 5 at typical, slow and fast in the CI run of commit e329075 (see
+   Calibration and training on the model), and the transistor searches were not run again.
 
    .. list-table::
       :header-rows: 1
@@ -940,8 +942,10 @@ Comparator
    low-threshold inverters and a NOR set-reset latch, which holds the decision. For the model's
    parameters one ``zq_cmp`` sits behind the real ``ref_div`` and ``cmp_mux`` and senses a pad ramp
    (120 Ohm, 200 fF) at each target in turn, with 10 settling decisions, 4 probes, and a ramp from
-   -8 to +8 mV in 1 mV steps, up and down. The bare comparator runs drive each input through 2 kOhm
-   with 1 pF and ramp in 0.4 mV steps.
+   -16 to +16 mV in 1 mV steps, up and down, centred on the tap that the bench measured (-8 to +8 mV
+   around the nominal ratio when the table below was made). Its clock reaches the comparator through
+   50 Ohm, with Gear integration at steps of at most 0.1 ns. The bare comparator runs drive each input
+   through 2 kOhm with 1 pF and ramp in 0.4 mV steps.
 
    .. list-table::
       :header-rows: 1
@@ -959,7 +963,10 @@ Comparator
         - 1.14 at 10 mV
         - 0.55 at 10 mV
 
-   The typical run took 1.9 CPU minutes. Mismatch is not simulated. By Pelgrom's rule, with A_VT of
+   The typical run took 1.9 CPU minutes. Mismatch is not simulated in this table. Over mismatch
+   samples, the calibration bench's own comparator runs found offsets of -6 to -13 mV in two samples at
+   slow (development runs), beyond this estimate, because they take in the whole path from the pad
+   through ``cmp_mux``. By Pelgrom's rule, with A_VT of
    3.9 mV um for NMOS and 2.2 mV um for PMOS from the kit's mismatch file and the input devices' areas,
    the offset is about 4.0 mV at three sigma at the top of the range and 3.6 mV at the bottom. This is
    arithmetic, not a simulation.
@@ -1251,7 +1258,7 @@ Bench CPU time
 
 Each command bench runs once a corner (the leg rows' mismatch samples run the calibration bench eight
 more times at typical, and each planted fault reruns its row's bench at every corner). The figures below
-are the CPU time that each bench printed in the CI run of commit 6e629b3, on this machine with other
+are the CPU time that each bench printed in the CI run of commit e329075, on this machine with other
 runs beside it, unless the last column says otherwise.
 
 .. list-table::
@@ -1261,17 +1268,17 @@ runs beside it, unless the last column says otherwise.
      - CPU time
      - Run
    * - ``lane``
-     - 41.9 (typical), 41.4 (slow), 44.3 (fast) minutes with its block characterisation and the model
-     - CI run of commit 6e629b3
+     - 38.4 (typical), 38.5 (slow), 41.5 (fast) minutes with its block characterisation and the model
+     - CI run of commit e329075
    * - ``model``
-     - 15.4 (typical), 14.9 (slow), 15.1 (fast) minutes
-     - CI run of commit 6e629b3
+     - 13.8 (typical), 13.5 (slow), 13.8 (fast) minutes
+     - CI run of commit e329075
    * - ``calibration``
-     - 5.8 (typical), 5.8 (slow), 5.5 (fast), 5.9 to 6.8 a mismatch sample
-     - CI run of commit 6e629b3
+     - 5.8 (typical), 6.1 (slow), 5.7 (fast), 5.7 to 6.2 a mismatch sample
+     - CI run of commit e329075
    * - ``strobe_delay``
-     - 8.0 (typical), 8.4 (slow), 6.4 (fast) minutes
-     - CI run of commit 6e629b3
+     - 6.4 (typical), 7.2 (slow), 6.3 (fast) minutes
+     - CI run of commit e329075
    * - ``logic``
      - 3.6 minutes, four Icarus runs at once
      - development run
@@ -1283,7 +1290,8 @@ runs beside it, unless the last column says otherwise.
        pad_esd under 0.1 (typical); zq not timed since its comparator ramps were widened to +-16 mV
      - ``signoff sim``, outside CI
 
-A lane bench therefore costs about 41 to 44 CPU minutes a corner against the 12 that the plan aims at.
+A lane bench therefore costs about 38 to 42 CPU minutes a corner against the 12 that the plan aims at,
+and the whole CI run took 48 minutes on 8 cores (267 CPU minutes).
 The structural cut (a shorter delay line, merged resistor pieces in the leg) comes with the leg's
 layout.
 pieces in the redesigned leg) comes with the leg's layout.

@@ -378,7 +378,10 @@ ZQ comparator ramp under mismatch
    ramps were centred on the measured taps (development run of the lane bench), each time on the kit
    buffer's internal node. Trapezoidal integration had stopped there at slow before, which is why the
    deck uses Gear. The bench's clock now reaches the comparator from its source through 50 Ohm, and the
-   same slow deck then ran to its end.
+   same slow deck then ran to its end. In development runs of the calibration bench over mismatch
+   samples at slow, two samples then stopped the same way at the comparator's clock node, where
+   trapezoidal integration failed in one of them too; with Gear and steps of at most 0.1 ns both ran to
+   their ends, and so did the eight samples at typical in the CI run of commit 6e629b3.
 
 Comparator ramp off its tap
    With a divider whose unit was drawn short (the planted ``ref_div_short_unit`` case), the taps sat
@@ -386,3 +389,22 @@ Comparator ramp off its tap
    the comparator's threshold, so the calibration bench stopped instead of reporting the weak legs. The
    ramps are now centred on the taps that the same bench measured, and the case runs through to a
    pull-up leg of 263 to 268 Ohm at the three corners, which the pull-up row catches.
+
+Comparator offset past the ramp
+   In one mismatch sample at typical the comparator's offset at t80 lay beyond 8 mV, and in two samples
+   at slow it reached -11 and -13 mV, so the +-8 mV ramp never crossed the threshold there. The ramp
+   now spans +-16 mV in the same 1 mV steps.
+
+Repeated times in the comparator's wave
+   In the CI run of commit 6e629b3 the planted divider fault was not caught: at slow and fast the
+   calibration bench stopped because the comparator deck's wave file held repeated times. The ramps run
+   with steps of at most 0.1 ns, ngspice then takes much shorter steps near the clock's corners, and
+   wrdata's default eight digits printed neighbouring times alike. The deck now sets twelve digits, and
+   the same fault run (development run of commit e329075) reads 262.9 to 267.6 Ohm pull-up legs at the
+   three corners, which the pull-up row catches.
+
+Half-written start-up file
+   In a development run of the calibration bench over mismatch samples, three samples stopped because
+   ngspice loaded none of the kit's compiled models. The leg's three I-V decks run side by side in one
+   folder, and each run rewrote the start-up file there while another ngspice was reading it. The file
+   is now replaced in one step and left alone when it is already whole.

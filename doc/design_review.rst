@@ -255,8 +255,8 @@ These six faults were found in the landed lane's netlists, waveforms and CI logs
        samples cannot meet CI's aim.
      - Medium
      - Bring the lane under 12 CPU minutes a corner without changing what it measures. Not done yet. A
-       lane bench costs 41 to 44 CPU minutes a corner with its characterisation and the model (CI run of
-       commit 6e629b3), and the cut waits for the leg's layout.
+       lane bench costs 38 to 42 CPU minutes a corner with its characterisation and the model (CI run of
+       commit e329075), and the cut waits for the leg's layout.
      - The CPU minutes that each bench prints. Not met yet.
    * - 20
      - The slicer decides about 80 ps after its clock's crossing, so the eye at the crossing is not the eye

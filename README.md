@@ -16,7 +16,7 @@ With k of the six legs pulling down against the termination, the pin sits at VDD
 
 The lane now trains itself. At each corner the lane bench simulates the blocks on transistors, builds the real-number model from those figures, runs the real logic (reset, ZQCL, level trim, ZQCS and training) around the model in Icarus, and then carries 127 PRBS-7 PAM4 symbols (254 bits) through the transistor lane on the codes and gear beats that the logic sent. The decisions are compared with the symbols sent at the alignment that training found, and the latency that a free search would find is printed beside it. Each eye is read with one threshold over both strobe edges, at its own slicer's decision instant. Every transistor figure is from a schematic simulation in ngspice on the kit's models, with junction areas and estimated wire loads. Nothing is drawn or extracted yet, so no figure is from an extracted layout. A run of 127 symbols shows that the lane carries data and proves no error rate.
 
-The figures below are from the CI run of commit 6e629b3 (`signoff run signoff/lane.toml` on a clean clone with an empty HOME, the benches side by side on 8 cores), each from the schematic or the model as the last column says, with 127 symbols where the lane carries data.
+The figures below are from the CI run of commit e329075 (`bash .ci/run` on a clean clone with an empty HOME, `signoff run signoff/lane.toml` with the benches side by side on 8 cores, 48 minutes, SIGNOFF OPEN with only the pending rows open and both planted faults caught), each from the schematic or the model as the last column says, with 127 symbols where the lane carries data.
 
 | Figure | typical | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
@@ -35,7 +35,7 @@ The figures below are from the CI run of commit 6e629b3 (`signoff run signoff/la
 | Level trim offsets, quad and pair (codes) | 0, 0 | 0, 0 | 0, -1 | | model |
 | RLM with the trimmed codes, with ZQ codes alone | 0.999, 0.999 | 0.993, 0.993 | 0.982, 0.995 | at least 0.95 | schematic DC at the logic's codes |
 
-Three changes of this step made these figures. The leg's output transistors are three times wider, so the leg is linear over the pad's range and the level trim needs at most two codes at any corner and mismatch sample (design review finding 21); the first-cut leg needed -10 codes at slow, past its register. The model's step table is continued past 12 UI by its fitted tail, where it used to stop short by 4 % and add a false cursor, and each of its slicers reads the channel at its own decision instant, which brought the model's eye from 28 to 35 % below the lane's to within 6 %. The Vref ladder's taps are centred on the eyes that the slicers see, so no Vref window runs into a range end. The first-cut leg's lane (CI run of commit 1bcd8a2) had eyes of 78.6, 79.2 and 76.7 mV at 7.31, 6.39 and 8.34 pJ/bit. Two planted faults are caught: a logic slip by the logic bench and a divider slip by the pull-up leg row.
+Three changes of this step made these figures. The leg's output transistors are three times wider, so the leg is linear over the pad's range and the level trim needs at most two codes at any corner and mismatch sample (design review finding 21); the first-cut leg needed -10 codes at slow, past its register. The model's step table is continued past 12 UI by its fitted tail, where it used to stop short by 4 % and add a false cursor, and each of its slicers reads the channel at its own decision instant, which brought the model's eye from 28 to 35 % below the lane's to within 6 %. The Vref ladder's taps are centred on the eyes that the slicers see, so no Vref window runs into a range end. The first-cut leg's lane (CI run of commit 1bcd8a2) had eyes of 78.6, 79.2 and 76.7 mV at 7.31, 6.39 and 8.34 pJ/bit. Two planted faults are caught in that run: a logic slip by the logic bench and a divider slip (one unit of the ZQ reference divider drawn short) by the pull-up leg row at all three corners.
 
 The rows still open in `signoff/pending` are the slicer's mismatch bench, the logic's OpenROAD flow, and the parts that come with the leg's layout, the budget and the sweeps. The block benches at the crossed corners (`make cross`, datasheet section Crossed corners) found the slicer and the ZQ comparator failing at slow and cold, the comparator's probes also at ss with bcs passives, and the ZQ block's power-down leakage at fast and hot; these are listed there too.
 
@@ -55,7 +55,7 @@ On a fresh clone, either of these two commands sets everything up and runs:
 
 | Command | What it does |
 |---|---|
-| `make lane` | Runs the lane bench at the typical corner through `signoff sim` (about 42 CPU minutes): the block characterisation, the logic on the model, then the transistor lane on the logic's codes, and prints the symbol errors, eyes, energy and model agreement with each row's verdict |
+| `make lane` | Runs the lane bench at the typical corner through `signoff sim` (about 40 CPU minutes): the block characterisation, the logic on the model, then the transistor lane on the logic's codes, and prints the symbol errors, eyes, energy and model agreement with each row's verdict |
 | `bash .ci/run` | Runs what CI runs. It installs make and Debian's python3-venv when they are missing, checks for ngspice, signoff and the kit, and calls `make test` |
 
 Every target that runs Python first builds the virtual environment `build/venv` with the system's python3 and installs numpy, scipy, matplotlib, pytest and pillow into it. Debian's python3 refuses pip outside a virtual environment (PEP 668), so nothing is installed into the system. Every target that simulates goes through `signoff sim`, on `signoff/lane.toml` for the lane's benches and on `signoff/dev/blocks.toml` and `signoff/dev/crossed.toml` for the block benches at the locked and the crossed corners, so the models, corner and cells are the ones that signoff supplies. A bench started outside signoff stops with a message. CI runs only `signoff/lane.toml`, because no row judges the block benches.
