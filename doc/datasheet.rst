@@ -1186,8 +1186,9 @@ Crossed corners
 ``make -j3 cross`` ran each block bench once at four corners that cross the locked ones (development
 runs, schematic, outside CI): slow and cold (ss devices, 1.14 V, -40 C, wcs passives), fast and hot at
 low supply (ff, 1.14 V, 105 C, bcs passives), and the passives against the devices (ss with bcs
-passives at 1.14 V and 105 C, ff with wcs passives at 1.26 V and -40 C). The ``zq`` bench ran on the
-committed comparator deck (clock through 50 Ohm, +-16 mV ramps), the others on the redesigned leg.
+passives at 1.14 V and 105 C, ff with wcs passives at 1.26 V and -40 C). The ``zq`` bench ran on commit
+8007b30 (comparator clock through 50 Ohm, +-16 mV ramps, before the 0.1 ns step limit), the others on
+commit 21af7c1 (the redesigned leg, with the Vref ladder's taps where they were before they moved).
 Every result is below, failures too. No row of the specification is judged at these corners; the
 failures are listed in ``signoff/pending``.
 
