@@ -925,7 +925,6 @@ def dc_levels(ctx, codes, parallel=None):
     part = "dc_levels"
     print(f"dc_levels: six tx_leg instances, pad, {CHANNEL} and far termination, codes {codes}", flush=True)
     nets = code_lines(codes)
-    ncode = " ".join(nets[f"ncode{bit}"] for bit in range(4))
     legs = LANE_LEGS
 
     levels_deck = dc_levels_deck(ctx, codes)
