@@ -918,7 +918,9 @@ ZQ searches
    that keeps ``ncal`` above ``t50``, plus one. The node's distance from VDDQ/2 at the kept code is given
    in parentheses. These runs used the first-cut leg; with the redesigned leg the logic's ZQCL on the
    model found codes 8, 10 and 5 at typical, slow and fast in the CI run of commit e329075 (see
-   Calibration and training on the model), and the transistor searches were not run again.
+   Calibration and training on the model). The transistor searches at typical, run again on commit
+   18fe054 (``signoff sim signoff/dev/blocks.toml zq``), kept p-code 7 and n-code 7, one code below
+   the model's, and were not run again at slow and fast.
 
    .. list-table::
       :header-rows: 1
@@ -1288,7 +1290,8 @@ runs beside it, unless the last column says otherwise.
      - ``signoff sim``
    * - Block benches in ``signoff/dev/blocks.toml``
      - ser_plane 7.3 minutes, vref_dac 4.1, slicer_decisions 1.1, dqs_rx 0.8, tx_leg 0.7, rx_term 0.1,
-       pad_esd under 0.1 (typical); zq not timed since its comparator ramps were widened to +-16 mV
+       pad_esd under 0.1 (typical); zq 6.4 at typical on commit 18fe054 (4.6 of them for its comparator
+       ramps)
      - ``signoff sim``, outside CI
 
 A lane bench therefore costs about 38 to 42 CPU minutes a corner against the 12 that the plan aims at,
