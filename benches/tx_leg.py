@@ -12,6 +12,12 @@ EDGE_PS = 60
 UI_PS = 625
 IV_STEPS = 120
 
+# Slice resistors and the kit's rppd sheet corners (bcs 234, wcs 286 Ohm/sq)
+RPPD_SHEET_OHM = 260.0
+RPPD_END_OHM_UM = 35.0
+SLICE_LENGTH_UM = 16.5
+SHEET_CORNER = 0.10
+
 
 def code_bits(code):
     """Return the four trim bits of a code, LSB first."""
@@ -208,6 +214,28 @@ def read_ohms(values):
     return ohms
 
 
+def end_shift_pct():
+    """Return how far the leg moves if the resistor ends follow the sheet corner, which the model keeps out.
+
+    A slice of width w has a body of RPPD_SHEET_OHM * l / w and two ends of RPPD_END_OHM_UM / w each, so
+    the ends' share does not depend on the width.
+    """
+    ends = 2 * RPPD_END_OHM_UM
+    return 100 * SHEET_CORNER * ends / (RPPD_SHEET_OHM * SLICE_LENGTH_UM + ends)
+
+
+def coverage_figures(ohms, shift_pct):
+    """Return how far codes 1 and 14 reach past 240 Ohm on each side, less the ends' possible shift.
+
+    Both margins positive means the trim covers the corner with codes 0 and 15 to spare.
+    """
+    figures = {}
+    for side in ("pu", "pd"):
+        figures[f"{side}_margin_low_pct"] = 100 * (ohms[f"{side}_ohm_code1"] / TARGET_OHM - 1) - shift_pct
+        figures[f"{side}_margin_high_pct"] = 100 * (1 - ohms[f"{side}_ohm_code14"] / TARGET_OHM) - shift_pct
+    return figures
+
+
 def trim_figures(ohms):
     """Derive steps, monotonicity and the codes nearest 240 Ohm from both sides' R(code)."""
     figures = {}
@@ -237,6 +265,10 @@ def main():
     trim = trim_figures(ohms)
     for key, value in trim.items():
         print(f"{key} = {value:.2f}" if isinstance(value, float) else f"{key} = {value}")
+    shift = end_shift_pct()
+    print(f"end_shift_pct = {shift:.2f}")
+    for key, value in coverage_figures(ohms, shift).items():
+        print(f"{key} = {value:.2f}")
 
     # Each side's I-V at its code nearest 240 Ohm, and the levels that six such legs make
     table = folder / "iv"

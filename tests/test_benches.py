@@ -278,6 +278,22 @@ def test_leg_trim_worst_step_and_reversal(side, code):
     assert figures[f"{side}_step_max_pct"] == pytest.approx(100 * (1 - 1 / 1.04), abs=1e-6)
 
 
+def test_leg_end_shift_and_coverage():
+    print("tx_leg: ends' share of a 16.5 um slice, margins at codes 1 and 14 on both sides")
+    ends = 70.0 / (260.0 * 16.5 + 70.0)
+    assert leg.end_shift_pct() == pytest.approx(100 * 0.10 * ends, rel=1e-9)
+    assert 0.15 < leg.end_shift_pct() < 0.17
+
+    # Give the pull-up 252 and 228 Ohm, the pull-down 236 and 250 Ohm, at codes 1 and 14
+    ohms = {"pu_ohm_code1": 252.0, "pu_ohm_code14": 228.0, "pd_ohm_code1": 236.0, "pd_ohm_code14": 250.0}
+    figures = leg.coverage_figures(ohms, 0.5)
+    assert figures["pu_margin_low_pct"] == pytest.approx(4.5)
+    assert figures["pu_margin_high_pct"] == pytest.approx(4.5)
+    assert figures["pd_margin_low_pct"] == pytest.approx(100 * (236 / 240 - 1) - 0.5)
+    assert figures["pd_margin_high_pct"] == pytest.approx(100 * (1 - 250 / 240) - 0.5)
+    assert figures["pd_margin_low_pct"] < 0 and figures["pd_margin_high_pct"] < 0
+
+
 def test_leg_missing_or_bad_values_fail():
     print("tx_leg: a missing, non-finite or out-of-range code")
     values = leg_values(300 / 1.03 ** np.arange(16), 280 / 1.02 ** np.arange(16))
