@@ -11,7 +11,8 @@ import numpy as np
 
 from benches import measure, spice
 
-CELLS = ["ser_mux2", "clk_buf", "tx_leg", "pad_esd", "rx_term", "vref_dac", "slicer", "dqs_rx", "dly_cell"]
+CELLS = ["ser_mux2", "clk_buf", "tx_leg", "pad_esd", "rx_term", "vref_dac", "slicer", "dqs_rx", "dly_cell",
+         "dly_coarse"]
 CHANNEL = "dq_4db"
 PARALLEL = 3
 

@@ -65,6 +65,7 @@ def dc_parameters(ctx):
     params.update(taps)
     params.update(zq.comparator_offsets(ctx.header, ctx.netlist, block, ctx.vdd, ctx.vddq, taps))
     params.update(zq.zq_iv(ctx.header, ctx.netlist, block, ctx.vdd, ctx.vddq))
+    print(f"model: DC block parameters done, {cpu_minutes():.1f} CPU minutes so far", flush=True)
     return params
 
 
@@ -86,6 +87,7 @@ def timing_parameters(ctx, params, codes):
     timing.update(characterise.data_step(ctx, codes))
     timing.update(characterise.strobe_delays(ctx, codes))
     timing.pop("data_launch_ps", None)
+    print(f"model: timing parameters done, {cpu_minutes():.1f} CPU minutes so far", flush=True)
     return timing
 
 
@@ -111,4 +113,6 @@ def corner_model(ctx):
     params = dc_parameters(ctx)
     calibration = calibrate(ctx, params)
     params.update(timing_parameters(ctx, params, lane_codes(calibration)))
-    return params, train(ctx, params)
+    figures = train(ctx, params)
+    print(f"model: training and burst done, {cpu_minutes():.1f} CPU minutes so far", flush=True)
+    return params, figures

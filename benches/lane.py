@@ -333,7 +333,7 @@ def run_lane(channel, plot=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="plaq command benches")
-    parser.add_argument("bench", choices=["lane", "strobe_delay", "calibration", "model", "logic", "reset"])
+    parser.add_argument("bench", choices=["lane", "lane_6db", "strobe_delay", "calibration", "model", "logic", "reset"])
     parser.add_argument("--plot", help="draw the eye at the slicer inputs into this PNG")
     args = parser.parse_args(argv)
     if args.bench == "strobe_delay":
@@ -348,7 +348,8 @@ def main(argv=None):
     if args.bench == "reset":
         from benches import reset
         return reset.main()
-    return run_lane("dq_4db", args.plot or os.environ.get("PLAQ_EYE_PLOT"))
+    channel = "dq_6db" if args.bench == "lane_6db" else "dq_4db"
+    return run_lane(channel, args.plot or os.environ.get("PLAQ_EYE_PLOT"))
 
 
 if __name__ == "__main__":

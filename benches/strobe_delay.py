@@ -57,11 +57,15 @@ def line_deck(header, cells):
 
 
 def chain_deck(header, cells, stages):
-    """Return a chain of cells, each given as its four code nets, from the receiver to the clock gate."""
+    """Return a chain of cells from the receiver to the clock gate.
+
+    A stage given as four code nets is a dly_cell, and one given as a single code net is a dly_coarse.
+    """
     lines = sources(header, cells)
     nodes = ["in"] + [f"n{k}" for k in range(1, len(stages) + 1)]
     for k, pins in enumerate(stages):
-        lines += [f"Xstage{k} {nodes[k]} {nodes[k + 1]} {pins} vdd 0 dly_cell", f"Cw{nodes[k + 1]} {nodes[k + 1]} 0 1f"]
+        cell = {4: "dly_cell", 1: "dly_coarse"}[len(pins.split())]
+        lines += [f"Xstage{k} {nodes[k]} {nodes[k + 1]} {pins} vdd 0 {cell}", f"Cw{nodes[k + 1]} {nodes[k + 1]} 0 1f"]
     return "\n".join(lines + gate_load(nodes[-1])) + "\n"
 
 
@@ -161,7 +165,7 @@ def cpu_seconds():
 
 
 def main():
-    header, cells, folder, corner = spice.bench_context("strobe_delay", ["dly_cell"])
+    header, cells, folder, corner = spice.bench_context("strobe_delay", ["dly_cell", "dly_coarse"])
     print(f"strobe_delay at {corner} in {folder}", flush=True)
     senses = ("rise", "fall")
     steady_fall_ns = START_NS + (STEADY_PULSE - 1) * PERIOD_NS + PERIOD_NS / 2
@@ -195,8 +199,7 @@ def main():
     chain_stop = steady_fall_ns + 1.3 * 7 * cell_ps * 1e-3 + 0.3
     parts = {sense: {} for sense in senses}
     pairs = {"fine": ("in", "n1"), "first": ("n1", "n2")}
-    deck = chain_deck(header, cells, ["0 code0 code1 code2", "code3 code3 code3 code3",
-                                      "code4 code4 code4 code4"])
+    deck = chain_deck(header, cells, ["0 code0 code1 code2", "code3", "code4"])
     cases = [(f"f{fine}x{state}", fine + FINE_STATES * state) for state in (0, 1) for fine in range(FINE_STATES)]
     found = delays(spice.run(deck + control(cases, pairs, chain_stop), folder, "front.sp"),
                    [(sense, STEADY_PULSE, name, part) for name, _ in cases for part in pairs for sense in senses])
@@ -211,8 +214,7 @@ def main():
     # Measure a coarse cell behind each state of the one before, three cells from the receiver
     # The second cell back still shapes the edge a little, so the measured cell gets a deep lead-in.
     pairs = {"middle": ("n3", "n4"), "repeat": ("n4", "n5"), "twice": ("n5", "n6")}
-    deck = chain_deck(header, cells, ["code4 code4 code4 code4"] * 3 + ["code5 code5 code5 code5"]
-                      + ["code6 code6 code6 code6"] * 2 + ["0 0 0 0"])
+    deck = chain_deck(header, cells, ["code4"] * 3 + ["code5"] + ["code6"] * 2 + ["0 0 0 0"])
     states = [(0, 0, 0), (1, 0, 0), (0, 1, 1), (1, 1, 1)]
     cases = [(f"c{a}{b}{c}", (a << 4) | (b << 5) | (c << 6)) for a, b, c in states]
     found = delays(spice.run(deck + control(cases, pairs, chain_stop), folder, "coarse.sp"),
@@ -230,7 +232,7 @@ def main():
 
     # Measure the spare cell behind code6 cells, driving the clock gate, over its states
     pairs = {"spare": ("n3", "n4")}
-    deck = chain_deck(header, cells, ["code6 code6 code6 code6"] * 3 + ["code3 code4 code5 code6"])
+    deck = chain_deck(header, cells, ["code6"] * 3 + ["code3 code4 code5 code6"])
     cases = [(f"s{spare}", spare * FINE_STATES) for spare in range(SPARE_STATES)]
     found = delays(spice.run(deck + control(cases, pairs, chain_stop), folder, "spare.sp"),
                    [(sense, STEADY_PULSE, name, "spare") for name, _ in cases for sense in senses])

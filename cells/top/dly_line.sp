@@ -8,22 +8,23 @@ Xfine in s1 vss code0 code1 code2 vdd vss dly_cell
 
 * coarse cells
 * A loaded cell also slows the input edge of the cell behind it, so every full cell is followed
-* by another cell and weighs the same.
-Xcoarse3 s1 s2 code3 code3 code3 code3 vdd vss dly_cell
-Xcoarse4a s2 s3 code4 code4 code4 code4 vdd vss dly_cell
-Xcoarse4b s3 s4 code4 code4 code4 code4 vdd vss dly_cell
-Xcoarse5a s4 s5 code5 code5 code5 code5 vdd vss dly_cell
-Xcoarse5b s5 s6 code5 code5 code5 code5 vdd vss dly_cell
-Xcoarse5c s6 s7 code5 code5 code5 code5 vdd vss dly_cell
-Xcoarse5d s7 s8 code5 code5 code5 code5 vdd vss dly_cell
-Xcoarse6a s8 s9 code6 code6 code6 code6 vdd vss dly_cell
-Xcoarse6b s9 s10 code6 code6 code6 code6 vdd vss dly_cell
-Xcoarse6c s10 s11 code6 code6 code6 code6 vdd vss dly_cell
-Xcoarse6d s11 s12 code6 code6 code6 code6 vdd vss dly_cell
-Xcoarse6e s12 s13 code6 code6 code6 code6 vdd vss dly_cell
-Xcoarse6f s13 s14 code6 code6 code6 code6 vdd vss dly_cell
-Xcoarse6g s14 s15 code6 code6 code6 code6 vdd vss dly_cell
-Xcoarse6h s15 s16 code6 code6 code6 code6 vdd vss dly_cell
+* by another cell and weighs the same. A coarse cell switches all 15 load units on one bit, so it is
+* dly_cell with its parallel loads and buffers merged into 14 devices, against 38.
+Xcoarse3 s1 s2 code3 vdd vss dly_coarse
+Xcoarse4a s2 s3 code4 vdd vss dly_coarse
+Xcoarse4b s3 s4 code4 vdd vss dly_coarse
+Xcoarse5a s4 s5 code5 vdd vss dly_coarse
+Xcoarse5b s5 s6 code5 vdd vss dly_coarse
+Xcoarse5c s6 s7 code5 vdd vss dly_coarse
+Xcoarse5d s7 s8 code5 vdd vss dly_coarse
+Xcoarse6a s8 s9 code6 vdd vss dly_coarse
+Xcoarse6b s9 s10 code6 vdd vss dly_coarse
+Xcoarse6c s10 s11 code6 vdd vss dly_coarse
+Xcoarse6d s11 s12 code6 vdd vss dly_coarse
+Xcoarse6e s12 s13 code6 vdd vss dly_coarse
+Xcoarse6f s13 s14 code6 vdd vss dly_coarse
+Xcoarse6g s14 s15 code6 vdd vss dly_coarse
+Xcoarse6h s15 s16 code6 vdd vss dly_coarse
 
 * spare cell
 * Its loads of 1, 2, 4 and 8 units complete code3 to code6 with the full coarse cells, so the
