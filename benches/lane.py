@@ -169,8 +169,10 @@ def lane_deck(header, netlist, corner, channel, codes, beats, stop):
     deck.append(f"xrx dq_rx dqs_rx dqsb_rx {receiver} qrh qrm qrl qfh qfm qfl vdd vddq 0 rx_half\n")
 
     # Transient
+    # KLU and a relative tolerance of 2e-3 cut the run by a quarter; device loading is 80% of its time.
     vectors = ["v(dq_rx)", "v(xrx.clk)", "v(xrx.clkb)", "v(qrh)", "v(qrm)", "v(qrl)", "v(qfh)", "v(qfm)",
                "v(qfl)", "i(vvdd)", "i(vvddq)", "v(dq_tx)", "v(dqs_rx)", "v(dqsb_rx)"]
+    deck.append(".options klu reltol=2e-3\n")
     deck.append(f".tran 2p {stop:.6e} 0 20p\n")
     deck.append(".control\n")
     deck.append("save " + " ".join(vectors) + "\n")
