@@ -90,6 +90,7 @@ class Context:
     corner: str
     vdd: float
     vddq: float
+    channel: str = CHANNEL
 
 
 def bits(value, width):
@@ -109,7 +110,7 @@ def front(ctx, title, levels=(), stdcells=False, channel=False):
         lines.append(f".include {spice.STDCELLS}")
     lines += [f".include {spice.ROOT / 'cells/top' / (level + '.sp')}" for level in levels]
     if channel:
-        lines.append(f".include {spice.ROOT / 'channel' / (CHANNEL + '.sp')}")
+        lines.append(f".include {spice.ROOT / 'channel' / (ctx.channel + '.sp')}")
     lines += [f"vvdd vdd 0 {ctx.vdd}", f"vvddq vddq 0 {ctx.vddq}", f"vbench vbench 0 {ctx.vdd}"]
     return lines
 
@@ -163,7 +164,7 @@ def sweep_line(ctx, source):
 LANE_LEGS = [("quad", k) for k in range(4)] + [("pair", k) for k in range(2)]
 
 
-def lane_dc_instances(leg_pads, far_pin, term_pin, tcode, upto=None):
+def lane_dc_instances(leg_pads, far_pin, term_pin, tcode, upto=None, channel=CHANNEL):
     """Return the lane's DC instances in the one order that every DC deck of the lane uses.
 
     The kit draws each mismatched device's deviation in the order the netlist gives it, so decks that list
@@ -180,7 +181,7 @@ def lane_dc_instances(leg_pads, far_pin, term_pin, tcode, upto=None):
     lines += [f"x{group}{k} {' '.join(leg_pads[index])} vdd vddq 0 tx_leg" for index, (group, k) in enumerate(LANE_LEGS)]
     if upto == "legs":
         return lines
-    lines += ["xpaddq dq_tx vddq 0 pad_esd", f"xch dq_tx {far_pin} 0 {CHANNEL}", f"xpadrx {far_pin} vddq 0 pad_esd",
+    lines += ["xpaddq dq_tx vddq 0 pad_esd", f"xch dq_tx {far_pin} 0 {channel}", f"xpadrx {far_pin} vddq 0 pad_esd",
               f"cwrx {far_pin} 0 20f"]
     return lines
 
@@ -549,7 +550,7 @@ def step_deck(ctx, codes, levels):
                  f"xsplit{plane} q{plane} pu{plane} pd{plane} vdd 0 clk_buf",
                  f"cwpu{plane} pu{plane} 0 {wire}", f"cwpd{plane} pd{plane} 0 {wire}",
                  f"{legs} pu{plane} pd{plane} {pcode} {ncode} dq_tx vdd vddq 0 tx_leg m={4 if plane == 'm' else 2}"]
-    deck += ["xpaddq dq_tx vddq 0 pad_esd", f"xch dq_tx dq_rx 0 {CHANNEL}"]
+    deck += ["xpaddq dq_tx vddq 0 pad_esd", f"xch dq_tx dq_rx 0 {ctx.channel}"]
     deck += far_end(ctx, nets, "dq_rx")
     stop = ck8_launch_ps(len(levels)) + 200.0
     deck += [".control", f"tran 1p {stop:.1f}p 0 {STEP_MAX_STEP_PS}p", "wrdata step.txt v(dq_rx) v(dq_tx) v(qm) v(ql)", ".endc", ".end"]
@@ -566,7 +567,7 @@ def settled_deck(ctx, codes):
     for group, legs in (("quad", 4), ("pair", 2)):
         pcode = " ".join(nets[f"pcode_{group}{bit}"] for bit in range(4))
         deck.append(f"x{group} up dn {pcode} {ncode} dq_tx vdd vddq 0 tx_leg m={legs}")
-    deck += ["xpaddq dq_tx vddq 0 pad_esd", f"xch dq_tx dq_rx 0 {CHANNEL}"] + far_end(ctx, nets, "dq_rx")
+    deck += ["xpaddq dq_tx vddq 0 pad_esd", f"xch dq_tx dq_rx 0 {ctx.channel}"] + far_end(ctx, nets, "dq_rx")
     deck += [".control", "dc vsel 0 3 3", "wrdata settled.txt v(dq_rx)", ".endc", ".end"]
     return deck
 
@@ -612,7 +613,7 @@ def data_step(ctx, codes, parallel=None):
     """Return step_ps, the normalised far-pad step and data_launch_ps, from ck8 launch to the far pad's 50 %."""
     part = "data_step"
     levels, transitions = step_stream()
-    print(f"data_step: last mux stage to the far pad through {CHANNEL}, codes {codes}, "
+    print(f"data_step: last mux stage to the far pad through {ctx.channel}, codes {codes}, "
           f"full-swing transitions at symbols {[symbol for symbol, _, _ in transitions]}", flush=True)
     run_all([(ctx, part, step_deck(ctx, codes, levels), "deck.sp"), (ctx, part, settled_deck(ctx, codes), "settled.sp")],
             parallel)
@@ -718,7 +719,7 @@ def strobe_deck(ctx, codes, segments, stop_ps):
              f"xslegs spu spd {pcode} {ncode} dqs_tx vdd vddq 0 tx_leg m=2",
              f"xsblegs sbpu sbpd {pcode} {ncode} dqsb_tx vdd vddq 0 tx_leg m=2",
              "xpaddqs dqs_tx vddq 0 pad_esd", "xpaddqsb dqsb_tx vddq 0 pad_esd",
-             f"xchs dqs_tx dqs_rx 0 {CHANNEL}", f"xchsb dqsb_tx dqsb_rx 0 {CHANNEL}"]
+             f"xchs dqs_tx dqs_rx 0 {ctx.channel}", f"xchsb dqsb_tx dqsb_rx 0 {ctx.channel}"]
 
     # Receiver strobe path as the receiver half wires it, with the DQ pin held at VDDQ
     tcode = " ".join(nets[f"tcode{bit}"] for bit in range(5))
@@ -916,7 +917,8 @@ def dc_levels_deck(ctx, codes):
         plane = "m" if group == "quad" else "l"
         pcode = " ".join(nets[f"pcode_{group}{bit}"] for bit in range(4))
         pads.append((f"up{plane}", f"dn{plane}", f"{pcode} {ncode}", "dq_tx"))
-    deck += lane_dc_instances(pads, "dq_rx", "dq_rx", " ".join(nets[f"tcode{bit}"] for bit in range(5)))
+    deck += lane_dc_instances(pads, "dq_rx", "dq_rx", " ".join(nets[f"tcode{bit}"] for bit in range(5)),
+                              channel=ctx.channel)
     deck += [".control", "dc vsel 0 3 1", "wrdata levels.txt v(dq_tx) v(dq_rx)", ".endc", ".end"]
     return deck
 
@@ -924,7 +926,7 @@ def dc_levels_deck(ctx, codes):
 def dc_levels(ctx, codes, parallel=None):
     """Return the four DC pad levels, their RLM, and each lane leg's resistance at VDDQ/2 at every code."""
     part = "dc_levels"
-    print(f"dc_levels: six tx_leg instances, pad, {CHANNEL} and far termination, codes {codes}", flush=True)
+    print(f"dc_levels: six tx_leg instances, pad, {ctx.channel} and far termination, codes {codes}", flush=True)
     nets = code_lines(codes)
     legs = LANE_LEGS
 

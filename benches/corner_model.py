@@ -20,15 +20,19 @@ STROBE_LAT_PS = 2187.5
 # Pre-driver and strobe receiver enable settle
 SETTLE_NS = 20.0
 
+# The 6 dB lane trains on its own channel, as a link trains on the channel it has
+CHANNELS = {"lane_6db": "dq_6db"}
+
 # Figures that the transistor benches use and the model's parameter file does not hold
 BENCH_ONLY = ("slicer_delays_ps", "zq_decision_ns")
 
 
 def context(bench):
-    """Return the characterisation context that signoff gives this bench."""
+    """Return the characterisation context that signoff gives this bench, on the bench's own channel."""
     found = spice.bench_context(bench, CELLS)
     return characterise.Context(found.header, found.netlist, found.folder, found.corner,
-                                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDQ"]))
+                                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDQ"]),
+                                CHANNELS.get(bench, characterise.CHANNEL))
 
 
 def cpu_minutes():
@@ -38,8 +42,9 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
-def channel_ohm(ctx, channel="dq_4db"):
+def channel_ohm(ctx):
     """Return the channel's DC series resistance from an operating point with 10 mA through it."""
+    channel = ctx.channel
     deck = [f"* {channel} DC resistance", f".include {ctx.header}",
             f".include {spice.ROOT / 'channel' / (channel + '.sp')}",
             "vnear near 0 0.6", "iload far 0 10m", f"xch near far 0 {channel}",

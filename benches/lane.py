@@ -295,9 +295,9 @@ def shrink_png(path):
     small.save(path, optimize=True)
 
 
-def run_lane(channel, plot=None):
-    bench = "lane" if channel == "dq_4db" else "lane_6db"
+def run_lane(bench, plot=None):
     ctx = corner_model.context(bench)
+    channel = ctx.channel
     params, model = corner_model.corner_model(ctx)
     codes = corner_model.lane_codes(model)
     symbols = measure.pam4_symbols(SYMBOLS)
@@ -350,8 +350,7 @@ def main(argv=None):
     if args.bench == "reset":
         from benches import reset
         return reset.main()
-    channel = "dq_6db" if args.bench == "lane_6db" else "dq_4db"
-    return run_lane(channel, args.plot or os.environ.get("PLAQ_EYE_PLOT"))
+    return run_lane(args.bench, args.plot or os.environ.get("PLAQ_EYE_PLOT"))
 
 
 if __name__ == "__main__":
