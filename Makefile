@@ -12,8 +12,11 @@ BLOCK_SIM := signoff sim signoff/dev/blocks.toml
 CROSS_SIM := signoff sim signoff/dev/crossed.toml
 CROSSED := slow_cold fast_hot_low slow_bcs fast_wcs
 CROSS_BENCHES := $(BLOCKS) strobe_delay
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+LEG_GDS := build/gds/tx_leg.gds
 
-.PHONY: test venv unit signoff lane strobe-delay channel eye trace margin blocks $(BLOCKS) cross clean
+.PHONY: test venv unit layout layout-plot signoff lane strobe-delay channel eye trace margin blocks $(BLOCKS) cross clean
 
 # Unit tests, then every signoff configuration
 test: unit signoff
@@ -32,7 +35,16 @@ $(VENV)/installed:
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+# Leg layout, remade whenever its script changes, and its picture
+layout: $(LEG_GDS)
+
+$(LEG_GDS): layout/tx_leg.py
+	$(KLAYOUT) -r layout/tx_leg.py
+
+layout-plot:
+	$(KLAYOUT) -rd picture=doc/plots/tx_leg_layout.png -r layout/tx_leg.py
+
+signoff: venv layout
 	@echo "pending items (signoff/pending):"; cat signoff/pending; echo
 	@status=0; for config in $(LANE_CONFIGS); do \
 	  echo "signoff run $$config"; \

@@ -9,14 +9,12 @@ xpbuf1n pub pu vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2
 xpbuf1p pub pu vddq vddq sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u ; light load on the lane's data net
 xpbuf2n pubuf pub vss vss sg13_lv_nmos w=3.76u l=0.13u ng=4 ad=0.7144p as=0.9964p pd=5.28u ps=7.76u ; fans out to five slice gates, 1.5 times the first cut for the doubled drivers
 xpbuf2p pubuf pub vddq vddq sg13_lv_pmos w=7.5u l=0.13u ng=6 ad=1.425p as=1.8p pd=9.78u ps=12.88u ; fans out to five slice gates, 1.5 times the first cut for the doubled drivers
-cwpubuf pubuf vss 4f ; wire estimate
 
 * N-side input buffer
 xnbuf1n pdb pd vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; light load on the lane's data net
 xnbuf1p pdb pd vddq vddq sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u ; light load on the lane's data net
 xnbuf2n pdbuf pdb vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u ; fans out to five slice gates, 1.5 times the first cut for the doubled drivers
 xnbuf2p pdbuf pdb vddq vddq sg13_lv_pmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u ; fans out to five slice gates, 1.5 times the first cut for the doubled drivers
-cwpdbuf pdbuf vss 4f ; wire estimate
 
 * Each slice resistor is one rppd piece 16.5 um long, whose ends are 1.6% of it. The ends may move with
 * the sheet on silicon, though the kit's model keeps them out of the sheet corner, so the trim range is
@@ -31,7 +29,6 @@ xpgbasena pgbase pubuf pgbasem vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.
 xpgbasenb pgbasem vddq vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; drives the base gate, timed like the trim NANDs, twice the first cut for the tripled gate
 xpgbasepa pgbase pubuf vddq vddq sg13_lv_pmos w=10u l=0.13u ng=8 ad=1.9p as=2.275p pd=13.04u ps=16.14u ; drives the base gate, timed like the trim NANDs, twice the first cut for the tripled gate
 xpgbasepb pgbase vddq vddq vddq sg13_lv_pmos w=10u l=0.13u ng=8 ad=1.9p as=2.275p pd=13.04u ps=16.14u ; drives the base gate, timed like the trim NANDs, twice the first cut for the tripled gate
-cwpgbase pgbase vss 3f ; wire estimate
 xpubase prbase pgbase vddq vddq sg13_lv_pmos w=94.08u l=0.13u ng=96 ad=17.88p as=18.17p pd=130.6u ps=133.1u ; 32 units, three times the first cut's width, 0.04 V at VDDQ/2 keeps the leg linear
 xrpbase prbase pad vss rppd w=16u l=16.5u b=0 ; 32 units wide, one piece, ends 1.6% of it
 
@@ -74,7 +71,6 @@ xnnbasepa nnbase pdbuf vddq vddq sg13_lv_pmos w=6u l=0.13u ng=4 ad=1.14p as=1.59
 xnnbasepb nnbase vddq vddq vddq sg13_lv_pmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u ; drives the base gate inverter, timed like the trim NANDs, 1.5 times the first cut for the doubled inverter
 xngbasen ngbase nnbase vss vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u ; drives the base gate, twice the first cut for the tripled gate
 xngbasep ngbase nnbase vddq vddq sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u ; drives the base gate, twice the first cut for the tripled gate
-cwngbase ngbase vss 2f ; wire estimate
 xpdbase nrbase ngbase vss vss sg13_lv_nmos w=41.28u l=0.13u ng=96 ad=7.843p as=7.972p pd=77.76u ps=79.22u ; 32 units, three times the first cut's width, 0.04 V at VDDQ/2 keeps the leg linear
 xrnbase nrbase pad vss rppd w=16u l=16.5u b=0 ; 32 units wide, one piece, ends 1.6% of it
 

@@ -58,7 +58,7 @@ On a fresh clone, either of these two commands sets everything up and runs:
 | `make lane` | Runs the lane bench at the typical corner through `signoff sim` (about 40 CPU minutes): the block characterisation, the logic on the model, then the transistor lane on the logic's codes, and prints the symbol errors, eyes, energy and model agreement with each row's verdict |
 | `bash .ci/run` | Runs what CI runs. It installs make and Debian's python3-venv when they are missing, checks for ngspice, signoff and the kit, and calls `make test` |
 
-Every target that runs Python first builds the virtual environment `build/venv` with the system's python3 and installs numpy, scipy, matplotlib, pytest and pillow into it. Debian's python3 refuses pip outside a virtual environment (PEP 668), so nothing is installed into the system. Every target that simulates goes through `signoff sim`, on `signoff/lane.toml` for the lane's benches and on `signoff/dev/blocks.toml` and `signoff/dev/crossed.toml` for the block benches at the locked and the crossed corners, so the models, corner and cells are the ones that signoff supplies. A bench started outside signoff stops with a message. CI runs only `signoff/lane.toml`, because no row judges the block benches.
+Every target that runs Python first builds the virtual environment `build/venv` with the system's python3 and installs numpy, scipy, matplotlib, pytest and pillow into it. Debian's python3 refuses pip outside a virtual environment (PEP 668), so nothing is installed into the system. Every target that simulates goes through `signoff sim`, on `signoff/lane.toml` for the lane's benches and on `signoff/dev/blocks.toml` and `signoff/dev/crossed.toml` for the block benches at the locked and the crossed corners, so the models, corner and cells are the ones that signoff supplies. A bench started outside signoff stops with a message. CI runs only the configurations in `signoff/` itself, `signoff/lane.toml` and `signoff/leg.toml`, because no row judges the block benches.
 
 | Command | What it does |
 |---|---|
@@ -72,10 +72,14 @@ Every target that runs Python first builds the virtual environment `build/venv` 
 | `make margin` | Runs the lane bench at the slow corner and draws its margin scan, `doc/plots/margin_slow.png` |
 | `make channel` | Fits the channel again, rewrites `channel/dq_4db.sp` and `channel/dq_6db.sp`, and draws the loss plot |
 | `make venv` | Builds `build/venv` alone |
+| `make layout` | Draws the unit leg, `build/gds/tx_leg.gds`, with klayout and the kit's PCells whenever `layout/tx_leg.py` has changed |
+| `make layout-plot` | Draws the leg again and renders `doc/plots/tx_leg_layout.png` |
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/lane.toml` runs the benches at the typical, slow and fast corners and holds each figure to the specification's locked limits in `signoff/lane.limits.toml`. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which names each unmet row and each part of the specification that is not built yet, with its reason.
+
+`signoff run signoff/leg.toml` signs off the drawn unit leg on its own. It runs the kit's DRC deck on `build/gds/tx_leg.gds`, matches the layout to `cells/tx_leg.sp` by LVS, extracts its wiring capacitance, and runs `benches/leg.sp` on the extracted netlist at the three corners of `signoff/leg.limits.toml`. The deck holds the pad at VDDQ/2, steps each side through its 16 trim codes, and prints the larger of the two sides' deviations from 240 Ohm at their nearest codes as `trimmed_error_pct`. The planted layout fault narrows slice 4's resistors, and LVS must refuse it.
 
 ## Layout of the repository
 
@@ -84,6 +88,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | `cells/` | Leaf blocks, one hand-written SPICE subcircuit a file |
 | `cells/top/` | Levels above the leaves (8:1 plane, delay line, transmitter half, receiver half, ZQ block) |
 | `channel/` | The RLGC fit and the channel decks that it writes |
+| `layout/` | The unit leg's layout script |
 | `rtl/` | The logic, synthesisable SystemVerilog |
 | `model/` | The real-number models, SystemVerilog |
 | `benches/` | The command benches (`lane.py` dispatches every one), block benches, measurements, the ngspice and Icarus runners, and the SystemVerilog testbenches in `benches/tb/` |
