@@ -15,8 +15,9 @@ CROSS_BENCHES := $(BLOCKS) strobe_delay
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LEG_GDS := build/gds/tx_leg.gds
+LEG_EXTRACTED := build/extracted/tx_leg.merged.spice
 
-.PHONY: test venv unit layout layout-plot signoff lane strobe-delay channel eye trace margin blocks $(BLOCKS) cross clean
+.PHONY: test venv unit layout layout-plot extracted signoff lane strobe-delay channel eye trace margin blocks $(BLOCKS) cross clean
 
 # Unit tests, then every signoff configuration
 test: unit signoff
@@ -44,7 +45,15 @@ $(LEG_GDS): layout/tx_leg.py
 layout-plot:
 	$(KLAYOUT) -rd picture=doc/plots/tx_leg_layout.png -r layout/tx_leg.py
 
-signoff: venv layout
+# Extracted leg for the lane, with Magic's 442 single fingers merged into the schematic's 68 devices
+# Every lane deck holds four legs, and the single fingers made the lane's transient 70% longer.
+extracted: $(LEG_EXTRACTED)
+
+$(LEG_EXTRACTED): $(LEG_GDS) cells/tx_leg.sp layout/merge_fingers.py
+	signoff extract signoff/leg.toml tx_leg
+	$(BASE_PYTHON) layout/merge_fingers.py build/extracted/tx_leg.spice $@
+
+signoff: venv layout extracted
 	@echo "pending items (signoff/pending):"; cat signoff/pending; echo
 	@status=0; for config in $(LANE_CONFIGS); do \
 	  echo "signoff run $$config"; \
@@ -52,7 +61,7 @@ signoff: venv layout
 	done; exit $$status
 
 # Lane at one corner, with each row's verdict
-lane: venv
+lane: venv extracted
 	$(SIM) lane --corner $(CORNER)
 
 strobe-delay: venv
@@ -63,14 +72,14 @@ channel: venv
 	$(PYTHON) channel/fit.py --plot doc/plots/channel_loss.png
 
 # Typical eye at the slicer inputs
-eye: venv
+eye: venv extracted
 	PLAQ_EYE_PLOT=$(CURDIR)/doc/plots/eye_typical.png $(SIM) lane --corner typical
 
 # Training trace on the model and the lane's margin scan, at the slow corner
-trace: venv
+trace: venv extracted
 	PLAQ_TRACE_PLOT=$(CURDIR)/doc/plots/training_slow.png $(SIM) model --corner slow
 
-margin: venv
+margin: venv extracted
 	PLAQ_MARGIN_PLOT=$(CURDIR)/doc/plots/margin_slow.png $(SIM) lane --corner slow
 
 # Block benches at one corner
