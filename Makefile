@@ -85,7 +85,7 @@ margin: venv extracted
 # Block benches at one corner
 blocks: $(BLOCKS)
 
-$(BLOCKS): venv
+$(BLOCKS): venv extracted
 	$(BLOCK_SIM) $@ --corner $(CORNER)
 
 # Block benches at the crossed corners, every result kept under build/cross, failures too

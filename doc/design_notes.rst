@@ -59,9 +59,65 @@ Middle levels high at the ZQ codes
    leg bench (``make tx_leg``) at the three corners, schematic; a 1.5 times and a 2 times width, tried
    first, left 8.8 % and 3.2 % spread at slow and ZQ codes 4 and 6 at fast.
 
+Trim range sized on the model's contact resistance
+   The chains of 0.5 um pieces kept the leg's corner spread near 5 % only because the kit's model leaves
+   the rppd end resistance out of the sheet corner, which silicon does not promise (design review
+   finding 17), and they put 220 resistors in every leg. Each slice resistor is now one piece 16.5 um
+   long, whose ends are 1.6 % of it, so the leg moves with the sheet (+11 % and -11 % at slow and fast)
+   and the trim range was set for that. With the 32-unit base the ZQ codes land at 2, 7 and 12 at fast,
+   typical and slow. Code 1 is still 4.0 % above 240 Ohm at fast and code 14 3.8 % below it at slow,
+   after the 0.16 % that the ends would add if they moved with the sheet, and no step exceeds 3.2 %. A
+   first try at 17 um put slow at code 13.3, with one code left above it. Development runs of the leg
+   bench (``make tx_leg``) at the three corners, schematic.
+
 Slow DC bench
    Thirty-two legs in one deck needed gmin stepping and took 5.5 minutes. The bench now steps the codes of
    one leg with ``alter`` in a control loop, about 3 s a corner.
+
+Leg layout and extraction
+-------------------------
+
+The notes below were met while ``layout/tx_leg.py`` was written and ``signoff run signoff/leg.toml`` was
+brought to a pass (DRC, LVS and the ``leg_trimmed`` row on the extracted netlist).
+
+Split nets from drivers drawn at the origin
+   The driver rows were built at x = 0 and then moved, so the drain spines landed at the cell's own
+   positions and LVS reported split nets. The geometry is now built at each column's own x.
+
+Metal1 area and via rules
+   Gate contact pads and the via pads on short strips broke the Metal1 minimum area (M1.d, 0.09 um2), via
+   arrays larger than 3 x 3 broke the wider via spacing (V1.b1, V2.b1), and narrower pads on the gate
+   links left 0.16 um notches (M1.b). Gate pads are 0.42 um wide, via pads 0.29 x 0.32 um, arrays are on
+   a 0.48 um pitch, and links are as wide as their pads.
+
+Deck vectors lost between operating points
+   Each ``op`` in ngspice opens a new plot and hides the earlier vectors, so the first leg deck lost
+   every code but the last. The deck now makes its vectors in the const plot before the first ``op`` and
+   reads the supply as ``@vdd[dc]``.
+
+Layout fault opened the slice instead of resizing it
+   The first planted fault narrowed a resistor so far that no drain strip lay over its head, which opened
+   the slice. The spines now fall back to the nearest strip, with a Metal2 bar along the resistor's head,
+   so any width connects and the fault is a wrong size, as intended.
+
+Layout fault missed without a rebuild
+   signoff applies a fault's patch to a copy of the project, where the clean script's GDS already lay,
+   so LVS passed and the fault was missed. The fault's ``build`` key now draws the layout again in the
+   copy (``make -B layout``), and LVS refuses it.
+
+Extracted leg six times the devices
+   Magic writes every finger as its own device, so the extracted leg held 442 transistors against the
+   schematic's 68. Every lane deck holds four legs (the quad, the pair and the two strobe pairs, with
+   ``m``), which would have added about 1,500 transistors to a lane of about 2,100.
+   ``layout/merge_fingers.py`` joins fingers that share model, gate, bulk, length, width and the
+   drain-source pair in either order, adds their junction areas and perimeters, and keeps every
+   capacitor, and the lane configuration simulates that netlist (``extracted`` in ``signoff/lane.toml``).
+   signoff still draws, checks and extracts the leg from its GDS.
+
+Resistor bodies extracted as floating nodes
+   Magic extracts each rppd body as its own node, tied off through 1e15 Ohm, with about 28 fF on each
+   base slice. That capacitance reaches neither the pad nor the slice nets, which is right, because the
+   kit's rppd model already holds the body's capacitance to its third terminal.
 
 Receiver
 --------
