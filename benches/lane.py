@@ -33,7 +33,7 @@ LEAD_BEATS = 1
 # Idle holds both pins high, the preamble DQS low and DQS# high, and the toggle alternates them.
 STROBE_MODES = {0: (1, 1, 1, 1), 1: (0, 0, 1, 1), 2: (1, 0, 0, 1)}
 
-# A lane takes 30 to 50 CPU minutes a corner, and signoff runs its corners side by side
+# A lane takes 20 to 30 CPU minutes a corner, and signoff runs its corners side by side
 LANE_TIMEOUT = 100 * 60
 
 # Decoding
@@ -169,7 +169,7 @@ def lane_deck(header, netlist, corner, channel, codes, beats, stop):
     deck.append(f"xrx dq_rx dqs_rx dqsb_rx {receiver} qrh qrm qrl qfh qfm qfl vdd vddq 0 rx_half\n")
 
     # Transient
-    # KLU and a relative tolerance of 2e-3 cut the run by a quarter; device loading is 80% of its time.
+    # KLU and a relative tolerance of 2e-3 cut the transient by a third and moved the typical eye by 0.24 mV.
     vectors = ["v(dq_rx)", "v(xrx.clk)", "v(xrx.clkb)", "v(qrh)", "v(qrm)", "v(qrl)", "v(qfh)", "v(qfm)",
                "v(qfl)", "i(vvdd)", "i(vvddq)", "v(dq_tx)", "v(dqs_rx)", "v(dqsb_rx)"]
     deck.append(".options klu reltol=2e-3\n")
@@ -326,10 +326,10 @@ def run_lane(bench, plot=None):
     print(f"cpu_minutes: {corner_model.cpu_minutes():.1f}")
     if plot:
         plot_eye(waves, symbols, ctx.vdd, slicer_delays[1], plot,
-                 f"{bench}, {ctx.corner} corner, schematic, {SYMBOLS} symbols")
+                 f"{bench}, {ctx.corner} corner, extracted leg, {SYMBOLS} symbols")
     if os.environ.get("PLAQ_MARGIN_PLOT"):
         plots.margin_scan([shift * 1e12 for shift, _ in scan], [height * 1e3 for _, height in scan],
-                          os.environ["PLAQ_MARGIN_PLOT"], f"{bench}, {ctx.corner} corner, schematic, {SYMBOLS} symbols")
+                          os.environ["PLAQ_MARGIN_PLOT"], f"{bench}, {ctx.corner} corner, extracted leg, {SYMBOLS} symbols")
     return 0
 
 

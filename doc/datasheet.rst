@@ -621,12 +621,17 @@ Serialiser plane (``benches/ser_plane.py``, 96 bits a corner)
         - 322
         - 165
 
-Unit leg (``benches/tx_leg.py``)
-   Each side has a base slice and four binary trim slices, and each slice is its own transistor with
-   its own chain of 22 rppd pieces. The output transistors drop about 0.04 V at VDDQ/2, so the leg's
-   resistance hardly moves with the pad's voltage (design review finding 21). Development runs of
-   ``signoff sim signoff/dev/blocks.toml tx_leg`` at the three corners on the redesigned leg, schematic.
-   The levels are those of six legs at the codes nearest 240 Ohm against an ideal 60 Ohm to VDDQ.
+Unit leg (``benches/tx_leg.py``, drawn and extracted)
+   Each side has a base slice of 32 units and four binary trim slices, and each slice is its own
+   transistor with its own rppd resistor, one piece 16.5 um long. The output transistors drop about
+   0.04 V at VDDQ/2, so the leg's resistance hardly moves with the pad's voltage (design review finding
+   21). The trim range is sized for the rppd sheet's whole spread with the resistor ends moving like the
+   sheet (design review finding 17): code 1 must stay above 240 Ohm at fast and code 14 below it at slow,
+   after the 0.16 % that the ends could add, so codes 0 and 15 are spare at every corner.
+
+   The figures are development runs of ``make tx_leg`` at the three corners on commit 9133387, on the
+   extracted leg with its fingers merged (the netlist that the lane simulates). The levels are those of
+   six legs at the codes nearest 240 Ohm against an ideal 60 Ohm to VDDQ.
 
    .. list-table::
       :header-rows: 1
@@ -635,41 +640,129 @@ Unit leg (``benches/tx_leg.py``)
         - typical
         - slow
         - fast
-      * - Pull-up at code 0 and 15 (Ohm)
-        - 295.8, 201.2
-        - 317.0, 215.6
-        - 276.1, 187.8
-      * - Pull-down at code 0 and 15 (Ohm)
-        - 293.6, 199.7
-        - 314.6, 214.0
-        - 276.6, 188.1
+      * - Code nearest 240 Ohm, pull-up and pull-down
+        - 7, 7
+        - 12, 12
+        - 2, 2
+      * - Margin of code 1 above 240 Ohm, pull-up and pull-down (%)
+        - 18.2, 17.3
+        - 33.8, 32.8
+        - 4.0, 4.2
+      * - Margin of code 14 below 240 Ohm, pull-up and pull-down (%)
+        - 15.0, 15.7
+        - 3.8, 4.5
+        - 25.2, 25.0
       * - Largest trim step (%)
-        - 3.17
-        - 3.17
-        - 3.17
+        - 3.19
+        - 3.19
+        - 3.19
       * - Monotonic
         - yes
         - yes
         - yes
-      * - Code nearest 240 Ohm, pull-up and pull-down
-        - 7, 7
-        - 10, 10
-        - 5, 5
       * - Resistance spread over the pad's range at that code, pull-up and pull-down (%)
-        - 0.40, 0.52
-        - 0.75, 1.14
-        - 0.20, 0.29
+        - 0.41, 0.53
+        - 0.67, 1.01
+        - 0.24, 0.35
       * - Middle levels' error at those codes, L1 and L2 (mV)
-        - -0.03, -0.01
-        - -0.60, 0.11
-        - -0.54, 0.03
+        - -1.96, -0.97
+        - -0.85, -0.09
+        - 2.93, 1.81
       * - Pad rise and fall, 20 to 80 % (ps)
-        - 45, 45
-        - 50, 46
-        - 41, 42
+        - 46, 42
+        - 52, 43
+        - 40, 36
 
-   The first-cut leg (0.14 V on each transistor at VDDQ/2) spread 13 % (pull-up) and 30 % (pull-down)
-   at slow, put the middle levels 11 and 24 mV high there, and took ZQ codes 3 and 12 at fast and slow.
+   Pull-up and pull-down at VDDQ/2 against the trim code, in Ohm, from the same runs:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Code
+        - typical
+        - slow
+        - fast
+      * - 0
+        - 293.07, 290.80
+        - 331.66, 329.28
+        - 257.97, 258.46
+      * - 1
+        - 284.00, 281.81
+        - 321.41, 319.11
+        - 249.98, 250.46
+      * - 2
+        - 275.66, 273.53
+        - 311.97, 309.72
+        - 242.65, 243.11
+      * - 3
+        - 267.63, 265.56
+        - 302.88, 300.71
+        - 235.57, 236.02
+      * - 4
+        - 260.37, 258.35
+        - 294.66, 292.54
+        - 229.18, 229.62
+      * - 5
+        - 253.19, 251.23
+        - 286.53, 284.48
+        - 222.86, 223.28
+      * - 6
+        - 246.54, 244.63
+        - 279.01, 277.00
+        - 217.01, 217.42
+      * - 7
+        - 240.09, 238.23
+        - 271.71, 269.77
+        - 211.33, 211.73
+      * - 8
+        - 234.36, 232.55
+        - 265.23, 263.31
+        - 206.29, 206.68
+      * - 9
+        - 228.52, 226.76
+        - 258.62, 256.77
+        - 201.15, 201.54
+      * - 10
+        - 223.10, 221.37
+        - 252.48, 250.66
+        - 196.37, 196.75
+      * - 11
+        - 217.80, 216.12
+        - 246.49, 244.72
+        - 191.71, 192.08
+      * - 12
+        - 212.97, 211.32
+        - 241.02, 239.28
+        - 187.46, 187.82
+      * - 13
+        - 208.14, 206.53
+        - 235.56, 233.87
+        - 183.21, 183.56
+      * - 14
+        - 203.63, 202.05
+        - 230.45, 228.79
+        - 179.23, 179.58
+      * - 15
+        - 199.21, 197.67
+        - 225.45, 223.83
+        - 175.34, 175.68
+
+   The leg is drawn by ``layout/tx_leg.py`` in 52.79 x 69.13 um (3649 um2). Its five columns (base, 8,
+   4, 2 and 1 units) are mirrored about a pad bus on Metal1 to Metal3, with the resistors next to the
+   bus, then the output and gate-driver rows, then each slice's pre-driver. A ``signoff run
+   signoff/leg.toml`` on commit e017cd7 found it DRC clean and matched by LVS (78 devices, 14 ports),
+   with SIGNOFF PASS, and Magic extracts
+   308.6 fF of wiring capacitance (188.5 fF on vss, 102.5 fF on vddq, 21.2 fF on the pad). The
+   ``leg_trimmed`` row on the extracted leg gives 0.74, 0.43 and 1.30 % at typical, slow and fast (pull-up
+   240.09, 241.02 and 242.65 Ohm, pull-down 238.23, 239.28 and 243.11 Ohm at codes 7, 12 and 2). The
+   leg configuration's whole run takes about 1 CPU minute.
+
+   .. image:: plots/tx_leg_layout.png
+
+   The leg before this one had chains of 22 rppd pieces 0.5 um long, whose ends the kit's model keeps out
+   of the sheet corner, so it spread only about 5 % and took ZQ codes 5, 7 and 10 at fast, typical and
+   slow. The first-cut leg (0.14 V on each transistor at VDDQ/2) spread 13 % (pull-up) and 30 %
+   (pull-down) over the pad's range at slow and put the middle levels 11 and 24 mV high there.
 
 Pad (``benches/pad_esd.py``)
    200 fF at 0.84 V at typical (199.6 fF at 0.48 V, 202.3 fF at 1.2 V), 217.5 fF at slow and
