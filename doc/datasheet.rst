@@ -1341,7 +1341,7 @@ failures are listed in ``signoff/pending``.
        (offsets within 0.5 mV)
      - 4, 4; the block draws 2.4 uA with its enable low, against the bench's 1 uA
      - 5, 5; the probes decided wrongly 2 and 4 times at t40 and t50 (offsets within 0.5 mV)
-     - {fast_wcs_zq}
+     - not recorded, because the run's result was not kept
 
 The slicer fails at slow and cold where its input common mode is low (0.50 V) or high (1.08 and 1.15 V):
 the lane's low and high Vrefs sit near 0.57 and 1.03 V there, so the lane at that corner is at risk,

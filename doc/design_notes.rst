@@ -311,8 +311,34 @@ One delay code for every corner
    PRBS and eye rows stay in the pending list.
 
 Operating point at slow under KLU
-   With KLU, the slow corner's operating point failed (timestep too small at an ESD diode), while the
-   default sparse solver converged. The lane runs without KLU.
+   With KLU, the first-cut lane's operating point failed at slow (timestep too small at an ESD diode),
+   while the default sparse solver converged, so the lane ran without KLU. The lane of the drawn leg runs
+   under KLU again (see Lane cost): its operating point and first 2 ns converged at slow and fast in
+   development runs, and every CI corner runs it.
+
+Lane cost
+   The lane bench took 38 to 42 CPU minutes a corner in the CI run of commit e329075, against 12, and
+   the 6 dB lane doubles the lanes that CI runs. Device evaluation takes about 80 % of a lane's
+   transient, so the cuts remove devices or Newton iterations. Trial runs of the lane's first 30 ns at
+   typical, and whole development runs of the lane bench at typical:
+
+   * Each leg slice as one rppd piece instead of 22 (the leg's redesign): 294 s against 329 s in the
+     30 ns trial, 11 % less.
+   * The delay line's 16 coarse cells as ``dly_coarse``, which is ``dly_cell`` with its four load groups
+     and buffers merged into one, since every coarse cell switches all four on one bit: 14 devices a cell
+     against 38, 300 devices in the line against 646. The strobe delay bench at typical then took 2.4
+     CPU minutes (development run on commit 786e4dc) against 6.3 in the CI run of commit e329075, with a
+     largest step of 13.6 ps against 13.7 ps and the same range, 2.07 UI.
+   * KLU with a relative tolerance of 2e-3: the transient fell from 18.2 to 12.4 CPU minutes, the
+     smallest eye moved from 74.15 to 74.39 mV, the width from 0.503 to 0.501 UI, and the energy stayed
+     at 8.35 pJ/bit (schematic leg, development runs on commits 786e4dc and 977f2c4).
+   * The ZQ comparator's ramps decide every 10 ns instead of 20 ns: its deck took 106 against 198 CPU
+     seconds at typical.
+   * The extracted leg's fingers merged into the schematic's devices (see Leg layout and extraction),
+     which avoids about 1,500 more transistors in each lane.
+
+   The characterisation that builds the model is the rest of a lane bench, about 9 CPU minutes, and the
+   lane bench stays above 12 CPU minutes (see the pending list).
 
 Logic
 -----
