@@ -2,11 +2,13 @@ plaq datasheet
 ==============
 
 plaq is one data bit of a PAM4 write path at 1.6 GBd (3.2 Gb/s) on IHP SG13G2, with the DRAM-side
-receiver that it is verified against. Every block of the data path and the ZQ block are transistors,
-simulated on the schematic in ngspice with the kit's models, junction areas and estimated wire loads.
-The calibration and training logic is synthesisable RTL, verified around a real-number model of the
-lane whose parameters come from those block simulations at each corner. Nothing is drawn or extracted
-yet. Each figure below names the run that made it and its corner.
+receiver that it is verified against. Every block of the data path and the ZQ block are transistors in
+ngspice with the kit's models. The unit leg is drawn, and every lane, calibration and model deck
+simulates its extracted netlist (Magic's extraction with its fingers merged). The other blocks are
+simulated on the schematic with junction areas and estimated wire loads. The calibration and training
+logic is synthesisable RTL, verified around a real-number model of the lane whose parameters come from
+those block simulations at each corner. Each figure below names the run that made it, its corner and
+whether it comes from the model, the schematic or the extracted leg.
 
 Lane
 ----
@@ -23,10 +25,9 @@ alignment only, and prints beside it the latency that a free search finds, so a 
 symbol errors. Each eye is read with one threshold over the samples of both strobe edges, at its own
 slicer's decision instant, which the characterisation measures at the corner (see Real-number model).
 
-The table below is from the CI run of commit e329075 (``signoff run signoff/lane.toml`` on a clean clone
-with an empty HOME), on the schematic, with 127 symbols at each corner, after the leg's redesign and
-the model's repairs of this step. A run of 127 symbols shows that the lane carries data and proves no
-error rate.
+The table below is from the CI run of commit 3c7c787 (``signoff run signoff/lane.toml`` on a clean clone
+with an empty HOME), on the extracted leg with the rest of the lane on its schematic, with 127 symbols
+at each corner. A run of 127 symbols shows that the lane carries data and proves no error rate.
 
 .. list-table::
    :header-rows: 1
@@ -36,13 +37,13 @@ error rate.
      - slow
      - fast
    * - Codes from the logic: p, n, quad p, pair p, termination
-     - 8, 8, 8, 8, 19
-     - 10, 10, 10, 10, 27
-     - 5, 5, 5, 4, 9
+     - 7, 7, 7, 7, 18
+     - 12, 12, 12, 11, 28
+     - 2, 2, 2, 1, 8
    * - Codes from the logic: Vref h, m, l, delay, slip
-     - 7, 8, 8, 22, 10
-     - 7, 8, 7, 45, 12
-     - 7, 8, 8, 29, 9
+     - 7, 8, 7, 26, 10
+     - 8, 8, 8, 48, 12
+     - 7, 8, 8, 32, 9
    * - Symbol errors at the trained alignment
      - 0
      - 0
@@ -52,46 +53,95 @@ error rate.
      - 0
      - 0
    * - Eye heights, low, middle, high (mV)
-     - 72.0, 86.7, 89.1
-     - 75.4, 84.7, 86.9
-     - 72.1, 97.1, 97.8
+     - 75.3, 90.3, 93.3
+     - 71.4, 84.4, 85.2
+     - 73.9, 98.9, 99.6
    * - Eye widths, low, middle, high (UI)
-     - 0.487, 0.597, 0.537
-     - 0.471, 0.581, 0.533
-     - 0.514, 0.636, 0.575
+     - 0.479, 0.595, 0.547
+     - 0.461, 0.583, 0.547
+     - 0.514, 0.636, 0.577
    * - Eye centres at the decision instants, low, middle, high (mV)
-     - 676.9, 849.3, 1025.4
-     - 639.5, 807.8, 975.9
-     - 710.6, 892.8, 1079.0
+     - 676.3, 849.9, 1027.5
+     - 641.6, 809.0, 976.5
+     - 710.2, 893.4, 1080.5
    * - Slicer decision delays, low, middle, high (ps)
      - 34.6, 10.1, -4.1
      - 56.3, 25.0, 5.9
      - 22.7, 5.5, -6.3
    * - Shift of the decision instants that would centre the eyes (ps)
-     - 120
+     - 110
      - 90
-     - 140
+     - 130
    * - Energy per bit, all current from VDD and VDDQ (pJ)
-     - 8.51
-     - 7.43
-     - 9.41
-   * - Model's smallest eye (mV), and its error against the schematic (%)
-     - 70.2, 2.5
-     - 71.2, 5.6
-     - 70.5, 2.2
+     - 8.15
+     - 7.24
+     - 8.89
+   * - Model's smallest eye (mV), and its error against the lane (%)
+     - 72.8, 3.4
+     - 66.5, 6.9
+     - 71.5, 3.3
    * - CPU time of the lane bench with its characterisation and the model (minutes)
-     - 38.4
-     - 38.5
-     - 41.5
+     - 18.5
+     - 17.5
+     - 20.1
 
-The trained decision instants sit 90 to 140 ps before the instant that would give the largest smallest
+The trained decision instants sit 90 to 130 ps before the instant that would give the largest smallest
 eye; training centres the middle slicer's passing window on the model, and the cause of the difference
-is not found yet. The margin scan at slow (``doc/plots/margin_slow.png``, a ``make margin`` run on commit 8e83d33, the
-design of the CI run) keeps the smallest eye above 45 mV from about 110 ps before to 100 ps after the
-trained instant, read off the plot.
+is not found yet. The margin scan at slow (``doc/plots/margin_slow.png``, a ``make margin`` run on commit
+8e83d33, on the schematic leg before this step) kept the smallest eye above 45 mV from about 110 ps
+before to 100 ps after the trained instant, read off the plot.
 
-The redesigned leg costs energy: the first-cut leg's lane (CI run of commit 1bcd8a2) took 7.31, 6.39 and
-8.34 pJ/bit and had eyes of 78.6, 79.2 and 76.7 mV, with the model's eye 28 to 35 % below it.
+On the schematic leg of the CI run of commit e329075 (chains of 22 rppd pieces, ZQ codes 8, 10 and 5)
+the lane's eyes were 72.0, 75.4 and 72.1 mV and its energy 8.51, 7.43 and 9.41 pJ/bit. The first-cut
+leg's lane (CI run of commit 1bcd8a2) took 7.31, 6.39 and 8.34 pJ/bit and had eyes of 78.6, 79.2 and
+76.7 mV, with the model's eye 28 to 35 % below it.
+
+Lane through the 6 dB channel
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``lane_6db`` bench is the lane bench through ``channel/dq_6db.sp``. Its characterisation, model and
+training run on the same channel, as a link trains on the channel it has, so its codes are its own. Its
+rows are stretch rows. The figures are from the same CI run, extracted leg, 127 symbols.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - Codes from the logic: Vref h, m, l, delay, slip
+     - 5, 8, 10, 24, 10
+     - 6, 8, 10, 47, 12
+     - 6, 8, 10, 32, 9
+   * - Symbol errors at the trained alignment
+     - 0
+     - 0
+     - 0
+   * - Eye heights, low, middle, high (mV)
+     - 22.1, 43.8, 48.6
+     - 23.6, 44.1, 46.0
+     - 24.0, 56.5, 59.5
+   * - Eye widths, low, middle, high (UI)
+     - 0.213, 0.367, 0.359
+     - 0.185, 0.348, 0.353
+     - 0.240, 0.421, 0.388
+   * - Energy per bit (pJ)
+     - 8.10
+     - 7.20
+     - 8.84
+   * - Model's smallest eye (mV), and its error against the lane (%)
+     - 12.5, 43.7
+     - 12.8, 45.7
+     - 13.7, 43.0
+   * - CPU time of the bench (minutes)
+     - 18.2
+     - 17.2
+     - 19.7
+
+The eyes stay open at 6 dB, but the model reads the smallest eye about 44 % below the lane there, where
+at 4 dB it is within 7 %. The model's agreement row is judged at 4 dB only, and the cause at 6 dB is not
+found yet.
 
 .. image:: plots/margin_slow.png
 
@@ -843,8 +893,10 @@ Strobe receiver (``benches/dqs_rx.py``)
 
 Strobe delay line (``strobe_delay`` bench, steady state on a continuous 0.8 GHz strobe)
    The line is 17 cells of two RC stages each, with binary NMOS and PMOS gate loads. One code step is
-   two load units. The bench builds the 128 delays from short chains and checks them against the whole
-   line at codes 0, 63, 64, 85 and 127, within 1.0 ps.
+   two load units. The fine cell and the last cell are ``dly_cell``, and the 16 coarse cells, which
+   switch all 15 of their load units on one bit, are ``dly_coarse``, the same cell with its parallel
+   loads and buffers merged. The bench builds the 128 delays from short chains and checks them against
+   the whole line at codes 0, 63, 64, 85 and 127, within 1.0 ps.
 
    .. list-table::
       :header-rows: 1
@@ -854,29 +906,30 @@ Strobe delay line (``strobe_delay`` bench, steady state on a continuous 0.8 GHz 
         - slow
         - fast
       * - Largest step (ps), row limit 20
-        - 13.7
-        - 15.6
-        - 12.2
+        - 13.6
+        - 15.7
+        - 12.1
       * - Smallest step (ps)
         - 9.6
-        - 11.1
+        - 11.0
         - 8.5
       * - Range (UI), row limit 0.6
         - 2.07
         - 2.38
         - 1.85
       * - Delay at code 0 (ps)
-        - 2443
-        - 3208
-        - 1898
+        - 2405
+        - 3156
+        - 1868
       * - Largest duty-cycle error at the output (ps)
-        - 4.8
-        - 4.8
-        - 2.7
+        - 4.7
+        - 5.3
+        - 2.5
 
    The range at fast exceeds 1 UI plus the widest error-free window, so one complete window always lies
-   inside it. The figures are from the CI run of commit 1533590 (``signoff run signoff/lane.toml``), on
-   the schematic, all 128 codes at each corner.
+   inside it. The figures are from the CI run of commit 3c7c787 (``signoff run signoff/lane.toml``), on
+   the schematic, all 128 codes at each corner. Before the coarse cells were merged (CI run of commit
+   1533590) the line gave 13.7, 15.6 and 12.2 ps largest steps and the same ranges.
 
 Channel (``channel/fit.py`` and ``tests/test_channel.py``)
    The channel is a controller package, 5 cm of 50 Ohm trace and a DRAM package, as an RLGC ladder of
@@ -1352,10 +1405,11 @@ found offsets under 0.5 mV. Neither is mended yet.
 Bench CPU time
 --------------
 
-Each command bench runs once a corner (the leg rows' mismatch samples run the calibration bench eight
-more times at typical, and each planted fault reruns its row's bench at every corner). The figures below
-are the CPU time that each bench printed in the CI run of commit e329075, on this machine with other
-runs beside it, unless the last column says otherwise.
+Each command bench runs once a corner. The leg rows' mismatch samples run the calibration bench eight
+more times at typical, the slicer offset row runs its bench in ten mismatch samples at typical, and each
+planted fault reruns its row's bench at every corner. The figures below are the CPU time that each bench
+printed in the CI run of commit 3c7c787, on this machine with other runs beside it, unless the last
+column says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -1364,31 +1418,41 @@ runs beside it, unless the last column says otherwise.
      - CPU time
      - Run
    * - ``lane``
-     - 38.4 (typical), 38.5 (slow), 41.5 (fast) minutes with its block characterisation and the model
-     - CI run of commit e329075
+     - 18.5 (typical), 17.5 (slow), 20.1 (fast) minutes, of which 9.3 to 9.4 for the block
+       characterisation and the model, and 9.1, 8.2 and 10.7 for the transistor lane
+     - CI run of commit 3c7c787
+   * - ``lane_6db``
+     - 18.2 (typical), 17.2 (slow), 19.7 (fast) minutes
+     - CI run of commit 3c7c787
    * - ``model``
-     - 13.8 (typical), 13.5 (slow), 13.8 (fast) minutes
-     - CI run of commit e329075
+     - 6.7 (typical), 7.3 (slow), 7.5 (fast) minutes
+     - CI run of commit 3c7c787
    * - ``calibration``
-     - 5.8 (typical), 6.1 (slow), 5.7 (fast), 5.7 to 6.2 a mismatch sample
-     - CI run of commit e329075
+     - 3.6 (typical), 3.5 (slow), 3.3 (fast), 2.5 to 3.5 a mismatch sample
+     - CI run of commit 3c7c787
    * - ``strobe_delay``
-     - 6.4 (typical), 7.2 (slow), 6.3 (fast) minutes
-     - CI run of commit e329075
+     - 2.2 (typical), 2.4 (slow), 2.3 (fast) minutes
+     - CI run of commit 3c7c787
+   * - ``slicer``
+     - about 1 minute a mismatch sample (57 s in a development run)
+     - development run
    * - ``logic``
      - 3.6 minutes, four Icarus runs at once
      - development run
    * - ``reset``
      - under 2 seconds
      - ``signoff sim``
+   * - ``leg`` in ``signoff/leg.toml``, with DRC, LVS and extraction
+     - about 1 minute for the whole configuration
+     - development run on commit e017cd7
    * - Block benches in ``signoff/dev/blocks.toml``
      - ser_plane 7.3 minutes, vref_dac 4.1, slicer_decisions 1.1, dqs_rx 0.8, tx_leg 0.7, rx_term 0.1,
        pad_esd under 0.1 (typical); zq 6.4 at typical on commit 18fe054 (4.6 of them for its comparator
-       ramps)
+       ramps, which now decide every 10 ns and take about half as long)
      - ``signoff sim``, outside CI
 
-A lane bench therefore costs about 38 to 42 CPU minutes a corner against the 12 that the plan aims at,
-and the whole CI run took 48 minutes on 8 cores (267 CPU minutes).
-The structural cut (a shorter delay line, merged resistor pieces in the leg) comes with the leg's
-layout.
-pieces in the redesigned leg) comes with the leg's layout.
+The whole CI run took 31 minutes on 8 cores (195 CPU minutes of user time). A lane bench still costs
+more than the 12 CPU minutes that the plan aims at, because each lane bench repeats the block
+characterisation and the model (see the pending list and the design notes, Lane cost). In the CI run of
+commit e329075, before this step's cuts, a lane bench took 38.4 to 41.5 CPU minutes and the whole run
+48 minutes (267 CPU minutes) without the 6 dB lane.

@@ -147,6 +147,28 @@ Slow slicer regeneration
    with static tails ahead of a StrongARM at a fixed common mode is the next step, because the pin then
    never sees a switching device.
 
+Slicer offset over mismatch
+   The slicer offset bench (``benches/slicer_offset.py``, 10 fixed-seed mismatch samples at typical)
+   found the slicer far outside its row: the worst of the three slicers in a sample reached -48.3 to
+   +50.8 mV at three sigma, against +-20 mV. The 1.08 V slicer has 15.8 mV sigma, the 0.84 V one 7.6 mV
+   and the 0.60 V one 5.7 mV. At high common mode the n-side pair decides alone, and the
+   minimum-length devices behind it (thyristors and StrongARM stage) may add to its own mismatch, which
+   is not yet separated. Without mismatch the offsets are under 1.3 mV at every corner. The slicer is
+   not redesigned yet, and the row stays in the pending list.
+
+Offset bench too coarse or too slow
+   With a 20 ps step cap at the default tolerance, one sample's 1.08 V trip point was 1.2 mV off a 5 ps
+   run, and a 30 ps cap made decisions chatter over 1.5 mV. The bench runs at reltol 1e-4 with a 20 ps
+   cap, which agrees with the 5 ps run within 0.01 mV. A single +-40 mV ramp at 0.5 mV steps took 65 to
+   107 CPU seconds and still did not reach three sigma at 1.08 V, so the bench sweeps +-100 mV in 5 mV
+   steps and then, in the same ngspice session (which keeps every device's mismatch), ramps +-10 mV up
+   and down at 0.5 mV around each slicer's coarse trip, in about 57 CPU seconds a sample.
+
+Offset bench stopped on a metastable decision
+   At slow, one sample's decision on a 0.72 mV input left q and qb near mid-rail for a whole period, and
+   the bench stopped. An undecided edge is now accepted only between the last decision on one side of
+   the trip and the first on the other, and anywhere else it fails the run.
+
 Strobe receiver offset and duty cycle
    The first-cut strobe receiver's designed offset came out near 58 mV in a DC sweep. Against the
    channel-rounded strobe, whose differential crosses at about 1.3 mV/ps, it gave 85 ps of duty-cycle

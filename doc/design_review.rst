@@ -131,9 +131,12 @@ Second review
    * - 4
      - The lane rows can pass with schematic legs, although the specification asks for extracted legs.
      - High
-     - The unit leg layout, its own analog configuration, and lane and calibration decks that build all six
-       legs from the extracted netlist and fail when it is missing. Not built yet, and listed as pending.
-     - The lane rows after the leg is drawn. Not built yet.
+     - Fixed. The leg is drawn (``layout/tx_leg.py``) and signed off on its own in ``signoff/leg.toml``
+       (DRC, LVS and the ``leg_trimmed`` row on Magic's extraction). ``signoff/lane.toml`` gives the leg
+       its layout and the extracted netlist with its fingers merged, so every lane, calibration and
+       model deck builds all six legs, both strobe pins' legs and the ZQ replicas from it. A calibration bench
+       run without the extracted netlist stops with every row unmeasured (development run).
+     - Every bench of ``signoff/lane.toml`` at every corner (run in CI), and ``signoff/leg.toml``.
    * - 5
      - ZQCS always steps, so it moves a calibrated leg off its nearest code, and the code alternates.
      - Medium
@@ -237,9 +240,14 @@ These six faults were found in the landed lane's netlists, waveforms and CI logs
        corner, so the simulated leg spread is about half that of silicon and each leg holds about 180
        resistors.
      - High
-     - As few pieces as the layout needs, and a trim range sized for the whole spread with the ends moving
-       like the sheet, steps under 3.8 %. Not built yet.
-     - The leg's bench in ``signoff/leg.toml`` and ``calibration``. Not built yet.
+     - Fixed. Each slice resistor is one piece 16.5 um long, whose ends are 1.6 % of it, so the leg
+       spreads like the sheet, and the trim range was sized for it. The ZQ codes land at 2, 7 and 12 at
+       fast, typical and slow, code 1 stays 4.0 % above 240 Ohm at fast and code 14 3.8 % below it at
+       slow after the 0.16 % that the ends could add, and no step exceeds 3.2 %. Each leg holds 10
+       resistors instead of 220.
+     - The leg's block bench (``make tx_leg``, margins at codes 1 and 14 at every corner, on the extracted
+       leg), ``leg_trimmed`` in ``signoff/leg.toml`` on the extracted leg, and the ``calibration`` rows
+       at every corner (run in CI).
    * - 18
      - CI failed on a fresh machine whose python3 is Debian's, because pip stops with
        "externally-managed-environment" (PEP 668).

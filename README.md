@@ -14,40 +14,46 @@ With k of the six legs pulling down against the termination, the pin sits at VDD
 
 ## Results
 
-The lane now trains itself. At each corner the lane bench simulates the blocks on transistors, builds the real-number model from those figures, runs the real logic (reset, ZQCL, level trim, ZQCS and training) around the model in Icarus, and then carries 127 PRBS-7 PAM4 symbols (254 bits) through the transistor lane on the codes and gear beats that the logic sent. The decisions are compared with the symbols sent at the alignment that training found, and the latency that a free search would find is printed beside it. Each eye is read with one threshold over both strobe edges, at its own slicer's decision instant. Every transistor figure is from a schematic simulation in ngspice on the kit's models, with junction areas and estimated wire loads. Nothing is drawn or extracted yet, so no figure is from an extracted layout. A run of 127 symbols shows that the lane carries data and proves no error rate.
+The lane trains itself, and its driver is drawn. At each corner the lane bench simulates the blocks on transistors, builds the real-number model from those figures, runs the real logic (reset, ZQCL, level trim, ZQCS and training) around the model in Icarus, and then carries 127 PRBS-7 PAM4 symbols (254 bits) through the transistor lane on the codes and gear beats that the logic sent. The decisions are compared with the symbols sent at the alignment that training found, and the latency that a free search would find is printed beside it. Each eye is read with one threshold over both strobe edges, at its own slicer's decision instant. The unit leg is drawn by `layout/tx_leg.py` and signed off on its own (DRC, LVS, extraction), and every lane, calibration and model deck simulates its extracted netlist for the six data legs, both strobe pins' legs and the ZQ replicas. Every other block is simulated on its schematic with junction areas and estimated wire loads, in ngspice on the kit's models. A run of 127 symbols shows that the lane carries data and proves no error rate.
 
-The figures below are from the CI run of commit e329075 (`bash .ci/run` on a clean clone with an empty HOME, `signoff run signoff/lane.toml` with the benches side by side on 8 cores, 48 minutes, SIGNOFF OPEN with only the pending rows open and both planted faults caught), each from the schematic or the model as the last column says, with 127 symbols where the lane carries data.
+The figures below are from the CI run of commit 3c7c787 (`bash .ci/run` on a clean clone with an empty HOME, with the benches side by side on 8 cores). The last column gives each figure's source: the model, the schematic, or the extracted leg with the rest of the lane on its schematic, with the symbol count where the lane carries data.
 
-| Figure | typical | slow | fast | Limit | Source |
+| Figure | typical | slow | fast | Limit | Source, run of commit 3c7c787 |
 |---|---|---|---|---|---|
-| Symbol errors at the trained alignment | 0 | 0 | 0 | 0 | schematic, 127 symbols |
-| Free-search latency against the trained one (symbols) | 0 | 0 | 0 | | schematic, 127 symbols |
-| Smallest eye height at the slicer inputs (mV) | 72.0 | 75.4 | 72.1 | at least 45 | schematic, 127 symbols |
-| Smallest eye width at the slicer inputs (UI) | 0.487 | 0.471 | 0.514 | at least 0.25 | schematic, 127 symbols |
-| Energy per bit (pJ) | 8.51 | 7.43 | 9.41 | at most 22, at typical | schematic, 127 symbols |
-| Model's smallest eye (mV) | 70.2 | 71.2 | 70.5 | | model, 127 symbols |
-| Model eye error (%) | 2.5 | 5.6 | 2.2 | at most 20 | model against schematic |
-| Trained codes: delay, slip, Vref h, m, l | 22, 10, 7, 8, 8 | 45, 12, 7, 8, 7 | 29, 9, 7, 8, 8 | | model |
+| Symbol errors at the trained alignment | 0 | 0 | 0 | 0 | extracted leg, 127 symbols |
+| Free-search latency against the trained one (symbols) | 0 | 0 | 0 | | extracted leg, 127 symbols |
+| Smallest eye height at the slicer inputs (mV) | 75.3 | 71.4 | 73.9 | at least 45 | extracted leg, 127 symbols |
+| Smallest eye width at the slicer inputs (UI) | 0.479 | 0.461 | 0.514 | at least 0.25 | extracted leg, 127 symbols |
+| Energy per bit (pJ) | 8.15 | 7.24 | 8.89 | at most 22, at typical | extracted leg, 127 symbols |
+| Model's smallest eye (mV) | 72.8 | 66.5 | 71.5 | | model, 127 symbols |
+| Model eye error (%) | 3.4 | 6.9 | 3.3 | at most 20 | model against the extracted leg's lane |
+| 6 dB lane: symbol errors, smallest eye (mV), width (UI) | 0, 22.1, 0.213 | 0, 23.6, 0.185 | 0, 24.0, 0.240 | stretch: at least 1 mV and 0.02 UI | extracted leg, 127 symbols through the 6 dB channel |
+| Trained codes: delay, slip, Vref h, m, l | 26, 10, 7, 8, 7 | 48, 12, 8, 8, 8 | 32, 9, 7, 8, 8 | | model |
 | Wake from idle (word clocks) | 11 | 11 | 11 | at most 16 | model |
-| ZQ codes p, n | 8, 8 | 10, 10 | 5, 5 | | model on transistor I-V tables |
-| Leg pull-up, pull-down at VDDQ/2 (Ohm) | 236.6, 234.8 | 241.4, 239.6 | 238.6, 239.0 | 223.2 to 256.8 | schematic at the logic's codes |
-| Legs over 8 mismatch samples, pull-up and pull-down (Ohm) | 232.0 to 239.1, 235.8 to 242.9 | | | 223.2 to 256.8 | schematic at the logic's codes |
-| Level trim offsets, quad and pair (codes) | 0, 0 | 0, 0 | 0, -1 | | model |
-| RLM with the trimmed codes, with ZQ codes alone | 0.999, 0.999 | 0.993, 0.993 | 0.982, 0.995 | at least 0.95 | schematic DC at the logic's codes |
+| ZQ codes p, n | 7, 7 | 12, 12 | 2, 2 | | model on the extracted leg's I-V tables |
+| Leg pull-up, pull-down at VDDQ/2 (Ohm) | 240.1, 238.2 | 241.0, 239.3 | 242.6, 243.1 | 223.2 to 256.8 | extracted leg at the logic's codes |
+| Legs over 8 mismatch samples, pull-up and pull-down (Ohm) | 234.0 to 240.6, 238.1 to 245.4 | | | 223.2 to 256.8 | extracted leg at the logic's codes |
+| Level trim offsets, quad and pair (codes) | 0, 0 | 0, -1 | 0, -1 | | model |
+| RLM with the trimmed codes, with ZQ codes alone | 0.999, 0.999 | 0.986, 0.994 | 0.981, 0.994 | at least 0.95 | extracted leg at the logic's codes, DC |
+| Drawn leg: larger deviation from 240 Ohm at the nearest codes (%) | 0.74 | 0.42 | 1.30 | at most 7 | extracted leg alone (`signoff/leg.toml`) |
+| Drawn leg: area (um2), wiring capacitance (fF) | 3649, 308.6 | | | | layout, Magic's extraction |
+| Slicer offset over 10 mismatch samples, worst of three slicers, mean and three sigma (mV) | 1.3, -48.3 to +50.8 (missed) | | | +-20 | schematic |
 
-Three changes of this step made these figures. The leg's output transistors are three times wider, so the leg is linear over the pad's range and the level trim needs at most two codes at any corner and mismatch sample (design review finding 21); the first-cut leg needed -10 codes at slow, past its register. The model's step table is continued past 12 UI by its fitted tail, where it used to stop short by 4 % and add a false cursor, and each of its slicers reads the channel at its own decision instant, which brought the model's eye from 28 to 35 % below the lane's to within 6 %. The Vref ladder's taps are centred on the eyes that the slicers see, so no Vref window runs into a range end. The first-cut leg's lane (CI run of commit 1bcd8a2) had eyes of 78.6, 79.2 and 76.7 mV at 7.31, 6.39 and 8.34 pJ/bit. Two planted faults are caught in that run: a logic slip by the logic bench and a divider slip (one unit of the ZQ reference divider drawn short) by the pull-up leg row at all three corners.
+The leg's slices are now one rppd piece each, and its trim range covers the sheet's whole spread with the resistor ends moving like the sheet, so the ZQ codes moved from 8, 10 and 5 to 7, 12 and 2 at typical, slow and fast (design review finding 17). The lane costs less: a lane bench takes about 18 to 20 CPU minutes a corner, against 38 to 42 before, and the transistor lane alone 8.2 to 10.7. Its delay line's coarse cells merge their parallel loads, its transient runs under KLU, the ZQ comparator's ramps decide twice as often, and the extracted leg's fingers are merged into the schematic's devices (see the design notes, Lane cost). The extracted lane's eyes are 75.3, 71.4 and 73.9 mV against 72.0, 75.4 and 72.1 mV on the schematic leg of the CI run of commit e329075. The planted faults (a logic slip, a divider unit drawn short, and slice 4's resistor drawn at slice 2's width in the layout script) are caught: the logic bench by 2 failures, the pull-up row at all three corners (258.0 to 267.6 Ohm), and LVS by slice 4's width in both halves. The CI run took 31 minutes on 8 cores (195 CPU minutes); `signoff run signoff/lane.toml` ended SIGNOFF OPEN with only the pending rows open, and `signoff run signoff/leg.toml` ended SIGNOFF PASS.
 
-The rows still open in `signoff/pending` are the slicer's mismatch bench, the logic's OpenROAD flow, and the parts that come with the leg's layout, the budget and the sweeps. The block benches at the crossed corners (`make cross`, datasheet section Crossed corners) found the slicer and the ZQ comparator failing at slow and cold, the comparator's probes also at ss with bcs passives, and the ZQ block's power-down leakage at fast and hot; these are listed there too.
+The slicer's offset over mismatch misses its row by far at the 1.08 V level, and a lane bench still costs more than 12 CPU minutes, so both stay in `signoff/pending`, with the logic's OpenROAD flow, the budget, the sweeps, the second circuit fault and the crossed-corner failures of the slicer, the ZQ comparator and the ZQ block's power-down leakage (`make cross`, datasheet section Crossed corners).
+
+![Drawn unit leg](doc/plots/tx_leg_layout.png)
+
+The drawn leg is above (`make layout-plot`). The eye below is the first-cut lane's (CI run of commit 1533590, typical codes). The training trace on the model at the slow corner (`make trace`) and the slow lane's margin scan, the smallest eye height as every decision instant is shifted from the trained one, follow it; both are `signoff sim` runs on commit 8e83d33, on the schematic leg before this step.
 
 ![Eye at the slicer inputs, typical corner, first-cut lane](doc/plots/eye_typical.png)
-
-The eye above is the first-cut lane's (CI run of commit 1533590, typical codes). The training trace on the model at the slow corner (`make trace`) and the slow lane's margin scan, the smallest eye height as every decision instant is shifted from the trained one, are below; both are `signoff sim` runs on commit 8e83d33, the design of the CI run.
 
 ![Training trace on the model, slow corner](doc/plots/training_slow.png)
 
 ![Margin scan, slow corner](doc/plots/margin_slow.png)
 
-The datasheet (`doc/datasheet.rst`) gives the block figures, the logic's ports and registers and the model's parameters, the design review table (`doc/design_review.rst`) the review findings and what covers each, and the design notes (`doc/design_notes.rst`) each design failure met so far.
+The datasheet (`doc/datasheet.rst`) gives the block figures, the leg's layout and its resistance at every code, the logic's ports and registers and the model's parameters, the design review table (`doc/design_review.rst`) the review findings and what covers each, and the design notes (`doc/design_notes.rst`) each design failure met so far.
 
 ## Commands
 
@@ -55,7 +61,7 @@ On a fresh clone, either of these two commands sets everything up and runs:
 
 | Command | What it does |
 |---|---|
-| `make lane` | Runs the lane bench at the typical corner through `signoff sim` (about 40 CPU minutes): the block characterisation, the logic on the model, then the transistor lane on the logic's codes, and prints the symbol errors, eyes, energy and model agreement with each row's verdict |
+| `make lane` | Runs the lane bench at the typical corner through `signoff sim` (about 19 CPU minutes): draws and extracts the leg, then the block characterisation, the logic on the model, then the transistor lane on the logic's codes, and prints the symbol errors, eyes, energy and model agreement with each row's verdict |
 | `bash .ci/run` | Runs what CI runs. It installs make and Debian's python3-venv when they are missing, checks for ngspice, signoff and the kit, and calls `make test` |
 
 Every target that runs Python first builds the virtual environment `build/venv` with the system's python3 and installs numpy, scipy, matplotlib, pytest and pillow into it. Debian's python3 refuses pip outside a virtual environment (PEP 668), so nothing is installed into the system. Every target that simulates goes through `signoff sim`, on `signoff/lane.toml` for the lane's benches and on `signoff/dev/blocks.toml` and `signoff/dev/crossed.toml` for the block benches at the locked and the crossed corners, so the models, corner and cells are the ones that signoff supplies. A bench started outside signoff stops with a message. CI runs only the configurations in `signoff/` itself, `signoff/lane.toml` and `signoff/leg.toml`, because no row judges the block benches.
@@ -74,10 +80,13 @@ Every target that runs Python first builds the virtual environment `build/venv` 
 | `make venv` | Builds `build/venv` alone |
 | `make layout` | Draws the unit leg, `build/gds/tx_leg.gds`, with klayout and the kit's PCells whenever `layout/tx_leg.py` has changed |
 | `make layout-plot` | Draws the leg again and renders `doc/plots/tx_leg_layout.png` |
+| `make extracted` | Extracts the drawn leg with `signoff extract` and merges its fingers into `build/extracted/tx_leg.merged.spice`, the netlist that the lane's benches simulate |
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/lane.toml` runs the benches at the typical, slow and fast corners and holds each figure to the specification's locked limits in `signoff/lane.limits.toml`. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which names each unmet row and each part of the specification that is not built yet, with its reason.
+
+`signoff/lane.toml` gives the leg its layout and takes its extracted netlist from `build/extracted/tx_leg.merged.spice`: Magic's extraction with every finger of one device merged back into one transistor (`layout/merge_fingers.py`), so a lane simulates 68 transistors a leg instead of 442, with every extracted capacitor kept. A bench whose extracted leg is missing measures nothing, and its rows fail.
 
 `signoff run signoff/leg.toml` signs off the drawn unit leg on its own. It runs the kit's DRC deck on `build/gds/tx_leg.gds`, matches the layout to `cells/tx_leg.sp` by LVS, extracts its wiring capacitance, and runs `benches/leg.sp` on the extracted netlist at the three corners of `signoff/leg.limits.toml`. The deck holds the pad at VDDQ/2, steps each side through its 16 trim codes, and prints the larger of the two sides' deviations from 240 Ohm at their nearest codes as `trimmed_error_pct`. The planted layout fault narrows slice 4's resistors, and LVS must refuse it.
 
@@ -88,7 +97,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | `cells/` | Leaf blocks, one hand-written SPICE subcircuit a file |
 | `cells/top/` | Levels above the leaves (8:1 plane, delay line, transmitter half, receiver half, ZQ block) |
 | `channel/` | The RLGC fit and the channel decks that it writes |
-| `layout/` | The unit leg's layout script |
+| `layout/` | The unit leg's layout script and the finger merge of its extraction |
 | `rtl/` | The logic, synthesisable SystemVerilog |
 | `model/` | The real-number models, SystemVerilog |
 | `benches/` | The command benches (`lane.py` dispatches every one), block benches, measurements, the ngspice and Icarus runners, and the SystemVerilog testbenches in `benches/tb/` |
