@@ -213,10 +213,10 @@ def ref_taps(header, netlist, folder, vdd, vddq):
     return {f"ref_{tap}": figures[f"ref_{tap}"] for tap in TAPS}
 
 
-# The comparator decides in about 1 ns and resets as fast, so decisions every 10 ns with a 5 ns high
-# phase serve as well as the logic's 10 ns pulses 8 clocks apart, at half the run of a 20 ns period.
-PERIOD = 10e-9
-HIGH = 5e-9
+# The input changes 2 ns after the clock falls and settles through the mux for 8 ns before the next
+# decision. Decisions every 10 ns left it 3 ns, and every +-10 mV probe at t40, t50 and t60 then failed.
+PERIOD = 20e-9
+HIGH = 10e-9
 EDGE = 100e-12
 SETTLE = 100e-9
 PROBE_MV = 10.0

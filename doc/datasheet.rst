@@ -534,10 +534,9 @@ step (``trim_monotonic``, ``trim_step_max_pct``). The leg rows also run over 8 m
 bench prints each level-trim offset with its room to the range end, and it fails when an offset
 saturates or when a model DC level differs from the transistor DC deck by more than 1 mV.
 
-The table below is from the CI run of commit e329075 (``signoff run signoff/lane.toml`` on a clean
-clone with an empty HOME), on the schematic at each corner, nominal, with the redesigned leg (0.04 V on
-each output transistor at VDDQ/2). No offset saturates, and each applied p-code sits at least 4 codes
-from its range end.
+The table below is from the CI run of commit 3c7c787 (``signoff run signoff/lane.toml`` on a clean
+clone with an empty HOME), on the extracted leg at each corner, nominal. No offset saturates, and each
+applied p-code sits at least one code from its range end.
 
 .. list-table::
    :header-rows: 1
@@ -547,49 +546,52 @@ from its range end.
      - slow
      - fast
    * - ZQ codes p, n (after ZQCL and after ZQCS)
-     - 8, 8
-     - 10, 10
-     - 5, 5
+     - 7, 7
+     - 12, 12
+     - 2, 2
    * - Leg pull-up, pull-down at VDDQ/2 (Ohm)
-     - 236.6, 234.8
-     - 241.4, 239.6
-     - 238.6, 239.0
+     - 240.1, 238.2
+     - 241.0, 239.3
+     - 242.6, 243.1
    * - Termination code, quad and pair offsets (codes)
-     - 19, 0, 0
-     - 27, 0, 0
-     - 9, 0, -1
+     - 18, 0, 0
+     - 28, 0, -1
+     - 8, 0, -1
    * - Pad levels with the trimmed codes (mV)
-     - 480.7, 720.4, 960.3, 1200.0
-     - 455.3, 684.0, 912.6, 1140.0
-     - 506.3, 755.3, 1009.4, 1260.0
+     - 481.1, 720.6, 960.5, 1200.0
+     - 458.3, 683.9, 913.5, 1140.0
+     - 506.8, 755.5, 1009.6, 1260.0
    * - RLM with the trimmed codes, with ZQ codes alone
      - 0.999, 0.999
-     - 0.993, 0.993
-     - 0.982, 0.995
+     - 0.986, 0.994
+     - 0.981, 0.994
    * - Model's levels against the transistor DC deck (largest difference, mV)
-     - 0.001
-     - 0.001
+     - 0.002
+     - 0.002
      - 0.001
    * - Largest trim step (%), monotonic
-     - 3.17, yes
-     - 3.17, yes
-     - 3.17, yes
+     - 3.19, yes
+     - 3.19, yes
+     - 3.19, yes
    * - CPU time of the bench (minutes)
-     - 5.8
-     - 6.1
-     - 5.7
+     - 3.6
+     - 3.5
+     - 3.3
 
-At fast the pair's trim of -1 code moves the level with the pair up from 758.1 to 755.3 mV, against its
-756 mV target, and RLM falls from 0.995 to 0.982: RLM compares the smallest step with the largest, and
-the lowest level sits 2.3 mV above its target, within one step of the termination's code.
+At slow and fast the pair's trim of -1 code brings the level with the pair to its target (683.9 against
+684.0 mV at slow, 755.5 against 756.0 mV at fast), and RLM falls from 0.994 to 0.986 and 0.981: RLM
+compares the smallest step with the largest, and the lowest level sits 2.3 and 2.8 mV above its target,
+within one step of the termination's code. At fast the pair's applied p-code is 1, one code from its
+range end, because the leg's trim range is sized for the sheet's whole spread.
 
-Over the eight mismatch samples at typical in the same run, the pull-up legs read 232.0 to 239.1 Ohm
-and the pull-down legs 235.8 to 242.9 Ohm, the level offsets stayed within -2 to +1 codes, and the
+Over the eight mismatch samples at typical in the same run, the pull-up legs read 234.0 to 240.6 Ohm
+and the pull-down legs 238.1 to 245.4 Ohm, the level offsets stayed within -2 to 0 codes, and the
 model's levels met the transistor DC deck within 0.002 mV in every sample. Each DC deck lists the
 termination and the six legs in one order, so the model's tables come from the same mismatched devices
-(see the design notes). Each sample's bench took 5.7 to 6.2 CPU minutes. The first-cut leg of the CI run
-of commit 1bcd8a2 took ZQ codes 7, 12 and 3, needed offsets of -5, -10 and -3 codes, and stopped at slow
-and fast on a saturated offset.
+(see the design notes). Each sample's bench took 2.5 to 3.5 CPU minutes. On the leg of the CI run of
+commit e329075 (chains of 22 rppd pieces) the ZQ codes were 8, 10 and 5 and the legs 236.6 to 241.4 Ohm
+(pull-up) at the three corners. The first-cut leg of the CI run of commit 1bcd8a2 took ZQ codes 7, 12
+and 3, needed offsets of -5, -10 and -3 codes, and stopped at slow and fast on a saturated offset.
 
 The ``model`` bench runs the whole sequence, training and a 127-symbol mission burst of PRBS-7 on the
 model at the corner. It prints the codes and flags, the training trace, the model's eye at the decision
@@ -810,8 +812,8 @@ Unit leg (``benches/tx_leg.py``, drawn and extracted)
    .. image:: plots/tx_leg_layout.png
 
    The leg before this one had chains of 22 rppd pieces 0.5 um long, whose ends the kit's model keeps out
-   of the sheet corner, so it spread only about 5 % and took ZQ codes 5, 7 and 10 at fast, typical and
-   slow. The first-cut leg (0.14 V on each transistor at VDDQ/2) spread 13 % (pull-up) and 30 %
+   of the sheet corner, so it spread only about 5 % and its codes nearest 240 Ohm in this bench were 5, 7
+   and 10 at fast, typical and slow. The first-cut leg (0.14 V on each transistor at VDDQ/2) spread 13 % (pull-up) and 30 %
    (pull-down) over the pad's range at slow and put the middle levels 11 and 24 mV high there.
 
 Pad (``benches/pad_esd.py``)

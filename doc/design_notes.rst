@@ -354,13 +354,22 @@ Lane cost
    * KLU with a relative tolerance of 2e-3: the transient fell from 18.2 to 12.4 CPU minutes, the
      smallest eye moved from 74.15 to 74.39 mV, the width from 0.503 to 0.501 UI, and the energy stayed
      at 8.35 pJ/bit (schematic leg, development runs on commits 786e4dc and 977f2c4).
-   * The ZQ comparator's ramps decide every 10 ns instead of 20 ns: its deck took 106 against 198 CPU
-     seconds at typical.
+   * The ZQ comparator's ramps deciding every 10 ns instead of 20 ns took its deck from 198 to 106 CPU
+     seconds at typical, but was reverted (see the next note).
    * The extracted leg's fingers merged into the schematic's devices (see Leg layout and extraction),
      which avoids about 1,500 more transistors in each lane.
 
    The characterisation that builds the model is the rest of a lane bench, about 9 CPU minutes, and the
    lane bench stays above 12 CPU minutes (see the pending list).
+
+Comparator ramps too fast for the mux
+   With the ZQ comparator deciding every 10 ns (5 ns high), the ZQ block bench at typical found all four
+   +-10 mV probes wrong at t40, t50 and t60, while its ramps still found offsets within 1.2 mV. The
+   input changes 2 ns after the clock falls and reaches the comparator through ``cmp_mux`` and its input
+   capacitance, so it had only 3 ns to settle, and each decision followed the input of the one before.
+   The logic waits 8 word clocks before each comparison, and the bench's 20 ns period (10 ns high, 8 ns
+   of settling) is kept. A CI run (commit 3c7c787) had already used the 10 ns ramps, and its figures were
+   replaced by those of the run after the revert.
 
 Logic
 -----
