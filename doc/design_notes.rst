@@ -153,8 +153,16 @@ Slicer offset over mismatch
    +50.8 mV at three sigma, against +-20 mV. The 1.08 V slicer has 15.8 mV sigma, the 0.84 V one 7.6 mV
    and the 0.60 V one 5.7 mV. At high common mode the n-side pair decides alone, and the
    minimum-length devices behind it (thyristors and StrongARM stage) may add to its own mismatch, which
-   is not yet separated. Without mismatch the offsets are under 1.3 mV at every corner. The slicer is
-   not redesigned yet, and the row stays in the pending list.
+   is not yet separated. Without mismatch the offsets are under 1.3 mV at every corner.
+
+   Three changes were tried in development runs of the offset bench (10 samples at typical, commit
+   dd52e75 with the slicer changed). Thyristor and StrongARM input devices at 4 times their area brought
+   the 1.08 V slicer's sigma to 6.6 mV and the row to -19.6 to +26.3 mV, and at 9 times to 5.5 mV and
+   -19.1 to +24.2 mV, so those devices dominated at high common mode and the input pairs now set the
+   rest. With the 9 times devices and input pairs twice as long the row was met at -15.2 to +19.5 mV,
+   but the slicer decision bench then gave 32 wrong decisions in 60 at slow and 7 at fast, and 615 ps
+   clock to q at typical against 531 ps, so none of the three was kept. The slicer needs a new input
+   stage, a preamplifier or an offset trim, and the row stays in the pending list.
 
 Offset bench too coarse or too slow
    With a 20 ps step cap at the default tolerance, one sample's 1.08 V trip point was 1.2 mV off a 5 ps
