@@ -41,7 +41,7 @@ The figures below are from the CI run of commit 3c7c787 (`bash .ci/run` on a cle
 
 The leg's slices are now one rppd piece each, and its trim range covers the sheet's whole spread with the resistor ends moving like the sheet, so the ZQ codes moved from 8, 10 and 5 to 7, 12 and 2 at typical, slow and fast (design review finding 17). The lane costs less: a lane bench takes about 18 to 20 CPU minutes a corner, against 38 to 42 before, and the transistor lane alone 8.2 to 10.7. Its delay line's coarse cells merge their parallel loads, its transient runs under KLU, the ZQ comparator's ramps decide twice as often, and the extracted leg's fingers are merged into the schematic's devices (see the design notes, Lane cost). The extracted lane's eyes are 75.3, 71.4 and 73.9 mV against 72.0, 75.4 and 72.1 mV on the schematic leg of the CI run of commit e329075. The planted faults (a logic slip, a divider unit drawn short, and slice 4's resistor drawn at slice 2's width in the layout script) are caught: the logic bench by 2 failures, the pull-up row at all three corners (258.0 to 267.6 Ohm), and LVS by slice 4's width in both halves. The CI run took 31 minutes on 8 cores (195 CPU minutes); `signoff run signoff/lane.toml` ended SIGNOFF OPEN with only the pending rows open, and `signoff run signoff/leg.toml` ended SIGNOFF PASS.
 
-The slicer's offset over mismatch misses its row by far at the 1.08 V level, and a lane bench still costs more than 12 CPU minutes, so both stay in `signoff/pending`, with the logic's OpenROAD flow, the budget, the sweeps, the second circuit fault and the crossed-corner failures of the slicer, the ZQ comparator and the ZQ block's power-down leakage (`make cross`, datasheet section Crossed corners).
+The slicer's offset over mismatch misses its row by far at the 1.08 V level. Of three changes tried in development runs, larger thyristor and StrongARM devices narrowed it but still missed, and longer input pairs met it only by making the slicer decide wrongly at slow and fast, so the slicer needs a new input stage (design notes, Slicer offset over mismatch). A lane bench still costs more than 12 CPU minutes. Both stay in `signoff/pending`, with the logic's OpenROAD flow, the budget, the sweeps, the second circuit fault and the crossed-corner failures of the slicer, the ZQ comparator and the ZQ block's power-down leakage (`make cross`, datasheet section Crossed corners).
 
 ![Drawn unit leg](doc/plots/tx_leg_layout.png)
 
