@@ -228,6 +228,9 @@ RAMP_MV = 16.0
 RAMP_STEPS = 32
 RANGE_CHECK_V = 1.1
 CLOCK_OHM = 50.0
+# Wire estimate on the clock net. Without it, one mismatch sample at typical stopped on a timestep too small
+# at the clock node, every time it was run.
+CLOCK_WIRE = "5f"
 MAX_STEP_NS = 0.1
 NODE_OHM = 120.0
 MUX_OHM = 2000.0
@@ -298,7 +301,7 @@ def offset_deck(header, netlist, vdd, vddq, wave, range_check=False, taps_v=None
     # The clock's 100 ps edges reach the comparator through 50 Ohm. A kit buffer here stopped the run with a
     # timestep too small on its internal node, at slow under one integration method and under the other.
     lines += ["* comparator clock and enables", f"vclk clksrc 0 {clock_source(count, vdd)}",
-              f"rclk clksrc clk {CLOCK_OHM}"]
+              f"rclk clksrc clk {CLOCK_OHM}", f"cwclk clk 0 {CLOCK_WIRE}"]
     lines += driver("en", 1, vdd) + driver("node1", 1, vdd) + driver("node0", 0, vdd) + driver("swap", 0, vdd)
     for bit in (1, 0):
         values = [(TARGET_SELECT[tap] >> bit) & 1 for tap in taps for _ in levels]

@@ -261,6 +261,14 @@ Probes after a target switch
    +9.2 mV, although the slow ramp resolves 1 mV there. The cause is not found. The offset is taken from
    the ramps, and the bench prints the probe flips.
 
+Comparator deck stopped on its clock node
+   In the CI run of commit dd52e75, the comparator deck of the third mismatch sample at typical stopped
+   on a timestep too small at the clock node, 5.54 us into the run, and the calibration bench failed.
+   The same deck stopped at the same instant every time it was run alone, and the same sample had run
+   through on commit 3c7c787, whose ramps were faster. The clock net had no wire load. With a 5 fF wire
+   estimate on it (20 fF was also tried) the deck runs through, and the other samples and corners were
+   run again before the next CI run.
+
 Strobe delay line
 -----------------
 
