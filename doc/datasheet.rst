@@ -25,7 +25,7 @@ alignment only, and prints beside it the latency that a free search finds, so a 
 symbol errors. Each eye is read with one threshold over the samples of both strobe edges, at its own
 slicer's decision instant, which the characterisation measures at the corner (see Real-number model).
 
-The table below is from the CI run of commit 3c7c787 (``signoff run signoff/lane.toml`` on a clean clone
+The table below is from the CI run of commit 62e8f56 (``signoff run signoff/lane.toml`` on a clean clone
 with an empty HOME), on the extracted leg with the rest of the lane on its schematic, with 127 symbols
 at each corner. A run of 127 symbols shows that the lane carries data and proves no error rate.
 
@@ -39,11 +39,11 @@ at each corner. A run of 127 symbols shows that the lane carries data and proves
    * - Codes from the logic: p, n, quad p, pair p, termination
      - 7, 7, 7, 7, 18
      - 12, 12, 12, 11, 28
-     - 2, 2, 2, 1, 8
+     - 2, 2, 2, 2, 7
    * - Codes from the logic: Vref h, m, l, delay, slip
      - 7, 8, 7, 26, 10
      - 8, 8, 8, 48, 12
-     - 7, 8, 8, 32, 9
+     - 7, 8, 7, 32, 9
    * - Symbol errors at the trained alignment
      - 0
      - 0
@@ -55,15 +55,15 @@ at each corner. A run of 127 symbols shows that the lane carries data and proves
    * - Eye heights, low, middle, high (mV)
      - 75.3, 90.3, 93.3
      - 71.4, 84.4, 85.2
-     - 73.9, 98.9, 99.6
+     - 78.3, 98.0, 100.9
    * - Eye widths, low, middle, high (UI)
      - 0.479, 0.595, 0.547
      - 0.461, 0.583, 0.547
-     - 0.514, 0.636, 0.577
+     - 0.524, 0.633, 0.576
    * - Eye centres at the decision instants, low, middle, high (mV)
      - 676.3, 849.9, 1027.5
      - 641.6, 809.0, 976.5
-     - 710.2, 893.4, 1080.5
+     - 707.1, 891.8, 1079.8
    * - Slicer decision delays, low, middle, high (ps)
      - 34.6, 10.1, -4.1
      - 56.3, 25.0, 5.9
@@ -75,15 +75,15 @@ at each corner. A run of 127 symbols shows that the lane carries data and proves
    * - Energy per bit, all current from VDD and VDDQ (pJ)
      - 8.15
      - 7.24
-     - 8.89
+     - 8.88
    * - Model's smallest eye (mV), and its error against the lane (%)
      - 72.8, 3.4
      - 66.5, 6.9
-     - 71.5, 3.3
+     - 75.4, 3.7
    * - CPU time of the lane bench with its characterisation and the model (minutes)
-     - 18.5
-     - 17.5
-     - 20.1
+     - 23.7
+     - 22.4
+     - 25.3
 
 The trained decision instants sit 90 to 130 ps before the instant that would give the largest smallest
 eye; training centres the middle slicer's passing window on the model, and the cause of the difference
@@ -121,25 +121,25 @@ rows are stretch rows. The figures are from the same CI run, extracted leg, 127 
    * - Eye heights, low, middle, high (mV)
      - 22.1, 43.8, 48.6
      - 23.6, 44.1, 46.0
-     - 24.0, 56.5, 59.5
+     - 27.4, 55.5, 60.1
    * - Eye widths, low, middle, high (UI)
      - 0.213, 0.367, 0.359
      - 0.185, 0.348, 0.353
-     - 0.240, 0.421, 0.388
+     - 0.253, 0.416, 0.388
    * - Energy per bit (pJ)
      - 8.10
      - 7.20
-     - 8.84
+     - 8.83
    * - Model's smallest eye (mV), and its error against the lane (%)
      - 12.5, 43.7
      - 12.8, 45.7
-     - 13.7, 43.0
+     - 16.8, 38.8
    * - CPU time of the bench (minutes)
-     - 18.2
-     - 17.2
-     - 19.7
+     - 22.9
+     - 22.2
+     - 25.3
 
-The eyes stay open at 6 dB, but the model reads the smallest eye about 44 % below the lane there, where
+The eyes stay open at 6 dB, but the model reads the smallest eye 39 to 46 % below the lane there, where
 at 4 dB it is within 7 %. The model's agreement row is judged at 4 dB only, and the cause at 6 dB is not
 found yet.
 
@@ -534,7 +534,7 @@ step (``trim_monotonic``, ``trim_step_max_pct``). The leg rows also run over 8 m
 bench prints each level-trim offset with its room to the range end, and it fails when an offset
 saturates or when a model DC level differs from the transistor DC deck by more than 1 mV.
 
-The table below is from the CI run of commit 3c7c787 (``signoff run signoff/lane.toml`` on a clean
+The table below is from the CI run of commit 62e8f56 (``signoff run signoff/lane.toml`` on a clean
 clone with an empty HOME), on the extracted leg at each corner, nominal. No offset saturates, and each
 applied p-code sits at least one code from its range end.
 
@@ -556,15 +556,15 @@ applied p-code sits at least one code from its range end.
    * - Termination code, quad and pair offsets (codes)
      - 18, 0, 0
      - 28, 0, -1
-     - 8, 0, -1
+     - 7, 0, 0
    * - Pad levels with the trimmed codes (mV)
      - 481.1, 720.6, 960.5, 1200.0
      - 458.3, 683.9, 913.5, 1140.0
-     - 506.8, 755.5, 1009.6, 1260.0
+     - 502.1, 755.3, 1008.1, 1260.0
    * - RLM with the trimmed codes, with ZQ codes alone
      - 0.999, 0.999
      - 0.986, 0.994
-     - 0.981, 0.994
+     - 0.994, 0.994
    * - Model's levels against the transistor DC deck (largest difference, mV)
      - 0.002
      - 0.002
@@ -574,21 +574,22 @@ applied p-code sits at least one code from its range end.
      - 3.19, yes
      - 3.19, yes
    * - CPU time of the bench (minutes)
-     - 3.6
-     - 3.5
-     - 3.3
+     - 4.8
+     - 5.0
+     - 4.4
 
-At slow and fast the pair's trim of -1 code brings the level with the pair to its target (683.9 against
-684.0 mV at slow, 755.5 against 756.0 mV at fast), and RLM falls from 0.994 to 0.986 and 0.981: RLM
-compares the smallest step with the largest, and the lowest level sits 2.3 and 2.8 mV above its target,
-within one step of the termination's code. At fast the pair's applied p-code is 1, one code from its
-range end, because the leg's trim range is sized for the sheet's whole spread.
+At slow the pair's trim of -1 code brings the level with the pair to its target (683.9 against 684.0 mV),
+and RLM falls from 0.994 to 0.986: RLM compares the smallest step with the largest, and the lowest level
+sits 2.3 mV above its target, within one step of the termination's code. At fast the applied p-codes
+are 2, two codes from their range end, because the leg's trim range is sized for the sheet's whole
+spread. In the CI run of commit 3c7c787, whose comparator ramps decided every 10 ns (see the design
+notes), the fast corner's pair took -1 code and p-code 1.
 
 Over the eight mismatch samples at typical in the same run, the pull-up legs read 234.0 to 240.6 Ohm
 and the pull-down legs 238.1 to 245.4 Ohm, the level offsets stayed within -2 to 0 codes, and the
 model's levels met the transistor DC deck within 0.002 mV in every sample. Each DC deck lists the
 termination and the six legs in one order, so the model's tables come from the same mismatched devices
-(see the design notes). Each sample's bench took 2.5 to 3.5 CPU minutes. On the leg of the CI run of
+(see the design notes). Each sample's bench took 4.3 to 5.0 CPU minutes. On the leg of the CI run of
 commit e329075 (chains of 22 rppd pieces) the ZQ codes were 8, 10 and 5 and the legs 236.6 to 241.4 Ohm
 (pull-up) at the three corners. The first-cut leg of the CI run of commit 1bcd8a2 took ZQ codes 7, 12
 and 3, needed offsets of -5, -10 and -3 codes, and stopped at slow and fast on a saturated offset.
@@ -929,7 +930,7 @@ Strobe delay line (``strobe_delay`` bench, steady state on a continuous 0.8 GHz 
         - 2.5
 
    The range at fast exceeds 1 UI plus the widest error-free window, so one complete window always lies
-   inside it. The figures are from the CI run of commit 3c7c787 (``signoff run signoff/lane.toml``), on
+   inside it. The figures are from the CI run of commit 62e8f56 (``signoff run signoff/lane.toml``), on
    the schematic, all 128 codes at each corner. Before the coarse cells were merged (CI run of commit
    1533590) the line gave 13.7, 15.6 and 12.2 ps largest steps and the same ranges.
 
@@ -1410,8 +1411,10 @@ Bench CPU time
 Each command bench runs once a corner. The leg rows' mismatch samples run the calibration bench eight
 more times at typical, the slicer offset row runs its bench in ten mismatch samples at typical, and each
 planted fault reruns its row's bench at every corner. The figures below are the CPU time that each bench
-printed in the CI run of commit 3c7c787, on this machine with other runs beside it, unless the last
-column says otherwise.
+printed in the CI run of commit 62e8f56, on this machine with the other benches beside it, unless the
+last column says otherwise. The same deck's CPU time moves by about a third with that load: the strobe
+delay bench took 2.2 to 2.4 minutes in the CI run of commit 3c7c787 and 3.3 to 3.4 in this one, and the
+transistor lane 8.2 to 10.7 and 11.0 to 14.0.
 
 .. list-table::
    :header-rows: 1
@@ -1420,21 +1423,21 @@ column says otherwise.
      - CPU time
      - Run
    * - ``lane``
-     - 18.5 (typical), 17.5 (slow), 20.1 (fast) minutes, of which 9.3 to 9.4 for the block
-       characterisation and the model, and 9.1, 8.2 and 10.7 for the transistor lane
-     - CI run of commit 3c7c787
+     - 23.7 (typical), 22.4 (slow), 25.3 (fast) minutes, of which 11.3 to 11.4 for the block
+       characterisation and the model, and 12.3, 11.0 and 14.0 for the transistor lane
+     - CI run of commit 62e8f56
    * - ``lane_6db``
-     - 18.2 (typical), 17.2 (slow), 19.7 (fast) minutes
-     - CI run of commit 3c7c787
+     - 22.9 (typical), 22.2 (slow), 25.3 (fast) minutes
+     - CI run of commit 62e8f56
    * - ``model``
-     - 6.7 (typical), 7.3 (slow), 7.5 (fast) minutes
-     - CI run of commit 3c7c787
+     - 10.1 (typical), 10.1 (slow), 10.0 (fast) minutes
+     - CI run of commit 62e8f56
    * - ``calibration``
-     - 3.6 (typical), 3.5 (slow), 3.3 (fast), 2.5 to 3.5 a mismatch sample
-     - CI run of commit 3c7c787
+     - 4.8 (typical), 5.0 (slow), 4.4 (fast), 4.3 to 5.0 a mismatch sample
+     - CI run of commit 62e8f56
    * - ``strobe_delay``
-     - 2.2 (typical), 2.4 (slow), 2.3 (fast) minutes
-     - CI run of commit 3c7c787
+     - 3.3 (typical), 3.4 (slow), 3.3 (fast) minutes
+     - CI run of commit 62e8f56
    * - ``slicer``
      - about 1 minute a mismatch sample (57 s in a development run)
      - development run
@@ -1450,11 +1453,12 @@ column says otherwise.
    * - Block benches in ``signoff/dev/blocks.toml``
      - ser_plane 7.3 minutes, vref_dac 4.1, slicer_decisions 1.1, dqs_rx 0.8, tx_leg 0.7, rx_term 0.1,
        pad_esd under 0.1 (typical); zq 6.4 at typical on commit 18fe054 (4.6 of them for its comparator
-       ramps, which now decide every 10 ns and take about half as long)
+       ramps)
      - ``signoff sim``, outside CI
 
-The whole CI run took 31 minutes on 8 cores (195 CPU minutes of user time). A lane bench still costs
-more than the 12 CPU minutes that the plan aims at, because each lane bench repeats the block
-characterisation and the model (see the pending list and the design notes, Lane cost). In the CI run of
-commit e329075, before this step's cuts, a lane bench took 38.4 to 41.5 CPU minutes and the whole run
-48 minutes (267 CPU minutes) without the 6 dB lane.
+The whole CI run took 38 minutes on 8 cores (265 CPU minutes of user time), which would not fit CI's 120
+minutes on a machine with 2 cores. A lane bench still costs more than the 12 CPU minutes that the plan
+aims at, because each lane bench repeats the block characterisation and the model (see the pending
+list and the design notes, Lane cost). In the CI run of commit e329075, before this step's cuts, a lane
+bench took 38.4 to 41.5 CPU minutes and the whole run 48 minutes (267 CPU minutes) without the 6 dB
+lane.

@@ -375,8 +375,11 @@ Lane cost
    * The extracted leg's fingers merged into the schematic's devices (see Leg layout and extraction),
      which avoids about 1,500 more transistors in each lane.
 
-   The characterisation that builds the model is the rest of a lane bench, about 9 CPU minutes, and the
-   lane bench stays above 12 CPU minutes (see the pending list).
+   In the CI run of commit 62e8f56 a lane bench took 22.4 to 25.3 CPU minutes, of which 11.3 to 11.4
+   for the characterisation that builds the model and 11.0 to 14.0 for the transistor lane. The same
+   lane decks took 8.2 to 10.7 CPU minutes in the CI run of commit 3c7c787, so a figure from a loaded
+   machine carries about a third of spread. The lane bench stays above 12 CPU minutes (see the pending
+   list).
 
 Comparator ramps too fast for the mux
    With the ZQ comparator deciding every 10 ns (5 ns high), the ZQ block bench at typical found all four

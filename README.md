@@ -16,32 +16,32 @@ With k of the six legs pulling down against the termination, the pin sits at VDD
 
 The lane trains itself, and its driver is drawn. At each corner the lane bench simulates the blocks on transistors, builds the real-number model from those figures, runs the real logic (reset, ZQCL, level trim, ZQCS and training) around the model in Icarus, and then carries 127 PRBS-7 PAM4 symbols (254 bits) through the transistor lane on the codes and gear beats that the logic sent. The decisions are compared with the symbols sent at the alignment that training found, and the latency that a free search would find is printed beside it. Each eye is read with one threshold over both strobe edges, at its own slicer's decision instant. The unit leg is drawn by `layout/tx_leg.py` and signed off on its own (DRC, LVS, extraction), and every lane, calibration and model deck simulates its extracted netlist for the six data legs, both strobe pins' legs and the ZQ replicas. Every other block is simulated on its schematic with junction areas and estimated wire loads, in ngspice on the kit's models. A run of 127 symbols shows that the lane carries data and proves no error rate.
 
-The figures below are from the CI run of commit 3c7c787 (`bash .ci/run` on a clean clone with an empty HOME, with the benches side by side on 8 cores). The last column gives each figure's source: the model, the schematic, or the extracted leg with the rest of the lane on its schematic, with the symbol count where the lane carries data.
+The figures below are from the CI run of commit 62e8f56 (`bash .ci/run` on a clean clone with an empty HOME, with the benches side by side on 8 cores). The last column gives each figure's source: the model, the schematic, or the extracted leg with the rest of the lane on its schematic, with the symbol count where the lane carries data.
 
-| Figure | typical | slow | fast | Limit | Source, run of commit 3c7c787 |
+| Figure | typical | slow | fast | Limit | Source, run of commit 62e8f56 |
 |---|---|---|---|---|---|
 | Symbol errors at the trained alignment | 0 | 0 | 0 | 0 | extracted leg, 127 symbols |
 | Free-search latency against the trained one (symbols) | 0 | 0 | 0 | | extracted leg, 127 symbols |
-| Smallest eye height at the slicer inputs (mV) | 75.3 | 71.4 | 73.9 | at least 45 | extracted leg, 127 symbols |
-| Smallest eye width at the slicer inputs (UI) | 0.479 | 0.461 | 0.514 | at least 0.25 | extracted leg, 127 symbols |
-| Energy per bit (pJ) | 8.15 | 7.24 | 8.89 | at most 22, at typical | extracted leg, 127 symbols |
-| Model's smallest eye (mV) | 72.8 | 66.5 | 71.5 | | model, 127 symbols |
-| Model eye error (%) | 3.4 | 6.9 | 3.3 | at most 20 | model against the extracted leg's lane |
-| 6 dB lane: symbol errors, smallest eye (mV), width (UI) | 0, 22.1, 0.213 | 0, 23.6, 0.185 | 0, 24.0, 0.240 | stretch: at least 1 mV and 0.02 UI | extracted leg, 127 symbols through the 6 dB channel |
-| Trained codes: delay, slip, Vref h, m, l | 26, 10, 7, 8, 7 | 48, 12, 8, 8, 8 | 32, 9, 7, 8, 8 | | model |
+| Smallest eye height at the slicer inputs (mV) | 75.3 | 71.4 | 78.3 | at least 45 | extracted leg, 127 symbols |
+| Smallest eye width at the slicer inputs (UI) | 0.479 | 0.461 | 0.524 | at least 0.25 | extracted leg, 127 symbols |
+| Energy per bit (pJ) | 8.15 | 7.24 | 8.88 | at most 22, at typical | extracted leg, 127 symbols |
+| Model's smallest eye (mV) | 72.8 | 66.5 | 75.4 | | model, 127 symbols |
+| Model eye error (%) | 3.4 | 6.9 | 3.7 | at most 20 | model against the extracted leg's lane |
+| 6 dB lane: symbol errors, smallest eye (mV), width (UI) | 0, 22.1, 0.213 | 0, 23.6, 0.185 | 0, 27.4, 0.253 | stretch: at least 1 mV and 0.02 UI | extracted leg, 127 symbols through the 6 dB channel |
+| Trained codes: delay, slip, Vref h, m, l | 26, 10, 7, 8, 7 | 48, 12, 8, 8, 8 | 32, 9, 7, 8, 7 | | model |
 | Wake from idle (word clocks) | 11 | 11 | 11 | at most 16 | model |
 | ZQ codes p, n | 7, 7 | 12, 12 | 2, 2 | | model on the extracted leg's I-V tables |
 | Leg pull-up, pull-down at VDDQ/2 (Ohm) | 240.1, 238.2 | 241.0, 239.3 | 242.6, 243.1 | 223.2 to 256.8 | extracted leg at the logic's codes |
 | Legs over 8 mismatch samples, pull-up and pull-down (Ohm) | 234.0 to 240.6, 238.1 to 245.4 | | | 223.2 to 256.8 | extracted leg at the logic's codes |
-| Level trim offsets, quad and pair (codes) | 0, 0 | 0, -1 | 0, -1 | | model |
-| RLM with the trimmed codes, with ZQ codes alone | 0.999, 0.999 | 0.986, 0.994 | 0.981, 0.994 | at least 0.95 | extracted leg at the logic's codes, DC |
+| Level trim offsets, quad and pair (codes) | 0, 0 | 0, -1 | 0, 0 | | model |
+| RLM with the trimmed codes, with ZQ codes alone | 0.999, 0.999 | 0.986, 0.994 | 0.994, 0.994 | at least 0.95 | extracted leg at the logic's codes, DC |
 | Drawn leg: larger deviation from 240 Ohm at the nearest codes (%) | 0.74 | 0.42 | 1.30 | at most 7 | extracted leg alone (`signoff/leg.toml`) |
 | Drawn leg: area (um2), wiring capacitance (fF) | 3649, 308.6 | | | | layout, Magic's extraction |
 | Slicer offset over 10 mismatch samples, worst of three slicers, mean and three sigma (mV) | 1.3, -48.3 to +50.8 (missed) | | | +-20 | schematic |
 
-The leg's slices are now one rppd piece each, and its trim range covers the sheet's whole spread with the resistor ends moving like the sheet, so the ZQ codes moved from 8, 10 and 5 to 7, 12 and 2 at typical, slow and fast (design review finding 17). The lane costs less: a lane bench takes about 18 to 20 CPU minutes a corner, against 38 to 42 before, and the transistor lane alone 8.2 to 10.7. Its delay line's coarse cells merge their parallel loads, its transient runs under KLU, the ZQ comparator's ramps decide twice as often, and the extracted leg's fingers are merged into the schematic's devices (see the design notes, Lane cost). The extracted lane's eyes are 75.3, 71.4 and 73.9 mV against 72.0, 75.4 and 72.1 mV on the schematic leg of the CI run of commit e329075. The planted faults (a logic slip, a divider unit drawn short, and slice 4's resistor drawn at slice 2's width in the layout script) are caught: the logic bench by 2 failures, the pull-up row at all three corners (258.0 to 267.6 Ohm), and LVS by slice 4's width in both halves. The CI run took 31 minutes on 8 cores (195 CPU minutes); `signoff run signoff/lane.toml` ended SIGNOFF OPEN with only the pending rows open, and `signoff run signoff/leg.toml` ended SIGNOFF PASS.
+The leg's slices are now one rppd piece each, and its trim range covers the sheet's whole spread with the resistor ends moving like the sheet, so the ZQ codes moved from 8, 10 and 5 to 7, 12 and 2 at typical, slow and fast (design review finding 17). The lane costs less: a lane bench took 22.4 to 25.3 CPU minutes a corner in this run, against 38.4 to 41.5 in the CI run of commit e329075, and the transistor lane alone 11.0 to 14.0 (8.2 to 10.7 in the CI run of commit 3c7c787, whose lane deck was the same; CPU time on this machine moves by a third with the load beside it). Its delay line's coarse cells merge their parallel loads, its transient runs under KLU, and the extracted leg's fingers are merged into the schematic's devices (see the design notes, Lane cost). The extracted lane's eyes are 75.3, 71.4 and 78.3 mV against 72.0, 75.4 and 72.1 mV on the schematic leg of the CI run of commit e329075. The planted faults (a logic slip, a divider unit drawn short, and slice 4's resistor drawn at slice 2's width in the layout script) are caught: the logic bench by 2 failures, the pull-up row at all three corners (258.0 to 267.6 Ohm), and LVS by slice 4's width in both halves. The CI run took 38 minutes on 8 cores (265 CPU minutes); `signoff run signoff/lane.toml` ended SIGNOFF OPEN with only the pending rows open, and `signoff run signoff/leg.toml` ended SIGNOFF PASS.
 
-The slicer's offset over mismatch misses its row by far at the 1.08 V level. Of three changes tried in development runs, larger thyristor and StrongARM devices narrowed it but still missed, and longer input pairs met it only by making the slicer decide wrongly at slow and fast, so the slicer needs a new input stage (design notes, Slicer offset over mismatch). A lane bench still costs more than 12 CPU minutes. Both stay in `signoff/pending`, with the logic's OpenROAD flow, the budget, the sweeps, the second circuit fault and the crossed-corner failures of the slicer, the ZQ comparator and the ZQ block's power-down leakage (`make cross`, datasheet section Crossed corners).
+The slicer's offset over mismatch misses its row by far at the 1.08 V level. Of three changes tried in development runs, larger thyristor and StrongARM devices narrowed it but still missed, and longer input pairs met it only by making the slicer decide wrongly at slow and fast, so the slicer needs a new input stage (design notes, Slicer offset over mismatch). A lane bench still costs more than 12 CPU minutes, and the whole CI run's 265 CPU minutes would not fit CI's 120 minutes on a machine with 2 cores. Both stay in `signoff/pending`, with the logic's OpenROAD flow, the budget, the sweeps, the second circuit fault and the crossed-corner failures of the slicer, the ZQ comparator and the ZQ block's power-down leakage (`make cross`, datasheet section Crossed corners).
 
 ![Drawn unit leg](doc/plots/tx_leg_layout.png)
 
@@ -61,7 +61,7 @@ On a fresh clone, either of these two commands sets everything up and runs:
 
 | Command | What it does |
 |---|---|
-| `make lane` | Runs the lane bench at the typical corner through `signoff sim` (about 19 CPU minutes): draws and extracts the leg, then the block characterisation, the logic on the model, then the transistor lane on the logic's codes, and prints the symbol errors, eyes, energy and model agreement with each row's verdict |
+| `make lane` | Runs the lane bench at the typical corner through `signoff sim` (about 20 to 25 CPU minutes): draws and extracts the leg, then the block characterisation, the logic on the model, then the transistor lane on the logic's codes, and prints the symbol errors, eyes, energy and model agreement with each row's verdict |
 | `bash .ci/run` | Runs what CI runs. It installs make and Debian's python3-venv when they are missing, checks for ngspice, signoff and the kit, and calls `make test` |
 
 Every target that runs Python first builds the virtual environment `build/venv` with the system's python3 and installs numpy, scipy, matplotlib, pytest and pillow into it. Debian's python3 refuses pip outside a virtual environment (PEP 668), so nothing is installed into the system. Every target that simulates goes through `signoff sim`, on `signoff/lane.toml` for the lane's benches and on `signoff/dev/blocks.toml` and `signoff/dev/crossed.toml` for the block benches at the locked and the crossed corners, so the models, corner and cells are the ones that signoff supplies. A bench started outside signoff stops with a message. CI runs only the configurations in `signoff/` itself, `signoff/lane.toml` and `signoff/leg.toml`, because no row judges the block benches.
