@@ -1065,11 +1065,11 @@ ZQ searches
    The searches run as transistor transients, with the codes stepped as the logic steps them. The
    p-code is the largest code that keeps the ZQ pin below ``t50``, and the n-code is the largest code
    that keeps ``ncal`` above ``t50``, plus one. The node's distance from VDDQ/2 at the kept code is given
-   in parentheses. These runs used the first-cut leg; with the redesigned leg the logic's ZQCL on the
-   model found codes 8, 10 and 5 at typical, slow and fast in the CI run of commit e329075 (see
-   Calibration and training on the model). The transistor searches at typical, run again on commit
-   18fe054 (``signoff sim signoff/dev/blocks.toml zq``), kept p-code 7 and n-code 7, one code below
-   the model's, and were not run again at slow and fast.
+   in parentheses. These runs used the first-cut leg. On the drawn leg the logic's ZQCL on the model
+   found codes 7, 12 and 2 at typical, slow and fast in the CI run of commit 62e8f56 (see Calibration
+   and training on the model), and the transistor searches at typical (``signoff sim
+   signoff/dev/blocks.toml zq`` on commit dd52e75, extracted leg) kept p-code 7 and n-code 7, the same
+   codes, with no probe error. They were not run again at slow and fast.
 
    .. list-table::
       :header-rows: 1
