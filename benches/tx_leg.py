@@ -1,5 +1,7 @@
 """Unit leg bench"""
 
+import re
+
 import numpy as np
 
 from benches import spice
@@ -12,10 +14,9 @@ EDGE_PS = 60
 UI_PS = 625
 IV_STEPS = 120
 
-# Slice resistors and the kit's rppd sheet corners (bcs 234, wcs 286 Ohm/sq)
+# The kit's rppd sheet and end resistance, and its sheet corners (bcs 234, wcs 286 Ohm/sq)
 RPPD_SHEET_OHM = 260.0
 RPPD_END_OHM_UM = 35.0
-SLICE_LENGTH_UM = 16.5
 SHEET_CORNER = 0.10
 
 
@@ -214,14 +215,25 @@ def read_ohms(values):
     return ohms
 
 
-def end_shift_pct():
+def slice_length_um(netlist_text):
+    """Return the length of the leg's slice resistors from the tx_leg subcircuit; every slice must share it."""
+    match = re.search(r"^\s*\.subckt\s+tx_leg\b(.*?)^\s*\.ends", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise ValueError("tx_leg: no tx_leg subcircuit in the netlist")
+    lengths = {float(length) for length in re.findall(r"\brppd\b.*?\bl=([0-9.]+)u", match.group(1), re.IGNORECASE)}
+    if len(lengths) != 1:
+        raise ValueError(f"tx_leg: slice resistor lengths {sorted(lengths)}, expected one")
+    return lengths.pop()
+
+
+def end_shift_pct(length_um):
     """Return how far the leg moves if the resistor ends follow the sheet corner, which the model keeps out.
 
     A slice of width w has a body of RPPD_SHEET_OHM * l / w and two ends of RPPD_END_OHM_UM / w each, so
     the ends' share does not depend on the width.
     """
     ends = 2 * RPPD_END_OHM_UM
-    return 100 * SHEET_CORNER * ends / (RPPD_SHEET_OHM * SLICE_LENGTH_UM + ends)
+    return 100 * SHEET_CORNER * ends / (RPPD_SHEET_OHM * length_um + ends)
 
 
 def coverage_figures(ohms, shift_pct):
@@ -265,8 +277,11 @@ def main():
     trim = trim_figures(ohms)
     for key, value in trim.items():
         print(f"{key} = {value:.2f}" if isinstance(value, float) else f"{key} = {value}")
-    shift = end_shift_pct()
-    print(f"end_shift_pct = {shift:.2f}")
+    # Estimate the ends' shift by arithmetic on the kit's figures, because the model keeps it out
+    length = slice_length_um(context.netlist.read_text())
+    shift = end_shift_pct(length)
+    print(f"ends following the sheet would move the leg {shift:.2f} % ({length:g} um slices, arithmetic, "
+          "not simulated); the margins below subtract it")
     for key, value in coverage_figures(ohms, shift).items():
         print(f"{key} = {value:.2f}")
 

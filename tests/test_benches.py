@@ -281,8 +281,18 @@ def test_leg_trim_worst_step_and_reversal(side, code):
 def test_leg_end_shift_and_coverage():
     print("tx_leg: ends' share of a 16.5 um slice, margins at codes 1 and 14 on both sides")
     ends = 70.0 / (260.0 * 16.5 + 70.0)
-    assert leg.end_shift_pct() == pytest.approx(100 * 0.10 * ends, rel=1e-9)
-    assert 0.15 < leg.end_shift_pct() < 0.17
+    assert leg.end_shift_pct(16.5) == pytest.approx(100 * 0.10 * ends, rel=1e-9)
+    assert 0.15 < leg.end_shift_pct(16.5) < 0.17
+    assert leg.end_shift_pct(8.25) > leg.end_shift_pct(16.5)
+
+    # Read the slice length from a netlist, and refuse mixed or missing lengths
+    cell = (".subckt tx_leg pad vss\nxr1 a pad vss rppd w=0.5u l=16.5u b=0\nxr2 b pad vss rppd w=1u l=16.5u b=0\n"
+            ".ends tx_leg\n.subckt other a b\nxr a b 0 rppd w=1u l=4u b=0\n.ends\n")
+    assert leg.slice_length_um(cell) == pytest.approx(16.5)
+    with pytest.raises(ValueError):
+        leg.slice_length_um(cell.replace("w=1u l=16.5u", "w=1u l=8u"))
+    with pytest.raises(ValueError):
+        leg.slice_length_um(".subckt other a b\n.ends\n")
 
     # Give the pull-up 252 and 228 Ohm, the pull-down 236 and 250 Ohm, at codes 1 and 14
     ohms = {"pu_ohm_code1": 252.0, "pu_ohm_code14": 228.0, "pd_ohm_code1": 236.0, "pd_ohm_code14": 250.0}
