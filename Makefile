@@ -17,7 +17,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LEG_GDS := build/gds/tx_leg.gds
 LEG_EXTRACTED := build/extracted/tx_leg.merged.spice
 
-.PHONY: test venv unit layout layout-plot extracted signoff lane strobe-delay channel eye trace margin blocks $(BLOCKS) cross clean
+.PHONY: test venv unit layout layout-plot extracted signoff lane strobe-delay flow channel eye trace margin blocks $(BLOCKS) cross clean
 
 # Unit tests, then every signoff configuration
 test: unit signoff
@@ -66,6 +66,10 @@ lane: venv extracted
 
 strobe-delay: venv
 	$(SIM) strobe_delay --corner $(CORNER)
+
+# Logic through the OpenROAD flow, timed at the slow and fast Liberty corners
+flow: venv
+	$(SIM) flow --out build/flow-sim
 
 # Channel decks and their plot
 channel: venv

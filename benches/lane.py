@@ -335,7 +335,8 @@ def run_lane(bench, plot=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="plaq command benches")
-    parser.add_argument("bench", choices=["lane", "lane_6db", "strobe_delay", "calibration", "model", "logic", "reset"])
+    parser.add_argument("bench", choices=["lane", "lane_6db", "strobe_delay", "calibration", "model", "logic", "reset",
+                                          "flow"])
     parser.add_argument("--plot", help="draw the eye at the slicer inputs into this PNG")
     args = parser.parse_args(argv)
     if args.bench == "strobe_delay":
@@ -350,6 +351,9 @@ def main(argv=None):
     if args.bench == "reset":
         from benches import reset
         return reset.main()
+    if args.bench == "flow":
+        from benches import flow
+        return flow.main()
     return run_lane(args.bench, args.plot or os.environ.get("PLAQ_EYE_PLOT"))
 
 
