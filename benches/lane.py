@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from benches import corner_model, measure, plots, spice
+from budget import budget, energy
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -125,8 +126,11 @@ def lane_deck(header, netlist, corner, channel, codes, beats, stop):
         deck.append(f".include {ROOT / 'cells/top' / (level + '.sp')}\n")
     deck.append(f".include {ROOT / 'channel' / (channel + '.sp')}\n")
 
-    # Supplies, with the bench drivers on their own rail
-    deck.append("vvdd vdd 0 {vdd}\nvvddq vddq 0 {vddq}\nvbench vbench 0 {vdd}\n")
+    # Supplies, one source for each block's rail, with the bench drivers on their own rail
+    # Ideal sources at one voltage are the same circuit as one source, and they meter each block's energy.
+    for source, rail, _ in energy.SUPPLIES:
+        deck.append(f"v{source} {source} 0 {{{rail}}}\n")
+    deck.append("vbench vbench 0 {vdd}\n")
 
     # Clocks as a divider aligns them, through kit buffers
     clocks = {"ck8": (CK8, 0.0), "ck4": (2 * CK8, DIVIDER_LAG), "ck2": (4 * CK8, 2 * DIVIDER_LAG),
@@ -155,23 +159,25 @@ def lane_deck(header, netlist, corner, channel, codes, beats, stop):
     # Transmitter, channels and receiver, with the static codes strapped to the rails
     nets = code_nets(codes)
 
-    def pins(names):
-        return " ".join(nets[name] for name in names)
+    def pins(names, rail):
+        return " ".join(rail if nets[name] == "vdd" else nets[name] for name in names)
 
-    legs = pins([f"{port}{bit}" for port in ("pcode", "pquad", "ppair", "ncode") for bit in range(4)])
+    legs = pins([f"{port}{bit}" for port in ("pcode", "pquad", "ppair", "ncode") for bit in range(4)], "vdd_tx")
     data = " ".join(f"dm{index}" for index in range(8)) + " " + " ".join(f"dl{index}" for index in range(8))
-    deck.append(f"xtx {data} sd0 sd1 sdb0 sdb1 ck2 ck4 ck8 ck8q {legs} dq_tx dqs_tx dqsb_tx vdd vddq 0 tx_half\n")
+    deck.append(f"xtx {data} sd0 sd1 sdb0 sdb1 ck2 ck4 ck8 ck8q {legs} dq_tx dqs_tx dqsb_tx vdd_tx vddq_tx vddq_txs 0 "
+                "tx_half\n")
     for pin in ["dq", "dqs", "dqsb"]:
         deck.append(f"xch_{pin} {pin}_tx {pin}_rx 0 {channel}\n")
-    receiver = pins(["en"]) + " clken " + pins([f"tcode{bit}" for bit in range(5)]
-                                               + [f"code{side}{bit}" for side in "hml" for bit in range(4)]
-                                               + [f"dcode{bit}" for bit in range(7)])
-    deck.append(f"xrx dq_rx dqs_rx dqsb_rx {receiver} qrh qrm qrl qfh qfm qfl vdd vddq 0 rx_half\n")
+    receiver = pins(["en"], "vdd_rx") + " clken " + pins([f"tcode{bit}" for bit in range(5)]
+                                                         + [f"code{side}{bit}" for side in "hml" for bit in range(4)]
+                                                         + [f"dcode{bit}" for bit in range(7)], "vdd_rx")
+    deck.append(f"xrx dq_rx dqs_rx dqsb_rx {receiver} qrh qrm qrl qfh qfm qfl vdd_rx vddq_rx vddq_rxs vddq_rxr 0 "
+                "rx_half\n")
 
     # Transient
     # KLU and a relative tolerance of 2e-3 cut the transient by a third and moved the typical eye by 0.24 mV.
     vectors = ["v(dq_rx)", "v(xrx.clk)", "v(xrx.clkb)", "v(qrh)", "v(qrm)", "v(qrl)", "v(qfh)", "v(qfm)",
-               "v(qfl)", "i(vvdd)", "i(vvddq)", "v(dq_tx)", "v(dqs_rx)", "v(dqsb_rx)"]
+               "v(qfl)", "v(dq_tx)", "v(dqs_rx)", "v(dqsb_rx)"] + [f"i(v{source})" for source, _, _ in energy.SUPPLIES]
     deck.append(".options klu reltol=2e-3\n")
     deck.append(f".tran 2p {stop:.6e} 0 20p\n")
     deck.append(".control\n")
@@ -179,7 +185,8 @@ def lane_deck(header, netlist, corner, channel, codes, beats, stop):
     deck.append("run\n")
     deck.append("wrdata lane.txt " + " ".join(vectors) + "\n")
     deck.append(".endc\n.end\n")
-    names = ["dq", "clk", "clkb", "qrh", "qrm", "qrl", "qfh", "qfm", "qfl", "ivdd", "ivddq", "dq_tx", "dqs", "dqsb"]
+    names = (["dq", "clk", "clkb", "qrh", "qrm", "qrl", "qfh", "qfm", "qfl", "dq_tx", "dqs", "dqsb"]
+             + [f"i{source}" for source, _, _ in energy.SUPPLIES])
     return "".join(deck), names
 
 
@@ -311,6 +318,8 @@ def run_lane(bench, plot=None):
     spice.run(deck, ctx.folder, name="lane.sp", timeout=LANE_TIMEOUT)
     print(f"{bench}: simulation done, measuring", flush=True)
     waves = measure.read_wrdata(ctx.folder / "lane.txt", names)
+    for rail in ("vdd", "vddq"):
+        waves[f"i{rail}"] = sum(waves[f"i{source}"] for source, supply, _ in energy.SUPPLIES if supply == rail)
     decision = params["slicer_delays_ps"]
     slicer_delays = [decision[name] * 1e-12 for name in "lmh"]
     print("slicer decision delays (ps): " + ", ".join(f"{name} {decision[name]:.1f}" for name in "lmh"))
@@ -323,6 +332,23 @@ def run_lane(bench, plot=None):
         print(f"{key}: {figures.pop(key)}")
     for key, value in figures.items():
         print(f"{key} = {value}")
+
+    # Split the energy by supply over the total's own window
+    start = strobe_edges(waves, ctx.vdd)[0][0] + slicer_delays[1] - UI / 2
+    volts = {"vdd": ctx.vdd, "vddq": ctx.vddq}
+    split = energy.energy_split(waves["time"], {source: (-waves[f"i{source}"], volts[rail])
+                                                for source, rail, _ in energy.SUPPLIES},
+                                start, start + SYMBOLS * UI, BITS, figures["energy_pj_per_bit"])
+    for source, rail, blocks in energy.SUPPLIES:
+        print(f"energy split: {source} on {rail.upper()} feeds the {blocks}")
+    for source, _, _ in energy.SUPPLIES:
+        print(f"energy_{source}_pj_per_bit = {split[source]:.3f}")
+
+    # Print the eye budget of the corner beside the measured eye
+    table = budget.eye_budget(params, model, beat_levels(beats), first)
+    for line in budget.table_lines(table, figures["eye_height_mv"], f"extracted leg, {SYMBOLS} symbols"):
+        print(f"budget: {line}")
+    print(f"budget_eye_mv = {table['budget_eye_mv']:.2f}")
     print(f"cpu_minutes: {corner_model.cpu_minutes():.1f}")
     if plot:
         plot_eye(waves, symbols, ctx.vdd, slicer_delays[1], plot,

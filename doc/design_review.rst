@@ -86,7 +86,8 @@ First review
      - The eye budget used the typical step at the slow corner.
      - Low
      - Budget corrected to 228 mV at slow.
-     - The budget script against the ``lane`` eye at slow. The budget script is not built yet.
+     - ``budget/budget.py``, which the ``lane`` bench prints beside its measured eye at every corner (run
+       in CI; the slow corner's table is in the datasheet, Eye budget).
 
 Second review
 -------------

@@ -1,19 +1,21 @@
 * Lane receiver half
 .subckt rx_half dq dqs dqsb en clken tcode0 tcode1 tcode2 tcode3 tcode4
 + codeh0 codeh1 codeh2 codeh3 codem0 codem1 codem2 codem3 codel0 codel1 codel2 codel3
-+ dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 qrh qrm qrl qfh qfm qfl vdd vddq vss
++ dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 qrh qrm qrl qfh qfm qfl vdd vddq vddqs vddqr vss
+* vddqs feeds the strobe pins' terminations and vddqr the Vref ladder, apart from the DQ termination's
+* vddq so that a bench can meter each
 
 * Pads and terminations
 xpaddq dq vddq vss pad_esd
-xpaddqs dqs vddq vss pad_esd
-xpaddqsb dqsb vddq vss pad_esd
+xpaddqs dqs vddqs vss pad_esd
+xpaddqsb dqsb vddqs vss pad_esd
 xtermdq en tcode0 tcode1 tcode2 tcode3 tcode4 dq vddq vss rx_term
-xtermdqs en tcode0 tcode1 tcode2 tcode3 tcode4 dqs vddq vss rx_term
-xtermdqsb en tcode0 tcode1 tcode2 tcode3 tcode4 dqsb vddq vss rx_term
+xtermdqs en tcode0 tcode1 tcode2 tcode3 tcode4 dqs vddqs vss rx_term
+xtermdqsb en tcode0 tcode1 tcode2 tcode3 tcode4 dqsb vddqs vss rx_term
 
 * Reference levels
 xvref en codeh0 codeh1 codeh2 codeh3 codem0 codem1 codem2 codem3 codel0 codel1 codel2 codel3
-+ vrefh vrefm vrefl vddq vss vref_dac
++ vrefh vrefm vrefl vddqr vss vref_dac
 
 * Strobe path
 xdqs dqs dqsb en strobe vdd vss dqs_rx

@@ -2,7 +2,8 @@
 .subckt tx_half dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7
 + sd0 sd1 sdb0 sdb1 ck2 ck4 ck8 ck8q
 + pcode0 pcode1 pcode2 pcode3 pquad0 pquad1 pquad2 pquad3 ppair0 ppair1 ppair2 ppair3
-+ ncode0 ncode1 ncode2 ncode3 dq dqs dqsb vdd vddq vss
++ ncode0 ncode1 ncode2 ncode3 dq dqs dqsb vdd vddq vddqs vss
+* vddqs is the strobe legs' VDDQ, apart from the data legs' so that a bench can meter each
 
 * MSB and LSB planes
 xmsb dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 ck2 ck4 ck8 qm vdd vss ser_plane
@@ -34,8 +35,8 @@ xsmux sd0 sd1 sclk sclkb sq vdd vss ser_mux2
 xsbmux sdb0 sdb1 sclk sclkb sbq vdd vss ser_mux2
 xssplit sq spu spd vdd vss clk_buf
 xsbsplit sbq sbpu sbpd vdd vss clk_buf
-xslegs spu spd pcode0 pcode1 pcode2 pcode3 ncode0 ncode1 ncode2 ncode3 dqs vdd vddq vss tx_leg m=2
-xsblegs sbpu sbpd pcode0 pcode1 pcode2 pcode3 ncode0 ncode1 ncode2 ncode3 dqsb vdd vddq vss tx_leg m=2
-xpaddqs dqs vddq vss pad_esd
-xpaddqsb dqsb vddq vss pad_esd
+xslegs spu spd pcode0 pcode1 pcode2 pcode3 ncode0 ncode1 ncode2 ncode3 dqs vdd vddqs vss tx_leg m=2
+xsblegs sbpu sbpd pcode0 pcode1 pcode2 pcode3 ncode0 ncode1 ncode2 ncode3 dqsb vdd vddqs vss tx_leg m=2
+xpaddqs dqs vddqs vss pad_esd
+xpaddqsb dqsb vddqs vss pad_esd
 .ends tx_half

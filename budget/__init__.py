@@ -1,0 +1,1 @@
+"""plaq budgets"""
