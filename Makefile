@@ -12,12 +12,15 @@ BLOCK_SIM := signoff sim signoff/dev/blocks.toml
 CROSS_SIM := signoff sim signoff/dev/crossed.toml
 CROSSED := slow_cold fast_hot_low slow_bcs fast_wcs
 CROSS_BENCHES := $(BLOCKS) strobe_delay
+SWEPT := sf fs $(CROSSED)
+# The lane leads so that its long run starts first under make -j.
+SWEEP_RUNS := lane.slow_cold $(foreach bench,model calibration,$(addprefix $(bench).,$(SWEPT)))
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LEG_GDS := build/gds/tx_leg.gds
 LEG_EXTRACTED := build/extracted/tx_leg.merged.spice
 
-.PHONY: test venv unit layout layout-plot extracted signoff lane strobe-delay channel eye trace margin blocks $(BLOCKS) cross clean
+.PHONY: test venv unit layout layout-plot extracted signoff lane strobe-delay channel eye trace margin blocks $(BLOCKS) cross sweep clean
 
 # Unit tests, then every signoff configuration
 test: unit signoff
@@ -103,6 +106,27 @@ cross-%: venv
 	  echo "exit $$?" >> build/cross/$*.$$corner.log; \
 	  tail -n 25 build/cross/$*.$$corner.log >> build/cross/$*.txt; \
 	done
+
+# Model and calibration at the skewed and crossed corners, and the transistor lane at slow and cold
+# Each bench and corner is its own job under make -j, in its own run folder (build/sweep/run.BENCH.CORNER)
+# with its whole log. A failed run keeps its exit code and the tail of its log in the results.
+# The lane runs at slow and cold alone, the slowest corner, where the first-cut slicer missed decisions
+# at the low and high common modes.
+sweep: $(addprefix sweep-,$(SWEEP_RUNS))
+	@cat $(foreach run,$(SWEEP_RUNS),build/sweep/$(run).txt) > build/sweep/results.txt
+	@echo "sweep results in build/sweep/results.txt"
+
+sweep-%: venv extracted
+	@mkdir -p build/sweep
+	@bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
+	  log=build/sweep/$*.log; result=build/sweep/$*.txt; \
+	  echo "sweep $$bench at $$corner"; \
+	  $(CROSS_SIM) $$bench --corner $$corner --out build/sweep/run.$* > $$log 2>&1; status=$$?; \
+	  echo "exit $$status" >> $$log; \
+	  { echo "== $$bench $$corner"; grep -v '^ngspice ' $$log; \
+	    if [ $$status -ne 0 ]; then echo "-- failed, exit $$status, last 25 lines of the log"; tail -n 25 $$log; fi; \
+	  } > $$result; \
+	  echo "sweep $$bench at $$corner: exit $$status"
 
 clean:
 	rm -rf build
