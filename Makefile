@@ -109,7 +109,9 @@ cross-%: venv
 
 # Model and calibration at the skewed and crossed corners, and the transistor lane at slow and cold
 # Each bench and corner is its own job under make -j, in its own run folder (build/sweep/run.BENCH.CORNER)
-# with its whole log. A failed run keeps its exit code and the tail of its log in the results.
+# with its whole log. signoff's summary holds only the "name = value" figures, so the results also take
+# the bench's own log without its ngspice lines. A failed run keeps its exit code and the tail of its log,
+# ngspice lines included.
 # The lane runs at slow and cold alone, the slowest corner, where the first-cut slicer missed decisions
 # at the low and high common modes.
 sweep: $(addprefix sweep-,$(SWEEP_RUNS))
@@ -120,11 +122,15 @@ sweep-%: venv extracted
 	@mkdir -p build/sweep
 	@bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
 	  log=build/sweep/$*.log; result=build/sweep/$*.txt; \
+	  bench_log=build/sweep/run.$*/spec/$$bench/$$corner/command.log; \
 	  echo "sweep $$bench at $$corner"; \
 	  $(CROSS_SIM) $$bench --corner $$corner --out build/sweep/run.$* > $$log 2>&1; status=$$?; \
 	  echo "exit $$status" >> $$log; \
 	  { echo "== $$bench $$corner"; grep -v '^ngspice ' $$log; \
-	    if [ $$status -ne 0 ]; then echo "-- failed, exit $$status, last 25 lines of the log"; tail -n 25 $$log; fi; \
+	    if [ -f $$bench_log ]; then echo "-- bench log, without its ngspice lines"; grep -v '^ngspice ' $$bench_log; \
+	    else echo "-- no bench log at $$bench_log"; fi; \
+	    if [ $$status -ne 0 ]; then echo "-- failed, exit $$status, last 25 lines of the bench log"; \
+	      tail -n 25 $$bench_log 2>&1; fi; \
 	  } > $$result; \
 	  echo "sweep $$bench at $$corner: exit $$status"
 
