@@ -98,7 +98,7 @@ cross: $(addprefix cross-,$(CROSS_BENCHES))
 	@cat $(foreach bench,$(CROSS_BENCHES),build/cross/$(bench).txt) > build/cross/results.txt
 	@echo "crossed-corner results in build/cross/results.txt"
 
-cross-%: venv
+cross-%: venv extracted
 	@mkdir -p build/cross; : > build/cross/$*.txt
 	@for corner in $(CROSSED); do \
 	  echo "== $* $$corner" >> build/cross/$*.txt; \
