@@ -25,7 +25,7 @@ alignment only, and prints beside it the latency that a free search finds, so a 
 symbol errors. Each eye is read with one threshold over the samples of both strobe edges, at its own
 slicer's decision instant, which the characterisation measures at the corner (see Real-number model).
 
-The table below is from the CI run of commit 62e8f56 (``signoff run signoff/lane.toml`` on a clean clone
+The table below is from the CI run of commit ae30c9e (``signoff run signoff/lane.toml`` on a clean clone
 with an empty HOME), on the extracted leg with the rest of the lane on its schematic, with 127 symbols
 at each corner. A run of 127 symbols shows that the lane carries data and proves no error rate.
 
@@ -53,17 +53,17 @@ at each corner. A run of 127 symbols shows that the lane carries data and proves
      - 0
      - 0
    * - Eye heights, low, middle, high (mV)
-     - 75.3, 90.3, 93.3
+     - 75.3, 90.4, 93.3
      - 71.4, 84.4, 85.2
-     - 78.3, 98.0, 100.9
+     - 78.0, 98.0, 101.0
    * - Eye widths, low, middle, high (UI)
-     - 0.479, 0.595, 0.547
+     - 0.479, 0.594, 0.547
      - 0.461, 0.583, 0.547
-     - 0.524, 0.633, 0.576
+     - 0.523, 0.634, 0.574
    * - Eye centres at the decision instants, low, middle, high (mV)
      - 676.3, 849.9, 1027.5
      - 641.6, 809.0, 976.5
-     - 707.1, 891.8, 1079.8
+     - 707.2, 891.9, 1079.8
    * - Slicer decision delays, low, middle, high (ps)
      - 34.6, 10.1, -4.1
      - 56.3, 25.0, 5.9
@@ -79,22 +79,180 @@ at each corner. A run of 127 symbols shows that the lane carries data and proves
    * - Model's smallest eye (mV), and its error against the lane (%)
      - 72.8, 3.4
      - 66.5, 6.9
-     - 75.4, 3.7
+     - 75.4, 3.4
    * - CPU time of the lane bench with its characterisation and the model (minutes)
-     - 23.7
-     - 22.4
-     - 25.3
+     - 39.4
+     - 36.9
+     - 42.1
 
 The trained decision instants sit 90 to 130 ps before the instant that would give the largest smallest
-eye; training centres the middle slicer's passing window on the model, and the cause of the difference
-is not found yet. The margin scan at slow (``doc/plots/margin_slow.png``, a ``make margin`` run on commit
-8e83d33, on the schematic leg before this step) kept the smallest eye above 45 mV from about 110 ps
-before to 100 ps after the trained instant, read off the plot.
+eye. Training centres the middle slicer's passing window on the model, and the cause of the difference
+is not found yet.
 
-On the schematic leg of the CI run of commit e329075 (chains of 22 rppd pieces, ZQ codes 8, 10 and 5)
-the lane's eyes were 72.0, 75.4 and 72.1 mV and its energy 8.51, 7.43 and 9.41 pJ/bit. The first-cut
-leg's lane (CI run of commit 1bcd8a2) took 7.31, 6.39 and 8.34 pJ/bit and had eyes of 78.6, 79.2 and
-76.7 mV, with the model's eye 28 to 35 % below it.
+.. image:: plots/eye_typical.png
+
+The eye above is the typical lane folded around the middle slicer's decision instant, both strobe
+edges overlaid (``make eye``, a ``signoff sim`` run on commit 66b3470, the design of this table,
+extracted leg, 127 symbols). It gave the same figures as the table.
+
+Margin scan
+~~~~~~~~~~~
+
+.. image:: plots/margin_slow.png
+
+The margin scan shifts every decision instant of the slow lane by the same time and reads the smallest
+of the three eyes again (``make margin``, a ``signoff sim`` run of the lane bench at slow on the design of
+commit 66b3470 with the supplies split by block, extracted leg, 127 symbols). The smallest eye stays above
+45 mV from about 110 ps before to 110 ps after the trained instant and peaks near 86 mV about 90 ps after
+it. It falls faster on the late side, where the next symbol's transition arrives.
+
+Eye budget
+~~~~~~~~~~
+
+``budget/budget.py`` adds up the eye at the slicer inputs from its parts, on the model's parameters of
+the corner that the lane bench has just simulated, and the lane bench prints its table beside the
+measured eye at every corner. The step is 0.2 VDDQ. The level error is the model's near-pad levels at
+the trimmed codes against that step, and the termination current's drop across the channel moves the
+far-pad levels. The channel's pulse response is the model's data step, measured on the transistors
+through the channel at the corner, less itself one UI later. It is superposed over the 127 PRBS-7
+symbols that the lane sends, at each slicer's decision instants on both strobe edges, so the line
+holds the channel's loss, ISI and reflections together. Supply noise is an allowance of 10 mV, not a
+simulation. The delay line's step is half of the step around the trained code, turned into height at
+the eye's slope. The slicer offset is three sigma of each slicer's untrimmed offset from the ``slicer``
+bench (CI run of commit 62e8f56), which runs apart from the lane, so it is typed into the script with
+its source.
+
+The table below is the slow corner's, from the CI run of commit ae30c9e, beside the transistor lane's measured eyes of
+the same run (extracted leg, 127 symbols).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Eye height at slow (mV)
+     - low
+     - middle
+     - high
+   * - PAM4 step, 0.2 VDDQ
+     - 228.0
+     - 228.0
+     - 228.0
+   * - Level error after trim (model's levels at the trimmed codes)
+     - -2.4
+     - +1.6
+     - -1.5
+   * - Termination current's drop across the channel
+     - -2.9
+     - -3.0
+     - -3.0
+   * - Channel loss, ISI and reflections, 127 PRBS-7 symbols as sent
+     - -156.2
+     - -133.0
+     - -135.3
+   * - Eye from the parts (model)
+     - 66.5
+     - 93.7
+     - 88.2
+   * - Measured eye, transistor lane
+     - 71.4
+     - 84.4
+     - 85.2
+   * - Supply noise (assumed)
+     - -10.0
+     - -10.0
+     - -10.0
+   * - Delay line, half of an 11.9 ps step at the eye's slope
+     - -1.5
+     - -1.7
+     - -2.0
+   * - Budget eye at the slicer inputs (limit 45)
+     - 54.9
+     - 82.0
+     - 76.3
+   * - Slicer offset, 3 sigma, untrimmed
+     - -17.1
+     - -22.8
+     - -47.4
+   * - Opening left to the slicer after its offset
+     - 37.8
+     - 59.2
+     - 28.9
+   * - Eye under the worst pattern (peak distortion)
+     - 29.4
+     - 22.9
+     - 14.1
+
+The parts give 66.5 mV for the smallest eye against 71.4 mV measured, so the budget agrees with the
+transistors within the model's error of 6.9 %. On falling-edge decisions the two agree within 0.5 mV on
+the low and middle eyes. On rising edges the model's middle and high eyes are 9 and 3 mV larger than the
+lane's, because the model launches every symbol with one averaged step and a uniform UI, while the
+lane's odd symbols leave 26 ps before its even ones at slow (design review finding 26). In both, the low
+eye is bounded by burst symbol 0, the first level-0 symbol after idle, which the slow tail of the long
+idle run holds at about 606 mV. Without the first 10 symbols the low eye is 91.5 mV in the lane and
+96.4 mV in the model.
+
+Channel loss, ISI and reflections take 133 to 156 mV, where the plan's budget allowed 105 to 130 mV: the
+main cursor is 0.785 of the step (22 % loss at the decision instant) and the first post-cursor 0.092.
+With 10 mV of supply noise and the delay step the smallest eye is 54.9 mV, 9.9 mV above the limit. The
+untrimmed slicers' offsets would leave only 28.9 mV of the high eye at three sigma, which is why the
+slicer's offset row stays open until the slicer has its trim (see the pending list). A PRBS-7 pattern of
+127 symbols is far from the worst case: under peak distortion the eyes close to 14 to 29 mV.
+
+A bit error ratio estimated from the model's eye at the trained Vrefs, with 1.67 mV rms of Gaussian
+noise (the supply allowance read as six sigma) and 3 ps rms of jitter, both assumed, and without the
+slicer offset, is below 1e-70. It is an estimate from the model, not a measured rate: the transistor
+lane is silent, and 254 bits prove no error rate.
+
+Energy by block
+~~~~~~~~~~~~~~~
+
+The lane deck feeds its blocks from separate supply sources at the same voltages, so the lane bench
+meters each block's energy over the same window as the total, and it fails when the parts do not add up
+to the total within 0.001 pJ. The leg pre-drivers are inside ``tx_leg`` on VDDQ, so they count with the
+legs. The figures are from the CI run of commit ae30c9e, extracted leg, 127 symbols (254 bits).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply and blocks (pJ/bit)
+     - typical
+     - slow
+     - fast
+   * - Transmitter core on VDD: serialiser planes, clock buffers, data splitters, strobe muxes
+     - 0.296
+     - 0.259
+     - 0.343
+   * - Data legs with their pre-drivers, DQ pad, on VDDQ
+     - 1.365
+     - 1.230
+     - 1.450
+   * - Strobe legs with their pre-drivers, strobe pads, on VDDQ
+     - 0.844
+     - 0.783
+     - 0.850
+   * - DQ termination and pad at the DRAM side, on VDDQ
+     - 2.233
+     - 2.005
+     - 2.387
+   * - Strobe terminations and pads at the DRAM side, on VDDQ
+     - 2.532
+     - 2.258
+     - 2.706
+   * - Vref ladder, on VDDQ
+     - 0.087
+     - 0.073
+     - 0.104
+   * - Receiver core on VDD: strobe receiver, delay line, clock gate and buffer, slicers
+     - 0.790
+     - 0.630
+     - 1.037
+   * - All current from VDD and VDDQ
+     - 8.15
+     - 7.24
+     - 8.88
+
+Most of the energy is the current that the pulled-down legs draw through the 60 Ohm terminations, on the
+data pin and on both strobe pins, split between the termination at the DRAM side and the legs at the
+controller side.
 
 Lane through the 6 dB channel
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -135,63 +293,13 @@ rows are stretch rows. The figures are from the same CI run, extracted leg, 127 
      - 12.8, 45.7
      - 16.8, 38.8
    * - CPU time of the bench (minutes)
-     - 22.9
-     - 22.2
-     - 25.3
+     - 38.7
+     - 36.9
+     - 42.1
 
 The eyes stay open at 6 dB, but the model reads the smallest eye 39 to 46 % below the lane there, where
 at 4 dB it is within 7 %. The model's agreement row is judged at 4 dB only, and the cause at 6 dB is not
 found yet.
-
-.. image:: plots/margin_slow.png
-
-First-cut lane
-~~~~~~~~~~~~~~
-
-The table below is from the CI run of commit 1533590 (``signoff run signoff/lane.toml``), on the
-schematic, with 127 symbols at each corner, before the logic existed. It used codes fixed at the typical
-corner (see Codes of the first-cut lane), and each strobe edge's slicers were given their own
-thresholds at the slicer clocks. Measured with one threshold over both edges, the slow corner's low
-eye of that run is 8.8 mV, not 17.4 mV (see Design review, Review of the landed lane).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - typical
-     - slow
-     - fast
-   * - Symbol errors
-     - 0
-     - 1
-     - 0
-   * - Latency found (symbols from the first strobe edge)
-     - 14
-     - 12
-     - 15
-   * - Eye heights, low, middle, high (mV)
-     - 99.6, 124.0, 113.4
-     - 17.4, 25.1, 20.9
-     - 77.8, 104.0, 99.8
-   * - Eye widths, low, middle, high (UI)
-     - 0.437, 0.592, 0.519
-     - 0.475, 0.558, 0.512
-     - 0.472, 0.617, 0.562
-   * - Eye centres at the sampling instant (mV)
-     - 664, 858, 1040
-     - 661, 831, 976
-     - 717, 907, 1086
-   * - Energy per bit, all current from VDD and VDDQ (pJ)
-     - 7.33
-     - 5.77
-     - 8.88
-
-The eyes are measured at the slicer inputs, at each symbol's own strobe edge at the slicer clocks, over
-all 127 symbols and both strobe edges. The height is the opening at the sampling instant, and the width
-is the open span around it at the eye's own midpoint. The slow corner misses the eye height and has one
-symbol error because the delay code is the typical corner's.
-
-.. image:: plots/eye_typical.png
 
 Operating conditions
 --------------------
@@ -522,6 +630,54 @@ Clock counts
    output unknown after reset, Yosys inferred no latch and found an asynchronous reset on every flop,
    and ``verilator --lint-only -Wall`` reported nothing.
 
+Place and route
+   ``flow/run.sh`` takes ``rtl/*.sv`` through the kit's stock OpenROAD flow scripts on the ihp-sg13g2
+   platform, from synthesis (the flow's slang front end) to the filled layout and its final report, with
+   ``flow/config.mk`` and the constraints in ``flow/plaq_ctrl.sdc``. ``clk`` is timed at 10 ns and
+   ``clk2`` at 5 ns, synchronous with aligned rising edges, and a derate of 0.95 early and 1.05 late
+   applies to cells and nets on clock and data paths. Every step loads the slow (1.08 V, 125 C) and the
+   fast (1.32 V, -40 C) Liberty, and a script on the flow's final-report hook reports the worst setup and
+   hold path at each corner on the routed design's extracted parasitics and writes the constraints as
+   the timer applied them. The ``flow`` command bench runs the script in its own run folder and reads
+   its figures from those reports and from the detailed router's metrics. The flow's own ``make lvs``
+   is left out because it fails as installed, so the routed netlist is not compared with the layout.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Value
+        - Limit
+      * - Worst setup slack, slow Liberty (ns)
+        - 2.172
+        - at least 0
+      * - Worst hold slack, slow Liberty (ns)
+        - 0.337
+        - at least 0
+      * - Worst setup slack, fast Liberty (ns)
+        - 3.507
+        - at least 0
+      * - Worst hold slack, fast Liberty (ns)
+        - 0.108
+        - at least 0
+      * - Derate applied (%)
+        - 5.0
+        - at least 5
+      * - Detailed-route violations (DRC and antenna)
+        - 0
+        - 0
+      * - Cells, fill excluded, and their area (um2)
+        - 4402, 64,645
+        -
+      * - Core and die
+        - 144,063 um2 of core at 45 % utilisation, die 416.5 x 416.5 um
+        -
+
+   The figures are from the CI run of commit ae30c9e, whose flow bench took 33.9 CPU minutes on two threads. Two ``signoff sim``
+   runs of the same files before it printed the same six figures. Hold repair adds about 125 buffers on the inputs, because the
+   input delays count from the clock's source edge and the clock tree's insertion delay lies behind
+   them. Detailed routing takes most of the bench's time.
+
 Calibration and training on the model
 -------------------------------------
 
@@ -534,7 +690,7 @@ step (``trim_monotonic``, ``trim_step_max_pct``). The leg rows also run over 8 m
 bench prints each level-trim offset with its room to the range end, and it fails when an offset
 saturates or when a model DC level differs from the transistor DC deck by more than 1 mV.
 
-The table below is from the CI run of commit 62e8f56 (``signoff run signoff/lane.toml`` on a clean
+The table below is from the CI run of commit ae30c9e (``signoff run signoff/lane.toml`` on a clean
 clone with an empty HOME), on the extracted leg at each corner, nominal. No offset saturates, and each
 applied p-code sits at least one code from its range end.
 
@@ -574,9 +730,9 @@ applied p-code sits at least one code from its range end.
      - 3.19, yes
      - 3.19, yes
    * - CPU time of the bench (minutes)
-     - 4.8
-     - 5.0
-     - 4.4
+     - 8.8
+     - 9.0
+     - 9.0
 
 At slow the pair's trim of -1 code brings the level with the pair to its target (683.9 against 684.0 mV),
 and RLM falls from 0.994 to 0.986: RLM compares the smallest step with the largest, and the lowest level
@@ -586,10 +742,10 @@ spread. In the CI run of commit 3c7c787, whose comparator ramps decided every 10
 notes), the fast corner's pair took -1 code and p-code 1.
 
 Over the eight mismatch samples at typical in the same run, the pull-up legs read 234.0 to 240.6 Ohm
-and the pull-down legs 238.1 to 245.4 Ohm, the level offsets stayed within -2 to 0 codes, and the
+and the pull-down legs 238.1 to 245.4 Ohm, the level offsets stayed within -1 to 0 codes, and the
 model's levels met the transistor DC deck within 0.002 mV in every sample. Each DC deck lists the
 termination and the six legs in one order, so the model's tables come from the same mismatched devices
-(see the design notes). Each sample's bench took 4.3 to 5.0 CPU minutes. On the leg of the CI run of
+(see the design notes). Each sample's bench took 8.7 to 9.9 CPU minutes. On the leg of the CI run of
 commit e329075 (chains of 22 rppd pieces) the ZQ codes were 8, 10 and 5 and the legs 236.6 to 241.4 Ohm
 (pull-up) at the three corners. The first-cut leg of the CI run of commit 1bcd8a2 took ZQ codes 7, 12
 and 3, needed offsets of -5, -10 and -3 codes, and stopped at slow and fast on a saturated offset.
@@ -598,48 +754,14 @@ The ``model`` bench runs the whole sequence, training and a 127-symbol mission b
 model at the corner. It prints the codes and flags, the training trace, the model's eye at the decision
 instants, the symbol errors of the burst, and ``wake_clocks``. The ``lane`` bench then sends the same
 burst through the transistor lane on the codes and the gear beats that the logic produced (see Lane).
-In a ``signoff sim`` run of the model bench at slow (``make trace`` on commit 8e83d33, the design of the
-CI run, 14.7 CPU minutes), the delay sweep on the middle slicer passed at codes 0 to 7, 30 to 60 and 83
-to 112, and training kept code 45, the centre of the first complete run. The Vref windows were h 3 to
-12, m 4 to 13 and l 4 to 11, none at a range end, so the training flag stayed clear, and wake took 11
-word clocks. Before the Vref ladder's taps were moved, the high and low windows ran into codes 0 and 15
-at typical and slow and set the training flag (see the design notes).
+In a ``signoff sim`` run of the model bench at slow (``make trace`` on the design of commit 66b3470,
+extracted leg, 15.8 CPU minutes), the delay sweep on the middle slicer passed at codes 0 to 11, 33 to 64
+and 87 to 117, and training kept code 48, the centre of the first complete run, as the CI run's slow
+lane did. The Vref windows were h 4 to 12, m 4 to 13 and l 5 to 11, none at a range end, so the training
+flag stayed clear, and wake took 11 word clocks. Before the Vref ladder's taps were moved, the high and
+low windows ran into codes 0 and 15 at typical and slow and set the training flag (see the design notes).
 
 .. image:: plots/training_slow.png
-
-Codes of the first-cut lane
----------------------------
-
-The first-cut lane ran before the logic existed, so its bench fixed the codes from block sweeps at the
-typical corner and used them at every corner. The lane bench now takes the codes that the logic finds
-on the model at each corner.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Code
-     - Value
-     - Source
-   * - Pull-up (pcode)
-     - 7
-     - ``benches/tx_leg.py`` at typical: 240 Ohm falls at code 6.97
-   * - Pull-down (ncode)
-     - 6
-     - ``benches/tx_leg.py`` at typical: 240 Ohm falls at code 6.43
-   * - Termination (tcode)
-     - 16
-     - ``benches/rx_term.py`` at typical: 60.02 Ohm
-   * - Vref high, middle, low
-     - 5, 9, 12
-     - the ``vref_dac`` taps nearest the eye centres (1036, 856 and 666 mV) of a typical lane run
-   * - Strobe delay
-     - 34
-     - the widest margin at these Vrefs in a typical lane run, a few codes before the eye closes, at
-       about 10.25 ps a code
-
-No single delay code keeps a positive margin at the Vrefs at both typical and slow. A typical lane run
-keeps its margin up to code 40, and a slow one needs code 41 or more, because the strobe path (receiver,
-delay line and clock buffer) slows about one UI more than the data path from typical to slow.
 
 Blocks
 ------
@@ -1405,60 +1527,322 @@ and the slicer needs more drive at cold before the crossed corners hold. The ZQ 
 errors at ss devices (cold, and hot with bcs passives) fall on its low common modes; its ramps still
 found offsets under 0.5 mV. Neither is mended yet.
 
+Skewed and crossed corners on the model, calibration and lane
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make -j2 sweep`` ran the ``model`` and ``calibration`` benches once at the two skewed corners (sf and fs
+devices at 1.2 V and 25 C with typical passives) and at the four crossed corners above, and the ``lane``
+bench once at slow and cold (ss devices, 1.14 V, -40 C, wcs passives). These are development runs on
+commit 3c792eb, outside CI, through ``signoff/dev/crossed.toml``, whose three benches are those of the
+lane's configuration. Every bench simulated the extracted leg with the rest of the lane on its
+schematic, and the model and the transistor lane carried 127 PRBS-7 symbols. No row of the
+specification is judged at these corners. Every run exited with code 0, and no bench reported a
+failure, a saturated offset or a raised flag. Each run's whole log is kept in its own folder
+(``build/sweep/run.BENCH.CORNER``) and every result in ``build/sweep/results.txt``.
+
+The lane ran at slow and cold alone because it is the slowest of these corners and the one where the
+slicer bench missed decisions (see the table above). In the table below the figures come from the model
+bench unless the row names the calibration bench, with one column for each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - sf
+     - fs
+     - slow, cold
+     - fast, hot, low supply
+     - ss, bcs passives
+     - ff, wcs passives
+   * - ``model``: codes from the logic, p, n, quad p, pair p, termination
+     - 7, 7, 7, 7, 17
+     - 7, 6, 6, 6, 17
+     - 11, 10, 10, 10, 24
+     - 4, 4, 3, 3, 11
+     - 5, 5, 5, 5, 15
+     - 10, 10, 10, 10, 22
+   * - ``model``: codes from the logic, Vref h, m, l, delay, slip
+     - 7, 8, 7, 28, 10
+     - 7, 8, 8, 22, 10
+     - 8, 8, 7, 54, 12
+     - 7, 8, 8, 51, 10
+     - 8, 8, 7, 66, 12
+     - 7, 8, 8, 75, 10
+   * - ``model``: timeout, range and training flags
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+   * - ``model``: delay codes passing on the middle slicer
+     - 10..46, 72..108
+     - 5..40, 66..99, 124..127
+     - 0..14, 38..70, 95..126
+     - 0..8, 33..69, 93..127
+     - 0..26, 51..82, 108..127
+     - 0..32, 57..94, 119..127
+   * - ``model``: Vref windows h, m, l (codes)
+     - 3..12; 4..13; 4..11
+     - 3..12; 4..13; 5..11
+     - 4..13; 4..13; 4..11
+     - 3..12; 4..13; 5..11
+     - 4..12; 4..13; 4..11
+     - 3..12; 4..13; 5..11
+   * - ``model``: slicer decision delays from the characterisation, low, middle, high (ps)
+     - 44.7, 20.7, 5.6
+     - 23.8, -0.7, -13.4
+     - 50.1, 7.6, -8.5
+     - 36.8, 19.2, 5.0
+     - 55.8, 25.0, 5.4
+     - 22.7, 5.5, -6.3
+   * - ``model``: symbol errors of the 127-symbol burst
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``model``: model's smallest eye (mV)
+     - 72.5
+     - 69.2
+     - 73.4
+     - 66.3
+     - 69.9
+     - 72.5
+   * - ``model``: wake (word clocks)
+     - 11
+     - 11
+     - 11
+     - 11
+     - 11
+     - 11
+   * - ``model``: CPU time (minutes), exit code
+     - 17.8, 0
+     - 18.7, 0
+     - 19.4, 0
+     - 18.5, 0
+     - 19.7, 0
+     - 19.4, 0
+   * - ``calibration``: ZQ codes p, n after ZQCL, after ZQCS
+     - 7, 7; 7, 7
+     - 7, 6; 7, 6
+     - 11, 10; 11, 10
+     - 4, 4; 4, 4
+     - 5, 5; 5, 5
+     - 10, 10; 10, 10
+   * - ``calibration``: ZQCL, ZQCS clocks; timeout, range flags
+     - 77, 43; 0, 0
+     - 77, 43; 0, 0
+     - 77, 43; 0, 0
+     - 77, 43; 0, 0
+     - 77, 43; 0, 0
+     - 77, 43; 0, 0
+   * - ``calibration``: leg pull-up, pull-down at VDDQ/2 after ZQCS, six legs (Ohm)
+     - 238.3, 238.9
+     - 241.5, 244.2
+     - 238.4, 241.7
+     - 237.9, 241.1
+     - 239.7, 237.8
+     - 236.7, 237.1
+   * - ``calibration``: termination code, quad and pair offsets (codes)
+     - 17, 0, 0
+     - 17, -1, -1
+     - 24, -1, -1
+     - 11, -1, -1
+     - 15, 0, 0
+     - 22, 0, 0
+   * - ``calibration``: applied quad and pair p-codes, codes from the range end
+     - 7 (7), 7 (7)
+     - 6 (6), 6 (6)
+     - 10 (10), 10 (10)
+     - 3 (3), 3 (3)
+     - 5 (5), 5 (5)
+     - 10 (5), 10 (5)
+   * - ``calibration``: pad levels with the trimmed codes (mV)
+     - 480.9, 721.5, 961.4, 1200.0
+     - 482.1, 720.6, 960.0, 1200.0
+     - 457.2, 684.8, 912.7, 1140.0
+     - 457.9, 684.6, 912.2, 1140.0
+     - 456.3, 685.0, 913.5, 1140.0
+     - 504.8, 756.9, 1008.8, 1260.0
+   * - ``calibration``: RLM with the trimmed codes, with ZQ codes alone
+     - 0.991, 0.991
+     - 0.993, 0.984
+     - 0.998, 0.979
+     - 0.994, 0.982
+     - 0.988, 0.988
+     - 0.996, 0.996
+   * - ``calibration``: model's levels against the transistor DC deck (largest difference, mV)
+     - 0.001
+     - 0.002
+     - 0.001
+     - 0.001
+     - 0.002
+     - 0.000
+   * - ``calibration``: largest trim step (%), monotonic
+     - 3.19, yes
+     - 3.19, yes
+     - 3.19, yes
+     - 3.19, yes
+     - 3.19, yes
+     - 3.19, yes
+   * - ``calibration``: CPU time (minutes), exit code
+     - 8.2, 0
+     - 7.9, 0
+     - 7.6, 0
+     - 7.5, 0
+     - 7.8, 0
+     - 7.5, 0
+
+The ZQ codes follow the leg's resistance from p-code 4 at fast, hot and low supply to 11 at slow and cold,
+and at the ZQ codes every leg reads 236.7 to 244.2 Ohm at VDDQ/2. With no mismatch the six legs read the
+same at each corner, and ZQCS kept the ZQCL codes at every corner. At fs, at slow and cold, and at fast,
+hot and low supply, the level trim takes one code off both groups, which lifts RLM from 0.979 to 0.984
+with the ZQ codes alone to 0.993 to 0.998. At fast, hot and low supply the applied p-codes are 3, three
+codes from their range end. At the four crossed corners the passing run of delay codes that starts at
+code 0 is cut by the range end, so training kept the centre of the next run (codes 51 to 75). No Vref
+window reaches code 0 or 15.
+
+The transistor lane at slow and cold is below, from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow, cold
+   * - Codes from the logic: p, n, quad p, pair p, termination
+     - 11, 10, 10, 10, 24
+   * - Codes from the logic: Vref h, m, l, delay, slip
+     - 8, 8, 7, 54, 12
+   * - Symbol errors at the trained alignment, of symbols compared
+     - 0 of 127
+   * - Free-search latency against the trained one (symbols), its errors
+     - 0, 0
+   * - Eye heights, low, middle, high (mV)
+     - 76.4, 84.7, 87.4
+   * - Eye widths, low, middle, high (UI)
+     - 0.469, 0.577, 0.545
+   * - Eye centres at the decision instants, low, middle, high (mV)
+     - 640.7, 806.9, 975.4
+   * - Slicer decision delays, low, middle, high (ps)
+     - 50.1, 7.6, -8.5
+   * - Shift of the decision instants that would centre the eyes (ps)
+     - 70
+   * - Energy per bit, all current from VDD and VDDQ (pJ)
+     - 7.19
+   * - Model's smallest eye (mV), and its error against the lane (%)
+     - 73.4, 3.9
+   * - CPU time of the bench, of which characterisation and the model (minutes); exit code
+     - 37.6, 17.9; 0
+
+The lane carried the 127 symbols at slow and cold with no error, and its smallest eye (76.4 mV) is larger
+than the 71.4 mV of the slow corner in the CI run of commit ae30c9e. The model's smallest eye is 3.9 %
+below the lane's. The slicer bench's wrong decisions at this corner fell at common modes of 0.50, 1.08
+and 1.15 V, and the lane's thresholds here sit at 0.64, 0.81 and 0.98 V. That bench found no wrong
+decision at 0.60 and 0.84 V and did not test 0.98 V, so this run does not clear the slicer's
+crossed-corner item.
+
+Each model bench took 17.8 to 19.7 CPU minutes and each calibration bench 7.5 to 8.2, against 10.0 to
+10.1 and 4.4 to 5.0 in the CI run of commit 62e8f56. The lane bench took 37.6 CPU minutes, of which 17.9
+went to the characterisation and the model. Other simulations ran beside the sweep, at a load average
+of up to 18 on 8 cores, which raises the CPU time of the same deck (see Bench CPU time). The whole sweep
+took 92 minutes on the wall clock and 197 CPU minutes of user time.
+
+Planted faults
+--------------
+
+Four slips that a designer could make are planted by ``signoff run`` in a copy of the project, each
+as a patch in ``tests/faults/`` whose first lines say that it is a deliberate test bug, and each must
+turn a passing row into a failing one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 36
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``logic_pull_down_result`` (logic)
+     - The ZQ pull-down search keeps its result without the step of one code that its opposite sense needs
+     - ``logic_bench``: 2 failures of the logic bench (CI run of commit ae30c9e)
+   * - ``ref_div_short_unit`` (circuit, moves a row of the model)
+     - One unit of the ZQ reference divider's bottom string drawn 3.5 um long in place of 7.5 um, so every
+       tap sits low and ZQCL calibrates the legs weak
+     - ``leg_pull_up``: 258.0 to 267.6 Ohm at the three corners (CI run of commit 62e8f56)
+   * - ``dly_cell_bit3_on_bit2`` (circuit)
+     - The delay cell's bit 3 loads on its middle node wired to bit 2's control pins, as a copy of bit 2's
+       lines with only the sizes changed would leave them, so a fine code step can move the line by three
+       unit steps and backwards
+     - ``strobe_delay_step``: 31.95 to 39.91 ps over the three corners, 39.91 at slow (CI run of commit
+       ae30c9e)
+   * - ``leg_slice4_resistor_width`` (layout, ``signoff/leg.toml``)
+     - Slice 4's resistor drawn at slice 2's width in the layout script
+     - ``lvs:tx_leg``: LVS refuses slice 4's width in both halves (CI run of commit 62e8f56)
+
+In ``signoff sim`` runs of the ``strobe_delay`` bench on a patched copy of commit 66b3470, the delay
+fault took the largest step to 35.5, 39.9 and 32.0 ps at typical, slow and fast, against 13.6, 15.7 and
+12.1 ps on the clean copy and a limit of 20 ps, with a backward step of 28.8 to 37.7 ps from fine code 3
+to 4. The range stayed at 1.85 to 2.38 UI, because the total load is unchanged.
+
 Bench CPU time
 --------------
 
 Each command bench runs once a corner. The leg rows' mismatch samples run the calibration bench eight
 more times at typical, the slicer offset row runs its bench in ten mismatch samples at typical, and each
-planted fault reruns its row's bench at every corner. The figures below are the CPU time that each bench
-printed in the CI run of commit 62e8f56, on this machine with the other benches beside it, unless the
-last column says otherwise. The same deck's CPU time moves by about a third with that load: the strobe
-delay bench took 2.2 to 2.4 minutes in the CI run of commit 3c7c787 and 3.3 to 3.4 in this one, and the
-transistor lane 8.2 to 10.7 and 11.0 to 14.0.
+planted fault reruns its row's bench at every corner of the row. The figures below are the CPU time that
+each bench printed in the CI run of commit ae30c9e, on this machine with the other benches beside it and
+a second whole ``signoff run`` (the release run) beside that, at a load average of 16 to 27 on 8 cores,
+unless the last column says otherwise. The same deck's CPU time moves with that load: the lane bench took
+22.4 to 25.3 CPU minutes a corner in the CI run of commit 62e8f56, with one run on the machine, and 36.9
+to 42.1 in this one, with the same decks and figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU time
+     - CPU time (minutes)
      - Run
    * - ``lane``
-     - 23.7 (typical), 22.4 (slow), 25.3 (fast) minutes, of which 11.3 to 11.4 for the block
-       characterisation and the model, and 12.3, 11.0 and 14.0 for the transistor lane
-     - CI run of commit 62e8f56
+     - 39.4 (typical), 36.9 (slow), 42.1 (fast)
+     - CI run of commit ae30c9e
    * - ``lane_6db``
-     - 22.9 (typical), 22.2 (slow), 25.3 (fast) minutes
-     - CI run of commit 62e8f56
+     - 38.7 (typical), 36.9 (slow), 42.1 (fast)
+     - CI run of commit ae30c9e
    * - ``model``
-     - 10.1 (typical), 10.1 (slow), 10.0 (fast) minutes
-     - CI run of commit 62e8f56
+     - 19.2 (typical), 19.3 (slow), 19.3 (fast)
+     - CI run of commit ae30c9e
    * - ``calibration``
-     - 4.8 (typical), 5.0 (slow), 4.4 (fast), 4.3 to 5.0 a mismatch sample
-     - CI run of commit 62e8f56
+     - 8.8 (typical), 9.0 (slow), 9.0 (fast), 8.7 to 9.9 a mismatch sample
+     - CI run of commit ae30c9e
    * - ``strobe_delay``
-     - 3.3 (typical), 3.4 (slow), 3.3 (fast) minutes
-     - CI run of commit 62e8f56
+     - 6.3 (typical), 6.5 (slow), 5.7 (fast)
+     - CI run of commit ae30c9e
+   * - ``flow``
+     - 33.9, on two threads, of which about 24 in detailed routing
+     - CI run of commit ae30c9e
    * - ``slicer``
-     - about 1 minute a mismatch sample (57 s in a development run)
+     - about 1 a mismatch sample (57 s in a development run)
      - development run
    * - ``logic``
-     - 3.6 minutes, four Icarus runs at once
+     - 3.6, four Icarus runs at once
      - development run
    * - ``reset``
-     - under 2 seconds
+     - under 0.1
      - ``signoff sim``
    * - ``leg`` in ``signoff/leg.toml``, with DRC, LVS and extraction
-     - about 1 minute for the whole configuration
+     - about 1 for the whole configuration
      - development run on commit e017cd7
    * - Block benches in ``signoff/dev/blocks.toml``
-     - ser_plane 7.3 minutes, vref_dac 4.1, slicer_decisions 1.1, dqs_rx 0.8, tx_leg 0.7, rx_term 0.1,
-       pad_esd under 0.1 (typical); zq 6.4 at typical on commit 18fe054 (4.6 of them for its comparator
-       ramps)
+     - ser_plane 7.3, vref_dac 4.1, slicer_decisions 1.1, dqs_rx 0.8, tx_leg 0.7, rx_term 0.1, pad_esd
+       under 0.1 (typical); zq 6.4 at typical on commit 18fe054 (4.6 of them for its comparator ramps)
      - ``signoff sim``, outside CI
+   * - ``make sweep``: ``model``, ``calibration`` a corner; ``lane`` at slow and cold
+     - 17.8 to 19.7; 7.5 to 8.2; 37.6
+     - development run on commit 3c792eb, outside CI
 
-The whole CI run took 38 minutes on 8 cores (265 CPU minutes of user time), which would not fit CI's 120
-minutes on a machine with 2 cores. A lane bench still costs more than the 12 CPU minutes that the plan
-aims at, because each lane bench repeats the block characterisation and the model (see the pending
-list and the design notes, Lane cost). In the CI run of commit e329075, before this step's cuts, a lane
-bench took 38.4 to 41.5 CPU minutes and the whole run 48 minutes (267 CPU minutes) without the 6 dB
-lane.
+The whole CI run of commit 62e8f56 took 38 minutes on 8 cores and 265 CPU minutes of user time, and the
+flow bench and the fourth fault's three strobe delay runs add about 50 more. That would not fit CI's 120 minutes on a machine with 2 cores, which needs the whole run
+under 180 CPU minutes (see the pending list). Each lane, 6 dB lane, model and calibration bench repeats
+the block characterisation of its corner, and the flow adds about 34 CPU minutes, most of them in
+detailed routing (see the design notes).

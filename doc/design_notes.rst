@@ -321,6 +321,86 @@ Low-frequency inductance
 Lane
 ----
 
+First-cut lane and its fixed codes
+   The table below is from the CI run of commit 1533590 (``signoff run signoff/lane.toml``), on the
+   schematic, with 127 symbols at each corner, before the logic existed. It used codes fixed at the typical
+   corner (the second table), and each strobe edge's slicers were given their own
+   thresholds at the slicer clocks. Measured with one threshold over both edges, the slow corner's low
+   eye of that run is 8.8 mV, not 17.4 mV (see Design review, Review of the landed lane).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - typical
+        - slow
+        - fast
+      * - Symbol errors
+        - 0
+        - 1
+        - 0
+      * - Latency found (symbols from the first strobe edge)
+        - 14
+        - 12
+        - 15
+      * - Eye heights, low, middle, high (mV)
+        - 99.6, 124.0, 113.4
+        - 17.4, 25.1, 20.9
+        - 77.8, 104.0, 99.8
+      * - Eye widths, low, middle, high (UI)
+        - 0.437, 0.592, 0.519
+        - 0.475, 0.558, 0.512
+        - 0.472, 0.617, 0.562
+      * - Eye centres at the sampling instant (mV)
+        - 664, 858, 1040
+        - 661, 831, 976
+        - 717, 907, 1086
+      * - Energy per bit, all current from VDD and VDDQ (pJ)
+        - 7.33
+        - 5.77
+        - 8.88
+
+   The eyes are measured at the slicer inputs, at each symbol's own strobe edge at the slicer clocks, over
+   all 127 symbols and both strobe edges. The height is the opening at the sampling instant, and the width
+   is the open span around it at the eye's own midpoint. The slow corner misses the eye height and has one
+   symbol error because the delay code is the typical corner's.
+
+   The first-cut lane ran before the logic existed, so its bench fixed the codes below from block sweeps
+   at the typical corner and used them at every corner. The lane bench now takes the codes that the
+   logic finds on the model at each corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Code
+        - Value
+        - Source
+      * - Pull-up (pcode)
+        - 7
+        - ``benches/tx_leg.py`` at typical: 240 Ohm falls at code 6.97
+      * - Pull-down (ncode)
+        - 6
+        - ``benches/tx_leg.py`` at typical: 240 Ohm falls at code 6.43
+      * - Termination (tcode)
+        - 16
+        - ``benches/rx_term.py`` at typical: 60.02 Ohm
+      * - Vref high, middle, low
+        - 5, 9, 12
+        - the ``vref_dac`` taps nearest the eye centres (1036, 856 and 666 mV) of a typical lane run
+      * - Strobe delay
+        - 34
+        - the widest margin at these Vrefs in a typical lane run, a few codes before the eye closes, at
+          about 10.25 ps a code
+
+   No single delay code keeps a positive margin at the Vrefs at both typical and slow. A typical lane run
+   keeps its margin up to code 40, and a slow one needs code 41 or more, because the strobe path (receiver,
+   delay line and clock buffer) slows about one UI more than the data path from typical to slow.
+
+   The lanes after it took their codes from the logic. On the schematic leg of the CI run of commit e329075 (chains of 22 rppd pieces, ZQ codes 8, 10 and 5)
+   the lane's eyes were 72.0, 75.4 and 72.1 mV and its energy 8.51, 7.43 and 9.41 pJ/bit. The first-cut
+   leg's lane (CI run of commit 1bcd8a2) took 7.31, 6.39 and 8.34 pJ/bit and had eyes of 78.6, 79.2 and
+   76.7 mV, with the model's eye 28 to 35 % below it.
+
 Lane run time
    The first transistor lane took 242 CPU seconds for 10 ns, so a whole run would have taken about
    45 minutes a corner. Device evaluation took most of it. The quad and the pair of legs are now single
@@ -407,7 +487,16 @@ Symbol slip never matched
 Gear too slow for its clock
    A pre-layout timing run of the kit's slow library (ideal clocks, not the project's flow) put the
    slipped-word select about 4 ns over the 5 ns gear period. The slipped word is now registered on the
-   word clock, so the gear clock sees only a 2:1 beat select. The OpenROAD flow is not built yet.
+   word clock, so the gear clock sees only a 2:1 beat select. The routed logic now meets setup at the
+   slow Liberty with 2.2 ns to spare (datasheet, Place and route).
+
+Detailed routing dominates the flow's cost
+   The flow bench took 32 to 34 CPU minutes in its first ``signoff sim`` runs, 24 of them in detailed
+   routing, which starts from about 1,300 violations (mostly Metal2 spacing and shorts at the pins) and
+   clears them in five passes. A trial at 30 % core utilisation and 0.5 placement density, run on a
+   quieter machine, started from 1,284 violations and took 29 CPU minutes, so the floorplan is not the
+   cause and the 40 % floorplan is kept. A trial with the platform's own tracks was stopped before
+   detailed routing ended.
 
 Model
 -----

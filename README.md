@@ -16,15 +16,17 @@ With k of the six legs pulling down against the termination, the pin sits at VDD
 
 The lane trains itself, and its driver is drawn. At each corner the lane bench simulates the blocks on transistors, builds the real-number model from those figures, runs the real logic (reset, ZQCL, level trim, ZQCS and training) around the model in Icarus, and then carries 127 PRBS-7 PAM4 symbols (254 bits) through the transistor lane on the codes and gear beats that the logic sent. The decisions are compared with the symbols sent at the alignment that training found, and the latency that a free search would find is printed beside it. Each eye is read with one threshold over both strobe edges, at its own slicer's decision instant. The unit leg is drawn by `layout/tx_leg.py` and signed off on its own (DRC, LVS, extraction), and every lane, calibration and model deck simulates its extracted netlist for the six data legs, both strobe pins' legs and the ZQ replicas. Every other block is simulated on its schematic with junction areas and estimated wire loads, in ngspice on the kit's models. A run of 127 symbols shows that the lane carries data and proves no error rate.
 
-The figures below are from the CI run of commit 62e8f56 (`bash .ci/run` on a clean clone with an empty HOME, with the benches side by side on 8 cores). The last column gives each figure's source: the model, the schematic, or the extracted leg with the rest of the lane on its schematic, with the symbol count where the lane carries data.
+The figures below are from the CI run of commit ae30c9e (`bash .ci/run` on a clean clone with an empty HOME, with the benches side by side on 8 cores). The last column gives each figure's source: the model, the schematic, or the extracted leg with the rest of the lane on its schematic, with the symbol count where the lane carries data. The datasheet (`doc/datasheet.rst`) holds every figure in full, and this table is its summary.
 
-| Figure | typical | slow | fast | Limit | Source, run of commit 62e8f56 |
+| Figure | typical | slow | fast | Limit | Source, run of commit ae30c9e |
 |---|---|---|---|---|---|
 | Symbol errors at the trained alignment | 0 | 0 | 0 | 0 | extracted leg, 127 symbols |
 | Free-search latency against the trained one (symbols) | 0 | 0 | 0 | | extracted leg, 127 symbols |
 | Smallest eye height at the slicer inputs (mV) | 75.3 | 71.4 | 78.3 | at least 45 | extracted leg, 127 symbols |
 | Smallest eye width at the slicer inputs (UI) | 0.479 | 0.461 | 0.524 | at least 0.25 | extracted leg, 127 symbols |
+| Eye budget: smallest eye from the parts, and after 10 mV of assumed supply noise and the delay step (mV) | | 66.5, 54.9 | | at least 45 | model's parameters of the corner, 127 symbols |
 | Energy per bit (pJ) | 8.15 | 7.24 | 8.88 | at most 22, at typical | extracted leg, 127 symbols |
+| Energy in the terminations and legs, data and strobe pins (pJ/bit) | 6.97 | 6.28 | 7.39 | | extracted leg, 127 symbols |
 | Model's smallest eye (mV) | 72.8 | 66.5 | 75.4 | | model, 127 symbols |
 | Model eye error (%) | 3.4 | 6.9 | 3.7 | at most 20 | model against the extracted leg's lane |
 | 6 dB lane: symbol errors, smallest eye (mV), width (UI) | 0, 22.1, 0.213 | 0, 23.6, 0.185 | 0, 27.4, 0.253 | stretch: at least 1 mV and 0.02 UI | extracted leg, 127 symbols through the 6 dB channel |
@@ -38,22 +40,29 @@ The figures below are from the CI run of commit 62e8f56 (`bash .ci/run` on a cle
 | Drawn leg: larger deviation from 240 Ohm at the nearest codes (%) | 0.74 | 0.42 | 1.30 | at most 7 | extracted leg alone (`signoff/leg.toml`) |
 | Drawn leg: area (um2), wiring capacitance (fF) | 3649, 308.6 | | | | layout, Magic's extraction |
 | Slicer offset over 10 mismatch samples, worst of three slicers, mean and three sigma (mV) | 1.3, -48.3 to +50.8 (missed) | | | +-20 | schematic |
+| Strobe delay line: largest step (ps), range (UI) | 13.6, 2.07 | 15.7, 2.38 | 12.1, 1.85 | at most 20, at least 0.6 | schematic |
+| Routed logic: worst setup and hold slack at the slow and fast Liberty (ns) | | 2.172, 0.337 | 3.507, 0.108 | at least 0 | OpenROAD flow, 5 % derate, extracted parasitics |
+| Routed logic: derate (%), detailed-route violations, cells | 5, 0, 4402 | | | at least 5, 0 | OpenROAD flow |
 
-The leg's slices are now one rppd piece each, and its trim range covers the sheet's whole spread with the resistor ends moving like the sheet, so the ZQ codes moved from 8, 10 and 5 to 7, 12 and 2 at typical, slow and fast (design review finding 17). The lane costs less: a lane bench took 22.4 to 25.3 CPU minutes a corner in this run, against 38.4 to 41.5 in the CI run of commit e329075, and the transistor lane alone 11.0 to 14.0 (8.2 to 10.7 in the CI run of commit 3c7c787, whose lane deck was the same; CPU time on this machine moves by a third with the load beside it). Its delay line's coarse cells merge their parallel loads, its transient runs under KLU, and the extracted leg's fingers are merged into the schematic's devices (see the design notes, Lane cost). The extracted lane's eyes are 75.3, 71.4 and 78.3 mV against 72.0, 75.4 and 72.1 mV on the schematic leg of the CI run of commit e329075. The planted faults (a logic slip, a divider unit drawn short, and slice 4's resistor drawn at slice 2's width in the layout script) are caught: the logic bench by 2 failures, the pull-up row at all three corners (258.0 to 267.6 Ohm), and LVS by slice 4's width in both halves. The CI run took 38 minutes on 8 cores (265 CPU minutes); `signoff run signoff/lane.toml` ended SIGNOFF OPEN with only the pending rows open, and `signoff run signoff/leg.toml` ended SIGNOFF PASS.
+The lane trains itself at every corner and carries its 127 symbols without error, with the smallest eye 26 to 33 mV above the limit. The eye budget (`budget/budget.py`), which the lane bench prints beside its measured eye, adds the slow corner's eye from the PAM4 step, the level error after trim, the channel's pulse response over the symbols sent, an assumed 10 mV of supply noise and half a delay-line step, and gets 66.5 mV before the noise and the step against 71.4 mV measured. Most of the energy is the current that the pulled-down legs draw through the 60 Ohm terminations of the data and both strobe pins. The logic is routed by the kit's stock OpenROAD flow with no violation and positive slack at both Liberty corners with a 5 % derate (`flow/run.sh`; the flow's own `make lvs` is left out because it fails as installed).
 
-The slicer's offset over mismatch misses its row by far at the 1.08 V level. Of three changes tried in development runs, larger thyristor and StrongARM devices narrowed it but still missed, and longer input pairs met it only by making the slicer decide wrongly at slow and fast, so the slicer needs a new input stage (design notes, Slicer offset over mismatch). A lane bench still costs more than 12 CPU minutes, and the whole CI run's 265 CPU minutes would not fit CI's 120 minutes on a machine with 2 cores. Both stay in `signoff/pending`, with the logic's OpenROAD flow, the budget, the sweeps, the second circuit fault and the crossed-corner failures of the slicer, the ZQ comparator and the ZQ block's power-down leakage (`make cross`, datasheet section Crossed corners).
+The four planted faults are caught (datasheet, Planted faults): the logic slip by 2 failures of the logic bench and the delay cell's miswired loads by the strobe delay step row (31.95 to 39.91 ps against 20) in the CI run of commit ae30c9e, the divider unit drawn short by the pull-up row (258.0 to 267.6 Ohm) and the leg's narrowed slice by LVS in the CI run of commit 62e8f56. In the CI run of commit ae30c9e, which ran beside a second whole `signoff run` (the release run) on 8 cores, the specification group of `signoff run signoff/lane.toml` took 136 minutes on the wall clock and met every row except the slicer's offset, which is on the pending list. Its planted faults and the `signoff/leg.toml` configuration were still running when this page was written, and so was the release run (`signoff run signoff/lane.toml --release` on a clean clone of commit ae30c9e with `../shared` beside it), whose verdict is therefore not recorded here.
+
+`make sweep` ran the model and calibration benches at the skewed corners (sf, fs) and the four crossed corners, and the transistor lane at slow and cold, once on commit 3c792eb: every run passed, the model found its codes with no flag raised at every corner, the legs read 236.7 to 244.2 Ohm, RLM after trim 0.988 to 0.998, and the lane at slow and cold carried its 127 symbols with no error and a smallest eye of 76.4 mV (datasheet, Crossed corners).
+
+Five items stay open in `signoff/pending`. The slicer's offset over mismatch misses its row by far at the 1.08 V level, after three recorded sizing attempts, and needs the offset trim that the next design change adds. The CI run costs more CPU time than a 2-core machine can give it within CI's 120 minutes (265 CPU minutes in the CI run of commit 62e8f56, before the flow bench's 34 and the fourth fault's runs were added, against 180), and a lane bench more than its 12 CPU minutes. At the crossed corners the slicer bench and the ZQ comparator's probes decided wrongly and the ZQ block's power-down current exceeded its bench's check (`make cross`, datasheet section Crossed corners).
 
 ![Drawn unit leg](doc/plots/tx_leg_layout.png)
 
-The drawn leg is above (`make layout-plot`). The eye below is the first-cut lane's (CI run of commit 1533590, typical codes). The training trace on the model at the slow corner (`make trace`) and the slow lane's margin scan, the smallest eye height as every decision instant is shifted from the trained one, follow it; both are `signoff sim` runs on commit 8e83d33, on the schematic leg before this step.
+The drawn leg is above (`make layout-plot`). Below are the typical lane's eye folded around the middle slicer's decision instant (`make eye`), the training trace on the model at the slow corner (`make trace`), and the slow lane's margin scan, the smallest eye height as every decision instant is shifted from the trained one (`make margin`). All three are `signoff sim` runs of the design of commit 66b3470 on the extracted leg, with 127 symbols where the lane carries data, and gave the same figures as the CI run.
 
-![Eye at the slicer inputs, typical corner, first-cut lane](doc/plots/eye_typical.png)
+![Eye at the slicer inputs, typical corner](doc/plots/eye_typical.png)
 
 ![Training trace on the model, slow corner](doc/plots/training_slow.png)
 
 ![Margin scan, slow corner](doc/plots/margin_slow.png)
 
-The datasheet (`doc/datasheet.rst`) gives the block figures, the leg's layout and its resistance at every code, the logic's ports and registers and the model's parameters, the design review table (`doc/design_review.rst`) the review findings and what covers each, and the design notes (`doc/design_notes.rst`) each design failure met so far.
+The datasheet (`doc/datasheet.rst`) gives the block figures, the leg's layout and its resistance at every code, the logic's ports and registers, its place and route and the model's parameters, the eye budget, the energy by block, the sweeps and the planted faults. The design review table (`doc/design_review.rst`) gives the review findings and what covers each, and the design notes (`doc/design_notes.rst`) each design failure met so far.
 
 ## Commands
 
