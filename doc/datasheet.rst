@@ -673,10 +673,11 @@ Place and route
         - 144,063 um2 of core at 45 % utilisation, die 416.5 x 416.5 um
         -
 
-   The figures are from the CI run of commit ae30c9e, whose flow bench took 33.9 CPU minutes on two threads. Two ``signoff sim``
-   runs of the same files before it printed the same six figures. Hold repair adds about 125 buffers on the inputs, because the
-   input delays count from the clock's source edge and the clock tree's insertion delay lies behind
-   them. Detailed routing takes most of the bench's time.
+   The figures are from the CI run of commit ae30c9e, whose flow bench took 33.9 CPU minutes on two
+   threads. Two ``signoff sim`` runs of the same files before it printed the same six figures. Hold
+   repair adds about 125 buffers on the inputs, because the input delays count from the clock's source
+   edge and the clock tree's insertion delay lies behind them. Detailed routing takes most of the
+   bench's time.
 
 Calibration and training on the model
 -------------------------------------
