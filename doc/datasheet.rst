@@ -1770,7 +1770,7 @@ turn a passing row into a failing one.
    * - ``ref_div_short_unit`` (circuit, moves a row of the model)
      - One unit of the ZQ reference divider's bottom string drawn 3.5 um long in place of 7.5 um, so every
        tap sits low and ZQCL calibrates the legs weak
-     - ``leg_pull_up``: 258.0 to 267.6 Ohm at the three corners (CI run of commit 62e8f56)
+     - ``leg_pull_up``: 257.97 to 267.63 Ohm at the three corners (CI run of commit ae30c9e)
    * - ``dly_cell_bit3_on_bit2`` (circuit)
      - The delay cell's bit 3 loads on its middle node wired to bit 2's control pins, as a copy of bit 2's
        lines with only the sizes changed would leave them, so a fine code step can move the line by three
@@ -1779,7 +1779,7 @@ turn a passing row into a failing one.
        ae30c9e)
    * - ``leg_slice4_resistor_width`` (layout, ``signoff/leg.toml``)
      - Slice 4's resistor drawn at slice 2's width in the layout script
-     - ``lvs:tx_leg``: LVS refuses slice 4's width in both halves (CI run of commit 62e8f56)
+     - ``lvs:tx_leg``: LVS refuses slice 4's width (CI run of commit ae30c9e)
 
 In ``signoff sim`` runs of the ``strobe_delay`` bench on a patched copy of commit 66b3470, the delay
 fault took the largest step to 35.5, 39.9 and 32.0 ps at typical, slow and fast, against 13.6, 15.7 and
@@ -1842,8 +1842,10 @@ to 42.1 in this one, with the same decks and figures.
      - 17.8 to 19.7; 7.5 to 8.2; 37.6
      - development run on commit 3c792eb, outside CI
 
-The whole CI run of commit 62e8f56 took 38 minutes on 8 cores and 265 CPU minutes of user time, and the
-flow bench and the fourth fault's three strobe delay runs add about 50 more. That would not fit CI's 120 minutes on a machine with 2 cores, which needs the whole run
+The whole CI run of commit ae30c9e took 162 minutes on 8 cores and 530 CPU minutes of user time, with the
+release run beside it. The CI run of commit 62e8f56, with one run on the machine, took 38 minutes and 265
+CPU minutes, and the flow bench and the fourth fault's three strobe delay runs add about 50 more to that.
+Either would not fit CI's 120 minutes on a machine with 2 cores, which needs the whole run
 under 180 CPU minutes (see the pending list). Each lane, 6 dB lane, model and calibration bench repeats
 the block characterisation of its corner, and the flow adds about 34 CPU minutes, most of them in
 detailed routing (see the design notes).

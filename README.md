@@ -46,11 +46,11 @@ The figures below are from the CI run of commit ae30c9e (`bash .ci/run` on a cle
 
 The lane trains itself at every corner and carries its 127 symbols without error, with the smallest eye 26 to 33 mV above the limit. The eye budget (`budget/budget.py`), which the lane bench prints beside its measured eye, adds the slow corner's eye from the PAM4 step, the level error after trim, the channel's pulse response over the symbols sent, an assumed 10 mV of supply noise and half a delay-line step, and gets 66.5 mV before the noise and the step against 71.4 mV measured. Most of the energy is the current that the pulled-down legs draw through the 60 Ohm terminations of the data and both strobe pins. The logic is routed by the kit's stock OpenROAD flow with no violation and positive slack at both Liberty corners with a 5 % derate (`flow/run.sh`; the flow's own `make lvs` is left out because it fails as installed).
 
-The four planted faults are caught (datasheet, Planted faults): the logic slip by 2 failures of the logic bench and the delay cell's miswired loads by the strobe delay step row (31.95 to 39.91 ps against 20) in the CI run of commit ae30c9e, the divider unit drawn short by the pull-up row (258.0 to 267.6 Ohm) and the leg's narrowed slice by LVS in the CI run of commit 62e8f56. In the CI run of commit ae30c9e, which ran beside a second whole `signoff run` (the release run) on 8 cores, the specification group of `signoff run signoff/lane.toml` took 136 minutes on the wall clock and met every row except the slicer's offset, which is on the pending list. Its planted faults and the `signoff/leg.toml` configuration were still running when this page was written, and so was the release run (`signoff run signoff/lane.toml --release` on a clean clone of commit ae30c9e with `../shared` beside it), whose verdict is therefore not recorded here.
+The four planted faults are caught: the logic slip by 2 failures of the logic bench, the divider unit drawn short by the pull-up row at all three corners (258.0 to 267.6 Ohm), the delay cell's miswired loads by the strobe delay step row (31.95 to 39.91 ps against 20), and the leg's narrowed slice by LVS. The CI run of commit ae30c9e ran beside a second whole `signoff run` (the release run below) on 8 cores and took 162 minutes on the wall clock and 530 CPU minutes of user time; with that load beside it each lane bench took 1.6 to 1.7 times the CPU time of the CI run of commit 62e8f56 for the same figures. `signoff run signoff/lane.toml` ended SIGNOFF OPEN, with only the slicer offset row failing, which is on the pending list, and `signoff run signoff/leg.toml` ended SIGNOFF PASS. `signoff run signoff/lane.toml --release`, run once at the end on a clean clone of commit ae30c9e with `../shared` beside it, ended **SIGNOFF FAIL**: the lock and the faults passed, and 26 of the 27 specification items passed, with the slicer offset row (3 sigma of 50.8 mV against 20 mV) failing, because a release admits no open row.
 
 `make sweep` ran the model and calibration benches at the skewed corners (sf, fs) and the four crossed corners, and the transistor lane at slow and cold, once on commit 3c792eb: every run passed, the model found its codes with no flag raised at every corner, the legs read 236.7 to 244.2 Ohm, RLM after trim 0.988 to 0.998, and the lane at slow and cold carried its 127 symbols with no error and a smallest eye of 76.4 mV (datasheet, Crossed corners).
 
-Five items stay open in `signoff/pending`. The slicer's offset over mismatch misses its row by far at the 1.08 V level, after three recorded sizing attempts, and needs the offset trim that the next design change adds. The CI run costs more CPU time than a 2-core machine can give it within CI's 120 minutes (265 CPU minutes in the CI run of commit 62e8f56, before the flow bench's 34 and the fourth fault's runs were added, against 180), and a lane bench more than its 12 CPU minutes. At the crossed corners the slicer bench and the ZQ comparator's probes decided wrongly and the ZQ block's power-down current exceeded its bench's check (`make cross`, datasheet section Crossed corners).
+Five items stay open in `signoff/pending`. The slicer's offset over mismatch misses its row by far at the 1.08 V level, after three recorded sizing attempts, and needs the offset trim that the next design change adds. The CI run costs more CPU time than a 2-core machine can give it within CI's 120 minutes (265 CPU minutes in the CI run of commit 62e8f56 with one run on the machine, before the flow bench's 34 CPU minutes and the fourth fault's runs were added, against 180), and a lane bench more than its 12 CPU minutes. At the crossed corners the slicer bench and the ZQ comparator's probes decided wrongly and the ZQ block's power-down current exceeded its bench's check (`make cross`, datasheet section Crossed corners).
 
 ![Drawn unit leg](doc/plots/tx_leg_layout.png)
 
