@@ -6,15 +6,18 @@ PACKAGES := numpy scipy matplotlib pytest pillow
 CORNER ?= typical
 CONFIGS := $(wildcard signoff/*.toml)
 LANE_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BLOCKS := ser_plane tx_leg pad_esd rx_term vref_dac slicer_decisions dqs_rx zq
+BLOCKS := ser_plane tx_leg pad_esd rx_term vref_dac slicer_decisions slicer_trim dqs_rx zq oe_split vref_tie
 SIM := signoff sim signoff/lane.toml
 BLOCK_SIM := signoff sim signoff/dev/blocks.toml
 CROSS_SIM := signoff sim signoff/dev/crossed.toml
 CROSSED := slow_cold fast_hot_low slow_bcs fast_wcs
 CROSS_BENCHES := $(BLOCKS) strobe_delay
 SWEPT := sf fs $(CROSSED)
+LOCKED := typical slow fast
+SLICER_PROBES := slicer_decisions slicer_trim
 # The lane leads so that its long run starts first under make -j.
-SWEEP_RUNS := lane.slow_cold $(foreach bench,model calibration,$(addprefix $(bench).,$(SWEPT)))
+SWEEP_RUNS := lane.slow_cold $(foreach bench,model calibration,$(addprefix $(bench).,$(SWEPT))) \
+              $(foreach bench,$(SLICER_PROBES),$(addprefix $(bench).,$(LOCKED) $(SWEPT)))
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LEG_GDS := build/gds/tx_leg.gds
@@ -112,7 +115,8 @@ cross-%: venv extracted
 	  tail -n 25 build/cross/$*.$$corner.log >> build/cross/$*.txt; \
 	done
 
-# Model and calibration at the skewed and crossed corners, and the transistor lane at slow and cold
+# Model and calibration at the skewed and crossed corners, the slicer probes at every corner, and the
+# transistor lane at slow and cold
 # Each bench and corner is its own job under make -j, in its own run folder (build/sweep/run.BENCH.CORNER)
 # with its whole log. signoff's summary holds only the "name = value" figures, so the results also take
 # the bench's own log without its ngspice lines. A failed run keeps its exit code and the tail of its log,
@@ -129,7 +133,8 @@ sweep-%: venv extracted
 	  log=build/sweep/$*.log; result=build/sweep/$*.txt; \
 	  bench_log=build/sweep/run.$*/spec/$$bench/$$corner/command.log; \
 	  echo "sweep $$bench at $$corner"; \
-	  $(CROSS_SIM) $$bench --corner $$corner --out build/sweep/run.$* > $$log 2>&1; status=$$?; \
+	  case " $(LOCKED) " in *" $$corner "*) sim="$(BLOCK_SIM)";; *) sim="$(CROSS_SIM)";; esac; \
+	  $$sim $$bench --corner $$corner --out build/sweep/run.$* > $$log 2>&1; status=$$?; \
 	  echo "exit $$status" >> $$log; \
 	  { echo "== $$bench $$corner"; grep -v '^ngspice ' $$log; \
 	    if [ -f $$bench_log ]; then echo "-- bench log, without its ngspice lines"; grep -v '^ngspice ' $$bench_log; \

@@ -6,13 +6,15 @@ import math
 import pathlib
 import resource
 import time
+import types
 
 import numpy as np
 
-from benches import measure, spice
+from benches import measure, slicer_offset, spice
+from benches.spice import TRIM_MID, trim_pins
 
-CELLS = ["ser_mux2", "clk_buf", "tx_leg", "pad_esd", "rx_term", "vref_dac", "slicer", "dqs_rx", "dly_cell",
-         "dly_coarse"]
+CELLS = ["ser_mux2", "clk_buf", "oe_split", "tx_leg", "pad_esd", "rx_term", "vref_dac", "slicer", "vref_tie",
+         "dqs_rx", "dly_cell", "dly_coarse"]
 CHANNEL = "dq_4db"
 PARALLEL = 3
 
@@ -277,6 +279,28 @@ def check_iv(params, prefix, codes, rising):
     return falling
 
 
+def slicer_trim(ctx, levels):
+    """Return each slicer's trim table, its offset at code 0 and its step, by the offset bench's slow ramps.
+
+    The rising- and falling-edge slicers of a level are the same circuit on the same Vref, and without
+    mismatch their static offsets agree, so one slicer a level is measured and its table serves both.
+    """
+    part = "slicer_trim"
+    vrefs = [levels[f"vref_{name}"][VREF_MID_CODE] for name in LEVEL_NAMES]
+    print(f"slicer_trim: three slicers at codes 0 and {slicer_offset.TRIM_CODES - 1}, Vref at code "
+          f"{VREF_MID_CODE} " + ", ".join(f"{value:.4f}" for value in vrefs) + " V", flush=True)
+    context = types.SimpleNamespace(vdd=ctx.vdd, head=lambda title: "\n".join(front(ctx, title)[:3]) + "\n")
+    ends = [[0] * len(vrefs), [slicer_offset.TRIM_CODES - 1] * len(vrefs)]
+    low, high = slicer_offset.trips(context, ctx.folder / part, vrefs, ends, part)
+    params = {}
+    for name, (first, step) in zip(LEVEL_NAMES, slicer_offset.trim_tables(low, high)):
+        for edge in "rf":
+            params[f"slicer_off0_{edge}{name}"] = first
+            params[f"slicer_step_{edge}{name}"] = step
+        print(f"slicer_trim_{name}: {first * 1e3:.2f} mV at code 0, step {step * 1e3:.3f} mV", flush=True)
+    return params
+
+
 def vref_levels(ctx):
     """Return vref_h, vref_m and vref_l in volts for every code, with the receiver's slicers on each tap."""
     part = "vref_levels"
@@ -288,8 +312,8 @@ def vref_levels(ctx):
                 + " vrefh vrefm vrefl vddq 0 vref_dac")
     deck.append(f"vdq dq 0 {0.7 * ctx.vddq:.6g}")
     for name in LEVEL_NAMES:
-        deck += [f"xsr{name} dq vref{name} 0 qr{name} qrb{name} vdd 0 slicer",
-                 f"xsf{name} dq vref{name} 0 qf{name} qfb{name} vdd 0 slicer"]
+        deck += [f"xsr{name} dq vref{name} 0 {trim_pins(TRIM_MID)} qr{name} qrb{name} vdd 0 slicer",
+                 f"xsf{name} dq vref{name} 0 {trim_pins(TRIM_MID)} qf{name} qfb{name} vdd 0 slicer"]
     deck += [".control", f"dc vsel 0 {VREF_CODES - 1} 1", "wrdata taps.txt v(vrefh) v(vrefm) v(vrefl)", ".endc", ".end"]
     run(ctx, part, deck)
     taps = read_sweeps(ctx.folder / part / "taps.txt", np.arange(float(VREF_CODES)), len(LEVEL_NAMES))
@@ -357,7 +381,7 @@ def slicer_deck(ctx, cases, trials):
                  f"vref_{case.name} ref_{case.name} 0 {case.vref:.6f}",
                  f"rref_{case.name} ref_{case.name} inm_{case.name} {VREF_SOURCE_OHM}",
                  f"cref_{case.name} inm_{case.name} 0 {VREF_DECOUPLING}",
-                 f"xs_{case.name} pin_{case.name} inm_{case.name} {case.clock} q_{case.name} qb_{case.name} vdd 0 slicer",
+                 f"xs_{case.name} pin_{case.name} inm_{case.name} {case.clock} {trim_pins(TRIM_MID)} q_{case.name} qb_{case.name} vdd 0 slicer",
                  f"cq_{case.name} q_{case.name} 0 5f", f"cqb_{case.name} qb_{case.name} 0 5f"]
     stop = START_PS + 2.5 * CK8_PS + 500.0 + 0.9 * CK8_PS + 100.0
     vectors = ["v(clk)", "v(clkb)"] + [f"v({kind}_{case.name})" for case in cases for kind in ("pin", "q")]
@@ -376,13 +400,19 @@ def clock_crossing(time, clock, vdd, source_ps):
     return edges[0] * 1e-12
 
 
-def decision(waves, case, index, vdd):
-    """Return the slicer's decision at its clock edge of this index, read 0.9 of a period later."""
+def decision(waves, case, index, vdd, strict=True):
+    """Return the slicer's decision at its clock edge of this index, read 0.9 of a period later.
+
+    Near the end of the bisection the data crosses the threshold at the sampling instant itself, and the
+    slicer can still be resolving when it is read. Outside strict mode such an output counts by the side
+    of mid-supply that it has reached, and the second value returned says so.
+    """
     edge = clock_crossing(waves["time"], waves[case.clock], vdd, case.edge_ps + index * CK8_PS)
     value = measure.sample(waves["time"], waves[f"q_{case.name}"], [edge + 0.9 * CK8_PS * 1e-12])[0]
-    if 0.2 * vdd < value < 0.8 * vdd:
+    unresolved = bool(0.2 * vdd < value < 0.8 * vdd)
+    if unresolved and strict:
         raise RuntimeError(f"{case.name}: q at {value:.3f} V is no decision")
-    return bool(value > vdd / 2)
+    return bool(value > vdd / 2), unresolved
 
 
 def slicer_timing(ctx, levels):
@@ -394,6 +424,7 @@ def slicer_timing(ctx, levels):
           + ", ".join(f"{name} {value:.4f} V" for name, value in vrefs.items()), flush=True)
 
     # Check the brackets, then bisect the offset and the data time together
+    unresolved = 0
     for step in range(-2, SEARCH_STEPS):
         if step < 0:
             trials = [(case.offset[step + 2], case.delay[step + 2]) for case in cases]
@@ -403,8 +434,10 @@ def slicer_timing(ctx, levels):
         run(ctx, part, deck, name=f"step{step + 2}.sp")
         waves = measure.read_wrdata(ctx.folder / part / "waves.txt", names)
         for case, (offset, shift) in zip(cases, trials):
-            above = decision(waves, case, 1, ctx.vdd)
-            early = decision(waves, case, 2, ctx.vdd) == case.rising
+            above, late = decision(waves, case, 1, ctx.vdd, strict=step < 0)
+            early, slow = decision(waves, case, 2, ctx.vdd, strict=step < 0)
+            early = early == case.rising
+            unresolved += late + slow
             if step < 0:
                 check_bracket(case, step == -1, above, early)
             else:
@@ -413,17 +446,19 @@ def slicer_timing(ctx, levels):
             edge = clock_crossing(waves["time"], waves[case.clock], ctx.vdd, case.edge_ps + 2 * CK8_PS)
             case.runs[0 if early else 1] = (waves["time"], waves[f"pin_{case.name}"], edge)
         print(f"slicer_timing: run {step + 3} of {SEARCH_STEPS + 2} done", flush=True)
+    print(f"slicer_timing: {unresolved} decisions still resolving when read, all in the bisection", flush=True)
 
     # Time the data crossing at the flip point from the two bracketing runs
-    params = {}
+    # Keep the offsets at the middle trim code to the timing alone, because the model takes its trim tables
+    params, trips = {}, {}
     for name in LEVEL_NAMES:
         offsets = [sum(case.offset) / 2 for case in cases if case.level == name]
-        params[f"slicer_off_{name}"] = float(np.mean(offsets))
-        print(f"slicer_off_{name} = {params[f'slicer_off_{name}'] * 1e3:.2f} mV ("
+        trips[name] = float(np.mean(offsets))
+        print(f"slicer offset {name} at trim code {TRIM_MID}: {trips[name] * 1e3:.2f} mV ("
               + ", ".join(f"{value * 1e3:.2f}" for value in offsets) + ")", flush=True)
     senses = {name: [] for name in LEVEL_NAMES}
     for case in cases:
-        threshold = case.vref + params[f"slicer_off_{case.level}"]
+        threshold = case.vref + trips[case.level]
         delays = [sample_delay(case.runs[bound], threshold, case.rising) for bound in (0, 1)]
         delay = float(np.mean(delays))
         senses[case.level].append(delay)
@@ -509,8 +544,9 @@ def far_end(ctx, nets, pin, prefix="", slicers=True):
     if slicers:
         lines += [f"v{prefix}ref{name} {prefix}ref{name} 0 {fraction * ctx.vddq:.6g}"
                   for name, fraction in zip(LEVEL_NAMES, (0.9, 0.7, 0.5))]
-        lines += [f"x{prefix}s{edge}{name} {pin} {prefix}ref{name} 0 {prefix}q{edge}{name} {prefix}qb{edge}{name} vdd 0 slicer"
+        lines += [f"x{prefix}s{edge}{name} {pin} {prefix}ref{name} 0 {trim_pins(TRIM_MID)} {prefix}q{edge}{name} {prefix}qb{edge}{name} vdd 0 slicer"
                   for edge in "rf" for name in LEVEL_NAMES]
+        lines.append(f"x{prefix}tie 0 0 0 {pin} {prefix}refh {prefix}refm {prefix}refl vddq 0 vref_tie")
     return lines
 
 
@@ -547,7 +583,7 @@ def step_deck(ctx, codes, levels):
         deck += [f"xclock8{plane} ck8 ck8t{plane} ck8c{plane} vdd 0 clk_buf",
                  f"cwck8t{plane} ck8t{plane} 0 3f", f"cwck8c{plane} ck8c{plane} 0 3f",
                  f"xmux80{plane} even{plane} odd{plane} ck8c{plane} ck8t{plane} q{plane} vdd 0 ser_mux2",
-                 f"xsplit{plane} q{plane} pu{plane} pd{plane} vdd 0 clk_buf",
+                 f"xsplit{plane} q{plane} vdd pu{plane} pd{plane} vdd 0 oe_split",
                  f"cwpu{plane} pu{plane} 0 {wire}", f"cwpd{plane} pd{plane} 0 {wire}",
                  f"{legs} pu{plane} pd{plane} {pcode} {ncode} dq_tx vdd vddq 0 tx_leg m={4 if plane == 'm' else 2}"]
     deck += ["xpaddq dq_tx vddq 0 pad_esd", f"xch dq_tx dq_rx 0 {ctx.channel}"]
@@ -733,7 +769,7 @@ def strobe_deck(ctx, codes, segments, stop_ps):
              "cwclk clk 0 15f", "cwclkb clkb 0 15f",
              f"vdq dq 0 {ctx.vddq}"]
     deck += [f"vref{name} ref{name} 0 {fraction * ctx.vddq:.6g}" for name, fraction in zip(LEVEL_NAMES, (0.9, 0.7, 0.5))]
-    deck += [f"xs{edge}{name} dq ref{name} {clock} q{edge}{name} qb{edge}{name} vdd 0 slicer"
+    deck += [f"xs{edge}{name} dq ref{name} {clock} {trim_pins(TRIM_MID)} q{edge}{name} qb{edge}{name} vdd 0 slicer"
              for edge, clock in (("r", "clk"), ("f", "clkb")) for name in LEVEL_NAMES]
     deck += [".control", f"tran 1p {stop_ps:.1f}p 0 {STROBE_MAX_STEP_PS}p",
              "wrdata strobe.txt " + " ".join(f"v({name})" for name in STROBE_WAVES), ".endc", ".end"]

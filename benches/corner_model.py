@@ -81,6 +81,7 @@ def lane_codes(figures):
         codes.update({f"vref_{level}": int(figures[f"vref_{level}_code"]) for level in "hml"})
         codes["dly_code"] = int(figures["dly_code"])
         codes["slip"] = int(figures["slip"])
+        codes.update({f"ocode_{name}": int(figures[f"ocode_{name}"]) for name in model_run.SLICERS})
     return codes
 
 
@@ -89,6 +90,7 @@ def timing_parameters(ctx, params, codes):
     print(f"model: timing parameters at {ctx.corner}, codes {codes}", flush=True)
     timing = {"data_lat_ps": DATA_LAT_PS, "strobe_lat_ps": STROBE_LAT_PS, "settle_ns": SETTLE_NS}
     timing.update(characterise.slicer_timing(ctx, params))
+    timing.update(characterise.slicer_trim(ctx, params))
     timing.update(characterise.data_step(ctx, codes))
     timing.update(characterise.strobe_delays(ctx, codes))
     timing.pop("data_launch_ps", None)

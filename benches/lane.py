@@ -49,11 +49,15 @@ def bits_of(value, width):
 
 
 def code_nets(codes):
-    """Return the rail that each static code pin is strapped to, as a register output would hold it."""
-    nets = {"en": "vdd"}
+    """Return the rail that each static code pin is strapped to, as a register output would hold it.
+
+    The lane runs in mission mode: the driver and the DQ termination enabled, and the Vref tie open.
+    """
+    nets = {"en": "vdd", "oe": "vdd", "dqen": "vdd", "selh": "0", "selm": "0", "sell": "0"}
     fields = [("pcode", "pcode", 4), ("pquad", "pcode_quad", 4), ("ppair", "pcode_pair", 4), ("ncode", "ncode", 4),
               ("tcode", "tcode", 5), ("codeh", "vref_h", 4), ("codem", "vref_m", 4), ("codel", "vref_l", 4),
               ("dcode", "dly_code", 7)]
+    fields += [(f"o{edge}{level}", f"ocode_{edge}{level}", 5) for edge in "rf" for level in "hml"]
     for port, name, width in fields:
         value = int(codes[name])
         if not 0 <= value < 1 << width:
@@ -162,15 +166,17 @@ def lane_deck(header, netlist, corner, channel, codes, beats, stop):
     def pins(names, rail):
         return " ".join(rail if nets[name] == "vdd" else nets[name] for name in names)
 
-    legs = pins([f"{port}{bit}" for port in ("pcode", "pquad", "ppair", "ncode") for bit in range(4)], "vdd_tx")
+    legs = pins([f"{port}{bit}" for port in ("pcode", "pquad", "ppair", "ncode") for bit in range(4)] + ["oe"],
+                "vdd_tx")
     data = " ".join(f"dm{index}" for index in range(8)) + " " + " ".join(f"dl{index}" for index in range(8))
     deck.append(f"xtx {data} sd0 sd1 sdb0 sdb1 ck2 ck4 ck8 ck8q {legs} dq_tx dqs_tx dqsb_tx vdd_tx vddq_tx vddq_txs 0 "
                 "tx_half\n")
     for pin in ["dq", "dqs", "dqsb"]:
         deck.append(f"xch_{pin} {pin}_tx {pin}_rx 0 {channel}\n")
-    receiver = pins(["en"], "vdd_rx") + " clken " + pins([f"tcode{bit}" for bit in range(5)]
-                                                         + [f"code{side}{bit}" for side in "hml" for bit in range(4)]
-                                                         + [f"dcode{bit}" for bit in range(7)], "vdd_rx")
+    receiver = pins(["en", "dqen"], "vdd_rx") + " clken " + pins(
+        [f"tcode{bit}" for bit in range(5)] + [f"code{side}{bit}" for side in "hml" for bit in range(4)]
+        + [f"dcode{bit}" for bit in range(7)] + ["selh", "selm", "sell"]
+        + [f"o{edge}{level}{bit}" for edge in "rf" for level in "hml" for bit in range(5)], "vdd_rx")
     deck.append(f"xrx dq_rx dqs_rx dqsb_rx {receiver} qrh qrm qrl qfh qfm qfl vdd_rx vddq_rx vddq_rxs vddq_rxr 0 "
                 "rx_half\n")
 

@@ -15,6 +15,21 @@ WORKERS = 4
 ZQCL_BUDGET = 256
 PRINT_LOCK = threading.Lock()
 
+# Slicer trim tables of the offset cases, (offset at code 0, step) in V
+# Trips lie at codes 3.2, 9.5, 16.05, 20.95, 27.7 and 0.45, in both halves of a step and between codes 0 and 1.
+OFFSET_TABLES = {"rh": (-3.2 * 2.8e-3, 2.8e-3), "rm": (-9.5 * 3.0e-3, 3.0e-3), "rl": (-16.05 * 3.1e-3, 3.1e-3),
+                 "fh": (-20.95 * 2.9e-3, 2.9e-3), "fm": (-27.7 * 3.3e-3, 3.3e-3), "fl": (-0.45 * 3.2e-3, 3.2e-3)}
+# rh reads ones at every code and fl only up to code 30, fh zeros at code 0; rm trips between
+# codes 0 and 1, rl between 30 and 31
+OFFSET_END_TABLES = {"rh": (-120e-3, 3e-3), "rm": (-1.5e-3, 3e-3), "rl": (-91.5e-3, 3e-3),
+                     "fh": (5e-3, 3e-3), "fm": (-46.5e-3, 3e-3), "fl": (-95e-3, 3e-3)}
+# The strobe waits this long for its pre-drivers, so no decision comes back
+NO_STROBE_SETTLE_NS = 1.0e6
+# A decision word that opens this soon after clk rises leaves the first counted word of a compare the
+# least settling time the logic allows, 0.6 ns above the model's one word clock
+EARLY_WORD_PS = 700.0
+WORD_PS = 10000.0
+
 
 def table(figures, prefix, count):
     """Return figures prefix_0 .. prefix_{count-1} as a list."""
@@ -86,6 +101,24 @@ class Case:
     def line(self):
         verdict = "pass" if not self.misses else "fail: " + "; ".join(self.misses)
         return f"case {self.name}: {self.expectation} -> {verdict}"
+
+
+def expected_offsets(params):
+    """Return ({slicer: code}, range flag) that the offset search gives on a parameter set's trim tables."""
+    found = {name: model_run.expected_offset_code(params[f"slicer_off0_{name}"], params[f"slicer_step_{name}"])
+             for name in model_run.SLICERS}
+    return {name: code for name, (code, _) in found.items()}, int(any(end for _, end in found.values()))
+
+
+def check_offsets(case, figures, params, prefix="offset_"):
+    codes, flag = expected_offsets(params)
+    found = {name: figures.get(f"{prefix}ocode_{name}") for name in model_run.SLICERS}
+    case.check(found == codes, f"codes {found}, the tables give {codes}")
+    case.check(figures.get(f"{prefix}slicer_range_flag") == flag,
+               f"slicer range flag {figures.get(f'{prefix}slicer_range_flag')}, the tables give {flag}")
+    case.check(figures.get("offset_ended") == 1 and figures.get("offset_train_flag") == 0,
+               "the search did not end with decisions")
+    case.check(figures.get("offset_state") == 3, f"state {figures.get('offset_state')} after the search")
 
 
 def run_case(folder, image, name, params):
@@ -173,6 +206,7 @@ def main():
     if normal_run is None:
         raise RuntimeError("the normal case has no complete run, so the strobe cases cannot be placed")
     opening_ps = (normal_run[0] - 0.5) * delay_step
+    early_shift_ps = (EARLY_WORD_PS - results["normal"][0]["offset_word_phase_ps"]) % WORD_PS
 
     # Case parameters
     pins = model_run.synthetic_zq_pins(nominal)
@@ -188,6 +222,10 @@ def main():
         "window_before_zero": model_run.synthetic_params(strobe_shift_ps=opening_ps + 0.03 * nominal["ui_ps"]),
         "two_runs": model_run.synthetic_params(strobe_shift_ps=opening_ps - 8 * delay_step),
         "wake_during_training": nominal,
+        "offset_tables": model_run.synthetic_params(slicer_tables=OFFSET_TABLES),
+        "offset_ends": model_run.synthetic_params(slicer_tables=OFFSET_END_TABLES),
+        "offset_no_decisions": {**nominal, "settle_ns": NO_STROBE_SETTLE_NS},
+        "offset_early_words": model_run.synthetic_params(strobe_shift_ps=early_shift_ps),
     }
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {name: pool.submit(run_case, folder, image, name, params) for name, params in variants.items()}
@@ -203,9 +241,49 @@ def main():
                 "first complete run and the Vref window centres, no flag, error-free burst")
     check_zq_codes(case, normal)
     check_trim(case, normal)
+    check_offsets(case, normal, nominal)
+    check_offsets(case, normal, nominal, prefix="")
     check_training(case, normal, traces["normal"])
     case.check(normal["timeout_flag"] == 0 and normal["range_flag"] == 0, "timeout or range flag set")
     check_burst(case, normal)
+    cases.append(case)
+
+    # Offset search on known tables
+    for name, text in (("offset_tables", "the slicer offset search keeps the code just below each trip, "
+                        "its offset within one step under zero, and sets no flag, also for code 0"),
+                       ("offset_ends", "a slicer offset past the top or the bottom of the trim keeps the end "
+                        "code and sets the slicer range flag, a trip between codes 0 and 1 keeps code 0")):
+        result, params = figures[name], variants[name]
+        case = Case(name, text)
+        check_offsets(case, result, params)
+        for slicer in model_run.SLICERS:
+            first, step = params[f"slicer_off0_{slicer}"], params[f"slicer_step_{slicer}"]
+            code = result.get(f"offset_ocode_{slicer}", -1)
+            inside = -step <= first + step * code < 0.0
+            if name == "offset_tables":
+                case.check(inside, f"{slicer} at code {code} sits {(first + step * code) * 1e3:.2f} mV off")
+        if name == "offset_ends":
+            case.check(result.get("offset_slicer_range_flag") == 1, "no slicer range flag")
+        cases.append(case)
+
+    # Offset search with its decision words opening just after the word clock
+    result = figures["offset_early_words"]
+    case = Case("offset_early_words", "with each decision word opening just after the word clock, every counted "
+                "decision still comes a word clock after its trim code changed, and the codes are those of the "
+                "normal case")
+    phase = result.get("offset_word_phase_ps", -1.0)
+    case.check(EARLY_WORD_PS - 1.0 < phase < EARLY_WORD_PS + 1.0, f"case did not plant the framing ({phase} ps)")
+    check_offsets(case, result, nominal)
+    cases.append(case)
+
+    # Offset search with no decisions
+    result = figures["offset_no_decisions"]
+    case = Case("offset_no_decisions", "a slicer offset search that gets no decisions sets the training flag, "
+                "keeps every trim code and ends")
+    case.check(result.get("offset_ended") == 1, "the search did not end")
+    case.check(result.get("offset_train_flag") == 1, "no training flag")
+    case.check(all(result.get(f"offset_ocode_{name}") == 16 for name in model_run.SLICERS), "a trim code moved")
+    case.check(result.get("offset_slicer_range_flag") == 0, "slicer range flag set")
     cases.append(case)
 
     # Open and shorted reference
@@ -280,6 +358,10 @@ def main():
     case.check(normal.get("idle_drv_en") == 0 and normal.get("idle_rx_en") == 0 and normal.get("idle_vref_en") == 1,
                "idle enables wrong")
     case.check(normal.get("wake_first_word_errors", 1) == 0 and "wake_clocks" in normal, "no correct first write")
+    searched = {name: normal.get(f"offset_ocode_{name}") for name in model_run.SLICERS}
+    woken = {name: normal.get(f"wake_ocode_{name}") for name in model_run.SLICERS}
+    case.check(None not in searched.values() and woken == searched,
+               f"slicer trim codes {woken} after the wake, {searched} after the search")
     cases.append(case)
 
     # Wake requested during training
@@ -287,8 +369,10 @@ def main():
     case = Case("wake_during_training", "a wake request during training leaves training as in the normal case, "
                 "then mission mode with an error-free burst")
     case.check(result["wake_state"] == 3, f"wake raised in state {result['wake_state']}, not training")
+    case.check(result.get("wake_released") == 1, "wake raised after the slicer offset search")
     case.check(result["mission_reached"] == 1, "no mission mode")
-    for name in ("dly_code", "slip", "vref_h_code", "vref_m_code", "vref_l_code"):
+    for name in ("dly_code", "slip", "vref_h_code", "vref_m_code", "vref_l_code") + tuple(
+            f"ocode_{slicer}" for slicer in model_run.SLICERS):
         case.check(result[name] == normal[name], f"{name} {result[name]}, normal {normal[name]}")
     check_burst(case, result)
     cases.append(case)
@@ -300,6 +384,7 @@ def main():
     print(f"zqcl_clocks = {normal['zqcl_clocks']}")
     print(f"zqcs_clocks = {normal['zqcs_clocks']}")
     print(f"open_ref_timeout = {figures['open_ref']['zqcl_timeout_flag']}")
+    print(f"slicer_search_clocks = {normal['slicer_search_clocks']}")
     return 0
 
 

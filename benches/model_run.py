@@ -252,7 +252,41 @@ def _nearest(values, target):
     return int(np.argmin(np.abs(np.asarray(values) - target)))
 
 
-def synthetic_params(pull_up_scale=1.0, strobe_shift_ps=0.0, rext_ohm=240.0):
+# Trimmed slicers, DQS rise first, and the synthetic trim tables: offset at code 16 and step, in V
+SLICERS = ("rh", "rm", "rl", "fh", "fm", "fl")
+TRIM_CODES = 32
+SYNTHETIC_TRIPS = {"rh": (13.0e-3, 3.1e-3), "rm": (-7.3e-3, 2.9e-3), "rl": (4.4e-3, 3.0e-3),
+                   "fh": (-20.6e-3, 3.2e-3), "fm": (8.2e-3, 2.8e-3), "fl": (-2.7e-3, 3.05e-3)}
+
+
+def trim_table_params(tables):
+    """Return the model's slicer_off0_* and slicer_step_* entries from {slicer: (offset at code 0, step)}."""
+    if set(tables) != set(SLICERS):
+        raise ValueError(f"trim tables for {sorted(tables)}, expected {list(SLICERS)}")
+    params = {}
+    for name in SLICERS:
+        first, step = (float(value) for value in tables[name])
+        if not (math.isfinite(first) and math.isfinite(step) and step > 0):
+            raise ValueError(f"slicer {name}: trim table {first!r}, {step!r} needs a finite offset and a positive step")
+        params[f"slicer_off0_{name}"] = first
+        params[f"slicer_step_{name}"] = step
+    return params
+
+
+def expected_offset_code(first, step):
+    """Return (code, at_end) that the offset search gives on one trim table.
+
+    The tied pin reads ones while the offset lies below zero, so the search keeps the largest such code.
+    A table that reads ones at every code ends on code 31, and one that reads zeros already at code 0
+    ends on code 0, both at a range end.
+    """
+    ones = [code for code in range(TRIM_CODES) if first + step * code < 0.0]
+    if not ones:
+        return 0, True
+    return max(ones), max(ones) == TRIM_CODES - 1
+
+
+def synthetic_params(pull_up_scale=1.0, strobe_shift_ps=0.0, rext_ohm=240.0, slicer_tables=None):
     """Return a synthetic, nominal parameter set for the model (no simulation made it).
 
     The legs are rppd-like resistors in series with a transistor-like droop
@@ -260,13 +294,15 @@ def synthetic_params(pull_up_scale=1.0, strobe_shift_ps=0.0, rext_ohm=240.0):
     slices of one unit, so a code step is 2.3 to 3.6 % (mean about 3 %). The
     termination is the same shape with a droop of 0.03 / V, a base of 56
     units and steps of 1.2 to 1.8 %. Replicas equal the lane leg. The taps sit
-    half a mean code step above their levels, the comparator and slicer
-    offsets are a few mV of either sign, and the step response is a two-pole
+    half a mean code step above their levels, the comparator offsets are a few
+    mV of either sign, the six slicers sit up to 21 mV off at trim code 16 with
+    steps of 2.8 to 3.2 mV, and the step response is a two-pole
     rise (150 and 50 ps) with 30 % of it in a 1 ns tail, behind a 380 ps
     flight time, which leaves eyes of about 95 mV and 0.6 UI. Timing follows the
     contract: data_lat_ps holds the two serialiser beats. pull_up_scale scales
     every pull-up table (lane and replicas), strobe_shift_ps is added to both
-    strobe tables, and rext_ohm is the external resistor.
+    strobe tables, rext_ohm is the external resistor, and slicer_tables
+    ({slicer: (offset at code 0, step)}) replaces the slicers' trim tables.
     """
     vdd = vddq = 1.2
     points = 25
@@ -314,8 +350,10 @@ def synthetic_params(pull_up_scale=1.0, strobe_shift_ps=0.0, rext_ohm=240.0):
     params["vref_h"] = list(np.linspace(0.82, 0.94, 16) * vddq)
     params["vref_m"] = list(np.linspace(0.64, 0.76, 16) * vddq)
     params["vref_l"] = list(np.linspace(0.46, 0.58, 16) * vddq)
-    params.update({"slicer_off_h": 3e-3, "slicer_off_m": -2e-3, "slicer_off_l": 1e-3, "slicer_delay_ps": 60.0,
-                   "slicer_delay_h_ps": 50.0, "slicer_delay_l_ps": 75.0})
+    params.update({"slicer_delay_ps": 60.0, "slicer_delay_h_ps": 50.0, "slicer_delay_l_ps": 75.0})
+    if slicer_tables is None:
+        slicer_tables = {name: (middle - 16 * step, step) for name, (middle, step) in SYNTHETIC_TRIPS.items()}
+    params.update(trim_table_params(slicer_tables))
 
     # Channel step, a two-pole rise with a slow tail for ISI
     step_ps, flight_ps, slow_ps, fast_ps, tail_ps, tail = 2.0, 380.0, 150.0, 50.0, 1000.0, 0.3

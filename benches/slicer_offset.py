@@ -1,190 +1,32 @@
 """Slicer input-referred offset"""
 
+import resource
+
 import numpy as np
 
-from benches import spice
-from benches.measure import crossings
+from benches import offset_search, spice
 from benches.slicer import TERMINATION, VREF_DECOUPLING, VREF_SOURCE
-from benches.spice import read_table
 
-LEVELS = [1.08, 0.84, 0.60]
+SLICERS = ["rh", "rm", "rl", "fh", "fm", "fl"]
+SLICER_LEVELS = {"h": 1.08, "m": 0.84, "l": 0.60}
+TRIM_CODES = 1 << spice.TRIM_BITS
+NOMINAL_STEP = 3e-3
+DRIFT_STEPS = 3
+BISECT_STEPS = 12
+BISECT_SPAN = 100e-3
+BISECT_CYCLES = 2
 PERIOD = 1.25e-9
 START = 0.5e-9
-HOLD = 4
-STEPS = 40
-COARSE_SPAN = 100e-3
-FINE_SPAN = 10e-3
-LEAD = 50e-12
-VECTORS = 5
-UNDECIDED = -1
 
-# Cap the step at 20 ps and tighten reltol to 1e-4. With the default reltol, the trip of the 1.08 V slicer
-# of mismatch sample 7 moved by 1.2 mV at this cap. With both, it stays within 0.01 mV of a run capped at 5 ps.
+# Cap the step at 20 ps and tighten reltol to 1e-4. Under the default reltol, the first-cut slicer's trip
+# moved by 1.2 mV in one mismatch sample, and with both it stayed within 0.01 mV of a run capped at 5 ps.
 MAX_STEP = "20p"
 OPTIONS = ".options reltol=1e-4"
 
 
-def timeline():
-    """Return the number of clock edges in one pass and the instant of its turn, halfway along the upper hold."""
-    return 3 * HOLD + 2 * STEPS, START + (HOLD + STEPS + HOLD / 2 - 0.5) * PERIOD
-
-
-def sweep_points():
-    """Return the PWL points (time, volts) of the sweep from -1 to 1 V and back: hold, up, hold, down, hold.
-
-    The down ramp starts half a period later in its cycle than the up ramp, so its decisions fall halfway
-    between those of the up ramp. With little hysteresis, the mean of the two trips then resolves a quarter step.
-    """
-    edges, _ = timeline()
-    rise = START + (HOLD - 0.5) * PERIOD
-    fall = START + (2 * HOLD + STEPS) * PERIOD
-    times = [0.0, rise, rise + STEPS * PERIOD, fall, fall + STEPS * PERIOD, START + edges * PERIOD]
-    return list(zip(times, [-1.0, -1.0, 1.0, 1.0, -1.0, -1.0]))
-
-
-def window():
-    """Return the start and end of the coarse pass's count of ones, both in the lower holds."""
-    edges, _ = timeline()
-    return START + (HOLD - 0.5) * PERIOD, START + (edges - 0.5) * PERIOD
-
-
-def placement():
-    """Return the terms (a, b) of the fine pass's centre, a - b * f, for a coarse pass high for a fraction f.
-
-    A mean trip one coarse step higher leaves one decision fewer at 1 on each ramp, so the trip falls
-    linearly with the time that q is high. The window starts and ends in holds at 0, so the clock-to-q
-    only moves that time and leaves it whole.
-    """
-    step = 2 * COARSE_SPAN / STEPS
-    begin, end = window()
-    return step * (STEPS + HOLD + 0.5) / 2, step * (end - begin) / PERIOD / 2
-
-
-def deck(context):
-    """Build one slicer on each Vref level and run a coarse pass, then a fine pass centred on its trip."""
-    vdd = context.vdd
-    edges, _ = timeline()
-    end = START + (edges + 0.5) * PERIOD
-    begin, finish = window()
-    first, second = placement()
-    points = " ".join(f"{time:.6g} {volts:g}" for time, volts in sweep_points())
-    lines = [context.head("slicer input-referred offset"),
-             f".include {spice.STDCELLS}",
-             OPTIONS,
-             "vdd vdd 0 {vdd}",
-             "vss vss 0 0",
-             f"vclk clksrc 0 pulse(0 {{vdd}} {START - 10e-12:.6g} 20p 20p {PERIOD / 2 - 20e-12:.6g} {PERIOD:.6g})",
-             f"vsweep sweep 0 pwl({points})"]
-
-    # Place each slicer with its ramp at the pad and its Vref through the source resistance
-    for index, level in enumerate(LEVELS):
-        lines += [f"xclk{index} clk{index} clksrc vdd vss sg13g2_buf_4",
-                  f"cwclk{index} clk{index} 0 10f",
-                  f"vcentre{index} centre{index} 0 {level}",
-                  f"esweep{index} ramp{index} centre{index} sweep 0 {COARSE_SPAN}",
-                  f"rdata{index} ramp{index} inp{index} {TERMINATION}",
-                  f"cpad{index} inp{index} 0 200f",
-                  f"rref{index} inm{index} ref{index} {VREF_SOURCE}",
-                  f"cdecouple{index} inm{index} 0 {VREF_DECOUPLING}",
-                  f"vref{index} ref{index} 0 {level}",
-                  f"xslicer{index} inp{index} inm{index} clk{index} q{index} qb{index} vdd vss slicer",
-                  f"cq{index} q{index} 0 5f",
-                  f"cqb{index} qb{index} 0 5f"]
-    probes = " ".join(f"v(clk{index}) v(q{index}) v(qb{index}) v(inp{index}) v(inm{index})"
-                      for index in range(len(LEVELS)))
-
-    # Centre the fine pass on the coarse trip in the same session, so every device keeps its mismatch
-    lines += [".control", f"tran 1p {end:.6g} 0 {MAX_STEP}", f"wrdata coarse.txt {probes}"]
-    for index, level in enumerate(LEVELS):
-        lines += [f"meas tran high{index} avg v(q{index}) from={begin:.6g} to={finish:.6g}",
-                  f"let centre{index} = {level} + {first:.6g} - {second:.6g} * high{index} / {vdd}",
-                  f"alter vcentre{index} dc = centre{index}",
-                  f"alter esweep{index} gain = {FINE_SPAN}"]
-    lines += [f"tran 1p {end:.6g} 0 {MAX_STEP}", f"wrdata fine.txt {probes}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def decisions(time, clock, q, qb, inp, inm, vdd):
-    """Return the input difference just ahead of every rising clock edge and the decision taken there.
-
-    A decision is read 0.9 of a period after its edge as 1 or 0 where both outputs sit near their rails,
-    and as UNDECIDED where they do not.
-    """
-    edges = crossings(time, clock, vdd / 2, "rising")
-    edges = edges[(edges - LEAD > time[0]) & (edges + 0.9 * PERIOD < time[-1])]
-    if not edges.size:
-        raise ValueError("no complete clock period in the run")
-
-    # Read the inputs ahead of the edge, before its kickback reaches them
-    difference = np.interp(edges - LEAD, time, inp) - np.interp(edges - LEAD, time, inm)
-
-    # Judge each decision late in its period
-    high = np.interp(edges + 0.9 * PERIOD, time, q)
-    low = np.interp(edges + 0.9 * PERIOD, time, qb)
-    one = (high > 0.8 * vdd) & (low < 0.2 * vdd)
-    zero = (high < 0.2 * vdd) & (low > 0.8 * vdd)
-    return edges, difference, np.where(one, 1, np.where(zero, 0, UNDECIDED))
-
-
-def trip(difference, decided, rising):
-    """Return the input difference where the decisions of one ramp flip.
-
-    The trip lies halfway between the last decision on the starting side and the first on the far side,
-    which is the middle of the band where the decisions chatter, if they do. An undecided edge is
-    accepted only inside that band.
-    """
-    difference = np.asarray(difference, dtype=float)
-    decided = np.asarray(decided)
-    if difference.ndim != 1 or difference.shape != decided.shape or difference.size < 2:
-        raise ValueError("a ramp needs matching difference and decision arrays of two or more edges")
-    if not np.all(np.isfinite(difference)):
-        raise ValueError("the input difference is not finite")
-    if decided.dtype != bool and not np.issubdtype(decided.dtype, np.integer):
-        raise ValueError("decisions must be booleans or integers")
-    decided = decided.astype(int)
-    if np.any((decided != 0) & (decided != 1) & (decided != UNDECIDED)):
-        raise ValueError("decisions must be 1, 0 or undecided")
-    if (difference[-1] > difference[0]) != rising:
-        raise ValueError(f"the input does not ramp {'up' if rising else 'down'}")
-
-    # Find the band between the two sides among the clean decisions
-    target = int(rising)
-    known = np.nonzero(decided != UNDECIDED)[0]
-    if known.size < 2 or decided[known[0]] == target or decided[known[-1]] != target:
-        raise ValueError(f"no trip point on the {'up' if rising else 'down'} ramp between "
-                         f"{difference[0] * 1e3:.1f} and {difference[-1] * 1e3:.1f} mV")
-    first = known[decided[known] == target][0]
-    last = known[decided[known] != target][-1]
-    low, high = sorted((first, last))
-    stray = np.nonzero(decided == UNDECIDED)[0]
-    if np.any((stray < low) | (stray > high)):
-        raise ValueError(f"undecided output away from the trip, at {difference[stray[0]] * 1e3:.2f} mV")
-    return (difference[first] + difference[last]) / 2
-
-
-def offset(edges, difference, decided, turn):
-    """Return the up trip, the down trip and their mean, splitting the ramps at the turn instant."""
-    edges = np.asarray(edges, dtype=float)
-    up = edges < turn
-    down = ~up
-    if np.count_nonzero(up) < 2 or np.count_nonzero(down) < 2:
-        raise ValueError("the turn leaves a ramp with fewer than two edges")
-    rise = trip(np.asarray(difference)[up], np.asarray(decided)[up], True)
-    fall = trip(np.asarray(difference)[down], np.asarray(decided)[down], False)
-
-    # Average both trips, which cancels the hysteresis and the ramp's travel in the decision delay
-    return rise, fall, (rise + fall) / 2
-
-
-def measure(table, index, vdd):
-    """Return the up trip, down trip, offset and undecided edges of one slicer in one pass's table."""
-    edges, turn = timeline()
-    time = table[:, 0]
-    clock, q, qb, inp, inm = (table[:, 2 * (VECTORS * index + column) + 1] for column in range(VECTORS))
-    instants, difference, decided = decisions(time, clock, q, qb, inp, inm, vdd)
-    if instants.size != edges:
-        raise ValueError(f"{instants.size} clock edges, expected {edges}")
-    return *offset(instants, difference, decided, turn), int(np.count_nonzero(decided == UNDECIDED))
+def nominal_trip(code):
+    """Return the trip that the trim is designed for at this code, the centre of its search window."""
+    return (int(code) - spice.TRIM_MID) * NOMINAL_STEP
 
 
 def worst(values):
@@ -195,35 +37,182 @@ def worst(values):
     return float(values[np.argmax(np.abs(values))])
 
 
+def bisection_deck(context, levels, settings):
+    """Build one slicer on each Vref level and, for each setting of their trim codes, bisect every slicer's
+    trip with its pin held at a DC level, one short transient a step.
+
+    Each transient starts from the operating point with the clock low and reads the second decision, so no
+    decision carries over from the step before. Every setting runs in the same session, and a later deck
+    that differs only in the values of its sources draws the same mismatch, because the kit draws it per
+    device in the netlist's order.
+    """
+    vdd = context.vdd
+    settings = [list(codes) for codes in settings]
+    if not settings or any(len(codes) != len(levels) for codes in settings):
+        raise ValueError(f"every trim setting needs one code for each of the {len(levels)} slicers")
+    lines = [context.head("slicer input-referred offset"),
+             f".include {spice.STDCELLS}",
+             OPTIONS,
+             "vdd vdd 0 {vdd}",
+             "vss vss 0 0",
+             f"vclk clksrc 0 pulse(0 {{vdd}} {START - 10e-12:.6g} 20p 20p {PERIOD / 2 - 20e-12:.6g} {PERIOD:.6g})"]
+
+    # Place each slicer with its pin through the termination's source, its Vref through the ladder's
+    for index, level in enumerate(levels):
+        code = settings[0][index]
+        trim = " ".join(f"trim{index}_{bit}" for bit in range(spice.TRIM_BITS))
+        lines += [f"xclk{index} clk{index} clksrc vdd vss sg13g2_buf_4",
+                  f"cwclk{index} clk{index} 0 10f",
+                  f"vpin{index} drive{index} 0 {level + nominal_trip(code):.6f}",
+                  f"rdata{index} drive{index} inp{index} {TERMINATION}",
+                  f"cpad{index} inp{index} 0 200f",
+                  f"rref{index} inm{index} ref{index} {VREF_SOURCE}",
+                  f"cdecouple{index} inm{index} 0 {VREF_DECOUPLING}",
+                  f"vref{index} ref{index} 0 {level}",
+                  f"xslicer{index} inp{index} inm{index} clk{index} {trim} q{index} qb{index} vdd vss slicer",
+                  f"cq{index} q{index} 0 5f",
+                  f"cqb{index} qb{index} 0 5f"]
+        lines += [f"vtrim{index}_{bit} trim{index}_{bit} 0 {vdd if (code >> bit) & 1 else 0:g}"
+                  for bit in range(spice.TRIM_BITS)]
+
+    # Halve each slicer's window around its code's nominal trip, a decision of 1 moving the top down
+    read = START + (BISECT_CYCLES - 1) * PERIOD + 0.9 * PERIOD
+    end = read + 0.05 * PERIOD
+    lines.append(".control")
+    for number, codes in enumerate(settings):
+        for index, (level, code) in enumerate(zip(levels, codes)):
+            if number:
+                lines += [f"alter vtrim{index}_{bit} dc = {vdd if (code >> bit) & 1 else 0:g}"
+                          for bit in range(spice.TRIM_BITS)]
+            centre = level + nominal_trip(code)
+            lines += [f"let low{index} = {centre - BISECT_SPAN:.6f}", f"let high{index} = {centre + BISECT_SPAN:.6f}",
+                      f"let undecided{index} = 0"]
+        for _ in range(BISECT_STEPS):
+            for index in range(len(levels)):
+                lines += [f"let middle{index} = (low{index} + high{index}) / 2",
+                          f"alter vpin{index} dc = middle{index}"]
+            lines.append(f"tran 1p {end:.6g} 0 {MAX_STEP}")
+            for index in range(len(levels)):
+                lines += [f"meas tran q{index} find v(q{index}) at={read:.6g}",
+                          f"meas tran qb{index} find v(qb{index}) at={read:.6g}",
+                          f"if abs(q{index} - qb{index}) < {0.6 * vdd:.6g}",
+                          f"let undecided{index} = undecided{index} + 1",
+                          "end",
+                          f"if q{index} > qb{index}",
+                          f"let high{index} = middle{index}",
+                          "else",
+                          f"let low{index} = middle{index}",
+                          "end"]
+        for index, level in enumerate(levels):
+            lines += [f"let trip{index} = (low{index} + high{index}) / 2 - {level}",
+                      f"echo setting{number}_trip{index} = $&trip{index}",
+                      f"echo setting{number}_undecided{index} = $&undecided{index}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bisected(values, number, count):
+    """Return the trips and undecided counts of one setting's slicers from the deck's echoed figures.
+
+    A trip within two final windows of either end of the search lies outside it, so it fails.
+    """
+    trips, undecided = [], []
+    resolution = 2 * BISECT_SPAN / 2 ** BISECT_STEPS
+    for index in range(count):
+        trip = values.get(f"setting{number}_trip{index}")
+        stuck = values.get(f"setting{number}_undecided{index}")
+        if trip is None or stuck is None:
+            raise ValueError(f"setting {number}, slicer {index}: the deck printed no trip")
+        if not np.isfinite(trip):
+            raise ValueError(f"setting {number}, slicer {index}: trip {trip} is not finite")
+        trips.append(float(trip))
+        undecided.append(int(stuck))
+    return trips, undecided, resolution
+
+
+def trips(context, folder, levels, settings, name):
+    """Run the slicers through every trim setting in one session and return their offsets, a list a setting."""
+    folder = spice.prepare(folder)
+    log = spice.run(bisection_deck(context, levels, settings), folder, name=f"{name}.sp")
+    values = spice.measures(log)
+    results = []
+    for number, codes in enumerate(settings):
+        found, undecided, resolution = bisected(values, number, len(levels))
+        for index, (level, code, value, stuck) in enumerate(zip(levels, codes, found, undecided)):
+            if abs(value - nominal_trip(code)) > BISECT_SPAN - 2 * resolution:
+                raise RuntimeError(f"{name}, slicer {index} at code {code}: the trip lies outside the search, "
+                                   f"{value * 1e3:.2f} mV against {nominal_trip(code) * 1e3:.1f} "
+                                   f"+-{BISECT_SPAN * 1e3:.0f} mV")
+            print(f"{name}: {level:.2f} V slicer {index} at code {code}: offset {value * 1e3:.3f} mV "
+                  f"(+-{resolution / 2 * 1e3:.3f} mV), {stuck} undecided of {BISECT_STEPS} steps", flush=True)
+        results.append(found)
+    return results
+
+
+def trim_tables(low, high):
+    """Return each slicer's offset at code 0 and its mean step from its offsets at both ends of the trim."""
+    tables = []
+    for first, last in zip(low, high):
+        step = (last - first) / (TRIM_CODES - 1)
+        if not np.isfinite(step) or step <= 0:
+            raise ValueError(f"the trim does not raise the trip: {first * 1e3:.2f} mV at code 0, "
+                             f"{last * 1e3:.2f} mV at code {TRIM_CODES - 1}")
+        tables.append((float(first), float(step)))
+    return tables
+
+
+def predicted(table, code):
+    """Return the offset that a trim table gives at a code."""
+    first, step = table
+    return first + step * code
+
+
+def cpu_minutes():
+    """Return the CPU time of this bench and its simulations so far, in minutes."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
 def main():
     context = spice.bench_context("slicer", ["slicer"])
     folder = context.folder
-    vdd = context.vdd
-    edges, _ = timeline()
-    print(f"slicer offset bench at {context.corner}, Vref {LEVELS} V, {edges} decisions a pass, coarse pass "
-          f"+-{COARSE_SPAN * 1e3:.0f} mV, fine pass +-{FINE_SPAN * 1e3:.0f} mV "
-          f"in {2 * FINE_SPAN / STEPS * 1e3:.2f} mV steps", flush=True)
+    levels = [SLICER_LEVELS[name[1]] for name in SLICERS]
+    print(f"slicer offset bench at {context.corner}, slicers {', '.join(SLICERS)} on Vref "
+          f"{', '.join(f'{level:.2f}' for level in levels)} V, each trip bisected in {BISECT_STEPS} steps "
+          f"over +-{BISECT_SPAN * 1e3:.0f} mV around its code's nominal trip", flush=True)
 
-    # Run both passes on all three slicers in one deck
-    spice.run(deck(context), folder)
-    coarse = read_table(folder / "coarse.txt", VECTORS * len(LEVELS))
-    fine = read_table(folder / "fine.txt", VECTORS * len(LEVELS))
+    # Measure the trim table of every slicer at both ends of its range
+    ends = [[0] * len(SLICERS), [TRIM_CODES - 1] * len(SLICERS)]
+    low, high = trips(context, folder / "table", levels, ends, "table")
+    tables = trim_tables(low, high)
+    for name, (first, step) in zip(SLICERS, tables):
+        print(f"trim table {name}: {first * 1e3:.2f} mV at code 0, step {step * 1e3:.3f} mV", flush=True)
 
-    # Find both trips of every slicer and check them against the coarse pass
-    results = []
-    for index, level in enumerate(LEVELS):
-        _, _, rough, unsettled = measure(coarse, index, vdd)
-        rise, fall, value, undecided = measure(fine, index, vdd)
-        if abs(value - rough) > 2 * COARSE_SPAN / STEPS:
-            raise RuntimeError(f"level {level:.2f} V: the fine pass found {value * 1e3:.2f} mV, "
-                               f"the coarse pass {rough * 1e3:.2f} mV")
-        print(f"level {level:.2f} V: up {rise * 1e3:.2f} mV, down {fall * 1e3:.2f} mV, "
-              f"offset {value * 1e3:.2f} mV (coarse {rough * 1e3:.2f} mV), "
-              f"undecided edges {unsettled} coarse and {undecided} fine", flush=True)
-        results.append(value)
+    # Search the codes with the logic on the model
+    found = offset_search.offset_search(dict(zip(SLICERS, tables)), folder / "search")
+    codes = [int(found["codes"][name]) for name in SLICERS]
+    print(f"offset search: codes {dict(zip(SLICERS, codes))}, range flag {found['range_flag']}, "
+          f"{found['clocks']} word clocks", flush=True)
+
+    # Measure every slicer at its found code, in a deck that differs from the table's only in source values
+    offsets = trips(context, folder / "found", levels, [codes], "found")[0]
+    for name, table, code, value in zip(SLICERS, tables, codes, offsets):
+        expected = predicted(table, code)
+        print(f"slicer {name}: code {code}, offset {value * 1e3:.2f} mV, table gives {expected * 1e3:.2f} mV",
+              flush=True)
+        if abs(value - expected) > DRIFT_STEPS * table[1]:
+            raise RuntimeError(f"slicer {name}: {value * 1e3:.2f} mV at code {code} is more than {DRIFT_STEPS} "
+                               f"steps from its table's {expected * 1e3:.2f} mV, so the decks did not share "
+                               f"the mismatch or the trim is not linear")
 
     # Print the worst slicer alone, because a three-sigma row takes one value a sample
-    print(f"offset_mv = {worst(results) * 1e3:.2f}")
+    for name, code in zip(SLICERS, codes):
+        print(f"code_{name} = {code}")
+    print(f"search_clocks = {found['clocks']}")
+    print(f"range_flag = {int(found['range_flag'])}")
+    print(f"offset_mv = {worst(offsets) * 1e3:.2f}")
+    print(f"cpu_minutes: {cpu_minutes():.1f}")
 
 
 if __name__ == "__main__":

@@ -97,6 +97,19 @@ def measures(log):
     return values
 
 
+# Slicer offset trim: five code pins, ocode0 the least significant, and the middle code
+TRIM_BITS = 5
+TRIM_MID = 16
+
+
+def trim_pins(code, high="vdd", low="0"):
+    """Return the five slicer trim pins, ocode0 first, strapped to the rails for this code."""
+    code = int(code)
+    if not 0 <= code < 1 << TRIM_BITS:
+        raise ValueError(f"slicer trim code {code} does not fit {TRIM_BITS} bits")
+    return " ".join(high if (code >> bit) & 1 else low for bit in range(TRIM_BITS))
+
+
 class Context(NamedTuple):
     header: pathlib.Path
     netlist: pathlib.Path

@@ -18,10 +18,14 @@ EYES = ("l", "m", "h")
 EYE_NAMES = {"l": "low", "m": "middle", "h": "high"}
 DELAY_NAMES = {"l": "slicer_delay_l_ps", "m": "slicer_delay_ps", "h": "slicer_delay_h_ps"}
 
-# Slicer offset sigma of each slicer, untrimmed, over 10 mismatch samples at typical
-# The slicer bench runs apart from the lane, so its last CI figures are an input here.
-SLICER_SIGMA_MV = {"l": 5.7, "m": 7.6, "h": 15.8}
-SLICER_SIGMA_SOURCE = "slicer bench, untrimmed, 10 mismatch samples at typical, CI run of commit 62e8f56"
+# Slicer offset after the trim search, the rms about zero of each level's two slicers over 10 mismatch
+# samples at typical, so that it holds the search's mean of about half a step below the trip. The slicer
+# bench runs apart from the lane, so its figures are an input here.
+SLICER_SIGMA_MV = {"l": 1.47, "m": 2.09, "h": 0.95}
+SLICER_SIGMA_SOURCE = ("slicer bench at the logic's trim codes, rms about zero, 10 mismatch samples at typical, "
+                       "development run (signoff sim) on the first trimmed slicer, schematic")
+
+TRIM_CODES = 32
 
 # Assumed supply noise at the slicer inputs
 SUPPLY_NOISE_MV = 10.0
@@ -208,8 +212,7 @@ def corner_inputs(params, figures):
     what = "the parameters"
     inputs = {name: _number(params, name, what)
               for name in ("vddq", "ui_ps", "step_ps", "channel_ohm", "strobe_lat_ps", "data_lat_ps",
-                           "slicer_delay_ps", "slicer_delay_h_ps", "slicer_delay_l_ps",
-                           "slicer_off_h", "slicer_off_m", "slicer_off_l")}
+                           "slicer_delay_ps", "slicer_delay_h_ps", "slicer_delay_l_ps")}
     if inputs["vddq"] <= 0 or inputs["ui_ps"] <= 0 or inputs["step_ps"] <= 0 or inputs["channel_ohm"] < 0:
         raise BudgetError(f"{what}: vddq, ui_ps and step_ps must be positive and channel_ohm not negative")
     inputs["step"] = _table(params, "step", what)
@@ -224,6 +227,13 @@ def corner_inputs(params, figures):
     for eye in EYES:
         inputs[f"vref_{eye}_code"] = _code(figures, f"vref_{eye}_code", 16)
     inputs["term"] = _table(params, f"term_{inputs['tcode']}", "the parameters")
+
+    # Read each level's offset at its trimmed codes, the mean of its two strobe edges' slicers
+    for eye in EYES:
+        trimmed = [_number(params, f"slicer_off0_{edge}{eye}", "the parameters")
+                   + _number(params, f"slicer_step_{edge}{eye}", "the parameters")
+                   * _code(figures, f"ocode_{edge}{eye}", TRIM_CODES) for edge in "rf"]
+        inputs[f"slicer_off_{eye}"] = float(np.mean(trimmed))
     near = np.array([_number(figures, f"level{level}_mv", what) for level in range(4)]) * 1e-3
     if np.any(np.diff(near) <= 0) or near[0] <= 0 or near[-1] > inputs["vddq"] * 1.01:
         raise BudgetError(f"{what}: the levels {near * 1e3} mV do not rise inside 0..VDDQ")
@@ -346,7 +356,7 @@ ROWS = [
     ("delay_step", "delay line, half of a {delay:.1f} ps step at the eye's slope", False),
     ("budget_eye", "budget eye at the slicer inputs", True),
     ("margin", "margin against the specification's {limit:.0f} mV", True),
-    ("slicer_offset", "slicer offset, 3 sigma of each slicer (input, see below)", False),
+    ("slicer_offset", "trimmed slicer offset, 3 times its rms (input, see below)", False),
     ("offset_eye", "opening left to the slicer after its offset", True),
 ]
 
@@ -380,7 +390,7 @@ def table_lines(budget, measured_mv=None, measured_source=None):
     lines.append("burst symbols that bound each eye, upper and lower: " + ", ".join(
         f"{EYE_NAMES[eye]} {budget['edges'][eye][0]} and {budget['edges'][eye][1]}" for eye in EYES))
     sigmas = budget["slicer_sigma_mv"]
-    lines.append("slicer offset sigma (mV): " + ", ".join(f"{EYE_NAMES[eye]} {sigmas[eye]:.1f}" for eye in EYES)
+    lines.append("trimmed slicer offset rms (mV): " + ", ".join(f"{EYE_NAMES[eye]} {sigmas[eye]:.1f}" for eye in EYES)
                  + f", from the {budget['slicer_source']}")
     lines.append("decision time after the symbol's launch (ps): " + ", ".join(
         f"{EYE_NAMES[eye]} " + "/".join(f"{value:.1f}" for value in budget["decision_ps"][eye]) for eye in EYES))

@@ -1,59 +1,104 @@
-* StrongARM slicer
-.subckt slicer inp inm clk q qb vdd vss
+* Trimmed slicer
+.subckt slicer inp inm clk ocode0 ocode1 ocode2 ocode3 ocode4 q qb vdd vss
 
-* clock complement for the p-side stage
-Xclkinv_p clkb clk vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=2 ad=0.418p as=0.748p pd=2.96u ps=5.76u ; drives the p-side resets
-Xclkinv_n clkb clk vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.2812p as=0.5032p pd=2.24u ps=4.32u ; drives the p-side resets
+* bias
+* The trim units take their gate from above the boost resistor. The 40 to 55 mV that it adds raises the unit
+* current more at cold than at hot, which cancels most of the pair's transconductance drift with temperature.
+Xrbias vdd nbu vss rppd w=0.5u l=60u b=0 ; about 31 kOhm, 18 uA at slow and cold
+Xrboost nbu nb vss rppd w=0.5u l=3.5u b=0 ; about 2 kOhm, lifts the unit gates by 40 to 55 mV
+Xbias nb nb vss vss sg13_lv_nmos w=19.8u l=2u ng=66 ad=3.762p as=3.852p pd=44.88u ps=46.08u ; copy of the tail, 0.3 um fingers as the units
 
-* n-side input stage, nodes precharged high
-* Both tails are static, so the input channels hold their charge across the clock edge. A clocked
-* tail kicked the 200 fF pad by 14 mV and turned 5 mV decisions at 0.84 V and above.
-Xnin_p dnp inp tailn vss sg13_lv_nmos w=4u l=0.3u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u ; 1.2 um2 each, 3 sigma offset near 15 mV alone
-Xnin_m dnm inm tailn vss sg13_lv_nmos w=4u l=0.3u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u ; 1.2 um2 each, 3 sigma offset near 15 mV alone
-Xntail tailn vdd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; long, about 100 uA at 1.15 V input
-Xnpre_p dnp clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; precharge within the low half clock
-Xnpre_m dnm clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; precharge within the low half clock
+* n-side preamplifier, static tail and resistor loads
+* Both pairs and their tails are static, so the pin and the Vref never see a switching node. A clocked tail
+* kicked the 200 fF pad by 14 mV.
+Xnin_p xp inp tailn vss sg13_lv_nmos w=8u l=0.5u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u ; 1.2 uA/um, 0.42 V gate drive at 0.57 V at slow and cold
+Xnin_m xm inm tailn vss sg13_lv_nmos w=8u l=0.5u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u ; 1.2 uA/um, 0.42 V gate drive at 0.57 V at slow and cold
+Xntail tailn nb vss vss sg13_lv_nmos w=19.8u l=2u ng=66 ad=3.762p as=3.852p pd=44.88u ps=46.08u ; weak inversion, stays saturated with 0.15 V
+Xrload_p vdd xp vss rppd w=0.5u l=28u b=0 ; about 15 kOhm, gain 2 to 5 with a time constant near 100 ps
+Xrload_m vdd xm vss rppd w=0.5u l=28u b=0 ; about 15 kOhm, gain 2 to 5 with a time constant near 100 ps
+Cwxp xp vss 1f ; wire estimate
+Cwxm xm vss 1f ; wire estimate
 
-* p-side input stage, nodes discharged low
-Xpin_p dpp inp tailp vdd sg13_lv_pmos w=6u l=0.3u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u ; 1.8 um2 each, carries the 0.5 V threshold
-Xpin_m dpm inm tailp vdd sg13_lv_pmos w=6u l=0.3u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u ; 1.8 um2 each, carries the 0.5 V threshold
-Xptail tailp vss vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; long, about 100 uA at 0.5 V input
-Xppre_p dpp clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; discharge within the low half clock
-Xppre_m dpm clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; discharge within the low half clock
+* p-side pair, folded onto the same loads
+Xpin_p dpp inp tailp vdd sg13_lv_pmos w=4u l=0.3u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u ; adds gain below 0.7 V at the fast corners
+Xpin_m dpm inm tailp vdd sg13_lv_pmos w=4u l=0.3u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u ; adds gain below 0.7 V at the fast corners
+Xptail tailp vss vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; long, limits the folded current at 0.55 V
+Xpdio_p dpp dpp vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static drain for the pin side
+Xpdio_m dpm dpm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; static drain for the Vref side
+Xpmir_p xp dpm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 1:1, crossed so both pairs pull xp for a high pin
+Xpmir_m xm dpp vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 1:1, crossed so both pairs pull xp for a high pin
 
-* thyristors join each falling n node with its rising p node
-* Either stage can fire a thyristor, so the lower pair decides at 0.5 V and the upper one at 1.15 V.
-Xthy_np dnp dpm vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; fires at one threshold above ground
-Xthy_pp dpm dnp vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; fires at one threshold below the supply
-Xthy_nm dnm dpp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; fires at one threshold above ground
-Xthy_pm dpp dnm vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; fires at one threshold below the supply
+* offset trim, binary current units steered between the loads
+* Each unit reaches xp or xm through an NMOS cascode, so both loads see the same switch capacitance whatever
+* the code. A PMOS path on one side left its units' drains on xp and offset code 16 by 7 mV.
+Xtrim0 ts0 nbu vss vss sg13_lv_nmos w=0.3u l=4.75u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; one unit, about 3 mV
+Xtrim1 ts1 nbu vss vss sg13_lv_nmos w=0.6u l=4.75u ng=2 ad=0.114p as=0.204p pd=1.36u ps=2.56u ; two units
+Xtrim2 ts2 nbu vss vss sg13_lv_nmos w=1.2u l=4.75u ng=4 ad=0.228p as=0.318p pd=2.72u ps=3.92u ; four units
+Xtrim3 ts3 nbu vss vss sg13_lv_nmos w=2.4u l=4.75u ng=8 ad=0.456p as=0.546p pd=5.44u ps=6.64u ; eight units
+Xtrim4 ts4 nbu vss vss sg13_lv_nmos w=4.8u l=4.75u ng=16 ad=0.912p as=1.002p pd=10.88u ps=12.08u ; sixteen units
+Xtrim_fix tsf nbu vss vss sg13_lv_nmos w=0.3u l=4.75u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; one unit on xp, centres the trip on code 16
+Xsw_fix xp vdd tsf vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; always on, as the steering switches
+Xswm0 xm ocode0 ts0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; scaled with its unit, same drop
+Xswp0 xp ocodeb0 ts0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; scaled with its unit, same drop
+Xswm1 xm ocode1 ts1 vss sg13_lv_nmos w=0.6u l=0.13u ng=2 ad=0.114p as=0.204p pd=1.36u ps=2.56u ; scaled with its unit, same drop
+Xswp1 xp ocodeb1 ts1 vss sg13_lv_nmos w=0.6u l=0.13u ng=2 ad=0.114p as=0.204p pd=1.36u ps=2.56u ; scaled with its unit, same drop
+Xswm2 xm ocode2 ts2 vss sg13_lv_nmos w=1.2u l=0.13u ng=4 ad=0.228p as=0.318p pd=2.72u ps=3.92u ; scaled with its unit, same drop
+Xswp2 xp ocodeb2 ts2 vss sg13_lv_nmos w=1.2u l=0.13u ng=4 ad=0.228p as=0.318p pd=2.72u ps=3.92u ; scaled with its unit, same drop
+Xswm3 xm ocode3 ts3 vss sg13_lv_nmos w=2.4u l=0.13u ng=8 ad=0.456p as=0.546p pd=5.44u ps=6.64u ; scaled with its unit, same drop
+Xswp3 xp ocodeb3 ts3 vss sg13_lv_nmos w=2.4u l=0.13u ng=8 ad=0.456p as=0.546p pd=5.44u ps=6.64u ; scaled with its unit, same drop
+Xswm4 xm ocode4 ts4 vss sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=0.912p as=1.002p pd=10.88u ps=12.08u ; scaled with its unit, same drop
+Xswp4 xp ocodeb4 ts4 vss sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=0.912p as=1.002p pd=10.88u ps=12.08u ; scaled with its unit, same drop
+Xcinv_p0 ocodeb0 ocode0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; static code, minimum size
+Xcinv_n0 ocodeb0 ocode0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; static code, minimum size
+Xcinv_p1 ocodeb1 ocode1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; static code, minimum size
+Xcinv_n1 ocodeb1 ocode1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; static code, minimum size
+Xcinv_p2 ocodeb2 ocode2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; static code, minimum size
+Xcinv_n2 ocodeb2 ocode2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; static code, minimum size
+Xcinv_p3 ocodeb3 ocode3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; static code, minimum size
+Xcinv_n3 ocodeb3 ocode3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; static code, minimum size
+Xcinv_p4 ocodeb4 ocode4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; static code, minimum size
+Xcinv_n4 ocodeb4 ocode4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; static code, minimum size
 
-* StrongARM stage, first thyristor to fire wins
-Xarm_inp armxp dpm armtail vss sg13_lv_nmos w=1u l=0.13u ng=2 ad=0.19p as=0.34p pd=1.76u ps=3.36u ; narrow, resolves which thyristor fired first
-Xarm_inm armxm dpp armtail vss sg13_lv_nmos w=1u l=0.13u ng=2 ad=0.19p as=0.34p pd=1.76u ps=3.36u ; narrow, resolves which thyristor fired first
-Xarm_tail armtail clk vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; carries both input devices
-Xarm_np armp armm armxp vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; regeneration
-Xarm_nm armm armp armxm vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; regeneration
-Xarm_pp armp armm vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; regeneration
-Xarm_pm armm armp vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; regeneration
-Xarm_rp armp clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; output reset
-Xarm_rm armm clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; output reset
-Xarm_rxp armxp clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; inner reset
-Xarm_rxm armxm clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; inner reset
+* load bleed, sixteen units into each load so the trim current leaves the common mode near 0.95 V
+Xpbias_n pb nbu vss vss sg13_lv_nmos w=4.8u l=4.75u ng=16 ad=0.912p as=1.002p pd=10.88u ps=12.08u ; sixteen units, as the trim MSB
+Xpbias_p pb pb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; long, saturates with 0.15 V
+Xbleed_p xp pb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; copy of the diode
+Xbleed_m xm pb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; copy of the diode
 
-* buffers give both sides the same load whatever the latch holds
-Xbuf_pp setq armp vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; small load on the StrongARM output
-Xbuf_np setq armp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; small load on the StrongARM output
-Xbuf_pm setqb armm vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; small load on the StrongARM output
-Xbuf_nm setqb armm vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; small load on the StrongARM output
+* StrongARM
+Xsa_tail st clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; twice the input pair
+Xsa_inp sxa xp st vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; small, keeps the kick on xp near 0.1 V
+Xsa_inm sxb xm st vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; small, keeps the kick on xm near 0.1 V
+Xsa_na sa sb sxa vss sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 0.2 um for a lower threshold at ss and cold
+Xsa_nb sb sa sxb vss sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 0.2 um for a lower threshold at ss and cold
+Xsa_pa sa sb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; regeneration
+Xsa_pb sb sa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; regeneration
+Xsa_ra sa clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; 0.3 um left the reset incomplete at slow and cold
+Xsa_rb sb clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; 0.3 um left the reset incomplete at slow and cold
+Xsa_rxa sxa clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; inner reset
+Xsa_rxb sxb clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; inner reset
+Cwsa sa vss 1f ; wire estimate
+Cwsb sb vss 1f ; wire estimate
 
-* set-reset latch, holds through the reset half
-Xsr_qn1 q setqb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; clears q
-Xsr_qn2 q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; feedback
-Xsr_qp1 srq setqb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; stacked pair, 5 fF load
-Xsr_qp2 q qb srq vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; stacked pair, 5 fF load
-Xsr_qbn1 qb setq vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; clears qb
-Xsr_qbn2 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; feedback
-Xsr_qbp1 srqb setq vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; stacked pair, 5 fF load
-Xsr_qbp2 qb q srqb vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; stacked pair, 5 fF load
+* buffers
+* Only inverters load the StrongARM, because their outputs start from the same state in every cycle. A
+* driver with its drain on q loaded sa and sb by the stored bit and gave 0.5 mV of hysteresis.
+Xbuf_pa seta sa vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; light load on the StrongARM
+Xbuf_na seta sa vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; light load on the StrongARM
+Xbuf_pb setb sb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; light load on the StrongARM
+Xbuf_nb setb sb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; light load on the StrongARM
+Xbuf2_pa sab seta vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; drives the qb pull-up
+Xbuf2_na sab seta vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; drives the qb pull-up
+Xbuf2_pb sbb setb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; drives the q pull-up
+Xbuf2_nb sbb setb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; drives the q pull-up
+
+* output drivers and keeper
+Xdrv_qp q sbb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; 5 fF load in under 40 ps
+Xdrv_qn q seta vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; 5 fF load in under 40 ps
+Xdrv_qbp qb sab vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; 5 fF load in under 40 ps
+Xdrv_qbn qb setb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; 5 fF load in under 40 ps
+Xkeep_qp q qb vdd vdd sg13_lv_pmos w=0.2u l=0.5u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u ; weak, holds q through the reset half
+Xkeep_qn q qb vss vss sg13_lv_nmos w=0.2u l=0.5u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u ; weak, holds q through the reset half
+Xkeep_qbp qb q vdd vdd sg13_lv_pmos w=0.2u l=0.5u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u ; weak, holds qb through the reset half
+Xkeep_qbn qb q vss vss sg13_lv_nmos w=0.2u l=0.5u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u ; weak, holds qb through the reset half
 .ends slicer

@@ -454,6 +454,23 @@ itself. It then goes to mission mode through the wake states when ``wake_req`` i
      - out
      - 1
      - Vref ladder on. It stays 1 in idle
+   * - ``oe``
+     - out
+     - 1
+     - Data legs' output enable. At 0 both sides of every data leg are off and the pin is high-Z. Low only
+       during the slicer offset search
+   * - ``dq_term_en``
+     - out
+     - 1
+     - DQ pin's far termination, as ``rx_en`` except during the slicer offset search
+   * - ``tie_h``, ``tie_m``, ``tie_l``
+     - out
+     - 1 each
+     - ``vref_tie`` selects. At most one is 1, and only while ``oe`` and ``dq_term_en`` are 0
+   * - ``ocode_rh``, ``ocode_rm``, ``ocode_rl``, ``ocode_fh``, ``ocode_fm``, ``ocode_fl``
+     - out
+     - 5 each
+     - Slicer offset trim codes of the rising-edge (r) and falling-edge (f) slicers of each level
    * - ``dqs_mode``
      - out
      - 2
@@ -499,7 +516,7 @@ Registers
       * - 0x00
         - status
         - 0 ``cal_done``, 1 ``train_done``, 2 ``timeout_flag``, 3 ``range_flag``, 4 ``train_flag``,
-          7:5 zero
+          5 slicer range flag (cleared by writing 1 to it or by a new calibration run), 7:6 zero
       * - 0x01
         - pcode, ncode
         - 3:0 ``pcode``, 7:4 ``ncode``
@@ -524,8 +541,12 @@ Registers
       * - 0x08
         - control
         - Writing 1 to bit 0 runs ZQCL, level trim and training again, and 1 to bit 1 runs ZQCS
+      * - 0x09 to 0x0E
+        - slicer trim codes
+        - 4:0 ``ocode_rh``, ``ocode_rm``, ``ocode_rl``, ``ocode_fh``, ``ocode_fm``, ``ocode_fl`` in that
+          order (reset 16)
 
-   Every code can be read back, and a write to 0x01 to 0x06 overrides that code.
+   Every code can be read back, and a write to 0x01 to 0x06 or 0x09 to 0x0E overrides that code.
 
 Sequencer states
    .. list-table::
@@ -549,8 +570,8 @@ Sequencer states
           the mean code. The n-codes keep their ZQ values
       * - 3
         - training
-        - Strobe delay swept over all 128 codes on the middle slicer, symbol slip from a known word,
-          then each Vref swept over its 16 codes at that delay
+        - Slicer offset search, then the strobe delay swept over all 128 codes on the middle slicer,
+          symbol slip from a known word, then each Vref swept over its 16 codes at that delay
       * - 4
         - idle
         - Codes kept, ``drv_en`` 0, ``rx_en`` 0, ``vref_en`` 1
@@ -764,6 +785,31 @@ low windows ran into codes 0 and 15 at typical and slow and set the training fla
 
 .. image:: plots/training_slow.png
 
+Slicer offset search
+   Training begins with the slicer offset search. The logic turns both sides of every data leg off
+   (``oe`` 0) and the DQ pin's far termination off (``dq_term_en`` 0), and ``vref_tie`` joins the pin to
+   the high, middle and low Vref in turn while the strobe toggles, so both inputs of that level's two
+   slicers see one voltage. The rising- and falling-edge slicers of the level are searched side by side
+   through the shared search engine, five compares of their 5-bit codes. Each compare drops three
+   decision words after the code change, which gives the trim a word clock to settle, and counts 16
+   decisions of each slicer over the next two words. A slicer that decides 1 at least 9 times in 16 sits
+   below its trip, and the search keeps the largest such code, so each slicer is left between one step
+   below its trip and its trip. The pin settles for 16 word clocks after each tie, because the channel
+   and the driver's pad stay behind it (see the design notes). A search that ends on code 31, or on a
+   code 0 that decides 0, keeps that code and sets the slicer range flag (status bit 5). The six codes
+   are registers (0x09 to 0x0E), kept through idle and wake.
+
+   The logic bench on the model (``signoff sim signoff/lane.toml logic``) checks the search on known
+   trim tables, on an offset past each end of the range (end code kept, flag set), on a search that
+   receives no decisions, on decision words that arrive 0.7 ns after the word clock, and wake keeping
+   the codes. The search takes 147 word clocks, 6 more for each level that ends on code 0.
+
+   The ``slicer`` bench carries the ``slicer_offset`` row over 10 mismatch samples at typical. In each
+   sample it measures the six slicers' trim tables on transistors (the trip at codes 0 and 31, each by a
+   12-step bisection of a DC input), runs the logic's offset search in Icarus on the model with those
+   tables, and measures the six slicers again at the codes found. It prints the worst slicer's offset
+   and each code. The figures are in the Slicer section under Blocks.
+
 Blocks
 ------
 
@@ -975,7 +1021,152 @@ Vref generator (``benches/vref_dac.py``)
    each output by 1.14 mV at typical and 1.43 mV at fast. One code step settles to 1 mV in 125 ns at
    typical.
 
-Slicer (``benches/slicer.py``, 60 decisions a corner at 0.50 to 1.15 V with 5 mV of input)
+Slicer (``benches/slicer.py`` and ``benches/slicer_trim.py``)
+   The slicer is a static complementary preamplifier, a StrongARM latch and a buffered output latch. The
+   n-pair (8/0.5 um) and the p-pair (4/0.3 um) sit on static tails, so the clock switches no node that
+   the pin or the Vref sees. The n-pair's tail copies a resistor-fed bias, so its current hardly follows
+   the input (18 uA at 0.57 V and 20 uA at 0.84 V at slow and cold), and at the lowest Vref at slow and
+   cold its gate drive is 0.413 V. The p-pair is folded onto the same two 15 kOhm rppd loads and adds
+   gain below about 0.7 V. The preamplifier's gain is 1.8 to 5.2, with a time constant near 100 ps. The
+   StrongARM samples the loads on the rising clock edge, and inverters keep its outputs free of the
+   drivers that hold ``q`` and ``qb`` through the reset half.
+
+   The offset trim steers 32 equal current units between the two loads. Bit k of the code moves 2^k
+   units through NMOS cascodes on both sides, and one fixed unit centres the trip on code 16, so the trip
+   (``inp`` minus ``inm`` where the decision turns) rises with the code in steps near 3 mV. PMOS bleeds
+   of 16 units feed the loads with the units' current. The units take their gate 40 to 55 mV above the
+   tail's, which holds the step within 2.4 to 3.6 mV from -40 to 105 C although the pair works near weak
+   inversion.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 20 12 68
+
+      * - Port
+        - Direction
+        - Function
+      * - ``inp``, ``inm``
+        - in
+        - Data pin and Vref
+      * - ``clk``
+        - in
+        - Decides on the rising edge and resets while low
+      * - ``ocode0`` to ``ocode4``
+        - in
+        - Offset trim code, ``ocode0`` the least significant bit
+      * - ``q``, ``qb``
+        - out
+        - ``q`` is 1 when ``inp`` lies above ``inm`` plus the trip of the code, held through the reset half
+
+   The decision bench (``slicer_decisions``) sends 12 bits of 5 mV about the trip to each of 15 slicers,
+   at the thresholds 0.55, 0.60, 0.84, 1.08 and 1.15 V and the codes 0, 16 and 31, 180 decisions a
+   corner. At codes 0 and 31 it first finds the code's own trip by bisection and probes about it, and
+   at code 16 it probes about the Vref itself, so the slicer's own offset counts against it. Each pad
+   has a twin without a slicer, and the pin's kickback is their largest difference. The trim bench
+   (``slicer_trim``) steps one slicer at 0.84 V through all 32 codes and bisects every trip to within
+   0.1 mV. Both benches are the slicer probes of ``make sweep``. The figures below are from ``signoff
+   sim`` runs of these benches on the schematic, with ``signoff/dev/blocks.toml`` at the locked corners
+   and ``signoff/dev/crossed.toml`` at the others, and every trim table is monotonic. The decision bench
+   takes 2.5 to 3.0 CPU minutes a corner and the trim bench 3.5 to 4.6.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Wrong decisions of 180
+        - Worst clock to q (ps)
+        - Kickback on the pin, the Vref (mV)
+        - Trip at code 0, 16, 31 (mV)
+        - Smallest and largest step (mV)
+        - n-pair gate drive at 0.57 V (V)
+      * - typical
+        - 0
+        - 270.9
+        - 0.70, 0.10
+        - -46.64, 0.03, 45.60
+        - 2.63, 3.38
+        - 0.343
+      * - slow
+        - 0
+        - 410.6
+        - 0.51, 0.08
+        - -50.57, 0.22, 48.98
+        - 3.00, 3.56
+        - 0.335
+      * - fast
+        - 0
+        - 189.6
+        - 0.95, 0.12
+        - -42.69, 0.03, 41.47
+        - 2.44, 3.00
+        - 0.340
+      * - sf
+        - 0
+        - 270.7
+        - 0.65, 0.09
+        - -45.32, 0.03, 44.47
+        - 2.62, 3.19
+        - 0.365
+      * - fs
+        - 0
+        - 275.5
+        - 0.77, 0.10
+        - -47.96, 0.02, 46.34
+        - 2.81, 3.38
+        - 0.323
+      * - slow and cold
+        - 0
+        - 427.5
+        - 0.52, 0.08
+        - -49.26, 0.22, 45.60
+        - 2.62, 3.56
+        - 0.413
+      * - fast and hot, low supply
+        - 0
+        - 265.6
+        - 1.37, 0.18
+        - -46.07, 0.03, 44.28
+        - 2.81, 3.19
+        - 0.264
+      * - slow devices, bcs passives
+        - 0
+        - 406.0
+        - 0.49, 0.08
+        - -51.32, 0.22, 49.54
+        - 3.00, 3.56
+        - 0.344
+      * - fast devices, wcs passives
+        - 0
+        - 194.3
+        - 0.97, 0.12
+        - -41.75, 0.02, 40.72
+        - 2.43, 3.00
+        - 0.334
+
+   At the other thresholds the trim range follows the preamplifier's gain. In the decision bench's
+   searches, code 0 and code 31 sit at -35.6 to -43.9 mV and +33.4 to +41.6 mV at 0.60 V, and at -46.9
+   to -52.9 mV and +43.9 to +51.4 mV at 1.08 V. Within about 1 mV of its trip the latch can stay near
+   mid-rail for several hundred picoseconds at slow and cold, so the searches read a decision by the sign
+   of ``q`` minus ``qb``. Every 5 mV decision settles within the clock to q above. The slicer puts
+   5.2 um2 of gate on the pin, against 3.0 um2 in the first cut, and its supply current and input
+   capacitance have not been simulated on their own.
+
+   Slicer offset over mismatch (``slicer`` bench, row ``slicer_offset``, 10 samples at typical)
+      In a development run (``signoff sim signoff/lane.toml slicer --samples 10``) on the first trimmed
+      slicer, the logic's search on the model kept codes 12 to 19, no search ended on a range end, and
+      the worst slicer of each sample sat at -3.48 to -1.71 mV at its code, -4.2 to -0.6 mV at three
+      sigma against +-20 mV. The rms about zero of each level's two slicers was 0.95, 2.09 and 1.47 mV
+      (high, middle, low), and the eye budget takes these. The figures of the CI run are in the README.
+
+Driver output enable (``benches/oe_split.py``)
+   ``oe_split`` is the data planes' splitter. It keeps ``clk_buf``'s front end (an inverter against an
+   always-on pass gate, with a weak aligning pair) and drives ``pu`` and ``pd`` from NOR gates of the
+   split node and ``oeb``, so ``oe`` low holds both low and every data leg off. The bench drives
+   ``clk_buf`` and ``oe_split`` side by side from one 1.6 Gb/s pattern, each loaded with 20 fF of wire
+   and the quad's four extracted legs, and takes the delays from their common driver input. It then
+   toggles ``oe`` with the data held high and held low. The figures are from ``signoff sim`` runs of the
+   schematic leaf with the extracted leg.
+
    .. list-table::
       :header-rows: 1
 
@@ -983,18 +1174,83 @@ Slicer (``benches/slicer.py``, 60 decisions a corner at 0.50 to 1.15 V with 5 mV
         - typical
         - slow
         - fast
-      * - Wrong decisions
-        - 0
-        - 0
-        - 0
-      * - Worst clock to q (ps)
-        - 531
-        - 775
-        - 376
-      * - Kickback on the Vref (mV)
-        - 1.35
-        - 1.30
-        - 1.45
+        - slow and cold
+      * - Largest delay difference to ``clk_buf`` (ps)
+        - 1.65
+        - 2.51
+        - 1.25
+        - 2.42
+      * - ``pu`` to ``pd`` skew, ``oe_split`` and ``clk_buf`` (ps)
+        - 5.3, 5.6
+        - 6.9, 6.9
+        - 3.1, 3.2
+        - 9.7, 9.4
+      * - Both legs' base gates on, ``oe_split`` and ``clk_buf`` (ps)
+        - 26.1, 29.7
+        - 36.7, 41.5
+        - 15.8, 17.8
+        - 38.8, 43.6
+      * - Highest output with ``oe`` low (% of VDD)
+        - 6.7
+        - 6.9
+        - 6.8
+        - 7.3
+      * - Largest glitch while ``oe`` toggles (% of VDD)
+        - 5.4
+        - 5.6
+        - 5.4
+        - 5.8
+      * - ``oe`` to ``pu``, enable and disable (ps)
+        - 190, 335
+        - 271, 458
+        - 138, 244
+        - 267, 435
+
+   Note that ``clk_buf``'s own outputs cross at 53 to 56 % of VDD, so a leg's pull-up and pull-down
+   gates overlap briefly on every edge with either splitter. ``oe_split`` keeps that overlap within 1 ps
+   of ``clk_buf``'s at every corner run.
+
+Vref tie (``benches/vref_tie.py``)
+   ``vref_tie`` is three transmission gates from the pin to ``vrefh``, ``vrefm`` and ``vrefl``, weighted
+   to the PMOS because an NMOS with 0.5 V of gate drive hardly conducts at slow and cold (low gate 7 and
+   0.8 um, middle 2.5 and 0.5 um, high 1.5 and 0.5 um). The bench measures the pin's capacitance at
+   100 MHz with every select low, its leakage, each gate's on-resistance, and the settling of the idle
+   receiver's pin (pad, termination off, wire, six slicers, the Vref ladder at code 8) from VDDQ to each
+   Vref, to within 0.5 mV. The figures are from ``signoff sim`` runs of the schematic.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - typical
+        - slow
+        - fast
+        - slow and cold
+      * - Pin capacitance, all selects low, worst (fF)
+        - 8.50
+        - 8.72
+        - 8.40
+        - 8.53
+      * - Pin leakage, worst (nA)
+        - 0.19
+        - 0.76
+        - 0.07
+        - 0.00
+      * - On-resistance h, m, l (kOhm)
+        - 1.6, 1.6, 1.3
+        - 2.3, 2.4, 2.2
+        - 1.1, 1.1, 0.8
+        - 2.1, 2.6, 4.8
+      * - Settling of the receiver's pin to vrefh, vrefm, vrefl (ns)
+        - 7.7, 9.0, 6.5
+        - 10.8, 13.4, 10.2
+        - 5.5, 6.7, 4.4
+        - 9.6, 12.6, 14.4
+
+   With the channel and the driver's pad and legs behind the pin (about 9 pF), tying ``vrefl`` from
+   VDDQ pulls the tap by 165 to 203 mV, and the pin is still 3.1 to 6.1 mV off it 20 word clocks later.
+   The search therefore waits 16 word clocks after each tie and ties the levels from high to low (see the
+   design notes).
 
 Strobe receiver (``benches/dqs_rx.py``)
    .. list-table::
@@ -1462,8 +1718,9 @@ runs, schematic, outside CI): slow and cold (ss devices, 1.14 V, -40 C, wcs pass
 low supply (ff, 1.14 V, 105 C, bcs passives), and the passives against the devices (ss with bcs
 passives at 1.14 V and 105 C, ff with wcs passives at 1.26 V and -40 C). The ``zq`` bench ran on commit
 8007b30 (comparator clock through 50 Ohm, +-16 mV ramps, before the 0.1 ns step limit), the others on
-commit 21af7c1 (the redesigned leg, with the Vref ladder's taps where they were before they moved).
-Every result is below, failures too. No row of the specification is judged at these corners; the
+commit 21af7c1 (the redesigned leg, with the Vref ladder's taps where they were before they moved),
+except the slicer's row, which comes from ``signoff sim`` runs of the trimmed slicer's decision bench
+(see Slicer under Blocks, with its trim figures). Every result is below, failures too. No row of the specification is judged at these corners; the
 failures are listed in ``signoff/pending``.
 
 .. list-table::
@@ -1499,12 +1756,11 @@ failures are listed in ``signoff/pending``.
      - 0.820 to 0.940
      - 0.819 to 0.939
      - 0.821 to 0.941
-   * - ``slicer_decisions``: wrong decisions in 60, worst clock to q (ps)
-     - 17 wrong (6 of 12 at 0.50 V, 5 of 12 at 1.08 V, 6 of 12 at 1.15 V, none at 0.60 and 0.84 V);
-       20 of 35 output flips missing within a clock period, so the bench stopped
-     - 0, 477
-     - 0, 775
-     - 0, 376
+   * - ``slicer_decisions`` on the trimmed slicer: wrong decisions in 180, worst clock to q (ps)
+     - 0, 427.5
+     - 0, 265.6
+     - 0, 406.0
+     - 0, 194.3
    * - ``dqs_rx``: delay, duty-cycle error (ps)
      - 373, 2.2
      - 299, 3.3

@@ -74,6 +74,21 @@ Slow DC bench
    Thirty-two legs in one deck needed gmin stepping and took 5.5 minutes. The bench now steps the codes of
    one leg with ``alter`` in a control loop, about 3 s a corner.
 
+Output enable slower than the splitter
+   The first ``oe_split`` had a 1.5 times wider inner PMOS and a three times wider rail PMOS than
+   ``clk_buf``'s drivers, behind ``clk_buf``'s front end. At typical it was 12 to 18 ps slower than
+   ``clk_buf``, and its outputs stood above VDD/2 together for 10.7 ps, because the wider inner PMOS
+   loaded the split nodes by a third. The inner PMOS went back to ``clk_buf``'s width, the rail PMOS to
+   7.5 times, and the split and pass NMOS a tenth wider, which leaves 1.65 ps (``oe_split`` block bench,
+   typical). Note that ``clk_buf`` does not keep its outputs apart either: they cross at 53 to 56 % of
+   VDD, so both stand above VDD/2 for 3 to 9 ps on every edge. The bench holds ``oe_split``'s overlap to
+   ``clk_buf``'s own within 1 ps.
+
+Slow disable
+   With a minimum ``oeb`` inverter, the disable took 740 ps at slow, because it turns about 80 fF of
+   stack gates, and ``pd`` still stood at 10.7 % of VDD 1 ns after ``oe`` fell. The inverter was
+   doubled, and the disable takes 458 ps at slow.
+
 Leg layout and extraction
 -------------------------
 
@@ -176,6 +191,106 @@ Offset bench stopped on a metastable decision
    At slow, one sample's decision on a 0.72 mV input left q and qb near mid-rail for a whole period, and
    the bench stopped. An undecided edge is now accepted only between the last decision on one side of
    the trip and the first on the other, and anywhere else it fails the run.
+
+First-cut slicer at the crossed corners
+   In ``make cross`` on commit 21af7c1 the first-cut slicer made 17 wrong decisions in 60 at slow and
+   cold (6 of 12 at 0.50 V, 5 at 1.08 V and 6 at 1.15 V, none at 0.60 and 0.84 V), and 20 of its 35
+   output flips came later than a clock period. At fast and hot with a low supply, at ss with bcs
+   passives and at ff with wcs passives it decided all 60, with clock to q of 477, 775 and 376 ps
+   (design review finding 23). The trimmed slicer below replaced it.
+
+Trimmed slicer
+   The notes below, up to the strobe receiver, were met while the slicer was redesigned with its offset
+   trim. Their figures come from development runs of private copies of the bench decks on the kit's
+   models, at the corner named, not from the benches as they stand.
+
+Common-mode firing in the first cut
+   The first cut's thyristors fired on the common mode at a high input: at slow and cold with 1.15 V in,
+   both n-side nodes fell together, both thyristors fired and the StrongARM behind them hung near 0.58 V
+   for 300 ps, so decisions at 1.08 and 1.15 V were lost in a development run of a private copy of the
+   decision deck. Its clock to q was 531 ps at typical in the decision bench. The thyristors and the
+   precharged first stage were replaced by the static preamplifier, whose outputs stay near their
+   common mode.
+
+Integrating first stage collapsed at a high common mode
+   A precharged first stage with static tails and a double-tail latch behind it decided correctly at low
+   inputs, but at slow and cold with 1.08 V in it took 988 ps and missed 2 decisions. The gate-at-VDD tail
+   carried 2.6 times more current at 1.15 V than at 0.57 V, so both nodes fell in about 100 ps with only
+   20 mV between them, and the CMOS latch then stalled near mid-rail, where the sum of both thresholds
+   is close to VDD at ss and cold. The 8 um pair's drains also swung the full supply and kicked the Vref
+   by up to 5.8 mV. The tail became a copy of a fixed bias and the first stage a resistor-loaded
+   preamplifier.
+
+Slow output latch
+   With the preamplifier in place the first cut's set-reset latch, with its stacked PMOS, took 200 ps
+   after the StrongARM at slow and cold, and clock to q was 592 ps. The latch NMOS of the StrongARM went
+   to 0.2 um, which lowers its threshold at ss and cold, and q and qb are driven by their own pull-up and
+   pull-down from the buffered StrongARM outputs.
+
+Hysteresis from the output drivers
+   When a PMOS driver with its drain on q took its gate straight from the StrongARM, the StrongARM's load
+   depended on the stored bit, and decisions near the trip alternated with about 0.5 mV of
+   anti-hysteresis. Only inverters, whose outputs start each cycle from the same state, load the
+   StrongARM now.
+
+Code 16 offset from one-sided switches
+   With PMOS switches on the xp side and NMOS cascodes on the xm side, the units' drains on the xp side
+   hung on that load and code 16 tripped at +7.2 mV. Both sides now use NMOS cascodes, driven by the code
+   bit and a local inverter.
+
+Short step at the top bit
+   The 16 units of the top bit shared one minimum switch, sat at a lower drain voltage and gave a step of
+   2.8 mV from code 15 to 16 against 3.4 mV elsewhere. The switches are scaled with their units.
+
+Unit current moved against the tail
+   The unit fingers (0.3 um) and the tail fingers (2 um) differ in threshold by the narrow-width effect,
+   which in weak inversion moved the unit current from 1.1 to 2.0 % of the tail over the corners. The
+   bias and the tail are made of 0.3 um fingers too.
+
+Steps too small at cold
+   With a fixed ratio of unit to tail current, a DC estimate of the table put the steps at 2.7 to 3.4 mV
+   at -40 C and 4.2 to 5.0 mV at 105 C, because the pair works near weak inversion. The boost resistor in
+   the bias branch fixed it, as described under Offset trim.
+
+Gate drive over the limit
+   The first preamplifier's pair ran at 0.423 V of gate drive at 0.57 V at slow and cold. The pair was
+   widened from 6.6 to 8 um at the same tail current, which gives 0.413 V.
+
+Slow resolution of small inputs at ss
+   Within about 1 mV of its trip the StrongARM can sit near 0.5 V for several hundred picoseconds at slow
+   and cold, because its regeneration time constant there is about 70 ps. A search run read such a
+   slicer with q and qb both mid-rail. The benches' searches take each decision by the sign of q - qb
+   and report how many were still resolving. The 5 mV decisions of the decision bench all settle within
+   the clock to q above.
+
+Bench faults met
+   One data buffer loaded by 30 pad resistors cut the pads' swing from 10 to 3 mV, so the decision bench
+   gives every slicer its own driver. The pads sat about 0.06 mV off each bisection try, which stalled
+   the brackets at 0.3 mV, so each try is now corrected by the previous round's error and the brackets
+   reach 0.19 mV.
+
+Offset bench too slow for the trim
+   With the trim, the offset bench measures each of the lane's six slicers at three trim settings (codes
+   0 and 31 for the trim table, then the searched code). At the ramp bench's cost of about 20 CPU
+   seconds for one slicer's coarse and fine passes, that came to about 12 CPU minutes a sample. The bench
+   now bisects each trip instead: twelve short transients, each started from the operating point with the
+   clock low, hold the pin at a DC level and read the second decision, over +-100 mV around the code's
+   nominal trip (0.05 mV resolution). On the first-cut slicer in one mismatch sample at typical the two
+   methods agreed within 0.2 mV, and a sample of the trimmed slicer takes about 2.5 CPU minutes. The
+   trim table and the searched code are measured in two ngspice sessions whose netlists differ only in
+   source values, so the kit draws the same mismatch in both. The bench checks this by reading each
+   slicer at its searched code against its table's prediction and stops when they differ by more than
+   three steps.
+
+Vref tie too weak at the low Vref
+   The first ``vref_tie`` had 2 um NMOS and PMOS in every gate (7.4 fF on the pin). Its low gate
+   measured 17.5 kOhm at slow and cold, and the idle pin took about 200 ns to come within 0.5 mV of the
+   low Vref there (57 ns at typical). A 6 um NMOS with a 1 um PMOS was worse (31 kOhm), because the NMOS
+   hardly conducts with 0.5 V of gate drive at ss and -40 C. The gates are now weighted to the PMOS (low
+   7 and 0.8 um, middle 2.5 and 0.5 um, high 1.5 and 0.5 um), 8.4 to 8.7 fF on the pin, and the idle
+   receiver's pin settles within 14.4 ns at every corner run (``vref_tie`` block bench at typical, slow,
+   fast and slow and cold). When ``dqen`` turns the termination off, the pin first rises about 68 mV
+   above VDDQ, coupled through the termination's switch gates.
 
 Strobe receiver offset and duty cycle
    The first-cut strobe receiver's designed offset came out near 58 mV in a DC sweep. Against the
@@ -498,11 +613,45 @@ Detailed routing dominates the flow's cost
    cause and the 40 % floorplan is kept. A trial with the platform's own tracks was stopped before
    detailed routing ended.
 
+Offset search timing through the search engine
+   With the slicer vote taken straight from the second counted decision word, the words ran through the
+   popcount, the compare and the search engine in one word clock, and a pre-layout timing check (Yosys
+   mapping to the slow Liberty, OpenSTA with ideal clocks, the project's constraints) gave 1.18 ns of
+   setup slack against 1.77 ns before the change. The counts are registered before the engine takes them,
+   which gave 1.91 ns and costs one clock a compare.
+
+Trim decisions read before the trim settled
+   The model returned a decision word one word clock after its last decision, so the first word back
+   after a code change was decided before it and the second straddled it. With an instant trim in the
+   model, the logic bench passed with one or two dropped words and could not show the rule. The model's
+   slicer now keeps its old code for one word clock after a change, and a logic bench case opens its
+   decision words 0.7 ns after the word clock. With two dropped words that case ends on code 7 instead of
+   11, and with three, which the logic drops, it passes.
+
+Offset search lands below the trip
+   With the pin tied to the Vref, every decision at a code is the sign of that code's offset, so the
+   search brackets the trip between two codes but cannot tell which is nearer. It keeps the lower code,
+   whose offset lies between one step below zero and zero, a mean of about half a step (1.5 mV). A
+   half-step trim input asserted only during the search would land it on the nearest code. It is not
+   built, because the row's budget holds the half step.
+
+Vref tap pulled by the tied pin
+   The tie joins the Vref to the whole pin, and the channel, the driver's pad and its six legs (both
+   sides off) stay behind the receiver's pad, about 9 pF in all. In the tie's block bench, tying the low
+   Vref from VDDQ moved the tap by 165 to 203 mV, and the pin was still 7.1, 8.9, 4.9 and 8.9 mV off it
+   10 word clocks later at typical, slow, fast and slow and cold (3.1 to 6.1 mV after 20). The ladder's
+   output resistance and its 15 pF set that recovery, not the tie. The logic first waited 4 word clocks
+   after each tie, which the model, whose tie is instant, could not show. The wait is now 16 word
+   clocks, and the search ties the levels in the order high, middle, low, so each move after the first
+   is about a quarter of VDDQ rather than the half measured above. The search then takes 147 word clocks
+   (the plan's estimate was about 45). The settling in that order was not simulated with the transistor
+   lane.
+
 Model
 -----
 
 Simulator limits in the model
-   Icarus returned 1 from ``$isunknown`` on a known concatenation, hung on ``always_comb`` blocks that call
+   Icarus returned 1 from ``$isunknown`` on a known concatenation (and ``$countones`` of one was wrong), hung on ``always_comb`` blocks that call
    functions over the large parameter tables, and crashed on string ``case`` statements. The model uses a
    reduction XOR against ``x``, ``always @*`` and ``if`` chains instead.
 

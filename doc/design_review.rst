@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
 Each finding below was worked through as a concrete failing case, and the plan was changed before any
 circuit was drawn. A second review of the plan added six cases, listed after the first ten. After the
 first lane landed, a review of the changed plan found five more faults (11 to 15), and a review of the
-landed lane itself found six (16 to 21). The last column names the test or run that covers each
+landed lane itself found six (16 to 21). A review of the drawn leg, the logic and the model found
+thirteen more (22 to 34). The last column names the test or run that covers each
 finding, and says plainly when that test is not built or has not run yet. A bench named without a
 result is built, and its figures come from its CI run, which the datasheet records.
 
@@ -295,3 +296,99 @@ These six faults were found in the landed lane's netlists, waveforms and CI logs
        range end and fails on a saturated offset, and the leg block bench's linearity figures
        (``pu_ohm_spread_pct``, ``pd_ohm_spread_pct``, the middle levels' errors). The leg's layout bench is
        not built yet.
+
+Review of the drawn leg, the logic and the model
+------------------------------------------------
+
+These thirteen faults were found in the drawn leg, the logic, the model and the CI results that
+followed them. Findings 24 to 28 and 34 belong to later work and are marked as not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The slicer missed its offset row by more than twice: the worst slicer reached -48.3 to +50.8 mV at
+       three sigma over 10 mismatch samples, and three sizing attempts either still missed or broke the
+       decisions at slow and fast.
+     - High
+     - A 5-bit offset trim in the slicer's first stage, searched by the logic before training. The
+       slicer now has a static complementary preamplifier whose resistor loads take a binary, switched
+       trim current.
+     - The ``slicer`` bench (``slicer_offset`` row, 10 mismatch samples at typical) at the logic's trim
+       codes found on the model, and ``logic`` bench cases with an offset past each end of the trim.
+   * - 23
+     - At slow and cold (ss, 1.14 V, -40 C) the slicer made 17 wrong decisions in 60 and 20 of 35 output
+       flips came later than a clock period.
+     - High
+     - 5 mV decided from 0.55 to 1.15 V at every locked and crossed corner with clock to q under 500 ps,
+       the regeneration sized for speed behind the static stage.
+     - The slicer probes of ``make sweep`` (``slicer_decisions`` and ``slicer_trim`` at the three locked
+       and the six skewed and crossed corners). The transistor lane at slow and cold has not run on the
+       new slicer yet.
+   * - 24
+     - The ZQ comparator decided +-10 mV wrongly at ss devices while its ramps read offsets under 0.5 mV.
+     - Medium
+     - Find the cause and decide +-3 mV around the measured offset within one compare at every corner.
+     - Not built yet.
+   * - 25
+     - CI would not land on a 2-core machine: the clean-clone CI run took 265 CPU minutes.
+     - Medium
+     - The leg's I-V tables from its slices, settled timing decks cut short, under 180 CPU minutes in all.
+     - Not built yet. The CPU time of each bench is in the datasheet.
+   * - 26
+     - The data's even and odd UIs differ by 30 to 41 ps at the driver pad.
+     - Medium
+     - Find the stage that adds it and correct it in the IP.
+     - Not built yet.
+   * - 27
+     - The trained instant leaves 15 to 35 mV of eye unused.
+     - Low
+     - Explain it with the margin scan once finding 26 is mended, and centre on the height where the
+       timing margin allows.
+     - Not built yet.
+   * - 28
+     - The model misses the 6 dB lane's smallest eye by 39 to 46 %.
+     - Medium
+     - Compare the model's and the transistors' responses level by level at 6 dB and mend the model.
+     - Not built yet. ``lane_6db`` prints the model's error beside its stretch rows.
+   * - 29
+     - A 4-bit slicer trim covered only 1.5 sigma, so 13 % of high slicers would end on a range end.
+     - High
+     - 5 bits of about 3 mV (+-45 to 50 mV at every corner), an end code kept with a range flag, and the
+       search's time counted from its real order.
+     - ``slicer_trim`` at every corner (trip at codes 0 and 31, smallest and largest step), ``logic``
+       bench cases past each end of the range, and the logic bench's ``slicer_search_clocks``.
+   * - 30
+     - Sizing alone could not meet offset and speed together.
+     - High
+     - The sizing route is dropped, the trim carries the offset, and the regeneration is sized for speed.
+     - The ``slicer`` row at the logic's codes, and the clock to q of ``slicer_decisions`` at every corner.
+   * - 31
+     - Neither input pair conducts at the bottom of the slicer's range at slow and cold.
+     - High
+     - The range is the as-built Vref range with margin (0.55 to 1.15 V), and the pair that carries the low
+       threshold runs at a density where its gate drive is at most 0.42 V.
+     - ``slicer_decisions`` at 0.55 and 0.60 V at every locked and crossed corner.
+   * - 32
+     - A calibration switch in series with each slicer input would sit in the data path.
+     - Medium
+     - ``vref_tie`` joins the idle pin to one Vref at a time with the legs and the termination off, and
+       nothing is added in series.
+     - The ``vref_tie`` block bench (pin junction, leakage, settling at four corners), the lane deck with
+       the tie open, and the ``logic`` bench's offset search with the tie.
+   * - 33
+     - The lane at slow and cold cannot prove the comparator fix or the slicer at the ends of its range.
+     - Medium
+     - Block-bench probes in ``make sweep``, with the lane at slow and cold beside them.
+     - The slicer's probes are built and in ``make sweep``. The comparator's probes are not built yet.
+   * - 34
+     - Level trim makes the RLM worse at slow (0.9855 against 0.994 with the ZQ codes alone).
+     - Low
+     - Target L1 and L2 from the measured L0 and L3, or use half-step offsets.
+     - Not built yet. ``calibration`` prints ``rlm_trimmed`` and ``rlm_untrimmed``.

@@ -7,6 +7,8 @@ module channel #(parameter real SAMPLE_PS = 1.0) (
   input  logic [7:0] plane_msb,
   input  logic [7:0] plane_lsb,
   input  logic       drv_en,
+  input  logic       oe,
+  input  real        v_released,
   input  real        v_level0,
   input  real        v_level1,
   input  real        v_level2,
@@ -26,6 +28,8 @@ module channel #(parameter real SAMPLE_PS = 1.0) (
   real half_delay = -1.0;
   real drive_time [$];
   bit drive_value [$];
+  real release_time [$];
+  bit release_value [$];
 
   initial begin
     base_level = 3;
@@ -51,6 +55,20 @@ module channel #(parameter real SAMPLE_PS = 1.0) (
     return 1'b0;
   endfunction
 
+  // Legs off from the beat on which oe fell, until the beat on which it rose
+  function automatic bit released_at(real t);
+    for (int k = release_time.size() - 1; k >= 0; k--)
+      if (release_time[k] <= t) return release_value[k];
+    return 1'b0;
+  endfunction
+
+  // With the legs off the far pad sits where a tie or the termination holds it
+  function automatic real pin_at(real t);
+    if (!released_at(t)) return v_at(t);
+    if (v_released < 0.0) $fatal(1, "channel: a slicer decided on the floating pin at %0.1f ps", t);
+    return v_released;
+  endfunction
+
   // Stop when an unknown plane bit reaches a driving leg
   function automatic int launched_level(int k);
     if (!driving_at(launch_time[k])) return 3;
@@ -70,6 +88,10 @@ module channel #(parameter real SAMPLE_PS = 1.0) (
     while (drive_time.size() > 2 && drive_time[1] + span + settle_ns * 1000.0 < t) begin
       void'(drive_time.pop_front());
       void'(drive_value.pop_front());
+    end
+    while (release_time.size() > 2 && release_time[1] + span < t) begin
+      void'(release_time.pop_front());
+      void'(release_value.pop_front());
     end
   endfunction
 
@@ -108,6 +130,10 @@ module channel #(parameter real SAMPLE_PS = 1.0) (
       drive_time.push_back(beat_time);
       drive_value.push_back(drv_en === 1'b1);
     end
+    if (release_value.size() == 0 || release_value[release_value.size() - 1] != (oe !== 1'b1)) begin
+      release_time.push_back(beat_time);
+      release_value.push_back(oe !== 1'b1);
+    end
     for (int i = 0; i < 8; i++) begin
       launch_time.push_back(beat_time + data_lat_ps + i * ui_ps);
       launch_level.push_back(((^{plane_msb[i], plane_lsb[i]}) === 1'bx) ? -1 : 2 * plane_msb[i] + plane_lsb[i]);
@@ -119,9 +145,9 @@ module channel #(parameter real SAMPLE_PS = 1.0) (
   always @(sample_clk) begin
     real crossing;
     crossing = $realtime - slicer_latest_ps();
-    v_sample_h = v_at(crossing + slicer_delay_h_ps);
-    v_sample = v_at(crossing + slicer_delay_ps);
-    v_sample_l = v_at(crossing + slicer_delay_l_ps);
+    v_sample_h = pin_at(crossing + slicer_delay_h_ps);
+    v_sample = pin_at(crossing + slicer_delay_ps);
+    v_sample_l = pin_at(crossing + slicer_delay_l_ps);
     level_sample = symbol_at(crossing + slicer_delay_ps);
     sampled = ~sampled;
   end

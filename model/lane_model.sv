@@ -21,8 +21,19 @@ module lane_model (
   input  logic [3:0]  vref_l,
   input  logic [6:0]  dly_code,
   input  logic        drv_en,
+  input  logic        oe,
   input  logic        rx_en,
+  input  logic        dq_term_en,
   input  logic        vref_en,
+  input  logic        tie_h,
+  input  logic        tie_m,
+  input  logic        tie_l,
+  input  logic [4:0]  ocode_rh,
+  input  logic [4:0]  ocode_rm,
+  input  logic [4:0]  ocode_rl,
+  input  logic [4:0]  ocode_fh,
+  input  logic [4:0]  ocode_fm,
+  input  logic [4:0]  ocode_fl,
   input  logic [1:0]  dqs_mode,
   input  logic        clk_gate,
   input  logic [7:0]  plane_msb,
@@ -39,6 +50,7 @@ module lane_model (
   real v_zq, v_ncal, v_pad;
   real t80, t60, t50, t40, inp, inm;
   real v_vref_h, v_vref_m, v_vref_l;
+  real v_released;
   real v_sample_h, v_sample, v_sample_l;
   int level_sample, burst_index, edge_index;
   logic slicer_clk, sample_clk, sampled, decided, captured;
@@ -46,13 +58,34 @@ module lane_model (
 
   // DC nodes
   pad_solver solver (
-    .pcode_quad, .pcode_pair, .ncode, .tcode, .rx_en, .rep_pcode, .rep_ncode, .rext_ohm,
+    .pcode_quad, .pcode_pair, .ncode, .tcode, .term_en(dq_term_en), .rep_pcode, .rep_ncode, .rext_ohm,
     .v_level0, .v_level1, .v_level2, .v_level3, .v_far0, .v_far1, .v_far2, .v_far3, .v_zq, .v_ncal
   );
 
   dq_pad near_pad (
-    .clk2, .plane_msb, .plane_lsb, .drv_en, .v_level0, .v_level1, .v_level2, .v_level3, .v_pad
+    .clk2, .plane_msb, .plane_lsb, .drv_en, .oe, .v_released, .v_level0, .v_level1, .v_level2, .v_level3, .v_pad
   );
+
+  // Pin with the legs off: held at one Vref by its tie, at VDDQ by the termination, or floating (-1 V)
+  // The tie's resistance is small only against a high-Z pin, so a tie beside driving legs or the
+  // termination is a fault of the logic.
+  always_comb begin
+    case ({tie_h, tie_m, tie_l})
+      3'b100: v_released = v_vref_h;
+      3'b010: v_released = v_vref_m;
+      3'b001: v_released = v_vref_l;
+      3'b000: v_released = (dq_term_en === 1'b1 && model_params::loaded) ? model_params::vddq : -1.0;
+      default: v_released = -1.0;
+    endcase
+  end
+
+  always @(posedge clk2) begin
+    #1;
+    if ((^{tie_h, tie_m, tie_l}) === 1'bx) $fatal(1, "lane_model: unknown Vref tie select");
+    if ((tie_h && tie_m) || (tie_h && tie_l) || (tie_m && tie_l)) $fatal(1, "lane_model: more than one Vref tie on the pin");
+    if ((tie_h || tie_m || tie_l) && (oe !== 1'b0 || dq_term_en !== 1'b0))
+      $fatal(1, "lane_model: Vref tie on a pin that the legs or the termination hold");
+  end
 
   // ZQ comparator path
   ref_div taps (.en(zq_en), .t80, .t60, .t50, .t40);
@@ -71,7 +104,7 @@ module lane_model (
   );
 
   channel line (
-    .clk2, .plane_msb, .plane_lsb, .drv_en, .v_level0(v_far0), .v_level1(v_far1), .v_level2(v_far2),
+    .clk2, .plane_msb, .plane_lsb, .drv_en, .oe, .v_released, .v_level0(v_far0), .v_level1(v_far1), .v_level2(v_far2),
     .v_level3(v_far3), .sample_clk, .v_sample_h, .v_sample, .v_sample_l, .level_sample, .sampled
   );
 
@@ -79,7 +112,7 @@ module lane_model (
 
   slicer slicers (
     .slicer_clk, .sampled, .v_sample_h, .v_sample, .v_sample_l, .vref_h(v_vref_h), .vref_m(v_vref_m), .vref_l(v_vref_l),
-    .sample_clk, .q_h, .q_m, .q_l, .decided
+    .ocode_rh, .ocode_rm, .ocode_rl, .ocode_fh, .ocode_fm, .ocode_fl, .sample_clk, .q_h, .q_m, .q_l, .decided
   );
 
   capture dram (

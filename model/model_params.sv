@@ -27,6 +27,15 @@ package model_params;
   localparam int SLICER_M = 1;
   localparam int SLICER_L = 2;
 
+  // Trimmed slicers, the DQS-rise ones first, each level h, m, l
+  localparam int SLICER_RH = 0;
+  localparam int SLICER_RM = 1;
+  localparam int SLICER_RL = 2;
+  localparam int SLICER_FH = 3;
+  localparam int SLICER_FM = 4;
+  localparam int SLICER_FL = 5;
+  localparam int TRIMMED_SLICERS = 6;
+
   // Loaded values
   bit loaded;
   bit timing_loaded;
@@ -36,18 +45,21 @@ package model_params;
   real ref_tap [0:3];
   real zq_offset [0:3];
   real vref [0:2][0:15];
-  real slicer_offset [0:2];
+  real slicer_off0 [0:TRIMMED_SLICERS-1];
+  real slicer_step [0:TRIMMED_SLICERS-1];
   real step_table [0:MAX_STEP-1];
   real strobe_rise_ps [0:DELAY_CODES-1];
   real strobe_fall_ps [0:DELAY_CODES-1];
 
   // Entries seen so far
-  bit seen_scalar [0:31];
+  bit seen_scalar [0:47];
   bit seen_iv [0:TABLE_KINDS-1][0:31][0:MAX_IV-1];
   bit seen_vector [0:7][0:DELAY_CODES-1];
   bit seen_step [0:MAX_STEP-1];
 
-  localparam int SCALARS = 24;
+  localparam int SCALARS = 33;
+  localparam int SLOT_OFF0 = 21;
+  localparam int SLOT_STEP = 27;
   localparam int VECTOR_VREF_H = 0;
   localparam int VECTOR_STROBE_R = 3;
   localparam int VECTOR_STROBE_F = 4;
@@ -57,15 +69,18 @@ package model_params;
     names = '{"vdd", "vddq", "ui_ps", "iv_points", "rext_ohm",
               "ref_t40", "ref_t50", "ref_t60", "ref_t80",
               "zq_off_t40", "zq_off_t50", "zq_off_t60", "zq_off_t80",
-              "slicer_off_h", "slicer_off_m", "slicer_off_l",
               "slicer_delay_ps", "step_ps", "data_lat_ps", "strobe_lat_ps", "settle_ns",
-              "channel_ohm", "slicer_delay_h_ps", "slicer_delay_l_ps"};
+              "channel_ohm", "slicer_delay_h_ps", "slicer_delay_l_ps",
+              "slicer_off0_rh", "slicer_off0_rm", "slicer_off0_rl",
+              "slicer_off0_fh", "slicer_off0_fm", "slicer_off0_fl",
+              "slicer_step_rh", "slicer_step_rm", "slicer_step_rl",
+              "slicer_step_fh", "slicer_step_fm", "slicer_step_fl"};
     return names[slot];
   endfunction
 
   // Scalars that only the time-domain parts of the model read
   function automatic bit timing_scalar(int slot);
-    return slot == 2 || (slot >= 13 && slot <= 20) || slot >= 22;
+    return slot == 2 || (slot >= 13 && slot <= 17) || slot >= 19;
   endfunction
 
   function automatic int table_kind(string prefix);
@@ -117,16 +132,19 @@ package model_params;
       4: rext_ohm = value;
       5, 6, 7, 8: ref_tap[slot - 5] = value;
       9, 10, 11, 12: zq_offset[slot - 9] = value;
-      13, 14, 15: slicer_offset[slot - 13] = value;
-      16: slicer_delay_ps = value;
-      17: step_ps = value;
-      18: data_lat_ps = value;
-      19: strobe_lat_ps = value;
-      20: settle_ns = value;
-      21: channel_ohm = value;
-      22: slicer_delay_h_ps = value;
-      23: slicer_delay_l_ps = value;
-      default: $fatal(1, "params: no scalar slot %0d", slot);
+      13: slicer_delay_ps = value;
+      14: step_ps = value;
+      15: data_lat_ps = value;
+      16: strobe_lat_ps = value;
+      17: settle_ns = value;
+      18: channel_ohm = value;
+      19: slicer_delay_h_ps = value;
+      20: slicer_delay_l_ps = value;
+      default: begin
+        if (slot >= SLOT_OFF0 && slot < SLOT_STEP) slicer_off0[slot - SLOT_OFF0] = value;
+        else if (slot >= SLOT_STEP && slot < SCALARS) slicer_step[slot - SLOT_STEP] = value;
+        else $fatal(1, "params: no scalar slot %0d", slot);
+      end
     endcase
   endfunction
 
@@ -208,6 +226,11 @@ package model_params;
     for (int k = 0; k < step_points; k++)
       if (!seen_step[k]) $fatal(1, "params: step %0d missing", k);
     if (ui_ps <= 0.0 || step_ps <= 0.0) $fatal(1, "params: ui_ps and step_ps must be positive");
+
+    // The offset search takes a trip that rises with the trim code
+    for (int slicer = 0; slicer < TRIMMED_SLICERS; slicer++)
+      if (!(slicer_step[slicer] > 0.0))
+        $fatal(1, "params: %s %g is not a positive step", scalar_name(SLOT_STEP + slicer), slicer_step[slicer]);
   endfunction
 
   // Load every entry, or only the DC ones when with_timing is 0
@@ -254,6 +277,12 @@ package model_params;
     if (k > iv_points - 2) k = iv_points - 2;
     fraction = position - k;
     return iv[kind][code][k] + fraction * (iv[kind][code][k + 1] - iv[kind][code][k]);
+  endfunction
+
+  // Offset of one trimmed slicer at its trim code
+  function automatic real trimmed_offset(int slicer, logic [4:0] code);
+    if ($isunknown(code)) $fatal(1, "params: unknown trim code at slicer %0d", slicer);
+    return slicer_off0[slicer] + slicer_step[slicer] * code;
   endfunction
 
   // Latest of the three slicers' decision instants after their clock's crossing, never before it

@@ -82,7 +82,7 @@ module pad_solver (
   input  logic [3:0] pcode_pair,
   input  logic [3:0] ncode,
   input  logic [4:0] tcode,
-  input  logic       rx_en,
+  input  logic       term_en,
   input  logic [3:0] rep_pcode,
   input  logic [3:0] rep_ncode,
   input  real        rext_ohm,
@@ -101,15 +101,15 @@ module pad_solver (
 
   // Solve the lane levels at both pads
   always @* begin
-    if (model_params::loaded && ((^{pcode_quad, pcode_pair, ncode, tcode, rx_en}) !== 1'bx)) begin
-      v_level0 = lane_level(0, pcode_quad, pcode_pair, ncode, tcode, rx_en);
-      v_level1 = lane_level(1, pcode_quad, pcode_pair, ncode, tcode, rx_en);
-      v_level2 = lane_level(2, pcode_quad, pcode_pair, ncode, tcode, rx_en);
-      v_level3 = lane_level(3, pcode_quad, pcode_pair, ncode, tcode, rx_en);
-      v_far0 = far_voltage(v_level0, tcode, rx_en);
-      v_far1 = far_voltage(v_level1, tcode, rx_en);
-      v_far2 = far_voltage(v_level2, tcode, rx_en);
-      v_far3 = far_voltage(v_level3, tcode, rx_en);
+    if (model_params::loaded && ((^{pcode_quad, pcode_pair, ncode, tcode, term_en}) !== 1'bx)) begin
+      v_level0 = lane_level(0, pcode_quad, pcode_pair, ncode, tcode, term_en);
+      v_level1 = lane_level(1, pcode_quad, pcode_pair, ncode, tcode, term_en);
+      v_level2 = lane_level(2, pcode_quad, pcode_pair, ncode, tcode, term_en);
+      v_level3 = lane_level(3, pcode_quad, pcode_pair, ncode, tcode, term_en);
+      v_far0 = far_voltage(v_level0, tcode, term_en);
+      v_far1 = far_voltage(v_level1, tcode, term_en);
+      v_far2 = far_voltage(v_level2, tcode, term_en);
+      v_far3 = far_voltage(v_level3, tcode, term_en);
     end else begin
       v_level0 = 0.0;
       v_level1 = 0.0;

@@ -32,10 +32,21 @@ module plaq_ctrl (
     output logic [6:0]  dly_code,
     output logic [3:0]  slip,
     output logic        drv_en,
+    output logic        oe,
     output logic        rx_en,
+    output logic        dq_term_en,
     output logic        vref_en,
     output logic [1:0]  dqs_mode,
     output logic        clk_gate,
+    output logic        tie_h,
+    output logic        tie_m,
+    output logic        tie_l,
+    output logic [4:0]  ocode_rh,
+    output logic [4:0]  ocode_rm,
+    output logic [4:0]  ocode_rl,
+    output logic [4:0]  ocode_fh,
+    output logic [4:0]  ocode_fm,
+    output logic [4:0]  ocode_fl,
     output logic [7:0]  plane_msb,
     output logic [7:0]  plane_lsb,
     input  logic        rx_valid,
@@ -71,6 +82,7 @@ module plaq_ctrl (
     logic [4:0] tcode_q;
     logic [3:0] vref_h_q, vref_m_q, vref_l_q, slip_q;
     logic [6:0] dly_q;
+    logic [4:0] ocode_rh_q, ocode_rm_q, ocode_rl_q, ocode_fh_q, ocode_fm_q, ocode_fl_q;
     logic [7:0] settle;
     logic       run_cal, run_zqcs;
 
@@ -80,8 +92,11 @@ module plaq_ctrl (
     logic       vref_h_load, vref_m_load, vref_l_load, dly_load, slip_load;
     logic [3:0] vref_new, slip_new;
     logic [6:0] dly_new;
+    logic       ocode_h_load, ocode_m_load, ocode_l_load;
+    logic [4:0] ocode_rise_new, ocode_fall_new;
     logic       clear_status, set_cal_done, set_train_done;
-    logic       seq_timeout, zq_timeout, zq_range, trim_range, train_flag_set;
+    logic       seq_timeout, zq_timeout, zq_range, trim_range, train_flag_set, offset_range_set;
+    logic       offset_range_flag;
 
     regs registers (
         .clk(clk), .rst_n(rst_sync_n),
@@ -92,14 +107,19 @@ module plaq_ctrl (
         .vref_h_load(vref_h_load), .vref_m_load(vref_m_load), .vref_l_load(vref_l_load),
         .vref_new(vref_new), .dly_load(dly_load), .dly_new(dly_new),
         .slip_load(slip_load), .slip_new(slip_new),
+        .ocode_h_load(ocode_h_load), .ocode_m_load(ocode_m_load), .ocode_l_load(ocode_l_load),
+        .ocode_rise_new(ocode_rise_new), .ocode_fall_new(ocode_fall_new),
         .clear_status(clear_status), .set_cal_done(set_cal_done),
         .set_train_done(set_train_done), .set_timeout(seq_timeout || zq_timeout),
         .set_range(zq_range || trim_range), .set_train_flag(train_flag_set),
+        .set_offset_range(offset_range_set),
         .pcode(pcode_q), .ncode(ncode_q), .quad_offset(quad_offset), .pair_offset(pair_offset),
         .tcode(tcode_q), .vref_h(vref_h_q), .vref_m(vref_m_q), .vref_l(vref_l_q),
         .dly_code(dly_q), .slip(slip_q), .settle(settle),
+        .ocode_rh(ocode_rh_q), .ocode_rm(ocode_rm_q), .ocode_rl(ocode_rl_q),
+        .ocode_fh(ocode_fh_q), .ocode_fm(ocode_fm_q), .ocode_fl(ocode_fl_q),
         .cal_done(cal_done), .train_done(train_done), .timeout_flag(timeout_flag),
-        .range_flag(range_flag), .train_flag(train_flag),
+        .range_flag(range_flag), .train_flag(train_flag), .offset_range_flag(offset_range_flag),
         .run_cal(run_cal), .run_zqcs(run_zqcs)
     );
 
@@ -123,13 +143,15 @@ module plaq_ctrl (
         .set_train_done(set_train_done), .set_timeout(seq_timeout)
     );
 
-    // Shared search engine, ZQ first
+    // Shared search engine: ZQ first, then the slicer offset search, then level trim
     logic       search_start, search_single, search_wide, search_sense, search_plus_one;
     logic       search_window, search_retry, search_abort, search_swap;
+    logic       search_external, search_bottom_check, search_ready, search_cmp, search_cmp_b;
     logic [4:0] search_single_code;
     logic [1:0] search_single_target, search_target;
-    logic [4:0] search_code, search_result;
-    logic       search_done, search_above, search_at_end, search_fail;
+    logic [4:0] search_code, search_code_b, search_result, search_result_b;
+    logic       search_done, search_above, search_at_end, search_at_end_b, search_fail;
+    logic       search_compare_start;
 
     logic       zq_search_start, zq_search_single, zq_search_sense, zq_search_plus_one;
     logic       zq_search_abort;
@@ -143,7 +165,15 @@ module plaq_ctrl (
     logic [1:0] trim_step, trim_mux_node;
     logic [31:0] trim_word;
 
+    logic       offset_searching, offset_search_start, offset_search_abort, offset_ready;
+    logic       offset_rise_ones, offset_fall_ones;
+
     always_comb begin
+        search_external = 1'b0;
+        search_bottom_check = 1'b0;
+        search_ready = 1'b0;
+        search_cmp = cmp_out;
+        search_cmp_b = 1'b0;
         if (zq_busy) begin
             search_start = zq_search_start;
             search_single = zq_search_single;
@@ -157,6 +187,24 @@ module plaq_ctrl (
             search_abort = zq_search_abort;
             search_target = 2'd1;
             search_swap = 1'b0;
+        end else if (offset_searching) begin
+            search_start = offset_search_start;
+            search_single = 1'b0;
+            search_single_code = 5'd0;
+            search_single_target = 2'd1;
+            search_wide = 1'b1;
+            search_sense = 1'b1;
+            search_plus_one = 1'b0;
+            search_window = 1'b0;
+            search_retry = 1'b0;
+            search_abort = offset_search_abort;
+            search_target = 2'd1;
+            search_swap = 1'b0;
+            search_external = 1'b1;
+            search_bottom_check = 1'b1;
+            search_ready = offset_ready;
+            search_cmp = offset_rise_ones;
+            search_cmp_b = offset_fall_ones;
         end else begin
             search_start = trim_search_start;
             search_single = 1'b0;
@@ -178,10 +226,13 @@ module plaq_ctrl (
         .start(search_start), .single(search_single), .single_code(search_single_code),
         .single_target(search_single_target), .wide(search_wide), .sense(search_sense),
         .plus_one(search_plus_one), .window(search_window), .retry(search_retry),
-        .abort(search_abort), .target(search_target), .swap(search_swap), .cmp_out(cmp_out),
-        .code(search_code), .mux_target(mux_target), .cmp_clk(cmp_clk), .busy(),
-        .done(search_done), .above(search_above), .result(search_result),
-        .at_end(search_at_end), .fail(search_fail)
+        .abort(search_abort), .target(search_target), .swap(search_swap),
+        .external(search_external), .bottom_check(search_bottom_check), .ready(search_ready),
+        .cmp_out(search_cmp), .cmp_out_b(search_cmp_b),
+        .code(search_code), .code_b(search_code_b), .mux_target(mux_target), .cmp_clk(cmp_clk),
+        .busy(), .compare_start(search_compare_start), .done(search_done), .above(search_above),
+        .result(search_result), .result_b(search_result_b), .at_end(search_at_end),
+        .at_end_b(search_at_end_b), .fail(search_fail)
     );
 
     // ZQCL and ZQCS
@@ -207,7 +258,7 @@ module plaq_ctrl (
         .pcode(pcode_q),
         .search_start(trim_search_start), .search_wide(trim_search_wide),
         .search_target(trim_search_target), .search_swap(trim_search_swap),
-        .search_abort(trim_search_abort), .search_done(search_done && !zq_busy),
+        .search_abort(trim_search_abort), .search_done(search_done && !zq_busy && !offset_searching),
         .search_result(search_result), .search_at_end(search_at_end),
         .busy(trim_busy), .done(trim_done), .step(trim_step), .searching(trim_searching),
         .word(trim_word), .mux_node(trim_mux_node),
@@ -216,10 +267,11 @@ module plaq_ctrl (
         .set_range(trim_range)
     );
 
-    // Training
+    // Slicer offset search and training
     logic [31:0] train_word;
     logic [1:0]  train_dqs_word;
     logic        train_gate_word;
+    logic        release_pin;
     logic [6:0]  dly_live;
     logic [3:0]  slip_live, vref_h_live, vref_m_live, vref_l_live;
 
@@ -227,13 +279,28 @@ module plaq_ctrl (
         .clk(clk), .rst_n(rst_sync_n), .start(train_start), .cancel(cancel && state == 4'd3),
         .dly_code(dly_q), .slip(slip_q), .vref_h(vref_h_q), .vref_m(vref_m_q), .vref_l(vref_l_q),
         .rx_valid(rx_valid), .rx_h(rx_h), .rx_m(rx_m), .rx_l(rx_l),
-        .busy(), .done(train_done_pulse),
+        .ocode_rh(ocode_rh_q), .ocode_rm(ocode_rm_q), .ocode_rl(ocode_rl_q),
+        .ocode_fh(ocode_fh_q), .ocode_fm(ocode_fm_q), .ocode_fl(ocode_fl_q),
+        .search_start(offset_search_start), .search_abort(offset_search_abort),
+        .search_ready(offset_ready), .search_rise_ones(offset_rise_ones),
+        .search_fall_ones(offset_fall_ones), .search_compare_start(search_compare_start),
+        .search_done(search_done && offset_searching), .search_fail(search_fail),
+        .search_code(search_code), .search_code_b(search_code_b),
+        .search_result(search_result), .search_result_b(search_result_b),
+        .search_at_end(search_at_end), .search_at_end_b(search_at_end_b),
+        .busy(), .offset_searching(offset_searching), .release_pin(release_pin),
+        .tie_h(tie_h), .tie_m(tie_m), .tie_l(tie_l), .done(train_done_pulse),
         .word(train_word), .dqs_word(train_dqs_word), .gate_word(train_gate_word),
         .dly_live(dly_live), .slip_live(slip_live),
         .vref_h_live(vref_h_live), .vref_m_live(vref_m_live), .vref_l_live(vref_l_live),
+        .ocode_rh_live(ocode_rh), .ocode_rm_live(ocode_rm), .ocode_rl_live(ocode_rl),
+        .ocode_fh_live(ocode_fh), .ocode_fm_live(ocode_fm), .ocode_fl_live(ocode_fl),
         .dly_load(dly_load), .dly_new(dly_new), .slip_load(slip_load), .slip_new(slip_new),
         .vref_h_load(vref_h_load), .vref_m_load(vref_m_load), .vref_l_load(vref_l_load),
-        .vref_new(vref_new), .set_flag(train_flag_set)
+        .vref_new(vref_new), .ocode_h_load(ocode_h_load), .ocode_m_load(ocode_m_load),
+        .ocode_l_load(ocode_l_load), .ocode_rise_new(ocode_rise_new),
+        .ocode_fall_new(ocode_fall_new), .set_offset_range(offset_range_set),
+        .set_flag(train_flag_set)
     );
 
     // Codes to the analog side, live during their own search
@@ -249,6 +316,8 @@ module plaq_ctrl (
     endfunction
 
     assign zq_en = zq_busy || trim_busy;
+    assign oe = !release_pin;
+    assign dq_term_en = rx_en && !release_pin;
     assign mux_node = zq_busy ? zq_mux_node : trim_mux_node;
     assign mux_swap = search_swap && !zq_busy && trim_busy;
     assign pcode = pcode_q;

@@ -25,6 +25,11 @@ module regs (
     input  logic [6:0] dly_new,
     input  logic       slip_load,
     input  logic [3:0] slip_new,
+    input  logic       ocode_h_load,
+    input  logic       ocode_m_load,
+    input  logic       ocode_l_load,
+    input  logic [4:0] ocode_rise_new,
+    input  logic [4:0] ocode_fall_new,
 
     input  logic       clear_status,
     input  logic       set_cal_done,
@@ -32,6 +37,7 @@ module regs (
     input  logic       set_timeout,
     input  logic       set_range,
     input  logic       set_train_flag,
+    input  logic       set_offset_range,
 
     output logic [3:0] pcode,
     output logic [3:0] ncode,
@@ -44,21 +50,31 @@ module regs (
     output logic [6:0] dly_code,
     output logic [3:0] slip,
     output logic [7:0] settle,
+    output logic [4:0] ocode_rh,
+    output logic [4:0] ocode_rm,
+    output logic [4:0] ocode_rl,
+    output logic [4:0] ocode_fh,
+    output logic [4:0] ocode_fm,
+    output logic [4:0] ocode_fl,
     output logic       cal_done,
     output logic       train_done,
     output logic       timeout_flag,
     output logic       range_flag,
     output logic       train_flag,
+    output logic       offset_range_flag,
     output logic       run_cal,
     output logic       run_zqcs
 );
 
     localparam logic [7:0] STATUS = 8'h00, ZQ = 8'h01, OFFSETS = 8'h02, TERM = 8'h03,
                            VREF_HM = 8'h04, VREF_L_SLIP = 8'h05, DELAY = 8'h06,
-                           SETTLE = 8'h07, CONTROL = 8'h08;
+                           SETTLE = 8'h07, CONTROL = 8'h08, OCODE_RH = 8'h09, OCODE_RM = 8'h0A,
+                           OCODE_RL = 8'h0B, OCODE_FH = 8'h0C, OCODE_FM = 8'h0D, OCODE_FL = 8'h0E;
+    localparam logic [4:0] OCODE_MIDDLE = 5'd16;
 
     logic write_status, write_zq, write_offsets, write_term, write_vref_hm;
     logic write_vref_l, write_delay, write_settle, write_control;
+    logic write_ocode_rh, write_ocode_rm, write_ocode_rl, write_ocode_fh, write_ocode_fm, write_ocode_fl;
 
     assign write_status = reg_we && reg_addr == STATUS;
     assign write_zq = reg_we && reg_addr == ZQ;
@@ -69,6 +85,12 @@ module regs (
     assign write_delay = reg_we && reg_addr == DELAY;
     assign write_settle = reg_we && reg_addr == SETTLE;
     assign write_control = reg_we && reg_addr == CONTROL;
+    assign write_ocode_rh = reg_we && reg_addr == OCODE_RH;
+    assign write_ocode_rm = reg_we && reg_addr == OCODE_RM;
+    assign write_ocode_rl = reg_we && reg_addr == OCODE_RL;
+    assign write_ocode_fh = reg_we && reg_addr == OCODE_FH;
+    assign write_ocode_fm = reg_we && reg_addr == OCODE_FM;
+    assign write_ocode_fl = reg_we && reg_addr == OCODE_FL;
 
     // Codes, host writes first
     always_ff @(posedge clk or negedge rst_n) begin
@@ -138,6 +160,48 @@ module regs (
         end
     end
 
+    // Slicer offset trim codes, host writes first
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            ocode_rh <= OCODE_MIDDLE;
+            ocode_rm <= OCODE_MIDDLE;
+            ocode_rl <= OCODE_MIDDLE;
+            ocode_fh <= OCODE_MIDDLE;
+            ocode_fm <= OCODE_MIDDLE;
+            ocode_fl <= OCODE_MIDDLE;
+        end else begin
+            if (write_ocode_rh)
+                ocode_rh <= reg_wdata[4:0];
+            else if (ocode_h_load)
+                ocode_rh <= ocode_rise_new;
+
+            if (write_ocode_fh)
+                ocode_fh <= reg_wdata[4:0];
+            else if (ocode_h_load)
+                ocode_fh <= ocode_fall_new;
+
+            if (write_ocode_rm)
+                ocode_rm <= reg_wdata[4:0];
+            else if (ocode_m_load)
+                ocode_rm <= ocode_rise_new;
+
+            if (write_ocode_fm)
+                ocode_fm <= reg_wdata[4:0];
+            else if (ocode_m_load)
+                ocode_fm <= ocode_fall_new;
+
+            if (write_ocode_rl)
+                ocode_rl <= reg_wdata[4:0];
+            else if (ocode_l_load)
+                ocode_rl <= ocode_rise_new;
+
+            if (write_ocode_fl)
+                ocode_fl <= reg_wdata[4:0];
+            else if (ocode_l_load)
+                ocode_fl <= ocode_fall_new;
+        end
+    end
+
     // Status, flags cleared by writing 1
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -146,12 +210,14 @@ module regs (
             timeout_flag <= 1'b0;
             range_flag <= 1'b0;
             train_flag <= 1'b0;
+            offset_range_flag <= 1'b0;
         end else if (clear_status) begin
             cal_done <= 1'b0;
             train_done <= 1'b0;
             timeout_flag <= 1'b0;
             range_flag <= 1'b0;
             train_flag <= 1'b0;
+            offset_range_flag <= 1'b0;
         end else begin
             if (set_cal_done)
                 cal_done <= 1'b1;
@@ -172,6 +238,11 @@ module regs (
                 train_flag <= 1'b1;
             else if (write_status && reg_wdata[4])
                 train_flag <= 1'b0;
+
+            if (set_offset_range)
+                offset_range_flag <= 1'b1;
+            else if (write_status && reg_wdata[5])
+                offset_range_flag <= 1'b0;
         end
     end
 
@@ -189,7 +260,8 @@ module regs (
     // Read back
     always_comb begin
         case (reg_addr)
-            STATUS:      reg_rdata = {3'd0, train_flag, range_flag, timeout_flag, train_done, cal_done};
+            STATUS:      reg_rdata = {2'd0, offset_range_flag, train_flag, range_flag, timeout_flag, train_done,
+                                      cal_done};
             ZQ:          reg_rdata = {ncode, pcode};
             OFFSETS:     reg_rdata = {pair_offset, quad_offset};
             TERM:        reg_rdata = {3'd0, tcode};
@@ -197,6 +269,12 @@ module regs (
             VREF_L_SLIP: reg_rdata = {slip, vref_l};
             DELAY:       reg_rdata = {1'b0, dly_code};
             SETTLE:      reg_rdata = settle;
+            OCODE_RH:    reg_rdata = {3'd0, ocode_rh};
+            OCODE_RM:    reg_rdata = {3'd0, ocode_rm};
+            OCODE_RL:    reg_rdata = {3'd0, ocode_rl};
+            OCODE_FH:    reg_rdata = {3'd0, ocode_fh};
+            OCODE_FM:    reg_rdata = {3'd0, ocode_fm};
+            OCODE_FL:    reg_rdata = {3'd0, ocode_fl};
             default:     reg_rdata = 8'd0;
         endcase
     end

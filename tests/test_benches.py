@@ -6,12 +6,15 @@ import numpy as np
 import pytest
 
 from benches import dqs_rx as strobe
+from benches import oe_split as split
 from benches import pad_esd as pad
 from benches import rx_term as term
 from benches import ser_plane as ser
 from benches import slicer
+from benches import slicer_trim as trim
 from benches import tx_leg as leg
 from benches import vref_dac as vref
+from benches import vref_tie as tie
 
 VDD = 1.2
 
@@ -383,7 +386,7 @@ def test_leg_pad_bad_waves_fail():
 
 # pad_esd and rx_term capacitance
 
-@pytest.mark.parametrize("module", [pad, term], ids=["pad_esd", "rx_term"])
+@pytest.mark.parametrize("module", [pad, term, tie], ids=["pad_esd", "rx_term", "vref_tie"])
 def test_capacitance_from_current(module):
     print(f"{module.__name__}: 200 fF at 100 MHz and 90 fF at 0.8 GHz")
     assert module.capacitance_ff(-2 * math.pi * 100e6 * 200e-15, 100e6) == pytest.approx(200.0)
@@ -643,6 +646,236 @@ def test_slicer_totals_pick_worst(order):
     assert kickback == 2.5e-3
 
 
+
+@pytest.mark.parametrize("code, trip", [(0, -48e-3), (16, 0.0), (31, 45e-3)])
+def test_slicer_nominal_trip(code, trip):
+    print(f"slicer: nominal trip of code {code}")
+    assert slicer.nominal_trip(code) == pytest.approx(trip)
+
+
+def comparator(differences, trips):
+    """Return the decisions of ideal slicers that decide 1 above their trips."""
+    return (np.asarray(differences) > np.asarray(trips)).astype(int)
+
+
+def bisect(trips, rounds, lag=0.0, invert=False):
+    """Run the benches' bisection on ideal slicers whose pads sit lag above every try."""
+    trips = np.asarray(trips)
+    first_low, first_high = trips * 0 - 24e-3 + np.round(trips, 2), trips * 0 + 24e-3 + np.round(trips, 2)
+    low, high, drift = first_low.copy(), first_high.copy(), np.zeros_like(trips)
+    for _ in range(rounds):
+        tries = (low + high) / 2 - drift
+        differences = tries + lag
+        decided = comparator(differences, trips)
+        low, high = slicer.narrow(low, high, differences, 1 - decided if invert else decided)
+        drift = differences - tries
+    return slicer.bracketed(low, high, first_low, first_high)
+
+
+@pytest.mark.parametrize("lag", [0.0, 0.3e-3, -0.3e-3])
+def test_slicer_bisection_known_trips(lag):
+    print(f"slicer: bisection finds known trips with the pad {lag * 1e3:+.1f} mV off each try")
+    trips = np.array([-47.3e-3, -1.1e-3, 0.4e-3, 44.9e-3])
+    found = bisect(trips, 8, lag)
+    assert np.allclose(found, trips, atol=0.1e-3)
+    assert np.allclose(bisect(trips, 6, lag), trips, atol=0.4e-3)
+
+
+def test_slicer_bisection_swapped_sign_fails():
+    print("slicer: a slicer whose outputs are swapped drives the search to an end of its range, which fails")
+    with pytest.raises(ValueError):
+        bisect(np.array([-20e-3, 5e-3]), 8, invert=True)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_slicer_bracket_at_either_end_fails(order):
+    print(f"slicer: a trip outside the range, order {order}")
+    first_low, first_high = np.array([-24e-3, -24e-3]), np.array([24e-3, 24e-3])
+    low, high = np.array([-24e-3, 3e-3]), np.array([-23.9e-3, 3.1e-3])
+    if order:
+        low, high = np.array([23.9e-3, 3e-3]), np.array([24e-3, 3.1e-3])
+    with pytest.raises(ValueError):
+        slicer.bracketed(low, high, first_low, first_high)
+    assert slicer.bracketed(high * 0 + 3e-3, high * 0 + 3.2e-3, first_low, first_high) == pytest.approx([3.1e-3] * 2)
+
+
+def test_slicer_narrow_rejects_bad_rounds():
+    print("slicer: contradicting, garbled or mismatched rounds fail")
+    low, high = np.array([-1e-3, -1e-3]), np.array([1e-3, 1e-3])
+    with pytest.raises(ValueError):
+        slicer.narrow(low, high, [-1.5e-3, 0.0], [1, 0])
+    with pytest.raises(ValueError):
+        slicer.narrow(low, high, [0.0, 1.5e-3], [1, 0])
+    with pytest.raises(ValueError):
+        slicer.narrow(low, high, [0.0, np.nan], [1, 0])
+    with pytest.raises(ValueError):
+        slicer.narrow(low, high, [0.0, 0.0], [1, 2])
+    with pytest.raises(ValueError):
+        slicer.narrow(low, high, [0.0], [1])
+    with pytest.raises(ValueError):
+        slicer.narrow(high, low, [0.0, 0.0], [1, 0])
+    low2, high2 = slicer.narrow(low, high, [0.2e-3, -0.3e-3], [1, 0])
+    assert list(low2) == [-1e-3, -0.3e-3] and list(high2) == [0.2e-3, 1e-3]
+
+
+def test_slicer_read_decisions():
+    print("slicer: decisions by the sign of q - qb, settled only near the rails")
+    time = np.array([0.0, 1.0])
+    rails = [(VDD, 0.0, 1, True), (0.0, VDD, 0, True), (0.7, 0.5, 1, False), (0.5, 0.7, 0, False)]
+    for q, qb, bit, clean in rails:
+        decided, settled = slicer.read_decisions(time, np.full(2, q), np.full(2, qb), [0.5], VDD)
+        assert decided[0] == bit and settled[0] == clean
+
+
+def test_slicer_pin_kick():
+    print("slicer: pin kick is the largest difference from the twin pad after the start")
+    time = np.arange(0, 3e-9, 1e-12)
+    twin = 0.84 + 5e-3 * np.sign(np.sin(time * 2e9))
+    pin = twin + 1.5e-3 * np.exp(-((time - 2e-9) / 20e-12) ** 2)
+    pin[time < slicer.START / 2] += 9e-3
+    assert slicer.pin_kick(time, pin, twin) == pytest.approx(1.5e-3, rel=1e-3)
+    assert slicer.pin_kick(time, twin, pin) == pytest.approx(1.5e-3, rel=1e-3)
+    with pytest.raises(ValueError):
+        slicer.pin_kick(time[time < slicer.START], pin[time < slicer.START], twin[time < slicer.START])
+
+
+def test_slicer_deck_cases():
+    print("slicer: one slicer, twin pad and driver for each case, at its own code and offset")
+    cases = [(0.55, 0), (1.15, 31)]
+    text, vdd = slicer.deck(CONTEXT, cases, [-40e-3, 41e-3])
+    assert text.count(" slicer\n") == 2 and "inp1t" in text and text.count("sg13g2_buf_4") == 4
+    assert f"xslicer1 inp1 inm1 clk1 {' '.join(['vdd'] * 5)} q1" in text
+    assert f"xslicer0 inp0 inm0 clk0 {' '.join(['vss'] * 5)} q0" in text
+    centre = float(text.split("vlevel1 level1 0 ")[1].split()[0])
+    share = slicer.STEP_MV * 2e-3 / VDD
+    assert centre * (1 - share) + VDD / 2 * share == pytest.approx(1.15 + 41e-3)
+
+
+def test_slicer_gate_drive():
+    print("slicer: n-pair gate drive from the Vref before the first edge, and a run that ends too early")
+    time = np.arange(0, 3e-9, 1e-12)
+    inm = np.full_like(time, 0.57)
+    source = np.where(time < slicer.START, 0.155, 0.02)
+    assert slicer.gate_drive(time, inm, source) == pytest.approx(0.415)
+    with pytest.raises(ValueError):
+        slicer.gate_drive(time[time < slicer.START / 2], inm[time < slicer.START / 2], source[time < slicer.START / 2])
+
+
+@pytest.mark.parametrize("levels, values", [([0.55, 0.60], [0.405, 0.425]), ([0.60, 0.55], [0.425, 0.405])])
+def test_slicer_value_at_level(levels, values):
+    print(f"slicer: straight line between {levels} V")
+    assert slicer.at_level(levels, values, 0.57) == pytest.approx(0.413)
+    with pytest.raises(ValueError):
+        slicer.at_level(levels, values, 0.62)
+    with pytest.raises(ValueError):
+        slicer.at_level([0.55, 0.55], values, 0.55)
+    with pytest.raises(ValueError):
+        slicer.at_level(levels, values[:1], 0.57)
+
+
+# slicer trim
+
+TRIM_TRIPS = np.array([3.1e-3 * (code - 16) + 0.4e-3 + (0.2e-3 if code % 2 else 0.0) for code in range(trim.CODES)])
+
+
+def trim_table(tries, trips=TRIM_TRIPS, invert=False, clock_delay=60e-12, stop=None):
+    """Return a wrdata table on the bench's grid for an ideal slicer with these trips, stepping through the codes."""
+    period = trim.PERIOD
+    stop = trim.START + (trim.edges() + 0.5) * period if stop is None else stop
+    time = np.arange(0, stop, period / trim.GRID)
+    edges = trim.START + np.arange(trim.edges()) * period
+    code_of_edge = np.arange(trim.edges()) // trim.EDGES_PER_CODE
+    phase = np.mod(time - trim.START - clock_delay, period)
+    clock = np.where((time >= trim.START + clock_delay) & (phase < period / 2), VDD, 0.0)
+    index = np.clip(np.searchsorted(edges - period / 2, time, side="right") - 1, 0, len(edges) - 1)
+    held = np.asarray(tries)[code_of_edge[index]]
+    decided = (np.asarray(tries)[code_of_edge] > np.asarray(trips)[code_of_edge]) ^ invert
+    q = np.zeros_like(time)
+    for edge, bit in zip(edges, decided):
+        q[time >= edge + period / 4] = VDD if bit else 0.0
+    inm = np.full_like(time, 0.84)
+    return np.column_stack([column for vector in (clock, q, VDD - q, inm + held, inm) for column in (time, vector)])
+
+
+def test_trim_held_switches_at_falling_edges():
+    print("slicer_trim: each code's value holds over its edges and switches half a period before them")
+    values = list(range(trim.CODES))
+    points = [float(item) for item in trim.held(values).split()]
+    times, levels = np.array(points[0::2]), np.array(points[1::2])
+    edges = trim.START + np.arange(trim.edges()) * trim.PERIOD
+    seen = np.interp(edges, times, levels)
+    assert list(seen) == [code for code in values for _ in range(trim.EDGES_PER_CODE)]
+    assert np.all(np.diff(times) > 0)
+
+
+def test_trim_read_round_known_decisions():
+    print("slicer_trim: a round's inputs and decisions, right way round and swapped")
+    tries = TRIM_TRIPS + np.where(np.arange(trim.CODES) % 3, 0.5e-3, -0.5e-3)
+    differences, decided, clean = trim.read_round(trim_table(tries), VDD)
+    assert np.allclose(differences, tries, atol=1e-9)
+    assert list(decided) == list((tries > TRIM_TRIPS).astype(int)) and np.all(clean)
+    _, swapped, _ = trim.read_round(trim_table(tries, invert=True), VDD)
+    assert list(swapped) == list(1 - decided)
+
+
+def test_trim_read_round_bad_runs_fail():
+    print("slicer_trim: a dead clock, a late clock and a short run fail")
+    table = trim_table(TRIM_TRIPS)
+    dead = table.copy()
+    dead[:, 1] = 0.0
+    with pytest.raises(ValueError):
+        trim.read_round(dead, VDD)
+    with pytest.raises(ValueError):
+        trim.read_round(trim_table(TRIM_TRIPS, clock_delay=400e-12), VDD)
+    with pytest.raises(ValueError):
+        trim.read_round(trim_table(TRIM_TRIPS, stop=trim.START + (trim.edges() - 1) * trim.PERIOD), VDD)
+
+
+def test_trim_bisection_known_table():
+    print("slicer_trim: eight rounds on an ideal slicer find every trip, its steps and monotonicity")
+    first_low = np.array([slicer.nominal_trip(code) - trim.SPAN for code in range(trim.CODES)])
+    first_high = first_low + 2 * trim.SPAN
+    low, high, drift = first_low.copy(), first_high.copy(), np.zeros(trim.CODES)
+    for _ in range(trim.ROUNDS):
+        tries = (low + high) / 2 - drift
+        differences, decided, _ = trim.read_round(trim_table(tries + 0.05e-3), VDD)
+        drift = differences - tries
+        low, high = slicer.narrow(low, high, differences, decided)
+    found = slicer.bracketed(low, high, first_low, first_high)
+    assert np.allclose(found, TRIM_TRIPS, atol=0.1e-3)
+    rises, monotonic = trim.steps(found)
+    assert monotonic
+    assert np.min(rises) == pytest.approx(2.9e-3, abs=0.2e-3) and np.max(rises) == pytest.approx(3.3e-3, abs=0.2e-3)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_trim_steps(order):
+    print(f"slicer_trim: steps of a known table, a falling step in either place, order {order}")
+    trips = 3e-3 * np.arange(8) - 12e-3
+    rises, monotonic = trim.steps(trips)
+    assert np.allclose(rises, 3e-3) and monotonic
+    bad = trips.copy()
+    swap = (2, 3) if order else (5, 6)
+    bad[list(swap)] = bad[list(swap[::-1])]
+    rises, monotonic = trim.steps(bad)
+    assert not monotonic and np.min(rises) == pytest.approx(-3e-3)
+    with pytest.raises(ValueError):
+        trim.steps([1e-3])
+    with pytest.raises(ValueError):
+        trim.steps([1e-3, np.nan, 2e-3])
+    with pytest.raises(ValueError):
+        trim.steps(np.zeros((2, 2)))
+
+
+def test_trim_deck_steps_codes():
+    print("slicer_trim: one slicer, its code pins from standard cells stepping through every code")
+    text = trim.deck(CONTEXT, TRIM_TRIPS)
+    assert text.count(" slicer\n") == 1 and text.count("sg13g2_buf_1") == 5
+    bit4 = text.split("vcode4 codesrc4 0 pwl(")[1].split(")")[0].split()
+    levels = [float(value) for value in bit4[1::2]]
+    assert levels[0] == 0.0 and levels[-1] == VDD and sorted(set(levels)) == [0.0, VDD]
+
+
 # dqs_rx
 
 def strobe_run(rise_delay, fall_delay, current=-200e-6, inverted=False):
@@ -728,3 +961,278 @@ def test_strobe_idle_level():
         strobe.idle_level({"v(inp)": 1.2})
     with pytest.raises(ValueError):
         strobe.idle_level({"v(out)": math.nan})
+
+
+# oe_split
+
+SPLIT_STEP = 0.5e-12
+
+
+def logic_wave(time, steps, delay_rise, delay_fall, invert=False):
+    """Return a 0 to VDD wave that follows (time, bit) steps after its own rise and fall delays, with 40 ps ramps."""
+    instants, levels = [], [VDD * (steps[0][1] ^ invert)]
+    for (when, bit), (_, previous) in zip(steps[1:], steps[:-1]):
+        if bit == previous:
+            continue
+        rising = bool(bit ^ invert)
+        instants.append(when + (delay_rise if rising else delay_fall))
+        levels.append(VDD if rising else 0.0)
+    return ramps(time, instants, levels, 40e-12)
+
+
+def data_steps(count=12, start=1e-9, pattern="011010011100"):
+    return [(0.0, 0)] + [(start + k * split.UI, int(bit)) for k, bit in enumerate(pattern[:count])]
+
+
+@pytest.mark.parametrize("rise, fall", [(120e-12, 135e-12), (135e-12, 120e-12)])
+def test_split_known_delays(rise, fall):
+    print(f"oe_split: output rising {rise * 1e12:.0f} ps and falling {fall * 1e12:.0f} ps after the data")
+    time = np.arange(0, 10e-9, SPLIT_STEP)
+    steps = data_steps()
+    data = logic_wave(time, steps, 0.0, 0.0)
+    true = logic_wave(time, steps, rise, fall)
+    complement = logic_wave(time, steps, rise + 4e-12, fall - 3e-12, invert=True)
+    found = split.edge_delays(time, data, true, VDD / 2, False, split.UI / 2)
+    assert np.mean(found["rise"]) == pytest.approx(rise, abs=0.5e-12)
+    assert np.mean(found["fall"]) == pytest.approx(fall, abs=0.5e-12)
+    found = split.edge_delays(time, data, complement, VDD / 2, True, split.UI / 2)
+    assert np.mean(found["rise"]) == pytest.approx(rise + 4e-12, abs=0.5e-12)
+    assert np.mean(found["fall"]) == pytest.approx(fall - 3e-12, abs=0.5e-12)
+
+    # Time the true output against the complement on rising and falling data
+    skew = split.skews(time, data, true, complement, VDD / 2, split.UI / 2)
+    expected = {round((rise - fall + 3e-12) * 1e12), round((fall - rise - 4e-12) * 1e12)}
+    assert set(np.round(skew * 1e12).astype(int)) == expected
+    assert np.max(np.abs(skew)) * 1e12 == pytest.approx(max(abs(value) for value in expected), abs=0.5)
+
+
+def test_split_bad_outputs_fail():
+    print("oe_split: a swapped, a stuck, a late and a glitching output")
+    time = np.arange(0, 10e-9, SPLIT_STEP)
+    steps = data_steps()
+    data = logic_wave(time, steps, 0.0, 0.0)
+    with pytest.raises(ValueError):
+        split.edge_delays(time, data, logic_wave(time, steps, 100e-12, 100e-12, invert=True), VDD / 2, False, split.UI / 2)
+    with pytest.raises(ValueError):
+        split.edge_delays(time, data, np.zeros_like(time), VDD / 2, False, split.UI / 2)
+    with pytest.raises(ValueError):
+        split.edge_delays(time, data, logic_wave(time, steps, 400e-12, 400e-12), VDD / 2, False, split.UI / 2)
+    glitching = logic_wave(time, steps, 100e-12, 100e-12)
+    glitching[(time > 1.645e-9) & (time < 1.685e-9)] = VDD
+    with pytest.raises(ValueError):
+        split.edge_delays(time, data, glitching, VDD / 2, False, split.UI / 2)
+    with pytest.raises(ValueError):
+        split.edge_delays(time, np.zeros_like(time), glitching, VDD / 2, False, split.UI / 2)
+    shifted = logic_wave(time, [(0.0, 0), (1e-9, 1), (1.625e-9, 0)], 100e-12, 100e-12)
+    with pytest.raises(ValueError):
+        split.skews(time, data, logic_wave(time, steps, 100e-12, 100e-12), shifted[::-1], VDD / 2, split.UI / 2)
+
+
+def crossing_pair(time, lag):
+    """Return a falling and a rising 100 ps ramp, the rising one lag later, centred on 1 ns."""
+    falling = np.interp(time, [1e-9 - 50e-12, 1e-9 + 50e-12], [VDD, 0.0])
+    rising = np.interp(time, [1e-9 + lag - 50e-12, 1e-9 + lag + 50e-12], [0.0, VDD])
+    return falling, rising
+
+
+@pytest.mark.parametrize("lag, expected, level", [(-10e-12, 10e-12, 0.66), (10e-12, 0.0, 0.54)])
+def test_split_overlap_and_crossing(lag, expected, level):
+    print(f"oe_split: complement rising {lag * 1e12:+.0f} ps from the true output's fall")
+    time = np.arange(0, 2e-9, SPLIT_STEP)
+    falling, rising = crossing_pair(time, lag)
+    assert split.overlap(time, falling, rising, VDD / 2) == pytest.approx(expected, abs=0.3e-12)
+    assert split.crossing_levels(time, falling, rising) == pytest.approx([level], abs=1e-3)
+    with pytest.raises(ValueError):
+        split.crossing_levels(time, falling, falling + 0.1)
+
+
+@pytest.mark.parametrize("first, second", [(10e-12, 20e-12), (20e-12, 10e-12)])
+def test_split_longest_overlap(first, second):
+    print(f"oe_split: overlaps of {first * 1e12:.0f} and {second * 1e12:.0f} ps")
+    time = np.arange(0, 4e-9, SPLIT_STEP)
+    fall_one, rise_one = crossing_pair(time, -first)
+    upper = np.where(time < 2e-9, fall_one, np.interp(time, [3e-9 - 50e-12, 3e-9 + 50e-12], [0.0, VDD]))
+    lower = np.where(time < 2e-9, rise_one, np.interp(time, [3e-9 + second - 50e-12, 3e-9 + second + 50e-12], [VDD, 0.0]))
+    assert split.overlap(time, upper, lower, VDD / 2) == pytest.approx(20e-12, abs=0.3e-12)
+
+
+def test_split_peak_window():
+    print("oe_split: peak in a window, and windows outside the run")
+    time = np.arange(0, 10e-9, 1e-12)
+    wave = np.where((time > 4e-9) & (time < 4.1e-9), 0.1, 0.01)
+    assert split.peak(time, wave, 3e-9, 5e-9) == pytest.approx(0.1)
+    assert split.peak(time, wave, 5e-9, 9e-9) == pytest.approx(0.01)
+    for start, stop in ((-1e-9, 5e-9), (5e-9, 11e-9), (5e-9, 4e-9)):
+        with pytest.raises(ValueError):
+            split.peak(time, wave, start, stop)
+
+
+def splitter_run(dut_delay=200e-12, ref_delay=198e-12, glitch=None, lag=0.0):
+    """Return the bench's waves for ideal splitters with the given delays from the data."""
+    data_steps_all, oe_steps = split.schedule()
+    time = np.arange(0, split.STOP, 1e-12)
+    data = logic_wave(time, data_steps_all, 0.0, 0.0)
+    oe = logic_wave(time, oe_steps, 0.0, 0.0)
+
+    # Gate the data with oe, as the splitter under test does
+    merged = sorted(set([when for when, _ in data_steps_all] + [when for when, _ in oe_steps]))
+
+    def level(steps, when):
+        return [bit for instant, bit in steps if instant <= when][-1]
+
+    up = [(when, level(data_steps_all, when) & level(oe_steps, when)) for when in merged]
+    down = [(when, (1 - level(data_steps_all, when)) & level(oe_steps, when)) for when in merged]
+    waves = {"time": time, "data": data, "oe": oe,
+             "out_ref": logic_wave(time, data_steps_all, ref_delay, ref_delay),
+             "outb_ref": logic_wave(time, data_steps_all, ref_delay, ref_delay, invert=True),
+             "pu": logic_wave(time, up, dut_delay + lag, dut_delay), "pd": logic_wave(time, down, dut_delay, dut_delay)}
+    if glitch:
+        name, start = glitch
+        waves[name] = waves[name] + np.where((time > start) & (time < start + 50e-12), 0.3, 0.0)
+    for name, true, complement in (("ref", "out_ref", "outb_ref"), ("dut", "pu", "pd")):
+        waves[f"xquad{name}.pgbase"] = VDD - waves[true]
+        waves[f"xquad{name}.ngbase"] = waves[complement]
+    return waves
+
+
+def test_split_figures_of_ideal_splitters():
+    print("oe_split: ideal splitters 2 ps apart, the enable working")
+    figures = split.splitter_figures(splitter_run(), VDD, VDD)
+    assert figures["delay_diff_ps"] == pytest.approx(2.0, abs=0.3)
+    assert figures["dut_pu_rise_ps"] == pytest.approx(200.0, abs=0.3)
+    assert figures["dut_skew_ps"] == pytest.approx(0.0, abs=0.3)
+    assert figures["dut_overlap_ps"] == pytest.approx(0.0, abs=0.3)
+    assert figures["disabled_peak_pct"] == pytest.approx(0.0, abs=0.1)
+    assert figures["pd_glitch_pct"] == pytest.approx(0.0, abs=0.1)
+    assert figures["enable_ps"] == pytest.approx(200.0, abs=0.5)
+    assert figures["disable_ps"] == pytest.approx(200.0, abs=0.5)
+    assert split.misses(figures) == []
+
+
+@pytest.mark.parametrize("case", ["slow", "late_rise", "pd_glitch", "pu_glitch", "disabled"])
+def test_split_misses_caught(case):
+    print(f"oe_split: a splitter with a {case.replace('_', ' ')}")
+    high, low = split.HELD["high"], split.HELD["low"]
+    runs = {"slow": dict(dut_delay=206e-12), "late_rise": dict(lag=12e-12),
+            "pd_glitch": dict(glitch=("pd", high[1] + 1e-9)), "pu_glitch": dict(glitch=("pu", low[1] + 1e-9)),
+            "disabled": dict(glitch=("pu", split.DISABLED[1] + 2e-9))}
+    missed = split.misses(split.splitter_figures(splitter_run(**runs[case]), VDD, VDD))
+    assert missed, case
+
+
+def test_split_missing_wave_fails():
+    print("oe_split: a run without the complement output")
+    waves = splitter_run()
+    del waves["pd"]
+    with pytest.raises(KeyError):
+        split.splitter_figures(waves, VDD, VDD)
+
+
+# vref_tie
+
+def tie_values(pin_ff=(4.0, 5.0, 6.0), leak_na=(-3.0, 2.0), ron_kohm=(1.0, 2.0, 1.5)):
+    values = {f"pin_imag_{name}": -2 * math.pi * tie.FREQUENCY * farads * 1e-15
+              for name, farads in zip(tie.PIN_FRACTIONS, pin_ff)}
+    values.update({f"leak_na_{name}": amps for name, amps in zip(tie.LEAK_FRACTIONS, leak_na)})
+    values.update({f"ron_amp_{level}": tie.RON_PROBE / (ohms * 1e3) for level, ohms in zip(tie.LEVELS, ron_kohm)})
+    return values
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tie_cell_figures(order):
+    print(f"vref_tie: unequal capacitances, leakages and resistances, order {order}")
+    pin_ff, leak_na, ron_kohm = (4.0, 5.0, 6.0)[::order], (-3.0, 2.0)[::order], (1.0, 2.0, 1.5)[::order]
+    figures = tie.cell_figures(tie_values(pin_ff, leak_na, ron_kohm))
+    assert figures["pin_ff"] == pytest.approx(6.0)
+    assert figures["leak_na"] == pytest.approx(3.0)
+    assert figures["ron_kohm"] == pytest.approx(2.0)
+    assert figures[f"ron_kohm_{tie.LEVELS[1]}"] == pytest.approx(2.0)
+
+
+def test_tie_cell_bad_values_fail():
+    print("vref_tie: a missing, a non-finite and a negative capacitance, a gate that carries nothing")
+    values = tie_values()
+    for key, value in (("pin_imag_0p7", None), ("leak_na_1p0", math.nan), ("pin_imag_0p4", 1e-9), ("ron_amp_m", 0.0)):
+        trial = dict(values)
+        if value is None:
+            del trial[key]
+        else:
+            trial[key] = value
+        with pytest.raises(ValueError):
+            tie.cell_figures(trial)
+
+
+@pytest.mark.parametrize("start, target", [(1.2, 0.84), (0.48, 0.84)])
+def test_tie_settle_exponential(start, target):
+    print(f"vref_tie: pin from {start} V to {target} V with a 2 ns time constant")
+    time = np.arange(0, 100e-9, 10e-12)
+    select = 10e-9
+    pin = target + (start - target) * np.exp(-np.clip(time - select, 0, None) / 2e-9)
+    expected = 2e-9 * math.log(abs(start - target) / tie.PIN_BAND)
+    assert tie.settle_time(time, pin, target, select, tie.PIN_BAND) == pytest.approx(expected, abs=20e-12)
+
+
+def test_tie_settle_failures():
+    print("vref_tie: a flat pin, a pin still off at the end, and a run that ends early")
+    time = np.arange(0, 50e-9, 10e-12)
+    with pytest.raises(ValueError):
+        tie.settle_time(time, np.full_like(time, 0.84), 0.84, 10e-9, tie.PIN_BAND)
+    slow = 0.84 + 0.36 * np.exp(-np.clip(time - 10e-9, 0, None) / 20e-9)
+    with pytest.raises(ValueError):
+        tie.settle_time(time, slow, 0.84, 10e-9, tie.PIN_BAND)
+    with pytest.raises(ValueError):
+        tie.settle_time(time, slow, 0.84, 60e-9, tie.PIN_BAND)
+
+
+def tie_run(pin_tau=1e-9, vref_tau=80e-9, stop=250e-9):
+    """Return a pin falling from 0.36 V above a Vref that steps up 10 mV at the select and decays back."""
+    time = np.arange(0, stop, 10e-12)
+    select = 10e-9
+    after = np.clip(time - select, 0, None)
+    vref = 0.84 + 10e-3 * (time >= select) * np.exp(-after / vref_tau)
+    return time, vref + 0.36 * np.exp(-after / pin_tau), vref, select
+
+
+def test_tie_settle_figures():
+    print("vref_tie: pin from 1.2 V with 1 ns, Vref bumped by 10 mV and decaying over 80 ns")
+    time, pin, vref, select = tie_run()
+    figures = tie.settle_figures(time, pin, vref, select)
+    assert figures["settle"] == pytest.approx(math.log(0.36 / tie.PIN_BAND), abs=0.05)
+    assert figures["vref_step"] == pytest.approx(10.0, abs=0.01)
+    assert figures["vref_left"] == pytest.approx(10.0 * math.exp(-tie.LEFT_CLOCKS * tie.WORD_CLOCK / 80e-9), abs=0.01)
+    with pytest.raises(ValueError):
+        tie.settle_figures(time, vref, vref, select)
+    with pytest.raises(ValueError):
+        tie.settle_figures(time, pin, vref, 0.0)
+    with pytest.raises(ValueError):
+        tie.settle_figures(time[time < 100e-9], pin[time < 100e-9], vref[time < 100e-9], select)
+
+
+def test_tie_offsets_at_fixed_clocks():
+    print("vref_tie: pin 0.36 V above its Vref decaying over 30 ns, read at 2, 5, 10 and 20 word clocks")
+    time, pin, vref, select = tie_run(pin_tau=30e-9)
+    offsets = tie.offsets_after(time, pin, vref, select, tie.CHANNEL_CLOCKS)
+    for count in tie.CHANNEL_CLOCKS:
+        assert offsets[count] == pytest.approx(360.0 * math.exp(-count * tie.WORD_CLOCK / 30e-9), rel=1e-3)
+    with pytest.raises(ValueError):
+        tie.offsets_after(time, pin, vref, select, (2, 30))
+
+
+@pytest.mark.parametrize("values", [(3.0, 7.0, 5.0), (7.0, 5.0, 3.0)])
+def test_tie_worst_level(values):
+    print(f"vref_tie: settling {values} ns over h, m, l")
+    figures = {f"settle{level}_ns": value for level, value in zip(tie.LEVELS, values)}
+    value, level = tie.worst(figures, "settle", "ns")
+    assert value == 7.0
+    assert level == tie.LEVELS[values.index(7.0)]
+    with pytest.raises(KeyError):
+        tie.worst({key: value for key, value in figures.items() if key != "settlem_ns"}, "settle", "ns")
+
+
+@pytest.mark.parametrize("key, value", [("pin_ff", 10.5), ("settle_ns", 25.0), ("leak_na", 150.0)])
+def test_tie_misses(key, value):
+    print(f"vref_tie: {key} = {value}")
+    figures = {"pin_ff": 6.0, "settle_ns": 8.0, "leak_na": 1.0}
+    assert tie.misses(figures) == []
+    figures[key] = value
+    assert len(tie.misses(figures)) == 1

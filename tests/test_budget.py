@@ -44,11 +44,13 @@ def corner(step, levels_mv=LEVELS_MV, channel_ohm=0.0, strobe_step_ps=10.0):
     strobe = list(DECISION_PS + strobe_step_ps * np.arange(128))
     params = {"vdd": VDDQ, "vddq": VDDQ, "ui_ps": UI, "step_ps": STEP_PS, "step": list(step),
               "channel_ohm": channel_ohm, "strobe_lat_ps": 0.0, "data_lat_ps": 0.0, "slicer_delay_ps": 0.0,
-              "slicer_delay_h_ps": 0.0, "slicer_delay_l_ps": 0.0, "slicer_off_h": 0.0, "slicer_off_m": 0.0,
-              "slicer_off_l": 0.0, "strobe_r_ps": strobe, "strobe_f_ps": list(strobe),
+              "slicer_delay_h_ps": 0.0, "slicer_delay_l_ps": 0.0, "strobe_r_ps": strobe, "strobe_f_ps": list(strobe),
               "term_16": list((VDDQ - grid) / 60.0), "vref_l": list(0.600 + 0.01 * codes),
               "vref_m": list(0.840 + 0.01 * codes), "vref_h": list(1.080 + 0.01 * codes)}
+    params.update({f"slicer_off0_{edge}{eye}": -0.048 for edge in "rf" for eye in "hml"})
+    params.update({f"slicer_step_{edge}{eye}": 0.003 for edge in "rf" for eye in "hml"})
     figures = {"tcode": 16, "dly_code": 0, "vref_l_code": 8, "vref_m_code": 8, "vref_h_code": 8}
+    figures.update({f"ocode_{edge}{eye}": 16 for edge in "rf" for eye in "hml"})
     figures.update({f"level{level}_mv": value for level, value in enumerate(levels_mv)})
     return params, figures
 
@@ -165,8 +167,8 @@ def test_slicer_offset_takes_three_sigma_of_each_slicer():
     print("a flat pulse with the slicer bench's sigmas")
     result = run_budget(*corner(staircase([1.0], 0)))
     assert millivolts(result, "budget_eye") == pytest.approx([230.0] * 3, abs=1e-6)
-    assert millivolts(result, "slicer_offset") == pytest.approx([-17.1, -22.8, -47.4], abs=1e-9)
-    assert millivolts(result, "offset_eye") == pytest.approx([212.9, 207.2, 182.6], abs=1e-9)
+    assert millivolts(result, "slicer_offset") == pytest.approx([-4.41, -6.27, -2.85], abs=1e-9)
+    assert millivolts(result, "offset_eye") == pytest.approx([225.59, 223.73, 227.15], abs=1e-9)
     assert millivolts(result, "margin") == pytest.approx([185.0] * 3, abs=1e-9)
     assert result["margin_mv"] == pytest.approx(185.0, abs=1e-9)
     assert result["slicer_source"] == budget.SLICER_SIGMA_SOURCE
@@ -202,6 +204,14 @@ def test_ber_estimate_counts_each_neighbouring_threshold():
     with pytest.raises(budget.BudgetError):
         run_budget(params, figures, noise_sigma_mv=0.0)
 
+    # The same 20 mV as a trimmed slicer offset, half of it on each strobe edge's slicer
+    params, figures = corner(staircase([1.0], 0))
+    for eye in "hml":
+        params[f"slicer_off0_r{eye}"] = params[f"slicer_off0_f{eye}"] = -0.040
+        figures[f"ocode_r{eye}"], figures[f"ocode_f{eye}"] = 16, 24
+    trimmed = run_budget(params, figures, noise_sigma_mv=40.0, jitter_ps=0.0)
+    assert trimmed["log10_ber"] == pytest.approx(shifted["log10_ber"], abs=1e-9)
+
 
 def test_budget_matches_the_models_own_eye():
     # A model run on the synthetic parameter set, with its figures and beats kept in the case file
@@ -218,7 +228,7 @@ def test_budget_matches_the_models_own_eye():
 
 
 @pytest.mark.parametrize("change", ["no step", "nan step", "no level", "falling levels", "text level",
-                                    "delay code", "no termination", "short vref"])
+                                    "delay code", "no termination", "short vref", "trim code", "no trim table"])
 def test_missing_or_garbled_inputs_fail(change):
     print(f"inputs with {change}")
     params, figures = corner(staircase([0.8, 0.2], 0))
@@ -238,6 +248,10 @@ def test_missing_or_garbled_inputs_fail(change):
         figures["tcode"] = 3
     elif change == "short vref":
         params["vref_m"] = params["vref_m"][:15]
+    elif change == "trim code":
+        figures["ocode_rm"] = 32
+    elif change == "no trim table":
+        del params["slicer_step_fl"]
     with pytest.raises(budget.BudgetError):
         run_budget(params, figures)
 
@@ -354,6 +368,7 @@ def test_lane_deck_meters_every_supply():
     print("the lane deck's blocks on their own supply sources")
     codes = {"pcode": 12, "ncode": 12, "pcode_quad": 12, "pcode_pair": 11, "tcode": 16, "vref_h": 8,
              "vref_m": 8, "vref_l": 8, "dly_code": 48}
+    codes.update({f"ocode_{edge}{eye}": 15 for edge in "rf" for eye in "hml"})
     beats = [(255, 255, 0, 0), (255, 255, 1, 0), (0x5A, 0x33, 2, 1)]
     deck, names = lane.lane_deck("header.spice", "cells.spice", "slow", "dq_4db", codes, beats, 3e-9)
     for source, rail, _ in energy.SUPPLIES:

@@ -263,14 +263,22 @@ def decision_waves(q_level):
 def test_decision_reads_the_latched_output(q_level, expected):
     print(f"decision from q at {q_level} V")
     waves, case = decision_waves(q_level)
-    assert bench.decision(waves, case, 1, VDD) is expected
+    assert bench.decision(waves, case, 1, VDD) == (expected, False)
+    assert bench.decision(waves, case, 1, VDD, strict=False) == (expected, False)
 
 
 def test_decision_refuses_an_unresolved_output():
-    print("q halfway is no decision")
+    print("q halfway is no decision where the input is far from the threshold")
     waves, case = decision_waves(0.6)
     with pytest.raises(RuntimeError):
         bench.decision(waves, case, 1, VDD)
+
+
+@pytest.mark.parametrize("q_level, expected", [(0.70, True), (0.44, False)])
+def test_decision_in_the_bisection_takes_the_side_reached(q_level, expected):
+    print(f"q still resolving at {q_level} V counts by its side of mid-supply and is flagged")
+    waves, case = decision_waves(q_level)
+    assert bench.decision(waves, case, 1, VDD, strict=False) == (expected, True)
 
 
 @pytest.mark.parametrize("upper, above, early, fails", [(False, False, True, False), (True, True, False, False),

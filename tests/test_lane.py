@@ -193,10 +193,13 @@ def test_beats_need_idle_and_a_preamble():
         lane.lane_beats(early)
 
 
+SLICER_CODES = {"ocode_rh": 16, "ocode_rm": 16, "ocode_rl": 16, "ocode_fh": 16, "ocode_fm": 16, "ocode_fl": 16}
+
+
 def test_codes_strap_lsb_first():
     print("checking the code straps")
     nets = lane.code_nets({"pcode": 7, "pcode_quad": 5, "pcode_pair": 9, "ncode": 6, "tcode": 16, "vref_h": 5,
-                           "vref_m": 9, "vref_l": 12, "dly_code": 65})
+                           "vref_m": 9, "vref_l": 12, "dly_code": 65, **SLICER_CODES})
     assert [nets[f"pcode{bit}"] for bit in range(4)] == ["vdd", "vdd", "vdd", "0"]
     assert [nets[f"pquad{bit}"] for bit in range(4)] == ["vdd", "0", "vdd", "0"]
     assert [nets[f"ppair{bit}"] for bit in range(4)] == ["vdd", "0", "0", "vdd"]
@@ -207,4 +210,46 @@ def test_codes_strap_lsb_first():
     assert nets["en"] == "vdd"
     with pytest.raises(ValueError):
         lane.code_nets({"pcode": 16, "pcode_quad": 5, "pcode_pair": 9, "ncode": 6, "tcode": 16, "vref_h": 5,
-                        "vref_m": 9, "vref_l": 12, "dly_code": 65})
+                        "vref_m": 9, "vref_l": 12, "dly_code": 65, **SLICER_CODES})
+
+
+def test_lane_runs_in_mission_mode():
+    print("checking the enables, the Vref tie and the slicer trim straps")
+    codes = {"pcode": 7, "pcode_quad": 5, "pcode_pair": 9, "ncode": 6, "tcode": 16, "vref_h": 5, "vref_m": 9,
+             "vref_l": 12, "dly_code": 65, **SLICER_CODES}
+    codes.update({"ocode_rh": 1, "ocode_fl": 30})
+    nets = lane.code_nets(codes)
+    assert (nets["oe"], nets["dqen"]) == ("vdd", "vdd")
+    assert [nets[f"sel{level}"] for level in "hml"] == ["0", "0", "0"]
+    assert [nets[f"orh{bit}"] for bit in range(5)] == ["vdd", "0", "0", "0", "0"]
+    assert [nets[f"orm{bit}"] for bit in range(5)] == ["0", "0", "0", "0", "vdd"]
+    assert [nets[f"ofl{bit}"] for bit in range(5)] == ["0", "vdd", "vdd", "vdd", "vdd"]
+
+    # Refuse a code that does not fit its five bits, and a missing one
+    with pytest.raises(ValueError):
+        lane.code_nets({**codes, "ocode_fm": 32})
+    with pytest.raises(KeyError):
+        lane.code_nets({key: value for key, value in codes.items() if key != "ocode_rl"})
+
+
+def test_lane_deck_wires_the_halves():
+    print("checking the lane deck against the ports of both halves")
+    codes = {"pcode": 7, "pcode_quad": 5, "pcode_pair": 9, "ncode": 6, "tcode": 16, "vref_h": 5, "vref_m": 9,
+             "vref_l": 12, "dly_code": 65, **SLICER_CODES}
+    beats = [(255, 255, 0, 0), (255, 255, 1, 0), (0x5A, 0x33, 2, 1)]
+    deck, _ = lane.lane_deck("header.spice", "cells.spice", "typical", "dq_4db", codes, beats, 3e-9)
+    for half, name in (("xtx", "tx_half"), ("xrx", "rx_half")):
+        ports = (ROOT / "cells/top" / f"{name}.sp").read_text().split(".subckt", 1)[1].split("\n*")[0]
+        ports = ports.replace("\n+", " ").split()[1:]
+        line = next(line for line in deck.splitlines() if line.startswith(half + " "))
+        nets = dict(zip(ports, line.split()[1:-1]))
+        assert len(line.split()) - 2 == len(ports), name
+        assert line.split()[-1] == name
+        if name == "tx_half":
+            assert nets["oe"] == "vdd_tx" and nets["ncode3"] == "0" and nets["dq"] == "dq_tx"
+        else:
+            assert (nets["en"], nets["dqen"], nets["clken"]) == ("vdd_rx", "vdd_rx", "clken")
+            assert [nets[f"sel{level}"] for level in "hml"] == ["0", "0", "0"]
+            assert [nets[f"ofh{bit}"] for bit in range(5)] == ["0", "0", "0", "0", "vdd_rx"]
+            assert nets["qrh"] == "qrh" and nets["vss"] == "0"
+

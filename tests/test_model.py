@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from benches import model_run
+from benches import model_run, offset_search
 
 CASES = model_run.ROOT / "tests" / "cases" / "model"
 VDDQ = 1.2
@@ -37,9 +37,9 @@ def timed_params():
     params.update({"ui_ps": 625.0, "step_ps": 100.0, "step": list(np.linspace(0.0, 1.0, 11)),
                    "data_lat_ps": 300.0, "strobe_lat_ps": 0.0, "settle_ns": 0.0, "slicer_delay_ps": 0.0,
                    "slicer_delay_h_ps": 0.0, "slicer_delay_l_ps": 0.0,
-                   "slicer_off_h": 0.0, "slicer_off_m": 0.0, "slicer_off_l": 0.0,
                    "vref_h": [1.0] * 16, "vref_m": [0.8] * 16, "vref_l": [0.6] * 16,
                    "strobe_r_ps": [500.0] * 128, "strobe_f_ps": [500.0] * 128})
+    params.update(model_run.trim_table_params({name: (-16e-3, 1e-3) for name in model_run.SLICERS}))
     return params
 
 
@@ -56,7 +56,7 @@ def images(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model_images")
     print("compiling the model testbenches", flush=True)
     return {name: model_run.compile_bench(CASES / f"{name}.sv", folder / name, with_rtl=False)
-            for name in ("dc_tb", "channel_tb", "cmp_tb")}
+            for name in ("dc_tb", "channel_tb", "cmp_tb", "slicer_tb", "tie_tb")}
 
 
 def closed_form_level(level):
@@ -237,3 +237,174 @@ def test_strobe_edges_and_capture(tmp_path):
     assert figures["word_0_h"] == 0
     assert figures["word_1_ps"] == pytest.approx(82500.0)
     assert (figures["word_1_h"], figures["word_1_m"], figures["word_1_l"]) == (0, 0xFFFF, 0xFFFF)
+
+
+# Trimmed slicers and the released pin
+
+def slicer_params():
+    """timed_params with unequal trim tables on the two edges: rise -10 mV, fall +2 mV at code 0, 1 mV a step."""
+    params = timed_params()
+    tables = {name: (-10e-3 if name[0] == "r" else 2e-3, 1e-3) for name in model_run.SLICERS}
+    params.update(model_run.trim_table_params(tables))
+    return params
+
+
+def test_each_edge_decides_at_its_own_trim(images, tmp_path):
+    figures, _ = model_run.simulate(images["slicer_tb"], tmp_path, slicer_params())
+    print("slicer decisions", figures)
+    # Code 5: the rising slicers trip at -5 mV and the falling ones at +7 mV
+    assert (figures["rise_above_h"], figures["rise_above_m"], figures["rise_above_l"]) == (1, 1, 1)
+    assert (figures["fall_above_h"], figures["fall_above_m"], figures["fall_above_l"]) == (0, 0, 0)
+    assert (figures["rise_below_h"], figures["rise_below_m"], figures["rise_below_l"]) == (0, 0, 0)
+    assert (figures["rise_above_edge"], figures["fall_above_edge"]) == (1, 0)
+    # Falling slicers moved to code 0 (+2 mV trip): 4 mV above Vref reads low while the trim settles
+    # (code 5 still), high one word clock on, and 1.5 mV reads low
+    assert (figures["fall_unsettled_h"], figures["fall_unsettled_m"], figures["fall_unsettled_l"]) == (0, 0, 0)
+    assert (figures["fall_code0_h"], figures["fall_code0_m"], figures["fall_code0_l"]) == (1, 1, 1)
+    assert (figures["fall_code0_below_h"], figures["fall_code0_below_m"], figures["fall_code0_below_l"]) == (0, 0, 0)
+
+
+def test_released_pin_holds_its_voltage(images, tmp_path):
+    figures, _ = model_run.simulate(images["channel_tb"], tmp_path, timed_params(), plusargs=["+released=0.7321"])
+    for k in range(6):
+        assert figures[f"v_{k}"] == pytest.approx(0.7321, abs=1e-12)
+        assert figures[f"v_h_{k}"] == pytest.approx(0.7321, abs=1e-12)
+        assert figures[f"v_l_{k}"] == pytest.approx(0.7321, abs=1e-12)
+
+
+def test_decision_on_floating_pin_fails(images, tmp_path):
+    with pytest.raises(model_run.ModelRunError, match="floating pin"):
+        model_run.simulate(images["channel_tb"], tmp_path, timed_params(), plusargs=["+released=-1"])
+
+
+def tie_params():
+    params = timed_params()
+    params.update({"vref_h": [1.00 + 0.001 * code for code in range(16)],
+                   "vref_m": [0.80 + 0.001 * code for code in range(16)],
+                   "vref_l": [0.60 + 0.001 * code for code in range(16)]})
+    return params
+
+
+def test_ties_and_termination_hold_the_released_pin(images, tmp_path):
+    figures, _ = model_run.simulate(images["tie_tb"], tmp_path, tie_params())
+    print("released pin", figures)
+    assert figures["vref_m_volts"] == pytest.approx(0.808)
+    assert figures["vref_l_volts"] == pytest.approx(0.612)
+    assert figures["tie_m_released"] == pytest.approx(0.808) and figures["tie_m_pad"] == pytest.approx(0.808)
+    assert figures["tie_l_released"] == pytest.approx(0.612) and figures["tie_l_pad"] == pytest.approx(0.612)
+    assert figures["floating_released"] == -1.0 and figures["floating_pad"] == -1.0
+    assert figures["terminated_released"] == pytest.approx(VDDQ) and figures["terminated_pad"] == pytest.approx(VDDQ)
+    assert figures["driven_pad"] == pytest.approx(VDDQ, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, message", [("tie_driven", "legs or the termination"),
+                                           ("tie_terminated", "legs or the termination"),
+                                           ("two_ties", "more than one")])
+def test_tie_faults_of_the_logic_stop_the_model(images, tmp_path, case, message):
+    with pytest.raises(model_run.ModelRunError, match=message):
+        model_run.simulate(images["tie_tb"], tmp_path, tie_params(), plusargs=[f"+case={case}"])
+
+
+def test_reader_rejects_old_offsets_and_bad_steps(images, tmp_path):
+    model_run.write_params(tmp_path / "good.txt", timed_params())
+    text = (tmp_path / "good.txt").read_text()
+    with pytest.raises(model_run.ModelRunError, match="unknown name"):
+        model_run.simulate(images["slicer_tb"], tmp_path / "old", text + "slicer_off_h 0 0.003\n")
+    with pytest.raises(model_run.ModelRunError, match="slicer_step_fm"):
+        model_run.simulate(images["slicer_tb"], tmp_path / "step", text.replace("slicer_step_fm 0 0.001", "slicer_step_fm 0 -0.001"))
+    with pytest.raises(model_run.ModelRunError, match="slicer_off0_rl missing"):
+        model_run.simulate(images["slicer_tb"], tmp_path / "missing",
+                           "\n".join(line for line in text.splitlines() if not line.startswith("slicer_off0_rl ")) + "\n")
+
+
+def test_expected_offset_code():
+    # Trip at code 11.8 keeps 11, at 12.2 keeps 12, whichever code is nearer
+    assert model_run.expected_offset_code(-11.8e-3, 1e-3) == (11, False)
+    assert model_run.expected_offset_code(-12.2e-3, 1e-3) == (12, False)
+    # Trip between codes 0 and 1, and past each end
+    assert model_run.expected_offset_code(-0.4e-3, 1e-3) == (0, False)
+    assert model_run.expected_offset_code(0.4e-3, 1e-3) == (0, True)
+    assert model_run.expected_offset_code(-31.5e-3, 1e-3) == (31, True)
+    assert model_run.expected_offset_code(-30.5e-3, 1e-3) == (30, False)
+
+
+def test_trim_table_params_rejects_bad_tables():
+    good = {name: (-48e-3, 3e-3) for name in model_run.SLICERS}
+    params = model_run.trim_table_params(good)
+    assert params["slicer_off0_fm"] == -48e-3 and params["slicer_step_rl"] == 3e-3 and len(params) == 12
+    with pytest.raises(ValueError):
+        model_run.trim_table_params({name: good[name] for name in model_run.SLICERS[:5]})
+    with pytest.raises(ValueError):
+        model_run.trim_table_params({**good, "fh": (-48e-3, 0.0)})
+    with pytest.raises(ValueError):
+        model_run.trim_table_params({**good, "rm": (float("nan"), 3e-3)})
+
+
+# Offset search of the logic on the model
+
+KNOWN_TABLES = {"rh": (-36.6e-3, 3.1e-3), "rm": (-53.7e-3, 2.9e-3), "rl": (-43.6e-3, 3.0e-3),
+                "fh": (-71.8e-3, 3.2e-3), "fm": (-36.6e-3, 2.8e-3), "fl": (-51.5e-3, 3.05e-3)}
+KNOWN_CODES = {"rh": 11, "rm": 18, "rl": 14, "fh": 22, "fm": 13, "fl": 16}
+
+
+def test_offset_search_finds_known_codes(tmp_path):
+    found = offset_search.offset_search(KNOWN_TABLES, tmp_path)
+    print("offset search", found)
+    assert found["codes"] == KNOWN_CODES
+    assert {name: model_run.expected_offset_code(*table)[0] for name, table in KNOWN_TABLES.items()} == KNOWN_CODES
+    assert found["range_flag"] == 0
+    assert found["clocks"] == 147
+
+
+def test_offset_search_keeps_end_codes_with_flag(tmp_path):
+    # rh reads ones at every code, fh zeros at code 0; rm trips between codes 0 and 1, fm between 30 and 31
+    tables = {"rh": (-120e-3, 3e-3), "rm": (-1.5e-3, 3e-3), "rl": (-45.5e-3, 3e-3),
+              "fh": (5e-3, 3e-3), "fm": (-91.5e-3, 3e-3), "fl": (-46.5e-3, 3e-3)}
+    found = offset_search.offset_search(tables, tmp_path)
+    print("offset search at the range ends", found)
+    assert found["codes"] == {"rh": 31, "rm": 0, "rl": 15, "fh": 0, "fm": 30, "fl": 15}
+    assert found["range_flag"] == 1
+    # Two levels end a search on code 0 and compare it once more, six clocks each
+    assert found["clocks"] == 147 + 2 * 6
+
+
+def test_offset_search_flag_stays_clear_at_code_0_inside_the_range(tmp_path):
+    tables = {name: (-1.5e-3, 3e-3) if name in ("rm", "fl") else (-46.5e-3, 3e-3) for name in model_run.SLICERS}
+    found = offset_search.offset_search(tables, tmp_path)
+    assert found["codes"] == {"rh": 15, "rm": 0, "rl": 15, "fh": 15, "fm": 15, "fl": 0}
+    assert found["range_flag"] == 0
+
+
+GOOD_FIGURES = {"ocode_rh": 11, "ocode_rm": 18, "ocode_rl": 14, "ocode_fh": 22, "ocode_fm": 13, "ocode_fl": 16,
+                "slicer_range_flag": 0, "slicer_search_clocks": 147, "train_flag": 0}
+
+
+def test_offset_result_reads_good_figures():
+    assert offset_search.result(GOOD_FIGURES) == {"codes": KNOWN_CODES, "range_flag": 0, "clocks": 147}
+
+
+@pytest.mark.parametrize("change", [{"ocode_fm": None}, {"ocode_rl": 32}, {"ocode_fh": -1}, {"ocode_rh": 11.5},
+                                    {"slicer_range_flag": 2}, {"slicer_search_clocks": 0}, {"train_flag": 1},
+                                    {"slicer_search_clocks": None}])
+def test_offset_result_rejects_garbled_figures(change):
+    figures = {**GOOD_FIGURES, **change}
+    figures = {name: value for name, value in figures.items() if value is not None}
+    with pytest.raises(model_run.ModelRunError):
+        offset_search.result(figures)
+
+
+def test_offset_search_rejects_garbled_output():
+    text = "\n".join(f"{name} = {value}" for name, value in GOOD_FIGURES.items())
+    figures, _ = model_run.parse_output(text)
+    assert offset_search.result(figures)["codes"] == KNOWN_CODES
+    with pytest.raises(model_run.ModelRunError):
+        model_run.parse_output(text.replace("ocode_fm = 13", "ocode_fm = 1 3"))
+    with pytest.raises(model_run.ModelRunError):
+        offset_search.result(model_run.parse_output(text.replace("ocode_fm = 13", "ocode_fm = 13.0"))[0])
+
+
+def test_offset_search_rejects_bad_tables(tmp_path):
+    with pytest.raises(ValueError):
+        offset_search.offset_search({name: KNOWN_TABLES[name] for name in ("rh", "rm", "rl")}, tmp_path)
+    with pytest.raises(ValueError):
+        offset_search.offset_search({**KNOWN_TABLES, "fl": (-0.05, -0.003)}, tmp_path)

@@ -91,6 +91,32 @@ def test_search_single_compare(search_run):
     assert search_run["single_15_t80"] == {"above": 0, "code": 15, "target": 3, "compares": 1}
 
 
+PAIR_EXPECTED = {
+    # case: result, result_b, at_end, at_end_b, fail, compares
+    "pair_11_22": (11, 22, 0, 0, 0, 5),
+    "pair_past_ends": (31, 0, 1, 1, 0, 6),
+    "pair_zero_inside": (0, 15, 0, 0, 0, 6),
+    "pair_top": (30, 31, 0, 1, 0, 5),
+}
+
+
+@pytest.mark.parametrize("name", sorted(PAIR_EXPECTED))
+def test_search_pair_timed_by_ready(search_run, name):
+    row = search_run[name]
+    result, result_b, at_end, at_end_b, fail, compares = PAIR_EXPECTED[name]
+    assert (row["result"], row["result_b"], row["at_end"], row["at_end_b"], row["fail"], row["compares"]) == \
+        (result, result_b, at_end, at_end_b, fail, compares)
+    # Each compare ends on the ready of its fifth clock, with no comparator pulse and no code move meanwhile
+    assert row["clocks"] == 5 * compares
+    assert row["cmp_clk"] == 0
+    assert row["moves"] == 0
+
+
+def test_search_pair_without_ready_ends_in_abort(search_run):
+    row = search_run["pair_no_ready"]
+    assert (row["fail"], row["compares"], row["clocks"]) == (1, 0, 40)
+
+
 def test_search_levels_both_ways_bracket_offset_free_crossing(search_run):
     first = search_run["offset_swap0"]["result"]
     second = search_run["offset_swap1"]["result"]
@@ -207,7 +233,9 @@ def ctrl_run(tmp_path_factory):
 
 STARTUP = {"pcode": 6, "ncode": 10, "tcode": 13, "quad_offset": -1, "pair_offset": 3, "pcode_quad": 5,
            "pcode_pair": 9, "vref_h": 8, "vref_m": 7, "vref_l": 10, "dly_code": 83, "slip": 3,
-           "timeout": 0, "range": 0, "train_flag": 0, "cal_done": 1, "train_done": 1, "state": 4}
+           "timeout": 0, "range": 0, "train_flag": 0, "cal_done": 1, "train_done": 1, "state": 4,
+           "ocode_rh": 11, "ocode_rm": 18, "ocode_rl": 14, "ocode_fh": 22, "ocode_fm": 13, "ocode_fl": 16,
+           "offset_range": 0}
 
 
 def test_ctrl_startup_codes(ctrl_run):
@@ -217,15 +245,17 @@ def test_ctrl_startup_codes(ctrl_run):
 
 def test_ctrl_registers(ctrl_run):
     _, numbers = ctrl_run
-    expected = {0: 0x03, 1: 0xA6, 2: 0x3F, 3: 13, 4: 0x78, 5: 0x3A, 6: 83, 7: 6, 8: 0}
+    expected = {0: 0x03, 1: 0xA6, 2: 0x3F, 3: 13, 4: 0x78, 5: 0x3A, 6: 83, 7: 6, 8: 0,
+                9: 11, 10: 18, 11: 14, 12: 22, 13: 13, 14: 16}
     assert {address: numbers[f"register_{address}"] for address in expected} == expected
     assert numbers["override_dly_code"] == 64
+    assert numbers["override_ocode_fm"] == 7
 
 
 def test_ctrl_clock_counts(ctrl_run):
     _, numbers = ctrl_run
-    print({key: numbers[key] for key in ("zqcl_clocks", "trim_clocks", "train_clocks", "zqcs_hold_clocks",
-                                         "zqcs_step_clocks", "wake_clocks")})
+    print({key: numbers[key] for key in ("zqcl_clocks", "trim_clocks", "offset_clocks", "train_clocks",
+                                         "zqcs_hold_clocks", "zqcs_step_clocks", "wake_clocks")})
     assert numbers["zqcl_clocks"] <= 100
     assert numbers["zqcs_hold_clocks"] <= 64
     assert numbers["zqcs_step_clocks"] <= 64
@@ -233,6 +263,9 @@ def test_ctrl_clock_counts(ctrl_run):
     assert numbers["zqcl_open_clocks"] <= 256
     assert numbers["zqcl_end_clocks"] <= 256
     assert numbers["wake_clocks"] <= 16
+    # Three levels of five compares of six clocks, a start clock and four settle clocks a level, the
+    # clock that starts training, the preamble, the drain and the release
+    assert numbers["offset_clocks"] == 147
 
 
 def test_ctrl_zqcs(ctrl_run):
@@ -294,6 +327,24 @@ def test_ctrl_delay_runs(ctrl_run):
     assert rows["short_line"]["train_flag"] == 1
     assert rows["short_line"]["dly_code"] == 48
     assert rows["short_line"]["slip"] == 2
+
+
+def test_ctrl_offset_search_ends(ctrl_run):
+    rows, _ = ctrl_run
+    # rh past the top, fh past the bottom, rm between codes 0 and 1, fl between 30 and 31
+    assert rows["offset_ends"] == {**STARTUP, "ocode_rh": 31, "ocode_rm": 0, "ocode_fh": 0, "ocode_fl": 30,
+                                   "offset_range": 1}
+    assert rows["offset_flag_cleared"] == {**rows["offset_ends"], "offset_range": 0}
+
+
+def test_ctrl_offset_search_without_decisions_keeps_codes(ctrl_run):
+    rows, _ = ctrl_run
+    assert rows["offset_mute"] == {**rows["offset_flag_cleared"], "train_flag": 1}
+
+
+def test_ctrl_ties_only_on_released_pin(ctrl_run):
+    _, numbers = ctrl_run
+    assert numbers["tie_faults"] == 0
 
 
 def test_ctrl_closed_eye_keeps_codes(ctrl_run):

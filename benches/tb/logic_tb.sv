@@ -5,7 +5,18 @@
 module logic_tb;
   import model_params::*;
 
+  localparam int RELEASE_LIMIT = 20;
+  localparam int SEARCH_LIMIT = 1000;
+  localparam int WAKE_CLOCK = 50;
+
   plaq_harness h ();
+
+  // Where the first decision word of the offset search begins within the word clock, in ps after clk rises
+  real clk_rise_ps = 0.0;
+  real word_phase_ps = -1.0;
+  always @(posedge h.clk) clk_rise_ps = $realtime;
+  always @(h.edge_seen)
+    if (word_phase_ps < 0.0 && h.oe === 1'b0 && h.edge_number == 0) word_phase_ps = h.edge_time - clk_rise_ps;
 
   // Print the model's DC node at every code, in V
   task automatic print_tables(int pcode_zq);
@@ -22,11 +33,37 @@ module logic_tb;
       $display("level1_pair_%0d = %0.6f", code, pad_dc::lane_level(1, 0, code, h.ncode, h.tcode, 1'b1));
   endtask
 
+  // Count from training's first clock until the legs drive the pin again, with the wake request of
+  // its case raised meanwhile
+  task automatic offset_phase(string name, output int length, output bit ended);
+    bit released;
+    length = 0;
+    released = 0;
+    ended = 0;
+    while (length <= SEARCH_LIMIT) begin
+      if (name == "wake_during_training" && length == WAKE_CLOCK) begin
+        $display("wake_state = %0d", h.state);
+        $display("wake_released = %0d", h.oe === 1'b0);
+        h.wake_req = 1'b1;
+      end
+      h.clocks(1);
+      length++;
+      if (h.oe === 1'b0) begin
+        released = 1;
+      end else if (released) begin
+        ended = 1;
+        return;
+      end else if (length > RELEASE_LIMIT) begin
+        return;
+      end
+    end
+  endtask
+
   initial begin
     string name;
-    int zqcl_length, zqcs_length;
-    bit reached, completed;
-    logic [36:0] held;
+    int zqcl_length, zqcs_length, offset_length;
+    bit reached, completed, ended;
+    logic [66:0] held;
 
     if (!$value$plusargs("case=%s", name)) $fatal(1, "logic_tb: no +case=NAME given");
     load_from_plusarg(1'b1);
@@ -74,11 +111,18 @@ module logic_tb;
     h.print_codes("trim_");
     print_level_tables();
 
-    // Wake request in the middle of training
-    if (name == "wake_during_training") begin
-      h.clocks(50);
-      $display("wake_state = %0d", h.state);
-      h.wake_req = 1'b1;
+    // Slicer offset search, then the cases that end with it
+    offset_phase(name, offset_length, ended);
+    $display("offset_ended = %0d", ended);
+    $display("slicer_search_clocks = %0d", offset_length);
+    $display("offset_state = %0d", h.state);
+    $display("offset_train_flag = %0d", h.train_flag);
+    $display("offset_word_phase_ps = %0.1f", word_phase_ps);
+    h.print_offsets("offset_");
+    if (name == "offset_tables" || name == "offset_ends" || name == "offset_no_decisions"
+        || name == "offset_early_words") begin
+      h.flush_segment();
+      $finish;
     end
 
     // Training, then mission
@@ -101,12 +145,17 @@ module logic_tb;
 
     // Idle, wake and a PRBS-7 burst at the trained alignment
     if (name != "open_after_zqcl" && reached) begin
-      held = {h.pcode, h.ncode, h.pcode_quad, h.pcode_pair, h.tcode, h.vref_h, h.vref_m, h.vref_l, h.slip};
+      held = {h.pcode, h.ncode, h.pcode_quad, h.pcode_pair, h.tcode, h.vref_h, h.vref_m, h.vref_l, h.slip,
+              h.ocode_rh, h.ocode_rm, h.ocode_rl, h.ocode_fh, h.ocode_fm, h.ocode_fl};
       h.mission_burst(completed);
       $display("burst_completed = %0d", completed);
       $display("idle_codes_kept = %0d", held === {h.pcode, h.ncode, h.pcode_quad, h.pcode_pair, h.tcode,
-                                                   h.vref_h, h.vref_m, h.vref_l, h.slip});
-      if (completed) h.print_burst("");
+                                                   h.vref_h, h.vref_m, h.vref_l, h.slip, h.ocode_rh, h.ocode_rm,
+                                                   h.ocode_rl, h.ocode_fh, h.ocode_fm, h.ocode_fl});
+      if (completed) begin
+        h.print_burst("");
+        h.print_offsets("wake_");
+      end
     end
 
     h.flush_segment();

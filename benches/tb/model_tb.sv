@@ -20,7 +20,8 @@ module plaq_harness;
   logic [4:0]  tcode;
   logic [3:0]  vref_h, vref_m, vref_l, slip, state;
   logic [6:0]  dly_code;
-  logic        drv_en, rx_en, vref_en, clk_gate;
+  logic        drv_en, oe, rx_en, dq_term_en, vref_en, clk_gate, tie_h, tie_m, tie_l;
+  logic [4:0]  ocode_rh, ocode_rm, ocode_rl, ocode_fh, ocode_fm, ocode_fl;
   logic [7:0]  plane_msb, plane_lsb;
   logic        rx_valid;
   logic [15:0] rx_h, rx_m, rx_l;
@@ -51,8 +52,9 @@ module plaq_harness;
   logic [6:0] m_history;
   int history_burst = -1;
 
-  // Sequencer state codes of plaq_ctrl
+  // Sequencer state codes of plaq_ctrl, with the slicer offset search told apart by its released pin
   function automatic string phase_of(logic [3:0] value);
+    if (value == 4'd3 && oe !== 1'b1) return "offset";
     if (value == 4'd3) return "train";
     if (value >= 4'd5 && value <= 4'd8) return "mission";
     return "other";
@@ -355,7 +357,20 @@ module plaq_harness;
     $display("%strain_done = %0d", prefix, train_done);
   endtask
 
+  task automatic print_offsets(string prefix);
+    logic [7:0] status;
+    read_register(8'h00, status);
+    $display("%socode_rh = %0d", prefix, ocode_rh);
+    $display("%socode_rm = %0d", prefix, ocode_rm);
+    $display("%socode_rl = %0d", prefix, ocode_rl);
+    $display("%socode_fh = %0d", prefix, ocode_fh);
+    $display("%socode_fm = %0d", prefix, ocode_fm);
+    $display("%socode_fl = %0d", prefix, ocode_fl);
+    $display("%sslicer_range_flag = %0d", prefix, status[5]);
+  endtask
+
   task automatic print_training(string prefix);
+    print_offsets(prefix);
     $display("%svref_h_code = %0d", prefix, vref_h);
     $display("%svref_m_code = %0d", prefix, vref_m);
     $display("%svref_l_code = %0d", prefix, vref_l);
@@ -387,7 +402,7 @@ module model_tb;
     string mode;
     int zqcl_length, zqcs_length;
     bit reached, completed, kept;
-    logic [36:0] held;
+    logic [66:0] held;
 
     if (!$value$plusargs("mode=%s", mode)) mode = "full";
     if (mode != "full" && mode != "calibration") $fatal(1, "model_tb: mode %s is neither full nor calibration", mode);
@@ -432,12 +447,14 @@ module model_tb;
       h.print_training("");
 
       // Idle keeps every code, then wake into a PRBS-7 burst
-      held = {h.pcode, h.ncode, h.pcode_quad, h.pcode_pair, h.tcode, h.vref_h, h.vref_m, h.vref_l, h.slip};
+      held = {h.pcode, h.ncode, h.pcode_quad, h.pcode_pair, h.tcode, h.vref_h, h.vref_m, h.vref_l, h.slip,
+              h.ocode_rh, h.ocode_rm, h.ocode_rl, h.ocode_fh, h.ocode_fm, h.ocode_fl};
       h.dump_beats = 1;
       h.mission_burst(completed);
       if (!completed) $fatal(1, "model_tb: mission burst did not complete");
       $display("idle_codes_kept = %0d", held === {h.pcode, h.ncode, h.pcode_quad, h.pcode_pair, h.tcode,
-                                                   h.vref_h, h.vref_m, h.vref_l, h.slip});
+                                                   h.vref_h, h.vref_m, h.vref_l, h.slip, h.ocode_rh, h.ocode_rm,
+                                                   h.ocode_rl, h.ocode_fh, h.ocode_fm, h.ocode_fl});
       h.print_burst("");
     end
 

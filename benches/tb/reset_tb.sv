@@ -31,7 +31,8 @@ module reset_tb;
     logic [4:0]  tcode;
     logic [3:0]  vref_h, vref_m, vref_l, slip;
     logic [6:0]  dly_code;
-    logic        drv_en, rx_en, vref_en, clk_gate;
+    logic        drv_en, oe, rx_en, dq_term_en, vref_en, clk_gate, tie_h, tie_m, tie_l;
+    logic [4:0]  ocode_rh, ocode_rm, ocode_rl, ocode_fh, ocode_fm, ocode_fl;
     logic [1:0]  dqs_mode;
     logic [7:0]  plane_msb, plane_lsb;
     logic [3:0]  state;
@@ -51,13 +52,14 @@ module reset_tb;
     end
 
     // Outputs checked for X or Z
-    localparam int OUTPUTS = 32;
+    localparam int OUTPUTS = 43;
     string names [OUTPUTS] = '{
         "tx_ready", "reg_rdata", "cmp_clk", "zq_en", "mux_node", "mux_target", "mux_swap",
         "rep_pcode", "rep_ncode", "pcode", "pcode_quad", "pcode_pair", "ncode", "tcode",
         "vref_h", "vref_m", "vref_l", "dly_code", "slip", "drv_en", "rx_en", "vref_en",
         "dqs_mode", "clk_gate", "plane_msb", "plane_lsb", "state", "timeout_flag",
-        "range_flag", "train_flag", "cal_done", "train_done"};
+        "range_flag", "train_flag", "cal_done", "train_done", "oe", "dq_term_en", "tie_h",
+        "tie_m", "tie_l", "ocode_rh", "ocode_rm", "ocode_rl", "ocode_fh", "ocode_fm", "ocode_fl"};
     bit unknown [OUTPUTS];
     logic [OUTPUTS-1:0] bad;
 
@@ -94,6 +96,17 @@ module reset_tb;
         bad[29] = $isunknown(train_flag);
         bad[30] = $isunknown(cal_done);
         bad[31] = $isunknown(train_done);
+        bad[32] = $isunknown(oe);
+        bad[33] = $isunknown(dq_term_en);
+        bad[34] = $isunknown(tie_h);
+        bad[35] = $isunknown(tie_m);
+        bad[36] = $isunknown(tie_l);
+        bad[37] = $isunknown(ocode_rh);
+        bad[38] = $isunknown(ocode_rm);
+        bad[39] = $isunknown(ocode_rl);
+        bad[40] = $isunknown(ocode_fh);
+        bad[41] = $isunknown(ocode_fm);
+        bad[42] = $isunknown(ocode_fl);
     end
 
     // Sample every 500 ps from 1 ps after the assertion of reset
@@ -111,7 +124,7 @@ module reset_tb;
 
     // Every register address read back once per clock
     always @(posedge clk)
-        reg_addr <= (reg_addr == 8'h08) ? 8'h00 : reg_addr + 8'h01;
+        reg_addr <= (reg_addr == 8'h0E) ? 8'h00 : reg_addr + 8'h01;
 
     // Comparator and decision words from a fixed LFSR, never unknown
     logic [15:0] lfsr = 16'hACE1;

@@ -2,7 +2,7 @@
 .subckt tx_half dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7
 + sd0 sd1 sdb0 sdb1 ck2 ck4 ck8 ck8q
 + pcode0 pcode1 pcode2 pcode3 pquad0 pquad1 pquad2 pquad3 ppair0 ppair1 ppair2 ppair3
-+ ncode0 ncode1 ncode2 ncode3 dq dqs dqsb vdd vddq vddqs vss
++ ncode0 ncode1 ncode2 ncode3 oe dq dqs dqsb vdd vddq vddqs vss
 * vddqs is the strobe legs' VDDQ, apart from the data legs' so that a bench can meter each
 
 * MSB and LSB planes
@@ -10,14 +10,15 @@ xmsb dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 ck2 ck4 ck8 qm vdd vss ser_plane
 xlsb dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 ck2 ck4 ck8 ql vdd vss ser_plane
 
 * Pull-up and pull-down drive from each plane
-* A clock buffer serves as the data splitter because its true and complement outputs are matched
-* to under 10 ps, which keeps the pull-up and pull-down of a leg from overlapping.
-xsplitm qm pum pdm vdd vss clk_buf
-xsplitl ql pul pdl vdd vss clk_buf
+* The splitter matches its true and complement outputs as clk_buf does, and oe low turns both sides
+* of every data leg off, so the pin is high-Z for reads and the slicer offset search.
+xsplitm qm oe pum pdm vdd vss oe_split
+xsplitl ql oe pul pdl vdd vss oe_split
 cwpum pum vss 20f ; wire estimate
 cwpdm pdm vss 20f ; wire estimate
 cwpul pul vss 10f ; wire estimate
 cwpdl pdl vss 10f ; wire estimate
+cwoe oe vss 10f ; wire estimate
 
 * Six data legs, the quad on the MSB plane and the pair on the LSB plane
 * The quad and the pair take their own level-trimmed p-codes, and the strobe legs the ZQ code.

@@ -5,20 +5,23 @@
 module channel_tb;
   import model_params::*;
 
-  logic clk2 = 1'b0, sample_clk = 1'b0, drv_en = 1'b1;
+  logic clk2 = 1'b0, sample_clk = 1'b0, drv_en = 1'b1, oe = 1'b1;
+  real v_released = -1.0;
   logic [7:0] plane_msb = 8'hFF, plane_lsb = 8'hFF;
   real v_sample_h, v_sample, v_sample_l;
   int level_sample;
   logic sampled;
 
   channel line (
-    .clk2, .plane_msb, .plane_lsb, .drv_en, .v_level0(0.4), .v_level1(0.7), .v_level2(0.95), .v_level3(1.2),
+    .clk2, .plane_msb, .plane_lsb, .drv_en, .oe, .v_released, .v_level0(0.4), .v_level1(0.7), .v_level2(0.95), .v_level3(1.2),
     .sample_clk, .v_sample_h, .v_sample, .v_sample_l, .level_sample, .sampled
   );
 
   // Beat at 10 ns carries levels 0 3 2 1 3 2 0 3, idle level 3 around it
+  // With +released=V the legs are off from the start and the pin is held at V (floating below 0).
   initial begin
     load_from_plusarg(1'b1);
+    if ($value$plusargs("released=%f", v_released)) oe = 1'b0;
     #10000 clk2 = 1'b1;
     plane_msb = 8'b10110110;
     plane_lsb = 8'b10011010;

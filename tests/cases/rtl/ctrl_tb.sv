@@ -26,7 +26,8 @@ module ctrl_tb;
     logic [4:0]  tcode;
     logic [3:0]  vref_h, vref_m, vref_l, slip;
     logic [6:0]  dly_code;
-    logic        drv_en, rx_en, vref_en, clk_gate;
+    logic        drv_en, oe, rx_en, dq_term_en, vref_en, clk_gate, tie_h, tie_m, tie_l;
+    logic [4:0]  ocode_rh, ocode_rm, ocode_rl, ocode_fh, ocode_fm, ocode_fl;
     logic [1:0]  dqs_mode;
     logic [7:0]  plane_msb, plane_lsb;
     logic [3:0]  state;
@@ -39,7 +40,10 @@ module ctrl_tb;
         .mux_target(mux_target), .mux_swap(mux_swap), .rep_pcode(rep_pcode),
         .rep_ncode(rep_ncode), .pcode_quad(pcode_quad), .pcode_pair(pcode_pair), .tcode(tcode),
         .vref_h(vref_h), .vref_m(vref_m), .vref_l(vref_l), .dly_code(dly_code),
-        .dqs_mode(dqs_mode), .plane_msb(plane_msb), .plane_lsb(plane_lsb), .cmp_out(cmp_out),
+        .dqs_mode(dqs_mode), .oe(oe), .tie_h(tie_h), .tie_m(tie_m), .tie_l(tie_l),
+        .ocode_rh(ocode_rh), .ocode_rm(ocode_rm), .ocode_rl(ocode_rl), .ocode_fh(ocode_fh),
+        .ocode_fm(ocode_fm), .ocode_fl(ocode_fl),
+        .plane_msb(plane_msb), .plane_lsb(plane_lsb), .cmp_out(cmp_out),
         .rx_valid(rx_valid), .rx_h(rx_h), .rx_m(rx_m), .rx_l(rx_l)
     );
 
@@ -86,11 +90,12 @@ module ctrl_tb;
     endfunction
 
     task automatic show(input string name);
-        $display("%s: pcode=%0d ncode=%0d tcode=%0d quad_offset=%0d pair_offset=%0d pcode_quad=%0d pcode_pair=%0d vref_h=%0d vref_m=%0d vref_l=%0d dly_code=%0d slip=%0d timeout=%0d range=%0d train_flag=%0d cal_done=%0d train_done=%0d state=%0d",
+        $display("%s: pcode=%0d ncode=%0d tcode=%0d quad_offset=%0d pair_offset=%0d pcode_quad=%0d pcode_pair=%0d vref_h=%0d vref_m=%0d vref_l=%0d dly_code=%0d slip=%0d timeout=%0d range=%0d train_flag=%0d cal_done=%0d train_done=%0d state=%0d ocode_rh=%0d ocode_rm=%0d ocode_rl=%0d ocode_fh=%0d ocode_fm=%0d ocode_fl=%0d offset_range=%0d",
                  name, pcode, ncode, tcode, signed_offset(dut.quad_offset),
                  signed_offset(dut.pair_offset), pcode_quad, pcode_pair, vref_h, vref_m, vref_l,
                  dly_code, slip, timeout_flag, range_flag, train_flag, cal_done, train_done,
-                 state);
+                 state, ocode_rh, ocode_rm, ocode_rl, ocode_fh, ocode_fm, ocode_fl,
+                 dut.offset_range_flag);
     endtask
 
     task automatic wait_state(input logic [3:0] wanted, input int limit);
@@ -186,7 +191,7 @@ module ctrl_tb;
         show("startup");
 
         // Register read-back and a code override
-        for (int address = 0; address < 9; address++) begin
+        for (int address = 0; address < 15; address++) begin
             @(negedge clk);
             reg_addr = 8'(address);
             #1 $display("register_%0d = %0d", address, reg_rdata);
@@ -194,6 +199,9 @@ module ctrl_tb;
         write_register(8'h06, 8'h40);
         $display("override_dly_code = %0d", dly_code);
         write_register(8'h06, 8'd83);
+        write_register(8'h0D, 8'd7);
+        $display("override_ocode_fm = %0d", ocode_fm);
+        write_register(8'h0D, 8'd13);
 
         // ZQCS with nothing drifted, then with the pull-up weaker by one code
         zqcs("zqcs_hold");
@@ -296,6 +304,18 @@ module ctrl_tb;
         rerun("closed_eye");
         lane.eye_open = 0.25;
         lane.eye_close = 0.75;
+
+        // Slicer offsets past the top and the bottom, and between codes 0 and 1
+        lane.trip = '{40.0, 0.5, 14.5, -1.0, 13.1, 30.5};
+        rerun("offset_ends");
+        write_register(8'h00, 8'h20);
+        show("offset_flag_cleared");
+
+        // No decision words while the pin is released: flag, trim codes kept
+        lane.trip = '{11.8, 18.5, 14.5, 22.4, 13.1, 16.9};
+        lane.offset_mute = 1'b1;
+        rerun("offset_mute");
+        lane.offset_mute = 1'b0;
         $display("ctrl_tb done");
         $finish;
     end
@@ -316,5 +336,25 @@ module ctrl_tb;
         wait (state == 4'd4);
         $display("train_clocks = %0d", clock - begin_clock);
     end
+
+    // Clocks of the first slicer offset search, from the start of training until the legs drive again
+    initial begin
+        int begin_clock;
+        wait (state == 4'd3);
+        begin_clock = clock;
+        wait (oe === 1'b0);
+        wait (oe === 1'b1);
+        $display("offset_clocks = %0d", clock - begin_clock);
+    end
+
+    // A Vref tie beside the legs or the termination, or two ties at once
+    int tie_faults = 0;
+    always @(negedge clk2) begin
+        if ((tie_h || tie_m || tie_l) && (oe !== 1'b0 || dq_term_en !== 1'b0))
+            tie_faults++;
+        if ((tie_h && tie_m) || (tie_h && tie_l) || (tie_m && tie_l))
+            tie_faults++;
+    end
+    final $display("tie_faults = %0d", tie_faults);
 
 endmodule

@@ -20,6 +20,16 @@ module lane_stub (
     input  logic [3:0]  vref_l,
     input  logic [6:0]  dly_code,
     input  logic [1:0]  dqs_mode,
+    input  logic        oe,
+    input  logic        tie_h,
+    input  logic        tie_m,
+    input  logic        tie_l,
+    input  logic [4:0]  ocode_rh,
+    input  logic [4:0]  ocode_rm,
+    input  logic [4:0]  ocode_rl,
+    input  logic [4:0]  ocode_fh,
+    input  logic [4:0]  ocode_fm,
+    input  logic [4:0]  ocode_fl,
     input  logic [7:0]  plane_msb,
     input  logic [7:0]  plane_lsb,
     output logic        cmp_out,
@@ -49,6 +59,11 @@ module lane_stub (
 
     // Level 0 right after four idle symbols reads high on the low slicer below this Vref code
     int  first_low_limit = 0;
+
+    // Slicer trips in trim codes, rh rm rl fh fm fl: a slicer on its tied pin reads ones below its trip.
+    // offset_mute drops every decision word while the legs are off.
+    real trip [6] = '{11.8, 18.5, 14.5, 22.4, 13.1, 16.9};
+    bit  offset_mute = 1'b0;
 
     function automatic real tap(input logic [1:0] select);
         case (select)
@@ -140,6 +155,12 @@ module lane_stub (
                 else
                     level = pin[index % 4096];
                 decision = decide(level);
+                if (tie_h)
+                    decision[2] = (edge_count % 2 == 0) ? (ocode_rh < trip[0]) : (ocode_fh < trip[3]);
+                if (tie_m)
+                    decision[1] = (edge_count % 2 == 0) ? (ocode_rm < trip[1]) : (ocode_fm < trip[4]);
+                if (tie_l)
+                    decision[0] = (edge_count % 2 == 0) ? (ocode_rl < trip[2]) : (ocode_fl < trip[5]);
                 if (level == 2'd0 && vref_l < first_low_limit && pin[(index + 4095) % 4096] == 2'd3
                     && pin[(index + 4094) % 4096] == 2'd3 && pin[(index + 4093) % 4096] == 2'd3
                     && pin[(index + 4092) % 4096] == 2'd3)
@@ -148,7 +169,7 @@ module lane_stub (
                 word_m[edge_count % 16] = decision[1];
                 word_l[edge_count % 16] = decision[0];
                 edge_count++;
-                if (edge_count % 16 == 0)
+                if (edge_count % 16 == 0 && !(offset_mute && !oe))
                     queue.push_back({word_h, word_m, word_l});
             end
         end else begin

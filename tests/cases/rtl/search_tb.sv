@@ -18,11 +18,15 @@ module search_tb;
     logic       abort = 1'b0;
     logic [1:0] target = 2'd1;
     logic       swap = 1'b0;
+    logic       external = 1'b0;
+    logic       bottom_check = 1'b0;
+    logic       ready;
     logic       cmp_out = 1'b0;
-    logic [4:0] code;
+    logic       cmp_out_b;
+    logic [4:0] code, code_b;
     logic [1:0] mux_target;
-    logic       cmp_clk, busy, done, above, at_end, fail;
-    logic [4:0] result;
+    logic       cmp_clk, busy, compare_start, done, above, at_end, at_end_b, fail;
+    logic [4:0] result, result_b;
 
     search dut (.*);
 
@@ -50,8 +54,33 @@ module search_tb;
         return node_base + node_slope * value;
     endfunction
 
-    // Comparator clocked by cmp_clk, output held
-    always @(posedge cmp_clk) begin
+    // Two slicers on a tied pin: each reads ones below its trip code, decisions ready READY_AFTER
+    // clocks after a compare starts, or never when ready_after is 0
+    localparam int READY_AFTER = 4;
+    real trip_a, trip_b;
+    int  ready_after = READY_AFTER;
+    int  ready_count = 0;
+    int  code_moves = 0;
+    logic [4:0] code_seen_a, code_seen_b;
+
+    always @(posedge clk) begin
+        if (compare_start)
+            ready_count <= 1;
+        else if (ready_count != 0)
+            ready_count <= ready_count + 1;
+        if (external && busy && !compare_start && (code !== code_seen_a || code_b !== code_seen_b))
+            code_moves++;
+        code_seen_a <= code;
+        code_seen_b <= code_b;
+    end
+    assign ready = external && ready_after > 0 && ready_count == ready_after;
+    assign cmp_out_b = external && (code_b < trip_b);
+
+    // Comparator clocked by cmp_clk, output held, or the first slicer's decision
+    always @(posedge cmp_clk or posedge ready) begin
+        if (external)
+            cmp_out = (code < trip_a);
+        else
         if (swap)
             cmp_out <= (tap(mux_target) - node(code) + offset_mv) > 0.0;
         else
@@ -61,15 +90,17 @@ module search_tb;
     // Report taken on the edge that ends done
     int         clock_count;
     bit         finished;
-    logic [4:0] result_taken;
-    logic       at_end_taken, fail_taken, above_taken;
+    logic [4:0] result_taken, result_b_taken;
+    logic       at_end_taken, at_end_b_taken, fail_taken, above_taken;
     int         finish_clock;
 
     always @(posedge clk) begin
         if (done) begin
             finished <= 1'b1;
             result_taken <= result;
+            result_b_taken <= result_b;
             at_end_taken <= at_end;
+            at_end_b_taken <= at_end_b;
             fail_taken <= fail;
             above_taken <= above;
             finish_clock <= clock_count;
@@ -92,11 +123,18 @@ module search_tb;
         end
     end
 
+    int cmp_clocks = 0;
+
     always @(posedge cmp_clk) begin
         compares++;
+        cmp_clocks++;
         if (clock_count - last_change != 8)
             settle_bad++;
     end
+
+    always @(posedge clk)
+        if (ready)
+            compares++;
 
     task automatic run(input string name, input real base, input real slope, input bit sense_in,
                        input bit plus_one_in, input bit wide_in, input bit swap_in,
@@ -137,6 +175,49 @@ module search_tb;
         $display("%s: result=%0d at_end=%0d fail=%0d compares=%0d clocks=%0d settle_bad=%0d",
                  name, result_taken, at_end_taken, fail_taken, compares,
                  finish_clock - begin_clock, settle_bad);
+    endtask
+
+    task automatic run_pair(input string name, input real trip_a_in, input real trip_b_in, input int ready_in,
+                            input int abort_after);
+        int begin_clock;
+        int waited;
+        trip_a = trip_a_in;
+        trip_b = trip_b_in;
+        ready_after = ready_in;
+        external = 1'b1;
+        bottom_check = 1'b1;
+        wide = 1'b1;
+        sense = 1'b1;
+        plus_one = 1'b0;
+        window = 1'b0;
+        retry = 1'b0;
+        swap = 1'b0;
+        single = 1'b0;
+        compares = 0;
+        code_moves = 0;
+        @(negedge clk);
+        finished = 1'b0;
+        start = 1'b1;
+        begin_clock = clock_count;
+        @(negedge clk);
+        start = 1'b0;
+        waited = 0;
+        while (!finished) begin
+            if (abort_after > 0 && clock_count - begin_clock >= abort_after)
+                abort = 1'b1;
+            @(negedge clk);
+            if (++waited > 2000) begin
+                $display("%s: no done", name);
+                $finish;
+            end
+        end
+        abort = 1'b0;
+        $display("%s: result=%0d result_b=%0d at_end=%0d at_end_b=%0d fail=%0d compares=%0d clocks=%0d cmp_clk=%0d moves=%0d",
+                 name, result_taken, result_b_taken, at_end_taken, at_end_b_taken, fail_taken, compares,
+                 finish_clock - begin_clock, cmp_clocks, code_moves);
+        external = 1'b0;
+        bottom_check = 1'b0;
+        ready_after = READY_AFTER;
     endtask
 
     task automatic compare_once(input string name, input logic [4:0] value, input logic [1:0] tgt);
@@ -201,6 +282,13 @@ module search_tb;
         compare_once("single_7_t50", 5'd7, 2'd1);
         compare_once("single_6_t50", 5'd6, 2'd1);
         compare_once("single_15_t80", 5'd15, 2'd3);
+        // Slicer pairs, timed by ready: inside the range, past both ends, and code 0 inside it
+        cmp_clocks = 0;
+        run_pair("pair_11_22", 11.8, 22.4, READY_AFTER, 0);
+        run_pair("pair_past_ends", 40.0, -1.0, READY_AFTER, 0);
+        run_pair("pair_zero_inside", 0.5, 15.5, READY_AFTER, 0);
+        run_pair("pair_top", 30.5, 31.5, READY_AFTER, 0);
+        run_pair("pair_no_ready", 11.8, 22.4, 0, 40);
         $display("search_tb done");
         $finish;
     end
