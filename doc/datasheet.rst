@@ -25,7 +25,7 @@ alignment only, and prints beside it the latency that a free search finds, so a 
 symbol errors. Each eye is read with one threshold over the samples of both strobe edges, at its own
 slicer's decision instant, which the characterisation measures at the corner (see Real-number model).
 
-The table below is from the CI run of commit ae30c9e (``signoff run signoff/lane.toml`` on a clean clone
+The table below is from the CI run of commit cd9712a (``signoff run signoff/lane.toml`` on a clean clone
 with an empty HOME), on the extracted leg with the rest of the lane on its schematic, with 127 symbols
 at each corner. A run of 127 symbols shows that the lane carries data and proves no error rate.
 
@@ -41,59 +41,69 @@ at each corner. A run of 127 symbols shows that the lane carries data and proves
      - 12, 12, 12, 11, 28
      - 2, 2, 2, 2, 7
    * - Codes from the logic: Vref h, m, l, delay, slip
-     - 7, 8, 7, 26, 10
-     - 8, 8, 8, 48, 12
-     - 7, 8, 7, 32, 9
+     - 8, 8, 8, 46, 10
+     - 8, 9, 8, 18, 11
+     - 8, 8, 8, 54, 9
+   * - Slicer trim codes from the logic: rh, rm, rl, fh, fm, fl
+     - 16, 15, 15, 16, 15, 15
+     - 16, 15, 15, 16, 15, 15
+     - 16, 15, 15, 16, 15, 15
    * - Symbol errors at the trained alignment
-     - 0
-     - 0
-     - 0
+     - 1
+     - 10
+     - 1
    * - Free-search latency against the trained one (symbols)
      - 0
      - 0
      - 0
    * - Eye heights, low, middle, high (mV)
-     - 75.3, 90.4, 93.3
-     - 71.4, 84.4, 85.2
-     - 78.0, 98.0, 101.0
+     - 66.0, 87.3, 92.9
+     - 67.1, 93.3, 96.8
+     - 75.1, 100.6, 106.5
    * - Eye widths, low, middle, high (UI)
-     - 0.479, 0.594, 0.547
-     - 0.461, 0.583, 0.547
-     - 0.523, 0.634, 0.574
+     - 0.488, 0.594, 0.544
+     - 0.514, 0.618, 0.557
+     - 0.520, 0.636, 0.568
    * - Eye centres at the decision instants, low, middle, high (mV)
-     - 676.3, 849.9, 1027.5
-     - 641.6, 809.0, 976.5
-     - 707.2, 891.9, 1079.8
+     - 678.6, 850.8, 1029.1
+     - 641.9, 809.7, 980.3
+     - 707.2, 892.8, 1083.2
    * - Slicer decision delays, low, middle, high (ps)
-     - 34.6, 10.1, -4.1
-     - 56.3, 25.0, 5.9
-     - 22.7, 5.5, -6.3
+     - -199.2, -190.9, -196.7
+     - -222.5, -214.2, -220.6
+     - -185.9, -178.7, -179.0
    * - Shift of the decision instants that would centre the eyes (ps)
-     - 110
-     - 90
-     - 130
+     - 150
+     - 140
+     - 150
    * - Energy per bit, all current from VDD and VDDQ (pJ)
-     - 8.15
-     - 7.24
-     - 8.88
+     - 8.03
+     - 7.15
+     - 8.70
    * - Model's smallest eye (mV), and its error against the lane (%)
-     - 72.8, 3.4
-     - 66.5, 6.9
-     - 75.4, 3.4
+     - 59.9, 9.2
+     - 58.5, 12.9
+     - 68.7, 8.5
    * - CPU time of the lane bench with its characterisation and the model (minutes)
-     - 39.4
-     - 36.9
-     - 42.1
+     - 42.5
+     - 40.1
+     - 46.5
 
-The trained decision instants sit 90 to 130 ps before the instant that would give the largest smallest
-eye. Training centres the middle slicer's passing window on the model, and the cause of the difference
-is not found yet.
+The lane misreads 1, 10 and 1 of its 127 symbols at typical, slow and fast, and the two symbol rows
+stand in the pending list. Every miss is a level-0 symbol right after a level 3, burst symbol 0 (the
+first level 0 after idle) at every corner, or at slow also a level 3 right after a level 0. The
+trimmed slicer's preamplifier recovers slowly from a large overdrive, so after a full-swing symbol it
+decides on the pin as it was well before its measured decision instant (see Slicer under Blocks and the
+design notes). The decision delays are negative because the preamplifier's time constant, about
+100 ps, delays what the latch sees. The trained decision instants sit 140 to 150 ps before the instant
+that would give the largest smallest eye. Training centres the middle slicer's passing window on the
+model, and the cause of the difference is not found yet.
 
 .. image:: plots/eye_typical.png
 
 The eye above is the typical lane folded around the middle slicer's decision instant, both strobe
-edges overlaid (``make eye``, a ``signoff sim`` run on commit 66b3470, the design of this table,
-extracted leg, 127 symbols). It gave the same figures as the table.
+edges overlaid (``make eye``, a ``signoff sim`` run on commit 66b3470, extracted leg, 127 symbols). It
+shows the first-cut slicer and has not been drawn again for the trimmed one.
 
 Margin scan
 ~~~~~~~~~~~
@@ -118,9 +128,14 @@ through the channel at the corner, less itself one UI later. It is superposed ov
 symbols that the lane sends, at each slicer's decision instants on both strobe edges, so the line
 holds the channel's loss, ISI and reflections together. Supply noise is an allowance of 10 mV, not a
 simulation. The delay line's step is half of the step around the trained code, turned into height at
-the eye's slope. The slicer offset is three sigma of each slicer's untrimmed offset from the ``slicer``
-bench (CI run of commit 62e8f56), which runs apart from the lane, so it is typed into the script with
-its source.
+the eye's slope. The slicer offset is three times the rms about zero of each level's trimmed slicers
+from the ``slicer`` bench (a development run on the first trimmed slicer), which runs apart from the
+lane, so it is typed into the script with its source.
+
+In the CI run of commit cd9712a, on the trimmed slicer, the slow corner's parts give 58.5 mV, the
+budget eye after the supply noise and the delay step is 46.8 mV, and 42.3 mV is left after the trimmed
+slicer's offset, against 67.1 mV measured. The table below still shows the CI run of commit ae30c9e,
+on the first-cut slicer, whose untrimmed offsets the last lines take.
 
 The table below is the slow corner's, from the CI run of commit ae30c9e, beside the transistor lane's measured eyes of
 the same run (extracted leg, 127 symbols).
@@ -670,16 +685,16 @@ Place and route
         - Value
         - Limit
       * - Worst setup slack, slow Liberty (ns)
-        - 2.172
+        - 1.542
         - at least 0
       * - Worst hold slack, slow Liberty (ns)
-        - 0.337
+        - 0.338
         - at least 0
       * - Worst setup slack, fast Liberty (ns)
-        - 3.507
+        - 3.497
         - at least 0
       * - Worst hold slack, fast Liberty (ns)
-        - 0.108
+        - 0.109
         - at least 0
       * - Derate applied (%)
         - 5.0
@@ -688,14 +703,17 @@ Place and route
         - 0
         - 0
       * - Cells, fill excluded, and their area (um2)
-        - 4402, 64,645
+        - 5233, 76,321
         -
       * - Core and die
-        - 144,063 um2 of core at 45 % utilisation, die 416.5 x 416.5 um
+        - not read from this run; 144,063 um2 of core at 45 % utilisation and a 416.5 x 416.5 um die in
+          the CI run of commit ae30c9e, before the offset search was added
         -
 
-   The figures are from the CI run of commit ae30c9e, whose flow bench took 33.9 CPU minutes on two
-   threads. Two ``signoff sim`` runs of the same files before it printed the same six figures. Hold
+   The figures are from the CI run of commit cd9712a, whose flow bench took 40.2 CPU minutes on two
+   threads. The offset search and its six trim registers added 831 cells over the CI run of commit
+   ae30c9e (4402 cells, setup slack 2.172 ns at slow), and the slow corner's setup slack fell to
+   1.542 ns. Hold
    repair adds about 125 buffers on the inputs, because the input delays count from the clock's source
    edge and the clock tree's insertion delay lies behind them. Detailed routing takes most of the
    bench's time.
@@ -1152,11 +1170,12 @@ Slicer (``benches/slicer.py`` and ``benches/slicer_trim.py``)
    capacitance have not been simulated on their own.
 
    Slicer offset over mismatch (``slicer`` bench, row ``slicer_offset``, 10 samples at typical)
-      In a development run (``signoff sim signoff/lane.toml slicer --samples 10``) on the first trimmed
-      slicer, the logic's search on the model kept codes 12 to 19, no search ended on a range end, and
-      the worst slicer of each sample sat at -3.48 to -1.71 mV at its code, -4.2 to -0.6 mV at three
-      sigma against +-20 mV. The rms about zero of each level's two slicers was 0.95, 2.09 and 1.47 mV
-      (high, middle, low), and the eye budget takes these. The figures of the CI run are in the README.
+      In the CI run of commit cd9712a the logic's search on the model kept codes 13 to 19, no search
+      ended on a range end, and each took 147 word clocks. The worst of the six slicers in a sample sat at
+      -3.26 to -1.80 mV at its code, which gives -4.10 to -0.93 mV at three sigma about a mean of
+      -2.51 mV, against +-20 mV. The offsets all lie below zero because the search keeps the code just
+      below each trip. In an earlier development run on the first trimmed slicer the rms about zero of each
+      level's two slicers was 0.95, 2.09 and 1.47 mV (high, middle, low), and the eye budget takes these.
 
 Driver output enable (``benches/oe_split.py``)
    ``oe_split`` is the data planes' splitter. It keeps ``clk_buf``'s front end (an inverter against an
@@ -2048,11 +2067,10 @@ Bench CPU time
 Each command bench runs once a corner. The leg rows' mismatch samples run the calibration bench eight
 more times at typical, the slicer offset row runs its bench in ten mismatch samples at typical, and each
 planted fault reruns its row's bench at every corner of the row. The figures below are the CPU time that
-each bench printed in the CI run of commit ae30c9e, on this machine with the other benches beside it and
-a second whole ``signoff run`` (the release run) beside that, at a load average of 16 to 27 on 8 cores,
-unless the last column says otherwise. The same deck's CPU time moves with that load: the lane bench took
-22.4 to 25.3 CPU minutes a corner in the CI run of commit 62e8f56, with one run on the machine, and 36.9
-to 42.1 in this one, with the same decks and figures.
+each bench printed in the CI run of commit cd9712a, on this machine with the other benches beside it,
+unless the last column says otherwise. The same deck's CPU time moves with the load beside it: the lane
+bench took 22.4 to 25.3 CPU minutes a corner in the CI run of commit 62e8f56, with one run on the
+machine, and 36.9 to 42.1 in the CI run of commit ae30c9e, beside a second whole ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -2061,26 +2079,26 @@ to 42.1 in this one, with the same decks and figures.
      - CPU time (minutes)
      - Run
    * - ``lane``
-     - 39.4 (typical), 36.9 (slow), 42.1 (fast)
-     - CI run of commit ae30c9e
+     - 42.5 (typical), 40.1 (slow), 46.5 (fast)
+     - CI run of commit cd9712a
    * - ``lane_6db``
-     - 38.7 (typical), 36.9 (slow), 42.1 (fast)
-     - CI run of commit ae30c9e
+     - 42.0 (typical), 39.5 (slow), 47.2 (fast)
+     - CI run of commit cd9712a
    * - ``model``
-     - 19.2 (typical), 19.3 (slow), 19.3 (fast)
-     - CI run of commit ae30c9e
+     - 23.2 (typical), 23.0 (slow), 26.4 (fast)
+     - CI run of commit cd9712a
    * - ``calibration``
-     - 8.8 (typical), 9.0 (slow), 9.0 (fast), 8.7 to 9.9 a mismatch sample
-     - CI run of commit ae30c9e
+     - 9.2 (typical), 9.4 (slow), 8.1 (fast), 7.6 to 8.6 a mismatch sample
+     - CI run of commit cd9712a
    * - ``strobe_delay``
-     - 6.3 (typical), 6.5 (slow), 5.7 (fast)
-     - CI run of commit ae30c9e
-   * - ``flow``
-     - 33.9, on two threads, of which about 24 in detailed routing
-     - CI run of commit ae30c9e
+     - 5.5 to 5.8 a corner
+     - CI run of commit cd9712a
    * - ``slicer``
-     - about 1 a mismatch sample (57 s in a development run)
-     - development run
+     - 4.3 to 4.7 a mismatch sample
+     - CI run of commit cd9712a
+   * - ``flow``
+     - 40.2, on two threads, most of it in detailed routing
+     - CI run of commit cd9712a
    * - ``logic``
      - 3.6, four Icarus runs at once
      - development run
@@ -2091,17 +2109,15 @@ to 42.1 in this one, with the same decks and figures.
      - about 1 for the whole configuration
      - development run on commit e017cd7
    * - Block benches in ``signoff/dev/blocks.toml``
-     - ser_plane 7.3, vref_dac 4.1, slicer_decisions 1.1, dqs_rx 0.8, tx_leg 0.7, rx_term 0.1, pad_esd
-       under 0.1 (typical); zq 6.4 at typical on commit 18fe054 (4.6 of them for its comparator ramps)
+     - ser_plane 7.3, vref_dac 4.1, slicer_decisions 2.5 to 3.0 and slicer_trim 3.5 to 4.6 at any corner,
+       dqs_rx 0.8, tx_leg 0.7, rx_term 0.1, pad_esd under 0.1 (typical); zq 6.4 at typical on commit
+       18fe054 (4.6 of them for its comparator ramps)
      - ``signoff sim``, outside CI
    * - ``make sweep``: ``model``, ``calibration`` a corner; ``lane`` at slow and cold
      - 17.8 to 19.7; 7.5 to 8.2; 37.6
      - development run on commit 3c792eb, outside CI
 
-The whole CI run of commit ae30c9e took 162 minutes on 8 cores and 530 CPU minutes of user time, with the
-release run beside it. The CI run of commit 62e8f56, with one run on the machine, took 38 minutes and 265
-CPU minutes, and the flow bench and the fourth fault's three strobe delay runs add about 50 more to that.
-Either would not fit CI's 120 minutes on a machine with 2 cores, which needs the whole run
+The whole CI run of commit cd9712a took 101 minutes on 8 cores and 585 CPU minutes of user time, alone
+on the machine. That would not fit CI's 120 minutes on a machine with 2 cores, which needs the whole run
 under 180 CPU minutes (see the pending list). Each lane, 6 dB lane, model and calibration bench repeats
-the block characterisation of its corner, and the flow adds about 34 CPU minutes, most of them in
-detailed routing (see the design notes).
+the block characterisation of its corner, and the flow adds about 40 CPU minutes, most of them in detailed routing (see the design notes).

@@ -192,6 +192,19 @@ Offset bench stopped on a metastable decision
    the bench stopped. An undecided edge is now accepted only between the last decision on one side of
    the trip and the first on the other, and anywhere else it fails the run.
 
+Trimmed slicer slow out of a long overdrive
+   In a development run of the lane at fast (``signoff sim`` on commit 9616d3c's slicer, extracted leg)
+   the lane misread burst symbol 0, the first level-0 symbol after idle, as level 1, although the eye at
+   the characterised decision instants was 75.1 mV open (1 error in 127). Through idle the pin sits at
+   VDDQ, about 550 mV above the low Vref, and symbol 0 rides the channel's slow tail, so it is the low
+   eye's bounding symbol. A bisection on the slicer alone found how early a step from VDDQ to 35 mV below
+   the low Vref must come for the slicer to decide 0, against the same step from level 1: 319, 400 and
+   528 ps earlier at fast, typical and slow. The characterisation's 240 ps ramp does not hold the input
+   far from the Vref for long, so the model's decision delay misses this lag. The likely cause, not yet
+   isolated, is the n-pair's common source, which follows the pin up through idle and slews back on the
+   20 uA tail alone. The preamplifier needs a tail that recovers from overdrive, or the model must carry
+   the lag. Neither is done, and the lane's symbol rows stand in the pending list.
+
 First-cut slicer at the crossed corners
    In ``make cross`` on commit 21af7c1 the first-cut slicer made 17 wrong decisions in 60 at slow and
    cold (6 of 12 at 0.50 V, 5 at 1.08 V and 6 at 1.15 V, none at 0.60 and 0.84 V), and 20 of its 35

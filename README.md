@@ -16,45 +16,50 @@ With k of the six legs pulling down against the termination, the pin sits at VDD
 
 The lane trains itself, and its driver is drawn. At each corner the lane bench simulates the blocks on transistors, builds the real-number model from those figures, runs the real logic (reset, ZQCL, level trim, ZQCS and training) around the model in Icarus, and then carries 127 PRBS-7 PAM4 symbols (254 bits) through the transistor lane on the codes and gear beats that the logic sent. The decisions are compared with the symbols sent at the alignment that training found, and the latency that a free search would find is printed beside it. Each eye is read with one threshold over both strobe edges, at its own slicer's decision instant. The unit leg is drawn by `layout/tx_leg.py` and signed off on its own (DRC, LVS, extraction), and every lane, calibration and model deck simulates its extracted netlist for the six data legs, both strobe pins' legs and the ZQ replicas. Every other block is simulated on its schematic with junction areas and estimated wire loads, in ngspice on the kit's models. A run of 127 symbols shows that the lane carries data and proves no error rate.
 
-The figures below are from the CI run of commit ae30c9e (`bash .ci/run` on a clean clone with an empty HOME, with the benches side by side on 8 cores). The last column gives each figure's source: the model, the schematic, or the extracted leg with the rest of the lane on its schematic, with the symbol count where the lane carries data. The datasheet (`doc/datasheet.rst`) holds every figure in full, and this table is its summary.
+The figures below are from the CI run of commit cd9712a (`bash .ci/run` on a clean clone with an empty HOME, with the benches side by side on 8 cores). The last column gives each figure's source: the model, the schematic, or the extracted leg with the rest of the lane on its schematic, with the symbol count where the lane carries data. The datasheet (`doc/datasheet.rst`) holds every figure in full, and this table is its summary.
 
-| Figure | typical | slow | fast | Limit | Source, run of commit ae30c9e |
+| Figure | typical | slow | fast | Limit | Source, run of commit cd9712a |
 |---|---|---|---|---|---|
-| Symbol errors at the trained alignment | 0 | 0 | 0 | 0 | extracted leg, 127 symbols |
+| Symbol errors at the trained alignment | 1 (missed) | 10 (missed) | 1 (missed) | 0 | extracted leg, 127 symbols |
 | Free-search latency against the trained one (symbols) | 0 | 0 | 0 | | extracted leg, 127 symbols |
-| Smallest eye height at the slicer inputs (mV) | 75.3 | 71.4 | 78.3 | at least 45 | extracted leg, 127 symbols |
-| Smallest eye width at the slicer inputs (UI) | 0.479 | 0.461 | 0.524 | at least 0.25 | extracted leg, 127 symbols |
-| Eye budget: smallest eye from the parts, and after 10 mV of assumed supply noise and the delay step (mV) | | 66.5, 54.9 | | at least 45 | model's parameters of the corner, 127 symbols |
-| Energy per bit (pJ) | 8.15 | 7.24 | 8.88 | at most 22, at typical | extracted leg, 127 symbols |
-| Energy in the terminations and legs, data and strobe pins (pJ/bit) | 6.97 | 6.28 | 7.39 | | extracted leg, 127 symbols |
-| Model's smallest eye (mV) | 72.8 | 66.5 | 75.4 | | model, 127 symbols |
-| Model eye error (%) | 3.4 | 6.9 | 3.7 | at most 20 | model against the extracted leg's lane |
-| 6 dB lane: symbol errors, smallest eye (mV), width (UI) | 0, 22.1, 0.213 | 0, 23.6, 0.185 | 0, 27.4, 0.253 | stretch: at least 1 mV and 0.02 UI | extracted leg, 127 symbols through the 6 dB channel |
-| Trained codes: delay, slip, Vref h, m, l | 26, 10, 7, 8, 7 | 48, 12, 8, 8, 8 | 32, 9, 7, 8, 7 | | model |
-| Wake from idle (word clocks) | 11 | 11 | 11 | at most 16 | model |
+| Smallest eye height at the slicer inputs (mV) | 66.0 | 67.1 | 75.1 | at least 45 | extracted leg, 127 symbols |
+| Smallest eye width at the slicer inputs (UI) | 0.488 | 0.514 | 0.520 | at least 0.25 | extracted leg, 127 symbols |
+| Eye budget: smallest eye from the parts, and after 10 mV of assumed supply noise and the delay step (mV) | | 58.5, 46.8 | | at least 45 | model's parameters of the corner, 127 symbols |
+| Energy per bit (pJ) | 8.03 | 7.15 | 8.70 | at most 22, at typical | extracted leg, 127 symbols |
+| Energy in the terminations and legs, data and strobe pins (pJ/bit) | 6.96 | 6.28 | 7.39 | | extracted leg, 127 symbols |
+| Model's smallest eye (mV) | 59.9 | 58.5 | 68.7 | | model, 127 symbols |
+| Model eye error (%) | 9.2 | 12.9 | 8.5 | at most 20 | model against the extracted leg's lane |
+| 6 dB lane: symbol errors, smallest eye (mV), width (UI) | 19, 17.6, 0.217 | 31, 24.5, 0.222 | 10, 25.7, 0.243 | stretch: at least 1 mV and 0.02 UI | extracted leg, 127 symbols through the 6 dB channel |
+| Trained codes: delay, slip, Vref h, m, l | 46, 10, 8, 8, 8 | 18, 11, 8, 9, 8 | 54, 9, 8, 8, 8 | | model |
+| Slicer trim codes from the logic: rh, rm, rl, fh, fm, fl | 16, 15, 15, 16, 15, 15 | 16, 15, 15, 16, 15, 15 | 16, 15, 15, 16, 15, 15 | | model, on the corner's trim tables |
 | ZQ codes p, n | 7, 7 | 12, 12 | 2, 2 | | model on the extracted leg's I-V tables |
 | Leg pull-up, pull-down at VDDQ/2 (Ohm) | 240.1, 238.2 | 241.0, 239.3 | 242.6, 243.1 | 223.2 to 256.8 | extracted leg at the logic's codes |
 | Legs over 8 mismatch samples, pull-up and pull-down (Ohm) | 234.0 to 240.6, 238.1 to 245.4 | | | 223.2 to 256.8 | extracted leg at the logic's codes |
 | Level trim offsets, quad and pair (codes) | 0, 0 | 0, -1 | 0, 0 | | model |
 | RLM with the trimmed codes, with ZQ codes alone | 0.999, 0.999 | 0.986, 0.994 | 0.994, 0.994 | at least 0.95 | extracted leg at the logic's codes, DC |
+| Wake from idle (word clocks) | 11 | 11 | 11 | at most 16 | model |
 | Drawn leg: larger deviation from 240 Ohm at the nearest codes (%) | 0.74 | 0.42 | 1.30 | at most 7 | extracted leg alone (`signoff/leg.toml`) |
 | Drawn leg: area (um2), wiring capacitance (fF) | 3649, 308.6 | | | | layout, Magic's extraction |
-| Slicer offset over 10 mismatch samples, worst of three slicers, mean and three sigma (mV) | 1.3, -48.3 to +50.8 (missed) | | | +-20 | schematic |
+| Slicer offset over 10 mismatch samples at the logic's trim codes, worst of six slicers, three sigma (mV) | -4.10 to -0.93 (met); worst slicer of a sample -3.26 to -1.80, codes 13 to 19, no range end | | | +-20 | schematic slicers, codes from the logic on the model |
+| Slicer probes, 5 mV at 0.55 to 1.15 V at codes 0, 16 and 31: wrong decisions of 180, worst clock to q (ps) | 0, 270.9 | 0, 410.6 | 0, 189.6 | 0, under 500 | schematic; 0 and 427.5 at slow and cold, 0 at every skewed and crossed corner (datasheet, Slicer) |
+| Slicer trim: trip at code 0 and 31 (mV), smallest and largest step (mV) | -46.6, 45.6; 2.63, 3.38 | -50.6, 49.0; 3.00, 3.56 | -42.7, 41.5; 2.44, 3.00 | steps 2 to 4 | schematic, no mismatch |
 | Strobe delay line: largest step (ps), range (UI) | 13.6, 2.07 | 15.7, 2.38 | 12.1, 1.85 | at most 20, at least 0.6 | schematic |
-| Routed logic: worst setup and hold slack at the slow and fast Liberty (ns) | | 2.172, 0.337 | 3.507, 0.108 | at least 0 | OpenROAD flow, 5 % derate, extracted parasitics |
-| Routed logic: derate (%), detailed-route violations, cells | 5, 0, 4402 | | | at least 5, 0 | OpenROAD flow |
+| Routed logic: worst setup and hold slack at the slow and fast Liberty (ns) | | 1.542, 0.338 | 3.497, 0.109 | at least 0 | OpenROAD flow, 5 % derate, extracted parasitics |
+| Routed logic: derate (%), detailed-route violations, cells | 5, 0, 5233 | | | at least 5, 0 | OpenROAD flow |
 
-The lane trains itself at every corner and carries its 127 symbols without error, with the smallest eye 26 to 33 mV above the limit. The eye budget (`budget/budget.py`), which the lane bench prints beside its measured eye, adds the slow corner's eye from the PAM4 step, the level error after trim, the channel's pulse response over the symbols sent, an assumed 10 mV of supply noise and half a delay-line step, and gets 66.5 mV before the noise and the step against 71.4 mV measured. Most of the energy is the current that the pulled-down legs draw through the 60 Ohm terminations of the data and both strobe pins. The logic is routed by the kit's stock OpenROAD flow with no violation and positive slack at both Liberty corners with a 5 % derate (`flow/run.sh`; the flow's own `make lvs` is left out because it fails as installed).
+The lane trains itself at every corner and its eyes stay 21 to 30 mV above the limit, but with the trimmed slicer it no longer carries every symbol: 1, 10 and 1 of 127 symbols are misread at typical, slow and fast. Each miss is a level-0 symbol right after a level 3 (burst symbol 0, the first level 0 after idle, at every corner), or at slow also a level 3 right after a level 0. The slicer's preamplifier recovers slowly from a large overdrive: a step from VDDQ to 35 mV below the low Vref must come 319, 400 and 528 ps earlier (fast, typical, slow) than the same step from level 1 for the slicer to see it, so after a full-swing symbol it decides on the pin as it was long before its measured decision instant. The model carries one decision delay a slicer and misses that lag. The two symbol rows stand in the pending list until the preamplifier recovers faster (see the design notes). Everything else of the slicer is met: its offset row at the logic's trim codes, 5 mV decided at every locked, skewed and crossed corner with clock to q under 500 ps, kickback under 1.4 mV, and trim steps of 2.4 to 3.6 mV.
 
-The four planted faults are caught: the logic slip by 2 failures of the logic bench, the divider unit drawn short by the pull-up row at all three corners (258.0 to 267.6 Ohm), the delay cell's miswired loads by the strobe delay step row (31.95 to 39.91 ps against 20), and the leg's narrowed slice by LVS. The CI run of commit ae30c9e ran beside a second whole `signoff run` (the release run below) on 8 cores and took 162 minutes on the wall clock and 530 CPU minutes of user time; with that load beside it each lane bench took 1.6 to 1.7 times the CPU time of the CI run of commit 62e8f56 for the same figures. `signoff run signoff/lane.toml` ended SIGNOFF OPEN, with only the slicer offset row failing, which is on the pending list, and `signoff run signoff/leg.toml` ended SIGNOFF PASS. `signoff run signoff/lane.toml --release`, run once at the end on a clean clone of commit ae30c9e with `../shared` beside it, ended **SIGNOFF FAIL**: the lock and the faults passed, and 26 of the 27 specification items passed, with the slicer offset row (3 sigma of 50.8 mV against 20 mV) failing, because a release admits no open row.
+The eye budget (`budget/budget.py`), which the lane bench prints beside its measured eye, adds the slow corner's eye from the PAM4 step, the level error after trim, the channel's pulse response over the symbols sent, an assumed 10 mV of supply noise and half a delay-line step, and gets 58.5 mV before the noise and the step against 67.1 mV measured. Most of the energy is the current that the pulled-down legs draw through the 60 Ohm terminations of the data and both strobe pins. The logic is routed by the kit's stock OpenROAD flow with no violation and positive slack at both Liberty corners with a 5 % derate (`flow/run.sh`; the flow's own `make lvs` is left out because it fails as installed).
 
-`make sweep` ran the model and calibration benches at the skewed corners (sf, fs) and the four crossed corners, and the transistor lane at slow and cold, once on commit 3c792eb: every run passed, the model found its codes with no flag raised at every corner, the legs read 236.7 to 244.2 Ohm, RLM after trim 0.988 to 0.998, and the lane at slow and cold carried its 127 symbols with no error and a smallest eye of 76.4 mV (datasheet, Crossed corners).
+The four planted faults are caught: the logic slip by 2 failures of the logic bench, the divider unit drawn short by the pull-up row at all three corners (258.0 to 267.6 Ohm), the delay cell's miswired loads by the strobe delay step row (31.95 to 39.91 ps against 20), and the leg's narrowed slice by LVS. `bash .ci/run` on a clean clone of commit cd9712a (empty HOME, CI=true, alone on 8 cores) exited 0 after 101 minutes on the wall clock and 585 CPU minutes of user time: 450 unit tests passed, `signoff run signoff/lane.toml` ended SIGNOFF OPEN with 25 of 27 specification items met and the two pending symbol rows failing, and `signoff run signoff/leg.toml` ended SIGNOFF PASS. The last `--release` run, on commit ae30c9e, ended **SIGNOFF FAIL** on the slicer offset row, which is now met; it has not run on this design.
 
-Five items stay open in `signoff/pending`. The slicer's offset over mismatch misses its row by far at the 1.08 V level, after three recorded sizing attempts, and needs the offset trim that the next design change adds. The CI run costs more CPU time than a 2-core machine can give it within CI's 120 minutes (265 CPU minutes in the CI run of commit 62e8f56 with one run on the machine, before the flow bench's 34 CPU minutes and the fourth fault's runs were added, against 180), and a lane bench more than its 12 CPU minutes. At the crossed corners the slicer bench and the ZQ comparator's probes decided wrongly and the ZQ block's power-down current exceeded its bench's check (`make cross`, datasheet section Crossed corners).
+The slicer probes (`slicer_decisions`, `slicer_trim`) were run through `signoff sim` at the three locked corners and the six skewed and crossed corners of `signoff/dev/crossed.toml`, the same benches and configurations that `make sweep` runs; every figure is in the datasheet. The rest of `make sweep` (model, calibration and the lane at slow and cold) last ran on commit 3c792eb, before the trimmed slicer: every run passed then, and the lane at slow and cold carried its 127 symbols with no error (datasheet, Crossed corners). It has not run on the trimmed slicer.
+
+Five items stay open in `signoff/pending`. The lane's two symbol rows miss as above. The CI run costs more CPU time than a 2-core machine can give it within CI's 120 minutes, and a lane bench more than its 12 CPU minutes. At the crossed corners the ZQ comparator's probes decided wrongly and the ZQ block's power-down current exceeded its bench's check (`make cross`, datasheet section Crossed corners).
 
 ![Drawn unit leg](doc/plots/tx_leg_layout.png)
 
-The drawn leg is above (`make layout-plot`). Below are the typical lane's eye folded around the middle slicer's decision instant (`make eye`), the training trace on the model at the slow corner (`make trace`), and the slow lane's margin scan, the smallest eye height as every decision instant is shifted from the trained one (`make margin`). All three are `signoff sim` runs of the design of commit 66b3470 on the extracted leg, with 127 symbols where the lane carries data, and gave the same figures as the CI run.
+The drawn leg is above (`make layout-plot`). Below are the typical lane's eye folded around the middle slicer's decision instant (`make eye`), the training trace on the model at the slow corner (`make trace`), and the slow lane's margin scan, the smallest eye height as every decision instant is shifted from the trained one (`make margin`). All three are `signoff sim` runs of the design of commit 66b3470 on the extracted leg, with 127 symbols where the lane carries data, and show the first-cut slicer, not the trimmed one. They have not been drawn again.
 
 ![Eye at the slicer inputs, typical corner](doc/plots/eye_typical.png)
 
