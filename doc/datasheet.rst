@@ -2111,7 +2111,8 @@ machine, and 36.9 to 42.1 in the CI run of commit ae30c9e, beside a second whole
    * - Block benches in ``signoff/dev/blocks.toml``
      - ser_plane 7.3, vref_dac 4.1, slicer_decisions 2.5 to 3.0 and slicer_trim 3.5 to 4.6 at any corner,
        dqs_rx 0.8, tx_leg 0.7, rx_term 0.1, pad_esd under 0.1 (typical); zq 6.4 at typical on commit
-       18fe054 (4.6 of them for its comparator ramps)
+       18fe054 (4.6 of them for its comparator ramps); the CPU time of ``oe_split`` and ``vref_tie`` was
+       not recorded
      - ``signoff sim``, outside CI
    * - ``make sweep``: ``model``, ``calibration`` a corner; ``lane`` at slow and cold
      - 17.8 to 19.7; 7.5 to 8.2; 37.6
