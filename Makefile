@@ -6,7 +6,7 @@ PACKAGES := numpy scipy matplotlib pytest pillow
 CORNER ?= typical
 CONFIGS := $(wildcard signoff/*.toml)
 LANE_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BLOCKS := ser_plane tx_leg pad_esd rx_term vref_dac slicer_decisions slicer_trim dqs_rx zq oe_split vref_tie
+BLOCKS := ser_plane tx_leg pad_esd rx_term vref_dac slicer_decisions slicer_trim slicer_overdrive dqs_rx zq oe_split vref_tie
 SIM := signoff sim signoff/lane.toml
 BLOCK_SIM := signoff sim signoff/dev/blocks.toml
 CROSS_SIM := signoff sim signoff/dev/crossed.toml
@@ -14,7 +14,7 @@ CROSSED := slow_cold fast_hot_low slow_bcs fast_wcs
 CROSS_BENCHES := $(BLOCKS) strobe_delay
 SWEPT := sf fs $(CROSSED)
 LOCKED := typical slow fast
-SLICER_PROBES := slicer_decisions slicer_trim
+SLICER_PROBES := slicer_decisions slicer_trim slicer_overdrive
 # The lane leads so that its long run starts first under make -j.
 SWEEP_RUNS := lane.slow_cold $(foreach bench,model calibration,$(addprefix $(bench).,$(SWEPT))) \
               $(foreach bench,$(SLICER_PROBES),$(addprefix $(bench).,$(LOCKED) $(SWEPT)))

@@ -29,11 +29,12 @@ def nominal_trip(code):
     return NOMINAL_STEP * (code - spice.TRIM_MID)
 
 
-def narrow(low, high, differences, decided):
+def narrow(low, high, differences, decided, unit=("mV", 1e3)):
     """Return the brackets after one round of a bisection of the trip, one bracket per slicer.
 
     A decision of 1 at an input difference puts the trip below it, and a 0 puts it above. A decision that
-    falls outside its bracket contradicts an earlier one, and fails.
+    falls outside its bracket contradicts an earlier one, and fails. The unit names and scales the values in
+    that message.
     """
     low, high = np.array(low, dtype=float), np.array(high, dtype=float)
     differences = np.asarray(differences, dtype=float)
@@ -48,8 +49,9 @@ def narrow(low, high, differences, decided):
     wrong = (ones & (differences <= low)) | (~ones & (differences >= high))
     if np.any(wrong):
         index = int(np.nonzero(wrong)[0][0])
-        raise ValueError(f"slicer {index}: decision {int(decided[index])} at {differences[index] * 1e3:.3f} mV "
-                         f"contradicts its bracket {low[index] * 1e3:.3f} to {high[index] * 1e3:.3f} mV")
+        name, scale = unit
+        raise ValueError(f"slicer {index}: decision {int(decided[index])} at {differences[index] * scale:.3f} {name} "
+                         f"contradicts its bracket {low[index] * scale:.3f} to {high[index] * scale:.3f} {name}")
     high[ones] = np.minimum(high[ones], differences[ones])
     low[~ones] = np.maximum(low[~ones], differences[~ones])
     return low, high
@@ -94,6 +96,21 @@ def vref_network(name, level):
             f"vref{name} ref{name} 0 {level}"]
 
 
+def driven_slicer(index, source, level, code):
+    """Return one slicer with its own clock buffer, its pad driven by `source` through the termination's
+    resistance, its Vref tap at level, and 5 fF on each output."""
+    return [f"xclk{index} clk{index} clksrc vdd vss sg13g2_buf_4",
+            f"cwclk{index} clk{index} 0 10f",
+            f"vpin{index} drive{index} 0 {source}",
+            f"rdata{index} drive{index} inp{index} {TERMINATION}",
+            f"cpad{index} inp{index} 0 200f",
+            *vref_network(index, level),
+            f"xslicer{index} inp{index} inm{index} clk{index} {spice.trim_pins(code, low='vss')} "
+            f"q{index} qb{index} vdd vss slicer",
+            f"cq{index} q{index} 0 5f",
+            f"cqb{index} qb{index} 0 5f"]
+
+
 def search_deck(context, cases, tries):
     """Build one slicer for each (level, code) case with its pad held at the level plus its tried difference."""
     end = START + (SEARCH_EDGES - 0.1) * PERIOD
@@ -104,16 +121,7 @@ def search_deck(context, cases, tries):
              "vss vss 0 0",
              f"vclk clksrc 0 pulse(0 {{vdd}} {START - 10e-12:.6g} 20p 20p {PERIOD / 2 - 20e-12:.6g} {PERIOD:.6g})"]
     for index, ((level, code), tried) in enumerate(zip(cases, tries)):
-        lines += [f"xclk{index} clk{index} clksrc vdd vss sg13g2_buf_4",
-                  f"cwclk{index} clk{index} 0 10f",
-                  f"vpin{index} drive{index} 0 {level + tried:.7f}",
-                  f"rdata{index} drive{index} inp{index} {TERMINATION}",
-                  f"cpad{index} inp{index} 0 200f",
-                  *vref_network(index, level),
-                  f"xslicer{index} inp{index} inm{index} clk{index} {spice.trim_pins(code, low='vss')} "
-                  f"q{index} qb{index} vdd vss slicer",
-                  f"cq{index} q{index} 0 5f",
-                  f"cqb{index} qb{index} 0 5f"]
+        lines += driven_slicer(index, f"{level + tried:.7f}", level, code)
     probes = " ".join(f"v(q{index}) v(qb{index}) v(inp{index}) v(inm{index})" for index in range(len(cases)))
     lines += [".control", f"tran 10p {end:.6g} 0 20p", f"wrdata search.txt {probes}", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -14,8 +14,8 @@ Xbias nb nb vss vss sg13_lv_nmos w=19.8u l=2u ng=66 ad=3.762p as=3.852p pd=44.88
 Xnin_p xp inp tailn vss sg13_lv_nmos w=8u l=0.5u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u ; 1.2 uA/um, 0.42 V gate drive at 0.57 V at slow and cold
 Xnin_m xm inm tailn vss sg13_lv_nmos w=8u l=0.5u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u ; 1.2 uA/um, 0.42 V gate drive at 0.57 V at slow and cold
 Xntail tailn nb vss vss sg13_lv_nmos w=19.8u l=2u ng=66 ad=3.762p as=3.852p pd=44.88u ps=46.08u ; weak inversion, stays saturated with 0.15 V
-Xrload_p vdd xp vss rppd w=0.5u l=28u b=0 ; about 15 kOhm, gain 2 to 5 with a time constant near 100 ps
-Xrload_m vdd xm vss rppd w=0.5u l=28u b=0 ; about 15 kOhm, gain 2 to 5 with a time constant near 100 ps
+Xrload_p vdd xp vss rppd w=0.5u l=28u b=0 ; about 15 kOhm, gain 2 to 5
+Xrload_m vdd xm vss rppd w=0.5u l=28u b=0 ; about 15 kOhm, gain 2 to 5
 Cwxp xp vss 1f ; wire estimate
 Cwxm xm vss 1f ; wire estimate
 

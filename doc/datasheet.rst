@@ -93,9 +93,11 @@ The lane misreads 1, 10 and 1 of its 127 symbols at typical, slow and fast, and 
 stand in the pending list. Every miss is a level-0 symbol right after a level 3, burst symbol 0 (the
 first level 0 after idle) at every corner, or at slow also a level 3 right after a level 0. The
 trimmed slicer's preamplifier recovers slowly from a large overdrive, so after a full-swing symbol it
-decides on the pin as it was well before its measured decision instant (see Slicer under Blocks and the
-design notes). The decision delays are negative because the preamplifier's time constant, about
-100 ps, delays what the latch sees. The trained decision instants sit 140 to 150 ps before the instant
+decides on the pin as it was well before its measured decision instant: the ``slicer_overdrive`` bench
+puts that lag at 218 to 336 ps at the low Vref and 156 to 297 ps at the high Vref over the three locked
+corners (see Slicer under Blocks, and the design notes for the cause and five attempts at it). The
+decision delays are negative because the preamplifier's time constant (estimated near 100 ps, likely
+longer) delays what the latch sees. The trained decision instants sit 140 to 150 ps before the instant
 that would give the largest smallest eye. Training centres the middle slicer's passing window on the
 model, and the cause of the difference is not found yet.
 
@@ -1045,7 +1047,8 @@ Slicer (``benches/slicer.py`` and ``benches/slicer_trim.py``)
    the pin or the Vref sees. The n-pair's tail copies a resistor-fed bias, so its current hardly follows
    the input (18 uA at 0.57 V and 20 uA at 0.84 V at slow and cold), and at the lowest Vref at slow and
    cold its gate drive is 0.413 V. The p-pair is folded onto the same two 15 kOhm rppd loads and adds
-   gain below about 0.7 V. The preamplifier's gain is 1.8 to 5.2, with a time constant near 100 ps. The
+   gain below about 0.7 V. The preamplifier's gain is 1.8 to 5.2. Its time constant was estimated near 100 ps and
+   not measured; a development waveform after a full swing suggests nearer 280 ps (design notes). The
    StrongARM samples the loads on the rising clock edge, and inverters keep its outputs free of the
    drivers that hold ``q`` and ``qb`` through the reset half.
 
@@ -1168,6 +1171,51 @@ Slicer (``benches/slicer.py`` and ``benches/slicer_trim.py``)
    of ``q`` minus ``qb``. Every 5 mV decision settles within the clock to q above. The slicer puts
    5.2 um2 of gate on the pin, against 3.0 um2 in the first cut, and its supply current and input
    capacitance have not been simulated on their own.
+
+   Overdrive recovery (``benches/slicer_overdrive.py``, ``slicer_overdrive``)
+      The bench holds each pad for 6 ns and then steps it in 40 ps to 35 mV past the Vref, at code 16,
+      and bisects to 8 ps the lead, from the pad's crossing of its step's middle to the clock's crossing,
+      that the slicer needs to read the new side. At the 0.57 V Vref the pad starts at VDDQ or 120 mV
+      above; at the 1.08 V Vref it starts at 0.45 V or 120 mV below. The lag is the first lead less the
+      second. These are ``signoff sim`` runs on the schematic of the slicer above (``blocks.toml`` at the
+      locked corners, ``crossed.toml`` at the others, development runs, not CI), and they are why the
+      lane misreads a level 0 right after a level 3: no row judges the lag, and the lane's two symbol rows
+      stand in the pending list (design notes, "Trimmed slicer slow out of a long overdrive"). The bench
+      is one of the slicer probes of ``make sweep``; the whole sweep target was not run with it.
+
+      .. list-table::
+         :header-rows: 1
+
+         * - Corner
+           - 0.57 V Vref: lead from VDDQ, from 120 mV above, lag (ps)
+           - 1.08 V Vref: lead from 0.45 V, from 120 mV below, lag (ps)
+         * - typical
+           - 676, 419, 257
+           - 552, 325, 226
+         * - slow
+           - 838, 502, 336
+           - 666, 370, 297
+         * - fast
+           - 572, 354, 218
+           - 440, 283, 156
+         * - sf
+           - 678, 413, 265
+           - 577, 327, 250
+         * - fs
+           - 683, 418, 265
+           - 528, 324, 203
+         * - slow and cold
+           - 740, 420, 320
+           - 537, 310, 226
+         * - fast and hot, low supply
+           - 696, 431, 265
+           - 454, 337, 117
+         * - slow devices, bcs passives
+           - 736, 432, 304
+           - 580, 315, 266
+         * - fast devices, wcs passives
+           - 666, 424, 242
+           - 432, 338, 94
 
    Slicer offset over mismatch (``slicer`` bench, row ``slicer_offset``, 10 samples at typical)
       In the CI run of commit cd9712a the logic's search on the model kept codes 13 to 19, no search
@@ -2110,6 +2158,7 @@ machine, and 36.9 to 42.1 in the CI run of commit ae30c9e, beside a second whole
      - development run on commit e017cd7
    * - Block benches in ``signoff/dev/blocks.toml``
      - ser_plane 7.3, vref_dac 4.1, slicer_decisions 2.5 to 3.0 and slicer_trim 3.5 to 4.6 at any corner,
+       slicer_overdrive 2.5 (typical, beside other runs),
        dqs_rx 0.8, tx_leg 0.7, rx_term 0.1, pad_esd under 0.1 (typical); zq 6.4 at typical on commit
        18fe054 (4.6 of them for its comparator ramps); the CPU time of ``oe_split`` and ``vref_tie`` was
        not recorded

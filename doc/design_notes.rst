@@ -197,13 +197,52 @@ Trimmed slicer slow out of a long overdrive
    the lane misread burst symbol 0, the first level-0 symbol after idle, as level 1, although the eye at
    the characterised decision instants was 75.1 mV open (1 error in 127). Through idle the pin sits at
    VDDQ, about 550 mV above the low Vref, and symbol 0 rides the channel's slow tail, so it is the low
-   eye's bounding symbol. A bisection on the slicer alone found how early a step from VDDQ to 35 mV below
-   the low Vref must come for the slicer to decide 0, against the same step from level 1: 319, 400 and
-   528 ps earlier at fast, typical and slow. The characterisation's 240 ps ramp does not hold the input
-   far from the Vref for long, so the model's decision delay misses this lag. The likely cause, not yet
-   isolated, is the n-pair's common source, which follows the pin up through idle and slews back on the
-   20 uA tail alone. The preamplifier needs a tail that recovers from overdrive, or the model must carry
-   the lag. Neither is done, and the lane's symbol rows stand in the pending list.
+   eye's bounding symbol. The characterisation's 240 ps ramp does not hold the input far from the Vref
+   for long, so the model's decision delay misses the lag below.
+
+   The ``slicer_overdrive`` bench (``benches/slicer_overdrive.py``, a block bench outside CI) now
+   measures it: by bisection to 8 ps, the lead before the clock's crossing that a step to 35 mV past the
+   Vref needs, from VDDQ and from 120 mV above at the 0.57 V Vref, and from 0.45 V and from 120 mV
+   below at the 1.08 V Vref. On the slicer of commit cd9712a (``signoff sim``, schematic, code 16) the
+   lag of the far start over the near one is 257, 336 and 218 ps at the low Vref and 227, 297 and 156 ps
+   at the high Vref (typical, slow, fast); the datasheet has every corner. The high Vref's lag was not
+   known before; its cause is not isolated (the folded p-pair's diode mirrors turn off slowly is the
+   likely one).
+
+   At the low Vref the cause is isolated (development runs of a one-slicer probe, ``signoff sim`` at
+   typical, waveforms read at 25 ps): through idle the n-pair's common source follows the pin to 0.73 V,
+   against 0.21 V when the pin sits 35 mV below the Vref. When the pin falls, the pin's gate capacitance
+   pulls it only to about 0.41 V, both n devices are then off, and the 20 uA tail slews the node's
+   36 fF (about 17 fF of the pin device's gate and 19 fF of junctions, most of them the tail's drain)
+   down at 0.55 V/ns, and then more slowly as the devices turn on again. The loads also recover more
+   slowly than the 100 ps first estimated: one waveform at typical reads about 280 ps, mixed with the
+   common source's recovery (15 kOhm and an estimated 20 fF, most of it the trim switches' drains). Five attempts are recorded, each on the probe at typical and slow,
+   with the lead from VDDQ and from level 1 (grid of 50 ps; the current slicer needs 650 and 400 ps at
+   typical, over 700 and 450 ps at slow):
+
+   1. Loads halved to 7.5 kOhm and every trim switch at 0.15 um: 450 and under 200 ps at typical, 550
+      and 250 ps at slow. Both leads shorten, the lag stays 250 to 300 ps.
+   2. A 37 or 73 fF MIM from the pin to the common source, so that the pin's fall drags the node with
+      it: the node reaches 0.20 V within 50 ps, but the extra capacitance slows its last 30 mV, and the
+      lead from VDDQ improves only to 400 ps at typical (on the 7.5 kOhm loads). It would also push the
+      node above its level on every rising step, by up to 0.27 V on the middle slicer, where only the
+      tail can pull it back, so it was not pursued.
+   3. The tail and its bias copy at 4.95/0.5 um, to cut the node's junctions: 400 ps at typical, 550 ps
+      at slow, no change in the lag.
+   4. A 5 kOhm path from the common source to a source follower of the Vref at the pair's density,
+      drawing up to 20 uA more when the node is high: the extra current goes through the pin device in
+      idle and saturates its load, and the lead from VDDQ grows beyond 700 ps on the 15 kOhm loads.
+   5. Split tails joined by an NMOS bridge gated by the Vref (8 or 16 um), so that the Vref side's source
+      stays at its level: it does, within 10 mV, but the bridge takes the Vref side's current until the
+      pin side's source has slewed down, and the lead from VDDQ is 650 ps on 15 kOhm and 500 ps on
+      7.5 kOhm at typical.
+
+   Each of these moves charge on the pin side's common source with a current that the gate-drive limit
+   at slow and cold fixes near 20 uA, or borrows current that then saturates a load. Neither the cell nor
+   the model is changed, and the lane's two symbol rows stand in the pending list with these attempts.
+   What is left is an input stage whose devices do not follow the pin (a level-shifted or folded input
+   at a higher density), or the lag carried in the model, so that training centres the strobe on the
+   eye as the slicer sees it.
 
 First-cut slicer at the crossed corners
    In ``make cross`` on commit 21af7c1 the first-cut slicer made 17 wrong decisions in 60 at slow and

@@ -11,6 +11,7 @@ from benches import pad_esd as pad
 from benches import rx_term as term
 from benches import ser_plane as ser
 from benches import slicer
+from benches import slicer_overdrive as overdrive
 from benches import slicer_trim as trim
 from benches import tx_leg as leg
 from benches import vref_dac as vref
@@ -1236,3 +1237,79 @@ def test_tie_misses(key, value):
     assert tie.misses(figures) == []
     figures[key] = value
     assert len(tie.misses(figures)) == 1
+
+
+# slicer overdrive recovery
+
+
+def test_overdrive_lead_known_times():
+    print("slicer_overdrive: pad crossing 430 ps before the judged clock crossing, both step directions")
+    time = np.linspace(0, 8e-9, 80001)
+    edge = overdrive.edge_time()
+    rises = [overdrive.START + k * overdrive.PERIOD for k in range(7)]
+    clk = square(time, rises, overdrive.PERIOD, 20e-12)
+    down = ramps(time, [edge - 430e-12], [1.2, 0.535], 40e-12)
+    up = ramps(time, [edge - 250e-12], [0.45, 1.115], 40e-12)
+    assert overdrive.measured_lead(time, clk, down, 1.2, 0.535, VDD) == pytest.approx(430e-12, abs=0.5e-12)
+    assert overdrive.measured_lead(time, clk, up, 0.45, 1.115, VDD) == pytest.approx(250e-12, abs=0.5e-12)
+
+
+def test_overdrive_lead_fails_without_step_or_edge():
+    print("slicer_overdrive: a pad that never steps, and a clock without the judged edge, fail")
+    time = np.linspace(0, 8e-9, 8001)
+    rises = [overdrive.START + k * overdrive.PERIOD for k in range(7)]
+    clk = square(time, rises, overdrive.PERIOD, 20e-12)
+    flat = np.full_like(time, 1.2)
+    with pytest.raises(ValueError, match="never crosses"):
+        overdrive.measured_lead(time, clk, flat, 1.2, 0.535, VDD)
+    with pytest.raises(ValueError, match="no rising clock edge"):
+        overdrive.measured_lead(time, np.zeros_like(time), flat, 1.2, 0.535, VDD)
+
+
+def test_overdrive_bisection_finds_known_leads():
+    print("slicer_overdrive: bisection on two cases that need 612 and 187 ps")
+    needed = np.array([612e-12, 187e-12])
+    low, high = np.zeros(2), np.full(2, 1e-9)
+    for _ in range(12):
+        tries = (low + high) / 2
+        low, high = overdrive.narrow_leads(low, high, tries, (tries >= needed).astype(int))
+    assert (low + high) / 2 == pytest.approx(needed, abs=0.5e-12)
+
+
+def test_overdrive_bisection_rejects_bad_rounds():
+    print("slicer_overdrive: contradictions, bad decisions and shapes fail")
+    low, high = np.array([0.0, 100e-12]), np.array([500e-12, 600e-12])
+    with pytest.raises(ValueError, match="contradicts"):
+        overdrive.narrow_leads(low, high, [-10e-12, 300e-12], [1, 0])
+    with pytest.raises(ValueError, match="contradicts"):
+        overdrive.narrow_leads(low, high, [200e-12, 700e-12], [1, 0])
+    with pytest.raises(ValueError, match="neither"):
+        overdrive.narrow_leads(low, high, [200e-12, 300e-12], [1, 2])
+    with pytest.raises(ValueError, match="one value per"):
+        overdrive.narrow_leads(low, high, [200e-12], [1])
+    with pytest.raises(ValueError, match="empty"):
+        overdrive.narrow_leads(high, low, [200e-12, 300e-12], [1, 0])
+    low2, high2 = overdrive.narrow_leads(low, high, [200e-12, 300e-12], [1, 0])
+    assert list(low2) == [0.0, 300e-12] and list(high2) == [200e-12, 600e-12]
+
+
+def test_overdrive_lags_both_orders():
+    print("slicer_overdrive: each lag is the far start's lead less the near start's, cases in either order")
+    names = ["low_from_vddq", "low_from_near", "high_from_low", "high_from_near"]
+    leads = [640e-12, 350e-12, 300e-12, 410e-12]
+    lag = overdrive.lags(leads, names)
+    assert lag["low"] == pytest.approx(290e-12) and lag["high"] == pytest.approx(-110e-12)
+    lag2 = overdrive.lags(leads[::-1], names[::-1])
+    assert lag2 == lag
+    with pytest.raises(ValueError, match="no lead for high_from_near"):
+        overdrive.lags(leads[:3], names[:3])
+
+
+def test_overdrive_deck_steps_each_case():
+    print("slicer_overdrive: deck steps each pad around its lead and names the slicer")
+    steps = overdrive.cases(1.2)
+    text = overdrive.deck(CONTEXT, steps, [400e-12] * len(steps))
+    assert text.count(" slicer\n") == len(steps)
+    edge = overdrive.edge_time()
+    assert f"{edge - 400e-12 - overdrive.STEP_TIME / 2:.6g} 1.200000" in text
+    assert f"{edge - 400e-12 + overdrive.STEP_TIME / 2:.6g} 0.535000" in text

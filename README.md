@@ -47,7 +47,7 @@ The figures below are from the CI run of commit cd9712a (`bash .ci/run` on a cle
 | Routed logic: worst setup and hold slack at the slow and fast Liberty (ns) | | 1.542, 0.338 | 3.497, 0.109 | at least 0 | OpenROAD flow, 5 % derate, extracted parasitics |
 | Routed logic: derate (%), detailed-route violations, cells | 5, 0, 5233 | | | at least 5, 0 | OpenROAD flow |
 
-The lane trains itself at every corner and its eyes stay 21 to 30 mV above the limit, but with the trimmed slicer it no longer carries every symbol: 1, 10 and 1 of 127 symbols are misread at typical, slow and fast. Each miss is a level-0 symbol right after a level 3 (burst symbol 0, the first level 0 after idle, at every corner), or at slow also a level 3 right after a level 0. The slicer's preamplifier recovers slowly from a large overdrive: a step from VDDQ to 35 mV below the low Vref must come 319, 400 and 528 ps earlier (fast, typical, slow) than the same step from level 1 for the slicer to see it, so after a full-swing symbol it decides on the pin as it was long before its measured decision instant. The model carries one decision delay a slicer and misses that lag. The two symbol rows stand in the pending list until the preamplifier recovers faster (see the design notes). Everything else of the slicer is met: its offset row at the logic's trim codes, 5 mV decided at every locked, skewed and crossed corner with clock to q under 500 ps, kickback under 1.4 mV, and trim steps of 2.4 to 3.6 mV.
+The lane trains itself at every corner and its eyes stay 21 to 30 mV above the limit, but with the trimmed slicer it no longer carries every symbol: 1, 10 and 1 of 127 symbols are misread at typical, slow and fast. Each miss is a level-0 symbol right after a level 3 (burst symbol 0, the first level 0 after idle, at every corner), or at slow also a level 3 right after a level 0. The slicer's preamplifier recovers slowly from a large overdrive: in the `slicer_overdrive` block bench (`signoff sim`, schematic, outside CI) a step from VDDQ to 35 mV below the low Vref must come 218, 257 and 336 ps earlier (fast, typical, slow) than the same step from 120 mV above it, and a step up to the high Vref from 0.45 V 156, 227 and 297 ps earlier than one from 120 mV below, so after a full-swing symbol the slicer decides on the pin as it was long before its measured decision instant. The model carries one decision delay a slicer and misses that lag. The n-pair's common source follows the pin up through idle and slews back on its 20 uA tail; five attempts at a faster recovery are recorded in the design notes, none of them enough, and the two symbol rows stand in the pending list. Everything else of the slicer is met: its offset row at the logic's trim codes, 5 mV decided at every locked, skewed and crossed corner with clock to q under 500 ps, kickback under 1.4 mV, and trim steps of 2.4 to 3.6 mV.
 
 The eye budget (`budget/budget.py`), which the lane bench prints beside its measured eye, adds the slow corner's eye from the PAM4 step, the level error after trim, the channel's pulse response over the symbols sent, an assumed 10 mV of supply noise and half a delay-line step, and gets 58.5 mV before the noise and the step against 67.1 mV measured. Most of the energy is the current that the pulled-down legs draw through the 60 Ohm terminations of the data and both strobe pins. The logic is routed by the kit's stock OpenROAD flow with no violation and positive slack at both Liberty corners with a 5 % derate (`flow/run.sh`; the flow's own `make lvs` is left out because it fails as installed).
 
