@@ -182,12 +182,9 @@ def lane_deck(header, netlist, corner, channel, codes, beats, stop):
 
     # Transient
     # KLU and a relative tolerance of 2e-3 cut the transient by a third and moved the typical eye by 0.24 mV.
-    # Gmin steps of a factor 3 rather than ngspice's 10 let the operating point converge. With the slicer of
-    # split tails the typical deck failed both gmin steppings and, in the lane run, the source stepping too;
-    # the slicer before it needed the dynamic gmin stepping already. The stepping ends at the same gmin.
     vectors = ["v(dq_rx)", "v(xrx.clk)", "v(xrx.clkb)", "v(qrh)", "v(qrm)", "v(qrl)", "v(qfh)", "v(qfm)",
                "v(qfl)", "v(dq_tx)", "v(dqs_rx)", "v(dqsb_rx)"] + [f"i(v{source})" for source, _, _ in energy.SUPPLIES]
-    deck.append(".options klu reltol=2e-3 gminfactor=3\n")
+    deck.append(".options klu reltol=2e-3\n")
     deck.append(f".tran 2p {stop:.6e} 0 20p\n")
     deck.append(".control\n")
     deck.append("save " + " ".join(vectors) + "\n")

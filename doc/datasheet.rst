@@ -89,14 +89,15 @@ at each corner. A run of 127 symbols shows that the lane carries data and proves
      - 40.1
      - 46.5
 
-On the common-tail slicer before this one (CI run of commit cd9712a) the lane misread 1, 10 and 1 of its
-127 symbols at typical, slow and fast, each a level 0 right after a level 3 or, at slow, a level 3 right
-after a level 0, because that slicer's preamplifier recovered slowly from a full swing (Slicer under
-Blocks, and the design notes). With the split-tail slicer, development runs of the lane bench on this
-design (``signoff sim``, extracted leg, 127 symbols) read every symbol at typical, slow and fast, with
-eyes of 66.2, 66.5 and 76.9 mV. The decision delays are negative because the preamplifier delays what
-the latch sees.
-The trained decision instants sit 140 to 150 ps before the instant
+The lane misreads 1, 10 and 1 of its 127 symbols at typical, slow and fast, and the two symbol rows
+stand in the pending list. Every miss is a level-0 symbol right after a level 3, burst symbol 0 (the
+first level 0 after idle) at every corner, or at slow also a level 3 right after a level 0. The
+trimmed slicer's preamplifier recovers slowly from a large overdrive, so after a full-swing symbol it
+decides on the pin as it was well before its measured decision instant: the ``slicer_overdrive`` bench
+puts that lag at 218 to 336 ps at the low Vref and 156 to 297 ps at the high Vref over the three locked
+corners (see Slicer under Blocks, and the design notes for the cause and five attempts at it). The
+decision delays are negative because the preamplifier's time constant (estimated near 100 ps, likely
+longer) delays what the latch sees. The trained decision instants sit 140 to 150 ps before the instant
 that would give the largest smallest eye. Training centres the middle slicer's passing window on the
 model, and the cause of the difference is not found yet.
 
@@ -1040,28 +1041,23 @@ Vref generator (``benches/vref_dac.py``)
    each output by 1.14 mV at typical and 1.43 mV at fast. One code step settles to 1 mV in 125 ns at
    typical.
 
-Slicer (``benches/slicer.py``, ``benches/slicer_trim.py`` and ``benches/slicer_overdrive.py``)
+Slicer (``benches/slicer.py`` and ``benches/slicer_trim.py``)
    The slicer is a static complementary preamplifier, a StrongARM latch and a buffered output latch. The
    n-pair (8/0.5 um) and the p-pair (4/0.3 um) sit on static tails, so the clock switches no node that
-   the pin or the Vref sees. Each n device has half of a tail that copies a resistor-fed bias, so its
-   current hardly follows the input, and at the lowest Vref at slow and cold the Vref device's gate
-   drive is 0.413 V. An NMOS bridge, gated by the Vref and three times the Vref device, joins the two
-   sources: near the trip it is a resistor and the pair works as one, and when the pin goes far above
-   the Vref it saturates, so the Vref device keeps part of its current and its source stays near its
-   level. The p-pair's tail is four units from the bleed bias, and four units keep each of its diode
-   mirrors on. Both pairs feed two 12 kOhm rppd loads. In operating-point runs (``signoff sim``,
-   schematic, development runs) the preamplifier's gain at code 16 is 2.05 to 2.09 at typical and 2.06
-   to 2.16 at slow and cold, at 0.57, 0.84 and 1.08 V, against 2.8 to 4.0 in the common-tail cell
-   before it (design notes).
-   The StrongARM samples the loads on the rising clock edge, and inverters keep its outputs free of the
+   the pin or the Vref sees. The n-pair's tail copies a resistor-fed bias, so its current hardly follows
+   the input (18 uA at 0.57 V and 20 uA at 0.84 V at slow and cold), and at the lowest Vref at slow and
+   cold its gate drive is 0.413 V. The p-pair is folded onto the same two 15 kOhm rppd loads and adds
+   gain below about 0.7 V. The preamplifier's gain is 1.8 to 5.2. Its time constant was estimated near 100 ps and
+   not measured; a development waveform after a full swing suggests nearer 280 ps (design notes). The
+   StrongARM samples the loads on the rising clock edge, and inverters keep its outputs free of the
    drivers that hold ``q`` and ``qb`` through the reset half.
 
    The offset trim steers 32 equal current units between the two loads. Bit k of the code moves 2^k
    units through NMOS cascodes on both sides, and one fixed unit centres the trip on code 16, so the trip
    (``inp`` minus ``inm`` where the decision turns) rises with the code in steps near 3 mV. PMOS bleeds
    of 16 units feed the loads with the units' current. The units take their gate 40 to 55 mV above the
-   tails', which holds the step within 2.05 to 3.97 mV from -40 to 105 C although the pair works near
-   weak inversion. Above code 16 the steps grow, because the bridge begins to saturate there.
+   tail's, which holds the step within 2.4 to 3.6 mV from -40 to 105 C although the pair works near weak
+   inversion.
 
    .. list-table::
       :header-rows: 1
@@ -1089,13 +1085,10 @@ Slicer (``benches/slicer.py``, ``benches/slicer_trim.py`` and ``benches/slicer_o
    at code 16 it probes about the Vref itself, so the slicer's own offset counts against it. Each pad
    has a twin without a slicer, and the pin's kickback is their largest difference. The trim bench
    (``slicer_trim``) steps one slicer at 0.84 V through all 32 codes and bisects every trip to within
-   0.2 mV. The overdrive bench is described below. The three are the slicer probes of ``make sweep``.
-   The figures below are from ``signoff sim`` runs of these benches on the schematic of the slicer as it
-   is (development runs, not CI), with ``signoff/dev/blocks.toml`` at the locked corners and
-   ``signoff/dev/crossed.toml`` at the others, and every trim table is monotonic. The whole ``make
-   sweep`` target was not run on this cell. The CPU time of these runs was not recorded; on the cell
-   before it the decision bench took 2.5 to 3.0 CPU minutes a corner, the trim bench 3.5 to 4.6 and the
-   overdrive bench 2.5.
+   0.1 mV. Both benches are the slicer probes of ``make sweep``. The figures below are from ``signoff
+   sim`` runs of these benches on the schematic, with ``signoff/dev/blocks.toml`` at the locked corners
+   and ``signoff/dev/crossed.toml`` at the others, and every trim table is monotonic. The decision bench
+   takes 2.5 to 3.0 CPU minutes a corner and the trim bench 3.5 to 4.6.
 
    .. list-table::
       :header-rows: 1
@@ -1106,77 +1099,77 @@ Slicer (``benches/slicer.py``, ``benches/slicer_trim.py`` and ``benches/slicer_o
         - Kickback on the pin, the Vref (mV)
         - Trip at code 0, 16, 31 (mV)
         - Smallest and largest step (mV)
-        - Vref device's gate drive at 0.57 V (V)
+        - n-pair gate drive at 0.57 V (V)
       * - typical
         - 0
-        - 285.8
-        - 0.90, 0.18
-        - -38.56, 0.52, 42.34
-        - 2.23, 3.19
-        - 0.341
+        - 270.9
+        - 0.70, 0.10
+        - -46.64, 0.03, 45.60
+        - 2.63, 3.38
+        - 0.343
       * - slow
         - 0
-        - 420.0
-        - 0.65, 0.15
-        - -41.38, 0.52, 44.57
-        - 2.43, 3.37
-        - 0.333
+        - 410.6
+        - 0.51, 0.08
+        - -50.57, 0.22, 48.98
+        - 3.00, 3.56
+        - 0.335
       * - fast
         - 0
-        - 196.8
-        - 1.17, 0.22
-        - -36.49, 0.32, 39.91
-        - 2.05, 3.00
-        - 0.337
+        - 189.6
+        - 0.95, 0.12
+        - -42.69, 0.03, 41.47
+        - 2.44, 3.00
+        - 0.340
       * - sf
         - 0
-        - 284.1
-        - 0.86, 0.17
-        - -38.93, 0.33, 43.09
-        - 2.23, 3.37
-        - 0.362
+        - 270.7
+        - 0.65, 0.09
+        - -45.32, 0.03, 44.47
+        - 2.62, 3.19
+        - 0.365
       * - fs
         - 0
-        - 283.0
-        - 0.97, 0.19
-        - -38.19, 0.51, 41.58
-        - 2.23, 3.19
-        - 0.320
+        - 275.5
+        - 0.77, 0.10
+        - -47.96, 0.02, 46.34
+        - 2.81, 3.38
+        - 0.323
       * - slow and cold
         - 0
-        - 477.8
-        - 0.69, 0.16
-        - -39.31, 0.33, 46.31
-        - 2.24, 3.97
+        - 427.5
+        - 0.52, 0.08
+        - -49.26, 0.22, 45.60
+        - 2.62, 3.56
         - 0.413
       * - fast and hot, low supply
         - 0
-        - 254.3
-        - 1.63, 0.26
-        - -37.81, 0.51, 39.16
-        - 2.23, 2.82
-        - 0.261
+        - 265.6
+        - 1.37, 0.18
+        - -46.07, 0.03, 44.28
+        - 2.81, 3.19
+        - 0.264
       * - slow devices, bcs passives
         - 0
-        - 421.4
-        - 0.63, 0.15
-        - -41.57, 0.52, 44.39
-        - 2.43, 3.19
-        - 0.342
+        - 406.0
+        - 0.49, 0.08
+        - -51.32, 0.22, 49.54
+        - 3.00, 3.56
+        - 0.344
       * - fast devices, wcs passives
         - 0
-        - 197.8
-        - 1.21, 0.22
-        - -36.31, 0.31, 40.47
-        - 2.06, 3.19
-        - 0.330
+        - 194.3
+        - 0.97, 0.12
+        - -41.75, 0.02, 40.72
+        - 2.43, 3.00
+        - 0.334
 
-   In the decision bench's searches, code 0 and code 31 sit at -36.4 to -42.4 mV and +38.6 to +47.6 mV
-   at every threshold from 0.55 to 1.15 V, because the bridge's degeneration sets the pair's
-   transconductance more than the input common mode does. Within about 1 mV of its trip the latch can
-   stay near mid-rail for several hundred picoseconds at slow and cold, so the searches read a decision
-   by the sign of ``q`` minus ``qb``. Every 5 mV decision settles within the clock to q above. The slicer
-   puts 5.2 um2 of gate on the pin, against 3.0 um2 in the first cut, and its supply current and input
+   At the other thresholds the trim range follows the preamplifier's gain. In the decision bench's
+   searches, code 0 and code 31 sit at -35.6 to -43.9 mV and +33.4 to +41.6 mV at 0.60 V, and at -46.9
+   to -52.9 mV and +43.9 to +51.4 mV at 1.08 V. Within about 1 mV of its trip the latch can stay near
+   mid-rail for several hundred picoseconds at slow and cold, so the searches read a decision by the sign
+   of ``q`` minus ``qb``. Every 5 mV decision settles within the clock to q above. The slicer puts
+   5.2 um2 of gate on the pin, against 3.0 um2 in the first cut, and its supply current and input
    capacitance have not been simulated on their own.
 
    Overdrive recovery (``benches/slicer_overdrive.py``, ``slicer_overdrive``)
@@ -1184,11 +1177,11 @@ Slicer (``benches/slicer.py``, ``benches/slicer_trim.py`` and ``benches/slicer_o
       and bisects to 8 ps the lead, from the pad's crossing of its step's middle to the clock's crossing,
       that the slicer needs to read the new side. At the 0.57 V Vref the pad starts at VDDQ or 120 mV
       above; at the 1.08 V Vref it starts at 0.45 V or 120 mV below. The lag is the first lead less the
-      second: how much earlier a symbol after a long full swing must arrive. No row judges it. The
-      common-tail cell before this one lagged 218 to 336 ps at the low Vref and 156 to 297 ps at the high
-      Vref over the locked corners, and the lane then misread a level 0 after a level 3 (design notes);
-      this cell lags 117 to 203 ps and 102 to 156 ps over all nine corners, and its leads are shorter.
-      These are ``signoff sim`` runs on the schematic (development runs, not CI).
+      second. These are ``signoff sim`` runs on the schematic of the slicer above (``blocks.toml`` at the
+      locked corners, ``crossed.toml`` at the others, development runs, not CI), and they are why the
+      lane misreads a level 0 right after a level 3: no row judges the lag, and the lane's two symbol rows
+      stand in the pending list (design notes, "Trimmed slicer slow out of a long overdrive"). The bench
+      is one of the slicer probes of ``make sweep``; the whole sweep target was not run with it.
 
       .. list-table::
          :header-rows: 1
@@ -1197,43 +1190,40 @@ Slicer (``benches/slicer.py``, ``benches/slicer_trim.py`` and ``benches/slicer_o
            - 0.57 V Vref: lead from VDDQ, from 120 mV above, lag (ps)
            - 1.08 V Vref: lead from 0.45 V, from 120 mV below, lag (ps)
          * - typical
-           - 435, 294, 141
-           - 325, 200, 125
+           - 676, 419, 257
+           - 552, 325, 226
          * - slow
-           - 494, 346, 148
-           - 385, 229, 156
+           - 838, 502, 336
+           - 666, 370, 297
          * - fast
-           - 401, 245, 156
-           - 276, 174, 102
+           - 572, 354, 218
+           - 440, 283, 156
          * - sf
-           - 437, 288, 148
-           - 320, 194, 125
+           - 678, 413, 265
+           - 577, 327, 250
          * - fs
-           - 450, 293, 156
-           - 325, 199, 125
+           - 683, 418, 265
+           - 528, 324, 203
          * - slow and cold
-           - 459, 287, 172
-           - 310, 185, 125
+           - 740, 420, 320
+           - 537, 310, 226
          * - fast and hot, low supply
-           - 486, 298, 188
-           - 353, 220, 133
+           - 696, 431, 265
+           - 454, 337, 117
          * - slow devices, bcs passives
-           - 409, 292, 117
-           - 331, 190, 141
+           - 736, 432, 304
+           - 580, 315, 266
          * - fast devices, wcs passives
-           - 495, 291, 203
-           - 323, 205, 117
+           - 666, 424, 242
+           - 432, 338, 94
 
    Slicer offset over mismatch (``slicer`` bench, row ``slicer_offset``, 10 samples at typical)
-      In a development run of the row's bench on this cell (``signoff sim``, 10 samples at typical,
-      schematic) the logic's search on the model kept codes 7 to 20, no search ended on a range end, and
-      each took 147 word clocks. The worst of the six slicers in a sample sat at -5.24 to -3.58 mV at its
-      code, which gives -6.12 mV at three sigma, against +-20 mV. The offsets all lie below zero: the
-      search keeps the code just below each trip, and the trim table, a straight line through codes 0
-      and 31, puts the middle codes' trips about 2 mV higher than they are, because the steps grow above
-      code 16. The rms about zero of each level's two slicers was 3.14, 3.99 and 4.10 mV (high, middle,
-      low), and the eye budget takes these. The CI run's figures are in the README's results. On the
-      common-tail cell the same row read -4.10 to -0.93 mV at three sigma (CI run of commit cd9712a).
+      In the CI run of commit cd9712a the logic's search on the model kept codes 13 to 19, no search
+      ended on a range end, and each took 147 word clocks. The worst of the six slicers in a sample sat at
+      -3.26 to -1.80 mV at its code, which gives -4.10 to -0.93 mV at three sigma about a mean of
+      -2.51 mV, against +-20 mV. The offsets all lie below zero because the search keeps the code just
+      below each trip. In an earlier development run on the first trimmed slicer the rms about zero of each
+      level's two slicers was 0.95, 2.09 and 1.47 mV (high, middle, low), and the eye budget takes these.
 
 Driver output enable (``benches/oe_split.py``)
    ``oe_split`` is the data planes' splitter. It keeps ``clk_buf``'s front end (an inverter against an

@@ -238,160 +238,11 @@ Trimmed slicer slow out of a long overdrive
       7.5 kOhm at typical.
 
    Each of these moves charge on the pin side's common source with a current that the gate-drive limit
-   at slow and cold fixes near 20 uA, or borrows current that then saturates a load.
-
-Split tails, a fixed p-pair tail and kept-on diodes
-   The attempts above were made on the common-tail cell. The ``slicer_overdrive`` bench then ran on
-   variant cells in private copies of the repository (``signoff sim``, schematic, development runs),
-   with an operating-point deck for the gain and the trim step at each Vref:
-
-   - Split tails with the 8 um bridge alone held the Vref side's source, but the low Vref's lag stayed
-     265 ps at typical. With the p-pair's tail off as well it fell to 31 ps, so the folded p-pair held
-     the rest: its triode tail let its current grow as the pin fell, and its diode mirrors, off through
-     a long symbol, had to charge their gates again before they mirrored anything.
-   - A tail of four units from the bleed bias (a current that the pin cannot raise) and four units kept
-     in each diode brought the low Vref's lag to -16 to 31 ps at typical with the 8 um bridge.
-   - The bridge lowers the pair's transconductance, and with the loads at 7.5 kOhm the gain fell to
-     about 1.2: clock to q reached 529 ps at slow and cold. The trim compressed above code 16, where the
-     bridge saturates, to steps of 4.9 to 5.3 mV at slow and cold with a 16 um bridge.
-   - The cell as built has 12 kOhm loads, a 24 um bridge (three times the Vref device) and trim units
-     7.7 um long. 15 kOhm loads gave clock to q 471 ps against 478 ps but 70 ps more lag at typical.
-
-   On the cell as built the lag of a level 0 after idle is 117 to 203 ps over nine corners, about half
-   the common-tail cell's, every 5 mV decision is right at all nine corners, the trim steps stay within
-   2.05 and 3.97 mV, and clock to q is 478 ps at slow and cold (datasheet, Slicer). In development runs
-   of the lane bench on it (``signoff sim``, extracted leg) the lane read all 127 symbols at slow and at
-   fast, with eyes of 66.5 and 76.9 mV.
-
-Lane operating point with the split-tail slicer
-   The first lane run at typical on the split-tail slicer stopped before its transient: ngspice's
-   dynamic and true gmin stepping failed, then its source stepping, on the whole lane's operating point.
-   The cell before it had needed the dynamic gmin stepping already. Operating-point decks of the same
-   lane with one feature of the new cell taken out at a time (the bridge, the p-pair's tail, the kept-on
-   diodes, the load, the switch widths, the unit length) all failed the gmin steppings too, so no one
-   device is at fault. With ngspice's gmin factor at 3 instead of 10 the dynamic gmin stepping
-   completed; the stepping still ends at the same gmin, so the solution is the same, and the lane deck
-   now sets it.
-
-Common-tail trimmed slicer, superseded
-   The first trimmed slicer had one 20 uA tail under its n-pair, a p-pair tail of a 1/1 um PMOS with its
-   gate at VSS, 15 kOhm loads, trim switches as wide as their units and units 4.75 um long. Its probes
-   (``signoff sim`` of ``slicer_decisions`` and ``slicer_trim``, schematic, development runs on the cell
-   of commit 9616d3c) read, by corner:
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Corner
-        - Wrong decisions of 180
-        - Worst clock to q (ps)
-        - Kickback on the pin, the Vref (mV)
-        - Trip at code 0, 16, 31 (mV)
-        - Smallest and largest step (mV)
-        - n-pair gate drive at 0.57 V (V)
-      * - typical
-        - 0
-        - 270.9
-        - 0.70, 0.10
-        - -46.64, 0.03, 45.60
-        - 2.63, 3.38
-        - 0.343
-      * - slow
-        - 0
-        - 410.6
-        - 0.51, 0.08
-        - -50.57, 0.22, 48.98
-        - 3.00, 3.56
-        - 0.335
-      * - fast
-        - 0
-        - 189.6
-        - 0.95, 0.12
-        - -42.69, 0.03, 41.47
-        - 2.44, 3.00
-        - 0.340
-      * - sf
-        - 0
-        - 270.7
-        - 0.65, 0.09
-        - -45.32, 0.03, 44.47
-        - 2.62, 3.19
-        - 0.365
-      * - fs
-        - 0
-        - 275.5
-        - 0.77, 0.10
-        - -47.96, 0.02, 46.34
-        - 2.81, 3.38
-        - 0.323
-      * - slow and cold
-        - 0
-        - 427.5
-        - 0.52, 0.08
-        - -49.26, 0.22, 45.60
-        - 2.62, 3.56
-        - 0.413
-      * - fast and hot, low supply
-        - 0
-        - 265.6
-        - 1.37, 0.18
-        - -46.07, 0.03, 44.28
-        - 2.81, 3.19
-        - 0.264
-      * - slow devices, bcs passives
-        - 0
-        - 406.0
-        - 0.49, 0.08
-        - -51.32, 0.22, 49.54
-        - 3.00, 3.56
-        - 0.344
-      * - fast devices, wcs passives
-        - 0
-        - 194.3
-        - 0.97, 0.12
-        - -41.75, 0.02, 40.72
-        - 2.43, 3.00
-        - 0.334
-
-   Its ``slicer_overdrive`` runs on commit 3105509 read:
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Corner
-        - 0.57 V Vref: lead from VDDQ, from 120 mV above, lag (ps)
-        - 1.08 V Vref: lead from 0.45 V, from 120 mV below, lag (ps)
-      * - typical
-        - 676, 419, 257
-        - 552, 325, 226
-      * - slow
-        - 838, 502, 336
-        - 666, 370, 297
-      * - fast
-        - 572, 354, 218
-        - 440, 283, 156
-      * - sf
-        - 678, 413, 265
-        - 577, 327, 250
-      * - fs
-        - 683, 418, 265
-        - 528, 324, 203
-      * - slow and cold
-        - 740, 420, 320
-        - 537, 310, 226
-      * - fast and hot, low supply
-        - 696, 431, 265
-        - 454, 337, 117
-      * - slow devices, bcs passives
-        - 736, 432, 304
-        - 580, 315, 266
-      * - fast devices, wcs passives
-        - 666, 424, 242
-        - 432, 338, 94
-
-
-   The CI run of commit cd9712a read -4.10 to -0.93 mV at three sigma on its offset row, and its lane
-   misread 1, 10 and 1 of 127 symbols at typical, slow and fast.
+   at slow and cold fixes near 20 uA, or borrows current that then saturates a load. Neither the cell nor
+   the model is changed, and the lane's two symbol rows stand in the pending list with these attempts.
+   What is left is an input stage whose devices do not follow the pin (a level-shifted or folded input
+   at a higher density), or the lag carried in the model, so that training centres the strobe on the
+   eye as the slicer sees it.
 
 First-cut slicer at the crossed corners
    In ``make cross`` on commit 21af7c1 the first-cut slicer made 17 wrong decisions in 60 at slow and

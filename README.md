@@ -47,15 +47,15 @@ The figures below are from the CI run of commit cd9712a (`bash .ci/run` on a cle
 | Routed logic: worst setup and hold slack at the slow and fast Liberty (ns) | | 1.542, 0.338 | 3.497, 0.109 | at least 0 | OpenROAD flow, 5 % derate, extracted parasitics |
 | Routed logic: derate (%), detailed-route violations, cells | 5, 0, 5233 | | | at least 5, 0 | OpenROAD flow |
 
-The lane trains itself at every corner and carries its 127 symbols with no error at typical, slow and fast. The slicer splits its n-pair's tail in two, joined by an NMOS bridge gated by the Vref, feeds its p-pair from a fixed tail and keeps that pair's diode mirrors on, so a long full-swing symbol no longer holds the preamplifier: in the `slicer_overdrive` block bench (`signoff sim`, schematic, outside CI) a step from VDDQ to 35 mV below the low Vref needs 117 to 203 ps more lead than one from 120 mV above it over nine corners, against 218 to 336 ps over the three locked corners on the common-tail cell before it, which misread 1, 10 and 1 symbols in the CI run of commit cd9712a. The design notes record the five attempts on that cell and the steps to this one. The slicer's offset row is met at the logic's trim codes, and in its probes 5 mV is decided at every locked, skewed and crossed corner with clock to q of at most 478 ps, kickback under 1.7 mV and trim steps of 2.05 to 3.97 mV.
+The lane trains itself at every corner and its eyes stay 21 to 30 mV above the limit, but with the trimmed slicer it no longer carries every symbol: 1, 10 and 1 of 127 symbols are misread at typical, slow and fast. Each miss is a level-0 symbol right after a level 3 (burst symbol 0, the first level 0 after idle, at every corner), or at slow also a level 3 right after a level 0. The slicer's preamplifier recovers slowly from a large overdrive: in the `slicer_overdrive` block bench (`signoff sim`, schematic, outside CI) a step from VDDQ to 35 mV below the low Vref must come 218, 257 and 336 ps earlier (fast, typical, slow) than the same step from 120 mV above it, and a step up to the high Vref from 0.45 V 156, 227 and 297 ps earlier than one from 120 mV below, so after a full-swing symbol the slicer decides on the pin as it was long before its measured decision instant. The model carries one decision delay a slicer and misses that lag. The n-pair's common source follows the pin up through idle and slews back on its 20 uA tail; five attempts at a faster recovery are recorded in the design notes, none of them enough, and the two symbol rows stand in the pending list. Everything else of the slicer is met: its offset row at the logic's trim codes, 5 mV decided at every locked, skewed and crossed corner with clock to q under 500 ps, kickback under 1.4 mV, and trim steps of 2.4 to 3.6 mV.
 
 The eye budget (`budget/budget.py`), which the lane bench prints beside its measured eye, adds the slow corner's eye from the PAM4 step, the level error after trim, the channel's pulse response over the symbols sent, an assumed 10 mV of supply noise and half a delay-line step, and gets 58.5 mV before the noise and the step against 67.1 mV measured. Most of the energy is the current that the pulled-down legs draw through the 60 Ohm terminations of the data and both strobe pins. The logic is routed by the kit's stock OpenROAD flow with no violation and positive slack at both Liberty corners with a 5 % derate (`flow/run.sh`; the flow's own `make lvs` is left out because it fails as installed).
 
 The four planted faults are caught: the logic slip by 2 failures of the logic bench, the divider unit drawn short by the pull-up row at all three corners (258.0 to 267.6 Ohm), the delay cell's miswired loads by the strobe delay step row (31.95 to 39.91 ps against 20), and the leg's narrowed slice by LVS. `bash .ci/run` on a clean clone of commit cd9712a (empty HOME, CI=true, alone on 8 cores) exited 0 after 101 minutes on the wall clock and 585 CPU minutes of user time: 450 unit tests passed, `signoff run signoff/lane.toml` ended SIGNOFF OPEN with 25 of 27 specification items met and the two pending symbol rows failing, and `signoff run signoff/leg.toml` ended SIGNOFF PASS. The last `--release` run, on commit ae30c9e, ended **SIGNOFF FAIL** on the slicer offset row, which is now met; it has not run on this design.
 
-The slicer probes (`slicer_decisions`, `slicer_trim`, `slicer_overdrive`) were run on this slicer through `signoff sim` at the three locked corners and the six skewed and crossed corners of `signoff/dev/crossed.toml`, the same benches and configurations that `make sweep` runs; every figure is in the datasheet. The rest of `make sweep` (model, calibration and the lane at slow and cold) last ran on commit 3c792eb, before the trimmed slicer: every run passed then, and the lane at slow and cold carried its 127 symbols with no error (datasheet, Crossed corners). It has not run on either trimmed slicer.
+The slicer probes (`slicer_decisions`, `slicer_trim`) were run through `signoff sim` at the three locked corners and the six skewed and crossed corners of `signoff/dev/crossed.toml`, the same benches and configurations that `make sweep` runs; every figure is in the datasheet. The rest of `make sweep` (model, calibration and the lane at slow and cold) last ran on commit 3c792eb, before the trimmed slicer: every run passed then, and the lane at slow and cold carried its 127 symbols with no error (datasheet, Crossed corners). It has not run on the trimmed slicer.
 
-Three items stay open in `signoff/pending`. The CI run costs more CPU time than a 2-core machine can give it within CI's 120 minutes, and a lane bench more than its 12 CPU minutes. At the crossed corners the ZQ comparator's probes decided wrongly and the ZQ block's power-down current exceeded its bench's check (`make cross`, datasheet section Crossed corners).
+Five items stay open in `signoff/pending`. The lane's two symbol rows miss as above. The CI run costs more CPU time than a 2-core machine can give it within CI's 120 minutes, and a lane bench more than its 12 CPU minutes. At the crossed corners the ZQ comparator's probes decided wrongly and the ZQ block's power-down current exceeded its bench's check (`make cross`, datasheet section Crossed corners).
 
 ![Drawn unit leg](doc/plots/tx_leg_layout.png)
 
