@@ -244,6 +244,21 @@ Trimmed slicer slow out of a long overdrive
    at a higher density), or the lag carried in the model, so that training centres the strobe on the
    eye as the slicer sees it.
 
+Split-tail slicer, not landed
+   A sixth design (commit 01055f3, kept on the branch ``split-tail-slicer``) split the n-pair's tail in
+   two, joined the halves' sources with a 24 um NMOS bridge gated by the Vref, fed the p-pair from a
+   four-unit tail off the bleed bias, kept four units in each of its diode mirrors, and used 12 kOhm
+   loads, 0.15 um trim switches and 7.7 um trim units. In ``signoff sim`` development runs on its
+   schematic the overdrive lag fell to 117 to 203 ps at the low Vref over nine corners, every 5 mV
+   decision was right at every corner with clock to q of at most 478 ps, the trim steps were 2.05 to
+   3.97 mV, and the lane read all 127 symbols at typical, slow and fast. Its lane deck's operating point
+   is fragile: without help the typical lane failed every ngspice stepping, and with the gmin factor at 3
+   the typical and fast lanes converged in the CI run of commit 01055f3 but the slow lane failed every
+   stepping, so that CI run ended with five rows unmeasured at slow. The commit was reverted, and the
+   common-tail cell stands. What is left is an operating point that converges on every lane deck (an
+   initial condition for the slicers' internal nodes, or a second stepping when the first fails), then
+   the whole CI run.
+
 First-cut slicer at the crossed corners
    In ``make cross`` on commit 21af7c1 the first-cut slicer made 17 wrong decisions in 60 at slow and
    cold (6 of 12 at 0.50 V, 5 at 1.08 V and 6 at 1.15 V, none at 0.60 and 0.84 V), and 20 of its 35
