@@ -24,8 +24,12 @@ EDGE_PS = 50.0
 START_PS = 500.0
 
 IV_POINTS = 25
-LEG_CODES = 16
-TERM_CODES = 32
+LEG_BITS = 4
+LEG_CODES = 1 << LEG_BITS
+LEG_STATES = LEG_BITS + 1
+TERM_BITS = 5
+TERM_CODES = 1 << TERM_BITS
+TERM_STATES = TERM_BITS + 1
 VREF_CODES = 16
 VREF_MID_CODE = 8
 DELAY_CODES = 128
@@ -191,38 +195,59 @@ def lane_dc_instances(leg_pads, far_pin, term_pin, tcode, upto=None, channel=CHA
 def leg_iv_deck(ctx, sweep):
     """Return a deck of leg_iv: each lane leg's pad on its own ammeter to one swept source.
 
-    sweep is "pu" or "pd" for one side of the legs over every code, or "term" for the termination over
-    every code. Each deck holds the lane's DC instances up to the last it needs, in their one order, so
-    the three run side by side and a mismatch sample gives them the devices of the DC levels deck.
+    sweep is "legs" for both sides of the legs over their slice states, or "term" for the termination over
+    its slice states. A state is the base slice alone or the base slice with one trim slice, selected by
+    the outer sweep of vsel. Each deck holds the lane's DC instances up to the last it needs, in their one
+    order, so the two run side by side and a mismatch sample gives them the devices of the DC levels deck.
     """
-    deck = front(ctx, "lane leg and termination I-V", channel=True) + [SHUNT]
-    deck += ["vpu pu 0 0", "vpd pd 0 0"]
-    deck += [f"vpc{k} pc{k} 0 0" for k in range(4)] + [f"vnc{k} nc{k} 0 0" for k in range(4)]
-    deck += [f"vtc{k} tc{k} 0 0" for k in range(5)]
-    codes = " ".join(f"pc{k}" for k in range(4)) + " " + " ".join(f"nc{k}" for k in range(4))
+    if sweep not in ("legs", "term"):
+        raise ValueError(f"leg_iv: no sweep {sweep}")
+    deck = front(ctx, "lane leg and termination I-V", channel=True) + [SHUNT, "vsel sel 0 0"]
+
+    # Select the slice states: pull-up states first, then pull-down states, or the termination's states
+    if sweep == "legs":
+        deck += [f"bpu pu 0 v = {ctx.vdd} * (v(sel) < {LEG_STATES - 0.5})",
+                 f"bpd pd 0 v = {ctx.vdd} * (v(sel) > {LEG_STATES - 0.5})"]
+        deck += [f"bpc{k} pc{k} 0 v = {ctx.vdd} * (abs(v(sel) - {k + 1}) < 0.5)" for k in range(LEG_BITS)]
+        deck += [f"bnc{k} nc{k} 0 v = {ctx.vdd} * (abs(v(sel) - {LEG_STATES + k + 1}) < 0.5)" for k in range(LEG_BITS)]
+        deck += [f"vtc{k} tc{k} 0 0" for k in range(TERM_BITS)]
+    else:
+        deck += [f"btc{k} tc{k} 0 v = {ctx.vddq} * (abs(v(sel) - {k + 1}) < 0.5)" for k in range(TERM_BITS)]
+    codes = " ".join(f"pc{k}" for k in range(LEG_BITS)) + " " + " ".join(f"nc{k}" for k in range(LEG_BITS))
     pads = [("pu", "pd", codes, f"legpad{index}") for index in range(len(LANE_LEGS))]
-    deck += lane_dc_instances(pads, "dq_rx", "termpad", " ".join(f"tc{k}" for k in range(5)),
+    deck += lane_dc_instances(pads, "dq_rx", "termpad", " ".join(f"tc{k}" for k in range(TERM_BITS)),
                               upto="term" if sweep == "term" else "legs")
+
     # Each leg reaches the swept pad through its own ammeter; the termination has its own source
-    if sweep != "term":
+    if sweep == "legs":
         deck += [f"vleg{index} legpad{index} pad 0" for index in range(len(LANE_LEGS))] + ["vpad pad 0 0"]
+
     # Away from its own sweep the termination sits at VDDQ and carries no current
     deck += [f"vterm termpad 0 {0 if sweep == 'term' else ctx.vddq}", ".control"]
-    currents = " ".join(f"vleg{index}#branch" for index in range(len(LANE_LEGS)))
-    if sweep in ("pu", "pd"):
-        deck.append(f"alter v{sweep} dc = {ctx.vdd}")
-        for code in range(LEG_CODES):
-            deck += [f"alter v{'p' if sweep == 'pu' else 'n'}c{k} dc = {ctx.vdd * bit}"
-                     for k, bit in enumerate(bits(code, 4))]
-            deck += [sweep_line(ctx, "vpad"), f"wrdata {sweep}{code}.txt {currents}", "destroy all"]
-    elif sweep == "term":
-        for code in range(TERM_CODES):
-            deck += [f"alter vtc{k} dc = {ctx.vddq * bit}" for k, bit in enumerate(bits(code, 5))]
-            deck += [sweep_line(ctx, "vterm"), f"wrdata term{code}.txt vterm#branch", "destroy all"]
+    if sweep == "legs":
+        currents = " ".join(f"vleg{index}#branch" for index in range(len(LANE_LEGS)))
+        deck += [f"{sweep_line(ctx, 'vpad')} vsel 0 {2 * LEG_STATES - 1} 1", f"wrdata legs.txt {currents}"]
     else:
-        raise ValueError(f"leg_iv: no sweep {sweep}")
+        deck += [f"{sweep_line(ctx, 'vterm')} vsel 0 {TERM_STATES - 1} 1", "wrdata term.txt vterm#branch"]
     deck += [".endc", ".end"]
     return deck
+
+
+def read_states(path, grid, states, count):
+    """Return the count vectors of a nested DC sweep, the grid inside and the states outside, as
+    [state, point, vector]."""
+    return read_sweeps(path, np.tile(grid, states), count).reshape(states, len(grid), count)
+
+
+def code_tables(states, bits_count):
+    """Return the table of every code from the slice states: the base slice alone, then with each trim slice.
+
+    The slices are separate transistors, each with its own series resistor, joined only at the pad, so at
+    one pad voltage a code's current is the base state's plus each of its bits' trim slice current.
+    """
+    base = states[0]
+    return [base + sum(states[bit + 1] - base for bit in range(bits_count) if (code >> bit) & 1)
+            for code in range(1 << bits_count)]
 
 
 def leg_iv(ctx, parallel=None):
@@ -234,9 +259,10 @@ def leg_iv(ctx, parallel=None):
     sample these are the very legs and termination whose levels the calibration bench compares.
     """
     part = "leg_iv"
-    print(f"leg_iv: the lane's six tx_leg and its rx_term, pads swept over {IV_POINTS} points, "
-          f"2 x {LEG_CODES} leg codes and {TERM_CODES} termination codes", flush=True)
-    run_all([(ctx, part, leg_iv_deck(ctx, sweep), f"{sweep}.sp") for sweep in ("pu", "pd", "term")], parallel)
+    print(f"leg_iv: the lane's six tx_leg and its rx_term, pads swept over {IV_POINTS} points, 2 x {LEG_STATES} "
+          f"leg slice states for {LEG_CODES} codes and {TERM_STATES} termination slice states for {TERM_CODES} codes",
+          flush=True)
+    run_all([(ctx, part, leg_iv_deck(ctx, sweep), f"{sweep}.sp") for sweep in ("legs", "term")], parallel)
 
     # Current into a leg's ammeter flows from the leg towards the pad source: out of the pull-up, into
     # the pull-down; the termination's current flows into its source
@@ -244,13 +270,15 @@ def leg_iv(ctx, parallel=None):
     params = {"iv_points": IV_POINTS}
     quad = [index for index, (group, _) in enumerate(LANE_LEGS) if group == "quad"]
     pair = [index for index, (group, _) in enumerate(LANE_LEGS) if group == "pair"]
-    for side, sign in (("pu", 1.0), ("pd", -1.0)):
-        for code in range(LEG_CODES):
-            values = sign * read_sweeps(ctx.folder / part / f"{side}{code}.txt", grid, len(LANE_LEGS))
+    legs = read_states(ctx.folder / part / "legs.txt", grid, 2 * LEG_STATES, len(LANE_LEGS))
+    for side, sign, first in (("pu", 1.0, 0), ("pd", -1.0, LEG_STATES)):
+        tables = code_tables(sign * legs[first:first + LEG_STATES], LEG_BITS)
+        for code, values in enumerate(tables):
             params[f"quad_{side}_{code}"] = [float(value) for value in values[:, quad].mean(axis=1)]
             params[f"pair_{side}_{code}"] = [float(value) for value in values[:, pair].mean(axis=1)]
-    for code in range(TERM_CODES):
-        params[f"term_{code}"] = [float(value) for value in read_sweep(ctx.folder / part / f"term{code}.txt", grid)]
+    term = read_states(ctx.folder / part / "term.txt", grid, TERM_STATES, 1)[:, :, 0]
+    for code, values in enumerate(code_tables(term, TERM_BITS)):
+        params[f"term_{code}"] = [float(value) for value in values]
     for group in ("quad", "pair"):
         check_iv(params, f"{group}_pu", LEG_CODES, rising=False)
         check_iv(params, f"{group}_pd", LEG_CODES, rising=True)

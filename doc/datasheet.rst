@@ -1596,12 +1596,16 @@ simulated at the codes that the model's calibration found, before training runs.
      - Made by, at the corner
    * - Legs
      - ``quad_pu_C``, ``quad_pd_C``, ``pair_pu_C``, ``pair_pd_C``
-     - DC sweeps of the lane's six legs over the pad voltage grid, every code and both sides, each leg on
-       its own ammeter; the mean of the four quad legs and of the two pair legs
+     - DC sweeps of the lane's six legs over the pad voltage grid, each leg on its own ammeter, with the
+       base slice alone and with each trim slice added, on both sides. A code's current is the base
+       state's plus each of its bits' slice current, because the slices are separate transistors, each
+       with its own resistor, joined only at the pad (a unit test compares the sum with sweeps of whole
+       codes in ngspice); the mean of the four quad legs and of the two pair legs
    * - Termination
      - ``term_C``
-     - DC sweeps of the enabled ``rx_term``, every code. The termination and the legs are listed in the
-       order of the DC levels deck, so that a mismatch sample gives the model the same devices
+     - DC sweeps of the enabled ``rx_term``, its base slice alone and with each trim slice added, summed
+       to every code as for the legs. The termination and the legs are listed in the order of the DC
+       levels deck, so that a mismatch sample gives the model the same devices
    * - ZQ replicas
      - ``zq1_pu_C``, ``zq2_pu_C``, ``zq2_pd_C``
      - DC sweeps of the replica legs inside the ZQ block

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from benches import characterise as bench
+from benches import spice
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "characterise"
 VDD = 1.2
@@ -327,21 +328,108 @@ def test_leg_tables_and_levels_share_the_lane_instances():
     levels = instance_names(bench.dc_levels_deck(ctx, codes))
     assert levels[:7] == ["xtermrx", "xquad0", "xquad1", "xquad2", "xquad3", "xpair0", "xpair1"]
     assert instance_names(bench.leg_iv_deck(ctx, "term")) == levels[:1]
-    for sweep in ("pu", "pd"):
-        assert instance_names(bench.leg_iv_deck(ctx, sweep)) == levels[:7]
+    assert instance_names(bench.leg_iv_deck(ctx, "legs")) == levels[:7]
     with pytest.raises(ValueError):
         bench.lane_dc_instances([], "dq_rx", "dq_rx", "0 0 0 0 0", upto="pads")
 
 
-def test_leg_sweeps_step_their_own_side_codes():
+def test_leg_sweep_selects_one_slice_a_state():
+    print("leg I-V deck: state 0 the pull-up base, states 1 to 4 one pull-up trim slice each, then the pull-down")
     ctx = bench.Context(pathlib.Path("header.spice"), pathlib.Path("cells.spice"), pathlib.Path("run"),
                         "typical", 1.2, 1.2)
-    pull_up = "\n".join(bench.leg_iv_deck(ctx, "pu"))
-    pull_down = "\n".join(bench.leg_iv_deck(ctx, "pd"))
-    assert "alter vpu dc = 1.2" in pull_up and "alter vpc3 dc = 1.2" in pull_up and "alter vnc" not in pull_up
-    assert "alter vpd dc = 1.2" in pull_down and "alter vnc3 dc = 1.2" in pull_down and "alter vpc" not in pull_down
+    legs = "\n".join(bench.leg_iv_deck(ctx, "legs"))
+    assert "bpu pu 0 v = 1.2 * (v(sel) < 4.5)" in legs and "bpd pd 0 v = 1.2 * (v(sel) > 4.5)" in legs
+    assert "bpc0 pc0 0 v = 1.2 * (abs(v(sel) - 1) < 0.5)" in legs
+    assert "bnc3 nc3 0 v = 1.2 * (abs(v(sel) - 9) < 0.5)" in legs
+    assert "vsel 0 9 1" in legs
+    term = "\n".join(bench.leg_iv_deck(ctx, "term"))
+    assert "btc4 tc4 0 v = 1.2 * (abs(v(sel) - 5) < 0.5)" in term and "vsel 0 5 1" in term
     with pytest.raises(ValueError):
-        bench.leg_iv_deck(ctx, "sideways")
+        bench.leg_iv_deck(ctx, "pu")
+
+
+def test_code_tables_add_the_slices_of_each_bit():
+    print("code tables from a base state and four slice states")
+    base = np.array([1.0, 2.0])
+    states = [base] + [base + (bit + 1) * np.array([10.0, 100.0]) for bit in range(4)]
+    tables = bench.code_tables(states, 4)
+    assert len(tables) == 16
+    assert np.allclose(tables[0], base)
+    assert np.allclose(tables[5], base + np.array([40.0, 400.0]))
+    assert np.allclose(tables[15], base + np.array([100.0, 1000.0]))
+
+
+def test_state_reader_checks_the_nested_grid(tmp_path):
+    print("nested sweep file: two states of three points, and a file with a point missing")
+    grid = np.array([0.0, 0.6, 1.2])
+    rows = [(volts, state * 10 + index) for state in range(2) for index, volts in enumerate(grid)]
+    (tmp_path / "good.txt").write_text("".join(f"{volts} {value}\n" for volts, value in rows))
+    states = bench.read_states(tmp_path / "good.txt", grid, 2, 1)
+    assert states.shape == (2, 3, 1) and states[1, 2, 0] == 12
+    (tmp_path / "short.txt").write_text("".join(f"{volts} {value}\n" for volts, value in rows[:-1]))
+    with pytest.raises(RuntimeError):
+        bench.read_states(tmp_path / "short.txt", grid, 2, 1)
+
+
+def whole_code_deck(ctx, side, codes):
+    """Return a deck that sweeps the legs' pad at whole codes of one side, or the termination's at its codes."""
+    deck = bench.front(ctx, "whole-code I-V", channel=True) + [bench.SHUNT]
+    deck += [f"v{name} {name} 0 0" for name in ("pu", "pd")]
+    deck += [f"v{name}{k} {name}{k} 0 0" for name in ("pc", "nc") for k in range(4)]
+    deck += [f"vtc{k} tc{k} 0 0" for k in range(5)]
+    pins = " ".join(f"pc{k}" for k in range(4)) + " " + " ".join(f"nc{k}" for k in range(4))
+    pads = [("pu", "pd", pins, f"legpad{index}") for index in range(len(bench.LANE_LEGS))]
+    tcode = " ".join(f"tc{k}" for k in range(5))
+    if side == "term":
+        deck += bench.lane_dc_instances(pads, "dq_rx", "termpad", tcode, upto="term") + ["vterm termpad 0 0", ".control"]
+        for code in codes:
+            deck += [f"alter vtc{k} dc = {ctx.vddq * bit}" for k, bit in enumerate(bench.bits(code, 5))]
+            deck += [bench.sweep_line(ctx, "vterm"), f"wrdata term{code}.txt vterm#branch", "destroy all"]
+    else:
+        deck += bench.lane_dc_instances(pads, "dq_rx", "termpad", tcode, upto="legs")
+        deck += [f"vleg{index} legpad{index} pad 0" for index in range(len(bench.LANE_LEGS))]
+        deck += ["vpad pad 0 0", f"vterm termpad 0 {ctx.vddq}", ".control", f"alter v{side} dc = {ctx.vdd}"]
+        currents = " ".join(f"vleg{index}#branch" for index in range(len(bench.LANE_LEGS)))
+        for code in codes:
+            deck += [f"alter v{'pc' if side == 'pu' else 'nc'}{k} dc = {ctx.vdd * bit}"
+                     for k, bit in enumerate(bench.bits(code, 4))]
+            deck += [bench.sweep_line(ctx, "vpad"), f"wrdata {side}{code}.txt {currents}", "destroy all"]
+    return deck + [".endc", ".end"]
+
+
+def test_slice_sum_matches_whole_codes_in_ngspice(tmp_path):
+    """A code's table summed from the slice states matches a sweep of the whole code on the kit's devices.
+
+    The schematic leg is simulated, because the extracted leg adds only capacitance, which a DC sweep does not
+    see. The sum must agree within 1e-5 of the code's largest current.
+    """
+    print("leg and termination I-V: slice sums against whole-code sweeps at the typical corner in ngspice", flush=True)
+    header = tmp_path / "header.spice"
+    header.write_text(spice.header("typical"))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((spice.ROOT / "cells" / f"{cell}.sp").read_text() for cell in ("tx_leg", "rx_term")))
+    ctx = bench.Context(header, netlist, tmp_path, "typical", 1.2, 1.2)
+    params = bench.leg_iv(ctx)
+    checks = {"pu": [5, 10, 15], "pd": [3, 12, 15], "term": [7, 21, 31]}
+    jobs = [(ctx, "whole", whole_code_deck(ctx, side, codes), f"{side}.sp") for side, codes in checks.items()]
+    bench.run_all(jobs)
+    grid = bench.iv_grid(ctx.vddq)
+    worst = 0.0
+    for side, codes in checks.items():
+        for code in codes:
+            if side == "term":
+                whole = bench.read_sweep(tmp_path / "whole" / f"term{code}.txt", grid)
+                summed = np.array(params[f"term_{code}"])
+            else:
+                sign = 1.0 if side == "pu" else -1.0
+                whole = sign * bench.read_sweeps(tmp_path / "whole" / f"{side}{code}.txt", grid, 6)[:, :4].mean(axis=1)
+                summed = np.array(params[f"quad_{side}_{code}"])
+            miss = float(np.max(np.abs(summed - whole)) / np.max(np.abs(whole)))
+            worst = max(worst, miss)
+            print(f"{side} code {code}: slice sum against whole code, largest miss {miss:.2e} of the largest current",
+                  flush=True)
+            assert miss < 1e-5
+    print(f"largest miss {worst:.2e}", flush=True)
 
 
 def test_step_tail_continues_a_first_order_settling():
