@@ -330,18 +330,19 @@ def slicer_trim(ctx, levels):
 
 
 def vref_levels(ctx):
-    """Return vref_h, vref_m and vref_l in volts for every code, with the receiver's slicers on each tap."""
+    """Return vref_h, vref_m and vref_l in volts for every code.
+
+    The receiver's slicers are left off the taps, because their gates draw no current at DC: with two on
+    each tap the taps agreed within 0.1 uV at typical and slow, and every sweep point fell back to gmin
+    stepping, which took 15 times the CPU time.
+    """
     part = "vref_levels"
-    print(f"vref_levels: vref_dac, {VREF_CODES} codes, two slicers on each tap", flush=True)
+    print(f"vref_levels: vref_dac, {VREF_CODES} codes", flush=True)
     deck = front(ctx, "Vref levels") + [SHUNT, "vsel sel 0 0"]
     deck += [f"bc{name}{k} c{name}{k} 0 v = {ctx.vddq} * {selected_bit('floor(v(sel) + 0.5)', k)}"
              for name in LEVEL_NAMES for k in range(4)]
     deck.append("xvref vddq " + " ".join(f"c{name}{k}" for name in LEVEL_NAMES for k in range(4))
                 + " vrefh vrefm vrefl vddq 0 vref_dac")
-    deck.append(f"vdq dq 0 {0.7 * ctx.vddq:.6g}")
-    for name in LEVEL_NAMES:
-        deck += [f"xsr{name} dq vref{name} 0 {trim_pins(TRIM_MID)} qr{name} qrb{name} vdd 0 slicer",
-                 f"xsf{name} dq vref{name} 0 {trim_pins(TRIM_MID)} qf{name} qfb{name} vdd 0 slicer"]
     deck += [".control", f"dc vsel 0 {VREF_CODES - 1} 1", "wrdata taps.txt v(vrefh) v(vrefm) v(vrefl)", ".endc", ".end"]
     run(ctx, part, deck)
     taps = read_sweeps(ctx.folder / part / "taps.txt", np.arange(float(VREF_CODES)), len(LEVEL_NAMES))

@@ -1617,7 +1617,7 @@ simulated at the codes that the model's calibration found, before training runs.
      - Ramps of one ``zq_cmp`` behind ``ref_div`` and ``cmp_mux`` at each target (see ZQ block)
    * - Vref taps
      - ``vref_h``, ``vref_m``, ``vref_l``
-     - Operating points of ``vref_dac`` at all 16 codes, with the receiver's slicers on each output
+     - Operating points of ``vref_dac`` at all 16 codes
    * - Slicer offsets and decision delays
      - ``slicer_off_h``, ``slicer_off_m``, ``slicer_off_l``, ``slicer_delay_h_ps``, ``slicer_delay_ps``
        (middle), ``slicer_delay_l_ps``
