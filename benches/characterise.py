@@ -46,6 +46,12 @@ SEARCH_STEPS = 10
 OFFSET_SPAN_V = 0.06
 SLICE_WINDOW_PS = (-300.0, 700.0)
 SLICE_MAX_STEP_PS = 5
+SLICE_READ_MARGIN_PS = 25.0
+
+# The slicer deck sits at its operating point until the clock's first edge, so the edge comes 25 ps in.
+# Against a first edge at 475 ps, as in the other decks, the preamplifier outputs at the decisions moved by
+# under 0.1 uV.
+SLICE_START_PS = 50.0
 VREF_SOURCE_OHM = 2000.0
 VREF_DECOUPLING = "5p"
 
@@ -371,7 +377,7 @@ def slicer_cases(ctx, vrefs):
     cases = []
     for phase in ("clk", "clkb"):
         for level in LEVEL_NAMES:
-            edge = START_PS + (0 if phase == "clk" else CK8_PS / 2)
+            edge = SLICE_START_PS + (0 if phase == "clk" else CK8_PS / 2)
             cases.append(SliceCase(f"{phase}{level}", level, vrefs[level], phase == "clk", phase, edge,
                                    [-OFFSET_SPAN_V, OFFSET_SPAN_V], list(SLICE_WINDOW_PS)))
     return cases
@@ -392,10 +398,14 @@ def pin_wave(ctx, case, offset, shift_ps):
             (ramp, start), (ramp + RAMP_PS, end)]
 
 
-def slicer_deck(ctx, cases, trials):
-    """Return the slicer deck: a receiver clock buffer with six slicers, each on its own pin."""
+def slicer_deck(ctx, cases, trials, stop=None):
+    """Return the slicer deck: a receiver clock buffer with six slicers, each on its own pin.
+
+    Without a stop time, the deck runs until a second decision whose clock crosses 500 ps after its source
+    edge has been read.
+    """
     deck = front(ctx, "slicer offset and sampling delay", stdcells=True)
-    deck += [f"vsrc_clk src_clk 0 pulse(0 {ctx.vdd} {START_PS - EDGE_PS / 2}p {EDGE_PS}p {EDGE_PS}p "
+    deck += [f"vsrc_clk src_clk 0 pulse(0 {ctx.vdd} {SLICE_START_PS - EDGE_PS / 2}p {EDGE_PS}p {EDGE_PS}p "
              f"{CK8_PS / 2 - EDGE_PS}p {CK8_PS}p)",
              "xdrv drv src_clk vbench 0 sg13g2_buf_4",
              "xgate gated drv vdd vdd 0 sg13g2_and2_2",
@@ -412,9 +422,9 @@ def slicer_deck(ctx, cases, trials):
                  f"cref_{case.name} inm_{case.name} 0 {VREF_DECOUPLING}",
                  f"xs_{case.name} pin_{case.name} inm_{case.name} {case.clock} {trim_pins(TRIM_MID)} q_{case.name} qb_{case.name} vdd 0 slicer",
                  f"cq_{case.name} q_{case.name} 0 5f", f"cqb_{case.name} qb_{case.name} 0 5f"]
-    stop = START_PS + 2.5 * CK8_PS + 500.0 + 0.9 * CK8_PS + 100.0
+    stop = stop or SLICE_START_PS + 2.5 * CK8_PS + 500.0 + 0.9 * CK8_PS + 100.0
     vectors = ["v(clk)", "v(clkb)"] + [f"v({kind}_{case.name})" for case in cases for kind in ("pin", "q")]
-    deck += [".control", f"tran 1p {stop}p 0 {SLICE_MAX_STEP_PS}p", "wrdata waves.txt " + " ".join(vectors),
+    deck += [".control", f"tran 1p {stop:.1f}p 0 {SLICE_MAX_STEP_PS}p", "wrdata waves.txt " + " ".join(vectors),
              ".endc", ".end"]
     names = ["clk", "clkb"] + [f"{kind}_{case.name}" for case in cases for kind in ("pin", "q")]
     return deck, names
@@ -444,6 +454,19 @@ def decision(waves, case, index, vdd, strict=True):
     return bool(value > vdd / 2), unresolved
 
 
+def read_instant(waves, case, index, vdd):
+    """Return the time (ps) at which decision() reads the slicer's output after its clock edge of this index."""
+    return (clock_crossing(waves["time"], waves[case.clock], vdd, case.edge_ps + index * CK8_PS) * 1e12
+            + 0.9 * CK8_PS)
+
+
+def slicer_run(ctx, part, cases, trials, number, stop=None):
+    """Run one step of the search and return its waves."""
+    deck, names = slicer_deck(ctx, cases, trials, stop)
+    run(ctx, part, deck, name=f"step{number}.sp")
+    return measure.read_wrdata(ctx.folder / part / "waves.txt", names)
+
+
 def slicer_timing(ctx, levels):
     """Return each level's slicer offset and the worst effective sampling delay after the clock crossing."""
     part = "slicer_timing"
@@ -452,30 +475,51 @@ def slicer_timing(ctx, levels):
     print(f"slicer_timing: {len(cases)} slicers behind one clk_buf, Vref at code {VREF_MID_CODE} "
           + ", ".join(f"{name} {value:.4f} V" for name, value in vrefs.items()), flush=True)
 
-    # Check the brackets, then bisect the offset and the data time together
-    unresolved = 0
-    for step in range(-2, SEARCH_STEPS):
-        if step < 0:
-            trials = [(case.offset[step + 2], case.delay[step + 2]) for case in cases]
-        else:
-            trials = [(sum(case.offset) / 2, sum(case.delay) / 2) for case in cases]
-        deck, names = slicer_deck(ctx, cases, trials)
-        run(ctx, part, deck, name=f"step{step + 2}.sp")
-        waves = measure.read_wrdata(ctx.folder / part / "waves.txt", names)
+    # Bisect the offset and the data time together
+    # The first run goes on long enough for any clock delay, and the later runs stop once their last
+    # decision has been read, because nothing after it is measured.
+    stop, doubtful = None, []
+    for step in range(SEARCH_STEPS):
+        trials = [(sum(case.offset) / 2, sum(case.delay) / 2) for case in cases]
+        waves = slicer_run(ctx, part, cases, trials, step, stop)
         for case, (offset, shift) in zip(cases, trials):
-            above, late = decision(waves, case, 1, ctx.vdd, strict=step < 0)
-            early, slow = decision(waves, case, 2, ctx.vdd, strict=step < 0)
+            above, late = decision(waves, case, 1, ctx.vdd, strict=False)
+            early, slow = decision(waves, case, 2, ctx.vdd, strict=False)
             early = early == case.rising
-            unresolved += late + slow
-            if step < 0:
-                check_bracket(case, step == -1, above, early)
-            else:
-                case.offset[1 if above else 0] = offset
-                case.delay[0 if early else 1] = shift
+            doubtful += [(case, "offset", offset)] * late + [(case, "delay", shift)] * slow
+            case.offset[1 if above else 0] = offset
+            case.delay[0 if early else 1] = shift
             edge = clock_crossing(waves["time"], waves[case.clock], ctx.vdd, case.edge_ps + 2 * CK8_PS)
             case.runs[0 if early else 1] = (waves["time"], waves[f"pin_{case.name}"], edge)
-        print(f"slicer_timing: run {step + 3} of {SEARCH_STEPS + 2} done", flush=True)
-    print(f"slicer_timing: {unresolved} decisions still resolving when read, all in the bisection", flush=True)
+        if stop is None:
+            stop = max(read_instant(waves, case, 2, ctx.vdd) for case in cases) + SLICE_READ_MARGIN_PS
+        print(f"slicer_timing: run {step + 1} of {SEARCH_STEPS} done", flush=True)
+
+    # Check the search ends only where the bisection never decided one way
+    # A bisection that decided both ways bracketed the flip between two of its own runs. Otherwise the flip
+    # lies within a final window of a search end or beyond it, and the end itself must decide.
+    for upper in (False, True):
+        open_cases = [case for case in cases if any(open_end(case, upper))]
+        if not open_cases:
+            continue
+        print(f"slicer_timing: {', '.join(case.name for case in open_cases)} never decided "
+              f"{'above and late' if upper else 'below and early'}, running the {'upper' if upper else 'lower'} "
+              f"search end", flush=True)
+        trials = [(OFFSET_SPAN_V if upper else -OFFSET_SPAN_V, SLICE_WINDOW_PS[1 if upper else 0])] * len(cases)
+        waves = slicer_run(ctx, part, cases, trials, f"_{'upper' if upper else 'lower'}", stop)
+        for case in cases:
+            above, _ = decision(waves, case, 1, ctx.vdd)
+            early, _ = decision(waves, case, 2, ctx.vdd)
+            early = early == case.rising
+            check_bracket(case, upper, above, early)
+            if open_end(case, upper)[1]:
+                edge = clock_crossing(waves["time"], waves[case.clock], ctx.vdd, case.edge_ps + 2 * CK8_PS)
+                case.runs[0 if early else 1] = (waves["time"], waves[f"pin_{case.name}"], edge)
+
+    # Check that every decision still resolving when read was taken at its flip
+    for case, quantity, trial in doubtful:
+        check_resolving(case, quantity, trial)
+    print(f"slicer_timing: {len(doubtful)} decisions still resolving when read, all at their flip", flush=True)
 
     # Time the data crossing at the flip point from the two bracketing runs
     # Keep the offsets at the middle trim code to the timing alone, because the model takes its trim tables
@@ -505,6 +549,23 @@ def slicer_timing(ctx, levels):
           flush=True)
     print(f"slicer_delay_ps = {instants['m']:.1f}", flush=True)
     return params
+
+
+def open_end(case, upper):
+    """Return whether the bisection never moved the offset window's and the time window's end of this side."""
+    side = 1 if upper else 0
+    return (case.offset[side] == (OFFSET_SPAN_V if upper else -OFFSET_SPAN_V),
+            case.delay[side] == SLICE_WINDOW_PS[side])
+
+
+def check_resolving(case, quantity, trial):
+    """Fail unless a decision that was still resolving when read lies within two final windows of its flip."""
+    window = case.offset if quantity == "offset" else case.delay
+    span = 2 * OFFSET_SPAN_V if quantity == "offset" else SLICE_WINDOW_PS[1] - SLICE_WINDOW_PS[0]
+    flip = sum(window) / 2
+    if abs(trial - flip) > 2 * span / 2 ** SEARCH_STEPS:
+        raise RuntimeError(f"{case.name}: the {quantity} decision at {trial:.4g} was still resolving when read, "
+                           f"far from its flip at {flip:.4g}")
 
 
 def check_bracket(case, upper, above, early):

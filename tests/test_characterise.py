@@ -295,6 +295,27 @@ def test_bracket_check(upper, above, early, fails):
         bench.check_bracket(case, upper, above, early)
 
 
+def test_open_end_names_a_side_the_bisection_never_moved():
+    print("search ends: the lower time end never moved, every other end did")
+    case = bench.SliceCase("test", "m", 0.84, True, "clk0", 0.0, [-0.0301, 0.0298], [bench.SLICE_WINDOW_PS[0], 12.0])
+    assert bench.open_end(case, False) == (False, True)
+    assert bench.open_end(case, True) == (False, False)
+    case.offset[1] = bench.OFFSET_SPAN_V
+    assert bench.open_end(case, True) == (True, False)
+
+
+def test_resolving_decision_must_sit_at_its_flip():
+    print("a decision still resolving when read passes within two final windows of its flip and fails farther out")
+    window = (bench.SLICE_WINDOW_PS[1] - bench.SLICE_WINDOW_PS[0]) / 2 ** bench.SEARCH_STEPS
+    case = bench.SliceCase("test", "m", 0.84, True, "clk0", 0.0, [0.0001, 0.0002], [100.0, 100.0 + window])
+    bench.check_resolving(case, "delay", 100.0 + 2 * window)
+    bench.check_resolving(case, "offset", 0.0002)
+    with pytest.raises(RuntimeError):
+        bench.check_resolving(case, "delay", 100.0 + 3 * window)
+    with pytest.raises(RuntimeError):
+        bench.check_resolving(case, "offset", 0.0005)
+
+
 def test_param_lines():
     print("parameter lines from a scalar and a table")
     assert bench.param_lines({"ui_ps": 625, "vref_m": [0.8, 0.81]}) == ["ui_ps 0 625", "vref_m 0 0.8", "vref_m 1 0.81"]
