@@ -66,8 +66,11 @@ TAIL_FIT_UI = 2
 STEP_TAIL_UI = 48
 HOLD_UI = 14
 LEAD_UI = 4
-TAIL_UI = 5
 STEP_MAX_STEP_PS = 10
+
+# The deck stops 3 UI and 200 ps after the odd fall's launch, whose far pad crosses halfway 1.1 to 1.3 ns
+# after it. Nothing later is measured, and the waves before the stop are those of a longer run.
+TAIL_UI = 3
 
 # Strobe delay
 # A segment holds one delay code for seven strobe periods: the line (up to 5.5 ns at slow) empties of
