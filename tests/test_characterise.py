@@ -316,6 +316,65 @@ def test_resolving_decision_must_sit_at_its_flip():
         bench.check_resolving(case, "offset", 0.0005)
 
 
+def fake_search(monkeypatch, flips, trip=0.2e-3):
+    """Replace the slicer runs by waves whose decisions flip at a known offset and data time, and return the
+    trial lists that the search ran."""
+    clock_lag_ps = 300.0
+    ran = []
+
+    def slicer_run(ctx, part, cases, trials, number, stop=None):
+        ran.append((number, trials))
+        time = np.arange(0.0, 5000.0, 1.0)
+        waves = {"time": time * 1e-12}
+        for phase, start in (("clk", bench.SLICE_START_PS), ("clkb", bench.SLICE_START_PS + bench.CK8_PS / 2)):
+            edges = [start + index * bench.CK8_PS + clock_lag_ps for index in range(3)]
+            waves[phase] = VDD * sum(np.clip((time - edge) / 40.0 + 0.5, 0, 1)
+                                     - np.clip((time - edge - bench.CK8_PS / 2) / 40.0 + 0.5, 0, 1) for edge in edges)
+        for case, (offset, shift) in zip(cases, trials):
+            points = bench.pin_wave(ctx, case, offset, shift)
+            waves[f"pin_{case.name}"] = np.interp(time, [t for t, _ in points], [v for _, v in points])
+            first = case.edge_ps + bench.CK8_PS + clock_lag_ps
+            early = shift < flips[case.name]
+            q = np.where(time < first + bench.CK8_PS, float(offset > trip), float(early == case.rising))
+            waves[f"q_{case.name}"] = VDD * q
+        return waves
+
+    monkeypatch.setattr(bench, "slicer_run", slicer_run)
+    return ran
+
+
+def search_context():
+    ctx = bench.Context(pathlib.Path("header.spice"), pathlib.Path("cells.spice"), pathlib.Path("run"), "typical",
+                        1.2, 1.2)
+    levels = {f"vref_{name}": [value] * bench.VREF_CODES for name, value in zip("hml", (1.03, 0.84, 0.68))}
+    return ctx, levels
+
+
+def test_slicer_search_runs_no_end_when_it_decided_both_ways(monkeypatch):
+    print("slicer search: every flip inside its windows, ten bisection runs and no end run")
+    ctx, levels = search_context()
+    flips = {f"{phase}{name}": value for phase in ("clk", "clkb") for name, value in zip("hml", (25.0, 125.0, 199.0))}
+    ran = fake_search(monkeypatch, flips)
+    params = bench.slicer_timing(ctx, levels)
+    assert [number for number, _ in ran] == list(range(bench.SEARCH_STEPS))
+    assert np.isfinite(params["slicer_delay_ps"])
+
+
+def test_slicer_search_runs_an_end_it_never_decided_towards(monkeypatch):
+    print("slicer search: one flip within the last window of the time window's top, then one beyond it")
+    ctx, levels = search_context()
+    flips = {f"{phase}{name}": 100.0 for phase in ("clk", "clkb") for name in "hml"}
+    flips["clkm"] = bench.SLICE_WINDOW_PS[1] - 0.1
+    ran = fake_search(monkeypatch, flips)
+    bench.slicer_timing(ctx, levels)
+    assert [number for number, _ in ran] == list(range(bench.SEARCH_STEPS)) + ["_upper"]
+    assert ran[-1][1][0] == (bench.OFFSET_SPAN_V, bench.SLICE_WINDOW_PS[1])
+    flips["clkm"] = bench.SLICE_WINDOW_PS[1] + 50.0
+    fake_search(monkeypatch, flips)
+    with pytest.raises(RuntimeError):
+        bench.slicer_timing(ctx, levels)
+
+
 def test_param_lines():
     print("parameter lines from a scalar and a table")
     assert bench.param_lines({"ui_ps": 625, "vref_m": [0.8, 0.81]}) == ["ui_ps 0 625", "vref_m 0 0.8", "vref_m 1 0.81"]
