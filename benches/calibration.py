@@ -100,7 +100,7 @@ def model(ctx):
     for name in ("pcode", "ncode", "pcode_quad", "pcode_pair", "tcode", "vref_h_code", "vref_m_code", "vref_l_code",
                  "dly_code", "slip", "timeout_flag", "range_flag", "train_flag", "symbol_errors", "model_eye_mv"):
         print(f"model {name}: {figures[name]}")
-    for name in ("delay_trace", "vref_h_trace", "vref_m_trace", "vref_l_trace"):
+    for name in ("delay_trace", "vref_h_trace", "vref_m_trace", "vref_l_trace", "delay_all_trace"):
         runs = plots.sweep_runs(figures[name])
         print(f"model {name} passing runs: " + (", ".join(f"{first}..{last}" for first, last in runs) or "none"))
     print(f"wake_clocks = {figures['wake_clocks']}")

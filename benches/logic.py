@@ -147,11 +147,19 @@ def check_trim(case, figures):
 
 def check_training(case, figures, trace):
     run = first_complete_run(trace["delay_trace"])
-    case.check(run is not None, "no complete error-free run in the bench's delay trace")
+    case.check(run is not None, "no complete error-free run in the bench's middle-slicer delay trace")
     if run:
-        centre = (run[0] + run[1]) / 2
-        case.check(abs(figures["dly_code"] - centre) <= 1,
-                   f"dly_code {figures['dly_code']}, first complete run {run[0]}..{run[1]}")
+        # Judge the last sweep inside the first sweep's run only: the logic compares every symbol at the
+        # slip measured there, while the bench compares each decision with the symbol at the pin, so the
+        # bench also passes codes in the eyes one UI either side.
+        kept = [(code, good and run[0] <= code <= run[1]) for code, good in trace["delay_all_trace"]]
+        final = first_complete_run(kept)
+        case.check(final is not None, "no complete error-free run in the bench's all-slicer delay trace")
+        if final:
+            centre = (final[0] + final[1]) / 2
+            case.check(abs(figures["dly_code"] - centre) <= 1,
+                       f"dly_code {figures['dly_code']}, first complete all-slicer run {final[0]}..{final[1]} "
+                       f"inside the middle slicer's run {run[0]}..{run[1]}")
     for name in ("vref_h", "vref_m", "vref_l"):
         window = pass_window(trace[f"{name}_trace"])
         case.check(window is not None, f"{name} sweep has no passing code in the bench's trace")
@@ -172,8 +180,9 @@ def check_burst(case, figures):
 
 def trace_of(records):
     trace = model_run.training_trace(records)
-    return {"delay_trace": trace["delay"], "vref_h_trace": trace["vref_h"],
-            "vref_m_trace": trace["vref_m"], "vref_l_trace": trace["vref_l"]}
+    return {"delay_trace": trace["delay"], "delay_all_trace": trace["delay_all"],
+            "first_zero_trace": trace["first_zero"], "all_first_zero_trace": trace["all_first_zero"],
+            "vref_h_trace": trace["vref_h"], "vref_m_trace": trace["vref_m"], "vref_l_trace": trace["vref_l"]}
 
 
 def pull_up_scale_for(params, code, target):
@@ -238,7 +247,8 @@ def main():
     # Normal calibration and training
     normal = figures["normal"]
     case = Case("normal", "ZQCL and level trim end on the codes the search gives on the model, training on the "
-                "first complete run and the Vref window centres, no flag, error-free burst")
+                "Vref window centres and the centre of the first complete run on all three slicers, no flag, "
+                "error-free burst")
     check_zq_codes(case, normal)
     check_trim(case, normal)
     check_offsets(case, normal, nominal)
@@ -385,6 +395,7 @@ def main():
     print(f"zqcs_clocks = {normal['zqcs_clocks']}")
     print(f"open_ref_timeout = {figures['open_ref']['zqcl_timeout_flag']}")
     print(f"slicer_search_clocks = {normal['slicer_search_clocks']}")
+    print(f"train_clocks = {normal['train_clocks']}")
     return 0
 
 

@@ -150,26 +150,47 @@ def training_trace(records):
     """Return the training sweeps from the testbench's segment records.
 
     Each segment is a run of strobe edges under one set of codes before
-    train_done. The delay sweep is the first run of segments whose dly
-    counts up by one; a Vref sweep is a run of segments in which only that
-    Vref code changes.
-    Returns {"delay": [(code, pass)], "vref_h": [...], "vref_m": [...], "vref_l": [...]}.
+    train_done. The first delay sweep is the first run of segments whose dly
+    counts up by one, judged by the middle slicer's self-synchronising check.
+    The last delay sweep is the run at the end of training that counts up by
+    one from code 0, judged on every decision of all three slicers. A Vref
+    sweep is a run of segments between them at one delay in which only that
+    Vref code changes. Each delay sweep also lists, by code, whether the low
+    slicer read its burst's opening level 0 right ("first_zero" for the first
+    sweep, "all_first_zero" for the last; codes whose burst opens on another
+    level are left out).
+    Returns {"delay": [(code, pass)], "delay_all": [...], "first_zero": [...],
+    "all_first_zero": [...], "vref_h": [...], "vref_m": [...], "vref_l": [...]}.
     """
     segments = [fields for kind, fields in records if kind == "segment" and fields["phase"] == "train"]
-    trace = {"delay": [], "vref_h": [], "vref_m": [], "vref_l": []}
+    trace = {"delay": [], "delay_all": [], "first_zero": [], "all_first_zero": [],
+             "vref_h": [], "vref_m": [], "vref_l": []}
     if not segments:
         return trace
     last_delay = 0
     while last_delay + 1 < len(segments) and segments[last_delay + 1]["dly"] == segments[last_delay]["dly"] + 1:
         last_delay += 1
+    first_all = len(segments) - 1
+    while first_all - 1 > last_delay and segments[first_all]["dly"] == segments[first_all - 1]["dly"] + 1:
+        first_all -= 1
+    if first_all <= last_delay or first_all == len(segments) - 1 or segments[first_all]["dly"] != 0:
+        first_all = len(segments)
+
+    def opening(sweep):
+        return [(segment["dly"], segment["first_l"] == 0) for segment in sweep if segment["first_zero"] > 0]
     for segment in segments[:last_delay + 1]:
         trace["delay"].append((segment["dly"], segment["check_m"] == 0 and segment["edges"] > 0))
+    for segment in segments[first_all:]:
+        errors = segment["err_h"] + segment["err_m"] + segment["err_l"]
+        trace["delay_all"].append((segment["dly"], errors == 0 and segment["edges"] > 0))
+    trace["first_zero"] = opening(segments[:last_delay + 1])
+    trace["all_first_zero"] = opening(segments[first_all:])
     codes = {"vref_h": "vh", "vref_m": "vm", "vref_l": "vl"}
     errors = {"vref_h": "err_h", "vref_m": "err_m", "vref_l": "err_l"}
-    for index in range(last_delay + 1, len(segments)):
+    for index in range(last_delay + 1, first_all):
         previous, segment = segments[index - 1], segments[index]
         changed = [name for name, key in codes.items() if segment[key] != previous[key]]
-        if len(changed) == 1:
+        if len(changed) == 1 and segment["dly"] == previous["dly"]:
             name = changed[0]
             trace[name].append((segment[codes[name]], segment[errors[name]] == 0))
     return trace
@@ -181,7 +202,9 @@ def run(folder, params, testbench="model_tb", plusargs=(), expected=()):
     The dict holds every printed figure, plus "records" (every record line as
     (kind, fields)), "beats" ((msb, lsb, dqs_mode, clk_gate) a clk2 beat of the
     mission burst, in order), "delay_trace" ((code, pass) over the delay
-    sweep) and "vref_h_trace", "vref_m_trace", "vref_l_trace" ((code, pass)).
+    sweep on the middle slicer), "delay_all_trace" ((code, pass) over the delay
+    sweep on all three slicers) and "vref_h_trace", "vref_m_trace",
+    "vref_l_trace" ((code, pass)).
     """
     folder = pathlib.Path(folder)
     image = compile_bench(testbench, folder / "build")
@@ -192,6 +215,7 @@ def run(folder, params, testbench="model_tb", plusargs=(), expected=()):
     result["beats"] = [(fields["msb"], fields["lsb"], fields["dqs_mode"], fields["clk_gate"])
                        for kind, fields in records if kind == "beat"]
     result["delay_trace"] = trace["delay"]
+    result["delay_all_trace"] = trace["delay_all"]
     for name in ("vref_h", "vref_m", "vref_l"):
         result[f"{name}_trace"] = trace[name]
     return result

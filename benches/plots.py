@@ -39,14 +39,17 @@ def sweep_runs(trace):
 
 
 def training_trace(figures, path, title):
-    """Draw the delay sweep on the middle slicer and the three Vref sweeps, each with its chosen code."""
+    """Draw both delay sweeps and the three Vref sweeps, each with its chosen code."""
     plt, figure, axes = _axes_figure(2, 5.0)
     delay = np.array(figures["delay_trace"], dtype=int)
-    axes[0].step(delay[:, 0], delay[:, 1], where="mid", color="tab:blue")
+    delay_all = np.array(figures["delay_all_trace"], dtype=int)
+    axes[0].step(delay[:, 0], delay[:, 1], where="mid", color="tab:blue", label="middle slicer")
+    axes[0].step(delay_all[:, 0], delay_all[:, 1] + 1.5, where="mid", color="tab:orange",
+                 label="all slicers, centred Vrefs")
     axes[0].axvline(int(figures["dly_code"]), color="black", linestyle="--", linewidth=1)
-    axes[0].set_xlabel("strobe delay code")
-    axes[0].set_ylabel("pass")
-    axes[0].set_yticks([0, 1])
+    axes[0].set_xlabel("strobe delay code (dashed: chosen)")
+    axes[0].set_yticks([])
+    axes[0].legend(loc="upper right", fontsize=8)
     axes[0].set_title(title)
     for offset, (level, colour) in enumerate((("h", "tab:red"), ("m", "tab:green"), ("l", "tab:purple"))):
         trace = np.array(figures[f"vref_{level}_trace"], dtype=int)

@@ -588,7 +588,8 @@ Sequencer states
       * - 3
         - training
         - Slicer offset search, then the strobe delay swept over all 128 codes on the middle slicer,
-          symbol slip from a known word, then each Vref swept over its 16 codes at that delay
+          symbol slip from a known word, each Vref swept over its 16 codes at that delay, and the strobe
+          delay swept again over all 128 codes on all three slicers
       * - 4
         - idle
         - Codes kept, ``drv_en`` 0, ``rx_en`` 0, ``vref_en`` 1
@@ -621,6 +622,15 @@ Sequencer states
    0 1 2 0 0 0 1 3 3 2 3 3 2 2 1 1 1 0 2 3 2 3 2 0 0 3 1 2 1 3 3 0. Every slip from 0 to 15 is scored
    by the symbols that contradict it, and the best one is kept when it is the only best and has at most
    three wrong symbols. Each Vref sweep judges only its own slicer.
+
+   Last, the delay is swept again over all 128 codes at the centred Vrefs and the kept slip, and every
+   symbol of the burst is compared at all three slicers. The burst opens with a level 0 right after idle
+   level 3 and holds every transition between two levels, so the low and middle slicers are judged after
+   their longest high history and each slicer after every full swing. The centre of this sweep's first
+   complete run is kept in the same way. When it has none, the first sweep's centre stays and
+   ``train_flag`` is set. The slip is not measured again, because a code at which every symbol passes at
+   the kept slip lies in the eye where the slip was measured, and the Vref codes stay, because every code
+   of the kept run passed at them.
 
    ZQCS requests are taken in idle and mission mode while no ZQ run is busy. A wake that arrives during
    training waits until training ends. Idle and mission mode have no time-out while ``wake_req`` is 1,
@@ -655,14 +665,17 @@ Clock counts
         - 258
         - 258
       * - Training
-        - 3205
-        - 3192
+        - 5656
+        - 5656
       * - Wake from idle with retained codes
         - 10
         - 11
 
    On the model a crossing past the weak end ends ZQCL in 86 clocks on p-code 0, with ``range_flag``
-   and no time-out. The wake count runs from ``wake_req`` rising in idle to the first data symbol
+   and no time-out. The last delay sweep on all three slicers adds 2451 clocks to training (3205 before
+   it). A training run that gets no decision word back waits out every collect time and ends by itself
+   after 18953 clocks on the stand-in lane with ``train_flag``, below the sequencer's training limit of
+   24576 clocks. The wake count runs from ``wake_req`` rising in idle to the first data symbol
    captured correctly at the DRAM side. The specification's wake row is judged on the ``model`` bench at
    each corner, which counted 11 clocks at every corner in development runs. In development runs the reset test (``benches/reset.py``, Icarus) left no
    output unknown after reset, Yosys inferred no latch and found an asynchronous reset on every flop,

@@ -39,11 +39,13 @@ module seq (
     localparam logic [1:0] STROBE_IDLE = 2'd0, STROBE_PREAMBLE = 2'd1, STROBE_TOGGLE = 2'd2;
 
     // Time-outs in word clocks
-    // ZQCL ends on its own 256-clock budget, so its limit only catches a stuck engine. Mission
-    // mode counts from the fall of wake_req and drains at its limit even while words keep coming.
+    // ZQCL ends on its own 256-clock budget, so its limit only catches a stuck engine. Training
+    // with no decision word back waits out every collect and takes about 19000 clocks, so its
+    // limit lies above that. Mission mode counts from the fall of wake_req and drains at its limit
+    // even while words keep coming.
     localparam logic [15:0] ZQCL_LIMIT = 16'd320;
     localparam logic [15:0] TRIM_LIMIT = 16'd1024;
-    localparam logic [15:0] TRAIN_LIMIT = 16'd16383;
+    localparam logic [15:0] TRAIN_LIMIT = 16'd24576;
     localparam logic [15:0] MISSION_LIMIT = 16'd256;
     localparam logic [15:0] DRAIN_CLOCKS = 16'd3;
     localparam logic [15:0] RESET_CLOCKS = 16'd2;

@@ -78,7 +78,8 @@ module train (
                            COLLECT = 4'd4, EVALUATE = 4'd5, CLOSE = 4'd6, MATCH = 4'd7,
                            DECIDE = 4'd8, FINISH = 4'd9, OFFSET_PREAMBLE = 4'd10, OFFSET_TIE = 4'd11,
                            OFFSET_SEARCH = 4'd12, OFFSET_DRAIN = 4'd13;
-    localparam logic [2:0] DELAY = 3'd0, SLIP = 3'd1, VREF_H = 3'd2, VREF_M = 3'd3, VREF_L = 3'd4;
+    localparam logic [2:0] DELAY = 3'd0, SLIP = 3'd1, VREF_H = 3'd2, VREF_M = 3'd3, VREF_L = 3'd4,
+                           DELAY_ALL = 3'd5;
     localparam logic [1:0] STROBE_IDLE = 2'd0, STROBE_PREAMBLE = 2'd1, STROBE_TOGGLE = 2'd2;
     localparam logic [31:0] IDLE_WORD = 32'hAAAA_AAAA;
 
@@ -152,6 +153,7 @@ module train (
     logic [15:0] expect_h, expect_m, expect_l;
     logic        rx_mismatch;
     logic        in_burst;
+    logic        delay_phase;
 
     logic [1:0]  offset_level;
     logic        issued;
@@ -169,6 +171,7 @@ module train (
     assign offset_searching = (state == OFFSET_SEARCH);
     assign offset_strobe = (state == OFFSET_TIE || state == OFFSET_SEARCH);
     assign burst_words = (phase == SLIP) ? SLIP_WORDS : SWEEP_WORDS;
+    assign delay_phase = (phase == DELAY || phase == DELAY_ALL);
     assign in_burst = (state == PREAMBLE || state == TOGGLE || state == COLLECT);
     assign rx_take = in_burst && rx_valid && words_seen < burst_words;
 
@@ -199,16 +202,18 @@ module train (
         end
     end
 
-    // Middle slicer in the delay sweep, the swept slicer in a Vref sweep
+    // Middle slicer in the first delay sweep, the swept slicer in a Vref sweep, all three in the last
     // A Vref sweep judges its own slicer alone. Comparing all three let one slicer at a poor
     // starting code (the first symbol after idle is the worst ISI case) fail every code of the
-    // other sweeps.
+    // other sweeps. The last delay sweep runs at the centred Vrefs and the kept slip, so every
+    // symbol of the burst is judged at all three slicers, the level 0 right after idle included.
     always_comb begin
         case (phase)
             DELAY:   rx_mismatch = (check_errors != 5'd0);
             VREF_H:  rx_mismatch = (rx_h != expect_h);
             VREF_M:  rx_mismatch = (rx_m != expect_m);
-            default: rx_mismatch = (rx_l != expect_l);
+            VREF_L:  rx_mismatch = (rx_l != expect_l);
+            default: rx_mismatch = (rx_h != expect_h) || (rx_m != expect_m) || (rx_l != expect_l);
         endcase
     end
 
@@ -280,7 +285,7 @@ module train (
     end
 
     // Codes under test
-    assign dly_live = (busy && phase == DELAY) ? code : dly_code;
+    assign dly_live = (busy && delay_phase) ? code : dly_code;
     assign slip_live = (busy && (phase == DELAY || phase == SLIP)) ? 4'd0 : slip;
     assign vref_h_live = (busy && phase == VREF_H) ? code[3:0] : vref_h;
     assign vref_m_live = (busy && phase == VREF_M) ? code[3:0] : vref_m;
@@ -507,7 +512,7 @@ module train (
 
                     EVALUATE: begin
                         case (phase)
-                            DELAY: begin
+                            DELAY, DELAY_ALL: begin
                                 if (!run_found) begin
                                     if (pass && !previous_pass && code != 7'd0) begin
                                         rise_seen <= 1'b1;
@@ -598,9 +603,26 @@ module train (
                                 end else begin
                                     set_flag <= 1'b1;
                                 end
+                                previous_pass <= 1'b0;
+                                rise_seen <= 1'b0;
+                                run_found <= 1'b0;
                                 phase <= SLIP;
                             end
                             SLIP: phase <= VREF_H;
+
+                            // Keep the first sweep's delay unless the last sweep found a complete run
+                            // The slip is not measured again: every symbol was judged at the kept slip,
+                            // so a passing code lies in the eye that the slip was measured in.
+                            DELAY_ALL: begin
+                                if (run_found) begin
+                                    dly_load <= 1'b1;
+                                    dly_new <= run_centre;
+                                end else begin
+                                    set_flag <= 1'b1;
+                                end
+                                state <= FINISH;
+                            end
+
                             default: begin
                                 if (window_open || window_closed) begin
                                     vref_new <= 4'((5'(window_first) + 5'(window_last)) >> 1);
@@ -612,10 +634,7 @@ module train (
                                 end else begin
                                     set_flag <= 1'b1;
                                 end
-                                if (phase == VREF_L)
-                                    state <= FINISH;
-                                else
-                                    phase <= phase + 3'd1;
+                                phase <= phase + 3'd1;
                             end
                         endcase
                     end

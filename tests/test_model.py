@@ -169,15 +169,34 @@ def test_parse_output_rejects_unparsed_line():
 
 
 def test_training_trace_classifies_sweeps():
-    def segment(dly, vh, vm, vl, check_m=0, err_h=0, err_m=0, err_l=0):
+    def segment(dly, vh, vm, vl, check_m=0, err_h=0, err_m=0, err_l=0, first_zero=1, first_l=0):
         return ("segment", {"phase": "train", "dly": dly, "vh": vh, "vm": vm, "vl": vl, "edges": 128,
-                            "check_m": check_m, "err_h": err_h, "err_m": err_m, "err_l": err_l})
-    records = [segment(code, 8, 8, 8, check_m=0 if 2 <= code <= 4 else 5) for code in range(6)]
+                            "check_m": check_m, "err_h": err_h, "err_m": err_m, "err_l": err_l,
+                            "first_zero": first_zero, "first_l": first_l})
+    print("first delay sweep, slip word, a Vref sweep, then the delay sweep on all three slicers")
+    records = [segment(code, 8, 8, 8, check_m=0 if 2 <= code <= 4 else 5, first_l=int(code < 4)) for code in range(6)]
     records.append(segment(3, 8, 8, 8, check_m=40))
     records += [segment(3, code, 8, 8, err_h=0 if code in (5, 6) else 3) for code in range(16)]
+    records += [segment(code, 5, 8, 8, err_l=0 if 3 <= code <= 4 else 2, first_zero=int(code != 5),
+                        first_l=int(code < 3)) for code in range(6)]
     trace = model_run.training_trace(records)
     assert trace["delay"] == [(0, False), (1, False), (2, True), (3, True), (4, True), (5, False)]
     assert [code for code, good in trace["vref_h"] if good] == [5, 6]
+    assert len(trace["vref_h"]) == 16
+    assert trace["delay_all"] == [(0, False), (1, False), (2, False), (3, True), (4, True), (5, False)]
+    assert trace["first_zero"] == [(code, code >= 4) for code in range(6)]
+    assert trace["all_first_zero"] == [(code, code >= 3) for code in range(5)]
+
+
+def test_training_trace_without_last_sweep():
+    def segment(dly, vh, check_m=0):
+        return ("segment", {"phase": "train", "dly": dly, "vh": vh, "vm": 8, "vl": 8, "edges": 128,
+                            "check_m": check_m, "err_h": 0, "err_m": 0, "err_l": 0, "first_zero": 1, "first_l": 0})
+    print("a training run that ends with its Vref sweeps has no all-slicer trace")
+    records = [segment(code, 8) for code in range(4)] + [segment(2, 8)] + [segment(2, code) for code in range(16)]
+    trace = model_run.training_trace(records)
+    assert len(trace["delay"]) == 4
+    assert trace["delay_all"] == [] and trace["all_first_zero"] == []
     assert len(trace["vref_h"]) == 16
 
 

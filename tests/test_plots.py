@@ -15,7 +15,8 @@ def test_sweep_runs_find_each_passing_run():
 
 def test_plots_are_written(tmp_path):
     print("drawing a training trace and a margin scan")
-    figures = {"delay_trace": [(code, int(20 < code < 40)) for code in range(128)], "dly_code": 30}
+    figures = {"delay_trace": [(code, int(20 < code < 40)) for code in range(128)],
+               "delay_all_trace": [(code, int(24 < code < 38)) for code in range(128)], "dly_code": 31}
     for level, code in (("h", 5), ("m", 9), ("l", 11)):
         figures[f"vref_{level}_trace"] = [(value, int(abs(value - code) < 3)) for value in range(16)]
         figures[f"vref_{level}_code"] = code

@@ -342,6 +342,15 @@ def test_ctrl_offset_search_without_decisions_keeps_codes(ctrl_run):
     assert rows["offset_mute"] == {**rows["offset_flag_cleared"], "train_flag": 1}
 
 
+def test_ctrl_training_without_decisions_ends_by_itself(ctrl_run):
+    rows, numbers = ctrl_run
+    # Every sweep waits out its collect time at every code, both delay sweeps included, and still ends
+    # before the sequencer's training limit, so only the training flag is set
+    assert rows["mute"] == rows["offset_mute"]
+    assert rows["mute"]["timeout"] == 0
+    assert numbers["mute_train_clocks"] < 24576
+
+
 def test_ctrl_ties_only_on_released_pin(ctrl_run):
     _, numbers = ctrl_run
     assert numbers["tie_faults"] == 0

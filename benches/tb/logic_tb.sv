@@ -11,6 +11,14 @@ module logic_tb;
 
   plaq_harness h ();
 
+  // Word clocks of the first training run, from its first clock to the last
+  int train_clocks = 0;
+  bit train_left = 0;
+  always @(posedge h.clk) begin
+    if (h.state == 4'd3 && !train_left) train_clocks++;
+    else if (train_clocks > 0) train_left = 1;
+  end
+
   // Where the first decision word of the offset search begins within the word clock, in ps after clk rises
   real clk_rise_ps = 0.0;
   real word_phase_ps = -1.0;
@@ -128,6 +136,7 @@ module logic_tb;
     // Training, then mission
     h.wait_state(4'd7, 400000, reached);
     $display("mission_reached = %0d", reached);
+    $display("train_clocks = %0d", train_clocks);
     h.clocks(20);
     h.print_flags("");
     h.print_training("");

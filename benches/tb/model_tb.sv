@@ -49,6 +49,7 @@ module plaq_harness;
   string segment_phase = "";
   int segment_dly, segment_vh, segment_vm, segment_vl;
   int segment_edges, segment_err_h, segment_err_m, segment_err_l, segment_check_m;
+  int segment_first_zero, segment_first_l;
   logic [6:0] m_history;
   int history_burst = -1;
 
@@ -62,10 +63,12 @@ module plaq_harness;
 
   task automatic flush_segment();
     if (segment_edges > 0)
-      $display("segment phase=%s dly=%0d vh=%0d vm=%0d vl=%0d edges=%0d err_h=%0d err_m=%0d err_l=%0d check_m=%0d",
+      $display("segment phase=%s dly=%0d vh=%0d vm=%0d vl=%0d edges=%0d err_h=%0d err_m=%0d err_l=%0d check_m=%0d first_zero=%0d first_l=%0d",
                segment_phase, segment_dly, segment_vh, segment_vm, segment_vl, segment_edges,
-               segment_err_h, segment_err_m, segment_err_l, segment_check_m);
+               segment_err_h, segment_err_m, segment_err_l, segment_check_m, segment_first_zero, segment_first_l);
     segment_edges = 0;
+    segment_first_zero = 0;
+    segment_first_l = 0;
     segment_err_h = 0;
     segment_err_m = 0;
     segment_err_l = 0;
@@ -100,6 +103,12 @@ module plaq_harness;
     segment_err_h += (edge_h != (edge_level >= 3));
     segment_err_m += (edge_m != (edge_level >= 2));
     segment_err_l += (edge_l != (edge_level >= 1));
+
+    // Count bursts that open on a level 0, and the low slicer's errors on it
+    if (edge_number == 0 && edge_level == 0) begin
+      segment_first_zero++;
+      segment_first_l += edge_l;
+    end
 
     // Check the middle decisions as a self-synchronising PRBS-7 stream
     if (edge_burst != history_burst) begin

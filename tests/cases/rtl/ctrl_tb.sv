@@ -316,6 +316,16 @@ module ctrl_tb;
         lane.offset_mute = 1'b1;
         rerun("offset_mute");
         lane.offset_mute = 1'b0;
+
+        // No decision words at all: training runs every sweep to its end within the sequencer's limit
+        lane.mute = 1'b1;
+        write_register(8'h08, 8'h01);
+        wait_state(4'd3, 2000);
+        begin_clock = clock;
+        wait_state(4'd4, 30000);
+        $display("mute_train_clocks = %0d", clock - begin_clock);
+        show("mute");
+        lane.mute = 1'b0;
         $display("ctrl_tb done");
         $finish;
     end

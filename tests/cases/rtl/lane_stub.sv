@@ -61,9 +61,10 @@ module lane_stub (
     int  first_low_limit = 0;
 
     // Slicer trips in trim codes, rh rm rl fh fm fl: a slicer on its tied pin reads ones below its trip.
-    // offset_mute drops every decision word while the legs are off.
+    // offset_mute drops every decision word while the legs are off, and mute drops every one.
     real trip [6] = '{11.8, 18.5, 14.5, 22.4, 13.1, 16.9};
     bit  offset_mute = 1'b0;
+    bit  mute = 1'b0;
 
     function automatic real tap(input logic [1:0] select);
         case (select)
@@ -169,7 +170,7 @@ module lane_stub (
                 word_m[edge_count % 16] = decision[1];
                 word_l[edge_count % 16] = decision[0];
                 edge_count++;
-                if (edge_count % 16 == 0 && !(offset_mute && !oe))
+                if (edge_count % 16 == 0 && !(offset_mute && !oe) && !mute)
                     queue.push_back({word_h, word_m, word_l});
             end
         end else begin
