@@ -2,7 +2,7 @@
 import os
 import resource
 
-from benches import characterise, model_run, spice, zq
+from benches import characterise, model_run, slicer_lag, spice, zq
 
 CELLS = characterise.CELLS + ["ref_div", "cmp_mux", "zq_cmp"]
 
@@ -91,6 +91,7 @@ def timing_parameters(ctx, params, codes):
     timing = {"data_lat_ps": DATA_LAT_PS, "strobe_lat_ps": STROBE_LAT_PS, "settle_ns": SETTLE_NS}
     timing.update(characterise.slicer_timing(ctx, params))
     timing.update(characterise.slicer_trim(ctx, params))
+    timing.update(slicer_lag.slicer_lag(ctx, params, timing))
     timing.update(characterise.data_step(ctx, codes))
     timing.update(characterise.strobe_delays(ctx, codes))
     timing.pop("data_launch_ps", None)

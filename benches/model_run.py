@@ -273,6 +273,17 @@ def trim_table_params(tables):
     return params
 
 
+def stage_params(tau_ps, clamp_v, reads_ps):
+    """Return the model's first-stage entries with one time constant and clamp at every level and each level's
+    read instant ({h, m, l: ps after the clock's crossing})."""
+    params = {}
+    for level in "hml":
+        params[f"slicer_tau_{level}_ps"] = float(tau_ps)
+        params[f"slicer_clamp_{level}_v"] = float(clamp_v)
+        params[f"slicer_read_{level}_ps"] = float(reads_ps[level])
+    return params
+
+
 def expected_offset_code(first, step):
     """Return (code, at_end) that the offset search gives on one trim table.
 
@@ -296,7 +307,8 @@ def synthetic_params(pull_up_scale=1.0, strobe_shift_ps=0.0, rext_ohm=240.0, sli
     units and steps of 1.2 to 1.8 %. Replicas equal the lane leg. The taps sit
     half a mean code step above their levels, the comparator offsets are a few
     mV of either sign, the six slicers sit up to 21 mV off at trim code 16 with
-    steps of 2.8 to 3.2 mV, and the step response is a two-pole
+    steps of 2.8 to 3.2 mV and first stages of 1 ps that read at the decision
+    instants (no memory to speak of), and the step response is a two-pole
     rise (150 and 50 ps) with 30 % of it in a 1 ns tail, behind a 380 ps
     flight time, which leaves eyes of about 95 mV and 0.6 UI. Timing follows the
     contract: data_lat_ps holds the two serialiser beats. pull_up_scale scales
@@ -351,6 +363,7 @@ def synthetic_params(pull_up_scale=1.0, strobe_shift_ps=0.0, rext_ohm=240.0, sli
     params["vref_m"] = list(np.linspace(0.64, 0.76, 16) * vddq)
     params["vref_l"] = list(np.linspace(0.46, 0.58, 16) * vddq)
     params.update({"slicer_delay_ps": 60.0, "slicer_delay_h_ps": 50.0, "slicer_delay_l_ps": 75.0})
+    params.update(stage_params(1.0, 1.0, {"h": 50.0, "m": 60.0, "l": 75.0}))
     if slicer_tables is None:
         slicer_tables = {name: (middle - 16 * step, step) for name, (middle, step) in SYNTHETIC_TRIPS.items()}
     params.update(trim_table_params(slicer_tables))

@@ -40,21 +40,21 @@ def cases(vddq):
             ("high_from_near", HIGH_VREF, HIGH_VREF - NEAR, HIGH_VREF + MARGIN, 1)]
 
 
-def edge_time():
-    """Return the nominal time of the judged rising clock edge."""
-    return START + EDGE_INDEX * PERIOD
+def edge_time(index=EDGE_INDEX):
+    """Return the nominal time of the judged rising clock edge, the clock's index-th."""
+    return START + index * PERIOD
 
 
-def deck(context, steps, leads):
+def deck(context, steps, leads, edge_index=EDGE_INDEX):
     """Build one slicer for each case, its pad stepped `lead` before the judged edge."""
-    end = edge_time() + 0.9 * PERIOD
+    end = edge_time(edge_index) + 0.9 * PERIOD
     lines = [context.head("slicer overdrive recovery"),
              f".include {spice.STDCELLS}",
              "vdd vdd 0 {vdd}",
              "vss vss 0 0",
              f"vclk clksrc 0 pulse(0 {{vdd}} {START - 10e-12:.6g} 20p 20p {PERIOD / 2 - 20e-12:.6g} {PERIOD:.6g})"]
     for index, ((_, vref, start, stop, _), lead) in enumerate(zip(steps, leads)):
-        middle = edge_time() - lead
+        middle = edge_time(edge_index) - lead
         step = (f"pwl(0 {start:.6f} {middle - STEP_TIME / 2:.6g} {start:.6f} "
                 f"{middle + STEP_TIME / 2:.6g} {stop:.6f})")
         lines += driven_slicer(index, step, vref, spice.TRIM_MID)
@@ -63,11 +63,12 @@ def deck(context, steps, leads):
     return "\n".join(lines) + "\n"
 
 
-def measured_lead(time, clk, pin, start, stop, vdd):
+def measured_lead(time, clk, pin, start, stop, vdd, edge_index=EDGE_INDEX):
     """Return the time from the pad's crossing of the middle of its step to the judged clock crossing."""
-    edge = crossing(time, clk, vdd / 2, edge_time() - PERIOD / 4, True)
-    if edge is None or edge > edge_time() + PERIOD / 4:
-        raise ValueError(f"no rising clock edge near {edge_time() * 1e12:.0f} ps")
+    nominal = edge_time(edge_index)
+    edge = crossing(time, clk, vdd / 2, nominal - PERIOD / 4, True)
+    if edge is None or edge > nominal + PERIOD / 4:
+        raise ValueError(f"no rising clock edge near {nominal * 1e12:.0f} ps")
     step = crossing(time, pin, (start + stop) / 2, 0.0, stop > start)
     if step is None:
         raise ValueError("the pad never crosses the middle of its step")
@@ -93,17 +94,17 @@ def lags(leads, names):
             "high": found["high_from_low"] - found["high_from_near"]}
 
 
-def run_round(context, steps, tries, name):
+def run_round(context, steps, tries, name, edge_index=EDGE_INDEX):
     """Run one deck and return each case's measured lead and whether its slicer read the end's side."""
     folder = context.folder / name
-    spice.run(deck(context, steps, tries), folder)
+    spice.run(deck(context, steps, tries, edge_index), folder)
     table = read_table(folder / "overdrive.txt", 4 * len(steps))
     time = table[:, 0]
     leads, right, unsettled = [], [], 0
     for index, (_, _, start, stop, want) in enumerate(steps):
         clk, pin, q, qb = (table[:, 8 * index + 2 * column + 1] for column in range(4))
-        lead = measured_lead(time, clk, pin, start, stop, context.vdd)
-        decision, clean = read_decisions(time, q, qb, [edge_time() + 0.8 * PERIOD], context.vdd)
+        lead = measured_lead(time, clk, pin, start, stop, context.vdd, edge_index)
+        decision, clean = read_decisions(time, q, qb, [edge_time(edge_index) + 0.8 * PERIOD], context.vdd)
         leads.append(lead)
         right.append(int(decision[0] == want))
         unsettled += int(not clean[0])

@@ -1620,6 +1620,12 @@ simulated at the codes that the model's calibration found, before training runs.
      - Transients of the six slicers behind one clock buffer, bisecting the input level and the data
        edge's time at which each decision flips. Each of the model's slicers reads the channel at its
        own decision delay, the mean over rising and falling data
+   * - Slicer first stages
+     - ``slicer_tau_h_ps``, ``slicer_clamp_h_v``, ``slicer_read_h_ps``, and the same for ``m`` and ``l``
+     - One transient deck of six slicers (``benches/slicer_lag.py``), each stepped to 35 mV past its
+       level's Vref from far (VDDQ, or 0.45 V at the high Vref) and from 120 mV on the other side,
+       bisected together on the lead for 7 rounds; the time constant and clamp are fitted to the two
+       leads, and the read instant keeps the decision delay on the characterisation's ramps
    * - Step response
      - ``step_ps``, ``step``
      - Transient of the last serialiser stage of each plane through the legs, pad, 4 dB channel and far

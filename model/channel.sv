@@ -14,6 +14,10 @@ module channel #(parameter real SAMPLE_PS = 1.0) (
   input  real        v_level2,
   input  real        v_level3,
   input  logic       sample_clk,
+  input  real        probe_ps,
+  input  logic       probe,
+  output real        v_probe = 0.0,
+  output logic       probed = 1'b0,
   output real        v_sample_h,
   output real        v_sample,
   output real        v_sample_l,
@@ -141,14 +145,124 @@ module channel #(parameter real SAMPLE_PS = 1.0) (
     fold($realtime);
   end
 
-  // Sample at each slicer's decision instant; sample_clk comes at the latest of them
+  // Pin at chosen instants and on the stage grid
+  // One pass over the launches finds the pin at the instants in exact_t and on the grid points first to last
+  // (each at index * STAGE_GRID_PS), which go into a ring that the slicers' first stages read. On a stretch of
+  // up to OLD_SPAN_PS, launches older than OLD_UI sit in the step's slow tail, where their sum is taken at the
+  // stretch's two ends and is linear between them (under 1 mV off on random data at typical).
+  localparam int RING = 4096;
+  localparam int WARM = 64;
+  localparam real OLD_UI = 5.0;
+  localparam real OLD_SPAN_PS = 700.0;
+
+  real ring_v [0:RING-1];
+  int ring_first = 0, ring_last = -1;
+  real exact_t [0:3];
+  real exact_v [0:3];
+  real now_v;
+
+  function automatic void superpose(int first, int last, int exacts);
+    real levels [0:3];
+    real old_first, old_last, start, span, step, age, position;
+    int previous, level, k, count;
+    bit linear_old, released;
+    real earliest, latest;
+
+    count = last - first + 1;
+    start = first * STAGE_GRID_PS;
+    span = (count - 1) * STAGE_GRID_PS;
+    linear_old = count > 1 && span <= OLD_SPAN_PS;
+    latest = start + span;
+    earliest = start;
+    for (int e = 0; e < exacts; e++) begin
+      if (exact_t[e] > latest) latest = exact_t[e];
+      if (exact_t[e] < earliest) earliest = exact_t[e];
+    end
+    for (int index = 0; index < 4; index++) levels[index] = level_voltage(index);
+    for (int j = 0; j < count; j++) ring_v[(first + j) % RING] = levels[base_level];
+    for (int e = 0; e < exacts; e++) exact_v[e] = levels[base_level];
+
+    // Add each level step, the old ones on the grid at the stretch's ends only
+    old_first = 0.0;
+    old_last = 0.0;
+    previous = base_level;
+    for (int launch = 0; launch < launch_time.size() && launch_time[launch] <= latest; launch++) begin
+      level = launched_level(launch);
+      step = levels[level] - levels[previous];
+      previous = level;
+      if (step == 0.0) continue;
+      for (int e = 0; e < exacts; e++) exact_v[e] += step * step_at(exact_t[e] - launch_time[launch]);
+      age = start - launch_time[launch];
+      if (linear_old && age >= OLD_UI * ui_ps) begin
+        old_first += step * step_at(age);
+        old_last += step * step_at(age + span);
+        continue;
+      end
+      for (int j = 0; j < count; j++) begin
+        position = (age + j * STAGE_GRID_PS) / step_ps;
+        if (position <= 0.0) continue;
+        if (position >= step_points - 1) ring_v[(first + j) % RING] += step;
+        else begin
+          k = $rtoi(position);
+          ring_v[(first + j) % RING] += step * (step_table[k] + (position - k) * (step_table[k + 1] - step_table[k]));
+        end
+      end
+    end
+    if (linear_old)
+      for (int j = 0; j < count; j++) ring_v[(first + j) % RING] += old_first + (old_last - old_first) * j / (count - 1);
+
+    // Released stretches sit where the tie or the termination holds the pin
+    released = released_at(earliest);
+    for (int record = 0; record < release_time.size(); record++)
+      if (release_time[record] > earliest && release_time[record] <= latest) released = 1'b1;
+    if (released) begin
+      for (int j = 0; j < count; j++)
+        if (released_at((first + j) * STAGE_GRID_PS)) ring_v[(first + j) % RING] = pin_at((first + j) * STAGE_GRID_PS);
+      for (int e = 0; e < exacts; e++)
+        if (released_at(exact_t[e])) exact_v[e] = pin_at(exact_t[e]);
+    end
+  endfunction
+
+  // Sample at each slicer's decision instant and at now, and extend the grid to now
+  // sample_clk comes at the latest decision or read instant, so every read lies between the grid and now.
   always @(sample_clk) begin
     real crossing;
+    int first, last;
     crossing = $realtime - slicer_latest_ps();
-    v_sample_h = pin_at(crossing + slicer_delay_h_ps);
-    v_sample = pin_at(crossing + slicer_delay_ps);
-    v_sample_l = pin_at(crossing + slicer_delay_l_ps);
+    exact_t[0] = crossing + slicer_delay_h_ps;
+    exact_t[1] = crossing + slicer_delay_ps;
+    exact_t[2] = crossing + slicer_delay_l_ps;
+    exact_t[3] = $realtime;
+    last = $rtoi($floor($realtime / STAGE_GRID_PS));
+    first = (ring_last >= ring_first && last - ring_last <= WARM) ? ring_last + 1 : last - WARM;
+    superpose(first, last, 4);
+    if (first != ring_last + 1) ring_first = first;
+    ring_last = last;
+    if (ring_last - ring_first >= RING) ring_first = ring_last - RING + 1;
+    v_sample_h = exact_v[0];
+    v_sample = exact_v[1];
+    v_sample_l = exact_v[2];
+    now_v = exact_v[3];
     level_sample = symbol_at(crossing + slicer_delay_ps);
     sampled = ~sampled;
+  end
+
+  // Answer the slicers' first stages with the pin at the time they ask for, linear between grid points and now
+  // A probe before the ring first extends it back to there.
+  always @(probe) begin
+    real position;
+    int k;
+    position = probe_ps / STAGE_GRID_PS;
+    k = $rtoi($floor(position));
+    if (probe_ps > $realtime) $fatal(1, "channel: a first stage asked for the pin at %0.1f ps, after now", probe_ps);
+    if (k < ring_first) begin
+      if (ring_last - k >= RING) $fatal(1, "channel: a first stage asked for the pin %0.1f ps back", $realtime - probe_ps);
+      superpose(k, ring_first - 1, 0);
+      ring_first = k;
+    end
+    if (k >= ring_last) v_probe = ring_v[ring_last % RING] + (probe_ps - ring_last * STAGE_GRID_PS)
+                                  / ($realtime - ring_last * STAGE_GRID_PS + 1.0e-9) * (now_v - ring_v[ring_last % RING]);
+    else v_probe = ring_v[k % RING] + (position - k) * (ring_v[(k + 1) % RING] - ring_v[k % RING]);
+    probed = ~probed;
   end
 endmodule

@@ -51,9 +51,9 @@ module lane_model (
   real t80, t60, t50, t40, inp, inm;
   real v_vref_h, v_vref_m, v_vref_l;
   real v_released;
-  real v_sample_h, v_sample, v_sample_l;
+  real v_sample_h, v_sample, v_sample_l, probe_ps, v_probe;
   int level_sample, burst_index, edge_index;
-  logic slicer_clk, sample_clk, sampled, decided, captured;
+  logic slicer_clk, sample_clk, sampled, probe, probed, decided, captured;
   logic q_h, q_m, q_l;
 
   // DC nodes
@@ -105,14 +105,16 @@ module lane_model (
 
   channel line (
     .clk2, .plane_msb, .plane_lsb, .drv_en, .oe, .v_released, .v_level0(v_far0), .v_level1(v_far1), .v_level2(v_far2),
-    .v_level3(v_far3), .sample_clk, .v_sample_h, .v_sample, .v_sample_l, .level_sample, .sampled
+    .v_level3(v_far3), .sample_clk, .probe_ps, .probe, .v_probe, .probed, .v_sample_h, .v_sample, .v_sample_l,
+    .level_sample, .sampled
   );
 
   strobe_path strobe (.clk2, .dqs_mode, .clk_gate, .dly_code, .drv_en, .rx_en, .slicer_clk);
 
   slicer slicers (
-    .slicer_clk, .sampled, .v_sample_h, .v_sample, .v_sample_l, .vref_h(v_vref_h), .vref_m(v_vref_m), .vref_l(v_vref_l),
-    .ocode_rh, .ocode_rm, .ocode_rl, .ocode_fh, .ocode_fm, .ocode_fl, .sample_clk, .q_h, .q_m, .q_l, .decided
+    .slicer_clk, .sampled, .v_probe, .probed, .vref_h(v_vref_h), .vref_m(v_vref_m), .vref_l(v_vref_l),
+    .ocode_rh, .ocode_rm, .ocode_rl, .ocode_fh, .ocode_fm, .ocode_fl, .probe_ps, .probe, .sample_clk, .q_h, .q_m,
+    .q_l, .decided
   );
 
   capture dram (

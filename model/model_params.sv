@@ -6,6 +6,9 @@ package model_params;
   localparam int MAX_STEP = 32768;
   localparam int DELAY_CODES = 128;
 
+  // Grid on which the slicers' first stages take the pin
+  localparam real STAGE_GRID_PS = 25.0;
+
   // I-V table kinds
   // The lane's quad and pair each have their legs' mean current, so four or two of them sum exactly
   localparam int QUAD_PU = 0;
@@ -47,6 +50,9 @@ package model_params;
   real vref [0:2][0:15];
   real slicer_off0 [0:TRIMMED_SLICERS-1];
   real slicer_step [0:TRIMMED_SLICERS-1];
+  real stage_tau_ps [0:2];
+  real stage_clamp_v [0:2];
+  real stage_read_ps [0:2];
   real step_table [0:MAX_STEP-1];
   real strobe_rise_ps [0:DELAY_CODES-1];
   real strobe_fall_ps [0:DELAY_CODES-1];
@@ -57,9 +63,12 @@ package model_params;
   bit seen_vector [0:7][0:DELAY_CODES-1];
   bit seen_step [0:MAX_STEP-1];
 
-  localparam int SCALARS = 33;
+  localparam int SCALARS = 42;
   localparam int SLOT_OFF0 = 21;
   localparam int SLOT_STEP = 27;
+  localparam int SLOT_TAU = 33;
+  localparam int SLOT_CLAMP = 36;
+  localparam int SLOT_READ = 39;
   localparam int VECTOR_VREF_H = 0;
   localparam int VECTOR_STROBE_R = 3;
   localparam int VECTOR_STROBE_F = 4;
@@ -74,7 +83,10 @@ package model_params;
               "slicer_off0_rh", "slicer_off0_rm", "slicer_off0_rl",
               "slicer_off0_fh", "slicer_off0_fm", "slicer_off0_fl",
               "slicer_step_rh", "slicer_step_rm", "slicer_step_rl",
-              "slicer_step_fh", "slicer_step_fm", "slicer_step_fl"};
+              "slicer_step_fh", "slicer_step_fm", "slicer_step_fl",
+              "slicer_tau_h_ps", "slicer_tau_m_ps", "slicer_tau_l_ps",
+              "slicer_clamp_h_v", "slicer_clamp_m_v", "slicer_clamp_l_v",
+              "slicer_read_h_ps", "slicer_read_m_ps", "slicer_read_l_ps"};
     return names[slot];
   endfunction
 
@@ -142,7 +154,10 @@ package model_params;
       20: slicer_delay_l_ps = value;
       default: begin
         if (slot >= SLOT_OFF0 && slot < SLOT_STEP) slicer_off0[slot - SLOT_OFF0] = value;
-        else if (slot >= SLOT_STEP && slot < SCALARS) slicer_step[slot - SLOT_STEP] = value;
+        else if (slot >= SLOT_STEP && slot < SLOT_TAU) slicer_step[slot - SLOT_STEP] = value;
+        else if (slot >= SLOT_TAU && slot < SLOT_CLAMP) stage_tau_ps[slot - SLOT_TAU] = value;
+        else if (slot >= SLOT_CLAMP && slot < SLOT_READ) stage_clamp_v[slot - SLOT_CLAMP] = value;
+        else if (slot >= SLOT_READ && slot < SCALARS) stage_read_ps[slot - SLOT_READ] = value;
         else $fatal(1, "params: no scalar slot %0d", slot);
       end
     endcase
@@ -231,6 +246,14 @@ package model_params;
     for (int slicer = 0; slicer < TRIMMED_SLICERS; slicer++)
       if (!(slicer_step[slicer] > 0.0))
         $fatal(1, "params: %s %g is not a positive step", scalar_name(SLOT_STEP + slicer), slicer_step[slicer]);
+
+    // Every first stage needs a time constant and a clamp
+    for (int level = 0; level < 3; level++) begin
+      if (!(stage_tau_ps[level] > 0.0))
+        $fatal(1, "params: %s %g is not a positive time constant", scalar_name(SLOT_TAU + level), stage_tau_ps[level]);
+      if (!(stage_clamp_v[level] > 0.0))
+        $fatal(1, "params: %s %g is not a positive clamp", scalar_name(SLOT_CLAMP + level), stage_clamp_v[level]);
+    end
   endfunction
 
   // Load every entry, or only the DC ones when with_timing is 0
@@ -285,13 +308,15 @@ package model_params;
     return slicer_off0[slicer] + slicer_step[slicer] * code;
   endfunction
 
-  // Latest of the three slicers' decision instants after their clock's crossing, never before it
+  // Latest of the three slicers' decision and read instants after their clock's crossing, never before it
   function automatic real slicer_latest_ps();
     real latest;
     latest = 0.0;
     if (slicer_delay_h_ps > latest) latest = slicer_delay_h_ps;
     if (slicer_delay_ps > latest) latest = slicer_delay_ps;
     if (slicer_delay_l_ps > latest) latest = slicer_delay_l_ps;
+    for (int level = 0; level < 3; level++)
+      if (stage_read_ps[level] > latest) latest = stage_read_ps[level];
     return latest;
   endfunction
 

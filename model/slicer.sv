@@ -5,9 +5,8 @@
 module slicer (
   input  logic       slicer_clk,
   input  logic       sampled,
-  input  real        v_sample_h,
-  input  real        v_sample,
-  input  real        v_sample_l,
+  input  real        v_probe,
+  input  logic       probed,
   input  real        vref_h,
   input  real        vref_m,
   input  real        vref_l,
@@ -17,6 +16,8 @@ module slicer (
   input  logic [4:0] ocode_fh,
   input  logic [4:0] ocode_fm,
   input  logic [4:0] ocode_fl,
+  output real        probe_ps = 0.0,
+  output logic       probe = 1'b0,
   output logic       sample_clk = 1'b0,
   output logic       q_h,
   output logic       q_m,
@@ -73,19 +74,113 @@ module slicer (
                                                                                   : live_code(slicer));
   endfunction
 
-  // Wake the channel at the latest of the three decision instants; it reads each slicer's own
+  // First stages
+  // A level's first stage output y follows the pin's difference x from its Vref through one time constant and
+  // saturates at its clamp, tau dy/dt = x - y with |y| <= clamp. Each slicer's latch reads y at the level's read
+  // instant and decides high where y exceeds the slicer's trimmed offset. After a long full-swing symbol y sits at
+  // the clamp, so a small step that follows crosses late. The two slicers of a level share one state, because
+  // their offsets of a few mV barely move a clamp of some hundred mV.
+  // The pin is probed on the stage grid and taken as linear between probes, where the update is exact.
+
+  // A stage idle for this many time constants has forgotten its history and starts settled on the pin
+  localparam real MEMORY_TAUS = 10.0;
+
+  real stage_y [0:2];
+  real stage_vref [0:2];
+  real grid_decay [0:2];
+  real stage_ps, stage_pin, memory_ps;
+  bit stage_started = 1'b0;
+
+  function automatic real vref_of(int level);
+    case (level)
+      SLICER_H: return vref_h;
+      SLICER_M: return vref_m;
+      default:  return vref_l;
+    endcase
+  endfunction
+
+  // Ask the channel for the pin at time t
+  task automatic probe_pin(real t, output real pin);
+    probe_ps = t;
+    probe = ~probe;
+    @(probed);
+    pin = v_probe;
+  endtask
+
+  // Output of one level's stage at time t, the pin linear from stage_pin at stage_ps to pin at t
+  function automatic real settled(int level, real t, real pin, real decay);
+    real drift, y;
+    drift = (pin - stage_pin) / (t - stage_ps) * stage_tau_ps[level];
+    y = pin - stage_vref[level] - drift + (stage_y[level] - stage_pin + stage_vref[level] + drift) * decay;
+    if (y > stage_clamp_v[level]) return stage_clamp_v[level];
+    if (y < -stage_clamp_v[level]) return -stage_clamp_v[level];
+    return y;
+  endfunction
+
+  // Start every stage settled on the pin at time t
+  task automatic restart(real t);
+    memory_ps = 0.0;
+    for (int level = 0; level < 3; level++) begin
+      grid_decay[level] = $exp(-STAGE_GRID_PS / stage_tau_ps[level]);
+      if (MEMORY_TAUS * stage_tau_ps[level] > memory_ps) memory_ps = MEMORY_TAUS * stage_tau_ps[level];
+    end
+    stage_ps = STAGE_GRID_PS * $floor((t - memory_ps) / STAGE_GRID_PS);
+    if (stage_ps < 0.0) stage_ps = 0.0;
+    probe_pin(stage_ps, stage_pin);
+    for (int level = 0; level < 3; level++) begin
+      stage_y[level] = stage_pin - stage_vref[level];
+      if (stage_y[level] > stage_clamp_v[level]) stage_y[level] = stage_clamp_v[level];
+      if (stage_y[level] < -stage_clamp_v[level]) stage_y[level] = -stage_clamp_v[level];
+    end
+    stage_started = 1'b1;
+  endtask
+
+  // Output of one level's stage at time t, with every stage advanced along the grid to its last point before t
+  task automatic read_stage(int level, real t, output real y);
+    real pin;
+    if (stage_started && t < stage_ps) $fatal(1, "slicer: read at %0.1f ps before the stages' %0.1f ps", t, stage_ps);
+    if (!stage_started || t - stage_ps > memory_ps) restart(t);
+    while (stage_ps + STAGE_GRID_PS <= t) begin
+      probe_pin(stage_ps + STAGE_GRID_PS, pin);
+      for (int k = 0; k < 3; k++) stage_y[k] = settled(k, stage_ps + STAGE_GRID_PS, pin, grid_decay[k]);
+      stage_ps += STAGE_GRID_PS;
+      stage_pin = pin;
+    end
+    y = stage_y[level];
+    if (t > stage_ps) begin
+      probe_pin(t, pin);
+      y = settled(level, t, pin, $exp(-(t - stage_ps) / stage_tau_ps[level]));
+    end
+  endtask
+
+  // Wake the channel at the latest of the decision and read instants
   always @(slicer_clk) sample_clk <= #(slicer_latest_ps()) slicer_clk;
 
-  // The edge's own three slicers decide on the channel's value, each at its trim code
+  // The edge's own three slicers read their stages at their read instants, earliest first
   always @(sampled) begin
-    if (sample_clk) begin
-      q_h = v_sample_h > vref_h + offset(SLICER_RH);
-      q_m = v_sample > vref_m + offset(SLICER_RM);
-      q_l = v_sample_l > vref_l + offset(SLICER_RL);
-    end else begin
-      q_h = v_sample_h > vref_h + offset(SLICER_FH);
-      q_m = v_sample > vref_m + offset(SLICER_FM);
-      q_l = v_sample_l > vref_l + offset(SLICER_FL);
+    real crossing, y;
+    int order [0:2];
+    int bank, swap;
+    crossing = $realtime - slicer_latest_ps();
+    bank = sample_clk ? SLICER_RH : SLICER_FH;
+    for (int level = 0; level < 3; level++) begin
+      stage_vref[level] = vref_of(level);
+      order[level] = level;
+    end
+    for (int i = 0; i < 2; i++)
+      for (int j = 0; j < 2 - i; j++)
+        if (stage_read_ps[order[j]] > stage_read_ps[order[j + 1]]) begin
+          swap = order[j];
+          order[j] = order[j + 1];
+          order[j + 1] = swap;
+        end
+    for (int k = 0; k < 3; k++) begin
+      read_stage(order[k], crossing + stage_read_ps[order[k]], y);
+      case (order[k])
+        SLICER_H: q_h = y > offset(bank + SLICER_H);
+        SLICER_M: q_m = y > offset(bank + SLICER_M);
+        default:  q_l = y > offset(bank + SLICER_L);
+      endcase
     end
     decided = ~decided;
   end

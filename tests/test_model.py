@@ -40,6 +40,7 @@ def timed_params():
                    "vref_h": [1.0] * 16, "vref_m": [0.8] * 16, "vref_l": [0.6] * 16,
                    "strobe_r_ps": [500.0] * 128, "strobe_f_ps": [500.0] * 128})
     params.update(model_run.trim_table_params({name: (-16e-3, 1e-3) for name in model_run.SLICERS}))
+    params.update(model_run.stage_params(1.0, 10.0, {"h": 0.0, "m": 0.0, "l": 0.0}))
     return params
 
 
@@ -56,7 +57,7 @@ def images(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model_images")
     print("compiling the model testbenches", flush=True)
     return {name: model_run.compile_bench(CASES / f"{name}.sv", folder / name, with_rtl=False)
-            for name in ("dc_tb", "channel_tb", "cmp_tb", "slicer_tb", "tie_tb")}
+            for name in ("dc_tb", "channel_tb", "cmp_tb", "slicer_tb", "tie_tb", "stage_tb")}
 
 
 def closed_form_level(level):
@@ -218,6 +219,7 @@ def test_logic_zq_expectation():
 
 def test_strobe_edges_and_capture(tmp_path):
     params = timed_params()
+    params.update(model_run.stage_params(1.0, 10.0, {"h": 40.0, "m": 40.0, "l": 40.0}))
     params.update({"strobe_lat_ps": 100.0, "slicer_delay_ps": 40.0, "slicer_delay_h_ps": 40.0, "slicer_delay_l_ps": 40.0,
                    "strobe_r_ps": [500.0 + 10.0 * code for code in range(128)],
                    "strobe_f_ps": [520.0 + 10.0 * code for code in range(128)]})
@@ -262,6 +264,64 @@ def test_each_edge_decides_at_its_own_trim(images, tmp_path):
     assert (figures["fall_unsettled_h"], figures["fall_unsettled_m"], figures["fall_unsettled_l"]) == (0, 0, 0)
     assert (figures["fall_code0_h"], figures["fall_code0_m"], figures["fall_code0_l"]) == (1, 1, 1)
     assert (figures["fall_code0_below_h"], figures["fall_code0_below_m"], figures["fall_code0_below_l"]) == (0, 0, 0)
+
+
+# First stages
+
+STAGE_TAUS_PS = {"h": 60.0, "m": 100.0, "l": 150.0}
+STAGE_READS_PS = {"h": 30.0, "m": 0.0, "l": -40.0}
+STAGE_CLAMP_V = 0.3
+
+
+def stage_flips(records):
+    """Return {(case, level): the first decision time after the step that reads the end's side}."""
+    trials = {}
+    for kind, fields in records:
+        assert kind == "trial", f"unexpected record {kind}"
+        trials.setdefault(fields["case"], []).append(fields)
+    flips = {}
+    for case, rows in trials.items():
+        rows.sort(key=lambda row: row["after"])
+        end_side = 1 if case == "rise" else 0
+        for level in "hml":
+            decisions = [row[level] for row in rows]
+            assert decisions[0] != end_side and decisions[-1] == end_side, f"{case} {level}: {decisions}"
+            first = decisions.index(end_side)
+            assert all(value == end_side for value in decisions[first:]), f"{case} {level} flips back: {decisions}"
+            flips[(case, level)] = rows[first]["after"]
+    return flips
+
+
+def test_stage_recovers_from_a_long_overdrive(images, tmp_path):
+    """Each level's first stage crosses as tau dy/dt = x - y with |y| <= clamp does, read at its own instant."""
+    from benches import slicer_lag
+    params = timed_params()
+    for level in "hml":
+        params[f"slicer_tau_{level}_ps"] = STAGE_TAUS_PS[level]
+        params[f"slicer_clamp_{level}_v"] = STAGE_CLAMP_V
+        params[f"slicer_read_{level}_ps"] = STAGE_READS_PS[level]
+    _, records = model_run.simulate(images["stage_tb"], tmp_path, params)
+    flips = stage_flips(records)
+
+    # Expected from the bench's own model: a 100 ps ramp, differences from the 0.8 V Vref, trim offset 0
+    # The model takes the pin on a 25 ps grid and decides every 5 ps here, so it may read up to 7 ps late.
+    time = np.arange(-100.0, 800.0, 0.25)
+    taus = [STAGE_TAUS_PS[level] for level in "hml"]
+    expected = {}
+    for case, start, stop in (("far", 1.3, 0.765), ("near", 0.92, 0.765), ("rise", 0.3, 0.835)):
+        pin = np.interp(time, [-50.0, 50.0], [start, stop])
+        crossings = slicer_lag.first_crossing(time, slicer_lag.settle(time, pin - 0.8, taus, STAGE_CLAMP_V), stop > start)
+        for level, crossing in zip("hml", crossings):
+            expected[(case, level)] = crossing - STAGE_READS_PS[level]
+            print(f"stage {case} {level}: first right decision {flips[(case, level)]:.1f} ps after the step, "
+                  f"crossing expected {expected[(case, level)]:.1f} ps")
+            assert expected[(case, level)] <= flips[(case, level)] < expected[(case, level)] + 7.0
+
+    # The clamp holds the far history to 0.3 V, which still takes longer to leave than 0.12 V
+    for level in "hml":
+        lag = flips[("far", level)] - flips[("near", level)]
+        assert lag > 0.5 * STAGE_TAUS_PS[level]
+        assert lag == pytest.approx(expected[("far", level)] - expected[("near", level)], abs=7.0)
 
 
 def test_released_pin_holds_its_voltage(images, tmp_path):

@@ -14,7 +14,8 @@ module channel_tb;
 
   channel line (
     .clk2, .plane_msb, .plane_lsb, .drv_en, .oe, .v_released, .v_level0(0.4), .v_level1(0.7), .v_level2(0.95), .v_level3(1.2),
-    .sample_clk, .v_sample_h, .v_sample, .v_sample_l, .level_sample, .sampled
+    .sample_clk, .probe_ps(0.0), .probe(1'b0), .v_probe(), .probed(), .v_sample_h, .v_sample, .v_sample_l, .level_sample,
+    .sampled
   );
 
   // Beat at 10 ns carries levels 0 3 2 1 3 2 0 3, idle level 3 around it

@@ -5,20 +5,25 @@
 module slicer_tb;
   import model_params::*;
 
-  logic slicer_clk = 1'b0, sampled = 1'b0, sample_clk, q_h, q_m, q_l, decided;
+  logic slicer_clk = 1'b0, sampled = 1'b0, sample_clk, q_h, q_m, q_l, decided, probe, probed = 1'b0;
   logic [4:0] ocode_rh = 5'd5, ocode_rm = 5'd5, ocode_rl = 5'd5, ocode_fh = 5'd5, ocode_fm = 5'd5, ocode_fl = 5'd5;
-  real v_sample_h = 0.0, v_sample = 0.0, v_sample_l = 0.0;
+  real pin = 0.8, v_probe, probe_ps;
 
+  // Every level on one Vref, so that one pin gives each the same difference
   slicer slicers (
-    .slicer_clk, .sampled, .v_sample_h, .v_sample, .v_sample_l, .vref_h(1.0), .vref_m(0.8), .vref_l(0.6),
-    .ocode_rh, .ocode_rm, .ocode_rl, .ocode_fh, .ocode_fm, .ocode_fl, .sample_clk, .q_h, .q_m, .q_l, .decided
+    .slicer_clk, .sampled, .v_probe, .probed, .vref_h(0.8), .vref_m(0.8), .vref_l(0.8),
+    .ocode_rh, .ocode_rm, .ocode_rl, .ocode_fh, .ocode_fm, .ocode_fl, .probe_ps, .probe, .sample_clk, .q_h, .q_m, .q_l,
+    .decided
   );
 
-  // One decision on an edge with every input at its Vref plus a difference, in V
+  always @(probe) begin
+    v_probe = pin;
+    probed = ~probed;
+  end
+
+  // One decision on an edge with the pin at the Vref plus a difference, in V
   task automatic decide(string name, logic rising, real difference);
-    v_sample_h = 1.0 + difference;
-    v_sample = 0.8 + difference;
-    v_sample_l = 0.6 + difference;
+    pin = 0.8 + difference;
     slicer_clk = rising;
     #1000;
     sampled = ~sampled;

@@ -11,17 +11,19 @@ module strobe_tb;
   logic [7:0] plane_msb = 8'hFF, plane_lsb = 8'h00;
   logic slicer_clk, sample_clk, sampled, decided, captured, q_h, q_m, q_l, rx_valid;
   logic [15:0] rx_h, rx_m, rx_l;
-  real v_sample_h, v_sample, v_sample_l;
+  real v_sample_h, v_sample, v_sample_l, probe_ps, v_probe;
+  logic probe, probed;
   int level_sample, burst_index, edge_index, decisions = 0, words = 0;
 
   strobe_path strobe (.clk2, .dqs_mode, .clk_gate, .dly_code, .drv_en, .rx_en, .slicer_clk);
   channel line (
     .clk2, .plane_msb, .plane_lsb, .drv_en, .oe(1'b1), .v_released(-1.0), .v_level0(0.4), .v_level1(0.7), .v_level2(0.95), .v_level3(1.2),
-    .sample_clk, .v_sample_h, .v_sample, .v_sample_l, .level_sample, .sampled
+    .sample_clk, .probe_ps, .probe, .v_probe, .probed, .v_sample_h, .v_sample, .v_sample_l, .level_sample, .sampled
   );
   slicer slicers (
-    .slicer_clk, .sampled, .v_sample_h, .v_sample, .v_sample_l, .vref_h(1.0), .vref_m(0.8), .vref_l(0.6),
-    .ocode_rh(5'd16), .ocode_rm(5'd16), .ocode_rl(5'd16), .ocode_fh(5'd16), .ocode_fm(5'd16), .ocode_fl(5'd16), .sample_clk, .q_h, .q_m, .q_l, .decided
+    .slicer_clk, .sampled, .v_probe, .probed, .vref_h(1.0), .vref_m(0.8), .vref_l(0.6),
+    .ocode_rh(5'd16), .ocode_rm(5'd16), .ocode_rl(5'd16), .ocode_fh(5'd16), .ocode_fm(5'd16), .ocode_fl(5'd16), .probe_ps,
+    .probe, .sample_clk, .q_h, .q_m, .q_l, .decided
   );
   capture dram (.clk, .decided, .q_h, .q_m, .q_l, .rx_valid, .rx_h, .rx_m, .rx_l, .burst_index, .edge_index, .captured);
 
