@@ -333,6 +333,7 @@ def run_lane(bench, plot=None):
     figures["model_eye_error_pct"] = round(
         abs(model["model_eye_mv"] - figures["eye_height_mv"]) / figures["eye_height_mv"] * 100, 2)
     print(f"model_eye_height_mv: {model['model_eye_mv']}")
+    print(f"model_symbol_errors = {model['symbol_errors']}")
     scan = figures.pop("margin_scan")
     for key in ["eye_heights_mv", "eye_widths_ui", "eye_centres_mv"]:
         print(f"{key}: {figures.pop(key)}")
