@@ -64,8 +64,13 @@ def prepare(folder):
     return folder
 
 
-def run(deck, folder, name="deck.sp", timeout=3600):
-    """Run one deck in batch mode in its own folder and return its log; fail on any error."""
+def run(deck, folder, name="deck.sp", timeout=3600, paused=False):
+    """Run one deck in batch mode in its own folder and return its log; fail on any error.
+
+    A deck that pauses itself (paused) makes ngspice print a doAnalyses line at every stop, with a
+    message that varies, so those lines are let through there. A resume that fails prints only
+    "simulation aborted".
+    """
     folder = prepare(folder)
     path = folder / name
     path.write_text(deck)
@@ -75,7 +80,8 @@ def run(deck, folder, name="deck.sp", timeout=3600):
     (folder / (name + ".log")).write_text(log)
     bad = [line for line in log.splitlines()
            if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
-           or "doAnalyses" in line or "timestep too small" in line.lower()]
+           or "simulation aborted" in line
+           or ("doAnalyses" in line and not paused) or "timestep too small" in line.lower()]
     if result.returncode != 0 or bad:
         sys.stderr.write(log[-4000:])
         raise RuntimeError(f"ngspice failed in {folder}: {bad[:3]}")

@@ -231,6 +231,9 @@ CLOCK_OHM = 50.0
 # Wire estimate on the clock net. Without it, one mismatch sample at typical stopped on a timestep too small
 # at the clock node, every time it was run.
 CLOCK_WIRE = "5f"
+# Keep the step. The t80 offset is not settled in it: at typical, steps of at most 0.05, 0.1, 0.2 and
+# 0.5 ns moved the t80 flips by a whole step either way (-0.41, +0.09, -0.41 and -0.91 mV), while t40 to
+# t60 held within 0.001 mV; with 0.5 ns the full ramps also stopped on a timestep too small at clk.
 MAX_STEP_NS = 0.1
 NODE_OHM = 120.0
 MUX_OHM = 2000.0
@@ -339,29 +342,30 @@ def crossing(time, wave, level, start, stop, rising):
     return None
 
 
-def decisions(time, clk, out, node, target, count, vdd, first=0):
-    """Return the differential input at each clock edge, the decision and its clock-to-out time.
+def read_decision(time, clk, out, k, vdd):
+    """Return the clock edge of decision k and the decision that out holds just before the next edge."""
+    nominal = SETTLE + k * PERIOD
+    edge = crossing(time, clk, vdd / 2, nominal - PERIOD / 4, nominal + PERIOD / 4, True)
+    if edge is None:
+        raise ValueError(f"zq: no clock edge near {nominal * 1e9:.1f} ns")
+    if edge + PERIOD - 1e-9 > time[-1]:
+        raise ValueError("zq: the run ends before the last decision")
+    level = np.interp(edge + PERIOD - 1e-9, time, out)
+    if 0.2 * vdd < level < 0.8 * vdd:
+        raise ValueError(f"zq: decision {k} left out at {level:.3f} V")
+    return edge, int(level > vdd / 2)
 
-    The decisions run from index first for count clocks. node is the ramp's source ahead of its
-    resistance, and target is read once, just before the first decision after the probes, so the
-    latch's kickback, which settles differently after each decision, counts as comparator error.
+
+def listed_decisions(time, clk, out, node, indices, vdd, reference):
+    """Return the differential input at each listed clock edge, the decision and its clock-to-out time.
+
+    A clock-to-out time is taken wherever a decision differs from the one listed before it.
     """
     differences, results, delays = [], [], []
     previous = None
-    reference = float(np.interp(SETTLE + (first + PROBES) * PERIOD - 1e-9, time, target))
-    for k in range(first, first + count):
-        nominal = SETTLE + k * PERIOD
-        edge = crossing(time, clk, vdd / 2, nominal - PERIOD / 4, nominal + PERIOD / 4, True)
-        if edge is None:
-            raise ValueError(f"zq: no clock edge near {nominal * 1e9:.1f} ns")
-        if edge + PERIOD - 1e-9 > time[-1]:
-            raise ValueError("zq: the run ends before the last decision")
-        before = edge - 0.2e-9
-        differences.append(float(np.interp(before, time, node)) - reference)
-        level = np.interp(edge + PERIOD - 1e-9, time, out)
-        if 0.2 * vdd < level < 0.8 * vdd:
-            raise ValueError(f"zq: decision {k} left out at {level:.3f} V")
-        decision = int(level > vdd / 2)
+    for k in indices:
+        edge, decision = read_decision(time, clk, out, k, vdd)
+        differences.append(float(np.interp(edge - 0.2e-9, time, node)) - reference)
         delay = None
         if previous is not None and decision != previous:
             flip = crossing(time, out, vdd / 2, edge, edge + PERIOD, bool(decision))
@@ -372,6 +376,17 @@ def decisions(time, clk, out, node, target, count, vdd, first=0):
         delays.append(delay)
         previous = decision
     return np.array(differences), np.array(results), delays
+
+
+def decisions(time, clk, out, node, target, count, vdd, first=0):
+    """Return the differential input at each clock edge, the decision and its clock-to-out time.
+
+    The decisions run from index first for count clocks. node is the ramp's source ahead of its
+    resistance, and target is read once, just before the first decision after the probes, so the
+    latch's kickback, which settles differently after each decision, counts as comparator error.
+    """
+    reference = float(np.interp(SETTLE + (first + PROBES) * PERIOD - 1e-9, time, target))
+    return listed_decisions(time, clk, out, node, range(first, first + count), vdd, reference)
 
 
 def threshold(differences, results, rising):
@@ -446,17 +461,379 @@ def offset_figures(header, netlist, folder, vdd, vddq, range_check=False, taps_v
     return figures
 
 
+# Bracketed ramps. Each target takes settling decisions and the probes, then the full ramps' 1 mV steps up
+# from -16 mV and down, each stopped RUN decisions past its last change: any later change would have
+# failed the full ramp's toggle check. The comparator's threshold remembers about the last nine
+# decisions (at t80, typical, an up ramp that started 8 steps below its flip decided a step later than
+# one that started 10 or 16 below), so the down ramp starts APPROACH steps above the up ramp's flip, or
+# at +16 mV where that is higher, and the up ramp keeps the full ramp's start.
+BRACKET_SETTLES = 4
+# The first target starts from the operating point, where the probes alone settle the kickback
+FIRST_SETTLES = 2
+RUN = 2
+APPROACH = 12
+SETTLING, UP, DOWN = range(3)
+BRACKET_LIMIT = len(TAPS) * (BRACKET_SETTLES + PROBES + 2 * (RAMP_STEPS + 1))
+
+
+class BracketedRamps:
+    """Give each decision's target and input level from the decisions before it.
+
+    The deck's control script applies the same rules inside ngspice, and the bench replays them on the
+    decisions read from the wave, so any difference between the two fails the run. A ramp that starts
+    on the wrong side of the threshold ends its target there.
+    """
+
+    def __init__(self, targets=None):
+        self.targets = len(TAPS) if targets is None else targets
+        self.tap = 0
+        self.finished = False
+        self._settle()
+
+    def _settle(self):
+        self.phase, self.count, self.level = SETTLING, 0, PROBE_MV
+
+    def _ramp(self, phase, level):
+        self.phase, self.level = phase, level
+        self.previous, self.streak, self.crossed = None, 0, False
+
+    def settles(self):
+        """Return the settling decisions and probes of the current target."""
+        return (FIRST_SETTLES if self.tap == 0 else BRACKET_SETTLES) + PROBES
+
+    def state(self):
+        """Return the target index, the phase and the input level in mV from the tap of the next decision."""
+        if self.finished:
+            raise ValueError("zq: no decision is left after the last target")
+        return self.tap, self.phase, self.level
+
+    def advance(self, decision):
+        """Take the decision at the current state and return False once every target is done."""
+        if self.finished:
+            raise ValueError("zq: a decision came after the last target")
+        moved = False
+        if self.phase == SETTLING:
+            if self.count < self.settles() - 1:
+                self.count += 1
+                self.level = PROBE_MV if self.count % 2 == 0 else -PROBE_MV
+            else:
+                self._ramp(UP, -RAMP_MV)
+        else:
+            far = decision if self.phase == UP else 1 - decision
+            if self.previous is None and far:
+                moved = True
+            else:
+                if self.previous is not None and decision != self.previous:
+                    self.crossed = True
+                self.previous = decision
+                self.streak = self.streak + 1 if far else 0
+                settled = self.crossed and self.streak >= RUN
+                if self.phase == UP:
+                    start = self.level - self.streak + 1 + APPROACH
+                    if (settled and start <= RAMP_MV) or self.level == RAMP_MV:
+                        self._ramp(DOWN, min(start, RAMP_MV))
+                    else:
+                        self.level += 1
+                elif settled or self.level == -RAMP_MV:
+                    moved = True
+                else:
+                    self.level -= 1
+        if moved:
+            self.tap += 1
+            if self.tap == self.targets:
+                self.finished = True
+                return False
+            self._settle()
+        return True
+
+
+def alternate_source(count):
+    """Return a PWL select that flips between 0 and 1 at every input change ahead of decisions 1 to count - 1."""
+    points = ["0 0"]
+    for k in range(1, count):
+        change = SETTLE + (k - 1) * PERIOD + HIGH + 2e-9
+        points += [f"{change:.6g} {(k - 1) % 2}", f"{change + EDGE:.6g} {k % 2}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def bracket_control(centres, vdd, wave, stop, max_step_ns):
+    """Return the control script that pauses after every decision and sets the idle sources for the next.
+
+    The run pauses at the end of each clock fall, where out still holds the decision. The script only
+    ever alters the source pair member that the select wave has idle, so the input moves on the select's
+    edge, 2 ns after the clock falls, as in the full ramps. Levels are altered by expression, because
+    $& prints six digits.
+    """
+    upper = " ".join(f"{vdd * ((TARGET_SELECT[tap] >> 1) & 1):g}" for tap in TAPS)
+    lower = " ".join(f"{vdd * (TARGET_SELECT[tap] & 1):g}" for tap in TAPS)
+    script = f"""
+.control
+set numdgt=12
+compose centres values {' '.join(f'{centre:.9g}' for centre in centres)}
+compose upper values {upper}
+compose lower values {lower}
+let k = 0
+let tap = 0
+let phase = {SETTLING}
+let count = 0
+let level = {PROBE_MV:g}
+let previous = -1
+let streak = 0
+let crossed = 0
+let finished = 0
+let later = {SETTLE + HIGH:.6g}
+stop when time = $&later
+tran 0.2n {stop:.6g} 0 {max_step_ns}n
+if time[length(time) - 1] lt later - 1e-12
+  echo Error: the bracketed ramps stopped short of the first decision
+  let finished = 1
+end
+while finished eq 0
+  let decision = v(out)[length(v(out)) - 1] gt {vdd / 2:g}
+  let moved = 0
+  if phase eq {SETTLING}
+    if count lt {BRACKET_SETTLES + PROBES - 1} - {BRACKET_SETTLES - FIRST_SETTLES} * (tap eq 0)
+      let count = count + 1
+      let level = {PROBE_MV:g} * (1 - 2 * (count % 2))
+    else
+      let phase = {UP}
+      let level = {-RAMP_MV:g}
+      let previous = -1
+      let streak = 0
+      let crossed = 0
+    end
+  else
+    let far = decision * ({DOWN} - phase) + (1 - decision) * (phase - {UP})
+    if (previous lt 0) and (far eq 1)
+      let moved = 1
+    else
+      if (previous ge 0) and (decision ne previous)
+        let crossed = 1
+      end
+      let previous = decision
+      let streak = (streak + 1) * far
+      let settled = (crossed eq 1) and (streak ge {RUN})
+      if phase eq {UP}
+        let start = level - streak + {1 + APPROACH}
+        if (settled and (start le {RAMP_MV:g})) or (level ge {RAMP_MV:g})
+          let phase = {DOWN}
+          let level = start
+          if level gt {RAMP_MV:g}
+            let level = {RAMP_MV:g}
+          end
+          let previous = -1
+          let streak = 0
+          let crossed = 0
+        else
+          let level = level + 1
+        end
+      else
+        if settled or (level le {-RAMP_MV:g})
+          let moved = 1
+        else
+          let level = level - 1
+        end
+      end
+    end
+  end
+  if moved eq 1
+    let tap = tap + 1
+    if tap eq {len(TAPS)}
+      let finished = 1
+    else
+      let phase = {SETTLING}
+      let count = 0
+      let level = {PROBE_MV:g}
+    end
+  end
+  let k = k + 1
+  if finished eq 0
+    let value = centres[tap] + level * 1e-3
+    let high1 = upper[tap]
+    let high0 = lower[tap]
+    let later = {SETTLE:g} + k * {PERIOD:g} + {HIGH:g}
+  else
+    let later = {SETTLE:g} + k * {PERIOD:g} - 0.5e-9
+  end
+  if k % 2 eq 0
+    alter vrampa dc = value
+    alter vtarget1a dc = high1
+    alter vtarget0a dc = high0
+  else
+    alter vrampb dc = value
+    alter vtarget1b dc = high1
+    alter vtarget0b dc = high0
+  end
+  delete all
+  stop when time = $&later
+  resume
+  if time[length(time) - 1] lt later - 1e-12
+    echo Error: the bracketed ramps stopped short of decision $&k
+    break
+  end
+end
+wrdata {wave} v(clk) v(out) v(ramp) v(inm) v(target1) v(target0)
+.endc
+.end
+"""
+    return script.strip().splitlines()
+
+
+def bracket_deck(header, netlist, vdd, vddq, wave, taps_v, max_step_ns=MAX_STEP_NS):
+    """Build the offset deck whose ramps follow the comparator's own decisions.
+
+    The instances are the full-ramp deck's, in the same order, so a mismatch sample draws the same
+    comparator. The ramp and each target select are a pair of DC sources blended by one select wave.
+    """
+    centres = [taps_v[f"ref_{tap}"] for tap in TAPS]
+    stop = SETTLE + (BRACKET_LIMIT + 1) * PERIOD
+    lines = front(header, netlist, vdd, vddq, top=False)
+    lines += ["* comparator clock and enables", f"vclk clksrc 0 {clock_source(BRACKET_LIMIT, vdd)}",
+              f"rclk clksrc clk {CLOCK_OHM}", f"cwclk clk 0 {CLOCK_WIRE}"]
+    lines += driver("en", 1, vdd) + driver("node1", 1, vdd) + driver("node0", 0, vdd) + driver("swap", 0, vdd)
+    lines += ["* each pair's idle source takes the next decision's value", f"vsel sel 0 {alternate_source(BRACKET_LIMIT)}"]
+    first = TARGET_SELECT[TAPS[0]]
+    for bit in (1, 0):
+        level = vdd * ((first >> bit) & 1)
+        lines += [f"vtarget{bit}a target{bit}a 0 {level:g}", f"vtarget{bit}b target{bit}b 0 {level:g}",
+                  f"btarget{bit} target{bit}_src 0 v = v(target{bit}a) + (v(target{bit}b) - v(target{bit}a)) * v(sel)",
+                  f"xbtarget{bit} target{bit} target{bit}_src vdd vss sg13g2_buf_1"]
+    start = centres[0] + PROBE_MV * 1e-3
+    lines += ["* pad ramp through the lane's source resistance", f"vrampa rampa 0 {start:.9g}",
+              f"vrampb rampb 0 {start:.9g}", "bramp ramp 0 v = v(rampa) + (v(rampb) - v(rampa)) * v(sel)",
+              f"rramp ramp pad {NODE_OHM}", "cpad pad 0 200f", "vzq zq 0 0", "vncal ncal 0 0",
+              "xref en t80 t60 t50 t40 vddq vss ref_div",
+              "xmux node1 node0 target1 target0 swap zq ncal pad t80 t60 t50 t40 inp inm vddq vss cmp_mux",
+              "xcmp inp inm clk en out vdd vss zq_cmp", "cout out 0 5f"]
+    lines += ["", ".option method=gear"] + bracket_control(centres, vdd, wave, stop, max_step_ns)
+    return "\n".join(line for line in lines if line != "") + "\n"
+
+
+def bracketed(levels, results, rising, lead=0):
+    """Raise unless a ramp holds lead decisions before its first change and RUN after its last one.
+
+    A ramp that runs to the full ramp's own end needs no decisions past its last change.
+    """
+    changes = np.nonzero(np.diff(results))[0]
+    if len(changes) == 0:
+        raise ValueError("zq: the ramp does not cross the comparator's threshold")
+    if changes[0] + 1 < lead:
+        raise ValueError(f"zq: the ramp approaches its flip over {changes[0] + 1} decisions, under {lead}")
+    top = RAMP_MV if rising else -RAMP_MV
+    if len(results) - changes[-1] - 1 < RUN and levels[-1] != top:
+        raise ValueError(f"zq: the ramp stops {len(results) - changes[-1] - 1} decisions after its flip, under {RUN}")
+
+
+def bracket_target(time, clk, out, node, target, records, vdd):
+    """Return one target's offset, hysteresis, probe errors and flips, and its clock-to-out times.
+
+    records holds the target's decisions as (index, phase, level in mV).
+    """
+    def indices(phase):
+        return [k for k, step, _ in records if step == phase]
+
+    def levels(phase):
+        return [level for _, step, level in records if step == phase]
+    up, down = indices(UP), indices(DOWN)
+    if not up or not down:
+        raise ValueError("zq: a ramp started on the far side of the comparator's threshold")
+    probes = indices(SETTLING)[-PROBES:]
+    reference = float(np.interp(SETTLE + up[0] * PERIOD - 1e-9, time, target))
+    probe_in, probe_out, probe_delays = listed_decisions(time, clk, out, node, probes, vdd, reference)
+    up_in, up_out, up_delays = listed_decisions(time, clk, out, node, up, vdd, reference)
+    down_in, down_out, down_delays = listed_decisions(time, clk, out, node, down, vdd, reference)
+    bracketed(levels(UP), up_out, True)
+    bracketed(levels(DOWN), down_out, False, 0 if levels(UP)[-1] == RAMP_MV else APPROACH)
+    rise = threshold(up_in, up_out, True)
+    fall = threshold(down_in, down_out, False)
+    wrong = int(np.sum((probe_in > 0).astype(int) != probe_out))
+    flips = [delay for delay in probe_delays + up_delays + down_delays if delay is not None]
+    result = {"offset": -(rise + fall) / 2, "hysteresis": rise - fall, "probe_errors": wrong,
+              "probe_flips": len([delay for delay in probe_delays if delay is not None])}
+    return result, flips
+
+
+def bracket_figures(table, taps_v, vdd):
+    """Replay the bracketed ramps' rules on a wave and return every target's figures and the decision time.
+
+    Each decision's input and target must be those the rules give after the decisions before it, and
+    the wave must end after the last one.
+    """
+    time = table[:, 0]
+    clk, out, node, target, upper, lower = (table[:, 2 * c + 1] for c in range(6))
+    rules = BracketedRamps()
+    records = [[] for _ in TAPS]
+    k = 0
+    while True:
+        tap, phase, level = rules.state()
+        edge, decision = read_decision(time, clk, out, k, vdd)
+        wanted = taps_v[f"ref_{TAPS[tap]}"] + level * 1e-3
+        applied = float(np.interp(edge - 0.2e-9, time, node))
+        if abs(applied - wanted) > 1e-6:
+            raise ValueError(f"zq: decision {k} saw {applied:.7f} V where the rules give {wanted:.7f} V")
+        select = TARGET_SELECT[TAPS[tap]]
+        for wave, bit in ((upper, (select >> 1) & 1), (lower, select & 1)):
+            if abs(float(np.interp(edge, time, wave)) - bit * vdd) > 0.1 * vdd:
+                raise ValueError(f"zq: decision {k} was not made against {TAPS[tap]}")
+        records[tap].append((k, phase, level))
+        if not rules.advance(decision):
+            break
+        k += 1
+    if time[-1] > SETTLE + (k + 1) * PERIOD - EDGE:
+        raise ValueError(f"zq: the run went on past its last decision, {k}")
+    figures = {"decisions": k + 1}
+    longest = 0.0
+    for index, tap in enumerate(TAPS):
+        try:
+            figures[tap], flips = bracket_target(time, clk, out, node, target, records[index], vdd)
+        except ValueError as error:
+            figures[tap] = {"error": str(error)}
+            continue
+        if not flips:
+            figures[tap] = {"error": f"zq: {tap} never flipped"}
+            continue
+        longest = max([longest] + flips)
+    figures["decision_ns"] = longest * 1e9
+    return figures
+
+
+def bracket_offsets(header, netlist, folder, vdd, vddq, taps_v, max_step_ns=MAX_STEP_NS):
+    """Run the bracketed ramps and return every target's figures and the decision time."""
+    folder = pathlib.Path(folder)
+    wave = folder / "bracket.txt"
+    deck = bracket_deck(header, netlist, vdd, vddq, wave, taps_v, max_step_ns)
+    spice.run(deck, folder, name="bracket.sp", paused=True)
+    return bracket_figures(spice.read_table(wave, 6), taps_v, vdd)
+
+
 def comparator_offsets(header, netlist, folder, vdd, vddq, taps_v):
     """Return the input-referred offset at each target's common mode in V and the decision time.
 
-    taps_v holds the divider's measured taps, on which each target's ramp is centred.
+    taps_v holds the divider's measured taps, on which each target's ramp is centred. The bracketed
+    ramps run first, and the full ramps stand in if ngspice stops or a target's bracketed ramps cannot
+    give the full ramps' answer.
     """
-    figures = offset_figures(header, netlist, folder, vdd, vddq, taps_v=taps_v)
-    failed = [f"{tap}: {figures[tap]['error']}" for tap in TAPS if "error" in figures[tap]]
-    if failed:
-        raise RuntimeError("zq comparator failed at " + "; ".join(failed))
+    start = child_cpu()
+    figures, source = None, "full ramps"
+    try:
+        found = bracket_offsets(header, netlist, folder, vdd, vddq, taps_v)
+        failed = [f"{tap}: {found[tap]['error']}" for tap in TAPS if "error" in found[tap]]
+        if failed:
+            print("zq: bracketed ramps unresolved at " + "; ".join(failed), flush=True)
+        else:
+            figures, source = found, f"bracketed ramps, {found['decisions']} decisions"
+    except (RuntimeError, ValueError) as error:
+        print(f"zq: bracketed ramps failed: {error}", flush=True)
+    if figures is None:
+        figures = offset_figures(header, netlist, folder, vdd, vddq, taps_v=taps_v)
+        failed = [f"{tap}: {figures[tap]['error']}" for tap in TAPS if "error" in figures[tap]]
+        if failed:
+            raise RuntimeError("zq comparator failed at " + "; ".join(failed))
     result = {f"zq_off_{tap}": figures[tap]["offset"] for tap in TAPS}
     result["zq_decision_ns"] = figures["decision_ns"]
+    print(f"zq: comparator offsets from {source}: "
+          + ", ".join(f"{tap} {result[f'zq_off_{tap}'] * 1e3:.3f} mV" for tap in TAPS)
+          + f", decision time {result['zq_decision_ns']:.3f} ns, {child_cpu() - start:.1f} CPU seconds", flush=True)
     return result
 
 
@@ -465,8 +842,14 @@ def iv_grid(vddq):
     return np.arange(IV_POINTS) * vddq / (IV_POINTS - 1)
 
 
+# The replicas' slices sit side by side between the supply and the pin, each switched by its own code
+# bit, so at one pin voltage a code's current is code 0's plus each of its bits' own increment. The
+# tables sweep code 0 and the four one-bit codes, and compose the rest.
+SLICE_CODES = (0, 1, 2, 4, 8)
+
+
 def iv_deck(header, netlist, vdd, vddq, folder):
-    """Build the DC sweeps of both replicas at every code, each written to its own table."""
+    """Build the DC sweeps of both replicas at code 0 and each one-bit code, each written to its own table."""
     pins = {"clk": "clk", "zq": "zq", "pad": "pad", "ncal": "ncal", "out": "out"}
     lines = front(header, netlist, vdd, vddq)
     lines += block("zq", {"en": 0, "rep_pu": 0, "rep_pd": 0}, (0, 0), (3, 0, 0), vdd, pins)
@@ -475,19 +858,33 @@ def iv_deck(header, netlist, vdd, vddq, folder):
     step = vddq / (IV_POINTS - 1)
     sweep = f"0 {vddq:.6g} {step:.9g}"
     files = {}
-    for code in range(CODES):
+    for code in SLICE_CODES:
         lines += ["alter vzq_rep_pu dc = %g" % vdd, "alter vzq_rep_pd dc = 0"]
         lines += alter_code("zq_pcode", code, 4, vdd)
         for table, source, node in (("zq1_pu", "vzq", "zq"), ("zq2_pu", "vncal", "ncal")):
             files[f"{table}_{code}"] = folder / f"{table}_{code}.txt"
             lines += [f"dc {source} {sweep}", f"wrdata {files[f'{table}_{code}']} v({node}) {source}#branch"]
-    for code in range(CODES):
+    for code in SLICE_CODES:
         lines += ["alter vzq_rep_pu dc = 0", "alter vzq_rep_pd dc = %g" % vdd]
         lines += alter_code("zq_ncode", code, 4, vdd)
         files[f"zq2_pd_{code}"] = folder / f"zq2_pd_{code}.txt"
         lines += [f"dc vncal {sweep}", f"wrdata {files[f'zq2_pd_{code}']} v(ncal) vncal#branch"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines), files
+
+
+def compose_codes(slices):
+    """Return every code's currents from code 0's and the one-bit codes' currents at the same pin voltages."""
+    missing = [code for code in SLICE_CODES if code not in slices]
+    if missing:
+        raise ValueError(f"zq: slice tables missing for codes {missing}")
+    base = np.asarray(slices[0], dtype=float)
+    if any(np.asarray(slices[code]).shape != base.shape for code in SLICE_CODES):
+        raise ValueError("zq: slice tables differ in length")
+    steps = {bit: np.asarray(slices[1 << bit], dtype=float) - base for bit in range(4)}
+    return [[float(amps) for amps in base + sum((steps[bit] for bit in range(4) if code >> bit & 1),
+                                                np.zeros_like(base))]
+            for code in range(CODES)]
 
 
 def iv_table(path, vddq, pull_down):
@@ -506,8 +903,10 @@ def zq_iv(header, netlist, folder, vdd, vddq):
     deck, files = iv_deck(header, netlist, vdd, vddq, folder)
     spice.run(deck, folder, name="iv.sp")
     tables = {}
-    for key, path in files.items():
-        tables[key] = iv_table(path, vddq, key.startswith("zq2_pd"))
+    for table in ("zq1_pu", "zq2_pu", "zq2_pd"):
+        slices = {code: iv_table(files[f"{table}_{code}"], vddq, table == "zq2_pd") for code in SLICE_CODES}
+        for code, amps in enumerate(compose_codes(slices)):
+            tables[f"{table}_{code}"] = amps
     for code in range(CODES):
         up, down = tables[f"zq1_pu_{code}"], tables[f"zq2_pd_{code}"]
         if not (up[0] > 0 and down[-1] > 0):

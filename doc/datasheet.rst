@@ -1536,13 +1536,16 @@ ZQ searches
 Comparator
    ``zq_cmp`` has a complementary preamplifier (n and p input pairs with 40 uA tails, folded through
    4 x 4 um mirrors into 8 kOhm loads) ahead of a StrongARM latch. The latch outputs drive equal
-   low-threshold inverters and a NOR set-reset latch, which holds the decision. For the model's
-   parameters one ``zq_cmp`` sits behind the real ``ref_div`` and ``cmp_mux`` and senses a pad ramp
-   (120 Ohm, 200 fF) at each target in turn, with 10 settling decisions, 4 probes, and a ramp from
-   -16 to +16 mV in 1 mV steps, up and down, centred on the tap that the bench measured (-8 to +8 mV
-   around the nominal ratio when the table below was made). Its clock reaches the comparator through
-   50 Ohm, with Gear integration at steps of at most 0.1 ns. The bare comparator runs drive each input
-   through 2 kOhm with 1 pF and ramp in 0.4 mV steps.
+   low-threshold inverters and a NOR set-reset latch, which holds the decision. In the ZQ block bench
+   one ``zq_cmp`` sits behind the real ``ref_div`` and ``cmp_mux`` and senses a pad ramp (120 Ohm,
+   200 fF) at each target in turn, with 10 settling decisions, 4 probes, and a ramp from -16 to +16 mV
+   in 1 mV steps, up and down, centred on the tap that the bench measured (-8 to +8 mV around the
+   nominal ratio when the table below was made). For the model's parameters the same deck runs
+   bracketed ramps: 4 settling decisions (2 at the first target) and the probes, the same 1 mV steps up
+   from -16 mV, and 1 mV steps down from 12 mV above the up ramp's flip (or from +16 mV), each ramp
+   stopping two decisions past its last change. Their offsets match the full ramps' within 0.01 mV. Its
+   clock reaches the comparator through 50 Ohm, with Gear integration at steps of at most 0.1 ns. The
+   bare comparator runs drive each input through 2 kOhm with 1 pF and ramp in 0.4 mV steps.
 
    .. list-table::
       :header-rows: 1

@@ -451,6 +451,41 @@ Comparator deck stopped on its clock node
    estimate on it (20 fF was also tried) the deck runs through, and the other samples and corners were
    run again before the next CI run.
 
+Comparator deck repeated by every bench
+   Every lane, model and calibration bench and every mismatch sample runs the comparator's offset deck,
+   which took 232 CPU seconds at typical beside other jobs, for 320 decisions that mostly sit far from
+   the flips. The ramps now stop two decisions past their last change, because any later change would
+   fail the toggle check in any case. The down ramp starts 12 mV above the up ramp's flip instead of at
+   +16 mV, and a target takes 4 settling decisions after its switch instead of 10. Rules in the deck's
+   control script choose each input from the decisions before it while the run pauses after each clock
+   fall, and the bench replays the same rules on the wave. The deck then took 138 CPU seconds for 168
+   decisions on the same machine, and the offsets at typical, slow and one mismatch sample stayed
+   within 0.008 mV of the full ramps' (the tap's reference at ``t50``, slow), with the decision time
+   within 0.006 ns. The full ramps run whenever the bracketed ramps fail.
+
+Comparator threshold with a memory
+   A first cut of the bracketed ramps bracketed each flip with a coarse ramp and then ran short 1 mV ramps
+   across it. At ``t80`` its up ramp flipped one step later than the full ramp, which moved the offset
+   from +0.09 to -0.41 mV at typical. Full ramps that started 6, 8, 10 and 16 mV below the flip showed
+   that the decision at the flip depends on about the last nine decisions, and only starts of 10 mV or
+   more matched. The up ramp therefore keeps the full ramp's start at -16 mV, and the down ramp descends
+   at least 12 steps to its flip.
+
+Comparator deck step size
+   Steps of at most 0.5 ns would have halved the deck's CPU time again and left ``t40`` to ``t60``
+   within 0.001 mV. At ``t80`` the flips moved instead, because its offset is not settled in the step.
+   Steps of at most 0.05, 0.1, 0.2 and 0.5 ns gave -0.41, +0.09, -0.41 and -0.91 mV at typical, and the
+   full ramps with 0.5 ns steps stopped on a timestep too small at the clock node. The deck keeps its
+   0.1 ns steps, so the ``t80`` figures stay those of earlier runs, and they carry about half a
+   millivolt of numerical error.
+
+Replica tables swept code by code
+   The I-V deck swept both replicas at all 16 codes, 48 sweeps in 35 CPU seconds. The slices sit side
+   by side between the supply and the pin, so a code's current is code 0's plus the increment of each of
+   its bits at the same pin voltage. The deck now sweeps code 0 and the four one-bit codes and composes
+   the other codes, 15 sweeps in 10 CPU seconds, and the composed tables agree with the swept ones to
+   within 1.4e-8 of the current at typical, slow and one mismatch sample.
+
 Strobe delay line
 -----------------
 

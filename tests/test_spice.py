@@ -110,3 +110,23 @@ def test_prepare_replaces_the_start_up_file_whole(tmp_path):
     spice.prepare(folder)
     assert (folder / ".spiceinit").read_text() == text
     assert sorted(path.name for path in folder.iterdir()) == [".spiceinit"]
+
+
+PAUSED_LOG = ("1 : condition met: stop  when time = 1.1e-07\ndoAnalyses: pause requested\n"
+              "tran simulation interrupted\n")
+
+
+@pytest.mark.parametrize("log, paused, fails", [
+    (PAUSED_LOG, True, False),
+    (PAUSED_LOG, False, True),
+    (PAUSED_LOG + "doAnalyses: TRAN:  Timestep too small; time = 1.3e-06\ntran simulation(s) aborted\n", True, True),
+    (PAUSED_LOG + "simulation aborted\n", True, True),
+    (PAUSED_LOG + "Error: the bracketed ramps stopped short of decision 12\n", True, True)])
+def test_run_lets_pauses_through_and_nothing_else(tmp_path, monkeypatch, log, paused, fails):
+    print(f"paused {paused}: {log.splitlines()[-1]}")
+    monkeypatch.setattr(subprocess, "run", lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, log, ""))
+    if fails:
+        with pytest.raises(RuntimeError):
+            spice.run("* deck\n.end\n", tmp_path / "run", paused=paused)
+    else:
+        assert spice.run("* deck\n.end\n", tmp_path / "run", paused=paused) == log

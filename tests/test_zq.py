@@ -239,3 +239,188 @@ def test_offset_deck_writes_times_with_twelve_digits():
     control = deck.split(".control")[1]
     assert control.index("set numdgt=12") < control.index("tran ")
     assert f"0 {zq.MAX_STEP_NS}n" in control
+
+
+# bracketed ramps
+
+def run_rules(offsets_mv, lag_mv=0.0):
+    """Drive the bracketed ramps' rules with a comparator per target and return each decision.
+
+    A comparator decides high when level + offset > 0, and lag moves its threshold against the last
+    decision, as the latch's memory would.
+    """
+    rules = zq.BracketedRamps()
+    steps, previous = [], None
+    while True:
+        tap, phase, level = rules.state()
+        memory = 0.0 if previous is None else (lag_mv if previous == 0 else -lag_mv)
+        decision = int(level + offsets_mv[tap] - memory > 0)
+        steps.append((tap, phase, level, decision))
+        previous = decision
+        if not rules.advance(decision):
+            return steps
+
+
+def ramp_threshold(steps, tap, phase):
+    """Return the count-based flip point in mV of one target's ramp in one direction."""
+    levels = [level for index, step, level, _ in steps if index == tap and step == phase]
+    results = [decision for index, step, _, decision in steps if index == tap and step == phase]
+    return zq.threshold(np.array(levels) * 1e-3, np.array(results), phase == zq.UP) * 1e3
+
+
+def full_threshold(offset_mv, lag_mv, rising):
+    """Return the full ramp's flip point in mV for the same comparator."""
+    levels = np.linspace(-zq.RAMP_MV, zq.RAMP_MV, zq.RAMP_STEPS + 1)
+    levels = levels if rising else levels[::-1]
+    previous, results = (0 if rising else 1), []
+    for level in levels:
+        previous = int(level + offset_mv - (lag_mv if previous == 0 else -lag_mv) > 0)
+        results.append(previous)
+    return zq.threshold(levels * 1e-3, np.array(results), rising) * 1e3
+
+
+@pytest.mark.parametrize("lag_mv", [0.0, 0.6])
+def test_bracketed_ramps_find_the_full_ramps_flips(lag_mv):
+    offsets = [0.3, -4.6, 7.4, -13.2]
+    print(f"offsets {offsets} mV, lag {lag_mv} mV")
+    steps = run_rules(offsets, lag_mv)
+    for tap, offset in enumerate(offsets):
+        for phase, rising in ((zq.UP, True), (zq.DOWN, False)):
+            assert ramp_threshold(steps, tap, phase) == pytest.approx(full_threshold(offset, lag_mv, rising))
+    assert len(steps) < len(zq.TAPS) * len(zq.ramp_levels(zq.SETTLES))
+    print(f"{len(steps)} decisions")
+
+
+def test_bracketed_ramps_sequence():
+    steps = run_rules([0.3, 0.3, 0.3, 0.3])
+    for tap in range(len(zq.TAPS)):
+        mine = [(phase, level) for index, phase, level, _ in steps if index == tap]
+        settles = [level for phase, level in mine if phase == zq.SETTLING]
+        up = [level for phase, level in mine if phase == zq.UP]
+        down = [level for phase, level in mine if phase == zq.DOWN]
+        assert len(settles) == (zq.FIRST_SETTLES if tap == 0 else zq.BRACKET_SETTLES) + zq.PROBES
+        assert settles[-1] == -zq.PROBE_MV and settles[0] == zq.PROBE_MV
+        # Flip at level 0, so the up ramp stops RUN highs past it and the down ramp starts APPROACH above it
+        assert up == list(np.arange(-zq.RAMP_MV, zq.RUN))
+        assert down[0] == zq.APPROACH and down[-1] == -zq.RUN
+        assert np.all(np.diff(down) == -1)
+
+
+def test_up_ramp_runs_to_the_top_when_its_flip_is_high():
+    steps = run_rules([-6.5, 0.3, 0.3, 0.3])
+    up = [level for index, phase, level, _ in steps if index == 0 and phase == zq.UP]
+    down = [level for index, phase, level, _ in steps if index == 0 and phase == zq.DOWN]
+    assert up[-1] == zq.RAMP_MV and down[0] == zq.RAMP_MV
+
+
+def test_ramp_starting_on_the_far_side_ends_its_target():
+    steps = run_rules([20.0, 0.3, 0.3, 0.3])
+    first = [(phase, level) for index, phase, level, _ in steps if index == 0]
+    assert first[-1] == (zq.UP, -zq.RAMP_MV)
+    assert not any(phase == zq.DOWN for phase, _ in first)
+    rules = zq.BracketedRamps(targets=1)
+    while rules.advance(0):
+        pass
+    with pytest.raises(ValueError):
+        rules.advance(0)
+    with pytest.raises(ValueError):
+        rules.state()
+
+
+def test_bracketed_checks_the_margins():
+    zq.bracketed([-3, -2, -1, 0, 1, 2], [0, 0, 0, 1, 1, 1], True)
+    zq.bracketed([14, 15, 16], [0, 0, 1], True)
+    with pytest.raises(ValueError):
+        zq.bracketed([-3, -2, -1, 0, 1], [0, 0, 0, 0, 1], True)
+    with pytest.raises(ValueError):
+        zq.bracketed([4, 3, 2, 1, 0], [1, 1, 0, 0, 0], False, lead=zq.APPROACH)
+    with pytest.raises(ValueError):
+        zq.bracketed([-3, -2, -1], [0, 0, 0], True)
+
+
+def bracket_waves(taps_v, offsets_mv, delay=0.7e-9):
+    """Return a wave table that follows the rules for comparators with these offsets."""
+    steps = run_rules(offsets_mv)
+    time = np.arange(0, zq.SETTLE + len(steps) * zq.PERIOD - 0.5e-9, 50e-12)
+    clk, out, node, target, upper, lower = (np.zeros_like(time) for _ in range(6))
+    for k, (tap, _, level, decision) in enumerate(steps):
+        rise = zq.SETTLE + k * zq.PERIOD
+        centre = taps_v[f"ref_{zq.TAPS[tap]}"]
+        select = zq.TARGET_SELECT[zq.TAPS[tap]]
+        ahead = time >= rise - 5e-9
+        clk[(time >= rise) & (time < rise + zq.HIGH)] = VDD
+        node[ahead] = centre + level * 1e-3
+        target[ahead] = centre
+        upper[ahead] = VDD * ((select >> 1) & 1)
+        lower[ahead] = VDD * (select & 1)
+        out[time >= rise + delay] = VDD * decision
+    return np.column_stack([time, clk, time, out, time, node, time, target, time, upper, time, lower])
+
+
+TAPS_V = {"ref_t40": 0.482, "ref_t50": 0.604, "ref_t60": 0.721, "ref_t80": 0.961}
+
+
+def test_bracket_figures_from_waves():
+    offsets = [0.3, -4.6, 7.4, 2.2]
+    figures = zq.bracket_figures(bracket_waves(TAPS_V, offsets), TAPS_V, VDD)
+    print({tap: figures[tap] for tap in zq.TAPS}, figures["decision_ns"])
+    for tap, offset in zip(zq.TAPS, offsets):
+        assert figures[tap]["offset"] * 1e3 == pytest.approx(offset, abs=0.5)
+        assert figures[tap]["probe_errors"] == 0
+    assert figures["decision_ns"] == pytest.approx(0.7, abs=0.02)
+
+
+@pytest.mark.parametrize("damage", ["level", "target", "longer", "clock"])
+def test_garbled_bracket_wave_fails(damage):
+    table = bracket_waves(TAPS_V, [0.3, -4.6, 7.4, 2.2])
+    time = table[:, 0]
+    at = zq.SETTLE + 30 * zq.PERIOD
+    window = (time > at - 1e-9) & (time < at + 1e-9)
+    if damage == "level":
+        table[window, 5] += 0.1e-3
+    elif damage == "target":
+        table[window, 11] = VDD - table[window, 11]
+    elif damage == "clock":
+        table[(time > at - 1e-9) & (time < at + zq.HIGH), 1] = 0.0
+    else:
+        extra = np.arange(1, 601) * 50e-12 + time[-1]
+        tail = np.tile(table[-1], (len(extra), 1))
+        tail[:, 0::2] = extra[:, None]
+        table = np.vstack([table, tail])
+    with pytest.raises(ValueError):
+        zq.bracket_figures(table, TAPS_V, VDD)
+
+
+def test_bracket_deck_keeps_the_instances_in_order():
+    """The mismatch draws follow the instances, so both decks must list the same ones in the same order."""
+    full = zq.offset_deck("header.spice", "cells.spice", VDD, VDD, "ramp.txt", taps_v=TAPS_V)
+    bracket = zq.bracket_deck("header.spice", "cells.spice", VDD, VDD, "bracket.txt", TAPS_V)
+    instances = [[line for line in deck.splitlines() if line.startswith("x")] for deck in (full, bracket)]
+    assert instances[0] == instances[1] and len(instances[0]) == 5
+    control = bracket.split(".control")[1]
+    assert f"0 {zq.MAX_STEP_NS}n" in control
+    assert "compose centres values 0.482 0.604 0.721 0.961" in control
+    assert "alter vrampa dc = value" in control and "$&value" not in control
+    assert "wrdata bracket.txt v(clk) v(out) v(ramp) v(inm) v(target1) v(target0)" in control
+
+
+# replica tables from their slices
+
+def test_codes_composed_from_slices():
+    base = np.array([1.0, 2.0, 3.0])
+    slices = {0: base, 1: base + 0.1, 2: base + 0.2, 4: base + 0.4, 8: base + 0.8}
+    codes = zq.compose_codes(slices)
+    assert len(codes) == zq.CODES
+    assert codes[5] == pytest.approx(list(base + 0.5))
+    assert codes[15] == pytest.approx(list(base + 1.5))
+    assert codes[0] == pytest.approx(list(base))
+
+
+def test_missing_or_short_slice_fails():
+    base = [1.0, 2.0, 3.0]
+    slices = {0: base, 1: base, 2: base, 8: base}
+    with pytest.raises(ValueError):
+        zq.compose_codes(slices)
+    slices[4] = base[:2]
+    with pytest.raises(ValueError):
+        zq.compose_codes(slices)
