@@ -103,12 +103,20 @@ def model(ctx):
     for name in ("delay_trace", "vref_h_trace", "vref_m_trace", "vref_l_trace"):
         runs = plots.sweep_runs(figures[name])
         print(f"model {name} passing runs: " + (", ".join(f"{first}..{last}" for first, last in runs) or "none"))
-    print(f"wake_clocks = {figures['wake_clocks']}")
+    print(f"model wake_first_word_errors: {figures['wake_first_word_errors']}")
+
+    # The model prints no wake time when the first word after the wake is misread
+    failures = []
+    if "wake_clocks" in figures:
+        print(f"wake_clocks = {figures['wake_clocks']}")
+    else:
+        failures.append(f"the first word after the wake has {figures['wake_first_word_errors']} symbol errors on the "
+                        "model, so it gives no wake time")
     print(f"cpu_minutes: {corner_model.cpu_minutes():.1f}")
     if os.environ.get("PLAQ_TRACE_PLOT"):
         plots.training_trace(figures, os.environ["PLAQ_TRACE_PLOT"],
                              f"training on the model, {ctx.corner} corner, {len(figures['delay_trace'])} delay codes")
-    return []
+    return failures
 
 
 def main(bench):

@@ -12,7 +12,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 BLOCKS = {"ser_plane": ["ser_mux2", "clk_buf"], "tx_leg": ["tx_leg", "pad_esd"], "pad_esd": ["pad_esd"],
           "rx_term": ["rx_term"], "vref_dac": ["vref_dac"], "slicer": ["slicer"], "dqs_rx": ["dqs_rx"],
           "oe_split": ["clk_buf", "oe_split", "tx_leg", "pad_esd"],
-          "vref_tie": ["vref_tie", "vref_dac", "rx_term", "pad_esd", "slicer", "tx_leg"]}
+          "vref_tie": ["vref_tie", "vref_dac", "rx_term", "pad_esd", "slicer", "tx_leg"],
+          "slicer_lag": ["slicer", "clk_buf", "vref_dac"]}
 
 
 def signoff_environment(tmp_path, cells=("pad_esd",), header="* corner slow\n", vdd="1.14", vddq="1.14"):
