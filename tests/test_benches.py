@@ -1242,12 +1242,22 @@ def test_tie_misses(key, value):
 # slicer overdrive recovery
 
 
+def overdrive_clock(time):
+    """Return the bench's clock, rising every period from its first edge to one after the judged edge."""
+    rises = [overdrive.first_edge() + k * overdrive.PERIOD for k in range(overdrive.CLOCKED_EDGES + 2)]
+    return square(time, rises, overdrive.PERIOD, 20e-12)
+
+
+def overdrive_time():
+    """Return a time axis over the judged edge at 1 ps."""
+    return np.arange(0, overdrive.edge_time() + overdrive.PERIOD, 1e-12)
+
+
 def test_overdrive_lead_known_times():
     print("slicer_overdrive: pad crossing 430 ps before the judged clock crossing, both step directions")
-    time = np.linspace(0, 8e-9, 80001)
+    time = overdrive_time()
     edge = overdrive.edge_time()
-    rises = [overdrive.START + k * overdrive.PERIOD for k in range(7)]
-    clk = square(time, rises, overdrive.PERIOD, 20e-12)
+    clk = overdrive_clock(time)
     down = ramps(time, [edge - 430e-12], [1.2, 0.535], 40e-12)
     up = ramps(time, [edge - 250e-12], [0.45, 1.115], 40e-12)
     assert overdrive.measured_lead(time, clk, down, 1.2, 0.535, VDD) == pytest.approx(430e-12, abs=0.5e-12)
@@ -1256,14 +1266,41 @@ def test_overdrive_lead_known_times():
 
 def test_overdrive_lead_fails_without_step_or_edge():
     print("slicer_overdrive: a pad that never steps, and a clock without the judged edge, fail")
-    time = np.linspace(0, 8e-9, 8001)
-    rises = [overdrive.START + k * overdrive.PERIOD for k in range(7)]
-    clk = square(time, rises, overdrive.PERIOD, 20e-12)
+    time = overdrive_time()
+    clk = overdrive_clock(time)
     flat = np.full_like(time, 1.2)
     with pytest.raises(ValueError, match="never crosses"):
         overdrive.measured_lead(time, clk, flat, 1.2, 0.535, VDD)
     with pytest.raises(ValueError, match="no rising clock edge"):
         overdrive.measured_lead(time, np.zeros_like(time), flat, 1.2, 0.535, VDD)
+    early = time < overdrive.edge_time() - overdrive.PERIOD
+    with pytest.raises(ValueError, match="no rising clock edge"):
+        overdrive.measured_lead(time[early], clk[early], flat[early], 1.2, 0.535, VDD)
+
+
+@pytest.mark.parametrize("start, stop, vref, expected", [(1.2, 0.535, 0.57, 17.89e-12), (0.45, 1.095, 1.08, 19.07e-12),
+                                                         (0.69, 0.555, 0.57, 15.56e-12)])
+def test_overdrive_vref_delay_known(start, stop, vref, expected):
+    print(f"slicer_overdrive: a 40 ps ramp from {start} to {stop} V crosses {vref} V {expected * 1e12:.1f} ps after "
+          "its middle")
+    time = overdrive_time()
+    middle = overdrive.edge_time() - 300e-12
+    pin = ramps(time, [middle], [start, stop], overdrive.STEP_TIME)
+    assert overdrive.vref_delay(time, pin, start, stop, vref) == pytest.approx(expected, abs=0.2e-12)
+    clk = overdrive_clock(time)
+    lead = overdrive.measured_lead(time, clk, pin, start, stop, VDD)
+    instant = overdrive.vref_delay(time, pin, start, stop, vref) - lead
+    assert instant == pytest.approx(expected - 300e-12, abs=0.5e-12)
+
+
+def test_overdrive_vref_delay_fails_without_crossing():
+    print("slicer_overdrive: a pad that stops short of the Vref, or never steps, fails")
+    time = overdrive_time()
+    short = ramps(time, [overdrive.edge_time() - 300e-12], [1.2, 0.60], overdrive.STEP_TIME)
+    with pytest.raises(ValueError, match="never crosses the Vref"):
+        overdrive.vref_delay(time, short, 1.2, 0.60, 0.57)
+    with pytest.raises(ValueError, match="middle of its step"):
+        overdrive.vref_delay(time, np.full_like(time, 1.2), 1.2, 0.535, 0.57)
 
 
 def test_overdrive_bisection_finds_known_leads():
@@ -1293,23 +1330,77 @@ def test_overdrive_bisection_rejects_bad_rounds():
     assert list(low2) == [0.0, 300e-12] and list(high2) == [200e-12, 600e-12]
 
 
-def test_overdrive_lags_both_orders():
-    print("slicer_overdrive: each lag is the far start's lead less the near start's, cases in either order")
-    names = ["low_from_vddq", "low_from_near", "high_from_low", "high_from_near"]
-    leads = [640e-12, 350e-12, 300e-12, 410e-12]
-    lag = overdrive.lags(leads, names)
-    assert lag["low"] == pytest.approx(290e-12) and lag["high"] == pytest.approx(-110e-12)
-    lag2 = overdrive.lags(leads[::-1], names[::-1])
-    assert lag2 == lag
-    with pytest.raises(ValueError, match="no lead for high_from_near"):
-        overdrive.lags(leads[:3], names[:3])
+def test_overdrive_cases_cover_every_vref_and_margin():
+    print("slicer_overdrive: twelve cases, far and near starts on the right side of each Vref, ends past it")
+    steps = overdrive.cases(1.14)
+    assert len(steps) == 12 and len({step[0] for step in steps}) == 12
+    found = {step[0]: step[1:] for step in steps}
+    assert found["low_35mv_far"] == (0.57, 1.14, pytest.approx(0.535), 0)
+    assert found["mid_15mv_near"] == (0.84, pytest.approx(0.96), pytest.approx(0.825), 0)
+    assert found["high_35mv_far"] == (1.08, 0.45, pytest.approx(1.115), 1)
+    assert found["high_15mv_near"] == (1.08, pytest.approx(0.96), pytest.approx(1.095), 1)
+    for _, vref, start, stop, want in steps:
+        assert (start > vref > stop and want == 0) or (start < vref < stop and want == 1)
+
+
+def overdrive_leads():
+    """Return known leads of the twelve cases and their lags."""
+    names = [step[0] for step in overdrive.cases(1.2)]
+    leads = {name: 200e-12 for name in names}
+    expected = {("low", 35): 140e-12, ("mid", 35): 95e-12, ("high", 35): -20e-12,
+                ("low", 15): 180e-12, ("mid", 15): 120e-12, ("high", 15): 60e-12}
+    for (vref, margin), lag in expected.items():
+        leads[f"{vref}_{margin}mv_far"] = 200e-12 + lag
+    return names, [leads[name] for name in names], expected
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_overdrive_lags_known_in_either_order(order):
+    print(f"slicer_overdrive: each lag is the far start's lead less the near start's, cases in order {order}")
+    names, leads, expected = overdrive_leads()
+    lag = overdrive.lags(leads[::order], names[::order])
+    assert lag.keys() == expected.keys()
+    for key, value in expected.items():
+        assert lag[key] == pytest.approx(value)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_overdrive_worst_lag_either_order(order):
+    print(f"slicer_overdrive: the worst lag at each margin, Vrefs in order {order}")
+    lag = {("low", 35): 140e-12, ("mid", 35): 95e-12, ("high", 35): 141e-12, ("low", 15): 180e-12}
+    lag = dict(list(lag.items())[::order])
+    assert overdrive.worst_lag(lag, 35) == ("high", 141e-12)
+    assert overdrive.worst_lag(lag, 15) == ("low", 180e-12)
+    with pytest.raises(ValueError, match="no lag at 25"):
+        overdrive.worst_lag(lag, 25)
+
+
+def test_overdrive_lags_fail_on_a_missing_lead():
+    print("slicer_overdrive: a missing case's lead fails and is named")
+    names, leads, _ = overdrive_leads()
+    gone = names.index("mid_15mv_near")
+    with pytest.raises(ValueError, match="no lead for mid_15mv_near"):
+        overdrive.lags(leads[:gone] + leads[gone + 1:], names[:gone] + names[gone + 1:])
 
 
 def test_overdrive_deck_steps_each_case():
-    print("slicer_overdrive: deck steps each pad around its lead and names the slicer")
+    print("slicer_overdrive: deck steps each pad around its lead after the hold and names the slicer")
     steps = overdrive.cases(1.2)
     text = overdrive.deck(CONTEXT, steps, [400e-12] * len(steps))
     assert text.count(" slicer\n") == len(steps)
     edge = overdrive.edge_time()
+    assert edge - overdrive.LEAD_SPAN[1] - overdrive.STEP_TIME / 2 >= overdrive.HOLD
     assert f"{edge - 400e-12 - overdrive.STEP_TIME / 2:.6g} 1.200000" in text
     assert f"{edge - 400e-12 + overdrive.STEP_TIME / 2:.6g} 0.535000" in text
+    assert f"{edge - 400e-12 + overdrive.STEP_TIME / 2:.6g} 0.825000" in text
+    assert f"{edge - 400e-12 + overdrive.STEP_TIME / 2:.6g} 1.095000" in text
+    assert f"pulse(0 {{vdd}} {overdrive.first_edge() - 10e-12:.6g} 20p" in text
+    assert overdrive.first_edge() > overdrive.HOLD - 10e-9 and overdrive.first_edge() == pytest.approx(edge - 10e-9)
+
+
+def test_overdrive_step_inside_the_hold_fails():
+    print("slicer_overdrive: a lead that would step the pad inside the 20 ns hold fails")
+    too_long = overdrive.edge_time() - overdrive.HOLD
+    with pytest.raises(ValueError, match="inside the 20 ns hold"):
+        overdrive.step_source(1.2, 0.535, too_long)
+    assert overdrive.step_source(1.2, 0.535, overdrive.LEAD_SPAN[1]).startswith("pwl(0 1.200000")
