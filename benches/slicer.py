@@ -17,6 +17,15 @@ VREF_SOURCE = 2000.0
 VREF_DECOUPLING = "5p"
 MAX_STEP = "10p"
 
+# Supply ramp from 0 V, clock held low as through idle; q and qb are left out, because the latch has two states
+RAMP_TIME = 1e-6
+RAMP_HOLD = 0.5e-6
+RAMP_LEVELS = [0.57, 0.84, 1.08]
+RAMP_INPUT = 35e-3
+BIAS_NODES = ["nbu", "nb", "pb", "tailn", "tailnp", "tailp", "xp", "xm", "dpp", "dpm",
+              "ts0", "ts1", "ts2", "ts3", "ts4", "tsf"]
+SETTLE_LIMIT = 1e-3
+
 # Trip search at the end codes
 NOMINAL_STEP = 3e-3
 SEARCH_SPAN = 24e-3
@@ -204,6 +213,83 @@ def deck(context, cases, offsets):
     return "\n".join(lines) + "\n", vdd
 
 
+def ramp_deck(context, ramped):
+    """Build one slicer at each ramp level, pad 35 mV above its Vref, with the supply ramped from 0 V or at VDD.
+
+    The pad, the Vref and the high trim pins follow the supply as ratios of it, as the termination, the ladder
+    and the logic do. The clock stays low. The ramped deck keeps every bias node over its run, and the other
+    prints them at the operating point.
+    """
+    vdd = context.vdd
+    end = RAMP_TIME + RAMP_HOLD
+
+    def source(level):
+        return f"pwl(0 0 {RAMP_TIME:.6g} {level:.6f})" if ramped else f"{level:.6f}"
+
+    lines = [context.head("slicer bias after a supply ramp" if ramped else "slicer bias operating point"),
+             f"vdd vdd 0 {source(vdd)}",
+             "vss vss 0 0",
+             "vclk clk 0 0",
+             f"vcode codehigh 0 {source(vdd)}"]
+    for index, level in enumerate(RAMP_LEVELS):
+        lines += [f"vpin{index} inp{index} 0 {source(level + RAMP_INPUT)}",
+                  f"vref{index} ref{index} 0 {source(level)}",
+                  f"rref{index} ref{index} inm{index} {VREF_SOURCE}",
+                  f"cdecouple{index} inm{index} 0 {VREF_DECOUPLING}",
+                  f"xslicer{index} inp{index} inm{index} clk {spice.trim_pins(spice.TRIM_MID, high='codehigh', low='vss')} "
+                  f"q{index} qb{index} vdd vss slicer",
+                  f"cq{index} q{index} 0 5f",
+                  f"cqb{index} qb{index} 0 5f"]
+    probes = " ".join(bias_probes())
+    if ramped:
+        lines += [".control", f"tran {RAMP_TIME / 1000:.6g} {end:.6g}", f"wrdata ramp.txt {probes}", ".endc", ".end"]
+    else:
+        lines += [".control", "op", f"print {probes}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bias_probes():
+    """Return every bias node of every ramp slicer, in the order that the decks keep them."""
+    return [f"v(xslicer{index}.{node})" for index in range(len(RAMP_LEVELS)) for node in BIAS_NODES]
+
+
+def operating_point(log):
+    """Return every bias node's value printed at the operating point, failing if one is missing."""
+    values = spice.measures(log)
+    missing = [probe for probe in bias_probes() if probe not in values]
+    if missing:
+        raise ValueError(f"the operating point lacks {', '.join(missing[:3])}")
+    return {probe: values[probe] for probe in bias_probes()}
+
+
+def settle_errors(reference, settled):
+    """Return each bias node's distance from its operating point after the ramp, failing if one is missing."""
+    missing = sorted(set(reference) ^ set(settled))
+    if missing:
+        raise ValueError(f"{missing[0]} is missing from the operating point or the ramp")
+    return {probe: abs(settled[probe] - reference[probe]) for probe in reference}
+
+
+def worst_settle(errors):
+    """Return the bias node furthest from its operating point and that distance."""
+    if not errors:
+        raise ValueError("no bias node to judge")
+    probe = max(errors, key=errors.get)
+    return probe, errors[probe]
+
+
+def bias_ramp(context):
+    """Return every bias node's distance from its operating point at the end of a supply ramp from 0 V."""
+    folder = context.folder / "ramp"
+    reference = operating_point(spice.run(ramp_deck(context, False), folder, name="op.sp"))
+    spice.run(ramp_deck(context, True), folder, name="ramp.sp")
+    table = read_table(folder / "ramp.txt", len(bias_probes()))
+    if table[-1, 0] < RAMP_TIME + 0.9 * RAMP_HOLD:
+        raise ValueError("the ramp run ends before its hold")
+    settled = {probe: table[-1, 2 * index + 1] for index, probe in enumerate(bias_probes())}
+    return settle_errors(reference, settled)
+
+
 def crossing(time, wave, level, after, rising):
     """Return the first time after `after` that the wave crosses level in the given direction."""
     above = wave > level
@@ -322,6 +408,14 @@ def main():
     print(f"kickback_vref_mv = {kickback * 1e3:.2f}")
     print(f"kickback_mv = {max(kickback, max(pin_kicks)) * 1e3:.2f}")
     print(f"gate_drive_lowest_vref_v = {lowest:.3f}")
+
+    # Ramp the supply from 0 V and compare every bias node with the operating point
+    errors = bias_ramp(context)
+    probe, worst = worst_settle(errors)
+    print(f"supply ramp 0 to {vdd} V in {RAMP_TIME * 1e9:.0f} ns, held {RAMP_HOLD * 1e9:.0f} ns: {len(errors)} bias "
+          f"nodes, furthest from the operating point {probe}", flush=True)
+    print(f"bias_settle_mv = {worst * 1e3:.3f}")
+    print(f"bias_settled = {int(worst <= SETTLE_LIMIT)}")
 
 
 if __name__ == "__main__":

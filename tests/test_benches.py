@@ -774,6 +774,49 @@ def test_slicer_value_at_level(levels, values):
         slicer.at_level(levels, values[:1], 0.57)
 
 
+def test_slicer_operating_point_read_and_missing_node():
+    print("slicer: bias nodes read from the printed operating point, a missing one fails")
+    probes = slicer.bias_probes()
+    assert len(probes) == len(slicer.RAMP_LEVELS) * len(slicer.BIAS_NODES) and "v(xslicer2.tailnp)" in probes
+    log = "\n".join(f"{probe} = {0.1 + 0.01 * index:.6e}" for index, probe in enumerate(probes))
+    values = slicer.operating_point("Circuit: slicer\n" + log)
+    assert values["v(xslicer0.nbu)"] == pytest.approx(0.1) and len(values) == len(probes)
+    with pytest.raises(ValueError, match="lacks v\\(xslicer1.xm\\)"):
+        slicer.operating_point("\n".join(line for line in log.splitlines() if not line.startswith("v(xslicer1.xm)")))
+
+
+def test_slicer_settle_errors_known_and_missing():
+    print("slicer: distance of each bias node from its operating point, a node missing on either side fails")
+    reference = {"v(a)": 0.50, "v(b)": 0.30, "v(c)": 0.95}
+    settled = {"v(a)": 0.5004, "v(b)": 0.2980, "v(c)": 0.95}
+    errors = slicer.settle_errors(reference, settled)
+    assert errors["v(a)"] == pytest.approx(0.4e-3) and errors["v(b)"] == pytest.approx(2e-3) and errors["v(c)"] == 0
+    with pytest.raises(ValueError, match="v\\(c\\) is missing"):
+        slicer.settle_errors(reference, {"v(a)": 0.5, "v(b)": 0.3})
+    with pytest.raises(ValueError, match="v\\(d\\) is missing"):
+        slicer.settle_errors(reference, {**settled, "v(d)": 0.1})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slicer_worst_settle_either_order(order):
+    print(f"slicer: the bias node furthest from its operating point, nodes in order {order}")
+    errors = dict(list({"v(a)": 0.4e-3, "v(b)": 2e-3, "v(c)": 0.0}.items())[::order])
+    assert slicer.worst_settle(errors) == ("v(b)", 2e-3)
+    with pytest.raises(ValueError):
+        slicer.worst_settle({})
+
+
+def test_slicer_ramp_deck():
+    print("slicer: the ramp deck ramps supply, pads, Vrefs and high trim pins from 0 V with the clock low")
+    ramped = slicer.ramp_deck(CONTEXT, True)
+    steady = slicer.ramp_deck(CONTEXT, False)
+    assert f"vdd vdd 0 pwl(0 0 {slicer.RAMP_TIME:.6g} {VDD:.6f})" in ramped and "vclk clk 0 0" in ramped
+    assert f"vpin1 inp1 0 pwl(0 0 {slicer.RAMP_TIME:.6g} 0.875000)" in ramped
+    assert "xslicer2 inp2 inm2 clk vss vss vss vss codehigh q2" in ramped
+    assert ramped.count(" slicer\n") == len(slicer.RAMP_LEVELS) and "wrdata ramp.txt" in ramped
+    assert "pwl" not in steady and "\nop\n" in steady and f"vref0 ref0 0 {0.57:.6f}" in steady
+
+
 # slicer trim
 
 TRIM_TRIPS = np.array([3.1e-3 * (code - 16) + 0.4e-3 + (0.2e-3 if code % 2 else 0.0) for code in range(trim.CODES)])
