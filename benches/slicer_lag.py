@@ -49,11 +49,11 @@ def cases(vrefs, vddq):
     for level in LEVEL_NAMES:
         vref = vrefs[level]
         if level == "h":
-            found += [(f"{level}_far", vref, FAR_HIGH, vref + overdrive.MARGIN, 1),
-                      (f"{level}_near", vref, vref - overdrive.NEAR, vref + overdrive.MARGIN, 1)]
+            found += [(f"{level}_far", vref, FAR_HIGH, vref + overdrive.JUDGED_MARGIN, 1),
+                      (f"{level}_near", vref, vref - overdrive.NEAR, vref + overdrive.JUDGED_MARGIN, 1)]
         else:
-            found += [(f"{level}_far", vref, vddq, vref - overdrive.MARGIN, 0),
-                      (f"{level}_near", vref, vref + overdrive.NEAR, vref - overdrive.MARGIN, 0)]
+            found += [(f"{level}_far", vref, vddq, vref - overdrive.JUDGED_MARGIN, 0),
+                      (f"{level}_near", vref, vref + overdrive.NEAR, vref - overdrive.JUDGED_MARGIN, 0)]
     return found
 
 
@@ -286,7 +286,8 @@ def measured_leads(context, steps):
     shift = np.zeros(len(steps))
     for index in range(ROUNDS):
         tries = (low + high) / 2 - shift
-        leads, right, unsettled = overdrive.run_round(context, steps, tries, f"round{index + 1}", EDGE_INDEX)
+        leads, _, right, unsettled = overdrive.run_round(context, steps, tries, f"round{index + 1}", EDGE_INDEX,
+                                                           hold=0.0)
         shift = leads - tries
         low, high = overdrive.narrow_leads(low, high, leads, right)
         print(f"slicer_lag: round {index + 1} of {ROUNDS}, brackets up to {np.max(high - low) * 1e12:.1f} ps wide, "
@@ -310,7 +311,7 @@ def slicer_lag(ctx, levels, timing):
     steps = cases(vrefs, ctx.vddq)
     print(f"slicer_lag: {len(steps)} slicers on one deck, trim code {spice.TRIM_MID}, Vref at code {VREF_MID_CODE} "
           + ", ".join(f"{name} {value:.4f} V" for name, value in vrefs.items())
-          + f", {overdrive.MARGIN * 1e3:.0f} mV past each", flush=True)
+          + f", {overdrive.JUDGED_MARGIN * 1e3:.0f} mV past each", flush=True)
     context = types.SimpleNamespace(folder=ctx.folder / "slicer_lag", vdd=ctx.vdd,
                                     head=lambda title: "\n".join(characterise.front(ctx, title)[:3]) + "\n")
     leads = dict(zip((step[0] for step in steps), measured_leads(context, steps) * 1e12))

@@ -117,10 +117,10 @@ def fake_rounds(needed_s, shift_s):
     above the needed lead."""
     calls = []
 
-    def run_round(context, steps, tries, name, edge_index):
+    def run_round(context, steps, tries, name, index, hold):
         calls.append(name)
         leads = np.asarray(tries) + shift_s
-        return leads, (leads >= needed_s).astype(int), 0
+        return leads, np.zeros(len(leads)), (leads >= needed_s).astype(int), 0
     return run_round, calls
 
 
