@@ -181,10 +181,12 @@ def lane_deck(header, netlist, corner, channel, codes, beats, stop):
                 "rx_half\n")
 
     # Transient
-    # KLU and a relative tolerance of 2e-3 cut the transient by a third and moved the typical eye by 0.24 mV.
+    # Use the default sparse solver with a 1 GOhm shunt on every node. Under KLU the operating point of the
+    # split-tail slicer's deck fell through to source stepping at typical and failed every method at slow,
+    # while this set found it at the first dynamic gmin stepping at all three corners with either slicer.
     vectors = ["v(dq_rx)", "v(xrx.clk)", "v(xrx.clkb)", "v(qrh)", "v(qrm)", "v(qrl)", "v(qfh)", "v(qfm)",
                "v(qfl)", "v(dq_tx)", "v(dqs_rx)", "v(dqsb_rx)"] + [f"i(v{source})" for source, _, _ in energy.SUPPLIES]
-    deck.append(".options klu reltol=2e-3\n")
+    deck.append(".options reltol=2e-3 rshunt=1e9\n")
     deck.append(f".tran 2p {stop:.6e} 0 20p\n")
     deck.append(".control\n")
     deck.append("save " + " ".join(vectors) + "\n")
