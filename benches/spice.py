@@ -64,8 +64,26 @@ def prepare(folder):
     return folder
 
 
+# Operating point fallbacks that fail a deck
+# Gmin stepping ends on the deck's own circuit, but a deck that needed source stepping or the transient
+# operating point sits at the edge of converging, and at another corner or with another cell it fails outright.
+FALLBACKS = ("starting source stepping", "transient op started")
+
+
+def log_failures(log, paused=False):
+    """Return the lines of an ngspice log that show an error or an operating point fallback."""
+    bad = []
+    for line in log.splitlines():
+        text = line.strip().lower()
+        if (text.startswith(("error", "fatal")) or "simulation(s) aborted" in text or "simulation aborted" in text
+                or ("doanalyses" in text and not paused) or "timestep too small" in text
+                or any(fallback in text for fallback in FALLBACKS)):
+            bad.append(line.strip())
+    return bad
+
+
 def run(deck, folder, name="deck.sp", timeout=3600, paused=False):
-    """Run one deck in batch mode in its own folder and return its log; fail on any error.
+    """Run one deck in batch mode in its own folder and return its log; fail on any error or fallback.
 
     A deck that pauses itself (paused) makes ngspice print a doAnalyses line at every stop, with a
     message that varies, so those lines are let through there. A resume that fails prints only
@@ -78,13 +96,10 @@ def run(deck, folder, name="deck.sp", timeout=3600, paused=False):
     result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=timeout)
     log = result.stdout + result.stderr
     (folder / (name + ".log")).write_text(log)
-    bad = [line for line in log.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
-           or "simulation aborted" in line
-           or ("doAnalyses" in line and not paused) or "timestep too small" in line.lower()]
+    bad = log_failures(log, paused)
     if result.returncode != 0 or bad:
         sys.stderr.write(log[-4000:])
-        raise RuntimeError(f"ngspice failed in {folder}: {bad[:3]}")
+        raise RuntimeError(f"ngspice failed in {folder / name}: {bad[:3]}")
     return log
 
 

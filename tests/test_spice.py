@@ -131,3 +131,71 @@ def test_run_lets_pauses_through_and_nothing_else(tmp_path, monkeypatch, log, pa
             spice.run("* deck\n.end\n", tmp_path / "run", paused=paused)
     else:
         assert spice.run("* deck\n.end\n", tmp_path / "run", paused=paused) == log
+
+
+CLEAN_LOG = """Circuit: * plaq lane
+Using KLU as Direct Linear Solver
+Warning: singular matrix:  check node xtx.xleg.#noi
+
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+Initial Transient Solution
+No. of Data Rows : 5124
+"""
+
+SOURCE_STEPPED_LOG = """Circuit: * plaq lane
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+No. of Data Rows : 5124
+"""
+
+TRANSIENT_OP_LOG = """Circuit: * plaq lane
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+No. of Data Rows : 5124
+"""
+
+
+def fake_ngspice(monkeypatch, log):
+    """Make spice.run see this log from an ngspice that exited cleanly."""
+    def run(command, **options):
+        return subprocess.CompletedProcess(command, 0, stdout=log, stderr="")
+    monkeypatch.setattr(spice.subprocess, "run", run)
+
+
+def test_gmin_stepping_passes(tmp_path, monkeypatch):
+    print("A deck that converged at the first dynamic gmin stepping passes")
+    assert spice.log_failures(CLEAN_LOG) == []
+    fake_ngspice(monkeypatch, CLEAN_LOG)
+    assert spice.run("* deck\n.end\n", tmp_path / "run") == CLEAN_LOG
+    assert (tmp_path / "run/deck.sp.log").read_text() == CLEAN_LOG
+
+
+@pytest.mark.parametrize("log, fallback", [(SOURCE_STEPPED_LOG, "Note: Starting source stepping"),
+                                           (TRANSIENT_OP_LOG, "Note: Transient op started")])
+def test_operating_point_fallback_fails(tmp_path, monkeypatch, log, fallback):
+    print(f"A deck whose log shows '{fallback}' fails although ngspice went on")
+    assert fallback in spice.log_failures(log)
+    fake_ngspice(monkeypatch, log)
+    with pytest.raises(RuntimeError, match="ngspice failed") as failure:
+        spice.run("* deck\n.end\n", tmp_path / "run")
+    assert fallback in str(failure.value)
+    assert (tmp_path / "run/deck.sp.log").read_text() == log
+
+
+def test_true_gmin_stepping_passes():
+    print("True gmin stepping ends on the deck's own circuit, so it passes")
+    log = CLEAN_LOG.replace("Note: Dynamic gmin stepping completed",
+                            "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+                            "Note: True gmin stepping completed")
+    assert spice.log_failures(log) == []
