@@ -259,6 +259,49 @@ Split-tail slicer, not landed
    initial condition for the slicers' internal nodes, or a second stepping when the first fails), then
    the whole CI run.
 
+Split-tail slicer still late after a full swing
+   The overdrive bench now steps the pad to 35 mV and to 15 mV past the low (0.57 V), middle (0.84 V) and
+   high (1.08 V) Vrefs after 20 ns at VDDQ or at 0.45 V. On the split-tail cell of commit 01055f3 it read
+   lags of 140.5, 101.6 and 125.2 ps at 35 mV at typical (``signoff sim``, schematic). A first-stage probe
+   (one slicer a case with its clock held low, timing the zero crossing of ``xp`` minus ``xm`` after the
+   step; within 6 ps of the bench's lags at typical) found three causes. The pin devices' gate-drain
+   overlap carried the step into the loads against the new decision: a fall from VDDQ pulled ``xp`` down
+   by 60 mV and the p-pair's diode node ``dpp`` by 130 mV, which turned off the mirror that pulls ``xm``.
+   The pin side's source still sat at 0.74 V, against 0.31 V after a near symbol, so the bridge took three
+   quarters of the Vref side's current for about 300 ps. And after a long symbol the loads sat 64 mV (low
+   Vref) to 88 mV (high Vref) further off balance than after a near one, and they recover with a time
+   constant of 250 to 300 ps. Capacitors from each input to the other side's node now cancel the overlap.
+
+Clamps on the loads and on the pin side's source
+   With behavioural elements in the probe (analysis only), a clamp of ``xp`` minus ``xm`` at 80 mV cut
+   the probe's lags at typical from 146, 105 and 122 ps to 57, 30 and 74 ps. A clamp of the pin side's
+   source at 80 mV above the Vref side's drew the extra current through the pin device and pulled the
+   loads' common mode from 1.00 to 0.54 V, because the pin device follows its gate and its source can only
+   be held by a current that a load then carries. No transistor clamp was built for the loads either. In
+   weak inversion a clamp's current grows e-fold every 36 mV, so by that estimate one that passes 0.1 uA at
+   balance, already a tenth of the loads' differential conductance, holds the far load only about 10 mV
+   nearer, and one that holds it loads a 5 mV decision. The neutralising capacitors below act on the
+   step's charge instead and carry nothing at balance.
+
+Dummy devices as neutralising capacitors
+   NMOS and PMOS dummies (gate on one input, both ends on the other side's node, half as wide as the
+   device whose overlap they match) added their junctions to the loads, and the probe's zero crossings
+   came 30 to 50 ps later than with MIM capacitors of the same value. The capacitors are MIMs.
+
+Overlap-sized neutralisation late at the high Vref
+   With 3.2 fF on the n side (the pin device's overlap) and the least MIM, 2.1 fF, on the p side, the
+   lags at 35 mV were 23.5, 46.8 and 78.4 ps at typical and 8.0, 62.5 and 94.0 ps at slow (low, middle,
+   high Vref), and at 15 mV -117.0, -0.1 and 94.1 ps and -156.0, 31.3 and 109.7 ps. At the high Vref the
+   loads still sat 88 to 102 mV further off balance after 0.45 V than after 120 mV below: the bridge
+   limits only a pin far above the Vref, and the n-pair's transfer saturates about 230 mV below it. In
+   the probe at slow, n-side capacitors of 6.3 and 9 fF brought the high Vref's lag to 62 and 19 ps but
+   lengthened every near lead by 24 to 52 ps, because their twins load both outputs. The p-side
+   capacitors went to 6.3 fF instead. Their charge reaches the loads through the mirrors, so they add no
+   capacitance to the loads, and a fall can do no more than turn both mirrors off, so most of their
+   feedforward goes to rising steps (probe at slow: 45 ps at 4 fF, 4 ps at 6.3 fF, with shorter near
+   leads). The cell as built is
+   described in the datasheet.
+
 First-cut slicer at the crossed corners
    In ``make cross`` on commit 21af7c1 the first-cut slicer made 17 wrong decisions in 60 at slow and
    cold (6 of 12 at 0.50 V, 5 at 1.08 V and 6 at 1.15 V, none at 0.60 and 0.84 V), and 20 of its 35

@@ -6,7 +6,7 @@ Each finding below was worked through as a concrete failing case, and the plan w
 circuit was drawn. A second review of the plan added six cases, listed after the first ten. After the
 first lane landed, a review of the changed plan found five more faults (11 to 15), and a review of the
 landed lane itself found six (16 to 21). A review of the drawn leg, the logic and the model found
-thirteen more (22 to 34). The last column names the test or run that covers each
+thirteen more (22 to 34), and a review of the trimmed slicer ten more (35 to 44). The last column names the test or run that covers each
 finding, and says plainly when that test is not built or has not run yet. A bench named without a
 result is built, and its figures come from its CI run, which the datasheet records.
 
@@ -392,3 +392,83 @@ followed them. Findings 24 to 28 and 34 belong to later work and are marked as n
      - Low
      - Target L1 and L2 from the measured L0 and L3, or use half-step offsets.
      - Not built yet. ``calibration`` prints ``rlm_trimmed`` and ``rlm_untrimmed``.
+
+Review of the trimmed slicer
+----------------------------
+
+These ten faults were found in the trimmed slicer, its reverted split-tail successor, a clean-clone CI run
+and an ``rusage`` profile of the lane deck (35 to 39), and in the plan's changes that followed (40 to 44).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - The trimmed slicer misread the first level 0 after idle at every corner and, at slow, every other
+       level 0 after a level 3 or level 3 after a level 0 (1, 10 and 1 of 127 symbols), because its
+       n-pair's common source followed the pin up through idle and slewed back on a 20 uA tail.
+     - High
+     - Split n-pair tails joined by a Vref-gated bridge, a p-pair tail that the pin cannot raise, mirrors
+       kept on, and neutralisation capacitors that carry the pin devices' overlap charge to the other
+       load, so every first-stage node stays within a bounded excursion.
+     - ``lane`` (``symbol_errors`` at every corner) and ``slicer_overdrive`` at nine corners.
+   * - 36
+     - The split-tail slicer's slow lane deck failed every operating point method under KLU.
+     - High
+     - The lane deck runs the default sparse solver with a 1 GOhm node shunt, chosen by measurement, and
+       every deck fails when its operating point falls through to source stepping or the transient
+       operating point.
+     - CI at the three corners, and the unit tests of ``spice.run`` on logs that fell through.
+   * - 37
+     - CI landed within 7 minutes of its 120.
+     - High
+     - Leg, termination and replica I-V tables summed from their slices, shorter timing decks, the ZQ
+       comparator's ramps stopped once they have decided, and shorter slicer and strobe delay benches.
+     - The CI run's wall and CPU time in the datasheet, and ``lane_cpu`` in the pending list.
+   * - 38
+     - The model read no error where the transistor lane misread 1 to 10 symbols.
+     - Medium
+     - The model's slicer carries the overdrive lag as a clamped first-order state of its first stage,
+       fitted at the corner to the leads from far and near at the three Vrefs.
+     - ``model_agreement``, and ``model_symbol_errors`` printed beside the lane's ``symbol_errors``.
+   * - 39
+     - The 6 dB lane misread 10 to 31 of 127 symbols.
+     - Low
+     - Covered by the fix of finding 35.
+     - ``lane_6db`` prints its symbol errors.
+   * - 40
+     - The split-tail slicer's bridge held only the Vref side, so its lag of 117 to 203 ps missed 0.2 UI.
+     - High
+     - Neutralisation capacitors on both pairs bound the pin side and the stage's differential output.
+     - ``slicer_overdrive`` at nine corners, at 35 and 15 mV past each Vref.
+   * - 41
+     - Training judged only the middle slicer, so the low slicer's first symbol after idle kept too little
+       margin.
+     - High
+     - After the Vref sweeps, ``train`` sweeps the strobe delay again with all three slicers judged on a
+       burst that starts from idle with a level 0 and holds every full-swing transition, and keeps the
+       centre of that window.
+     - The ``logic`` bench's ``low_slicer_lag`` case, and ``lane`` with burst symbol 0 a level 0.
+   * - 42
+     - A slew-and-clamp state of the common source alone would not reproduce the lag.
+     - Medium
+     - The model's state is fitted to the leads from far and near at all three Vrefs, and the bench fails
+       when a fitted lead misses by more than one delay step.
+     - The ``slicer_lag`` fit check in every lane and model bench, and ``model_agreement``.
+   * - 43
+     - The CPU aim was not reachable with the listed levers, and two of them would change what is measured.
+     - Medium
+     - Each calibration sample keeps its own clocked comparator offset and the lane keeps its preamble.
+     - The CI run's wall and CPU time in the datasheet, and ``lane_cpu``.
+   * - 44
+     - "First method" and "one operating point" were stated too widely.
+     - Low
+     - A deck may converge at its first dynamic gmin stepping, and uniqueness is claimed for the bias nodes
+       alone. The slicer bench ramps the supply from 0 V and compares every bias node with the operating
+       point.
+     - CI at three corners, ``spice.run``'s fallback check, and ``slicer_decisions`` (``bias_settle_mv``).
