@@ -821,9 +821,9 @@ def strobe_deck(ctx, codes, segments, stop_ps):
     title = "strobe path, delay codes " + " ".join(str(code) for _, code in segments)
     deck = front(ctx, title, levels=("dly_line",), stdcells=True, channel=True)
 
-    # Step gmin by a factor of 3 rather than 10, because at fast the operating point otherwise failed both gmin
-    # steppings and source stepping and fell through to the transient operating point
-    deck.append(".options gminfactor=3")
+    # Shunt every node as the DC decks do, because without it the operating point fell through to the
+    # transient operating point at fast and to source stepping at typical
+    deck.append(SHUNT)
     nets = code_lines(codes)
     half = CK8_PS / 2
     pcode = " ".join(nets[f"pcode_quad{bit}"] for bit in range(4))
