@@ -18,7 +18,9 @@ LINE_CELLS = 2 + sum(COARSE_CELLS.values())
 PERIOD_NS = 1.25
 START_NS = 0.1
 EDGE_PS = 60
-STEADY_PULSE = 4
+# Measure on the second pulse. At code 127 its delays equal those of pulses 3 to 5 within 0.01 ps at
+# typical and slow, while the first pulse, launched from the operating point, is up to 5.6 ps slower.
+STEADY_PULSE = 2
 CHECK_CODES = (0, 63, 64, 85, 127)
 
 # The composed table may differ from a whole-line run by at most this much at any check code.
@@ -28,10 +30,13 @@ CHECK_CODES = (0, 63, 64, 85, 127)
 COMPOSITION_TOLERANCE_PS = 1.0
 
 
-def sources(header, cells):
-    """Return the includes, supply, strobe and one buffered source per code net."""
+def sources(header, cells, driven=range(BITS)):
+    """Return the includes, supply, strobe and a source per code bit, buffered onto the code nets in driven."""
     high_ns = PERIOD_NS / 2 - EDGE_PS * 1e-3
     lines = ["* strobe delay line bench",
+             "* Every operating point needs dynamic gmin stepping under the default solver, so noopiter",
+             "* skips the plain Newton attempt that fails ahead of it.",
+             ".options noopiter",
              f".include {header}",
              f".include {cells}",
              f".include {ROOT / 'cells/top/dly_line.sp'}",
@@ -41,7 +46,9 @@ def sources(header, cells):
              f"Vstrobe strobe 0 pulse(0 {{vdd}} {START_NS}n {EDGE_PS}p {EDGE_PS}p {high_ns:.3f}n {PERIOD_NS}n)",
              "Xreceiver in strobe vdd 0 sg13g2_buf_2"]
     for bit in range(BITS):
-        lines += [f"Vset{bit} set{bit} 0 0", f"Xcode{bit} code{bit} set{bit} vdd 0 sg13g2_buf_2"]
+        lines.append(f"Vset{bit} set{bit} 0 0")
+        if bit in driven:
+            lines.append(f"Xcode{bit} code{bit} set{bit} vdd 0 sg13g2_buf_2")
     return lines
 
 
@@ -60,8 +67,11 @@ def chain_deck(header, cells, stages):
     """Return a chain of cells from the receiver to the clock gate.
 
     A stage given as four code nets is a dly_cell, and one given as a single code net is a dly_coarse.
+    Only the code nets that the stages use are driven, because a buffer on an open net costs time and
+    changes no delay.
     """
-    lines = sources(header, cells)
+    driven = {int(pin[4:]) for pins in stages for pin in pins.split() if pin.startswith("code")}
+    lines = sources(header, cells, driven)
     nodes = ["in"] + [f"n{k}" for k in range(1, len(stages) + 1)]
     for k, pins in enumerate(stages):
         cell = {4: "dly_cell", 1: "dly_coarse"}[len(pins.split())]
@@ -69,14 +79,34 @@ def chain_deck(header, cells, stages):
     return "\n".join(lines + gate_load(nodes[-1])) + "\n"
 
 
+def depth(pairs):
+    """Return how many cells lie between the receiver and the last node that a pair times."""
+    nodes = [node for pair in pairs.values() for node in pair if node != "in"]
+    if not nodes or any(not re.fullmatch(r"n\d+", node) for node in nodes):
+        raise ValueError(f"a chain pair must time in, n1, n2 and so on: {pairs}")
+    return max(int(node[1:]) for node in nodes)
+
+
+def chain_stop(steady_fall_ns, cell_ps, pairs):
+    """Return a chain case's stop (ns): the steady fall through every timed cell at 1.3 times the mean cell."""
+    return steady_fall_ns + 1.3 * depth(pairs) * cell_ps * 1e-3 + 0.3
+
+
 def control(cases, pairs, stop_ns, pulses=(STEADY_PULSE,)):
-    """Return a control block: per case set the code, run, and time both edges over every node pair."""
+    """Return a control block: per case set the code, run, and time both edges over every node pair.
+
+    stop_ns is one stop for every case or a stop for each case's name.
+    """
+    stops = stop_ns if isinstance(stop_ns, dict) else dict.fromkeys((name for name, _ in cases), stop_ns)
+    missing = [name for name, _ in cases if name not in stops]
+    if missing:
+        raise ValueError(f"no stop for {missing}")
     lines = [".control", "op", "let high = v(vdd)", "let half = v(vdd) / 2",
              "set high = \"$&high\"", "set half = \"$&half\"", "destroy all"]
     for name, code in cases:
         for bit in range(BITS):
             lines.append(f"alter vset{bit} dc = {'$high' if (code >> bit) & 1 else '0'}")
-        lines.append(f"tran 5p {stop_ns:.3f}n")
+        lines.append(f"tran 5p {stops[name]:.3f}n")
         for part, (start, end) in pairs.items():
             for pulse in pulses:
                 for sense in ("rise", "fall"):
@@ -170,7 +200,7 @@ def main():
     senses = ("rise", "fall")
     steady_fall_ns = START_NS + (STEADY_PULSE - 1) * PERIOD_NS + PERIOD_NS / 2
 
-    # Run the whole line at the longest code over one more pulse, to size the later windows
+    # Run the whole line at the longest code over one more pulse, to size the cell runs
     longest = CODES - 1
     pulses = (1, STEADY_PULSE, STEADY_PULSE + 1)
     log = spice.run(line_deck(header, cells) + control([(f"line{longest}", longest)], {"line": ("in", "out")},
@@ -182,26 +212,15 @@ def main():
     settle = max(abs(found[(sense, STEADY_PULSE + 1, f"line{longest}", "line")] - steady[sense]) for sense in senses)
     print(f"code {longest}: first pulse rise {first['rise']:.1f} fall {first['fall']:.1f} ps, pulse {STEADY_PULSE} "
           f"rise {steady['rise']:.1f} fall {steady['fall']:.1f} ps, next pulse within {settle:.2f} ps", flush=True)
-    longest_ps = max(steady.values())
-    line_stop = steady_fall_ns + 1.15 * longest_ps * 1e-3 + 0.3
-    cell_ps = longest_ps / LINE_CELLS
-
-    # Run the whole line at the check codes
-    direct = {(sense, longest): steady[sense] for sense in senses}
-    cases = [(f"line{code}", code) for code in CHECK_CODES if code != longest]
-    found = delays(spice.run(line_deck(header, cells) + control(cases, {"line": ("in", "out")}, line_stop),
-                             folder, "line_check.sp"),
-                   [(sense, STEADY_PULSE, name, "line") for name, _ in cases for sense in senses])
-    direct.update({(sense, int(name[4:])): value for (sense, _, name, _), value in found.items()})
-    print("whole line at codes " + ", ".join(str(code) for code in CHECK_CODES) + " done", flush=True)
+    cell_ps = max(steady.values()) / LINE_CELLS
 
     # Measure the fine cell and the code3 cell behind it over their states
-    chain_stop = steady_fall_ns + 1.3 * 7 * cell_ps * 1e-3 + 0.3
     parts = {sense: {} for sense in senses}
     pairs = {"fine": ("in", "n1"), "first": ("n1", "n2")}
     deck = chain_deck(header, cells, ["0 code0 code1 code2", "code3", "code4"])
     cases = [(f"f{fine}x{state}", fine + FINE_STATES * state) for state in (0, 1) for fine in range(FINE_STATES)]
-    found = delays(spice.run(deck + control(cases, pairs, chain_stop), folder, "front.sp"),
+    runs = deck + control(cases, pairs, chain_stop(steady_fall_ns, cell_ps, pairs))
+    found = delays(spice.run(runs, folder, "front.sp"),
                    [(sense, STEADY_PULSE, name, part) for name, _ in cases for part in pairs for sense in senses])
     for sense in senses:
         parts[sense]["fine"] = [found[(sense, STEADY_PULSE, f"f{fine}x0", "fine")] for fine in range(FINE_STATES)]
@@ -217,7 +236,8 @@ def main():
     deck = chain_deck(header, cells, ["code4"] * 3 + ["code5"] + ["code6"] * 2 + ["0 0 0 0"])
     states = [(0, 0, 0), (1, 0, 0), (0, 1, 1), (1, 1, 1)]
     cases = [(f"c{a}{b}{c}", (a << 4) | (b << 5) | (c << 6)) for a, b, c in states]
-    found = delays(spice.run(deck + control(cases, pairs, chain_stop), folder, "coarse.sp"),
+    runs = deck + control(cases, pairs, chain_stop(steady_fall_ns, cell_ps, pairs))
+    found = delays(spice.run(runs, folder, "coarse.sp"),
                    [(sense, STEADY_PULSE, name, part) for name, _ in cases for part in pairs for sense in senses])
     repeat_error = 0.0
     for sense in senses:
@@ -234,15 +254,28 @@ def main():
     pairs = {"spare": ("n3", "n4")}
     deck = chain_deck(header, cells, ["code6"] * 3 + ["code3 code4 code5 code6"])
     cases = [(f"s{spare}", spare * FINE_STATES) for spare in range(SPARE_STATES)]
-    found = delays(spice.run(deck + control(cases, pairs, chain_stop), folder, "spare.sp"),
+    runs = deck + control(cases, pairs, chain_stop(steady_fall_ns, cell_ps, pairs))
+    found = delays(spice.run(runs, folder, "spare.sp"),
                    [(sense, STEADY_PULSE, name, "spare") for name, _ in cases for sense in senses])
     for sense in senses:
         parts[sense]["spare"] = [found[(sense, STEADY_PULSE, f"s{spare}", "spare")] for spare in range(SPARE_STATES)]
     print("spare cell states done", flush=True)
 
-    # Compose every code and hold the composition to the whole line
+    # Compose every code
     rise = [compose(parts["rise"], code) for code in range(CODES)]
     fall = [compose(parts["fall"], code) for code in range(CODES)]
+
+    # Run the whole line at the check codes, each until its composed delay has passed
+    direct = {(sense, longest): steady[sense] for sense in senses}
+    cases = [(f"line{code}", code) for code in CHECK_CODES if code != longest]
+    stops = {name: steady_fall_ns + 1.15 * max(rise[code], fall[code]) * 1e-3 + 0.3 for name, code in cases}
+    found = delays(spice.run(line_deck(header, cells) + control(cases, {"line": ("in", "out")}, stops),
+                             folder, "line_check.sp"),
+                   [(sense, STEADY_PULSE, name, "line") for name, _ in cases for sense in senses])
+    direct.update({(sense, int(name[4:])): value for (sense, _, name, _), value in found.items()})
+    print("whole line at codes " + ", ".join(str(code) for code in CHECK_CODES) + " done", flush=True)
+
+    # Hold the composition to the whole line
     error = composition_error(rise, fall, direct)
     for code in CHECK_CODES:
         print(f"code {code}: composed rise {rise[code]:.2f} fall {fall[code]:.2f} ps, whole line rise "

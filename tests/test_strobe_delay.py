@@ -149,3 +149,43 @@ def test_delays_garbled_fails(text):
     log = f"delay_rise4_line0_line = {text}\n"
     with pytest.raises(RuntimeError):
         bench.delays(log, [("rise", 4, "line0", "line")])
+
+
+def test_chain_stop_follows_the_last_timed_node():
+    print("chain stop from the deepest timed node")
+    assert bench.depth({"fine": ("in", "n1"), "first": ("n1", "n2")}) == 2
+    assert bench.depth({"middle": ("n3", "n4"), "twice": ("n5", "n6")}) == 6
+    assert bench.chain_stop(1.975, 200.0, {"spare": ("n3", "n4")}) == pytest.approx(1.975 + 1.3 * 4 * 0.2 + 0.3)
+
+
+@pytest.mark.parametrize("pairs", [{}, {"line": ("in", "out")}, {"fine": ("in", "in")}, {"part": ("n1", "nx")}])
+def test_chain_stop_rejects_unknown_nodes(pairs):
+    print(f"chain stop for {pairs}")
+    with pytest.raises(ValueError):
+        bench.depth(pairs)
+
+
+def test_second_pulse_is_timed():
+    print("control block times the steady pulse on both edges")
+    text = bench.control([("c0", 0)], {"part": ("in", "n1")}, 3.0)
+    assert f"rise={bench.STEADY_PULSE} targ v(n1) val=$half rise={bench.STEADY_PULSE}" in text
+    assert f"fall={bench.STEADY_PULSE} targ v(n1) val=$half fall={bench.STEADY_PULSE}" in text
+    assert "tran 5p 3.000n" in text
+
+
+def test_stop_for_each_case():
+    print("control block stops each case at its own time, a case without a stop fails")
+    cases = [("line0", 0), ("line85", 85)]
+    text = bench.control(cases, {"line": ("in", "out")}, {"line0": 5.04, "line85": 6.04})
+    assert text.index("tran 5p 5.040n") < text.index("alter vset0 dc = $high") < text.index("tran 5p 6.040n")
+    with pytest.raises(ValueError):
+        bench.control(cases, {"line": ("in", "out")}, {"line0": 5.04})
+
+
+def test_chain_drives_only_its_code_nets():
+    print("chain deck buffers only the code nets its stages use, and keeps every code source")
+    deck = bench.chain_deck("header.spice", "cells.spice", ["code6"] * 3 + ["code3 code4 code5 code6"])
+    assert all(f"Vset{bit} set{bit} 0 0" in deck for bit in range(bench.BITS))
+    assert [bit for bit in range(bench.BITS) if f"Xcode{bit} " in deck] == [3, 4, 5, 6]
+    line = bench.line_deck("header.spice", "cells.spice")
+    assert all(f"Xcode{bit} code{bit} set{bit} vdd 0 sg13g2_buf_2" in line for bit in range(bench.BITS))
