@@ -349,6 +349,18 @@ Offset bench too slow for the trim
    slicer at its searched code against its table's prediction and stops when they differ by more than
    three steps.
 
+Offset bench CPU time
+   Each sample took 36 transients of about 1,200 Newton iterations, 290 of them for the operating
+   point. Each trip is now bisected first over a window of the full search's 0.05 mV grid: +-25 mV
+   around the nominal trip at code 0, +-25 mV around the code-0 trip moved by the nominal trim at code
+   31, and +-6.25 mV around the table's prediction at the searched code. A trip inside such a window
+   ends on the full search's final window, and one at a window's end is searched again over +-100 mV.
+   Each deck's operating point is found once by gmin stepping and seeds every transient's, and each
+   transient starts its clock 0.1 ns in and reads the decision 0.7 of a period after its edge, once the
+   clock has fallen. A sample takes 28 transients, and started together on one machine the decks of
+   mismatch sample 2 took 135 CPU seconds against 211. In three samples the searched codes and the
+   printed offset were unchanged, and 52 of the 54 trips too, two moving by one final window.
+
 Vref tie too weak at the low Vref
    The first ``vref_tie`` had 2 um NMOS and PMOS in every gate (7.4 fF on the pin). Its low gate
    measured 17.5 kOhm at slow and cold, and the idle pin took about 200 ns to come within 0.5 mV of the
@@ -458,8 +470,18 @@ Delay measured on the first pulse
    The first strobe delay bench measured the first pulse after idle. In the lane the strobe toggles
    continuously, and at slow and high codes the middle nodes did not settle within 625 ps, so the
    steady-state rising delay was about 200 ps shorter than the first pulse's, a 0.46 UI duty-cycle error
-   at code 127. The bench now takes the fourth pulse of a continuous 0.8 GHz strobe, and the cell was
+   at code 127. The bench now takes a later pulse of a continuous 0.8 GHz strobe, and the cell was
    redesigned so that each node adds at most about 50 ps at slow.
+
+Delay bench CPU time
+   The bench took its delays on the fourth pulse and ran every cell chain for seven cells' delay. At
+   code 127 the whole line's delays on pulses 2 to 5 agree within 0.01 ps at typical and slow, while
+   the first pulse is up to 5.6 ps slower, so every case now takes the second pulse. Each chain stops
+   once its deepest timed node has switched, and each whole-line check code once its composed delay has
+   passed. The delay tables at typical, slow and fast are unchanged to the 3 decimals of the bench's
+   table file, and started together on one machine the typical decks took 139 CPU seconds against 296.
+   A 10 ps step cap in place of 5 ps would save about 40 % more, but it moved the absolute delays by
+   1.5 to 2.3 ps and the composition check with them, so the cap stays.
 
 Loaded cells skewed
    With NMOS-only gate loads, each loaded cell skewed its edges by 15 to 30 ps, because the NMOS
