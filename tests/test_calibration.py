@@ -39,7 +39,7 @@ def model_figures(**changes):
                                     "vref_m_code", "vref_l_code", "dly_code", "slip", "timeout_flag", "range_flag",
                                     "train_flag", "symbol_errors", "model_eye_mv", "wake_first_word_errors")}
     figures.update({name: [(0, True), (1, False)] for name in ("delay_trace", "vref_h_trace", "vref_m_trace",
-                                                               "vref_l_trace")})
+                                                               "vref_l_trace", "delay_all_trace")})
     figures["wake_clocks"] = 11
     figures.update(changes)
     return figures
