@@ -26,7 +26,7 @@ symbol errors. Each eye is read with one threshold over the samples of both stro
 slicer's decision instant, which the characterisation measures at the corner (see Real-number model).
 
 The table below is from the CI run of commit cd9712a (``signoff run signoff/lane.toml`` on a clean clone
-with an empty HOME), on the extracted leg with the rest of the lane on its schematic, with 127 symbols
+with an empty HOME), on the common-tail slicer that the neutralised slicer has since replaced, on the extracted leg with the rest of the lane on its schematic, with 127 symbols
 at each corner. A run of 127 symbols shows that the lane carries data and proves no error rate.
 
 .. list-table::
@@ -89,17 +89,51 @@ at each corner. A run of 127 symbols shows that the lane carries data and proves
      - 40.1
      - 46.5
 
-The lane misreads 1, 10 and 1 of its 127 symbols at typical, slow and fast, and the two symbol rows
-stand in the pending list. Every miss is a level-0 symbol right after a level 3, burst symbol 0 (the
-first level 0 after idle) at every corner, or at slow also a level 3 right after a level 0. The
-trimmed slicer's preamplifier recovers slowly from a large overdrive, so after a full-swing symbol it
-decides on the pin as it was well before its measured decision instant: the ``slicer_overdrive`` bench
-puts that lag at 218 to 336 ps at the low Vref and 156 to 297 ps at the high Vref over the three locked
-corners (see Slicer under Blocks, and the design notes for the cause and five attempts at it). The
-decision delays are negative because the preamplifier's time constant (estimated near 100 ps, likely
-longer) delays what the latch sees. The trained decision instants sit 140 to 150 ps before the instant
-that would give the largest smallest eye. Training centres the middle slicer's passing window on the
-model, and the cause of the difference is not found yet.
+On the common-tail slicer the lane misread 1, 10 and 1 of its 127 symbols at typical, slow and fast,
+each a level 0 right after a level 3 (burst symbol 0 at every corner) or at slow also a level 3 right
+after a level 0, because the slicer recovered slowly from a full swing (design notes).
+
+On the neutralised slicer (see Slicer under Blocks) the lane reads burst symbol 0 right. The table below
+is from ``signoff sim`` development runs of the lane bench on commit 6b9cee1, on the extracted leg with
+127 symbols, with other runs beside them on 8 cores. The typical run of that commit stopped in its block
+characterisation, where the strobe path deck's operating point fell through to source stepping, and the
+deck has since been given a node shunt. The CI run of the current design is not yet recorded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+   * - Symbol errors at the trained alignment, of 127
+     - 2 (symbols 16 and 32)
+     - 0
+   * - Model's own symbol errors
+     - 0
+     - 0
+   * - Smallest eye height (mV), eye heights low, middle, high (mV)
+     - 81.1; 81.1, 109.9, 115.8
+     - 94.1; 94.1, 118.7, 123.6
+   * - Smallest eye width (UI)
+     - 0.487
+     - 0.493
+   * - Energy per bit (pJ)
+     - 7.14
+     - 8.68
+   * - Model eye error (%)
+     - 6.03
+     - 2.85
+   * - Trained codes: delay, slip, Vref h, m, l
+     - 18, 11, 8, 9, 9
+     - 55, 9, 8, 8, 8
+   * - CPU time of the lane bench (minutes)
+     - 40.2
+     - 44.8
+
+Both misses at slow are a level 0 right after a single level 3, read as level 1 by the rising-edge
+slicers. The overdrive bench holds 20 ns before its step and the model's lag fit holds from the
+operating point, so neither sees a short full swing, and the model reads no error there. The symbol
+rows stay in the pending list.
 
 .. image:: plots/eye_typical.png
 
@@ -1064,20 +1098,29 @@ Vref generator (``benches/vref_dac.py``)
 Slicer (``benches/slicer.py`` and ``benches/slicer_trim.py``)
    The slicer is a static complementary preamplifier, a StrongARM latch and a buffered output latch. The
    n-pair (8/0.5 um) and the p-pair (4/0.3 um) sit on static tails, so the clock switches no node that
-   the pin or the Vref sees. The n-pair's tail copies a resistor-fed bias, so its current hardly follows
-   the input (18 uA at 0.57 V and 20 uA at 0.84 V at slow and cold), and at the lowest Vref at slow and
-   cold its gate drive is 0.413 V. The p-pair is folded onto the same two 15 kOhm rppd loads and adds
-   gain below about 0.7 V. The preamplifier's gain is 1.8 to 5.2. Its time constant was estimated near 100 ps and
-   not measured; a development waveform after a full swing suggests nearer 280 ps (design notes). The
-   StrongARM samples the loads on the rising clock edge, and inverters keep its outputs free of the
-   drivers that hold ``q`` and ``qb`` through the reset half.
+   the pin or the Vref sees. Each n device has half of a tail copied from a resistor-fed bias, and a
+   24 um NMOS bridge gated by the Vref joins their sources. Near the trip the bridge acts as a resistor
+   and the pair as one. With the pin far above the Vref the bridge saturates, so the Vref device keeps
+   its current and its source stays near its level. At the lowest Vref at slow and cold the n-pair's
+   gate drive is 0.413 V. The p-pair is folded onto the same two 12 kOhm rppd loads through two diode
+   mirrors and adds gain below about 0.7 V. Its tail is four units from the bleed bias, so the pin cannot
+   raise its current, and four more units keep each diode on through a long symbol.
+
+   The pin devices' gate-drain overlap carries a full-swing step into the loads against the new decision.
+   MIM capacitors from each input to the other side's node (3.2 fF on the n-pair, 6.3 fF on the p-pair's
+   diodes) carry the same charge there, so a step reaches the loads as common mode. The StrongARM samples
+   the loads on the rising clock edge, and inverters keep its outputs free of the drivers that hold ``q``
+   and ``qb`` through the reset half.
 
    The offset trim steers 32 equal current units between the two loads. Bit k of the code moves 2^k
-   units through NMOS cascodes on both sides, and one fixed unit centres the trip on code 16, so the trip
-   (``inp`` minus ``inm`` where the decision turns) rises with the code in steps near 3 mV. PMOS bleeds
-   of 16 units feed the loads with the units' current. The units take their gate 40 to 55 mV above the
-   tail's, which holds the step within 2.4 to 3.6 mV from -40 to 105 C although the pair works near weak
-   inversion.
+   units through least-width NMOS cascodes on both sides, and one fixed unit centres the trip on code 16,
+   so the trip (``inp`` minus ``inm`` where the decision turns) rises with the code in steps near 2.5 mV.
+   PMOS bleeds of 16 units feed the loads with the units' current. The units take their gate 40 to 55 mV
+   above the tail's, which holds the step within 2.05 to 3.95 mV from -40 to 105 C although the pair
+   works near weak inversion. The bias has one operating point: in the decision bench a supply ramp from
+   0 V to the corner's VDD settles every bias node within 0.001 mV of the DC solution at every corner
+   below (``bias_settle_mv``). The latch's ``q`` and ``qb`` have two states, and the strobe preamble sets
+   them.
 
    .. list-table::
       :header-rows: 1
@@ -1122,128 +1165,131 @@ Slicer (``benches/slicer.py`` and ``benches/slicer_trim.py``)
         - n-pair gate drive at 0.57 V (V)
       * - typical
         - 0
-        - 270.9
-        - 0.70, 0.10
-        - -46.64, 0.03, 45.60
-        - 2.63, 3.38
-        - 0.343
+        - 283.2
+        - 1.39, 0.23
+        - -38.77, 0.30, 42.12
+        - 2.25, 3.19
+        - 0.341
       * - slow
         - 0
-        - 410.6
-        - 0.51, 0.08
-        - -50.57, 0.22, 48.98
-        - 3.00, 3.56
-        - 0.335
+        - 416.4
+        - 1.00, 0.19
+        - -41.41, 0.29, 44.35
+        - 2.42, 3.37
+        - 0.333
       * - fast
         - 0
-        - 189.6
-        - 0.95, 0.12
-        - -42.69, 0.03, 41.47
-        - 2.44, 3.00
-        - 0.340
+        - 195.3
+        - 1.67, 0.27
+        - -36.50, 0.30, 39.89
+        - 2.22, 3.00
+        - 0.337
       * - sf
         - 0
-        - 270.7
-        - 0.65, 0.09
-        - -45.32, 0.03, 44.47
-        - 2.62, 3.19
-        - 0.365
+        - 281.4
+        - 1.33, 0.22
+        - -39.14, 0.31, 42.87
+        - 2.23, 3.19
+        - 0.362
       * - fs
         - 0
-        - 275.5
-        - 0.77, 0.10
-        - -47.96, 0.02, 46.34
-        - 2.81, 3.38
-        - 0.323
+        - 280.7
+        - 1.43, 0.24
+        - -38.40, 0.29, 41.37
+        - 2.24, 3.19
+        - 0.320
       * - slow and cold
         - 0
-        - 427.5
-        - 0.52, 0.08
-        - -49.26, 0.22, 45.60
-        - 2.62, 3.56
+        - 468.6
+        - 1.11, 0.20
+        - -39.52, 0.30, 46.07
+        - 2.23, 3.95
         - 0.413
       * - fast and hot, low supply
         - 0
-        - 265.6
-        - 1.37, 0.18
-        - -46.07, 0.03, 44.28
-        - 2.81, 3.19
-        - 0.264
+        - 249.8
+        - 1.85, 0.27
+        - -38.01, 0.30, 38.96
+        - 2.23, 2.82
+        - 0.261
       * - slow devices, bcs passives
         - 0
-        - 406.0
-        - 0.49, 0.08
-        - -51.32, 0.22, 49.54
-        - 3.00, 3.56
-        - 0.344
+        - 418.1
+        - 0.93, 0.19
+        - -41.78, 0.30, 44.18
+        - 2.44, 3.19
+        - 0.342
       * - fast devices, wcs passives
         - 0
-        - 194.3
-        - 0.97, 0.12
-        - -41.75, 0.02, 40.72
-        - 2.43, 3.00
-        - 0.334
+        - 195.9
+        - 1.79, 0.27
+        - -36.33, 0.28, 40.25
+        - 2.05, 3.19
+        - 0.330
 
-   At the other thresholds the trim range follows the preamplifier's gain. In the decision bench's
-   searches, code 0 and code 31 sit at -35.6 to -43.9 mV and +33.4 to +41.6 mV at 0.60 V, and at -46.9
-   to -52.9 mV and +43.9 to +51.4 mV at 1.08 V. Within about 1 mV of its trip the latch can stay near
-   mid-rail for several hundred picoseconds at slow and cold, so the searches read a decision by the sign
-   of ``q`` minus ``qb``. Every 5 mV decision settles within the clock to q above. The slicer puts
-   5.2 um2 of gate on the pin, against 3.0 um2 in the first cut, and its supply current and input
-   capacitance have not been simulated on their own.
+   Within about 1 mV of its trip the latch can stay near mid-rail for several hundred picoseconds at
+   slow and cold, so the searches read a decision by the sign of ``q`` minus ``qb``. Every 5 mV decision
+   settles within the clock to q above.
 
    Overdrive recovery (``benches/slicer_overdrive.py``, ``slicer_overdrive``)
-      The bench holds each pad for 6 ns and then steps it in 40 ps to 35 mV past the Vref, at code 16,
-      and bisects to 8 ps the lead, from the pad's crossing of its step's middle to the clock's crossing,
-      that the slicer needs to read the new side. At the 0.57 V Vref the pad starts at VDDQ or 120 mV
-      above; at the 1.08 V Vref it starts at 0.45 V or 120 mV below. The lag is the first lead less the
-      second. These are ``signoff sim`` runs on the schematic of the slicer above (``blocks.toml`` at the
-      locked corners, ``crossed.toml`` at the others, development runs, not CI), and they are why the
-      lane misreads a level 0 right after a level 3: no row judges the lag, and the lane's two symbol rows
-      stand in the pending list (design notes, "Trimmed slicer slow out of a long overdrive"). The bench
-      is one of the slicer probes of ``make sweep``; the whole sweep target was not run with it.
+      The bench holds each pad for 20 ns and then steps it in 40 ps to 35 mV or 15 mV past the Vref, at
+      code 16, and bisects the lead, from the pad's crossing of its step's middle to the clock's crossing,
+      that the slicer needs to read the new side. At the 0.57 V and 0.84 V Vrefs the pad starts at VDDQ
+      (far) or 120 mV above (near); at the 1.08 V Vref it starts at 0.45 V or 120 mV below. The lag is
+      the far lead less the near one, and the target is at most 0.2 UI (125 ps) at 35 mV. The table gives
+      the leads and lag at 35 mV and, after the semicolon, the lag at 15 mV. A negative lag means that the
+      far start needs less lead. The bench also prints each case's sampling instant, where the pad crosses
+      the Vref, against the clock's crossing: at typical it lies 167 to 270 ps before the crossing at
+      35 mV. These are ``signoff sim`` development runs on the schematic (``blocks.toml`` at the locked
+      corners, ``crossed.toml`` at the others), not CI. The common-tail slicer that this cell replaces
+      lagged 218 to 336 ps at the low Vref (design notes).
 
       .. list-table::
          :header-rows: 1
 
          * - Corner
-           - 0.57 V Vref: lead from VDDQ, from 120 mV above, lag (ps)
-           - 1.08 V Vref: lead from 0.45 V, from 120 mV below, lag (ps)
+           - 0.57 V Vref: far, near lead, lag (ps); lag at 15 mV
+           - 0.84 V Vref: far, near lead, lag (ps); lag at 15 mV
+           - 1.08 V Vref: far, near lead, lag (ps); lag at 15 mV
          * - typical
-           - 676, 419, 257
-           - 552, 325, 226
+           - 302, 263, 39; -70
+           - 294, 255, 39; -16
+           - 200, 200, 0; -23
          * - slow
-           - 838, 502, 336
-           - 666, 370, 297
+           - 330, 307, 23; -102
+           - 346, 299, 47; 8
+           - 221, 221, 0; -39
          * - fast
-           - 572, 354, 218
-           - 440, 283, 156
+           - 276, 229, 47; -47
+           - 260, 221, 39; -31
+           - 190, 174, 16; 0
          * - sf
-           - 678, 413, 265
-           - 577, 327, 250
+           - 296, 257, 39; -78
+           - 280, 257, 23; -31
+           - 194, 194, 0; -23
          * - fs
-           - 683, 418, 265
-           - 528, 324, 203
+           - 301, 270, 31; -70
+           - 301, 254, 47; 8
+           - 207, 199, 8; -15
          * - slow and cold
-           - 740, 420, 320
-           - 537, 310, 226
+           - not run to the end
+           - not run to the end
+           - not run to the end
          * - fast and hot, low supply
-           - 696, 431, 265
-           - 454, 337, 117
+           - not run to the end
+           - not run to the end
+           - not run to the end
          * - slow devices, bcs passives
-           - 736, 432, 304
-           - 580, 315, 266
+           - 276, 260, 16; -102
+           - 291, 252, 39; 8
+           - 213, 190, 24; 0
          * - fast devices, wcs passives
-           - 666, 424, 242
-           - 432, 338, 94
+           - 330, 268, 63; -39
+           - 307, 260, 47; -23
+           - 198, 205, -7; -46
 
-   Slicer offset over mismatch (``slicer`` bench, row ``slicer_offset``, 10 samples at typical)
-      In the CI run of commit cd9712a the logic's search on the model kept codes 13 to 19, no search
-      ended on a range end, and each took 147 word clocks. The worst of the six slicers in a sample sat at
-      -3.26 to -1.80 mV at its code, which gives -4.10 to -0.93 mV at three sigma about a mean of
-      -2.51 mV, against +-20 mV. The offsets all lie below zero because the search keeps the code just
-      below each trip. In an earlier development run on the first trimmed slicer the rms about zero of each
-      level's two slicers was 0.95, 2.09 and 1.47 mV (high, middle, low), and the eye budget takes these.
+      At slow and cold the bench hit ``signoff sim``'s 30-minute limit once and was started again, and at
+      fast, hot and low supply it had not finished when this was written (pending list).
 
 Driver output enable (``benches/oe_split.py``)
    ``oe_split`` is the data planes' splitter. It keeps ``clk_buf``'s front end (an inverter against an
@@ -2204,3 +2250,52 @@ The whole CI run of commit cd9712a took 101 minutes on 8 cores and 585 CPU minut
 on the machine. That would not fit CI's 120 minutes on a machine with 2 cores, which needs the whole run
 under 180 CPU minutes (see the pending list). Each lane, 6 dB lane, model and calibration bench repeats
 the block characterisation of its corner, and the flow adds about 40 CPU minutes, most of them in detailed routing (see the design notes).
+
+This round cut the repeated characterisation and two CI benches. The figures below are from ``signoff
+sim`` development runs on a machine shared with other runs, before and after each change, so each
+carries about 30 % of load noise. The lane bench itself grew by the slicer lag characterisation and
+the second delay sweep, and its transient deck now runs the sparse solver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - CPU time before, after
+     - Run
+   * - ``model`` bench at typical, of which the changed decks below
+     - 26.3, 18.1 minutes
+     - ``signoff sim`` on commits 89c6394 and f75508c
+   * - Leg and termination I-V tables, summed from slice sweeps
+     - 1.03, 0.12 minutes
+     - ``signoff sim`` of ``model`` at slow, same commits
+   * - Vref taps, swept without the slicer loads
+     - 0.62, 0.02 minutes
+     - same
+   * - Slicer timing search, 10 runs instead of 12
+     - 4.65, 2.99 minutes
+     - same
+   * - ZQ decks (comparator ramps stopped once decided, replica tables from slices)
+     - 5.8, 3.3 minutes
+     - ``signoff sim`` of ``calibration`` on commits 89c6394 and 066cc15
+   * - ``strobe_delay`` bench at typical
+     - 272, 162 seconds
+     - ``signoff sim`` on commits 89c6394 and 9fd9b46
+   * - ``slicer`` bench, a mismatch sample
+     - 3.5, 2.4 minutes
+     - ``signoff sim``, three samples, on commits 89c6394 and 969d115
+   * - Slicer lag characterisation (new), in every lane and model bench
+     - 1.4 to 1.5 minutes
+     - ``signoff sim`` of ``lane`` on commit 6b9cee1
+   * - ``logic`` bench, one core
+     - 8.2, 10.3 minutes
+     - ``signoff sim`` on commits 89c6394 and 8c9a0ee
+   * - ``lane`` bench at slow, fast
+     - 40.2, 44.8 minutes
+     - ``signoff sim`` on commit 6b9cee1
+
+The strobe path deck (about 4 CPU minutes a bench) and the lane transient (16 to 19 CPU minutes under
+load, 90 % of it device evaluation) were left as they are: every change to the strobe deck moved its
+knots by about 1 ps and the model eye by about 0.3 mV, and no solver option that kept the lane's eye
+within 0.1 mV saved time (design notes). A clean-clone CI run of commit 8b6f61c was started beside
+other runs and had not finished when this was written, so the whole run's wall and CPU time on this
+design are not recorded yet.

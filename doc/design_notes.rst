@@ -945,3 +945,14 @@ Half-written start-up file
    ngspice loaded none of the kit's compiled models. The leg's three I-V decks run side by side in one
    folder, and each run rewrote the start-up file there while another ngspice was reading it. The file
    is now replaced in one step and left alone when it is already whole.
+
+Neutralised slicer at slow: a level 0 after a single level 3
+   On the neutralised slicer the lane at slow (``signoff sim`` development run of commit 6b9cee1,
+   extracted leg, 127 symbols) misread 2 symbols, 16 and 32, each a level 0 right after a single level 3
+   (histories 0, 3, 0 and 2, 3, 0), both read as level 1 by the rising-edge slicers. Burst symbol 0,
+   the first level 0 after idle, was read right, and the smallest eye at the decision instants was
+   81.1 mV, against 67.1 mV on the common-tail slicer. The model, with the slicer's recovery fitted to
+   the leads after a 20 ns hold, read no error. The misses follow a short full swing, which neither the
+   overdrive bench (20 ns holds) nor the model's fit (holds from the operating point) exercises. The
+   next step is an overdrive case after one UI at the far level, in the bench and in the lag fit, and a
+   training word that holds that history.

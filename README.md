@@ -16,7 +16,7 @@ With k of the six legs pulling down against the termination, the pin sits at VDD
 
 The lane trains itself, and its driver is drawn. At each corner the lane bench simulates the blocks on transistors, builds the real-number model from those figures, runs the real logic (reset, ZQCL, level trim, ZQCS and training) around the model in Icarus, and then carries 127 PRBS-7 PAM4 symbols (254 bits) through the transistor lane on the codes and gear beats that the logic sent. The decisions are compared with the symbols sent at the alignment that training found, and the latency that a free search would find is printed beside it. Each eye is read with one threshold over both strobe edges, at its own slicer's decision instant. The unit leg is drawn by `layout/tx_leg.py` and signed off on its own (DRC, LVS, extraction), and every lane, calibration and model deck simulates its extracted netlist for the six data legs, both strobe pins' legs and the ZQ replicas. Every other block is simulated on its schematic with junction areas and estimated wire loads, in ngspice on the kit's models. A run of 127 symbols shows that the lane carries data and proves no error rate.
 
-The figures below are from the CI run of commit cd9712a (`bash .ci/run` on a clean clone with an empty HOME, with the benches side by side on 8 cores). The last column gives each figure's source: the model, the schematic, or the extracted leg with the rest of the lane on its schematic, with the symbol count where the lane carries data. The datasheet (`doc/datasheet.rst`) holds every figure in full, and this table is its summary.
+The table below is from the CI run of commit cd9712a (`bash .ci/run` on a clean clone with an empty HOME, with the benches side by side on 8 cores), on the common-tail slicer that the neutralised slicer has since replaced. The current design's lane figures, from development runs, follow the table, and its CI run is not yet recorded. The last column gives each figure's source: the model, the schematic, or the extracted leg with the rest of the lane on its schematic, with the symbol count where the lane carries data. The datasheet (`doc/datasheet.rst`) holds every figure in full.
 
 | Figure | typical | slow | fast | Limit | Source, run of commit cd9712a |
 |---|---|---|---|---|---|
@@ -47,15 +47,15 @@ The figures below are from the CI run of commit cd9712a (`bash .ci/run` on a cle
 | Routed logic: worst setup and hold slack at the slow and fast Liberty (ns) | | 1.542, 0.338 | 3.497, 0.109 | at least 0 | OpenROAD flow, 5 % derate, extracted parasitics |
 | Routed logic: derate (%), detailed-route violations, cells | 5, 0, 5233 | | | at least 5, 0 | OpenROAD flow |
 
-The lane trains itself at every corner and its eyes stay 21 to 30 mV above the limit, but with the trimmed slicer it no longer carries every symbol: 1, 10 and 1 of 127 symbols are misread at typical, slow and fast. Each miss is a level-0 symbol right after a level 3 (burst symbol 0, the first level 0 after idle, at every corner), or at slow also a level 3 right after a level 0. The slicer's preamplifier recovers slowly from a large overdrive: in the `slicer_overdrive` block bench (`signoff sim`, schematic, outside CI) a step from VDDQ to 35 mV below the low Vref must come 218, 257 and 336 ps earlier (fast, typical, slow) than the same step from 120 mV above it, and a step up to the high Vref from 0.45 V 156, 227 and 297 ps earlier than one from 120 mV below, so after a full-swing symbol the slicer decides on the pin as it was long before its measured decision instant. The model carries one decision delay a slicer and misses that lag. The n-pair's common source follows the pin up through idle and slews back on its 20 uA tail; five attempts at a faster recovery are recorded in the design notes, none of them enough, and the two symbol rows stand in the pending list. Everything else of the slicer is met: its offset row at the logic's trim codes, 5 mV decided at every locked, skewed and crossed corner with clock to q under 500 ps, kickback under 1.4 mV, and trim steps of 2.4 to 3.6 mV.
+The slicer now has split n-pair tails joined by a Vref-gated bridge, a p-pair tail that the pin cannot raise, diode mirrors kept on, and MIM capacitors that carry the pin devices' overlap charge to the other load on both pairs, so a full-swing step reaches the loads as common mode. In the `slicer_overdrive` block bench (`signoff sim`, schematic, development runs) the lag after a 20 ns hold at 35 mV past the low, middle and high Vrefs is 39, 39 and 0 ps at typical, 23, 47 and 0 ps at slow and 47, 39 and 16 ps at fast, against 218 to 336 ps on the common-tail slicer and a target of 125 ps; at sf, fs, slow with bcs passives and fast with wcs passives it is at most 63 ps, and the runs at slow and cold and at fast, hot and low supply had not finished (datasheet, Slicer). The slicer decides 5 mV at every locked and crossed corner with clock to q of at most 469 ps, and its trim steps are 2.05 to 3.95 mV. Training sweeps the strobe delay a second time after the Vref sweeps with all three slicers judged on the burst, and the model's slicer carries the recovery as a clamped first-order state fitted at the corner. In `signoff sim` development runs of the lane bench on commit 6b9cee1 (extracted leg, 127 symbols) the fast lane reads every symbol with a 94.1 mV, 0.493 UI eye, 8.68 pJ/bit and a model eye error of 2.9 %, and the slow lane misreads 2 symbols (16 and 32, each a level 0 right after a single level 3) with an 81.1 mV, 0.487 UI eye and a model eye error of 6.0 %, against 10 misses and 67.1 mV on the common-tail slicer. Burst symbol 0, the first level 0 after idle, is read right at both corners. The model, fitted to long holds, reads no error there, so the symbol rows stay in the pending list (design notes, Neutralised slicer at slow). The typical lane of that commit stopped in its block characterisation, where the strobe path deck's operating point fell through to source stepping; the deck now shunts every node and finds it at the first dynamic gmin stepping at all three corners.
 
 The eye budget (`budget/budget.py`), which the lane bench prints beside its measured eye, adds the slow corner's eye from the PAM4 step, the level error after trim, the channel's pulse response over the symbols sent, an assumed 10 mV of supply noise and half a delay-line step, and gets 58.5 mV before the noise and the step against 67.1 mV measured. Most of the energy is the current that the pulled-down legs draw through the 60 Ohm terminations of the data and both strobe pins. The logic is routed by the kit's stock OpenROAD flow with no violation and positive slack at both Liberty corners with a 5 % derate (`flow/run.sh`; the flow's own `make lvs` is left out because it fails as installed).
 
-The four planted faults are caught: the logic slip by 2 failures of the logic bench, the divider unit drawn short by the pull-up row at all three corners (258.0 to 267.6 Ohm), the delay cell's miswired loads by the strobe delay step row (31.95 to 39.91 ps against 20), and the leg's narrowed slice by LVS. `bash .ci/run` on a clean clone of commit cd9712a (empty HOME, CI=true, alone on 8 cores) exited 0 after 101 minutes on the wall clock and 585 CPU minutes of user time: 450 unit tests passed, `signoff run signoff/lane.toml` ended SIGNOFF OPEN with 25 of 27 specification items met and the two pending symbol rows failing, and `signoff run signoff/leg.toml` ended SIGNOFF PASS. The last `--release` run, on commit ae30c9e, ended **SIGNOFF FAIL** on the slicer offset row, which is now met; it has not run on this design.
+The four planted faults are caught: the logic slip by 2 failures of the logic bench, the divider unit drawn short by the pull-up row at all three corners (258.0 to 267.6 Ohm), the delay cell's miswired loads by the strobe delay step row (31.95 to 39.91 ps against 20), and the leg's narrowed slice by LVS (CI run of commit cd9712a). `bash .ci/run` on a clean clone of commit cd9712a (empty HOME, CI=true, alone on 8 cores) exited 0 after 101 minutes on the wall clock and 585 CPU minutes of user time. A clean-clone run of commit 8b6f61c was started and had not finished when this was written; it ran with other development runs beside it, and its pending list then lacked the slow symbol row, which has since been restored. The last `--release` run, on commit ae30c9e, ended **SIGNOFF FAIL** on the slicer offset row, which is now met; it has not run on this design.
 
 The slicer probes (`slicer_decisions`, `slicer_trim`) were run through `signoff sim` at the three locked corners and the six skewed and crossed corners of `signoff/dev/crossed.toml`, the same benches and configurations that `make sweep` runs; every figure is in the datasheet. The rest of `make sweep` (model, calibration and the lane at slow and cold) last ran on commit 3c792eb, before the trimmed slicer: every run passed then, and the lane at slow and cold carried its 127 symbols with no error (datasheet, Crossed corners). It has not run on the trimmed slicer.
 
-Five items stay open in `signoff/pending`. The lane's two symbol rows miss as above. The CI run costs more CPU time than a 2-core machine can give it within CI's 120 minutes, and a lane bench more than its 12 CPU minutes. At the crossed corners the ZQ comparator's probes decided wrongly and the ZQ block's power-down current exceeded its bench's check (`make cross`, datasheet section Crossed corners).
+Items stay open in `signoff/pending`. The lane's symbol rows miss as above. The CI run takes more than its 60-minute wall target and its 180 CPU-minute aim: this round summed the leg, termination and ZQ replica I-V tables from their slices, shortened the slicer timing, step, ZQ comparator, slicer offset and strobe delay decks, and the figures of each are in the pending reason of `lane_cpu`. At the crossed corners the ZQ comparator's probes decided wrongly and the ZQ block's power-down current exceeded its bench's check (`make cross`, datasheet section Crossed corners).
 
 ![Drawn unit leg](doc/plots/tx_leg_layout.png)
 
