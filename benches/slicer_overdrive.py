@@ -2,11 +2,11 @@
 
 After a long symbol far from its threshold a slicer may need its input earlier than after a symbol near it,
 because the preamplifier's nodes have moved far from where they sit at the trip. This bench measures it.
-Each case holds the pad at one voltage from the operating point for at least 20 ns, and then steps it to 35 mV
-or 15 mV on the other side of the Vref. The clock runs for the last 10 ns, as after the lane's preamble. A bisection finds, for each case, how long before the clock's crossing
-the pad must cross the middle of its step for the slicer to read the new side; that time is the case's lead.
-The lag is the lead from a full-swing start less the lead from a start 120 mV away, at the same Vref and to
-the same end.
+Each case holds the pad at one voltage from the operating point for at least 20 ns, and then steps it to
+35 mV or 15 mV on the other side of the Vref. The clock runs for the last 10 ns, as after the lane's
+preamble. A bisection finds, for each case, how long before the clock's crossing the pad must cross the
+middle of its step for the slicer to read the new side; that time is the case's lead. The lag is the lead
+from a full-swing start less the lead from a start 120 mV away, at the same Vref and to the same end.
 """
 
 import math
@@ -49,9 +49,8 @@ def case_name(vref, margin, start):
 def cases(vddq):
     """Return each case as (name, Vref, start, end, the decision that the end must give).
 
-    The low and middle Vrefs' n-pairs follow the pad up, so they are stepped down from VDDQ and from 120 mV
-    above; the high Vref's p-pair follows the pad down, so it is stepped up from the lowest level and from
-    120 mV below.
+    The low and middle Vrefs are stepped down from VDDQ, where the pin idles, and from 120 mV above. The high
+    Vref is stepped up from the lowest level and from 120 mV below.
     """
     steps = []
     for margin in MARGINS:
