@@ -1272,13 +1272,13 @@ Slicer (``benches/slicer.py`` and ``benches/slicer_trim.py``)
            - 301, 254, 47; 8
            - 207, 199, 8; -15
          * - slow and cold
-           - not run to the end
-           - not run to the end
-           - not run to the end
+           - 302, 240, 62; -23
+           - 263, 232, 31; -24
+           - 146, 177, -31; -78
          * - fast and hot, low supply
-           - not run to the end
-           - not run to the end
-           - not run to the end
+           - 329, 274, 55; -39
+           - 329, 267, 62; 39
+           - 259, 220, 39; 24
          * - slow devices, bcs passives
            - 276, 260, 16; -102
            - 291, 252, 39; 8
@@ -1288,8 +1288,9 @@ Slicer (``benches/slicer.py`` and ``benches/slicer_trim.py``)
            - 307, 260, 47; -23
            - 198, 205, -7; -46
 
-      At slow and cold the bench hit ``signoff sim``'s 30-minute limit once and was started again, and at
-      fast, hot and low supply it had not finished when this was written (pending list).
+      Every lag at 35 mV is at most 63 ps (fast devices with wcs passives, low Vref). A run takes 18.5 to
+      23.9 CPU minutes, and one at slow and cold passed ``signoff sim``'s 30-minute limit on a loaded
+      machine and was run again.
 
 Driver output enable (``benches/oe_split.py``)
    ``oe_split`` is the data planes' splitter. It keeps ``clk_buf``'s front end (an inverter against an

@@ -47,7 +47,7 @@ The table below is from the CI run of commit cd9712a (`bash .ci/run` on a clean 
 | Routed logic: worst setup and hold slack at the slow and fast Liberty (ns) | | 1.542, 0.338 | 3.497, 0.109 | at least 0 | OpenROAD flow, 5 % derate, extracted parasitics |
 | Routed logic: derate (%), detailed-route violations, cells | 5, 0, 5233 | | | at least 5, 0 | OpenROAD flow |
 
-The slicer now has split n-pair tails joined by a Vref-gated bridge, a p-pair tail that the pin cannot raise, diode mirrors kept on, and MIM capacitors that carry the pin devices' overlap charge to the other load on both pairs, so a full-swing step reaches the loads as common mode. In the `slicer_overdrive` block bench (`signoff sim`, schematic, development runs) the lag after a 20 ns hold at 35 mV past the low, middle and high Vrefs is 39, 39 and 0 ps at typical, 23, 47 and 0 ps at slow and 47, 39 and 16 ps at fast, against 218 to 336 ps on the common-tail slicer and a target of 125 ps; at sf, fs, slow with bcs passives and fast with wcs passives it is at most 63 ps, and the runs at slow and cold and at fast, hot and low supply had not finished (datasheet, Slicer). The slicer decides 5 mV at every locked and crossed corner with clock to q of at most 469 ps, and its trim steps are 2.05 to 3.95 mV. Training sweeps the strobe delay a second time after the Vref sweeps with all three slicers judged on the burst, and the model's slicer carries the recovery as a clamped first-order state fitted at the corner. In `signoff sim` development runs of the lane bench on commit 6b9cee1 (extracted leg, 127 symbols) the fast lane reads every symbol with a 94.1 mV, 0.493 UI eye, 8.68 pJ/bit and a model eye error of 2.9 %, and the slow lane misreads 2 symbols (16 and 32, each a level 0 right after a single level 3) with an 81.1 mV, 0.487 UI eye and a model eye error of 6.0 %, against 10 misses and 67.1 mV on the common-tail slicer. Burst symbol 0, the first level 0 after idle, is read right at both corners. The model, fitted to long holds, reads no error there, so the symbol rows stay in the pending list (design notes, Neutralised slicer at slow). The typical lane of that commit stopped in its block characterisation, where the strobe path deck's operating point fell through to source stepping; the deck now shunts every node and finds it at the first dynamic gmin stepping at all three corners.
+The slicer now has split n-pair tails joined by a Vref-gated bridge, a p-pair tail that the pin cannot raise, diode mirrors kept on, and MIM capacitors that carry the pin devices' overlap charge to the other load on both pairs, so a full-swing step reaches the loads as common mode. In the `slicer_overdrive` block bench (`signoff sim`, schematic, development runs) the lag after a 20 ns hold at 35 mV past the low, middle and high Vrefs is 39, 39 and 0 ps at typical, 23, 47 and 0 ps at slow and 47, 39 and 16 ps at fast, against 218 to 336 ps on the common-tail slicer and a target of 125 ps; at every one of the nine locked, skewed and crossed corners it is at most 63 ps (datasheet, Slicer). The slicer decides 5 mV at every locked and crossed corner with clock to q of at most 469 ps, and its trim steps are 2.05 to 3.95 mV. Training sweeps the strobe delay a second time after the Vref sweeps with all three slicers judged on the burst, and the model's slicer carries the recovery as a clamped first-order state fitted at the corner. In `signoff sim` development runs of the lane bench on commit 6b9cee1 (extracted leg, 127 symbols) the fast lane reads every symbol with a 94.1 mV, 0.493 UI eye, 8.68 pJ/bit and a model eye error of 2.9 %, and the slow lane misreads 2 symbols (16 and 32, each a level 0 right after a single level 3) with an 81.1 mV, 0.487 UI eye and a model eye error of 6.0 %, against 10 misses and 67.1 mV on the common-tail slicer. Burst symbol 0, the first level 0 after idle, is read right at both corners. The model, fitted to long holds, reads no error there, so the symbol rows stay in the pending list (design notes, Neutralised slicer at slow). The typical lane of that commit stopped in its block characterisation, where the strobe path deck's operating point fell through to source stepping; the deck now shunts every node and finds it at the first dynamic gmin stepping at all three corners.
 
 The eye budget (`budget/budget.py`), which the lane bench prints beside its measured eye, adds the slow corner's eye from the PAM4 step, the level error after trim, the channel's pulse response over the symbols sent, an assumed 10 mV of supply noise and half a delay-line step, and gets 58.5 mV before the noise and the step against 67.1 mV measured. Most of the energy is the current that the pulled-down legs draw through the 60 Ohm terminations of the data and both strobe pins. The logic is routed by the kit's stock OpenROAD flow with no violation and positive slack at both Liberty corners with a 5 % derate (`flow/run.sh`; the flow's own `make lvs` is left out because it fails as installed).
 
