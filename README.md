@@ -47,11 +47,11 @@ The table below is from the CI run of commit cd9712a (`bash .ci/run` on a clean 
 | Routed logic: worst setup and hold slack at the slow and fast Liberty (ns) | | 1.542, 0.338 | 3.497, 0.109 | at least 0 | OpenROAD flow, 5 % derate, extracted parasitics |
 | Routed logic: derate (%), detailed-route violations, cells | 5, 0, 5233 | | | at least 5, 0 | OpenROAD flow |
 
-The slicer now has split n-pair tails joined by a Vref-gated bridge, a p-pair tail that the pin cannot raise, diode mirrors kept on, and MIM capacitors that carry the pin devices' overlap charge to the other load on both pairs, so a full-swing step reaches the loads as common mode. In the `slicer_overdrive` block bench (`signoff sim`, schematic, development runs) the lag after a 20 ns hold at 35 mV past the low, middle and high Vrefs is 39, 39 and 0 ps at typical, 23, 47 and 0 ps at slow and 47, 39 and 16 ps at fast, against 218 to 336 ps on the common-tail slicer and a target of 125 ps; at every one of the nine locked, skewed and crossed corners it is at most 63 ps (datasheet, Slicer). The slicer decides 5 mV at every locked and crossed corner with clock to q of at most 469 ps, and its trim steps are 2.05 to 3.95 mV. Training sweeps the strobe delay a second time after the Vref sweeps with all three slicers judged on the burst, and the model's slicer carries the recovery as a clamped first-order state fitted at the corner. In `signoff sim` development runs of the lane bench on commit 6b9cee1 (extracted leg, 127 symbols) the fast lane reads every symbol with a 94.1 mV, 0.493 UI eye, 8.68 pJ/bit and a model eye error of 2.9 %, and the slow lane misreads 2 symbols (16 and 32, each a level 0 right after a single level 3) with an 81.1 mV, 0.487 UI eye and a model eye error of 6.0 %, against 10 misses and 67.1 mV on the common-tail slicer. Burst symbol 0, the first level 0 after idle, is read right at both corners. The model, fitted to long holds, reads no error there, so the symbol rows stay in the pending list (design notes, Neutralised slicer at slow). The typical lane of that commit stopped in its block characterisation, where the strobe path deck's operating point fell through to source stepping; the deck now shunts every node and finds it at the first dynamic gmin stepping at all three corners.
+The slicer now has split n-pair tails joined by a Vref-gated bridge, a p-pair tail that the pin cannot raise, diode mirrors kept on, and MIM capacitors that carry the pin devices' overlap charge to the other load on both pairs, so a full-swing step reaches the loads as common mode. In the `slicer_overdrive` block bench (`signoff sim`, schematic, development runs) the lag after a 20 ns hold at 35 mV past the low, middle and high Vrefs is 39, 39 and 0 ps at typical, 23, 47 and 0 ps at slow and 47, 39 and 16 ps at fast, against 218 to 336 ps on the common-tail slicer and a target of 125 ps; at every one of the nine locked, skewed and crossed corners it is at most 63 ps (datasheet, Slicer). The slicer decides 5 mV at every locked and crossed corner with clock to q of at most 469 ps, and its trim steps are 2.05 to 3.95 mV. Training sweeps the strobe delay a second time after the Vref sweeps with all three slicers judged on the burst, and the model's slicer carries the recovery as a clamped first-order state fitted at the corner. In the lane benches of a clean-clone CI run of commit 8b6f61c (extracted leg, 127 symbols) the lane misreads 8, 2 and 0 symbols at typical, slow and fast, against 1, 10 and 1 on the common-tail slicer. Its smallest eyes are 93.7, 81.1 and 94.1 mV and 0.435, 0.487 and 0.493 UI, the energy at typical is 8.03 pJ/bit, and the model's eye error is 0.95, 6.03 and 2.92 %. Burst symbol 0 is read right at every corner. Every miss is on the rising-edge slicers: at slow a level 0 right after a single level 3, and at typical mostly a level 0 read as level 1 although the eye at the decision instants is open, so the rising-edge low slicer's effective threshold or instant differs from the characterised one. The model reads no error, and the symbol rows stay in the pending list. Through the 6 dB channel the model's training fails at typical and the lane misreads 99 symbols, so the 6 dB stretch rows, met on the common-tail slicer, are unmet on this design (pending list, `lane_6db_training`).
 
 The eye budget (`budget/budget.py`), which the lane bench prints beside its measured eye, adds the slow corner's eye from the PAM4 step, the level error after trim, the channel's pulse response over the symbols sent, an assumed 10 mV of supply noise and half a delay-line step, and gets 58.5 mV before the noise and the step against 67.1 mV measured. Most of the energy is the current that the pulled-down legs draw through the 60 Ohm terminations of the data and both strobe pins. The logic is routed by the kit's stock OpenROAD flow with no violation and positive slack at both Liberty corners with a 5 % derate (`flow/run.sh`; the flow's own `make lvs` is left out because it fails as installed).
 
-The four planted faults are caught: the logic slip by 2 failures of the logic bench, the divider unit drawn short by the pull-up row at all three corners (258.0 to 267.6 Ohm), the delay cell's miswired loads by the strobe delay step row (31.95 to 39.91 ps against 20), and the leg's narrowed slice by LVS (CI run of commit cd9712a). `bash .ci/run` on a clean clone of commit cd9712a (empty HOME, CI=true, alone on 8 cores) exited 0 after 101 minutes on the wall clock and 585 CPU minutes of user time. A clean-clone run of commit 8b6f61c was started and had not finished when this was written; it ran with other development runs beside it, and its pending list then lacked the slow symbol row, which has since been restored. The last `--release` run, on commit ae30c9e, ended **SIGNOFF FAIL** on the slicer offset row, which is now met; it has not run on this design.
+The four planted faults are caught: the logic slip by 2 failures of the logic bench, the divider unit drawn short by the pull-up row at all three corners (258.0 to 267.6 Ohm), the delay cell's miswired loads by the strobe delay step row (31.95 to 39.91 ps against 20), and the leg's narrowed slice by LVS (CI run of commit cd9712a). `bash .ci/run` on a clean clone of commit cd9712a (empty HOME, CI=true, alone on 8 cores) exited 0 after 101 minutes on the wall clock and 585 CPU minutes of user time. A clean-clone run of commit 8b6f61c was started beside other development runs and had not finished when this was written; its pending list lacked the two symbol rows, which have since been restored, so that run cannot end SIGNOFF OPEN. The last `--release` run, on commit ae30c9e, ended **SIGNOFF FAIL** on the slicer offset row, which is now met; it has not run on this design.
 
 The slicer probes (`slicer_decisions`, `slicer_trim`) were run through `signoff sim` at the three locked corners and the six skewed and crossed corners of `signoff/dev/crossed.toml`, the same benches and configurations that `make sweep` runs; every figure is in the datasheet. The rest of `make sweep` (model, calibration and the lane at slow and cold) last ran on commit 3c792eb, before the trimmed slicer: every run passed then, and the lane at slow and cold carried its 127 symbols with no error (datasheet, Crossed corners). It has not run on the trimmed slicer.
 
