@@ -351,6 +351,12 @@ rows are stretch rows. The figures are from the same CI run, extracted leg, 127 
      - 36.9
      - 42.1
 
+On the neutralised slicer, in the lane_6db benches of the clean-clone CI run of commit 8b6f61c, the
+model's training at typical ended with the model misreading 97 of 127 symbols, and the lane on those
+codes misread 99 with no eye (-601 mV). At slow and fast the lane misread 13 and 4 symbols with eyes of
+21.5 and 35.0 mV and 0.193 and 0.232 UI. The stretch rows are therefore unmet at typical on this design
+(pending list, ``lane_6db_training``). The figures above and below are from the common-tail slicer.
+
 The eyes stay open at 6 dB, but the model reads the smallest eye 39 to 46 % below the lane there, where
 at 4 dB it is within 7 %. The model's agreement row is judged at 4 dB only, and the cause at 6 dB is not
 found yet.
