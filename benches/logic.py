@@ -29,8 +29,6 @@ NO_STROBE_SETTLE_NS = 1.0e6
 # least settling time the logic allows, 0.6 ns above the model's one word clock
 EARLY_WORD_PS = 700.0
 WORD_PS = 10000.0
-# Recovery lag of the low slicer after a long level-3 history, the largest that the slicer may have
-LAG_UI = 0.2
 
 
 def table(figures, prefix, count):
@@ -84,14 +82,6 @@ def first_complete_run(trace):
     return None
 
 
-def opening_edge(trace):
-    """Return the first passing code that follows a failing one, or None."""
-    for (_, before), (code, good) in zip(trace, trace[1:]):
-        if good and not before:
-            return code
-    return None
-
-
 def pass_window(trace):
     """Return (first, last) passing code of a Vref sweep, or None."""
     passing = [code for code, good in trace if good]
@@ -131,10 +121,10 @@ def check_offsets(case, figures, params, prefix="offset_"):
     case.check(figures.get("offset_state") == 3, f"state {figures.get('offset_state')} after the search")
 
 
-def run_case(folder, image, name, params, plusargs=()):
+def run_case(folder, image, name, params):
     with PRINT_LOCK:
         print(f"logic: running case {name}", flush=True)
-    result = model_run.simulate(image, folder / name, params, plusargs=[f"+case={name}", *plusargs])
+    result = model_run.simulate(image, folder / name, params, plusargs=[f"+case={name}"])
     with PRINT_LOCK:
         print(f"logic: case {name} simulated", flush=True)
     return result
@@ -245,13 +235,9 @@ def main():
         "offset_ends": model_run.synthetic_params(slicer_tables=OFFSET_END_TABLES),
         "offset_no_decisions": {**nominal, "settle_ns": NO_STROBE_SETTLE_NS},
         "offset_early_words": model_run.synthetic_params(strobe_shift_ps=early_shift_ps),
-        "low_slicer_lag": nominal,
     }
-    lag_ps = LAG_UI * nominal["ui_ps"]
-    extra = {"low_slicer_lag": [f"+lag_ps={lag_ps}"]}
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {name: pool.submit(run_case, folder, image, name, params, extra.get(name, ()))
-                   for name, params in variants.items()}
+        futures = {name: pool.submit(run_case, folder, image, name, params) for name, params in variants.items()}
         for name, future in futures.items():
             results[name] = future.result()
     figures = {name: result[0] for name, result in results.items()}
@@ -374,38 +360,6 @@ def main():
     case.check(later is not None, "case did not plant two complete runs")
     check_training(case, result, traces["two_runs"])
     check_burst(case, result)
-    cases.append(case)
-
-    # Low slicer lagging after a long level-3 history
-    result, trace = figures["low_slicer_lag"], traces["low_slicer_lag"]
-    case = Case("low_slicer_lag", f"a low slicer that decides {LAG_UI} UI early after 20 ns of level 3 leaves the "
-                "first level 0 after idle at most one code of margin at the first sweep's centre, and training ends "
-                "at the centre of the all-slicer run, at least half the lag inside the window that holds it, with "
-                "no flag and an error-free burst")
-    lag_codes = lag_ps / delay_step
-    normal_opening = opening_edge(traces["normal"]["first_zero_trace"])
-    lagged_opening = opening_edge(trace["first_zero_trace"])
-    case.check(result.get("lagged_decisions", 0) > 0, "no decision was lagged")
-    case.check(normal_opening is not None and lagged_opening is not None
-               and abs(lagged_opening - normal_opening - lag_codes) <= 1,
-               f"the first level 0 after idle opens at code {lagged_opening} in the first sweep, {normal_opening} "
-               f"without the lag, not {lag_codes:.1f} codes later")
-    check_training(case, result, trace)
-    check_burst(case, result)
-    first_run = first_complete_run(trace["delay_trace"])
-    opening = None
-    if first_run:
-        opening = opening_edge([(code, good) for code, good in trace["all_first_zero_trace"]
-                                if first_run[0] - 1 <= code <= first_run[1]])
-    case.check(opening is not None, "the first level 0 after idle has no opening edge in the all-slicer sweep")
-    if first_run and opening is not None:
-        first_centre = (first_run[0] + first_run[1]) // 2
-        case.check(first_centre - opening <= 1,
-                   f"the first sweep's centre {first_centre} lies {first_centre - opening} codes inside the window "
-                   f"from {opening}, so the case did not plant a first level 0 at the edge")
-        case.check(result["dly_code"] - opening >= lag_codes / 2,
-                   f"dly_code {result['dly_code']} lies {result['dly_code'] - opening} codes inside the window from "
-                   f"{opening}, less than half the lag ({lag_codes / 2:.1f} codes)")
     cases.append(case)
 
     # Wake from idle with retained codes

@@ -675,13 +675,6 @@ Sequencer states
    the kept slip lies in the eye where the slip was measured, and the Vref codes stay, because every code
    of the kept run passed at them.
 
-   The logic bench's ``low_slicer_lag`` case gives the model's low slicer a recovery lag of 0.2 UI: it
-   decides on the pin as it stood 125 ps earlier when its symbol follows 20 ns of level 3. With the
-   synthetic parameters the low Vref sweep at the first sweep's centre (code 35) then passes only codes
-   13 and 14, so the first level 0 after idle is read right there with one delay code to spare. The last
-   sweep's run is codes 34 to 50, and training keeps code 42, eight codes inside the window that holds
-   that symbol. Without the lag the same training keeps code 37 and low Vref code 11.
-
    ZQCS requests are taken in idle and mission mode while no ZQ run is busy. A wake that arrives during
    training waits until training ends. Idle and mission mode have no time-out while ``wake_req`` is 1,
    and mission mode drains to idle 256 clocks after ``wake_req`` falls. ``tx_ready`` is also high in the

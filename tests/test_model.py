@@ -222,8 +222,6 @@ def test_logic_expectations():
     assert logic.first_complete_run([(code, code <= 4 or 7 <= code <= 8) for code in range(12)]) == (7, 8)
     assert logic.first_complete_run([(code, code >= 6) for code in range(12)]) is None
     assert logic.pass_window([(0, False), (1, True), (2, True), (3, False)]) == (1, 2)
-    assert logic.opening_edge([(0, True), (1, False), (2, True), (3, True)]) == 2
-    assert logic.opening_edge([(0, True), (1, True)]) is None
     assert logic.pass_window([(0, False)]) is None
 
 

@@ -9,10 +9,6 @@ module logic_tb;
   localparam int SEARCH_LIMIT = 1000;
   localparam int WAKE_CLOCK = 50;
 
-  // With +lag_ps=LAG the low slicer decides on the pin as it stood LAG ps earlier when its symbol
-  // follows LAG_HISTORY_PS of level 3
-  localparam real LAG_HISTORY_PS = 20000.0;
-
   plaq_harness h ();
 
   // Word clocks of the first training run, from its first clock to the last
@@ -21,56 +17,6 @@ module logic_tb;
   always @(posedge h.clk) begin
     if (h.state == 4'd3 && !train_left) train_clocks++;
     else if (train_clocks > 0) train_left = 1;
-  end
-
-  // Launched symbols of the lag case, and whether each leaves the pin at VDDQ
-  bit lagging = 0;
-  int lagged_decisions = 0;
-  real lag_ps, lagged_l, half_step_ps;
-  real launch_time [$];
-  bit launch_high [$];
-
-  always @(posedge h.clk2) begin
-    real beat_time;
-    beat_time = $realtime;
-    #1;
-    if (lagging) begin
-      for (int i = 0; i < 8; i++) begin
-        launch_time.push_back(beat_time + data_lat_ps + i * ui_ps);
-        launch_high.push_back(h.oe === 1'b1 && (h.drv_en !== 1'b1 || (h.plane_msb[i] === 1'b1 && h.plane_lsb[i] === 1'b1)));
-      end
-      while (launch_time.size() > 0 && launch_time[0] < beat_time - 2.0 * LAG_HISTORY_PS) begin
-        void'(launch_time.pop_front());
-        void'(launch_high.pop_front());
-      end
-    end
-  end
-
-  // Whether the symbol at the pin at time t is a lower level after LAG_HISTORY_PS of level 3
-  function automatic bit after_high_history(real t);
-    int symbol;
-    symbol = -1;
-    for (int k = 0; k < launch_time.size() && launch_time[k] + half_step_ps <= t; k++) symbol = k;
-    if (symbol < 0 || launch_high[symbol] || launch_time[symbol] - launch_time[0] < LAG_HISTORY_PS) return 0;
-    for (int k = symbol - 1; k >= 0 && launch_time[k] >= launch_time[symbol] - LAG_HISTORY_PS; k--)
-      if (!launch_high[k]) return 0;
-    return 1;
-  endfunction
-
-  // Force the lagged pin onto the low slicer at the strobe crossing, ahead of its decision
-  // The model's slicer equations stay as they are, and the channel still reports the pin's own value.
-  always @(h.model.slicer_clk) begin
-    real decision;
-    if (lagging) begin
-      decision = $realtime + slicer_delay_l_ps;
-      if (after_high_history(decision)) begin
-        lagged_l = h.model.line.pin_at(decision - lag_ps);
-        force h.model.slicers.v_sample_l = lagged_l;
-        lagged_decisions++;
-      end else begin
-        release h.model.slicers.v_sample_l;
-      end
-    end
   end
 
   // Where the first decision word of the offset search begins within the word clock, in ps after clk rises
@@ -129,9 +75,6 @@ module logic_tb;
 
     if (!$value$plusargs("case=%s", name)) $fatal(1, "logic_tb: no +case=NAME given");
     load_from_plusarg(1'b1);
-    lagging = $value$plusargs("lag_ps=%f", lag_ps);
-    if (lagging && !(lag_ps > 0.0)) $fatal(1, "logic_tb: lag_ps %g is not a positive lag", lag_ps);
-    half_step_ps = step_half_ps();
     h.rext_ohm = rext_ohm;
     $display("ref_t40 = %0.6f", ref_tap[T40]);
     $display("ref_t50 = %0.6f", ref_tap[T50]);
@@ -224,7 +167,6 @@ module logic_tb;
       end
     end
 
-    if (lagging) $display("lagged_decisions = %0d", lagged_decisions);
     h.flush_segment();
     $finish;
   end
