@@ -8,7 +8,9 @@ import pathlib
 import sys
 import threading
 
-from benches import model_run
+import numpy as np
+
+from benches import model_run, slicer_lag
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WORKERS = 4
@@ -29,6 +31,12 @@ NO_STROBE_SETTLE_NS = 1.0e6
 # least settling time the logic allows, 0.6 ns above the model's one word clock
 EARLY_WORD_PS = 700.0
 WORD_PS = 10000.0
+# Low first stage of the lag case, slow enough to read a level 0 after a long level 3 about 0.2 UI late, with its
+# clamp between the overdrive of levels 0 and 1 and that of level 3
+# A level 0 after level 1 comes about 100 ps late as well. The pin reaches the low Vref on the step's slow tail,
+# long after the clamp has let go, so a first-order stage lags it by nearly its time constant whatever came before.
+LAG_TAU_PS = 100.0
+LAG_CLAMP_V = 0.3
 
 
 def table(figures, prefix, count):
@@ -79,6 +87,48 @@ def first_complete_run(trace):
             start = code
         if start is not None and not passes[code]:
             return start, code - 1
+    return None
+
+
+def opening_edge(trace):
+    """Return the first passing code that follows a failing one, or None."""
+    for (_, before), (code, good) in zip(trace, trace[1:]):
+        if good and not before:
+            return code
+    return None
+
+
+def level_voltage(params, level):
+    """Return the pin voltage that trim aims a PAM4 level at, 0.4 VDDQ for level 0 up to VDDQ for level 3."""
+    return params["vddq"] * (0.4 + 0.2 * level)
+
+
+def first_right_read(params, history, vref, offset=0.0):
+    """Return the earliest clock crossing, in ps after the launch, at which the low slicer reads a level 0 right.
+
+    The level 0 follows the history level held long enough for the step's tail to die out (20 ns of idle
+    level 3, for instance). The pin follows the model's step, the low first stage follows tau dy/dt = x - y
+    with |y| <= clamp from settled on the history, and the slicer reads y at its read instant.
+    """
+    time = params["step_ps"] * np.arange(len(params["step"]))
+    start, end = level_voltage(params, history), level_voltage(params, 0)
+    pin = start + (end - start) * np.asarray(params["step"], dtype=float)
+    stage = slicer_lag.settle(time, pin - vref, params["slicer_tau_l_ps"], params["slicer_clamp_l_v"])
+    crossing = slicer_lag.first_crossing(time, stage - offset, rising=False)[0]
+    return crossing - params["slicer_read_l_ps"]
+
+
+def low_slicer_lag(params, reference, history, vref, offset=0.0):
+    """Return how much later, in ps, the low slicer of params first reads a level 0 after the history level
+    than the low slicer of reference does."""
+    return first_right_read(params, history, vref, offset) - first_right_read(reference, history, vref, offset)
+
+
+def first_sweep_vref_l(records):
+    """Return the low Vref code of the first training segment, or None."""
+    for kind, fields in records:
+        if kind == "segment" and fields["phase"] == "train":
+            return fields["vl"]
     return None
 
 
@@ -235,6 +285,7 @@ def main():
         "offset_ends": model_run.synthetic_params(slicer_tables=OFFSET_END_TABLES),
         "offset_no_decisions": {**nominal, "settle_ns": NO_STROBE_SETTLE_NS},
         "offset_early_words": model_run.synthetic_params(strobe_shift_ps=early_shift_ps),
+        "low_slicer_lag": {**nominal, "slicer_tau_l_ps": LAG_TAU_PS, "slicer_clamp_l_v": LAG_CLAMP_V},
     }
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {name: pool.submit(run_case, folder, image, name, params) for name, params in variants.items()}
@@ -360,6 +411,58 @@ def main():
     case.check(later is not None, "case did not plant two complete runs")
     check_training(case, result, traces["two_runs"])
     check_burst(case, result)
+    cases.append(case)
+
+    # Low first stage recovering late after a long level-3 history
+    params, result, trace = variants["low_slicer_lag"], figures["low_slicer_lag"], traces["low_slicer_lag"]
+    codes, _ = expected_offsets(nominal)
+    offset = nominal["slicer_off0_rl"] + nominal["slicer_step_rl"] * codes["rl"]
+    first_code = first_sweep_vref_l(results["low_slicer_lag"][1])
+    lag = {}
+    for sweep, code in (("first", first_code), ("last", result.get("vref_l_code"))):
+        if code is not None:
+            vref = nominal["vref_l"][code]
+            lag[sweep] = low_slicer_lag(params, nominal, 3, vref, offset)
+            near = low_slicer_lag(params, nominal, 1, vref, offset)
+            print(f"logic: low_slicer_lag at low Vref code {code} in the {sweep} delay sweep: a level 0 after 20 ns "
+                  f"of level 3 is read right {lag[sweep]:.1f} ps ({lag[sweep] / nominal['ui_ps']:.3f} UI) later "
+                  f"than on the nominal stage, one after level 1 {near:.1f} ps later", flush=True)
+    case = Case("low_slicer_lag", f"a low first stage of {LAG_TAU_PS:.0f} ps and {LAG_CLAMP_V} V moves the first "
+                "level 0 after idle's opening in the first sweep by its lag and leaves that symbol under half the lag "
+                "of margin at the first sweep's centre, and training ends inside the window that holds it, at least "
+                "half the lag from its opening, with no flag and an error-free burst")
+    case.check(set(lag) == {"first", "last"}, f"no low Vref code for a delay sweep ({first_code}, "
+               f"{result.get('vref_l_code')})")
+    normal_opening = opening_edge(traces["normal"]["first_zero_trace"])
+    lagged_opening = opening_edge(trace["first_zero_trace"])
+    print(f"logic: low_slicer_lag: the first level 0 after idle opens at code {lagged_opening} in the first sweep, "
+          f"{normal_opening} in the normal case", flush=True)
+    if "first" in lag:
+        lag_codes = lag["first"] / delay_step
+        case.check(normal_opening is not None and lagged_opening is not None
+                   and abs(lagged_opening - normal_opening - lag_codes) <= 1,
+                   f"the first level 0 after idle opens at code {lagged_opening} in the first sweep, "
+                   f"{normal_opening} without the lag, not {lag_codes:.1f} codes later")
+    check_training(case, result, trace)
+    check_burst(case, result)
+    first_run = first_complete_run(trace["delay_trace"])
+    opening = None
+    if first_run:
+        opening = opening_edge([(code, good) for code, good in trace["all_first_zero_trace"]
+                                if first_run[0] - 1 <= code <= first_run[1]])
+    case.check(opening is not None, "the first level 0 after idle has no opening edge in the all-slicer sweep")
+    if opening is not None and "last" in lag:
+        lag_codes = lag["last"] / delay_step
+        first_centre = (first_run[0] + first_run[1]) // 2
+        print(f"logic: low_slicer_lag: first sweep run {first_run[0]}..{first_run[1]}, centre {first_centre}; "
+              f"all-slicer sweep opens the first level 0 at code {opening}, dly_code {result['dly_code']}, "
+              f"lag {lag_codes:.1f} codes", flush=True)
+        case.check(first_centre - opening < lag_codes / 2,
+                   f"the first sweep's centre {first_centre} already lies {first_centre - opening} codes inside the "
+                   f"window from {opening}, so the case leaves the all-slicer sweep nothing to move")
+        case.check(result["dly_code"] - opening >= lag_codes / 2,
+                   f"dly_code {result['dly_code']} lies {result['dly_code'] - opening} codes inside the window from "
+                   f"{opening}, less than half the lag ({lag_codes / 2:.1f} codes)")
     cases.append(case)
 
     # Wake from idle with retained codes

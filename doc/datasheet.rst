@@ -675,6 +675,18 @@ Sequencer states
    the kept slip lies in the eye where the slip was measured, and the Vref codes stay, because every code
    of the kept run passed at them.
 
+   The logic bench's ``low_slicer_lag`` case gives the model's low first stage a time constant of 100 ps
+   and a clamp of 0.3 V on the synthetic parameters. By the stage's equation on the model's step, a level
+   0 after 20 ns of level 3 is then read right 125 ps (0.2 UI) later than on the nominal stage at the
+   first sweep's low Vref, and a level 0 after level 1 is read 99 ps later, because the first stage
+   delays every slow edge by about its time constant. The first level 0 after idle opens at delay code 50
+   in the first sweep instead of 36, while the middle slicer's run stays at codes 21 to 50. Its centre
+   (code 35) leaves that symbol one code of margin, and the low Vref sweep there passes only code 13. The
+   last sweep's run is codes 34 to 50, and training keeps code 42, eight codes inside the window that
+   holds that symbol, with no flag and an error-free burst. Without the lag the same training keeps code
+   37 and low Vref code 11. These figures come from the model, in a development run of the logic bench
+   (``signoff sim signoff/lane.toml logic``).
+
    ZQCS requests are taken in idle and mission mode while no ZQ run is busy. A wake that arrives during
    training waits until training ends. Idle and mission mode have no time-out while ``wake_req`` is 1,
    and mission mode drains to idle 256 clocks after ``wake_req`` falls. ``tx_ready`` is also high in the

@@ -453,8 +453,7 @@ and an ``rusage`` profile of the lane deck (35 to 39), and in the plan's changes
      - After the Vref sweeps, ``train`` sweeps the strobe delay again with all three slicers judged on a
        burst that starts from idle with a level 0 and holds every full-swing transition, and keeps the
        centre of that window.
-     - ``lane`` with burst symbol 0 a level 0. The ``logic`` bench's case for this sweep is not built on
-       the current model (pending list).
+     - The ``logic`` bench's ``low_slicer_lag`` case, and ``lane`` with burst symbol 0 a level 0.
    * - 42
      - A slew-and-clamp state of the common source alone would not reproduce the lag.
      - Medium

@@ -223,6 +223,29 @@ def test_logic_expectations():
     assert logic.first_complete_run([(code, code >= 6) for code in range(12)]) is None
     assert logic.pass_window([(0, False), (1, True), (2, True), (3, False)]) == (1, 2)
     assert logic.pass_window([(0, False)]) is None
+    assert logic.opening_edge([(0, True), (1, False), (2, True), (3, True)]) == 2
+    assert logic.opening_edge([(0, True), (1, True)]) is None
+    records = [("segment", {"phase": "offset", "vl": 8}), ("segment", {"phase": "train", "vl": 9})]
+    assert logic.first_sweep_vref_l(records) == 9
+    assert logic.first_sweep_vref_l(records[:1]) is None
+
+
+def test_low_slicer_lag_on_a_sharp_step():
+    """On a 1 ps step the stage crosses tau * ln((y0 - x) / -x) after the pin, y0 the clamped history."""
+    from benches import logic
+    step = {"vddq": 1.2, "step_ps": 1.0, "step": [0.0] + [1.0] * 2000}
+    reference = {**step, "slicer_tau_l_ps": 0.01, "slicer_clamp_l_v": 1.0, "slicer_read_l_ps": 75.0}
+    lagging = {**reference, "slicer_tau_l_ps": 100.0, "slicer_clamp_l_v": 0.3}
+    vref = 0.63
+    cases = (("clamped level 3", lagging, 3, 0.3), ("level 1", lagging, 1, 0.09),
+             ("unclamped level 3", {**lagging, "slicer_clamp_l_v": 1.0}, 3, 0.57))
+    for name, params, history, start in cases:
+        lag = logic.low_slicer_lag(params, reference, history, vref)
+        expected = 100.0 * np.log((start + 0.15) / 0.15)
+        print(f"{name}: lag {lag:.2f} ps, expected {expected:.2f} ps")
+        assert lag == pytest.approx(expected, abs=1.0)
+    later = {**lagging, "slicer_read_l_ps": 95.0}
+    assert logic.low_slicer_lag(later, reference, 3, vref) == pytest.approx(100.0 * np.log(3.0) - 20.0, abs=1.0)
 
 
 def test_logic_zq_expectation():
