@@ -21,8 +21,12 @@ export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan and placement
+# Every cell keeps one free site on each side. No two cells abut, so the router's pin access, which
+# solves each group of abutting cells together, takes about a quarter of the time.
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Clock tree
 # The Liberty fanout limit of 8 binds the clock tree too, so leaf clusters stay at 8 sinks and the
@@ -31,8 +35,8 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # Routing
-# The platform's tracks miss the cells' grid, so the tracks are redrawn on the layer pitches and
-# global routing keeps 30% of every layer free.
+# The platform's tracks miss the cells' grid, so the tracks are redrawn on the layer pitches. Global
+# routing keeps 30% of every layer free and 70% of Metal2.
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 

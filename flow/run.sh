@@ -17,9 +17,10 @@ cd "$work"
 # Yosys's abc hangs where TERM is unset or dumb and TMPDIR is long.
 export TMPDIR=/tmp
 
-# Use two threads
-# CI may have two cores and runs its benches side by side.
-export NUM_CORES=2
+# Use eight threads
+# The flow is the last bench of a CI run, when the other benches have mostly finished, so it takes every
+# core of the 8-core runner. Its wall time is the tail of the whole run.
+export NUM_CORES=8
 
 # Run up to the final report
 # The report step times the routed, filled design at both corners with extracted parasitics.
