@@ -735,46 +735,72 @@ Place and route
    the timer applied them. The ``flow`` command bench runs the script in its own run folder and reads
    its figures from those reports and from the detailed router's metrics. The flow's own ``make lvs``
    is left out because it fails as installed, so the routed netlist is not compared with the layout.
+   Every cell is placed with one free site on each side, and global routing keeps 70 % of Metal2 and
+   30 % of every other layer free, so the long vertical runs go to Metal4 and Metal2 is left to the
+   pins' vias (design notes, Detailed routing dominates the flow's cost).
 
    .. list-table::
       :header-rows: 1
 
       * - Figure
         - Value
+        - Before the routing settings
         - Limit
       * - Worst setup slack, slow Liberty (ns)
-        - 1.542
+        - 1.734
+        - 1.904
         - at least 0
       * - Worst hold slack, slow Liberty (ns)
-        - 0.338
+        - 0.342
+        - 0.321
         - at least 0
       * - Worst setup slack, fast Liberty (ns)
         - 3.497
+        - 3.506
         - at least 0
       * - Worst hold slack, fast Liberty (ns)
+        - 0.110
         - 0.109
         - at least 0
       * - Derate applied (%)
+        - 5.0
         - 5.0
         - at least 5
       * - Detailed-route violations (DRC and antenna)
         - 0
         - 0
+        - 0
       * - Cells, fill excluded, and their area (um2)
-        - 5233, 76,321
+        - 5385, 77,787
+        - 5348, 77,107
         -
       * - Core and die
-        - not read from this run; 144,063 um2 of core at 45 % utilisation and a 416.5 x 416.5 um die in
-          the CI run of commit ae30c9e, before the offset search was added
+        - 174,636 um2 of core at 45 % utilisation, a 455.6 x 455.6 um die
+        - the same core and die at 44 %
+        -
+      * - Detailed router: violations after its first pass, passes to none
+        - 1,024, 6
+        - 1,935, 5
+        -
+      * - Wall time (minutes), CPU time (minutes), threads
+        - 9.7, 25.6, 8
+        - 18.3, 33.0, 2
         -
 
-   The figures are from the CI run of commit cd9712a, whose flow bench took 40.2 CPU minutes on two
-   threads. The offset search and its six trim registers added 831 cells over the CI run of commit
-   ae30c9e (4402 cells, setup slack 2.172 ns at slow), and the slow corner's setup slack fell to
-   1.542 ns. Hold
-   repair adds about 125 buffers on the inputs, because the input delays count from the clock's source
-   edge and the clock tree's insertion delay lies behind them. Detailed routing takes most of the
-   bench's time.
+   The values are from a development run of ``signoff sim signoff/lane.toml flow`` on commit 583eabd with
+   eight threads, beside other simulations that kept the 8-core machine at a load of about 11, its own
+   threads included. The same settings on four threads, at a load of 5 to 9, took 7.5 minutes on the wall
+   and 17.6 CPU minutes and gave the same cells, slacks and router passes, so the figures do not depend
+   on the thread count. The column before the routing settings is the flow bench of the CI run of commit
+   8b6f61c, with the same RTL and constraints, which spent 14 of its 18.3 minutes in detailed routing.
+
+   Detailed routing took 10.3 CPU minutes on four threads, against 23.7 on two threads before, and the
+   pin access that the global and the detailed router each run fell from about 2.5 to 0.7 CPU minutes.
+   The main global placement step suffers most from a busy machine. On eight threads beside the other
+   simulations it took 2.0 minutes and 5.7 CPU minutes, against 0.4 minutes and 0.6 CPU minutes on two
+   threads in the CI run. The setup slack at slow is 0.17 ns smaller, because the padded placement's
+   wires are longer. Hold repair adds 120 buffers on the inputs, because the input delays count from the
+   clock's source edge and the clock tree's insertion delay lies behind them.
 
 Calibration and training on the model
 -------------------------------------
@@ -2227,8 +2253,9 @@ machine, and 36.9 to 42.1 in the CI run of commit ae30c9e, beside a second whole
      - 4.3 to 4.7 a mismatch sample
      - CI run of commit cd9712a
    * - ``flow``
-     - 40.2, on two threads, most of it in detailed routing
-     - CI run of commit cd9712a
+     - 25.6 on eight threads (9.7 minutes on the wall) on a busy machine; 33.0 on two threads before the
+       routing settings of commit 583eabd, 40.2 in the CI run of commit cd9712a
+     - development run of ``signoff sim`` on commit 583eabd; CI runs of commits 8b6f61c and cd9712a
    * - ``logic``
      - 3.6, four Icarus runs at once
      - development run
@@ -2252,7 +2279,8 @@ machine, and 36.9 to 42.1 in the CI run of commit ae30c9e, beside a second whole
 The whole CI run of commit cd9712a took 101 minutes on 8 cores and 585 CPU minutes of user time, alone
 on the machine. That would not fit CI's 120 minutes on a machine with 2 cores, which needs the whole run
 under 180 CPU minutes (see the pending list). Each lane, 6 dB lane, model and calibration bench repeats
-the block characterisation of its corner, and the flow adds about 40 CPU minutes, most of them in detailed routing (see the design notes).
+the block characterisation of its corner, and the flow added about 40 CPU minutes, most of them in
+detailed routing, which the routing settings of commit 583eabd have since cut (see the design notes).
 
 This round cut the repeated characterisation and two CI benches. The figures below are from ``signoff
 sim`` development runs on a machine shared with other runs, before and after each change, so each

@@ -780,6 +780,19 @@ Detailed routing dominates the flow's cost
    cause and the 40 % floorplan is kept. A trial with the platform's own tracks was stopped before
    detailed routing ended.
 
+   Global routing kept 30 % of every layer free and put most of the vertical wiring on Metal2, which also
+   holds every pin's via and its minimum-area stub. With 70 % of Metal2 kept free, the long vertical runs
+   move to Metal4, and on the design of the CI run of commit 8b6f61c the first pass of the detailed
+   router ends with 1,061 violations instead of 1,935 and takes half the CPU time. Detailed routing as a
+   whole took 12.2 CPU minutes, against 23.7 on two threads in that CI run. Keeping 85 % of Metal2 free
+   failed: the first pass fell to 949 violations, but three of them held out until a pass over stubborn
+   tiles, and detailed routing took 13.5 CPU minutes. One free site on each side of every cell left the
+   first pass at 1,024 violations, with nearly as many on Metal2 spacing as before (325 against 356), so
+   most of them lie at pins within the cells. The padding is kept because the pin access of the global
+   and of the detailed router, which solves each group of abutting cells together, fell from about 2.9 to
+   0.6 CPU minutes each. These are development runs of ``signoff sim`` on four threads (datasheet, Place
+   and route).
+
 Offset search timing through the search engine
    With the slicer vote taken straight from the second counted decision word, the words ran through the
    popcount, the compare and the search engine in one word clock, and a pre-layout timing check (Yosys

@@ -19,7 +19,8 @@ export TMPDIR=/tmp
 
 # Use eight threads
 # The flow is the last bench of a CI run, when the other benches have mostly finished, so it takes every
-# core of the 8-core runner. Its wall time is the tail of the whole run.
+# core of the 8-core runner. Its wall time is the tail of the whole run. Note that global placement
+# runs slower, not faster, on eight threads when other jobs hold the cores.
 export NUM_CORES=8
 
 # Run up to the final report

@@ -87,7 +87,7 @@ Every target that runs Python first builds the virtual environment `build/venv` 
 | `make eye` | Runs the typical lane and draws `doc/plots/eye_typical.png` |
 | `make strobe-delay` | Runs the strobe delay line over its 128 codes at one corner (`CORNER=slow`) |
 | `make blocks` | Runs the block benches at one corner, one after another (`make tx_leg` runs one) |
-| `make flow` | Runs the `flow` bench through `signoff sim`: the logic through the stock OpenROAD flow on ihp-sg13g2 (`flow/run.sh`), about 35 CPU minutes on 2 threads, and prints its slack at the slow and fast Liberty corners, its derate and its route violations |
+| `make flow` | Runs the `flow` bench through `signoff sim`: the logic through the stock OpenROAD flow on ihp-sg13g2 (`flow/run.sh`) on 8 threads, about 25 CPU minutes and 10 minutes on the wall on a busy machine, and prints its slack at the slow and fast Liberty corners, its derate and its route violations |
 | `make sweep` | Runs the model and calibration benches at the skewed corners (sf, fs) and the four crossed corners, the slicer's decision and trim probes (`slicer_decisions`, `slicer_trim`) at those six and the three locked corners, and the lane bench at slow and cold, each in its own run folder, and collects every result in `build/sweep/results.txt`; `make -j2 sweep` runs them side by side, and `make sweep-slicer_trim.slow_cold` runs one |
 | `make cross` | Runs the block benches at the crossed corners (slow and cold, fast and hot at low supply, passives against transistors) and collects every result in `build/cross/results.txt`; `make -j4 cross` runs benches side by side |
 | `make trace` | Runs the model bench at the slow corner and draws the training trace, `doc/plots/training_slow.png` |
