@@ -26,8 +26,11 @@ LEG_EXTRACTED := build/extracted/tx_leg.merged.spice
 .PHONY: test venv unit layout layout-plot extracted signoff lane strobe-delay flow channel eye trace margin blocks $(BLOCKS) cross sweep \
         clean
 
-# Unit tests, then every signoff configuration
-test: unit signoff
+# Unit tests beside every signoff configuration
+# The unit tests hold one core for about 3 minutes, which signoff's first benches can spare, so they no
+# longer delay its start.
+test: venv layout extracted
+	@$(MAKE) --no-print-directory -j2 unit signoff
 
 # Python environment of the benches and tests
 # Debian's python3 refuses pip outside a virtual environment (PEP 668), and its venv module is a separate package.

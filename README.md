@@ -82,7 +82,7 @@ Every target that runs Python first builds the virtual environment `build/venv` 
 
 | Command | What it does |
 |---|---|
-| `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/` |
+| `make test` | Runs the unit tests beside `signoff run` on every configuration in `signoff/` |
 | `make unit` | Runs the unit tests |
 | `make eye` | Runs the typical lane and draws `doc/plots/eye_typical.png` |
 | `make strobe-delay` | Runs the strobe delay line over its 128 codes at one corner (`CORNER=slow`) |
