@@ -14,7 +14,8 @@ from benches.characterise import LEVEL_NAMES, VREF_MID_CODE
 # The pads start from the deck's operating point, which is an arbitrarily long hold, so the judged clock edge
 # can be the second one; that keeps each deck near a third of the overdrive bench's length.
 EDGE_INDEX = 1
-LEAD_SPAN = (0.1e-9, 1.1e-9)
+# The span starts at the clock's crossing: at fast the high Vref's near lead is under 100 ps.
+LEAD_SPAN = (0.0, 1.0e-9)
 ROUNDS = 7
 FAR_HIGH = overdrive.FAR_LOW
 

@@ -21,9 +21,9 @@ DELAY_NAMES = {"l": "slicer_delay_l_ps", "m": "slicer_delay_ps", "h": "slicer_de
 # Slicer offset after the trim search, the rms about zero of each level's two slicers over 10 mismatch
 # samples at typical, so that it holds the search's mean of about half a step below the trip. The slicer
 # bench runs apart from the lane, so its figures are an input here.
-SLICER_SIGMA_MV = {"l": 1.47, "m": 2.09, "h": 0.95}
+SLICER_SIGMA_MV = {"l": 3.35, "m": 3.20, "h": 3.05}
 SLICER_SIGMA_SOURCE = ("slicer bench at the logic's trim codes, rms about zero, 10 mismatch samples at typical, "
-                       "development run (signoff sim) on the first trimmed slicer, schematic")
+                       "development run (signoff sim) on the split-tail slicer with 6 kOhm loads, schematic")
 
 TRIM_CODES = 32
 

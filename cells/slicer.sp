@@ -4,11 +4,14 @@
 * bias
 * The trim units take their gate from above the boost resistor. The 40 to 55 mV that it adds raises the unit
 * current more at cold than at hot, which cancels most of the pair's transconductance drift with temperature.
-Xrbias vdd nbu vss rppd w=0.5u l=60u b=0 ; about 31 kOhm, 18 uA at slow and cold
-Xrboost nbu nb vss rppd w=0.5u l=3.5u b=0 ; about 2 kOhm, lifts the unit gates by 40 to 55 mV
+Xrbias vdd nbu vss rppd w=0.5u l=30u b=0 ; about 15.5 kOhm, 49 uA at typical; twice the current of the 12 kOhm loads' preamplifier
+Xrboost nbu nb vss rppd w=0.5u l=1.75u b=0 ; about 1 kOhm, lifts the unit gates by 40 to 55 mV
 Xbias nb nb vss vss sg13_lv_nmos w=19.8u l=2u ng=66 ad=3.762p as=3.852p pd=44.88u ps=46.08u ; copy of the tail, 0.3 um fingers as the units
 
 * n-side preamplifier, static split tails and resistor loads
+* The loads and the capacitance on xp and xm set the stage's time constant, which is the slicer's aperture. At 12 kOhm
+* and half this current a rising ramp across the low Vref was sampled 161 ps later than a falling one at
+* typical, and a level 0 followed by a level 3 was read as 1 in the lane.
 * Both pairs and their tails are static, so the pin and the Vref never see a switching node. A clocked tail
 * kicked the 200 fF pad by 14 mV.
 * Each n device has half the tail, and an NMOS bridge gated by the Vref joins their sources. Near the trip the
@@ -22,8 +25,8 @@ Xnin_m xm inm tailn vss sg13_lv_nmos w=8u l=0.5u ng=8 ad=1.52p as=1.82p pd=11.04
 Xntail tailn nb vss vss sg13_lv_nmos w=9.9u l=2u ng=33 ad=1.881p as=1.971p pd=22.44u ps=23.64u ; half the bias copy, weak inversion, saturated with 0.15 V
 Xntail_p tailnp nb vss vss sg13_lv_nmos w=9.9u l=2u ng=33 ad=1.881p as=1.971p pd=22.44u ps=23.64u ; the pin side's half
 Xbridge tailnp inm tailn vss sg13_lv_nmos w=24u l=0.5u ng=24 ad=4.560p as=4.860p pd=33.12u ps=35.72u ; 3 x the Vref device: 16 um compressed the trim above code 16 to 4.9 mV steps at slow and cold
-Xrload_p vdd xp vss rppd w=0.5u l=22.4u b=0 ; about 12 kOhm, gain near 2 at slow and cold for clock to q under 500 ps; 15 kOhm recovered 70 ps slower
-Xrload_m vdd xm vss rppd w=0.5u l=22.4u b=0 ; about 12 kOhm, gain near 2 at slow and cold for clock to q under 500 ps; 15 kOhm recovered 70 ps slower
+Xrload_p vdd xp vss rppd w=0.5u l=11.2u b=0 ; about 6 kOhm at twice the current, the gain of 12 kOhm with half its output time constant
+Xrload_m vdd xm vss rppd w=0.5u l=11.2u b=0 ; about 6 kOhm at twice the current, the gain of 12 kOhm with half its output time constant
 Cwxp xp vss 1f ; wire estimate
 Cwxm xm vss 1f ; wire estimate
 

@@ -25,9 +25,10 @@ alignment only, and prints beside it the latency that a free search finds, so a 
 symbol errors. Each eye is read with one threshold over the samples of both strobe edges, at its own
 slicer's decision instant, which the characterisation measures at the corner (see Real-number model).
 
-The table below is from the CI run of commit cd9712a (``signoff run signoff/lane.toml`` on a clean clone
-with an empty HOME), on the common-tail slicer that the neutralised slicer has since replaced, on the extracted leg with the rest of the lane on its schematic, with 127 symbols
-at each corner. A run of 127 symbols shows that the lane carries data and proves no error rate.
+The table below is from ``signoff sim`` development runs of the lane bench on the slicer with 6 kOhm
+loads, on the extracted leg with the rest of the lane on its schematic, with 127 symbols at each corner
+and other runs beside them on 8 cores. A run of 127 symbols shows that the lane carries data and proves
+no error rate.
 
 .. list-table::
    :header-rows: 1
@@ -41,102 +42,57 @@ at each corner. A run of 127 symbols shows that the lane carries data and proves
      - 12, 12, 12, 11, 28
      - 2, 2, 2, 2, 7
    * - Codes from the logic: Vref h, m, l, delay, slip
-     - 8, 8, 8, 46, 10
-     - 8, 9, 8, 18, 11
-     - 8, 8, 8, 54, 9
+     - 8, 8, 8, 43, 10
+     - 8, 8, 8, 65, 12
+     - 8, 8, 7, 49, 9
    * - Slicer trim codes from the logic: rh, rm, rl, fh, fm, fl
-     - 16, 15, 15, 16, 15, 15
-     - 16, 15, 15, 16, 15, 15
-     - 16, 15, 15, 16, 15, 15
-   * - Symbol errors at the trained alignment
-     - 1
-     - 10
-     - 1
+     - 15, 15, 15, 15, 15, 15
+     - 15, 15, 15, 15, 15, 15
+     - 15, 15, 15, 15, 15, 15
+   * - Symbol errors at the trained alignment, and the model's
+     - 0, 0
+     - 0, 0
+     - 0, 0
    * - Free-search latency against the trained one (symbols)
      - 0
      - 0
      - 0
    * - Eye heights, low, middle, high (mV)
-     - 66.0, 87.3, 92.9
-     - 67.1, 93.3, 96.8
-     - 75.1, 100.6, 106.5
+     - 92.1, 114.6, 118.1
+     - 86.5, 111.1, 112.8
+     - 98.7, 121.2, 125.2
    * - Eye widths, low, middle, high (UI)
-     - 0.488, 0.594, 0.544
-     - 0.514, 0.618, 0.557
-     - 0.520, 0.636, 0.568
+     - 0.443, 0.591, 0.516
+     - 0.422, 0.567, 0.513
+     - 0.487, 0.636, 0.548
    * - Eye centres at the decision instants, low, middle, high (mV)
-     - 678.6, 850.8, 1029.1
-     - 641.9, 809.7, 980.3
-     - 707.2, 892.8, 1083.2
+     - 670.1, 849.8, 1035.8
+     - 635.8, 807.5, 985.3
+     - 700.8, 891.9, 1088.0
    * - Slicer decision delays, low, middle, high (ps)
-     - -199.2, -190.9, -196.7
-     - -222.5, -214.2, -220.6
-     - -185.9, -178.7, -179.0
+     - -40.7, -56.2, -63.0
+     - -41.0, -57.6, -62.4
+     - -41.7, -54.8, -61.5
    * - Shift of the decision instants that would centre the eyes (ps)
-     - 150
-     - 140
-     - 150
+     - 20
+     - 10
+     - 50
    * - Energy per bit, all current from VDD and VDDQ (pJ)
-     - 8.03
-     - 7.15
-     - 8.70
+     - 8.15
+     - 7.25
+     - 8.84
    * - Model's smallest eye (mV), and its error against the lane (%)
-     - 59.9, 9.2
-     - 58.5, 12.9
-     - 68.7, 8.5
+     - 92.0, 0.09
+     - 84.7, 2.12
+     - 96.0, 2.74
    * - CPU time of the lane bench with its characterisation and the model (minutes)
-     - 42.5
-     - 40.1
-     - 46.5
+     - 43.7
+     - 34.4
+     - 47.4
 
-On the common-tail slicer the lane misread 1, 10 and 1 of its 127 symbols at typical, slow and fast,
-each a level 0 right after a level 3 (burst symbol 0 at every corner) or at slow also a level 3 right
-after a level 0, because the slicer recovered slowly from a full swing (design notes).
-
-On the neutralised slicer (see Slicer under Blocks) the lane reads burst symbol 0 right. The lane
-benches of a clean-clone CI run of commit 8b6f61c, which had not finished when this was written, read
-8, 2 and 0 errors at typical, slow and fast, with eyes of 93.7, 81.1 and 94.1 mV and 0.435, 0.487 and
-0.493 UI, 8.03 pJ/bit at typical and model eye errors of 0.95, 6.03 and 2.92 %. Every typical miss is
-on the rising-edge slicers, mostly a level 0 read as level 1 with the eye open at the decision instants.
-The table below is from ``signoff sim`` development runs of the lane bench on commit 6b9cee1, on the
-extracted leg with 127 symbols, with other runs beside them on 8 cores; the slow and fast figures agree
-with the CI run's.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - slow
-     - fast
-   * - Symbol errors at the trained alignment, of 127
-     - 2 (symbols 16 and 32)
-     - 0
-   * - Model's own symbol errors
-     - 0
-     - 0
-   * - Smallest eye height (mV), eye heights low, middle, high (mV)
-     - 81.1; 81.1, 109.9, 115.8
-     - 94.1; 94.1, 118.7, 123.6
-   * - Smallest eye width (UI)
-     - 0.487
-     - 0.493
-   * - Energy per bit (pJ)
-     - 7.14
-     - 8.68
-   * - Model eye error (%)
-     - 6.03
-     - 2.85
-   * - Trained codes: delay, slip, Vref h, m, l
-     - 18, 11, 8, 9, 9
-     - 55, 9, 8, 8, 8
-   * - CPU time of the lane bench (minutes)
-     - 40.2
-     - 44.8
-
-Both misses at slow are a level 0 right after a single level 3, read as level 1 by the rising-edge
-slicers. The overdrive bench holds 20 ns before its step and the model's lag fit holds from the
-operating point, so neither sees a short full swing, and the model reads no error there. The symbol
-rows stay in the pending list.
+The lane reads every symbol at every corner, and so does the model. The common-tail slicer misread 1,
+10 and 1 symbols at typical, slow and fast, and the split-tail slicer on 12 kOhm loads 8, 2 and 0, each
+a level 0 next to a level 3 (design notes, Slicer aperture wider than the eye).
 
 .. image:: plots/eye_typical.png
 
@@ -168,8 +124,9 @@ symbols that the lane sends, at each slicer's decision instants on both strobe e
 holds the channel's loss, ISI and reflections together. Supply noise is an allowance of 10 mV, not a
 simulation. The delay line's step is half of the step around the trained code, turned into height at
 the eye's slope. The slicer offset is three times the rms about zero of each level's trimmed slicers
-from the ``slicer`` bench (a development run on the first trimmed slicer), which runs apart from the
-lane, so it is typed into the script with its source.
+from the ``slicer`` bench, which runs apart from the lane, so it is typed into the script with its
+source. A development run of the ``slicer`` bench on the slicer with 6 kOhm loads gave 3.05, 3.20 and
+3.35 mV rms (high, middle and low).
 
 In the CI run of commit cd9712a, on the trimmed slicer, the slow corner's parts give 58.5 mV, the
 budget eye after the supply noise and the delay step is 46.8 mV, and 42.3 mV is left after the trimmed
@@ -313,7 +270,8 @@ Lane through the 6 dB channel
 
 The ``lane_6db`` bench is the lane bench through ``channel/dq_6db.sp``. Its characterisation, model and
 training run on the same channel, as a link trains on the channel it has, so its codes are its own. Its
-rows are stretch rows. The figures are from the same CI run, extracted leg, 127 symbols.
+rows are stretch rows. The figures are from ``signoff sim`` development runs of the ``lane_6db`` bench
+on the slicer with 6 kOhm loads, extracted leg, 127 symbols.
 
 .. list-table::
    :header-rows: 1
@@ -322,44 +280,64 @@ rows are stretch rows. The figures are from the same CI run, extracted leg, 127 
      - typical
      - slow
      - fast
+   * - Codes from the logic: p, n, quad p, pair p, termination
+     - 7, 7, 7, 7, 18
+     - 12, 12, 12, 11, 28
+     - 2, 2, 2, 2, 7
    * - Codes from the logic: Vref h, m, l, delay, slip
-     - 5, 8, 10, 24, 10
-     - 6, 8, 10, 47, 12
-     - 6, 8, 10, 32, 9
-   * - Symbol errors at the trained alignment
+     - 6, 9, 8, 36, 10
+     - 6, 9, 8, 7, 11
+     - 6, 9, 8, 43, 9
+   * - Slicer trim codes from the logic: rh, rm, rl, fh, fm, fl
+     - 15, 15, 15, 15, 15, 15
+     - 15, 15, 15, 15, 15, 15
+     - 15, 15, 15, 15, 15, 15
+   * - Symbol errors at the trained alignment, and the model's
+     - 1, 3
+     - 1, 2
+     - 1, 1
+   * - Free-search latency against the trained one (symbols)
      - 0
      - 0
      - 0
    * - Eye heights, low, middle, high (mV)
-     - 22.1, 43.8, 48.6
-     - 23.6, 44.1, 46.0
-     - 27.4, 55.5, 60.1
+     - 30.4, 57.4, 63.4
+     - 30.9, 64.0, 70.3
+     - 35.3, 64.6, 71.2
    * - Eye widths, low, middle, high (UI)
-     - 0.213, 0.367, 0.359
-     - 0.185, 0.348, 0.353
-     - 0.253, 0.416, 0.388
-   * - Energy per bit (pJ)
+     - 0.190, 0.366, 0.328
+     - 0.201, 0.394, 0.336
+     - 0.234, 0.414, 0.363
+   * - Eye centres at the decision instants, low, middle, high (mV)
+     - 698.3, 851.9, 1012.5
+     - 660.6, 811.0, 965.5
+     - 729.5, 894.7, 1065.1
+   * - Slicer decision delays, low, middle, high (ps)
+     - -40.7, -56.2, -63.0
+     - -41.0, -57.6, -62.4
+     - -41.7, -54.8, -61.5
+   * - Shift of the decision instants that would centre the eyes (ps)
+     - 20
+     - 20
+     - 40
+   * - Energy per bit, all current from VDD and VDDQ (pJ)
      - 8.10
      - 7.20
-     - 8.83
+     - 8.79
    * - Model's smallest eye (mV), and its error against the lane (%)
-     - 12.5, 43.7
-     - 12.8, 45.7
-     - 16.8, 38.8
-   * - CPU time of the bench (minutes)
-     - 38.7
-     - 36.9
-     - 42.1
+     - 22.2, 27.03
+     - 21.6, 29.97
+     - 24.8, 29.76
+   * - CPU time of the lane bench with its characterisation and the model (minutes)
+     - 42.8
+     - 40.4
+     - 46.7
 
-On the neutralised slicer, in the lane_6db benches of the clean-clone CI run of commit 8b6f61c, the
-model's training at typical ended with the model misreading 97 of 127 symbols, and the lane on those
-codes misread 99 with no eye (-601 mV). At slow and fast the lane misread 13 and 4 symbols with eyes of
-21.5 and 35.0 mV and 0.193 and 0.232 UI. The stretch rows are therefore unmet at typical on this design
-(pending list, ``lane_6db_training``). The figures above and below are from the common-tail slicer.
-
-The eyes stay open at 6 dB, but the model reads the smallest eye 39 to 46 % below the lane there, where
-at 4 dB it is within 7 %. The model's agreement row is judged at 4 dB only, and the cause at 6 dB is not
-found yet.
+Every eye stays open at 6 dB. The symbol that the lane misreads at each corner lies outside the eye
+rows' judgement, which reads the eyes at the decision instants. The model reads its smallest eye 27 to
+30 % below the lane here, where at 4 dB it is within 3 %. The model's agreement row is judged
+at 4 dB only. On the 12 kOhm loads the model's training found no delay run at typical, so the lane read
+99 symbols wrong there (design notes).
 
 Operating conditions
 --------------------
@@ -1142,7 +1120,7 @@ Slicer (``benches/slicer.py`` and ``benches/slicer_trim.py``)
    24 um NMOS bridge gated by the Vref joins their sources. Near the trip the bridge acts as a resistor
    and the pair as one. With the pin far above the Vref the bridge saturates, so the Vref device keeps
    its current and its source stays near its level. At the lowest Vref at slow and cold the n-pair's
-   gate drive is 0.413 V. The p-pair is folded onto the same two 12 kOhm rppd loads through two diode
+   gate drive is 0.436 V. The p-pair is folded onto the same two 6 kOhm rppd loads through two diode
    mirrors and adds gain below about 0.7 V. Its tail is four units from the bleed bias, so the pin cannot
    raise its current, and four more units keep each diode on through a long symbol.
 
@@ -1156,8 +1134,15 @@ Slicer (``benches/slicer.py`` and ``benches/slicer_trim.py``)
    units through least-width NMOS cascodes on both sides, and one fixed unit centres the trip on code 16,
    so the trip (``inp`` minus ``inm`` where the decision turns) rises with the code in steps near 2.5 mV.
    PMOS bleeds of 16 units feed the loads with the units' current. The units take their gate 40 to 55 mV
-   above the tail's, which holds the step within 2.05 to 3.95 mV from -40 to 105 C although the pair
-   works near weak inversion. The bias has one operating point: in the decision bench a supply ramp from
+   above the tail's, which holds the step within 2.23 to 3.37 mV from -40 to 105 C although the pair
+   works near weak inversion.
+
+   The loads and the capacitance on them set how long the slicer weighs the pin before a decision. The
+   preamplifier runs at twice the current of the first split-tail cell on half its load resistance, so
+   the gain and the trim step stay and that window halves. A slicer draws 134 uA at typical. On
+   ``slicer_timing``'s full-swing ramps across the low Vref, a rising ramp is sampled 30.8 ps and a
+   falling one 50.6 ps before the clock's crossing at typical (25.8 and 56.3 ps at slow), against 51.5
+   and 212.7 ps on 12 kOhm loads (design notes, Slicer aperture wider than the eye). The bias has one operating point: in the decision bench a supply ramp from
    0 V to the corner's VDD settles every bias node within 0.001 mV of the DC solution at every corner
    below (``bias_settle_mv``). The latch's ``q`` and ``qb`` have two states, and the strobe preamble sets
    them.
@@ -1190,8 +1175,8 @@ Slicer (``benches/slicer.py`` and ``benches/slicer_trim.py``)
    (``slicer_trim``) steps one slicer at 0.84 V through all 32 codes and bisects every trip to within
    0.1 mV. Both benches are the slicer probes of ``make sweep``. The figures below are from ``signoff
    sim`` runs of these benches on the schematic, with ``signoff/dev/blocks.toml`` at the locked corners
-   and ``signoff/dev/crossed.toml`` at the others, and every trim table is monotonic. The decision bench
-   takes 2.5 to 3.0 CPU minutes a corner and the trim bench 3.5 to 4.6.
+   and ``signoff/dev/crossed.toml`` at the others, and every trim table is monotonic. These runs did not
+   record their CPU time.
 
    .. list-table::
       :header-rows: 1
@@ -1205,67 +1190,67 @@ Slicer (``benches/slicer.py`` and ``benches/slicer_trim.py``)
         - n-pair gate drive at 0.57 V (V)
       * - typical
         - 0
-        - 283.2
-        - 1.39, 0.23
-        - -38.77, 0.30, 42.12
-        - 2.25, 3.19
-        - 0.341
+        - 284.4
+        - 1.31, 0.24
+        - -40.05, 0.15, 41.96
+        - 2.42, 3.00
+        - 0.371
       * - slow
         - 0
-        - 416.4
-        - 1.00, 0.19
-        - -41.41, 0.29, 44.35
-        - 2.42, 3.37
-        - 0.333
+        - 421.9
+        - 0.93, 0.20
+        - -42.88, 0.14, 44.56
+        - 2.43, 3.19
+        - 0.366
       * - fast
         - 0
-        - 195.3
-        - 1.67, 0.27
-        - -36.50, 0.30, 39.89
-        - 2.22, 3.00
-        - 0.337
+        - 195.7
+        - 1.63, 0.28
+        - -38.17, 0.14, 40.10
+        - 2.23, 3.00
+        - 0.365
       * - sf
         - 0
-        - 281.4
-        - 1.33, 0.22
-        - -39.14, 0.31, 42.87
-        - 2.23, 3.19
-        - 0.362
+        - 283.7
+        - 1.27, 0.23
+        - -40.24, 0.15, 42.34
+        - 2.42, 3.00
+        - 0.392
       * - fs
         - 0
-        - 280.7
-        - 1.43, 0.24
-        - -38.40, 0.29, 41.37
-        - 2.24, 3.19
-        - 0.320
+        - 285.7
+        - 1.33, 0.25
+        - -39.87, 0.14, 41.40
+        - 2.25, 3.00
+        - 0.351
       * - slow and cold
         - 0
-        - 468.6
-        - 1.11, 0.20
-        - -39.52, 0.30, 46.07
-        - 2.23, 3.95
-        - 0.413
+        - 462.4
+        - 1.05, 0.21
+        - -39.12, 0.15, 42.52
+        - 2.23, 3.37
+        - 0.436
       * - fast and hot, low supply
         - 0
-        - 249.8
-        - 1.85, 0.27
-        - -38.01, 0.30, 38.96
-        - 2.23, 2.82
-        - 0.261
+        - 250.5
+        - 1.56, 0.25
+        - -40.61, 0.33, 41.03
+        - 2.41, 2.82
+        - 0.297
       * - slow devices, bcs passives
         - 0
-        - 418.1
-        - 0.93, 0.19
-        - -41.78, 0.30, 44.18
-        - 2.44, 3.19
-        - 0.342
+        - 423.4
+        - 0.85, 0.19
+        - -43.62, 0.15, 44.96
+        - 2.43, 3.20
+        - 0.376
       * - fast devices, wcs passives
         - 0
-        - 195.9
-        - 1.79, 0.27
-        - -36.33, 0.28, 40.25
-        - 2.05, 3.19
-        - 0.330
+        - 195.2
+        - 1.75, 0.29
+        - -37.61, 0.13, 39.72
+        - 2.23, 3.00
+        - 0.356
 
    Within about 1 mV of its trip the latch can stay near mid-rail for several hundred picoseconds at
    slow and cold, so the searches read a decision by the sign of ``q`` minus ``qb``. Every 5 mV decision
@@ -1279,7 +1264,7 @@ Slicer (``benches/slicer.py`` and ``benches/slicer_trim.py``)
       the far lead less the near one, and the target is at most 0.2 UI (125 ps) at 35 mV. The table gives
       the leads and lag at 35 mV and, after the semicolon, the lag at 15 mV. A negative lag means that the
       far start needs less lead. The bench also prints each case's sampling instant, where the pad crosses
-      the Vref, against the clock's crossing: at typical it lies 167 to 270 ps before the crossing at
+      the Vref, against the clock's crossing: at typical it lies 93 to 136 ps before the crossing at
       35 mV. These are ``signoff sim`` development runs on the schematic (``blocks.toml`` at the locked
       corners, ``crossed.toml`` at the others), not CI. The common-tail slicer that this cell replaces
       lagged 218 to 336 ps at the low Vref (design notes).
@@ -1292,45 +1277,45 @@ Slicer (``benches/slicer.py`` and ``benches/slicer_trim.py``)
            - 0.84 V Vref: far, near lead, lag (ps); lag at 15 mV
            - 1.08 V Vref: far, near lead, lag (ps); lag at 15 mV
          * - typical
-           - 302, 263, 39; -70
-           - 294, 255, 39; -16
-           - 200, 200, 0; -23
+           - 146, 145, 0; -70
+           - 161, 145, 16; -16
+           - 130, 106, 24; 8
          * - slow
-           - 330, 307, 23; -102
-           - 346, 299, 47; 8
-           - 221, 221, 0; -39
+           - 158, 166, -8; -78
+           - 190, 158, 31; 8
+           - 136, 119, 16; -7
          * - fast
-           - 276, 229, 47; -47
-           - 260, 221, 39; -31
-           - 190, 174, 16; 0
+           - 135, 135, 0; -54
+           - 135, 127, 8; -23
+           - 120, 96, 24; 8
          * - sf
-           - 296, 257, 39; -78
-           - 280, 257, 23; -31
-           - 194, 194, 0; -23
+           - 140, 147, -8; -70
+           - 155, 140, 16; -16
+           - 124, 108, 16; 0
          * - fs
-           - 301, 270, 31; -70
-           - 301, 254, 47; 8
-           - 207, 199, 8; -15
+           - 152, 152, 0; -62
+           - 160, 144, 16; -8
+           - 129, 113, 16; 1
          * - slow and cold
-           - 302, 240, 62; -23
-           - 263, 232, 31; -24
-           - 146, 177, -31; -78
+           - 138, 131, 8; -47
+           - 131, 131, 0; -24
+           - 92, 91, 0; -23
          * - fast and hot, low supply
-           - 329, 274, 55; -39
-           - 329, 267, 62; 39
-           - 259, 220, 39; 24
+           - 165, 157, 8; -39
+           - 188, 149, 39; 24
+           - 158, 118, 40; 24
          * - slow devices, bcs passives
-           - 276, 260, 16; -102
-           - 291, 252, 39; 8
-           - 213, 190, 24; 0
+           - 135, 143, -8; -70
+           - 158, 135, 23; 8
+           - 128, 104, 24; 24
          * - fast devices, wcs passives
-           - 330, 268, 63; -39
-           - 307, 260, 47; -23
-           - 198, 205, -7; -46
+           - 158, 150, 8; -62
+           - 158, 150, 8; -23
+           - 127, 119, 8; -7
 
-      Every lag at 35 mV is at most 63 ps (fast devices with wcs passives, low Vref). A run takes 18.5 to
-      23.9 CPU minutes, and one at slow and cold passed ``signoff sim``'s 30-minute limit on a loaded
-      machine and was run again.
+      Every lag at 35 mV is at most 40 ps (fast and hot with low supply, high Vref), and every far lead at
+      most 190 ps. These runs did not record their CPU time. On 12 kOhm loads the far leads at 35 mV were
+      146 to 346 ps and the lags at most 63 ps.
 
 Driver output enable (``benches/oe_split.py``)
    ``oe_split`` is the data planes' splitter. It keeps ``clk_buf``'s front end (an inverter against an
@@ -2339,6 +2324,7 @@ the second delay sweep, and its transient deck now runs the sparse solver.
 The strobe path deck (about 4 CPU minutes a bench) and the lane transient (16 to 19 CPU minutes under
 load, 90 % of it device evaluation) were left as they are: every change to the strobe deck moved its
 knots by about 1 ps and the model eye by about 0.3 mV, and no solver option that kept the lane's eye
-within 0.1 mV saved time (design notes). A clean-clone CI run of commit 8b6f61c was started beside
-other runs and had not finished when this was written, so the whole run's wall and CPU time on this
-design are not recorded yet.
+within 0.1 mV saved time (design notes). In the clean-clone CI run of commit 8b6f61c the spec stage
+took 76 minutes on the wall, its six lane benches 52 to 57 minutes each, and the flow, which signoff
+starts last, ran alone for the last 18.3 minutes. The flow now routes in fewer passes on eight threads
+(see Place and route), and ``make test`` runs the unit tests beside signoff instead of before it.

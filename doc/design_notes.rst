@@ -868,6 +868,21 @@ Slicer decision instant
    slicer, each of the model's slicers reads the channel at its own instant, and the lane reads each eye
    at its own slicer's instant.
 
+Lag fit's lead span at fast
+   On the slicer with 6 kOhm loads the lane bench at fast stopped in ``slicer_lag``, whose bisection
+   spanned leads of 100 to 1100 ps: the high Vref's near lead lay under 100 ps (development run on the
+   branch of that change). The span is now 0 to 1000 ps, as in the overdrive bench, with the same seven
+   rounds and bracket.
+
+Strobe path operating point at slow and cold
+   In a development run of ``make sweep`` on the slicer with 6 kOhm loads, the lane at slow and cold
+   stopped in its characterisation, because the strobe path deck fell through dynamic and true gmin
+   stepping to source stepping with its 1 TOhm node shunt. The 12 kOhm slicer does the same there. The
+   deck's operating point alone, run at the nine locked and crossed corners, falls through at slow and
+   cold and at slow devices with bcs passives with a 1 TOhm shunt, at sf with 1 GOhm, and at other
+   corners with 10 and 100 GOhm, so no shunt value mends it. The cause is not found, and the row
+   ``strobe_path_op`` of the pending list holds it.
+
 Trim check aborted the calibration
    The leg characterisation stopped when a code carried no more current than the code below it. A trim
    that is not monotonic is a result for ``trim_monotonic``, so the check now only reports such codes.
@@ -969,3 +984,26 @@ Neutralised slicer at slow: a level 0 after a single level 3
    overdrive bench (20 ns holds) nor the model's fit (holds from the operating point) exercises. The
    next step is an overdrive case after one UI at the far level, in the bench and in the lag fit, and a
    training word that holds that history.
+
+Slicer aperture wider than the eye
+   The lane benches of the clean-clone CI run of commit 8b6f61c (extracted leg, 127 symbols) misread
+   8, 2 and 0 symbols at typical, slow and fast on the neutralised slicer. Every miss was a level 0
+   read as level 1 by a rising-edge slicer, and every one was followed by a level 3. At typical the pin
+   was still 67 to 101 mV below the low Vref at the decision instant, and the rising edge to level 3
+   crossed that Vref about 40 ps later. At slow, symbols 16 and 32 are level 0 between two level 3s, and
+   the fall into them crossed the Vref late as well. The same run's ``slicer_timing`` shows the cause.
+   A rising ramp across the low Vref was sampled 51.5 ps before the clock's crossing at typical and a
+   falling one 212.7 ps before (49.4 and 250.6 ps at slow). The preamplifier's 12 kOhm loads and the
+   capacitance on ``xp`` and ``xm`` integrate the pin over a window comparable to the 0.435 UI eye, so
+   a small level next to a full swing is weighed against the swing. The model's stage, fitted to the
+   20 ns overdrive leads with a clamp of tens of millivolts, sampled both ramps within 8 ps of each
+   other and read no error, so training on the model did not see the window either. The same window
+   closed the model's eye at 6 dB, where training found no run and set its flag.
+
+   The preamplifier now runs at twice the current on 6 kOhm loads. The bias resistor is halved, so every
+   tail, trim unit and bleed doubles and the gain, trim step and load common mode stay where they were.
+   At typical the rising and falling ramps are now sampled 30.8 and 50.6 ps before the crossing at the
+   low Vref (25.8 and 56.3 ps at slow), and the overdrive bench's far lead at 35 mV fell from 289 to
+   148 ps there (``signoff sim`` development runs of ``slicer_lag``, schematic). The lane read every
+   symbol at typical and slow (development runs on the branch of this change, extracted leg). Each
+   slicer draws 134 uA at typical instead of 79 uA.

@@ -415,7 +415,9 @@ and an ``rusage`` profile of the lane deck (35 to 39), and in the plan's changes
      - High
      - Split n-pair tails joined by a Vref-gated bridge, a p-pair tail that the pin cannot raise, mirrors
        kept on, and neutralisation capacitors that carry the pin devices' overlap charge to the other
-       load, so every first-stage node stays within a bounded excursion.
+       load, so every first-stage node stays within a bounded excursion. That cell still misread 8, 2
+       and 0 symbols, because its 12 kOhm loads weighed the pin over a window as wide as the eye. The
+       preamplifier now runs at twice the current on 6 kOhm loads.
      - ``lane`` (``symbol_errors`` at every corner) and ``slicer_overdrive`` at nine corners.
    * - 36
      - The split-tail slicer's slow lane deck failed every operating point method under KLU.
@@ -428,7 +430,8 @@ and an ``rusage`` profile of the lane deck (35 to 39), and in the plan's changes
      - CI landed within 7 minutes of its 120.
      - High
      - Leg, termination and replica I-V tables summed from their slices, shorter timing decks, the ZQ
-       comparator's ramps stopped once they have decided, and shorter slicer and strobe delay benches.
+       comparator's ramps stopped once they have decided, shorter slicer and strobe delay benches, a
+       flow that routes in fewer passes on more threads, and the unit tests run beside signoff.
      - The CI run's wall and CPU time in the datasheet, and ``lane_cpu`` in the pending list.
    * - 38
      - The model read no error where the transistor lane misread 1 to 10 symbols.
@@ -439,7 +442,7 @@ and an ``rusage`` profile of the lane deck (35 to 39), and in the plan's changes
    * - 39
      - The 6 dB lane misread 10 to 31 of 127 symbols.
      - Low
-     - Covered by the fix of finding 35.
+     - Covered by the fix of finding 35, with the preamplifier's narrower window.
      - ``lane_6db`` prints its symbol errors.
    * - 40
      - The split-tail slicer's bridge held only the Vref side, so its lag of 117 to 203 ps missed 0.2 UI.

@@ -167,8 +167,8 @@ def test_slicer_offset_takes_three_sigma_of_each_slicer():
     print("a flat pulse with the slicer bench's sigmas")
     result = run_budget(*corner(staircase([1.0], 0)))
     assert millivolts(result, "budget_eye") == pytest.approx([230.0] * 3, abs=1e-6)
-    assert millivolts(result, "slicer_offset") == pytest.approx([-4.41, -6.27, -2.85], abs=1e-9)
-    assert millivolts(result, "offset_eye") == pytest.approx([225.59, 223.73, 227.15], abs=1e-9)
+    assert millivolts(result, "slicer_offset") == pytest.approx([-10.05, -9.60, -9.15], abs=1e-9)
+    assert millivolts(result, "offset_eye") == pytest.approx([219.95, 220.40, 220.85], abs=1e-9)
     assert millivolts(result, "margin") == pytest.approx([185.0] * 3, abs=1e-9)
     assert result["margin_mv"] == pytest.approx(185.0, abs=1e-9)
     assert result["slicer_source"] == budget.SLICER_SIGMA_SOURCE

@@ -47,15 +47,15 @@ The table below is from the CI run of commit cd9712a (`bash .ci/run` on a clean 
 | Routed logic: worst setup and hold slack at the slow and fast Liberty (ns) | | 1.542, 0.338 | 3.497, 0.109 | at least 0 | OpenROAD flow, 5 % derate, extracted parasitics |
 | Routed logic: derate (%), detailed-route violations, cells | 5, 0, 5233 | | | at least 5, 0 | OpenROAD flow |
 
-The slicer now has split n-pair tails joined by a Vref-gated bridge, a p-pair tail that the pin cannot raise, diode mirrors kept on, and MIM capacitors that carry the pin devices' overlap charge to the other load on both pairs, so a full-swing step reaches the loads as common mode. In the `slicer_overdrive` block bench (`signoff sim`, schematic, development runs) the lag after a 20 ns hold at 35 mV past the low, middle and high Vrefs is 39, 39 and 0 ps at typical, 23, 47 and 0 ps at slow and 47, 39 and 16 ps at fast, against 218 to 336 ps on the common-tail slicer and a target of 125 ps; at every one of the nine locked, skewed and crossed corners it is at most 63 ps (datasheet, Slicer). The slicer decides 5 mV at every locked and crossed corner with clock to q of at most 469 ps, and its trim steps are 2.05 to 3.95 mV. Training sweeps the strobe delay a second time after the Vref sweeps with all three slicers judged on the burst, and the model's slicer carries the recovery as a clamped first-order state fitted at the corner. In the lane benches of a clean-clone CI run of commit 8b6f61c (extracted leg, 127 symbols) the lane misreads 8, 2 and 0 symbols at typical, slow and fast, against 1, 10 and 1 on the common-tail slicer. Its smallest eyes are 93.7, 81.1 and 94.1 mV and 0.435, 0.487 and 0.493 UI, the energy at typical is 8.03 pJ/bit, and the model's eye error is 0.95, 6.03 and 2.92 %. Burst symbol 0 is read right at every corner. Every miss is on the rising-edge slicers: at slow a level 0 right after a single level 3, and at typical mostly a level 0 read as level 1 although the eye at the decision instants is open, so the rising-edge low slicer's effective threshold or instant differs from the characterised one. The model reads no error, and the symbol rows stay in the pending list. Through the 6 dB channel the model's training fails at typical and the lane misreads 99 symbols, so the 6 dB stretch rows, met on the common-tail slicer, are unmet on this design (pending list, `lane_6db_training`).
+The slicer has split n-pair tails joined by a Vref-gated bridge, a p-pair tail that the pin cannot raise, diode mirrors kept on, and MIM capacitors that carry the pin devices' overlap charge to the other load, so a full-swing step reaches the loads as common mode. Its preamplifier runs at twice the current of the first split-tail cell on 6 kOhm loads, which halves the window over which it weighs the pin and keeps its gain and trim step. On 12 kOhm loads that window was as wide as the eye: a full-swing ramp across the low Vref was sampled 51.5 ps before the clock's crossing when rising and 212.7 ps before when falling, and the lane misread 8, 2 and 0 symbols at typical, slow and fast, each a level 0 next to a level 3 (design notes). In `signoff sim` development runs on the schematic the slicer decides 5 mV at every one of the nine locked, skewed and crossed corners with clock to q of at most 462 ps, its trim steps are 2.23 to 3.37 mV, and the lag after a 20 ns hold at 35 mV past each Vref is at most 40 ps against a target of 125 ps (datasheet, Slicer). In development runs of the lane benches (extracted leg, 127 symbols) the lane reads every symbol at typical, slow and fast, with smallest eyes of 92.1, 86.5 and 98.7 mV and 0.443, 0.422 and 0.487 UI, 8.15 pJ/bit at typical and model eye errors of 0.09, 2.12 and 2.74 %. Through the 6 dB channel training succeeds at every corner again, and the eyes are 30.4, 30.9 and 35.3 mV and 0.190, 0.201 and 0.234 UI, with one symbol misread at each corner.
 
 The eye budget (`budget/budget.py`), which the lane bench prints beside its measured eye, adds the slow corner's eye from the PAM4 step, the level error after trim, the channel's pulse response over the symbols sent, an assumed 10 mV of supply noise and half a delay-line step, and gets 58.5 mV before the noise and the step against 67.1 mV measured. Most of the energy is the current that the pulled-down legs draw through the 60 Ohm terminations of the data and both strobe pins. The logic is routed by the kit's stock OpenROAD flow with no violation and positive slack at both Liberty corners with a 5 % derate (`flow/run.sh`; the flow's own `make lvs` is left out because it fails as installed).
 
 The four planted faults are caught: the logic slip by 2 failures of the logic bench, the divider unit drawn short by the pull-up row at all three corners (258.0 to 267.6 Ohm), the delay cell's miswired loads by the strobe delay step row (31.95 to 39.91 ps against 20), and the leg's narrowed slice by LVS (CI run of commit cd9712a). `bash .ci/run` on a clean clone of commit cd9712a (empty HOME, CI=true, alone on 8 cores) exited 0 after 101 minutes on the wall clock and 585 CPU minutes of user time. A clean-clone run of commit 8b6f61c was started beside other development runs and had not finished when this was written; its pending list lacked the two symbol rows, which have since been restored, so that run cannot end SIGNOFF OPEN. The last `--release` run, on commit ae30c9e, ended **SIGNOFF FAIL** on the slicer offset row, which is now met; it has not run on this design.
 
-The slicer probes (`slicer_decisions`, `slicer_trim`) were run through `signoff sim` at the three locked corners and the six skewed and crossed corners of `signoff/dev/crossed.toml`, the same benches and configurations that `make sweep` runs; every figure is in the datasheet. The rest of `make sweep` (model, calibration and the lane at slow and cold) last ran on commit 3c792eb, before the trimmed slicer: every run passed then, and the lane at slow and cold carried its 127 symbols with no error (datasheet, Crossed corners). It has not run on the trimmed slicer.
+The slicer probes (`slicer_decisions`, `slicer_trim`) were run through `signoff sim` at the three locked corners and the six skewed and crossed corners of `signoff/dev/crossed.toml`, the same benches and configurations that `make sweep` runs; every figure is in the datasheet. The rest of `make sweep` (model, calibration and the lane at slow and cold) last ran on commit 3c792eb, before the trimmed slicer: every run passed then, and the lane at slow and cold carried its 127 symbols with no error (datasheet, Crossed corners). On the slicer with 6 kOhm loads the lane at slow and cold stopped in its characterisation, because the strobe path deck fell through to source stepping there (pending list, `strobe_path_op`).
 
-Items stay open in `signoff/pending`. The lane's symbol rows miss as above. The CI run takes more than its 60-minute wall target and its 180 CPU-minute aim: this round summed the leg, termination and ZQ replica I-V tables from their slices, shortened the slicer timing, step, ZQ comparator, slicer offset and strobe delay decks, and the figures of each are in the pending reason of `lane_cpu`. At the crossed corners the ZQ comparator's probes decided wrongly and the ZQ block's power-down current exceeded its bench's check (`make cross`, datasheet section Crossed corners).
+Items stay open in `signoff/pending`. The CI run has taken more than its 60-minute wall target and its 180 CPU-minute aim: this round routes the logic in fewer passes on eight threads and runs the unit tests beside signoff, and every attempt is in the pending reason of `lane_cpu`. At the crossed corners the ZQ comparator's probes decided wrongly and the ZQ block's power-down current exceeded its bench's check (`make cross`, datasheet section Crossed corners).
 
 ![Drawn unit leg](doc/plots/tx_leg_layout.png)
 
