@@ -336,8 +336,11 @@ on the slicer with 6 kOhm loads, extracted leg, 127 symbols.
 Every eye stays open at 6 dB. The symbol that the lane misreads at each corner lies outside the eye
 rows' judgement, which reads the eyes at the decision instants. The model reads its smallest eye 27 to
 30 % below the lane here, where at 4 dB it is within 3 %. The model's agreement row is judged
-at 4 dB only. On the 12 kOhm loads the model's training found no delay run at typical, so the lane read
-99 symbols wrong there (design notes).
+at 4 dB only. In the clean-clone CI run of commit 831bd5a the model's training at typical found no
+delay run and set its flag, and the lane on the default codes misread 98 symbols. That run's fit gave
+the middle level's stage a 457 ps time constant with a 15 mV clamp, where the run above gave 148 ps
+with 60 mV for leads 3 ps apart, so the two leads leave the time constant unset (pending list,
+``lane_6db_training``).
 
 Operating conditions
 --------------------

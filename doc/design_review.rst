@@ -442,7 +442,8 @@ and an ``rusage`` profile of the lane deck (35 to 39), and in the plan's changes
    * - 39
      - The 6 dB lane misread 10 to 31 of 127 symbols.
      - Low
-     - Covered by the fix of finding 35, with the preamplifier's narrower window.
+     - Covered by the fix of finding 35, with the preamplifier's narrower window. At typical the model's
+       training still fails when the lag fit picks a long time constant (pending).
      - ``lane_6db`` prints its symbol errors.
    * - 40
      - The split-tail slicer's bridge held only the Vref side, so its lag of 117 to 203 ps missed 0.2 UI.

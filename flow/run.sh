@@ -23,6 +23,11 @@ export TMPDIR=/tmp
 # runs slower, not faster, on eight threads when other jobs hold the cores.
 export NUM_CORES=8
 
+# Drop the caller's make flags
+# make test runs signoff under make -j2, and the flow's make inherited that jobserver and asked for a
+# floorplan file before the step that writes it.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # Run up to the final report
 # The report step times the routed, filled design at both corners with extracted parasitics.
 # The flow's own make lvs is left out because it fails as installed on this machine.

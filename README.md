@@ -47,7 +47,7 @@ The table below is from the CI run of commit cd9712a (`bash .ci/run` on a clean 
 | Routed logic: worst setup and hold slack at the slow and fast Liberty (ns) | | 1.542, 0.338 | 3.497, 0.109 | at least 0 | OpenROAD flow, 5 % derate, extracted parasitics |
 | Routed logic: derate (%), detailed-route violations, cells | 5, 0, 5233 | | | at least 5, 0 | OpenROAD flow |
 
-The slicer has split n-pair tails joined by a Vref-gated bridge, a p-pair tail that the pin cannot raise, diode mirrors kept on, and MIM capacitors that carry the pin devices' overlap charge to the other load, so a full-swing step reaches the loads as common mode. Its preamplifier runs at twice the current of the first split-tail cell on 6 kOhm loads, which halves the window over which it weighs the pin and keeps its gain and trim step. On 12 kOhm loads that window was as wide as the eye: a full-swing ramp across the low Vref was sampled 51.5 ps before the clock's crossing when rising and 212.7 ps before when falling, and the lane misread 8, 2 and 0 symbols at typical, slow and fast, each a level 0 next to a level 3 (design notes). In `signoff sim` development runs on the schematic the slicer decides 5 mV at every one of the nine locked, skewed and crossed corners with clock to q of at most 462 ps, its trim steps are 2.23 to 3.37 mV, and the lag after a 20 ns hold at 35 mV past each Vref is at most 40 ps against a target of 125 ps (datasheet, Slicer). In development runs of the lane benches (extracted leg, 127 symbols) the lane reads every symbol at typical, slow and fast, with smallest eyes of 92.1, 86.5 and 98.7 mV and 0.443, 0.422 and 0.487 UI, 8.15 pJ/bit at typical and model eye errors of 0.09, 2.12 and 2.74 %. Through the 6 dB channel training succeeds at every corner again, and the eyes are 30.4, 30.9 and 35.3 mV and 0.190, 0.201 and 0.234 UI, with one symbol misread at each corner.
+The slicer has split n-pair tails joined by a Vref-gated bridge, a p-pair tail that the pin cannot raise, diode mirrors kept on, and MIM capacitors that carry the pin devices' overlap charge to the other load, so a full-swing step reaches the loads as common mode. Its preamplifier runs at twice the current of the first split-tail cell on 6 kOhm loads, which halves the window over which it weighs the pin and keeps its gain and trim step. On 12 kOhm loads that window was as wide as the eye: a full-swing ramp across the low Vref was sampled 51.5 ps before the clock's crossing when rising and 212.7 ps before when falling, and the lane misread 8, 2 and 0 symbols at typical, slow and fast, each a level 0 next to a level 3 (design notes). In `signoff sim` development runs on the schematic the slicer decides 5 mV at every one of the nine locked, skewed and crossed corners with clock to q of at most 462 ps, its trim steps are 2.23 to 3.37 mV, and the lag after a 20 ns hold at 35 mV past each Vref is at most 40 ps against a target of 125 ps (datasheet, Slicer). In development runs of the lane benches (extracted leg, 127 symbols) the lane reads every symbol at typical, slow and fast, with smallest eyes of 92.1, 86.5 and 98.7 mV and 0.443, 0.422 and 0.487 UI, 8.15 pJ/bit at typical and model eye errors of 0.09, 2.12 and 2.74 %. Through the 6 dB channel those development runs trained at every corner, with eyes of 30.4, 30.9 and 35.3 mV and 0.190, 0.201 and 0.234 UI and one symbol misread at each corner. In the clean-clone CI run of commit 831bd5a the model's training at typical found no delay run, because the fit of the model's slicer stage leaves its time constant unset, so the 6 dB rows stay open there (pending list, `lane_6db_training`).
 
 The eye budget (`budget/budget.py`), which the lane bench prints beside its measured eye, adds the slow corner's eye from the PAM4 step, the level error after trim, the channel's pulse response over the symbols sent, an assumed 10 mV of supply noise and half a delay-line step, and gets 58.5 mV before the noise and the step against 67.1 mV measured. Most of the energy is the current that the pulled-down legs draw through the 60 Ohm terminations of the data and both strobe pins. The logic is routed by the kit's stock OpenROAD flow with no violation and positive slack at both Liberty corners with a 5 % derate (`flow/run.sh`; the flow's own `make lvs` is left out because it fails as installed).
 
