@@ -27,8 +27,8 @@ slicer's decision instant, which the characterisation measures at the corner (se
 
 The table below is from ``signoff sim`` development runs of the lane bench on the slicer with 6 kOhm
 loads, on the extracted leg with the rest of the lane on its schematic, with 127 symbols at each corner
-and other runs beside them on 8 cores. A run of 127 symbols shows that the lane carries data and proves
-no error rate.
+and other runs beside them on 8 cores. The lane benches of the clean-clone CI run of commit 51fa1cd
+gave the same figures. A run of 127 symbols shows that the lane carries data and proves no error rate.
 
 .. list-table::
    :header-rows: 1
@@ -2223,10 +2223,8 @@ Bench CPU time
 Each command bench runs once a corner. The leg rows' mismatch samples run the calibration bench eight
 more times at typical, the slicer offset row runs its bench in ten mismatch samples at typical, and each
 planted fault reruns its row's bench at every corner of the row. The figures below are the CPU time that
-each bench printed in the CI run of commit cd9712a, on this machine with the other benches beside it,
-unless the last column says otherwise. The same deck's CPU time moves with the load beside it: the lane
-bench took 22.4 to 25.3 CPU minutes a corner in the CI run of commit 62e8f56, with one run on the
-machine, and 36.9 to 42.1 in the CI run of commit ae30c9e, beside a second whole ``signoff run``.
+each bench printed in the CI run of commit 51fa1cd, on this machine with the other benches beside it,
+unless the last column says otherwise. The same deck's CPU time moves with the load beside it.
 
 .. list-table::
    :header-rows: 1
@@ -2235,30 +2233,30 @@ machine, and 36.9 to 42.1 in the CI run of commit ae30c9e, beside a second whole
      - CPU time (minutes)
      - Run
    * - ``lane``
-     - 42.5 (typical), 40.1 (slow), 46.5 (fast)
-     - CI run of commit cd9712a
+     - 37.9 (typical), 36.1 (slow), 41.6 (fast)
+     - CI run of commit 51fa1cd
    * - ``lane_6db``
-     - 42.0 (typical), 39.5 (slow), 47.2 (fast)
-     - CI run of commit cd9712a
+     - 39.1 (typical), 36.1 (slow), 39.7 (fast)
+     - CI run of commit 51fa1cd
    * - ``model``
-     - 23.2 (typical), 23.0 (slow), 26.4 (fast)
-     - CI run of commit cd9712a
+     - 17.6 (typical), 17.0 (slow), 18.6 (fast)
+     - CI run of commit 51fa1cd
    * - ``calibration``
-     - 9.2 (typical), 9.4 (slow), 8.1 (fast), 7.6 to 8.6 a mismatch sample
-     - CI run of commit cd9712a
+     - 3.6 (typical), 3.8 (slow), 3.4 (fast), 3.2 to 4.5 a mismatch sample
+     - CI run of commit 51fa1cd
    * - ``strobe_delay``
-     - 5.5 to 5.8 a corner
-     - CI run of commit cd9712a
+     - 2.2 to 2.4 a corner
+     - CI run of commit 51fa1cd
    * - ``slicer``
-     - 4.3 to 4.7 a mismatch sample
-     - CI run of commit cd9712a
+     - 2.4 to 3.9 a mismatch sample
+     - CI run of commit 51fa1cd
    * - ``flow``
-     - 25.6 on eight threads (9.7 minutes on the wall) on a busy machine; 33.0 on two threads before the
-       routing settings of commit 583eabd, 40.2 in the CI run of commit cd9712a
-     - development run of ``signoff sim`` on commit 583eabd; CI runs of commits 8b6f61c and cd9712a
+     - 23.6 on eight threads (8.0 minutes on the wall, at the end of the run); 33.0 on two threads before
+       the routing settings of commit 583eabd
+     - CI runs of commits 51fa1cd and 8b6f61c
    * - ``logic``
-     - 3.6, four Icarus runs at once
-     - development run
+     - 14.4 on two Icarus runs at once; CI runs four at once and took 8.4 minutes on the wall
+     - development run of ``signoff sim`` on commit 1085c92; CI run of commit 51fa1cd
    * - ``reset``
      - under 0.1
      - ``signoff sim``
@@ -2276,11 +2274,13 @@ machine, and 36.9 to 42.1 in the CI run of commit ae30c9e, beside a second whole
      - 17.8 to 19.7; 7.5 to 8.2; 37.6
      - development run on commit 3c792eb, outside CI
 
-The whole CI run of commit cd9712a took 101 minutes on 8 cores and 585 CPU minutes of user time, alone
-on the machine. That would not fit CI's 120 minutes on a machine with 2 cores, which needs the whole run
-under 180 CPU minutes (see the pending list). Each lane, 6 dB lane, model and calibration bench repeats
-the block characterisation of its corner, and the flow added about 40 CPU minutes, most of them in
-detailed routing, which the routing settings of commit 583eabd have since cut (see the design notes).
+The whole CI run of commit 51fa1cd (``bash .ci/run`` on a clean clone, empty HOME, alone on 8 cores)
+took 62.1 minutes on the wall and 436.6 CPU minutes of user time, against 101 and 585 for commit
+cd9712a. Its spec stage took 54 minutes. The six lane benches started together and ended 37 to 42
+minutes in, the model bench at fast, queued behind the calibration's eleven runs, ran last from minute
+37 to 54, and the faults took 6.7 minutes after it. The 60-minute wall target and the 180 CPU-minute
+aim are missed (see the pending list). Each lane, 6 dB lane, model and calibration bench repeats the
+block characterisation of its corner.
 
 This round cut the repeated characterisation and two CI benches. The figures below are from ``signoff
 sim`` development runs on a machine shared with other runs, before and after each change, so each

@@ -16,22 +16,22 @@ With k of the six legs pulling down against the termination, the pin sits at VDD
 
 The lane trains itself, and its driver is drawn. At each corner the lane bench simulates the blocks on transistors, builds the real-number model from those figures, runs the real logic (reset, ZQCL, level trim, ZQCS and training) around the model in Icarus, and then carries 127 PRBS-7 PAM4 symbols (254 bits) through the transistor lane on the codes and gear beats that the logic sent. The decisions are compared with the symbols sent at the alignment that training found, and the latency that a free search would find is printed beside it. Each eye is read with one threshold over both strobe edges, at its own slicer's decision instant. The unit leg is drawn by `layout/tx_leg.py` and signed off on its own (DRC, LVS, extraction), and every lane, calibration and model deck simulates its extracted netlist for the six data legs, both strobe pins' legs and the ZQ replicas. Every other block is simulated on its schematic with junction areas and estimated wire loads, in ngspice on the kit's models. A run of 127 symbols shows that the lane carries data and proves no error rate.
 
-The table below is from the CI run of commit cd9712a (`bash .ci/run` on a clean clone with an empty HOME, with the benches side by side on 8 cores), on the common-tail slicer that the neutralised slicer has since replaced. The current design's lane figures, from development runs, follow the table, and its CI run is not yet recorded. The last column gives each figure's source: the model, the schematic, or the extracted leg with the rest of the lane on its schematic, with the symbol count where the lane carries data. The datasheet (`doc/datasheet.rst`) holds every figure in full.
+The table below is from the CI run of commit 51fa1cd (`bash .ci/run` on a clean clone with an empty HOME, with the benches side by side on 8 cores) unless its last column names another run. That column gives each figure's source: the model, the schematic, or the extracted leg with the rest of the lane on its schematic, with the symbol count where the lane carries data. The datasheet (`doc/datasheet.rst`) holds every figure in full.
 
-| Figure | typical | slow | fast | Limit | Source, run of commit cd9712a |
+| Figure | typical | slow | fast | Limit | Source, CI run of commit 51fa1cd unless it says otherwise |
 |---|---|---|---|---|---|
-| Symbol errors at the trained alignment | 1 (missed) | 10 (missed) | 1 (missed) | 0 | extracted leg, 127 symbols |
+| Symbol errors at the trained alignment | 0 | 0 | 0 | 0 | extracted leg, 127 symbols |
 | Free-search latency against the trained one (symbols) | 0 | 0 | 0 | | extracted leg, 127 symbols |
-| Smallest eye height at the slicer inputs (mV) | 66.0 | 67.1 | 75.1 | at least 45 | extracted leg, 127 symbols |
-| Smallest eye width at the slicer inputs (UI) | 0.488 | 0.514 | 0.520 | at least 0.25 | extracted leg, 127 symbols |
-| Eye budget: smallest eye from the parts, and after 10 mV of assumed supply noise and the delay step (mV) | | 58.5, 46.8 | | at least 45 | model's parameters of the corner, 127 symbols |
-| Energy per bit (pJ) | 8.03 | 7.15 | 8.70 | at most 22, at typical | extracted leg, 127 symbols |
-| Energy in the terminations and legs, data and strobe pins (pJ/bit) | 6.96 | 6.28 | 7.39 | | extracted leg, 127 symbols |
-| Model's smallest eye (mV) | 59.9 | 58.5 | 68.7 | | model, 127 symbols |
-| Model eye error (%) | 9.2 | 12.9 | 8.5 | at most 20 | model against the extracted leg's lane |
-| 6 dB lane: symbol errors, smallest eye (mV), width (UI) | 19, 17.6, 0.217 | 31, 24.5, 0.222 | 10, 25.7, 0.243 | stretch: at least 1 mV and 0.02 UI | extracted leg, 127 symbols through the 6 dB channel |
-| Trained codes: delay, slip, Vref h, m, l | 46, 10, 8, 8, 8 | 18, 11, 8, 9, 8 | 54, 9, 8, 8, 8 | | model |
-| Slicer trim codes from the logic: rh, rm, rl, fh, fm, fl | 16, 15, 15, 16, 15, 15 | 16, 15, 15, 16, 15, 15 | 16, 15, 15, 16, 15, 15 | | model, on the corner's trim tables |
+| Smallest eye height at the slicer inputs (mV) | 92.1 | 86.5 | 98.7 | at least 45 | extracted leg, 127 symbols |
+| Smallest eye width at the slicer inputs (UI) | 0.443 | 0.422 | 0.487 | at least 0.25 | extracted leg, 127 symbols |
+| Eye budget: smallest eye from the parts, and after 10 mV of assumed supply noise and the delay step (mV) | | 84.7, 73.5 | | at least 45 | model's parameters of the corner, 127 symbols |
+| Energy per bit (pJ) | 8.15 | 7.26 | 8.84 | at most 22, at typical | extracted leg, 127 symbols |
+| Energy in the terminations and legs, data and strobe pins (pJ/bit) | 6.97 | 6.27 | 7.39 | | extracted leg, 127 symbols |
+| Model's smallest eye (mV) | 92.0 | 84.7 | 96.0 | | model, 127 symbols |
+| Model eye error (%) | 0.09 | 2.12 | 2.74 | at most 20 | model against the extracted leg's lane |
+| 6 dB lane: symbol errors, smallest eye (mV), width (UI) | 98, -604, 0 (the model's training failed) | 1, 30.9, 0.201 | 1, 35.3, 0.234 | stretch: at least 1 mV and 0.02 UI | extracted leg, 127 symbols through the 6 dB channel |
+| Trained codes: delay, slip, Vref h, m, l | 43, 10, 8, 8, 8 | 65, 12, 8, 8, 8 | 49, 9, 8, 8, 7 | | model |
+| Slicer trim codes from the logic: rh, rm, rl, fh, fm, fl | 15, 15, 15, 15, 15, 15 | 15, 15, 15, 15, 15, 15 | 15, 15, 15, 15, 15, 15 | | model, on the corner's trim tables |
 | ZQ codes p, n | 7, 7 | 12, 12 | 2, 2 | | model on the extracted leg's I-V tables |
 | Leg pull-up, pull-down at VDDQ/2 (Ohm) | 240.1, 238.2 | 241.0, 239.3 | 242.6, 243.1 | 223.2 to 256.8 | extracted leg at the logic's codes |
 | Legs over 8 mismatch samples, pull-up and pull-down (Ohm) | 234.0 to 240.6, 238.1 to 245.4 | | | 223.2 to 256.8 | extracted leg at the logic's codes |
@@ -40,18 +40,18 @@ The table below is from the CI run of commit cd9712a (`bash .ci/run` on a clean 
 | Wake from idle (word clocks) | 11 | 11 | 11 | at most 16 | model |
 | Drawn leg: larger deviation from 240 Ohm at the nearest codes (%) | 0.74 | 0.42 | 1.30 | at most 7 | extracted leg alone (`signoff/leg.toml`) |
 | Drawn leg: area (um2), wiring capacitance (fF) | 3649, 308.6 | | | | layout, Magic's extraction |
-| Slicer offset over 10 mismatch samples at the logic's trim codes, worst of six slicers, three sigma (mV) | -4.10 to -0.93 (met); worst slicer of a sample -3.26 to -1.80, codes 13 to 19, no range end | | | +-20 | schematic slicers, codes from the logic on the model |
-| Slicer probes, 5 mV at 0.55 to 1.15 V at codes 0, 16 and 31: wrong decisions of 180, worst clock to q (ps) | 0, 270.9 | 0, 410.6 | 0, 189.6 | 0, under 500 | schematic; 0 and 427.5 at slow and cold, 0 at every skewed and crossed corner (datasheet, Slicer) |
-| Slicer trim: trip at code 0 and 31 (mV), smallest and largest step (mV) | -46.6, 45.6; 2.63, 3.38 | -50.6, 49.0; 3.00, 3.56 | -42.7, 41.5; 2.44, 3.00 | steps 2 to 4 | schematic, no mismatch |
+| Slicer offset over 10 mismatch samples at the logic's trim codes, worst of six slicers, three sigma (mV) | -5.15 to -3.14 (met); worst slicer of a sample -4.63 to -3.53 | | | +-20 | schematic slicers, codes from the logic on the model |
+| Slicer probes, 5 mV at 0.55 to 1.15 V at codes 0, 16 and 31: wrong decisions of 180, worst clock to q (ps) | 0, 284.4 | 0, 421.9 | 0, 195.7 | 0, under 500 | schematic, `signoff sim` development runs; 0 and 462.4 at slow and cold, 0 at every skewed and crossed corner (datasheet, Slicer) |
+| Slicer trim: trip at code 0 and 31 (mV), smallest and largest step (mV) | -40.1, 42.0; 2.42, 3.00 | -42.9, 44.6; 2.43, 3.19 | -38.2, 40.1; 2.23, 3.00 | steps 2 to 4 | schematic, no mismatch, `signoff sim` development runs |
 | Strobe delay line: largest step (ps), range (UI) | 13.6, 2.07 | 15.7, 2.38 | 12.1, 1.85 | at most 20, at least 0.6 | schematic |
-| Routed logic: worst setup and hold slack at the slow and fast Liberty (ns) | | 1.542, 0.338 | 3.497, 0.109 | at least 0 | OpenROAD flow, 5 % derate, extracted parasitics |
-| Routed logic: derate (%), detailed-route violations, cells | 5, 0, 5233 | | | at least 5, 0 | OpenROAD flow |
+| Routed logic: worst setup and hold slack at the slow and fast Liberty (ns) | | 1.734, 0.342 | 3.497, 0.110 | at least 0 | OpenROAD flow, 5 % derate, extracted parasitics |
+| Routed logic: derate (%), detailed-route violations, cells | 5, 0, 5385 | | | at least 5, 0 | OpenROAD flow |
 
-The slicer has split n-pair tails joined by a Vref-gated bridge, a p-pair tail that the pin cannot raise, diode mirrors kept on, and MIM capacitors that carry the pin devices' overlap charge to the other load, so a full-swing step reaches the loads as common mode. Its preamplifier runs at twice the current of the first split-tail cell on 6 kOhm loads, which halves the window over which it weighs the pin and keeps its gain and trim step. On 12 kOhm loads that window was as wide as the eye: a full-swing ramp across the low Vref was sampled 51.5 ps before the clock's crossing when rising and 212.7 ps before when falling, and the lane misread 8, 2 and 0 symbols at typical, slow and fast, each a level 0 next to a level 3 (design notes). In `signoff sim` development runs on the schematic the slicer decides 5 mV at every one of the nine locked, skewed and crossed corners with clock to q of at most 462 ps, its trim steps are 2.23 to 3.37 mV, and the lag after a 20 ns hold at 35 mV past each Vref is at most 40 ps against a target of 125 ps (datasheet, Slicer). In development runs of the lane benches (extracted leg, 127 symbols) the lane reads every symbol at typical, slow and fast, with smallest eyes of 92.1, 86.5 and 98.7 mV and 0.443, 0.422 and 0.487 UI, 8.15 pJ/bit at typical and model eye errors of 0.09, 2.12 and 2.74 %. Through the 6 dB channel those development runs trained at every corner, with eyes of 30.4, 30.9 and 35.3 mV and 0.190, 0.201 and 0.234 UI and one symbol misread at each corner. In the clean-clone CI run of commit 831bd5a the model's training at typical found no delay run, because the fit of the model's slicer stage leaves its time constant unset, so the 6 dB rows stay open there (pending list, `lane_6db_training`).
+The slicer has split n-pair tails joined by a Vref-gated bridge, a p-pair tail that the pin cannot raise, diode mirrors kept on, and MIM capacitors that carry the pin devices' overlap charge to the other load, so a full-swing step reaches the loads as common mode. Its preamplifier runs at twice the current of the first split-tail cell on 6 kOhm loads, which halves the window over which it weighs the pin and keeps its gain and trim step. On 12 kOhm loads that window was as wide as the eye: a full-swing ramp across the low Vref was sampled 51.5 ps before the clock's crossing when rising and 212.7 ps before when falling, and the lane misread 8, 2 and 0 symbols at typical, slow and fast, each a level 0 next to a level 3 (design notes). In `signoff sim` development runs on the schematic the slicer decides 5 mV at every one of the nine locked, skewed and crossed corners with clock to q of at most 462 ps, its trim steps are 2.23 to 3.37 mV, and the lag after a 20 ns hold at 35 mV past each Vref is at most 40 ps against a target of 125 ps (datasheet, Slicer). In the CI run of commit 51fa1cd (extracted leg, 127 symbols) the lane reads every symbol at typical, slow and fast, and so does the model, with the figures of the table above. Through the 6 dB channel development runs trained at every corner, with eyes of 30.4, 30.9 and 35.3 mV and 0.190, 0.201 and 0.234 UI and one symbol misread at each corner. In the CI runs of commits 831bd5a and 51fa1cd the model's training at typical found no delay run, because the fit of the model's slicer stage leaves its time constant unset, so the 6 dB rows stay open there (pending list, `lane_6db_training`).
 
-The eye budget (`budget/budget.py`), which the lane bench prints beside its measured eye, adds the slow corner's eye from the PAM4 step, the level error after trim, the channel's pulse response over the symbols sent, an assumed 10 mV of supply noise and half a delay-line step, and gets 58.5 mV before the noise and the step against 67.1 mV measured. Most of the energy is the current that the pulled-down legs draw through the 60 Ohm terminations of the data and both strobe pins. The logic is routed by the kit's stock OpenROAD flow with no violation and positive slack at both Liberty corners with a 5 % derate (`flow/run.sh`; the flow's own `make lvs` is left out because it fails as installed).
+The eye budget (`budget/budget.py`), which the lane bench prints beside its measured eye, adds the slow corner's eye from the PAM4 step, the level error after trim, the channel's pulse response over the symbols sent, an assumed 10 mV of supply noise and half a delay-line step, and gets 84.7 mV before the noise and the step against 86.5 mV measured. Most of the energy is the current that the pulled-down legs draw through the 60 Ohm terminations of the data and both strobe pins. The logic is routed by the kit's stock OpenROAD flow with no violation and positive slack at both Liberty corners with a 5 % derate (`flow/run.sh`; the flow's own `make lvs` is left out because it fails as installed).
 
-The four planted faults are caught: the logic slip by 2 failures of the logic bench, the divider unit drawn short by the pull-up row at all three corners (258.0 to 267.6 Ohm), the delay cell's miswired loads by the strobe delay step row (31.95 to 39.91 ps against 20), and the leg's narrowed slice by LVS (CI run of commit cd9712a). `bash .ci/run` on a clean clone of commit cd9712a (empty HOME, CI=true, alone on 8 cores) exited 0 after 101 minutes on the wall clock and 585 CPU minutes of user time. A clean-clone run of commit 8b6f61c was started beside other development runs and had not finished when this was written; its pending list lacked the two symbol rows, which have since been restored, so that run cannot end SIGNOFF OPEN. The last `--release` run, on commit ae30c9e, ended **SIGNOFF FAIL** on the slicer offset row, which is now met; it has not run on this design.
+The three planted faults of `signoff/lane.toml` are caught (logic slip, divider unit drawn short, delay cell's miswired loads), and the leg's narrowed slice by LVS in `signoff/leg.toml`. `bash .ci/run` on a clean clone of commit 51fa1cd (empty HOME, CI=true, alone on 8 cores) exited 0 after 62.1 minutes on the wall clock and 436.6 CPU minutes of user time, and both `signoff/lane.toml` and `signoff/leg.toml` ended **SIGNOFF PASS**. The wall time misses its 60-minute target and the CPU time its 180-minute aim (pending list, `lane_cpu`).
 
 The slicer probes (`slicer_decisions`, `slicer_trim`) were run through `signoff sim` at the three locked corners and the six skewed and crossed corners of `signoff/dev/crossed.toml`, the same benches and configurations that `make sweep` runs; every figure is in the datasheet. The rest of `make sweep` (model, calibration and the lane at slow and cold) last ran on commit 3c792eb, before the trimmed slicer: every run passed then, and the lane at slow and cold carried its 127 symbols with no error (datasheet, Crossed corners). On the slicer with 6 kOhm loads the lane at slow and cold stopped in its characterisation, because the strobe path deck fell through to source stepping there (pending list, `strobe_path_op`).
 
