@@ -2264,8 +2264,9 @@ unless the last column says otherwise. The same deck's CPU time moves with the l
      - about 1 for the whole configuration
      - development run on commit e017cd7
    * - Block benches in ``signoff/dev/blocks.toml``
-     - ser_plane 7.3, vref_dac 4.1, slicer_decisions 2.5 to 3.0 and slicer_trim 3.5 to 4.6 at any corner,
-       slicer_overdrive 2.5 (typical, beside other runs),
+     - ser_plane 7.3, vref_dac 4.1, slicer_decisions 2.5 to 3.0 and slicer_trim 3.5 to 4.6 at any corner
+       and slicer_overdrive 18.5 to 23.9 a corner, all three on the 12 kOhm slicer (the runs on 6 kOhm
+       loads did not record it),
        dqs_rx 0.8, tx_leg 0.7, rx_term 0.1, pad_esd under 0.1 (typical); zq 6.4 at typical on commit
        18fe054 (4.6 of them for its comparator ramps); the CPU time of ``oe_split`` and ``vref_tie`` was
        not recorded
