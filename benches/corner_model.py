@@ -1,6 +1,9 @@
 """Lane model at one corner"""
+import concurrent.futures
 import os
 import resource
+import sys
+import threading
 
 from benches import characterise, model_run, slicer_lag, spice, zq
 
@@ -56,20 +59,33 @@ def channel_ohm(ctx):
     return value
 
 
-def dc_parameters(ctx):
-    """Simulate the blocks at DC and return the model's static parameters."""
+def static_parameters(ctx):
+    """Return the DC parameters that the slicer decks need: the channel, the legs and the Vref levels."""
     params = {"vdd": ctx.vdd, "vddq": ctx.vddq, "ui_ps": UI_PS, "iv_points": characterise.IV_POINTS,
               "rext_ohm": REXT_OHM}
     print(f"model: DC block parameters at {ctx.corner}", flush=True)
     params["channel_ohm"] = channel_ohm(ctx)
     params.update(characterise.leg_iv(ctx))
     params.update(characterise.vref_levels(ctx))
+    return params
+
+
+def zq_parameters(ctx):
+    """Return the ZQ block's divider taps, comparator offsets and replica I-V tables."""
+    params = {}
     block = ctx.folder / "zq"
     block.mkdir(parents=True, exist_ok=True)
     taps = zq.ref_taps(ctx.header, ctx.netlist, block, ctx.vdd, ctx.vddq)
     params.update(taps)
     params.update(zq.comparator_offsets(ctx.header, ctx.netlist, block, ctx.vdd, ctx.vddq, taps))
     params.update(zq.zq_iv(ctx.header, ctx.netlist, block, ctx.vdd, ctx.vddq))
+    return params
+
+
+def dc_parameters(ctx):
+    """Simulate the blocks at DC and return the model's static parameters."""
+    params = static_parameters(ctx)
+    params.update(zq_parameters(ctx))
     print(f"model: DC block parameters done, {cpu_minutes():.1f} CPU minutes so far", flush=True)
     return params
 
@@ -85,17 +101,25 @@ def lane_codes(figures):
     return codes
 
 
-def timing_parameters(ctx, params, codes):
-    """Simulate the timed blocks at the calibrated codes and return the model's timing parameters."""
-    print(f"model: timing parameters at {ctx.corner}, codes {codes}", flush=True)
-    timing = {"data_lat_ps": DATA_LAT_PS, "strobe_lat_ps": STROBE_LAT_PS, "settle_ns": SETTLE_NS}
+def fixed_timing():
+    """Return the timing parameters that the lane bench sets rather than measures."""
+    return {"data_lat_ps": DATA_LAT_PS, "strobe_lat_ps": STROBE_LAT_PS, "settle_ns": SETTLE_NS}
+
+
+def slicer_parameters(ctx, params):
+    """Return the slicers' timing, trim tables and first-stage lag at the middle Vref codes."""
+    timing = fixed_timing()
     timing.update(characterise.slicer_timing(ctx, params))
     timing.update(characterise.slicer_trim(ctx, params))
     timing.update(slicer_lag.slicer_lag(ctx, params, timing))
-    timing.update(characterise.data_step(ctx, codes))
+    return {name: value for name, value in timing.items() if name not in fixed_timing()}
+
+
+def path_parameters(ctx, codes):
+    """Return the data step and the strobe delay table at the calibrated codes."""
+    timing = characterise.data_step(ctx, codes)
     timing.update(characterise.strobe_delays(ctx, codes))
     timing.pop("data_launch_ps", None)
-    print(f"model: timing parameters done, {cpu_minutes():.1f} CPU minutes so far", flush=True)
     return timing
 
 
@@ -116,11 +140,57 @@ def train(ctx, params):
     return model_run.run(folder, model_parameters(params), testbench="model_tb", plusargs=["+mode=full"])
 
 
+class LineStream:
+    """Standard output that writes each thread's whole lines at once, so two threads' lines never mix."""
+
+    def __init__(self, stream):
+        self.stream = stream
+        self.lock = threading.Lock()
+        self.partial = {}
+
+    def write(self, text):
+        ident = threading.get_ident()
+        with self.lock:
+            lines = (self.partial.pop(ident, "") + text).split("\n")
+            if lines[-1]:
+                self.partial[ident] = lines[-1]
+            if len(lines) > 1:
+                self.stream.write("\n".join(lines[:-1]) + "\n")
+        return len(text)
+
+    def flush(self):
+        with self.lock:
+            self.stream.flush()
+
+    def __getattr__(self, name):
+        return getattr(self.stream, name)
+
+
 def corner_model(ctx):
-    """Return the model's parameters and its figures after the whole sequence at this corner."""
-    params = dc_parameters(ctx)
-    calibration = calibrate(ctx, params)
-    params.update(timing_parameters(ctx, params, lane_codes(calibration)))
+    """Return the model's parameters and its figures after the whole sequence at this corner.
+
+    The slicer decks need only the Vref levels, so they run beside the ZQ block, the model's calibration
+    and the data and strobe decks, which need its codes. Every deck is the one a serial run would make.
+    """
+    params = static_parameters(ctx)
+    stdout = sys.stdout
+    sys.stdout = LineStream(stdout)
+    try:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            slicers = pool.submit(slicer_parameters, ctx, dict(params))
+            params.update(zq_parameters(ctx))
+            print(f"model: DC block parameters done, {cpu_minutes():.1f} CPU minutes so far", flush=True)
+            codes = lane_codes(calibrate(ctx, params))
+            print(f"model: timing parameters at {ctx.corner}, codes {codes}", flush=True)
+            paths = path_parameters(ctx, codes)
+            timing = fixed_timing()
+            timing.update(slicers.result())
+            timing.update(paths)
+    finally:
+        sys.stdout.flush()
+        sys.stdout = stdout
+    params.update(timing)
+    print(f"model: timing parameters done, {cpu_minutes():.1f} CPU minutes so far", flush=True)
     figures = train(ctx, params)
     print(f"model: training and burst done, {cpu_minutes():.1f} CPU minutes so far", flush=True)
     return params, figures

@@ -13,7 +13,8 @@ import numpy as np
 from benches import model_run, slicer_lag
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-WORKERS = 4
+# Thirteen cases follow the normal one, so seven workers take them in two rounds
+WORKERS = 7
 ZQCL_BUDGET = 256
 PRINT_LOCK = threading.Lock()
 

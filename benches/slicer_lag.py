@@ -3,6 +3,7 @@ import dataclasses
 import math
 import resource
 import sys
+import time
 import types
 
 import numpy as np
@@ -307,7 +308,7 @@ def slicer_lag(ctx, levels, timing):
     levels holds the Vref tables (vref_levels), timing the decision delays and trim tables of slicer_timing and
     slicer_trim. The slicers sit at the middle trim code on each level's Vref at its middle code.
     """
-    start = cpu_minutes()
+    start = time.monotonic()
     vrefs = {name: levels[f"vref_{name}"][VREF_MID_CODE] for name in LEVEL_NAMES}
     steps = cases(vrefs, ctx.vddq)
     print(f"slicer_lag: {len(steps)} slicers on one deck, trim code {spice.TRIM_MID}, Vref at code {VREF_MID_CODE} "
@@ -329,7 +330,8 @@ def slicer_lag(ctx, levels, timing):
                             lead_near_ps=leads[f"{name}_near"])
         print(f"slicer_lag_{name}: lag {leads[f'{name}_far'] - leads[f'{name}_near']:.1f} ps", flush=True)
     params = fit(found)
-    print(f"slicer_lag: {ROUNDS} decks and the fit took {cpu_minutes() - start:.2f} CPU minutes", flush=True)
+    print(f"slicer_lag: {ROUNDS} decks and the fit took {(time.monotonic() - start) / 60:.2f} minutes on the wall",
+          flush=True)
     return params
 
 

@@ -6,6 +6,7 @@ import os
 import pathlib
 import resource
 import sys
+import time
 
 import numpy as np
 
@@ -813,7 +814,7 @@ def comparator_offsets(header, netlist, folder, vdd, vddq, taps_v):
     ramps run first, and the full ramps stand in if ngspice stops or a target's bracketed ramps cannot
     give the full ramps' answer.
     """
-    start = child_cpu()
+    start = time.monotonic()
     figures, source = None, "full ramps"
     try:
         found = bracket_offsets(header, netlist, folder, vdd, vddq, taps_v)
@@ -833,7 +834,7 @@ def comparator_offsets(header, netlist, folder, vdd, vddq, taps_v):
     result["zq_decision_ns"] = figures["decision_ns"]
     print(f"zq: comparator offsets from {source}: "
           + ", ".join(f"{tap} {result[f'zq_off_{tap}'] * 1e3:.3f} mV" for tap in TAPS)
-          + f", decision time {result['zq_decision_ns']:.3f} ns, {child_cpu() - start:.1f} CPU seconds", flush=True)
+          + f", decision time {result['zq_decision_ns']:.3f} ns, {time.monotonic() - start:.1f} s on the wall", flush=True)
     return result
 
 

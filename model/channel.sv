@@ -35,6 +35,9 @@ module channel #(parameter real SAMPLE_PS = 1.0) (
   real release_time [$];
   bit release_value [$];
 
+  // The queues' lengths, kept beside them, because Icarus calls a system function for every size() in a loop
+  int launch_count = 0, drive_count = 0, release_count = 0;
+
   initial begin
     base_level = 3;
     v_sample_h = 0.0;
@@ -54,14 +57,14 @@ module channel #(parameter real SAMPLE_PS = 1.0) (
 
   // Pre-drivers hold every leg up until drv_en has been high for settle_ns
   function automatic bit driving_at(real t);
-    for (int k = drive_time.size() - 1; k >= 0; k--)
+    for (int k = drive_count - 1; k >= 0; k--)
       if (drive_time[k] <= t) return drive_value[k] && (t - drive_time[k] >= settle_ns * 1000.0);
     return 1'b0;
   endfunction
 
   // Legs off from the beat on which oe fell, until the beat on which it rose
   function automatic bit released_at(real t);
-    for (int k = release_time.size() - 1; k >= 0; k--)
+    for (int k = release_count - 1; k >= 0; k--)
       if (release_time[k] <= t) return release_value[k];
     return 1'b0;
   endfunction
@@ -79,6 +82,22 @@ module channel #(parameter real SAMPLE_PS = 1.0) (
     if (launch_level[k] < 0) $fatal(1, "channel: unknown plane bit launched at %0.1f ps", launch_time[k]);
     return launch_level[k];
   endfunction
+
+  // Each launch's level as the drive records give it, -1 for an unknown plane bit on driving legs
+  // The records change only on a beat, so the levels are taken once a beat, not at every sample.
+  int launch_driven [$];
+
+  task automatic count_queues();
+    launch_count = launch_time.size();
+    drive_count = drive_time.size();
+    release_count = release_time.size();
+  endtask
+
+  task automatic take_levels();
+    launch_driven.delete();
+    for (int k = 0; k < launch_count; k++)
+      launch_driven.push_back(driving_at(launch_time[k]) ? launch_level[k] : 3);
+  endtask
 
   // Fold symbols whose steps have long settled into the base level
   function automatic void fold(real t);
@@ -105,7 +124,7 @@ module channel #(parameter real SAMPLE_PS = 1.0) (
     int previous, level;
     v = level_voltage(base_level);
     previous = base_level;
-    for (int k = 0; k < launch_time.size() && launch_time[k] <= t; k++) begin
+    for (int k = 0; k < launch_count && launch_time[k] <= t; k++) begin
       level = launched_level(k);
       v += (level_voltage(level) - level_voltage(previous)) * step_at(t - launch_time[k]);
       previous = level;
@@ -114,13 +133,12 @@ module channel #(parameter real SAMPLE_PS = 1.0) (
   endfunction
 
   // Symbol whose step has passed half way at time t
+  // The launches lie in time order, so it is the last one whose step has, found from the end.
   function automatic int symbol_at(real t);
-    int level;
     if (half_delay < 0.0) half_delay = step_half_ps();
-    level = base_level;
-    for (int k = 0; k < launch_time.size() && launch_time[k] + half_delay <= t; k++)
-      level = launched_level(k);
-    return level;
+    for (int k = launch_count - 1; k >= 0; k--)
+      if (launch_time[k] + half_delay <= t) return launched_level(k);
+    return base_level;
   endfunction
 
   // Launch the eight symbols of each beat
@@ -142,7 +160,10 @@ module channel #(parameter real SAMPLE_PS = 1.0) (
       launch_time.push_back(beat_time + data_lat_ps + i * ui_ps);
       launch_level.push_back(((^{plane_msb[i], plane_lsb[i]}) === 1'bx) ? -1 : 2 * plane_msb[i] + plane_lsb[i]);
     end
+    count_queues();
     fold($realtime);
+    count_queues();
+    take_levels();
   end
 
   // Pin at chosen instants and on the stage grid
@@ -161,10 +182,13 @@ module channel #(parameter real SAMPLE_PS = 1.0) (
   real exact_v [0:3];
   real now_v;
 
+  // The loops below write launched_level, driving_at, step_at and floor_int out in place, because Icarus
+  // runs every function call as a new thread, and these calls cost the model most of its run time.
   function automatic void superpose(int first, int last, int exacts);
     real levels [0:3];
-    real old_first, old_last, start, span, step, age, position;
-    int previous, level, k, count;
+    real old_first, old_last, start, span, step, age, position, fraction, shape, launched, table_ps;
+    real old_age;
+    int previous, level, k, count, slot, table_last;
     bit linear_old, released;
     real earliest, latest;
 
@@ -174,6 +198,9 @@ module channel #(parameter real SAMPLE_PS = 1.0) (
     linear_old = count > 1 && span <= OLD_SPAN_PS;
     latest = start + span;
     earliest = start;
+    table_ps = step_ps;
+    table_last = step_points - 1;
+    old_age = OLD_UI * ui_ps;
     for (int e = 0; e < exacts; e++) begin
       if (exact_t[e] > latest) latest = exact_t[e];
       if (exact_t[e] < earliest) earliest = exact_t[e];
@@ -186,25 +213,58 @@ module channel #(parameter real SAMPLE_PS = 1.0) (
     old_first = 0.0;
     old_last = 0.0;
     previous = base_level;
-    for (int launch = 0; launch < launch_time.size() && launch_time[launch] <= latest; launch++) begin
-      level = launched_level(launch);
+    for (int launch = 0; launch < launch_count && launch_time[launch] <= latest; launch++) begin
+      // launched_level(launch), from the levels the last beat left
+      launched = launch_time[launch];
+      level = launch_driven[launch];
+      if (level < 0) $fatal(1, "channel: unknown plane bit launched at %0.1f ps", launched);
       step = levels[level] - levels[previous];
       previous = level;
       if (step == 0.0) continue;
-      for (int e = 0; e < exacts; e++) exact_v[e] += step * step_at(exact_t[e] - launch_time[launch]);
-      age = start - launch_time[launch];
-      if (linear_old && age >= OLD_UI * ui_ps) begin
-        old_first += step * step_at(age);
-        old_last += step * step_at(age + span);
+
+      // exact_v[e] += step * step_at(exact_t[e] - launched)
+      for (int e = 0; e < exacts; e++) begin
+        age = exact_t[e] - launched;
+        if (age <= 0.0) shape = 0.0;
+        else begin
+          position = age / table_ps;
+          if (position >= table_last) shape = 1.0;
+          else begin
+            k = int'(position);
+            if (k > position) k--;
+            fraction = position - k;
+            shape = step_table[k] + fraction * (step_table[k + 1] - step_table[k]);
+          end
+        end
+        exact_v[e] += step * shape;
+      end
+      age = start - launched;
+      if (linear_old && age >= old_age) begin
+        // old_first += step * step_at(age), and old_last at age + span
+        for (int end_point = 0; end_point < 2; end_point++) begin
+          position = (end_point ? age + span : age) / table_ps;
+          if (position <= 0.0) shape = 0.0;
+          else if (position >= table_last) shape = 1.0;
+          else begin
+            k = int'(position);
+            if (k > position) k--;
+            fraction = position - k;
+            shape = step_table[k] + fraction * (step_table[k + 1] - step_table[k]);
+          end
+          if (end_point) old_last += step * shape;
+          else old_first += step * shape;
+        end
         continue;
       end
       for (int j = 0; j < count; j++) begin
-        position = (age + j * STAGE_GRID_PS) / step_ps;
+        position = (age + j * STAGE_GRID_PS) / table_ps;
         if (position <= 0.0) continue;
-        if (position >= step_points - 1) ring_v[(first + j) % RING] += step;
+        slot = (first + j) % RING;
+        if (position >= table_last) ring_v[slot] += step;
         else begin
-          k = $rtoi(position);
-          ring_v[(first + j) % RING] += step * (step_table[k] + (position - k) * (step_table[k + 1] - step_table[k]));
+          k = int'(position);
+          if (k > position) k--;
+          ring_v[slot] += step * (step_table[k] + (position - k) * (step_table[k + 1] - step_table[k]));
         end
       end
     end
@@ -213,7 +273,7 @@ module channel #(parameter real SAMPLE_PS = 1.0) (
 
     // Released stretches sit where the tie or the termination holds the pin
     released = released_at(earliest);
-    for (int record = 0; record < release_time.size(); record++)
+    for (int record = 0; record < release_count; record++)
       if (release_time[record] > earliest && release_time[record] <= latest) released = 1'b1;
     if (released) begin
       for (int j = 0; j < count; j++)
@@ -233,7 +293,7 @@ module channel #(parameter real SAMPLE_PS = 1.0) (
     exact_t[1] = crossing + slicer_delay_ps;
     exact_t[2] = crossing + slicer_delay_l_ps;
     exact_t[3] = $realtime;
-    last = $rtoi($floor($realtime / STAGE_GRID_PS));
+    last = floor_int($realtime / STAGE_GRID_PS);
     first = (ring_last >= ring_first && last - ring_last <= WARM) ? ring_last + 1 : last - WARM;
     superpose(first, last, 4);
     if (first != ring_last + 1) ring_first = first;
@@ -253,7 +313,7 @@ module channel #(parameter real SAMPLE_PS = 1.0) (
     real position;
     int k;
     position = probe_ps / STAGE_GRID_PS;
-    k = $rtoi($floor(position));
+    k = floor_int(position);
     if (probe_ps > $realtime) $fatal(1, "channel: a first stage asked for the pin at %0.1f ps, after now", probe_ps);
     if (k < ring_first) begin
       if (ring_last - k >= RING) $fatal(1, "channel: a first stage asked for the pin %0.1f ps back", $realtime - probe_ps);

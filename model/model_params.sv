@@ -290,12 +290,22 @@ package model_params;
     load(path, with_timing);
   endfunction
 
+  // Largest integer not above x, for x within the int range
+  // The nearest integer, one less where it lies above x: the same as $rtoi($floor(x)), without the system
+  // function calls that cost the model most of its run time in Icarus.
+  function automatic int floor_int(real x);
+    int k;
+    k = int'(x);
+    if (k > x) k--;
+    return k;
+  endfunction
+
   // Current from a table at pad voltage v, linear between grid points
   function automatic real iv_current(int kind, int code, real v);
     real position, fraction;
     int k;
     position = v / vddq * (iv_points - 1);
-    k = $rtoi($floor(position));
+    k = floor_int(position);
     if (k < 0) k = 0;
     if (k > iv_points - 2) k = iv_points - 2;
     fraction = position - k;
@@ -327,7 +337,7 @@ package model_params;
     if (t <= 0.0) return 0.0;
     position = t / step_ps;
     if (position >= step_points - 1) return 1.0;
-    k = $rtoi($floor(position));
+    k = floor_int(position);
     fraction = position - k;
     return step_table[k] + fraction * (step_table[k + 1] - step_table[k]);
   endfunction
