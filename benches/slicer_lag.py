@@ -7,6 +7,7 @@ import time
 import types
 
 import numpy as np
+import scipy.optimize
 
 from benches import characterise, slicer_overdrive as overdrive, spice
 from benches.characterise import LEVEL_NAMES, VREF_MID_CODE
@@ -19,6 +20,9 @@ EDGE_INDEX = 1
 LEAD_SPAN = (0.0, 1.0e-9)
 ROUNDS = 7
 FAR_HIGH = overdrive.FAR_LOW
+# The small step pins the stage's time constant: the two 35 mV leads alone leave it free along a line of time
+# constants and clamps, and at 6 dB a long one with a small clamp closed the model's eye.
+SMALL_MARGIN = overdrive.MARGINS[1]
 
 # Fit check
 # One step of the strobe delay line moves the trained instant by at most 16 ps (the line's largest step that
@@ -38,24 +42,32 @@ WINDOW_PS = 4000.0
 TAU_SPAN_PS = (2.0, 3000.0)
 CLAMP_SPAN_V = (5e-3, 2.0)
 SEARCH_POINTS = 17
+# The first grid is finer, because the stages that meet every lead lie in a narrow valley
+FIRST_POINTS = 49
 SEARCH_ROUNDS = 6
+# The share of the tolerance that the fit leaves each 35 mV lead, and what it adds to a stage that misses by more
+JUDGED_SHARE = 0.75
+JUDGED_FIRST = 1.0e6
+POLISH_STEPS = 300
 
 
 def cases(vrefs, vddq):
     """Return each case as (name, Vref, start, end, the decision that the end must give).
 
     The low and middle Vrefs are stepped down from VDDQ and from 120 mV above, and the high Vref up from
-    0.45 V and from 120 mV below, each to 35 mV past it.
+    0.45 V and from 120 mV below, each to 35 mV past it. The small case steps from 120 mV away to 15 mV past.
     """
     found = []
     for level in LEVEL_NAMES:
         vref = vrefs[level]
         if level == "h":
             found += [(f"{level}_far", vref, FAR_HIGH, vref + overdrive.JUDGED_MARGIN, 1),
-                      (f"{level}_near", vref, vref - overdrive.NEAR, vref + overdrive.JUDGED_MARGIN, 1)]
+                      (f"{level}_near", vref, vref - overdrive.NEAR, vref + overdrive.JUDGED_MARGIN, 1),
+                      (f"{level}_small", vref, vref - overdrive.NEAR, vref + SMALL_MARGIN, 1)]
         else:
             found += [(f"{level}_far", vref, vddq, vref - overdrive.JUDGED_MARGIN, 0),
-                      (f"{level}_near", vref, vref + overdrive.NEAR, vref - overdrive.JUDGED_MARGIN, 0)]
+                      (f"{level}_near", vref, vref + overdrive.NEAR, vref - overdrive.JUDGED_MARGIN, 0),
+                      (f"{level}_small", vref, vref + overdrive.NEAR, vref - SMALL_MARGIN, 0)]
     return found
 
 
@@ -68,6 +80,8 @@ def settle(time, drive, tau, clamp):
     tau and clamp may be arrays of one shape, and the result is then one row of that shape a point.
     """
     tau, clamp = np.broadcast_arrays(np.asarray(tau, dtype=float), np.asarray(clamp, dtype=float))
+    if tau.ndim == 0:
+        return settle_one(time, drive, float(tau), float(clamp))
     output = np.empty((len(time),) + tau.shape)
     y = np.clip(np.full(tau.shape, drive[0]), -clamp, clamp)
     output[0] = y
@@ -77,6 +91,21 @@ def settle(time, drive, tau, clamp):
         decay = np.exp(-step / tau)
         y = drive[k] - slope * tau + (y - drive[k - 1] + slope * tau) * decay
         y = np.clip(y, -clamp, clamp)
+        output[k] = y
+    return output
+
+
+def settle_one(time, drive, tau, clamp):
+    """Return settle's output for one tau and clamp, on floats, which the fit's polish calls many times."""
+    output = np.empty(len(time))
+    y = min(max(float(drive[0]), -clamp), clamp)
+    output[0] = y
+    times, drives = [float(value) for value in time], [float(value) for value in drive]
+    for k in range(1, len(times)):
+        step = times[k] - times[k - 1]
+        slope = (drives[k] - drives[k - 1]) / step
+        y = drives[k] - slope * tau + (y - drives[k - 1] + slope * tau) * math.exp(-step / tau)
+        y = min(max(y, -clamp), clamp)
         output[k] = y
     return output
 
@@ -132,35 +161,38 @@ def stage_delay(time, pin, vref, offset, tau, clamp, rising, after=-math.inf):
 @dataclasses.dataclass
 class Level:
     """One Vref's slicer: its trimmed offset, slicer_timing's decision delay and ramp ends, each case's start and
-    end, and the leads measured from far and near."""
+    end, and the leads measured from far, from near and on the small step."""
     vref: float
     offset: float
     delay_ps: float
     ramp: tuple
     far: tuple
     near: tuple
+    small: tuple
     lead_far_ps: float
     lead_near_ps: float
+    lead_small_ps: float
 
     def check(self, name):
         """Fail on a non-finite entry, a case or ramp that does not cross the trip, or a lead that is not positive."""
-        entries = [self.vref, self.offset, self.delay_ps, *self.ramp, *self.far, *self.near, self.lead_far_ps,
-                   self.lead_near_ps]
-        if len(entries) != 11 or not all(isinstance(value, (int, float)) and math.isfinite(value)
+        entries = [self.vref, self.offset, self.delay_ps, *self.ramp, *self.far, *self.near, *self.small,
+                   self.lead_far_ps, self.lead_near_ps, self.lead_small_ps]
+        if len(entries) != 14 or not all(isinstance(value, (int, float)) and math.isfinite(value)
                                          for value in entries):
             raise ValueError(f"slicer_lag {name}: entries must be finite numbers, two for a ramp or case: {self}")
         trip = self.vref + self.offset
-        for case, (start, stop) in (("far", self.far), ("near", self.near), ("ramp", self.ramp)):
+        for case, (start, stop) in (("far", self.far), ("near", self.near), ("small", self.small),
+                                    ("ramp", self.ramp)):
             if (start - trip) * (stop - trip) >= 0:
                 raise ValueError(f"slicer_lag {name}: the {case} from {start} to {stop} V does not cross {trip} V")
-        if self.lead_far_ps <= 0 or self.lead_near_ps <= 0:
-            raise ValueError(f"slicer_lag {name}: leads must be positive, got {self.lead_far_ps} and "
-                             f"{self.lead_near_ps} ps")
+        if min(self.lead_far_ps, self.lead_near_ps, self.lead_small_ps) <= 0:
+            raise ValueError(f"slicer_lag {name}: leads must be positive, got {self.lead_far_ps}, "
+                             f"{self.lead_near_ps} and {self.lead_small_ps} ps")
 
 
 def model_leads(level, tau, clamp):
-    """Return the stage's far lead, near lead, read instant and sampling delays on the rising and falling ramps,
-    in ps, for one level and each tau and clamp.
+    """Return the stage's far, near and small leads, read instant and sampling delays on the rising and falling
+    ramps, in ps, for one level and each tau and clamp.
 
     The read instant makes the stage's mean sampling delay over slicer_timing's rising and falling ramps equal
     to the measured decision delay, so the model keeps that delay. The ramps start settled, where the
@@ -176,11 +208,11 @@ def model_leads(level, tau, clamp):
     with np.errstate(invalid="ignore"):
         read = level.delay_ps + (lags[0] + lags[1]) / 2
         leads = []
-        for start, stop in (level.far, level.near):
+        for start, stop in (level.far, level.near, level.small):
             time, pad = step_wave(start, stop)
             leads.append(stage_delay(time, pad, level.vref, level.offset, tau, clamp, stop > start, after=-100.0)
                          - read)
-        return leads[0], leads[1], read, read - lags[0], read - lags[1]
+        return leads[0], leads[1], leads[2], read, read - lags[0], read - lags[1]
 
 
 @dataclasses.dataclass
@@ -191,33 +223,51 @@ class Stage:
     read_ps: float
     lead_far_ps: float
     lead_near_ps: float
+    lead_small_ps: float
     rising_ps: float
     falling_ps: float
 
 
 def fit_level(name, level):
-    """Return the Stage fitted to one level's leads."""
+    """Return the Stage fitted to one level's leads.
+
+    The fit takes the stage nearest all three leads among those that meet each 35 mV lead within three quarters of
+    the tolerance, and the stage nearest the two 35 mV leads where none does.
+    """
     level.check(name)
-    measured = np.array([level.lead_far_ps, level.lead_near_ps])
+    measured = np.array([level.lead_far_ps, level.lead_near_ps, level.lead_small_ps])
+
+    def misses(logs):
+        far, near, small = model_leads(level, np.exp(logs[0]), np.exp(logs[1]))[:3]
+        judged = np.maximum(np.abs(far - measured[0]), np.abs(near - measured[1]))
+        every = np.sqrt((far - measured[0]) ** 2 + (near - measured[1]) ** 2 + (small - measured[2]) ** 2)
+        found = np.where(judged <= JUDGED_SHARE * TOLERANCE_PS, every, JUDGED_FIRST + judged)
+        return np.where(np.isfinite(found), found, math.inf)
 
     # Search a logarithmic grid, narrowing it around its best point
     low, high = np.log([TAU_SPAN_PS[0], CLAMP_SPAN_V[0]]), np.log([TAU_SPAN_PS[1], CLAMP_SPAN_V[1]])
     bounds = low.copy(), high.copy()
-    for _ in range(SEARCH_ROUNDS):
-        axes = [np.linspace(low[k], high[k], SEARCH_POINTS) for k in range(2)]
+    for round_index in range(SEARCH_ROUNDS):
+        points = FIRST_POINTS if round_index == 0 else SEARCH_POINTS
+        axes = [np.linspace(low[k], high[k], points) for k in range(2)]
         logs = np.meshgrid(*axes, indexing="ij")
-        far, near = model_leads(level, np.exp(logs[0]), np.exp(logs[1]))[:2]
-        misses = np.hypot(far - measured[0], near - measured[1])
-        misses[~np.isfinite(misses)] = math.inf
-        best = np.unravel_index(np.argmin(misses), misses.shape)
-        if not math.isfinite(misses[best]):
+        grid = misses(logs)
+        best = np.unravel_index(np.argmin(grid), grid.shape)
+        if not math.isfinite(grid[best]):
             raise ValueError(f"slicer_lag {name}: no stage in the search crosses in both cases")
-        spacing = (high - low) / (SEARCH_POINTS - 1)
+        spacing = (high - low) / (points - 1)
         centre = np.array([logs[0][best], logs[1][best]])
         low, high = np.maximum(centre - 2 * spacing, bounds[0]), np.minimum(centre + 2 * spacing, bounds[1])
+
+    # Polish the grid's best point, because the three leads' valley runs across the grid's axes
+    polished = scipy.optimize.minimize(lambda logs: float(np.ravel(misses(np.clip(logs, *bounds)))[0]), centre,
+                                       method="Nelder-Mead", options={"xatol": 1e-4, "fatol": 1e-3,
+                                                                      "maxiter": POLISH_STEPS})
+    if polished.fun < float(np.ravel(misses(centre))[0]):
+        centre = np.clip(polished.x, *bounds)
     tau, clamp = (math.exp(value) for value in centre)
-    far, near, read, rising, falling = (float(np.ravel(value)[0]) for value in model_leads(level, tau, clamp))
-    return Stage(tau, clamp, read, far, near, rising, falling)
+    far, near, small, read, rising, falling = (float(np.ravel(value)[0]) for value in model_leads(level, tau, clamp))
+    return Stage(tau, clamp, read, far, near, small, rising, falling)
 
 
 def worst_miss(rows):
@@ -260,6 +310,8 @@ def fit(levels):
             print(f"slicer_lag_{name}_{case}: lead measured {measured:.1f} ps, model {model:.1f} ps, "
                   f"miss {model - measured:+.1f} ps", flush=True)
             rows.append((f"{name}_{case}", measured, model))
+        print(f"slicer_lag_{name}_small: lead measured {level.lead_small_ps:.1f} ps, model {stage.lead_small_ps:.1f} "
+              f"ps, miss {stage.lead_small_ps - level.lead_small_ps:+.1f} ps (fitted, not judged)", flush=True)
     case, miss = worst_miss(rows)
     print(f"slicer_lag_worst_miss_ps = {miss:.1f} ({case}, limit {TOLERANCE_PS:.0f} ps)", flush=True)
     if not miss <= TOLERANCE_PS:
@@ -303,7 +355,8 @@ def measured_leads(context, steps):
 
 
 def slicer_lag(ctx, levels, timing):
-    """Return the model's first-stage parameters, fitted to the leads from far and near at the three Vrefs.
+    """Return the model's first-stage parameters, fitted to the leads from far and near and the small step's lead at
+    the three Vrefs.
 
     levels holds the Vref tables (vref_levels), timing the decision delays and trim tables of slicer_timing and
     slicer_trim. The slicers sit at the middle trim code on each level's Vref at its middle code.
@@ -313,7 +366,8 @@ def slicer_lag(ctx, levels, timing):
     steps = cases(vrefs, ctx.vddq)
     print(f"slicer_lag: {len(steps)} slicers on one deck, trim code {spice.TRIM_MID}, Vref at code {VREF_MID_CODE} "
           + ", ".join(f"{name} {value:.4f} V" for name, value in vrefs.items())
-          + f", {overdrive.JUDGED_MARGIN * 1e3:.0f} mV past each", flush=True)
+          + f", {overdrive.JUDGED_MARGIN * 1e3:.0f} mV past each from far and near and "
+          f"{SMALL_MARGIN * 1e3:.0f} mV past from near", flush=True)
     context = types.SimpleNamespace(folder=ctx.folder / "slicer_lag", vdd=ctx.vdd,
                                     head=lambda title: "\n".join(characterise.front(ctx, title)[:3]) + "\n")
     leads = dict(zip((step[0] for step in steps), measured_leads(context, steps) * 1e12))
@@ -322,12 +376,13 @@ def slicer_lag(ctx, levels, timing):
     # Describe each level for the fit
     found = {}
     for name in LEVEL_NAMES:
-        far, near = cases_by_name[f"{name}_far"], cases_by_name[f"{name}_near"]
+        far, near, small = (cases_by_name[f"{name}_{case}"] for case in ("far", "near", "small"))
         found[name] = Level(vref=vrefs[name],
                             offset=timing[f"slicer_off0_r{name}"] + spice.TRIM_MID * timing[f"slicer_step_r{name}"],
                             delay_ps=timing["slicer_delays_ps"][name], ramp=(0.4 * ctx.vddq, ctx.vddq),
-                            far=(far[2], far[3]), near=(near[2], near[3]), lead_far_ps=leads[f"{name}_far"],
-                            lead_near_ps=leads[f"{name}_near"])
+                            far=(far[2], far[3]), near=(near[2], near[3]), small=(small[2], small[3]),
+                            lead_far_ps=leads[f"{name}_far"], lead_near_ps=leads[f"{name}_near"],
+                            lead_small_ps=leads[f"{name}_small"])
         print(f"slicer_lag_{name}: lag {leads[f'{name}_far'] - leads[f'{name}_near']:.1f} ps", flush=True)
     params = fit(found)
     print(f"slicer_lag: {ROUNDS} decks and the fit took {(time.monotonic() - start) / 60:.2f} minutes on the wall",

@@ -13,16 +13,18 @@ VDDQ = 1.2
 def known_level(tau_ps, clamp_v, read_ps, vref=0.67, offset=2e-3, high=False):
     """Return a Level whose leads and decision delay a stage of this tau, clamp and read instant gives."""
     if high:
-        far, near = (lag.FAR_HIGH, vref + 0.035), (vref - 0.12, vref + 0.035)
+        far, near, small = (lag.FAR_HIGH, vref + 0.035), (vref - 0.12, vref + 0.035), (vref - 0.12, vref + 0.015)
     else:
-        far, near = (VDDQ, vref - 0.035), (vref + 0.12, vref - 0.035)
-    level = lag.Level(vref=vref, offset=offset, delay_ps=0.0, ramp=(0.4 * VDDQ, VDDQ), far=far, near=near,
-                      lead_far_ps=1.0, lead_near_ps=1.0)
-    lead_far, lead_near, read_at_zero = (float(value) for value in lag.model_leads(level, tau_ps, clamp_v)[:3])
+        far, near, small = (VDDQ, vref - 0.035), (vref + 0.12, vref - 0.035), (vref + 0.12, vref - 0.015)
+    level = lag.Level(vref=vref, offset=offset, delay_ps=0.0, ramp=(0.4 * VDDQ, VDDQ), far=far, near=near, small=small,
+                      lead_far_ps=1.0, lead_near_ps=1.0, lead_small_ps=1.0)
+    leads = lag.model_leads(level, tau_ps, clamp_v)
+    lead_far, lead_near, lead_small, read_at_zero = (float(value) for value in leads[:4])
 
     # A decision delay of d moves the read instant by d, and every lead by -d
     delay = read_ps - read_at_zero
-    return dataclasses.replace(level, delay_ps=delay, lead_far_ps=lead_far - delay, lead_near_ps=lead_near - delay)
+    return dataclasses.replace(level, delay_ps=delay, lead_far_ps=lead_far - delay, lead_near_ps=lead_near - delay,
+                               lead_small_ps=lead_small - delay)
 
 
 def test_stage_settles_on_its_time_constant_and_clamp():
@@ -38,7 +40,7 @@ def test_stage_settles_on_its_time_constant_and_clamp():
 
 
 @pytest.mark.parametrize("tau, clamp, read, high", [(340.0, 0.28, 90.0, False), (220.0, 0.39, 0.0, True),
-                                                    (120.0, 0.45, -60.0, False)])
+                                                    (120.0, 0.45, -60.0, False), (100.0, 0.08, 20.0, False)])
 def test_fit_recovers_a_known_stage(tau, clamp, read, high):
     print(f"slicer_lag: leads made by tau {tau} ps, clamp {clamp} V, read {read} ps are fitted back")
     level = known_level(tau, clamp, read, vref=1.03 if high else 0.67, high=high)
@@ -49,6 +51,7 @@ def test_fit_recovers_a_known_stage(tau, clamp, read, high):
     assert stage.read_ps == pytest.approx(read, abs=3.0)
     assert stage.lead_far_ps == pytest.approx(level.lead_far_ps, abs=1.0)
     assert stage.lead_near_ps == pytest.approx(level.lead_near_ps, abs=1.0)
+    assert stage.lead_small_ps == pytest.approx(level.lead_small_ps, abs=1.0)
     assert (stage.rising_ps + stage.falling_ps) / 2 == pytest.approx(level.delay_ps, abs=1.0)
 
 
@@ -105,11 +108,13 @@ def test_fit_refuses_a_missing_level():
 def test_cases_step_each_vref_from_far_and_near():
     print("slicer_lag: low and middle step down from VDDQ and 120 mV above, high up from 0.45 V and 120 mV below")
     steps = {step[0]: step for step in lag.cases({"h": 1.03, "m": 0.85, "l": 0.67}, VDDQ)}
-    assert sorted(steps) == ["h_far", "h_near", "l_far", "l_near", "m_far", "m_near"]
+    assert sorted(steps) == ["h_far", "h_near", "h_small", "l_far", "l_near", "l_small", "m_far", "m_near", "m_small"]
     assert steps["l_far"][2:] == (VDDQ, pytest.approx(0.635), 0)
     assert steps["m_near"][2:] == (pytest.approx(0.97), pytest.approx(0.815), 0)
     assert steps["h_far"][2:] == (0.45, pytest.approx(1.065), 1)
     assert steps["h_near"][2:] == (pytest.approx(0.91), pytest.approx(1.065), 1)
+    assert steps["l_small"][2:] == (pytest.approx(0.79), pytest.approx(0.655), 0)
+    assert steps["h_small"][2:] == (pytest.approx(0.91), pytest.approx(1.045), 1)
 
 
 def fake_rounds(needed_s, shift_s):
