@@ -815,6 +815,30 @@ def continued_step(step, step_ps, fit_ui=TAIL_FIT_UI, total_ui=STEP_TAIL_UI):
     return np.concatenate([step, tail]), float(tau)
 
 
+def strobe_nodesets(vdd):
+    """Return nodesets that put the strobe deck's latches in the states that the preamble gives them.
+
+    The strobe muxes' slave latches hold while ck8q is low and the slicers' latches hold or regenerate
+    on a static clock, so none of them has a DC state of its own. Unseeded, the operating point met them
+    at their metastable points, with both strobe pads at one level and the strobe receiver at balance,
+    and fell through to source stepping at slow and cold and at slow devices with bcs passives. DQS is
+    seeded low and DQS# high, and every slicer output high, as the DQ pin held at VDDQ sets it on the
+    first clock edge.
+    """
+    high = f"{vdd:.6g}"
+    lines = []
+    for mux, level in (("xsmux", "0"), ("xsbmux", high)):
+        other = high if level == "0" else "0"
+        lines.append(f".nodeset v({mux}.even)={level} v({mux}.slave0b)={other} "
+                     f"v({mux}.retime1in)={level} v({mux}.slave1b)={other}")
+    for edge in "rf":
+        lines.append(".nodeset " + " ".join(f"v(q{edge}{name})={high} v(qb{edge}{name})=0" for name in LEVEL_NAMES))
+
+    # Only the falling-edge slicers evaluate, because clkb is high at the start
+    lines.append(".nodeset " + " ".join(f"v(xsf{name}.sa)={high} v(xsf{name}.sb)=0" for name in LEVEL_NAMES))
+    return lines
+
+
 def strobe_deck(ctx, codes, segments, stop_ps):
     """Return the strobe path deck from the ck8q source to the slicer clocks, with the delay code
     changed at the start of each (ps, code) segment."""
@@ -824,6 +848,11 @@ def strobe_deck(ctx, codes, segments, stop_ps):
     # Shunt every node as the DC decks do, because without it the operating point fell through to the
     # transient operating point at fast and to source stepping at typical
     deck.append(SHUNT)
+
+    # Seed the latches and solve with KLU
+    # With the default solver the seeded deck still fell through to source stepping at slow_bcs, and KLU
+    # without the seeds fell through at fast_wcs.
+    deck += [".options klu"] + strobe_nodesets(ctx.vdd)
     nets = code_lines(codes)
     half = CK8_PS / 2
     pcode = " ".join(nets[f"pcode_quad{bit}"] for bit in range(4))

@@ -875,13 +875,32 @@ Lag fit's lead span at fast
    rounds and bracket.
 
 Strobe path operating point at slow and cold
-   In a development run of ``make sweep`` on the slicer with 6 kOhm loads, the lane at slow and cold
-   stopped in its characterisation, because the strobe path deck fell through dynamic and true gmin
-   stepping to source stepping with its 1 TOhm node shunt. The 12 kOhm slicer does the same there. The
-   deck's operating point alone, run at the nine locked and crossed corners, falls through at slow and
-   cold and at slow devices with bcs passives with a 1 TOhm shunt, at sf with 1 GOhm, and at other
-   corners with 10 and 100 GOhm, so no shunt value mends it. The cause is not found, and the row
-   ``strobe_path_op`` of the pending list holds it.
+   In a development run of ``make sweep`` the lane at slow and cold stopped in its characterisation,
+   because the strobe path deck fell through dynamic and true gmin stepping to source stepping. No node
+   shunt mends it: 1 GOhm fails at sf, and 10 and 100 GOhm fail at typical. The deck holds latches with
+   no DC state of their own. The strobe muxes' slave latches hold while ck8q is low, the rising-edge
+   slicers' output keepers hold through the reset, and the falling-edge slicers' StrongARM stages
+   regenerate on a static clock. Gmin and source stepping carry them to their metastable points, so
+   both strobe pads come out at one level and the strobe receiver sits at balance in front of the
+   delay line. At slow devices with bcs passives the deck needed 3,117 iterations and source stepping,
+   and with the six slicers removed it needed 529 at the first dynamic gmin stepping. With the
+   transmitter removed and both pads at VDDQ the typical deck fell through too, and it converged in
+   446 iterations once one pad was pulled low.
+
+   The deck builder now sets nodesets on these latches in the states that the preamble gives them
+   (DQS low, DQS# high, every slicer output high on the DQ pin held at VDDQ) and solves under KLU.
+   Either change alone is not enough: with nodesets under the default solver slow_bcs still fell
+   through, and KLU without nodesets fell through at fast_wcs. Both together reached the operating
+   point at the first dynamic gmin stepping at the nine locked and crossed corners, at delay codes 0
+   and 63 and at three sets of leg and termination codes, in 500 to 4,100 iterations and 8 to 44 CPU
+   seconds (op-only decks of ``strobe_deck``, one run each). The unseeded deck took 8 to 26 CPU
+   seconds where it converged and 34 to 38 where it fell through.
+
+   The knot delays of ``strobe_delays`` at slow were unchanged to 0.1 ps. At typical they moved by up
+   to 0.9 ps and at fast by up to 1.5 ps (``strobe_f_ps`` at code 64), which is inside the 0.8 to 2.1 ps
+   that consecutive clean pulses of one run differ by (``strobe_settle_ps``). The nodesets alone under
+   the default solver moved the typical knots by up to 1.3 ps, so the shift comes from the changed
+   starting state and time step history, not from the solver.
 
 Trim check aborted the calibration
    The leg characterisation stopped when a code carried no more current than the code below it. A trim
