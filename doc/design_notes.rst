@@ -835,6 +835,16 @@ Simulator limits in the model
    functions over the large parameter tables, and crashed on string ``case`` statements. The model uses a
    reduction XOR against ``x``, ``always @*`` and ``if`` chains instead.
 
+Model run time
+   The whole sequence on the model took 256 CPU seconds at typical, most of it in Icarus itself: every
+   ``size()``, ``$rtoi`` and ``$floor`` is a system function call and every function call starts a
+   thread, and the channel called them for each of about 58 launches at every slicer decision. The
+   channel now keeps its queues' lengths beside them, takes each launch's level once a beat, finds the
+   symbol at a decision instant from the newest launch back, and writes the step lookups of its
+   superposition out in place. The same run took 171 CPU seconds and printed the same lines, and so did
+   the calibration, the 6 dB lane's and the slow model's runs of the CI run of commit 51fa1cd (replayed
+   from their parameter files).
+
 Enables glitching at wake
    ``drv_en`` and ``rx_en`` glitch for zero time at the wake states, and the model restarted its settle
    time on each glitch, which cost ten symbols of the first burst. The model reads both enables once a
@@ -873,6 +883,17 @@ Lag fit's lead span at fast
    spanned leads of 100 to 1100 ps: the high Vref's near lead lay under 100 ps (development run on the
    branch of that change). The span is now 0 to 1000 ps, as in the overdrive bench, with the same seven
    rounds and bracket.
+
+Lag fit free along a line
+   The first stage's two 35 mV leads, from far and from near, left its time constant and clamp free
+   along a line, because the clamp holds both starts alike. The fit took 457 ps with a 15 mV clamp for
+   the middle level at typical, and on the 6 dB channel that stage closed the model's eye, so training
+   found no delay run. The lag deck now also steps each slicer from 120 mV away to 15 mV past its Vref,
+   and the fit takes the stage nearest all three leads among those that meet each 35 mV lead within
+   three quarters of the 16 ps tolerance. A finer first grid and a Nelder-Mead polish find that narrow
+   valley. On the leads of a ``signoff sim`` run of ``slicer_lag`` at typical, the fit gives 111 ps with
+   a 109 mV clamp at the low level (misses +7.0, -11.9 and +2.9 ps) and 95 ps with 121 mV at the middle
+   one, where the fit to the same 35 mV leads alone gave 489 ps with 15 mV and 457 ps with 15 mV.
 
 Strobe path operating point at slow and cold
    In a development run of ``make sweep`` the lane at slow and cold stopped in its characterisation,
