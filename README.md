@@ -18,6 +18,8 @@ The lane trains itself, and its driver is drawn. At each corner the lane bench s
 
 The table below is from the CI run of commit 51fa1cd (`bash .ci/run` on a clean clone with an empty HOME, with the benches side by side on 8 cores) unless its last column names another run. That column gives each figure's source: the model, the schematic, or the extracted leg with the rest of the lane on its schematic, with the symbol count where the lane carries data. The datasheet (`doc/datasheet.rst`) holds every figure in full.
 
+The clean-clone CI run of commit 41ba3df (53.0 minutes on the wall, 382.3 CPU minutes, SIGNOFF PASS) changed these rows, on the extracted leg with 127 symbols: smallest eye height 85.30, 82.14 and 92.58 mV and width 0.459, 0.441 and 0.497 UI at typical, slow and fast, model eye error 2.55, 5.67 and 3.29 %, energy 8.14 pJ/bit at typical, and the 6 dB lane trained at every corner and read 1 symbol wrong at each, with eyes of 28.34, 30.9 and 32.64 mV (0.1945 UI at typical). The table below still holds the run of commit 51fa1cd and has not been regenerated yet.
+
 | Figure | typical | slow | fast | Limit | Source, CI run of commit 51fa1cd unless it says otherwise |
 |---|---|---|---|---|---|
 | Symbol errors at the trained alignment | 0 | 0 | 0 | 0 | extracted leg, 127 symbols |
