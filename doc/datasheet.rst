@@ -1953,28 +1953,30 @@ failures are listed in ``signoff/pending``.
      - 5, 5; the probes decided wrongly 2 and 4 times at t40 and t50 (offsets within 0.5 mV)
      - not recorded, because the run's result was not kept
 
-The slicer fails at slow and cold where its input common mode is low (0.50 V) or high (1.08 and 1.15 V):
-the lane's low and high Vrefs sit near 0.57 and 1.03 V there, so the lane at that corner is at risk,
-and the slicer needs more drive at cold before the crossed corners hold. The ZQ comparator's probe
-errors at ss devices (cold, and hot with bcs passives) fall on its low common modes; its ramps still
-found offsets under 0.5 mV. Neither is mended yet.
+The first-cut slicer failed at slow and cold where its input common mode was low (0.50 V) or high
+(1.08 and 1.15 V). The trimmed slicer in the table decides every probe there. The ZQ comparator's probe
+errors at ss devices (cold, and hot with bcs passives) fall on its low common modes, and its ramps still
+found offsets under 0.5 mV. The ZQ items are not mended yet.
 
 Skewed and crossed corners on the model, calibration and lane
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make -j2 sweep`` ran the ``model`` and ``calibration`` benches once at the two skewed corners (sf and fs
-devices at 1.2 V and 25 C with typical passives) and at the four crossed corners above, and the ``lane``
-bench once at slow and cold (ss devices, 1.14 V, -40 C, wcs passives). These are development runs on
-commit 3c792eb, outside CI, through ``signoff/dev/crossed.toml``, whose three benches are those of the
-lane's configuration. Every bench simulated the extracted leg with the rest of the lane on its
-schematic, and the model and the transistor lane carried 127 PRBS-7 symbols. No row of the
-specification is judged at these corners. Every run exited with code 0, and no bench reported a
-failure, a saturated offset or a raised flag. Each run's whole log is kept in its own folder
-(``build/sweep/run.BENCH.CORNER``) and every result in ``build/sweep/results.txt``.
+``make -j3`` of the sweep's model, calibration and lane runs ran the ``model`` and ``calibration``
+benches once at the two skewed corners (sf and fs devices at 1.2 V and 25 C with typical passives) and
+at the four crossed corners above, and the ``lane`` bench once at slow and cold (ss devices, 1.14 V,
+-40 C, wcs passives). These are development runs on commit e00a1e6, whose circuits and benches are
+those of commit 41ba3df, outside CI, through ``signoff/dev/crossed.toml``, whose three benches are those
+of the lane's configuration. The slicer is the split-tail cell with 6 kOhm loads. Every bench simulated
+the extracted leg with the rest of the lane on its schematic, and the model and the transistor lane
+carried 127 PRBS-7 symbols. No row of the specification is judged at these corners. Every run exited
+with code 0, and no bench reported a failure, a saturated offset or a raised flag. Each of the 374
+ngspice operating points in these runs, the strobe path deck's included, converged at its first
+dynamic gmin stepping, and none fell through to source stepping or the transient operating point.
+Each run's whole log is kept in its own folder (``build/sweep/run.BENCH.CORNER``).
 
 The lane ran at slow and cold alone because it is the slowest of these corners and the one where the
-slicer bench missed decisions (see the table above). In the table below the figures come from the model
-bench unless the row names the calibration bench, with one column for each corner.
+first-cut slicer missed decisions. In the table below the figures come from the model bench unless the
+row names the calibration bench, with one column for each corner.
 
 .. list-table::
    :header-rows: 1
@@ -1994,12 +1996,12 @@ bench unless the row names the calibration bench, with one column for each corne
      - 5, 5, 5, 5, 15
      - 10, 10, 10, 10, 22
    * - ``model``: codes from the logic, Vref h, m, l, delay, slip
-     - 7, 8, 7, 28, 10
-     - 7, 8, 8, 22, 10
-     - 8, 8, 7, 54, 12
-     - 7, 8, 8, 51, 10
-     - 8, 8, 7, 66, 12
-     - 7, 8, 8, 75, 10
+     - 8, 8, 8, 44, 10
+     - 8, 9, 8, 34, 10
+     - 7, 9, 8, 63, 12
+     - 8, 8, 8, 66, 10
+     - 8, 8, 8, 23, 11
+     - 8, 8, 8, 27, 9
    * - ``model``: timeout, range and training flags
      - 0, 0, 0
      - 0, 0, 0
@@ -2007,27 +2009,41 @@ bench unless the row names the calibration bench, with one column for each corne
      - 0, 0, 0
      - 0, 0, 0
      - 0, 0, 0
-   * - ``model``: delay codes passing on the middle slicer
-     - 10..46, 72..108
-     - 5..40, 66..99, 124..127
-     - 0..14, 38..70, 95..126
-     - 0..8, 33..69, 93..127
-     - 0..26, 51..82, 108..127
-     - 0..32, 57..94, 119..127
+   * - ``model``: delay codes passing on the middle slicer (first sweep)
+     - 25..54, 86..116
+     - 18..46, 79..106
+     - 0..18, 49..74, 107..127
+     - 0..17, 49..78, 110..127
+     - 10..34, 64..89, 122..127
+     - 8..39, 71..102
+   * - ``model``: delay codes passing on all three slicers (last sweep, burst from idle)
+     - 35..54, 88..116
+     - 24..45, 80..106
+     - 0..18, 54..72, 106..127
+     - 0..17, 56..77, 110..127
+     - 14..33, 66..90, 120..127
+     - 16..39, 73..101
    * - ``model``: Vref windows h, m, l (codes)
-     - 3..12; 4..13; 4..11
-     - 3..12; 4..13; 5..11
-     - 4..13; 4..13; 4..11
-     - 3..12; 4..13; 5..11
-     - 4..12; 4..13; 4..11
-     - 3..12; 4..13; 5..11
+     - 4..12; 5..12; 7..9
+     - 4..12; 5..13; 6..10
+     - 4..11; 5..13; 6..10
+     - 3..13; 5..12; 6..10
+     - 4..13; 4..13; 6..10
+     - 4..12; 5..12; 6..10
    * - ``model``: slicer decision delays from the characterisation, low, middle, high (ps)
-     - 44.7, 20.7, 5.6
-     - 23.8, -0.7, -13.4
-     - 50.1, 7.6, -8.5
-     - 36.8, 19.2, 5.0
-     - 55.8, 25.0, 5.4
-     - 22.7, 5.5, -6.3
+     - -35.1, -52.6, -60.3
+     - -46.5, -60.6, -66.4
+     - -6.0, -28.0, -42.5
+     - -65.1, -74.9, -74.8
+     - -32.7, -48.3, -51.6
+     - -51.4, -64.5, -72.3
+   * - ``model``: worst miss of the slicer lag fit (ps)
+     - 12.1
+     - 7.2
+     - 12.0
+     - 7.0
+     - 12.0
+     - 11.7
    * - ``model``: symbol errors of the 127-symbol burst
      - 0
      - 0
@@ -2036,12 +2052,12 @@ bench unless the row names the calibration bench, with one column for each corne
      - 0
      - 0
    * - ``model``: model's smallest eye (mV)
-     - 72.5
-     - 69.2
-     - 73.4
-     - 66.3
-     - 69.9
-     - 72.5
+     - 88.7
+     - 79.6
+     - 78.8
+     - 76.2
+     - 77.6
+     - 88.1
    * - ``model``: wake (word clocks)
      - 11
      - 11
@@ -2050,12 +2066,12 @@ bench unless the row names the calibration bench, with one column for each corne
      - 11
      - 11
    * - ``model``: CPU time (minutes), exit code
-     - 17.8, 0
-     - 18.7, 0
-     - 19.4, 0
-     - 18.5, 0
-     - 19.7, 0
-     - 19.4, 0
+     - 9.2, 0
+     - 9.6, 0
+     - 9.5, 0
+     - 9.0, 0
+     - 9.1, 0
+     - 9.6, 0
    * - ``calibration``: ZQ codes p, n after ZQCL, after ZQCS
      - 7, 7; 7, 7
      - 7, 6; 7, 6
@@ -2063,6 +2079,13 @@ bench unless the row names the calibration bench, with one column for each corne
      - 4, 4; 4, 4
      - 5, 5; 5, 5
      - 10, 10; 10, 10
+   * - ``calibration``: ZQ comparator offsets at t40, t50, t60, t80 (mV)
+     - -0.52, -0.55, -0.51, -0.39
+     - -0.54, -0.57, -0.55, -0.43
+     - -0.41, -3.83, -0.38, -0.38
+     - -0.53, -0.57, -0.55, 0.09
+     - -0.49, -0.48, -0.50, -0.40
+     - -0.58, -0.61, -0.58, 0.08
    * - ``calibration``: ZQCL, ZQCS clocks; timeout, range flags
      - 77, 43; 0, 0
      - 77, 43; 0, 0
@@ -2093,7 +2116,7 @@ bench unless the row names the calibration bench, with one column for each corne
      - 10 (5), 10 (5)
    * - ``calibration``: pad levels with the trimmed codes (mV)
      - 480.9, 721.5, 961.4, 1200.0
-     - 482.1, 720.6, 960.0, 1200.0
+     - 482.1, 720.6, 960.1, 1200.0
      - 457.2, 684.8, 912.7, 1140.0
      - 457.9, 684.6, 912.2, 1140.0
      - 456.3, 685.0, 913.5, 1140.0
@@ -2120,21 +2143,27 @@ bench unless the row names the calibration bench, with one column for each corne
      - 3.19, yes
      - 3.19, yes
    * - ``calibration``: CPU time (minutes), exit code
-     - 8.2, 0
-     - 7.9, 0
-     - 7.6, 0
-     - 7.5, 0
-     - 7.8, 0
-     - 7.5, 0
+     - 1.6, 0
+     - 1.6, 0
+     - 1.7, 0
+     - 1.5, 0
+     - 1.5, 0
+     - 1.5, 0
 
-The ZQ codes follow the leg's resistance from p-code 4 at fast, hot and low supply to 11 at slow and cold,
-and at the ZQ codes every leg reads 236.7 to 244.2 Ohm at VDDQ/2. With no mismatch the six legs read the
-same at each corner, and ZQCS kept the ZQCL codes at every corner. At fs, at slow and cold, and at fast,
+The calibration figures are those of the run on commit 3c792eb to the shown digit, because the leg, the
+termination and the ZQ block have not changed since. The ZQ codes follow the leg's resistance from
+p-code 4 at fast, hot and low supply to 11 at slow and cold, and at the ZQ codes every leg reads 236.7
+to 244.2 Ohm at VDDQ/2. ZQCS kept the ZQCL codes at every corner. At fs, at slow and cold, and at fast,
 hot and low supply, the level trim takes one code off both groups, which lifts RLM from 0.979 to 0.984
-with the ZQ codes alone to 0.993 to 0.998. At fast, hot and low supply the applied p-codes are 3, three
-codes from their range end. At the four crossed corners the passing run of delay codes that starts at
-code 0 is cut by the range end, so training kept the centre of the next run (codes 51 to 75). No Vref
-window reaches code 0 or 15.
+with the ZQ codes alone to 0.993 to 0.998. At slow and cold the comparator's offset read at t50 is
+-3.83 mV against -0.38 to -0.41 mV at its other taps, one more sign of the comparator's trouble at ss
+devices and low temperature that the pending list holds (``cross_zq_comparator``).
+
+Training on the trimmed slicer ends with a sweep of the delay judged on all three slicers, on a burst
+that starts from idle with a level 0, and keeps the centre of that window. That window lies inside the
+first sweep's run at every corner but ss with bcs passives, where it reaches one code further, and is 5
+to 10 codes narrower, 4 to 10 of them on the early side. At slow and cold and at fast, hot and low supply, where the passing run that starts at
+code 0 is cut by the range end, training kept the centre of the next run.
 
 The transistor lane at slow and cold is below, from the same run.
 
@@ -2146,40 +2175,41 @@ The transistor lane at slow and cold is below, from the same run.
    * - Codes from the logic: p, n, quad p, pair p, termination
      - 11, 10, 10, 10, 24
    * - Codes from the logic: Vref h, m, l, delay, slip
-     - 8, 8, 7, 54, 12
-   * - Symbol errors at the trained alignment, of symbols compared
-     - 0 of 127
+     - 7, 9, 8, 63, 12
+   * - Slicer trim codes from the logic: rh, rm, rl, fh, fm, fl
+     - 15, 14, 14, 15, 14, 14
+   * - Symbol errors at the trained alignment, of symbols compared, and the model's
+     - 0 of 127, 0
    * - Free-search latency against the trained one (symbols), its errors
      - 0, 0
    * - Eye heights, low, middle, high (mV)
-     - 76.4, 84.7, 87.4
+     - 82.9, 98.0, 101.7
    * - Eye widths, low, middle, high (UI)
-     - 0.469, 0.577, 0.545
+     - 0.451, 0.570, 0.523
    * - Eye centres at the decision instants, low, middle, high (mV)
-     - 640.7, 806.9, 975.4
+     - 638.3, 807.9, 981.6
    * - Slicer decision delays, low, middle, high (ps)
-     - 50.1, 7.6, -8.5
+     - -6.0, -28.0, -42.5
    * - Shift of the decision instants that would centre the eyes (ps)
-     - 70
+     - 40
    * - Energy per bit, all current from VDD and VDDQ (pJ)
-     - 7.19
+     - 7.17
    * - Model's smallest eye (mV), and its error against the lane (%)
-     - 73.4, 3.9
+     - 78.8, 4.94
+   * - Budget eye after 10 mV of assumed supply noise and the delay step (mV)
+     - 67.0
    * - CPU time of the bench, of which characterisation and the model (minutes); exit code
-     - 37.6, 17.9; 0
+     - 19.9, 9.6; 0
 
-The lane carried the 127 symbols at slow and cold with no error, and its smallest eye (76.4 mV) is larger
-than the 71.4 mV of the slow corner in the CI run of commit ae30c9e. The model's smallest eye is 3.9 %
-below the lane's. The slicer bench's wrong decisions at this corner fell at common modes of 0.50, 1.08
-and 1.15 V, and the lane's thresholds here sit at 0.64, 0.81 and 0.98 V. That bench found no wrong
-decision at 0.60 and 0.84 V and did not test 0.98 V, so this run does not clear the slicer's
-crossed-corner item.
+The lane carried the 127 symbols at slow and cold with no error, and its smallest eye of 82.9 mV is
+larger than the 76.4 mV that the first-cut slicer's lane gave there on commit 3c792eb. The model's
+smallest eye is 4.94 % below the lane's. The slicer's decision probes at this corner found no wrong
+decision of 180 on this slicer (see Slicer under Blocks).
 
-Each model bench took 17.8 to 19.7 CPU minutes and each calibration bench 7.5 to 8.2, against 10.0 to
-10.1 and 4.4 to 5.0 in the CI run of commit 62e8f56. The lane bench took 37.6 CPU minutes, of which 17.9
-went to the characterisation and the model. Other simulations ran beside the sweep, at a load average
-of up to 18 on 8 cores, which raises the CPU time of the same deck (see Bench CPU time). The whole sweep
-took 92 minutes on the wall clock and 197 CPU minutes of user time.
+The sweep took 19.2 minutes on the wall on 8 cores, three runs at a time, beside one other job of at
+most two cores. Each model bench took 9.0 to 9.6 CPU minutes and each calibration bench 1.5 to 1.7,
+against 17.8 to 19.7 and 7.5 to 8.2 in the sweep of commit 3c792eb, which ran at a load average of up
+to 18. The lane bench took 19.9 CPU minutes, of which 9.6 went to the characterisation and the model.
 
 Planted faults
 --------------
@@ -2272,8 +2302,8 @@ unless the last column says otherwise. The same deck's CPU time moves with the l
        not recorded
      - ``signoff sim``, outside CI
    * - ``make sweep``: ``model``, ``calibration`` a corner; ``lane`` at slow and cold
-     - 17.8 to 19.7; 7.5 to 8.2; 37.6
-     - development run on commit 3c792eb, outside CI
+     - 9.0 to 9.6; 1.5 to 1.7; 19.9
+     - development run on commit e00a1e6, outside CI, three runs at a time
 
 The whole CI run of commit 51fa1cd (``bash .ci/run`` on a clean clone, empty HOME, alone on 8 cores)
 took 62.1 minutes on the wall and 436.6 CPU minutes of user time, against 101 and 585 for commit

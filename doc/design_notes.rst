@@ -923,6 +923,11 @@ Strobe path operating point at slow and cold
    the default solver moved the typical knots by up to 1.3 ps, so the shift comes from the changed
    starting state and time step history, not from the solver.
 
+   In a development run on commit e00a1e6 the model bench at the two skewed and four crossed corners,
+   the calibration bench at the same six and the lane bench at slow and cold all exited with code 0.
+   Their 374 operating points, each strobe path deck's among them, converged at the first dynamic gmin
+   stepping, and the lane at slow and cold read all 127 symbols (datasheet, Crossed corners).
+
 Trim check aborted the calibration
    The leg characterisation stopped when a code carried no more current than the code below it. A trim
    that is not monotonic is a result for ``trim_monotonic``, so the check now only reports such codes.

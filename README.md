@@ -55,7 +55,7 @@ The eye budget (`budget/budget.py`), which the lane bench prints beside its meas
 
 The three planted faults of `signoff/lane.toml` are caught (logic slip, divider unit drawn short, delay cell's miswired loads), and the leg's narrowed slice by LVS in `signoff/leg.toml`. `bash .ci/run` on a clean clone of commit 51fa1cd (empty HOME, CI=true, alone on 8 cores) exited 0 after 62.1 minutes on the wall clock and 436.6 CPU minutes of user time, and both `signoff/lane.toml` and `signoff/leg.toml` ended **SIGNOFF PASS**. The wall time misses its 60-minute target and the CPU time its 180-minute aim (pending list, `lane_cpu`).
 
-The slicer probes (`slicer_decisions`, `slicer_trim`) were run through `signoff sim` at the three locked corners and the six skewed and crossed corners of `signoff/dev/crossed.toml`, the same benches and configurations that `make sweep` runs; every figure is in the datasheet. The rest of `make sweep` (model, calibration and the lane at slow and cold) last ran on commit 3c792eb, before the trimmed slicer: every run passed then, and the lane at slow and cold carried its 127 symbols with no error (datasheet, Crossed corners). On the slicer with 6 kOhm loads the lane at slow and cold stopped in its characterisation, because the strobe path deck fell through to source stepping there (pending list, `strobe_path_op`).
+The slicer probes (`slicer_decisions`, `slicer_trim`) were run through `signoff sim` at the three locked corners and the six skewed and crossed corners of `signoff/dev/crossed.toml`, the same benches and configurations that `make sweep` runs; every figure is in the datasheet. The rest of `make sweep`, the model and calibration benches at the six skewed and crossed corners and the lane at slow and cold, ran on commit e00a1e6 (development runs, extracted leg, 127 symbols). Every run exited 0, every operating point converged at its first dynamic gmin stepping, and the lane at slow and cold read all 127 symbols with a smallest eye of 82.9 mV and 0.451 UI (datasheet, Crossed corners).
 
 Items stay open in `signoff/pending`. The CI run has taken more than its 60-minute wall target and its 180 CPU-minute aim: this round routes the logic in fewer passes on eight threads and runs the unit tests beside signoff, and every attempt is in the pending reason of `lane_cpu`. At the crossed corners the ZQ comparator's probes decided wrongly and the ZQ block's power-down current exceeded its bench's check (`make cross`, datasheet section Crossed corners).
 
