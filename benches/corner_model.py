@@ -128,16 +128,29 @@ def model_parameters(params):
     return {name: value for name, value in params.items() if name not in BENCH_ONLY}
 
 
-def calibrate(ctx, params):
-    """Run reset, ZQCL, level trim and one ZQCS on the model and return its figures."""
+def model_image(ctx):
+    """Build the model testbench in the corner's run folder and return its image."""
+    return model_run.compile_bench("model_tb", ctx.folder / "model_build")
+
+
+def calibrate(ctx, params, image=None):
+    """Run reset, ZQCL, level trim and one ZQCS on the model and return its figures.
+
+    image is the model testbench's build, or None to build it in the calibration's folder.
+    """
     folder = ctx.folder / "calibration_model"
-    return model_run.run(folder, model_parameters(params), testbench="model_tb", plusargs=["+mode=calibration"])
+    return model_run.run(folder, model_parameters(params), testbench="model_tb", plusargs=["+mode=calibration"],
+                         image=image)
 
 
-def train(ctx, params):
-    """Run the whole sequence, training and a mission burst on the model and return its figures."""
+def train(ctx, params, image=None):
+    """Run the whole sequence, training and a mission burst on the model and return its figures.
+
+    image is the model testbench's build, or None to build it in the run's folder.
+    """
     folder = ctx.folder / "model"
-    return model_run.run(folder, model_parameters(params), testbench="model_tb", plusargs=["+mode=full"])
+    return model_run.run(folder, model_parameters(params), testbench="model_tb", plusargs=["+mode=full"],
+                         image=image)
 
 
 class LineStream:
@@ -169,8 +182,9 @@ class LineStream:
 def corner_model(ctx):
     """Return the model's parameters and its figures after the whole sequence at this corner.
 
-    The slicer decks need only the Vref levels, so they run beside the ZQ block, the model's calibration
-    and the data and strobe decks, which need its codes. Every deck is the one a serial run would make.
+    The slicer decks need only the Vref levels, so they run beside the ZQ block, the model's build and
+    calibration and the data and strobe decks, which need its codes. Every deck is the one a serial run would
+    make. The calibration and the whole sequence share one build of the model.
     """
     params = static_parameters(ctx)
     stdout = sys.stdout
@@ -180,7 +194,8 @@ def corner_model(ctx):
             slicers = pool.submit(slicer_parameters, ctx, dict(params))
             params.update(zq_parameters(ctx))
             print(f"model: DC block parameters done, {cpu_minutes():.1f} CPU minutes so far", flush=True)
-            codes = lane_codes(calibrate(ctx, params))
+            image = model_image(ctx)
+            codes = lane_codes(calibrate(ctx, params, image))
             print(f"model: timing parameters at {ctx.corner}, codes {codes}", flush=True)
             paths = path_parameters(ctx, codes)
             timing = fixed_timing()
@@ -191,6 +206,6 @@ def corner_model(ctx):
         sys.stdout = stdout
     params.update(timing)
     print(f"model: timing parameters done, {cpu_minutes():.1f} CPU minutes so far", flush=True)
-    figures = train(ctx, params)
+    figures = train(ctx, params, image)
     print(f"model: training and burst done, {cpu_minutes():.1f} CPU minutes so far", flush=True)
     return params, figures

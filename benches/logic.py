@@ -253,7 +253,7 @@ def pull_up_scale_for(params, code, target):
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     folder.mkdir(parents=True, exist_ok=True)
-    print(f"logic: compiling in {folder}", flush=True)
+    print(f"logic: building in {folder}", flush=True)
     image = model_run.compile_bench("logic_tb", folder / "build")
     nominal = model_run.synthetic_params()
     results = {}

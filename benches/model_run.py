@@ -1,4 +1,4 @@
-"""Real-number model runs in Icarus"""
+"""Real-number model runs in Verilator"""
 import math
 import pathlib
 import re
@@ -18,7 +18,16 @@ MODEL_FILES = ["model_params", "leg", "termination", "pad_solver", "ref_div", "c
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
 RECORD = re.compile(r"^([a-z][a-z0-9_]*)((?: [a-z][a-z0-9_]*=\S+)+)$")
-FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\w+\)$")
+FINISH = re.compile(r"^- \S+:\d+: Verilog \$finish$")
+
+# Verilator build
+# The C++ is built at -O1 as one compilation unit, which gave the least CPU for a build and a bench's runs.
+# Loops stay loops, because unrolled ones copy the inlined DC solver many times and double the C++. The slicers'
+# first stages trade one probe with the channel for each grid point within a single time step, so the active
+# region may take far more than Verilator's default 100 passes to settle.
+VERILATOR_OPTIONS = ["--binary", "--timing", "-Wno-fatal", "-j", "1", "--x-assign", "0", "--x-initial", "0",
+                     "--unroll-count", "1", "--converge-limit", "100000"]
+MAKE_OPTIONS = "VM_PARALLEL_BUILDS=0 OPT_FAST=-O1"
 
 
 class ModelRunError(RuntimeError):
@@ -98,20 +107,21 @@ def sources(testbench, with_rtl=True):
 
 
 def compile_bench(testbench, folder, top=None, with_rtl=True):
-    """Compile the model, the rtl and one testbench into folder and return the image path."""
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise ModelRunError(f"{tool} is not on PATH")
+    """Build the model, the rtl and one testbench into folder with Verilator and return the image path."""
+    if shutil.which("verilator") is None:
+        raise ModelRunError("verilator is not on PATH, and the model runs need Verilator 5")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     files = sources(testbench, with_rtl)
     top = top or files[-1].stem
-    image = folder / f"{top}.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image)] + [str(f) for f in files],
-                              capture_output=True, text=True)
-    (folder / "compile.log").write_text(compiled.stdout + compiled.stderr)
-    if compiled.returncode != 0:
-        raise ModelRunError(f"iverilog failed on {top}:\n{compiled.stdout}{compiled.stderr}")
+    command = (["verilator"] + VERILATOR_OPTIONS + ["--top-module", top, "-Mdir", str(folder),
+                                                    "-MAKEFLAGS", MAKE_OPTIONS] + [str(f) for f in files])
+    print(f"model_run: building {top} in {folder}", flush=True)
+    built = subprocess.run(command, capture_output=True, text=True)
+    (folder / "compile.log").write_text(built.stdout + built.stderr)
+    image = folder / f"V{top}"
+    if built.returncode != 0 or not image.is_file():
+        raise ModelRunError(f"verilator failed on {top}:\n{(built.stdout + built.stderr)[-3000:]}")
     return image
 
 
@@ -128,16 +138,16 @@ def simulate(image, folder, params, plusargs=(), expected=()):
         (folder / "params.txt").write_text(params)
     else:
         write_params(folder / "params.txt", params)
-    command = ["vvp", "-n", str(pathlib.Path(image).resolve()), "+params=params.txt"] + list(plusargs)
+    command = [str(pathlib.Path(image).resolve()), "+params=params.txt", "+verilator+quiet"] + list(plusargs)
     result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
-    for marker in ("FATAL", "ERROR", "Error", "error:"):
+    for marker in ("FATAL", "%Fatal", "ERROR", "Error", "error:"):
         if marker in log:
             raise ModelRunError(f"model run in {folder} reported {marker}:\n{log[-3000:]}")
     if result.returncode != 0:
-        raise ModelRunError(f"vvp exited with {result.returncode} in {folder}:\n{log[-3000:]}")
-    if "$finish called" not in log:
+        raise ModelRunError(f"the model exited with {result.returncode} in {folder}:\n{log[-3000:]}")
+    if not any(FINISH.match(line) for line in result.stdout.splitlines()):
         raise ModelRunError(f"model run in {folder} ended without $finish")
     figures, records = parse_output(result.stdout)
     missing = [name for name in expected if name not in figures]
@@ -196,8 +206,8 @@ def training_trace(records):
     return trace
 
 
-def run(folder, params, testbench="model_tb", plusargs=(), expected=()):
-    """Compile and run one testbench in folder and return its figures.
+def run(folder, params, testbench="model_tb", plusargs=(), expected=(), image=None):
+    """Run one testbench in folder, built there unless image is given, and return its figures.
 
     The dict holds every printed figure, plus "records" (every record line as
     (kind, fields)), "beats" ((msb, lsb, dqs_mode, clk_gate) a clk2 beat of the
@@ -207,7 +217,8 @@ def run(folder, params, testbench="model_tb", plusargs=(), expected=()):
     "vref_l_trace" ((code, pass)).
     """
     folder = pathlib.Path(folder)
-    image = compile_bench(testbench, folder / "build")
+    if image is None:
+        image = compile_bench(testbench, folder / "build")
     figures, records = simulate(image, folder, params, plusargs, expected)
     trace = training_trace(records)
     result = dict(figures)

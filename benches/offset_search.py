@@ -39,7 +39,7 @@ def offset_search(tables, folder):
     """Run the logic's slicer offset search on the model with one sample's trim tables and return its result.
 
     tables is {slicer: (offset at code 0, step)} in volts for the slicers rh, rm, rl, fh, fm and fl. The
-    real plaq_ctrl runs reset, ZQCL and level trim, then training's offset search, in Icarus in folder.
+    real plaq_ctrl runs reset, ZQCL and level trim, then training's offset search, in Verilator in folder.
     The rest of the model takes the synthetic nominal parameters, because the tied pin and its Vref are one
     node, so a decision rests on the trim table alone. Returns the dict of result().
     """

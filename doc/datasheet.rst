@@ -901,7 +901,7 @@ Slicer offset search
 
    The ``slicer`` bench carries the ``slicer_offset`` row over 10 mismatch samples at typical. In each
    sample it measures the six slicers' trim tables on transistors (the trip at codes 0 and 31, each by a
-   bisection of a DC input to 0.05 mV), runs the logic's offset search in Icarus on the model with those
+   bisection of a DC input to 0.05 mV), runs the logic's offset search in Verilator on the model with those
    tables, and measures the six slicers again at the codes found. It prints the worst slicer's offset
    and each code. The figures are in the Slicer section under Blocks.
 

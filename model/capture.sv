@@ -38,7 +38,7 @@ module capture (
   end
 
   // Collect each decision into the current word
-  always @(decided) begin
+  always @(edge decided) begin
     if ($realtime - last_decision > 2.0 * ui_ps) begin
       burst_index++;
       edge_index = 0;

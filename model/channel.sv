@@ -285,7 +285,8 @@ module channel #(parameter real SAMPLE_PS = 1.0) (
 
   // Sample at each slicer's decision instant and at now, and extend the grid to now
   // sample_clk comes at the latest decision or read instant, so every read lies between the grid and now.
-  always @(sample_clk) begin
+  // The model's toggles are taken as edges, because Verilator runs a plain always @(x) once at time 0 as well.
+  always @(edge sample_clk) begin
     real crossing;
     int first, last;
     crossing = $realtime - slicer_latest_ps();
@@ -309,7 +310,7 @@ module channel #(parameter real SAMPLE_PS = 1.0) (
 
   // Answer the slicers' first stages with the pin at the time they ask for, linear between grid points and now
   // A probe before the ring first extends it back to there.
-  always @(probe) begin
+  always @(edge probe) begin
     real position;
     int k;
     position = probe_ps / STAGE_GRID_PS;

@@ -1,5 +1,7 @@
 // Model parameter reader
 
+`timescale 1ps/1fs
+
 package model_params;
 
   localparam int MAX_IV = 129;
@@ -256,10 +258,25 @@ package model_params;
     end
   endfunction
 
+  // Count the fields of a line, between spaces and control characters
+  // The test is on the byte value, because Icarus takes "\r" in a string literal for a plain r.
+  function automatic int field_count(string line);
+    int count;
+    bit blank, in_field;
+    count = 0;
+    in_field = 0;
+    for (int k = 0; k < line.len(); k++) begin
+      blank = line[k] <= 8'h20;
+      if (!blank && !in_field) count++;
+      in_field = !blank;
+    end
+    return count;
+  endfunction
+
   // Load every entry, or only the DC ones when with_timing is 0
   function automatic void load(string path, bit with_timing);
-    int fd, fields, index, line_number;
-    string line, name, extra;
+    int fd, index, line_number;
+    string line, name;
     real value;
 
     fd = $fopen(path, "r");
@@ -268,12 +285,12 @@ package model_params;
     line_number = 0;
 
     // Read one entry a line
-    while ($fgets(line, fd)) begin
+    while ($fgets(line, fd) != 0) begin
       line_number++;
-      name = "";
-      fields = $sscanf(line, "%s %d %f %s", name, index, value, extra);
-      if (fields <= 0 && name == "") continue;
-      if (fields != 3) $fatal(1, "params line %0d: expected 'name index value', got: %s", line_number, line);
+      // Count the fields apart, because Verilator's $sscanf returns -1 when a line has fewer than asked for
+      if (field_count(line) == 0) continue;
+      if (field_count(line) != 3 || $sscanf(line, "%s %d %f", name, index, value) != 3)
+        $fatal(1, "params line %0d: expected 'name index value', got: %s", line_number, line);
       store(name, index, value, line_number);
     end
     $fclose(fd);

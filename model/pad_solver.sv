@@ -99,31 +99,34 @@ module pad_solver (
 );
   import pad_dc::*;
 
+  real near [0:3];
+  real far [0:3];
+
   // Solve the lane levels at both pads
-  always @* begin
-    if (model_params::loaded && ((^{pcode_quad, pcode_pair, ncode, tcode, term_en}) !== 1'bx)) begin
-      v_level0 = lane_level(0, pcode_quad, pcode_pair, ncode, tcode, term_en);
-      v_level1 = lane_level(1, pcode_quad, pcode_pair, ncode, tcode, term_en);
-      v_level2 = lane_level(2, pcode_quad, pcode_pair, ncode, tcode, term_en);
-      v_level3 = lane_level(3, pcode_quad, pcode_pair, ncode, tcode, term_en);
-      v_far0 = far_voltage(v_level0, tcode, term_en);
-      v_far1 = far_voltage(v_level1, tcode, term_en);
-      v_far2 = far_voltage(v_level2, tcode, term_en);
-      v_far3 = far_voltage(v_level3, tcode, term_en);
-    end else begin
-      v_level0 = 0.0;
-      v_level1 = 0.0;
-      v_level2 = 0.0;
-      v_level3 = 0.0;
-      v_far0 = 0.0;
-      v_far1 = 0.0;
-      v_far2 = 0.0;
-      v_far3 = 0.0;
+  // The solvers name their inputs, because Verilator evaluates an always @* on every pass of its scheduler.
+  // One call site for the four levels keeps Verilator's inlined copies of the solver few and its build short.
+  always @(model_params::loaded, pcode_quad, pcode_pair, ncode, tcode, term_en) begin
+    for (int level = 0; level < 4; level++) begin
+      if (model_params::loaded && ((^{pcode_quad, pcode_pair, ncode, tcode, term_en}) !== 1'bx)) begin
+        near[level] = lane_level(level, pcode_quad, pcode_pair, ncode, tcode, term_en);
+        far[level] = far_voltage(near[level], tcode, term_en);
+      end else begin
+        near[level] = 0.0;
+        far[level] = 0.0;
+      end
     end
+    v_level0 = near[0];
+    v_level1 = near[1];
+    v_level2 = near[2];
+    v_level3 = near[3];
+    v_far0 = far[0];
+    v_far1 = far[1];
+    v_far2 = far[2];
+    v_far3 = far[3];
   end
 
   // Solve the ZQ nodes
-  always @* begin
+  always @(model_params::loaded, rep_pcode, rep_ncode, rext_ohm) begin
     if (model_params::loaded && ((^{rep_pcode, rep_ncode}) !== 1'bx)) begin
       v_zq = zq_pin(rep_pcode, rext_ohm);
       v_ncal = ncal_node(rep_pcode, rep_ncode);

@@ -62,12 +62,14 @@ module slicer (
     changed_ps[slicer] = $realtime;
   endtask
 
-  always @(ocode_rh) note(SLICER_RH, ocode_rh);
-  always @(ocode_rm) note(SLICER_RM, ocode_rm);
-  always @(ocode_rl) note(SLICER_RL, ocode_rl);
-  always @(ocode_fh) note(SLICER_FH, ocode_fh);
-  always @(ocode_fm) note(SLICER_FM, ocode_fm);
-  always @(ocode_fl) note(SLICER_FL, ocode_fl);
+  // Each process waits inside its body, because Verilator runs a plain always @(code) once at time 0 as well,
+  // and that would note a change that never came.
+  always begin @(ocode_rh); note(SLICER_RH, ocode_rh); end
+  always begin @(ocode_rm); note(SLICER_RM, ocode_rm); end
+  always begin @(ocode_rl); note(SLICER_RL, ocode_rl); end
+  always begin @(ocode_fh); note(SLICER_FH, ocode_fh); end
+  always begin @(ocode_fm); note(SLICER_FM, ocode_fm); end
+  always begin @(ocode_fl); note(SLICER_FL, ocode_fl); end
 
   function automatic real offset(int slicer);
     return trimmed_offset(slicer, ($realtime - changed_ps[slicer] < TRIM_SETTLE_PS) ? code_before[slicer]
@@ -154,10 +156,19 @@ module slicer (
   endtask
 
   // Wake the channel at the latest of the decision and read instants
-  always @(slicer_clk) sample_clk <= #(slicer_latest_ps()) slicer_clk;
+  // Each edge has a process of its own, so that a rise still waits while the fall before it lands.
+  always @(posedge slicer_clk) begin
+    #(slicer_latest_ps());
+    sample_clk <= 1'b1;
+  end
+
+  always @(negedge slicer_clk) begin
+    #(slicer_latest_ps());
+    sample_clk <= 1'b0;
+  end
 
   // The edge's own three slicers read their stages at their read instants, earliest first
-  always @(sampled) begin
+  always @(edge sampled) begin
     real crossing, y;
     int order [0:2];
     int bank, swap;

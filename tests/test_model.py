@@ -153,10 +153,18 @@ def test_reader_rejects_bad_file(images, tmp_path, change):
 
 
 def test_reader_rejects_missing_file(images, tmp_path):
-    result = subprocess.run(["vvp", "-n", str(images["dc_tb"]), "+params=absent.txt"], capture_output=True,
-                            text=True, cwd=tmp_path)
+    result = subprocess.run([str(images["dc_tb"]), "+params=absent.txt"], capture_output=True, text=True,
+                            cwd=tmp_path)
     assert result.returncode != 0
     assert "cannot open" in result.stdout + result.stderr
+
+
+def test_build_fails_without_verilator(tmp_path, monkeypatch):
+    print("a model build with no verilator on PATH fails", flush=True)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(model_run.ModelRunError, match="verilator is not on PATH"):
+        model_run.compile_bench(CASES / "dc_tb.sv", tmp_path / "build", with_rtl=False)
+    assert not (tmp_path / "build").exists()
 
 
 def test_parse_output_rejects_unparsed_line():
@@ -167,6 +175,11 @@ def test_parse_output_rejects_unparsed_line():
         model_run.parse_output("a = 1\nsomething odd\n")
     with pytest.raises(model_run.ModelRunError):
         model_run.parse_output("a = 1\na = 2\n")
+    print("only Verilator's own finish line is skipped", flush=True)
+    figures, _ = model_run.parse_output("a = 1\n- /x/model_tb.sv:12: Verilog $finish\n")
+    assert figures == {"a": 1}
+    with pytest.raises(model_run.ModelRunError):
+        model_run.parse_output("a = 1\n/x/model_tb.sv:12: $finish called at 5 (1fs)\n")
 
 
 def test_training_trace_classifies_sweeps():

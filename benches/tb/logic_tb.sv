@@ -23,7 +23,7 @@ module logic_tb;
   real clk_rise_ps = 0.0;
   real word_phase_ps = -1.0;
   always @(posedge h.clk) clk_rise_ps = $realtime;
-  always @(h.edge_seen)
+  always @(edge h.edge_seen)
     if (word_phase_ps < 0.0 && h.oe === 1'b0 && h.edge_number == 0) word_phase_ps = h.edge_time - clk_rise_ps;
 
   // Print the model's DC node at every code, in V

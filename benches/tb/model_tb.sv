@@ -75,7 +75,7 @@ module plaq_harness;
     segment_check_m = 0;
   endtask
 
-  always @(model.captured) begin
+  always @(edge model.captured) begin
     edge_time = $realtime;
     edge_v = model.v_sample;
     edge_v_h = model.v_sample_h;
@@ -139,6 +139,20 @@ module plaq_harness;
   logic idle_drv_en, idle_rx_en, idle_vref_en;
   real  eye_h, eye_m, eye_l;
 
+  // Requests that the tasks raise on the next word clock
+  // The tasks leave these nonblocking writes to this process, because Verilator runs one in a task of an
+  // initial block as a blocking write, which races the logic on that edge.
+  bit zqcs_next = 0, burst_next = 0;
+  always @(posedge clk) begin
+    zqcs_req <= zqcs_next;
+    if (burst_next) begin
+      wake_req <= 1'b1;
+      tx_word <= word_of(0);
+      tx_valid <= 1'b1;
+      burst_next = 0;
+    end
+  end
+
   task automatic clocks(int count);
     repeat (count) @(posedge clk);
     #1;
@@ -166,10 +180,10 @@ module plaq_harness;
 
   // Run one ZQCS and return its length in word clocks, or -1 if it never ran
   task automatic zqcs(output int length);
+    zqcs_next = 1'b1;
     @(posedge clk);
-    zqcs_req <= 1'b1;
+    #1 zqcs_next = 1'b0;
     @(posedge clk);
-    zqcs_req <= 1'b0;
     length = 1;
     while (zq_en !== 1'b1) begin
       @(posedge clk);
@@ -227,7 +241,7 @@ module plaq_harness;
   end
 
   // Edges of the mission burst
-  always @(edge_seen) begin
+  always @(edge edge_seen) begin
     if (watching_burst && burst_index_seen < 0) burst_index_seen = edge_burst;
     if (watching_burst && edge_burst == burst_index_seen && edge_number < BURST_WORDS * 16) begin
       burst_v[0][edge_number] = edge_v_l;
@@ -300,11 +314,9 @@ module plaq_harness;
     beat_count = 0;
     dumping = 0;
     dumped = 0;
+    burst_next = 1;
     @(posedge clk);
     wake_time = $realtime;
-    wake_req <= 1'b1;
-    tx_word <= word_of(0);
-    tx_valid <= 1'b1;
     feeding = 1;
     watching_burst = 1;
     clocks(1);
@@ -338,10 +350,8 @@ module plaq_harness;
 
   // Print the model's four levels at one set of codes, in mV
   task automatic print_levels(string prefix, int quad, int pair, int n, int t);
-    $display("%slevel0_mv = %0.3f", prefix, 1000.0 * pad_dc::lane_level(0, quad, pair, n, t, 1'b1));
-    $display("%slevel1_mv = %0.3f", prefix, 1000.0 * pad_dc::lane_level(1, quad, pair, n, t, 1'b1));
-    $display("%slevel2_mv = %0.3f", prefix, 1000.0 * pad_dc::lane_level(2, quad, pair, n, t, 1'b1));
-    $display("%slevel3_mv = %0.3f", prefix, 1000.0 * pad_dc::lane_level(3, quad, pair, n, t, 1'b1));
+    for (int level = 0; level < 4; level++)
+      $display("%slevel%0d_mv = %0.3f", prefix, level, 1000.0 * pad_dc::lane_level(level, quad, pair, n, t, 1'b1));
   endtask
 
   task automatic print_codes(string prefix);

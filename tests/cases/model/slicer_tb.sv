@@ -16,7 +16,7 @@ module slicer_tb;
     .decided
   );
 
-  always @(probe) begin
+  always @(edge probe) begin
     v_probe = pin;
     probed = ~probed;
   end
@@ -34,8 +34,10 @@ module slicer_tb;
     $display("%s_edge = %0d", name, sample_clk);
   endtask
 
+  // Decide from 1 ps on, because the slicer's edge processes may not wait yet at time 0
   initial begin
     load_from_plusarg(1'b1);
+    #1;
     decide("rise_above", 1'b1, -0.004);
     decide("fall_above", 1'b0, -0.004);
     decide("rise_below", 1'b1, -0.006);

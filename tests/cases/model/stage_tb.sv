@@ -26,7 +26,7 @@ module stage_tb;
     return start_v + (end_v - start_v) * (t - step_ps) / RAMP_PS;
   endfunction
 
-  always @(probe) begin
+  always @(edge probe) begin
     v_probe = pin_at(probe_ps);
     probed = ~probed;
   end

@@ -56,7 +56,7 @@ module strobe_tb;
   end
 
   // Decision instants of the first burst
-  always @(captured) begin
+  always @(edge captured) begin
     if (decisions < 4) $display("decision_%0d_ps = %0.3f", decisions, $realtime);
     decisions++;
   end

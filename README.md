@@ -14,7 +14,7 @@ With k of the six legs pulling down against the termination, the pin sits at VDD
 
 ## Results
 
-The lane trains itself, and its driver is drawn. At each corner the lane bench simulates the blocks on transistors, builds the real-number model from those figures, runs the real logic (reset, ZQCL, level trim, ZQCS and training) around the model in Icarus, and then carries 127 PRBS-7 PAM4 symbols (254 bits) through the transistor lane on the codes and gear beats that the logic sent. The decisions are compared with the symbols sent at the alignment that training found, and the latency that a free search would find is printed beside it. Each eye is read with one threshold over both strobe edges, at its own slicer's decision instant. The unit leg is drawn by `layout/tx_leg.py` and signed off on its own (DRC, LVS, extraction), and every lane, calibration and model deck simulates its extracted netlist for the six data legs, both strobe pins' legs and the ZQ replicas. Every other block is simulated on its schematic with junction areas and estimated wire loads, in ngspice on the kit's models. A run of 127 symbols shows that the lane carries data and proves no error rate.
+The lane trains itself, and its driver is drawn. At each corner the lane bench simulates the blocks on transistors, builds the real-number model from those figures, runs the real logic (reset, ZQCL, level trim, ZQCS and training) around the model in Verilator, and then carries 127 PRBS-7 PAM4 symbols (254 bits) through the transistor lane on the codes and gear beats that the logic sent. The decisions are compared with the symbols sent at the alignment that training found, and the latency that a free search would find is printed beside it. Each eye is read with one threshold over both strobe edges, at its own slicer's decision instant. The unit leg is drawn by `layout/tx_leg.py` and signed off on its own (DRC, LVS, extraction), and every lane, calibration and model deck simulates its extracted netlist for the six data legs, both strobe pins' legs and the ZQ replicas. Every other block is simulated on its schematic with junction areas and estimated wire loads, in ngspice on the kit's models. A run of 127 symbols shows that the lane carries data and proves no error rate.
 
 The table below is from the CI run of commit 51fa1cd (`bash .ci/run` on a clean clone with an empty HOME, with the benches side by side on 8 cores) unless its last column names another run. That column gives each figure's source: the model, the schematic, or the extracted leg with the rest of the lane on its schematic, with the symbol count where the lane carries data. The datasheet (`doc/datasheet.rst`) holds every figure in full.
 
@@ -118,7 +118,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | `layout/` | The unit leg's layout script and the finger merge of its extraction |
 | `rtl/` | The logic, synthesisable SystemVerilog |
 | `model/` | The real-number models, SystemVerilog |
-| `benches/` | The command benches (`lane.py` dispatches every one), block benches, measurements, the ngspice and Icarus runners, and the SystemVerilog testbenches in `benches/tb/` |
+| `benches/` | The command benches (`lane.py` dispatches every one), block benches, measurements, the ngspice, Verilator and Icarus runners, and the SystemVerilog testbenches in `benches/tb/` |
 | `tests/` | Unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | Datasheet, design review, design notes and plots |
 | `signoff/` | The signoff configuration, its locked limits, the pending list, and in `signoff/dev/` the block benches' configurations |
