@@ -1,5 +1,6 @@
 """Real-number model runs in Verilator"""
 import math
+import os
 import pathlib
 import re
 import shutil
@@ -117,7 +118,10 @@ def compile_bench(testbench, folder, top=None, with_rtl=True):
     command = (["verilator"] + VERILATOR_OPTIONS + ["--top-module", top, "-Mdir", str(folder),
                                                     "-MAKEFLAGS", MAKE_OPTIONS] + [str(f) for f in files])
     print(f"model_run: building {top} in {folder}", flush=True)
-    built = subprocess.run(command, capture_output=True, text=True)
+    # Build without the caller's make flags, because a bench started under make -j would hand Verilator's
+    # make a jobserver that it cannot reach
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    built = subprocess.run(command, capture_output=True, text=True, env=environment)
     (folder / "compile.log").write_text(built.stdout + built.stderr)
     image = folder / f"V{top}"
     if built.returncode != 0 or not image.is_file():
