@@ -25,10 +25,10 @@ alignment only, and prints beside it the latency that a free search finds, so a 
 symbol errors. Each eye is read with one threshold over the samples of both strobe edges, at its own
 slicer's decision instant, which the characterisation measures at the corner (see Real-number model).
 
-The table below is from ``signoff sim`` development runs of the lane bench on the slicer with 6 kOhm
-loads, on the extracted leg with the rest of the lane on its schematic, with 127 symbols at each corner
-and other runs beside them on 8 cores. The lane benches of the clean-clone CI run of commit 51fa1cd
-gave the same figures. A run of 127 symbols shows that the lane carries data and proves no error rate.
+The table below is from the lane benches of the clean-clone CI run of commit 68d28fc, on the slicer
+with 6 kOhm loads, the extracted leg with the rest of the lane on its schematic, and 127 symbols at
+each corner. The CI run of commit 41ba3df gave the same eyes, energy and model error. A run of 127
+symbols shows that the lane carries data and proves no error rate.
 
 .. list-table::
    :header-rows: 1
@@ -42,9 +42,9 @@ gave the same figures. A run of 127 symbols shows that the lane carries data and
      - 12, 12, 12, 11, 28
      - 2, 2, 2, 2, 7
    * - Codes from the logic: Vref h, m, l, delay, slip
-     - 8, 8, 8, 43, 10
-     - 8, 8, 8, 65, 12
-     - 8, 8, 7, 49, 9
+     - 8, 9, 8, 39, 10
+     - 8, 8, 8, 62, 12
+     - 8, 8, 8, 46, 9
    * - Slicer trim codes from the logic: rh, rm, rl, fh, fm, fl
      - 15, 15, 15, 15, 15, 15
      - 15, 15, 15, 15, 15, 15
@@ -58,37 +58,41 @@ gave the same figures. A run of 127 symbols shows that the lane carries data and
      - 0
      - 0
    * - Eye heights, low, middle, high (mV)
-     - 92.1, 114.6, 118.1
-     - 86.5, 111.1, 112.8
-     - 98.7, 121.2, 125.2
+     - 85.3, 104.6, 109.3
+     - 82.1, 102.0, 105.7
+     - 92.6, 113.8, 118.5
    * - Eye widths, low, middle, high (UI)
-     - 0.443, 0.591, 0.516
-     - 0.422, 0.567, 0.513
-     - 0.487, 0.636, 0.548
+     - 0.459, 0.594, 0.525
+     - 0.441, 0.572, 0.523
+     - 0.497, 0.630, 0.555
    * - Eye centres at the decision instants, low, middle, high (mV)
-     - 670.1, 849.8, 1035.8
-     - 635.8, 807.5, 985.3
-     - 700.8, 891.9, 1088.0
+     - 672.9, 850.4, 1033.5
+     - 638.7, 808.3, 983.4
+     - 702.4, 892.3, 1086.3
    * - Slicer decision delays, low, middle, high (ps)
      - -40.7, -56.2, -63.0
      - -41.0, -57.6, -62.4
      - -41.7, -54.8, -61.5
    * - Shift of the decision instants that would centre the eyes (ps)
-     - 20
-     - 10
-     - 50
+     - 60
+     - 40
+     - 80
    * - Energy per bit, all current from VDD and VDDQ (pJ)
-     - 8.15
+     - 8.14
      - 7.25
      - 8.84
    * - Model's smallest eye (mV), and its error against the lane (%)
-     - 92.0, 0.09
-     - 84.7, 2.12
-     - 96.0, 2.74
-   * - CPU time of the lane bench with its characterisation and the model (minutes)
-     - 43.7
-     - 34.4
-     - 47.4
+     - 83.1, 2.55
+     - 77.5, 5.67
+     - 89.5, 3.29
+   * - Budget eye after 10 mV of assumed supply noise and the delay step (mV)
+     - 72.0
+     - 66.2
+     - 78.4
+   * - CPU time of the lane bench, of which the characterisation and the model (minutes)
+     - 19.1, 7.6
+     - 17.2, 7.1
+     - 19.7, 7.6
 
 The lane reads every symbol at every corner, and so does the model. The common-tail slicer misread 1,
 10 and 1 symbols at typical, slow and fast, and the split-tail slicer on 12 kOhm loads 8, 2 and 0, each
@@ -128,13 +132,8 @@ from the ``slicer`` bench, which runs apart from the lane, so it is typed into t
 source. A development run of the ``slicer`` bench on the slicer with 6 kOhm loads gave 3.05, 3.20 and
 3.35 mV rms (high, middle and low).
 
-In the CI run of commit cd9712a, on the trimmed slicer, the slow corner's parts give 58.5 mV, the
-budget eye after the supply noise and the delay step is 46.8 mV, and 42.3 mV is left after the trimmed
-slicer's offset, against 67.1 mV measured. The table below still shows the CI run of commit ae30c9e,
-on the first-cut slicer, whose untrimmed offsets the last lines take.
-
-The table below is the slow corner's, from the CI run of commit ae30c9e, beside the transistor lane's measured eyes of
-the same run (extracted leg, 127 symbols).
+The table below is the slow corner's, from the lane bench of the clean-clone CI run of commit 68d28fc,
+beside the transistor lane's measured eyes of the same run (extracted leg, 127 symbols).
 
 .. list-table::
    :header-rows: 1
@@ -156,62 +155,54 @@ the same run (extracted leg, 127 symbols).
      - -3.0
      - -3.0
    * - Channel loss, ISI and reflections, 127 PRBS-7 symbols as sent
-     - -156.2
-     - -133.0
-     - -135.3
+     - -145.2
+     - -117.5
+     - -115.4
    * - Eye from the parts (model)
-     - 66.5
-     - 93.7
-     - 88.2
+     - 77.5
+     - 109.1
+     - 108.2
    * - Measured eye, transistor lane
-     - 71.4
-     - 84.4
-     - 85.2
+     - 82.1
+     - 102.0
+     - 105.7
    * - Supply noise (assumed)
      - -10.0
      - -10.0
      - -10.0
    * - Delay line, half of an 11.9 ps step at the eye's slope
-     - -1.5
-     - -1.7
-     - -2.0
+     - -1.2
+     - -1.3
+     - -1.4
    * - Budget eye at the slicer inputs (limit 45)
-     - 54.9
-     - 82.0
-     - 76.3
-   * - Slicer offset, 3 sigma, untrimmed
-     - -17.1
-     - -22.8
-     - -47.4
+     - 66.2
+     - 97.8
+     - 96.8
+   * - Trimmed slicer offset, 3 times its rms
+     - -10.1
+     - -9.6
+     - -9.1
    * - Opening left to the slicer after its offset
-     - 37.8
-     - 59.2
-     - 28.9
+     - 56.2
+     - 88.2
+     - 87.7
    * - Eye under the worst pattern (peak distortion)
-     - 29.4
-     - 22.9
-     - 14.1
+     - 41.6
+     - 40.8
+     - 37.1
 
-The parts give 66.5 mV for the smallest eye against 71.4 mV measured, so the budget agrees with the
-transistors within the model's error of 6.9 %. On falling-edge decisions the two agree within 0.5 mV on
-the low and middle eyes. On rising edges the model's middle and high eyes are 9 and 3 mV larger than the
-lane's, because the model launches every symbol with one averaged step and a uniform UI, while the
-lane's odd symbols leave 26 ps before its even ones at slow (design review finding 26). In both, the low
-eye is bounded by burst symbol 0, the first level-0 symbol after idle, which the slow tail of the long
-idle run holds at about 606 mV. Without the first 10 symbols the low eye is 91.5 mV in the lane and
-96.4 mV in the model.
-
-Channel loss, ISI and reflections take 133 to 156 mV, where the plan's budget allowed 105 to 130 mV: the
-main cursor is 0.785 of the step (22 % loss at the decision instant) and the first post-cursor 0.092.
-With 10 mV of supply noise and the delay step the smallest eye is 54.9 mV, 9.9 mV above the limit. The
-untrimmed slicers' offsets would leave only 28.9 mV of the high eye at three sigma, which is why the
-slicer's offset row stays open until the slicer has its trim (see the pending list). A PRBS-7 pattern of
-127 symbols is far from the worst case: under peak distortion the eyes close to 14 to 29 mV.
+The parts give 77.5 mV for the smallest eye against 82.1 mV measured, within the model's error of
+5.67 %. In both the low eye is bounded by burst symbol 0, the first level-0 symbol after idle, and by
+symbol 75. Channel loss, ISI and reflections take 115 to 145 mV, where the plan's budget allowed 105
+to 130 mV. The main cursor is 0.805 of the step and the first post-cursor 0.077. With 10 mV of supply
+noise and the delay step the smallest eye is 66.2 mV, 21.2 mV above the limit, and 56.2 mV is left
+after three times the trimmed slicers' offset rms. A PRBS-7 pattern of 127 symbols is far from the
+worst case, and under peak distortion the eyes close to 37 to 42 mV.
 
 A bit error ratio estimated from the model's eye at the trained Vrefs, with 1.67 mV rms of Gaussian
 noise (the supply allowance read as six sigma) and 3 ps rms of jitter, both assumed, and without the
-slicer offset, is below 1e-70. It is an estimate from the model, not a measured rate: the transistor
-lane is silent, and 254 bits prove no error rate.
+slicer offset, is about 1e-91 at slow. It is an estimate from the model, not a measured rate. The
+transistor lane is silent, and 254 bits prove no error rate.
 
 Energy by block
 ~~~~~~~~~~~~~~~
@@ -219,7 +210,7 @@ Energy by block
 The lane deck feeds its blocks from separate supply sources at the same voltages, so the lane bench
 meters each block's energy over the same window as the total, and it fails when the parts do not add up
 to the total within 0.001 pJ. The leg pre-drivers are inside ``tx_leg`` on VDDQ, so they count with the
-legs. The figures are from the CI run of commit ae30c9e, extracted leg, 127 symbols (254 bits).
+legs. The figures are from the CI run of commit 68d28fc, extracted leg, 127 symbols (254 bits).
 
 .. list-table::
    :header-rows: 1
@@ -229,37 +220,37 @@ legs. The figures are from the CI run of commit ae30c9e, extracted leg, 127 symb
      - slow
      - fast
    * - Transmitter core on VDD: serialiser planes, clock buffers, data splitters, strobe muxes
-     - 0.296
-     - 0.259
-     - 0.343
+     - 0.298
+     - 0.261
+     - 0.344
    * - Data legs with their pre-drivers, DQ pad, on VDDQ
-     - 1.365
-     - 1.230
+     - 1.363
+     - 1.229
      - 1.450
    * - Strobe legs with their pre-drivers, strobe pads, on VDDQ
      - 0.844
      - 0.783
-     - 0.850
+     - 0.851
    * - DQ termination and pad at the DRAM side, on VDDQ
-     - 2.233
-     - 2.005
-     - 2.387
+     - 2.227
+     - 1.999
+     - 2.383
    * - Strobe terminations and pads at the DRAM side, on VDDQ
      - 2.532
-     - 2.258
-     - 2.706
+     - 2.259
+     - 2.707
    * - Vref ladder, on VDDQ
-     - 0.087
+     - 0.088
      - 0.073
      - 0.104
    * - Receiver core on VDD: strobe receiver, delay line, clock gate and buffer, slicers
-     - 0.790
-     - 0.630
-     - 1.037
+     - 0.788
+     - 0.647
+     - 0.998
    * - All current from VDD and VDDQ
-     - 8.15
-     - 7.24
-     - 8.88
+     - 8.14
+     - 7.25
+     - 8.84
 
 Most of the energy is the current that the pulled-down legs draw through the 60 Ohm terminations, on the
 data pin and on both strobe pins, split between the termination at the DRAM side and the legs at the
@@ -270,8 +261,8 @@ Lane through the 6 dB channel
 
 The ``lane_6db`` bench is the lane bench through ``channel/dq_6db.sp``. Its characterisation, model and
 training run on the same channel, as a link trains on the channel it has, so its codes are its own. Its
-rows are stretch rows. The figures are from ``signoff sim`` development runs of the ``lane_6db`` bench
-on the slicer with 6 kOhm loads, extracted leg, 127 symbols.
+rows are stretch rows. The figures are from the ``lane_6db`` benches of the clean-clone CI run of
+commit 68d28fc, on the slicer with 6 kOhm loads, extracted leg, 127 symbols.
 
 .. list-table::
    :header-rows: 1
@@ -285,62 +276,61 @@ on the slicer with 6 kOhm loads, extracted leg, 127 symbols.
      - 12, 12, 12, 11, 28
      - 2, 2, 2, 2, 7
    * - Codes from the logic: Vref h, m, l, delay, slip
-     - 6, 9, 8, 36, 10
+     - 6, 9, 8, 35, 10
      - 6, 9, 8, 7, 11
-     - 6, 9, 8, 43, 9
+     - 6, 8, 8, 42, 9
    * - Slicer trim codes from the logic: rh, rm, rl, fh, fm, fl
      - 15, 15, 15, 15, 15, 15
      - 15, 15, 15, 15, 15, 15
      - 15, 15, 15, 15, 15, 15
    * - Symbol errors at the trained alignment, and the model's
-     - 1, 3
-     - 1, 2
+     - 1, 1
+     - 1, 1
      - 1, 1
    * - Free-search latency against the trained one (symbols)
      - 0
      - 0
      - 0
    * - Eye heights, low, middle, high (mV)
-     - 30.4, 57.4, 63.4
+     - 28.3, 54.4, 61.0
      - 30.9, 64.0, 70.3
-     - 35.3, 64.6, 71.2
+     - 32.6, 62.2, 68.6
    * - Eye widths, low, middle, high (UI)
-     - 0.190, 0.366, 0.328
+     - 0.195, 0.365, 0.332
      - 0.201, 0.394, 0.336
-     - 0.234, 0.414, 0.363
+     - 0.236, 0.413, 0.369
    * - Eye centres at the decision instants, low, middle, high (mV)
-     - 698.3, 851.9, 1012.5
+     - 699.1, 852.1, 1011.9
      - 660.6, 811.0, 965.5
-     - 729.5, 894.7, 1065.1
+     - 730.1, 894.7, 1064.4
    * - Slicer decision delays, low, middle, high (ps)
      - -40.7, -56.2, -63.0
      - -41.0, -57.6, -62.4
      - -41.7, -54.8, -61.5
    * - Shift of the decision instants that would centre the eyes (ps)
+     - 30
      - 20
-     - 20
-     - 40
+     - 50
    * - Energy per bit, all current from VDD and VDDQ (pJ)
      - 8.10
      - 7.20
      - 8.79
    * - Model's smallest eye (mV), and its error against the lane (%)
-     - 22.2, 27.03
+     - 19.2, 32.41
      - 21.6, 29.97
-     - 24.8, 29.76
-   * - CPU time of the lane bench with its characterisation and the model (minutes)
-     - 42.8
-     - 40.4
-     - 46.7
+     - 21.8, 33.12
+   * - CPU time of the lane bench, of which the characterisation and the model (minutes)
+     - 18.1, 7.0
+     - 17.3, 7.2
+     - 19.8, 7.5
 
-Every eye stays open at 6 dB. The symbol that the lane misreads at each corner lies outside the eye
-rows' judgement, which reads the eyes at the decision instants. The model reads its smallest eye 27 to
-30 % below the lane here, where at 4 dB it is within 3 %. The model's agreement row is judged
-at 4 dB only. In the clean-clone CI run of commit 831bd5a the model's training at typical found no
-delay run and set its flag, and the lane on the default codes misread 98 symbols. That run's fit gave
-the middle level's stage a 457 ps time constant with a 15 mV clamp, where the run above gave 148 ps
-with 60 mV for leads 3 ps apart, so the two leads leave the time constant unset (pending list,
-``lane_6db_training``).
+Every eye stays open at 6 dB, and training finds its window at every corner. The lane and the model
+each misread one symbol at each corner, outside the eye rows' judgement, which reads the eyes at the
+decision instants. The model reads its smallest eye 30 to 33 % below the lane here, where at 4 dB
+it is within 6 %. The model's agreement row is judged at 4 dB only. In the CI runs of commits 831bd5a
+and 51fa1cd the model's training at typical found no delay run, because the lag fit left the middle
+slicer's time constant unset. Since the fit also takes a 15 mV step (commit bbc5564), training finds
+its window at every corner (design notes, Lag fit free along a line).
 
 Operating conditions
 --------------------
@@ -2253,8 +2243,8 @@ Bench CPU time
 Each command bench runs once a corner. The leg rows' mismatch samples run the calibration bench eight
 more times at typical, the slicer offset row runs its bench in ten mismatch samples at typical, and each
 planted fault reruns its row's bench at every corner of the row. The figures below are the CPU time that
-each bench printed in the CI run of commit 51fa1cd, on this machine with the other benches beside it,
-unless the last column says otherwise. The same deck's CPU time moves with the load beside it.
+each bench printed in the clean-clone CI run of commit 68d28fc, with the other benches beside it, unless
+the last column says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -2263,30 +2253,31 @@ unless the last column says otherwise. The same deck's CPU time moves with the l
      - CPU time (minutes)
      - Run
    * - ``lane``
-     - 37.9 (typical), 36.1 (slow), 41.6 (fast)
-     - CI run of commit 51fa1cd
+     - 19.1 (typical), 17.2 (slow), 19.7 (fast), of which 7.6, 7.1 and 7.6 for the characterisation and
+       the model
+     - CI run of commit 68d28fc
    * - ``lane_6db``
-     - 39.1 (typical), 36.1 (slow), 39.7 (fast)
-     - CI run of commit 51fa1cd
+     - 18.1 (typical), 17.3 (slow), 19.8 (fast), of which 7.0, 7.2 and 7.5 for the characterisation and
+       the model
+     - CI run of commit 68d28fc
    * - ``model``
-     - 17.6 (typical), 17.0 (slow), 18.6 (fast)
-     - CI run of commit 51fa1cd
+     - 8.5 (typical), 8.2 (slow), 9.5 (fast)
+     - CI run of commit 68d28fc
    * - ``calibration``
-     - 3.6 (typical), 3.8 (slow), 3.4 (fast), 3.2 to 4.5 a mismatch sample
-     - CI run of commit 51fa1cd
+     - 1.9 (typical), 1.9 (slow), 1.7 (fast), 1.7 to 2.4 a mismatch sample
+     - CI run of commit 68d28fc
    * - ``strobe_delay``
-     - 2.2 to 2.4 a corner
-     - CI run of commit 51fa1cd
+     - 1.4 (typical), 1.5 (slow), 1.2 (fast)
+     - CI run of commit 68d28fc
    * - ``slicer``
-     - 2.4 to 3.9 a mismatch sample
-     - CI run of commit 51fa1cd
+     - 1.5 to 2.2 a mismatch sample
+     - CI run of commit 68d28fc
    * - ``flow``
-     - 23.6 on eight threads (8.0 minutes on the wall, at the end of the run); 33.0 on two threads before
-       the routing settings of commit 583eabd
-     - CI runs of commits 51fa1cd and 8b6f61c
+     - 12.6 on eight threads, 3.2 minutes on the wall
+     - CI run of commit 68d28fc
    * - ``logic``
-     - 14.4 on two Icarus runs at once; CI runs four at once and took 8.4 minutes on the wall
-     - development run of ``signoff sim`` on commit 1085c92; CI run of commit 51fa1cd
+     - 0.55 with its Verilator build, against 5.5 in Icarus on commit e00a1e6
+     - ``signoff sim`` development runs on commits 68d28fc and e00a1e6
    * - ``reset``
      - under 0.1
      - ``signoff sim``
@@ -2300,65 +2291,23 @@ unless the last column says otherwise. The same deck's CPU time moves with the l
        dqs_rx 0.8, tx_leg 0.7, rx_term 0.1, pad_esd under 0.1 (typical); zq 6.4 at typical on commit
        18fe054 (4.6 of them for its comparator ramps); the CPU time of ``oe_split`` and ``vref_tie`` was
        not recorded
-     - ``signoff sim``, outside CI
+     - ``signoff sim``, outside CI, on an earlier machine
    * - ``make sweep``: ``model``, ``calibration`` a corner; ``lane`` at slow and cold
      - 9.0 to 9.6; 1.5 to 1.7; 19.9
      - development run on commit e00a1e6, outside CI, three runs at a time
 
-The whole CI run of commit 51fa1cd (``bash .ci/run`` on a clean clone, empty HOME, alone on 8 cores)
-took 62.1 minutes on the wall and 436.6 CPU minutes of user time, against 101 and 585 for commit
-cd9712a. Its spec stage took 54 minutes. The six lane benches started together and ended 37 to 42
-minutes in, the model bench at fast, queued behind the calibration's eleven runs, ran last from minute
-37 to 54, and the faults took 6.7 minutes after it. The 60-minute wall target and the 180 CPU-minute
-aim are missed (see the pending list). Each lane, 6 dB lane, model and calibration bench repeats the
-block characterisation of its corner.
+The whole CI run of commit 68d28fc (``bash .ci/run`` on a clean clone, empty HOME, CI=true, on 8 cores
+with one single-core job beside it for its first 12 minutes) exited 0 after 31.1 minutes on the wall
+and 207.4 CPU minutes of user time. The unit tests took 7.0 minutes beside signoff, the spec stage 26.6
+minutes, the planted faults 3.8 and ``signoff/leg.toml`` under half a minute. The 60-minute wall target
+is met. The 180 CPU-minute aim is missed by 27 minutes (see ``lane_cpu`` in the pending list), and the
+lane and 6 dB lane benches take 111 of the 207.
 
-This round cut the repeated characterisation and two CI benches. The figures below are from ``signoff
-sim`` development runs on a machine shared with other runs, before and after each change, so each
-carries about 30 % of load noise. The lane bench itself grew by the slicer lag characterisation and
-the second delay sweep, and its transient deck now runs the sparse solver.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Part
-     - CPU time before, after
-     - Run
-   * - ``model`` bench at typical, of which the changed decks below
-     - 26.3, 18.1 minutes
-     - ``signoff sim`` on commits 89c6394 and f75508c
-   * - Leg and termination I-V tables, summed from slice sweeps
-     - 1.03, 0.12 minutes
-     - ``signoff sim`` of ``model`` at slow, same commits
-   * - Vref taps, swept without the slicer loads
-     - 0.62, 0.02 minutes
-     - same
-   * - Slicer timing search, 10 runs instead of 12
-     - 4.65, 2.99 minutes
-     - same
-   * - ZQ decks (comparator ramps stopped once decided, replica tables from slices)
-     - 5.8, 3.3 minutes
-     - ``signoff sim`` of ``calibration`` on commits 89c6394 and 066cc15
-   * - ``strobe_delay`` bench at typical
-     - 272, 162 seconds
-     - ``signoff sim`` on commits 89c6394 and 9fd9b46
-   * - ``slicer`` bench, a mismatch sample
-     - 3.5, 2.4 minutes
-     - ``signoff sim``, three samples, on commits 89c6394 and 969d115
-   * - Slicer lag characterisation (new), in every lane and model bench
-     - 1.4 to 1.5 minutes
-     - ``signoff sim`` of ``lane`` on commit 6b9cee1
-   * - ``logic`` bench, one core
-     - 8.2, 10.3 minutes
-     - ``signoff sim`` on commits 89c6394 and 8c9a0ee
-   * - ``lane`` bench at slow, fast
-     - 40.2, 44.8 minutes
-     - ``signoff sim`` on commit 6b9cee1
-
-The strobe path deck (about 4 CPU minutes a bench) and the lane transient (16 to 19 CPU minutes under
-load, 90 % of it device evaluation) were left as they are: every change to the strobe deck moved its
-knots by about 1 ps and the model eye by about 0.3 mV, and no solver option that kept the lane's eye
-within 0.1 mV saved time (design notes). In the clean-clone CI run of commit 8b6f61c the spec stage
-took 76 minutes on the wall, its six lane benches 52 to 57 minutes each, and the flow, which signoff
-starts last, ran alone for the last 18.3 minutes. The flow now routes in fewer passes on eight threads
-(see Place and route), and ``make test`` runs the unit tests beside signoff instead of before it.
+The CI run of commit 41ba3df took 53.0 minutes and 382.3 CPU minutes on the machine of an earlier
+session, and the same decks run about twice as fast on this one: the typical lane bench of commit
+e00a1e6, which still ran the model in Icarus, took 17.6 CPU minutes alone here, while the benches of
+the CI run of commit 51fa1cd printed 36 to 42. Most of the fall between the two CI runs is therefore
+the machine's. The model runs in Verilator since commit 7d4f1c6 (design notes, Model runs in
+Verilator), which cuts the logic bench from 331 to 33 CPU seconds and each model sequence by about a
+minute, an estimated 16 CPU minutes a CI run. CPU times of different sessions are compared only with
+that caution.

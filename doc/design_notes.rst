@@ -743,6 +743,124 @@ Lane cost
    machine carries about a third of spread. The lane bench stays above 12 CPU minutes (see the pending
    list).
 
+Bench CPU time before the Verilator model
+   The datasheet's CPU section before commit 68d28fc read as follows. Its figures come from an earlier
+   session's machine, which ran the same decks about twice as slowly as the machine of the CI run of
+   commit 68d28fc.
+
+   Each command bench runs once a corner. The leg rows' mismatch samples run the calibration bench eight
+   more times at typical, the slicer offset row runs its bench in ten mismatch samples at typical, and each
+   planted fault reruns its row's bench at every corner of the row. The figures below are the CPU time that
+   each bench printed in the CI run of commit 51fa1cd, on this machine with the other benches beside it,
+   unless the last column says otherwise. The same deck's CPU time moves with the load beside it.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - CPU time (minutes)
+        - Run
+      * - ``lane``
+        - 37.9 (typical), 36.1 (slow), 41.6 (fast)
+        - CI run of commit 51fa1cd
+      * - ``lane_6db``
+        - 39.1 (typical), 36.1 (slow), 39.7 (fast)
+        - CI run of commit 51fa1cd
+      * - ``model``
+        - 17.6 (typical), 17.0 (slow), 18.6 (fast)
+        - CI run of commit 51fa1cd
+      * - ``calibration``
+        - 3.6 (typical), 3.8 (slow), 3.4 (fast), 3.2 to 4.5 a mismatch sample
+        - CI run of commit 51fa1cd
+      * - ``strobe_delay``
+        - 2.2 to 2.4 a corner
+        - CI run of commit 51fa1cd
+      * - ``slicer``
+        - 2.4 to 3.9 a mismatch sample
+        - CI run of commit 51fa1cd
+      * - ``flow``
+        - 23.6 on eight threads (8.0 minutes on the wall, at the end of the run); 33.0 on two threads before
+          the routing settings of commit 583eabd
+        - CI runs of commits 51fa1cd and 8b6f61c
+      * - ``logic``
+        - 14.4 on two Icarus runs at once; CI runs four at once and took 8.4 minutes on the wall
+        - development run of ``signoff sim`` on commit 1085c92; CI run of commit 51fa1cd
+      * - ``reset``
+        - under 0.1
+        - ``signoff sim``
+      * - ``leg`` in ``signoff/leg.toml``, with DRC, LVS and extraction
+        - about 1 for the whole configuration
+        - development run on commit e017cd7
+      * - Block benches in ``signoff/dev/blocks.toml``
+        - ser_plane 7.3, vref_dac 4.1, slicer_decisions 2.5 to 3.0 and slicer_trim 3.5 to 4.6 at any corner
+          and slicer_overdrive 18.5 to 23.9 a corner, all three on the 12 kOhm slicer (the runs on 6 kOhm
+          loads did not record it),
+          dqs_rx 0.8, tx_leg 0.7, rx_term 0.1, pad_esd under 0.1 (typical); zq 6.4 at typical on commit
+          18fe054 (4.6 of them for its comparator ramps); the CPU time of ``oe_split`` and ``vref_tie`` was
+          not recorded
+        - ``signoff sim``, outside CI
+      * - ``make sweep``: ``model``, ``calibration`` a corner; ``lane`` at slow and cold
+        - 9.0 to 9.6; 1.5 to 1.7; 19.9
+        - development run on commit e00a1e6, outside CI, three runs at a time
+
+   The whole CI run of commit 51fa1cd (``bash .ci/run`` on a clean clone, empty HOME, alone on 8 cores)
+   took 62.1 minutes on the wall and 436.6 CPU minutes of user time, against 101 and 585 for commit
+   cd9712a. Its spec stage took 54 minutes. The six lane benches started together and ended 37 to 42
+   minutes in, the model bench at fast, queued behind the calibration's eleven runs, ran last from minute
+   37 to 54, and the faults took 6.7 minutes after it. The 60-minute wall target and the 180 CPU-minute
+   aim are missed (see the pending list). Each lane, 6 dB lane, model and calibration bench repeats the
+   block characterisation of its corner.
+
+   This round cut the repeated characterisation and two CI benches. The figures below are from ``signoff
+   sim`` development runs on a machine shared with other runs, before and after each change, so each
+   carries about 30 % of load noise. The lane bench itself grew by the slicer lag characterisation and
+   the second delay sweep, and its transient deck now runs the sparse solver.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Part
+        - CPU time before, after
+        - Run
+      * - ``model`` bench at typical, of which the changed decks below
+        - 26.3, 18.1 minutes
+        - ``signoff sim`` on commits 89c6394 and f75508c
+      * - Leg and termination I-V tables, summed from slice sweeps
+        - 1.03, 0.12 minutes
+        - ``signoff sim`` of ``model`` at slow, same commits
+      * - Vref taps, swept without the slicer loads
+        - 0.62, 0.02 minutes
+        - same
+      * - Slicer timing search, 10 runs instead of 12
+        - 4.65, 2.99 minutes
+        - same
+      * - ZQ decks (comparator ramps stopped once decided, replica tables from slices)
+        - 5.8, 3.3 minutes
+        - ``signoff sim`` of ``calibration`` on commits 89c6394 and 066cc15
+      * - ``strobe_delay`` bench at typical
+        - 272, 162 seconds
+        - ``signoff sim`` on commits 89c6394 and 9fd9b46
+      * - ``slicer`` bench, a mismatch sample
+        - 3.5, 2.4 minutes
+        - ``signoff sim``, three samples, on commits 89c6394 and 969d115
+      * - Slicer lag characterisation (new), in every lane and model bench
+        - 1.4 to 1.5 minutes
+        - ``signoff sim`` of ``lane`` on commit 6b9cee1
+      * - ``logic`` bench, one core
+        - 8.2, 10.3 minutes
+        - ``signoff sim`` on commits 89c6394 and 8c9a0ee
+      * - ``lane`` bench at slow, fast
+        - 40.2, 44.8 minutes
+        - ``signoff sim`` on commit 6b9cee1
+
+   The strobe path deck (about 4 CPU minutes a bench) and the lane transient (16 to 19 CPU minutes under
+   load, 90 % of it device evaluation) were left as they are: every change to the strobe deck moved its
+   knots by about 1 ps and the model eye by about 0.3 mV, and no solver option that kept the lane's eye
+   within 0.1 mV saved time (design notes). In the clean-clone CI run of commit 8b6f61c the spec stage
+   took 76 minutes on the wall, its six lane benches 52 to 57 minutes each, and the flow, which signoff
+   starts last, ran alone for the last 18.3 minutes. The flow now routes in fewer passes on eight threads
+   (see Place and route), and ``make test`` runs the unit tests beside signoff instead of before it.
+
 Comparator ramps too fast for the mux
    With the ZQ comparator deciding every 10 ns (5 ns high), the ZQ block bench at typical found all four
    +-10 mV probes wrong at t40, t50 and t60, while its ramps still found offsets within 1.2 mV. The
@@ -849,6 +967,30 @@ Enables glitching at wake
    ``drv_en`` and ``rx_en`` glitch for zero time at the wake states, and the model restarted its settle
    time on each glitch, which cost ten symbols of the first burst. The model reads both enables once a
    gear beat.
+
+Model runs in Verilator
+   The model benches run the model in Verilator 5.046, and the reset test stays in Icarus because it needs
+   unknown values. Six differences had to go before the printouts matched. Verilator's ``$sscanf``
+   returns -1 when a line holds fewer fields than the format, so the reader counts the fields itself. It
+   runs a nonblocking write of a task in an initial block as a blocking one, so the harness leaves its
+   edge-aligned requests to a clocked process. It dropped or misplaced the strobe's delayed nonblocking
+   writes made in a loop, so each edge now waits in a slot process of its own. It runs a plain
+   ``always @(x)`` once at time 0, so toggles are taken as edges and the trim-code watchers wait inside
+   their processes. It evaluates an ``always @*`` on every pass of its scheduler, which made the DC solver
+   cost 18 of 19 seconds of a run, so the solvers name their inputs. Its converge limit of 100 passes is
+   too few for the first stages' probes at the corners, whose time constants reach 200 ps.
+
+   With those changes the printouts of the whole sequence and of the calibration on the synthetic
+   parameters and on the parameter files of the slow and cold, fast hot and low, sf and fs corners (and
+   the calibration at fast and wcs and at slow and bcs), of the logic bench's 14 runs and of the offset
+   search were the same line for line in both simulators, apart from each one's own finish line. The
+   whole sequence at slow and cold took 84.7 CPU seconds in Icarus and 2.7 in Verilator, after a build of
+   15.8. The logic bench took 331 CPU seconds in Icarus and 34 in Verilator with its build, both through
+   ``signoff sim`` with no failures. A build is made once in each bench run, at -O1, which gave the least
+   build and run time for the whole sequence. The calibration bench and the slicer bench's offset search
+   run their image once and briefly, so their build of about 16 CPU seconds costs more than their Icarus
+   runs did (about 7 and 4.5 seconds). A -O0 build of about 9 CPU seconds for those two is on branch
+   ``wt-verilator`` and has not been through CI.
 
 Model characterisation
 ----------------------

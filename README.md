@@ -16,23 +16,21 @@ With k of the six legs pulling down against the termination, the pin sits at VDD
 
 The lane trains itself, and its driver is drawn. At each corner the lane bench simulates the blocks on transistors, builds the real-number model from those figures, runs the real logic (reset, ZQCL, level trim, ZQCS and training) around the model in Verilator, and then carries 127 PRBS-7 PAM4 symbols (254 bits) through the transistor lane on the codes and gear beats that the logic sent. The decisions are compared with the symbols sent at the alignment that training found, and the latency that a free search would find is printed beside it. Each eye is read with one threshold over both strobe edges, at its own slicer's decision instant. The unit leg is drawn by `layout/tx_leg.py` and signed off on its own (DRC, LVS, extraction), and every lane, calibration and model deck simulates its extracted netlist for the six data legs, both strobe pins' legs and the ZQ replicas. Every other block is simulated on its schematic with junction areas and estimated wire loads, in ngspice on the kit's models. A run of 127 symbols shows that the lane carries data and proves no error rate.
 
-The table below is from the CI run of commit 51fa1cd (`bash .ci/run` on a clean clone with an empty HOME, with the benches side by side on 8 cores) unless its last column names another run. That column gives each figure's source: the model, the schematic, or the extracted leg with the rest of the lane on its schematic, with the symbol count where the lane carries data. The datasheet (`doc/datasheet.rst`) holds every figure in full.
+The table below is from the CI run of commit 68d28fc (`bash .ci/run` on a clean clone with an empty HOME, with the benches side by side on 8 cores) unless its last column names another run. That column gives each figure's source: the model, the schematic, or the extracted leg with the rest of the lane on its schematic, with the symbol count where the lane carries data. The datasheet (`doc/datasheet.rst`) holds every figure in full.
 
-The clean-clone CI run of commit 41ba3df (53.0 minutes on the wall, 382.3 CPU minutes, SIGNOFF PASS) changed these rows, on the extracted leg with 127 symbols: smallest eye height 85.30, 82.14 and 92.58 mV and width 0.459, 0.441 and 0.497 UI at typical, slow and fast, model eye error 2.55, 5.67 and 3.29 %, energy 8.14 pJ/bit at typical, and the 6 dB lane trained at every corner and read 1 symbol wrong at each, with eyes of 28.34, 30.9 and 32.64 mV (0.1945 UI at typical). The table below still holds the run of commit 51fa1cd and has not been regenerated yet.
-
-| Figure | typical | slow | fast | Limit | Source, CI run of commit 51fa1cd unless it says otherwise |
+| Figure | typical | slow | fast | Limit | Source, CI run of commit 68d28fc unless it says otherwise |
 |---|---|---|---|---|---|
 | Symbol errors at the trained alignment | 0 | 0 | 0 | 0 | extracted leg, 127 symbols |
 | Free-search latency against the trained one (symbols) | 0 | 0 | 0 | | extracted leg, 127 symbols |
-| Smallest eye height at the slicer inputs (mV) | 92.1 | 86.5 | 98.7 | at least 45 | extracted leg, 127 symbols |
-| Smallest eye width at the slicer inputs (UI) | 0.443 | 0.422 | 0.487 | at least 0.25 | extracted leg, 127 symbols |
-| Eye budget: smallest eye from the parts, and after 10 mV of assumed supply noise and the delay step (mV) | | 84.7, 73.5 | | at least 45 | model's parameters of the corner, 127 symbols |
-| Energy per bit (pJ) | 8.15 | 7.26 | 8.84 | at most 22, at typical | extracted leg, 127 symbols |
+| Smallest eye height at the slicer inputs (mV) | 85.3 | 82.1 | 92.6 | at least 45 | extracted leg, 127 symbols |
+| Smallest eye width at the slicer inputs (UI) | 0.459 | 0.441 | 0.497 | at least 0.25 | extracted leg, 127 symbols |
+| Eye budget: smallest eye from the parts, and after 10 mV of assumed supply noise and the delay step (mV) | | 77.5, 66.2 | | at least 45 | model's parameters of the corner, 127 symbols |
+| Energy per bit (pJ) | 8.14 | 7.25 | 8.84 | at most 22, at typical | extracted leg, 127 symbols |
 | Energy in the terminations and legs, data and strobe pins (pJ/bit) | 6.97 | 6.27 | 7.39 | | extracted leg, 127 symbols |
-| Model's smallest eye (mV) | 92.0 | 84.7 | 96.0 | | model, 127 symbols |
-| Model eye error (%) | 0.09 | 2.12 | 2.74 | at most 20 | model against the extracted leg's lane |
-| 6 dB lane: symbol errors, smallest eye (mV), width (UI) | 98, -604, 0 (the model's training failed) | 1, 30.9, 0.201 | 1, 35.3, 0.234 | stretch: at least 1 mV and 0.02 UI | extracted leg, 127 symbols through the 6 dB channel |
-| Trained codes: delay, slip, Vref h, m, l | 43, 10, 8, 8, 8 | 65, 12, 8, 8, 8 | 49, 9, 8, 8, 7 | | model |
+| Model's smallest eye (mV) | 83.1 | 77.5 | 89.5 | | model, 127 symbols |
+| Model eye error (%) | 2.55 | 5.67 | 3.29 | at most 20 | model against the extracted leg's lane |
+| 6 dB lane: symbol errors, smallest eye (mV), width (UI) | 1, 28.3, 0.195 | 1, 30.9, 0.201 | 1, 32.6, 0.236 | stretch: at least 1 mV and 0.02 UI | extracted leg, 127 symbols through the 6 dB channel |
+| Trained codes: delay, slip, Vref h, m, l | 39, 10, 8, 9, 8 | 62, 12, 8, 8, 8 | 46, 9, 8, 8, 8 | | model |
 | Slicer trim codes from the logic: rh, rm, rl, fh, fm, fl | 15, 15, 15, 15, 15, 15 | 15, 15, 15, 15, 15, 15 | 15, 15, 15, 15, 15, 15 | | model, on the corner's trim tables |
 | ZQ codes p, n | 7, 7 | 12, 12 | 2, 2 | | model on the extracted leg's I-V tables |
 | Leg pull-up, pull-down at VDDQ/2 (Ohm) | 240.1, 238.2 | 241.0, 239.3 | 242.6, 243.1 | 223.2 to 256.8 | extracted leg at the logic's codes |
@@ -49,15 +47,15 @@ The clean-clone CI run of commit 41ba3df (53.0 minutes on the wall, 382.3 CPU mi
 | Routed logic: worst setup and hold slack at the slow and fast Liberty (ns) | | 1.734, 0.342 | 3.497, 0.110 | at least 0 | OpenROAD flow, 5 % derate, extracted parasitics |
 | Routed logic: derate (%), detailed-route violations, cells | 5, 0, 5385 | | | at least 5, 0 | OpenROAD flow |
 
-The slicer has split n-pair tails joined by a Vref-gated bridge, a p-pair tail that the pin cannot raise, diode mirrors kept on, and MIM capacitors that carry the pin devices' overlap charge to the other load, so a full-swing step reaches the loads as common mode. Its preamplifier runs at twice the current of the first split-tail cell on 6 kOhm loads, which halves the window over which it weighs the pin and keeps its gain and trim step. On 12 kOhm loads that window was as wide as the eye: a full-swing ramp across the low Vref was sampled 51.5 ps before the clock's crossing when rising and 212.7 ps before when falling, and the lane misread 8, 2 and 0 symbols at typical, slow and fast, each a level 0 next to a level 3 (design notes). In `signoff sim` development runs on the schematic the slicer decides 5 mV at every one of the nine locked, skewed and crossed corners with clock to q of at most 462 ps, its trim steps are 2.23 to 3.37 mV, and the lag after a 20 ns hold at 35 mV past each Vref is at most 40 ps against a target of 125 ps (datasheet, Slicer). In the CI run of commit 51fa1cd (extracted leg, 127 symbols) the lane reads every symbol at typical, slow and fast, and so does the model, with the figures of the table above. Through the 6 dB channel development runs trained at every corner, with eyes of 30.4, 30.9 and 35.3 mV and 0.190, 0.201 and 0.234 UI and one symbol misread at each corner. In the CI runs of commits 831bd5a and 51fa1cd the model's training at typical found no delay run, because the fit of the model's slicer stage leaves its time constant unset, so the 6 dB rows stay open there (pending list, `lane_6db_training`).
+The slicer has split n-pair tails joined by a Vref-gated bridge, a p-pair tail that the pin cannot raise, diode mirrors kept on, and MIM capacitors that carry the pin devices' overlap charge to the other load, so a full-swing step reaches the loads as common mode. Its preamplifier runs at twice the current of the first split-tail cell on 6 kOhm loads, which halves the window over which it weighs the pin and keeps its gain and trim step. On 12 kOhm loads that window was as wide as the eye: a full-swing ramp across the low Vref was sampled 51.5 ps before the clock's crossing when rising and 212.7 ps before when falling, and the lane misread 8, 2 and 0 symbols at typical, slow and fast, each a level 0 next to a level 3 (design notes). In `signoff sim` development runs on the schematic the slicer decides 5 mV at every one of the nine locked, skewed and crossed corners with clock to q of at most 462 ps, its trim steps are 2.23 to 3.37 mV, and the lag after a 20 ns hold at 35 mV past each Vref is at most 40 ps against a target of 125 ps (datasheet, Slicer). In the CI run of commit 68d28fc (extracted leg, 127 symbols) the lane reads every symbol at typical, slow and fast, and so does the model, with the figures of the table above. Through the 6 dB channel the lane trains at every corner, with eyes of 28.3, 30.9 and 32.6 mV and 0.195, 0.201 and 0.236 UI, and the lane and the model each misread one symbol at each corner.
 
-The eye budget (`budget/budget.py`), which the lane bench prints beside its measured eye, adds the slow corner's eye from the PAM4 step, the level error after trim, the channel's pulse response over the symbols sent, an assumed 10 mV of supply noise and half a delay-line step, and gets 84.7 mV before the noise and the step against 86.5 mV measured. Most of the energy is the current that the pulled-down legs draw through the 60 Ohm terminations of the data and both strobe pins. The logic is routed by the kit's stock OpenROAD flow with no violation and positive slack at both Liberty corners with a 5 % derate (`flow/run.sh`; the flow's own `make lvs` is left out because it fails as installed).
+The eye budget (`budget/budget.py`), which the lane bench prints beside its measured eye, adds the slow corner's eye from the PAM4 step, the level error after trim, the channel's pulse response over the symbols sent, an assumed 10 mV of supply noise and half a delay-line step, and gets 77.5 mV before the noise and the step against 82.1 mV measured. Most of the energy is the current that the pulled-down legs draw through the 60 Ohm terminations of the data and both strobe pins. The logic is routed by the kit's stock OpenROAD flow with no violation and positive slack at both Liberty corners with a 5 % derate (`flow/run.sh`; the flow's own `make lvs` is left out because it fails as installed).
 
-The three planted faults of `signoff/lane.toml` are caught (logic slip, divider unit drawn short, delay cell's miswired loads), and the leg's narrowed slice by LVS in `signoff/leg.toml`. `bash .ci/run` on a clean clone of commit 51fa1cd (empty HOME, CI=true, alone on 8 cores) exited 0 after 62.1 minutes on the wall clock and 436.6 CPU minutes of user time, and both `signoff/lane.toml` and `signoff/leg.toml` ended **SIGNOFF PASS**. The wall time misses its 60-minute target and the CPU time its 180-minute aim (pending list, `lane_cpu`).
+The three planted faults of `signoff/lane.toml` are caught (logic slip, divider unit drawn short, delay cell's miswired loads), and the leg's narrowed slice by LVS in `signoff/leg.toml`. `bash .ci/run` on a clean clone of commit 68d28fc (empty HOME, CI=true, on 8 cores) exited 0 after 31.1 minutes on the wall clock and 207.4 CPU minutes of user time, and both `signoff/lane.toml` and `signoff/leg.toml` ended **SIGNOFF PASS**, with 27 of 27 rows met and 3 of 3 faults caught in the lane's configuration. The wall time meets its 60-minute target. The CPU time misses its 180-minute aim (pending list, `lane_cpu`), and most of its fall from the 382.3 CPU minutes of commit 41ba3df comes from this session's faster machine, not from the design (datasheet, Bench CPU time).
 
 The slicer probes (`slicer_decisions`, `slicer_trim`) were run through `signoff sim` at the three locked corners and the six skewed and crossed corners of `signoff/dev/crossed.toml`, the same benches and configurations that `make sweep` runs; every figure is in the datasheet. The rest of `make sweep`, the model and calibration benches at the six skewed and crossed corners and the lane at slow and cold, ran on commit e00a1e6 (development runs, extracted leg, 127 symbols). Every run exited 0, every operating point converged at its first dynamic gmin stepping, and the lane at slow and cold read all 127 symbols with a smallest eye of 82.9 mV and 0.451 UI (datasheet, Crossed corners).
 
-Items stay open in `signoff/pending`. The CI run has taken more than its 60-minute wall target and its 180 CPU-minute aim: this round routes the logic in fewer passes on eight threads and runs the unit tests beside signoff, and every attempt is in the pending reason of `lane_cpu`. At the crossed corners the ZQ comparator's probes decided wrongly and the ZQ block's power-down current exceeded its bench's check (`make cross`, datasheet section Crossed corners).
+Items stay open in `signoff/pending`. The CI run takes more than its 180 CPU-minute aim. The model now runs in Verilator, and every attempt is in the pending reason of `lane_cpu`. At the crossed corners the ZQ comparator's probes decided wrongly and the ZQ block's power-down current exceeded its bench's check (`make cross`, datasheet section Crossed corners).
 
 ![Drawn unit leg](doc/plots/tx_leg_layout.png)
 
@@ -78,7 +76,7 @@ On a fresh clone, either of these two commands sets everything up and runs:
 | Command | What it does |
 |---|---|
 | `make lane` | Runs the lane bench at the typical corner through `signoff sim` (about 20 to 25 CPU minutes): draws and extracts the leg, then the block characterisation, the logic on the model, then the transistor lane on the logic's codes, and prints the symbol errors, eyes, energy and model agreement with each row's verdict |
-| `bash .ci/run` | Runs what CI runs. It installs make and Debian's python3-venv when they are missing, checks for ngspice, signoff and the kit, and calls `make test` |
+| `bash .ci/run` | Runs what CI runs. It installs make and Debian's python3-venv when they are missing, checks for ngspice, signoff, klayout, Verilator and the kit, and calls `make test` |
 
 Every target that runs Python first builds the virtual environment `build/venv` with the system's python3 and installs numpy, scipy, matplotlib, pytest and pillow into it. Debian's python3 refuses pip outside a virtual environment (PEP 668), so nothing is installed into the system. Every target that simulates goes through `signoff sim`, on `signoff/lane.toml` for the lane's benches and on `signoff/dev/blocks.toml` and `signoff/dev/crossed.toml` for the block benches at the locked and the crossed corners, so the models, corner and cells are the ones that signoff supplies. A bench started outside signoff stops with a message. CI runs only the configurations in `signoff/` itself, `signoff/lane.toml` and `signoff/leg.toml`, because no row judges the block benches.
 
