@@ -83,11 +83,6 @@ def pwl(times_values):
     return " ".join(f"{time:.6e} {'{vdd}' if value else 0}" for time, value in points)
 
 
-def beat_levels(beats):
-    """Return the level of every symbol slot of the beats, symbol 0 of each beat first."""
-    return [2 * ((msb >> index) & 1) + ((lsb >> index) & 1) for msb, lsb, _, _ in beats for index in range(8)]
-
-
 def lane_beats(beats):
     """Return the logic's beats from LEAD_BEATS before the preamble, and the index of the first toggle beat.
 
@@ -99,21 +94,10 @@ def lane_beats(beats):
     preamble = modes.index(1)
     if preamble < LEAD_BEATS or any(mode != 0 for mode in modes[:preamble]):
         raise ValueError(f"the logic's beats start {preamble} beats before the preamble, need {LEAD_BEATS} idle")
-    if any(level != 3 for level in beat_levels(beats[:preamble - LEAD_BEATS + 1])):
+    if any(level != 3 for level in measure.beat_levels(beats[:preamble - LEAD_BEATS + 1])):
         raise ValueError("the logic sends data before the bench's first beat")
     kept = beats[preamble - LEAD_BEATS:]
     return kept, [mode for _, _, mode, _ in kept].index(2)
-
-
-def burst_start(beats, symbols):
-    """Return the slot where the symbols sent stand in the beats, and fail unless exactly one holds them."""
-    levels = np.array(beat_levels(beats))
-    symbols = np.asarray(symbols)
-    found = [start for start in range(len(levels) - len(symbols) + 1)
-             if np.array_equal(levels[start:start + len(symbols)], symbols)]
-    if len(found) != 1:
-        raise ValueError(f"the logic's beats hold the {len(symbols)}-symbol burst {len(found)} times")
-    return found[0]
 
 
 def lane_stop(toggle_beat, params, codes):
@@ -297,17 +281,8 @@ def plot_eye(waves, symbols, vdd, slicer_delay, path, title):
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)
-    shrink_png(path)
+    plots.shrink_png(path)
     print(f"eye plot written to {path}")
-
-
-def shrink_png(path):
-    """Store a plot as a 64-colour palette PNG, which keeps the overlaid traces readable at a fraction of the size."""
-    from PIL import Image
-
-    with Image.open(path) as image:
-        small = image.convert("RGB").quantize(colors=64)
-    small.save(path, optimize=True)
 
 
 def run_lane(bench, plot=None):
@@ -317,7 +292,7 @@ def run_lane(bench, plot=None):
     codes = corner_model.lane_codes(model)
     symbols = measure.pam4_symbols(SYMBOLS)
     beats, toggle = lane_beats(model["beats"])
-    first = burst_start(beats, symbols)
+    first = measure.burst_start(beats, symbols)
     stop = lane_stop(toggle, params, codes)
     print(f"{bench}: codes from the logic on the model {codes}", flush=True)
     print(f"{bench}: {SYMBOLS} PRBS-7 PAM4 symbols through {channel} at {ctx.corner}, {len(beats)} beats, "
@@ -354,7 +329,7 @@ def run_lane(bench, plot=None):
         print(f"energy_{source}_pj_per_bit = {split[source]:.3f}")
 
     # Print the eye budget of the corner beside the measured eye
-    table = budget.eye_budget(params, model, beat_levels(beats), first)
+    table = budget.eye_budget(params, model, measure.beat_levels(beats), first)
     for line in budget.table_lines(table, figures["eye_height_mv"], f"extracted leg, {SYMBOLS} symbols"):
         print(f"budget: {line}")
     print(f"budget_eye_mv = {table['budget_eye_mv']:.2f}")

@@ -78,6 +78,22 @@ def align(sent, received, max_lag):
     return lag, errors[lag], len(sent)
 
 
+def beat_levels(beats):
+    """Return the level of every symbol slot of the beats, symbol 0 of each beat first."""
+    return [2 * ((msb >> index) & 1) + ((lsb >> index) & 1) for msb, lsb, _, _ in beats for index in range(8)]
+
+
+def burst_start(beats, symbols):
+    """Return the slot where the symbols sent stand in the beats, and fail unless exactly one holds them."""
+    levels = np.array(beat_levels(beats))
+    symbols = np.asarray(symbols)
+    found = [start for start in range(len(levels) - len(symbols) + 1)
+             if np.array_equal(levels[start:start + len(symbols)], symbols)]
+    if len(found) != 1:
+        raise ValueError(f"the logic's beats hold the {len(symbols)}-symbol burst {len(found)} times")
+    return found[0]
+
+
 def sample(t, v, instants):
     """Return v linearly interpolated at the instants, which must lie inside t."""
     t = np.asarray(t, dtype=float)

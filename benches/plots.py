@@ -12,12 +12,19 @@ def _axes_figure(rows, height):
 
 
 def _save(figure, path):
-    from benches.lane import shrink_png
-
     figure.tight_layout()
     figure.savefig(path)
     shrink_png(path)
     print(f"plot written to {path}", flush=True)
+
+
+def shrink_png(path):
+    """Store a plot as a 64-colour palette PNG, which keeps the overlaid traces readable at a fraction of the size."""
+    from PIL import Image
+
+    with Image.open(path) as image:
+        small = image.convert("RGB").quantize(colors=64)
+    small.save(path, optimize=True)
 
 
 def sweep_runs(trace):

@@ -457,7 +457,7 @@ def read_model_run(folder):
 
 
 def main(argv=None):
-    from benches import lane, measure
+    from benches import measure
 
     parser = argparse.ArgumentParser(description="Eye budget from a model run folder")
     parser.add_argument("folder", help="the model's run folder, with its params.txt and run.log")
@@ -477,8 +477,8 @@ def main(argv=None):
     sigmas = dict(zip(EYES, args.slicer_sigma_mv)) if args.slicer_sigma_mv else None
     print(f"budget: {args.folder}, {len(beats)} beats", flush=True)
     try:
-        first = lane.burst_start(beats, symbols)
-        budget = eye_budget(params, figures, lane.beat_levels(beats), first, slicer_sigma_mv=sigmas,
+        first = measure.burst_start(beats, symbols)
+        budget = eye_budget(params, figures, measure.beat_levels(beats), first, slicer_sigma_mv=sigmas,
                             slicer_source="command line", supply_noise_mv=args.supply_noise_mv)
     except (BudgetError, ValueError) as error:
         print(f"budget: {error}", file=sys.stderr)

@@ -220,8 +220,8 @@ def test_budget_matches_the_models_own_eye():
     figures, records = model_run.parse_output((CASES / "synthetic_model.log").read_text())
     beats = [(fields["msb"], fields["lsb"], fields["dqs_mode"], fields["clk_gate"])
              for kind, fields in records if kind == "beat"]
-    first = lane.burst_start(beats, SYMBOLS)
-    result = budget.eye_budget(params, figures, lane.beat_levels(beats), first)
+    first = measure.burst_start(beats, SYMBOLS)
+    result = budget.eye_budget(params, figures, measure.beat_levels(beats), first)
     model = [figures[f"model_eye_{eye}_mv"] for eye in budget.EYES]
     assert millivolts(result, "parts_eye") == pytest.approx(model, abs=0.05)
     assert result["log10_ber"] < -12

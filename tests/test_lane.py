@@ -160,14 +160,14 @@ def test_beats_carry_the_burst_once():
     beats, toggle = lane.lane_beats(logic_beats(symbols, 2, 5))
     assert toggle == 3
     assert beats[0][2] == 0 and beats[1][2] == 1
-    assert lane.burst_start(beats, symbols) == 8 + 5
+    assert measure.burst_start(beats, symbols) == 8 + 5
 
     # Legs down and pin level for each symbol, from the plane bits
-    for level in lane.beat_levels(beats):
+    for level in measure.beat_levels(beats):
         msb, lsb = level >> 1, level & 1
         down = 4 * (1 - msb) + 2 * (1 - lsb)
         assert 1.2 * (1 - 0.1 * down) == pytest.approx(LEVELS[level])
-    assert lane.beat_levels(beats)[0] == 3
+    assert measure.beat_levels(beats)[0] == 3
 
 
 def test_beats_without_the_burst_fail():
@@ -175,9 +175,9 @@ def test_beats_without_the_burst_fail():
     symbols = measure.pam4_symbols(lane.SYMBOLS)
     beats, _ = lane.lane_beats(logic_beats(symbols, 2, 0))
     with pytest.raises(ValueError):
-        lane.burst_start(beats, symbols[::-1])
+        measure.burst_start(beats, symbols[::-1])
     with pytest.raises(ValueError):
-        lane.burst_start(beats, [3] * 8)
+        measure.burst_start(beats, [3] * 8)
 
 
 def test_beats_need_idle_and_a_preamble():
