@@ -1,4 +1,8 @@
 """Training trace and margin scan plots"""
+import argparse
+import pathlib
+import sys
+
 import numpy as np
 
 
@@ -84,3 +88,40 @@ def margin_scan(shifts_ps, heights_mv, path, title):
     axes.legend(loc="lower center", fontsize=8)
     axes.grid(True, alpha=0.3)
     _save(figure, path)
+
+
+def model_run_figures(folder):
+    """Return the training figures and traces that a model run folder's run.log holds."""
+    from benches import model_run
+
+    log = pathlib.Path(folder) / "run.log"
+    figures, records = model_run.parse_output(log.read_text())
+    trace = model_run.training_trace(records)
+    figures["delay_trace"] = trace["delay"]
+    figures["delay_all_trace"] = trace["delay_all"]
+    for name in ("vref_h", "vref_m", "vref_l"):
+        figures[f"{name}_trace"] = trace[name]
+    if not figures["delay_trace"] or any(f"vref_{level}_code" not in figures for level in "hml"):
+        raise ValueError(f"{log} holds no training trace")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Redraw a plot from a run folder without simulating")
+    parser.add_argument("kind", choices=["trace"])
+    parser.add_argument("folder", help="the model bench's run folder, e.g. build/signoff/lane/spec/model/slow")
+    parser.add_argument("png")
+    parser.add_argument("--run", required=True, help="the run's name for the title, e.g. 'CI run of commit abc1234'")
+    args = parser.parse_args(argv)
+
+    # Read the model's own run under the bench folder
+    folder = pathlib.Path(args.folder)
+    corner = folder.name
+    print(f"plots: training trace from {folder / 'model' / 'run.log'}", flush=True)
+    figures = model_run_figures(folder / "model")
+    training_trace(figures, args.png, f"training on the model, {corner} corner, {args.run}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
