@@ -15,9 +15,10 @@ CROSS_BENCHES := $(BLOCKS) strobe_delay
 SWEPT := sf fs $(CROSSED)
 LOCKED := typical slow fast
 SLICER_PROBES := slicer_decisions slicer_trim slicer_overdrive
+ZQ_PROBES := zq
 # The lane leads so that its long run starts first under make -j.
 SWEEP_RUNS := lane.slow_cold $(foreach bench,model calibration,$(addprefix $(bench).,$(SWEPT))) \
-              $(foreach bench,$(SLICER_PROBES),$(addprefix $(bench).,$(LOCKED) $(SWEPT)))
+              $(foreach bench,$(SLICER_PROBES) $(ZQ_PROBES),$(addprefix $(bench).,$(LOCKED) $(SWEPT)))
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LEG_GDS := build/gds/tx_leg.gds
@@ -118,8 +119,8 @@ cross-%: venv extracted
 	  tail -n 25 build/cross/$*.$$corner.log >> build/cross/$*.txt; \
 	done
 
-# Model and calibration at the skewed and crossed corners, the slicer probes at every corner, and the
-# transistor lane at slow and cold
+# Model and calibration at the skewed and crossed corners, the slicer and ZQ comparator probes at every
+# corner, and the transistor lane at slow and cold
 # Each bench and corner is its own job under make -j, in its own run folder (build/sweep/run.BENCH.CORNER)
 # with its whole log. signoff's summary holds only the "name = value" figures, so the results also take
 # the bench's own log without its ngspice lines. A failed run keeps its exit code and the tail of its log,

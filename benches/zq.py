@@ -250,35 +250,38 @@ def ramp_levels(settles=0):
     return probes + up + up[::-1]
 
 
-def clock_source(count, vdd):
-    """Return a PWL clock with one high phase of HIGH at each decision."""
+def clock_source(count, vdd, period=None):
+    """Return a PWL clock with one high phase of HIGH at each decision, PERIOD apart unless period is given."""
+    period = period or PERIOD
     points = ["0 0"]
     for k in range(count):
-        rise = SETTLE + k * PERIOD
+        rise = SETTLE + k * period
         points += [f"{rise - EDGE:.6g} 0", f"{rise:.6g} {vdd}",
                    f"{rise + HIGH - EDGE:.6g} {vdd}", f"{rise + HIGH:.6g} 0"]
     return "pwl(" + " ".join(points) + ")"
 
 
-def ramp_source(centres, levels):
+def ramp_source(centres, levels, period=None):
     """Return a PWL input that moves to each decision's level while the clock is low.
 
     centres holds one common mode a decision, so one source can walk through every target in turn.
     """
+    period = period or PERIOD
     values = [centre + level * 1e-3 for centre, level in zip(centres, levels)]
     points = [f"0 {values[0]:.7g}"]
     for k in range(1, len(values)):
-        change = SETTLE + (k - 1) * PERIOD + HIGH + 2e-9
+        change = SETTLE + (k - 1) * period + HIGH + 2e-9
         points += [f"{change:.6g} {values[k - 1]:.7g}", f"{change + EDGE:.6g} {values[k]:.7g}"]
     return "pwl(" + " ".join(points) + ")"
 
 
-def select_source(values, vdd):
+def select_source(values, vdd, period=None):
     """Return a PWL logic level that changes with the segment, while the clock is low."""
+    period = period or PERIOD
     points = [f"0 {vdd * values[0]:.4g}"]
     for k in range(1, len(values)):
         if values[k] != values[k - 1]:
-            change = SETTLE + (k - 1) * PERIOD + HIGH + 2e-9
+            change = SETTLE + (k - 1) * period + HIGH + 2e-9
             points += [f"{change:.6g} {vdd * values[k - 1]:.4g}", f"{change + EDGE:.6g} {vdd * values[k]:.4g}"]
     return "pwl(" + " ".join(points) + ")"
 
@@ -343,15 +346,16 @@ def crossing(time, wave, level, start, stop, rising):
     return None
 
 
-def read_decision(time, clk, out, k, vdd):
+def read_decision(time, clk, out, k, vdd, period=None):
     """Return the clock edge of decision k and the decision that out holds just before the next edge."""
-    nominal = SETTLE + k * PERIOD
+    period = period or PERIOD
+    nominal = SETTLE + k * period
     edge = crossing(time, clk, vdd / 2, nominal - PERIOD / 4, nominal + PERIOD / 4, True)
     if edge is None:
         raise ValueError(f"zq: no clock edge near {nominal * 1e9:.1f} ns")
-    if edge + PERIOD - 1e-9 > time[-1]:
+    if edge + period - 1e-9 > time[-1]:
         raise ValueError("zq: the run ends before the last decision")
-    level = np.interp(edge + PERIOD - 1e-9, time, out)
+    level = np.interp(edge + period - 1e-9, time, out)
     if 0.2 * vdd < level < 0.8 * vdd:
         raise ValueError(f"zq: decision {k} left out at {level:.3f} V")
     return edge, int(level > vdd / 2)
@@ -838,6 +842,88 @@ def comparator_offsets(header, netlist, folder, vdd, vddq, taps_v):
     return result
 
 
+# Probes at the logic's pace: one decision per compare of 8 word clocks at 100 MHz, the input changing
+# 2 ns after the clock falls, so it settles for 68 ns. Each target is visited twice, once from each side,
+# and each visit decides 3 mV past the target's own offset, then against it, then past it again. The
+# first decision of a visit follows a target switch, and the others follow an opposite decision.
+PROBE_PERIOD = 80e-9
+MARGIN_MV = 3.0
+PROBE_VISITS = (("t40", 1), ("t50", 1), ("t60", 1), ("t80", 1), ("t60", -1), ("t40", -1), ("t80", -1), ("t50", -1))
+# Start at t80, so the first visit follows a switch like every other
+PROBE_START = "t80"
+PROBE_SIGNS = (1, -1, 1)
+
+
+def probe_plan(offsets_mv):
+    """Return every probe decision as (target, level in mV from the tap, expected decision, kind).
+
+    offsets_mv holds each target's offset from the ramps; the comparator decides 1 where
+    v(inp) - v(inm) + offset > 0, so its threshold sits at minus the offset. kind is "start" for the
+    two unscored decisions ahead of the first switch, "switch" or "opposite".
+    """
+    plan = [(PROBE_START, -offsets_mv[PROBE_START] + sign * MARGIN_MV, int(sign > 0), "start") for sign in (1, -1)]
+    for tap, first in PROBE_VISITS:
+        for index, sign in enumerate(PROBE_SIGNS):
+            sign *= first
+            plan.append((tap, -offsets_mv[tap] + sign * MARGIN_MV, int(sign > 0), "switch" if index == 0 else "opposite"))
+    return plan
+
+
+def probe_deck(header, netlist, vdd, vddq, wave, taps_v, plan):
+    """Build the ramps' ref_div, cmp_mux and zq_cmp with the pad stepped through the probe plan."""
+    count = len(plan)
+    centres = [taps_v[f"ref_{tap}"] for tap, _, _, _ in plan]
+    levels = [level for _, level, _, _ in plan]
+    stop = SETTLE + count * PROBE_PERIOD
+    lines = front(header, netlist, vdd, vddq, top=False)
+    lines += ["* comparator clock and enables", f"vclk clksrc 0 {clock_source(count, vdd, PROBE_PERIOD)}",
+              f"rclk clksrc clk {CLOCK_OHM}", f"cwclk clk 0 {CLOCK_WIRE}"]
+    lines += driver("en", 1, vdd) + driver("node1", 1, vdd) + driver("node0", 0, vdd) + driver("swap", 0, vdd)
+    for bit in (1, 0):
+        values = [(TARGET_SELECT[tap] >> bit) & 1 for tap, _, _, _ in plan]
+        lines += [f"vtarget{bit} target{bit}_src 0 {select_source(values, vdd, PROBE_PERIOD)}",
+                  f"xbtarget{bit} target{bit} target{bit}_src vdd vss sg13g2_buf_1"]
+    lines += ["* pad steps through the lane's source resistance",
+              f"vramp ramp 0 {ramp_source(centres, levels, PROBE_PERIOD)}", f"rramp ramp pad {NODE_OHM}",
+              "cpad pad 0 200f", "vzq zq 0 0", "vncal ncal 0 0",
+              "xref en t80 t60 t50 t40 vddq vss ref_div",
+              "xmux node1 node0 target1 target0 swap zq ncal pad t80 t60 t50 t40 inp inm vddq vss cmp_mux",
+              "xcmp inp inm clk en out vdd vss zq_cmp", "cout out 0 5f"]
+    lines += ["", ".option method=gear", ".control", "set numdgt=12", f"tran 0.2n {stop:.6g} 0 {MAX_STEP_NS}n",
+              f"wrdata {wave} v(clk) v(out) v(inp) v(inm)", ".endc", ".end", ""]
+    return "\n".join(line for line in lines if line != "")
+
+
+def probe_results(time, clk, out, plan, vdd):
+    """Return each target's probes after a switch and after an opposite decision as [right, total].
+
+    The start decisions are read, so a missing or undecided one fails, but they are not scored.
+    """
+    results = {tap: {"switch": [0, 0], "opposite": [0, 0]} for tap in TAPS}
+    wrong = []
+    for k, (tap, level, expected, kind) in enumerate(plan):
+        _, decision = read_decision(time, clk, out, k, vdd, PROBE_PERIOD)
+        if kind == "start":
+            continue
+        counts = results[tap][kind]
+        counts[1] += 1
+        if decision == expected:
+            counts[0] += 1
+        else:
+            wrong.append((k, tap, kind, level))
+    return results, wrong
+
+
+def probe_figures(header, netlist, folder, vdd, vddq, taps_v, offsets_mv):
+    """Run the probes at each target's measured offset and return the counts and the wrong decisions."""
+    folder = spice.prepare(folder)
+    wave = folder / "probes.txt"
+    plan = probe_plan(offsets_mv)
+    spice.run(probe_deck(header, netlist, vdd, vddq, wave, taps_v, plan), folder, name="probes.sp")
+    table = spice.read_table(wave, 4)
+    return probe_results(table[:, 0], table[:, 1], table[:, 3], plan, vdd)
+
+
 def iv_grid(vddq):
     """Return the pad voltages of the I-V tables."""
     return np.arange(IV_POINTS) * vddq / (IV_POINTS - 1)
@@ -1054,6 +1140,30 @@ def main():
             failures.append(f"comparator at {label}: offset {entry['offset'] * 1e3:.2f} mV, "
                             f"{entry['probe_errors']} probe errors")
     print(f"zq_decision_ns = {offsets['decision_ns']:.3f}")
+
+    # Probe every target at its own offset, once per compare of the logic
+    measured = [tap for tap in TAPS if "error" not in offsets[tap]]
+    if len(measured) < len(TAPS):
+        failures.append("comparator probes not run, because the ramps gave no offset at "
+                        + ", ".join(tap for tap in TAPS if tap not in measured))
+    else:
+        print(f"zq: comparator probes at +-{MARGIN_MV:g} mV around each offset, {PROBE_PERIOD * 1e9:g} ns apart",
+              flush=True)
+        start = child_cpu()
+        offsets_mv = {tap: offsets[tap]["offset"] * 1e3 for tap in TAPS}
+        probes, wrong = probe_figures(header, netlist, folder / "probes", vdd, vddq, taps, offsets_mv)
+        cpu["comparator_probes"] = child_cpu() - start
+        for tap in TAPS:
+            switch, opposite = probes[tap]["switch"], probes[tap]["opposite"]
+            print(f"zq: {tap} probes around {offsets_mv[tap]:+.3f} mV: {switch[0]} of {switch[1]} right after a "
+                  f"switch, {opposite[0]} of {opposite[1]} right after an opposite decision")
+            print(f"zq_probe_{tap}_switch_wrong = {switch[1] - switch[0]}")
+            print(f"zq_probe_{tap}_opposite_wrong = {opposite[1] - opposite[0]}")
+            if switch[0] < switch[1] or opposite[0] < opposite[1]:
+                failures.append(f"comparator probes at {tap}: {switch[1] - switch[0]} of {switch[1]} wrong after a "
+                                f"switch, {opposite[1] - opposite[0]} of {opposite[1]} wrong after an opposite decision")
+        for k, tap, kind, level in wrong:
+            print(f"zq: probe {k} at {tap} ({level:+.3f} mV from the tap, after {'a switch' if kind == 'switch' else 'an opposite decision'}) decided wrongly")
 
     # Search the replicas as the logic does
     print("zq: ZQ pin against 240 Ohm and ncal at the found p-code", flush=True)

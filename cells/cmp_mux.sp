@@ -58,38 +58,34 @@ xdt80in gt80 gt80b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd
 xdt80ip gt80 gt80b vddq vddq sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; minimum, static
 
 * sensed node
-xtzqn zq gzq sensed vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; a few kOhm into the 1 pF input capacitor, settles in a few ns
-xtzqp zq gzqb sensed vddq sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; conducts near 1 V where the n side is weak
-xtncaln ncal gncal sensed vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; a few kOhm into the 1 pF input capacitor, settles in a few ns
-xtncalp ncal gncalb sensed vddq sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; conducts near 1 V where the n side is weak
-xtpadn pad gpad sensed vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; small, 3 fF off load on the DQ pad
-xtpadp pad gpadb sensed vddq sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; small, 3 fF off load on the DQ pad
+* Every switch sees only the comparator's gates, about 0.3 pF. With 1 pF added on each input, the switches'
+* 17 to 43 kOhm near 0.57 V at ss and -40 C held the inputs 40 to 60 ns behind a change, longer than a compare.
+xtzqn zq gzq sensed vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; 4 kOhm at 0.57 V at ss and -40 C, where both sides are weak
+xtzqp zq gzqb sensed vddq sg13_lv_pmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; twice the n side, matching its strength at mid-rail
+xtncaln ncal gncal sensed vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; 4 kOhm at 0.57 V at ss and -40 C, where both sides are weak
+xtncalp ncal gncalb sensed vddq sg13_lv_pmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; twice the n side, matching its strength at mid-rail
+xtpadn pad gpad sensed vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; 11 kOhm at 0.57 V at ss and -40 C, 12 fF off load on the DQ pad
+xtpadp pad gpadb sensed vddq sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; twice the n side, matching its strength at mid-rail
 
 * target tap
-xtt40n t40 gt40 target vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; a few kOhm, small next to the tap's own 5 kOhm
-xtt40p t40 gt40b target vddq sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; conducts near 1 V where the n side is weak
-xtt50n t50 gt50 target vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; a few kOhm, small next to the tap's own 5 kOhm
-xtt50p t50 gt50b target vddq sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; conducts near 1 V where the n side is weak
-xtt60n t60 gt60 target vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; a few kOhm, small next to the tap's own 5 kOhm
-xtt60p t60 gt60b target vddq sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; conducts near 1 V where the n side is weak
-xtt80n t80 gt80 target vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; a few kOhm, small next to the tap's own 5 kOhm
-xtt80p t80 gt80b target vddq sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; conducts near 1 V where the n side is weak
+xtt40n t40 gt40 target vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; 4 kOhm at 0.57 V at ss and -40 C, under the tap's own 5 kOhm
+xtt40p t40 gt40b target vddq sg13_lv_pmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; twice the n side, matching its strength at mid-rail
+xtt50n t50 gt50 target vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; 4 kOhm at 0.57 V at ss and -40 C, under the tap's own 5 kOhm
+xtt50p t50 gt50b target vddq sg13_lv_pmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; twice the n side, matching its strength at mid-rail
+xtt60n t60 gt60 target vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; 4 kOhm at 0.57 V at ss and -40 C, under the tap's own 5 kOhm
+xtt60p t60 gt60b target vddq sg13_lv_pmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; twice the n side, matching its strength at mid-rail
+xtt80n t80 gt80 target vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; 4 kOhm at 0.57 V at ss and -40 C, under the tap's own 5 kOhm
+xtt80p t80 gt80b target vddq sg13_lv_pmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; twice the n side, matching its strength at mid-rail
 
 * swap, inp takes the sensed node when swap is low
-xsnsn sensed swapb inp vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; same as the select gates
-xsnsp sensed swap inp vddq sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; same as the select gates
-xstsn target swapb inm vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; same as the select gates
-xstsp target swap inm vddq sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; same as the select gates
-xsnwn sensed swap inm vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; same as the select gates
-xsnwp sensed swapb inm vddq sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; same as the select gates
-xstwn target swap inp vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; same as the select gates
-xstwp target swapb inp vddq sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; same as the select gates
-
-* equal input capacitors
-* The latch's kickback lands on both inputs alike only if both see the same capacitance. With the
-* 5 kOhm tap on one side and the 120 Ohm ZQ pin on the other, it read as up to 6 mV of offset at 1.1 V.
-xcinp inp vss cap_cmim w=26u l=26u ; 1 pF, holds 18 fC of kickback to 18 mV of common mode
-xcinm inm vss cap_cmim w=26u l=26u ; 1 pF, holds 18 fC of kickback to 18 mV of common mode
+xsnsn sensed swapb inp vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; in series with every select gate, as wide as the widest
+xsnsp sensed swap inp vddq sg13_lv_pmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; twice the n side, matching its strength at mid-rail
+xstsn target swapb inm vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; in series with every select gate, as wide as the widest
+xstsp target swap inm vddq sg13_lv_pmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; twice the n side, matching its strength at mid-rail
+xsnwn sensed swap inm vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; in series with every select gate, as wide as the widest
+xsnwp sensed swapb inm vddq sg13_lv_pmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; twice the n side, matching its strength at mid-rail
+xstwn target swap inp vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; in series with every select gate, as wide as the widest
+xstwp target swapb inp vddq sg13_lv_pmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; twice the n side, matching its strength at mid-rail
 
 * wire loads
 cwsensed sensed vss 5f ; wire estimate

@@ -16,8 +16,13 @@ xbiaspoff pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2
 
 * n input pair, works from about 0.55 V up
 xtailn tailn nbias vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; 40 uA, twice the reference
-xinnp om inp tailn vss sg13_lv_nmos w=20u l=1u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u ; 20 um2, 1.2 mV sigma for the pair, 20 uA each
-xinnm op inm tailn vss sg13_lv_nmos w=20u l=1u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u ; 20 um2, 1.2 mV sigma for the pair, 20 uA each
+xinnp cm inp tailn vss sg13_lv_nmos w=20u l=1u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u ; 20 um2, 1.2 mV sigma for the pair, 20 uA each
+xinnm cp inm tailn vss sg13_lv_nmos w=20u l=1u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u ; 20 um2, 1.2 mV sigma for the pair, 20 uA each
+
+* cascodes keep the latch's kickback off the inputs
+* Without them, op and om jump 0.55 V when the latch resets and the n pair's overlap carries it to the inputs.
+xcasm om vdd cm vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u ; as wide as the pair, short for the least headroom
+xcasp op vdd cp vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u ; as wide as the pair, short for the least headroom
 
 * p input pair, works up to about 0.7 V
 xtailp tailp pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u ; 40 uA, twice the reference
@@ -77,6 +82,8 @@ cwop op vss 3f ; wire estimate
 cwom om vss 3f ; wire estimate
 cwtailn tailn vss 2f ; wire estimate
 cwtailp tailp vss 2f ; wire estimate
+cwcm cm vss 1f ; wire estimate
+cwcp cp vss 1f ; wire estimate
 cwfp fp vss 2f ; wire estimate
 cwfm fm vss 2f ; wire estimate
 cwla la vss 2f ; wire estimate

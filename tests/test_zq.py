@@ -424,3 +424,78 @@ def test_missing_or_short_slice_fails():
     slices[4] = base[:2]
     with pytest.raises(ValueError):
         zq.compose_codes(slices)
+
+
+# probes at the logic's pace
+
+def probe_waves(plan, decisions, delay=0.7e-9):
+    """Return clock and out waves at the probe period holding the given decisions."""
+    count = len(plan)
+    time = np.arange(0, zq.SETTLE + count * zq.PROBE_PERIOD + 5e-9, 50e-12)
+    clk = np.zeros_like(time)
+    out = np.zeros_like(time)
+    for k, decision in enumerate(decisions):
+        rise = zq.SETTLE + k * zq.PROBE_PERIOD
+        clk[(time >= rise) & (time < rise + zq.HIGH)] = VDD
+        out[time >= rise + delay] = VDD if decision else 0.0
+    return time, clk, out
+
+
+def test_probe_plan_sits_around_each_offset():
+    offsets = {"t40": -0.4, "t50": 1.2, "t60": 0.0, "t80": -3.9}
+    plan = zq.probe_plan(offsets)
+    print("plan", plan)
+    assert [kind for _, _, _, kind in plan[:2]] == ["start", "start"]
+    assert plan[0][0] == zq.PROBE_START
+    for tap, level, expected, _ in plan:
+        assert abs(level + offsets[tap]) == pytest.approx(zq.MARGIN_MV)
+        assert expected == int(level + offsets[tap] > 0)
+
+
+def test_probe_plan_switches_and_alternates():
+    plan = zq.probe_plan({tap: 0.0 for tap in zq.TAPS})[2:]
+    for k, (tap, _, expected, kind) in enumerate(plan):
+        before = zq.probe_plan({tap: 0.0 for tap in zq.TAPS})[k + 1]
+        if kind == "switch":
+            assert before[0] != tap
+        else:
+            assert before[0] == tap and before[2] != expected
+    for tap in zq.TAPS:
+        switches = [expected for name, _, expected, kind in plan if name == tap and kind == "switch"]
+        assert sorted(switches) == [0, 1]
+
+
+def test_probe_results_count_each_kind():
+    plan = zq.probe_plan({tap: 0.0 for tap in zq.TAPS})
+    decisions = [expected for _, _, expected, _ in plan]
+    wrong_at = [k for k, (tap, _, _, kind) in enumerate(plan) if tap == "t50" and kind == "switch"][:1]
+    wrong_at += [k for k, (tap, _, _, kind) in enumerate(plan) if tap == "t40" and kind == "opposite"][:2]
+    wrong_at += [0]
+    for k in wrong_at:
+        decisions[k] = 1 - decisions[k]
+    time, clk, out = probe_waves(plan, decisions)
+    results, wrong = zq.probe_results(time, clk, out, plan, VDD)
+    print("results", results, "wrong", wrong)
+    assert results["t50"]["switch"] == [1, 2]
+    assert results["t40"]["opposite"] == [2, 4]
+    assert results["t60"] == {"switch": [2, 2], "opposite": [4, 4]}
+    assert len(wrong) == 3
+
+
+def test_probe_run_cut_short_fails():
+    plan = zq.probe_plan({tap: 0.0 for tap in zq.TAPS})
+    time, clk, out = probe_waves(plan, [expected for _, _, expected, _ in plan])
+    keep = time < zq.SETTLE + (len(plan) - 1) * zq.PROBE_PERIOD + 10e-9
+    with pytest.raises(ValueError):
+        zq.probe_results(time[keep], clk[keep], out[keep], plan, VDD)
+
+
+def test_probe_deck_follows_the_plan(tmp_path):
+    taps = {f"ref_{tap}": zq.tap_ratio(tap) * VDD for tap in zq.TAPS}
+    plan = zq.probe_plan({tap: 0.5 for tap in zq.TAPS})
+    deck = zq.probe_deck(tmp_path / "h.spice", tmp_path / "n.spice", VDD, VDD, tmp_path / "w.txt", taps, plan)
+    stop = zq.SETTLE + len(plan) * zq.PROBE_PERIOD
+    assert f"tran 0.2n {stop:.6g}" in deck
+    ramp = next(line for line in deck.splitlines() if line.startswith("vramp"))
+    last = float(ramp.rstrip(")").split()[-1])
+    assert last == pytest.approx(taps[f"ref_{plan[-1][0]}"] + plan[-1][1] * 1e-3, abs=1e-7)
