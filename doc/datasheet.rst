@@ -1528,7 +1528,7 @@ runs of ``benches/zq.py`` at the corner named.
    * - ``t80``, ``t60``, ``t50``, ``t40``
      - Taps of ``ref_div``
    * - ``inp``, ``inm``
-     - Comparator inputs, each with an equal 1 pF MIM capacitor
+     - Comparator inputs, loaded only by the comparator's gates and the switches
    * - ``vddq``, ``vss``
      - Supplies. The selects are decoded locally on VDDQ
 
@@ -1619,42 +1619,97 @@ ZQ searches
         - 3 (+3.73 mV)
 
 Comparator
-   ``zq_cmp`` has a complementary preamplifier (n and p input pairs with 40 uA tails, folded through
-   4 x 4 um mirrors into 8 kOhm loads) ahead of a StrongARM latch. The latch outputs drive equal
-   low-threshold inverters and a NOR set-reset latch, which holds the decision. In the ZQ block bench
-   one ``zq_cmp`` sits behind the real ``ref_div`` and ``cmp_mux`` and senses a pad ramp (120 Ohm,
-   200 fF) at each target in turn, with 10 settling decisions, 4 probes, and a ramp from -16 to +16 mV
-   in 1 mV steps, up and down, centred on the tap that the bench measured (-8 to +8 mV around the
-   nominal ratio when the table below was made). For the model's parameters the same deck runs
-   bracketed ramps: 4 settling decisions (2 at the first target) and the probes, the same 1 mV steps up
-   from -16 mV, and 1 mV steps down from 12 mV above the up ramp's flip (or from +16 mV), each ramp
-   stopping two decisions past its last change. Their offsets match the full ramps' within 0.01 mV. Its
-   clock reaches the comparator through 50 Ohm, with Gear integration at steps of at most 0.1 ns. The
-   bare comparator runs drive each input through 2 kOhm with 1 pF and ramp in 0.4 mV steps.
+   ``zq_cmp`` has a complementary preamplifier (n and p input pairs with 40 uA tails, the n pair
+   cascoded from VDD and the p pair folded through 4 x 4 um mirrors into 8 kOhm loads) ahead of a
+   StrongARM latch. The latch outputs drive equal low-threshold inverters and a NOR set-reset latch,
+   which holds the decision. The cascodes keep the latch's reset step on ``op`` and ``om`` away from the
+   inputs. ``cmp_mux`` adds no capacitance to the inputs, and its select, swap and pad gates are sized
+   for mid-rail at ss and -40 C, where both devices of a transmission gate are weak, so the inputs
+   follow a 6 mV probe step within the ramps' 8 ns of settling and a target switch within a compare. The pad gate's off load on the DQ pad is
+   about 12 fF.
+
+   In the ZQ block bench one ``zq_cmp`` sits behind the real ``ref_div`` and ``cmp_mux`` and senses a pad
+   ramp (120 Ohm, 200 fF) at each target in turn, with 10 settling decisions, 4 probes of +-10 mV, and a
+   ramp from -16 to +16 mV in 1 mV steps, up and down, centred on the tap that the bench measured. The
+   ramps decide every 20 ns. For the model's parameters the same deck runs bracketed ramps: 4 settling
+   decisions (2 at the first target) and the probes, the same 1 mV steps up from -16 mV, and 1 mV steps
+   down from 12 mV above the up ramp's flip (or from +16 mV), each ramp stopping two decisions past its
+   last change. The clock reaches the comparator through 50 Ohm, with Gear integration at steps of at
+   most 0.1 ns. The bare comparator at 1.1 V takes each input through 2 kOhm with 1 pF.
+
+   The block bench then probes each target at +-3 mV around the offset that its ramps measured in the
+   same run, one decision per 80 ns (one compare of 8 word clocks at 100 MHz, the input changing 2 ns
+   after the clock falls). Each target is visited twice, once from each side, with three decisions
+   (+3, -3, +3 mV or the reverse), so each target has two probes right after a target switch and four
+   right after an opposite decision. A wrong probe fails the bench.
 
    .. list-table::
       :header-rows: 1
 
-      * - Figure
-        - typical, behind ``ref_div`` and ``cmp_mux``
-        - slow, bare
-        - fast, bare
-      * - Offset at ``t40``, ``t50``, ``t60``, ``t80`` (mV)
-        - +0.02, -0.54, +0.03, +0.10
-        - within the 0.4 mV ramp step, 0.4 to 0.8 VDDQ and 1.1 V
-        - within the 0.4 mV ramp step, 0.4 to 0.8 VDDQ and 1.1 V
-      * - Decision time (ns)
-        - 0.89
-        - 1.14 at 10 mV
-        - 0.55 at 10 mV
+      * - Corner
+        - Offset at ``t40``, ``t50``, ``t60``, ``t80`` (mV)
+        - Wrong probes after a switch, after an opposite decision
+        - Decision time (ns)
+        - CPU (min)
+      * - typical
+        - -0.06, -0.09, -0.06, +0.49
+        - 0, 0
+        - 0.97
+        - 4.4
+      * - slow
+        - -0.08, -0.12, -0.09, +0.48
+        - 0, 0
+        - 1.34
+        - 4.5
+      * - fast
+        - -0.05, -0.06, -0.05, +0.49
+        - 0, 0
+        - 0.74
+        - 4.5
+      * - sf
+        - -0.06, -0.08, -0.06, +0.49
+        - 0, 0
+        - 0.90
+        - 4.3
+      * - fs
+        - +0.44, -0.09, -0.07, +0.49
+        - 0, 0
+        - 0.86
+        - 4.3
+      * - slow and cold
+        - -0.09, -0.50, -0.09, +0.49
+        - 0, 0
+        - 1.33
+        - 4.4
+      * - fast, hot, low supply
+        - -0.06, -0.07, -0.06, +0.48
+        - 0, 0
+        - 0.90
+        - 4.3
+      * - ss, bcs passives
+        - -0.05, -0.08, -0.05, +0.49
+        - 0, 0
+        - 1.47
+        - 4.2
+      * - ff, wcs passives
+        - -0.08, -0.10, -0.08, +0.49
+        - 0, 0
+        - 0.62
+        - 4.3
 
-   The typical run took 1.9 CPU minutes. Mismatch is not simulated in this table. Over mismatch
+   The figures come from ``signoff sim`` runs of the ``zq`` block bench on commit e5bce01 (schematic,
+   no mismatch; the locked corners through ``signoff/dev/blocks.toml``, the others through
+   ``signoff/dev/crossed.toml``, typical and slow and cold alone and the rest through ``make sweep``).
+   Each target has 2 probes after a switch and 4 after an opposite decision at every corner. The
+   offset at ``t80`` carries about half a millivolt of numerical error (see the design notes). At the
+   ramps' 20 ns a probe right after a switch of 0.1 to 0.4 VDDQ still decides wrongly, because the tap
+   and the preamplifier need more than 8 ns to settle from it, so that probe is judged at the logic's
+   compare period. By Pelgrom's rule, with A_VT of 3.9 mV um for NMOS and 2.2 mV um for PMOS from the
+   kit's mismatch file and the input devices' areas, the offset is about 4.0 mV at three sigma at the
+   top of the range and 3.6 mV at the bottom. This is arithmetic, not a simulation. Over mismatch
    samples, the calibration bench's own comparator runs found offsets of -6 to -13 mV in two samples at
-   slow (development runs), beyond this estimate, because they take in the whole path from the pad
-   through ``cmp_mux``. By Pelgrom's rule, with A_VT of
-   3.9 mV um for NMOS and 2.2 mV um for PMOS from the kit's mismatch file and the input devices' areas,
-   the offset is about 4.0 mV at three sigma at the top of the range and 3.6 mV at the bottom. This is
-   arithmetic, not a simulation.
+   slow (development runs of the first cut), because they take in the whole path from the pad through
+   ``cmp_mux``.
 
 Crossed corners
    See the section Crossed corners below.
@@ -1882,7 +1937,7 @@ Crossed corners
 runs, schematic, outside CI): slow and cold (ss devices, 1.14 V, -40 C, wcs passives), fast and hot at
 low supply (ff, 1.14 V, 105 C, bcs passives), and the passives against the devices (ss with bcs
 passives at 1.14 V and 105 C, ff with wcs passives at 1.26 V and -40 C). The ``zq`` bench ran on commit
-8007b30 (comparator clock through 50 Ohm, +-16 mV ramps, before the 0.1 ns step limit), the others on
+e5bce01 (the cascoded comparator behind the widened ``cmp_mux``, through ``make sweep``), the others on
 commit 21af7c1 (the redesigned leg, with the Vref ladder's taps where they were before they moved),
 except the slicer's row, which comes from ``signoff sim`` runs of the trimmed slicer's decision bench
 (see Slicer under Blocks, with its trim figures). Every result is below, failures too. No row of the specification is judged at these corners; the
@@ -1936,17 +1991,19 @@ failures are listed in ``signoff/pending``.
      - 2.07, 14.2, yes
      - 2.25, 14.9, yes
      - 2.01, 13.2, yes
-   * - ``zq``: p-code, n-code; failures
-     - 11, 11; the comparator's +-10 mV probes decided wrongly 4, 2 and 2 times at t40, t50 and t60
-       (offsets within 0.5 mV)
-     - 4, 4; the block draws 2.4 uA with its enable low, against the bench's 1 uA
-     - 5, 5; the probes decided wrongly 2 and 4 times at t40 and t50 (offsets within 0.5 mV)
-     - not recorded, because the run's result was not kept
+   * - ``zq``: p-code, n-code; comparator probes wrong; failures
+     - 11, 11; 0 of 24; none
+     - 4, 4; 0 of 24; the block draws 2.45 uA with its enable low, against the bench's 1 uA
+     - 5, 5; 0 of 24; none
+     - 9, 9; 0 of 24; none
 
 The first-cut slicer failed at slow and cold where its input common mode was low (0.50 V) or high
-(1.08 and 1.15 V). The trimmed slicer in the table decides every probe there. The ZQ comparator's probe
-errors at ss devices (cold, and hot with bcs passives) fall on its low common modes, and its ramps still
-found offsets under 0.5 mV. The ZQ items are not mended yet.
+(1.08 and 1.15 V). The trimmed slicer in the table decides every probe there. The first-cut ZQ
+comparator's +-10 mV probes decided wrongly 2 to 4 times at ``t40``, ``t50`` and ``t60`` at ss devices,
+because its inputs settled through ``cmp_mux`` with 40 to 60 ns time constants there (see the design
+notes). The comparator in the table decides all 24 of its +-3 mV probes at every corner (see Comparator
+under ZQ block). The ZQ block's power-down current at fast, hot and low supply is not mended. Its two
+replica legs draw about 2 uA of it through their off output devices, and it stays in the pending list.
 
 Skewed and crossed corners on the model, calibration and lane
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -470,9 +470,9 @@ Comparator latch memory
 
 Kickback offset
    The comparator's kickback settled differently on its two inputs, because the tap and the sensed node
-   had unequal impedance, and this gave 1.3 mV of offset at 0.96 V and 6 mV at 1.1 V. ``cmp_mux`` now
-   places an equal 1 pF MIM capacitor on ``inp`` and on ``inm``, and the taps' own decoupling was
-   removed.
+   had unequal impedance, and this gave 1.3 mV of offset at 0.96 V and 6 mV at 1.1 V. ``cmp_mux`` then
+   placed an equal 1 pF MIM capacitor on ``inp`` and on ``inm``, and the taps' own decoupling was
+   removed. The capacitors were taken out again later (see Comparator inputs at ss and cold).
 
 Preamplifier settling
    With 16 kOhm loads and 4 x 8 um mirrors, the preamplifier did not settle between decisions. It now
@@ -495,8 +495,8 @@ Block offset deck too slow
 
 Probes after a target switch
    At typical on ``t50``, probes alternating between +10 and -10 mV after a target switch read 0 at
-   +9.2 mV, although the slow ramp resolves 1 mV there. The cause is not found. The offset is taken from
-   the ramps, and the bench prints the probe flips.
+   +9.2 mV, although the slow ramp resolves 1 mV there. The cause was found later at ss and cold (see
+   Comparator inputs at ss and cold): the inputs had not settled through ``cmp_mux`` since the switch.
 
 Comparator deck stopped on its clock node
    In the CI run of commit dd52e75, the comparator deck of the third mismatch sample at typical stopped
@@ -533,6 +533,48 @@ Comparator deck step size
    full ramps with 0.5 ns steps stopped on a timestep too small at the clock node. The deck keeps its
    0.1 ns steps, so the ``t80`` figures stay those of earlier runs, and they carry about half a
    millivolt of numerical error.
+
+Comparator inputs at ss and cold
+   At ss devices (slow and cold, and ss with bcs passives) the first cut's +-10 mV probes decided wrongly
+   2 to 4 times at ``t40``, ``t50`` and ``t60``, while the ramps read offsets under 0.5 mV, and the
+   calibration bench's ramps at slow and cold read -3.83 mV at ``t50``. A deck of the ramps' ``ref_div``,
+   ``cmp_mux`` and ``zq_cmp`` that probes +-3 mV right after each target switch and each opposite decision
+   (development run on commit 8a2247f, slow and cold) showed why. Near 0.57 V at ss and -40 C both
+   devices of each transmission gate sit near threshold, and a 2/4 um gate measures 17 kOhm and the
+   1/2 um pad gate 43 kOhm. With 1 pF on each input, ``inp`` and ``inm`` followed the pad and the tap with
+   40 to 60 ns time constants. At the bench's 20 ns decisions a probe of -3 mV after a +3 mV one reached
+   the comparator as +0.4 to +0.8 mV, and after the switch from ``t40`` to ``t50`` the input sat 8 to
+   14 mV off for ten decisions. The latch added to it. When the latch resets, ``op`` and ``om`` jump
+   about 0.55 V above their rest, and the n pair's overlap carries 13 to 20 mV of that to inputs without
+   the capacitors, so removing the capacitors alone left ``t50`` wrong. The comparator's inputs now carry
+   only its own gates (about 0.3 pF), the select, swap and pad gates are four times as wide (the pad
+   gate's off load on the DQ pad rises from about 3 to 12 fF), and cascodes with their gates on VDD keep
+   ``op`` and ``om`` off the n pair's drains. The same debug deck then decided every probe after an
+   opposite decision at slow and cold, and every probe at the logic's 80 ns compare. At 20 ns the
+   first decision after a switch of 0.1 to 0.4 VDDQ still fails at slow and cold and at typical, because
+   the tap and the preamplifier need more than 8 ns to settle from it, so the block bench now probes at
+   the logic's compare period. The first cut's datasheet figures were measured with the capacitors:
+   at typical behind ``ref_div`` and ``cmp_mux`` offsets of +0.02, -0.54, +0.03 and +0.10 mV at ``t40``
+   to ``t80`` and a decision time of 0.89 ns, and at slow and fast, bare, offsets within the 0.4 mV ramp
+   step and decision times of 1.14 and 0.55 ns at 10 mV.
+
+Power-down current at fast, hot and low supply
+   At ff, 1.14 V and 105 C the block draws 2.40 uA from VDDQ with ``en``, ``rep_pu`` and ``rep_pd``
+   low (``zq`` block bench on commit 8a2247f, with an ammeter in each supply branch of the block in a
+   copy of its top netlist). Replica 1 draws 1.39 uA, of which 1.01 uA flows through its off pull-up
+   slices (``tx_leg``, about 140 um of PMOS at a gate drive of 0 V) into the 240 Ohm on the ZQ pin and
+   the rest through its pre-drivers. Replica 2 draws 0.58 uA through its off pull-up and pull-down in
+   series at ``ncal``, which floats at 1.12 V. ``ref_div`` draws 0.34 uA through its off 80 um
+   power-down NMOS at the bottom of the ladder (``t80`` sits at 1.139 V), ``cmp_mux`` 0.09 uA in its
+   select logic, and the ESD on the ZQ pin 1 nA. The replicas alone exceed the bench's 1 uA. They are
+   the lane's own leg. On commit e5bce01 the wider ``cmp_mux`` gates add 0.05 uA (2.45 uA in all),
+   about 0.04 uA of it from the floating ladder through the off tap and ZQ-pin gates into the 240 Ohm.
+   A header that could cut the replicas would sit in series with the calibrated
+   pull-up: at 2.4 mA it must stay under 1 Ohm to keep the leg within 0.4 %, which needs about 1.6 mm
+   of PMOS, whose own leakage is larger. The item stays open (``cross_zq_leakage``). The same DC
+   deck also reports 125 uA on VDD with ``en`` low, because its operating point leaves the comparator's
+   NOR latch at its balanced point (``q`` and ``qb`` at 0.63 V); a latch that holds either state draws
+   no such current.
 
 Replica tables swept code by code
    The I-V deck swept both replicas at all 16 codes, 48 sweeps in 35 CPU seconds. The slices sit side

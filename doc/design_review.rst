@@ -335,7 +335,9 @@ followed them. Findings 24 to 28 and 34 belong to later work and are marked as n
      - The ZQ comparator decided +-10 mV wrongly at ss devices while its ramps read offsets under 0.5 mV.
      - Medium
      - Find the cause and decide +-3 mV around the measured offset within one compare at every corner.
-     - Not built yet.
+     - The ``zq`` block bench's probes in ``make sweep`` (+-3 mV around each target's own offset, right
+       after a target switch and right after an opposite decision, one per 80 ns compare) at the three
+       locked and the six skewed and crossed corners.
    * - 25
      - CI would not land on a 2-core machine: the clean-clone CI run took 265 CPU minutes.
      - Medium
@@ -386,7 +388,7 @@ followed them. Findings 24 to 28 and 34 belong to later work and are marked as n
      - The lane at slow and cold cannot prove the comparator fix or the slicer at the ends of its range.
      - Medium
      - Block-bench probes in ``make sweep``, with the lane at slow and cold beside them.
-     - The slicer's probes are built and in ``make sweep``. The comparator's probes are not built yet.
+     - The slicer's and the comparator's probes are built and in ``make sweep``.
    * - 34
      - Level trim makes the RLM worse at slow (0.9855 against 0.994 with the ZQ codes alone).
      - Low

@@ -55,7 +55,7 @@ The three planted faults of `signoff/lane.toml` are caught (logic slip, divider 
 
 The slicer probes (`slicer_decisions`, `slicer_trim`) were run through `signoff sim` at the three locked corners and the six skewed and crossed corners of `signoff/dev/crossed.toml`, the same benches and configurations that `make sweep` runs; every figure is in the datasheet. The rest of `make sweep`, the model and calibration benches at the six skewed and crossed corners and the lane at slow and cold, ran on commit e00a1e6 (development runs, extracted leg, 127 symbols). Every run exited 0, every operating point converged at its first dynamic gmin stepping, and the lane at slow and cold read all 127 symbols with a smallest eye of 82.9 mV and 0.451 UI (datasheet, Crossed corners).
 
-Items stay open in `signoff/pending`. The CI run takes more than its 180 CPU-minute aim. The model now runs in Verilator, and every attempt is in the pending reason of `lane_cpu`. At the crossed corners the ZQ comparator's probes decided wrongly and the ZQ block's power-down current exceeded its bench's check (`make cross`, datasheet section Crossed corners).
+Items stay open in `signoff/pending`. The CI run takes more than its 180 CPU-minute aim. The model now runs in Verilator, and every attempt is in the pending reason of `lane_cpu`. At fast, hot and low supply the ZQ block's power-down current exceeds its bench's check, because of its replica legs' leakage (`make sweep`, datasheet section Crossed corners).
 
 ![Drawn unit leg](doc/plots/tx_leg_layout.png)
 
