@@ -846,7 +846,13 @@ and RLM falls from 0.994 to 0.986: RLM compares the smallest step with the large
 sits 2.3 mV above its target, within one step of the termination's code. At fast the applied p-codes
 are 2, two codes from their range end, because the leg's trim range is sized for the sheet's whole
 spread. In the CI run of commit 3c7c787, whose comparator ramps decided every 10 ns (see the design
-notes), the fast corner's pair took -1 code and p-code 1.
+notes), the fast corner's pair took -1 code and p-code 1. With the cascoded comparator behind the
+widened ``cmp_mux`` (development run of ``signoff sim signoff/lane.toml calibration --corner slow`` on
+commit e5bce01) the slow corner keeps the same ZQ codes and legs, but the termination and the pair
+searches end one code apart from the table, the pad levels read 455.0, 683.7, 912.4 and 1140.0 mV,
+and RLM is 0.994 with the trimmed codes and with the ZQ codes alone. The comparator's offsets there
+are -0.08, -0.12, -0.09 and +0.48 mV at ``t40`` to ``t80``, against -0.45, -0.40, -0.44 and -0.39 mV
+before. At typical the same run on commit e5bce01 repeats every figure of the table.
 
 Over the eight mismatch samples at typical in the same run, the pull-up legs read 234.0 to 240.6 Ohm
 and the pull-down legs 238.1 to 245.4 Ohm, the level offsets stayed within -1 to 0 codes, and the
@@ -2202,9 +2208,12 @@ termination and the ZQ block have not changed since. The ZQ codes follow the leg
 p-code 4 at fast, hot and low supply to 11 at slow and cold, and at the ZQ codes every leg reads 236.7
 to 244.2 Ohm at VDDQ/2. ZQCS kept the ZQCL codes at every corner. At fs, at slow and cold, and at fast,
 hot and low supply, the level trim takes one code off both groups, which lifts RLM from 0.979 to 0.984
-with the ZQ codes alone to 0.993 to 0.998. At slow and cold the comparator's offset read at t50 is
--3.83 mV against -0.38 to -0.41 mV at its other taps, one more sign of the comparator's trouble at ss
-devices and low temperature that the pending list holds (``cross_zq_comparator``).
+with the ZQ codes alone to 0.993 to 0.998. At slow and cold the first-cut comparator's offset read at
+t50 was -3.83 mV against -0.38 to -0.41 mV at its other taps, because its inputs had not settled
+through ``cmp_mux`` (see the design notes). With the cascoded comparator behind the widened mux (the
+calibration bench at slow and cold on commit e5bce01) the offsets read -0.09, -0.50, -0.09 and
++0.49 mV, and the codes, legs, offsets and RLM are those of the table (p-code 11, n-code 10, legs
+238.4 and 241.7 Ohm, offsets -1 and -1, RLM 0.998 and 0.979).
 
 Training on the trimmed slicer ends with a sweep of the delay judged on all three slicers, on a burst
 that starts from idle with a level 0, and keeps the centre of that window. That window lies inside the
