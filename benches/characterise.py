@@ -647,11 +647,9 @@ def step_deck(ctx, codes, levels):
     """Return the data path deck: last mux stage of each plane through the legs, channel and far end."""
     deck = front(ctx, "data step response", stdcells=True, channel=True) + [SHUNT]
     nets = code_lines(codes)
-    half = CK8_PS / 2
 
     # ck8 exactly as the lane drives it
-    deck += [f"vsrc_ck8 src_ck8 0 pulse(0 {ctx.vdd} {START_PS}p {EDGE_PS}p {EDGE_PS}p {half - EDGE_PS}p {CK8_PS}p)",
-             "xdrv_ck8 ck8 src_ck8 vbench 0 sg13g2_buf_4"]
+    deck += spice.clock_source("ck8", "ck8", ctx.vdd, START_PS * 1e-12, CK8_PS * 1e-12)
 
     # Even and odd symbols of each plane, presented after a rising ck8 edge
     # The pair of symbols 2n and 2n + 1 is held through the falling edge of period n, which the
@@ -854,15 +852,13 @@ def strobe_deck(ctx, codes, segments, stop_ps):
     # without the seeds fell through at fast_wcs.
     deck += [".options klu"] + strobe_nodesets(ctx.vdd)
     nets = code_lines(codes)
-    half = CK8_PS / 2
     pcode = " ".join(nets[f"pcode_quad{bit}"] for bit in range(4))
     ncode = " ".join(nets[f"ncode{bit}"] for bit in range(4))
 
-    # ck8q, the preamble and toggle inputs and the delay code through kit buffers
+    # ck8q from the bench clock source, the preamble and toggle inputs and the delay code through kit buffers
     # The preamble flushes the strobe muxes' latches, which come out of the operating point in either
     # state, and holds the strobe low, as in the lane.
-    deck += [f"vsrc_ck8q src_ck8q 0 pulse(0 {ctx.vdd} {START_PS}p {EDGE_PS}p {EDGE_PS}p {half - EDGE_PS}p {CK8_PS}p)",
-             "xdrv_ck8q ck8q src_ck8q vbench 0 sg13g2_buf_4"]
+    deck += spice.clock_source("ck8q", "ck8q", ctx.vdd, START_PS * 1e-12, CK8_PS * 1e-12)
     for name, preamble, toggle in (("sd0", 0, 1), ("sd1", 0, 0), ("sdb0", 1, 0), ("sdb1", 1, 1)):
         steps = [(0.0, preamble), (TOGGLE_PS, toggle)]
         deck += [f"vsrc_{name} src_{name} 0 pwl({pwl_body(steps, ctx.vdd)})",

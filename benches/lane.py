@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from benches import corner_model, measure, plots, spice
+from benches import corner_model, measure, model_run, plots, spice
 from budget import budget, energy
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -42,6 +42,10 @@ LANE_TIMEOUT = 100 * 60
 FREE_LAG = 4
 READ_AFTER = 0.9 * CK8
 STOP_MARGIN = 1.0e-9
+
+# The driver pad's first burst symbol is sought within two UIs of this lag after its ck8 source edge
+# The transmitter half took 0.86 ns at typical and 1.07 ns at slow in the CI run of commit 68d28fc.
+PAD_LAG = 1.0e-9
 
 
 def bits_of(value, width):
@@ -107,6 +111,16 @@ def lane_stop(toggle_beat, params, codes):
     return first + (SYMBOLS - 1) * UI + READ_AFTER + STOP_MARGIN
 
 
+def clock_lines():
+    """Return the deck lines of the bench clocks ck8, ck4, ck2 and ck8q, aligned as a divider aligns them."""
+    lines = []
+    clocks = {"ck8": (CK8, 0.0), "ck4": (2 * CK8, DIVIDER_LAG), "ck2": (4 * CK8, 2 * DIVIDER_LAG),
+              "ck8q": (CK8, CK8 / 4)}
+    for name, (period, lag) in clocks.items():
+        lines += [line + "\n" for line in spice.clock_source(name, name, "{vdd}", START + lag, period)]
+    return lines
+
+
 def lane_deck(header, netlist, corner, channel, codes, beats, stop):
     deck = [f"* plaq lane, PRBS-7 PAM4 through {channel}, corner {corner}\n",
             f".include {header}\n", f".include {netlist}\n", f".include {spice.STDCELLS}\n"]
@@ -120,13 +134,7 @@ def lane_deck(header, netlist, corner, channel, codes, beats, stop):
         deck.append(f"v{source} {source} 0 {{{rail}}}\n")
     deck.append("vbench vbench 0 {vdd}\n")
 
-    # Clocks as a divider aligns them, through kit buffers
-    clocks = {"ck8": (CK8, 0.0), "ck4": (2 * CK8, DIVIDER_LAG), "ck2": (4 * CK8, 2 * DIVIDER_LAG),
-              "ck8q": (CK8, CK8 / 4)}
-    for name, (period, lag) in clocks.items():
-        deck.append(f"vsrc_{name} src_{name} 0 pulse(0 {{vdd}} {START + lag:.6e} {EDGE:.1e} {EDGE:.1e} "
-                    f"{period / 2 - EDGE:.6e} {period:.6e})\n")
-        deck.append(f"xdrv_{name} {name} src_{name} vbench 0 sg13g2_buf_4\n")
+    deck += clock_lines()
 
     # Gear beats on the serialiser planes
     for plane, column in (("dm", 0), ("dl", 1)):
@@ -217,15 +225,20 @@ def free_lag(sent, received, span):
     return lag, counts[lag]
 
 
-def lane_figures(waves, symbols, vdd, vddq, slicer_delays):
+def lane_figures(waves, symbols, vdd, vddq, slicer_delays, pad_start=None, first_slot=0):
     """Decode the slicers at the trained alignment, and measure eyes at the decision instants and energy.
 
     slicer_delays holds the low, middle and high slicers' decision delays after their clock's crossing (s).
+    pad_start is the time near which the burst's first symbol starts at the driver pad, and first_slot its
+    slot in the beats, whose parity says which ck8 edge launched it. Without pad_start the pad is not timed.
     """
     time = waves["time"]
     edges = strobe_edges(waves, vdd)[:SYMBOLS]
     if len(edges) < SYMBOLS:
         raise RuntimeError(f"only {len(edges)} strobe edges reached the slicers, {SYMBOLS} needed")
+    sides = [side for _, side in edges]
+    if sides[0::2] != ["r"] * len(sides[0::2]) or sides[1::2] != ["f"] * len(sides[1::2]):
+        raise RuntimeError("the strobe edges at the slicers do not alternate from a rising edge")
     received = np.array(decisions(waves, edges, vdd))
     errors = int(np.count_nonzero(received != np.asarray(symbols)))
     lag, free_errors = free_lag(symbols, received, FREE_LAG)
@@ -235,16 +248,27 @@ def lane_figures(waves, symbols, vdd, vddq, slicer_delays):
     opening = measure.eyes(time, waves["dq"], instants, symbols, UI, by_edge=True, shifts=slicer_delays)
 
     # Scan the decision instants for the shift that would centre the eyes
-    scan = [(shift, measure.eyes(time, waves["dq"], [when + shift for when in instants], symbols, UI,
-                                 shifts=slicer_delays)["height"])
-            for shift in [step * 10e-12 for step in range(-31, 32)]
-            if instants[0] + shift - UI > time[0] and instants[-1] + shift + UI < time[-1]]
+    scan = []
+    for shift in [step * 10e-12 for step in range(-31, 32)]:
+        if instants[0] + shift - UI > time[0] and instants[-1] + shift + UI < time[-1]:
+            moved = measure.eyes(time, waves["dq"], [when + shift for when in instants], symbols, UI,
+                                 shifts=slicer_delays)
+            scan.append((shift, moved["height"], moved["width"]))
     best = max(scan, key=lambda entry: (entry[1], -abs(entry[0])))
+    figures = {}
+
+    # Time the driver pad's UIs after even and odd boundaries
+    if pad_start is not None:
+        pad = measure.pad_ui(time, waves["dq_tx"], symbols, 0.4 * vddq, vddq, UI, pad_start, span=2 * UI,
+                             parity=first_slot)
+        figures = {"ui_even_ps": round(pad["even"] * 1e12, 1), "ui_odd_ps": round(pad["odd"] * 1e12, 1),
+                   "pad_transitions": pad["transitions"]}
 
     # Energy over the 127 symbols at the receiver
     start = instants[0] + slicer_delays[1] - UI / 2
     energy = measure.energy_pj_per_bit(time, [(-waves["ivdd"], vdd), (-waves["ivddq"], vddq)],
                                        start, start + SYMBOLS * UI, BITS)
+    rise, fall = opening["rising"]["shared"], opening["falling"]["shared"]
     return {
         "symbol_errors": errors,
         "symbols": len(received),
@@ -255,34 +279,118 @@ def lane_figures(waves, symbols, vdd, vddq, slicer_delays):
         "eye_heights_mv": " ".join(f"{value * 1e3:.1f}" for value in opening["heights"]),
         "eye_widths_ui": " ".join(f"{value:.3f}" for value in opening["widths"]),
         "eye_centres_mv": " ".join(f"{value * 1e3:.1f}" for value in opening["thresholds"]),
+        "eye_rise_heights_mv": " ".join(f"{value * 1e3:.1f}" for value in rise["heights"]),
+        "eye_fall_heights_mv": " ".join(f"{value * 1e3:.1f}" for value in fall["heights"]),
+        "eye_rise_widths_ui": " ".join(f"{value:.3f}" for value in rise["widths"]),
+        "eye_fall_widths_ui": " ".join(f"{value:.3f}" for value in fall["widths"]),
+        "eye_rise_mv": round(rise["height"] * 1e3, 2),
+        "eye_fall_mv": round(fall["height"] * 1e3, 2),
+        **figures,
         "energy_pj_per_bit": round(energy, 3),
         "centring_shift_ps": round(best[0] * 1e12, 1),
         "margin_scan": scan,
     }
 
 
-def plot_eye(waves, symbols, vdd, slicer_delay, path, title):
-    """Draw the folded eye at the slicer inputs around the middle slicer's decision instant."""
+def plot_eye(waves, symbols, vdd, slicer_delays, path, title):
+    """Draw the folded eye at the slicer inputs at the decision instants, each strobe edge in its own colour.
+
+    Every symbol is drawn around the middle slicer's decision instant after its own strobe edge. Each eye's
+    opening is marked at its own slicer's instant, across its shared threshold.
+    """
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     time = waves["time"]
+    edges = strobe_edges(waves, vdd)[:SYMBOLS]
+    instants = np.array([when for when, _ in edges])
+    opening = measure.eyes(time, waves["dq"], instants, symbols, UI, shifts=slicer_delays)
+    colours = {"r": "tab:blue", "f": "tab:orange"}
     figure, axes = plt.subplots(figsize=(6, 4), dpi=90)
-    for when, _ in strobe_edges(waves, vdd)[:SYMBOLS]:
-        instant = when + slicer_delay
-        grid = instant + np.linspace(-UI, UI, 201)
-        axes.plot((grid - instant) / UI, np.interp(grid, time, waves["dq"]), color="tab:blue", alpha=0.25,
-                  linewidth=0.8)
-    axes.axvline(0, color="black", linewidth=0.8)
+    offsets = np.linspace(-UI, UI, 201)
+
+    # Draw every symbol around the middle slicer's instant
+    for when, side in edges:
+        trace = np.interp(when + slicer_delays[1] + offsets, time, waves["dq"])
+        axes.plot(offsets / UI, trace, color=colours[side], alpha=0.25, linewidth=0.7)
+
+    # Mark each eye's opening at its own slicer's instant, with the shared threshold
+    for eye, threshold in enumerate(opening["thresholds"]):
+        where = (slicer_delays[eye] - slicer_delays[1]) / UI
+        half = opening["heights"][eye] / 2
+        axes.hlines(threshold, -0.5, 0.5, color="black", linestyle="--", linewidth=0.8)
+        axes.vlines(where, threshold - half, threshold + half, color="black", linewidth=2.0)
+        axes.text(0.53, threshold, f"{threshold * 1e3:.0f} mV, eye {opening['heights'][eye] * 1e3:.0f} mV",
+                  fontsize=7, va="center")
+    for side, label in (("r", "rising strobe edge"), ("f", "falling strobe edge")):
+        axes.plot([], [], color=colours[side], linewidth=2, label=label)
+    axes.plot([], [], color="black", linewidth=2, label="opening at the decision instant")
+    axes.plot([], [], color="black", linestyle="--", linewidth=0.8, label="shared threshold")
+    axes.legend(loc="lower left", fontsize=7)
+    axes.set_xlim(-1, 1.4)
     axes.set_xlabel("time from the middle slicer's decision instant (UI)")
     axes.set_ylabel("slicer input (V)")
-    axes.set_title(title)
+    axes.set_title(title, fontsize=9)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)
+    plt.close(figure)
     plots.shrink_png(path)
     print(f"eye plot written to {path}")
+
+
+def replot(folder, eye=None, margin=None, run=None, bench="lane"):
+    """Draw the eye and the margin scan again from a lane run's folder, without simulating.
+
+    The folder is the one that signoff gives the bench at a corner: lane.txt, header.spice and the model's
+    params.txt and run.log under model/.
+    """
+    folder = pathlib.Path(folder)
+    if not (folder / "lane.txt").is_file() or not (folder / "model" / "run.log").is_file():
+        raise SystemExit(f"replot: {folder} holds no lane.txt or model/run.log")
+    params = read_params(folder / "model" / "params.txt")
+    figures, records = model_run.parse_output((folder / "model" / "run.log").read_text())
+    beats = [(fields["msb"], fields["lsb"], fields["dqs_mode"], fields["clk_gate"])
+             for kind, fields in records if kind == "beat"]
+    corner = corner_of(folder / "header.spice")
+    symbols = measure.pam4_symbols(SYMBOLS)
+    kept, _ = lane_beats(beats)
+    first = measure.burst_start(kept, symbols)
+    vdd, vddq = params["vdd"][0], params["vddq"][0]
+    slicer_delays = [params[name][0] * 1e-12 for name in ("slicer_delay_l_ps", "slicer_delay_ps",
+                                                           "slicer_delay_h_ps")]
+    names = (["dq", "clk", "clkb", "qrh", "qrm", "qrl", "qfh", "qfm", "qfl", "dq_tx", "dqs", "dqsb"]
+             + [f"i{source}" for source, _, _ in energy.SUPPLIES])
+    waves = measure.read_wrdata(folder / "lane.txt", names)
+    for rail in ("vdd", "vddq"):
+        waves[f"i{rail}"] = sum(waves[f"i{source}"] for source, supply, _ in energy.SUPPLIES if supply == rail)
+    print(f"replot: {folder} at {corner}, dly_code {figures.get('dly_code')}, burst from slot {first}", flush=True)
+    result = lane_figures(waves, symbols, vdd, vddq, slicer_delays, pad_start(first), first)
+    scan = result.pop("margin_scan")
+    print_figures(result, scan, first)
+    title = plot_title(bench, corner, run)
+    if eye:
+        plot_eye(waves, symbols, vdd, slicer_delays, eye, title)
+    if margin:
+        plot_margin(scan, margin, title)
+    return 0
+
+
+def read_params(path):
+    """Return a model parameter file as name -> list of values."""
+    params = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        if line.strip():
+            name, index, value = line.split()
+            params.setdefault(name, []).append(float(value))
+    return params
+
+
+def corner_of(header):
+    """Return the corner that a run's header names on its title line."""
+    title = pathlib.Path(header).read_text().splitlines()[0]
+    return title.lstrip("*").strip()
 
 
 def run_lane(bench, plot=None):
@@ -306,16 +414,13 @@ def run_lane(bench, plot=None):
     decision = params["slicer_delays_ps"]
     slicer_delays = [decision[name] * 1e-12 for name in "lmh"]
     print("slicer decision delays (ps): " + ", ".join(f"{name} {decision[name]:.1f}" for name in "lmh"))
-    figures = lane_figures(waves, symbols, ctx.vdd, ctx.vddq, slicer_delays)
+    figures = lane_figures(waves, symbols, ctx.vdd, ctx.vddq, slicer_delays, pad_start(first), first)
     figures["model_eye_error_pct"] = round(
         abs(model["model_eye_mv"] - figures["eye_height_mv"]) / figures["eye_height_mv"] * 100, 2)
     print(f"model_eye_height_mv: {model['model_eye_mv']}")
     print(f"model_symbol_errors = {model['symbol_errors']}")
     scan = figures.pop("margin_scan")
-    for key in ["eye_heights_mv", "eye_widths_ui", "eye_centres_mv"]:
-        print(f"{key}: {figures.pop(key)}")
-    for key, value in figures.items():
-        print(f"{key} = {value}")
+    print_figures(figures, scan, first)
 
     # Split the energy by supply over the total's own window
     start = strobe_edges(waves, ctx.vdd)[0][0] + slicer_delays[1] - UI / 2
@@ -334,16 +439,60 @@ def run_lane(bench, plot=None):
         print(f"budget: {line}")
     print(f"budget_eye_mv = {table['budget_eye_mv']:.2f}")
     print(f"cpu_minutes: {corner_model.cpu_minutes():.1f}")
+    title = plot_title(bench, ctx.corner)
     if plot:
-        plot_eye(waves, symbols, ctx.vdd, slicer_delays[1], plot,
-                 f"{bench}, {ctx.corner} corner, extracted leg, {SYMBOLS} symbols")
+        plot_eye(waves, symbols, ctx.vdd, slicer_delays, plot, title)
     if os.environ.get("PLAQ_MARGIN_PLOT"):
-        plots.margin_scan([shift * 1e12 for shift, _ in scan], [height * 1e3 for _, height in scan],
-                          os.environ["PLAQ_MARGIN_PLOT"], f"{bench}, {ctx.corner} corner, extracted leg, {SYMBOLS} symbols")
+        plot_margin(scan, os.environ["PLAQ_MARGIN_PLOT"], title)
     return 0
 
 
+def pad_start(first):
+    """Return when the burst's first symbol is due at the driver pad, from its slot in the beats."""
+    return START + corner_model.DATA_LAT_PS * 1e-12 + first * UI + PAD_LAG
+
+
+def plot_title(bench, corner, run=None):
+    """Return a plot title naming the bench, the corner, the leg and the symbol count, and the run if given."""
+    title = f"{bench}, {corner} corner, extracted leg, {SYMBOLS} symbols"
+    return f"{title}\n{run}" if run else title
+
+
+def print_figures(figures, scan, first):
+    """Print the lane's detail lines and its figures, then the margin scan."""
+    for key in ["eye_heights_mv", "eye_widths_ui", "eye_centres_mv", "eye_rise_heights_mv", "eye_fall_heights_mv",
+                "eye_rise_widths_ui", "eye_fall_widths_ui"]:
+        print(f"{key}: {figures.pop(key)}")
+    if "ui_even_ps" in figures:
+        launched = "rising" if first % 2 == 0 else "falling"
+        print(f"pad timing: {figures.pop('pad_transitions')} symmetric transitions; the even UI holds the symbols "
+              f"launched on ck8's {launched} edge and read on the strobe's rising edge")
+    for key, value in figures.items():
+        print(f"{key} = {value}")
+    print("margin_scan (shift ps, smallest eye mV, narrowest eye UI): "
+          + ", ".join(f"{shift * 1e12:+.0f} {height * 1e3:.1f} {width:.3f}" for shift, height, width in scan))
+    opened = [shift for shift, height, _ in scan if height > 0]
+    if opened:
+        print(f"margin_scan_open_ps: {min(opened) * 1e12:+.0f} to {max(opened) * 1e12:+.0f}")
+
+
+def plot_margin(scan, path, title):
+    """Draw the margin scan's smallest eye height against the shift of the decision instants."""
+    plots.margin_scan([shift * 1e12 for shift, _, _ in scan], [height * 1e3 for _, height, _ in scan], path, title)
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["replot"]:
+        parser = argparse.ArgumentParser(description="redraw a lane run's eye and margin scan from its folder")
+        parser.add_argument("replot")
+        parser.add_argument("folder", help="the run's folder at one corner, holding lane.txt")
+        parser.add_argument("--eye", help="draw the eye into this PNG")
+        parser.add_argument("--margin", help="draw the margin scan into this PNG")
+        parser.add_argument("--run", help="the run's name for the plot titles, such as its commit")
+        parser.add_argument("--bench", default="lane", help="the bench's name for the plot titles")
+        args = parser.parse_args(argv)
+        return replot(args.folder, args.eye, args.margin, args.run, args.bench)
     parser = argparse.ArgumentParser(description="plaq command benches")
     parser.add_argument("bench", choices=["lane", "lane_6db", "strobe_delay", "calibration", "model", "logic", "reset",
                                           "flow"])

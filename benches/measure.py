@@ -167,7 +167,8 @@ def eyes(t, v, instants, levels, ui, by_edge=False, step=0.5e-12, shifts=(0.0, 0
     taken with one threshold per eye over all symbols, because the slicers of
     both strobe edges share one Vref per level. With by_edge, even indices are
     also measured alone as rising strobe edges and odd as falling, each with
-    its own thresholds, as detail under "rising" and "falling". shifts moves
+    its own thresholds, as detail under "rising" and "falling", and with the
+    shared thresholds under "shared" in each. shifts moves
     each eye's reading (low, middle, high) to its own slicer's decision instant.
     """
     t = np.asarray(t, dtype=float)
@@ -192,12 +193,93 @@ def eyes(t, v, instants, levels, ui, by_edge=False, step=0.5e-12, shifts=(0.0, 0
     if not by_edge:
         return result
 
-    # Measure each strobe edge alone
+    # Measure each strobe edge alone, with its own thresholds and with the shared ones
     parity = np.arange(len(instants)) % 2
     for name, remainder in (("rising", 0), ("falling", 1)):
         chosen = covered & (parity == remainder)
         result[name] = _eye_group(t, v, instants[chosen], levels[chosen], ui, step, shifts)
+        result[name]["shared"] = _edge_eyes(t, v, instants[chosen], levels[chosen], ui, step, shifts,
+                                            result["thresholds"])
     return result
+
+
+def _edge_eyes(t, v, instants, levels, ui, step, shifts, thresholds):
+    """Return heights and widths of one strobe edge's three eyes at the thresholds that both edges share.
+
+    An eye's height is its own opening at the decision instant, and it reads 0 where the shared threshold
+    lies outside that opening, because the edge's slicers would then misread at it. The width is the open
+    span around the instant against the shared threshold.
+    """
+    half = int(math.ceil(ui / 2 / step))
+    offsets = np.linspace(-ui / 2, ui / 2, 2 * half + 1)
+    heights, widths = [], []
+    for lower, threshold in enumerate(thresholds):
+        wave = np.interp(instants[:, None] + shifts[lower] + offsets[None, :], t, v)
+        top = wave[levels == lower + 1].min(axis=0)
+        bottom = wave[levels == lower].max(axis=0)
+        margin = np.minimum(top - threshold, threshold - bottom)
+        heights.append(top[half] - bottom[half] if margin[half] > 0 else 0.0)
+        widths.append(_open_span(margin, offsets, half) / ui)
+    return {"heights": np.array(heights), "widths": np.array(widths), "height": min(heights), "width": min(widths)}
+
+
+def pad_ui(t, v, levels, low, high, ui, start, span=None, parity=0):
+    """Return the UI after even and after odd symbol boundaries at a driver pad, from symmetric transitions.
+
+    levels are the symbols sent, level 0 at low volts and level 3 at high. Symbol k is found to start near
+    start + k ui by matching the pad at every symbol's middle against the ideal levels within +-span. Only
+    transitions 0 to 3, 3 to 0, 1 to 2 and 2 to 1 are timed, each where it crosses the middle of the swing,
+    because they cross it at the same point of their edge. Boundary k (the start of symbol k) counts as even
+    when k + parity is even. The crossing times are fitted with one two-UI period and one even UI, so that
+    the pattern's own spread averages out.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    levels = np.asarray(levels, dtype=int)
+    span = ui if span is None else span
+    if len(t) != len(v) or len(t) < 2:
+        raise ValueError("t and v must have the same length of at least 2")
+    if np.any((levels < 0) | (levels > 3)) or len(levels) < 8:
+        raise ValueError("need at least 8 sent levels, each 0..3")
+    if not high > low:
+        raise ValueError(f"level 3 at {high} V must lie above level 0 at {low} V")
+    if start - span < t[0] or start + span + (len(levels) - 0.5) * ui > t[-1]:
+        raise ValueError("the symbols and the alignment span do not lie inside the waveform")
+
+    # Align the symbols with the pad
+    ideal = low + (high - low) * levels / 3
+    middles = (np.arange(len(levels)) + 0.5) * ui
+    candidates = start + np.arange(-span, span + 0.5e-12, 1e-12)
+    errors = np.array([np.sum((np.interp(first + middles, t, v) - ideal) ** 2) for first in candidates])
+    best = np.nonzero(errors <= errors.min() * 1.05 + 1e-12)[0]
+    first = candidates[best[len(best) // 2]]
+
+    # Time every symmetric transition at the middle of the swing
+    threshold = (low + high) / 2
+    edges = crossings(t, v, threshold)
+    boundaries, times = [], []
+    for index in range(1, len(levels)):
+        if levels[index - 1] + levels[index] != 3:
+            continue
+        nominal = first + index * ui
+        near = edges[np.abs(edges - nominal) < ui / 2]
+        if not len(near):
+            raise ValueError(f"the {levels[index - 1]} to {levels[index]} transition at symbol {index} does not "
+                             f"cross {threshold:.3f} V within half a UI")
+        boundaries.append(index + parity)
+        times.append(near[np.argmin(np.abs(near - nominal))])
+    boundaries = np.array(boundaries)
+    odd = boundaries % 2
+    if np.count_nonzero(odd) < 2 or np.count_nonzero(odd == 0) < 2:
+        raise ValueError("need at least two symmetric transitions at even and at odd boundaries")
+
+    # Fit time = offset + period * pair + even UI * odd boundary
+    basis = np.stack([np.ones(len(boundaries)), boundaries // 2, odd], axis=1)
+    fit = np.linalg.lstsq(basis, np.array(times), rcond=None)[0]
+    period, even = fit[1], fit[2]
+    residual = np.array(times) - basis @ fit
+    return {"even": float(even), "odd": float(period - even), "transitions": len(times), "start": float(first),
+            "residual_rms": float(np.sqrt(np.mean(residual ** 2)))}
 
 
 def energy_pj_per_bit(t, currents_and_volts, t0, t1, bits):

@@ -95,7 +95,7 @@ def build(context, words, lag):
               ".control",
               "set wr_singlescale",
               "run",
-              "wrdata waves.txt v(q) v(ck2) v(ck8)",
+              "wrdata waves.txt v(q) v(ck2) v(ck8) v(xplane.ck8t) v(xplane.ck8c)",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n", launches
@@ -182,6 +182,18 @@ def edge_figures(time, wave, level, ck8_rise, ck8_edges):
     return widths, dcd
 
 
+def high_time(time, wave, level, start):
+    """Return the mean high time of a clock after start, from whole pulses."""
+    rising = crossings(time, wave, level, +1)
+    falling = crossings(time, wave, level, -1)
+    rising = rising[rising > start]
+    falling = falling[falling > rising[0]] if rising.size else falling[:0]
+    count = min(len(rising), len(falling))
+    if count < 2:
+        raise ValueError(f"fewer than two whole pulses at {level:.3f} V after {start * 1e9:.2f} ns")
+    return float(np.mean(falling[:count] - rising[:count]))
+
+
 def measure(time, q, ck2, ck8, vdd, words, launches):
     """Return the received words and the figures of one run."""
     ck2_rise = crossings(time, ck2, vdd / 2, +1)
@@ -225,8 +237,10 @@ def main():
 
     # read waves
     print("measuring", flush=True)
-    data = read_table(folder / "waves.txt", 3)
+    data = read_table(folder / "waves.txt", 5)
     received, figures = measure(data[:, 0], data[:, 1], data[:, 2], data[:, 3], context.vdd, words, launches)
+    for name, column in (("ck8", 3), ("ck8t", 4), ("ck8c", 5)):
+        figures[f"{name}_high_ps"] = high_time(data[:, 0], data[:, column], context.vdd / 2, launches[1]) * 1e12
     for k, value in enumerate(received, start=1):
         print(f"word {k}: sent {words[k]}, received {value}", flush=True)
     for name, value in figures.items():

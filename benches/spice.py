@@ -118,6 +118,26 @@ def measures(log):
     return values
 
 
+# Bench clock source
+# A clock source holds its duty cycle at its output pin, so a bench clock is a 50 % pulse with 50 ps edges behind
+# 100 Ohm. The kit's buf_4 that drove the clocks before rose about 9 ps slower than it fell into the lane's
+# load (13 ps at slow), which shortened every even UI at the pad by that much.
+CLOCK_SOURCE_OHM = 100
+CLOCK_EDGE = 50e-12
+
+
+def clock_source(name, net, high, delay, period):
+    """Return the two deck lines of a bench clock on net: a 50 % pulse from delay (s) behind the source's resistance.
+
+    high is the pulse's top, a number or a deck expression such as {vdd}.
+    """
+    if not 0 < 2 * CLOCK_EDGE < period / 2:
+        raise ValueError(f"a {period * 1e12:.0f} ps clock leaves no flat top between {CLOCK_EDGE * 1e12:.0f} ps edges")
+    return [f"vsrc_{name} src_{name} 0 pulse(0 {high} {delay:.6e} {CLOCK_EDGE:.1e} {CLOCK_EDGE:.1e} "
+            f"{period / 2 - CLOCK_EDGE:.6e} {period:.6e})",
+            f"rsrc_{name} src_{name} {net} {CLOCK_SOURCE_OHM}"]
+
+
 # Slicer offset trim: five code pins, ocode0 the least significant, and the middle code
 TRIM_BITS = 5
 TRIM_MID = 16

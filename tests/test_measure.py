@@ -440,3 +440,94 @@ def test_read_wrdata_rejects_bad_files(tmp_path, damage):
         path.write_text("\n".join(" ".join(row) for row in fields) + "\n")
     with pytest.raises(FileNotFoundError if damage == "missing" else ValueError):
         measure.read_wrdata(path, names)
+
+
+@pytest.mark.parametrize("extra", [15e-12, -20e-12])
+def test_pad_ui_finds_even_and_odd_ui(extra):
+    print(f"Even-index symbols {extra * 1e12:+.0f} ps longer, timed at the pad from symmetric transitions")
+    t, v, _, sent, _ = build(LEVELS, even_extra=extra)
+    start = (PAD * UI) + 40e-12
+    result = measure.pad_ui(t, v, sent, LEVELS[0], LEVELS[3], UI, start, span=UI)
+    print("even", result["even"] * 1e12, "odd", result["odd"] * 1e12, "transitions", result["transitions"])
+
+    # The ramps are linear and centred on their edges, so every symmetric crossing sits on its boundary
+    assert result["even"] == pytest.approx(UI + extra, abs=0.05e-12)
+    assert result["odd"] == pytest.approx(UI - extra, abs=0.05e-12)
+    assert result["start"] == pytest.approx(PAD * UI, abs=20e-12)
+    assert result["transitions"] == sum(1 for index in range(1, len(sent)) if sent[index - 1] + sent[index] == 3)
+
+    # Check the parity names the boundary, not the index
+    swapped = measure.pad_ui(t, v, sent, LEVELS[0], LEVELS[3], UI, start, span=UI, parity=1)
+    assert swapped["even"] == pytest.approx(UI - extra, abs=0.05e-12)
+
+
+def test_pad_ui_fails_on_bad_input():
+    print("Pad UI: a flat pad, swapped levels and a short waveform must fail")
+    t, v, _, sent, _ = build(LEVELS)
+    with pytest.raises(ValueError):
+        measure.pad_ui(t, np.full_like(v, 0.84), sent, LEVELS[0], LEVELS[3], UI, PAD * UI)
+    with pytest.raises(ValueError):
+        measure.pad_ui(t, v, sent, LEVELS[3], LEVELS[0], UI, PAD * UI)
+    with pytest.raises(ValueError):
+        measure.pad_ui(t[: len(t) // 2], v[: len(v) // 2], sent, LEVELS[0], LEVELS[3], UI, PAD * UI)
+    with pytest.raises(ValueError):
+        measure.pad_ui(t, v, [0, 3, 5, 1, 2, 0, 3, 1], LEVELS[0], LEVELS[3], UI, PAD * UI)
+
+
+@pytest.mark.parametrize("low_edge", ["rising", "falling"])
+def test_edge_eyes_at_shared_thresholds(low_edge):
+    print(f"{low_edge.capitalize()}-edge symbols at level 3 sit 30 mV low, read at the shared thresholds")
+    low = [0.48, 0.72, 0.96, 1.17]
+    if low_edge == "rising":
+        t, v, instants, sent, reference = build(low, odd_level_volts=LEVELS)
+    else:
+        t, v, instants, sent, reference = build(LEVELS, odd_level_volts=low)
+    result = measure.eyes(t, v, instants, sent, UI, by_edge=True)
+    other = "falling" if low_edge == "rising" else "rising"
+    print(low_edge, result[low_edge]["shared"]["heights"], other, result[other]["shared"]["heights"])
+
+    # Check the smaller edge reads 210 mV on its top eye and the other the full 240 mV
+    assert np.allclose(result[low_edge]["shared"]["heights"], [0.24, 0.24, 0.21], atol=1e-6)
+    assert np.allclose(result[other]["shared"]["heights"], [0.24, 0.24, 0.24], atol=1e-6)
+    assert result[low_edge]["shared"]["height"] == pytest.approx(0.21, abs=1e-6)
+    assert result[other]["shared"]["height"] == pytest.approx(0.24, abs=1e-6)
+
+
+
+def test_edge_eye_widths_at_shared_thresholds():
+    print("Rising-edge symbols 40 mV higher: each edge's width at the shared thresholds, 20 mV off its centre")
+    higher = [level + 0.04 for level in LEVELS]
+    t, v, instants, sent, reference = build(higher, odd_level_volts=LEVELS)
+    result = measure.eyes(t, v, instants, sent, UI, by_edge=True)
+    print("own", result["rising"]["widths"], "shared", result["rising"]["shared"]["widths"])
+
+    # Check that the shared threshold moves every width off the edge's own
+    volts, boundaries, levels, chosen = reference
+    for name, start in (("rising", 0), ("falling", 1)):
+        own = reference_eyes(volts, boundaries, levels, chosen[start::2], instants[start::2])
+        assert np.allclose(result[name]["shared"]["heights"], own[0], atol=1e-6)
+        assert np.allclose(result[name]["widths"], own[1], atol=0.002)
+        assert np.all(np.abs(result[name]["shared"]["widths"] - own[1]) > 0.003)
+    assert np.allclose(result["thresholds"], [0.62, 0.86, 1.10], atol=1e-6)
+
+
+def test_edge_eye_reads_zero_when_the_shared_threshold_lies_outside():
+    print("Falling-edge symbols 150 mV and 300 mV higher: inside and outside each edge's eyes")
+    higher = [level + 0.15 for level in LEVELS]
+    t, v, instants, sent, _ = build(LEVELS, odd_level_volts=higher)
+    result = measure.eyes(t, v, instants, sent, UI, by_edge=True)
+    print("pooled", result["heights"], "rising", result["rising"]["shared"]["heights"],
+          "falling", result["falling"]["shared"]["heights"])
+
+    # The pooled eye is 240 - 150 = 90 mV and its threshold 75 mV above each edge's centre
+    assert np.allclose(result["heights"], [0.09, 0.09, 0.09], atol=1e-6)
+    assert np.allclose(result["rising"]["shared"]["heights"], [0.24, 0.24, 0.24], atol=1e-6)
+    assert np.allclose(result["falling"]["shared"]["heights"], [0.24, 0.24, 0.24], atol=1e-6)
+    higher = [level + 0.30 for level in LEVELS]
+    t, v, instants, sent, _ = build(LEVELS, odd_level_volts=higher)
+    result = measure.eyes(t, v, instants, sent, UI, by_edge=True)
+    print("closed: pooled", result["heights"], "rising", result["rising"]["shared"]["heights"])
+    assert np.allclose(result["heights"], [-0.06, -0.06, -0.06], atol=1e-6)
+    assert np.allclose(result["rising"]["heights"], [0.24, 0.24, 0.24], atol=1e-6)
+    assert np.allclose(result["rising"]["shared"]["heights"], [0.0, 0.0, 0.0])
+    assert np.allclose(result["falling"]["shared"]["heights"], [0.0, 0.0, 0.0])

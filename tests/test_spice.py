@@ -199,3 +199,17 @@ def test_true_gmin_stepping_passes():
                             "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
                             "Note: True gmin stepping completed")
     assert spice.log_failures(log) == []
+
+
+def test_clock_source_is_a_fifty_percent_pulse_behind_its_resistance():
+    print("Bench clock source: 50 % crossings half a period apart, behind the source's resistance")
+    lines = spice.clock_source("ck8", "ck8", "{vdd}", 0.5e-9, 1.25e-9)
+    fields = lines[0].split("pulse(")[1].rstrip(")").split()
+    delay, rise, fall, width, period = (float(value) for value in fields[2:])
+    high = (rise + width + fall / 2) - rise / 2
+    print("pulse", fields, "high", high)
+    assert high == pytest.approx(period / 2, abs=1e-15) and period == pytest.approx(1.25e-9)
+    assert delay == pytest.approx(0.5e-9) and rise == fall == spice.CLOCK_EDGE
+    assert lines[1].split() == ["rsrc_ck8", "src_ck8", "ck8", str(spice.CLOCK_SOURCE_OHM)]
+    with pytest.raises(ValueError):
+        spice.clock_source("ck", "ck", 1.2, 0.0, 150e-12)
