@@ -23,7 +23,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LEG_GDS := build/gds/tx_leg.gds
 LEG_EXTRACTED := build/extracted/tx_leg.merged.spice
 
-.PHONY: test venv unit layout layout-plot extracted signoff lane strobe-delay flow channel eye trace margin blocks $(BLOCKS) cross sweep \
+.PHONY: test venv unit layout layout-plot extracted signoff lane strobe-delay flow channel eye trace margin replot blocks $(BLOCKS) cross sweep \
         clean
 
 # Unit tests beside every signoff configuration
@@ -95,6 +95,14 @@ trace: venv extracted
 
 margin: venv extracted
 	PLAQ_MARGIN_PLOT=$(CURDIR)/doc/plots/margin_slow.png $(SIM) lane --corner slow
+
+# Eye and margin scan drawn again from existing lane run folders, without simulating
+# RUNS holds one folder a corner, as signoff leaves them; RUN_NAME names the run in the titles.
+RUNS ?= build/signoff/lane/spec/lane
+RUN_NAME ?=
+replot: venv
+	$(PYTHON) -m benches.lane replot $(RUNS)/typical --eye doc/plots/eye_typical.png --run "$(RUN_NAME)"
+	$(PYTHON) -m benches.lane replot $(RUNS)/slow --margin doc/plots/margin_slow.png --run "$(RUN_NAME)"
 
 # Block benches at one corner
 blocks: $(BLOCKS)

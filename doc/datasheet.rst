@@ -100,20 +100,74 @@ a level 0 next to a level 3 (design notes, Slicer aperture wider than the eye).
 
 .. image:: plots/eye_typical.png
 
-The eye above is the typical lane folded around the middle slicer's decision instant, both strobe
-edges overlaid (``make eye``, a ``signoff sim`` run on commit 66b3470, extracted leg, 127 symbols). It
-shows the first-cut slicer and has not been drawn again for the trimmed one.
+The eye above is the typical lane at its decision instants. Every symbol is drawn around the middle
+slicer's decision instant after its own strobe edge, the rising edge's symbols in blue and the falling
+edge's in orange, the three shared thresholds are dashed, and each eye's opening is marked at its own
+slicer's instant. ``make replot RUNS=FOLDER RUN_NAME=NAME`` draws it and the margin scan again from a
+lane run's folders without simulating, and the title names the bench, the corner and the run.
 
 Margin scan
 ~~~~~~~~~~~
 
 .. image:: plots/margin_slow.png
 
-The margin scan shifts every decision instant of the slow lane by the same time and reads the smallest
-of the three eyes again (``make margin``, a ``signoff sim`` run of the lane bench at slow on the design of
-commit 66b3470 with the supplies split by block, extracted leg, 127 symbols). The smallest eye stays above
-45 mV from about 110 ps before to 110 ps after the trained instant and peaks near 86 mV about 90 ps after
-it. It falls faster on the late side, where the next symbol's transition arrives.
+The margin scan shifts every decision instant of the lane by the same time and reads the smallest of
+the three eyes again, and the lane prints it at every corner. In the CI run of commit 68d28fc
+(extracted leg, 127 symbols) the smallest eye stays above 45 mV from 150 ps before the trained instant to
+80, 60 and 110 ps after it at typical, slow and fast, and peaks at 94.5, 86.7 and 109.8 mV 60, 40 and
+80 ps after it (``centring_shift_ps``). It rises slowly on the early side, where the channel's tail of
+earlier symbols still settles, and falls within about 40 ps on the late side, where the next symbol's
+transition arrives. Training keeps the centre of the slicers' error-free delay window, which lies 25 to
+45 ps later than the centre of the 45 mV window, so the height that it leaves unused (9 to 17 mV) would
+cost all but 20 to 30 ps of the late timing margin, less than two delay steps at slow. Training is
+therefore not moved towards the highest eye.
+
+Duty cycle at the driver pad
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The last ``ser_mux2`` passes the even symbols while ck8 is high, so the high phase of ck8 at its select
+sets the UI of every symbol launched on ck8's rising edge (``ui_even_ps``), and the low phase the UI of
+the others (``ui_odd_ps``). The lane times both at the driver pad from the symmetric transitions (0 to 3,
+3 to 0, 1 to 2, 2 to 1), which cross the middle of the swing at the same point of their edge. It also
+prints the smallest eye of each strobe edge's slicers (``eye_rise_mv``, ``eye_fall_mv``), read at their
+own decision instants against the thresholds that both edges share.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - UI after ck8's rising and falling edge, kit buffer clocks, CI run of commit 68d28fc (ps)
+     - 610.6, 639.7
+     - 605.4, 644.9
+     - 616.2, 634.0
+   * - UI after ck8's rising and falling edge, 50 % clocks behind 100 Ohm, commit 523440a (ps)
+     - 638.8, 611.4
+     - 642.1, 608.1
+     - FASTUI
+   * - Smallest eye of the rising and the falling edge, CI run of commit 68d28fc (mV)
+     - 91.1, 116.8
+     - 88.0, 109.5
+     - 99.6, 121.7
+   * - Smallest eye of the rising and the falling edge, commit 523440a (mV)
+     - 90.0, 104.9
+     - 86.2, 92.6
+     - FASTEYE
+
+The figures of commit 523440a are development runs of the lane bench (``signoff sim``, extracted leg, 127
+symbols). The UI after an even and an odd boundary must each stay within 10 ps of 625 ps, and at present
+neither clock source meets that. The transmitter half turns its clock's edge shape into a duty-cycle
+error of its own in ``clk_buf`` (design notes, Even and odd UIs at the driver pad): with a 50 % clock of
+50 ps edges at its pin it lengthens the UI after ck8's rising edge by 14 ps at typical and 17 ps at slow.
+The UI at the pad follows the high phase of ck8 at the pin one for one, so until ``clk_buf`` is mended the
+transmitter leaves no room for a duty-cycle error of its clock within the 10 ps target.
+
+The rising edge's eye is the smaller one for two reasons that have nothing to do with the duty cycle.
+Burst symbol 0, the first level 0 after idle, is read on a rising edge and bounds the low eye, and the
+symbols that bound the middle and high eyes (88 and 24, 98 and 60) have even indices too. At fast in the
+CI run the rising edge read the longer UI and its eye was still 22 mV the smaller.
 
 Eye budget
 ~~~~~~~~~~

@@ -26,6 +26,56 @@ Divider lag too large
    With each divided clock 350 ps behind the faster one at the slow corner, the last stage missed setup
    and the word slipped by two UIs. The window is about 300 ps at slow, and the lane bench uses 100 ps.
 
+Even and odd UIs at the driver pad
+   In the CI run of commit 68d28fc the pad held every symbol launched on ck8's rising edge for 610.6,
+   605.4 and 616.2 ps at typical, slow and fast, and every other symbol for the rest of the 1250 ps
+   period. The fast lane's burst starts in an odd slot, which made its alternation look reversed when
+   counted from the burst. The ``tx_half`` block bench (``benches/tx_half.py``, schematic with the
+   extracted leg, on the circuits of commit 8a2247f) drives the transmitter half on the channel with the
+   lane's clocks and data and times the UI after each ck8 edge at every stage:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Stage (UI after ck8's rising edge, ps)
+        - typical
+        - slow
+        - fast
+      * - ck8 at the clock pin, kit ``sg13g2_buf_4`` from a 50 % pulse
+        - 616.3
+        - 611.6
+        - 617.0
+      * - ``clk_buf`` true output, high time
+        - 613.7
+        - 607.4
+        - 615.7
+      * - ``clk_buf`` complement output, low time
+        - 606.3
+        - 601.0
+        - 612.4
+      * - ``ser_mux2`` output
+        - 610.8
+        - 605.6
+        - 614.7
+      * - Driver pad
+        - 609.6
+        - 604.2
+        - 613.7
+
+   The kit buffer that stood for the clock source rose slower than it fell and took 8.0 to 13.4 ps off
+   the high phase. ``clk_buf`` took a further 2 to 6 ps, mostly on its complement output, and
+   ``oe_split``, the pre-drivers and the legs moved the UI by less than 1.5 ps. The bench clocks are now
+   a 50 % pulse with 50 ps edges behind 100 Ohm, as a clock source that holds its duty cycle at its pin
+   (commit 523440a). With that source the typical run of the same bench reads 625.1 ps at the clock pin,
+   638.4 ps high on the true output and 633.6 ps low on the complement, and 636.8 ps at the pad. What
+   ``clk_buf`` adds to the phase that passes even data thus turns from -3 ps (true) and -10 ps
+   (complement) behind the kit buffer to +13 and +9 ps behind equal edges, so it depends on the shape of
+   its input edge, and ``clk_buf`` is the stage that sets the remaining error. Its split inverter (1.3 and 0.9 um) and its drivers
+   (4.48 and 2.96 um) are not sized for a threshold at VDD/2, and that is the likely cause, not yet
+   confirmed. The fix left to do is to size its split inverter, pass gate and drivers so that both
+   outputs keep the input's duty cycle for input edges of 30 to 60 ps at every corner, checked with
+   ``tx_half`` and then the lane at three corners, because every clock of the lane passes through it.
+
 Driver
 ------
 
