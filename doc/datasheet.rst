@@ -146,7 +146,7 @@ own decision instants against the thresholds that both edges share.
    * - UI after ck8's rising and falling edge, 50 % clocks behind 100 Ohm, commit 523440a (ps)
      - 638.8, 611.4
      - 642.1, 608.1
-     - FASTUI
+     - 635.2, 615.0
    * - Smallest eye of the rising and the falling edge, CI run of commit 68d28fc (mV)
      - 91.1, 116.8
      - 88.0, 109.5
@@ -154,13 +154,13 @@ own decision instants against the thresholds that both edges share.
    * - Smallest eye of the rising and the falling edge, commit 523440a (mV)
      - 90.0, 104.9
      - 86.2, 92.6
-     - FASTEYE
+     - 94.4, 117.4
 
 The figures of commit 523440a are development runs of the lane bench (``signoff sim``, extracted leg, 127
 symbols). The UI after an even and an odd boundary must each stay within 10 ps of 625 ps, and at present
 neither clock source meets that. The transmitter half turns its clock's edge shape into a duty-cycle
 error of its own in ``clk_buf`` (design notes, Even and odd UIs at the driver pad): with a 50 % clock of
-50 ps edges at its pin it lengthens the UI after ck8's rising edge by 14 ps at typical and 17 ps at slow.
+50 ps edges at its pin it lengthens the UI after ck8's rising edge by 14, 17 and 10 ps at typical, slow and fast.
 The UI at the pad follows the high phase of ck8 at the pin one for one, so until ``clk_buf`` is mended the
 transmitter leaves no room for a duty-cycle error of its clock within the 10 ps target.
 
