@@ -136,11 +136,11 @@ def model_image(ctx):
 def calibrate(ctx, params, image=None):
     """Run reset, ZQCL, level trim and one ZQCS on the model and return its figures.
 
-    image is the model testbench's build, or None to build it in the calibration's folder.
+    image is the model testbench's build, or None for a quick build in the calibration's folder.
     """
     folder = ctx.folder / "calibration_model"
     return model_run.run(folder, model_parameters(params), testbench="model_tb", plusargs=["+mode=calibration"],
-                         image=image)
+                         image=image, quick=image is None)
 
 
 def train(ctx, params, image=None):

@@ -22,12 +22,15 @@ FINISH = re.compile(r"^- \S+:\d+: Verilog \$finish$")
 
 # Verilator build
 # The C++ is built at -O1 as one compilation unit, which gave the least CPU for a build and a bench's runs.
-# Loops stay loops, because unrolled ones copy the inlined DC solver many times and double the C++. The slicers'
-# first stages trade one probe with the channel for each grid point within a single time step, so the active
-# region may take far more than Verilator's default 100 passes to settle.
+# A quick build at -O0, the runtime library included, takes about 9 CPU s instead of 16 and runs three to six
+# times slower, which pays only for an image that runs once and briefly. Loops stay loops, because unrolled ones
+# copy the inlined DC solver many times and double the C++. The slicers' first stages trade one probe with the
+# channel for each grid point within a single time step, so the active region may take far more than
+# Verilator's default 100 passes to settle.
 VERILATOR_OPTIONS = ["--binary", "--timing", "-Wno-fatal", "-j", "1", "--x-assign", "0", "--x-initial", "0",
                      "--unroll-count", "1", "--converge-limit", "100000"]
 MAKE_OPTIONS = "VM_PARALLEL_BUILDS=0 OPT_FAST=-O1"
+QUICK_MAKE_OPTIONS = "VM_PARALLEL_BUILDS=0 OPT_FAST=-O0 OPT_GLOBAL=-O0"
 
 
 class ModelRunError(RuntimeError):
@@ -106,8 +109,11 @@ def sources(testbench, with_rtl=True):
     return files
 
 
-def compile_bench(testbench, folder, top=None, with_rtl=True):
-    """Build the model, the rtl and one testbench into folder with Verilator and return the image path."""
+def compile_bench(testbench, folder, top=None, with_rtl=True, quick=False):
+    """Build the model, the rtl and one testbench into folder with Verilator and return the image path.
+
+    quick builds at -O0, for an image that runs once and briefly.
+    """
     if shutil.which("verilator") is None:
         raise ModelRunError("verilator is not on PATH, and the model runs need Verilator 5")
     folder = pathlib.Path(folder)
@@ -115,7 +121,8 @@ def compile_bench(testbench, folder, top=None, with_rtl=True):
     files = sources(testbench, with_rtl)
     top = top or files[-1].stem
     command = (["verilator"] + VERILATOR_OPTIONS + ["--top-module", top, "-Mdir", str(folder),
-                                                    "-MAKEFLAGS", MAKE_OPTIONS] + [str(f) for f in files])
+                                                    "-MAKEFLAGS", QUICK_MAKE_OPTIONS if quick else MAKE_OPTIONS]
+               + [str(f) for f in files])
     print(f"model_run: building {top} in {folder}", flush=True)
     built = subprocess.run(command, capture_output=True, text=True)
     (folder / "compile.log").write_text(built.stdout + built.stderr)
@@ -206,8 +213,9 @@ def training_trace(records):
     return trace
 
 
-def run(folder, params, testbench="model_tb", plusargs=(), expected=(), image=None):
-    """Run one testbench in folder, built there unless image is given, and return its figures.
+def run(folder, params, testbench="model_tb", plusargs=(), expected=(), image=None, quick=False):
+    """Run one testbench in folder, built there unless image is given (quick as in compile_bench), and return
+    its figures.
 
     The dict holds every printed figure, plus "records" (every record line as
     (kind, fields)), "beats" ((msb, lsb, dqs_mode, clk_gate) a clk2 beat of the
@@ -218,7 +226,7 @@ def run(folder, params, testbench="model_tb", plusargs=(), expected=(), image=No
     """
     folder = pathlib.Path(folder)
     if image is None:
-        image = compile_bench(testbench, folder / "build")
+        image = compile_bench(testbench, folder / "build", quick=quick)
     figures, records = simulate(image, folder, params, plusargs, expected)
     trace = training_trace(records)
     result = dict(figures)

@@ -46,7 +46,7 @@ def offset_search(tables, folder):
     folder = pathlib.Path(folder)
     params = model_run.synthetic_params(slicer_tables=tables)
     print(f"offset_search: running the logic's search on the model in {folder}", flush=True)
-    figures = model_run.run(folder, params, testbench=TESTBENCH, expected=FIGURES)
+    figures = model_run.run(folder, params, testbench=TESTBENCH, expected=FIGURES, quick=True)
     found = result(figures)
     print(f"offset_search: codes {found['codes']}, range flag {found['range_flag']}, "
           f"{found['clocks']} word clocks", flush=True)

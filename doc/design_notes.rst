@@ -850,6 +850,28 @@ Enables glitching at wake
    time on each glitch, which cost ten symbols of the first burst. The model reads both enables once a
    gear beat.
 
+Model runs in Verilator
+   The model benches run the model in Verilator 5.046, and the reset test stays in Icarus because it needs
+   unknown values. Six differences had to go before the printouts matched. Verilator's ``$sscanf``
+   returns -1 when a line holds fewer fields than the format, so the reader counts the fields itself. It
+   runs a nonblocking write of a task in an initial block as a blocking one, so the harness leaves its
+   edge-aligned requests to a clocked process. It dropped or misplaced the strobe's delayed nonblocking
+   writes made in a loop, so each edge now waits in a slot process of its own. It runs a plain
+   ``always @(x)`` once at time 0, so toggles are taken as edges and the trim-code watchers wait inside
+   their processes. It evaluates an ``always @*`` on every pass of its scheduler, which made the DC solver
+   cost 18 of 19 seconds of a run, so the solvers name their inputs. Its converge limit of 100 passes is
+   too few for the first stages' probes at the corners, whose time constants reach 200 ps.
+
+   With those changes the printouts of the whole sequence and of the calibration on the synthetic
+   parameters and on the parameter files of the slow and cold, fast hot and low, sf and fs corners (and
+   the calibration at fast and wcs and at slow and bcs), of the logic bench's 14 runs and of the offset
+   search were the same line for line in both simulators, apart from each one's own finish line. The
+   whole sequence at slow and cold took 84.7 CPU seconds in Icarus and 2.7 in Verilator, after a build of
+   15.8. The logic bench took 331 CPU seconds in Icarus and 34 in Verilator with its build, both through
+   ``signoff sim`` with no failures. A build is made once in each bench run. The calibration alone and the
+   offset search run once and briefly, so they build at -O0 in about 9 CPU seconds, still more than their
+   Icarus runs (about 7 and 4.5 seconds).
+
 Model characterisation
 ----------------------
 
