@@ -1078,11 +1078,9 @@ Model runs in Verilator
    search were the same line for line in both simulators, apart from each one's own finish line. The
    whole sequence at slow and cold took 84.7 CPU seconds in Icarus and 2.7 in Verilator, after a build of
    15.8. The logic bench took 331 CPU seconds in Icarus and 34 in Verilator with its build, both through
-   ``signoff sim`` with no failures. A build is made once in each bench run, at -O1, which gave the least
-   build and run time for the whole sequence. The calibration bench and the slicer bench's offset search
-   run their image once and briefly, so their build of about 16 CPU seconds costs more than their Icarus
-   runs did (about 7 and 4.5 seconds). A -O0 build of about 9 CPU seconds for those two is on branch
-   ``wt-verilator`` and has not been through CI.
+   ``signoff sim`` with no failures. A build is made once in each bench run. The calibration alone and the
+   offset search run once and briefly, so they build at -O0 in about 9 CPU seconds, still more than their
+   Icarus runs (about 7 and 4.5 seconds).
 
 Model characterisation
 ----------------------
