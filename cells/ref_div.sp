@@ -2,7 +2,10 @@
 .subckt ref_div en t80 t60 t50 t40 vddq vss
 
 * power-down switch
-xsw b0 en vss vss sg13_lv_nmos w=80u l=0.13u ng=32 ad=15.2p as=15.95p pd=92.16u ps=97.76u ; a few Ohm, and its typical value is taken out of the bottom trim
+* Stack the switch to cut its off current. With en low the middle node rises until the upper device's
+* gate sits below its source.
+xswtop b0 en b1 vss sg13_lv_nmos w=160u l=0.13u ng=64 ad=30.4p as=31.15p pd=184.32u ps=189.92u ; twice the single switch's width, so the pair keeps its few Ohm, taken out of the bottom trim
+xswbot b1 en vss vss sg13_lv_nmos w=160u l=0.13u ng=64 ad=30.4p as=31.15p pd=184.32u ps=189.92u ; twice the single switch's width, so the pair keeps its few Ohm, taken out of the bottom trim
 
 * ladder of equal units, so the sheet and its ends scale together
 * Each segment ends in a short, wide trim for its half-step shift. Its ends are a few percent of it,
