@@ -4,8 +4,8 @@
 * power-down switch
 * Stack the switch to cut its off current. With en low the middle node rises until the upper device's
 * gate sits below its source.
-xswtop b0 en b1 vss sg13_lv_nmos w=320u l=0.26u ng=128 ad=60.8p as=61.55p pd=368.64u ps=374.24u ; twice the minimum length for a lower off current and twice the width to match, so the pair keeps the single switch's few Ohm, taken out of the bottom trim
-xswbot b1 en vss vss sg13_lv_nmos w=320u l=0.26u ng=128 ad=60.8p as=61.55p pd=368.64u ps=374.24u ; twice the minimum length for a lower off current and twice the width to match, so the pair keeps the single switch's few Ohm, taken out of the bottom trim
+xswtop b0 en b1 vss sg13_lv_nmos w=160u l=0.13u ng=64 ad=30.4p as=31.15p pd=184.32u ps=189.92u ; twice the single switch's width, so the pair keeps its few Ohm, taken out of the bottom trim
+xswbot b1 en vss vss sg13_lv_nmos w=160u l=0.13u ng=64 ad=30.4p as=31.15p pd=184.32u ps=189.92u ; twice the single switch's width, so the pair keeps its few Ohm, taken out of the bottom trim
 
 * ladder of equal units, so the sheet and its ends scale together
 * Each segment ends in a short, wide trim for its half-step shift. Its ends are a few percent of it,
