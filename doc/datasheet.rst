@@ -1485,7 +1485,11 @@ ZQ block
 The ZQ block (``cells/top/zq.sp``) holds two replica legs, the reference divider ``ref_div``, the
 comparator input mux ``cmp_mux`` and the comparator ``zq_cmp``. Replica 1 pulls the ZQ pin up against
 the external 240 Ohm to VSS, and replica 2 pulls ``ncal`` up at replica 1's code against its own
-pull-down. The ZQ pin carries ``pad_esd``. The figures in this section are from schematic development
+pull-down. While ``en`` and ``rep_pu`` are low, a NOR on VDDQ turns replica 1's pull-down on at code
+15, so its pre-drivers leak less and the pin stays at VSS. The ZQ pin carries ``pad_esd``. At fast, hot
+and low supply the block draws 2.174 uA from VDDQ with ``en``, ``rep_pu`` and ``rep_pd`` low (commit
+5c89543, extracted leg), against the bench's own 1 uA, and at typical it draws 0.0188 uA
+(commit 2123c4a, 0.0190 uA before the two changes). The figures in this section are from schematic development
 runs of ``benches/zq.py`` at the corner named.
 
 .. list-table::
@@ -1540,7 +1544,7 @@ runs of ``benches/zq.py`` at the corner named.
 
 Reference divider
    ``ref_div`` is a 20.9 kOhm string of equal 2 kOhm rppd units, with one short wide trim piece per
-   segment and an 80 um NMOS power-down switch. Each tap sits above its level by half the mean code
+   segment and a power-down switch of two 160 um NMOS in series. Each tap sits above its level by half the mean code
    step of its own search, averaged over the three corners, so that every search ends on the nearest
    code.
 
@@ -1597,6 +1601,8 @@ Reference divider
         - 67.10, 0.0100
 
    Every tap is within 0.1 % of its shifted level at the three corners.
+   The disabled currents in the table are those of an earlier cut of the block, before the stacked
+   switch (see the ZQ block's power-down current above).
 
 ZQ searches
    The searches run as transistor transients, with the codes stepped as the logic steps them. The
@@ -1999,7 +2005,7 @@ failures are listed in ``signoff/pending``.
      - 2.01, 13.2, yes
    * - ``zq``: p-code, n-code; comparator probes wrong; failures
      - 11, 11; 0 of 24; none
-     - 4, 4; 0 of 24; the block draws 2.45 uA with its enable low, against the bench's 1 uA
+     - 4, 4; 0 of 24; the block draws 2.45 uA with its enable low (2.17 uA on commit 5c89543), against the bench's 1 uA
      - 5, 5; 0 of 24; none
      - 9, 9; 0 of 24; none
 
@@ -2008,8 +2014,11 @@ The first-cut slicer failed at slow and cold where its input common mode was low
 comparator's +-10 mV probes decided wrongly 2 to 4 times at ``t40``, ``t50`` and ``t60`` at ss devices,
 because its inputs settled through ``cmp_mux`` with 40 to 60 ns time constants there (see the design
 notes). The comparator in the table decides all 24 of its +-3 mV probes at every corner (see Comparator
-under ZQ block). The ZQ block's power-down current at fast, hot and low supply is not mended. Its two
-replica legs draw about 2 uA of it through their off output devices, and it stays in the pending list.
+under ZQ block). The ZQ block's power-down current at fast, hot and low supply is not mended. With the
+stacked ``ref_div`` switch and replica 1's pull-down parked it is 2.174 uA (``zq`` block bench on commit
+5c89543, extracted leg), against the bench's 1 uA. The two replica legs draw about 1.9 uA of it through
+their off output devices and pre-drivers, which no change outside ``tx_leg`` can turn further off (see
+the design notes), and it stays in the pending list.
 
 Skewed and crossed corners on the model, calibration and lane
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

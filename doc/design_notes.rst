@@ -559,19 +559,72 @@ Comparator inputs at ss and cold
    step and decision times of 1.14 and 0.55 ns at 10 mV.
 
 Power-down current at fast, hot and low supply
-   At ff, 1.14 V and 105 C the block draws 2.40 uA from VDDQ with ``en``, ``rep_pu`` and ``rep_pd``
-   low (``zq`` block bench on commit 8a2247f, with an ammeter in each supply branch of the block in a
-   copy of its top netlist). Replica 1 draws 1.39 uA, of which 1.01 uA flows through its off pull-up
-   slices (``tx_leg``, about 140 um of PMOS at a gate drive of 0 V) into the 240 Ohm on the ZQ pin and
-   the rest through its pre-drivers. Replica 2 draws 0.58 uA through its off pull-up and pull-down in
-   series at ``ncal``, which floats at 1.12 V. ``ref_div`` draws 0.34 uA through its off 80 um
-   power-down NMOS at the bottom of the ladder (``t80`` sits at 1.139 V), ``cmp_mux`` 0.09 uA in its
-   select logic, and the ESD on the ZQ pin 1 nA. The replicas alone exceed the bench's 1 uA. They are
-   the lane's own leg. On commit e5bce01 the wider ``cmp_mux`` gates add 0.05 uA (2.45 uA in all),
-   about 0.04 uA of it from the floating ladder through the off tap and ZQ-pin gates into the 240 Ohm.
-   A header that could cut the replicas would sit in series with the calibrated
-   pull-up: at 2.4 mA it must stay under 1 Ohm to keep the leg within 0.4 %, which needs about 1.6 mm
-   of PMOS, whose own leakage is larger. The item stays open (``cross_zq_leakage``). The same DC
+   At ff, 1.14 V and 105 C the first cut drew 2.45 uA from VDDQ with ``en``, ``rep_pu`` and ``rep_pd``
+   low (``zq`` block bench on commit e5bce01, extracted leg, and 2.452 uA again on commit 75a8f61),
+   against the bench's own 1 uA check. An ammeter in each supply branch of the block, in a copy of its
+   top netlist on commit 8a2247f, split it as follows. Replica 1 draws 1.39 uA, of which 1.01 uA flows
+   through its off pull-up slices (``tx_leg``, about 140 um of PMOS at a gate drive of 0 V) into the
+   240 Ohm on the ZQ pin and the rest through its pre-drivers. Replica 2 draws 0.58 uA through its
+   pre-drivers and its off pull-up and pull-down in series at ``ncal``, which floats at 1.12 V.
+   ``ref_div`` draws 0.34 uA through its off 80 um power-down NMOS at the bottom of the ladder (``t80``
+   sits at 1.139 V), ``cmp_mux`` 0.09 uA in its select logic, and the ESD on the ZQ pin 1 nA. On
+   commit e5bce01 the wider ``cmp_mux`` gates add 0.05 uA, about 0.04 uA of it from the floating ladder
+   through the off tap and ZQ-pin gates into the 240 Ohm.
+
+   Three changes outside the leg were tried, each with the ``zq`` block bench at fast, hot and low
+   supply on the extracted leg (``signoff sim signoff/dev/crossed.toml zq``). The kept changes left
+   every other figure of that run as the first cut's: the tap errors (``t50`` moved from 0.0178 to
+   0.0179 %), the comparator offsets, hysteresis and decision time, all 24 probes right, p-code and
+   n-code 4 with the same pin and ``ncal`` levels, and the replica I-V tables. At typical on commit
+   2123c4a the bench exits 0 with the taps at 0.0022, 0.0016, 0.0010 and 0.0003 %, offsets of -0.06,
+   -0.09, -0.06 and +0.49 mV, no wrong probe, p-code and n-code 7, and 0.0188 uA with ``en`` low
+   (0.0190 uA on commit 75a8f61).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Commit
+        - Power-down current (uA)
+        - Kept
+      * - First cut
+        - 75a8f61
+        - 2.452
+        - 
+      * - ``ref_div`` switch as two 160/0.13 um NMOS in series, with the single switch's on-resistance
+        - b982ec2
+        - 2.276
+        - yes
+      * - Replica 1's pull-down parked on at code 15 by a NOR of ``en`` and ``rep_pu``
+        - 5c89543
+        - 2.174
+        - yes
+      * - ``ref_div`` pair at 320/0.26 um, the same on-resistance at twice the length
+        - 4a293ef
+        - 3.415
+        - no
+
+   The stacked switch saved 0.18 uA. With ``en`` low the middle node of the pair rises until the upper
+   device's gate sits below its source. Parking replica 1's pull-down saved 0.10 uA, because its
+   pre-drivers then leave their narrow devices off instead of the 24 um base-gate PMOS and the
+   trim-gate PMOS. The pin stays at VSS, as it does through the 240 Ohm alone, and the NOR turns the
+   pull-down off whenever ``en`` or ``rep_pu`` is high, so the searches and the I-V tables see the
+   first cut's replica. The longer pair raised the current by 1.24 uA and moved the tap errors (``t40``
+   from 0.0262 to 0.0124 %), so it was reverted (commit 2123c4a). Its on-resistance also fell, so the
+   LV NMOS has a lower threshold at 0.26 um than at its minimum length, and it leaks more per
+   micrometre there. The run was stopped after its taps.
+
+   The rest, 2.17 uA, is out of reach outside the leg. Replica 1's off pull-up slices alone draw
+   1.01 uA, above the check. Their gates sit on VDDQ and their bulk is VDDQ inside ``tx_leg``, so no
+   drive from the block can turn them further off. The same holds for both replicas' pre-drivers, which
+   run on the leg's own VDDQ port. By the leg's device widths, every input state that keeps the
+   pull-ups off leaves the narrowest devices off already, except on replica 1's pull-down side, which
+   is now parked. Holding ``ncal`` would not help. The pair at ``ncal`` already floats where its two
+   currents are equal, and by the split above a hold at VSS
+   would put the whole supply across the 140 um pull-up (about 1 uA, as in replica 1), a hold at VDDQ
+   across the 61 um pull-down. A header that could cut the replicas would sit in series with the
+   calibrated pull-up: at 2.4 mA it must stay under 1 Ohm to keep the leg within 0.4 %, which needs
+   about 1.6 mm of PMOS, whose own leakage is larger. The item stays open (``cross_zq_leakage``). The same DC
    deck also reports 125 uA on VDD with ``en`` low, because its operating point leaves the comparator's
    NOR latch at its balanced point (``q`` and ``qb`` at 0.63 V); a latch that holds either state draws
    no such current.
