@@ -10,10 +10,10 @@ import threading
 
 import numpy as np
 
-from benches import model_run, slicer_lag
+from benches import characterise, model_run, slicer_lag
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-# Thirteen cases follow the normal one, so seven workers take them in two rounds
+# Fourteen cases follow the normal one, so seven workers take them in two rounds
 WORKERS = 7
 ZQCL_BUDGET = 256
 PRINT_LOCK = threading.Lock()
@@ -38,6 +38,12 @@ WORD_PS = 10000.0
 # long after the clamp has let go, so a first-order stage lags it by nearly its time constant whatever came before.
 LAG_TAU_PS = 100.0
 LAG_CLAMP_V = 0.3
+# Level targets move by these quarter codes per half step of L0, as in level_trim
+PAIR_SHIFT = 2
+QUAD_SHIFT = 1
+# Lane pull-ups this much weaker than the replicas put the ZQ code's L1 0.6 code below the pair's target relative
+# to L0, and the pair's swaps on codes 10 and 9, whose mean the first-cut trim rounded up past the target
+HALF_STEP_PULL_UP = 0.93
 
 
 def table(figures, prefix, count):
@@ -70,12 +76,56 @@ def expected_zq(figures):
     return pcode, ncode
 
 
-def expected_trim(figures, name, tap, offset, count):
-    """Return the mean of the swap 0 and swap 1 searches on one level table."""
+def swap_searches(figures, name, tap, offset, count):
+    """Return the swap 0 and swap 1 search results on one level table."""
     levels = table(figures, name, count)
     swap0 = largest(range(count), lambda code: levels[code] - tap + offset <= 0.0)
     swap1 = largest(range(count), lambda code: tap - levels[code] + offset > 0.0)
-    return mean_towards_first(swap0, swap1)
+    return swap0, swap1
+
+
+def termination_half(first, second):
+    """Return the side, in half steps, on which the kept termination code leaves L0: -1, 0 or +1."""
+    if (first + second) % 2 == 0:
+        return 0
+    return 1 if first > second else -1
+
+
+def nearest_level_code(first, second, shift, half, pcode):
+    """Return the p-code nearest the level's target from both swaps and L0's half step, a tie on the ZQ side."""
+    quarters = max(0, 2 * (first + second) + shift * half)
+    low, rest = divmod(quarters, 4)
+    if rest < 2:
+        return low
+    if rest > 2:
+        return low + 1
+    return low + 1 if pcode > low else low
+
+
+def expected_trim(figures):
+    """Return the termination, quad and pair codes that the level trim gives on the model's tables."""
+    first, second = swap_searches(figures, "level0_tcode", figures["ref_t40"], figures["zq_off_t40"], 32)
+    half = termination_half(first, second)
+    codes = {"tcode": mean_towards_first(first, second)}
+    for group, name, tap, shift in (("quad", "level2_quad", "t80", QUAD_SHIFT), ("pair", "level1_pair", "t60", PAIR_SHIFT)):
+        found = swap_searches(figures, name, figures[f"ref_{tap}"], figures[f"zq_off_{tap}"], 16)
+        codes[group] = nearest_level_code(*found, shift, half, figures["trim_pcode"])
+    return codes
+
+
+def absolute_trim(figures):
+    """Return the quad and pair codes of the first-cut trim, each the rounded mean of its swaps."""
+    codes = {}
+    for group, name, tap in (("quad", "level2_quad", "t80"), ("pair", "level1_pair", "t60")):
+        codes[group] = mean_towards_first(*swap_searches(figures, name, figures[f"ref_{tap}"], figures[f"zq_off_{tap}"], 16))
+    return codes
+
+
+def trim_rlm(figures, vddq, quad, pair):
+    """Return the RLM of the model's near-pad levels at the trimmed termination code and the given p-codes."""
+    levels = [figures[f"level0_tcode_{figures['trim_tcode']}"], figures[f"level1_pair_{pair}"],
+              figures[f"level2_quad_{quad}"], vddq]
+    return characterise.rlm(levels)
 
 
 def first_complete_run(trace):
@@ -188,12 +238,11 @@ def check_zq_codes(case, figures):
 
 
 def check_trim(case, figures):
-    tcode = expected_trim(figures, "level0_tcode", figures["ref_t40"], figures["zq_off_t40"], 32)
-    quad = expected_trim(figures, "level2_quad", figures["ref_t80"], figures["zq_off_t80"], 16)
-    pair = expected_trim(figures, "level1_pair", figures["ref_t60"], figures["zq_off_t60"], 16)
-    case.check(figures["trim_tcode"] == tcode, f"tcode {figures['trim_tcode']}, searches give {tcode}")
-    case.check(figures["trim_pcode_quad"] == quad, f"quad code {figures['trim_pcode_quad']}, searches give {quad}")
-    case.check(figures["trim_pcode_pair"] == pair, f"pair code {figures['trim_pcode_pair']}, searches give {pair}")
+    codes = expected_trim(figures)
+    case.check(figures["trim_tcode"] == codes["tcode"], f"tcode {figures['trim_tcode']}, searches give {codes['tcode']}")
+    for group in ("quad", "pair"):
+        found = figures[f"trim_pcode_{group}"]
+        case.check(found == codes[group], f"{group} code {found}, searches give {codes[group]}")
 
 
 def check_training(case, figures, trace):
@@ -287,6 +336,9 @@ def main():
         "offset_no_decisions": {**nominal, "settle_ns": NO_STROBE_SETTLE_NS},
         "offset_early_words": model_run.synthetic_params(strobe_shift_ps=early_shift_ps),
         "low_slicer_lag": {**nominal, "slicer_tau_l_ps": LAG_TAU_PS, "slicer_clamp_l_v": LAG_CLAMP_V},
+        "level_half_step": {**nominal, **{f"{group}_pu_{code}": [HALF_STEP_PULL_UP * value for value in
+                                                                 nominal[f"{group}_pu_{code}"]]
+                                          for group in ("quad", "pair") for code in range(16)}},
     }
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {name: pool.submit(run_case, folder, image, name, params) for name, params in variants.items()}
@@ -357,6 +409,24 @@ def main():
                    f"codes {result['zqcl_pcode']}/{result['zqcl_ncode']}, before {result['reset_pcode']}/{result['reset_ncode']}")
         case.check(result["zqcl_clocks"] <= ZQCL_BUDGET + 8, f"ZQCL took {result['zqcl_clocks']} clocks")
         cases.append(case)
+
+    # L0 half a step off its target, where the first-cut trim lowered RLM
+    result = figures["level_half_step"]
+    case = Case("level_half_step", "with L0 kept half a termination step low, the level trim aims L1 and L2 from L0 "
+                "and keeps RLM at or above that of the ZQ codes, where the first-cut trim lowered it")
+    first, second = swap_searches(result, "level0_tcode", result["ref_t40"], result["zq_off_t40"], 32)
+    old = absolute_trim(result)
+    vddq = nominal["vddq"]
+    untrimmed = trim_rlm(result, vddq, result["trim_pcode"], result["trim_pcode"])
+    trimmed = trim_rlm(result, vddq, result["trim_pcode_quad"], result["trim_pcode_pair"])
+    first_cut = trim_rlm(result, vddq, old["quad"], old["pair"])
+    print(f"logic: level_half_step: termination swaps {first} and {second}, RLM {trimmed:.4f} trimmed, "
+          f"{untrimmed:.4f} at the ZQ codes, {first_cut:.4f} with the first-cut trim's codes {old}", flush=True)
+    case.check(termination_half(first, second) != 0 and first_cut < untrimmed,
+               f"case did not plant a first-cut loss (RLM {first_cut:.4f} against {untrimmed:.4f})")
+    check_trim(case, result)
+    case.check(trimmed >= untrimmed, f"RLM {trimmed:.4f} trimmed, {untrimmed:.4f} at the ZQ codes")
+    cases.append(case)
 
     # Resistor opening after ZQCL
     result = figures["open_after_zqcl"]

@@ -37,6 +37,13 @@ module level_trim (
     localparam logic [1:0] T40 = 2'd0, T60 = 2'd2, T80 = 2'd3;
     localparam logic [2:0] LEVEL_CLOCKS = 3'd4;
 
+    // Target shift per half termination step, in quarter codes
+    // A termination step moves L0 about 1.6 p-code steps. L1's target sits two thirds of L0's error above
+    // 0.6 VDDQ and L2's one third above 0.8 VDDQ, so half a termination step is worth about two quarter codes
+    // at L1 and one at L2.
+    localparam logic signed [7:0] PAIR_SHIFT = 8'sd2;
+    localparam logic signed [7:0] QUAD_SHIFT = 8'sd1;
+
     logic [2:0] state;
     logic       issued;
     logic [2:0] count;
@@ -44,6 +51,11 @@ module level_trim (
     logic [4:0] second_code;
     logic       end_seen;
     logic [5:0] mean;
+    logic signed [1:0] term_half;
+    logic [5:0] sum;
+    logic signed [7:0] target;
+    logic [5:0] low_code;
+    logic [5:0] nearest;
     logic signed [5:0] offset;
     logic [3:0] offset_kept;
     logic [3:0] offset_low;
@@ -77,10 +89,32 @@ module level_trim (
     end
 
     // Mean of both swaps, half rounded towards the first
-    assign mean = ({1'b0, first_code} + {1'b0, second_code} + {5'd0, first_code > second_code}) >> 1;
+    assign sum = {1'b0, first_code} + {1'b0, second_code};
+    assign mean = (sum + {5'd0, first_code > second_code}) >> 1;
+
+    // Level target in quarter codes, moved by L0's half-step residual
+    // The termination's two swaps differ by one where L0 lies about halfway between two codes, and the kept
+    // code then leaves L0 half a step off 0.4 VDDQ, so the level targets move with it.
+    always_comb begin
+        target = $signed({1'b0, sum, 1'b0}) + ((step == PAIR) ? PAIR_SHIFT : QUAD_SHIFT) * term_half;
+        if (target < 8'sd0)
+            target = 8'sd0;
+    end
+
+    // Nearest code, a tie kept on the ZQ side
+    // A tie means that the searches cannot tell the two codes apart, and the ZQ code's level tracks the
+    // termination as every other leg does.
+    assign low_code = {1'b0, target[6:2]};
+    always_comb begin
+        case (target[1:0])
+            2'd0, 2'd1: nearest = low_code;
+            2'd3:       nearest = low_code + 6'd1;
+            default:    nearest = ({2'b00, pcode} > low_code) ? low_code + 6'd1 : low_code;
+        endcase
+    end
 
     // Offset from pcode, held to -8..7
-    assign offset = $signed(mean) - $signed({2'b00, pcode});
+    assign offset = $signed(nearest) - $signed({2'b00, pcode});
     assign offset_low = offset[3:0];
     always_comb begin
         offset_clamped = 1'b0;
@@ -102,6 +136,7 @@ module level_trim (
             count <= 3'd0;
             first_code <= 5'd0;
             second_code <= 5'd0;
+            term_half <= 2'sd0;
             end_seen <= 1'b0;
             done <= 1'b0;
             tcode_load <= 1'b0;
@@ -169,6 +204,7 @@ module level_trim (
                             TERMINATION: begin
                                 tcode_load <= 1'b1;
                                 tcode_new <= mean[4:0];
+                                term_half <= !sum[0] ? 2'sd0 : (first_code > second_code) ? 2'sd1 : -2'sd1;
                                 set_range <= end_seen;
                             end
                             QUAD: begin

@@ -230,6 +230,16 @@ def test_logic_expectations():
     assert logic.mean_towards_first(4, 7) == 5
     assert logic.mean_towards_first(7, 4) == 6
     assert logic.mean_towards_first(4, 6) == 5
+    assert logic.termination_half(17, 18) == -1
+    assert logic.termination_half(19, 16) == 1
+    assert logic.termination_half(17, 17) == 0
+    assert logic.nearest_level_code(10, 9, 2, -1, 8) == 9
+    assert logic.nearest_level_code(11, 11, 2, 1, 12) == 12
+    assert logic.nearest_level_code(11, 11, 2, 1, 11) == 11
+    assert logic.nearest_level_code(8, 5, 2, 0, 7) == 7
+    assert logic.nearest_level_code(8, 5, 2, 0, 6) == 6
+    assert logic.nearest_level_code(12, 11, 1, 1, 12) == 12
+    assert logic.nearest_level_code(0, 0, 2, -1, 5) == 0
     trace = [(code, 3 <= code <= 5 or code >= 9) for code in range(12)]
     assert logic.first_complete_run(trace) == (3, 5)
     assert logic.first_complete_run([(code, code <= 4 or 7 <= code <= 8) for code in range(12)]) == (7, 8)

@@ -119,6 +119,12 @@ module logic_tb;
     h.print_codes("trim_");
     print_level_tables();
 
+    // Cases that end with level trim
+    if (name == "level_half_step") begin
+      h.flush_segment();
+      $finish;
+    end
+
     // Slicer offset search, then the cases that end with it
     offset_phase(name, offset_length, ended);
     $display("offset_ended = %0d", ended);
