@@ -597,8 +597,9 @@ Sequencer states
       * - 2
         - level trim
         - Termination code against t40 with six legs down, quad p-code against t80 with the pair down,
-          pair p-code against t60 with the quad down. Each search runs with ``mux_swap`` 0 and 1 and keeps
-          the mean code. The n-codes keep their ZQ values
+          pair p-code against t60 with the quad down. Each search runs with ``mux_swap`` 0 and 1. The
+          termination keeps the mean code, and the quad and pair keep the code nearest their level's
+          target, which moves with L0. The n-codes keep their ZQ values
       * - 3
         - training
         - Slicer offset search, then the strobe delay swept over all 128 codes on the middle slicer,
@@ -628,6 +629,15 @@ Sequencer states
    the same side of t50. Before any step it compares the pin against t60 or t40, and outside that window
    it sets ``timeout_flag`` and holds the codes. A trim offset outside -8 to 7 is clamped and sets
    ``range_flag``.
+
+   The level trim keeps the sum of each level's two swapped searches, in half codes. RLM is read against
+   the line through L0 and L3, so the ideal L1 and L2 lie two thirds and one third of L0's error above
+   0.6 and 0.8 VDDQ. Where the termination's two searches add up to an odd number, the kept termination
+   code leaves L0 about half a step above or below 0.4 VDDQ, and the pair's target moves half a code and
+   the quad's a quarter code the same way, because a termination step moves L0 about 1.6 p-code steps.
+   Each group takes the code nearest its target, and a tie keeps the ZQ p-code. The termination's 1.4 %
+   steps leave L0's residual uncertain by up to half a pair code, so the trim cannot prove a one-code
+   move, and a tie is left to the ZQ code, whose levels follow the termination as the other legs do.
 
    Training sends 8 toggle words (128 strobe edges) at each delay or Vref code. The delay sweep keeps
    the centre of the first complete error-free run of the self-synchronising checker on the middle
@@ -797,9 +807,10 @@ step (``trim_monotonic``, ``trim_step_max_pct``). The leg rows also run over 8 m
 bench prints each level-trim offset with its room to the range end, and it fails when an offset
 saturates or when a model DC level differs from the transistor DC deck by more than 1 mV.
 
-The table below is from the CI run of commit ae30c9e (``signoff run signoff/lane.toml`` on a clean
-clone with an empty HOME), on the extracted leg at each corner, nominal. No offset saturates, and each
-applied p-code sits at least one code from its range end.
+The table below is from development ``signoff sim`` runs of the calibration bench on commit 0e1fae7,
+on the extracted leg at each corner, nominal, with the RLM of the first-cut trim from the clean-clone CI
+run of commit 68d28fc beside it. No offset saturates, and each applied p-code sits at least two codes
+from its range end.
 
 .. list-table::
    :header-rows: 1
@@ -815,19 +826,23 @@ applied p-code sits at least one code from its range end.
    * - Leg pull-up, pull-down at VDDQ/2 (Ohm)
      - 240.1, 238.2
      - 241.0, 239.3
-     - 242.6, 243.1
+     - 242.7, 243.1
    * - Termination code, quad and pair offsets (codes)
      - 18, 0, 0
-     - 28, 0, -1
+     - 28, 0, 0
      - 7, 0, 0
    * - Pad levels with the trimmed codes (mV)
      - 481.1, 720.6, 960.5, 1200.0
-     - 458.3, 683.9, 913.5, 1140.0
+     - 458.3, 685.9, 913.5, 1140.0
      - 502.1, 755.3, 1008.1, 1260.0
    * - RLM with the trimmed codes, with ZQ codes alone
-     - 0.999, 0.999
-     - 0.986, 0.994
-     - 0.994, 0.994
+     - 0.9989, 0.9989
+     - 0.9936, 0.9936
+     - 0.9942, 0.9942
+   * - RLM with the first-cut trim (CI run of commit 68d28fc)
+     - 0.9989
+     - 0.9855
+     - 0.9942
    * - Model's levels against the transistor DC deck (largest difference, mV)
      - 0.002
      - 0.002
@@ -837,25 +852,61 @@ applied p-code sits at least one code from its range end.
      - 3.19, yes
      - 3.19, yes
    * - CPU time of the bench (minutes)
-     - 8.8
-     - 9.0
-     - 9.0
+     - 1.8
+     - 2.1
+     - 2.0
 
-At slow the pair's trim of -1 code brings the level with the pair to its target (683.9 against 684.0 mV),
-and RLM falls from 0.994 to 0.986: RLM compares the smallest step with the largest, and the lowest level
-sits 2.3 mV above its target, within one step of the termination's code. At fast the applied p-codes
-are 2, two codes from their range end, because the leg's trim range is sized for the sheet's whole
-spread. In the CI run of commit 3c7c787, whose comparator ramps decided every 10 ns (see the design
-notes), the fast corner's pair took -1 code and p-code 1.
+RLM is read against the line through L0 and L3, so the ideal L1 and L2 move with L0's error. At slow
+the termination's two searches end on codes 28 and 27, and the kept code 28 leaves L0 2.3 mV above 0.4
+VDDQ. The pair's searches both end on code 11, whose L1 (683.9 mV) sits on the absolute target of
+684.0 mV, and the half step of L0 moves the target halfway to code 12, so the tie keeps the ZQ code 12
+(685.9 mV against an ideal of 685.5 mV). The first-cut trim took code 11 there, and RLM fell from
+0.9936 to 0.9855. At fast the applied p-codes are 2, two codes from their range end, because the leg's
+trim range is sized for the sheet's whole spread.
 
-Over the eight mismatch samples at typical in the same run, the pull-up legs read 234.0 to 240.6 Ohm
-and the pull-down legs 238.1 to 245.4 Ohm, the level offsets stayed within -1 to 0 codes, and the
-model's levels met the transistor DC deck within 0.002 mV in every sample. Each DC deck lists the
-termination and the six legs in one order, so the model's tables come from the same mismatched devices
-(see the design notes). Each sample's bench took 8.7 to 9.9 CPU minutes. On the leg of the CI run of
-commit e329075 (chains of 22 rppd pieces) the ZQ codes were 8, 10 and 5 and the legs 236.6 to 241.4 Ohm
-(pull-up) at the three corners. The first-cut leg of the CI run of commit 1bcd8a2 took ZQ codes 7, 12
-and 3, needed offsets of -5, -10 and -3 codes, and stopped at slow and fast on a saturated offset.
+Over the eight mismatch samples at typical (same runs), the trimmed RLM is at or above the RLM with the
+ZQ codes alone in every sample:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - Quad and pair offsets (codes)
+     - SAMPLE_OFFSETS
+   * - RLM with the trimmed codes
+     - SAMPLE_TRIMMED
+   * - RLM with ZQ codes alone
+     - SAMPLE_UNTRIMMED
+   * - RLM with the first-cut trim (CI run of commit 68d28fc)
+     - 0.9770
+     - 0.9970
+     - 0.9782
+     - 0.9993
+     - 0.9988
+     - 0.9987
+     - 0.9777
+     - 0.9991
+
+In sample 7 the divider's t60 tap sits 1.5 mV below 0.6 VDDQ instead of about 1.3 mV above it, and
+the first-cut trim took the pair one code under the ZQ code, whose L1 lay 0.2 mV from its ideal. The
+new trim ends on a tie there and keeps the ZQ code. In samples 1 and 3 both inner levels lie about one
+code above their ideals at the ZQ codes, but the comparator's -4 to -7 mV offsets put each level's two
+searches 3 to 7 codes apart with an odd sum, which places the level only within one code, so both trims
+keep the ZQ codes and RLM stays at 0.977 and 0.978. In samples 2, 4 and 8 both trims take one code off
+both groups. SAMPLE_LEGS Each DC deck lists the termination and the six legs in one order, so the
+model's tables come from the same mismatched devices (see the design notes). On the leg of the CI run
+of commit e329075 (chains of 22 rppd pieces) the ZQ codes were 8, 10 and 5 and the legs 236.6 to
+241.4 Ohm (pull-up) at the three corners. The first-cut leg of the CI run of commit 1bcd8a2 took ZQ
+codes 7, 12 and 3, needed offsets of -5, -10 and -3 codes, and stopped at slow and fast on a saturated
+offset.
 
 The ``model`` bench runs the whole sequence, training and a 127-symbol mission burst of PRBS-7 on the
 model at the corner. It prints the codes and flags, the training trace, the model's eye at the decision
@@ -2092,30 +2143,30 @@ row names the calibration bench, with one column for each corner.
      - 236.7, 237.1
    * - ``calibration``: termination code, quad and pair offsets (codes)
      - 17, 0, 0
-     - 17, -1, -1
+     - 17, -1, 0
      - 24, -1, -1
-     - 11, -1, -1
+     - 11, -1, 0
      - 15, 0, 0
      - 22, 0, 0
    * - ``calibration``: applied quad and pair p-codes, codes from the range end
      - 7 (7), 7 (7)
-     - 6 (6), 6 (6)
+     - 6 (6), 7 (7)
      - 10 (10), 10 (10)
-     - 3 (3), 3 (3)
+     - 3 (3), 4 (4)
      - 5 (5), 5 (5)
      - 10 (5), 10 (5)
    * - ``calibration``: pad levels with the trimmed codes (mV)
      - 480.9, 721.5, 961.4, 1200.0
-     - 482.1, 720.6, 960.1, 1200.0
+     - 482.1, 723.1, 960.1, 1200.0
      - 457.2, 684.8, 912.7, 1140.0
-     - 457.9, 684.6, 912.2, 1140.0
+     - 457.9, 687.1, 912.2, 1140.0
      - 456.3, 685.0, 913.5, 1140.0
      - 504.8, 756.9, 1008.8, 1260.0
    * - ``calibration``: RLM with the trimmed codes, with ZQ codes alone
      - 0.991, 0.991
-     - 0.993, 0.984
+     - 0.986, 0.984
      - 0.998, 0.979
-     - 0.994, 0.982
+     - 0.984, 0.982
      - 0.988, 0.988
      - 0.996, 0.996
    * - ``calibration``: model's levels against the transistor DC deck (largest difference, mV)
@@ -2133,19 +2184,25 @@ row names the calibration bench, with one column for each corner.
      - 3.19, yes
      - 3.19, yes
    * - ``calibration``: CPU time (minutes), exit code
-     - 1.6, 0
-     - 1.6, 0
      - 1.7, 0
-     - 1.5, 0
-     - 1.5, 0
-     - 1.5, 0
+     - 1.6, 0
+     - 1.9, 0
+     - 1.9, 0
+     - 1.9, 0
+     - 1.8, 0
 
-The calibration figures are those of the run on commit 3c792eb to the shown digit, because the leg, the
-termination and the ZQ block have not changed since. The ZQ codes follow the leg's resistance from
-p-code 4 at fast, hot and low supply to 11 at slow and cold, and at the ZQ codes every leg reads 236.7
-to 244.2 Ohm at VDDQ/2. ZQCS kept the ZQCL codes at every corner. At fs, at slow and cold, and at fast,
-hot and low supply, the level trim takes one code off both groups, which lifts RLM from 0.979 to 0.984
-with the ZQ codes alone to 0.993 to 0.998. At slow and cold the comparator's offset read at t50 is
+The calibration rows come from development ``signoff sim`` runs of the calibration bench on commit
+0e1fae7 (``signoff/dev/crossed.toml``, extracted leg, nominal), whose level trim aims L1 and L2 from L0.
+The model rows, and the model's quad and pair codes in its first row, are still those of the run on
+commit 3c792eb, whose trim rounded the mean of each level's two searches. The ZQ codes follow the
+leg's resistance from p-code 4 at fast, hot and low supply to 11 at slow and cold, and at the ZQ codes
+every leg reads 236.7 to 244.2 Ohm at VDDQ/2. ZQCS kept the ZQCL codes at every corner. The trimmed
+RLM is at or above the RLM with the ZQ codes alone at every corner. At slow and cold the level trim
+takes one code off both groups, which lifts RLM from 0.979 to 0.998. At fs and at fast, hot and low
+supply it takes one code off the quad and leaves the pair, whose target lies halfway between the ZQ
+code and the one below, so RLM rises from 0.984 and 0.982 to 0.986 and 0.984. The first-cut trim took
+the pair down as well there and reached 0.993 and 0.994, by the same rounding that lowered RLM at slow.
+At slow and cold the comparator's offset read at t50 is
 -3.83 mV against -0.38 to -0.41 mV at its other taps, one more sign of the comparator's trouble at ss
 devices and low temperature that the pending list holds (``cross_zq_comparator``).
 

@@ -1090,6 +1090,35 @@ Level trim out of room
    0 at fast, where the ZQ p-code is 3. The bench fails a saturated offset, so its rows stay open at slow
    and fast until the leg redesign gives the trim room at both ends.
 
+Level trim that lowered RLM
+   In the clean-clone CI run of commit 68d28fc (calibration bench, extracted leg) the level trim lowered
+   RLM at slow from 0.9936 with the ZQ codes alone to 0.9855, and in mismatch sample 7 at typical from
+   0.9986 to 0.9777. RLM is read against the line through L0 and L3, so the ideal L1 and L2 move by two
+   thirds and one third of L0's error, while the pair's and the quad's searches aimed at 0.6 and 0.8
+   VDDQ. At slow the termination's two swapped searches ended on codes 28 and 27 and their mean was
+   rounded towards the first, so L0 sat 2.27 mV above 0.4 VDDQ, where code 27 would have left it 0.99 mV
+   below. The pair's search then put L1 on 683.9 mV, 1.65 mV under its ideal of 685.5 mV, where the ZQ
+   code had left it 0.37 mV over. In sample 7 the divider's t60 tap sits 1.54 mV below 0.6 VDDQ instead
+   of about 1.3 mV above it, and with the comparator's -3.4 mV offset the pair's swaps ended on codes 7
+   and 5, so their mean took the pair one code under the ZQ code, whose L1 lay 0.2 mV from its ideal. In
+   samples 1 and 3 both inner levels lie about one code above their ideals at the ZQ codes. The
+   comparator's -4 to -7 mV offsets put each pair of swapped searches 3 to 7 codes apart with an odd
+   sum, so the searches place the level only within one code, and the half was rounded back to the ZQ
+   code (RLM 0.977 and 0.978 with and without the trim). The model's levels met the transistor DC deck
+   within 0.002 mV in every case, so the model played no part. These figures come from rerunning the
+   model on the saved parameters of development runs of the calibration bench, which reproduced the CI
+   run's codes and levels.
+
+   The logic now keeps the sum of each level's two swapped searches, in half codes, and moves the
+   level's target by L0's residual where the termination's swaps add up to an odd number and the kept
+   code leaves L0 about half a step to one side. A termination step moves L0 about 1.6 p-code steps, so
+   half of it is worth two quarter codes at L1 and one at L2. The level takes the code nearest that
+   target, and a tie keeps the ZQ code, because the searches cannot tell the two codes apart and the ZQ
+   code's level follows the termination as every other leg does. With the termination's 1.4 % steps,
+   L0's residual alone can still be worth half a pair code, so a one-code move remains a judgement and
+   not a proof. On the same saved parameters the trim then kept the ZQ codes at slow and in sample 7 and
+   gave the first cut's codes in the other samples at typical.
+
 Model levels under mismatch
    In four of eight mismatch samples at typical (CI run of commit 1bcd8a2), the model's four DC levels
    missed the transistor DC deck by 1.0 to 2.1 mV, over the 1 mV that the bench allows. The model took its

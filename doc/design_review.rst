@@ -301,7 +301,7 @@ Review of the drawn leg, the logic and the model
 ------------------------------------------------
 
 These thirteen faults were found in the drawn leg, the logic, the model and the CI results that
-followed them. Findings 24 to 28 and 34 belong to later work and are marked as not built yet.
+followed them. Findings 24 to 28 belong to later work and are marked as not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -391,7 +391,11 @@ followed them. Findings 24 to 28 and 34 belong to later work and are marked as n
      - Level trim makes the RLM worse at slow (0.9855 against 0.994 with the ZQ codes alone).
      - Low
      - Target L1 and L2 from the measured L0 and L3, or use half-step offsets.
-     - Not built yet. ``calibration`` prints ``rlm_trimmed`` and ``rlm_untrimmed``.
+     - Built: the quad's and pair's targets move with L0's half-step residual, and a tie keeps the ZQ
+       code (see the datasheet's Calibration and training on the model). ``calibration`` (``rlm_trimmed``,
+       ``rlm_untrimmed``), development ``signoff sim`` runs of commit 0e1fae7 at typical, slow and fast,
+       at the six crossed and skewed corners of ``signoff/dev/crossed.toml`` and over 8 mismatch samples
+       at typical, and the ``logic`` case ``level_half_step``.
 
 Review of the trimmed slicer
 ----------------------------

@@ -93,8 +93,8 @@ module level_trim (
     assign mean = (sum + {5'd0, first_code > second_code}) >> 1;
 
     // Level target in quarter codes, moved by L0's half-step residual
-    // The termination's two swaps differ by one where L0 lies about halfway between two codes, and the kept
-    // code then leaves L0 half a step off 0.4 VDDQ, so the level targets move with it.
+    // Where the termination's two swaps add up to an odd number, the kept code leaves L0 about half a step
+    // above or below 0.4 VDDQ, and RLM wants L1 and L2 to follow L0.
     always_comb begin
         target = $signed({1'b0, sum, 1'b0}) + ((step == PAIR) ? PAIR_SHIFT : QUAD_SHIFT) * term_half;
         if (target < 8'sd0)
