@@ -55,6 +55,7 @@ module level_trim (
     logic [5:0] sum;
     logic signed [7:0] target;
     logic [5:0] low_code;
+    logic [1:0] quarter;
     logic [5:0] nearest;
     logic signed [5:0] offset;
     logic [3:0] offset_kept;
@@ -105,8 +106,9 @@ module level_trim (
     // A tie means that the searches cannot tell the two codes apart, and the ZQ code's level tracks the
     // termination as every other leg does.
     assign low_code = {1'b0, target[6:2]};
+    assign quarter = target[1:0];
     always_comb begin
-        case (target[1:0])
+        case (quarter)
             2'd0, 2'd1: nearest = low_code;
             2'd3:       nearest = low_code + 6'd1;
             default:    nearest = ({2'b00, pcode} > low_code) ? low_code + 6'd1 : low_code;

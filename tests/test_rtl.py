@@ -292,15 +292,24 @@ def test_ctrl_crossing_past_weak_end(ctrl_run):
     rows, _ = ctrl_run
     row = rows["past_end"]
     assert (row["pcode"], row["ncode"], row["range"], row["timeout"]) == (0, 10, 1, 0)
-    # The pair code 9 lies 9 codes above pcode 0, so its offset is held at 7
-    assert (row["quad_offset"], row["pair_offset"], row["pcode_quad"], row["pcode_pair"]) == (5, 7, 5, 7)
+    # The quad's tie between codes 4 and 5 keeps the side of pcode 0, and the pair code 9 lies 9 codes above
+    # pcode 0, so its offset is held at 7
+    assert (row["quad_offset"], row["pair_offset"], row["pcode_quad"], row["pcode_pair"]) == (4, 7, 4, 7)
 
 
-def test_ctrl_level_mean_rounds_towards_first_search(ctrl_run):
+def test_ctrl_level_tie_keeps_zq_side(ctrl_run):
     rows, _ = ctrl_run
-    # Quad searches 6 then 3 give 5, and 3 then 6 give 4
+    # Quad searches 6 and 3 tie between codes 4 and 5 in either order, and the tie keeps 5, nearer pcode 6
     assert (rows["startup"]["quad_offset"], rows["startup"]["pcode_quad"]) == (-1, 5)
-    assert rows["trim_reverse"] == {**STARTUP, "quad_offset": -2, "pcode_quad": 4}
+    assert rows["trim_reverse"] == STARTUP
+
+
+def test_ctrl_level_targets_follow_l0(ctrl_run):
+    rows, _ = ctrl_run
+    # Termination swaps 13 and 14 keep 13 with L0 half a step low: the quad's target falls from 4.5 to 4.25
+    # codes (code 4) and the pair's from 9 to 8.5 codes, a tie that keeps code 8, nearer pcode 6
+    assert rows["trim_term_half"] == {**STARTUP, "tcode": 13, "quad_offset": -2, "pcode_quad": 4,
+                                      "pair_offset": 2, "pcode_pair": 8}
 
 
 def test_ctrl_wake_during_training(ctrl_run):

@@ -283,6 +283,11 @@ module ctrl_tb;
         rerun("trim_reverse");
         lane.offset_mv[3] = -6.0;
 
+        // Termination swaps on codes 13 and 14, so L0 lies half a step low
+        lane.term_cross = 13.9;
+        rerun("trim_term_half");
+        lane.term_cross = 13.4;
+
         // Low slicer misreading the first symbol after idle at its starting code
         lane.first_low_limit = 11;
         rerun("idle_isi");
