@@ -880,11 +880,32 @@ ZQ codes alone in every sample:
      - 7
      - 8
    * - Quad and pair offsets (codes)
-     - SAMPLE_OFFSETS
+     - 0, 0
+     - -1, -1
+     - 0, 0
+     - -1, -1
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - -1, -1
    * - RLM with the trimmed codes
-     - SAMPLE_TRIMMED
+     - 0.9770
+     - 0.9970
+     - 0.9782
+     - 0.9993
+     - 0.9988
+     - 0.9987
+     - 0.9986
+     - 0.9991
    * - RLM with ZQ codes alone
-     - SAMPLE_UNTRIMMED
+     - 0.9770
+     - 0.9776
+     - 0.9782
+     - 0.9782
+     - 0.9988
+     - 0.9987
+     - 0.9986
+     - 0.9802
    * - RLM with the first-cut trim (CI run of commit 68d28fc)
      - 0.9770
      - 0.9970
@@ -901,7 +922,9 @@ new trim ends on a tie there and keeps the ZQ code. In samples 1 and 3 both inne
 code above their ideals at the ZQ codes, but the comparator's -4 to -7 mV offsets put each level's two
 searches 3 to 7 codes apart with an odd sum, which places the level only within one code, so both trims
 keep the ZQ codes and RLM stays at 0.977 and 0.978. In samples 2, 4 and 8 both trims take one code off
-both groups. SAMPLE_LEGS Each DC deck lists the termination and the six legs in one order, so the
+both groups. The pull-up legs read 234.0 to 240.6 Ohm and the pull-down legs 238.1 to 245.4 Ohm, the
+model's levels met the transistor DC deck within 0.001 mV, and each sample's bench took 1.8 to 2.2 CPU
+minutes. Each DC deck lists the termination and the six legs in one order, so the
 model's tables come from the same mismatched devices (see the design notes). On the leg of the CI run
 of commit e329075 (chains of 22 rppd pieces) the ZQ codes were 8, 10 and 5 and the legs 236.6 to
 241.4 Ohm (pull-up) at the three corners. The first-cut leg of the CI run of commit 1bcd8a2 took ZQ
