@@ -864,8 +864,15 @@ VDDQ. The pair's searches both end on code 11, whose L1 (683.9 mV) sits on the a
 0.9936 to 0.9855. At fast the applied p-codes are 2, two codes from their range end, because the leg's
 trim range is sized for the sheet's whole spread.
 
-Over the eight mismatch samples at typical (same runs), the trimmed RLM is at or above the RLM with the
-ZQ codes alone in every sample:
+With these codes the transistor lane at slow (development ``signoff sim`` run of the lane bench on
+commit 8abb17e, extracted leg, 127 symbols) read every symbol, with eyes of 83.9, 100.7 and 105.8 mV and
+0.446, 0.569 and 0.523 UI, 7.253 pJ/bit and a model eye error of 5.55 %, against 82.1, 102.0 and 105.7
+mV, 0.441, 0.572 and 0.523 UI, 7.25 pJ/bit and 5.67 % with the first-cut trim's pair code 11 in the CI
+run of commit 68d28fc.
+
+Over the eight mismatch samples at typical (same runs, the later samples on commit 8abb17e, whose
+logic behaves as that of 0e1fae7), the trimmed RLM is at or above the RLM with the ZQ codes alone in
+every sample:
 
 .. list-table::
    :header-rows: 1

@@ -393,7 +393,7 @@ followed them. Findings 24 to 28 belong to later work and are marked as not buil
      - Target L1 and L2 from the measured L0 and L3, or use half-step offsets.
      - Built: the quad's and pair's targets move with L0's half-step residual, and a tie keeps the ZQ
        code (see the datasheet's Calibration and training on the model). ``calibration`` (``rlm_trimmed``,
-       ``rlm_untrimmed``), development ``signoff sim`` runs of commit 0e1fae7 at typical, slow and fast,
+       ``rlm_untrimmed``), development ``signoff sim`` runs of commits 0e1fae7 and 8abb17e at typical, slow and fast,
        at the six crossed and skewed corners of ``signoff/dev/crossed.toml`` and over 8 mismatch samples
        at typical, and the ``logic`` case ``level_half_step``.
 
