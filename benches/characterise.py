@@ -727,6 +727,29 @@ def step_shapes(waves, transitions, settled, step_ps=STEP_PS):
     return shapes
 
 
+def settled_rise(waves, fall, rise, settled, fall_shape, step_ps=STEP_PS):
+    """Return the rise's normalised shape as it leaves a settled level 0, and its 50 % time (ps) after its launch.
+
+    The fall is still a few percent short of level 0 when the rise is launched, and its slow tail goes on
+    under the rise. The pad is taken as level 3 less the fall's step plus the rise's step, each scaled by
+    the DC levels, so the fall's continued shape is taken out of the rise.
+    """
+    time, wave = waves["time"], waves["dq_rx"]
+    grid = np.arange(0.0, STEP_UI * UI_PS + step_ps / 2, step_ps)
+    (fall_symbol, top, bottom), (rise_symbol, start, end) = fall, rise
+    if start != bottom or abs(settled[end] - settled[start]) < 0.05:
+        raise RuntimeError(f"symbol {rise_symbol}: a rise from level {start} to {end} does not follow the fall")
+    launch = ck8_launch_ps(rise_symbol)
+    fall_grid = np.arange(len(fall_shape)) * step_ps
+    left = np.interp(grid + launch - ck8_launch_ps(fall_symbol), fall_grid, fall_shape, right=1.0)
+    remainder = settled[top] + (settled[bottom] - settled[top]) * left
+    shape = (measure.sample(time, wave, (launch + grid) * 1e-12) - remainder) / (settled[end] - settled[start])
+    crossing = measure.crossings(grid, shape, 0.5, "rising")
+    if not crossing.size:
+        raise RuntimeError(f"symbol {rise_symbol}: the far pad never crosses 50 %")
+    return shape, float(crossing[0])
+
+
 def half_crossing_ps(waves, symbol, before, after):
     """Return the time (ps) from a symbol's launch to the far pad's crossing halfway between two levels."""
     launch = ck8_launch_ps(symbol) * 1e-12
@@ -767,9 +790,10 @@ def step_results(folder, vdd, transitions):
             print(f"symbol {symbol}: {plane} switches {(late[0] - launch) * 1e12:.1f} ps after its ck8 "
                   f"{'rising' if symbol % 2 == 0 else 'falling'} edge", flush=True)
 
-    # Normalise the even fall and rise towards their DC levels
+    # Normalise the even fall towards its DC level, and the rise with the fall's tail taken out
     steps = transitions[:2]
-    shapes = step_shapes(waves, steps, settled)
+    fall = step_shapes(waves, steps[:1], settled)[0]
+    shapes = [fall, settled_rise(waves, steps[0], steps[1], settled, continued_step(fall[0], STEP_PS)[0])]
     grid = np.arange(len(shapes[0][0])) * STEP_PS
     for (symbol, start, end), (shape, half) in zip(steps, shapes):
         top = measure.crossings(grid, shape, 0.9, "rising")

@@ -117,6 +117,38 @@ def test_step_shapes_tell_rise_from_fall():
         bench.half_crossing_ps(waves, odd, 0.48, 1.2)
 
 
+def tailed_step(time_ps, delay_ps, tau_ps):
+    """Return a step that reaches 0.9 with tau_ps and closes its last 0.1 with 5 ns."""
+    late = np.clip(time_ps - delay_ps, 0.0, None)
+    return 0.9 * (1 - np.exp(-late / tau_ps)) + 0.1 * (1 - np.exp(-late / 5000.0))
+
+
+def test_settled_rise_takes_out_the_fall_tail():
+    print("fall and rise with a 5 ns tail: the rise leaves a settled level 0, unlike the pad at its launch")
+    _, transitions = bench.step_stream()
+    fall, rise = transitions[:2]
+    time = np.arange(0.0, bench.ck8_launch_ps(transitions[-1][0]), 1.0)
+    swing = SETTLED[3] - SETTLED[0]
+    fall_launch, rise_launch = bench.ck8_launch_ps(fall[0]), bench.ck8_launch_ps(rise[0])
+    wave = (SETTLED[3] - swing * tailed_step(time - fall_launch, 300.0, 100.0)
+            + swing * tailed_step(time - rise_launch, 300.0, 60.0))
+    waves = {"time": time * 1e-12, "dq_rx": wave}
+    shapes = bench.step_shapes(waves, transitions[:2], SETTLED)
+    continued = bench.continued_step(shapes[0][0], bench.STEP_PS)[0]
+    shape, half = bench.settled_rise(waves, fall, rise, SETTLED, continued)
+    grid = np.arange(len(shape)) * bench.STEP_PS
+    expected = tailed_step(grid, 300.0, 60.0)
+    print(f"largest miss {np.max(np.abs(shape - expected)):.2e}, from the pad at launch "
+          f"{np.max(np.abs(shapes[1][0] - expected)):.2e}")
+    assert np.max(np.abs(shape - expected)) < 2e-4
+    assert np.max(np.abs(shapes[1][0] - expected)) > 5e-3
+    assert half == pytest.approx(300.0 + 60.0 * math.log(0.9 / 0.4), abs=2.0)
+
+    # A rise that does not leave the fall's level is refused
+    with pytest.raises(RuntimeError):
+        bench.settled_rise(waves, fall, (rise[0], 3, 0), SETTLED, continued)
+
+
 def test_step_normalisation_refuses_a_flat_pad():
     print("a transition that does not move the pad")
     time = np.linspace(0.0, 10e-9, 1001)

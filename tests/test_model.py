@@ -283,10 +283,65 @@ def test_strobe_edges_and_capture(tmp_path):
     print("strobe", figures)
 
     # Edge m launches at 22.5 ns + 100 + m UI, rise and fall tables at code 3
-    for m in range(4):
+    # The linear 1 ns step leaves the toggle settled from its first edge after the preamble.
+    for m in range(8):
         expected = 22500.0 + 100.0 + 625.0 * m + (530.0 if m % 2 == 0 else 550.0) + 40.0
         assert figures[f"decision_{m}_ps"] == pytest.approx(expected, abs=1e-3)
     assert figures["decisions"] == 32
+
+
+def superposed_crossings(step, step_ps, pattern, edges):
+    """Return where the strobe differential crosses zero after each edge slot, on a 0.02 ps grid.
+
+    pattern[j] is the pins' value in slot j, launched at j UI, and each crossing is the one in the edge's
+    own sense (rising on an even slot) nearest its launch plus the crossing of a long toggle.
+    """
+    table = np.arange(len(step)) * step_ps
+    time = np.arange(0.0, (len(pattern) + 4) * 625.0, 0.02)
+
+    def differential(values):
+        wave, before = np.zeros_like(time), 0
+        for slot, value in enumerate(values):
+            wave += (value - before) * np.interp(time - slot * 625.0, table, step, left=0.0, right=1.0)
+            before = value
+        return wave
+
+    def crossings(wave, sign):
+        above = sign * wave > 0
+        return time[1:][above[1:] & ~above[:-1]]
+
+    toggle = [1 if slot % 2 == 0 else -1 for slot in range(len(pattern))]
+    late = crossings(differential(toggle), 1.0)
+    settled = late[np.argmin(np.abs(late - (len(pattern) - 10) * 625.0 - 600.0))] - (len(pattern) - 10) * 625.0
+    wave = differential(pattern)
+    found = []
+    for slot in edges:
+        near = crossings(wave, 1.0 if slot % 2 == 0 else -1.0)
+        found.append(near[np.argmin(np.abs(near - slot * 625.0 - settled))] - slot * 625.0 - settled)
+    return found
+
+
+def test_strobe_edges_move_with_the_preamble_tail(tmp_path):
+    print("a step with a slow tail: the first edges after the preamble move from the table's settled times")
+    params = timed_params()
+    table = np.arange(0.0, 4001.0, 100.0)
+    step = np.where(table <= 400.0, 0.7 * table / 400.0, 0.7 + 0.3 * (table - 400.0) / 3600.0)
+    params.update(model_run.stage_params(1.0, 10.0, {"h": 40.0, "m": 40.0, "l": 40.0}))
+    params.update({"step": list(step), "strobe_lat_ps": 100.0, "slicer_delay_ps": 40.0, "slicer_delay_h_ps": 40.0,
+                   "slicer_delay_l_ps": 40.0, "strobe_r_ps": [500.0 + 10.0 * code for code in range(128)],
+                   "strobe_f_ps": [520.0 + 10.0 * code for code in range(128)]})
+    image = model_run.compile_bench(CASES / "strobe_tb.sv", tmp_path / "build", with_rtl=False)
+    figures, _ = model_run.simulate(image, tmp_path, params)
+
+    # Idle up to the preamble beat at 17.5 ns, toggle from 22.5 ns
+    pattern = [0] * 20 + [-1] * 8 + [1 if slot % 2 == 0 else -1 for slot in range(40)]
+    shifts = superposed_crossings(step, 100.0, pattern, range(28, 36))
+    print("shifts from the superposed differential (ps):", [round(value, 2) for value in shifts])
+    assert shifts[0] > 20.0 and shifts[1] < -20.0
+    for m in range(8):
+        expected = 22500.0 + 100.0 + 625.0 * m + (530.0 if m % 2 == 0 else 550.0) + 40.0 + shifts[m]
+        print(f"edge {m}: model {figures[f'decision_{m}_ps']:.2f} ps, expected {expected:.2f} ps")
+        assert figures[f"decision_{m}_ps"] == pytest.approx(expected, abs=0.1)
 
     # Edges 1..7 see level 0 and 9..15 level 2, bit k is edge k
     assert figures["word_0_ps"] == pytest.approx(42500.0)

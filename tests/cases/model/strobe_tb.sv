@@ -36,11 +36,13 @@ module strobe_tb;
     clk2 = 1'b0;
   end
 
-  // Two toggle beats from the clk2 edge at 22.5 ns, the first beat's data at level 0,
-  // then one more burst at 62.5 ns on level 2
+  // A preamble beat, then two toggle beats from the clk2 edge at 22.5 ns, the first beat's data at
+  // level 0, then one more preamble and burst at 62.5 ns on level 2
   initial begin
     load_from_plusarg(1'b1);
-    #18000;
+    #13000;
+    @(posedge clk2);
+    dqs_mode = 2'd1;
     @(posedge clk2);
     {dqs_mode, clk_gate} = {2'd2, 1'b1};
     plane_msb = 8'h00;
@@ -48,7 +50,9 @@ module strobe_tb;
     plane_msb = 8'hFF;
     @(posedge clk2);
     dqs_mode = 2'd0;
-    #(60000.0 - $realtime);
+    #(55000.0 - $realtime);
+    @(posedge clk2);
+    dqs_mode = 2'd1;
     @(posedge clk2);
     dqs_mode = 2'd2;
     repeat (2) @(posedge clk2);
@@ -57,7 +61,7 @@ module strobe_tb;
 
   // Decision instants of the first burst
   always @(edge captured) begin
-    if (decisions < 4) $display("decision_%0d_ps = %0.3f", decisions, $realtime);
+    if (decisions < 8) $display("decision_%0d_ps = %0.3f", decisions, $realtime);
     decisions++;
   end
 
