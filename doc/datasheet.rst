@@ -25,10 +25,14 @@ alignment only, and prints beside it the latency that a free search finds, so a 
 symbol errors. Each eye is read with one threshold over the samples of both strobe edges, at its own
 slicer's decision instant, which the characterisation measures at the corner (see Real-number model).
 
-The table below is from the lane benches of the clean-clone CI run of commit 68d28fc, on the slicer
-with 6 kOhm loads, the extracted leg with the rest of the lane on its schematic, and 127 symbols at
-each corner. The CI run of commit 41ba3df gave the same eyes, energy and model error. A run of 127
-symbols shows that the lane carries data and proves no error rate.
+The table below is from ``signoff sim`` development runs of the lane bench on commit 82cab2d (folders
+``build/runs/m6a_4db_typical``, ``m6a_4db_slow`` and ``m6a_4db_fast``, two benches side by side on a
+2-core machine), on the slicer with 6 kOhm loads, the extracted leg with the rest of the lane on its
+schematic, and 127 symbols at each corner. That commit takes the data step's rise from a settled
+level 0 and moves the model's strobe edges after the preamble (design notes, Model eye at 6 dB), which
+changed the trained Vref and delay codes. The clean-clone CI run of commit 68d28fc, before that
+change, is in the README. A run of 127 symbols shows that the lane carries data and proves no error
+rate.
 
 .. list-table::
    :header-rows: 1
@@ -42,9 +46,9 @@ symbols shows that the lane carries data and proves no error rate.
      - 12, 12, 12, 11, 28
      - 2, 2, 2, 2, 7
    * - Codes from the logic: Vref h, m, l, delay, slip
-     - 8, 9, 8, 39, 10
-     - 8, 8, 8, 62, 12
-     - 8, 8, 8, 46, 9
+     - 7, 8, 8, 38, 10
+     - 8, 8, 8, 61, 12
+     - 7, 8, 8, 44, 9
    * - Slicer trim codes from the logic: rh, rm, rl, fh, fm, fl
      - 15, 15, 15, 15, 15, 15
      - 15, 15, 15, 15, 15, 15
@@ -58,41 +62,41 @@ symbols shows that the lane carries data and proves no error rate.
      - 0
      - 0
    * - Eye heights, low, middle, high (mV)
-     - 85.3, 104.6, 109.3
-     - 82.1, 102.0, 105.7
-     - 92.6, 113.8, 118.5
+     - 83.6, 102.1, 107.1
+     - 80.3, 98.9, 103.2
+     - 88.6, 109.4, 114.1
    * - Eye widths, low, middle, high (UI)
-     - 0.459, 0.594, 0.525
-     - 0.441, 0.572, 0.523
-     - 0.497, 0.630, 0.555
+     - 0.462, 0.593, 0.531
+     - 0.444, 0.573, 0.526
+     - 0.501, 0.631, 0.560
    * - Eye centres at the decision instants, low, middle, high (mV)
-     - 672.9, 850.4, 1033.5
-     - 638.7, 808.3, 983.4
-     - 702.4, 892.3, 1086.3
+     - 673.5, 850.5, 1032.9
+     - 639.5, 808.6, 982.8
+     - 703.5, 892.5, 1085.3
    * - Slicer decision delays, low, middle, high (ps)
      - -40.7, -56.2, -63.0
      - -41.0, -57.6, -62.4
      - -41.7, -54.8, -61.5
    * - Shift of the decision instants that would centre the eyes (ps)
-     - 60
-     - 40
-     - 80
+     - 70
+     - 50
+     - 100
    * - Energy per bit, all current from VDD and VDDQ (pJ)
      - 8.14
      - 7.25
-     - 8.84
+     - 8.83
    * - Model's smallest eye (mV), and its error against the lane (%)
-     - 83.1, 2.55
-     - 77.5, 5.67
-     - 89.5, 3.29
+     - 80.7, 3.49
+     - 75.4, 6.06
+     - 85.0, 4.16
    * - Budget eye after 10 mV of assumed supply noise and the delay step (mV)
-     - 72.0
-     - 66.2
-     - 78.4
+     - 63.6
+     - 58.4
+     - 67.3
    * - CPU time of the lane bench, of which the characterisation and the model (minutes)
-     - 19.1, 7.6
-     - 17.2, 7.1
-     - 19.7, 7.6
+     - 21.1, 9.0
+     - 16.7, 6.9
+     - 19.6, 7.6
 
 The lane reads every symbol at every corner, and so does the model. The common-tail slicer misread 1,
 10 and 1 symbols at typical, slow and fast, and the split-tail slicer on 12 kOhm loads 8, 2 and 0, each
@@ -124,13 +128,16 @@ measured eye at every corner. The step is 0.2 VDDQ. The level error is the model
 the trimmed codes against that step, and the termination current's drop across the channel moves the
 far-pad levels. The channel's pulse response is the model's data step, measured on the transistors
 through the channel at the corner, less itself one UI later. It is superposed over the 127 PRBS-7
-symbols that the lane sends, at each slicer's decision instants on both strobe edges, so the line
-holds the channel's loss, ISI and reflections together. Supply noise is an allowance of 10 mV, not a
-simulation. The delay line's step is half of the step around the trained code, turned into height at
-the eye's slope. The slicer offset is three times the rms about zero of each level's trimmed slicers
-from the ``slicer`` bench, which runs apart from the lane, so it is typed into the script with its
-source. A development run of the ``slicer`` bench on the slicer with 6 kOhm loads gave 3.05, 3.20 and
-3.35 mV rms (high, middle and low).
+symbols that the lane sends, at each slicer's decision instants on both strobe edges, so the line holds
+the channel's loss, ISI and reflections together. The budget gives every edge its settled strobe delay
+and not the model's move after the preamble, so it reads burst symbol 0 earlier than the model and the
+lane do, while the pin still falls. Its low eye from the parts then lies under the model's own (74.7
+against 80.7 mV at typical in the development run on commit 82cab2d). Supply noise is an allowance of 10
+mV, not a simulation. The delay line's step is half of the step around the trained code, turned into
+height at the eye's slope. The slicer offset is three times the rms about zero of each level's trimmed
+slicers from the ``slicer`` bench, which runs apart from the lane, so it is typed into the script with
+its source. A development run of the ``slicer`` bench on the slicer with 6 kOhm loads gave 3.05, 3.20
+and 3.35 mV rms (high, middle and low).
 
 The table below is the slow corner's, from the lane bench of the clean-clone CI run of commit 68d28fc,
 beside the transistor lane's measured eyes of the same run (extracted leg, 127 symbols).
@@ -191,7 +198,7 @@ beside the transistor lane's measured eyes of the same run (extracted leg, 127 s
      - 40.8
      - 37.1
 
-The parts give 77.5 mV for the smallest eye against 82.1 mV measured, within the model's error of
+The parts give 77.5 mV for the smallest eye against 82.1 mV measured, within that run's model error of
 5.67 %. In both the low eye is bounded by burst symbol 0, the first level-0 symbol after idle, and by
 symbol 75. Channel loss, ISI and reflections take 115 to 145 mV, where the plan's budget allowed 105
 to 130 mV. The main cursor is 0.805 of the step and the first post-cursor 0.077. With 10 mV of supply
@@ -261,8 +268,9 @@ Lane through the 6 dB channel
 
 The ``lane_6db`` bench is the lane bench through ``channel/dq_6db.sp``. Its characterisation, model and
 training run on the same channel, as a link trains on the channel it has, so its codes are its own. Its
-rows are stretch rows. The figures are from the ``lane_6db`` benches of the clean-clone CI run of
-commit 68d28fc, on the slicer with 6 kOhm loads, extracted leg, 127 symbols.
+rows are stretch rows. The figures are from ``signoff sim`` development runs of the ``lane_6db`` bench
+on commit 82cab2d (folders ``build/runs/m6a_6db_typical``, ``m6a_6db_slow`` and ``m6a_6db_fast``), on
+the slicer with 6 kOhm loads, extracted leg, 127 symbols.
 
 .. list-table::
    :header-rows: 1
@@ -276,61 +284,66 @@ commit 68d28fc, on the slicer with 6 kOhm loads, extracted leg, 127 symbols.
      - 12, 12, 12, 11, 28
      - 2, 2, 2, 2, 7
    * - Codes from the logic: Vref h, m, l, delay, slip
-     - 6, 9, 8, 35, 10
-     - 6, 9, 8, 7, 11
-     - 6, 8, 8, 42, 9
+     - 5, 9, 8, 35, 10
+     - 5, 9, 10, 8, 11
+     - 5, 9, 10, 46, 9
    * - Slicer trim codes from the logic: rh, rm, rl, fh, fm, fl
      - 15, 15, 15, 15, 15, 15
      - 15, 15, 15, 15, 15, 15
      - 15, 15, 15, 15, 15, 15
    * - Symbol errors at the trained alignment, and the model's
      - 1, 1
-     - 1, 1
-     - 1, 1
+     - 0, 0
+     - 0, 0
    * - Free-search latency against the trained one (symbols)
      - 0
      - 0
      - 0
    * - Eye heights, low, middle, high (mV)
      - 28.3, 54.4, 61.0
-     - 30.9, 64.0, 70.3
-     - 32.6, 62.2, 68.6
+     - 33.6, 67.7, 73.9
+     - 43.2, 71.0, 77.3
    * - Eye widths, low, middle, high (UI)
      - 0.195, 0.365, 0.332
-     - 0.201, 0.394, 0.336
-     - 0.236, 0.413, 0.369
+     - 0.194, 0.391, 0.330
+     - 0.228, 0.418, 0.357
    * - Eye centres at the decision instants, low, middle, high (mV)
      - 699.1, 852.1, 1011.9
-     - 660.6, 811.0, 965.5
-     - 730.1, 894.7, 1064.4
+     - 659.9, 810.7, 966.5
+     - 728.7, 895.0, 1066.3
    * - Slicer decision delays, low, middle, high (ps)
      - -40.7, -56.2, -63.0
      - -41.0, -57.6, -62.4
      - -41.7, -54.8, -61.5
    * - Shift of the decision instants that would centre the eyes (ps)
      - 30
+     - 0
      - 20
-     - 50
    * - Energy per bit, all current from VDD and VDDQ (pJ)
      - 8.10
      - 7.20
      - 8.79
    * - Model's smallest eye (mV), and its error against the lane (%)
-     - 19.2, 32.41
-     - 21.6, 29.97
-     - 21.8, 33.12
+     - 26.5, 6.61
+     - 31.4, 6.62
+     - 39.9, 7.60
    * - CPU time of the lane bench, of which the characterisation and the model (minutes)
-     - 18.1, 7.0
-     - 17.3, 7.2
-     - 19.8, 7.5
+     - 20.3, 8.2
+     - 16.7, 6.9
+     - 19.6, 7.7
 
-Every eye stays open at 6 dB, and training finds its window at every corner. The lane and the model
-each misread one symbol at each corner, outside the eye rows' judgement, which reads the eyes at the
-decision instants. The model reads its smallest eye 30 to 33 % below the lane here, where at 4 dB
-it is within 6 %. The model's agreement row is judged at 4 dB only. In the CI runs of commits 831bd5a
-and 51fa1cd the model's training at typical found no delay run, because the lag fit left the middle
-slicer's time constant unset. Since the fit also takes a 15 mV step (commit bbc5564), training finds
-its window at every corner (design notes, Lag fit free along a line).
+Every eye stays open at 6 dB, and training finds its delay window at every corner. The model reads
+the smallest eye 6.6 to 7.6 % below the lane, where at 4 dB it is 3.5 to 6.1 % below. The model's
+agreement row is judged at 4 dB only. At typical the lane and the model both misread burst symbol 0,
+the first level 0 after idle, as level 1. There the model's low Vref sweep finds no error-free code
+(one error at codes 8 to 11, burst symbol 0 among them up to code 10), so training sets its flag and
+keeps code 8, below the low eye, whose centre lies at 699 mV against 677 mV at code 8. At slow and fast
+the sweep found its window, kept code 10, and neither the lane nor the model misread a symbol. Before
+the model's step and strobe changes (clean-clone CI run of commit 68d28fc) the model read the smallest
+eye 30 to 33 % low and both misread burst symbol 0 at every corner (design notes, Model eye at 6 dB).
+In the CI runs of commits 831bd5a and 51fa1cd the model's training at typical found no delay run,
+because the lag fit left the middle slicer's time constant unset. Since the fit also takes a 15 mV step
+(commit bbc5564), training finds its window at every corner (design notes, Lag fit free along a line).
 
 Operating conditions
 --------------------
@@ -1721,13 +1734,18 @@ simulated at the codes that the model's calibration found, before training runs.
    * - Step response
      - ``step_ps``, ``step``
      - Transient of the last serialiser stage of each plane through the legs, pad, 4 dB channel and far
-       end, at the calibrated codes, for 12 UI; continued to 48 UI by an exponential matched in value
-       and slope to its last 2 UI
+       end, at the calibrated codes, for 12 UI after a fall from level 3 and after a rise 14 UI later.
+       The rise is taken with the fall's continued shape removed, so it leaves a settled level 0, and
+       the step is the mean of the two, continued to 48 UI by an exponential matched in value and slope
+       to its last 2 UI
    * - Strobe delay
      - ``strobe_r_ps``, ``strobe_f_ps``
      - Transients of the whole strobe path, from the strobe transmitter through the channel, the
        strobe receiver, the delay line and the clock buffer to the slicer clocks, at delay codes 0, 63,
-       64 and 127, interpolated linearly between them inside each half of the line
+       64 and 127, interpolated linearly between them inside each half of the line. These are the
+       delays of a settled toggle. After idle and the preamble the model moves each edge by the distance
+       of the strobe differential's zero crossing from a settled toggle's, the differential being the
+       step superposed on the strobe pins' pattern
    * - DC channel resistance
      - ``channel_ohm``
      - Operating point of the channel with 10 mA through it

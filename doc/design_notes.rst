@@ -1070,6 +1070,83 @@ Strobe path operating point at slow and cold
    Their 374 operating points, each strobe path deck's among them, converged at the first dynamic gmin
    stepping, and the lane at slow and cold read all 127 symbols (datasheet, Crossed corners).
 
+Model eye at 6 dB
+   In the clean-clone CI run of commit 68d28fc the model read the 6 dB lane's smallest eye 19.2, 21.6
+   and 21.8 mV at typical, slow and fast against the lane's 28.3, 30.9 and 32.6 mV (32.4, 30.0 and
+   33.1 % low, extracted leg, 127 symbols), while at 4 dB it was within 2.6 to 5.7 %. The smallest eye
+   is the low one at every corner, bounded by burst symbol 75 (a level 1) and burst symbol 0, the first
+   level 0 after idle. The model and the lane measure an eye the same way, so the run's waveforms and
+   parameter files were compared with a replay of the model's superposition in Python. The DC levels
+   agree (the idle level 3 within 1 mV), and two errors of opposite sign set the difference.
+
+   The data step deck launches its rise 14 UI after its fall, when the fall through the 6 dB channel
+   still lacks about 7 % of its step, and the rise was normalised from the pad at its launch. The
+   fall's tail goes on under the rise, so the rise, and the mean step that the model superposes, read
+   about 1.7 % of the swing (12 mV) high near the decision instants. The rise is now taken with the
+   fall's continued shape removed. The clean rise and fall then differ by at most 11 mV near the edge
+   and under 4 mV at the decision instants, so one step still serves both. At the lane's own decision
+   instants the model's pin missed the transistor pin by 6.3 to 6.9 mV rms at typical with the old step
+   and by 2.2 to 2.8 mV rms with the clean one, and its eyes came to 27.9, 58.5 and 60.6 mV against the
+   lane's 28.3, 54.4 and 61.0 mV.
+
+   The strobe's first edges after the preamble do not come at the settled delays. The preamble holds
+   DQS low for a word clock after idle, and the channel's slow tail (a time constant near 6.3 ns)
+   carries it into the toggle. At the slicers of the typical 6 dB lane the first rising edge came 97 ps
+   late and the first falling edge 40 ps early, and the shift decayed over about 20 edges (49 ps late
+   at 4 dB). The model gave every edge its code's settled delay, so it read burst symbol 0 about 90 ps
+   before the lane did, while the pin was still falling. The strobe delay bench cannot show the shift,
+   because it starts from a settled preamble and keeps only each segment's last pulses. The model's
+   strobe path now moves each edge by the distance of the strobe differential's zero crossing from a
+   settled toggle's, the differential being the data step superposed on the strobe's own pattern (0 in
+   idle, -1 in the preamble, +1 and -1 in the toggle). Superposed that way at typical 6 dB, the first
+   rising edges move by 82, 42, 31 and 24 ps and the falling ones by -45, -32, -25 and -21 ps, against
+   the lane's 97, 37, 26 and 20 ps and -40, -26, -19 and -17 ps. The rest of the first rising edge is
+   the strobe receiver's own recovery from the preamble, which the model does not carry, and neither
+   does it carry the receiver's 20 mV designed offset.
+
+   Either change alone moves the model further from the lane. In the replay at typical 6 dB the clean
+   step alone gives a low eye of 10.3 mV and the strobe shift alone 35.5 mV. Both together give a
+   smallest eye of 26.5, 28.6 and 29.7 mV at 6 dB (6.4, 7.4 and 8.9 % under the lane) and 82.8, 77.7
+   and 89.1 mV at 4 dB (2.9, 5.4 and 3.8 %), on that run's codes.
+
+   Both changes are in commit 82cab2d. Its ``signoff sim`` development runs of ``lane_6db`` and ``lane``
+   at the three corners (extracted leg, 127 symbols) give the figures below. Training moved some Vref and
+   delay codes, so the lane's own eyes moved as well.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - typical
+        - slow
+        - fast
+      * - 6 dB: model's smallest eye, the lane's (mV), error (%)
+        - 26.5, 28.3, 6.61
+        - 31.4, 33.6, 6.62
+        - 39.9, 43.2, 7.60
+      * - 6 dB: symbol errors of the lane and of the model
+        - 1, 1
+        - 0, 0
+        - 0, 0
+      * - 4 dB: model's smallest eye, the lane's (mV), error (%)
+        - 80.7, 83.6, 3.49
+        - 75.4, 80.3, 6.06
+        - 85.0, 88.6, 4.16
+      * - Same figures, clean-clone CI run of commit 68d28fc, 6 dB
+        - 19.2, 28.3, 32.41
+        - 21.6, 30.9, 29.97
+        - 21.8, 32.6, 33.12
+      * - Same figures, clean-clone CI run of commit 68d28fc, 4 dB
+        - 83.1, 85.3, 2.55
+        - 77.5, 82.1, 5.67
+        - 89.5, 92.6, 3.29
+
+   The model's whole sequence on the typical 6 dB parameter file took 3.6 to 3.9 CPU seconds against
+   2.6 to 2.8 before the strobe change (three runs of each image). The same parameter file in the model
+   before that change, with the clean step alone, reads a smallest eye of 10.3 mV, as the replay did.
+   At 6 dB and typical the low Vref sweep still finds no error-free code, and both the lane and the
+   model misread burst symbol 0. The budget script still gives every strobe edge its settled delay.
+
 Trim check aborted the calibration
    The leg characterisation stopped when a code carried no more current than the code below it. A trim
    that is not monotonic is a result for ``trim_monotonic``, so the check now only reports such codes.

@@ -301,7 +301,8 @@ Review of the drawn leg, the logic and the model
 ------------------------------------------------
 
 These thirteen faults were found in the drawn leg, the logic, the model and the CI results that
-followed them. Findings 24 to 28 and 34 belong to later work and are marked as not built yet.
+followed them. Findings 24 to 28 and 34 belong to later work and are marked as not built yet where no
+run covers them.
 
 .. list-table::
    :header-rows: 1
@@ -356,7 +357,10 @@ followed them. Findings 24 to 28 and 34 belong to later work and are marked as n
      - The model misses the 6 dB lane's smallest eye by 39 to 46 %.
      - Medium
      - Compare the model's and the transistors' responses level by level at 6 dB and mend the model.
-     - Not built yet. ``lane_6db`` prints the model's error beside its stretch rows.
+     - Fixed. ``lane_6db`` prints the model's error beside its stretch rows: 6.61, 6.62 and 7.60 % at
+       typical, slow and fast in ``signoff sim`` development runs on commit 82cab2d, and 3.49, 6.06 and
+       4.16 % at 4 dB (``model_agreement``). The model's rise left an unsettled level and its strobe
+       edges ignored the preamble's tail (design notes, Model eye at 6 dB).
    * - 29
      - A 4-bit slicer trim covered only 1.5 sigma, so 13 % of high slicers would end on a range end.
      - High
