@@ -434,7 +434,8 @@ def run_lane(bench, plot=None):
         print(f"energy_{source}_pj_per_bit = {split[source]:.3f}")
 
     # Print the eye budget of the corner beside the measured eye
-    table = budget.eye_budget(params, model, measure.beat_levels(beats), first)
+    table = budget.eye_budget(params, model, measure.beat_levels(beats), first,
+                              strobe_modes=[mode for _, _, mode, _ in beats])
     for line in budget.table_lines(table, figures["eye_height_mv"], f"extracted leg, {SYMBOLS} symbols"):
         print(f"budget: {line}")
     print(f"budget_eye_mv = {table['budget_eye_mv']:.2f}")

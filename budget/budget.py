@@ -151,6 +151,63 @@ def decision_phases_ps(params, code, eye):
     return base + params["strobe_r_ps"][code], base + params["strobe_f_ps"][code]
 
 
+STROBE_PINS = {0: 0, 1: -1}
+CROSSING_POINTS = 401
+
+
+def strobe_pattern(modes):
+    """Return the strobe pins' value in every slot of the beats (0 idle, -1 preamble, +1 and -1 toggling)
+    and the index of the first toggle slot."""
+    pattern = []
+    for mode in modes:
+        pattern += [1 if slot % 2 == 0 else -1 for slot in range(8)] if mode == 2 else [STROBE_PINS[int(mode)]] * 8
+    if 2 not in list(modes):
+        raise BudgetError("the beats hold no strobe toggle")
+    return np.array(pattern), 8 * list(modes).index(2)
+
+
+def strobe_differential(pattern, step, step_ps, ui_ps, times_ps):
+    """Superpose the data step on the strobe pins' pattern, each slot launched at its own UI."""
+    changes = np.diff(np.concatenate(([0], pattern)))
+    launched = np.flatnonzero(changes)
+    return (changes[launched][None, :]
+            * step_at(step, step_ps, times_ps[:, None] - launched[None, :] * ui_ps)).sum(axis=1)
+
+
+def crossing_near(pattern, slot, step, step_ps, ui_ps, around_ps):
+    """Return where the differential crosses zero in slot's own sense nearest around_ps, within a UI."""
+    times = around_ps + np.linspace(-ui_ps, ui_ps, CROSSING_POINTS)
+    wave = (1.0 if slot % 2 == 0 else -1.0) * strobe_differential(pattern, step, step_ps, ui_ps, times)
+    rising = np.flatnonzero((wave[:-1] <= 0) & (wave[1:] > 0))
+    if not len(rising):
+        raise BudgetError(f"the strobe edge of slot {slot} never crosses")
+    found = times[rising] + (times[rising + 1] - times[rising]) * -wave[rising] / (wave[rising + 1] - wave[rising])
+    return float(found[np.argmin(np.abs(found - around_ps))])
+
+
+def strobe_shifts_ps(modes, step, step_ps, ui_ps, count):
+    """Return how far each of the first count toggle edges crosses from a settled toggle's crossing.
+
+    The channel's slow tail carries idle and the preamble into the first edges of the toggle, as in the
+    model's strobe path, and an edge launched more than the step's span after the toggle starts is settled.
+    """
+    pattern, start = strobe_pattern(modes)
+    span = step_ps * (len(step) - 1)
+    toggle = np.array([1 if slot % 2 == 0 else -1 for slot in range(int(span / ui_ps) + 12)])
+    late = len(toggle) - 4
+    half = step_ps * np.interp(0.5, step, np.arange(len(step)))
+    settled = crossing_near(toggle, late, step, step_ps, ui_ps, late * ui_ps + half) - late * ui_ps
+    shifts = np.zeros(count)
+    for edge in range(count):
+        slot = start + edge
+        if edge * ui_ps > span + 2 * ui_ps:
+            break
+        if slot >= len(pattern):
+            pattern = np.concatenate((pattern, [1 if index % 2 == 0 else -1 for index in range(len(pattern), slot + 1)]))
+        shifts[edge] = crossing_near(pattern, slot, step, step_ps, ui_ps, slot * ui_ps + settled) - slot * ui_ps - settled
+    return shifts
+
+
 def log10_ber(voltages, slopes, sent, thresholds, noise_sigma, jitter):
     """Return log10 of the bit error ratio with Gaussian noise and jitter at every decision.
 
@@ -244,14 +301,15 @@ def corner_inputs(params, figures):
 # Budget
 
 def eye_budget(params, figures, sequence, first, count=SYMBOLS, slicer_sigma_mv=None, slicer_source=None,
-               supply_noise_mv=SUPPLY_NOISE_MV, noise_sigma_mv=NOISE_SIGMA_MV, jitter_ps=JITTER_PS):
+               supply_noise_mv=SUPPLY_NOISE_MV, noise_sigma_mv=NOISE_SIGMA_MV, jitter_ps=JITTER_PS, strobe_modes=None):
     """Return the eye budget of the corner, each line for the low, middle and high eye (V).
 
     params holds the corner's model parameters and figures the model's figures after training (levels at the
     trimmed codes, trained codes). sequence is the level of every symbol slot sent, and the measured symbols
     are count slots from first, the first of them decided on a rising strobe edge. The slicer offset sigma
     of each slicer (mV) defaults to the slicer bench's last CI figures, and slicer_source names where a
-    caller's own figures come from.
+    caller's own figures come from. strobe_modes holds each beat's strobe mode, and with it the first edges
+    after the preamble move as the model's do, the k-th toggle edge deciding the k-th measured symbol.
     """
     inputs = corner_inputs(params, figures)
     sigmas = dict(SLICER_SIGMA_MV if slicer_sigma_mv is None else slicer_sigma_mv)
@@ -279,11 +337,12 @@ def eye_budget(params, figures, sequence, first, count=SYMBOLS, slicer_sigma_mv=
 
     # Decision times of each eye, whole UIs taken where the pulse is largest
     delay_step = delay_step_ps(inputs["strobe_r_ps"], inputs["strobe_f_ps"], inputs["dly_code"])
+    shifts = np.zeros(count) if strobe_modes is None else strobe_shifts_ps(strobe_modes, step, step_ps, ui_ps, count)
     offsets = {}
     for eye in EYES:
         phases = decision_phases_ps(inputs, inputs["dly_code"], eye)
         main = [main_cursor_ps(step, step_ps, ui_ps, phase) for phase in phases]
-        offsets[eye] = np.where(rising, main[0], main[1])
+        offsets[eye] = np.where(rising, main[0], main[1]) + shifts
 
     def voltages(eye, shift_ps=0.0):
         return symbol_voltages(far, sequence, slots, offsets[eye] + shift_ps, step, step_ps, ui_ps)
@@ -479,7 +538,8 @@ def main(argv=None):
     try:
         first = measure.burst_start(beats, symbols)
         budget = eye_budget(params, figures, measure.beat_levels(beats), first, slicer_sigma_mv=sigmas,
-                            slicer_source="command line", supply_noise_mv=args.supply_noise_mv)
+                            slicer_source="command line", supply_noise_mv=args.supply_noise_mv,
+                            strobe_modes=[mode for _, _, mode, _ in beats])
     except (BudgetError, ValueError) as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1

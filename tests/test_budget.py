@@ -221,10 +221,27 @@ def test_budget_matches_the_models_own_eye():
     beats = [(fields["msb"], fields["lsb"], fields["dqs_mode"], fields["clk_gate"])
              for kind, fields in records if kind == "beat"]
     first = measure.burst_start(beats, SYMBOLS)
-    result = budget.eye_budget(params, figures, measure.beat_levels(beats), first)
+    result = budget.eye_budget(params, figures, measure.beat_levels(beats), first,
+                               strobe_modes=[mode for _, _, mode, _ in beats])
     model = [figures[f"model_eye_{eye}_mv"] for eye in budget.EYES]
     assert millivolts(result, "parts_eye") == pytest.approx(model, abs=0.05)
     assert result["log10_ber"] < -12
+
+
+def test_first_strobe_edges_move_with_the_preamble_tail():
+    print("a step with a slow tail: the first toggle edges after idle and the preamble")
+    table = np.arange(0.0, 4001.0, 100.0)
+    step = np.where(table <= 400.0, 0.7 * table / 400.0, 0.7 + 0.3 * (table - 400.0) / 3600.0)
+    modes = [0, 0, 1] + [2] * 6
+    shifts = budget.strobe_shifts_ps(modes, step, 100.0, UI, 16)
+    print("shifts (ps):", [round(value, 2) for value in shifts])
+    assert shifts[0] > 20.0 and shifts[1] < -20.0
+    assert np.all(np.abs(shifts[10:]) < 1e-9)
+    fast = np.minimum(np.arange(0.0, 1001.0, 100.0) / 500.0, 1.0)
+    settled = budget.strobe_shifts_ps(modes, fast, 100.0, UI, 16)
+    assert np.max(np.abs(settled)) < 0.5
+    with pytest.raises(budget.BudgetError):
+        budget.strobe_shifts_ps([0, 1, 1], step, 100.0, UI, 4)
 
 
 @pytest.mark.parametrize("change", ["no step", "nan step", "no level", "falling levels", "text level",
