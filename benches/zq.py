@@ -466,19 +466,21 @@ def offset_figures(header, netlist, folder, vdd, vddq, range_check=False, taps_v
     return figures
 
 
-# Bracketed ramps. Each target takes settling decisions and the probes, then the full ramps' 1 mV steps up
-# from -16 mV and down, each stopped RUN decisions past its last change: any later change would have
-# failed the full ramp's toggle check. The comparator's threshold remembers about the last nine
-# decisions (at t80, typical, an up ramp that started 8 steps below its flip decided a step later than
-# one that started 10 or 16 below), so the down ramp starts APPROACH steps above the up ramp's flip, or
-# at +16 mV where that is higher, and the up ramp keeps the full ramp's start.
-BRACKET_SETTLES = 4
-# The first target starts from the operating point, where the probes alone settle the kickback
-FIRST_SETTLES = 2
+# Bracketed ramps. Each target takes a settling decision, the probes and one reference decision at the full
+# ramps' start, then 1 mV steps up from APPROACH below the tap and down from APPROACH above the up ramp's
+# flip, each stopped RUN decisions past its last change: any later change would have failed the full
+# ramp's toggle check. A ramp that changes within APPROACH decisions of its start begins again APPROACH
+# steps beyond that change, so every flip is approached over at least APPROACH decisions.
+BRACKET_SETTLES = 1
 RUN = 2
-APPROACH = 12
-SETTLING, UP, DOWN = range(3)
-BRACKET_LIMIT = len(TAPS) * (BRACKET_SETTLES + PROBES + 2 * (RAMP_STEPS + 1))
+# Starts 4, 6, 8 and 16 mV below the flip gave the same flips once cmp_mux lost its input capacitors
+APPROACH = 4
+# The tap is read just before the reference decision. It follows the pad's step into that decision by
+# about 1 %, so the step must be the full ramps' one, from the last probe at -10 mV to -16 mV.
+SETTLING, UP, DOWN, REFERENCE = range(4)
+# Alternate from the side that ends the probes at -PROBE_MV
+SETTLE_SIGNS = [(-1) ** (BRACKET_SETTLES + PROBES - count) for count in range(BRACKET_SETTLES + PROBES)]
+BRACKET_LIMIT = len(TAPS) * (BRACKET_SETTLES + PROBES + 1 + 2 * (RAMP_STEPS + 1 + APPROACH))
 
 
 class BracketedRamps:
@@ -486,7 +488,7 @@ class BracketedRamps:
 
     The deck's control script applies the same rules inside ngspice, and the bench replays them on the
     decisions read from the wave, so any difference between the two fails the run. A ramp that starts
-    on the wrong side of the threshold ends its target there.
+    at the full ramp's own end on the wrong side of the threshold ends its target there.
     """
 
     def __init__(self, targets=None):
@@ -496,15 +498,15 @@ class BracketedRamps:
         self._settle()
 
     def _settle(self):
-        self.phase, self.count, self.level = SETTLING, 0, PROBE_MV
+        self.phase, self.count, self.level = SETTLING, 0, SETTLE_SIGNS[0] * PROBE_MV
 
     def _ramp(self, phase, level):
-        self.phase, self.level = phase, level
-        self.previous, self.streak, self.crossed = None, 0, False
+        self.phase, self.level, self.origin = phase, level, level
+        self.previous, self.streak, self.crossed, self.count = None, 0, False, 0
 
     def settles(self):
         """Return the settling decisions and probes of the current target."""
-        return (FIRST_SETTLES if self.tap == 0 else BRACKET_SETTLES) + PROBES
+        return BRACKET_SETTLES + PROBES
 
     def state(self):
         """Return the target index, the phase and the input level in mV from the tap of the next decision."""
@@ -520,14 +522,20 @@ class BracketedRamps:
         if self.phase == SETTLING:
             if self.count < self.settles() - 1:
                 self.count += 1
-                self.level = PROBE_MV if self.count % 2 == 0 else -PROBE_MV
+                self.level = SETTLE_SIGNS[self.count] * PROBE_MV
             else:
-                self._ramp(UP, -RAMP_MV)
+                self.phase, self.level = REFERENCE, -RAMP_MV
+        elif self.phase == REFERENCE:
+            self._ramp(UP, -APPROACH)
         else:
             far = decision if self.phase == UP else 1 - decision
-            if self.previous is None and far:
+            sense = 1 if self.phase == UP else -1
+            if far and not self.crossed and self.count < APPROACH and self.origin != -sense * RAMP_MV:
+                self._ramp(self.phase, float(np.clip(self.level - sense * APPROACH, -RAMP_MV, RAMP_MV)))
+            elif self.previous is None and far:
                 moved = True
             else:
+                self.count += 1
                 if self.previous is not None and decision != self.previous:
                     self.crossed = True
                 self.previous = decision
@@ -581,10 +589,11 @@ let k = 0
 let tap = 0
 let phase = {SETTLING}
 let count = 0
-let level = {PROBE_MV:g}
+let level = {SETTLE_SIGNS[0] * PROBE_MV:g}
 let previous = -1
 let streak = 0
 let crossed = 0
+let origin = 0
 let finished = 0
 let later = {SETTLE + HIGH:.6g}
 stop when time = $&later
@@ -597,46 +606,71 @@ while finished eq 0
   let decision = v(out)[length(v(out)) - 1] gt {vdd / 2:g}
   let moved = 0
   if phase eq {SETTLING}
-    if count lt {BRACKET_SETTLES + PROBES - 1} - {BRACKET_SETTLES - FIRST_SETTLES} * (tap eq 0)
+    if count lt {BRACKET_SETTLES + PROBES - 1}
       let count = count + 1
-      let level = {PROBE_MV:g} * (1 - 2 * (count % 2))
+      let level = {SETTLE_SIGNS[0] * PROBE_MV:g} * (1 - 2 * (count % 2))
     else
-      let phase = {UP}
+      let phase = {REFERENCE}
       let level = {-RAMP_MV:g}
+    end
+  else
+    if phase eq {REFERENCE}
+      let phase = {UP}
+      let level = {-APPROACH:g}
+      let origin = level
       let previous = -1
       let streak = 0
       let crossed = 0
-    end
-  else
-    let far = decision * ({DOWN} - phase) + (1 - decision) * (phase - {UP})
-    if (previous lt 0) and (far eq 1)
-      let moved = 1
+      let count = 0
     else
-      if (previous ge 0) and (decision ne previous)
-        let crossed = 1
-      end
-      let previous = decision
-      let streak = (streak + 1) * far
-      let settled = (crossed eq 1) and (streak ge {RUN})
-      if phase eq {UP}
-        let start = level - streak + {1 + APPROACH}
-        if (settled and (start le {RAMP_MV:g})) or (level ge {RAMP_MV:g})
-          let phase = {DOWN}
-          let level = start
-          if level gt {RAMP_MV:g}
-            let level = {RAMP_MV:g}
-          end
-          let previous = -1
-          let streak = 0
-          let crossed = 0
-        else
-          let level = level + 1
+      let far = decision * ({DOWN} - phase) + (1 - decision) * (phase - {UP})
+      let sense = 1 - 2 * (phase - {UP})
+      if (far eq 1) and (crossed eq 0) and (count lt {APPROACH}) and (origin ne -sense * {RAMP_MV:g})
+        let level = level - sense * {APPROACH}
+        if level lt {-RAMP_MV:g}
+          let level = {-RAMP_MV:g}
         end
+        if level gt {RAMP_MV:g}
+          let level = {RAMP_MV:g}
+        end
+        let origin = level
+        let previous = -1
+        let streak = 0
+        let count = 0
       else
-        if settled or (level le {-RAMP_MV:g})
+        if (previous lt 0) and (far eq 1)
           let moved = 1
         else
-          let level = level - 1
+          let count = count + 1
+          if (previous ge 0) and (decision ne previous)
+            let crossed = 1
+          end
+          let previous = decision
+          let streak = (streak + 1) * far
+          let settled = (crossed eq 1) and (streak ge {RUN})
+          if phase eq {UP}
+            let start = level - streak + {1 + APPROACH}
+            if (settled and (start le {RAMP_MV:g})) or (level ge {RAMP_MV:g})
+              let phase = {DOWN}
+              let level = start
+              if level gt {RAMP_MV:g}
+                let level = {RAMP_MV:g}
+              end
+              let origin = level
+              let previous = -1
+              let streak = 0
+              let crossed = 0
+              let count = 0
+            else
+              let level = level + 1
+            end
+          else
+            if settled or (level le {-RAMP_MV:g})
+              let moved = 1
+            else
+              let level = level - 1
+            end
+          end
         end
       end
     end
@@ -648,7 +682,7 @@ while finished eq 0
     else
       let phase = {SETTLING}
       let count = 0
-      let level = {PROBE_MV:g}
+      let level = {SETTLE_SIGNS[0] * PROBE_MV:g}
     end
   end
   let k = k + 1
@@ -703,7 +737,7 @@ def bracket_deck(header, netlist, vdd, vddq, wave, taps_v, max_step_ns=MAX_STEP_
         lines += [f"vtarget{bit}a target{bit}a 0 {level:g}", f"vtarget{bit}b target{bit}b 0 {level:g}",
                   f"btarget{bit} target{bit}_src 0 v = v(target{bit}a) + (v(target{bit}b) - v(target{bit}a)) * v(sel)",
                   f"xbtarget{bit} target{bit} target{bit}_src vdd vss sg13g2_buf_1"]
-    start = centres[0] + PROBE_MV * 1e-3
+    start = centres[0] + SETTLE_SIGNS[0] * PROBE_MV * 1e-3
     lines += ["* pad ramp through the lane's source resistance", f"vrampa rampa 0 {start:.9g}",
               f"vrampb rampb 0 {start:.9g}", "bramp ramp 0 v = v(rampa) + (v(rampb) - v(rampa)) * v(sel)",
               f"rramp ramp pad {NODE_OHM}", "cpad pad 0 200f", "vzq zq 0 0", "vncal ncal 0 0",
@@ -732,23 +766,25 @@ def bracketed(levels, results, rising, lead=0):
 def bracket_target(time, clk, out, node, target, records, vdd):
     """Return one target's offset, hysteresis, probe errors and flips, and its clock-to-out times.
 
-    records holds the target's decisions as (index, phase, level in mV).
+    records holds the target's decisions as (index, phase, level in mV). A ramp that began again counts
+    from its last start.
     """
-    def indices(phase):
-        return [k for k, step, _ in records if step == phase]
+    def last_start(phase, step):
+        mine = [(k, level) for k, kind, level in records if kind == phase]
+        begin = max([0] + [j for j in range(1, len(mine)) if mine[j][1] - mine[j - 1][1] != step])
+        return [k for k, _ in mine[begin:]], [level for _, level in mine[begin:]]
 
-    def levels(phase):
-        return [level for _, step, level in records if step == phase]
-    up, down = indices(UP), indices(DOWN)
+    (up, up_levels), (down, down_levels) = last_start(UP, 1), last_start(DOWN, -1)
     if not up or not down:
         raise ValueError("zq: a ramp started on the far side of the comparator's threshold")
-    probes = indices(SETTLING)[-PROBES:]
-    reference = float(np.interp(SETTLE + up[0] * PERIOD - 1e-9, time, target))
+    probes = [k for k, kind, _ in records if kind == SETTLING][-PROBES:]
+    start = [k for k, kind, _ in records if kind == REFERENCE]
+    reference = float(np.interp(SETTLE + start[0] * PERIOD - 1e-9, time, target))
     probe_in, probe_out, probe_delays = listed_decisions(time, clk, out, node, probes, vdd, reference)
     up_in, up_out, up_delays = listed_decisions(time, clk, out, node, up, vdd, reference)
     down_in, down_out, down_delays = listed_decisions(time, clk, out, node, down, vdd, reference)
-    bracketed(levels(UP), up_out, True)
-    bracketed(levels(DOWN), down_out, False, 0 if levels(UP)[-1] == RAMP_MV else APPROACH)
+    bracketed(up_levels, up_out, True, 0 if up_levels[0] == -RAMP_MV else APPROACH)
+    bracketed(down_levels, down_out, False, 0 if down_levels[0] == RAMP_MV else APPROACH)
     rise = threshold(up_in, up_out, True)
     fall = threshold(down_in, down_out, False)
     wrong = int(np.sum((probe_in > 0).astype(int) != probe_out))

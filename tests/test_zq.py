@@ -261,10 +261,17 @@ def run_rules(offsets_mv, lag_mv=0.0):
             return steps
 
 
+def last_ramp(steps, tap, phase):
+    """Return the levels and decisions of one target's ramp in one direction from its last start."""
+    mine = [(level, decision) for index, step, level, decision in steps if index == tap and step == phase]
+    step = 1 if phase == zq.UP else -1
+    begin = max([0] + [j for j in range(1, len(mine)) if mine[j][0] - mine[j - 1][0] != step])
+    return [level for level, _ in mine[begin:]], [decision for _, decision in mine[begin:]]
+
+
 def ramp_threshold(steps, tap, phase):
     """Return the count-based flip point in mV of one target's ramp in one direction."""
-    levels = [level for index, step, level, _ in steps if index == tap and step == phase]
-    results = [decision for index, step, _, decision in steps if index == tap and step == phase]
+    levels, results = last_ramp(steps, tap, phase)
     return zq.threshold(np.array(levels) * 1e-3, np.array(results), phase == zq.UP) * 1e3
 
 
@@ -287,7 +294,10 @@ def test_bracketed_ramps_find_the_full_ramps_flips(lag_mv):
     for tap, offset in enumerate(offsets):
         for phase, rising in ((zq.UP, True), (zq.DOWN, False)):
             assert ramp_threshold(steps, tap, phase) == pytest.approx(full_threshold(offset, lag_mv, rising))
-    assert len(steps) < len(zq.TAPS) * len(zq.ramp_levels(zq.SETTLES))
+            levels, results = last_ramp(steps, tap, phase)
+            end = -zq.RAMP_MV if rising else zq.RAMP_MV
+            assert levels[0] == end or results[:zq.APPROACH] == [1 - rising] * zq.APPROACH
+    assert len(steps) < len(zq.TAPS) * len(zq.ramp_levels(zq.SETTLES)) / 2
     print(f"{len(steps)} decisions")
 
 
@@ -298,19 +308,41 @@ def test_bracketed_ramps_sequence():
         settles = [level for phase, level in mine if phase == zq.SETTLING]
         up = [level for phase, level in mine if phase == zq.UP]
         down = [level for phase, level in mine if phase == zq.DOWN]
-        assert len(settles) == (zq.FIRST_SETTLES if tap == 0 else zq.BRACKET_SETTLES) + zq.PROBES
-        assert settles[-1] == -zq.PROBE_MV and settles[0] == zq.PROBE_MV
+        # Reference read at the full ramp's start, right after the probes
+        assert [phase for phase, _ in mine[len(settles):len(settles) + 2]] == [zq.REFERENCE, zq.UP]
+        assert mine[len(settles)][1] == -zq.RAMP_MV
+        assert len(settles) == zq.BRACKET_SETTLES + zq.PROBES
+        assert settles[-1] == -zq.PROBE_MV and settles[-2] == zq.PROBE_MV
         # Flip at level 0, so the up ramp stops RUN highs past it and the down ramp starts APPROACH above it
-        assert up == list(np.arange(-zq.RAMP_MV, zq.RUN))
+        assert up == list(np.arange(-zq.APPROACH, zq.RUN))
         assert down[0] == zq.APPROACH and down[-1] == -zq.RUN
         assert np.all(np.diff(down) == -1)
 
 
 def test_up_ramp_runs_to_the_top_when_its_flip_is_high():
-    steps = run_rules([-6.5, 0.3, 0.3, 0.3])
+    steps = run_rules([-13.5, 0.3, 0.3, 0.3])
     up = [level for index, phase, level, _ in steps if index == 0 and phase == zq.UP]
     down = [level for index, phase, level, _ in steps if index == 0 and phase == zq.DOWN]
     assert up[-1] == zq.RAMP_MV and down[0] == zq.RAMP_MV
+
+
+def test_ramp_that_flips_early_starts_again_lower():
+    steps = run_rules([2.5, 0.3, 0.3, 0.3])
+    up = [(level, decision) for index, phase, level, decision in steps if index == 0 and phase == zq.UP]
+    # First high at -2 mV after two lows, so the ramp starts again at -6 mV
+    assert up[:3] == [(-4, 0), (-3, 0), (-2, 1)]
+    assert up[3:] == [(-6, 0), (-5, 0), (-4, 0), (-3, 0), (-2, 1), (-1, 1)]
+    # Down ramp's flip 3 mV above the up ramp's, so its first low comes two steps after its start
+    rules = zq.BracketedRamps(targets=1)
+    down = []
+    while True:
+        _, phase, level = rules.state()
+        decision = int(level > (-0.5 if phase == zq.UP else 2.5))
+        if phase == zq.DOWN:
+            down.append((level, decision))
+        if not rules.advance(decision):
+            break
+    assert down == [(4, 1), (3, 1), (2, 0), (6, 1), (5, 1), (4, 1), (3, 1), (2, 0), (1, 0)]
 
 
 def test_ramp_starting_on_the_far_side_ends_its_target():
@@ -341,7 +373,8 @@ def test_bracketed_checks_the_margins():
 def bracket_waves(taps_v, offsets_mv, delay=0.7e-9):
     """Return a wave table that follows the rules for comparators with these offsets."""
     steps = run_rules(offsets_mv)
-    time = np.arange(0, zq.SETTLE + len(steps) * zq.PERIOD - 0.5e-9, 50e-12)
+    # Sample midway between the edges, so the crossings fall on them exactly
+    time = np.arange(25e-12, zq.SETTLE + len(steps) * zq.PERIOD - 0.5e-9, 50e-12)
     clk, out, node, target, upper, lower = (np.zeros_like(time) for _ in range(6))
     for k, (tap, _, level, decision) in enumerate(steps):
         rise = zq.SETTLE + k * zq.PERIOD
