@@ -1637,10 +1637,13 @@ Comparator
    In the ZQ block bench one ``zq_cmp`` sits behind the real ``ref_div`` and ``cmp_mux`` and senses a pad
    ramp (120 Ohm, 200 fF) at each target in turn, with 10 settling decisions, 4 probes of +-10 mV, and a
    ramp from -16 to +16 mV in 1 mV steps, up and down, centred on the tap that the bench measured. The
-   ramps decide every 20 ns. For the model's parameters the same deck runs bracketed ramps: 4 settling
-   decisions (2 at the first target) and the probes, the same 1 mV steps up from -16 mV, and 1 mV steps
-   down from 12 mV above the up ramp's flip (or from +16 mV), each ramp stopping two decisions past its
-   last change. The clock reaches the comparator through 50 Ohm, with Gear integration at steps of at
+   ramps decide every 20 ns. For the model's parameters the same deck runs bracketed ramps: 1 settling
+   decision and the probes, one decision at -16 mV before which the tap is read as in the full ramps,
+   then the same 1 mV steps up from -4 mV and down from 4 mV above the up ramp's flip (or from +16 mV),
+   each ramp stopping two decisions past its last change. A ramp that changes within four decisions of
+   its start begins again 4 mV further out. At typical, slow and slow and cold the offsets stay within
+   0.004 mV of the previous bracketed ramps (commit e5bce01), which started at -16 mV, and the deck takes
+   82 decisions instead of 168. The clock reaches the comparator through 50 Ohm, with Gear integration at steps of at
    most 0.1 ns. The bare comparator at 1.1 V takes each input through 2 kOhm with 1 pF.
 
    The block bench then probes each target at +-3 mV around the offset that its ramps measured in the

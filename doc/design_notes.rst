@@ -524,7 +524,8 @@ Comparator threshold with a memory
    from +0.09 to -0.41 mV at typical. Full ramps that started 6, 8, 10 and 16 mV below the flip showed
    that the decision at the flip depends on about the last nine decisions, and only starts of 10 mV or
    more matched. The up ramp therefore keeps the full ramp's start at -16 mV, and the down ramp descends
-   at least 12 steps to its flip.
+   at least 12 steps to its flip. Without the input capacitors the ramps start 4 mV from the flip
+   (see Bracketed ramps longer than the comparator needs).
 
 Comparator deck step size
    Steps of at most 0.5 ns would have halved the deck's CPU time again and left ``t40`` to ``t60``
@@ -557,6 +558,74 @@ Comparator inputs at ss and cold
    at typical behind ``ref_div`` and ``cmp_mux`` offsets of +0.02, -0.54, +0.03 and +0.10 mV at ``t40``
    to ``t80`` and a decision time of 0.89 ns, and at slow and fast, bare, offsets within the 0.4 mV ramp
    step and decision times of 1.14 and 0.55 ns at 10 mV.
+
+Bracketed ramps longer than the comparator needs
+   On commit e5bce01 the bracketed ramps still took 168 decisions, 67 CPU seconds at typical, in every
+   corner's characterisation, although the input capacitors that gave the threshold its memory were gone
+   (see Comparator threshold with a memory). Ramps that start 4, 6, 8 and 16 mV below the flip now give
+   the same offsets and hysteresis at slow and cold, within 1 uV. The deck therefore takes one settling
+   decision after each target switch, and its ramps start 4 mV below the tap and 4 mV above the up ramp's
+   flip. A ramp that changes within four decisions of its start begins again 4 mV further out.
+
+   The first cut of the shorter deck moved the offsets at ``t40`` to ``t60`` by +0.10 mV at typical and
+   the one at ``t50`` by +0.85 mV at slow and cold. The bench reads the tap as its reference just before
+   the first up decision, and the tap follows the pad's step into that decision by about 1 %. The full
+   ramps step from the last probe at -10 mV down to -16 mV, while the first cut stepped up to -4 mV. Each
+   target now takes one reference decision at -16 mV after the probes, as the full ramps do, and the up
+   ramp starts after it.
+
+   The table compares the deck of commit e5bce01 with the deck of commit 33ffcfe. Both were run alone
+   on the schematic, in the ``zq`` block bench's corner setup, with the taps that the same setup
+   measured. The full ramps of the ``zq`` block bench on commit 75a8f61 read -0.061, -0.085, -0.062 and
+   +0.493 mV at typical, with 1, 1, 1 and 0 mV of hysteresis.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Decisions
+        - CPU (s)
+        - Offset at ``t40``, ``t50``, ``t60``, ``t80`` (mV)
+        - Decision time (ns)
+      * - typical, e5bce01
+        - 168
+        - 66.7
+        - -0.061, -0.085, -0.062, +0.491
+        - 0.854
+      * - typical, 33ffcfe
+        - 82
+        - 34.8
+        - -0.061, -0.085, -0.062, +0.487
+        - 0.853
+      * - slow, e5bce01
+        - 168
+        - 69.8
+        - -0.082, -0.124, -0.085, +0.478
+        - 1.341
+      * - slow, 33ffcfe
+        - 82
+        - 36.8
+        - -0.082, -0.124, -0.085, +0.474
+        - 1.356
+      * - slow and cold, e5bce01
+        - 168
+        - 68.0
+        - -0.085, -0.501, -0.086, +0.487
+        - 1.337
+      * - slow and cold, 33ffcfe
+        - 82
+        - 33.0
+        - -0.085, -0.501, -0.086, +0.483
+        - 1.278
+
+   The hysteresis is 1, 1, 1 and 0 mV in every row. The decision time is set by the ``t80`` up flip,
+   which decides a few microvolts from its threshold, so it moves with the ramp's history while the flips
+   stay put. At slow and cold, starts of 4, 6, 8 and 16 mV gave 1.28, 1.28, 1.29 and 1.36 ns. At fast both
+   decks stop on a timestep too small at ``clk``, 0.19 ns after a clock rise (decision 35 of the old deck,
+   decision 15 of the new one), so the full ramps stand in there. The cause is not found. With a 20 fF
+   clock wire estimate instead of 5 fF the new deck runs through at fast in 36.6 CPU seconds, but ``t60``
+   and ``t80`` then read +0.45 and -0.01 mV, one step from the full ramps' -0.05 and +0.49 mV with 5 fF,
+   so the wire estimate was left as it is.
 
 Power-down current at fast, hot and low supply
    At ff, 1.14 V and 105 C the block draws 2.40 uA from VDDQ with ``en``, ``rep_pu`` and ``rep_pd``
