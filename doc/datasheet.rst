@@ -1642,8 +1642,10 @@ Comparator
    then the same 1 mV steps up from -4 mV and down from 4 mV above the up ramp's flip (or from +16 mV),
    each ramp stopping two decisions past its last change. A ramp that changes within four decisions of
    its start begins again 4 mV further out. At typical, slow and slow and cold the offsets stay within
-   0.004 mV of the previous bracketed ramps (commit e5bce01), which started at -16 mV, and the deck takes
-   82 decisions instead of 168. The clock reaches the comparator through 50 Ohm, with Gear integration at steps of at
+   0.004 mV of the previous bracketed ramps of commit e5bce01, which started at -16 mV, and the deck takes
+   82 decisions instead of 168 (the deck alone on commit 33ffcfe, schematic). At fast the bracketed
+   ramps stop on a timestep too small at the clock node, as those of commit e5bce01 did, and the full
+   ramps stand in. The clock reaches the comparator through 50 Ohm, with Gear integration at steps of at
    most 0.1 ns. The bare comparator at 1.1 V takes each input through 2 kOhm with 1 pF.
 
    The block bench then probes each target at +-3 mV around the offset that its ramps measured in the
