@@ -569,10 +569,10 @@ Bracketed ramps longer than the comparator needs
 
    The first cut of the shorter deck moved the offsets at ``t40`` to ``t60`` by +0.10 mV at typical and
    the one at ``t50`` by +0.85 mV at slow and cold. The bench reads the tap as its reference just before
-   the first up decision, and the tap follows the pad's step into that decision by about 1 %. The full
-   ramps step from the last probe at -10 mV down to -16 mV, while the first cut stepped up to -4 mV. Each
-   target now takes one reference decision at -16 mV after the probes, as the full ramps do, and the up
-   ramp starts after it.
+   the first up decision, and the tap follows the pad's step into that decision, by about 1 % at typical
+   and by more at slow and cold. The full ramps step from the last probe at -10 mV down to -16 mV, while
+   the first cut stepped up to -4 mV. Each target now takes one reference decision at -16 mV after the
+   probes, as the full ramps do, and the up ramp starts after it.
 
    The table compares the deck of commit e5bce01 with the deck of commit 33ffcfe. Both were run alone
    on the schematic, in the ``zq`` block bench's corner setup, with the taps that the same setup
