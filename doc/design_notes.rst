@@ -618,7 +618,11 @@ Bracketed ramps longer than the comparator needs
         - -0.085, -0.501, -0.086, +0.483
         - 1.278
 
-   The hysteresis is 1, 1, 1 and 0 mV in every row. The decision time is set by the ``t80`` up flip,
+   The hysteresis is 1, 1, 1 and 0 mV in every row. In the calibration bench at typical on commit
+   17c8f8c the nominal run and all eight mismatch samples took the bracketed ramps (78 to 93 decisions),
+   and the deck reran alone in 33.0 CPU seconds against 66.5 for the previous one. Its sample 8, whose
+   ramps began again further out, read +3.404, +3.773, +4.266 and +6.117 mV, against +3.404, +3.773,
+   +4.266 and +6.121 mV and the same 0.899 ns decision time from the previous deck (151 decisions). The decision time is set by the ``t80`` up flip,
    which decides a few microvolts from its threshold, so it moves with the ramp's history while the flips
    stay put. At slow and cold, starts of 4, 6, 8 and 16 mV gave 1.28, 1.28, 1.29 and 1.36 ns. At fast both
    decks stop on a timestep too small at ``clk``, 0.19 ns after a clock rise (decision 35 of the old deck,
