@@ -619,7 +619,7 @@ Bracketed ramps longer than the comparator needs
         - 1.278
 
    The hysteresis is 1, 1, 1 and 0 mV in every row. In the calibration bench at typical on commit
-   17c8f8c the nominal run and all eight mismatch samples took the bracketed ramps (78 to 93 decisions),
+   411f754 the nominal run and all eight mismatch samples took the bracketed ramps (78 to 93 decisions),
    and the deck reran alone in 33.0 CPU seconds against 66.5 for the previous one. Its sample 8, whose
    ramps began again further out, read +3.404, +3.773, +4.266 and +6.117 mV, against +3.404, +3.773,
    +4.266 and +6.121 mV and the same 0.899 ns decision time from the previous deck (151 decisions). The decision time is set by the ``t80`` up flip,
