@@ -98,12 +98,13 @@ margin: venv extracted
 	PLAQ_MARGIN_PLOT=$(CURDIR)/doc/plots/margin_slow.png $(SIM) lane --corner slow
 
 # Eye and margin scan drawn again from existing lane run folders, without simulating
-# RUNS holds one folder a corner, as signoff leaves them; RUN_NAME names the run in the titles.
-RUNS ?= build/signoff/lane/spec/lane
+# SPEC holds one folder a bench and corner, as signoff run leaves them; RUN_NAME names the run in the titles.
+SPEC ?= build/signoff/lane/spec
 RUN_NAME ?=
 replot: venv
-	$(PYTHON) -m benches.lane replot $(RUNS)/typical --eye doc/plots/eye_typical.png --run "$(RUN_NAME)"
-	$(PYTHON) -m benches.lane replot $(RUNS)/slow --margin doc/plots/margin_slow.png --run "$(RUN_NAME)"
+	$(PYTHON) -m benches.lane replot $(SPEC)/lane/typical --eye doc/plots/eye_typical.png --run "$(RUN_NAME)"
+	$(PYTHON) -m benches.lane replot $(SPEC)/lane/slow --margin doc/plots/margin_slow.png --run "$(RUN_NAME)"
+	$(PYTHON) -m benches.plots trace $(SPEC)/model/slow doc/plots/training_slow.png --run "$(RUN_NAME)"
 
 # Block benches at one corner
 blocks: $(BLOCKS)

@@ -107,8 +107,8 @@ a level 0 next to a level 3 (design notes, Slicer aperture wider than the eye).
 The eye above is the typical lane at its decision instants. Every symbol is drawn around the middle
 slicer's decision instant after its own strobe edge, the rising edge's symbols in blue and the falling
 edge's in orange, the three shared thresholds are dashed, and each eye's opening is marked at its own
-slicer's instant. ``make replot RUNS=FOLDER RUN_NAME=NAME`` draws it and the margin scan again from a
-lane run's folders without simulating, and the title names the bench, the corner and the run.
+slicer's instant. ``make replot SPEC=FOLDER RUN_NAME=NAME`` draws it, the margin scan and the training trace again from a
+signoff run's folders without simulating, and the title names the bench, the corner and the run.
 
 Margin scan
 ~~~~~~~~~~~

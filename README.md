@@ -92,7 +92,7 @@ Every target that runs Python first builds the virtual environment `build/venv` 
 | `make cross` | Runs the block benches at the crossed corners (slow and cold, fast and hot at low supply, passives against transistors) and collects every result in `build/cross/results.txt`; `make -j4 cross` runs benches side by side |
 | `make trace` | Runs the model bench at the slow corner and draws the training trace, `doc/plots/training_slow.png` |
 | `make margin` | Runs the lane bench at the slow corner and draws its margin scan, `doc/plots/margin_slow.png` |
-| `make replot` | Draws `doc/plots/eye_typical.png` and `doc/plots/margin_slow.png` again from existing lane run folders without simulating (`RUNS=` the folder that holds `typical` and `slow`, by default `build/signoff/lane/spec/lane`; `RUN_NAME=` the run's name for the titles); `python -m benches.lane replot FOLDER --eye PNG --margin PNG --run NAME` draws one corner |
+| `make replot` | Draws `doc/plots/eye_typical.png`, `doc/plots/margin_slow.png` and `doc/plots/training_slow.png` again from a finished `signoff run` without simulating (`SPEC=` the folder that holds each bench's corner folders, by default `build/signoff/lane/spec`; `RUN_NAME=` the run's name for the titles); `python -m benches.lane replot FOLDER --eye PNG --margin PNG --run NAME` draws one lane corner, and `python -m benches.plots trace FOLDER PNG --run NAME` one model corner |
 | `make channel` | Fits the channel again, rewrites `channel/dq_4db.sp` and `channel/dq_6db.sp`, and draws the loss plot |
 | `make venv` | Builds `build/venv` alone |
 | `make layout` | Draws the unit leg, `build/gds/tx_leg.gds`, with klayout and the kit's PCells whenever `layout/tx_leg.py` has changed |
