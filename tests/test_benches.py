@@ -5,6 +5,7 @@ import types
 import numpy as np
 import pytest
 
+from benches import clk_buf as buffer
 from benches import dqs_rx as strobe
 from benches import oe_split as split
 from benches import pad_esd as pad
@@ -1447,3 +1448,48 @@ def test_overdrive_step_inside_the_hold_fails():
     with pytest.raises(ValueError, match="inside the 20 ns hold"):
         overdrive.step_source(1.2, 0.535, too_long)
     assert overdrive.step_source(1.2, 0.535, overdrive.LEAD_SPAN[1]).startswith("pwl(0 1.200000")
+
+
+# clk_buf
+
+def clock_wave(time, rise_at, fall_at, high):
+    """Return a clock that rises at rise_at and falls at fall_at plus every period, with 20 ps edges."""
+    phase = np.mod(time - buffer.DELAY, buffer.PERIOD)
+    up = np.clip((phase - rise_at) / 20e-12 + 0.5, 0, 1)
+    down = np.clip((phase - fall_at) / 20e-12 + 0.5, 0, 1)
+    return high * (up - down)
+
+
+def test_clock_buffer_known_errors():
+    time = np.arange(0, buffer.DELAY + buffer.CYCLES * buffer.PERIOD, 1e-12)
+    half = buffer.PERIOD / 2
+    columns = []
+    for _ in buffer.EDGES_PS:
+        source = clock_wave(time, 100e-12, 100e-12 + half, VDD)
+        true = clock_wave(time, 170e-12, 180e-12 + half, VDD)
+        complement = VDD - clock_wave(time, 172e-12, 175e-12 + half, VDD)
+        for wave in (source, true, complement):
+            columns += [time, wave]
+    rows = buffer.figures(np.column_stack(columns), VDD)
+    for edge_ps in buffer.EDGES_PS:
+        row = rows[edge_ps]
+        print(f"clk_buf: {edge_ps} ps edge, errors {row['out_high_error']:+.1f} and {row['outb_low_error']:+.1f} ps")
+        assert row["in_high"] == pytest.approx(625.0, abs=0.1)
+        assert row["out_high_error"] == pytest.approx(10.0, abs=0.1)
+        assert row["outb_low_error"] == pytest.approx(3.0, abs=0.1)
+        assert row["delay_out_rise"] == pytest.approx(70.0, abs=0.1)
+        assert row["delay_outb_rise"] == pytest.approx(75.0, abs=0.1)
+        assert row["skew_rise"] == pytest.approx(-2.0, abs=0.1)
+        assert row["skew_fall"] == pytest.approx(5.0, abs=0.1)
+
+
+def test_clock_buffer_flat_output_fails():
+    time = np.arange(0, buffer.DELAY + buffer.CYCLES * buffer.PERIOD, 1e-12)
+    source = clock_wave(time, 100e-12, 100e-12 + buffer.PERIOD / 2, VDD)
+    columns = []
+    for _ in buffer.EDGES_PS:
+        for wave in (source, np.zeros_like(time), source):
+            columns += [time, wave]
+    print("clk_buf: an output that never switches")
+    with pytest.raises(ValueError):
+        buffer.figures(np.column_stack(columns), VDD)

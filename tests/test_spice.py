@@ -9,7 +9,8 @@ import pytest
 from benches import spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-BLOCKS = {"ser_plane": ["ser_mux2", "clk_buf"], "tx_leg": ["tx_leg", "pad_esd"], "pad_esd": ["pad_esd"],
+BLOCKS = {"ser_plane": ["ser_mux2", "clk_buf"], "clk_buf": ["clk_buf", "ser_mux2"], "tx_leg": ["tx_leg", "pad_esd"],
+          "pad_esd": ["pad_esd"],
           "rx_term": ["rx_term"], "vref_dac": ["vref_dac"], "slicer": ["slicer"], "dqs_rx": ["dqs_rx"],
           "oe_split": ["clk_buf", "oe_split", "tx_leg", "pad_esd"],
           "vref_tie": ["vref_tie", "vref_dac", "rx_term", "pad_esd", "slicer", "tx_leg"],
