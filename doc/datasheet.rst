@@ -143,26 +143,67 @@ own decision instants against the thresholds that both edges share.
      - 610.6, 639.7
      - 605.4, 644.9
      - 616.2, 634.0
-   * - UI after ck8's rising and falling edge, 50 % clocks behind 100 Ohm, commit 523440a (ps)
-     - 638.8, 611.4
-     - 642.1, 608.1
-     - 635.2, 615.0
+   * - UI after ck8's rising and falling edge, 50 % clocks behind 100 Ohm, commit 4eaa7e5 (ps)
+     - 624.1, 626.0
+     - 624.0, 626.2
+     - no figure
    * - Smallest eye of the rising and the falling edge, CI run of commit 68d28fc (mV)
      - 91.1, 116.8
      - 88.0, 109.5
      - 99.6, 121.7
-   * - Smallest eye of the rising and the falling edge, commit 523440a (mV)
-     - 90.0, 104.9
-     - 86.2, 92.6
-     - 94.4, 117.4
+   * - Smallest eye of the rising and the falling edge, commit 4eaa7e5 (mV)
+     - 90.5, 109.4
+     - 89.3, 100.7
+     - no figure
 
-The figures of commit 523440a are development runs of the lane bench (``signoff sim``, extracted leg, 127
-symbols). The UI after an even and an odd boundary must each stay within 10 ps of 625 ps, and at present
-neither clock source meets that. The transmitter half turns its clock's edge shape into a duty-cycle
-error of its own in ``clk_buf`` (design notes, Even and odd UIs at the driver pad): with a 50 % clock of
-50 ps edges at its pin it lengthens the UI after ck8's rising edge by 14, 17 and 10 ps at typical, slow and fast.
-The UI at the pad follows the high phase of ck8 at the pin one for one, so until ``clk_buf`` is mended the
-transmitter leaves no room for a duty-cycle error of its clock within the 10 ps target.
+The figures of commit 4eaa7e5 are development runs of the lane bench (``signoff sim``, extracted leg, 127
+symbols), which read every symbol at typical and slow. The UI after an even and an odd boundary must each
+stay within 10 ps of 625 ps. With a 50 % clock of 50 ps edges at its pin, ``clk_buf`` keeps the high time
+of ck8 within 1 ps at typical and 3 ps at slow (see Clock buffer), and the pad's UIs lie within 1.2 ps of
+625 ps. The lane at fast stopped in its ZQ comparator characterisation before the transient (design
+notes, Lane at fast stopped in the ZQ characterisation), so its row has no figure. The ``tx_half``
+bench drives the transmitter half on the channel from the same clocks and times the UI at each stage,
+and it gives the fast corner's figure too:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage, ``tx_half`` on commit 4eaa7e5 (UI after ck8's rising edge, ps)
+     - typical
+     - slow
+     - fast
+   * - ck8 at the clock pin
+     - 624.9
+     - 625.0
+     - 625.0
+   * - ``clk_buf`` true output, high time
+     - 625.3
+     - 624.2
+     - 623.2
+   * - ``clk_buf`` complement output, low time
+     - 624.8
+     - 626.9
+     - 624.7
+   * - ``ser_mux2`` output
+     - 625.4
+     - 626.4
+     - 624.8
+   * - Quad's p-gate
+     - 625.5
+     - 626.4
+     - 625.0
+   * - Driver pad
+     - 624.6
+     - 625.2
+     - 624.3
+   * - Driver pad, UI after ck8's falling edge
+     - 625.4
+     - 624.8
+     - 625.6
+
+The UI at the pad follows the high phase of ck8 at the pin one for one, so a duty-cycle error of the
+clock source passes to the pad unchanged. A clock whose rising and falling edges differ moves it further,
+by about a quarter of the difference in edge time (design notes, Even and odd UIs at the driver pad).
 
 The rising edge's eye is the smaller one for two reasons that have nothing to do with the duty cycle.
 Burst symbol 0, the first level 0 after idle, is read on a rising edge and bounds the low eye, and the
@@ -988,6 +1029,67 @@ Serialiser plane (``benches/ser_plane.py``, 96 bits a corner)
         - 322
         - 165
 
+Clock buffer (``benches/clk_buf.py``)
+   ``clk_buf`` makes the true and complement clocks of every serialiser stage, of the strobe and of the
+   slicers. An inverter (1.7 and 0.9 um) and an always-on pass gate (0.72 and 1.5 um) split the input,
+   a weak cross-coupled pair (0.64 and 0.42 um) pulls the two split nodes' crossings together, and a
+   driver of 4.48 and 2.96 um drives each output. Each arm is sized to rise and fall with equal delay
+   into its driver, so the high time of ``out`` and the low time of ``outb`` follow the input's high time
+   whatever the shape of its edges. The bench drives three buffers from the bench clock source (a 50 %
+   pulse behind 100 Ohm) with 30, 50 and 60 ps edges, each loaded as ck8 in ``ser_plane`` (3 fF of wire
+   and a ``ser_mux2`` on each output), and times each output at VDD/2 against the input. The figures are
+   ``signoff sim`` runs of commit 4eaa7e5 on the schematic, at the locked corners from
+   ``signoff/dev/blocks.toml`` and at the others from ``signoff/dev/crossed.toml``, and each took about
+   0.12 CPU minutes.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - High time error of ``out`` at 30, 50, 60 ps edges (ps)
+        - Low time error of ``outb`` at 30, 50, 60 ps edges (ps)
+        - Delay from the input, 50 ps edges (ps)
+        - Largest skew, ``out`` to ``outb`` (ps)
+      * - typical
+        - +0.7, +0.5, +0.5
+        - +0.7, +0.4, +0.3
+        - 78.8 to 79.8
+        - 0.7
+      * - slow
+        - -0.5, -0.6, -0.6
+        - +3.0, +2.6, +2.5
+        - 103.7 to 106.4
+        - 2.5
+      * - fast
+        - -1.1, -1.3, -1.4
+        - +0.7, +0.4, +0.3
+        - 60.8 to 62.1
+        - 1.2
+      * - sf
+        - -4.9, -5.2, -5.4
+        - -0.4, -0.8, -1.1
+        - 76.6 to 81.8
+        - 3.1
+      * - fs
+        - +5.2, +5.2, +5.3
+        - +2.6, +2.5, +2.5
+        - 77.3 to 82.5
+        - 2.2
+      * - slow and cold
+        - +0.6, +0.5, +0.4
+        - +1.6, +1.2, +1.1
+        - 104.2 to 106.2
+        - 1.9
+      * - fast, hot, low supply
+        - -2.9, -3.1, -3.2
+        - +2.0, +1.7, +1.5
+        - 70.2 to 74.1
+        - 4.0
+
+   The buffer holds no passive device, so the runs at ss with bcs passives and at ff with wcs passives
+   repeat the slow and the fast rows. The skewed corners move the error most, because there the
+   inverter arm's PMOS and NMOS no longer keep their ratio.
+
 Unit leg (``benches/tx_leg.py``, drawn and extracted)
    Each side has a base slice of 32 units and four binary trim slices, and each slice is its own
    transistor with its own rppd resistor, one piece 16.5 um long. The output transistors drop about
@@ -1376,8 +1478,8 @@ Driver output enable (``benches/oe_split.py``)
    split node and ``oeb``, so ``oe`` low holds both low and every data leg off. The bench drives
    ``clk_buf`` and ``oe_split`` side by side from one 1.6 Gb/s pattern, each loaded with 20 fF of wire
    and the quad's four extracted legs, and takes the delays from their common driver input. It then
-   toggles ``oe`` with the data held high and held low. The figures are from ``signoff sim`` runs of the
-   schematic leaf with the extracted leg.
+   toggles ``oe`` with the data held high and held low. The figures are from ``signoff sim`` runs of
+   commit 4eaa7e5 on the schematic leaf with the extracted leg, each about 0.5 CPU minutes.
 
    .. list-table::
       :header-rows: 1
@@ -1388,37 +1490,37 @@ Driver output enable (``benches/oe_split.py``)
         - fast
         - slow and cold
       * - Largest delay difference to ``clk_buf`` (ps)
-        - 1.65
-        - 2.51
-        - 1.25
-        - 2.42
+        - 2.14
+        - 2.90
+        - 1.59
+        - 2.83
       * - ``pu`` to ``pd`` skew, ``oe_split`` and ``clk_buf`` (ps)
-        - 5.3, 5.6
-        - 6.9, 6.9
-        - 3.1, 3.2
-        - 9.7, 9.4
+        - 5.2, 5.0
+        - 7.6, 7.7
+        - 4.6, 4.4
+        - 8.3, 8.4
       * - Both legs' base gates on, ``oe_split`` and ``clk_buf`` (ps)
-        - 26.1, 29.7
-        - 36.7, 41.5
-        - 15.8, 17.8
-        - 38.8, 43.6
+        - 25.0, 28.4
+        - 35.2, 39.6
+        - 14.9, 17.0
+        - 37.4, 42.2
       * - Highest output with ``oe`` low (% of VDD)
         - 6.7
         - 6.9
         - 6.8
         - 7.3
       * - Largest glitch while ``oe`` toggles (% of VDD)
-        - 5.4
-        - 5.6
-        - 5.4
         - 5.8
+        - 6.0
+        - 5.7
+        - 6.3
       * - ``oe`` to ``pu``, enable and disable (ps)
         - 190, 335
         - 271, 458
-        - 138, 244
+        - 138, 245
         - 267, 435
 
-   Note that ``clk_buf``'s own outputs cross at 53 to 56 % of VDD, so a leg's pull-up and pull-down
+   Note that ``clk_buf``'s own outputs cross at 52 to 55 % of VDD, so a leg's pull-up and pull-down
    gates overlap briefly on every edge with either splitter. ``oe_split`` keeps that overlap within 1 ps
    of ``clk_buf``'s at every corner run.
 
@@ -2409,9 +2511,11 @@ the last column says otherwise.
        and slicer_overdrive 18.5 to 23.9 a corner, all three on the 12 kOhm slicer (the runs on 6 kOhm
        loads did not record it),
        dqs_rx 0.8, tx_leg 0.7, rx_term 0.1, pad_esd under 0.1 (typical); zq 6.4 at typical on commit
-       18fe054 (4.6 of them for its comparator ramps); the CPU time of ``oe_split`` and ``vref_tie`` was
-       not recorded
+       18fe054 (4.6 of them for its comparator ramps); the CPU time of ``vref_tie`` was not recorded
      - ``signoff sim``, outside CI, on an earlier machine
+   * - ``clk_buf``, ``oe_split`` and ``tx_half`` in ``signoff/dev/blocks.toml``
+     - 0.12, 0.5 and 6.2 to 7.1 at any corner
+     - ``signoff sim`` development runs on commit 4eaa7e5, outside CI
    * - ``make sweep``: ``model``, ``calibration`` a corner; ``lane`` at slow and cold
      - 9.0 to 9.6; 1.5 to 1.7; 19.9
      - development run on commit e00a1e6, outside CI, three runs at a time

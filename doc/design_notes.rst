@@ -19,8 +19,10 @@ Pattern-dependent mux edges
 Clock buffer skew
    The first ``clk_buf`` had 13.5 ps between the true output falling and the complement rising, because
    the pass-gate arm passed falling edges faster than the inverter arm pulled up. The split inverter and
-   pass gate were resized and the cross-coupled pair strengthened, and the skew is now at most 2.2 ps
-   at every corner.
+   pass gate were resized and the cross-coupled pair strengthened, which held the skew to 2.2 ps at
+   every corner. The buffer was resized again for its duty cycle (Even and odd UIs at the driver pad),
+   and its skew behind ``ser_plane``'s load is now at most 2.5 ps at the locked corners and 4.0 ps at the
+   crossed ones.
 
 Divider lag too large
    With each divided clock 350 ps behind the faster one at the slow corner, the last stage missed setup
@@ -66,15 +68,92 @@ Even and odd UIs at the driver pad
    the high phase. ``clk_buf`` took a further 2 to 6 ps, mostly on its complement output, and
    ``oe_split``, the pre-drivers and the legs moved the UI by less than 1.5 ps. The bench clocks are now
    a 50 % pulse with 50 ps edges behind 100 Ohm, as a clock source that holds its duty cycle at its pin
-   (commit 523440a). With that source the typical run of the same bench reads 625.1 ps at the clock pin,
-   638.4 ps high on the true output and 633.6 ps low on the complement, and 636.8 ps at the pad. What
-   ``clk_buf`` adds to the phase that passes even data thus turns from -3 ps (true) and -10 ps
-   (complement) behind the kit buffer to +13 and +9 ps behind equal edges, so it depends on the shape of
-   its input edge, and ``clk_buf`` is the stage that sets the remaining error. Its split inverter (1.3 and 0.9 um) and its drivers
-   (4.48 and 2.96 um) are not sized for a threshold at VDD/2, and that is the likely cause, not yet
-   confirmed. The fix left to do is to size its split inverter, pass gate and drivers so that both
-   outputs keep the input's duty cycle for input edges of 30 to 60 ps at every corner, checked with
-   ``tx_half`` and then the lane at three corners, because every clock of the lane passes through it.
+   (commit 523440a). With that source the lane (development runs of commit 523440a, extracted leg, 127
+   symbols) read 638.8, 642.1 and 635.2 ps after ck8's rising edge at typical, slow and fast, and 611.4,
+   608.1 and 615.0 ps after its falling edge. The smallest eyes of the rising and the falling edge were
+   90.0 and 104.9 mV at typical, 86.2 and 92.6 mV at slow, and 94.4 and 117.4 mV at fast. The typical run
+   of ``tx_half`` on the same commit read 625.1 ps at the clock pin, 638.4 ps high on ``clk_buf``'s true
+   output, 633.6 ps low on its complement, and 636.8 ps at the pad, so ``clk_buf`` set the error.
+
+   The trip points of ``clk_buf`` were not the cause. Driven alone from the bench clock source and loaded
+   as ck8 in ``ser_plane`` (the deck that became ``benches/clk_buf.py``, schematic), its true output's high
+   time was 13.6, 13.3 and 13.1 ps longer than the input's for 30, 50 and 60 ps edges at typical, so its
+   error hardly moves with the input edge time. The difference behind the kit buffer (-3 and -10 ps) is
+   therefore put down to that buffer's unequal rising and falling edges. The cause was unequal rise and
+   fall delays in both arms. The split inverter's 1.3 um PMOS against its 0.9 um NMOS raised ``inb``
+   9.3 ps later than it dropped it (55.3 against 46.0 ps from the input's crossing at typical), and the
+   true driver, pulling down from that slow edge, added 3.9 ps. On the complement arm the pass gate
+   passed the falling edge 2.9 ps later than the rising one, and the driver's rise behind it added 6.2 ps.
+
+   The first attempt (commit f625cbd) equalises each arm's rise and fall. The split PMOS is 1.9 um and
+   the drivers' NMOS 2.4 um. The pass gate grows to 0.72 and 1.8 um and the aligning pair to 0.84 and
+   0.56 um, which brings the complement arm back within 1 ps of the true arm (it had been 3 to 4 ps
+   later with the new split inverter alone). ``oe_split`` takes the same split stage, with its NMOS
+   0.1 um wider as before, and the same drivers. The ``tx_half`` runs of commit f625cbd (schematic with
+   the extracted leg) read:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Stage (UI after ck8's rising edge, ps)
+        - typical
+        - slow
+        - fast
+      * - ck8 at the clock pin, 50 % pulse behind 100 Ohm
+        - 625.0
+        - 625.1
+        - 625.1
+      * - ``clk_buf`` true output, high time
+        - 624.7
+        - 624.0
+        - 622.6
+      * - ``clk_buf`` complement output, low time
+        - 622.9
+        - 624.3
+        - 622.6
+      * - ``ser_mux2`` output
+        - 624.1
+        - 625.0
+        - 623.5
+      * - Quad's base gates
+        - 624.1 to 624.2
+        - 625.0 to 625.1
+        - 623.7
+      * - Driver pad
+        - 623.3
+        - 623.8
+        - 623.0
+
+   The lane runs of commit 7352818 (the same circuits, extracted leg, 127 symbols) read all 127 symbols
+   at typical and slow, with the pad's UIs at 621.7 and 628.4 ps and at 622.0 and 628.2 ps, eyes of 82.8
+   and 83.6 mV by 0.491 and 0.458 UI, and a model error of 2.6 and 4.6 %. The lane at fast stopped in
+   its ZQ comparator characterisation, which does not contain ``clk_buf`` (see Lane at fast stopped in
+   the ZQ characterisation). The attempt still failed, because the 2.4 um NMOS is too weak for the heavy
+   load that ``oe_split``'s bench gives both splitters (20 fF and the quad's four extracted legs). There
+   ``clk_buf``'s ``pu`` to ``pd`` skew rose from 6.9 to 10.9 ps at slow and from 9.4 to 11.8 ps at slow and
+   cold, and ``oe_split`` missed its 10 ps skew and its 3 ps delay match to ``clk_buf`` at both corners.
+   ``clk_buf`` drives the strobe legs' splitters in ``tx_half`` with that load.
+
+   The second attempt (commit 4eaa7e5) keeps the drivers at 4.48 and 2.96 um and the aligning pair and
+   pass PMOS as they were, and balances the split stage alone into them: the split PMOS is 1.7 um and the
+   pass NMOS 0.72 um. ``oe_split`` follows with 1.7 um and 0.8 um. Behind ``ser_plane``'s load the
+   outputs then keep the input's high time within 3.0 ps at the locked corners and 5.4 ps at the crossed
+   ones (datasheet, Clock buffer), and ``oe_split`` meets every target again at slow (skew 7.6 ps, delay
+   match 2.9 ps). Before the resizing its bench read a delay match of 1.65, 2.51, 1.25 and 2.42 ps and a
+   ``pu`` to ``pd`` skew of 5.3, 6.9, 3.1 and 9.7 ps at typical, slow, fast and slow and cold, with both
+   legs' base gates on together for 26.1, 36.7, 15.8 and 38.8 ps.
+   The lane and ``tx_half`` figures of this attempt are in the datasheet (Duty cycle at the driver pad),
+   and they meet the 10 ps target at every corner that ran.
+
+   The buffer now keeps the duty cycle of an input whose rising and falling edges are equal. With
+   unequal edges every buffer's delay follows its input's slope, and the iteration deck
+   (schematic, typical, commit 4eaa7e5) moved the true output's high time by -6.8 ps with 60 ps rising
+   and 30 ps falling edges and by +7.9 ps the other way round, as much as the first cut moved around its
+   own +13 ps. Behind the kit's ``sg13g2_buf_4``, which rises slower than it falls, the buffer takes
+   8.9 and 10.2 ps off the high phase at typical and 12 to 13 ps at slow, where the first cut added 4.5
+   and -1.2 ps. The ``ser_plane`` bench, which still drives its clocks through that kit buffer, therefore
+   reads a larger duty-cycle error of its last stage than before (datasheet, Serialiser plane). The
+   lane's clock source has equal edges, so the lane is not affected.
 
 Driver
 ------
@@ -555,6 +634,14 @@ Comparator deck stopped on its clock node
    through on commit 3c7c787, whose ramps were faster. The clock net had no wire load. With a 5 fF wire
    estimate on it (20 fF was also tried) the deck runs through, and the other samples and corners were
    run again before the next CI run.
+
+Lane at fast stopped in the ZQ characterisation
+   On the merged tree of commit dd67785 with the cascoded comparator, the lane at fast stops before its
+   transient. The comparator's bracketed ramps (``zq/bracket.sp``) stop on a timestep too small at the
+   clock node 0.80 us into the run, and the full ramps that replace them (``zq/offset.sp``) stop the same
+   way at 1.340 us. The lane runs of commits 7352818 and 4eaa7e5 stopped at the same instants with the
+   same decks, which contain no ``clk_buf``, so the clock buffer's resizing is not the cause. The cause
+   is not found, and the lane at fast has no figure on these commits.
 
 Comparator deck repeated by every bench
    Every lane, model and calibration bench and every mismatch sample runs the comparator's offset deck,
