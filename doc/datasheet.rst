@@ -1017,17 +1017,23 @@ Serialiser plane (``benches/ser_plane.py``, 96 bits a corner)
         - 0
         - 0
       * - Latency from the launching beat to d0 (ps)
-        - 9089
-        - 9178
+        - 9086
+        - 9176
         - 9024
-      * - Duty-cycle error of the last stage (ps)
-        - 5.7
-        - 9.4
-        - 5.2
+      * - Duty-cycle error of the last stage, kit buffer clocks (ps)
+        - 18.8
+        - 27.7
+        - 14.5
       * - ck8 to q (ps)
-        - 230
-        - 322
+        - 228
+        - 321
         - 165
+
+   The figures are development runs of commit 4eaa7e5. The bench drives its clocks through the kit's
+   ``sg13g2_buf_4``, which rises slower than it falls and leaves ck8 high for 616.3, 611.0 and 617.4 ps
+   at typical, slow and fast. ``clk_buf`` keeps the duty cycle of a clock with equal edges (see Clock
+   buffer) and shortens this one's high phase by a further 6 to 13 ps, so about half of the error here is
+   the kit buffer's own and the rest its unequal edges passing through ``clk_buf``.
 
 Clock buffer (``benches/clk_buf.py``)
    ``clk_buf`` makes the true and complement clocks of every serialiser stage, of the strobe and of the
