@@ -141,20 +141,20 @@ Even and odd UIs at the driver pad
    ones (datasheet, Clock buffer), and ``oe_split`` meets every target again at slow (skew 7.6 ps, delay
    match 2.9 ps). Before the resizing its bench read a delay match of 1.65, 2.51, 1.25 and 2.42 ps and a
    ``pu`` to ``pd`` skew of 5.3, 6.9, 3.1 and 9.7 ps at typical, slow, fast and slow and cold, with both
-   legs' base gates on together for 26.1, 36.7, 15.8 and 38.8 ps.
-   The lane and ``tx_half`` figures of this attempt are in the datasheet (Duty cycle at the driver pad),
-   and they meet the 10 ps target at every corner that ran.
+   legs' base gates on together for 26.1, 36.7, 15.8 and 38.8 ps. The lane and ``tx_half`` figures of
+   this attempt are in the datasheet (Duty cycle at the driver pad), and they meet the 10 ps target at
+   every corner that ran.
 
    The buffer now keeps the duty cycle of an input whose rising and falling edges are equal. With
-   unequal edges every buffer's delay follows its input's slope, and the iteration deck
+   unequal edges every buffer's delay follows its input's slope, and a deck built like the block bench
    (schematic, typical, commit 4eaa7e5) moved the true output's high time by -6.8 ps with 60 ps rising
    and 30 ps falling edges and by +7.9 ps the other way round, as much as the first cut moved around its
    own +13 ps. Behind the kit's ``sg13g2_buf_4``, which rises slower than it falls, the buffer takes
    8.9 and 10.2 ps off the high phase at typical and 12 to 13 ps at slow, where the first cut added 4.5
    and -1.2 ps. The ``ser_plane`` bench, which still drives its clocks through that kit buffer, therefore
    reads a larger duty-cycle error of its last stage than before (datasheet, Serialiser plane), against
-   5.7, 9.4 and 5.2 ps at typical, slow and fast with the first cut. The
-   lane's clock source has equal edges, so the lane is not affected.
+   5.7, 9.4 and 5.2 ps at typical, slow and fast with the first cut. The lane's clock source has equal
+   edges, so the lane is not affected.
 
 Driver
 ------
