@@ -1,10 +1,11 @@
 * Clock buffer with true and complement outputs
 .subckt clk_buf in out outb vdd vss
 
-* split, inverter against always-on pass gate
-Xsplit_p inb in vdd vdd sg13_lv_pmos w=1.3u l=0.13u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u ; inverting arm, sized with the pass gate for equal delay
-Xsplit_n inb in vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u ; inverting arm, sized with the pass gate for equal delay
-Xpass_n intrue vdd in vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; pass gate matches one inverter delay
+* Split, inverter against always-on pass gate. Each arm rises and falls with equal delay into the
+* drivers, so that both outputs keep the input's duty cycle whatever the shape of its edges.
+Xsplit_p inb in vdd vdd sg13_lv_pmos w=1.7u l=0.13u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u ; inb rises as fast as it falls
+Xsplit_n inb in vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u ; sets the inverting arm's delay
+Xpass_n intrue vdd in vss sg13_lv_nmos w=0.72u l=0.13u ng=1 ad=0.2448p as=0.2448p pd=2.12u ps=2.12u ; passes the fall as fast as the pmos the rise
 Xpass_p intrue vss in vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; pass gate matches one inverter delay
 
 * align the split nodes

@@ -2,9 +2,9 @@
 .subckt oe_split in oe pu pd vdd vss
 
 * split, inverter against always-on pass gate
-Xsplit_p inb in vdd vdd sg13_lv_pmos w=1.3u l=0.13u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u ; as clk_buf
+Xsplit_p inb in vdd vdd sg13_lv_pmos w=1.7u l=0.13u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u ; as clk_buf
 Xsplit_n inb in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; a tenth over clk_buf, wins back the stack's slower rise on pu
-Xpass_n intrue vdd in vss sg13_lv_nmos w=0.68u l=0.13u ng=1 ad=0.2312p as=0.2312p pd=2.04u ps=2.04u ; a tenth over clk_buf, wins back the stack's slower rise on pd
+Xpass_n intrue vdd in vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; a tenth over clk_buf, wins back the stack's slower rise on pd
 Xpass_p intrue vss in vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; as clk_buf
 
 * align the split nodes
