@@ -36,17 +36,6 @@ def pwl(times, levels):
     return "pwl(" + " ".join(f"{t * 1e12:.1f}p {v}" for t, v in points) + ")"
 
 
-def clock_source(name, net, period, first, stop):
-    """Write a PWL clock from its first rising edge to the stop time."""
-    times, levels = [], ["0"]
-    time = first
-    while time < stop:
-        times += [time, time + period / 2]
-        levels += ["{vdd}", "0"]
-        time += period
-    return f"v{name} {net} 0 {pwl(times, levels)}"
-
-
 def crossings(time, wave, level, direction=0):
     """Return interpolated crossing times of wave through level (+1 rising, -1 falling, 0 both)."""
     above = wave > level
@@ -60,7 +49,7 @@ def crossings(time, wave, level, direction=0):
 
 
 def build(context, words, lag):
-    """Build the deck: clocks and data through buf_4 drivers, the plane, and its lane load."""
+    """Build the deck: clocks from the bench clock source, data through buf_4 drivers, the plane, and its lane load."""
     launches = [START + 2 * lag + k * PERIOD2 for k in range(len(words))]
     stop = launches[-1] + 3 * PERIOD2
     lines = [context.head("ser_plane words"),
@@ -71,11 +60,10 @@ def build(context, words, lag):
              ""]
 
     # clocks, each divided clock lagging by one divider delay
-    lines.append(clock_source("ck8", "src8", PERIOD8, START, stop))
-    lines.append(clock_source("ck4", "src4", PERIOD4, START + lag, stop))
-    lines.append(clock_source("ck2", "src2", PERIOD2, START + 2 * lag, stop))
-    for name in ("ck8", "ck4", "ck2"):
-        lines.append(f"xdrv{name} {name} src{name[2:]} vdd vss sg13g2_buf_4")
+    # The clocks come from 50 % sources behind their resistance, because a kit buffer's unequal edges
+    # would pass through clk_buf as a duty-cycle error of the bench's own.
+    for name, period, delay in (("ck8", PERIOD8, START), ("ck4", PERIOD4, START + lag), ("ck2", PERIOD2, START + 2 * lag)):
+        lines += spice.clock_source(name, name, "{vdd}", delay, period)
         lines.append(f"cw{name} {name} 0 5f ; wire estimate")
 
     # data, one word a ck2 period, bit 0 sent first

@@ -641,8 +641,11 @@ Lane at fast stopped in the ZQ characterisation
    transient. The comparator's bracketed ramps (``zq/bracket.sp``) stop on a timestep too small at the
    clock node 0.80 us into the run, and the full ramps that replace them (``zq/offset.sp``) stop the same
    way at 1.340 us. The lane runs of commits 7352818 and 4eaa7e5 stopped at the same instants with the
-   same decks, which contain no ``clk_buf``, so the clock buffer's resizing is not the cause. The cause
-   is not found, and the lane at fast has no figure on these commits.
+   same decks, which contain no ``clk_buf``, so the clock buffer's resizing is not the cause. With the
+   shorter bracketed ramps of commit 33ffcfe the same corner's deck runs through in 74 decisions (lane
+   and calibration benches at fast, development runs on commit 01c513f), with offsets of -0.05, -0.06,
+   -0.55 and -0.01 mV at ``t40`` to ``t80``. The full ramps' deck still stops at fast, so a fast bench whose
+   bracketed ramps failed would have no fallback. The cause of the stop is not found.
 
 Comparator deck repeated by every bench
    Every lane, model and calibration bench and every mismatch sample runs the comparator's offset deck,
