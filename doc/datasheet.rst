@@ -1108,23 +1108,27 @@ Serialiser plane (``benches/ser_plane.py``, 96 bits a corner)
         - 0
         - 0
       * - Latency from the launching beat to d0 (ps)
-        - 9086
-        - 9176
-        - 9024
-      * - Duty-cycle error of the last stage, kit buffer clocks (ps)
-        - 18.8
-        - 27.7
-        - 14.5
+        - 9076
+        - 9157
+        - 9020
+      * - Duty-cycle error of the last stage (ps)
+        - 0.3
+        - 0.6
+        - 0.6
+      * - ck8 high time at the pin, and after ``clk_buf`` on its true and complement outputs (ps)
+        - 625.0, 625.5, 624.9
+        - 625.0, 624.5, 622.7
+        - 625.0, 623.7, 624.8
       * - ck8 to q (ps)
-        - 228
-        - 321
-        - 165
+        - 214
+        - 295
+        - 158
 
-   The figures are development runs of commit 4eaa7e5. The bench drives its clocks through the kit's
-   ``sg13g2_buf_4``, which rises slower than it falls and leaves ck8 high for 616.3, 611.0 and 617.4 ps
-   at typical, slow and fast. ``clk_buf`` keeps the duty cycle of a clock with equal edges (see Clock
-   buffer) and shortens this one's high phase by a further 6 to 13 ps, so about half of the error here is
-   the kit buffer's own and the rest its unequal edges passing through ``clk_buf``.
+   The figures are ``signoff sim`` development runs of commit 1593baa (``signoff/dev/blocks.toml``,
+   schematic). The bench drives ck8, ck4 and ck2 as the lane does, each a 50 % pulse with 50 ps edges
+   behind 100 Ohm, and the data through the kit's ``sg13g2_buf_4``. The bench drove its clocks through
+   that kit buffer until then, whose unequal edges passed through ``clk_buf`` as a duty-cycle error of
+   the bench's own (design notes, Even and odd UIs at the driver pad).
 
 Clock buffer (``benches/clk_buf.py``)
    ``clk_buf`` makes the true and complement clocks of every serialiser stage, of the strobe and of the

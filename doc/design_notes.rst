@@ -152,9 +152,11 @@ Even and odd UIs at the driver pad
    own +13 ps. Behind the kit's ``sg13g2_buf_4``, which rises slower than it falls, the buffer takes
    8.9 and 10.2 ps off the high phase at typical and 12 to 13 ps at slow, where the first cut added 4.5
    and -1.2 ps. The ``ser_plane`` bench, which still drives its clocks through that kit buffer, therefore
-   reads a larger duty-cycle error of its last stage than before (datasheet, Serialiser plane), against
-   5.7, 9.4 and 5.2 ps at typical, slow and fast with the first cut. The lane's clock source has equal
-   edges, so the lane is not affected.
+   read a larger duty-cycle error of its last stage, 18.8, 27.7 and 14.5 ps at typical, slow and fast
+   (development runs of commit 4eaa7e5), against 5.7, 9.4 and 5.2 ps with the first cut. The lane's clock
+   source has equal edges, so the lane is not affected. The ``ser_plane`` bench now takes its clocks from
+   the same source as the lane, and its last stage's duty-cycle error is 0.3, 0.6 and 0.6 ps (datasheet,
+   Serialiser plane).
 
 Driver
 ------
