@@ -96,6 +96,10 @@ LEVEL_NAMES = ("h", "m", "l")
 # and gmin stepping took seconds at every point. A 1 TOhm shunt leaks about a picoampere.
 SHUNT = ".options rshunt=1e12"
 
+# The strobe path deck takes the lane deck's 1 GOhm shunt, because with 1 TOhm its seeded operating
+# point fell through to source stepping at typical on the 6 dB channel and at fast, hot and low supply.
+STROBE_SHUNT = ".options rshunt=1e9"
+
 
 @dataclasses.dataclass
 class Context:
@@ -867,9 +871,9 @@ def strobe_deck(ctx, codes, segments, stop_ps):
     title = "strobe path, delay codes " + " ".join(str(code) for _, code in segments)
     deck = front(ctx, title, levels=("dly_line",), stdcells=True, channel=True)
 
-    # Shunt every node as the DC decks do, because without it the operating point fell through to the
-    # transient operating point at fast and to source stepping at typical
-    deck.append(SHUNT)
+    # Shunt every node, because without it the operating point fell through to the transient operating
+    # point at fast and to source stepping at typical
+    deck.append(STROBE_SHUNT)
 
     # Seed the latches and solve with KLU
     # With the default solver the seeded deck still fell through to source stepping at slow_bcs, and KLU

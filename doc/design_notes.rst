@@ -1172,6 +1172,37 @@ Bench CPU time before the Verilator model
    starts last, ran alone for the last 18.3 minutes. The flow now routes in fewer passes on eight threads
    (see Place and route), and ``make test`` runs the unit tests beside signoff instead of before it.
 
+CI CPU time against its aim
+   CI's user time has stayed above its aim of 180 CPU minutes on 8 cores. These attempts cut it, each
+   with the same figures measured:
+
+   1. Each leg slice as one rppd piece, 11 % off a 30 ns lane trial.
+   2. The delay line's coarse cells merged into ``dly_coarse``.
+   3. KLU with a relative tolerance of 2e-3 on the lane deck, since replaced by the default solver, which
+      finds the split-tail slicer's operating point.
+   4. Leg, termination and replica I-V tables summed from slice sweeps, the Vref taps swept without
+      slicer loads, and shorter slicer timing and data step decks (the model bench from 26.3 to 18.1
+      CPU minutes at typical).
+   5. The ZQ comparator's ramps stopped two decisions past their last change (its decks from 5.8 to 3.3
+      CPU minutes).
+   6. The flow on eight threads with Metal2 kept 70 % free in global routing.
+   7. The unit tests beside signoff instead of before it.
+   8. The model's channel without Icarus system calls in its loops, and the slicer decks beside the other
+      characterisation decks.
+   9. The model, logic and offset runs in Verilator instead of Icarus (the logic bench from 331 to 33
+      CPU seconds), the short calibration and offset-search images built at -O0.
+   10. The comparator's bracketed ramps from 4 mV before each flip once its inputs settle within a compare
+       (its deck from 66.5 to 33.0 CPU seconds at typical, about 11 CPU minutes a CI run).
+
+   The CI runs of commits 41ba3df and 68d28fc took 382.3 and 207.4 CPU minutes, most of that fall from a
+   faster machine. A profile of the typical lane bench of commit 68d28fc, each characterisation deck
+   rerun alone, gave 451 CPU seconds: strobe path 148, ZQ comparator 74, slicer timing 80, slicer lag 70,
+   data step 46, slicer trim 20 and the rest 13. The strobe path deck ran in 56.6 CPU seconds under the
+   default solver against 74 under KLU, but that solver fell through to source stepping at slow with bcs
+   passives (see Strobe path operating point at slow and cold). What remains is this characterisation,
+   repeated in each of the nine lane, 6 dB lane and model benches, and the six lane transients of 11 to
+   13 CPU minutes each.
+
 Comparator ramps too fast for the mux
    With the ZQ comparator deciding every 10 ns (5 ns high), the ZQ block bench at typical found all four
    +-10 mV probes wrong at t40, t50 and t60, while its ramps still found offsets within 1.2 mV. The
@@ -1378,6 +1409,15 @@ Strobe path operating point at slow and cold
    the calibration bench at the same six and the lane bench at slow and cold all exited with code 0.
    Their 374 operating points, each strobe path deck's among them, converged at the first dynamic gmin
    stepping, and the lane at slow and cold read all 127 symbols (datasheet, Crossed corners).
+
+   With the bench clock source and the resized ``clk_buf``, the clean-clone CI run of commit 1593baa
+   stopped the 6 dB lane at typical in this deck: both strobe path decks fell through dynamic and true
+   gmin stepping to source stepping, the singular matrix naming the strobe legs' slice nodes. Operating
+   points alone of the deck at the nine locked, skewed and crossed corners, on both channels and at both
+   code pairs (36 decks), then found the seeded KLU deck with its 1 TOhm shunt falling through in 3 of
+   36, the same with the strobe pads seeded too in 1, the default solver with the seeds in 23, and the
+   seeded KLU deck with a 1 GOhm shunt, as the lane deck has, in none. The deck now takes that shunt.
+   The typical deck's strobe edges moved by at most 0.9 ps with it.
 
 Model eye at 6 dB
    In the clean-clone CI run of commit 68d28fc the model read the 6 dB lane's smallest eye 19.2, 21.6

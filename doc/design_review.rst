@@ -347,13 +347,21 @@ followed them. Each row names the run that covers it, or says that it is not bui
      - The data's even and odd UIs differ by 30 to 41 ps at the driver pad.
      - Medium
      - Find the stage that adds it and correct it in the IP.
-     - Not built yet.
+     - Fixed. The bench's kit clock buffer took 8 to 13 ps off ck8's high phase, and ``clk_buf``'s
+       unequal rise and fall delays added their own error. The bench clocks are 50 % sources behind
+       100 Ohm, and ``clk_buf``'s split stage is sized for equal delays. ``lane`` prints ``ui_even_ps``,
+       ``ui_odd_ps``, ``eye_rise_mv`` and ``eye_fall_mv`` at every corner (datasheet, Duty cycle at the
+       driver pad), and the ``clk_buf`` and ``tx_half`` block benches time each stage.
    * - 27
      - The trained instant leaves 15 to 35 mV of eye unused.
      - Low
      - Explain it with the margin scan once finding 26 is mended, and centre on the height where the
        timing margin allows.
-     - Not built yet.
+     - ``lane`` prints the margin scan and the span where the smallest eye stays above 45 mV. The height
+       rises slowly on the early side and falls within about 40 ps on the late side, so the highest eye
+       lies 20 to 30 ps before the late edge of that span. Training keeps the centre of the error-free
+       delay window, because moving to the highest eye would give up most of the late timing margin for
+       a few millivolts (datasheet, Margin scan).
    * - 28
      - The model misses the 6 dB lane's smallest eye by 39 to 46 %.
      - Medium
