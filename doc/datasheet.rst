@@ -224,11 +224,10 @@ the trimmed codes against that step, and the termination current's drop across t
 far-pad levels. The channel's pulse response is the model's data step, measured on the transistors
 through the channel at the corner, less itself one UI later. It is superposed over the 127 PRBS-7
 symbols that the lane sends, at each slicer's decision instants on both strobe edges, so the line holds
-the channel's loss, ISI and reflections together. The budget gives every edge its settled strobe delay
-and not the model's move after the preamble, so it reads burst symbol 0 earlier than the model and the
-lane do, while the pin still falls. Its low eye from the parts then lies under the model's own (74.7
-against 80.7 mV at typical in the development run on commit 82cab2d). Supply noise is an allowance of 10
-mV, not a simulation. The delay line's step is half of the step around the trained code, turned into
+the channel's loss, ISI and reflections together. The first strobe edges after the preamble move as
+the model's do: the strobe pins' pattern (idle, preamble, toggle) is superposed with the same step, and
+each edge takes the distance of its zero crossing from a settled toggle's, so the eye from the parts
+equals the model's own eye. Supply noise is an allowance of 10 mV, not a simulation. The delay line's step is half of the step around the trained code, turned into
 height at the eye's slope. The slicer offset is three times the rms about zero of each level's trimmed
 slicers from the ``slicer`` bench, which runs apart from the lane, so it is typed into the script with
 its source. A development run of the ``slicer`` bench on the slicer with 6 kOhm loads gave 3.05, 3.20

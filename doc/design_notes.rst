@@ -1172,6 +1172,14 @@ Bench CPU time before the Verilator model
    starts last, ran alone for the last 18.3 minutes. The flow now routes in fewer passes on eight threads
    (see Place and route), and ``make test`` runs the unit tests beside signoff instead of before it.
 
+Budget blind to the preamble's tail
+   Once the model moved the first strobe edges after the preamble (see Model eye at 6 dB), the eye
+   budget, which gave every edge its settled strobe delay, read burst symbol 0 while the pin still fell.
+   Its low eye from the parts lay under the model's own, 74.7 against 80.7 mV at typical and 10.3
+   against 26.5 mV at typical on the 6 dB channel (development runs on commit 82cab2d). The budget now
+   superposes the strobe pins' pattern as the model does and moves each edge by the same rule, and on
+   those runs' parameters its eye from the parts is the model's, 80.7 and 26.5 mV.
+
 CI CPU time against its aim
    CI's user time has stayed above its aim of 180 CPU minutes on 8 cores. These attempts cut it, each
    with the same figures measured:
