@@ -1553,6 +1553,20 @@ Level trim that lowered RLM
    not a proof. On the same saved parameters the trim then kept the ZQ codes at slow and in sample 7 and
    gave the first cut's codes in the other samples at typical.
 
+Level trim following a divider tap's mismatch
+   In the clean-clone CI runs of commits 1593baa and 90aef4a (calibration bench, extracted leg) mismatch sample 8 at
+   typical took the quad one code up, and RLM fell from 0.9991 with the ZQ codes alone to 0.9802. At the
+   ZQ code its L2 (960.5 mV) already sat on the ideal set by L0 and L3 (960.47 mV). The sample's ``t80``
+   tap read 963.08 mV against 961.23 mV for its nominal ratio and half-step shift, 1.85 mV (0.15 % of
+   VDDQ) high, and the swapped searches cancel the comparator's offset but not a tap's error, so the
+   target moved 1.85 mV up and code 8 (962.9 mV) lay nearer it than code 7. Over the eight samples of
+   that run the taps spread by about +-2 mV (``t40`` 480.3 to 484.3 mV, ``t60`` 719.0 to 722.4 mV, ``t80``
+   959.8 to 963.1 mV), as in the CI run of commit 68d28fc, so the ``ref_div`` ladder misses its 0.1 %
+   tap error under mismatch and the trim cannot tell a tap's error from a level's. The samples' draws
+   differ from the branch runs of the trim, because ``ref_div`` and the comparator gained devices in
+   between. Larger ladder resistors or a dead band of more than half a code in the trim are the
+   candidates, and neither is built yet (pending list, ``level_trim_rlm``).
+
 Model levels under mismatch
    In four of eight mismatch samples at typical (CI run of commit 1bcd8a2), the model's four DC levels
    missed the transistor DC deck by 1.0 to 2.1 mV, over the 1 mV that the bench allows. The model took its
