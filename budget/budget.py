@@ -338,10 +338,11 @@ def eye_budget(params, figures, sequence, first, count=SYMBOLS, slicer_sigma_mv=
     # Decision times of each eye, whole UIs taken where the pulse is largest
     delay_step = delay_step_ps(inputs["strobe_r_ps"], inputs["strobe_f_ps"], inputs["dly_code"])
     shifts = np.zeros(count) if strobe_modes is None else strobe_shifts_ps(strobe_modes, step, step_ps, ui_ps, count)
-    offsets = {}
+    offsets, settled = {}, {}
     for eye in EYES:
         phases = decision_phases_ps(inputs, inputs["dly_code"], eye)
         main = [main_cursor_ps(step, step_ps, ui_ps, phase) for phase in phases]
+        settled[eye] = main
         offsets[eye] = np.where(rising, main[0], main[1]) + shifts
 
     def voltages(eye, shift_ps=0.0):
@@ -365,9 +366,11 @@ def eye_budget(params, figures, sequence, first, count=SYMBOLS, slicer_sigma_mv=
         lines["isi"][lower] = eye_now - (far[lower + 1] - far[lower])
         lines["parts_eye"][lower] = eye_now
 
-        # Worst pattern on either strobe edge's cursors
+        # Worst pattern on either strobe edge's settled cursors
+        # The first edges after the preamble follow idle, not an arbitrary history, so their shifted
+        # instants are left out of the worst case.
         peak = min(peak_distortion_eye(far, *cursors(step, step_ps, ui_ps, offset), lower)
-                   for offset in set(offsets[eye]))
+                   for offset in set(settled[eye]))
         lines["peak_eye"][lower] = peak
         lines["peak_isi"][lower] = peak - (far[lower + 1] - far[lower])
 

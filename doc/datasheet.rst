@@ -25,14 +25,10 @@ alignment only, and prints beside it the latency that a free search finds, so a 
 symbol errors. Each eye is read with one threshold over the samples of both strobe edges, at its own
 slicer's decision instant, which the characterisation measures at the corner (see Real-number model).
 
-The table below is from ``signoff sim`` development runs of the lane bench on commit 82cab2d (folders
-``build/runs/m6a_4db_typical``, ``m6a_4db_slow`` and ``m6a_4db_fast``, two benches side by side on a
-2-core machine), on the slicer with 6 kOhm loads, the extracted leg with the rest of the lane on its
-schematic, and 127 symbols at each corner. That commit takes the data step's rise from a settled
-level 0 and moves the model's strobe edges after the preamble (design notes, Model eye at 6 dB), which
-changed the trained Vref and delay codes. The clean-clone CI run of commit 68d28fc, before that
-change, is in the README. A run of 127 symbols shows that the lane carries data and proves no error
-rate.
+The table below is from the lane benches of the clean-clone CI run of commit 90aef4a (``bash .ci/run``,
+empty HOME, 8 cores), on the slicer with 6 kOhm loads, the extracted leg with the rest of the lane on
+its schematic, and 127 symbols at each corner. A run of 127 symbols shows that the lane carries data and
+proves no error rate.
 
 .. list-table::
    :header-rows: 1
@@ -43,12 +39,12 @@ rate.
      - fast
    * - Codes from the logic: p, n, quad p, pair p, termination
      - 7, 7, 7, 7, 18
-     - 12, 12, 12, 11, 28
+     - 12, 12, 12, 12, 27
      - 2, 2, 2, 2, 7
    * - Codes from the logic: Vref h, m, l, delay, slip
-     - 7, 8, 8, 38, 10
-     - 8, 8, 8, 61, 12
-     - 7, 8, 8, 44, 9
+     - 7, 9, 8, 34, 10
+     - 7, 9, 7, 57, 12
+     - 8, 8, 7, 43, 9
    * - Slicer trim codes from the logic: rh, rm, rl, fh, fm, fl
      - 15, 15, 15, 15, 15, 15
      - 15, 15, 15, 15, 15, 15
@@ -62,45 +58,51 @@ rate.
      - 0
      - 0
    * - Eye heights, low, middle, high (mV)
-     - 83.6, 102.1, 107.1
-     - 80.3, 98.9, 103.2
-     - 88.6, 109.4, 114.1
+     - 81.0, 101.8, 106.6
+     - 81.4, 98.6, 101.7
+     - 89.6, 110.6, 113.8
    * - Eye widths, low, middle, high (UI)
-     - 0.462, 0.593, 0.531
-     - 0.444, 0.573, 0.526
-     - 0.501, 0.631, 0.560
+     - 0.492, 0.607, 0.515
+     - 0.483, 0.568, 0.488
+     - 0.493, 0.627, 0.536
    * - Eye centres at the decision instants, low, middle, high (mV)
-     - 673.5, 850.5, 1032.9
-     - 639.5, 808.6, 982.8
-     - 703.5, 892.5, 1085.3
+     - 672.3, 849.7, 1031.8
+     - 635.5, 807.3, 979.6
+     - 702.7, 891.4, 1084.5
+   * - Smallest eye of the rising and the falling strobe edge (mV)
+     - 88.64, 106.91
+     - 89.32, 100.65
+     - 96.6, 117.88
+   * - UI after ck8's rising and falling edge at the driver pad (ps)
+     - 624.3, 625.9
+     - 624.1, 626.2
+     - 627.7, 622.4
    * - Slicer decision delays, low, middle, high (ps)
-     - -40.7, -56.2, -63.0
-     - -41.0, -57.6, -62.4
-     - -41.7, -54.8, -61.5
+     - -40.7, -56.3, -62.6
+     - -41.3, -57.9, -62.7
+     - -42.0, -54.7, -61.4
    * - Shift of the decision instants that would centre the eyes (ps)
-     - 70
-     - 50
-     - 100
+     - 90.0
+     - 70.0
+     - 90.0
    * - Energy per bit, all current from VDD and VDDQ (pJ)
-     - 8.14
-     - 7.25
-     - 8.83
+     - 8.186
+     - 7.307
+     - 8.87
    * - Model's smallest eye (mV), and its error against the lane (%)
-     - 80.7, 3.49
-     - 75.4, 6.06
-     - 85.0, 4.16
+     - 79.001, 2.52
+     - 77.536, 4.71
+     - 87.528, 2.3
    * - Budget eye after 10 mV of assumed supply noise and the delay step (mV)
-     - 63.6
-     - 58.4
-     - 67.3
-   * - CPU time of the lane bench, of which the characterisation and the model (minutes)
-     - 21.1, 9.0
-     - 16.7, 6.9
-     - 19.6, 7.6
+     - 67.88
+     - 66.29
+     - 76.48
+   * - CPU time of the bench, of which the characterisation and the model (minutes)
+     - 20.5, 8.0
+     - 21.7, 8.1
+     - 22.6, 8.4
 
-The lane reads every symbol at every corner, and so does the model. The common-tail slicer misread 1,
-10 and 1 symbols at typical, slow and fast, and the split-tail slicer on 12 kOhm loads 8, 2 and 0, each
-a level 0 next to a level 3 (design notes, Slicer aperture wider than the eye).
+The lane reads every symbol at every corner, and so does the model.
 
 .. image:: plots/eye_typical.png
 
@@ -116,15 +118,38 @@ Margin scan
 .. image:: plots/margin_slow.png
 
 The margin scan shifts every decision instant of the lane by the same time and reads the smallest of
-the three eyes again, and the lane prints it at every corner. In the CI run of commit 68d28fc
-(extracted leg, 127 symbols) the smallest eye stays above 45 mV from 150 ps before the trained instant to
-80, 60 and 110 ps after it at typical, slow and fast, and peaks at 94.5, 86.7 and 109.8 mV 60, 40 and
-80 ps after it (``centring_shift_ps``). It rises slowly on the early side, where the channel's tail of
-earlier symbols still settles, and falls within about 40 ps on the late side, where the next symbol's
-transition arrives. Training keeps the centre of the slicers' error-free delay window, which lies 25 to
-45 ps later than the centre of the 45 mV window, so the height that it leaves unused (9 to 17 mV) would
-cost all but 20 to 30 ps of the late timing margin, less than two delay steps at slow. Training is
-therefore not moved towards the highest eye.
+the three eyes again, and the lane prints it at every corner. The plot above is the slow corner's, drawn
+by ``make replot`` from the clean-clone CI run of commit 90aef4a (extracted leg, 127 symbols).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, CI run of commit 90aef4a
+     - typical
+     - slow
+     - fast
+   * - Smallest eye at the trained instant (mV)
+     - 81.0
+     - 81.4
+     - 89.6
+   * - Shifts where the smallest eye stays above 45 mV (ps)
+     - -130 to +110
+     - -140 to +90
+     - -140 to +110
+   * - Highest smallest eye, and its shift (mV, ps)
+     - 94.4, +90
+     - 90.4, +70
+     - 106.3, +90
+
+The height rises slowly on the early side, where the channel's tail of earlier symbols still settles,
+and falls within about 40 ps on the late side, where the next symbol's transition arrives, so the
+highest eye lies 20 ps before the late edge of the 45 mV window at every corner. Training keeps the
+centre of the slicers' error-free delay window, which lies 10 to 25 ps after the centre of the 45 mV
+window. Moving to the highest eye would gain 9 to 17 mV and leave 20 ps of late timing margin, less
+than two delay steps at slow, so training is not moved towards it. With the duty cycle mended the
+figures are those that the CI run of commit 68d28fc gave with the kit buffer's clocks (peaks of 94.5,
+86.7 and 109.8 mV, 60, 40 and 80 ps late), so the unused height comes from the eye's shape and not from
+the alternating UIs.
 
 Duty cycle at the driver pad
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -143,31 +168,26 @@ own decision instants against the thresholds that both edges share.
      - typical
      - slow
      - fast
-   * - UI after ck8's rising and falling edge, kit buffer clocks, CI run of commit 68d28fc (ps)
+   * - UI after ck8's rising and falling edge, CI run of commit 90aef4a (ps)
+     - 624.3, 625.9
+     - 624.1, 626.2
+     - 627.7, 622.4
+   * - Smallest eye of the rising and the falling edge, CI run of commit 90aef4a (mV)
+     - 88.6, 106.9
+     - 89.3, 100.7
+     - 96.6, 117.9
+   * - UI after ck8's rising and falling edge, kit buffer clocks and first-cut ``clk_buf``, CI run of
+       commit 68d28fc (ps)
      - 610.6, 639.7
      - 605.4, 644.9
      - 616.2, 634.0
-   * - UI after ck8's rising and falling edge, 50 % clocks behind 100 Ohm, commit 4eaa7e5 (ps)
-     - 624.1, 626.0
-     - 624.0, 626.2
-     - no figure
-   * - Smallest eye of the rising and the falling edge, CI run of commit 68d28fc (mV)
-     - 91.1, 116.8
-     - 88.0, 109.5
-     - 99.6, 121.7
-   * - Smallest eye of the rising and the falling edge, commit 4eaa7e5 (mV)
-     - 90.5, 109.4
-     - 89.3, 100.7
-     - no figure
 
-The figures of commit 4eaa7e5 are development runs of the lane bench (``signoff sim``, extracted leg, 127
-symbols), which read every symbol at typical and slow. The UI after an even and an odd boundary must each
-stay within 10 ps of 625 ps. With a 50 % clock of 50 ps edges at its pin, ``clk_buf`` keeps the high time
-of ck8 within 1 ps at typical and 3 ps at slow (see Clock buffer), and the pad's UIs lie within 1.2 ps of
-625 ps. The lane at fast stopped in its ZQ comparator characterisation before the transient (design
-notes, Lane at fast stopped in the ZQ characterisation), so its row has no figure. The ``tx_half``
-bench drives the transmitter half on the channel from the same clocks and times the UI at each stage,
-and it gives the fast corner's figure too:
+Both UIs lie within 2.7 ps of 625 ps at every locked corner, against 10 ps. The bench clocks are a 50 %
+pulse with 50 ps edges behind 100 Ohm, and ``clk_buf`` keeps the high time of ck8 within 1 ps at
+typical and 3 ps at slow (see Clock buffer). The first cut lost 8 to 13 ps of the high phase in the
+bench's kit clock buffer and a further 2 to 6 ps in ``clk_buf`` (design notes, Even and odd UIs at the
+driver pad). The ``tx_half`` bench drives the transmitter half on the channel from the same clocks and
+times the UI at each stage (development runs of commit 4eaa7e5, the design of the CI run):
 
 .. list-table::
    :header-rows: 1
@@ -211,8 +231,8 @@ by about a quarter of the difference in edge time (design notes, Even and odd UI
 
 The rising edge's eye is the smaller one for two reasons that have nothing to do with the duty cycle.
 Burst symbol 0, the first level 0 after idle, is read on a rising edge and bounds the low eye, and the
-symbols that bound the middle and high eyes (88 and 24, 98 and 60) have even indices too. At fast in the
-CI run the rising edge read the longer UI and its eye was still 22 mV the smaller.
+symbols that bound the middle and high eyes (88 and 24, 98 and 60) have even indices too. In the CI run
+of commit 68d28fc the rising edge read the longer UI at fast and its eye was still 22 mV the smaller.
 
 Eye budget
 ~~~~~~~~~~
@@ -233,8 +253,12 @@ slicers from the ``slicer`` bench, which runs apart from the lane, so it is type
 its source. A development run of the ``slicer`` bench on the slicer with 6 kOhm loads gave 3.05, 3.20
 and 3.35 mV rms (high, middle and low).
 
-The table below is the slow corner's, from the lane bench of the clean-clone CI run of commit 68d28fc,
-beside the transistor lane's measured eyes of the same run (extracted leg, 127 symbols).
+The table below is the slow corner's, from the budget script run on the model folder of the slow lane
+bench of the clean-clone CI run of commit 90aef4a, beside the transistor lane's measured eyes of the
+same run (extracted leg, 127 symbols). The CI run printed the same figures apart from the last row,
+which it took over the shifted instants of the first edges after the preamble too (14.2 mV at least);
+those edges follow idle and not an arbitrary history, so the worst pattern is now taken on the settled
+instants alone.
 
 .. list-table::
    :header-rows: 1
@@ -248,61 +272,61 @@ beside the transistor lane's measured eyes of the same run (extracted leg, 127 s
      - 228.0
      - 228.0
    * - Level error after trim (model's levels at the trimmed codes)
-     - -2.4
-     - +1.6
-     - -1.5
+     - +0.7
+     - +0.7
+     - -0.4
    * - Termination current's drop across the channel
      - -2.9
-     - -3.0
-     - -3.0
+     - -2.9
+     - -2.9
    * - Channel loss, ISI and reflections, 127 PRBS-7 symbols as sent
-     - -145.2
-     - -117.5
-     - -115.4
+     - -148.2
+     - -123.8
+     - -126.2
    * - Eye from the parts (model)
      - 77.5
-     - 109.1
-     - 108.2
-   * - Measured eye, transistor lane
-     - 82.1
      - 102.0
-     - 105.7
+     - 98.4
+   * - Measured eye, transistor lane
+     - 81.4
+     - 98.6
+     - 101.7
    * - Supply noise (assumed)
      - -10.0
      - -10.0
      - -10.0
    * - Delay line, half of an 11.9 ps step at the eye's slope
      - -1.2
-     - -1.3
      - -1.4
+     - -1.6
    * - Budget eye at the slicer inputs (limit 45)
-     - 66.2
-     - 97.8
-     - 96.8
+     - 66.3
+     - 90.5
+     - 86.8
    * - Trimmed slicer offset, 3 times its rms
      - -10.1
      - -9.6
      - -9.1
    * - Opening left to the slicer after its offset
      - 56.2
-     - 88.2
-     - 87.7
+     - 80.9
+     - 77.7
    * - Eye under the worst pattern (peak distortion)
-     - 41.6
-     - 40.8
-     - 37.1
+     - 27.0
+     - 22.3
+     - 20.0
 
-The parts give 77.5 mV for the smallest eye against 82.1 mV measured, within that run's model error of
-5.67 %. In both the low eye is bounded by burst symbol 0, the first level-0 symbol after idle, and by
-symbol 75. Channel loss, ISI and reflections take 115 to 145 mV, where the plan's budget allowed 105
-to 130 mV. The main cursor is 0.805 of the step and the first post-cursor 0.077. With 10 mV of supply
-noise and the delay step the smallest eye is 66.2 mV, 21.2 mV above the limit, and 56.2 mV is left
-after three times the trimmed slicers' offset rms. A PRBS-7 pattern of 127 symbols is far from the
-worst case, and under peak distortion the eyes close to 37 to 42 mV.
+The parts give 77.5 mV for the smallest eye against 81.4 mV measured, and they equal the model's own
+eye. In both the low eye is bounded by burst symbol 0, the first level-0 symbol after idle, and by
+symbol 75. Channel loss, ISI and reflections take 124 to 148 mV, where the plan's budget allowed 105
+to 130 mV. The main cursor is 0.800 of the step and the later cursors add up to 0.089. With 10 mV of
+supply noise and the delay step the smallest eye is 66.3 mV, 21.3 mV above the limit, and 56.2 mV is
+left after three times the trimmed slicers' offset rms. A PRBS-7 pattern of 127 symbols is far from
+the worst case, and under peak distortion the eyes close to 20 to 27 mV.
 
 A bit error ratio estimated from the model's eye at the trained Vrefs, with 1.67 mV rms of Gaussian
 noise (the supply allowance read as six sigma) and 3 ps rms of jitter, both assumed, and without the
-slicer offset, is about 1e-91 at slow. It is an estimate from the model, not a measured rate. The
+slicer offset, is about 1e-97 at slow. It is an estimate from the model, not a measured rate. The
 transistor lane is silent, and 254 bits prove no error rate.
 
 Energy by block
@@ -362,9 +386,8 @@ Lane through the 6 dB channel
 
 The ``lane_6db`` bench is the lane bench through ``channel/dq_6db.sp``. Its characterisation, model and
 training run on the same channel, as a link trains on the channel it has, so its codes are its own. Its
-rows are stretch rows. The figures are from ``signoff sim`` development runs of the ``lane_6db`` bench
-on commit 82cab2d (folders ``build/runs/m6a_6db_typical``, ``m6a_6db_slow`` and ``m6a_6db_fast``), on
-the slicer with 6 kOhm loads, extracted leg, 127 symbols.
+rows are stretch rows. The figures are from the ``lane_6db`` benches of the clean-clone CI run of commit
+90aef4a, on the slicer with 6 kOhm loads, extracted leg, 127 symbols.
 
 .. list-table::
    :header-rows: 1
@@ -375,12 +398,12 @@ the slicer with 6 kOhm loads, extracted leg, 127 symbols.
      - fast
    * - Codes from the logic: p, n, quad p, pair p, termination
      - 7, 7, 7, 7, 18
-     - 12, 12, 12, 11, 28
+     - 12, 12, 12, 12, 27
      - 2, 2, 2, 2, 7
    * - Codes from the logic: Vref h, m, l, delay, slip
-     - 5, 9, 8, 35, 10
-     - 5, 9, 10, 8, 11
-     - 5, 9, 10, 46, 9
+     - 5, 9, 8, 32, 10
+     - 5, 9, 10, 4, 11
+     - 6, 9, 10, 43, 9
    * - Slicer trim codes from the logic: rh, rm, rl, fh, fm, fl
      - 15, 15, 15, 15, 15, 15
      - 15, 15, 15, 15, 15, 15
@@ -394,50 +417,59 @@ the slicer with 6 kOhm loads, extracted leg, 127 symbols.
      - 0
      - 0
    * - Eye heights, low, middle, high (mV)
-     - 28.3, 54.4, 61.0
-     - 33.6, 67.7, 73.9
-     - 43.2, 71.0, 77.3
+     - 28.0, 57.8, 63.5
+     - 33.1, 60.0, 66.9
+     - 37.9, 68.6, 72.2
    * - Eye widths, low, middle, high (UI)
-     - 0.195, 0.365, 0.332
-     - 0.194, 0.391, 0.330
-     - 0.228, 0.418, 0.357
+     - 0.222, 0.388, 0.314
+     - 0.191, 0.342, 0.280
+     - 0.214, 0.395, 0.332
    * - Eye centres at the decision instants, low, middle, high (mV)
-     - 699.1, 852.1, 1011.9
-     - 659.9, 810.7, 966.5
-     - 728.7, 895.0, 1066.3
+     - 696.9, 850.7, 1011.3
+     - 657.8, 809.1, 962.3
+     - 727.3, 893.0, 1064.0
+   * - Smallest eye of the rising and the falling strobe edge (mV)
+     - 38.69, 56.92
+     - 36.61, 57.11
+     - 48.05, 70.35
+   * - UI after ck8's rising and falling edge at the driver pad (ps)
+     - 623.7, 626.5
+     - 628.4, 621.8
+     - 626.9, 623.3
    * - Slicer decision delays, low, middle, high (ps)
-     - -40.7, -56.2, -63.0
-     - -41.0, -57.6, -62.4
-     - -41.7, -54.8, -61.5
+     - -40.7, -56.3, -62.6
+     - -41.3, -57.9, -62.7
+     - -42.0, -54.7, -61.4
    * - Shift of the decision instants that would centre the eyes (ps)
-     - 30
-     - 0
-     - 20
+     - 50.0
+     - 0.0
+     - 20.0
    * - Energy per bit, all current from VDD and VDDQ (pJ)
-     - 8.10
-     - 7.20
-     - 8.79
+     - 8.149
+     - 7.244
+     - 8.831
    * - Model's smallest eye (mV), and its error against the lane (%)
-     - 26.5, 6.61
-     - 31.4, 6.62
-     - 39.9, 7.60
-   * - CPU time of the lane bench, of which the characterisation and the model (minutes)
-     - 20.3, 8.2
-     - 16.7, 6.9
-     - 19.6, 7.7
+     - 26.36, 5.82
+     - 28.459, 14.05
+     - 37.38, 1.48
+   * - Budget eye after 10 mV of assumed supply noise and the delay step (mV)
+     - 15.13
+     - 10.06
+     - 26.16
+   * - CPU time of the bench, of which the characterisation and the model (minutes)
+     - 20.6, 7.9
+     - 20.9, 7.5
+     - 22.1, 8.2
 
 Every eye stays open at 6 dB, and training finds its delay window at every corner. The model reads
-the smallest eye 6.6 to 7.6 % below the lane, where at 4 dB it is 3.5 to 6.1 % below. The model's
-agreement row is judged at 4 dB only. At typical the lane and the model both misread burst symbol 0,
-the first level 0 after idle, as level 1. There the model's low Vref sweep finds no error-free code
-(one error at codes 8 to 11, burst symbol 0 among them up to code 10), so training sets its flag and
-keeps code 8, below the low eye, whose centre lies at 699 mV against 677 mV at code 8. At slow and fast
-the sweep found its window, kept code 10, and neither the lane nor the model misread a symbol. Before
-the model's step and strobe changes (clean-clone CI run of commit 68d28fc) the model read the smallest
-eye 30 to 33 % low and both misread burst symbol 0 at every corner (design notes, Model eye at 6 dB).
-In the CI runs of commits 831bd5a and 51fa1cd the model's training at typical found no delay run,
-because the lag fit left the middle slicer's time constant unset. Since the fit also takes a 15 mV step
-(commit bbc5564), training finds its window at every corner (design notes, Lag fit free along a line).
+the smallest eye 1.5 to 14.1 % below the lane, where at 4 dB it is 2.3 to 4.7 % below. The model's
+agreement row is judged at 4 dB only. At typical the lane and the model each misread one symbol. There
+the model's low Vref sweep finds no error-free code, so training sets its flag and keeps code 8, below
+the low eye, whose centre lies at 697 mV. In the development run of commit 82cab2d the misread symbol
+was burst symbol 0, the first level 0 after idle, read as level 1 by both. At slow and fast the sweep
+finds its window and keeps code 10, and neither the lane nor the model misreads a symbol. Before the
+model's step and strobe changes (clean-clone CI run of commit 68d28fc) the model read the smallest eye
+30 to 33 % low and both misread one symbol at every corner (design notes, Model eye at 6 dB).
 
 Operating conditions
 --------------------
