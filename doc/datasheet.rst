@@ -946,10 +946,10 @@ step (``trim_monotonic``, ``trim_step_max_pct``). The leg rows also run over 8 m
 bench prints each level-trim offset with its room to the range end, and it fails when an offset
 saturates or when a model DC level differs from the transistor DC deck by more than 1 mV.
 
-The table below is from development ``signoff sim`` runs of the calibration bench on commit 0e1fae7,
-on the extracted leg at each corner, nominal, with the RLM of the first-cut trim from the clean-clone CI
-run of commit 68d28fc beside it. No offset saturates, and each applied p-code sits at least two codes
-from its range end.
+The table below is from the calibration benches of the clean-clone CI run of commit 90aef4a, on the
+extracted leg at each corner, nominal, with the RLM of the first-cut trim from the clean-clone CI run of
+commit 68d28fc beside it. No offset saturates, and each applied p-code sits at least two codes from
+its range end.
 
 .. list-table::
    :header-rows: 1
@@ -965,23 +965,27 @@ from its range end.
    * - Leg pull-up, pull-down at VDDQ/2 (Ohm)
      - 240.1, 238.2
      - 241.0, 239.3
-     - 242.7, 243.1
+     - 242.6, 243.1
    * - Termination code, quad and pair offsets (codes)
      - 18, 0, 0
-     - 28, 0, 0
+     - 27, 0, 0
      - 7, 0, 0
    * - Pad levels with the trimmed codes (mV)
      - 481.1, 720.6, 960.5, 1200.0
-     - 458.3, 685.9, 913.5, 1140.0
+     - 455.0, 683.7, 912.4, 1140.0
      - 502.1, 755.3, 1008.1, 1260.0
    * - RLM with the trimmed codes, with ZQ codes alone
      - 0.9989, 0.9989
-     - 0.9936, 0.9936
+     - 0.9937, 0.9937
      - 0.9942, 0.9942
    * - RLM with the first-cut trim (CI run of commit 68d28fc)
      - 0.9989
      - 0.9855
      - 0.9942
+   * - Comparator offsets at ``t40``, ``t50``, ``t60``, ``t80`` (mV)
+     - -0.06, -0.09, -0.06, +0.49
+     - -0.08, -0.12, -0.09, +0.47
+     - -0.05, -0.06, -0.55, -0.01
    * - Model's levels against the transistor DC deck (largest difference, mV)
      - 0.002
      - 0.002
@@ -991,30 +995,21 @@ from its range end.
      - 3.19, yes
      - 3.19, yes
    * - CPU time of the bench (minutes)
-     - 1.8
-     - 2.1
-     - 2.0
+     - 1.4
+     - 1.4
+     - 1.2
 
-RLM is read against the line through L0 and L3, so the ideal L1 and L2 move with L0's error. At slow
-the termination's two searches end on codes 28 and 27, and the kept code 28 leaves L0 2.3 mV above 0.4
-VDDQ. The pair's searches both end on code 11, whose L1 (683.9 mV) sits on the absolute target of
-684.0 mV, and the half step of L0 moves the target halfway to code 12, so the tie keeps the ZQ code 12
-(685.9 mV against an ideal of 685.5 mV). The first-cut trim took code 11 there, and RLM fell from
-0.9936 to 0.9855. At fast the applied p-codes are 2, two codes from their range end, because the leg's
-trim range is sized for the sheet's whole spread.
-The comparator's offsets at slow, with the cascoded comparator behind the widened ``cmp_mux``
-(development run of ``signoff sim signoff/lane.toml calibration --corner slow`` on commit e5bce01), are
--0.08, -0.12, -0.09 and +0.48 mV at ``t40`` to ``t80``, against -0.45, -0.40, -0.44 and -0.39 mV before.
+RLM is read against the line through L0 and L3, so the ideal L1 and L2 move with L0's error. The quad
+and the pair keep the sum of their two swapped searches in half codes, their targets move by L0's
+half-step residual where the termination's two searches end one code apart, and each takes the code
+nearest its target, a tie keeping the ZQ code. At slow the termination's searches now end on code 27,
+which leaves L0 at 455.0 mV, 1.0 mV under 0.4 VDDQ, and both groups keep their ZQ codes. The first-cut
+trim, behind the first-cut comparator, kept termination code 28 there and took the pair one code down,
+and RLM fell from 0.9936 to 0.9855 (design notes, Level trim that lowered RLM). At fast the applied
+p-codes are 2, two codes from their range end, because the leg's trim range is sized for the sheet's
+whole spread.
 
-With these codes the transistor lane at slow (development ``signoff sim`` run of the lane bench on
-commit 8abb17e, extracted leg, 127 symbols) read every symbol, with eyes of 83.9, 100.7 and 105.8 mV and
-0.446, 0.569 and 0.523 UI, 7.253 pJ/bit and a model eye error of 5.55 %, against 82.1, 102.0 and 105.7
-mV, 0.441, 0.572 and 0.523 UI, 7.25 pJ/bit and 5.67 % with the first-cut trim's pair code 11 in the CI
-run of commit 68d28fc.
-
-Over the eight mismatch samples at typical (same runs, the later samples on commit 8abb17e, whose
-logic behaves as that of 0e1fae7), the trimmed RLM is at or above the RLM with the ZQ codes alone in
-every sample:
+Over the eight mismatch samples at typical of the same CI run:
 
 .. list-table::
    :header-rows: 1
@@ -1030,66 +1025,53 @@ every sample:
      - 8
    * - Quad and pair offsets (codes)
      - 0, 0
-     - -1, -1
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
      - 0, 0
      - -1, -1
-     - 0, 0
-     - 0, 0
-     - 0, 0
-     - -1, -1
+     - +1, 0
    * - RLM with the trimmed codes
-     - 0.9770
+     - 0.9987
      - 0.9970
-     - 0.9782
-     - 0.9993
+     - 0.9974
+     - 0.9996
      - 0.9988
      - 0.9987
-     - 0.9986
-     - 0.9991
-   * - RLM with ZQ codes alone
-     - 0.9770
-     - 0.9776
-     - 0.9782
-     - 0.9782
-     - 0.9988
-     - 0.9987
-     - 0.9986
+     - 0.9989
      - 0.9802
-   * - RLM with the first-cut trim (CI run of commit 68d28fc)
-     - 0.9770
+   * - RLM with ZQ codes alone
+     - 0.9987
      - 0.9970
-     - 0.9782
-     - 0.9993
+     - 0.9974
+     - 0.9996
      - 0.9988
      - 0.9987
-     - 0.9777
+     - 0.9786
      - 0.9991
 
-In sample 7 the divider's t60 tap sits 1.5 mV below 0.6 VDDQ instead of about 1.3 mV above it, and
-the first-cut trim took the pair one code under the ZQ code, whose L1 lay 0.2 mV from its ideal. The
-new trim ends on a tie there and keeps the ZQ code. In samples 1 and 3 both inner levels lie about one
-code above their ideals at the ZQ codes, but the comparator's -4 to -7 mV offsets put each level's two
-searches 3 to 7 codes apart with an odd sum, which places the level only within one code, so both trims
-keep the ZQ codes and RLM stays at 0.977 and 0.978. In samples 2, 4 and 8 both trims take one code off
-both groups. The pull-up legs read 234.0 to 240.6 Ohm and the pull-down legs 238.1 to 245.4 Ohm, the
-model's levels met the transistor DC deck within 0.001 mV, and each sample's bench took 1.8 to 2.2 CPU
-minutes. Each DC deck lists the termination and the six legs in one order, so the
-model's tables come from the same mismatched devices (see the design notes). On the leg of the CI run
-of commit e329075 (chains of 22 rppd pieces) the ZQ codes were 8, 10 and 5 and the legs 236.6 to
-241.4 Ohm (pull-up) at the three corners. The first-cut leg of the CI run of commit 1bcd8a2 took ZQ
-codes 7, 12 and 3, needed offsets of -5, -10 and -3 codes, and stopped at slow and fast on a saturated
-offset.
+In sample 7 the trim takes one code off both groups, and RLM rises from 0.9786 to 0.9989. In sample 8
+it takes the quad one code up although the quad's level at the ZQ code already sits on its ideal, and
+RLM falls from 0.9991 to 0.9802, still above the 0.95 limit. That sample's ``t80`` tap reads 1.85 mV
+(0.15 % of VDDQ) above its nominal ratio, and the swapped searches cancel the comparator's offset but
+not a tap's error. Over the eight samples the taps spread by about 2 mV either way, so the divider
+misses its 0.1 % tap error under mismatch, and the trim cannot tell a tap's error from a level's. This
+is open in the pending list (``level_trim_rlm``, design notes, Level trim following a divider tap's
+mismatch). The pull-up legs read 239.2 to 240.7 Ohm and the pull-down legs 238.2 to 244.9 Ohm, the
+model's levels met the transistor DC deck within 0.001 mV, and each sample's bench took 1.2 to 1.5 CPU
+minutes. Each DC deck lists the termination and the six legs in one order, so the model's tables come
+from the same mismatched devices (see the design notes).
 
 The ``model`` bench runs the whole sequence, training and a 127-symbol mission burst of PRBS-7 on the
 model at the corner. It prints the codes and flags, the training trace, the model's eye at the decision
 instants, the symbol errors of the burst, and ``wake_clocks``. The ``lane`` bench then sends the same
 burst through the transistor lane on the codes and the gear beats that the logic produced (see Lane).
-In a ``signoff sim`` run of the model bench at slow (``make trace`` on the design of commit 66b3470,
-extracted leg, 15.8 CPU minutes), the delay sweep on the middle slicer passed at codes 0 to 11, 33 to 64
-and 87 to 117, and training kept code 48, the centre of the first complete run, as the CI run's slow
-lane did. The Vref windows were h 4 to 12, m 4 to 13 and l 5 to 11, none at a range end, so the training
-flag stayed clear, and wake took 11 word clocks. Before the Vref ladder's taps were moved, the high and
-low windows ran into codes 0 and 15 at typical and slow and set the training flag (see the design notes).
+In the model bench at slow of the clean-clone CI run of commit 90aef4a, drawn below by ``make replot``,
+the first delay sweep on the middle slicer passed at codes 0 to 14, 47 to 67 and 101 to 119. The Vref
+windows were h 4 to 11, m 5 to 13 and l 5 to 10, and the last delay sweep on all three slicers passed
+at codes 6 to 14, 50 to 65 and 101 to 120. Training kept delay code 57 and a symbol slip of 12. No window touched a range end, so the training flag stayed
+clear, and wake took 11 word clocks.
 
 .. image:: plots/training_slow.png
 
