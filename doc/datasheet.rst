@@ -335,7 +335,7 @@ Energy by block
 The lane deck feeds its blocks from separate supply sources at the same voltages, so the lane bench
 meters each block's energy over the same window as the total, and it fails when the parts do not add up
 to the total within 0.001 pJ. The leg pre-drivers are inside ``tx_leg`` on VDDQ, so they count with the
-legs. The figures are from the CI run of commit 68d28fc, extracted leg, 127 symbols (254 bits).
+legs. The figures are from the CI run of commit 90aef4a, extracted leg, 127 symbols (254 bits).
 
 .. list-table::
    :header-rows: 1
@@ -345,37 +345,37 @@ legs. The figures are from the CI run of commit 68d28fc, extracted leg, 127 symb
      - slow
      - fast
    * - Transmitter core on VDD: serialiser planes, clock buffers, data splitters, strobe muxes
-     - 0.298
-     - 0.261
-     - 0.344
+     - 0.297
+     - 0.260
+     - 0.343
    * - Data legs with their pre-drivers, DQ pad, on VDDQ
-     - 1.363
-     - 1.229
-     - 1.450
+     - 1.360
+     - 1.240
+     - 1.442
    * - Strobe legs with their pre-drivers, strobe pads, on VDDQ
-     - 0.844
-     - 0.783
-     - 0.851
+     - 0.838
+     - 0.786
+     - 0.848
    * - DQ termination and pad at the DRAM side, on VDDQ
-     - 2.227
-     - 1.999
-     - 2.383
+     - 2.246
+     - 2.005
+     - 2.397
    * - Strobe terminations and pads at the DRAM side, on VDDQ
-     - 2.532
-     - 2.259
-     - 2.707
+     - 2.573
+     - 2.300
+     - 2.740
    * - Vref ladder, on VDDQ
      - 0.088
      - 0.073
      - 0.104
    * - Receiver core on VDD: strobe receiver, delay line, clock gate and buffer, slicers
-     - 0.788
-     - 0.647
-     - 0.998
+     - 0.784
+     - 0.644
+     - 0.996
    * - All current from VDD and VDDQ
-     - 8.14
-     - 7.25
-     - 8.84
+     - 8.186
+     - 7.307
+     - 8.87
 
 Most of the energy is the current that the pulled-down legs draw through the 60 Ohm terminations, on the
 data pin and on both strobe pins, split between the termination at the DRAM side and the legs at the
@@ -2602,7 +2602,7 @@ Bench CPU time
 Each command bench runs once a corner. The leg rows' mismatch samples run the calibration bench eight
 more times at typical, the slicer offset row runs its bench in ten mismatch samples at typical, and each
 planted fault reruns its row's bench at every corner of the row. The figures below are the CPU time that
-each bench printed in the clean-clone CI run of commit 68d28fc, with the other benches beside it, unless
+each bench printed in the clean-clone CI run of commit 90aef4a, with the other benches beside it, unless
 the last column says otherwise.
 
 .. list-table::
@@ -2612,28 +2612,28 @@ the last column says otherwise.
      - CPU time (minutes)
      - Run
    * - ``lane``
-     - 19.1 (typical), 17.2 (slow), 19.7 (fast), of which 7.6, 7.1 and 7.6 for the characterisation and
+     - 20.5 (typical), 21.7 (slow), 22.6 (fast), of which 8.0, 8.1 and 8.4 for the characterisation and
        the model
-     - CI run of commit 68d28fc
+     - CI run of commit 90aef4a
    * - ``lane_6db``
-     - 18.1 (typical), 17.3 (slow), 19.8 (fast), of which 7.0, 7.2 and 7.5 for the characterisation and
+     - 20.6 (typical), 20.9 (slow), 22.1 (fast), of which 7.9, 7.5 and 8.2 for the characterisation and
        the model
-     - CI run of commit 68d28fc
+     - CI run of commit 90aef4a
    * - ``model``
-     - 8.5 (typical), 8.2 (slow), 9.5 (fast)
-     - CI run of commit 68d28fc
+     - 8.0 (typical), 8.5 (slow), 9.4 (fast)
+     - CI run of commit 90aef4a
    * - ``calibration``
-     - 1.9 (typical), 1.9 (slow), 1.7 (fast), 1.7 to 2.4 a mismatch sample
-     - CI run of commit 68d28fc
+     - 1.4 (typical), 1.4 (slow), 1.2 (fast), 1.2 to 1.5 a mismatch sample
+     - CI run of commit 90aef4a
    * - ``strobe_delay``
-     - 1.4 (typical), 1.5 (slow), 1.2 (fast)
-     - CI run of commit 68d28fc
+     - 1.5 (typical), 1.4 (slow), 1.2 (fast)
+     - CI run of commit 90aef4a
    * - ``slicer``
-     - 1.5 to 2.2 a mismatch sample
-     - CI run of commit 68d28fc
+     - 1.4 to 2.0 a mismatch sample
+     - CI run of commit 90aef4a
    * - ``flow``
-     - 12.6 on eight threads, 3.2 minutes on the wall
-     - CI run of commit 68d28fc
+     - 14.7 on eight threads
+     - CI run of commit 90aef4a
    * - ``logic``
      - 0.55 with its Verilator build, against 5.5 in Icarus on commit e00a1e6
      - ``signoff sim`` development runs on commits 68d28fc and e00a1e6
@@ -2643,26 +2643,29 @@ the last column says otherwise.
    * - ``leg`` in ``signoff/leg.toml``, with DRC, LVS and extraction
      - about 1 for the whole configuration
      - development run on commit e017cd7
-   * - Block benches in ``signoff/dev/blocks.toml``
-     - ser_plane 7.3, vref_dac 4.1, slicer_decisions 2.5 to 3.0 and slicer_trim 3.5 to 4.6 at any corner
-       and slicer_overdrive 18.5 to 23.9 a corner, all three on the 12 kOhm slicer (the runs on 6 kOhm
-       loads did not record it),
-       dqs_rx 0.8, tx_leg 0.7, rx_term 0.1, pad_esd under 0.1 (typical); zq 6.4 at typical on commit
-       18fe054 (4.6 of them for its comparator ramps); the CPU time of ``vref_tie`` was not recorded
+   * - ``ser_plane``, ``clk_buf``, ``oe_split``, ``tx_half`` and ``zq`` in ``signoff/dev/blocks.toml``
+     - 5 to 7, 0.12, 0.5, 6.2 to 7.1 and 4.0 to 4.5 at any corner
+     - ``signoff sim`` development runs on commits 1593baa, 4eaa7e5 and e5bce01, outside CI
+   * - Other block benches in ``signoff/dev/blocks.toml``
+     - vref_dac 4.1, slicer_decisions 2.5 to 3.0 and slicer_trim 3.5 to 4.6 at any corner and
+       slicer_overdrive 18.5 to 23.9 a corner, all three on the 12 kOhm slicer (the runs on 6 kOhm loads did
+       not record it), dqs_rx 0.8, tx_leg 0.7, rx_term 0.1, pad_esd under 0.1 (typical); the CPU time of
+       ``vref_tie`` was not recorded
      - ``signoff sim``, outside CI, on an earlier machine
-   * - ``clk_buf``, ``oe_split`` and ``tx_half`` in ``signoff/dev/blocks.toml``
-     - 0.12, 0.5 and 6.2 to 7.1 at any corner
-     - ``signoff sim`` development runs on commit 4eaa7e5, outside CI
    * - ``make sweep``: ``model``, ``calibration`` a corner; ``lane`` at slow and cold
      - 9.0 to 9.6; 1.5 to 1.7; 19.9
      - development run on commit e00a1e6, outside CI, three runs at a time
 
-The whole CI run of commit 68d28fc (``bash .ci/run`` on a clean clone, empty HOME, CI=true, on 8 cores
-with one single-core job beside it for its first 12 minutes) exited 0 after 31.1 minutes on the wall
-and 207.4 CPU minutes of user time. The unit tests took 7.0 minutes beside signoff, the spec stage 26.6
-minutes, the planted faults 3.8 and ``signoff/leg.toml`` under half a minute. The 60-minute wall target
-is met. The 180 CPU-minute aim is missed by 27 minutes (see ``lane_cpu`` in the pending list), and the
-lane and 6 dB lane benches take 111 of the 207.
+The whole CI run of commit 90aef4a (``bash .ci/run`` on a clean clone, empty HOME, CI=true, on 8 cores)
+exited 0 after 30.9 minutes on the wall and 216.8 CPU minutes of user time. The unit tests took 8.0
+minutes beside signoff, the spec stage 27.6 minutes, the planted faults 2.5 and ``signoff/leg.toml``
+under half a minute. The 60-minute wall target is met, and the 180 CPU-minute aim is missed (see
+``lane_cpu`` in the pending list). The run before it, of commit 1593baa, whose only change in a bench is
+the strobe path deck's shunt, took 26.1 and 181.2 minutes, with every bench's CPU time 8 to 10 % lower
+and its typical 6 dB lane stopped before its transient (design notes, Strobe path operating point at
+slow and cold), about 11 CPU minutes short. The same decks therefore cost 8 to 10 % more or less from
+one run to the next on this machine, and the design's CI costs about 190 to 217 CPU minutes. The CI run
+of commit 68d28fc took 31.1 and 207.4 minutes.
 
 The CI run of commit 41ba3df took 53.0 minutes and 382.3 CPU minutes on the machine of an earlier
 session, and the same decks run about twice as fast on this one: the typical lane bench of commit

@@ -342,7 +342,9 @@ followed them. Each row names the run that covers it, or says that it is not bui
      - CI would not land on a 2-core machine: the clean-clone CI run took 265 CPU minutes.
      - Medium
      - The leg's I-V tables from its slices, settled timing decks cut short, under 180 CPU minutes in all.
-     - Not built yet. The CPU time of each bench is in the datasheet.
+     - Built, and the aim is not met. The CI run of commit 90aef4a took 216.8 CPU minutes on 8 cores, and
+       the same design costs 190 to 217 as the machine runs (pending list, ``lane_cpu``). The CPU time of
+       each bench is in the datasheet.
    * - 26
      - The data's even and odd UIs differ by 30 to 41 ps at the driver pad.
      - Medium
@@ -406,9 +408,10 @@ followed them. Each row names the run that covers it, or says that it is not bui
      - Target L1 and L2 from the measured L0 and L3, or use half-step offsets.
      - Built: the quad's and pair's targets move with L0's half-step residual, and a tie keeps the ZQ
        code (see the datasheet's Calibration and training on the model). ``calibration`` (``rlm_trimmed``,
-       ``rlm_untrimmed``), development ``signoff sim`` runs of commits 0e1fae7 and 8abb17e at typical, slow and fast,
-       at the six crossed and skewed corners of ``signoff/dev/crossed.toml`` and over 8 mismatch samples
-       at typical, and the ``logic`` case ``level_half_step``.
+       ``rlm_untrimmed``) at every corner and over 8 mismatch samples, and the ``logic`` case
+       ``level_half_step``. In the CI run of commit 90aef4a the trim lowers RLM in one mismatch sample, from
+       0.9991 to 0.9802, because that sample's ``t80`` tap sits 1.85 mV off its ratio (pending list,
+       ``level_trim_rlm``).
 
 Review of the trimmed slicer
 ----------------------------
