@@ -1937,57 +1937,61 @@ Comparator
         - Offset at ``t40``, ``t50``, ``t60``, ``t80`` (mV)
         - Wrong probes after a switch, after an opposite decision
         - Decision time (ns)
-        - CPU (min)
+        - Power-down current on VDDQ (uA), bench exit code
       * - typical
         - -0.06, -0.09, -0.06, +0.49
         - 0, 0
         - 0.97
-        - 4.4
+        - 0.019, 0
       * - slow
         - -0.08, -0.12, -0.09, +0.48
         - 0, 0
         - 1.34
-        - 4.5
+        - 0.051, 0
       * - fast
-        - -0.05, -0.06, -0.05, +0.49
+        - -0.04, -0.06, -0.05, +0.49
         - 0, 0
         - 0.74
-        - 4.5
+        - 0.023, 0
       * - sf
         - -0.06, -0.08, -0.06, +0.49
         - 0, 0
         - 0.90
-        - 4.3
+        - 0.037, 0
       * - fs
         - +0.44, -0.09, -0.07, +0.49
         - 0, 0
         - 0.86
-        - 4.3
+        - 0.018, 0
       * - slow and cold
         - -0.09, -0.50, -0.09, +0.49
         - 0, 0
         - 1.33
-        - 4.4
+        - 0.001, 0
       * - fast, hot, low supply
         - -0.06, -0.07, -0.06, +0.48
         - 0, 0
         - 0.90
-        - 4.3
+        - 2.174, 1
       * - ss, bcs passives
         - -0.05, -0.08, -0.05, +0.49
         - 0, 0
         - 1.47
-        - 4.2
+        - 0.051, 0
       * - ff, wcs passives
         - -0.08, -0.10, -0.08, +0.49
         - 0, 0
         - 0.62
-        - 4.3
+        - 0.023, 0
 
-   The figures come from ``signoff sim`` runs of the ``zq`` block bench on commit e5bce01 (schematic,
-   no mismatch; the locked corners through ``signoff/dev/blocks.toml``, the others through
-   ``signoff/dev/crossed.toml``, typical and slow and cold alone and the rest through ``make sweep``).
-   Each target has 2 probes after a switch and 4 after an opposite decision at every corner. The
+   The figures come from ``make sweep`` runs of the ``zq`` block bench on the circuits and benches of
+   the CI run of commit 90aef4a (schematic with the extracted replica legs, no mismatch; the locked
+   corners through ``signoff/dev/blocks.toml``, the others through ``signoff/dev/crossed.toml``, three
+   runs at a time beside the release run). Each target has 2 probes after a switch and 4 after an
+   opposite decision at every corner, and every probe decided right. The bench at fast, hot and low
+   supply exits 1 on its power-down current alone, 2.174 uA against its own 1 uA check, which the
+   pending list holds (``cross_zq_leakage``). The runs of commit e5bce01, before the stacked ``ref_div``
+   switch and the parked replica pull-down, gave the same offsets and probes. The
    offset at ``t80`` carries about half a millivolt of numerical error (see the design notes). At the
    ramps' 20 ns a probe right after a switch of 0.1 to 0.4 VDDQ still decides wrongly, because the tap
    and the preamplifier need more than 8 ns to settle from it, so that probe is judged at the logic's
@@ -2308,7 +2312,10 @@ benches once at the two skewed corners (sf and fs devices at 1.2 V and 25 C with
 at the four crossed corners above, and the ``lane`` bench once at slow and cold (ss devices, 1.14 V,
 -40 C, wcs passives). These are development runs on commit e00a1e6, whose circuits and benches are
 those of commit 41ba3df, outside CI, through ``signoff/dev/crossed.toml``, whose three benches are those
-of the lane's configuration. The slicer is the split-tail cell with 6 kOhm loads. Every bench simulated
+of the lane's configuration. They predate the cascoded ZQ comparator, the level trim's L0-relative
+targets, the bench clock source with the resized ``clk_buf`` and the model's step and strobe changes, and
+they have not been run again on the design of the CI run of commit 90aef4a, apart from the calibration
+rows (see below) and the ZQ block bench (see Crossed corners). The slicer is the split-tail cell with 6 kOhm loads. Every bench simulated
 the extracted leg with the rest of the lane on its schematic, and the model and the transistor lane
 carried 127 PRBS-7 symbols. No row of the specification is judged at these corners. Every run exited
 with code 0, and no bench reported a failure, a saturated offset or a raised flag. Each of the 374

@@ -16,50 +16,56 @@ With k of the six legs pulling down against the termination, the pin sits at VDD
 
 The lane trains itself, and its driver is drawn. At each corner the lane bench simulates the blocks on transistors, builds the real-number model from those figures, runs the real logic (reset, ZQCL, level trim, ZQCS and training) around the model in Verilator, and then carries 127 PRBS-7 PAM4 symbols (254 bits) through the transistor lane on the codes and gear beats that the logic sent. The decisions are compared with the symbols sent at the alignment that training found, and the latency that a free search would find is printed beside it. Each eye is read with one threshold over both strobe edges, at its own slicer's decision instant. The unit leg is drawn by `layout/tx_leg.py` and signed off on its own (DRC, LVS, extraction), and every lane, calibration and model deck simulates its extracted netlist for the six data legs, both strobe pins' legs and the ZQ replicas. Every other block is simulated on its schematic with junction areas and estimated wire loads, in ngspice on the kit's models. A run of 127 symbols shows that the lane carries data and proves no error rate.
 
-The table below is from the CI run of commit 68d28fc (`bash .ci/run` on a clean clone with an empty HOME, with the benches side by side on 8 cores) unless its last column names another run. That column gives each figure's source: the model, the schematic, or the extracted leg with the rest of the lane on its schematic, with the symbol count where the lane carries data. The datasheet (`doc/datasheet.rst`) holds every figure in full.
+The table below is from the CI run of commit 90aef4a (`bash .ci/run` on a clean clone with an empty HOME, with the benches side by side on 8 cores) unless its last column names another run. That column gives each figure's source: the model, the schematic, or the extracted leg with the rest of the lane on its schematic, with the symbol count where the lane carries data. The datasheet (`doc/datasheet.rst`) holds every figure in full.
 
-| Figure | typical | slow | fast | Limit | Source, CI run of commit 68d28fc unless it says otherwise |
+| Figure | typical | slow | fast | Limit | Source, CI run of commit 90aef4a unless it says otherwise |
 |---|---|---|---|---|---|
 | Symbol errors at the trained alignment | 0 | 0 | 0 | 0 | extracted leg, 127 symbols |
 | Free-search latency against the trained one (symbols) | 0 | 0 | 0 | | extracted leg, 127 symbols |
-| Smallest eye height at the slicer inputs (mV) | 85.3 | 82.1 | 92.6 | at least 45 | extracted leg, 127 symbols |
-| Smallest eye width at the slicer inputs (UI) | 0.459 | 0.441 | 0.497 | at least 0.25 | extracted leg, 127 symbols |
-| Eye budget: smallest eye from the parts, and after 10 mV of assumed supply noise and the delay step (mV) | | 77.5, 66.2 | | at least 45 | model's parameters of the corner, 127 symbols |
-| Energy per bit (pJ) | 8.14 | 7.25 | 8.84 | at most 22, at typical | extracted leg, 127 symbols |
-| Energy in the terminations and legs, data and strobe pins (pJ/bit) | 6.97 | 6.27 | 7.39 | | extracted leg, 127 symbols |
-| Model's smallest eye (mV) | 83.1 | 77.5 | 89.5 | | model, 127 symbols |
-| Model eye error (%) | 2.55 | 5.67 | 3.29 | at most 20 | model against the extracted leg's lane |
-| 6 dB lane: symbol errors, smallest eye (mV), width (UI) | 1, 28.3, 0.195 | 1, 30.9, 0.201 | 1, 32.6, 0.236 | stretch: at least 1 mV and 0.02 UI | extracted leg, 127 symbols through the 6 dB channel |
-| Trained codes: delay, slip, Vref h, m, l | 39, 10, 8, 9, 8 | 62, 12, 8, 8, 8 | 46, 9, 8, 8, 8 | | model |
-| Slicer trim codes from the logic: rh, rm, rl, fh, fm, fl | 15, 15, 15, 15, 15, 15 | 15, 15, 15, 15, 15, 15 | 15, 15, 15, 15, 15, 15 | | model, on the corner's trim tables |
+| Smallest eye height at the slicer inputs (mV) | 81.0 | 81.4 | 89.6 | at least 45 | extracted leg, 127 symbols |
+| Smallest eye width at the slicer inputs (UI) | 0.492 | 0.483 | 0.493 | at least 0.25 | extracted leg, 127 symbols |
+| Smallest eye of the rising and the falling strobe edge (mV) | 88.6, 106.9 | 89.3, 100.7 | 96.6, 117.9 | | extracted leg, 127 symbols |
+| UI after ck8's rising and falling edge at the driver pad (ps) | 624.3, 625.9 | 624.1, 626.2 | 627.7, 622.4 | 625 +-10 | extracted leg, 127 symbols |
+| Eye budget: smallest eye from the parts, and after 10 mV of assumed supply noise and the delay step (mV) | | 77.5, 66.3 | | at least 45 | model's parameters of the corner, 127 symbols |
+| Energy per bit (pJ) | 8.19 | 7.31 | 8.87 | at most 22, at typical | extracted leg, 127 symbols |
+| Energy in the terminations and legs, data and strobe pins (pJ/bit) | 7.02 | 6.33 | 7.43 | | extracted leg, 127 symbols |
+| Model's smallest eye (mV) | 79.0 | 77.5 | 87.5 | | model, 127 symbols |
+| Model eye error (%) | 2.52 | 4.71 | 2.30 | at most 20 | model against the extracted leg's lane |
+| 6 dB lane: symbol errors, smallest eye (mV), width (UI) | 1, 28.0, 0.222 | 0, 33.1, 0.191 | 0, 37.9, 0.214 | stretch: at least 1 mV and 0.02 UI | extracted leg, 127 symbols through the 6 dB channel |
+| 6 dB model eye error (%) | 5.82 | 14.05 | 1.48 | | model against the extracted leg's lane |
+| Trained codes: delay, slip, Vref h, m, l | 34, 10, 7, 9, 8 | 57, 12, 7, 9, 7 | 43, 9, 8, 8, 7 | | model |
+| Slicer trim codes from the logic: rh, rm, rl, fh, fm, fl | 15 for every slicer | 15 for every slicer | 15 for every slicer | | model, on the corner's trim tables |
 | ZQ codes p, n | 7, 7 | 12, 12 | 2, 2 | | model on the extracted leg's I-V tables |
 | Leg pull-up, pull-down at VDDQ/2 (Ohm) | 240.1, 238.2 | 241.0, 239.3 | 242.6, 243.1 | 223.2 to 256.8 | extracted leg at the logic's codes |
-| Legs over 8 mismatch samples, pull-up and pull-down (Ohm) | 234.0 to 240.6, 238.1 to 245.4 | | | 223.2 to 256.8 | extracted leg at the logic's codes |
-| Level trim offsets, quad and pair (codes) | 0, 0 | 0, -1 | 0, 0 | | model |
-| RLM with the trimmed codes, with ZQ codes alone | 0.999, 0.999 | 0.986, 0.994 | 0.994, 0.994 | at least 0.95 | extracted leg at the logic's codes, DC |
+| Legs over 8 mismatch samples, pull-up and pull-down (Ohm) | 239.2 to 240.7, 238.2 to 244.9 | | | 223.2 to 256.8 | extracted leg at the logic's codes |
+| Level trim offsets, quad and pair (codes) | 0, 0 | 0, 0 | 0, 0 | | model |
+| RLM with the trimmed codes, with ZQ codes alone | 0.999, 0.999 | 0.994, 0.994 | 0.994, 0.994 | at least 0.95 | extracted leg at the logic's codes, DC |
+| RLM over 8 mismatch samples, trimmed, with ZQ codes alone | 0.9802 to 0.9996, 0.9786 to 0.9996 | | | at least 0.95 | extracted leg at the logic's codes, DC |
 | Wake from idle (word clocks) | 11 | 11 | 11 | at most 16 | model |
 | Drawn leg: larger deviation from 240 Ohm at the nearest codes (%) | 0.74 | 0.42 | 1.30 | at most 7 | extracted leg alone (`signoff/leg.toml`) |
 | Drawn leg: area (um2), wiring capacitance (fF) | 3649, 308.6 | | | | layout, Magic's extraction |
-| Slicer offset over 10 mismatch samples at the logic's trim codes, worst of six slicers, three sigma (mV) | -5.15 to -3.14 (met); worst slicer of a sample -4.63 to -3.53 | | | +-20 | schematic slicers, codes from the logic on the model |
+| Slicer offset over 10 mismatch samples at the logic's trim codes, worst of six slicers, three sigma (mV) | -5.15 to -3.14 | | | +-20 | schematic slicers, codes from the logic on the model |
 | Slicer probes, 5 mV at 0.55 to 1.15 V at codes 0, 16 and 31: wrong decisions of 180, worst clock to q (ps) | 0, 284.4 | 0, 421.9 | 0, 195.7 | 0, under 500 | schematic, `signoff sim` development runs; 0 and 462.4 at slow and cold, 0 at every skewed and crossed corner (datasheet, Slicer) |
-| Slicer trim: trip at code 0 and 31 (mV), smallest and largest step (mV) | -40.1, 42.0; 2.42, 3.00 | -42.9, 44.6; 2.43, 3.19 | -38.2, 40.1; 2.23, 3.00 | steps 2 to 4 | schematic, no mismatch, `signoff sim` development runs |
+| ZQ comparator probes, +-3 mV around each offset after a target switch and after an opposite decision: wrong of 24 | 0 | 0 | 0 | 0 | schematic, `make sweep` development runs; 0 at the six skewed and crossed corners too (datasheet, Crossed corners) |
 | Strobe delay line: largest step (ps), range (UI) | 13.6, 2.07 | 15.7, 2.38 | 12.1, 1.85 | at most 20, at least 0.6 | schematic |
-| Routed logic: worst setup and hold slack at the slow and fast Liberty (ns) | | 1.734, 0.342 | 3.497, 0.110 | at least 0 | OpenROAD flow, 5 % derate, extracted parasitics |
-| Routed logic: derate (%), detailed-route violations, cells | 5, 0, 5385 | | | at least 5, 0 | OpenROAD flow |
+| Routed logic: worst setup and hold slack at the slow and fast Liberty (ns) | | 1.363, 0.345 | 3.506, 0.111 | at least 0 | OpenROAD flow, 5 % derate, extracted parasitics |
+| Routed logic: derate (%), detailed-route violations, cells | 5, 0, 5411 | | | at least 5, 0 | OpenROAD flow |
 
-The slicer has split n-pair tails joined by a Vref-gated bridge, a p-pair tail that the pin cannot raise, diode mirrors kept on, and MIM capacitors that carry the pin devices' overlap charge to the other load, so a full-swing step reaches the loads as common mode. Its preamplifier runs at twice the current of the first split-tail cell on 6 kOhm loads, which halves the window over which it weighs the pin and keeps its gain and trim step. On 12 kOhm loads that window was as wide as the eye: a full-swing ramp across the low Vref was sampled 51.5 ps before the clock's crossing when rising and 212.7 ps before when falling, and the lane misread 8, 2 and 0 symbols at typical, slow and fast, each a level 0 next to a level 3 (design notes). In `signoff sim` development runs on the schematic the slicer decides 5 mV at every one of the nine locked, skewed and crossed corners with clock to q of at most 462 ps, its trim steps are 2.23 to 3.37 mV, and the lag after a 20 ns hold at 35 mV past each Vref is at most 40 ps against a target of 125 ps (datasheet, Slicer). In the CI run of commit 68d28fc (extracted leg, 127 symbols) the lane reads every symbol at typical, slow and fast, and so does the model, with the figures of the table above. Through the 6 dB channel the lane trains at every corner, with eyes of 28.3, 30.9 and 32.6 mV and 0.195, 0.201 and 0.236 UI, and the lane and the model each misread one symbol at each corner.
+The clock buffer `clk_buf` has its split stage sized for equal rise and fall delays, so with the bench's 50 % clock source both UIs at the driver pad lie within 2.7 ps of 625 ps. The ZQ comparator has cascodes on its n pair, and `cmp_mux` has no input capacitors and wider switches, so its inputs settle within one compare and it decides +-3 mV around its own offset at all nine locked, skewed and crossed corners, where the first cut's +-10 mV probes failed at ss devices. The level trim aims L1 and L2 from the residual that L0's termination step leaves and keeps the ZQ code on a tie, which lifts the slow corner's RLM from 0.986 to 0.994. The model takes its data step from a settled level 0 and moves the first strobe edges by the channel's tail of the preamble, which brings its 6 dB error from 30 to 33 % down to 1.5 to 14.1 %, and the eye budget moves the same edges. In the lane the slicer (split n-pair tails, 6 kOhm loads, 5-bit trim) reads every symbol at typical, slow and fast, and so does the model. Through the 6 dB channel the lane trains at every corner, and at typical the lane and the model each misread one symbol, with the training flag set because the model's low Vref sweep finds no error-free code.
 
-The eye budget (`budget/budget.py`), which the lane bench prints beside its measured eye, adds the slow corner's eye from the PAM4 step, the level error after trim, the channel's pulse response over the symbols sent, an assumed 10 mV of supply noise and half a delay-line step, and gets 77.5 mV before the noise and the step against 82.1 mV measured. Most of the energy is the current that the pulled-down legs draw through the 60 Ohm terminations of the data and both strobe pins. The logic is routed by the kit's stock OpenROAD flow with no violation and positive slack at both Liberty corners with a 5 % derate (`flow/run.sh`; the flow's own `make lvs` is left out because it fails as installed).
+The eye budget (`budget/budget.py`), which the lane bench prints beside its measured eye, adds the slow corner's eye from the PAM4 step, the level error after trim, the channel's pulse response over the symbols sent, an assumed 10 mV of supply noise and half a delay-line step, and gets 77.5 mV before the noise and the step against 81.4 mV measured. Most of the energy is the current that the pulled-down legs draw through the 60 Ohm terminations of the data and both strobe pins. The logic is routed by the kit's stock OpenROAD flow with no violation and positive slack at both Liberty corners with a 5 % derate (`flow/run.sh`; the flow's own `make lvs` is left out because it fails as installed).
 
-The three planted faults of `signoff/lane.toml` are caught (logic slip, divider unit drawn short, delay cell's miswired loads), and the leg's narrowed slice by LVS in `signoff/leg.toml`. `bash .ci/run` on a clean clone of commit 68d28fc (empty HOME, CI=true, on 8 cores) exited 0 after 31.1 minutes on the wall clock and 207.4 CPU minutes of user time, and both `signoff/lane.toml` and `signoff/leg.toml` ended **SIGNOFF PASS**, with 27 of 27 rows met and 3 of 3 faults caught in the lane's configuration. The wall time meets its 60-minute target. The CPU time misses its 180-minute aim (pending list, `lane_cpu`), and most of its fall from the 382.3 CPU minutes of commit 41ba3df comes from this session's faster machine, not from the design (datasheet, Bench CPU time).
+The three planted faults of `signoff/lane.toml` are caught (logic slip, divider unit drawn short, delay cell's miswired loads), and the leg's narrowed slice by LVS in `signoff/leg.toml`. `bash .ci/run` on a clean clone of commit 90aef4a (empty HOME, CI=true, on 8 cores) exited 0 after 30.9 minutes on the wall clock and 216.8 CPU minutes of user time, and both `signoff/lane.toml` and `signoff/leg.toml` ended **SIGNOFF PASS**, with 27 of 27 rows met and 3 of 3 faults caught in the lane's configuration. The wall time meets its 60-minute target. The CPU time misses its 180-minute aim and the 207.4 minutes of the CI run of commit 68d28fc. The run before it, of commit 1593baa, took 26.1 and 181.2 minutes with every bench 8 to 10 % cheaper and its typical 6 dB lane stopped before its transient on an operating point that the strobe path deck's shunt now finds (datasheet, Bench CPU time; pending list, `lane_cpu`).
 
-The slicer probes (`slicer_decisions`, `slicer_trim`) were run through `signoff sim` at the three locked corners and the six skewed and crossed corners of `signoff/dev/crossed.toml`, the same benches and configurations that `make sweep` runs; every figure is in the datasheet. The rest of `make sweep`, the model and calibration benches at the six skewed and crossed corners and the lane at slow and cold, ran on commit e00a1e6 (development runs, extracted leg, 127 symbols). Every run exited 0, every operating point converged at its first dynamic gmin stepping, and the lane at slow and cold read all 127 symbols with a smallest eye of 82.9 mV and 0.451 UI (datasheet, Crossed corners).
+RELEASE_PARAGRAPH
 
-Items stay open in `signoff/pending`. The CI run takes more than its 180 CPU-minute aim. The model now runs in Verilator, and every attempt is in the pending reason of `lane_cpu`. At fast, hot and low supply the ZQ block's power-down current exceeds its bench's check, because of its replica legs' leakage (`make sweep`, datasheet section Crossed corners).
+`make sweep` ran the ZQ block bench at the three locked and the six skewed and crossed corners on the circuits and benches of the CI run of commit 90aef4a (development runs, schematic with the extracted replica legs): every comparator probe at +-3 mV around its offset, after a target switch and after an opposite decision, decided right at all nine corners, and the bench exited 0 at eight of them and 1 at fast, hot and low supply on its power-down current alone. The slicer probes (`slicer_decisions`, `slicer_trim`, `slicer_overdrive`) ran at the same nine corners on the slicer of this design (datasheet, Slicer). The sweep's model and lane runs at the skewed and crossed corners and the lane at slow and cold (0 errors in 127 symbols, 82.9 mV) are development runs of commit e00a1e6, before this round's comparator, trim, clock and model changes, and have not been run again; the calibration bench ran again at those corners on the level trim of commit 0e1fae7 (datasheet, Crossed corners).
+
+Items stay open in `signoff/pending`: the CI's CPU time against its aim (`lane_cpu`), the ZQ block's power-down current at fast, hot and low supply, 2.17 uA against its bench's 1 uA check, most of it in the replica legs' off pull-up slices (`cross_zq_leakage`), and the level trim in one mismatch sample, which follows a divider tap 1.85 mV off its ratio and lowers RLM from 0.999 to 0.980 (`level_trim_rlm`).
 
 ![Drawn unit leg](doc/plots/tx_leg_layout.png)
 
-The drawn leg is above (`make layout-plot`). Below are the typical lane's eye folded around the middle slicer's decision instant (`make eye`), the training trace on the model at the slow corner (`make trace`), and the slow lane's margin scan, the smallest eye height as every decision instant is shifted from the trained one (`make margin`). All three are `signoff sim` runs of the design of commit 66b3470 on the extracted leg, with 127 symbols where the lane carries data, and show the first-cut slicer, not the trimmed one. They have not been drawn again.
+The drawn leg is above (`make layout-plot`). Below are the typical lane's eye at its decision instants, each strobe edge in its own colour with the three shared thresholds, the training trace on the model at the slow corner, and the slow lane's margin scan, the smallest eye height as every decision instant is shifted from the trained one. All three are drawn by `make replot` from the CI run of commit 90aef4a (extracted leg, 127 symbols where the lane carries data).
 
 ![Eye at the slicer inputs, typical corner](doc/plots/eye_typical.png)
 
@@ -88,7 +94,7 @@ Every target that runs Python first builds the virtual environment `build/venv` 
 | `make strobe-delay` | Runs the strobe delay line over its 128 codes at one corner (`CORNER=slow`) |
 | `make blocks` | Runs the block benches at one corner, one after another (`make tx_leg` runs one) |
 | `make flow` | Runs the `flow` bench through `signoff sim`: the logic through the stock OpenROAD flow on ihp-sg13g2 (`flow/run.sh`) on 8 threads, about 25 CPU minutes and 10 minutes on the wall on a busy machine, and prints its slack at the slow and fast Liberty corners, its derate and its route violations |
-| `make sweep` | Runs the model and calibration benches at the skewed corners (sf, fs) and the four crossed corners, the slicer's decision and trim probes (`slicer_decisions`, `slicer_trim`) at those six and the three locked corners, and the lane bench at slow and cold, each in its own run folder, and collects every result in `build/sweep/results.txt`; `make -j2 sweep` runs them side by side, and `make sweep-slicer_trim.slow_cold` runs one |
+| `make sweep` | Runs the model and calibration benches at the skewed corners (sf, fs) and the four crossed corners, the slicer's decision, trim and overdrive probes and the ZQ block bench with its comparator probes at those six and the three locked corners, and the lane bench at slow and cold, each in its own run folder, and collects every result in `build/sweep/results.txt`; `make -j2 sweep` runs them side by side, and `make sweep-zq.slow_cold` runs one |
 | `make cross` | Runs the block benches at the crossed corners (slow and cold, fast and hot at low supply, passives against transistors) and collects every result in `build/cross/results.txt`; `make -j4 cross` runs benches side by side |
 | `make trace` | Runs the model bench at the slow corner and draws the training trace, `doc/plots/training_slow.png` |
 | `make margin` | Runs the lane bench at the slow corner and draws its margin scan, `doc/plots/margin_slow.png` |
