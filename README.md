@@ -57,7 +57,7 @@ The eye budget (`budget/budget.py`), which the lane bench prints beside its meas
 
 The three planted faults of `signoff/lane.toml` are caught (logic slip, divider unit drawn short, delay cell's miswired loads), and the leg's narrowed slice by LVS in `signoff/leg.toml`. `bash .ci/run` on a clean clone of commit 90aef4a (empty HOME, CI=true, on 8 cores) exited 0 after 30.9 minutes on the wall clock and 216.8 CPU minutes of user time, and both `signoff/lane.toml` and `signoff/leg.toml` ended **SIGNOFF PASS**, with 27 of 27 rows met and 3 of 3 faults caught in the lane's configuration. The wall time meets its 60-minute target. The CPU time misses its 180-minute aim and the 207.4 minutes of the CI run of commit 68d28fc. The run before it, of commit 1593baa, took 26.1 and 181.2 minutes with every bench 8 to 10 % cheaper and its typical 6 dB lane stopped before its transient on an operating point that the strobe path deck's shunt now finds (datasheet, Bench CPU time; pending list, `lane_cpu`).
 
-RELEASE_PARAGRAPH
+`signoff run signoff/lane.toml --release` ran once, in the working copy of commit 219c574, whose circuits, benches and logic are those of commit 90aef4a apart from the eye budget's worst-pattern line, which gates nothing. Its verdict is **SIGNOFF PASS** (lock 2 of 2 against `../shared/lock`, spec 27 of 27 rows, faults 3 of 3), after 34.1 minutes on the wall beside three `make sweep` runs, with the same lane figures as the CI run. The three rows of `signoff/pending` are the project's own and name no signoff check, so the verdict did not count them.
 
 `make sweep` ran the ZQ block bench at the three locked and the six skewed and crossed corners on the circuits and benches of the CI run of commit 90aef4a (development runs, schematic with the extracted replica legs): every comparator probe at +-3 mV around its offset, after a target switch and after an opposite decision, decided right at all nine corners, and the bench exited 0 at eight of them and 1 at fast, hot and low supply on its power-down current alone. The slicer probes (`slicer_decisions`, `slicer_trim`, `slicer_overdrive`) ran at the same nine corners on the slicer of this design (datasheet, Slicer). The sweep's model and lane runs at the skewed and crossed corners and the lane at slow and cold (0 errors in 127 symbols, 82.9 mV) are development runs of commit e00a1e6, before this round's comparator, trim, clock and model changes, and have not been run again; the calibration bench ran again at those corners on the level trim of commit 0e1fae7 (datasheet, Crossed corners).
 
@@ -107,7 +107,7 @@ Every target that runs Python first builds the virtual environment `build/venv` 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/lane.toml` runs the benches at the typical, slow and fast corners and holds each figure to the specification's locked limits in `signoff/lane.limits.toml`. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which names each unmet row and each part of the specification that is not built yet, with its reason.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/lane.toml` runs the benches at the typical, slow and fast corners and holds each figure to the specification's locked limits in `signoff/lane.limits.toml`. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which names each unmet row and each part of the specification that is not built yet, with its reason. `signoff run signoff/lane.toml --release` applies the release bars as well, and fails on any open item of its own checks.
 
 `signoff/lane.toml` gives the leg its layout and takes its extracted netlist from `build/extracted/tx_leg.merged.spice`: Magic's extraction with every finger of one device merged back into one transistor (`layout/merge_fingers.py`), so a lane simulates 68 transistors a leg instead of 442, with every extracted capacitor kept. A bench whose extracted leg is missing measures nothing, and its rows fail.
 
