@@ -51,7 +51,7 @@ The table below is from the CI run of commit 90aef4a (`bash .ci/run` on a clean 
 | Routed logic: worst setup and hold slack at the slow and fast Liberty (ns) | | 1.363, 0.345 | 3.506, 0.111 | at least 0 | OpenROAD flow, 5 % derate, extracted parasitics |
 | Routed logic: derate (%), detailed-route violations, cells | 5, 0, 5411 | | | at least 5, 0 | OpenROAD flow |
 
-The clock buffer `clk_buf` has its split stage sized for equal rise and fall delays, so with the bench's 50 % clock source both UIs at the driver pad lie within 2.7 ps of 625 ps. The ZQ comparator has cascodes on its n pair, and `cmp_mux` has no input capacitors and wider switches, so its inputs settle within one compare and it decides +-3 mV around its own offset at all nine locked, skewed and crossed corners, where the first cut's +-10 mV probes failed at ss devices. The level trim aims L1 and L2 from the residual that L0's termination step leaves and keeps the ZQ code on a tie, which lifts the slow corner's RLM from 0.986 to 0.994. The model takes its data step from a settled level 0 and moves the first strobe edges by the channel's tail of the preamble, which brings its 6 dB error from 30 to 33 % down to 1.5 to 14.1 %, and the eye budget moves the same edges. In the lane the slicer (split n-pair tails, 6 kOhm loads, 5-bit trim) reads every symbol at typical, slow and fast, and so does the model. Through the 6 dB channel the lane trains at every corner, and at typical the lane and the model each misread one symbol, with the training flag set because the model's low Vref sweep finds no error-free code.
+The clock buffer `clk_buf` has its split stage sized for equal rise and fall delays, so with the bench's 50 % clock source both UIs at the driver pad lie within 2.7 ps of 625 ps. The ZQ comparator has cascodes on its n pair, and `cmp_mux` has no input capacitors and wider switches, so its inputs settle within one compare and it decides +-3 mV around its own offset at all nine locked, skewed and crossed corners, where the first cut's +-10 mV probes failed at ss devices. The level trim aims L1 and L2 from the residual that L0's termination step leaves and keeps the ZQ code on a tie, and the slow corner's RLM is 0.994 where the first cut gave 0.986. The model takes its data step from a settled level 0 and moves the first strobe edges by the channel's tail of the preamble, which brings its 6 dB error from 30 to 33 % down to 1.5 to 14.1 %, and the eye budget moves the same edges. In the lane the slicer (split n-pair tails, 6 kOhm loads, 5-bit trim) reads every symbol at typical, slow and fast, and so does the model. Through the 6 dB channel the lane trains at every corner, and at typical the lane and the model each misread one symbol, with the training flag set because the model's low Vref sweep finds no error-free code.
 
 The eye budget (`budget/budget.py`), which the lane bench prints beside its measured eye, adds the slow corner's eye from the PAM4 step, the level error after trim, the channel's pulse response over the symbols sent, an assumed 10 mV of supply noise and half a delay-line step, and gets 77.5 mV before the noise and the step against 81.4 mV measured. Most of the energy is the current that the pulled-down legs draw through the 60 Ohm terminations of the data and both strobe pins. The logic is routed by the kit's stock OpenROAD flow with no violation and positive slack at both Liberty corners with a 5 % derate (`flow/run.sh`; the flow's own `make lvs` is left out because it fails as installed).
 
