@@ -55,7 +55,7 @@ The clock buffer `clk_buf` has its split stage sized for equal rise and fall del
 
 The eye budget (`budget/budget.py`), which the lane bench prints beside its measured eye, adds the slow corner's eye from the PAM4 step, the level error after trim, the channel's pulse response over the symbols sent, an assumed 10 mV of supply noise and half a delay-line step, and gets 77.5 mV before the noise and the step against 81.4 mV measured. Most of the energy is the current that the pulled-down legs draw through the 60 Ohm terminations of the data and both strobe pins. The logic is routed by the kit's stock OpenROAD flow with no violation and positive slack at both Liberty corners with a 5 % derate (`flow/run.sh`; the flow's own `make lvs` is left out because it fails as installed).
 
-The three planted faults of `signoff/lane.toml` are caught (logic slip, divider unit drawn short, delay cell's miswired loads), and the leg's narrowed slice by LVS in `signoff/leg.toml`. `bash .ci/run` on a clean clone of commit 90aef4a (empty HOME, CI=true, on 8 cores) exited 0 after 30.9 minutes on the wall clock and 216.8 CPU minutes of user time, and both `signoff/lane.toml` and `signoff/leg.toml` ended **SIGNOFF PASS**, with 27 of 27 rows met and 3 of 3 faults caught in the lane's configuration. The wall time meets its 60-minute target. The CPU time misses its 180-minute aim and the 207.4 minutes of the CI run of commit 68d28fc. The run before it, of commit 1593baa, took 26.1 and 181.2 minutes with every bench 8 to 10 % cheaper and its typical 6 dB lane stopped before its transient on an operating point that the strobe path deck's shunt now finds (datasheet, Bench CPU time; pending list, `lane_cpu`).
+The three planted faults of `signoff/lane.toml` are caught (logic slip, divider unit drawn short, delay cell's miswired loads), and the leg's narrowed slice by LVS in `signoff/leg.toml`. `bash .ci/run` on a clean clone of commit 90aef4a (empty HOME, CI=true, on 8 cores) exited 0 after 30.9 minutes on the wall clock and 216.8 CPU minutes of user time, and both `signoff/lane.toml` and `signoff/leg.toml` ended **SIGNOFF PASS**, with 27 of 27 rows met and 3 of 3 faults caught in the lane's configuration. The wall time meets its 60-minute target. The CPU time misses its 180-minute aim and the 207.4 minutes of the CI run of commit 68d28fc. The run before it, of commit 1593baa, took 26.1 and 181.2 minutes with every bench 8 to 10 % cheaper and its typical 6 dB lane stopped before its transient on an operating point that the strobe path deck's shunt now finds (datasheet, Bench CPU time; pending list, `lane_cpu`). The last clean-clone CI run, of commit cf1657e (the same design with the budget's worst-pattern line and documents), exited 0 after 26.6 minutes on the wall and 186.5 CPU minutes, with SIGNOFF PASS on both configurations (27 of 27 rows, 3 of 3 faults).
 
 `signoff run signoff/lane.toml --release` ran once, in the working copy of commit 219c574, whose circuits, benches and logic are those of commit 90aef4a apart from the eye budget's worst-pattern line, which gates nothing. Its verdict is **SIGNOFF PASS** (lock 2 of 2 against `../shared/lock`, spec 27 of 27 rows, faults 3 of 3), after 34.1 minutes on the wall beside three `make sweep` runs, with the same lane figures as the CI run. The three rows of `signoff/pending` are the project's own and name no signoff check, so the verdict did not count them.
 
