@@ -1377,10 +1377,10 @@ Termination (``benches/rx_term.py``)
         - 120
 
 Vref generator (``benches/vref_dac.py``)
-   Each output has 16 taps of 0.008 VDDQ (9.6 mV at 1.2 V) over 0.82 to 0.94, 0.64 to 0.76 and 0.46
-   to 0.58 of VDDQ, monotonic at every corner. The ladder draws 233 uA at typical. Three slicers ripple
-   each output by 1.14 mV at typical and 1.43 mV at fast. One code step settles to 1 mV in 125 ns at
-   typical.
+   Each output has 16 taps of 0.008 VDDQ (9.6 mV at 1.2 V), over 0.796 to 0.916 (high), 0.640 to
+   0.760 (middle) and 0.500 to 0.620 (low) of VDDQ as the ladder's netlist states them, monotonic at
+   every corner. The ladder draws 233 uA at typical. Three slicers ripple each output by 1.14 mV at
+   typical and 1.43 mV at fast. One code step settles to 1 mV in 125 ns at typical.
 
 Slicer (``benches/slicer.py`` and ``benches/slicer_trim.py``)
    The slicer is a static complementary preamplifier, a StrongARM latch and a buffered output latch. The
